@@ -1,0 +1,51 @@
+# VALTIC build, tests and sign-off
+
+SHELL := /bin/bash
+RTL := $(wildcard rtl/*.sv)
+COSIM := build/vlng/lock_ctrl.so
+
+.PHONY: all model cosim rtl test signoff plots clean
+
+all: model cosim rtl
+
+model:
+	$(MAKE) -C model all
+
+# Build the logic library that ngspice co-simulates
+cosim: $(COSIM)
+
+$(COSIM): benches/cosim/lock_ctrl.v $(RTL)
+	@mkdir -p build/vlng
+	@echo "building the co-simulation library"
+	cd build/vlng && rm -rf lock_ctrl_obj_dir && \
+	  ngspice vlnggen $(abspath benches/cosim/lock_ctrl.v) $(abspath $(RTL)) > vlnggen.log 2>&1 \
+	  || { tail -20 vlnggen.log; exit 1; }
+	@test -f $(COSIM) || { echo "vlnggen wrote no $(COSIM)"; tail -20 build/vlng/vlnggen.log; exit 1; }
+
+rtl:
+	$(MAKE) -C tests/rtl lint synth
+
+# Run every test suite and add up the counts
+test: all
+	@rm -f build/test-counts
+	@mkdir -p build
+	@status=0; \
+	for suite in "model test" "tests/rtl test"; do \
+	  set -- $$suite; \
+	  echo "test suite $$1"; \
+	  $(MAKE) --no-print-directory -C $$1 $$2 2>&1 | tee build/test-suite.log; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	  tail -n 1 build/test-suite.log >> build/test-counts; \
+	done; \
+	awk '$$2 == "passed," { p += $$1; f += $$3; n++ } END { if (n != 2) { print "a suite gave no counts"; exit 1 } print p " passed, " f " failed" }' build/test-counts || status=1; \
+	exit $$status
+
+signoff: all
+	signoff run signoff/valtic.toml
+
+plots:
+	python3 doc/plots/make_plots.py
+
+clean:
+	$(MAKE) -C model clean
+	rm -rf build

@@ -1,0 +1,74 @@
+* Closed loop on transistors, logic co-simulated
+
+* Supplies
+vip vdd_ip 0 {vdd}
+vdig vdd_dig 0 {vdd}
+
+* Reference through a kit inverter
+vref ref_src 0 pulse({vdd} 0 10n 200p 200p 19.8n 40n)
+rref ref_src ref_in 1k
+xref ref_in 0 0 vdd_dig vdd_dig ref sky130_fd_sc_hd__inv_2
+
+* Reset through a kit buffer
+vrst rst_src 0 pwl(0 0 25n 0 25.2n {vdd})
+xrst rst_src 0 0 vdd_dig vdd_dig rst_n sky130_fd_sc_hd__buf_2
+
+* Preset codes for the bench wrapper
+vpb3 pb3 0 {pb3}
+vpb2 pb2 0 {pb2}
+vpb1 pb1 0 {pb1}
+vpb0 pb0 0 {pb0}
+vpf5 pf5 0 {pf5}
+vpf4 pf4 0 {pf4}
+vpf3 pf3 0 {pf3}
+vpf2 pf2 0 {pf2}
+vpf1 pf1 0 {pf1}
+vpf0 pf0 0 {pf0}
+
+* Logic, co-simulated
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p
+.model ctrl d_cosim simulation="COSIM_LIBRARY"
+ain [ref rst_n j3 j2 j1 j0 pb3 pb2 pb1 pb0 pf5 pf4 pf3 pf2 pf1 pf0]
++ [d_ref d_rst d_j3 d_j2 d_j1 d_j0 d_pb3 d_pb2 d_pb1 d_pb0 d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0] to_logic
+actrl [d_ref d_rst d_j3 d_j2 d_j1 d_j0 d_pb3 d_pb2 d_pb1 d_pb0 d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0]
++ [d_b3 d_b2 d_b1 d_b0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_mode d_en d_clken d_lock d_track d_spare] ctrl
+aout [d_b3 d_b2 d_b1 d_b0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_mode d_en d_clken d_lock d_track]
++ [sb3 sb2 sb1 sb0 sf5 sf4 sf3 sf2 sf1 sf0 smode sen sclken lock track] from_logic
+
+* Kit drivers into the IP
+xdb3 sb3 0 0 vdd_dig vdd_dig band3 sky130_fd_sc_hd__buf_2
+xdb2 sb2 0 0 vdd_dig vdd_dig band2 sky130_fd_sc_hd__buf_2
+xdb1 sb1 0 0 vdd_dig vdd_dig band1 sky130_fd_sc_hd__buf_2
+xdb0 sb0 0 0 vdd_dig vdd_dig band0 sky130_fd_sc_hd__buf_2
+xdf5 sf5 0 0 vdd_dig vdd_dig fine5 sky130_fd_sc_hd__buf_2
+xdf4 sf4 0 0 vdd_dig vdd_dig fine4 sky130_fd_sc_hd__buf_2
+xdf3 sf3 0 0 vdd_dig vdd_dig fine3 sky130_fd_sc_hd__buf_2
+xdf2 sf2 0 0 vdd_dig vdd_dig fine2 sky130_fd_sc_hd__buf_2
+xdf1 sf1 0 0 vdd_dig vdd_dig fine1 sky130_fd_sc_hd__buf_2
+xdf0 sf0 0 0 vdd_dig vdd_dig fine0 sky130_fd_sc_hd__buf_2
+xdmode smode 0 0 vdd_dig vdd_dig mode sky130_fd_sc_hd__buf_2
+xden sen 0 0 vdd_dig vdd_dig en sky130_fd_sc_hd__buf_2
+xdclken sclken 0 0 vdd_dig vdd_dig clk_en sky130_fd_sc_hd__buf_2
+
+* IP and its loads
+xip band3 band2 band1 band0 fine5 fine4 fine3 fine2 fine1 fine0 mode en clk_en rst_n
++ clk_out j3 j2 j1 j0 vdd_ip 0 valtic_analog
+xload clk_out 0 0 vdd_dig vdd_dig clk_load sky130_fd_sc_hd__clkbuf_16
+cwire clk_out 0 100f
+xj3 j3 0 0 vdd_dig vdd_dig nj3 sky130_fd_sc_hd__inv_1
+xj2 j2 0 0 vdd_dig vdd_dig nj2 sky130_fd_sc_hd__inv_1
+xj1 j1 0 0 vdd_dig vdd_dig nj1 sky130_fd_sc_hd__inv_1
+xj0 j0 0 0 vdd_dig vdd_dig nj0 sky130_fd_sc_hd__inv_1
+
+.option method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+tran 25p TSTOP 0 25p
+wrdata loop.wave v(xip.clk_div) v(ref) v(vdd_ip) i(vip) v(lock) v(track) v(clk_out) v(en)
+rusage totcputime
+.endc
+.end

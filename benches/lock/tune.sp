@@ -1,0 +1,54 @@
+* Ring-and-bias tuning points, adaptive bias, codes from kit drivers
+
+* Supplies
+vip vdd_ip 0 {vdd}
+vdig vdd_dig 0 {vdd}
+
+* Static codes
+vb3 sb3 0 0
+vb2 sb2 0 0
+vb1 sb1 0 0
+vb0 sb0 0 0
+vf5 sf5 0 0
+vf4 sf4 0 0
+vf3 sf3 0 0
+vf2 sf2 0 0
+vf1 sf1 0 0
+vf0 sf0 0 0
+vmode smode 0 {vdd}
+ven sen 0 pulse(0 {vdd} 2n 100p 100p 1 2)
+vclken sclken 0 {vdd}
+vrst srst 0 pulse(0 {vdd} 1n 100p 100p 1 2)
+
+* Kit drivers
+xdb3 sb3 0 0 vdd_dig vdd_dig band3 sky130_fd_sc_hd__buf_2
+xdb2 sb2 0 0 vdd_dig vdd_dig band2 sky130_fd_sc_hd__buf_2
+xdb1 sb1 0 0 vdd_dig vdd_dig band1 sky130_fd_sc_hd__buf_2
+xdb0 sb0 0 0 vdd_dig vdd_dig band0 sky130_fd_sc_hd__buf_2
+xdf5 sf5 0 0 vdd_dig vdd_dig fine5 sky130_fd_sc_hd__buf_2
+xdf4 sf4 0 0 vdd_dig vdd_dig fine4 sky130_fd_sc_hd__buf_2
+xdf3 sf3 0 0 vdd_dig vdd_dig fine3 sky130_fd_sc_hd__buf_2
+xdf2 sf2 0 0 vdd_dig vdd_dig fine2 sky130_fd_sc_hd__buf_2
+xdf1 sf1 0 0 vdd_dig vdd_dig fine1 sky130_fd_sc_hd__buf_2
+xdf0 sf0 0 0 vdd_dig vdd_dig fine0 sky130_fd_sc_hd__buf_2
+xdmode smode 0 0 vdd_dig vdd_dig mode sky130_fd_sc_hd__buf_2
+xden sen 0 0 vdd_dig vdd_dig en sky130_fd_sc_hd__buf_2
+xdclken sclken 0 0 vdd_dig vdd_dig clk_en sky130_fd_sc_hd__buf_2
+xdrst srst 0 0 vdd_dig vdd_dig rst_n sky130_fd_sc_hd__buf_2
+
+* IP and its loads
+xip band3 band2 band1 band0 fine5 fine4 fine3 fine2 fine1 fine0 mode en clk_en rst_n
++ clk_out j3 j2 j1 j0 vdd_ip 0 valtic_analog
+xload clk_out 0 0 vdd_dig vdd_dig clk_load sky130_fd_sc_hd__clkbuf_16
+cwire clk_out 0 100f
+xj3 j3 0 0 vdd_dig vdd_dig nj3 sky130_fd_sc_hd__inv_1
+xj2 j2 0 0 vdd_dig vdd_dig nj2 sky130_fd_sc_hd__inv_1
+xj1 j1 0 0 vdd_dig vdd_dig nj1 sky130_fd_sc_hd__inv_1
+xj0 j0 0 0 vdd_dig vdd_dig nj0 sky130_fd_sc_hd__inv_1
+
+.option method=trap
+.control
+set num_threads=1
+* POINTS
+.endc
+.end

@@ -1,0 +1,282 @@
+// Waveform measurements
+#include "measure.hpp"
+
+#include <algorithm>
+#include <charconv>
+#include <cmath>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+namespace valtic {
+
+namespace {
+
+std::runtime_error failure(const std::string& source, std::size_t line, const std::string& what)
+{
+    return std::runtime_error(source + ":" + std::to_string(line) + ": " + what);
+}
+
+std::string text(double value)
+{
+    std::ostringstream out;
+    out << value;
+    return out.str();
+}
+
+bool blank(const std::string& line)
+{
+    return line.find_first_not_of(" \t\r") == std::string::npos;
+}
+
+std::vector<std::string> split(const std::string& line)
+{
+    std::istringstream words(line);
+    std::vector<std::string> fields;
+    for (std::string word; words >> word;)
+        fields.push_back(word);
+    return fields;
+}
+
+bool parse_number(const std::string& field, double& value)
+{
+    const char* first = field.data();
+    const char* last = first + field.size();
+    if (first != last && *first == '+')
+        ++first;
+    auto [end, error] = std::from_chars(first, last, value);
+    return error == std::errc() && end == last && std::isfinite(value);
+}
+
+void check_increasing(const std::vector<double>& edges, const std::string& what)
+{
+    for (std::size_t k = 1; k < edges.size(); ++k)
+        if (!(edges[k] > edges[k - 1]))
+            throw std::invalid_argument(what + " edges do not increase at " + text(edges[k]) + " s");
+}
+
+}  // namespace
+
+const std::vector<double>& Table::time() const
+{
+    return columns.front();
+}
+
+const std::vector<double>& Table::column(const std::string& name) const
+{
+    auto found = std::find(names.begin(), names.end(), name);
+    if (found == names.end()) {
+        std::string known;
+        for (const auto& each : names)
+            known += " " + each;
+        throw std::runtime_error("no column " + name + " (columns:" + known + ")");
+    }
+    return columns[found - names.begin()];
+}
+
+Table read_wrdata(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw std::runtime_error(path + ": cannot open");
+    return read_wrdata(in, path);
+}
+
+Table read_wrdata(std::istream& in, const std::string& source)
+{
+    Table table;
+    std::string line;
+    std::size_t number = 0;
+
+    // Find the header
+    while (std::getline(in, line)) {
+        ++number;
+        if (blank(line) || line[line.find_first_not_of(" \t")] == '#')
+            continue;
+        table.names = split(line);
+        break;
+    }
+    if (table.names.empty())
+        throw std::runtime_error(source + ": empty file");
+    double probe;
+    if (parse_number(table.names.front(), probe))
+        throw failure(source, number, "no header of column names (set wr_vecnames)");
+    for (std::size_t a = 0; a < table.names.size(); ++a)
+        for (std::size_t b = a + 1; b < table.names.size(); ++b)
+            if (table.names[a] == table.names[b])
+                throw failure(source, number, "column " + table.names[a] + " appears twice (set wr_singlescale)");
+    table.columns.resize(table.names.size());
+
+    // Read the rows
+    const std::size_t width = table.names.size();
+    while (std::getline(in, line)) {
+        ++number;
+        if (blank(line))
+            continue;
+        auto fields = split(line);
+        if (fields.size() != width)
+            throw failure(source, number, std::to_string(fields.size()) + " fields, " +
+                                              std::to_string(width) + " expected");
+        for (std::size_t c = 0; c < width; ++c) {
+            double value;
+            if (!parse_number(fields[c], value))
+                throw failure(source, number, "unparsable number '" + fields[c] + "'");
+            table.columns[c].push_back(value);
+        }
+
+        // Allow a repeated time point, as ngspice writes at a breakpoint
+        auto& t = table.columns.front();
+        if (t.size() > 1 && t[t.size() - 1] < t[t.size() - 2])
+            throw failure(source, number, "time decreases from " + text(t[t.size() - 2]) + " to " +
+                                              text(t.back()));
+    }
+    if (table.time().empty())
+        throw failure(source, number, "no data rows");
+    return table;
+}
+
+std::vector<double> crossings(const std::vector<double>& t, const std::vector<double>& v,
+                              double threshold, double hysteresis, Edge edge)
+{
+    if (t.size() != v.size())
+        throw std::invalid_argument("time and value differ in length");
+    if (!(hysteresis >= 0))
+        throw std::invalid_argument("negative hysteresis");
+
+    // Fold a falling edge into a rising one
+    const double sign = edge == Edge::rising ? 1.0 : -1.0;
+    const double level = sign * threshold;
+    const double low = level - hysteresis / 2;
+    const double high = level + hysteresis / 2;
+
+    std::vector<double> times;
+    bool armed = false;
+    bool pending = false;
+    double candidate = 0;
+    for (std::size_t j = 0; j < t.size(); ++j) {
+        const double x = sign * v[j];
+        if (x < low) {
+            armed = true;
+            pending = false;
+            continue;
+        }
+        if (!armed)
+            continue;
+
+        // Take the first crossing, confirm it at the upper level
+        const double previous = sign * v[j - 1];
+        if (!pending && previous < level && x >= level) {
+            candidate = t[j - 1] + (level - previous) / (x - previous) * (t[j] - t[j - 1]);
+            pending = true;
+        }
+        if (pending && x >= high) {
+            times.push_back(candidate);
+            armed = false;
+            pending = false;
+        }
+    }
+    return times;
+}
+
+double phase(const std::vector<double>& osc_edges, double t)
+{
+    if (osc_edges.empty() || t < osc_edges.front() || t > osc_edges.back())
+        throw std::out_of_range("time " + text(t) + " s lies outside the oscillator's edges");
+
+    auto after = std::upper_bound(osc_edges.begin(), osc_edges.end(), t);
+    if (after == osc_edges.end())
+        return double(osc_edges.size() - 1);
+    const std::size_t i = after - osc_edges.begin() - 1;
+    return i + (t - osc_edges[i]) / (osc_edges[i + 1] - osc_edges[i]);
+}
+
+std::vector<double> cycle_frequencies(const std::vector<double>& osc_edges,
+                                      const std::vector<double>& ref_edges)
+{
+    check_increasing(osc_edges, "oscillator");
+    check_increasing(ref_edges, "reference");
+    if (ref_edges.size() < 2)
+        throw std::invalid_argument("fewer than two reference edges");
+
+    std::vector<double> frequency;
+    for (std::size_t k = 0; k + 1 < ref_edges.size(); ++k)
+        frequency.push_back((phase(osc_edges, ref_edges[k + 1]) - phase(osc_edges, ref_edges[k])) /
+                            (ref_edges[k + 1] - ref_edges[k]));
+    return frequency;
+}
+
+double mean_frequency(const std::vector<double>& osc_edges,
+                      const std::vector<double>& ref_edges, std::size_t last)
+{
+    check_increasing(osc_edges, "oscillator");
+    check_increasing(ref_edges, "reference");
+    if (last == 0)
+        throw std::invalid_argument("no reference cycles to average");
+    if (ref_edges.size() < last + 1)
+        throw std::invalid_argument(std::to_string(ref_edges.size()) + " reference edges, " +
+                                    std::to_string(last + 1) + " needed for the last " +
+                                    std::to_string(last) + " cycles");
+
+    const double start = ref_edges[ref_edges.size() - 1 - last];
+    const double end = ref_edges.back();
+
+    // Refuse a window without an oscillator edge, since its phase would be a guess
+    if (std::lower_bound(osc_edges.begin(), osc_edges.end(), start) ==
+        std::upper_bound(osc_edges.begin(), osc_edges.end(), end))
+        throw std::invalid_argument("no oscillator edge between " + text(start) + " s and " +
+                                    text(end) + " s");
+
+    return (phase(osc_edges, end) - phase(osc_edges, start)) / (end - start);
+}
+
+double error_pct(double measured, double target)
+{
+    if (target == 0)
+        throw std::invalid_argument("zero target");
+    return 100 * (measured - target) / target;
+}
+
+Extremes extremes(const std::vector<double>& values)
+{
+    if (values.empty())
+        throw std::invalid_argument("empty set");
+
+    Extremes result{values[0], 0, values[0], 0, values[0], 0};
+    for (std::size_t k = 1; k < values.size(); ++k) {
+        if (std::abs(values[k]) > std::abs(result.worst))
+            result.worst = values[k], result.worst_index = k;
+        if (values[k] > result.max)
+            result.max = values[k], result.max_index = k;
+        if (values[k] < result.min)
+            result.min = values[k], result.min_index = k;
+    }
+    return result;
+}
+
+double mean_power(const std::vector<double>& t, const std::vector<double>& v,
+                  const std::vector<double>& i, double start, double end, Drawn drawn)
+{
+    if (t.size() != v.size() || t.size() != i.size())
+        throw std::invalid_argument("time, voltage and current differ in length");
+    if (t.empty() || !(start < end) || start < t.front() || end > t.back())
+        throw std::invalid_argument("power window " + text(start) + " s to " + text(end) +
+                                    " s lies outside the table");
+
+    // Integrate v*i by trapezoids, cutting the end segments at the window
+    double energy = 0;
+    for (std::size_t j = 0; j + 1 < t.size() && t[j] < end; ++j) {
+        const double a = std::max(start, t[j]);
+        const double b = std::min(end, t[j + 1]);
+        if (b <= a)
+            continue;
+        const double p0 = v[j] * i[j];
+        const double p1 = v[j + 1] * i[j + 1];
+        const double slope = (p1 - p0) / (t[j + 1] - t[j]);
+        energy += (b - a) * (p0 + slope * (a - t[j]) + p0 + slope * (b - t[j])) / 2;
+    }
+
+    const double sign = drawn == Drawn::positive ? 1.0 : -1.0;
+    return sign * energy / (end - start);
+}
+
+}  // namespace valtic

@@ -1,0 +1,63 @@
+// Waveform measurements
+#pragma once
+
+#include <cstddef>
+#include <istream>
+#include <string>
+#include <vector>
+
+namespace valtic {
+
+// Waveform table
+struct Table {
+    std::vector<std::string> names;
+    std::vector<std::vector<double>> columns;
+
+    const std::vector<double>& time() const;
+    const std::vector<double>& column(const std::string& name) const;
+};
+
+// Read an ngspice wrdata table written with wr_singlescale and wr_vecnames.
+// Lines starting with '#' ahead of the header are skipped. Every fault
+// throws std::runtime_error naming the source and line.
+Table read_wrdata(const std::string& path);
+Table read_wrdata(std::istream& in, const std::string& source);
+
+// Edges
+enum class Edge { rising, falling };
+
+// A rising edge is armed once v falls below threshold - hysteresis/2 and
+// counts once v reaches threshold + hysteresis/2. Its time is the first
+// interpolated threshold crossing after arming.
+std::vector<double> crossings(const std::vector<double>& t, const std::vector<double>& v,
+                              double threshold, double hysteresis, Edge edge);
+
+// Frequency
+double phase(const std::vector<double>& osc_edges, double t);
+std::vector<double> cycle_frequencies(const std::vector<double>& osc_edges,
+                                      const std::vector<double>& ref_edges);
+double mean_frequency(const std::vector<double>& osc_edges,
+                      const std::vector<double>& ref_edges, std::size_t last);
+double error_pct(double measured, double target);
+
+// Worst of a set
+struct Extremes {
+    double worst;
+    std::size_t worst_index;
+    double max;
+    std::size_t max_index;
+    double min;
+    std::size_t min_index;
+};
+
+Extremes extremes(const std::vector<double>& values);
+
+// Power
+// The table's sign of the current drawn from the supply. ngspice gives a
+// supply source's branch current as negative while it delivers power.
+enum class Drawn { positive, negative };
+
+double mean_power(const std::vector<double>& t, const std::vector<double>& v,
+                  const std::vector<double>& i, double start, double end, Drawn drawn);
+
+}  // namespace valtic

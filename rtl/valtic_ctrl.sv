@@ -1,0 +1,156 @@
+// VALTIC loop controller
+
+module valtic_ctrl (
+  input  logic        clk_ref,
+  input  logic        rst_n,
+  input  logic [3:0]  j,
+  input  logic [4:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  input  logic        reg_we,
+  output logic [15:0] reg_rdata,
+  output logic [3:0]  band,
+  output logic [5:0]  fine,
+  output logic        mode,
+  output logic        en,
+  output logic        clk_en,
+  output logic        lock,
+  output logic        lol,
+  output logic        cal_fail
+);
+
+  localparam int COUNT_WIDTH = 6;
+  localparam int ERROR_WIDTH = 10;
+
+  logic                          reset_ref_n;
+  logic                          reset_rise_n;
+  logic                          reset_fall_n;
+  logic                          j3_inverted;
+  logic [COUNT_WIDTH-1:0]        rise_gray;
+  logic [COUNT_WIDTH-1:0]        fall_gray;
+  logic [COUNT_WIDTH-1:0]        rise_gray_sync;
+  logic [COUNT_WIDTH-1:0]        fall_gray_sync;
+  logic [3:0]                    johnson_sync;
+
+  logic                          enable;
+  logic [2:0]                    level;
+  logic [7:0]                    gain_acquire;
+  logic [7:0]                    gain_track;
+  logic [5:0]                    ratio;
+  logic [5:0]                    ratio_last;
+  logic                          code_valid;
+  logic [3:0]                    code_band;
+  logic [9:0]                    code_fine;
+
+  logic                          running;
+  logic                          load;
+  logic                          lock_clear;
+  logic                          restart;
+  logic                          tracking;
+  logic signed [ERROR_WIDTH-1:0] error;
+  logic                          error_valid;
+  logic                          code_fault;
+  logic                          code_fault_seen;
+
+  // Release reset in each clock domain
+  assign j3_inverted = ~j[3];
+
+  synchroniser reset_ref_sync (
+    .clk(clk_ref), .rst_n(rst_n), .d(1'b1), .q(reset_ref_n)
+  );
+
+  synchroniser reset_rise_sync (
+    .clk(j[3]), .rst_n(rst_n), .d(1'b1), .q(reset_rise_n)
+  );
+
+  synchroniser reset_fall_sync (
+    .clk(j3_inverted), .rst_n(rst_n), .d(1'b1), .q(reset_fall_n)
+  );
+
+  // Count both edges of j[3]
+  gray_counter #(.WIDTH(COUNT_WIDTH)) rise_counter (
+    .clk(j[3]), .rst_n(reset_rise_n), .count_gray(rise_gray)
+  );
+
+  gray_counter #(.WIDTH(COUNT_WIDTH)) fall_counter (
+    .clk(j3_inverted), .rst_n(reset_fall_n), .count_gray(fall_gray)
+  );
+
+  // Sample the counts and the Johnson state
+  synchroniser #(.WIDTH(COUNT_WIDTH)) rise_sync (
+    .clk(clk_ref), .rst_n(reset_ref_n), .d(rise_gray), .q(rise_gray_sync)
+  );
+
+  synchroniser #(.WIDTH(COUNT_WIDTH)) fall_sync (
+    .clk(clk_ref), .rst_n(reset_ref_n), .d(fall_gray), .q(fall_gray_sync)
+  );
+
+  synchroniser #(.WIDTH(4)) johnson_sync_flops (
+    .clk(clk_ref), .rst_n(reset_ref_n), .d(j), .q(johnson_sync)
+  );
+
+  // Registers
+  register_block registers (
+    .clk(clk_ref), .rst_n(reset_ref_n),
+    .address(reg_addr), .write_data(reg_wdata), .write_enable(reg_we),
+    .read_data(reg_rdata),
+    .lock(lock), .lol(lol), .cal_fail(cal_fail), .band(band), .fine(fine),
+    .code_fault(code_fault_seen),
+    .enable(enable), .mode(mode), .level(level),
+    .gain_acquire(gain_acquire), .gain_track(gain_track), .ratio(ratio),
+    .code_valid(code_valid), .code_band(code_band), .code_fine(code_fine)
+  );
+
+  // Sequencer
+  sequencer control (
+    .clk(clk_ref), .rst_n(reset_ref_n),
+    .enable(enable), .level(level), .mode(mode),
+    .code_valid(code_valid), .code_band(code_band),
+    .analog_enable(en), .running(running), .load(load),
+    .lock_clear(lock_clear), .band(band)
+  );
+
+  // Restart the count difference on a load or a new N
+  assign restart = load || ratio != ratio_last;
+
+  always_ff @(posedge clk_ref or negedge reset_ref_n)
+    if (!reset_ref_n) begin
+      ratio_last      <= 6'd32;
+      code_fault_seen <= 1'b0;
+    end else begin
+      ratio_last      <= ratio;
+      code_fault_seen <= enable && (code_fault_seen || code_fault);
+    end
+
+  // Frequency detector
+  frequency_detector #(.COUNT_WIDTH(COUNT_WIDTH), .ERROR_WIDTH(ERROR_WIDTH)) detector (
+    .clk(clk_ref), .rst_n(reset_ref_n),
+    .rise_gray(rise_gray_sync), .fall_gray(fall_gray_sync),
+    .johnson(johnson_sync), .ratio(ratio), .restart(restart),
+    .error(error), .error_valid(error_valid), .code_fault(code_fault)
+  );
+
+  // Integrator, acquisition gain until lock
+  assign tracking = lock;
+
+  loop_integrator #(.ERROR_WIDTH(ERROR_WIDTH)) integrator (
+    .clk(clk_ref), .rst_n(reset_ref_n),
+    .run(running), .load(load), .load_value(code_fine), .restart(restart),
+    .error(error), .error_valid(error_valid),
+    .gain(tracking ? gain_track : gain_acquire),
+    .fine(fine)
+  );
+
+  // Lock test
+  lock_detector #(.ERROR_WIDTH(ERROR_WIDTH)) lock_test (
+    .clk(clk_ref), .rst_n(reset_ref_n),
+    .clear(lock_clear), .restart(restart),
+    .error(error), .error_valid(error_valid && running),
+    .lock(lock)
+  );
+
+  // Status and clock enable
+  assign clk_en   = lock;
+  assign lol      = 1'b0;
+  assign cal_fail = 1'b0;
+
+endmodule

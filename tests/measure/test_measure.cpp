@@ -1,0 +1,540 @@
+// Measurement tests
+#include "measure.hpp"
+
+#include <sys/wait.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <random>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace fs = std::filesystem;
+using valtic::Edge;
+
+const double pi = std::acos(-1.0);
+
+namespace {
+
+int passed = 0;
+int failed = 0;
+
+void check(bool ok, const std::string& name, const std::string& detail = "")
+{
+    if (ok) {
+        ++passed;
+        std::cout << "pass  " << name << "\n";
+    } else {
+        ++failed;
+        std::cout << "FAIL  " << name << (detail.empty() ? "" : ": " + detail) << "\n";
+    }
+}
+
+bool near(double value, double expected, double relative)
+{
+    return std::abs(value - expected) <= relative * std::abs(expected);
+}
+
+std::string show(double value, double expected)
+{
+    std::ostringstream out;
+    out.precision(10);
+    out << "got " << value << ", expected " << expected;
+    return out.str();
+}
+
+void check_near(double value, double expected, double relative, const std::string& name)
+{
+    check(near(value, expected, relative), name, show(value, expected));
+}
+
+void check_throws(const std::function<void()>& action, const std::string& words,
+                  const std::string& name)
+{
+    try {
+        action();
+    } catch (const std::exception& error) {
+        const std::string message = error.what();
+        check(message.find(words) != std::string::npos, name, "message: " + message);
+        return;
+    }
+    check(false, name, "no exception");
+}
+
+// Piecewise-linear waveform from its corners
+double corner_value(const std::vector<std::pair<double, double>>& corners, double t)
+{
+    if (t <= corners.front().first)
+        return corners.front().second;
+    for (std::size_t j = 1; j < corners.size(); ++j)
+        if (t <= corners[j].first) {
+            const auto [t0, v0] = corners[j - 1];
+            const auto [t1, v1] = corners[j];
+            return t1 == t0 ? v1 : v0 + (v1 - v0) * (t - t0) / (t1 - t0);
+        }
+    return corners.back().second;
+}
+
+// Trapezoid clock rising through mid-swing at each given time
+std::vector<std::pair<double, double>> clock_corners(const std::vector<double>& rising,
+                                                     double high_fraction, double ramp,
+                                                     double swing)
+{
+    std::vector<std::pair<double, double>> corners{{0.0, 0.0}};
+    for (std::size_t i = 0; i + 1 < rising.size(); ++i) {
+        const double fall = rising[i] + high_fraction * (rising[i + 1] - rising[i]);
+        corners.push_back({rising[i] - ramp / 2, 0.0});
+        corners.push_back({rising[i] + ramp / 2, swing});
+        corners.push_back({fall - ramp / 2, swing});
+        corners.push_back({fall + ramp / 2, 0.0});
+    }
+    return corners;
+}
+
+// Reference crossings every 40 ns (25 MHz)
+std::vector<double> reference_times(double first, double end)
+{
+    std::vector<double> times;
+    for (double t = first; t < end + 40e-9; t += 40e-9)
+        times.push_back(t);
+    return times;
+}
+
+// Oscillator crossings for a frequency step at crossing n_step
+std::vector<double> stepped_times(double first, double f1, double f2, int n_step, double end)
+{
+    std::vector<double> times;
+    for (int i = 0;; ++i) {
+        const double t = i <= n_step ? first + i / f1 : first + n_step / f1 + (i - n_step) / f2;
+        times.push_back(t);
+        if (t > end)
+            return times;
+    }
+}
+
+double stepped_phase(double t, double first, double f1, double f2, int n_step)
+{
+    const double switch_time = first + n_step / f1;
+    return t <= switch_time ? (t - first) * f1 : n_step + (t - switch_time) * f2;
+}
+
+void write_table(const fs::path& path, const std::vector<std::string>& names,
+                 const std::vector<std::vector<double>>& rows, const std::string& first_line = "")
+{
+    std::ofstream out(path);
+    if (!first_line.empty())
+        out << first_line << "\n";
+    for (const auto& name : names) {
+        char field[64];
+        std::snprintf(field, sizeof field, " %-15s", name.c_str());
+        out << field;
+    }
+    out << "\n";
+    for (const auto& row : rows) {
+        for (double value : row) {
+            char field[64];
+            std::snprintf(field, sizeof field, "% .8e ", value);
+            out << field;
+        }
+        out << "\n";
+    }
+}
+
+// Committed loop case: a ring started at 12.3 ns stepping from 776 to 797 MHz
+const double case_first = 12.3e-9;
+const double case_f1 = 776e6;
+const double case_f2 = 797e6;
+const int case_step = 50;
+const double case_end = 135e-9;
+
+double case_current(double t)
+{
+    return -(2.0e-3 + 1.0e-3 * t / case_end);
+}
+
+void write_case(const fs::path& path)
+{
+    const auto osc = clock_corners(stepped_times(case_first, case_f1, case_f2, case_step, case_end),
+                                   0.5, 0.1e-9, 1.8);
+    const auto ref = clock_corners(reference_times(10.25e-9, case_end), 0.5, 0.5e-9, 1.8);
+
+    // Sample at every corner, repeating one breakpoint as ngspice does
+    std::vector<double> times{0.0, case_end};
+    for (const auto& corner : osc)
+        times.push_back(corner.first);
+    for (const auto& corner : ref)
+        times.push_back(corner.first);
+    std::sort(times.begin(), times.end());
+    times.erase(std::unique(times.begin(), times.end()), times.end());
+    auto breakpoint = std::find_if(times.begin(), times.end(), [](double t) { return t > 49.99e-9; });
+    times.insert(breakpoint, *breakpoint);
+
+    std::vector<std::vector<double>> rows;
+    for (double t : times)
+        if (t >= 0 && t <= case_end)
+            rows.push_back({t, corner_value(osc, t), corner_value(ref, t), 1.8, case_current(t)});
+    write_table(path, {"time", "v(osc)", "v(ref)", "v(vdd)", "i(vdd)"}, rows,
+                "# Written by tests/measure/test_measure.cpp (make -C model case), do not edit");
+}
+
+// Run the tool, collecting its figures
+struct Run {
+    int status = -1;
+    std::map<std::string, double> figures;
+    std::vector<std::string> stray;
+    std::string error;
+};
+
+Run run_tool(const std::string& tool, const std::string& arguments, const fs::path& folder)
+{
+    const fs::path out = folder / "tool.out";
+    const fs::path err = folder / "tool.err";
+    const std::string command =
+        "'" + tool + "' " + arguments + " > '" + out.string() + "' 2> '" + err.string() + "'";
+    Run run;
+    const int code = std::system(command.c_str());
+    run.status = WIFEXITED(code) ? WEXITSTATUS(code) : -1;
+
+    std::ifstream lines(out);
+    for (std::string line; std::getline(lines, line);) {
+        const auto equals = line.find(" = ");
+        if (equals == std::string::npos)
+            continue;
+        const std::string name = line.substr(0, equals);
+        if (name == "freq_err_pct" || name == "freq_mean_mhz" || name == "power_mw" ||
+            name == "ref_cycles")
+            run.figures[name] = std::atof(line.c_str() + equals + 3);
+        else
+            run.stray.push_back(line);
+    }
+    std::ifstream errors(err);
+    std::getline(errors, run.error, '\0');
+    return run;
+}
+
+std::vector<std::vector<std::string>> read_csv(const fs::path& path)
+{
+    std::vector<std::vector<std::string>> rows;
+    std::ifstream in(path);
+    for (std::string line; std::getline(in, line);) {
+        std::vector<std::string> fields;
+        std::istringstream parts(line);
+        for (std::string field; std::getline(parts, field, ',');)
+            fields.push_back(field);
+        rows.push_back(fields);
+    }
+    return rows;
+}
+
+void test_sine()
+{
+    std::cout << "sampled sine at 800 MHz\n";
+    const double f = 800e6;
+    const double offset = 0.3;
+    const double step = 0.0437e-9;
+    const auto ref_corners = clock_corners(reference_times(10.25e-9, 300e-9), 0.25, 0.5e-9, 1.8);
+    std::vector<double> t, osc, ref;
+    for (double time = 0; time <= 300e-9; time += step) {
+        t.push_back(time);
+        osc.push_back(0.9 + 0.9 * std::sin(2 * pi * (f * time + offset)));
+        ref.push_back(corner_value(ref_corners, time));
+    }
+
+    // Check edge times and direction
+    const auto rising = valtic::crossings(t, osc, 0.9, 0.1, Edge::rising);
+    const auto falling = valtic::crossings(t, osc, 0.9, 0.1, Edge::falling);
+    check(std::abs(rising.at(0) - (1 - offset) / f) < 1e-12, "first rising edge of the sine",
+          show(rising.at(0), (1 - offset) / f));
+    check(std::abs(falling.at(0) - (0.5 - offset) / f) < 1e-12, "first falling edge of the sine",
+          show(falling.at(0), (0.5 - offset) / f));
+    check(rising.size() == 240, "rising edge count of the sine", std::to_string(rising.size()));
+    const auto ref_edges = valtic::crossings(t, ref, 0.9, 0.18, Edge::rising);
+    check(ref_edges.size() == 8 && near(ref_edges[0], 10.25e-9, 1e-6) && near(ref_edges[7], 290.25e-9, 1e-6),
+          "reference rising edges");
+
+    // Check frequency per cycle and the mean
+    const auto frequency = valtic::cycle_frequencies(rising, ref_edges);
+    double worst = 0;
+    for (double value : frequency)
+        worst = std::max(worst, std::abs(value / f - 1));
+    check(frequency.size() == 7 && worst < 1e-4, "f(k) of the sine", "worst relative " + std::to_string(worst));
+    check_near(valtic::mean_frequency(rising, ref_edges, 4), f, 1e-4, "mean of the sine");
+    check_near(valtic::phase(rising, rising[5]), 5, 1e-12, "phase at an edge");
+}
+
+void test_step()
+{
+    std::cout << "square wave stepping from 800 to 760 MHz\n";
+    const double f1 = 800e6;
+    const double f2 = 760e6;
+    const int n_step = 100;
+    const double first = 0.61e-9;
+    const auto osc_corners = clock_corners(stepped_times(first, f1, f2, n_step, 300e-9), 0.5, 0.1e-9, 1.8);
+    const auto ref_corners = clock_corners(reference_times(10.25e-9, 300e-9), 0.5, 0.5e-9, 1.8);
+    std::vector<double> t, osc, ref;
+    for (double time = 0; time <= 300e-9; time += 0.013e-9) {
+        t.push_back(time);
+        osc.push_back(corner_value(osc_corners, time));
+        ref.push_back(corner_value(ref_corners, time));
+    }
+    const auto osc_edges = valtic::crossings(t, osc, 0.9, 0.18, Edge::rising);
+    const auto ref_edges = valtic::crossings(t, ref, 0.9, 0.18, Edge::rising);
+    const auto frequency = valtic::cycle_frequencies(osc_edges, ref_edges);
+
+    // Compare each cycle with the stepped phase
+    bool all = frequency.size() == ref_edges.size() - 1;
+    std::string detail;
+    for (std::size_t k = 0; all && k < frequency.size(); ++k) {
+        const double expected = (stepped_phase(ref_edges[k + 1], first, f1, f2, n_step) -
+                                 stepped_phase(ref_edges[k], first, f1, f2, n_step)) /
+                                (ref_edges[k + 1] - ref_edges[k]);
+        if (!near(frequency[k], expected, 1e-4)) {
+            all = false;
+            detail = "cycle " + std::to_string(k) + ": " + show(frequency[k], expected);
+        }
+    }
+    check(all, "f(k) across the step", detail);
+    check(near(frequency.at(1), f1, 1e-4) && !near(frequency.at(2), f1, 1e-3) &&
+              !near(frequency.at(2), f2, 1e-3) && near(frequency.at(3), f2, 1e-4),
+          "step shows in the cycle that holds it",
+          show(frequency.at(1), f1) + "; " + show(frequency.at(3), f2));
+    check_near(valtic::mean_frequency(osc_edges, ref_edges, 3), f2, 1e-4, "mean after the step");
+}
+
+void test_error()
+{
+    std::cout << "error against the target\n";
+    check_near(valtic::error_pct(808e6, 800e6), 1.0, 1e-12, "error above the target is positive");
+    check_near(valtic::error_pct(792e6, 800e6), -1.0, 1e-12, "error below the target is negative");
+}
+
+void test_hysteresis()
+{
+    std::cout << "noisy slow edges\n";
+    std::mt19937 random(1);
+    std::vector<double> t, up, down;
+    for (int j = 0; j <= 1000; ++j) {
+        const double noise = 0.05 * (2.0 * random() / 4294967295.0 - 1);
+        t.push_back(j * 0.1e-9);
+        up.push_back(1.8 * j / 1000.0 + noise);
+        down.push_back(1.8 - 1.8 * j / 1000.0 + noise);
+    }
+    const auto rising = valtic::crossings(t, up, 0.9, 0.2, Edge::rising);
+    check(rising.size() == 1 && std::abs(rising[0] - 50e-9) < 3e-9, "one rising crossing",
+          std::to_string(rising.size()) + " crossings");
+    const auto falling = valtic::crossings(t, down, 0.9, 0.2, Edge::falling);
+    check(falling.size() == 1 && std::abs(falling[0] - 50e-9) < 3e-9, "one falling crossing",
+          std::to_string(falling.size()) + " crossings");
+    check(valtic::crossings(t, down, 0.9, 0.2, Edge::rising).empty(), "no rising crossing on a falling edge");
+    check(valtic::crossings(t, up, 0.9, 0.0, Edge::rising).size() > 1, "noise gives chatter without hysteresis");
+}
+
+void test_extremes()
+{
+    std::cout << "worst of a set\n";
+    const std::vector<double> forward{0.3, -0.9, 0.5, 0.7};
+    const std::vector<double> backward(forward.rbegin(), forward.rend());
+    const auto a = valtic::extremes(forward);
+    const auto b = valtic::extremes(backward);
+    check(a.worst == -0.9 && b.worst == -0.9, "same worst in both orders");
+    check(a.worst_index == 1 && b.worst_index == 2, "worst index follows the order");
+    check(a.max == 0.7 && b.max == 0.7 && forward[a.max_index] == 0.7 && backward[b.max_index] == 0.7,
+          "maximum in both orders");
+    check(a.min == -0.9 && b.min == -0.9 && a.min_index == 1 && b.min_index == 2, "minimum in both orders");
+    check_throws([] { valtic::extremes({}); }, "empty", "empty set refused");
+}
+
+void test_power()
+{
+    std::cout << "average power\n";
+    const std::vector<double> t{0, 1e-9, 3e-9, 4e-9, 7e-9, 10e-9};
+    std::vector<double> v, drawn_negative, drawn_positive, ramp;
+    for (double time : t) {
+        v.push_back(1.8);
+        drawn_negative.push_back(-1e-3);
+        drawn_positive.push_back(1e-3);
+        ramp.push_back(-(1e-3 + 1e-3 * time / 10e-9));
+    }
+    using valtic::Drawn;
+    check_near(valtic::mean_power(t, v, drawn_negative, 2.5e-9, 7.5e-9, Drawn::negative), 1.8e-3, 1e-12,
+               "constant, ngspice sign");
+    check_near(valtic::mean_power(t, v, drawn_positive, 2.5e-9, 7.5e-9, Drawn::positive), 1.8e-3, 1e-12,
+               "constant, drawn current positive");
+    check_near(valtic::mean_power(t, v, drawn_negative, 2.5e-9, 7.5e-9, Drawn::positive), -1.8e-3, 1e-12,
+               "sign follows the caller");
+    check_near(valtic::mean_power(t, v, ramp, 2.5e-9, 7.5e-9, Drawn::negative), 1.8 * 1.5e-3, 1e-12,
+               "ramp over a window between samples");
+    check_near(valtic::mean_power(t, v, ramp, 0, 10e-9, Drawn::negative), 1.8 * 1.5e-3, 1e-12,
+               "ramp over the whole table");
+    check_throws([&] { valtic::mean_power(t, v, ramp, 5e-9, 11e-9, Drawn::negative); }, "outside",
+                 "window past the table refused");
+}
+
+void test_bad_input(const fs::path& folder)
+{
+    std::cout << "bad input\n";
+    const std::string header = " time            v(osc)          v(ref)\n";
+    auto table_with = [&](const std::string& name, const std::string& body) {
+        const fs::path path = folder / name;
+        std::ofstream(path) << body;
+        return path.string();
+    };
+
+    check_throws([&] { valtic::read_wrdata((folder / "absent.txt").string()); }, "cannot open",
+                 "missing file");
+    const auto empty = table_with("empty.txt", "");
+    check_throws([&] { valtic::read_wrdata(empty); }, "empty file", "empty file");
+    const auto bare = table_with("bare.txt", header);
+    check_throws([&] { valtic::read_wrdata(bare); }, "no data rows", "header without rows");
+    const auto nameless = table_with("nameless.txt", " 0.0 1.0 2.0\n 1.0 1.0 2.0\n");
+    check_throws([&] { valtic::read_wrdata(nameless); }, "wr_vecnames", "table without names");
+    const auto repeated = table_with("repeated.txt", " time v(osc) time v(ref)\n 0 1 0 2\n");
+    check_throws([&] { valtic::read_wrdata(repeated); }, "wr_singlescale", "repeated time column");
+    const auto garbled = table_with("garbled.txt", header + " 0.0 1.0 2.0\n 1.0e-9 0.5x 2.0\n");
+    check_throws([&] { valtic::read_wrdata(garbled); }, ":3: unparsable number '0.5x'", "garbled row");
+    const auto short_row = table_with("short.txt", header + " 0.0 1.0 2.0\n 1.0e-9 0.5\n");
+    check_throws([&] { valtic::read_wrdata(short_row); }, "2 fields, 3 expected", "wrong field count");
+    const auto backward = table_with("backward.txt", header + " 0.0 1 2\n 2e-9 1 2\n 1e-9 1 2\n");
+    check_throws([&] { valtic::read_wrdata(backward); }, "time decreases", "decreasing time");
+
+    // Accept a repeated breakpoint and find columns by name
+    const auto repeat = table_with("repeat.txt", header + " 0.0 1 2\n 1e-9 1 2\n 1e-9 1 2\n 2e-9 3 4\n");
+    try {
+        const auto table = valtic::read_wrdata(repeat);
+        check(table.time().size() == 4 && table.column("v(ref)").back() == 4, "repeated time point accepted");
+        check_throws([&] { table.column("v(out)"); }, "no column v(out)", "missing column");
+    } catch (const std::exception& error) {
+        check(false, "repeated time point accepted", error.what());
+    }
+
+    // Refuse cycles outside the oscillator's edges
+    const std::vector<double> osc{1e-9, 2e-9, 3e-9, 4e-9};
+    check_throws([&] { valtic::cycle_frequencies(osc, {0.5e-9, 2.5e-9}); }, "outside",
+                 "reference edge before the oscillator");
+    check_throws([&] { valtic::cycle_frequencies(osc, {2.5e-9, 4.5e-9}); }, "outside",
+                 "reference edge after the oscillator");
+    check_throws([&] { valtic::mean_frequency(osc, {1.5e-9, 2.5e-9, 3.5e-9}, 3); }, "4 needed",
+                 "too few reference edges");
+    check_throws([&] { valtic::mean_frequency({1e-9, 4e-9}, {2e-9, 3e-9}, 1); }, "no oscillator edge",
+                 "window without an oscillator edge");
+}
+
+void test_tool_sine(const std::string& tool, const fs::path& folder)
+{
+    std::cout << "tool on a written sine table\n";
+    const double f = 804e6;
+    const auto ref_corners = clock_corners(reference_times(3.25e-9, 205e-9), 0.5, 0.5e-9, 1.8);
+    std::vector<std::vector<double>> rows;
+    for (double time = 0; time <= 205e-9; time += 0.05e-9)
+        rows.push_back({time, 0.9 + 0.9 * std::sin(2 * pi * (f * time + 0.1)), corner_value(ref_corners, time),
+                        1.8, -2.5e-3});
+    const fs::path wave = folder / "sine.txt";
+    write_table(wave, {"time", "v(clk)", "v(ref)", "v(vdd)", "i(vdd)"}, rows);
+    const fs::path fk = folder / "sine_fk.csv";
+    const std::string columns = " --osc 'v(clk)' --ref 'v(ref)' --supply-v 'v(vdd)' --supply-i 'i(vdd)'";
+
+    auto run = run_tool(tool, "loop --wave '" + wave.string() + "'" + columns +
+                                        " --target-mhz 800 --last 4 --fk '" + fk.string() + "'", folder);
+    check(run.status == 0, "tool exits cleanly", run.error);
+    check(run.figures.size() == 4 && run.stray.empty(), "tool prints exactly its four figures");
+    check_near(run.figures["freq_mean_mhz"], 804, 1e-4, "tool mean frequency");
+    check_near(run.figures["freq_err_pct"], 0.5, 1e-3, "tool error above the target");
+    check_near(run.figures["power_mw"], 4.5, 1e-6, "tool power");
+    check(run.figures["ref_cycles"] == 5, "tool reference cycles");
+    const auto csv = read_csv(fk);
+    check(csv.size() == 6 && csv[0] == std::vector<std::string>{"k", "t_start_ns", "f_mhz"} &&
+              csv[1].at(0) == "0" && near(std::atof(csv[1].at(1).c_str()), 3.25, 1e-6) &&
+              near(std::atof(csv[5].at(2).c_str()), 804, 1e-4),
+          "tool f(k) file");
+
+    // Refuse bad requests
+    auto refused = [&](const std::string& arguments, const std::string& words, const std::string& name) {
+        const auto bad = run_tool(tool, arguments, folder);
+        check(bad.status != 0 && bad.figures.empty() && bad.error.find(words) != std::string::npos, name,
+              bad.error);
+    };
+    const std::string good = "loop --wave '" + wave.string() + "'" + columns + " --target-mhz 800";
+    refused(good + " --last 32", "33 needed", "tool refuses too few reference edges");
+    refused("loop --wave '" + (folder / "absent.txt").string() + "'" + columns + " --target-mhz 800 --last 4",
+            "cannot open", "tool refuses a missing file");
+    refused(good + " --last 4 --osc 'v(out)'", "no column v(out)", "tool refuses a missing column");
+    refused(good + " --last 4 --drawn-current positive", "negative", "tool refuses a reversed current");
+    refused(good + " --last 4 --threshold-osc 2.5", "oscillator edges", "tool refuses a still oscillator");
+    refused("loop --wave '" + wave.string() + "' --target-mhz 800 --last 4", "missing option",
+            "tool refuses a missing option");
+}
+
+void test_tool_case(const std::string& tool, const fs::path& cases, const fs::path& folder)
+{
+    std::cout << "tool on the committed loop case\n";
+    const fs::path wave = cases / "loop_case.txt";
+    const fs::path fk = folder / "case_fk.csv";
+    auto run = run_tool(tool, "loop --wave '" + wave.string() +
+                                        "' --osc 'v(osc)' --ref 'v(ref)' --supply-v 'v(vdd)' --supply-i 'i(vdd)'"
+                                        " --target-mhz 800 --last 2 --fk '" + fk.string() + "'", folder);
+    check(run.status == 0, "case exits cleanly", run.error);
+
+    // Expect the reference edge at 10.25 ns, before the ring starts, to be left out
+    auto phase = [](double t) { return stepped_phase(t, case_first, case_f1, case_f2, case_step); };
+    const double mean = (phase(130.25e-9) - phase(50.25e-9)) / 80e-9;
+    const double first_cycle = (phase(90.25e-9) - phase(50.25e-9)) / 40e-9;
+    const double power = 1.8 * -case_current((50.25e-9 + 130.25e-9) / 2);
+    check_near(run.figures["freq_mean_mhz"], mean * 1e-6, 1e-6, "case mean frequency");
+    check_near(run.figures["freq_err_pct"], 100 * (800e6 - mean) / 800e6, 1e-4, "case error below the target");
+    check_near(run.figures["power_mw"], power * 1e3, 1e-6, "case power over the last cycles");
+    check(run.figures["ref_cycles"] == 2, "case reference cycles");
+    const auto csv = read_csv(fk);
+    check(csv.size() == 3 && csv[1].at(0) == "1" && csv[2].at(0) == "2" &&
+              near(std::atof(csv[1].at(1).c_str()), 50.25, 1e-6) &&
+              near(std::atof(csv[1].at(2).c_str()), first_cycle * 1e-6, 1e-6) &&
+              near(std::atof(csv[2].at(2).c_str()), case_f2 * 1e-6, 1e-6),
+          "case f(k) file");
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc == 3 && std::string(argv[1]) == "--write-case") {
+        write_case(argv[2]);
+        std::cout << "wrote " << argv[2] << "\n";
+        return 0;
+    }
+    if (argc != 3) {
+        std::cerr << "usage: test_measure TOOL CASE_FOLDER\n       test_measure --write-case FILE\n";
+        return 2;
+    }
+
+    // Work in a fresh temporary folder
+    std::string pattern = (fs::temp_directory_path() / "valtic_measure_XXXXXX").string();
+    if (!mkdtemp(pattern.data())) {
+        std::cerr << "cannot make a temporary folder\n";
+        return 2;
+    }
+    const fs::path folder = pattern;
+
+    const std::vector<std::function<void()>> groups{
+        test_sine, test_step, test_error, test_hysteresis, test_extremes, test_power,
+        [&] { test_bad_input(folder); },
+        [&] { test_tool_sine(argv[1], folder); },
+        [&] { test_tool_case(argv[1], argv[2], folder); }};
+    for (const auto& group : groups) {
+        try {
+            group();
+        } catch (const std::exception& error) {
+            check(false, "group ran to its end", error.what());
+        }
+    }
+
+    fs::remove_all(folder);
+    std::cout << passed << " passed, " << failed << " failed\n";
+    return failed == 0 ? 0 : 1;
+}

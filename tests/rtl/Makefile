@@ -1,0 +1,50 @@
+# Logic testbenches
+
+ROOT      := $(abspath ../..)
+BUILD     ?= $(ROOT)/build/rtl
+RTL       := $(wildcard $(ROOT)/rtl/*.sv)
+BENCHES   := detector_tb integrator_tb lock_tb registers_tb loop_tb
+VERILATOR ?= verilator
+YOSYS     ?= yosys
+FLAGS     := --binary --timing -j 1 -Wno-ZERODLY
+
+.PHONY: all lint synth test
+
+all: lint synth test
+
+# Lint the logic with every warning
+lint:
+	@echo "Linting rtl"
+	$(VERILATOR) --lint-only -Wall --top-module valtic_ctrl $(RTL)
+
+# Check that Yosys reads and maps the logic
+synth:
+	@mkdir -p $(BUILD)
+	@echo "Synthesising valtic_ctrl with Yosys"
+	@$(YOSYS) -p "read_slang $(RTL); synth -top valtic_ctrl; stat" > $(BUILD)/yosys.log 2>&1 \
+	  || { tail -20 $(BUILD)/yosys.log; exit 1; }
+	@awk '/=== valtic_ctrl ===/ { top = 1 } top && / cells$$/ { print "Yosys generic cells:", $$1; exit }' $(BUILD)/yosys.log
+
+# Build one testbench
+$(BUILD)/%/bench: %.sv bench_exit.cpp $(RTL)
+	@mkdir -p $(BUILD)/$*
+	$(VERILATOR) $(FLAGS) --top-module $* -Mdir $(BUILD)/$* -o bench $< bench_exit.cpp $(RTL) > $(BUILD)/$*/build.log 2>&1 \
+	  || { cat $(BUILD)/$*/build.log; exit 1; }
+
+# Run every testbench and sum the counts
+test: $(BENCHES:%=$(BUILD)/%/bench)
+	@passed=0; failed=0; status=0; \
+	for bench in $(BENCHES); do \
+	  echo "Running $$bench"; \
+	  { $(BUILD)/$$bench/bench; echo $$? > $(BUILD)/$$bench/status; } | tee $(BUILD)/$$bench/run.log; \
+	  [ "$$(cat $(BUILD)/$$bench/status)" = 0 ] || status=1; \
+	  last=$$(tail -n 1 $(BUILD)/$$bench/run.log); \
+	  case "$$last" in \
+	    *" passed, "*" failed") \
+	      passed=$$((passed + $$(echo "$$last" | awk '{print $$1}'))); \
+	      failed=$$((failed + $$(echo "$$last" | awk '{print $$3}'))) ;; \
+	    *) echo "$$bench ended without its counts"; failed=$$((failed + 1)); status=1 ;; \
+	  esac; \
+	done; \
+	echo "$$passed passed, $$failed failed"; \
+	exit $$status

@@ -1,0 +1,174 @@
+// Closed-loop testbench around a behavioural ring
+
+`timescale 1ps / 1fs
+
+module loop_tb;
+
+  import "DPI-C" function void bench_exit(input int code);
+
+  localparam realtime REF_PERIOD = 40000.0;
+
+  int passed = 0;
+  int failed = 0;
+
+  logic        clk_ref = 1'b0;
+  logic        rst_n = 1'b0;
+  logic [3:0]  j = 4'b0000;
+  logic [4:0]  reg_addr = '0;
+  logic [15:0] reg_wdata = '0;
+  logic        reg_we = 1'b0;
+  logic [15:0] reg_rdata;
+  logic [3:0]  band;
+  logic [5:0]  fine;
+  logic        mode, en, clk_en, lock, lol, cal_fail;
+
+  logic        osc = 1'b0;
+  int          osc_cycles = 0;
+  real         frequency_mhz;
+
+  initial forever #(REF_PERIOD / 2) clk_ref = ~clk_ref;
+
+  // Ring at 300 MHz plus 63 MHz a band and 1.4 MHz a fine code
+  assign frequency_mhz = 300.0 + 63.0 * real'(band) + 1.4 * real'(fine);
+
+  initial forever begin
+    wait (en);
+    #(1.0e6 / frequency_mhz / 2.0) osc = 1'b1;
+    #(1.0e6 / frequency_mhz / 2.0) osc = 1'b0;
+  end
+
+  // Johnson divide-by-8 reset with the logic
+  always @(posedge osc or negedge rst_n)
+    if (!rst_n)
+      j <= 4'b0000;
+    else
+      j <= {j[2:0], ~j[3]};
+
+  always @(posedge osc)
+    osc_cycles <= osc_cycles + 1;
+
+  valtic_ctrl dut (.*);
+
+  task automatic check(input bit ok, input string what);
+    if (ok)
+      passed++;
+    else begin
+      failed++;
+      $display("FAIL %s", what);
+    end
+  endtask
+
+  task automatic write_register(input int address, input int data);
+    @(negedge clk_ref);
+    reg_addr  = 5'(address);
+    reg_wdata = 16'(data);
+    reg_we    = 1'b1;
+    @(negedge clk_ref);
+    reg_we    = 1'b0;
+  endtask
+
+  function automatic int code_word(input int code_band, input real code_fine);
+    return (1 << 15) | (code_band << 10) | int'(code_fine * 16.0);
+  endfunction
+
+  // Wait for lock and return the cycles taken
+  task automatic wait_lock(input int limit, output int cycles);
+    cycles = 0;
+    while (!lock && cycles < limit) begin
+      @(negedge clk_ref);
+      cycles++;
+    end
+  endtask
+
+  // Count oscillator cycles over a number of reference cycles
+  task automatic measure(input int cycles, output int count);
+    int start;
+    @(posedge clk_ref);
+    start = osc_cycles;
+    repeat (cycles) @(posedge clk_ref);
+    count = osc_cycles - start;
+  endtask
+
+  initial begin
+    int cycles, count, fine_before, worst_step;
+    bit clock_early;
+
+    $display("Closed loop");
+    repeat (2) @(negedge clk_ref);
+    rst_n = 1'b1;
+    repeat (3) @(negedge clk_ref);
+
+    // Cold start from a code 3% slow at N = 32
+    $display("Start at N = 32 from band 7, fine 25");
+    write_register('h11, code_word(7, 25.0));
+    write_register('h00, 'h0003);
+    clock_early = 1'b0;
+    cycles = 0;
+    while (!lock && cycles < 200) begin
+      @(negedge clk_ref);
+      if (clk_en && !lock)
+        clock_early = 1'b1;
+      cycles++;
+    end
+    $display("lock after %0d reference cycles at band %0d, fine %0d", cycles, band, fine);
+    check(lock && cycles < 60, $sformatf("N 32: lock after %0d cycles", cycles));
+    check(!clock_early, "clk_en before lock");
+    check(clk_en, "clk_en low in lock");
+    repeat (64) @(negedge clk_ref);
+    measure(200, count);
+    $display("N 32 tracking: %0d cycles in 200 reference cycles, fine %0d", count, fine);
+    check(count >= 32 * 200 - 2 && count <= 32 * 200 + 2, $sformatf("N 32: %0d cycles in 200", count));
+
+    // Relock to N = 20 from its stored code with lock held
+    $display("Level change to N = 20 from band 3, fine 8");
+    write_register('h09, 20);
+    write_register('h13, code_word(3, 8.0));
+    write_register('h00, 'h0007);
+    @(negedge clk_ref);
+    check(band == 3 && fine == 8, $sformatf("relock load: band %0d, fine %0d", band, fine));
+    worst_step = 0;
+    fine_before = 8;
+    repeat (8) begin
+      @(negedge clk_ref);
+      if ((int'(fine) - fine_before) > worst_step) worst_step = int'(fine) - fine_before;
+      if ((fine_before - int'(fine)) > worst_step) worst_step = fine_before - int'(fine);
+    end
+    check(worst_step <= 1, $sformatf("stale counts moved fine by %0d after the load", worst_step));
+    check(lock && clk_en, "lock dropped on a relock from a valid code");
+    repeat (64) @(negedge clk_ref);
+    measure(200, count);
+    $display("N 20 tracking: %0d cycles in 200 reference cycles, fine %0d", count, fine);
+    check(count >= 20 * 200 - 2 && count <= 20 * 200 + 2, $sformatf("N 20: %0d cycles in 200", count));
+
+    // Odd N, where the sample phase walks across both counter edges
+    $display("Level change to N = 17 from band 1, fine 40");
+    write_register('h0A, 17);
+    write_register('h15, code_word(1, 40.0));
+    write_register('h00, 'h000B);
+    repeat (100) @(negedge clk_ref);
+    measure(1000, count);
+    $display("N 17 tracking: %0d cycles in 1000 reference cycles, fine %0d", count, fine);
+    check(count >= 17 * 1000 - 2 && count <= 17 * 1000 + 2, $sformatf("N 17: %0d cycles in 1000", count));
+    check(lock, "N 17: lock lost");
+
+    // Level without a code waits with the clock gated
+    $display("Level change to a level without a code");
+    write_register('h00, 'h000F);
+    @(negedge clk_ref);
+    check(!lock && !clk_en && en, "waiting level: lock or clk_en high, or en low");
+    fine_before = int'(fine);
+    repeat (20) @(negedge clk_ref);
+    check(int'(fine) == fine_before, "fine moved while waiting for a code");
+
+    // Disable stops the ring and holds the codes
+    $display("Disable");
+    write_register('h00, 'h000E);
+    @(negedge clk_ref);
+    check(!en && !clk_en && !lock, "outputs with enable low");
+    check(int'(fine) == fine_before, "fine moved on disable");
+
+    $display("%0d passed, %0d failed", passed, failed);
+    bench_exit(failed != 0 ? 1 : 0);
+  end
+
+endmodule

@@ -1,0 +1,65 @@
+# Measurement code
+
+The benches and the model measure waveforms with one small library, `model/measure.hpp` in namespace `valtic`. It reads the tables that ngspice writes with `wrdata`, finds interpolated threshold crossings, and turns the oscillator's rising edges into a frequency for every reference cycle. The command-line tool `model/valtic_measure` applies it to a transistor loop run and prints the figures that the `lock` rows read.
+
+## Building and testing
+
+You build the tool with `make -C model` and run the tests with `make -C model test`. The tool is written to `model/valtic_measure`, and the objects and the test program go under `build/model/`. The tests print one line for every check and end with a line such as `60 passed, 0 failed`. The exit status is non-zero if any check failed.
+
+## Writing the table
+
+The bench must set both options before `wrdata`, so the file holds one time column followed by one column for every vector, with a header line of names:
+
+```
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt v(clk_out) v(ref) v(vdd) i(vdd)
+```
+
+The reader refuses a missing or empty file, a table without names, a repeated column (the sign of a missing `wr_singlescale`), a row with the wrong number of fields, a field that is not a finite number, and time that decreases. A time point written twice, as ngspice does at a breakpoint, is accepted. Lines that start with `#` ahead of the header are skipped, so a generated case can say where it comes from. Every error names the file and the line.
+
+## Measuring a loop run
+
+```
+valtic_measure loop --wave loop.txt --osc 'v(clk_out)' --ref 'v(ref)' \
+    --supply-v 'v(vdd)' --supply-i 'i(vdd)' --target-mhz 800 --last 32 --fk fk.csv
+```
+
+| Option | Meaning | Default |
+|---|---|---|
+| `--wave` | wrdata table | required |
+| `--osc`, `--ref` | oscillator and reference columns | required |
+| `--supply-v`, `--supply-i` | supply voltage and supply current columns | required |
+| `--target-mhz` | target frequency in MHz | required |
+| `--last` | number of reference cycles averaged at the end of the run | required |
+| `--threshold-osc`, `--threshold-ref` | crossing threshold in V | half the column's maximum |
+| `--hysteresis-osc`, `--hysteresis-ref` | full hysteresis band in V | a tenth of the column's swing |
+| `--drawn-current` | sign of the drawn current in the table, `negative` or `positive` | `negative` (ngspice's branch current) |
+| `--fk` | CSV of f(k) with columns `k`, `t_start_ns`, `f_mhz` | not written |
+
+The tool prints progress in words and these figures on standard output:
+
+| Figure | Value |
+|---|---|
+| `freq_err_pct` | 100 \|f_mean - f_target\| / f_target |
+| `freq_mean_mhz` | mean frequency over the last M reference cycles |
+| `power_mw` | mean supply power over the same cycles |
+| `ref_cycles` | number of reference cycles measured |
+
+Any error ends the tool with a message on standard error and a non-zero status. This includes fewer than M + 1 usable reference edges, fewer than two oscillator edges, a window of M cycles without an oscillator edge, and a supply power that comes out negative (usually a wrong `--drawn-current`).
+
+## Equations
+
+The oscillator's phase is its count of rising edges, interpolated linearly between them. For reference edges t_k and t_k+1 the cycle's frequency is
+
+f(k) = (phase(t_k+1) - phase(t_k)) / (t_k+1 - t_k)
+
+and the mean over the last M cycles is the phase difference across the whole window divided by its length. A reference edge before the oscillator's first edge or after its last one has no measured phase. The library refuses it, and the tool leaves such edges out before it measures. The index k still counts from the first reference edge in the table, so the rows of `--fk` keep their place when the ring starts late.
+
+A rising edge is armed when the signal falls below the threshold minus half the hysteresis, and it counts when the signal reaches the threshold plus half the hysteresis. Its time is the first interpolated crossing of the threshold itself after arming, so noise near the threshold gives one edge without moving it to the band's edge. Falling edges mirror this.
+
+Power is the trapezoidal mean of v i over the window, with the end segments cut at the window by linear interpolation. `error_pct` keeps its sign (positive above the target), and the tool prints its magnitude. `extremes` returns the value of largest magnitude with its index, and the maximum and minimum with theirs. The first of equal values wins.
+
+## Test case
+
+`tests/cases/measure/loop_case.txt` is a 400-row table in ngspice's format, written by the test program itself with `make -C model case`. It holds a ring that starts at 12.3 ns, after the first reference edge, and steps from 776 MHz to 797 MHz in the middle of a reference cycle, with a supply current that ramps over the run. Its expected figures follow from the same law in the test, so you must rewrite the file whenever you change that law.
