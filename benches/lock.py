@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path.cwd()
 BENCH = ROOT / "benches" / "lock"
-COSIM = ROOT / "build" / "cosim" / "lock_ctrl.so"
+COSIM = ROOT / "build" / "vlng" / "lock_ctrl.so"
 MEASURE = ROOT / "model" / "valtic_measure"
 
 TARGET_MHZ = 800.0
@@ -20,6 +20,10 @@ REF_MHZ = 25.0
 PRESET_ERROR = 0.03
 MEASURE_CYCLES = 32
 LOOP_CYCLES = 84
+SETTLE_NS = 110.0
+SEGMENT_NS = 24.0
+POINT_SETTLE_NS = 6.0
+PERIODS = 4
 
 
 def fail(message):
@@ -50,6 +54,8 @@ def write_deck(run, name, body, params):
     """Prepend the corner, the cells and the analog top to a deck body."""
     lines = [f"VALTIC {name}",
              f".include {os.environ['SIGNOFF_HEADER']}",
+             "* Bin the kit devices on finger width",
+             ".option wnflag=1",
              f".include {os.environ['SIGNOFF_NETLIST']}",
              f".include {kit_cells()}",
              f".include {ROOT / 'ip' / 'valtic_analog.sp'}"]
@@ -80,25 +86,33 @@ def code_bits(band, fine):
     return bits
 
 
-def tuning_points(run, vdd, points, name):
-    """Measure the ring's frequency at static codes, adaptive mode."""
+def tuning_points(run, vdd, points, mode):
+    """Measure the ring's frequency at a list of codes, one segment each."""
+    sources = []
+    for name in code_bits(0, 0):
+        levels = [code_bits(*point)[name] * vdd for point in points]
+        knots = [f"0 {levels[0]}"]
+        for index in range(1, len(points)):
+            edge = SETTLE_NS + index * SEGMENT_NS
+            knots.append(f"{edge:.1f}n {levels[index - 1]} {edge + 0.1:.1f}n {levels[index]}")
+        sources.append(f"v{name} s{name} 0 pwl({' '.join(knots)})")
     control = []
-    for band, fine in points:
-        control.append(f"* band {band} fine {fine}")
-        for bit_name, bit in code_bits(band, fine).items():
-            control.append(f"alter v{bit_name} dc = {bit * vdd}")
-        control += ["tran 20p 260n 0 20p",
-                    "meas tran span trig v(xip.clk_div) val=0.9 td=120n rise=1"
-                    " targ v(xip.clk_div) val=0.9 td=120n rise=41",
-                    "let freq = 40 / span / 1e6",
-                    f"echo tuning point {band} {fine} $&freq",
-                    "destroy all"]
-    deck = write_deck(run, name, "tune.sp", {})
-    deck.write_text(deck.read_text().replace("* POINTS", "\n".join(control)))
+    for index, (band, fine) in enumerate(points):
+        start = SETTLE_NS + index * SEGMENT_NS + POINT_SETTLE_NS
+        control += [f"meas tran span{index} trig v(xip.clk_div) val={vdd / 2} td={start:.1f}n rise=1"
+                    f" targ v(xip.clk_div) val={vdd / 2} td={start:.1f}n rise={PERIODS + 1}",
+                    f"echo tuning point {band} {fine} $&span{index}"]
+    stop = SETTLE_NS + len(points) * SEGMENT_NS
+    control = ["tran 20p %.1fn 0 20p" % stop] + control + ["rusage totcputime"]
+    name = f"tune_{'adaptive' if mode else 'fallback'}"
+    deck = write_deck(run, name, "tune.sp", {"mode": mode})
+    text = deck.read_text().replace("* CODES", "\n".join(sources))
+    deck.write_text(text.replace("* MEASURES", "\n".join(control)))
+    print(f"measuring {len(points)} tuning points in {stop:.0f} ns of transient")
     text, cpu = ngspice(run, deck, f"{name}.log")
     found = {}
-    for band, fine, freq in re.findall(r"^tuning point (\d+) (\d+) ([-+0-9.eE]+)", text, re.M):
-        found[(int(band), int(fine))] = float(freq)
+    for band, fine, span in re.findall(r"^tuning point (\d+) (\d+) ([-+0-9.eE]+)", text, re.M):
+        found[(int(band), int(fine))] = PERIODS / float(span) / 1e6
     missing = [point for point in points if point not in found]
     if missing:
         fail(f"tuning points gave no frequency: {missing}")
@@ -107,33 +121,36 @@ def tuning_points(run, vdd, points, name):
 
 def choose_preset(run, vdd):
     """Find the band that holds 800 MHz best and a fine code 3% away from it."""
-    coarse, cpu = tuning_points(run, vdd, [(band, 32) for band in range(16)], "tune_bands")
-    band = min(range(16), key=lambda b: abs(coarse[(b, 32)] - TARGET_MHZ))
-    fine_points = [(band, fine) for fine in (0, 16, 48, 63)]
-    detail, more = tuning_points(run, vdd, fine_points, "tune_fine")
-    detail[(band, 32)] = coarse[(band, 32)]
-    curve = sorted((fine, freq) for (b, fine), freq in detail.items() if b == band)
-    for fine, freq in curve:
-        print(f"tuning at band {band} fine {fine}: {freq:.1f} MHz")
-    low, high = curve[0][1], curve[-1][1]
-    if not low <= TARGET_MHZ <= high:
-        fail(f"band {band} spans {low:.1f} to {high:.1f} MHz and misses {TARGET_MHZ} MHz")
-    gain = (high - low) / 63
+    points = [(band, fine) for band in range(16) for fine in (0, 63)]
+    table, cpu = tuning_points(run, vdd, points, 1)
+    for band in range(16):
+        print(f"band {band}: {table[(band, 0)]:.1f} to {table[(band, 63)]:.1f} MHz")
+    inside = [band for band in range(16) if table[(band, 0)] <= TARGET_MHZ <= table[(band, 63)]]
+    if not inside:
+        fail(f"no band holds {TARGET_MHZ} MHz at this corner")
+
+    # Prefer the band where 800 MHz sits nearest mid-span
+    def centring(band):
+        low, high = table[(band, 0)], table[(band, 63)]
+        return abs((TARGET_MHZ - low) / (high - low) - 0.5)
+    band = min(inside, key=centring)
+    curve = [(0, table[(band, 0)]), (63, table[(band, 63)])]
+    gain = (curve[1][1] - curve[0][1]) / 63
     lock_code = interpolate_code(curve, TARGET_MHZ)
 
     # Start below lock where there is room, else above
     below = interpolate_code(curve, TARGET_MHZ * (1 - PRESET_ERROR))
     above = interpolate_code(curve, TARGET_MHZ * (1 + PRESET_ERROR))
-    if below is not None and below >= 1:
-        preset = int(below) - 1
-    elif above is not None and above <= 62:
+    if below is not None and below >= 2:
+        preset = int(below) - 2
+    elif above is not None and above <= 61:
         preset = int(above) + 2
     else:
         fail(f"no fine code lies {PRESET_ERROR:.0%} from lock in band {band}")
     preset_freq = interpolate_freq(curve, preset)
     print(f"lock expected at band {band} fine {lock_code:.1f}, gain {gain:.2f} MHz per code")
     print(f"preset band {band} fine {preset}, about {preset_freq:.1f} MHz")
-    return band, preset, gain, preset_freq, cpu + more
+    return band, preset, gain, preset_freq, cpu
 
 
 def interpolate_code(curve, freq):

@@ -36,6 +36,7 @@ kit=$PDK_ROOT/sky130A/libs.tech/combined
   echo ".include $kit/rescap/$rescap.spice"
   echo ".include $kit/rescap/${rescap}__lin.spice"
   echo ".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+  echo ".option wnflag=1"
   echo ".temp $temp"
   echo ".param vdd=$vdd"
 } > "$run/header.spice"

@@ -1,24 +1,15 @@
-* Ring-and-bias tuning points, adaptive bias, codes from kit drivers
+* Ring-and-bias tuning points, codes from kit drivers
 
 * Supplies
 vip vdd_ip 0 {vdd}
 vdig vdd_dig 0 {vdd}
 
-* Static codes
-vb3 sb3 0 0
-vb2 sb2 0 0
-vb1 sb1 0 0
-vb0 sb0 0 0
-vf5 sf5 0 0
-vf4 sf4 0 0
-vf3 sf3 0 0
-vf2 sf2 0 0
-vf1 sf1 0 0
-vf0 sf0 0 0
-vmode smode 0 {vdd}
-ven sen 0 pulse(0 {vdd} 2n 100p 100p 1 2)
+* Codes, one segment a point
+* CODES
+vmode smode 0 {mode*vdd}
+ven sen 0 pwl(0 0 2n 0 2.1n {vdd})
 vclken sclken 0 {vdd}
-vrst srst 0 pulse(0 {vdd} 1n 100p 100p 1 2)
+vrst srst 0 pwl(0 0 1n 0 1.1n {vdd})
 
 * Kit drivers
 xdb3 sb3 0 0 vdd_dig vdd_dig band3 sky130_fd_sc_hd__buf_2
@@ -49,6 +40,6 @@ xj0 j0 0 0 vdd_dig vdd_dig nj0 sky130_fd_sc_hd__inv_1
 .option method=trap
 .control
 set num_threads=1
-* POINTS
+* MEASURES
 .endc
 .end

@@ -1,0 +1,70 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix, and names the bench or
+test that showed it. Open items stay here until they are fixed, and stand in
+``signoff/pending`` where a row depends on them.
+
+Kit devices with fingers stop ngspice
+-------------------------------------
+
+The ring core's fine sources (``pfet_01v8``, W = 1.68 um, nf = 4, L = 2 um)
+stopped the run with a negative mobility at tt, and multi-finger band sources
+carried about 8% more than their single-finger reference. ngspice picked the
+model bin of a multi-finger device by its total width and evaluated it at the
+finger width. Every deck now sets ``.option wnflag=1``, so devices are binned
+on the finger width: the block bench runner (``benches/run_deck.sh``) writes it
+into its header and the lock bench into each of its decks. Seen in
+``benches/ring_tb.sp`` and ``benches/bias_tb.sp`` at tt.
+
+Ring falls into common-mode states at start-up
+----------------------------------------------
+
+With the latch of ``dd_cell`` at or below the width of the secondary pair, as
+in the reference design, the tail-less ring settled into common-mode or
+half-latched states at low ``itune`` instead of oscillating differentially. The
+latch is now twice the width of the secondary pair, and every sweep point of
+``benches/ring_tb.sp`` starts cleanly from the rising edge of ``en``.
+
+Standard-threshold ring leaves the band sources no headroom
+------------------------------------------------------------
+
+With standard-threshold devices the top code needed 1.37 V or more on
+``itune``, which left the band sources too little headroom at 1.71 V. Every
+ring device now has a low threshold, and ``itune`` stays between 0.67 and
+1.27 V over the sweep at every corner (``benches/ring_check_tb.sp``).
+
+Adaptive bias too sensitive to the supply
+-----------------------------------------
+
+The first form of ``bias_adp``, a resistor from ``vad`` to ground under a PMOS
+diode, gave a band current change of 12 to 13% for 90 mV, above the 5 to 10%
+that keeps the band overlap. The diode drops about 1.2 V, so the resistor saw
+only 0.6 V. The resistor now feeds an NMOS diode from the supply, and a 4:1
+NMOS mirror draws the current out of the PMOS diode at ``vad``. The change is
+7.9 to 8.1% at every corner (``benches/bias_tb.sp``).
+
+Open: fallback bias dips for a supply step
+------------------------------------------
+
+In fallback mode the band current dips by about 1.9% at 2 to 4 ns after a
+90 mV supply step (2.6% at the bench's load) and recovers over tens of
+nanoseconds, while the settled change is 0.2%. ``vcg`` lags the supply
+because of its capacitance to ground, and the cascode bias of ``bias_cgm``
+recovers slowly. The fine current also falls 1.7% because neither the unit at
+``vcg`` that feeds it nor its NMOS mirror is cascoded. The fallback droop row
+allows 2% of frequency, so this is marginal. The droop bench is not written
+yet (``benches/bias_tb.sp``, every corner).
+
+Open: ring frequency is a weak function of the injected current
+---------------------------------------------------------------
+
+The ring's frequency rises as about the 0.6 power of the injected current,
+because ``itune`` is both the pull-up source and the swing. The fine step is
+therefore large in the low bands and small in the high ones. The fine LSB of
+band 0 is 1.0% of its frequency at tt (budget 0.45%), the fine gain near
+800 MHz is 2.13 MHz per code at ff_cold (budget 1.8), and the least band
+overlap at ss_hot is 19.4% (the specification's limit is 20%). Sigma-delta
+dither of the fine LSB, which the architecture allows, is the planned fix for
+the LSB. The overlap at ss_hot needs the band-to-fine ratio to track better
+across corners (``benches/ring_tb.sp`` at tt, ss_hot and ff_cold).
