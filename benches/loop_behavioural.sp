@@ -1,5 +1,4 @@
 VALTIC loop on behavioural oscillator and divider
-* cells:
 * The oscillator and divider stand in for the ring, output buffer and div8,
 * with their gain fitted to the ring core's block bench at tt. The logic is the
 * same co-simulated library as in the transistor loop.
