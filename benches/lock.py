@@ -9,21 +9,19 @@ import sys
 import time
 from pathlib import Path
 
+from tuning import code_bits, parse_points, segment_deck
+
 ROOT = Path.cwd()
 BENCH = ROOT / "benches" / "lock"
 COSIM = ROOT / "build" / "vlng" / "lock_ctrl.so"
 MEASURE = ROOT / "model" / "valtic_measure"
 
-TARGET_MHZ = 800.0
 N = 32
 REF_MHZ = 25.0
+TARGET_MHZ = N * REF_MHZ
 PRESET_ERROR = 0.03
 MEASURE_CYCLES = 32
 LOOP_CYCLES = 84
-SETTLE_NS = 110.0
-SEGMENT_NS = 24.0
-POINT_SETTLE_NS = 6.0
-PERIODS = 4
 
 
 def fail(message):
@@ -80,40 +78,15 @@ def ngspice(run, deck, log_name):
     return text, cpu
 
 
-def code_bits(band, fine):
-    bits = {f"b{i}": (band >> i) & 1 for i in range(4)}
-    bits.update({f"f{i}": (fine >> i) & 1 for i in range(6)})
-    return bits
-
-
 def tuning_points(run, vdd, points, mode):
     """Measure the ring's frequency at a list of codes, one segment each."""
-    sources = []
-    for name in code_bits(0, 0):
-        levels = [code_bits(*point)[name] * vdd for point in points]
-        knots = [f"0 {levels[0]}"]
-        for index in range(1, len(points)):
-            edge = SETTLE_NS + index * SEGMENT_NS
-            knots.append(f"{edge:.1f}n {levels[index - 1]} {edge + 0.1:.1f}n {levels[index]}")
-        sources.append(f"v{name} s{name} 0 pwl({' '.join(knots)})")
-    control = []
-    for index, (band, fine) in enumerate(points):
-        start = SETTLE_NS + index * SEGMENT_NS + POINT_SETTLE_NS
-        control += [f"meas tran span{index} trig v(xip.clk_div) val={vdd / 2} td={start:.1f}n rise=1"
-                    f" targ v(xip.clk_div) val={vdd / 2} td={start:.1f}n rise={PERIODS + 1}",
-                    f"echo tuning point {band} {fine} $&span{index}"]
-    stop = SETTLE_NS + len(points) * SEGMENT_NS
-    control = ["tran 20p %.1fn 0 20p" % stop] + control + ["rusage totcputime"]
     name = f"tune_{'adaptive' if mode else 'fallback'}"
     deck = write_deck(run, name, "tune.sp", {"mode": mode})
-    text = deck.read_text().replace("* CODES", "\n".join(sources))
-    deck.write_text(text.replace("* MEASURES", "\n".join(control)))
+    text, stop = segment_deck(deck.read_text(), points, vdd)
+    deck.write_text(text)
     print(f"measuring {len(points)} tuning points in {stop:.0f} ns of transient")
-    text, cpu = ngspice(run, deck, f"{name}.log")
-    found = {}
-    for band, fine, span in re.findall(r"^tuning point (\d+) (\d+) ([-+0-9.eE]+)", text, re.M):
-        found[(int(band), int(fine))] = PERIODS / float(span) / 1e6
-    missing = [point for point in points if point not in found]
+    log, cpu = ngspice(run, deck, f"{name}.log")
+    found, missing = parse_points(log, points)
     if missing:
         fail(f"tuning points gave no frequency: {missing}")
     return found, cpu

@@ -63,8 +63,9 @@ second reading of the plan.
      - high
      - Schematic range of 300 to 1340 MHz at tt, fine LSB at most 0.45% at
        400 MHz, dither of the fine LSB as the fallback.
-     - The lock bench measures the tuning points near 800 MHz at every corner.
-       The tuning rows are pending until the tuning bench exists.
+     - The lock bench measures every band at fine 0 and 63 in adaptive mode
+       at each corner (289.6 to 1384.2 MHz at tt, schematic). The tuning rows
+       are pending until the tuning bench exists.
    * - R7
      - An adaptive bias referenced to ground swings the band current by about
        50% over the supply range and destroys the band overlap at 1.89 V.
@@ -106,15 +107,17 @@ second reading of the plan.
      - medium
      - Counters timed for 220 MHz. ``div8`` and ``outbuf`` work to the ring's
        maximum.
-     - ``benches/div8_tb.sp`` at each corner's maximum. The flow constraint is
-       not written yet (``logic_flow``).
+     - ``benches/div8_tb.sp`` works to 3.2 GHz at tt, 2.4 GHz at ss_hot and at
+       least 4.0 GHz at ff_cold. The flow constraint is not written yet
+       (``logic_flow``).
    * - R13
      - The tile clock runs at band-search trial frequencies during cold start.
      - high
      - A glitch-free gate in ``outbuf``, retimed in the ring's clock, holds
        ``clk_out`` low while ``clk_en`` is low.
-     - ``benches/outbuf_tb.sp`` (runt pulses and edges while ``clk_en`` is
-       low). The lock bench records ``clk_out`` and ``clk_en`` follows lock.
+     - ``benches/outbuf_tb.sp`` finds no runt pulse and no edge while
+       ``clk_en`` is low at any corner. In the lock bench at tt, ``clk_out``
+       has no edge before lock and starts with a whole pulse.
    * - S1
      - Adaptive mode, tt, locked at 1.80 V with fine 30. The supply settles at
        1.71 V. Fine sticks at 63 and the clock stays 2.2% low, and the droop
@@ -140,7 +143,7 @@ second reading of the plan.
      - ``div8`` resets to 0000 from the logic's reset, which is released while
        the ring is stopped (``en`` low until enabled), so the first ``j[3]``
        edge is a rising one.
-     - ``benches/div8_tb.sp`` (state sequence and first edge after reset).
-       ``tests/rtl`` detector testbench runs a divider started at every other
-       state and reports the errors of 8 that follow, which shows why the
-       reset is needed.
+     - ``benches/div8_tb.sp`` shows the sequence from reset and a rising first
+       ``j3`` edge at every corner. The ``tests/rtl`` detector testbench also
+       starts a divider at each state with ``j[3]`` high and reports the
+       errors of 8 that follow, which is the case the reset removes.

@@ -10,9 +10,11 @@ Kit devices with fingers stop ngspice
 
 The ring core's fine sources (``pfet_01v8``, W = 1.68 um, nf = 4, L = 2 um)
 stopped the run with a negative mobility at tt, and multi-finger band sources
-carried about 8% more than their single-finger reference. ngspice picked the
-model bin of a multi-finger device by its total width and evaluated it at the
-finger width. Every deck now sets ``.option wnflag=1``, so devices are binned
+carried about 8% more than their single-finger reference. In the clock path
+an NMOS of 5.2 to 7 um in 3 to 6 fingers at L = 0.15 um failed the same check,
+and a 4 um PMOS in 4 fingers carried 42 uA/um instead of about 145. ngspice
+picked the model bin of a multi-finger device by its total width and evaluated
+it at the finger width. Every deck now sets ``.option wnflag=1``, so devices are binned
 on the finger width: the block bench runner (``benches/run_deck.sh``) writes it
 into its header and the lock bench into each of its decks. Seen in
 ``benches/ring_tb.sp`` and ``benches/bias_tb.sp`` at tt.
@@ -33,6 +35,16 @@ With standard-threshold devices the top code needed 1.37 V or more on
 ``itune``, which left the band sources too little headroom at 1.71 V. Every
 ring device now has a low threshold, and ``itune`` stays between 0.67 and
 1.27 V over the sweep at every corner (``benches/ring_check_tb.sp``).
+
+Output buffer duty cycle moved with the ring's common mode
+---------------------------------------------------------
+
+A single self-biased complementary amplifier as the input of ``outbuf`` gave
+about 44% duty cycle at a 0.2 to 0.9 V swing, because its rising and falling
+edges differ. The input is now two such amplifiers with ``inp`` and ``inn``
+swapped, followed by a cross-coupled inverter pair that pulls both edges to
+the differential crossing. The duty cycle at 800 MHz is 50.1 to 51.6% at every
+corner and swing (``benches/outbuf_tb.sp``).
 
 Adaptive bias too sensitive to the supply
 -----------------------------------------
@@ -64,7 +76,9 @@ because ``itune`` is both the pull-up source and the swing. The fine step is
 therefore large in the low bands and small in the high ones. The fine LSB of
 band 0 is 1.0% of its frequency at tt (budget 0.45%), the fine gain near
 800 MHz is 2.13 MHz per code at ff_cold (budget 1.8), and the least band
-overlap at ss_hot is 19.4% (the specification's limit is 20%). Sigma-delta
-dither of the fine LSB, which the architecture allows, is the planned fix for
-the LSB. The overlap at ss_hot needs the band-to-fine ratio to track better
+overlap at ss_hot is 19.4% with the bench's ideal bias fixtures (the
+specification's limit is 20%). With the real adaptive bias the lock bench
+measures a least overlap of 20.9% at tt, in band 0, which leaves no margin for
+the corners. Sigma-delta dither of the fine LSB, which the architecture
+allows, is the planned fix for the LSB. The overlap at ss_hot needs the band-to-fine ratio to track better
 across corners (``benches/ring_tb.sp`` at tt, ss_hot and ff_cold).

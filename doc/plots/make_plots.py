@@ -5,7 +5,6 @@
 # and doc/plots/lock_tt.png from the f(k) table of the last lock bench run at
 # tt (build/signoff/valtic*/spec/lock/tt/lock_fk.csv).
 
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -16,51 +15,38 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+from tuning import parse_points, segment_deck  # noqa: E402
+
 OUT = ROOT / "doc" / "plots"
 BUILD = ROOT / "build" / "plots"
 FINE_CODES = list(range(0, 64, 9)) + [63]
 VDD = 1.8
 
 
-def code_lines(band, fine, mode):
-    lines = [f"alter vmode dc = {mode * VDD}"]
-    for bit in range(4):
-        lines.append(f"alter vb{bit} dc = {((band >> bit) & 1) * VDD}")
-    for bit in range(6):
-        lines.append(f"alter vf{bit} dc = {((fine >> bit) & 1) * VDD}")
-    return lines
-
-
 def tuning_sweep(bands):
-    """Run the lock bench's tuning deck over a few bands in both modes."""
+    """Run the lock bench's tuning deck over a few bands, both modes at once."""
     BUILD.mkdir(parents=True, exist_ok=True)
-    control = []
-    for mode in (1, 0):
-        for band in bands:
-            for fine in FINE_CODES:
-                control += code_lines(band, fine, mode)
-                control += ["tran 20p 260n 0 20p",
-                            "meas tran span trig v(xip.clk_div) val=0.9 td=120n rise=1"
-                            " targ v(xip.clk_div) val=0.9 td=120n rise=41",
-                            "let freq = 40 / span / 1e6",
-                            f"echo curve point {mode} {band} {fine} $&freq",
-                            "destroy all"]
+    points = [(band, fine) for band in bands for fine in FINE_CODES]
     body = (ROOT / "benches" / "lock" / "tune.sp").read_text()
-    deck = BUILD / "tuning_curves.sp"
-    deck.write_text("VALTIC tuning curves for the datasheet\n"
-                    + body.replace("* POINTS", "\n".join(control)))
-    print(f"running the tuning sweep over bands {bands} in both modes")
-    result = subprocess.run(["bash", str(ROOT / "benches" / "run_deck.sh"),
-                             str(deck.relative_to(ROOT)), "tt"],
-                            capture_output=True, text=True, cwd=ROOT)
-    points = {}
-    for mode, band, fine, freq in re.findall(r"^curve point (\d) (\d+) (\d+) ([-+0-9.eE]+)",
-                                             result.stdout, re.M):
-        points[(int(mode), int(band), int(fine))] = float(freq)
-    expected = 2 * len(bands) * len(FINE_CODES)
-    if result.returncode != 0 or len(points) != expected:
-        sys.exit(f"tuning sweep gave {len(points)} of {expected} points")
-    return points
+    jobs = {}
+    for mode in (1, 0):
+        text, stop = segment_deck(body, points, VDD)
+        deck = BUILD / f"tuning_curves_{mode}.sp"
+        deck.write_text(f"VALTIC tuning curves, mode {mode}\n.param mode={mode}\n" + text)
+        print(f"running {len(points)} tuning points in mode {mode} ({stop:.0f} ns)")
+        jobs[mode] = subprocess.Popen(["bash", str(ROOT / "benches" / "run_deck.sh"),
+                                       str(deck.relative_to(ROOT)), "tt"],
+                                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                      text=True, cwd=ROOT)
+    curves = {}
+    for mode, job in jobs.items():
+        log, _ = job.communicate()
+        found, missing = parse_points(log, points)
+        if job.returncode != 0 or missing:
+            sys.exit(f"tuning sweep in mode {mode} gave no frequency at {missing}")
+        curves.update({(mode, band, fine): freq for (band, fine), freq in found.items()})
+    return curves
 
 
 def plot_tuning(bands):
@@ -86,7 +72,8 @@ def plot_lock():
     tables = sorted(ROOT.glob("build/signoff/valtic*/spec/lock/tt/lock_fk.csv"))
     if not tables:
         sys.exit("no lock bench f(k) table at tt; run signoff first")
-    rows = [line.split(",") for line in tables[-1].read_text().splitlines()[1:]]
+    table = max(tables, key=lambda path: path.stat().st_mtime)
+    rows = [line.split(",") for line in table.read_text().splitlines()[1:]]
     cycles = [int(row[0]) for row in rows]
     freqs = [float(row[2]) for row in rows]
     figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
@@ -100,11 +87,11 @@ def plot_lock():
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(OUT / "lock_tt.png")
-    print(f"wrote doc/plots/lock_tt.png from {tables[-1].relative_to(ROOT)}")
+    print(f"wrote doc/plots/lock_tt.png from {table.relative_to(ROOT)}")
 
 
 def main():
-    bands = [int(arg) for arg in sys.argv[1:]] or [6, 7, 8]
+    bands = [int(arg) for arg in sys.argv[1:]] or [4, 5, 6]
     plot_tuning(bands)
     plot_lock()
 
