@@ -21,7 +21,7 @@ REF_MHZ = 25.0
 TARGET_MHZ = N * REF_MHZ
 PRESET_ERROR = 0.03
 MEASURE_CYCLES = 32
-LOOP_CYCLES = 84
+LOOP_CYCLES = 72
 
 
 def fail(message):
@@ -177,6 +177,7 @@ def main():
     sys.stdout.write(figures)
     print(f"fine_gain_mhz = {gain:.3f}")
     print(f"preset_err_pct = {100 * (preset_freq - TARGET_MHZ) / TARGET_MHZ:.2f}")
+    print(f"loop_cpu_minutes = {cpu_loop / 60:.2f}")
     print(f"cpu_minutes = {(cpu_tune + cpu_loop) / 60:.2f}")
 
 

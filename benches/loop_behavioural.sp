@@ -1,10 +1,11 @@
 VALTIC loop on behavioural oscillator and divider
-* The oscillator and divider stand in for the ring, output buffer and div8,
-* with their gain fitted to the ring core's block bench at tt. The logic is the
-* same co-simulated library as in the transistor loop.
+* The oscillator and divider stand in for the ring, output buffer and div8.
+* The oscillator's table holds every band at fine 0 and 63 as measured by the
+* lock bench's tuning points at tt in adaptive mode, and is linear in the fine
+* code between them. The logic is the same co-simulated library as in the
+* transistor loop, and the preset matches the transistor run at tt.
 
-.param f0=300 band_step=63 fine_gain=1.4
-.param pb=7 pf=25
+.param pb=5 pf=6
 
 * Supplies
 vdig vdd_dig 0 {vdd}
@@ -38,11 +39,18 @@ actrl [d_ref d_rst d_j3 d_j2 d_j1 d_j0 d_pb3 d_pb2 d_pb1 d_pb0 d_pf5 d_pf4 d_pf3
 aout [d_b3 d_b2 d_b1 d_b0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_en d_lock d_track]
 + [b3 b2 b1 b0 f5 f4 f3 f2 f1 f0 en lock track] from_logic
 
-* Oscillator, frequency in MHz from the codes
-bctl ctl 0 v = v(en) * (f0 + band_step*(8*v(b3) + 4*v(b2) + 2*v(b1) + v(b0))
-+ + fine_gain*(32*v(f5) + 16*v(f4) + 8*v(f3) + 4*v(f2) + 2*v(f1) + v(f0)))
-.model vco d_osc cntl_array=[0 4000] freq_array=[0 4e9] duty_cycle=0.5 init_phase=0
-+ rise_delay=1e-12 fall_delay=1e-12
+* Oscillator, control is band plus fine/64, stopped while en is low
+bctl ctl 0 v = v(en) * (8*v(b3) + 4*v(b2) + 2*v(b1) + v(b0)
++ + (32*v(f5) + 16*v(f4) + 8*v(f3) + 4*v(f2) + 2*v(f1) + v(f0)) / 64) - (1 - v(en))
+.model vco d_osc cntl_array=[-1 -0.5
++ 0 0.984375 1 1.984375 2 2.984375 3 3.984375 4 4.984375 5 5.984375 6 6.984375 7 7.984375
++ 8 8.984375 9 9.984375 10 10.984375 11 11.984375 12 12.984375 13 13.984375 14 14.984375
++ 15 15.984375]
++ freq_array=[1e6 1e6
++ 2.896e8 4.422e8 4.103e8 5.591e8 5.135e8 6.467e8 6.04e8 7.244e8 6.861e8 7.978e8 7.621e8 8.646e8
++ 8.326e8 9.287e8 8.962e8 9.896e8 9.602e8 1.047e9 1.018e9 1.1e9 1.072e9 1.154e9 1.126e9 1.203e9
++ 1.176e9 1.252e9 1.225e9 1.295e9 1.273e9 1.341e9 1.319e9 1.384e9]
++ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12
 aosc ctl d_osc vco
 
 * Johnson divide-by-8 with reset to 0000

@@ -79,14 +79,17 @@ second reading of the plan.
        corrected range (ff_cold, g = 0.47 against 0.44).
      - high
      - Acquisition Ki of 4 (GAIN reset value 0x0840).
-     - ``tests/rtl`` (registers testbench, reset values). The lock bench runs at
-       ff_cold, where ``lock_corners`` is still pending.
+     - ``tests/rtl`` (registers testbench, reset values). The lock bench locks
+       at ff_cold (``lock_corners``), where the fine gain is 2.06 MHz per code
+       and g is 0.33.
    * - R9
      - A transistor lock run that starts in tracking cannot settle in its 60
        cycles.
      - high
      - The run starts in acquisition and switches to tracking inside the run.
-     - The lock bench (``lock_typical``), which prints its CPU minutes.
+     - The lock bench (``lock_typical`` and ``lock_corners``), which starts in
+       acquisition, switches to tracking inside its 72 reference cycles and
+       prints its CPU minutes.
    * - R10
      - A lasting supply drop in adaptive mode runs fine out, trips loss of lock
        and reruns the search during the droop.

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Datasheet plots
 #
+# Usage: make_plots.py [tuning] [lock]
 # Writes doc/plots/tuning_tt.png from a fresh tuning sweep at tt (schematic),
 # and doc/plots/lock_tt.png from the f(k) table of the last lock bench run at
 # tt (build/signoff/valtic*/spec/lock/tt/lock_fk.csv).
@@ -53,10 +54,11 @@ def plot_tuning(bands):
     points = tuning_sweep(bands)
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
     for mode, style in ((1, "-"), (0, "--")):
-        for band in bands:
+        for index, band in enumerate(bands):
             freqs = [points[(mode, band, fine)] for fine in FINE_CODES]
             label = f"band {band}, {'adaptive' if mode else 'fallback'}"
-            axis.plot(FINE_CODES, freqs, style, marker="o", markersize=3, label=label)
+            axis.plot(FINE_CODES, freqs, style, color=f"C{index}", marker="o", markersize=3,
+                      label=label)
     axis.axhline(800, color="grey", linewidth=0.8)
     axis.set_xlabel("fine code")
     axis.set_ylabel("frequency (MHz)")
@@ -68,18 +70,34 @@ def plot_tuning(bands):
     print("wrote doc/plots/tuning_tt.png")
 
 
+def lock_time(wave):
+    """First time in ns at which the lock output is high, or None."""
+    with open(wave) as table:
+        names = table.readline().split()
+        column = names.index("v(lock)")
+        for line in table:
+            fields = line.split()
+            if float(fields[column]) > 0.9:
+                return float(fields[0]) * 1e9
+    return None
+
+
 def plot_lock():
     tables = sorted(ROOT.glob("build/signoff/valtic*/spec/lock/tt/lock_fk.csv"))
     if not tables:
         sys.exit("no lock bench f(k) table at tt; run signoff first")
     table = max(tables, key=lambda path: path.stat().st_mtime)
     rows = [line.split(",") for line in table.read_text().splitlines()[1:]]
-    cycles = [int(row[0]) for row in rows]
-    freqs = [float(row[2]) for row in rows]
+    loaded = [row for row in rows if float(row[2]) > 0.9 * 800]
+    cycles = [int(row[0]) for row in loaded]
+    freqs = [float(row[2]) for row in loaded]
+    lock_ns = lock_time(table.parent / "loop.wave")
     figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
-    axis.plot(cycles, freqs, marker="o", markersize=3)
-    axis.axhline(800, color="grey", linewidth=0.8)
+    axis.plot(cycles, freqs, marker="o", markersize=3, label="f(k)")
     axis.axhspan(792, 808, color="grey", alpha=0.15, label="800 MHz within 1%")
+    if lock_ns is not None:
+        lock_cycle = min(int(row[0]) for row in rows if float(row[1]) >= lock_ns - 40)
+        axis.axvline(lock_cycle, color="C1", linewidth=0.8, label="lock flagged")
     axis.set_xlabel("reference cycle k")
     axis.set_ylabel("f(k) (MHz)")
     axis.set_title("Lock transient on transistors, tt (schematic), N = 32")
@@ -91,9 +109,11 @@ def plot_lock():
 
 
 def main():
-    bands = [int(arg) for arg in sys.argv[1:]] or [4, 5, 6]
-    plot_tuning(bands)
-    plot_lock()
+    plots = sys.argv[1:] or ["tuning", "lock"]
+    if "tuning" in plots:
+        plot_tuning([4, 5, 6])
+    if "lock" in plots:
+        plot_lock()
 
 
 if __name__ == "__main__":

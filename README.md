@@ -22,7 +22,27 @@ VALTIC is the adaptive clock of one tile of a many-tile SKY130 processor. It run
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet) with junction areas and estimated wire loads. Each names the run that made it: the lock bench is `signoff run signoff/valtic.toml` (bench `lock`, `benches/lock.py`), and a block bench is `bash benches/run_deck.sh benches/NAME.sp CORNER`. The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`.
+
+| Figure | tt | ss_hot | ff_cold | Limit | Run |
+|---|---|---|---|---|---|
+| Locked mean frequency error at 800 MHz, last 32 reference cycles, loop on transistors with the logic co-simulated (%) | LOCK_TT | LOCK_SS | LOCK_FF | at most 1 | lock bench |
+| Supply power of the analog blocks, locked at 800 MHz (mW) | POWER_TT | | | at most 7.5 | lock bench |
+| CPU time of the lock bench, tuning points and loop (minutes) | CPU_TT | CPU_SS | CPU_FF | | lock bench |
+| Lowest and highest frequency, adaptive (band 0 fine 0, band 15 fine 63) (MHz) | 289.6, 1384.2 | RANGE_SS | RANGE_FF | at most 400, at least 800 | lock bench, tuning points |
+| Fine gain of the band that holds 800 MHz, adaptive (MHz per code) | 1.63 | GAIN_SS | GAIN_FF | | lock bench, tuning points |
+| Least overlap of adjacent bands, adaptive (%) | 20.9 | | | at least 20 | lock bench, tuning points |
+| Band unit current change for a 90 mV supply drop, settled, adaptive and fallback (%) | -8.2, -0.18 | -8.1, -0.33 | -7.9, -0.16 | | `bias_tb` |
+| Ring frequency change for a 90 mV supply drop, bias current held (%) | -0.47 | -0.56 | -0.45 | | `ring_check_tb` |
+| `clk_out` duty cycle at 800 MHz (%) | 50.4 to 51.3 | 51.1 to 51.6 | 50.1 to 50.9 | | `outbuf_tb` |
+| Highest working clock of `div8` (GHz) | 3.2 | 2.4 | at least 4.0 | | `div8_tb` |
+| Logic testbench checks passed, failed | 14031, 0 | | | | `make test` |
+
+The lock transient at tt and the tuning curves around 800 MHz at tt are in `doc/plots/` (made by `make plots`).
+
+![Lock transient at tt](doc/plots/lock_tt.png)
+
+![Tuning curves at tt](doc/plots/tuning_tt.png)
 
 ## Getting started
 

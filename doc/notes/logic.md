@@ -68,6 +68,11 @@ A load copies the band and the fine code with its fraction from the CODE word of
 
 The loss-of-lock detector, the band search, the rail-driven band step and the storing of the tracking mean are not in this logic yet. `lol` and `cal_fail` are tied low, and SEARCH is a plain register that nothing reads.
 
+Two rules bind those steps when they are built (design review S1 and S2):
+
+- In adaptive mode a fine code held at the top rail with a slow clock counts as a droop only for a bounded time. After it, the band steps as in fallback mode. At band 15, or when the count shows a stopped ring, `lock` falls and `lol` rises.
+- After a code load the acquisition gain is used while the error exceeds a small threshold, and the gain then steps down to tracking, so that a code stored at another supply or temperature still relocks within 1.5 us.
+
 ## Registers
 
 | Address | Name | Fields | Reset |
