@@ -50,6 +50,17 @@ def tuning_sweep(bands):
     return curves
 
 
+def save(figure, axis, xlabel, ylabel, title, name):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.legend(fontsize=7)
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / name)
+    print(f"wrote doc/plots/{name}")
+
+
 def plot_tuning(bands):
     points = tuning_sweep(bands)
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
@@ -60,14 +71,8 @@ def plot_tuning(bands):
             axis.plot(FINE_CODES, freqs, style, color=f"C{index}", marker="o", markersize=3,
                       label=label)
     axis.axhline(800, color="grey", linewidth=0.8)
-    axis.set_xlabel("fine code")
-    axis.set_ylabel("frequency (MHz)")
-    axis.set_title("Tuning curves near 800 MHz, tt, 1.8 V, 27 C (schematic)")
-    axis.legend(fontsize=7)
-    axis.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(OUT / "tuning_tt.png")
-    print("wrote doc/plots/tuning_tt.png")
+    save(figure, axis, "fine code", "frequency (MHz)",
+         "Tuning curves near 800 MHz, tt, 1.8 V, 27 C (schematic)", "tuning_tt.png")
 
 
 def lock_time(wave):
@@ -98,14 +103,9 @@ def plot_lock():
     if lock_ns is not None:
         lock_cycle = min(int(row[0]) for row in rows if float(row[1]) >= lock_ns - 40)
         axis.axvline(lock_cycle, color="C1", linewidth=0.8, label="lock flagged")
-    axis.set_xlabel("reference cycle k")
-    axis.set_ylabel("f(k) (MHz)")
-    axis.set_title("Lock transient on transistors, tt (schematic), N = 32")
-    axis.legend(fontsize=7)
-    axis.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(OUT / "lock_tt.png")
-    print(f"wrote doc/plots/lock_tt.png from {table.relative_to(ROOT)}")
+    save(figure, axis, "reference cycle k", "f(k) (MHz)",
+         "Lock transient on transistors, tt (schematic), N = 32", "lock_tt.png")
+    print(f"lock plot made from {table.relative_to(ROOT)}")
 
 
 def main():

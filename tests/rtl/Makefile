@@ -26,9 +26,9 @@ synth:
 	@awk '/=== valtic_ctrl ===/ { top = 1 } top && / cells$$/ { print "Yosys generic cells:", $$1; exit }' $(BUILD)/yosys.log
 
 # Build one testbench
-$(BUILD)/%/bench: %.sv bench_exit.cpp $(RTL)
+$(BUILD)/%/bench: %.sv bench_checks.sv bench_exit.cpp $(RTL)
 	@mkdir -p $(BUILD)/$*
-	$(VERILATOR) $(FLAGS) --top-module $* -Mdir $(BUILD)/$* -o bench $< bench_exit.cpp $(RTL) > $(BUILD)/$*/build.log 2>&1 \
+	$(VERILATOR) $(FLAGS) --top-module $* -Mdir $(BUILD)/$* -o bench bench_checks.sv $< bench_exit.cpp $(RTL) > $(BUILD)/$*/build.log 2>&1 \
 	  || { cat $(BUILD)/$*/build.log; exit 1; }
 
 # Run every testbench and sum the counts

@@ -4,15 +4,13 @@
 
 module detector_tb;
 
-  import "DPI-C" function void bench_exit(input int code);
+  import bench_checks::*;
 
   localparam realtime REF_PERIOD = 40000.0;
   localparam int      HISTORY    = 256;
   localparam int      SAMPLES    = 120;
 
   // Bench state
-  int      passed = 0;
-  int      failed = 0;
   realtime osc_period;
   realtime counter_delay;
   realtime johnson_skew;
@@ -113,15 +111,6 @@ module detector_tb;
   function automatic int magnitude(input int value);
     return value < 0 ? -value : value;
   endfunction
-
-  task automatic check(input bit ok, input string what);
-    if (ok)
-      passed++;
-    else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endtask
 
   // Run one case and return the deviations from the true count
   task automatic run_case(
@@ -275,8 +264,7 @@ module detector_tb;
     end
     divider_start = 4'b0000;
 
-    $display("%0d passed, %0d failed", passed, failed);
-    bench_exit(failed != 0 ? 1 : 0);
+    finish_checks();
   end
 
 endmodule

@@ -4,10 +4,7 @@
 
 module integrator_tb;
 
-  import "DPI-C" function void bench_exit(input int code);
-
-  int passed = 0;
-  int failed = 0;
+  import bench_checks::*;
 
   logic              clk = 1'b0;
   logic              rst_n = 1'b0;
@@ -26,15 +23,6 @@ module integrator_tb;
     .clk(clk), .rst_n(rst_n), .run(run), .load(load), .load_value(load_value),
     .restart(restart), .error(error), .error_valid(error_valid), .gain(gain), .fine(fine)
   );
-
-  task automatic check(input bit ok, input string what);
-    if (ok)
-      passed++;
-    else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endtask
 
   // Apply one cycle of inputs and compare the accumulator after the edge
   task automatic step(input int value, input bit valid, input int expected, input string what);
@@ -128,8 +116,7 @@ module integrator_tb;
     step(511, 1'b1, 1023, "largest step from the bottom rail");
     step(-512, 1'b1, 0, "largest step from the top rail");
 
-    $display("%0d passed, %0d failed", passed, failed);
-    bench_exit(failed != 0 ? 1 : 0);
+    finish_checks();
   end
 
 endmodule

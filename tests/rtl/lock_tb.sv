@@ -4,10 +4,7 @@
 
 module lock_tb;
 
-  import "DPI-C" function void bench_exit(input int code);
-
-  int passed = 0;
-  int failed = 0;
+  import bench_checks::*;
 
   logic              clk = 1'b0;
   logic              rst_n = 1'b0;
@@ -23,15 +20,6 @@ module lock_tb;
     .clk(clk), .rst_n(rst_n), .clear(clear), .restart(restart),
     .error(error), .error_valid(error_valid), .lock(lock)
   );
-
-  task automatic check(input bit ok, input string what);
-    if (ok)
-      passed++;
-    else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endtask
 
   // Feed a sequence of errors and return the sample that set lock
   task automatic feed(input int values [$], output int locked_at);
@@ -107,8 +95,7 @@ module lock_tb;
     repeat (12) @(negedge clk);
     check(!lock, "lock set without valid errors");
 
-    $display("%0d passed, %0d failed", passed, failed);
-    bench_exit(failed != 0 ? 1 : 0);
+    finish_checks();
   end
 
 endmodule

@@ -4,12 +4,9 @@
 
 module loop_tb;
 
-  import "DPI-C" function void bench_exit(input int code);
+  import bench_checks::*;
 
   localparam realtime REF_PERIOD = 40000.0;
-
-  int passed = 0;
-  int failed = 0;
 
   logic        clk_ref = 1'b0;
   logic        rst_n = 1'b0;
@@ -48,15 +45,6 @@ module loop_tb;
     osc_cycles <= osc_cycles + 1;
 
   valtic_ctrl dut (.*);
-
-  task automatic check(input bit ok, input string what);
-    if (ok)
-      passed++;
-    else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endtask
 
   task automatic write_register(input int address, input int data);
     @(negedge clk_ref);
@@ -167,8 +155,7 @@ module loop_tb;
     check(!en && !clk_en && !lock, "outputs with enable low");
     check(int'(fine) == fine_before, "fine moved on disable");
 
-    $display("%0d passed, %0d failed", passed, failed);
-    bench_exit(failed != 0 ? 1 : 0);
+    finish_checks();
   end
 
 endmodule

@@ -4,10 +4,7 @@
 
 module registers_tb;
 
-  import "DPI-C" function void bench_exit(input int code);
-
-  int passed = 0;
-  int failed = 0;
+  import bench_checks::*;
 
   logic        clk_ref = 1'b0;
   logic        rst_n = 1'b0;
@@ -23,15 +20,6 @@ module registers_tb;
   initial forever #20 clk_ref = ~clk_ref;
 
   valtic_ctrl dut (.*);
-
-  task automatic check(input bit ok, input string what);
-    if (ok)
-      passed++;
-    else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endtask
 
   task automatic write_register(input int address, input int data);
     reg_addr  = 5'(address);
@@ -159,8 +147,7 @@ module registers_tb;
     repeat (10) @(negedge clk_ref);
     check(band == 9 && int'(fine) == cycles, "codes held with enable low");
 
-    $display("%0d passed, %0d failed", passed, failed);
-    bench_exit(failed != 0 ? 1 : 0);
+    finish_checks();
   end
 
 endmodule
