@@ -169,6 +169,7 @@ def measure(run):
 
 
 def main():
+    sys.stdout.reconfigure(line_buffering=True)
     run, vdd = environment()
     print(f"lock bench at corner {os.environ['SIGNOFF_CORNER']}, supply {vdd} V")
     band, fine, gain, preset_freq, cpu_tune = choose_preset(run, vdd)

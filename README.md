@@ -22,16 +22,16 @@ VALTIC is the adaptive clock of one tile of a many-tile SKY130 processor. It run
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) with junction areas and estimated wire loads. Each names the run that made it: the lock bench is `signoff run signoff/valtic.toml` (bench `lock`, `benches/lock.py`), and a block bench is `bash benches/run_deck.sh benches/NAME.sp CORNER`. The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`.
+Every figure below is from the schematic (no block is drawn yet) with junction areas and estimated wire loads. Each names the run that made it: the lock bench figures come from the `.ci/run` run of `signoff run signoff/valtic.toml` (bench `lock`, `benches/lock.py`) on commit 63174ec, and a block bench is `bash benches/run_deck.sh benches/NAME.sp CORNER`. The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run |
 |---|---|---|---|---|---|
-| Locked mean frequency error at 800 MHz, last 32 reference cycles, loop on transistors with the logic co-simulated (%) | LOCK_TT | LOCK_SS | LOCK_FF | at most 1 | lock bench |
-| Supply power of the analog blocks, locked at 800 MHz (mW) | POWER_TT | | | at most 7.5 | lock bench |
-| CPU time of the lock bench, tuning points and loop (minutes) | CPU_TT | CPU_SS | CPU_FF | | lock bench |
-| Lowest and highest frequency, adaptive (band 0 fine 0, band 15 fine 63) (MHz) | 289.6, 1384.2 | RANGE_SS | RANGE_FF | at most 400, at least 800 | lock bench, tuning points |
-| Fine gain of the band that holds 800 MHz, adaptive (MHz per code) | 1.63 | GAIN_SS | GAIN_FF | | lock bench, tuning points |
-| Least overlap of adjacent bands, adaptive (%) | 20.9 | | | at least 20 | lock bench, tuning points |
+| Locked mean frequency error at 800 MHz, last 32 reference cycles, loop on transistors with the logic co-simulated (%) | 0.032 | 0.051 | 0.0072 | at most 1 | lock bench |
+| Supply power of the analog blocks, locked at 800 MHz (mW) | 1.79 | | | at most 7.5 | lock bench |
+| CPU time of the lock bench, tuning points and loop (minutes) | 32.2 (loop 26.0) | 27.7 (loop 22.0) | 34.7 (loop 27.9) | | lock bench |
+| Lowest and highest frequency, adaptive (band 0 fine 0, band 15 fine 63) (MHz) | 289.6, 1384.2 | 245.1, 1096.4 | 353.2, 1714.8 | at most 400, at least 800 | lock bench, tuning points of 4 periods |
+| Fine gain of the band that holds 800 MHz, adaptive (MHz per code) | 1.63 | 1.17 | 2.06 | | lock bench, tuning points of 4 periods |
+| Least overlap of adjacent bands, adaptive (%) | 20.9 | 31.8 | 11.4 | at least 20 | lock bench, tuning points of 4 periods |
 | Band unit current change for a 90 mV supply drop, settled, adaptive and fallback (%) | -8.2, -0.18 | -8.1, -0.33 | -7.9, -0.16 | | `bias_tb` |
 | Ring frequency change for a 90 mV supply drop, bias current held (%) | -0.47 | -0.56 | -0.45 | | `ring_check_tb` |
 | `clk_out` duty cycle at 800 MHz (%) | 50.4 to 51.3 | 51.1 to 51.6 | 50.1 to 50.9 | | `outbuf_tb` |
@@ -60,7 +60,7 @@ Run the tests (measurement code and logic testbenches):
 make test
 ```
 
-`bash .ci/run` does both from a clean build, then prints the pending list. While you design, run one bench at one corner with `signoff sim signoff/valtic.toml lock --corner tt`, and a block's own bench with `bash benches/run_deck.sh benches/ring_tb.sp tt`. `make plots` redraws the datasheet plots (it needs `matplotlib`).
+`bash .ci/run` does both from a clean build, then prints the pending list. While you design, run one bench at one corner with `signoff sim signoff/valtic.toml lock --corner tt`, and a block's own bench with `bash benches/run_deck.sh benches/ring_tb.sp tt`. `make plots` redraws the plots in `doc/plots/` (it needs `matplotlib`, for example from `pip install matplotlib`). It reruns a short tuning sweep at tt and takes the lock transient from the last lock bench run.
 
 ## Layout of the repository
 
@@ -72,4 +72,4 @@ make test
 | `benches/` | block benches, the lock bench (`lock.py` with its decks in `lock/`), the behavioural loop and the co-simulation wrapper |
 | `tests/` | measurement tests, logic testbenches, test cases |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table, failure notes, block notes and plots |
+| `doc/` | design review table (`design_review.rst`), failure notes (`failures.rst`), block design notes (`notes/`) and plots (`plots/`) |
