@@ -30,7 +30,7 @@ latch is now twice the width of the secondary pair, and every sweep point of
 ``benches/ring_tb.sp`` starts cleanly from the rising edge of ``en``.
 
 Standard-threshold ring leaves the band sources no headroom
-------------------------------------------------------------
+-----------------------------------------------------------
 
 With standard-threshold devices the top code needed 1.37 V or more on
 ``itune``, which left the band sources too little headroom at 1.71 V. Every
@@ -38,7 +38,7 @@ ring device now has a low threshold, and ``itune`` stays between 0.67 and 1.27
 V over the sweep at every corner (``benches/ring_check_tb.sp``).
 
 Output buffer duty cycle moved with the ring's common mode
----------------------------------------------------------
+----------------------------------------------------------
 
 A single self-biased complementary amplifier as the input of ``outbuf`` gave
 about 44% duty cycle at a 0.2 to 0.9 V swing, because its rising and falling
@@ -87,6 +87,7 @@ dither of the fine LSB, which the architecture allows, is the planned fix for
 the LSB. The overlap needs a smaller step from band 0 to band 1 and a
 band-to-fine ratio that tracks across corners and modes
 (``benches/ring_tb.sp`` at tt, ss_hot and ff_cold).
+
 Lock bench close to 30 minutes a corner
 ---------------------------------------
 
