@@ -72,16 +72,16 @@ second reading of the plan.
      - high
      - ``bias_adp`` feeds a supply-referenced PMOS diode from a resistor
        current, 5 to 10% per 90 mV.
-     - ``benches/bias_tb.sp`` at tt, ss_hot and ff_cold (adaptive change 8.1,
-       8.1 and 7.9% for the step). The overlap rows are pending.
+     - ``benches/bias_tb.sp`` at tt, ss_hot and ff_cold, schematic (adaptive
+       change 8.1, 8.1 and 7.9% for the step). The overlap rows are pending.
    * - R8
      - The acquisition gain is unstable once the fine gain grows for the
        corrected range (ff_cold, g = 0.47 against 0.44).
      - high
      - Acquisition Ki of 4 (GAIN reset value 0x0840).
      - ``tests/rtl`` (registers testbench, reset values). The lock bench locks
-       at ff_cold (``lock_corners``), where the fine gain is 2.06 MHz per code
-       and g is 0.33.
+       at ff_cold (``lock_corners``, schematic), where the fine gain is
+       2.06 MHz per code and g is 0.33.
    * - R9
      - A transistor lock run that starts in tracking cannot settle in its 60
        cycles.
@@ -111,7 +111,7 @@ second reading of the plan.
      - Counters timed for 220 MHz. ``div8`` and ``outbuf`` work to the ring's
        maximum.
      - ``benches/div8_tb.sp`` works to 3.2 GHz at tt, 2.4 GHz at ss_hot and at
-       least 4.0 GHz at ff_cold. The flow constraint is not written yet
+       least 4.0 GHz at ff_cold (schematic). The flow constraint is not written yet
        (``logic_flow``).
    * - R13
      - The tile clock runs at band-search trial frequencies during cold start.

@@ -40,7 +40,7 @@ Two transmission gates connect `vband` to `vad` (`mode` high, adaptive) or to `v
 
 ## Results
 
-Every figure below comes from `benches/bias_tb.sp`, run with `bash benches/run_deck.sh benches/bias_tb.sp CORNER`. The bench loads each chain with the ring estimate (40 band units and 32 fine units with their drains held at 0.9 V) and steps the supply from vdd+90 mV to vdd with a 1 ns edge. The load figures include the load's own channel-length modulation, about -0.7% for the step. The probe figures come from one extra unit whose source-drain voltage is held at 0.9 V, so they show the bias alone.
+Every figure below is from the schematic and comes from `benches/bias_tb.sp`, run with `bash benches/run_deck.sh benches/bias_tb.sp CORNER`. The bench loads each chain with the ring estimate (40 band units and 32 fine units with their drains held at 0.9 V) and steps the supply from vdd+90 mV to vdd with a 1 ns edge. The load figures include the load's own channel-length modulation, about -0.7% for the step. The probe figures come from one extra unit whose source-drain voltage is held at 0.9 V, so they show the bias alone.
 
 | Figure | tt (1.8 V, 27 C) | ss_hot (1.71 V, 125 C) | ff_cold (1.89 V, -40 C) |
 |---|---|---|---|
