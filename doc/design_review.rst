@@ -73,7 +73,7 @@ second reading of the plan.
      - ``bias_adp`` feeds a supply-referenced PMOS diode from a resistor
        current, 5 to 10% per 90 mV.
      - ``benches/bias_tb.sp`` at tt, ss_hot and ff_cold, schematic (adaptive
-       change 8.1, 8.1 and 7.9% for the step). The overlap rows are pending.
+       change 8.2, 8.2 and 8.0% for the step). The overlap rows are pending.
    * - R8
      - The acquisition gain is unstable once the fine gain grows for the
        corrected range (ff_cold, g = 0.47 against 0.44).

@@ -55,7 +55,7 @@ diode, gave a band current change of 12 to 13% for 90 mV, above the 5 to 10%
 that keeps the band overlap. The diode drops about 1.2 V, so the resistor saw
 only 0.6 V. The resistor now feeds an NMOS diode from the supply, and a 4:1
 NMOS mirror draws the current out of the PMOS diode at ``vad``. The change is
-7.9 to 8.1% at every corner (``benches/bias_tb.sp``).
+8.0 to 8.2% at every corner (``benches/bias_tb.sp``).
 
 Open: fallback bias dips for a supply step
 ------------------------------------------

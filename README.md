@@ -32,7 +32,7 @@ Every figure below is from the schematic (no block is drawn yet) with junction a
 | Lowest and highest frequency, adaptive (band 0 fine 0, band 15 fine 63) (MHz) | 289.6, 1384.2 | 245.1, 1096.4 | 353.2, 1714.8 | at most 400, at least 800 | lock bench, tuning points of 4 periods |
 | Fine gain of the band that holds 800 MHz, adaptive (MHz per code) | 1.63 | 1.17 | 2.06 | | lock bench, tuning points of 4 periods |
 | Least overlap of adjacent bands, adaptive (%) | 20.9 | 31.8 | 11.4 | at least 20 | lock bench, tuning points of 4 periods |
-| Band unit current change for a 90 mV supply drop, settled, adaptive and fallback (%) | -8.2, -0.18 | -8.1, -0.33 | -7.9, -0.16 | | `bias_tb` |
+| Band unit current change for a 90 mV supply drop, settled, adaptive and fallback (%) | -8.2, -0.18 | -8.2, -0.40 | -8.0, -0.17 | | `bias_tb` |
 | Ring frequency change for a 90 mV supply drop, bias current held (%) | -0.47 | -0.56 | -0.45 | | `ring_check_tb` |
 | `clk_out` duty cycle at 800 MHz (%) | 50.4 to 51.3 | 51.1 to 51.6 | 50.1 to 50.9 | | `outbuf_tb` |
 | Highest working clock of `div8` (GHz) | 3.2 | 2.4 | at least 4.0 | | `div8_tb` |

@@ -44,31 +44,31 @@ Every figure below is from the schematic and comes from `benches/bias_tb.sp`, ru
 
 | Figure | tt (1.8 V, 27 C) | ss_hot (1.71 V, 125 C) | ff_cold (1.89 V, -40 C) |
 |---|---|---|---|
-| Band unit, adaptive, load / probe (uA) | 19.5 / 19.8 | 16.3 / 16.8 | 23.6 / 23.8 |
-| Band unit, fallback, load / probe (uA) | 19.7 / 20.0 | 22.6 / 23.1 | 18.0 / 18.3 |
-| Fine unit, both modes (uA) | 2.01 | 2.28 | 1.90 |
-| Adaptive step, load, final (%) | -8.9 | -9.0 | -8.7 |
-| Adaptive step, probe, final / 2 ns / 4 ns / 10 ns (%) | -8.1 / -7.9 / -8.0 / -8.1 | -8.1 / -7.4 / -7.9 / -8.1 | -7.9 / -7.8 / -7.9 / -7.9 |
-| Fallback step, load, final / 2 ns / 4 ns / 10 ns (%) | -0.86 / -2.6 / -2.6 / -2.3 | -1.05 / -2.4 / -2.5 / -2.4 | -0.89 / -3.0 / -2.9 / -2.5 |
-| Fallback step, probe, final / 2 ns / 4 ns / 10 ns (%) | -0.16 / -1.9 / -1.9 / -1.6 | -0.33 / -1.7 / -1.7 / -1.6 | -0.16 / -2.2 / -2.2 / -1.7 |
-| Fine unit step, final (%) | -1.7 | -1.7 | -1.8 |
-| `vband` settling to 1%, adaptive / fallback (ns) | 1.2 / 22 | 2.8 / 26 | 1.0 / 18 |
-| Start-up after `en`, adaptive / fallback (ns) | 14 / 90 | 18 / 102 | 11 / 77 |
-| Supply current of the three blocks (uA) | 201 | 197 | 216 |
-| Bias power (uW) | 362 | 336 | 409 |
+| Band unit, adaptive, load / probe (uA) | 19.4 / 19.4 | 16.3 / 16.4 | 23.5 / 23.4 |
+| Band unit, fallback, load / probe (uA) | 20.0 / 20.0 | 22.8 / 22.9 | 18.3 / 18.3 |
+| Fine unit, both modes (uA) | 2.00 | 2.26 | 1.88 |
+| Adaptive step, load, final (%) | -8.8 | -8.9 | -8.7 |
+| Adaptive step, probe, final / 2 ns / 4 ns / 10 ns (%) | -8.2 / -7.9 / -8.1 / -8.2 | -8.2 / -7.5 / -7.9 / -8.2 | -8.0 / -7.9 / -8.0 / -8.0 |
+| Fallback step, load, final / 2 ns / 4 ns / 10 ns (%) | -0.90 / -2.6 / -2.6 / -2.3 | -1.13 / -2.4 / -2.5 / -2.5 | -0.92 / -3.0 / -2.9 / -2.5 |
+| Fallback step, probe, final / 2 ns / 4 ns / 10 ns (%) | -0.18 / -1.9 / -1.9 / -1.6 | -0.40 / -1.7 / -1.8 / -1.7 | -0.17 / -2.2 / -2.2 / -1.7 |
+| Fine unit step, final (%) | -1.7 | -1.7 | -1.9 |
+| `vband` settling to 1%, adaptive / fallback (ns) | 1.3 / 22 | 3.0 / 27 | 1.0 / 19 |
+| Start-up after `en`, adaptive / fallback (ns) | 14 / 91 | 18 / 103 | 11 / 77 |
+| Supply current of the three blocks (uA) | 202 | 197 | 218 |
+| Bias power (uW) | 364 | 338 | 411 |
 
 The step times count from the start of the 1 ns edge. Both chains of the bench carry all three blocks, so the supply current is that of one chain.
 
 ## Limits of this version
 
-- In fallback mode the band current dips by about 2% in the first 10 ns of the step and recovers over some tens of ns, against a target of about 1%. The dip comes from the lag of `vcg` behind the supply (ground-referenced capacitance on the node) and from the core and the `vnc` node, whose recovery is slow. The final change is 0.2 to 0.3%.
+- In fallback mode the band current dips by about 2% in the first 10 ns of the step and recovers over some tens of ns, against a target of about 1%. The dip comes from the lag of `vcg` behind the supply (ground-referenced capacitance on the node) and from the core and the `vnc` node, whose recovery is slow. The final change is 0.2 to 0.4%.
 - The fine current falls 1.7% for the step in both modes. The band unit that feeds its mirror and the NMOS mirror are not cascoded.
-- The two modes agree within 1% at tt, but the adaptive current is 28% below the constant-gm one at ss_hot and 31% above it at ff_cold. The resistor corner and the lower supply both pull the adaptive current down at ss_hot, while the constant-gm current rises with temperature. The controller stores codes for each mode, so this costs range and no accuracy.
-- Adaptive settling at ss_hot is 2.8 ns, because the 50 fF shaping capacitor is set for tt.
-- Start-up of the constant-gm reference at ss_hot is 102 ns.
+- The two modes agree within 1% at tt, but the adaptive current is 28% below the constant-gm one at ss_hot and 28% above it at ff_cold. The resistor corner and the lower supply both pull the adaptive current down at ss_hot, while the constant-gm current rises with temperature. The controller stores codes for each mode, so this costs range and no accuracy.
+- Adaptive settling at ss_hot is 3.0 ns, because the 50 fF shaping capacitor is set for tt.
+- Start-up of the constant-gm reference at ss_hot is 103 ns.
 
 ## Model caveats
 
-The kit's `pfet_01v8` selects its parameter bin by the total width and evaluates it at the finger width. At L=2, several devices with totals between about 1.7 and 7 um in two or more fingers (W=4 nf=4 among them) stop ngspice with a negative Vsat, u0 or Dsub, and 32 fine units drawn as W=32 nf=8 carry 1.38 uA each where the W=1 unit carries 2.0 uA (the bench prints this as `fine_load_unit_ua`). At L=0.5 a band unit drawn with 2 um fingers carries about 8% more than the W=4 nf=1 unit at the same gate voltage. The blocks here use finger widths and totals that match their reference devices.
+Without `.option wnflag=1`, the kit's `pfet_01v8` selects its parameter bin by the total width and evaluates it at the finger width. The bench runner sets that option, so the table above bins every device on its finger width. At L=2, several devices with totals between about 1.7 and 7 um in two or more fingers (W=4 nf=4 among them) stop ngspice with a negative Vsat, u0 or Dsub, and 32 fine units drawn as W=32 nf=8 carry 1.38 uA each where the W=1 unit carries 2.0 uA (the bench prints this as `fine_load_unit_ua`, 1.43 uA with the option). At L=0.5 a band unit drawn with 2 um fingers carries about 8% more than the W=4 nf=1 unit at the same gate voltage. The blocks here use finger widths and totals that match their reference devices.
 
 The `res_xhigh_po` model carries its body resistance as a voltage-dependent expression, and ngspice then ignores its temperature coefficient. The blocks use `res_high_po`, whose temperature coefficient is applied.
