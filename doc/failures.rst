@@ -98,4 +98,9 @@ transistor loop by two shorter runs past 30 minutes a corner. The loop locks
 near reference cycle 31 at every corner, so the run now lasts 72 reference
 cycles, which still leaves the last 32 cycles in tracking. The bench prints
 the loop's CPU time as ``loop_cpu_minutes``. In the ``.ci/run`` run of commit
-63174ec the loop took 26.0, 22.0 and 27.9 minutes at tt, ss_hot and ff_cold.
+63174ec the loop took 26.0, 22.0 and 27.9 minutes at tt, ss_hot and ff_cold,
+and in the run of commit 300b6ce, with the same deck and the same results,
+35.5, 31.1 and 37.0 minutes. The CPU time of the same run moves by a third
+on this machine, so the loop is still open (``lock_run_time`` in
+``signoff/pending``): its time step must get cheaper, or the specification's
+two-run scheme must take its place.

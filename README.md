@@ -29,6 +29,7 @@ Every figure below is from the schematic (no block is drawn yet) with junction a
 | Locked mean frequency error at 800 MHz, last 32 reference cycles, loop on transistors with the logic co-simulated (%) | 0.032 | 0.051 | 0.0072 | at most 1 | lock bench |
 | Supply power of the analog blocks, locked at 800 MHz (mW) | 1.79 | | | at most 7.5 | lock bench |
 | CPU time of the lock bench, tuning points and loop (minutes) | 32.2 (loop 26.0) | 27.7 (loop 22.0) | 34.7 (loop 27.9) | | lock bench |
+| The same, in the `.ci/run` run of commit 300b6ce (same figures otherwise) | 42.9 (loop 35.5) | 37.7 (loop 31.1) | 45.4 (loop 37.0) | | lock bench |
 | Lowest and highest frequency, adaptive (band 0 fine 0, band 15 fine 63) (MHz) | 289.6, 1384.2 | 245.1, 1096.4 | 353.2, 1714.8 | at most 400, at least 800 | lock bench, tuning points of 4 periods |
 | Fine gain of the band that holds 800 MHz, adaptive (MHz per code) | 1.63 | 1.17 | 2.06 | | lock bench, tuning points of 4 periods |
 | Least overlap of adjacent bands, adaptive (%) | 20.9 | 31.8 | 11.4 | at least 20 | lock bench, tuning points of 4 periods |
