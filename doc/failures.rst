@@ -88,8 +88,8 @@ the LSB. The overlap needs a smaller step from band 0 to band 1 and a
 band-to-fine ratio that tracks across corners and modes
 (``benches/ring_tb.sp`` at tt, ss_hot and ff_cold).
 
-Lock bench close to 30 minutes a corner
----------------------------------------
+Open: lock loop near 30 minutes a corner
+----------------------------------------
 
 The first lock bench ran 84 reference cycles, and its loop took about 27
 minutes of CPU at tt when run alone and about 32 at ff_cold with three corners
