@@ -2,14 +2,12 @@
 # Closed-loop lock bench
 
 import os
-import re
-import resource
 import subprocess
 import sys
 import time
 from pathlib import Path
 
-from tuning import code_bits, parse_points, segment_deck
+import deck
 
 ROOT = Path.cwd()
 BENCH = ROOT / "benches" / "lock"
@@ -30,66 +28,26 @@ def fail(message):
 
 
 def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        fail("not run by signoff, missing " + " ".join(missing))
+    try:
+        _, _, vdd = deck.signoff_corner()
+    except deck.DeckError as error:
+        fail(str(error))
     for path in (COSIM, MEASURE):
         if not path.is_file():
             fail(f"{path.relative_to(ROOT)} is not built (run make)")
-    return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
-
-
-def kit_cells():
-    pdk = os.environ.get("PDK_ROOT")
-    path = Path(pdk or "") / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    if not pdk or not path.is_file():
-        fail("the kit's standard-cell netlist is not under $PDK_ROOT")
-    return path
-
-
-def write_deck(run, name, body, params):
-    """Prepend the corner, the cells and the analog top to a deck body."""
-    lines = [f"VALTIC {name}",
-             f".include {os.environ['SIGNOFF_HEADER']}",
-             "* Bin the kit devices on finger width",
-             ".option wnflag=1",
-             f".include {os.environ['SIGNOFF_NETLIST']}",
-             f".include {kit_cells()}",
-             f".include {ROOT / 'ip' / 'valtic_analog.sp'}"]
-    lines += [f".param {key}={value}" for key, value in params.items()]
-    lines.append((BENCH / body).read_text())
-    deck = run / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    return deck
-
-
-def ngspice(run, deck, log_name):
-    """Run one deck in the run folder and return its log and CPU seconds."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(run / log_name, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = (run / log_name).read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses: ", text, re.M):
-        fail(f"ngspice failed on {deck.name}, see {run / log_name}")
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return text, cpu
+    return Path(os.environ["SIGNOFF_DIR"]), vdd
 
 
 def tuning_points(run, vdd, points, mode):
     """Measure the ring's frequency at a list of codes, one segment each."""
     name = f"tune_{'adaptive' if mode else 'fallback'}"
-    deck = write_deck(run, name, "tune.sp", {"mode": mode})
-    text, stop = segment_deck(deck.read_text(), points, vdd)
-    deck.write_text(text)
-    print(f"measuring {len(points)} tuning points in {stop:.0f} ns of transient")
-    log, cpu = ngspice(run, deck, f"{name}.log")
-    found, missing = parse_points(log, points)
-    if missing:
-        fail(f"tuning points gave no frequency: {missing}")
-    return found, cpu
+    segments = deck.Segments([(mode, band, fine, vdd) for band, fine in points],
+                             lambda point: 20.0, vdd, settle_ns=110.0, point_settle_ns=6.0)
+    path = deck.write_deck(run, name, segments.fill(deck.tuning_body()))
+    print(f"measuring {len(points)} tuning points in {segments.stop_ns:.0f} ns of transient")
+    _, cpu = deck.ngspice(run, path, f"{name}.log")
+    table = deck.read_points(run, f"{name}.log", segments)
+    return {(band, fine): freq for (_, band, fine, _), freq in table.items()}, cpu
 
 
 def choose_preset(run, vdd):
@@ -143,13 +101,12 @@ def interpolate_freq(curve, code):
 def run_loop(run, vdd, band, fine):
     """Run the closed loop on transistors with the logic co-simulated."""
     tstop = LOOP_CYCLES / REF_MHZ * 1e-6
-    params = {f"p{name}": bit * vdd for name, bit in code_bits(band, fine).items()}
-    deck = write_deck(run, "loop", "loop.sp", params)
-    text = deck.read_text().replace("COSIM_LIBRARY", str(COSIM)).replace("TSTOP", f"{tstop:.4e}")
-    deck.write_text(text)
+    params = {f"p{name}": bit * vdd for name, bit in deck.code_bits(band, fine).items()}
+    body = (BENCH / "loop.sp").read_text().replace("COSIM_LIBRARY", str(COSIM))
+    path = deck.write_deck(run, "loop", body.replace("TSTOP", f"{tstop:.4e}"), params)
     print(f"closed loop on transistors for {LOOP_CYCLES} reference cycles")
     started = time.time()
-    text, cpu = ngspice(run, deck, "loop.log")
+    _, cpu = deck.ngspice(run, path, "loop.log")
     print(f"closed loop took {time.time() - started:.0f} s")
     if not (run / "loop.wave").is_file():
         fail("the loop run wrote no waveform table")
@@ -171,6 +128,13 @@ def measure(run):
 def main():
     sys.stdout.reconfigure(line_buffering=True)
     run, vdd = environment()
+    try:
+        bench(run, vdd)
+    except deck.DeckError as error:
+        fail(str(error))
+
+
+def bench(run, vdd):
     print(f"lock bench at corner {os.environ['SIGNOFF_CORNER']}, supply {vdd} V")
     band, fine, gain, preset_freq, cpu_tune = choose_preset(run, vdd)
     cpu_loop = run_loop(run, vdd, band, fine)

@@ -14,31 +14,11 @@ name=$(basename "$deck" .sp)
 run=$root/build/bench/$name/$corner
 mkdir -p "$run"
 
-# Corner table, as in the specification's limits
-case $corner in
-  tt)      process=tt; vdd=1.8;  temp=27;  rc=nom;  rescap=res_typical__cap_typical ;;
-  ss_hot)  process=ss; vdd=1.71; temp=125; rc=high; rescap=res_high__cap_high ;;
-  ff_cold) process=ff; vdd=1.89; temp=-40; rc=low;  rescap=res_low__cap_low ;;
-  *) echo "unknown corner $corner" >&2; exit 2 ;;
-esac
-
-# Write the corner header
-kit=$PDK_ROOT/sky130A/libs.tech/combined
+# Write the corner header from the locked limits
 {
-  echo "* $corner"
-  echo ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
-  for f in parameters_fet_$process parameters_res_$rc parameters_cap_$rc models_global models_fet \
-           models_bjt models_diodes models_resistors models_capacitors; do
-    echo ".include $kit/continuous/$f.spice"
-  done
-  echo ".include $kit/corners/$process.spice"
-  echo ".include $kit/corners/$process/specialized_cells.spice"
-  echo ".include $kit/rescap/$rescap.spice"
-  echo ".include $kit/rescap/${rescap}__lin.spice"
+  python3 "$root/benches/deck.py" header "$corner"
   echo ".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
   echo ".option wnflag=1"
-  echo ".temp $temp"
-  echo ".param vdd=$vdd"
 } > "$run/header.spice"
 
 # Gather the cells named on the deck's "* cells:" line, else every ip/ block

@@ -81,7 +81,7 @@ at ss_hot is 19.4% with the bench's ideal bias fixtures (the specification's
 limit is 20%). With the real adaptive bias the lock bench measures a least
 overlap of 20.9% at tt and 11.4% at ff_cold, both in band 0. In
 fallback mode a one-off run of the lock bench's tuning deck
-(``benches/lock/tune.sp``, 16 bands at fine 0 and 63, tt) gave 11.4% in band
+(the lock bench's tuning deck, 16 bands at fine 0 and 63, tt) gave 11.4% in band
 0, where band 1 starts at 417.5 MHz and band 0 ends at 433.3 MHz. Sigma-delta
 dither of the fine LSB, which the architecture allows, is the planned fix for
 the LSB. The overlap needs a smaller step from band 0 to band 1 and a

@@ -279,4 +279,113 @@ double mean_power(const std::vector<double>& t, const std::vector<double>& v,
     return sign * energy / (end - start);
 }
 
+namespace {
+
+int millivolts(double volts)
+{
+    return int(std::lround(volts * 1000));
+}
+
+bool whole(const std::string& field, int low, int high, int& value)
+{
+    double number = 0;
+    if (!parse_number(field, number) || number != std::floor(number) || number < low || number > high)
+        return false;
+    value = int(number);
+    return true;
+}
+
+bool parse_point(const std::vector<std::string>& fields, std::size_t first, Point& point)
+{
+    int mode = 0, band = 0, fine = 0;
+    double vdd = 0;
+    if (!whole(fields[first], 0, 1, mode) || !whole(fields[first + 1], 0, 15, band) ||
+        !whole(fields[first + 2], 0, 63, fine) || !parse_number(fields[first + 3], vdd) || !(vdd > 0))
+        return false;
+    point = Point{mode, band, fine, millivolts(vdd)};
+    return true;
+}
+
+std::string name(const Point& point)
+{
+    return "mode " + std::to_string(std::get<0>(point)) + " band " + std::to_string(std::get<1>(point)) +
+           " fine " + std::to_string(std::get<2>(point)) + " at " + std::to_string(std::get<3>(point)) + " mV";
+}
+
+}  // namespace
+
+std::vector<Point> read_point_list(std::istream& in, const std::string& source)
+{
+    std::vector<Point> points;
+    std::string line;
+    std::size_t number = 0;
+
+    // Read the header, then one point a line
+    if (!std::getline(in, line))
+        throw failure(source, 1, "empty point list");
+    ++number;
+    if (line.find("mode,band,fine,vdd") != 0)
+        throw failure(source, number, "header is not mode,band,fine,vdd");
+    while (std::getline(in, line)) {
+        ++number;
+        if (blank(line))
+            continue;
+        std::string fields_line = line;
+        std::replace(fields_line.begin(), fields_line.end(), ',', ' ');
+        const auto fields = split(fields_line);
+        Point point;
+        if (fields.size() != 4 || !parse_point(fields, 0, point))
+            throw failure(source, number, "not a point: " + line);
+        if (std::find(points.begin(), points.end(), point) != points.end())
+            throw failure(source, number, "point listed twice: " + name(point));
+        points.push_back(point);
+    }
+    if (points.empty())
+        throw failure(source, number, "no points listed");
+    return points;
+}
+
+std::map<Point, double> read_points(std::istream& log, const std::string& source,
+                                    const std::vector<Point>& expected, int periods)
+{
+    if (periods < 1)
+        throw std::invalid_argument("periods must be at least 1");
+    std::map<Point, double> found;
+    std::string line;
+    std::size_t number = 0;
+
+    // Take every line that starts as a point line
+    while (std::getline(log, line)) {
+        ++number;
+        const auto fields = split(line);
+        if (fields.size() < 2 || fields[0] != "tuning" || fields[1] != "point")
+            continue;
+        Point point;
+        double span = 0;
+        if (fields.size() != 7 || !parse_point(fields, 2, point) || !parse_number(fields[6], span))
+            throw failure(source, number, "garbled point line: " + line);
+        if (!(span > 0))
+            throw failure(source, number, "span is not positive: " + line);
+        if (std::find(expected.begin(), expected.end(), point) == expected.end())
+            throw failure(source, number, "point not asked for: " + name(point));
+        if (found.count(point))
+            throw failure(source, number, "point printed twice: " + name(point));
+        found[point] = periods / span;
+    }
+
+    // Every expected point must be there
+    std::string missing;
+    std::size_t count = 0;
+    for (const auto& point : expected)
+        if (!found.count(point)) {
+            if (count++ < 4)
+                missing += (missing.empty() ? "" : ", ") + name(point);
+        }
+    if (count)
+        throw std::runtime_error(source + ": " + std::to_string(count) + " points gave no frequency (" +
+                                 missing + (count > 4 ? ", ..." : "") + ")");
+    return found;
+}
+
 }  // namespace valtic
+

@@ -3,7 +3,9 @@
 
 #include <cstddef>
 #include <istream>
+#include <map>
 #include <string>
+#include <tuple>
 #include <vector>
 
 namespace valtic {
@@ -59,5 +61,16 @@ enum class Drawn { positive, negative };
 
 double mean_power(const std::vector<double>& t, const std::vector<double>& v,
                   const std::vector<double>& i, double start, double end, Drawn drawn);
+
+// Tuning points
+// A point is (mode, band, fine, supply in mV). The deck prints one line a
+// point, "tuning point MODE BAND FINE VDD SPAN", where SPAN is the time of
+// the given number of periods in seconds. Every expected point must appear
+// exactly once with a positive span; anything else throws.
+using Point = std::tuple<int, int, int, int>;
+
+std::vector<Point> read_point_list(std::istream& in, const std::string& source);
+std::map<Point, double> read_points(std::istream& log, const std::string& source,
+                                    const std::vector<Point>& expected, int periods);
 
 }  // namespace valtic

@@ -19,12 +19,13 @@ const char* usage =
     "usage: valtic_measure loop --wave FILE --osc COL --ref COL --supply-v COL --supply-i COL\n"
     "                           --target-mhz F --last M [--threshold-osc V] [--threshold-ref V]\n"
     "                           [--hysteresis-osc V] [--hysteresis-ref V]\n"
-    "                           [--drawn-current negative|positive] [--fk OUT.csv]\n";
+    "                           [--drawn-current negative|positive] [--fk OUT.csv]\n"
+    "       valtic_measure points --log FILE --list FILE --periods P --csv OUT.csv\n";
 
 const std::vector<std::string> known = {
     "--wave", "--osc", "--ref", "--supply-v", "--supply-i", "--target-mhz", "--last",
     "--threshold-osc", "--threshold-ref", "--hysteresis-osc", "--hysteresis-ref",
-    "--drawn-current", "--fk"};
+    "--drawn-current", "--fk", "--log", "--list", "--periods", "--csv"};
 
 std::map<std::string, std::string> parse_options(int argc, char** argv)
 {
@@ -164,16 +165,53 @@ int loop(const std::map<std::string, std::string>& options)
     return 0;
 }
 
+// Convert the tuning points of a deck's log into a frequency table
+int points(const std::map<std::string, std::string>& options)
+{
+    const double periods = number("--periods", required(options, "--periods"));
+    if (periods < 1 || periods != std::floor(periods))
+        throw std::runtime_error("option --periods must be a whole number of periods");
+
+    const std::string list_path = required(options, "--list");
+    std::ifstream list(list_path);
+    if (!list)
+        throw std::runtime_error(list_path + ": cannot read");
+    const auto expected = valtic::read_point_list(list, list_path);
+
+    const std::string log_path = required(options, "--log");
+    std::ifstream log(log_path);
+    if (!log)
+        throw std::runtime_error(log_path + ": cannot read");
+    const auto found = valtic::read_points(log, log_path, expected, int(periods));
+
+    const std::string out_path = required(options, "--csv");
+    std::ofstream out(out_path);
+    out << "mode,band,fine,vdd,f_mhz\n";
+    char row[96];
+    for (const auto& point : expected) {
+        const auto [mode, band, fine, millivolts] = point;
+        std::snprintf(row, sizeof row, "%d,%d,%d,%.3f,%.6f\n", mode, band, fine, millivolts / 1000.0,
+                      found.at(point) * 1e-6);
+        out << row;
+    }
+    if (!out)
+        throw std::runtime_error(out_path + ": cannot write");
+    std::cout << "wrote " << expected.size() << " tuning points to " << out_path << std::endl;
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
 {
-    if (argc < 2 || std::string(argv[1]) != "loop") {
+    const std::string command = argc < 2 ? "" : argv[1];
+    if (command != "loop" && command != "points") {
         std::cerr << usage;
         return 2;
     }
     try {
-        return loop(parse_options(argc, argv));
+        const auto options = parse_options(argc, argv);
+        return command == "loop" ? loop(options) : points(options);
     } catch (const std::exception& error) {
         std::cout.flush();
         std::cerr << "valtic_measure: " << error.what() << "\n";

@@ -17,7 +17,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
-from tuning import parse_points, segment_deck  # noqa: E402
+import deck  # noqa: E402
 
 OUT = ROOT / "doc" / "plots"
 BUILD = ROOT / "build" / "plots"
@@ -26,27 +26,24 @@ VDD = 1.8
 
 
 def tuning_sweep(bands):
-    """Run the lock bench's tuning deck over a few bands, both modes at once."""
-    BUILD.mkdir(parents=True, exist_ok=True)
-    points = [(band, fine) for band in bands for fine in FINE_CODES]
-    body = (ROOT / "benches" / "lock" / "tune.sp").read_text()
+    """Run the tuning deck over a few bands in both modes, one process a mode."""
     jobs = {}
     for mode in (1, 0):
-        text, stop = segment_deck(body, points, VDD)
-        deck = BUILD / f"tuning_curves_{mode}.sp"
-        deck.write_text(f"VALTIC tuning curves, mode {mode}\n.param mode={mode}\n" + text)
-        print(f"running {len(points)} tuning points in mode {mode} ({stop:.0f} ns)")
-        jobs[mode] = subprocess.Popen(["bash", str(ROOT / "benches" / "run_deck.sh"),
-                                       str(deck.relative_to(ROOT)), "tt"],
-                                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                      text=True, cwd=ROOT)
+        run = BUILD / f"tuning_{mode}"
+        points = [(mode, band, fine, VDD) for band in bands for fine in FINE_CODES]
+        segments = deck.Segments(points, lambda point: 20.0, VDD, settle_ns=110.0, point_settle_ns=6.0)
+        path = deck.write_deck(run, "tuning", segments.fill(deck.tuning_body()),
+                               header=deck.corner_header("tt"), netlist="ip")
+        print(f"running {len(points)} tuning points in mode {mode} ({segments.stop_ns:.0f} ns)")
+        jobs[mode] = (run, segments, subprocess.Popen(["ngspice", "-b", path.name], cwd=run,
+                                                      stdout=open(run / "tuning.log", "w"),
+                                                      stderr=subprocess.STDOUT))
     curves = {}
-    for mode, job in jobs.items():
-        log, _ = job.communicate()
-        found, missing = parse_points(log, points)
-        if job.returncode != 0 or missing:
-            sys.exit(f"tuning sweep in mode {mode} gave no frequency at {missing}")
-        curves.update({(mode, band, fine): freq for (band, fine), freq in found.items()})
+    for mode, (run, segments, job) in jobs.items():
+        if job.wait() != 0:
+            sys.exit(f"tuning sweep in mode {mode} failed, see {run / 'tuning.log'}")
+        table = deck.read_points(run, "tuning.log", segments)
+        curves.update({(mode, band, fine): freq for (_, band, fine, _), freq in table.items()})
     return curves
 
 

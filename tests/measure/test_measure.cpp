@@ -499,6 +499,64 @@ void test_tool_case(const std::string& tool, const fs::path& cases, const fs::pa
           "case f(k) file");
 }
 
+void test_points(const std::string& tool, const fs::path& folder)
+{
+    std::cout << "tuning points\n";
+    const std::string list_text = "mode,band,fine,vdd\n1,5,32,1.8\n0,15,63,1.71\n1,0,0,1.89\n";
+    std::istringstream list_in(list_text);
+    const auto expected = valtic::read_point_list(list_in, "list");
+    check(expected.size() == 3 && expected[1] == valtic::Point{0, 15, 63, 1710}, "point list read");
+
+    // Known answers: 4 periods of 800 MHz and of 1250 MHz, lines in either order
+    const std::string good = "noise line\ntuning point 0 15 63 1.71 3.2e-09\n"
+                             "tuning point 1 5 32 1.8 5e-09\ntuning point 1 0 0 1.89 1.0e-08\n";
+    std::istringstream log_in(good);
+    const auto found = valtic::read_points(log_in, "log", expected, 4);
+    check_near(found.at({1, 5, 32, 1800}), 800e6, 1e-12, "point at 800 MHz");
+    check_near(found.at({0, 15, 63, 1710}), 1250e6, 1e-12, "point at 1250 MHz");
+    check_near(found.at({1, 0, 0, 1890}), 400e6, 1e-12, "point at 400 MHz");
+    std::istringstream log_two(good);
+    check_near(valtic::read_points(log_two, "log", expected, 2).at({1, 5, 32, 1800}), 400e6, 1e-12,
+               "periods scale the frequency");
+
+    // Refuse garbled, missing, doubled and stray points
+    auto refused = [&](const std::string& text, const std::string& words, const std::string& name) {
+        std::istringstream in(text);
+        check_throws([&] { valtic::read_points(in, "log", expected, 4); }, words, name);
+    };
+    refused("tuning point 1 5 32 1.8 5e-09\ntuning point 1 0 0 1.89 1e-08\n", "1 points gave no frequency",
+            "missing point");
+    refused(good + "tuning point 1 5 32 1.8 5e-09\n", "printed twice", "doubled point");
+    refused(good + "tuning point 1 5 33 1.8 5e-09\n", "not asked for", "stray point");
+    refused("tuning point 1 5 32 1.8 span5\n", "garbled", "garbled span");
+    refused("tuning point 1 5 32 1.8\n", "garbled", "short point line");
+    refused("tuning point 1 16 32 1.8 5e-09\n", "garbled", "band out of range");
+    refused("tuning point 1 5 32 1.8 -5e-09\n", "not positive", "negative span");
+    std::istringstream bad_list("mode,band,fine\n1,5,32\n");
+    check_throws([&] { valtic::read_point_list(bad_list, "list"); }, "header", "list without supply column");
+    std::istringstream doubled_list("mode,band,fine,vdd\n1,5,32,1.8\n1,5,32,1.8\n");
+    check_throws([&] { valtic::read_point_list(doubled_list, "list"); }, "twice", "list with a doubled point");
+
+    // Write the table through the tool
+    const fs::path list = folder / "points.csv";
+    const fs::path log = folder / "points.log";
+    const fs::path table = folder / "table.csv";
+    std::ofstream(list) << list_text;
+    std::ofstream(log) << good;
+    const auto run = run_tool(tool, "points --log '" + log.string() + "' --list '" + list.string() +
+                                        "' --periods 4 --csv '" + table.string() + "'", folder);
+    const auto csv = read_csv(table);
+    check(run.status == 0 && csv.size() == 4 &&
+              csv[0] == std::vector<std::string>{"mode", "band", "fine", "vdd", "f_mhz"} &&
+              csv[2].at(0) == "0" && csv[2].at(3) == "1.710" && near(std::atof(csv[2].at(4).c_str()), 1250, 1e-9),
+          "tool writes the point table", run.error);
+    std::ofstream(log) << "tuning point 1 5 32 1.8 5e-09\n";
+    const auto short_run = run_tool(tool, "points --log '" + log.string() + "' --list '" + list.string() +
+                                              "' --periods 4 --csv '" + table.string() + "'", folder);
+    check(short_run.status != 0 && short_run.error.find("gave no frequency") != std::string::npos,
+          "tool fails on a missing point", short_run.error);
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -525,7 +583,8 @@ int main(int argc, char** argv)
         test_sine, test_step, test_error, test_hysteresis, test_extremes, test_power,
         [&] { test_bad_input(folder); },
         [&] { test_tool_sine(argv[1], folder); },
-        [&] { test_tool_case(argv[1], argv[2], folder); }};
+        [&] { test_tool_case(argv[1], argv[2], folder); },
+        [&] { test_points(argv[1], folder); }};
     for (const auto& group : groups) {
         try {
             group();

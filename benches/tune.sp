@@ -1,12 +1,10 @@
 * Ring-and-bias tuning points, codes from kit drivers
 
-* Supplies
-vip vdd_ip 0 {vdd}
-vdig vdd_dig 0 {vdd}
+* Codes, mode and IP supply, one segment a point
+* SOURCES
 
-* Codes, one segment a point
-* CODES
-vmode smode 0 {mode*vdd}
+* Logic supply, enable and reset
+vdig vdd_dig 0 {vdd}
 ven sen 0 pwl(0 0 2n 0 2.1n {vdd})
 vclken sclken 0 {vdd}
 vrst srst 0 pwl(0 0 1n 0 1.1n {vdd})

@@ -1,0 +1,241 @@
+# Deck writer for the ring-and-bias benches
+
+import os
+import re
+import resource
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+MEASURE = ROOT / "model" / "valtic_measure"
+LIMITS = ROOT / "signoff" / "valtic.limits.toml"
+KIT = Path(os.environ.get("PDK_ROOT", "")) / "sky130A"
+PROBE = "v(xip.clk_div)"
+CODE_NAMES = [f"b{i}" for i in range(4)] + [f"f{i}" for i in range(6)]
+
+
+class DeckError(RuntimeError):
+    pass
+
+
+def code_bits(band, fine):
+    bits = {f"b{i}": (band >> i) & 1 for i in range(4)}
+    bits.update({f"f{i}": (fine >> i) & 1 for i in range(6)})
+    return bits
+
+
+# Corner headers
+
+def corners():
+    """The corners of the locked limits, by name."""
+    table = tomllib.loads(LIMITS.read_text())
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def kit_header(process, vdd, temp, rc="typical"):
+    """Model includes for a corner outside signoff, as signoff's header gives them."""
+    combined = KIT / "libs.tech" / "combined"
+    if not combined.is_dir():
+        raise DeckError(f"the kit's combined models are not under {combined}")
+    rc_name = {"typical": "nom", "low": "low", "high": "high"}[rc]
+    rescap = {"typical": "res_typical__cap_typical", "low": "res_low__cap_low",
+              "high": "res_high__cap_high"}[rc]
+    lines = [f"* {process} {vdd} V {temp} C, res and cap {rc}",
+             ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    for part in (f"parameters_fet_{process}", f"parameters_res_{rc_name}", f"parameters_cap_{rc_name}",
+                 "models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors",
+                 "models_capacitors"):
+        lines.append(f".include {combined}/continuous/{part}.spice")
+    lines += [f".include {combined}/corners/{process}.spice",
+              f".include {combined}/corners/{process}/specialized_cells.spice",
+              f".include {combined}/rescap/{rescap}.spice",
+              f".include {combined}/rescap/{rescap}__lin.spice",
+              f".temp {temp}",
+              f".param vdd={vdd}"]
+    return "\n".join(lines) + "\n"
+
+
+def corner_header(name):
+    corner = corners()[name]
+    return kit_header(corner["process"], corner["vdd"], corner["temp"], corner.get("res", "typical"))
+
+
+def signoff_corner():
+    """The corner that signoff gives a command bench, as (header path, netlist path, vdd)."""
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise DeckError("not run by signoff, missing " + " ".join(missing))
+    return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"])
+
+
+def kit_cells():
+    path = KIT / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    if not path.is_file():
+        raise DeckError("the kit's standard-cell netlist is not under $PDK_ROOT")
+    return path
+
+
+# Deck assembly
+
+def write_deck(run, name, body, params=None, header=None, netlist=None):
+    """Write run/name.sp: corner, cells, analog top, parameters and the body text.
+
+    Under signoff the header and netlist default to the ones it gives. Outside
+    it, pass the header text from corner_header() and leave the netlist empty to
+    take every ip/ block.
+    """
+    if header is None or netlist is None:
+        signoff_header, signoff_netlist, _ = signoff_corner()
+        header = header if header is not None else signoff_header
+        netlist = netlist if netlist is not None else signoff_netlist
+    run = Path(run)
+    run.mkdir(parents=True, exist_ok=True)
+    if not isinstance(header, Path):
+        (run / "header.spice").write_text(header)
+        header = run / "header.spice"
+    if netlist == "ip":
+        netlist = run / "cells.spice"
+        netlist.write_text("".join(path.read_text() for path in sorted((ROOT / "ip").glob("*.sp"))
+                                   if path.name != "valtic_analog.sp"))
+    lines = [f"VALTIC {name}",
+             f".include {header}",
+             "* Bin the kit devices on finger width",
+             ".option wnflag=1",
+             f".include {netlist}",
+             f".include {kit_cells()}",
+             f".include {ROOT / 'ip' / 'valtic_analog.sp'}"]
+    lines += [f".param {key}={value}" for key, value in (params or {}).items()]
+    lines.append(body)
+    deck = run / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def ngspice(run, deck, log_name):
+    """Run one deck in its run folder; return its log text and CPU seconds."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(Path(run) / log_name, "w") as log:
+        result = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=run, stdout=log,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = (Path(run) / log_name).read_text(errors="replace")
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses: ", text, re.M):
+        raise DeckError(f"ngspice failed on {Path(deck).name}, see {Path(run) / log_name}")
+    return text, cpu
+
+
+# Tuning points in one transient
+
+class Segments:
+    """A list of (mode, band, fine, vdd) points, each held for one segment.
+
+    vdd is the IP supply of the point; the code and mode drivers swing to
+    logic_vdd, the corner's supply. The bias settles for settle_ns before the first point. A point starts
+    with point_settle_ns for the ring and bias to follow the new code (twice
+    that after a change of mode or supply), then measures periods periods of
+    the probe. length_ns(point) gives each segment's length.
+    """
+
+    def __init__(self, points, length_ns, logic_vdd, settle_ns=110.0, point_settle_ns=4.0, periods=4,
+                 probe=PROBE, edge_ns=0.1, step_ps=20):
+        self.points = [(int(mode), int(band), int(fine), round(float(vdd), 3))
+                       for mode, band, fine, vdd in points]
+        if not self.points:
+            raise DeckError("no tuning points")
+        self.logic_vdd = logic_vdd
+        self.periods = periods
+        self.step_ps = step_ps
+        self.probe = probe
+        self.edge_ns = edge_ns
+        self.starts = []
+        self.measure_at = []
+        time = settle_ns
+        previous = None
+        for point in self.points:
+            wait = point_settle_ns
+            if previous is not None and (point[0] != previous[0] or point[3] != previous[3]):
+                wait *= 2
+            self.starts.append(time)
+            self.measure_at.append(time + wait)
+            time += wait + length_ns(point)
+            previous = point
+        self.stop_ns = time
+
+    def sources(self):
+        """PWL sources for the code bits (sb0..sf5), the mode (smode) and the IP supply (vip)."""
+        def pwl(values):
+            knots = [f"0 {values[0]:g}"]
+            for index in range(1, len(values)):
+                if values[index] != values[index - 1]:
+                    edge = self.starts[index]
+                    knots.append(f"{edge:.3f}n {values[index - 1]:g} {edge + self.edge_ns:.3f}n {values[index]:g}")
+            return f"pwl({' '.join(knots)})"
+
+        lines = []
+        for name in CODE_NAMES:
+            levels = [code_bits(band, fine)[name] * self.logic_vdd for _, band, fine, _ in self.points]
+            lines.append(f"v{name} s{name} 0 {pwl(levels)}")
+        lines.append(f"vmode smode 0 {pwl([mode * self.logic_vdd for mode, *_ in self.points])}")
+        lines.append(f"vip vdd_ip 0 {pwl([vdd for *_, vdd in self.points])}")
+        return "\n".join(lines)
+
+    def measures(self):
+        """The transient and the lines that print 'tuning point MODE BAND FINE VDD SPAN'."""
+        lines = [f"tran {self.step_ps}p {self.stop_ns:.3f}n 0 {self.step_ps}p"]
+        for index, (mode, band, fine, vdd) in enumerate(self.points):
+            start = self.measure_at[index]
+            level = vdd / 2
+            lines += [f"meas tran span{index} trig {self.probe} val={level:g} td={start:.3f}n rise=1"
+                      f" targ {self.probe} val={level:g} td={start:.3f}n rise={self.periods + 1}",
+                      f"echo tuning point {mode} {band} {fine} {vdd:g} $&span{index}"]
+        return "\n".join(lines)
+
+    def fill(self, body):
+        """Put the sources and measures into a deck body at '* SOURCES' and '* MEASURES'."""
+        if "* SOURCES" not in body or "* MEASURES" not in body:
+            raise DeckError("the deck body has no '* SOURCES' or '* MEASURES' line")
+        return body.replace("* SOURCES", self.sources()).replace("* MEASURES", self.measures())
+
+    def write_list(self, path):
+        rows = ["mode,band,fine,vdd"] + [f"{mode},{band},{fine},{vdd:g}" for mode, band, fine, vdd in self.points]
+        Path(path).write_text("\n".join(rows) + "\n")
+
+
+def read_points(run, log_name, segments, table_name="points_table.csv"):
+    """Turn a tuning log into {(mode, band, fine, vdd): MHz} through the measurement tool.
+
+    The supply in each key is rounded to the millivolt, as Segments keeps it.
+    """
+    if not MEASURE.is_file():
+        raise DeckError(f"{MEASURE.relative_to(ROOT)} is not built (run make)")
+    run = Path(run)
+    segments.write_list(run / "points_list.csv")
+    result = subprocess.run([str(MEASURE), "points", "--log", str(run / log_name),
+                             "--list", str(run / "points_list.csv"), "--periods", str(segments.periods),
+                             "--csv", str(run / table_name)], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise DeckError("tuning points: " + result.stderr.strip())
+    table = {}
+    for line in (run / table_name).read_text().splitlines()[1:]:
+        mode, band, fine, vdd, mhz = line.split(",")
+        table[(int(mode), int(band), int(fine), round(float(vdd), 3))] = float(mhz)
+    return table
+
+
+def tuning_body():
+    return (ROOT / "benches" / "tune.sp").read_text()
+
+
+# Block bench header
+if __name__ == "__main__":
+    import sys
+    if len(sys.argv) == 3 and sys.argv[1] == "header":
+        try:
+            sys.stdout.write(corner_header(sys.argv[2]))
+        except KeyError:
+            sys.exit(f"unknown corner {sys.argv[2]}; the limits give {', '.join(corners())}")
+    else:
+        sys.exit("usage: deck.py header CORNER")
