@@ -12,7 +12,8 @@ module loop_integrator #(
   input  logic signed [ERROR_WIDTH-1:0] error,
   input  logic                          error_valid,
   input  logic [7:0]                    gain,
-  output logic [5:0]                    fine
+  output logic [5:0]                    fine,
+  output logic [9:0]                    accumulator_value
 );
 
   localparam int SUM_WIDTH = ERROR_WIDTH + 10;
@@ -59,6 +60,7 @@ module loop_integrator #(
         accumulator <= saturated;
     end
 
-  assign fine = accumulator[9:4];
+  assign fine              = accumulator[9:4];
+  assign accumulator_value = accumulator;
 
 endmodule

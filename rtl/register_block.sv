@@ -14,12 +14,21 @@ module register_block (
   input  logic [3:0]  band,
   input  logic [5:0]  fine,
   input  logic        code_fault,
+  input  logic        tracking,
+  input  logic        droop,
+  input  logic [2:0]  state,
+  input  logic [1:0]  gain_level,
+  input  logic        store,
+  input  logic [9:0]  store_fine,
 
   output logic        enable,
   output logic        mode,
   output logic [2:0]  level,
-  output logic [7:0]  gain_acquire,
-  output logic [7:0]  gain_track,
+  output logic [2:0]  acquire_shift,
+  output logic [2:0]  middle_shift,
+  output logic [2:0]  track_shift,
+  output logic [3:0]  threshold,
+  output logic [5:0]  search_fine,
   output logic [5:0]  ratio,
   output logic        code_valid,
   output logic [3:0]  code_band,
@@ -30,58 +39,72 @@ module register_block (
   localparam logic [4:0] ADDRESS_GAIN   = 5'h01;
   localparam logic [4:0] ADDRESS_SEARCH = 5'h02;
   localparam logic [4:0] ADDRESS_STATUS = 5'h03;
+  localparam logic [4:0] ADDRESS_STATE  = 5'h04;
 
-  logic [15:0] gain;
-  logic [5:0]  search_fine;
-  logic [5:0]  band_step;
   logic [5:0]  level_ratio [8];
   logic [14:0] code_word   [16];
   logic [14:0] code_current;
   logic [14:0] code_read;
   logic [5:0]  ratio_read;
   logic [3:0]  code_address;
+  logic [3:0]  selected;
   logic [2:0]  level_address;
   logic        ratio_legal;
+  logic        gain_legal;
+  logic        search_legal;
 
-  assign ratio_legal = write_data >= 16'd16 && write_data <= 16'd32;
+  // Refuse values that the loop can't use, whole words included
+  assign ratio_legal  = write_data >= 16'd16 && write_data <= 16'd32;
+  assign gain_legal   = write_data[15:12] >= 4'd2 && write_data[2:0] <= 3'd6 &&
+                        write_data[6:4] <= 3'd6 && write_data[10:8] <= 3'd6 &&
+                        write_data[3] == 1'b0 && write_data[7] == 1'b0 && write_data[11] == 1'b0;
+  assign search_legal = write_data >= 16'd1 && write_data <= 16'd15;
+  assign selected     = {level, mode};
 
   // Write port
-  // A LEVEL write outside 16 to 32 is refused whole, upper bits included.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      enable      <= 1'b0;
-      mode        <= 1'b1;
-      level       <= 3'd0;
-      gain        <= 16'h0840;
-      search_fine <= 6'd9;
-      band_step   <= 6'd45;
+      enable        <= 1'b0;
+      mode          <= 1'b1;
+      level         <= 3'd0;
+      acquire_shift <= 3'd6;
+      middle_shift  <= 3'd4;
+      track_shift   <= 3'd2;
+      threshold     <= 4'd3;
+      search_fine   <= 6'd9;
       for (int i = 0; i < 8; i++)
         level_ratio[i] <= 6'd32;
       for (int i = 0; i < 16; i++)
         code_word[i] <= '0;
-    end else if (write_enable) begin
-      if (address == ADDRESS_CTRL) begin
-        enable <= write_data[0];
-        mode   <= write_data[1];
-        level  <= write_data[4:2];
+    end else begin
+      // Store the tracking mean unless the same word is written
+      if (store && !(write_enable && address == {1'b1, selected}))
+        code_word[selected] <= {1'b1, band, store_fine};
+
+      if (write_enable) begin
+        if (address == ADDRESS_CTRL) begin
+          enable <= write_data[0];
+          mode   <= write_data[1];
+          level  <= write_data[4:2];
+        end
+        if (address == ADDRESS_GAIN && gain_legal) begin
+          acquire_shift <= write_data[2:0];
+          middle_shift  <= write_data[6:4];
+          track_shift   <= write_data[10:8];
+          threshold     <= write_data[15:12];
+        end
+        if (address == ADDRESS_SEARCH && search_legal)
+          search_fine <= write_data[5:0];
+        if (address[4:3] == 2'b01 && ratio_legal)
+          level_ratio[address[2:0]] <= write_data[5:0];
+        if (address[4])
+          code_word[address[3:0]] <= {write_data[15], write_data[13:0]};
       end
-      if (address == ADDRESS_GAIN)
-        gain <= write_data;
-      if (address == ADDRESS_SEARCH) begin
-        search_fine <= write_data[5:0];
-        band_step   <= write_data[13:8];
-      end
-      if (address[4:3] == 2'b01 && ratio_legal)
-        level_ratio[address[2:0]] <= write_data[5:0];
-      if (address[4])
-        code_word[address[3:0]] <= {write_data[15], write_data[13:0]};
     end
 
   // Select the words of the current level and mode
-  assign gain_acquire = gain[7:0];
-  assign gain_track   = gain[15:8];
   assign ratio        = level_ratio[level];
-  assign code_current = code_word[{level, mode}];
+  assign code_current = code_word[selected];
   assign code_valid   = code_current[14];
   assign code_band    = code_current[13:10];
   assign code_fine    = code_current[9:0];
@@ -101,9 +124,10 @@ module register_block (
     else
       case (address)
         ADDRESS_CTRL:   read_data[4:0] = {level, mode, enable};
-        ADDRESS_GAIN:   read_data = gain;
-        ADDRESS_SEARCH: read_data = {2'b00, band_step, 2'b00, search_fine};
-        ADDRESS_STATUS: read_data[13:0] = {code_fault, fine, band, cal_fail, lol, lock};
+        ADDRESS_GAIN:   read_data = {threshold, 1'b0, track_shift, 1'b0, middle_shift, 1'b0, acquire_shift};
+        ADDRESS_SEARCH: read_data[5:0] = search_fine;
+        ADDRESS_STATUS: read_data = {droop, tracking, code_fault, fine, band, cal_fail, lol, lock};
+        ADDRESS_STATE:  read_data[5:0] = {gain_level, 1'b0, state};
         default:        read_data = '0;
       endcase
   end

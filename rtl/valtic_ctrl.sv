@@ -33,19 +33,36 @@ module valtic_ctrl (
 
   logic                          enable;
   logic [2:0]                    level;
-  logic [7:0]                    gain_acquire;
-  logic [7:0]                    gain_track;
+  logic [2:0]                    acquire_shift;
+  logic [2:0]                    middle_shift;
+  logic [2:0]                    track_shift;
+  logic [3:0]                    threshold;
+  logic [5:0]                    search_fine;
   logic [5:0]                    ratio;
   logic [5:0]                    ratio_last;
+  logic                          ratio_changed;
   logic                          code_valid;
   logic [3:0]                    code_band;
   logic [9:0]                    code_fine;
 
   logic                          running;
   logic                          load;
+  logic                          band_step;
+  logic [9:0]                    load_value;
   logic                          lock_clear;
   logic                          restart;
   logic                          tracking;
+  logic [1:0]                    gain_level;
+  logic [7:0]                    gain;
+  logic [9:0]                    accumulator;
+  logic signed [6:0]             error_sum;
+  logic                          lock_pass;
+  logic                          droop;
+  logic [2:0]                    state;
+  logic [9:0]                    landing_up;
+  logic [9:0]                    landing_down;
+  logic                          store;
+  logic [9:0]                    store_fine;
   logic signed [ERROR_WIDTH-1:0] error;
   logic                          error_valid;
   logic                          code_fault;
@@ -94,23 +111,36 @@ module valtic_ctrl (
     .address(reg_addr), .write_data(reg_wdata), .write_enable(reg_we),
     .read_data(reg_rdata),
     .lock(lock), .lol(lol), .cal_fail(cal_fail), .band(band), .fine(fine),
-    .code_fault(code_fault_seen),
+    .code_fault(code_fault_seen), .tracking(tracking), .droop(droop),
+    .state(state), .gain_level(gain_level),
+    .store(store), .store_fine(store_fine),
     .enable(enable), .mode(mode), .level(level),
-    .gain_acquire(gain_acquire), .gain_track(gain_track), .ratio(ratio),
+    .acquire_shift(acquire_shift), .middle_shift(middle_shift), .track_shift(track_shift),
+    .threshold(threshold), .search_fine(search_fine), .ratio(ratio),
     .code_valid(code_valid), .code_band(code_band), .code_fine(code_fine)
   );
 
   // Sequencer
-  sequencer control (
+  band_step_table steps (
+    .band(band), .landing_up(landing_up), .landing_down(landing_down)
+  );
+
+  sequencer #(.ERROR_WIDTH(ERROR_WIDTH)) control (
     .clk(clk_ref), .rst_n(reset_ref_n),
     .enable(enable), .level(level), .mode(mode),
-    .code_valid(code_valid), .code_band(code_band),
-    .analog_enable(en), .running(running), .load(load),
-    .lock_clear(lock_clear), .band(band)
+    .ratio(ratio), .ratio_changed(ratio_changed),
+    .code_valid(code_valid), .code_band(code_band), .code_fine(code_fine),
+    .search_fine(search_fine),
+    .error(error), .error_valid(error_valid), .fine(fine), .lock(lock),
+    .landing_up(landing_up), .landing_down(landing_down),
+    .analog_enable(en), .running(running), .load(load), .band_step(band_step), .load_value(load_value),
+    .lock_clear(lock_clear), .band(band), .lol(lol), .cal_fail(cal_fail),
+    .droop(droop), .state_code(state)
   );
 
   // Restart the count difference on a load or a new N
-  assign restart = load || ratio != ratio_last;
+  assign ratio_changed = ratio != ratio_last;
+  assign restart       = load || ratio_changed;
 
   always_ff @(posedge clk_ref or negedge reset_ref_n)
     if (!reset_ref_n) begin
@@ -129,15 +159,21 @@ module valtic_ctrl (
     .error(error), .error_valid(error_valid), .code_fault(code_fault)
   );
 
-  // Integrator, acquisition gain until lock
-  assign tracking = lock;
+  // Integrator with the scheduled gain
+  gain_schedule schedule (
+    .clk(clk_ref), .rst_n(reset_ref_n),
+    .clear(lock_clear), .restart(restart), .cap(band_step),
+    .error_valid(error_valid && running), .sum(error_sum), .pass(lock_pass),
+    .ratio(ratio), .acquire_shift(acquire_shift), .middle_shift(middle_shift),
+    .track_shift(track_shift), .threshold(threshold),
+    .gain(gain), .level(gain_level), .tracking(tracking)
+  );
 
   loop_integrator #(.ERROR_WIDTH(ERROR_WIDTH)) integrator (
     .clk(clk_ref), .rst_n(reset_ref_n),
-    .run(running), .load(load), .load_value(code_fine), .restart(restart),
+    .run(running), .load(load), .load_value(load_value), .restart(restart),
     .error(error), .error_valid(error_valid),
-    .gain(tracking ? gain_track : gain_acquire),
-    .fine(fine)
+    .gain(gain), .fine(fine), .accumulator_value(accumulator)
   );
 
   // Lock test
@@ -145,12 +181,17 @@ module valtic_ctrl (
     .clk(clk_ref), .rst_n(reset_ref_n),
     .clear(lock_clear), .restart(restart),
     .error(error), .error_valid(error_valid && running),
-    .lock(lock)
+    .lock(lock), .sum(error_sum), .pass(lock_pass)
   );
 
-  // Status and clock enable
-  assign clk_en   = lock;
-  assign lol      = 1'b0;
-  assign cal_fail = 1'b0;
+  // Store the tracking mean for the current level and mode
+  code_store store_mean (
+    .clk(clk_ref), .rst_n(reset_ref_n),
+    .tracking(tracking), .droop(droop), .restart(restart),
+    .accumulator(accumulator), .store(store), .mean(store_fine)
+  );
+
+  // Gate the tile clock until lock
+  assign clk_en = lock;
 
 endmodule

@@ -21,7 +21,7 @@ module integrator_tb;
 
   loop_integrator dut (
     .clk(clk), .rst_n(rst_n), .run(run), .load(load), .load_value(load_value),
-    .restart(restart), .error(error), .error_valid(error_valid), .gain(gain), .fine(fine)
+    .restart(restart), .error(error), .error_valid(error_valid), .gain(gain), .fine(fine), .accumulator_value()
   );
 
   // Apply one cycle of inputs and compare the accumulator after the edge

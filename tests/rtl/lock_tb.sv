@@ -13,12 +13,14 @@ module lock_tb;
   logic signed [9:0] error = '0;
   logic              error_valid = 1'b0;
   logic              lock;
+  logic signed [6:0] sum;
+  logic              pass;
 
   initial forever #20 clk = ~clk;
 
   lock_detector dut (
     .clk(clk), .rst_n(rst_n), .clear(clear), .restart(restart),
-    .error(error), .error_valid(error_valid), .lock(lock)
+    .error(error), .error_valid(error_valid), .lock(lock), .sum(sum), .pass(pass)
   );
 
   // Feed a sequence of errors and return the sample that set lock
