@@ -60,7 +60,7 @@ module gain_schedule (
       level_next = level;
     else if (magnitude >= 7'(threshold) && !capped)
       level_next = ACQUIRE;
-    else if (pass || level == TRACK)
+    else if ((pass || level == TRACK) && magnitude <= 7'd1)
       level_next = TRACK;
     else
       level_next = MIDDLE;

@@ -3,7 +3,7 @@
 ROOT      := $(abspath ../..)
 BUILD     ?= $(ROOT)/build/rtl
 RTL       := $(wildcard $(ROOT)/rtl/*.sv)
-BENCHES   := detector_tb integrator_tb lock_tb registers_tb loop_tb
+BENCHES   := detector_tb integrator_tb lock_tb schedule_tb registers_tb loop_tb sequencer_tb
 VERILATOR ?= verilator
 YOSYS     ?= yosys
 FLAGS     := --binary --timing -j 1 -Wno-ZERODLY

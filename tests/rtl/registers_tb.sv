@@ -42,6 +42,8 @@ module registers_tb;
   endtask
 
   int refused [7] = '{0, 15, 33, 63, 'h0050, 'h0410, 'hFFFF};
+  int refused_gain [6] = '{'h3247, 'h3276, 'h3746, 'h0246, 'h3A46, 'h324E};
+  int refused_search [5] = '{0, 16, 63, 'h0109, 'hFFFF};
 
   initial begin
     int cycles;
@@ -54,10 +56,11 @@ module registers_tb;
     // Check reset values
     $display("Reset values");
     expect_register('h00, 'h0002, "CTRL reset");
-    expect_register('h01, 'h0840, "GAIN reset");
-    expect_register('h02, 'h2D09, "SEARCH reset");
+    expect_register('h01, 'h3246, "GAIN reset");
+    expect_register('h02, 'h0009, "SEARCH reset");
     expect_register('h03, 'h0000, "STATUS reset");
-    for (int a = 4; a < 8; a++)
+    expect_register('h04, 'h0010, "STATE reset");
+    for (int a = 5; a < 8; a++)
       expect_register(a, 0, "unused address");
     for (int a = 8; a < 16; a++)
       expect_register(a, 32, "LEVEL reset");
@@ -72,13 +75,33 @@ module registers_tb;
     expect_register('h00, 'h0002, "CTRL upper bits");
     check(!en, "en with enable low");
     write_register('h01, 'h1234);
-    expect_register('h01, 'h1234, "GAIN write");
-    write_register('h01, 'h0840);
+    expect_register('h01, 'h3246, "GAIN write with a threshold of 1 refused");
+    write_register('h01, 'h2135);
+    expect_register('h01, 'h2135, "GAIN write");
+    foreach (refused_gain[i]) begin
+      write_register('h01, refused_gain[i]);
+      expect_register('h01, 'h2135, $sformatf("GAIN after a write of 0x%04h", refused_gain[i]));
+    end
+    write_register('h01, 'h3246);
     write_register('h02, 'hFFFF);
-    expect_register('h02, 'h3F3F, "SEARCH fields");
-    write_register('h02, 'h2D09);
+    expect_register('h02, 'h0009, "SEARCH write of 0xFFFF refused");
+    foreach (refused_search[i]) begin
+      write_register('h02, refused_search[i]);
+      expect_register('h02, 'h0009, $sformatf("SEARCH after a write of %0d", refused_search[i]));
+    end
+    write_register('h02, 15);
+    expect_register('h02, 15, "SEARCH at 15");
+    write_register('h02, 1);
+    expect_register('h02, 1, "SEARCH at 1");
+    write_register('h02, 9);
     write_register('h03, 'hFFFF);
     expect_register('h03, 'h0000, "STATUS is read only");
+    write_register('h04, 'hFFFF);
+    expect_register('h04, 'h0010, "STATE is read only");
+    for (int a = 5; a < 8; a++) begin
+      write_register(a, 'hFFFF);
+      expect_register(a, 0, "unused address after a write");
+    end
 
     // Refuse LEVEL values outside 16 to 32
     $display("LEVEL limits");
@@ -124,19 +147,25 @@ module registers_tb;
     check(!clk_en && !lock, "clock enabled before lock");
     expect_register('h03, (20 << 7) | (5 << 3), "STATUS after the load");
 
-    // A stopped ring reads as slow, so fine climbs to its rail
-    repeat (40) @(negedge clk_ref);
-    check(fine == 63 && band == 5, $sformatf("stopped ring: fine %0d, band %0d", fine, band));
-    check(!lock && !clk_en, "stopped ring locked");
+    // A stopped ring raises lol, and the search that follows fails
+    repeat (8) @(negedge clk_ref);
+    check(lol && !lock && !clk_en, $sformatf("stopped ring: lol %0d, lock %0d", lol, lock));
+    repeat (60) @(negedge clk_ref);
+    check(cal_fail && band == 15 && fine == 63, $sformatf("stopped ring: cal_fail %0d, fine %0d, band %0d", cal_fail, fine, band));
+    expect_register('h03, (63 << 7) | (15 << 3) | 6, "STATUS after the failed search");
 
-    // Wait on a level without a valid code
+    // Search again on a level without a valid code
     $display("Level without a valid code");
     write_register('h00, 'h0009);
-    repeat (12) @(negedge clk_ref);
-    check(band == 5 && fine == 63 && en, "level 2 without code: codes held, en high");
+    repeat (2) @(negedge clk_ref);
+    check(band == 8 && fine == 9 && en && !clk_en && !cal_fail, $sformatf("level 2 without code: band %0d, fine %0d", band, fine));
     write_register('h14, (1 << 15) | (9 << 10) | (33 * 16));
     @(negedge clk_ref);
-    check(band == 9 && fine == 33, $sformatf("code written while waiting: band %0d fine %0d", band, fine));
+    check(fine == 9, "code written during the search loaded");
+    write_register('h00, 'h000D);
+    write_register('h00, 'h0009);
+    @(negedge clk_ref);
+    check(band == 9 && fine == 33, $sformatf("code of level 2 after a level change: band %0d fine %0d", band, fine));
 
     // Disable and hold the codes
     $display("Disable");

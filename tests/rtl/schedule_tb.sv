@@ -1,0 +1,149 @@
+// Gain schedule and band step testbench
+
+`timescale 1ns / 1ps
+
+module schedule_tb;
+
+  import bench_checks::*;
+
+  logic              clk = 1'b0;
+  logic              rst_n = 1'b0;
+  logic              clear = 1'b0;
+  logic              restart = 1'b0;
+  logic              cap = 1'b0;
+  logic              error_valid = 1'b0;
+  logic signed [6:0] sum = '0;
+  logic              pass = 1'b0;
+  logic [5:0]        ratio = 6'd32;
+  logic [7:0]        gain;
+  logic [1:0]        level;
+  logic              tracking;
+  logic [3:0]        band = '0;
+  logic [9:0]        landing_up, landing_down;
+
+  initial forever #20 clk = ~clk;
+
+  gain_schedule schedule (
+    .clk(clk), .rst_n(rst_n), .clear(clear), .restart(restart), .cap(cap),
+    .error_valid(error_valid), .sum(sum), .pass(pass), .ratio(ratio),
+    .acquire_shift(3'd6), .middle_shift(3'd4), .track_shift(3'd2), .threshold(4'd3),
+    .gain(gain), .level(level), .tracking(tracking)
+  );
+
+  band_step_table steps (.band(band), .landing_up(landing_up), .landing_down(landing_down));
+
+  // Apply one error and check the gain used with it and the level after it
+  task automatic feed(input int value, input bit passed, input int expected_level, input string what);
+    sum         = 7'(value);
+    pass        = passed;
+    error_valid = 1'b1;
+    #1;
+    check(int'(schedule.level_next) == expected_level,
+          $sformatf("%s: level %0d, expected %0d", what, schedule.level_next, expected_level));
+    @(posedge clk);
+    #1;
+    error_valid = 1'b0;
+    pass        = 1'b0;
+    @(negedge clk);
+  endtask
+
+  function automatic real current(input int b, input real x);
+    return (2.8 + real'(b)) * (1.0 + 0.47 * x / 63.0);
+  endfunction
+
+  initial begin
+    real ideal, slack, exact, landed;
+
+    $display("Gain schedule and band steps");
+    repeat (2) @(negedge clk);
+    rst_n = 1'b1;
+
+    // Compare Ki with 64/N, 16/N and 4/N at every N
+    $display("Gains at N = 16 to 32");
+    // Hold a restart so that the level register stays put during the sweep
+    restart = 1'b1;
+    for (int n = 16; n <= 32; n++) begin
+      ratio = 6'(n);
+      for (int l = 0; l < 3; l++) begin
+        sum         = l == 0 ? 7'sd5 : 7'sd0;
+        pass        = l == 2;
+        error_valid = 1'b1;
+        #1;
+        ideal = 16.0 * real'(l == 0 ? 64 : l == 1 ? 16 : 4) / real'(n);
+        // Allow the rounding of 4096/N and of the shifted product
+        slack = 0.5 + real'(1 << (l == 0 ? 6 : l == 1 ? 4 : 2)) / 512.0;
+        check(real'(gain) >= ideal - slack && real'(gain) <= ideal + slack,
+              $sformatf("N %0d level %0d: Ki %0d/16, expected %.2f/16", n, l, gain, ideal));
+        if (n == 16 || n == 32)
+          check(int'(gain) == int'(ideal), $sformatf("N %0d level %0d: Ki %0d/16 not exact", n, l, gain));
+        error_valid = 1'b0;
+        pass        = 1'b0;
+      end
+    end
+    ratio   = 6'd24;
+    restart = 1'b0;
+
+    // Step through the levels
+    $display("Level sequence");
+    @(negedge clk);
+    check(level == 2'd1 && !tracking, "level after reset");
+    feed(1, 1'b0, 1, "small sum");
+    feed(3, 1'b0, 0, "sum of 3");
+    feed(-5, 1'b0, 0, "sum of -5");
+    feed(2, 1'b0, 1, "sum back to 2");
+    feed(1, 1'b1, 2, "lock test passed");
+    check(tracking, "tracking after the lock test");
+    feed(-1, 1'b0, 2, "sum of -1 in tracking");
+    feed(2, 1'b0, 1, "sum of 2 in tracking");
+    feed(1, 1'b0, 1, "back within one without the lock test");
+    feed(0, 1'b1, 2, "lock test passed again");
+    feed(-3, 1'b0, 0, "sum of -3 in tracking");
+    feed(0, 1'b0, 1, "settled again without the lock test");
+    feed(0, 1'b1, 2, "lock test passed again");
+    restart = 1'b1;
+    @(negedge clk);
+    restart = 1'b0;
+    check(level == 2'd1 && !tracking, "level after a restart");
+
+    // Keep below acquisition after a band step
+    $display("Band step cap");
+    cap = 1'b1;
+    restart = 1'b1;
+    @(negedge clk);
+    cap = 1'b0;
+    restart = 1'b0;
+    feed(6, 1'b0, 1, "large sum after a band step");
+    feed(1, 1'b1, 2, "lock test after a band step");
+    feed(6, 1'b0, 0, "large sum once the cap is gone");
+    clear = 1'b1;
+    @(negedge clk);
+    clear = 1'b0;
+    check(level == 2'd1, "level after a clear");
+
+    // Compare each landing code with the equal-current code
+    $display("Band step landing codes");
+    for (int b = 0; b < 16; b++) begin
+      band = 4'(b);
+      #1;
+      if (b < 15) begin
+        exact  = 63.0 / 0.47 * (current(b, 63.0) / current(b + 1, 0.0) - 1.0);
+        landed = real'(landing_up) / 16.0;
+        $display("band %0d up: equal current at %.2f, landing %.2f", b, exact, landed);
+        check(landed <= exact - 1.5 && landed >= exact - 2.5,
+              $sformatf("band %0d up: landing %.2f against %.2f", b, landed, exact));
+        check(current(b + 1, landed) < current(b, 63.0), $sformatf("band %0d up lands high", b));
+      end
+      if (b > 0) begin
+        exact  = 63.0 / 0.47 * (current(b, 0.0) / current(b - 1, 0.0) - 1.0);
+        landed = real'(landing_down) / 16.0;
+        $display("band %0d down: equal current at %.2f, landing %.2f", b, exact, landed);
+        check(landed <= exact - 1.5 && landed >= exact - 2.5,
+              $sformatf("band %0d down: landing %.2f against %.2f", b, landed, exact));
+        check(current(b - 1, landed) < current(b, 0.0), $sformatf("band %0d down lands high", b));
+      end
+    end
+
+    finish_checks();
+  end
+
+endmodule
