@@ -139,14 +139,14 @@ module loop_tb;
     check(count >= 17 * 1000 - 2 && count <= 17 * 1000 + 2, $sformatf("N 17: %0d cycles in 1000", count));
     check(lock, "N 17: lock lost");
 
-    // Level without a code waits with the clock gated
+    // Level without a code searches with the clock gated and fine held
     $display("Level change to a level without a code");
     write_register('h00, 'h000F);
     @(negedge clk_ref);
     check(!lock && !clk_en && en, "waiting level: lock or clk_en high, or en low");
     fine_before = int'(fine);
     repeat (20) @(negedge clk_ref);
-    check(int'(fine) == fine_before, "fine moved while waiting for a code");
+    check(int'(fine) == fine_before, "fine left the search code during the search");
 
     // Disable stops the ring and holds the codes
     $display("Disable");
