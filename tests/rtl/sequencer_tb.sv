@@ -149,7 +149,7 @@ module sequencer_tb;
 
   initial begin
     int cycles, settled, value, word, worst_lock, missed, rail_cycles, stored, expected_mean;
-    int band_before, step_cycle, store_count;
+    int band_before, store_count, search_cycles;
     bit gated;
     real mean_total;
 
@@ -173,10 +173,11 @@ module sequencer_tb;
             cycles++;
           end
           found_band = int'(band);
+          search_cycles = cycles;
           check(band_acceptable(n, found_band),
                 $sformatf("N %0d, target %.3f of band %0d fine 9: search ended in band %0d", n, sides[s], b, found_band));
           wait_lock(120, cycles, gated);
-          cycles += 13;
+          cycles += search_cycles;
           if (cycles > worst_lock) worst_lock = cycles;
           check(lock && !cal_fail, $sformatf("N %0d band %0d side %0d: no lock", n, b, s));
           check(gated, $sformatf("N %0d band %0d side %0d: clk_en high before lock", n, b, s));

@@ -1,6 +1,6 @@
 # Loop logic
 
-`valtic_ctrl` is the loop core of the clock controller. It counts every oscillator cycle on both edges of `j[3]`, joins the counts with the sampled Johnson phase into a frequency error e(k) each reference cycle, integrates e(k) into the fine code, flags lock, and steps through a minimal start-up and relock sequence. It is written for `sky130_fd_sc_hd`, one module a file under `rtl/`.
+`valtic_ctrl` is the clock controller of one tile. It counts every oscillator cycle on both edges of `j[3]`, joins the counts with the sampled Johnson phase into a frequency error e(k) each reference cycle, finds the band by a binary search, integrates e(k) into the fine code with a gain scheduled from the recent errors, flags lock and loss of lock, stores the tracking code of each level and mode, and steps the band when the fine code stays at a rail. It is written for `sky130_fd_sc_hd`, one module a file under `rtl/`.
 
 | File | Module | Function |
 |---|---|---|
@@ -9,9 +9,12 @@
 | `synchroniser.sv` | `synchroniser` | two-flop synchroniser, also used as the reset synchroniser of each domain |
 | `frequency_detector.sv` | `frequency_detector` | join of the two counts and the Johnson phase, e(k) |
 | `loop_integrator.sv` | `loop_integrator` | accumulator with 6 integer and 4 fraction bits, hold after a load |
-| `lock_detector.sv` | `lock_detector` | lock test over the last 8 errors |
-| `register_block.sv` | `register_block` | register file and read mux |
-| `sequencer.sv` | `sequencer` | enable, settling wait, code loads, band register |
+| `lock_detector.sv` | `lock_detector` | lock test and sum over the last 8 errors |
+| `gain_schedule.sv` | `gain_schedule` | acquisition, intermediate and tracking gain, Ki in inverse proportion to N |
+| `code_store.sv` | `code_store` | mean of 64 cycles of tracking |
+| `band_step_table.sv` | `band_step_table` | landing code of a band step up or down |
+| `sequencer.sv` | `sequencer` | enable, band search, end check, loads, rail steps, `lol`, `cal_fail` |
+| `register_block.sv` | `register_block` | register file, stores and read mux |
 
 ## Ports
 
@@ -22,8 +25,83 @@
 | `reg_addr`, `reg_wdata`, `reg_we` | in | 5, 16, 1 | register write port, written on the rising `clk_ref` edge |
 | `reg_rdata` | out | 16 | read data, combinational from `reg_addr` |
 | `band`, `fine` | out | 4, 6 | DAC codes, registered in the `clk_ref` domain |
-| `mode`, `en`, `clk_en` | out | 1 | bias mode (1 adaptive), analog enable, tile clock enable |
+| `mode`, `en`, `clk_en` | out | 1 | bias mode (1 adaptive), analog enable, tile clock enable (`clk_en` follows `lock`) |
 | `lock`, `lol`, `cal_fail` | out | 1 | status |
+
+## Normal operation
+
+You write the LEVEL words, then CTRL with `enable` set, the mode and the level. `en` rises one cycle after the CTRL write and the ring settles for 8 reference cycles. If the CODE word of the current level and mode is valid, its band and fine code (with fraction) are loaded and the loop acquires from there. Otherwise the band search runs with `clk_en` low. Lock raises `clk_en`. After 64 cycles at the tracking gain the mean of the accumulator is written to the CODE word of the current level and mode, and it is refreshed every 64 cycles while tracking lasts. A later level or mode change loads that word and relocks with `clk_en` held high.
+
+| State | Code (STATE[2:0]) | Entered | Action |
+|---|---|---|---|
+| idle | 0 | reset, or `enable` low | `en`, `clk_en`, `lock`, `lol` and `cal_fail` low, codes held |
+| settle | 1 | `enable` high | `en` high for 8 reference cycles |
+| search | 2 | no valid code, a stopped ring, or a rail at the band end | 4-bit band search, fine at the search code, `clk_en` low |
+| check | 3 | search ended in band 0 or 15 | end code measured for 8 cycles |
+| run | 4 | a code loaded or a search passed | integrator runs, lock test, stores, rail steps |
+| failed | 5 | end check missed the target | codes held, `cal_fail` high |
+
+A load copies the band and the fine code, holds the integrator for 4 cycles and restarts the count difference from the first sample after the load (design review R4). A change of N on the current level restarts the count difference without a load. A level or mode change in the search, check or failed state loads a valid code, or else starts the search again.
+
+### Band search
+
+The fine code is held at the search code (SEARCH, reset 9) and the band is found from the top bit. Each bit takes 9 reference cycles: the trial band is set on edge L, the samples of edges L + 2 to L + 6 bound 4 counted reference cycles, and their errors reach the sequencer at edges L + 5 to L + 8 (2 cycles of settling, 3 of latency, 4 of counting, design review R2). The trial bit is kept when the sum of the 4 errors is at least 0, that is when the count is at most 4N. The result is the floor band, the highest band whose count at the search code is at most 4N, so the target lies above the search code in that band (R1). A missing error (an invalid Johnson sample) counts as a reference cycle without any oscillator cycle. The search takes 36 cycles.
+
+### End check and cal_fail
+
+A search that ends in band 0 or band 15 is followed by an end check of 13 cycles at band 0 fine 0 or at band 15 fine 63, which sums 8 errors. `cal_fail` rises when the band 15 sum is at least 2 (the ring is at least 2 cycles in 8 reference cycles slow at its fastest code) or the band 0 sum is at most -2 (at least 2 cycles fast at its slowest code). The count of 8 cycles is exact to within one cycle, so a target within one cycle in 8 reference cycles of an end code is never failed. A dead ring counts nothing, so every trial bit is kept and the band 15 check fails. `cal_fail` holds the codes until `enable` is cleared or the level or mode changes, and a new search clears it.
+
+## Gain schedule
+
+The integrator adds Ki times e(k) on every valid error in the run state. The accumulator holds 6 integer and 4 fraction bits and saturates at 0 and at 63 + 15/16, `fine` is its integer part, and a positive error (slow ring) raises `fine`. Ki = 2^k/N with 4 fraction bits, read from a table of 4096/N and shifted, so g = Kf Ki Tref is the same at every N.
+
+| Level | GAIN field | Reset | Ki | g (LSB 0.45%) |
+|---|---|---|---|---|
+| acquisition | [2:0] | 6 | 64/N (4 at N = 16, 2 at N = 32) | 0.29 |
+| intermediate | [6:4] | 4 | 16/N | 0.07 |
+| tracking | [10:8] | 2 | 4/N | 0.018 |
+
+The level is chosen on every error from S, the sum of the errors since the last restart over at most the last 8 (each error saturated at 7). Acquisition is used while |S| is at least the threshold (GAIN[15:12], reset 3). Below it the intermediate gain is used until the lock test of R3 passes, and the tracking gain is then kept while |S| is at most 1. A restart or a clear returns the level to intermediate, so a load relocks on the intermediate gain unless the errors since it show a large offset (design review L7, S2). After a band step the gain is held below acquisition until the lock test passes again, because the acquisition overshoot (about 23% of the step at g = 0.29 with three cycles of latency) would carry the clock above the target that the step approaches from below.
+
+The threshold of 3 is a mean error of 3/8 cycle a reference cycle, 2.3% at N = 16 and 1.2% at N = 32. The acquisition limit cycle keeps |S| at 2 or less, so the loop leaves acquisition once it has slewed. A 5% offset at N = 16 gives about 0.8 cycle an error, so acquisition starts on the fourth error after a load.
+
+## Rails, droop and loss of lock
+
+A fine code held at a rail for 64 cycles in the run state steps the band by one toward that rail and loads the landing code of the new band. Only at band 15 (top rail) or band 0 (bottom rail) does the same event raise `lol` and start the search. A locked loop in adaptive mode at the top rail is in a droop (STATUS[15]): lock is kept, no code is stored, and the band steps only after 256 cycles (10.24 us) at the rail. The bound is long against a load-step droop, which the tile's supply recovers within a few microseconds, because a band step taken during a droop that then recovers would put the clock about one band step above target with `clk_en` high. A supply that stays low longer (design review S1) gets the band step. A reference cycle with fewer than 4 oscillator cycles (no `j[3]` edge) in the run state drops `lock` and `clk_en`, raises `lol` at once and starts the search (R10, S1), in either mode. `lol` stays high until `enable` is cleared.
+
+### Band step table
+
+The fine span is s = 0.47 of the selected band current I(b) = Ibase + b Iunit, with Ibase = 2.8 Iunit. The table holds u(b) = (63/s) Iunit/I(b), the fine codes of band b that one band unit spans, with 4 fraction bits. Equal current gives the landing codes:
+
+- step up from band b fine 63: x = 63/s ((I(b)/I(b+1))(1 + s) - 1) = 63 - (1 + s) u(b+1)
+- step down from band b fine 0: x = 63/s (I(b)/I(b-1) - 1) = u(b-1)
+
+The logic forms (1 + s) u as u + u/2 - u/32 and lands 2 fine codes (about 0.9% of f) below the equal-current code, so that a step never raises the clock and an error of up to 2 codes in the table still lands at or below the frequency before the step.
+
+| Band | u(b) | Up: equal, landing | Down: equal, landing |
+|---|---|---|---|
+| 0 | 47.88 | 11.15, 9.19 | |
+| 1 | 35.25 | 21.95, 19.94 | 47.87, 45.88 |
+| 2 | 27.94 | 29.03, 27.00 | 35.27, 33.25 |
+| 3 | 23.13 | 34.02, 32.06 | 27.93, 25.94 |
+| 4 | 19.69 | 37.74, 35.75 | 23.11, 21.12 |
+| 5 | 17.19 | 40.61, 38.56 | 19.71, 17.69 |
+| 6 | 15.25 | 42.89, 40.88 | 17.18, 15.19 |
+| 7 | 13.69 | 44.76, 42.75 | 15.23, 13.25 |
+| 8 | 12.44 | 46.30, 44.25 | 13.68, 11.69 |
+| 9 | 11.38 | 47.61, 45.56 | 12.41, 10.44 |
+| 10 | 10.50 | 48.72, 46.75 | 11.36, 9.38 |
+| 11 | 9.69 | 49.69, 47.69 | 10.47, 8.50 |
+| 12 | 9.06 | 50.53, 48.50 | 9.71, 7.69 |
+| 13 | 8.50 | 51.27, 49.25 | 9.06, 7.06 |
+| 14 | 8.00 | 51.93, 49.94 | 8.48, 6.50 |
+| 15 | 7.50 | | 7.98, 6.00 |
+
+The step up is 51.8 codes at band 0 and 11.1 codes at band 14. Note that in the upper bands one band unit is only 8 to 10 codes, so there the floor band holds the target at the search code plus about 10 codes, not up to code 54.
+
+## Code store
+
+`code_store` sums the accumulator (with its fraction) over 64 consecutive cycles at the tracking gain and writes the rounded mean, the band and the valid bit to the CODE word of the current level and mode. The window starts again after each store and whenever tracking stops, a restart occurs or a droop is held. A register write to the same word in the same cycle wins over the store.
 
 ## Clocks and reset
 
@@ -49,42 +127,20 @@ After a code load or a change of N at edge L, the sample of edge L + 1 is the ne
 
 A sampled code that is not a Johnson state gives no error. The next valid sample becomes the new base, so one reference cycle of residue is dropped, and STATUS bit 13 is set until `enable` is cleared.
 
-## Integrator and lock
-
-The accumulator holds 6 integer and 4 fraction bits and adds Ki times e(k) on every valid error while the loop runs. Ki is an unsigned number with 4 fraction bits. The sum is saturated at 0 and at 63 + 15/16, and `fine` is the integer part. A positive error (slow ring) raises `fine`. The accumulator is not updated for 4 reference cycles after a load or a change of N.
-
-Lock is flagged when the last 8 valid errors are each within plus or minus 1 and their sum is within plus or minus 1 (design review finding R3). Lock selects the tracking gain in place of the acquisition gain. It stays set until `enable` is cleared, reset, or a level without a valid code is selected. A load after a level or mode change restarts the 8-error window but keeps lock.
-
-## Sequencer
-
-| State | Entered | Action |
-|---|---|---|
-| idle | reset, or `enable` low | `en`, `clk_en` and `lock` low, `band` and `fine` held |
-| settle | `enable` high | `en` high for 8 reference cycles |
-| wait | no valid code for the current level and mode | codes held, integrator stopped, lock cleared |
-| run | a valid code loaded | acquisition gain until lock, then tracking |
-
-A load copies the band and the fine code with its fraction from the CODE word of the current level and mode, holds the integrator and restarts the count difference. It happens when the settling wait ends, when a code becomes valid in the wait state, and when the level or mode changes in the run state. `mode` follows CTRL directly and `clk_en` follows `lock`.
-
-The loss-of-lock detector, the band search, the rail-driven band step and the storing of the tracking mean are not in this logic yet. `lol` and `cal_fail` are tied low, and SEARCH is a plain register that nothing reads.
-
-Two rules bind those steps when they are built (design review S1 and S2):
-
-- In adaptive mode a fine code held at the top rail with a slow clock counts as a droop only for a bounded time. After it, the band steps as in fallback mode. At band 15, or when the count shows a stopped ring, `lock` falls and `lol` rises.
-- After a code load the acquisition gain is used while the error exceeds a small threshold, and the gain then steps down to tracking, so that a code stored at another supply or temperature still relocks within 1.5 us.
-
 ## Registers
 
-| Address | Name | Fields | Reset |
-|---|---|---|---|
-| 0x00 | CTRL | [0] enable, [1] mode (1 adaptive), [4:2] level | 0x0002 |
-| 0x01 | GAIN | [7:0] acquisition Ki, [15:8] tracking Ki, 4 fraction bits | 0x0840 |
-| 0x02 | SEARCH | [5:0] search fine code, [13:8] band step in fine codes | 0x2D09 |
-| 0x03 | STATUS (read only) | [0] lock, [1] lol, [2] cal_fail, [6:3] band, [12:7] fine, [13] Johnson code fault | 0x0000 |
-| 0x08 to 0x0F | LEVEL0 to LEVEL7 | [5:0] N | 32 |
-| 0x10 to 0x1F | CODE, at 0x10 + 2 level + mode | [15] valid, [13:10] band, [9:0] fine with 4 fraction bits | 0 |
+Unused bits read as zero. A refused write leaves the whole register unchanged.
 
-A LEVEL write is accepted only when the whole 16-bit value lies between 16 and 32. Any other value, including one whose low 6 bits are legal, leaves the register unchanged. Unused bits read as zero, and addresses 0x04 to 0x07 read as zero.
+| Address | Name | Fields | Reset | Refused writes |
+|---|---|---|---|---|
+| 0x00 | CTRL | [0] enable, [1] mode (1 adaptive), [4:2] level | 0x0002 | none |
+| 0x01 | GAIN | [2:0] acquisition shift, [6:4] intermediate shift, [10:8] tracking shift (Ki = 2^shift/N), [15:12] acquisition threshold on the error sum | 0x3246 | a shift above 6 (acquisition g would reach 0.58), a set bit 3, 7 or 11, a threshold below 2 |
+| 0x02 | SEARCH | [5:0] search fine code | 0x0009 | a value outside 1 to 15 |
+| 0x03 | STATUS (read only) | [0] lock, [1] lol, [2] cal_fail, [6:3] band, [12:7] fine, [13] Johnson code fault, [14] tracking gain in use, [15] droop held | 0x0000 | every write |
+| 0x04 | STATE (read only) | [2:0] sequencer state, [5:4] gain level (0 acquisition, 1 intermediate, 2 tracking) | 0x0010 | every write |
+| 0x05 to 0x07 | | reserved, read zero | 0 | every write |
+| 0x08 to 0x0F | LEVEL0 to LEVEL7 | [5:0] N | 32 | a value outside 16 to 32 |
+| 0x10 to 0x1F | CODE, at 0x10 + 2 level + mode | [15] valid, [13:10] band, [9:0] fine with 4 fraction bits | 0 | none (bit 14 is ignored) |
 
 ## Co-simulation wrapper
 
@@ -108,17 +164,23 @@ This writes `lock_ctrl.so` in the current folder. Bit 15 is the first node of ea
 
 Run `make -C tests/rtl`. It lints `rtl/` with `verilator --lint-only -Wall`, maps it with Yosys (`read_slang`, `synth -top valtic_ctrl`), then builds and runs each testbench with `verilator --binary --timing` on one job. Every testbench ends with a line `N passed, N failed` and exits non-zero when a check fails, and the last line of the run sums them. Builds go to `build/rtl/`.
 
+The behavioural ring of `sequencer_tb` runs at 300 MHz times a scale factor times (I/I(0, 0))^0.6, with the design values of the band step table, so its fine LSB is about 0.45%.
+
 | Testbench | Covers | Checks |
 |---|---|---|
-| `detector_tb` | counters, synchronisers and detector against a counted behavioural ring and Johnson divider: N = 17, 24 and 32, ring at N, N + 0.4 and N - 0.3, counter clock-to-output delay 0 to 0.6 cycle, Johnson sample skew 0 to 0.95 cycle, 32 reference phases; one invalid sample; a divider started with `j[3]` high | 13881 |
-| `integrator_tb` | hold after a load and after a change of N, ramps at Ki = 4 and 1/2, saturation at 0 and 63 | 38 |
-| `lock_tb` | slewing sequences (1,1,1,1,0,0,0,0) do not lock, settled ones lock on the eighth error, clear and restart | 12 |
-| `registers_tb` | reset values, refused LEVEL values, CODE fields, code load timing, stopped ring, wait state, disable | 86 |
-| `loop_tb` | closed loop on a behavioural ring: lock from 3% off at N = 32, relock to N = 20 and N = 17 from stored codes, wait state, disable | 14 |
+| `detector_tb` | counters, synchronisers and detector against a counted behavioural ring and Johnson divider: N = 17, 24 and 32, ring at N, N + 0.4 and N - 0.3, counter clock-to-output delay 0 to 0.6 cycle, Johnson sample skew 0 to 0.95 cycle, 32 reference phases; one invalid sample; a divider started with `j[3]` high | DETECTOR |
+| `integrator_tb` | hold after a load and after a change of N, ramps at Ki = 4 and 1/2, saturation at 0 and 63 | INTEGRATOR |
+| `lock_tb` | slewing sequences (1,1,1,1,0,0,0,0) do not lock, settled ones lock on the eighth error, clear and restart | LOCK |
+| `schedule_tb` | Ki at every N and level, level sequence, cap after a band step, every landing code against the equal-current code | SCHEDULE |
+| `registers_tb` | reset values, refused GAIN, SEARCH and LEVEL writes, read-only STATUS and STATE, CODE fields, load timing, stopped ring with `lol` and a failed search, search on a level without a code, disable | REGISTERS |
+| `loop_tb` | closed loop on a linear behavioural ring: lock from 3% off at N = 32, relock to N = 20 and N = 17 from stored codes, search on a level without a code, disable | LOOP |
+| `sequencer_tb` | band search with the target 0.5% above and below fine 9 of every band at every N from 16 to 32 (544 cold starts), gain levels and code store, relock between N = 24 and 17 from stored codes, relock from a code 5% slow at N = 16, top-rail step at N = 16 band 0, top-rail step on a ring with base 3.1 units and span 0.43, bottom-rail step at N = 32, short and lasting droop in adaptive mode, stopped ring in both modes, dead ring, N out of reach at both ends, rail at band 15 | SEQUENCER |
 
-All 14031 checks passed. Each error was exact with zero Johnson skew and within one cycle with skew, and the sum of the errors matched N times the sample count minus the true cycles within one cycle. The detector's counter front end is wired in `detector_tb` as in the top, because the top has no port through which a counter delay could be applied. The closed loop locked 25 reference cycles after enable, and counted exactly 32 x 200, 20 x 200 and 16999 for 17 x 1000 oscillator cycles in tracking. The wrapper library was built with the command above and loaded in an ngspice smoke run, where `en` rose 260 ns after `rst_n` and `band` took the preset value 320 ns later.
+RESULTS
 
-Yosys maps the logic to 2639 generic cells, 460 of them flip-flops. Icarus (`iverilog -g2012`) compiles `rtl/` and notes only that some `always_comb` blocks are sensitive to whole vectors.
+The Icarus reset test is `benches/logic_reset.sh`. It compiles `tests/rtl/reset_tb.sv` with `iverilog -g2012` over `rtl/*.sv`, asserts reset before the first clock edge with `j` held at 0000, and counts every output bit that is x or z, with `reg_rdata` read at all 32 addresses, at five points: with reset asserted, after three cycles of reset, six cycles after release, and 20 and 80 cycles after an enable (a dead ring, so the search fails). It prints `reset_unknowns = N` and exits non-zero when compilation or the run fails or the line is missing. RESET
+
+The fault patch `tests/faults/logic_join.patch` is a deliberate test bug: the join takes the rising copy at sampled phases 4 and 5, where that copy may be changing at the sample. FAULT
 
 ## Divider started with j[3] high
 
