@@ -168,19 +168,23 @@ The behavioural ring of `sequencer_tb` runs at 300 MHz times a scale factor time
 
 | Testbench | Covers | Checks |
 |---|---|---|
-| `detector_tb` | counters, synchronisers and detector against a counted behavioural ring and Johnson divider: N = 17, 24 and 32, ring at N, N + 0.4 and N - 0.3, counter clock-to-output delay 0 to 0.6 cycle, Johnson sample skew 0 to 0.95 cycle, 32 reference phases; one invalid sample; a divider started with `j[3]` high | DETECTOR |
-| `integrator_tb` | hold after a load and after a change of N, ramps at Ki = 4 and 1/2, saturation at 0 and 63 | INTEGRATOR |
-| `lock_tb` | slewing sequences (1,1,1,1,0,0,0,0) do not lock, settled ones lock on the eighth error, clear and restart | LOCK |
-| `schedule_tb` | Ki at every N and level, level sequence, cap after a band step, every landing code against the equal-current code | SCHEDULE |
-| `registers_tb` | reset values, refused GAIN, SEARCH and LEVEL writes, read-only STATUS and STATE, CODE fields, load timing, stopped ring with `lol` and a failed search, search on a level without a code, disable | REGISTERS |
-| `loop_tb` | closed loop on a linear behavioural ring: lock from 3% off at N = 32, relock to N = 20 and N = 17 from stored codes, search on a level without a code, disable | LOOP |
-| `sequencer_tb` | band search with the target 0.5% above and below fine 9 of every band at every N from 16 to 32 (544 cold starts), gain levels and code store, relock between N = 24 and 17 from stored codes, relock from a code 5% slow at N = 16, top-rail step at N = 16 band 0, top-rail step on a ring with base 3.1 units and span 0.43, bottom-rail step at N = 32, short and lasting droop in adaptive mode, stopped ring in both modes, dead ring, N out of reach at both ends, rail at band 15 | SEQUENCER |
+| `detector_tb` | counters, synchronisers and detector against a counted behavioural ring and Johnson divider: N = 17, 24 and 32, ring at N, N + 0.4 and N - 0.3, counter clock-to-output delay 0 to 0.6 cycle, Johnson sample skew 0 to 0.95 cycle, 32 reference phases; one invalid sample; a divider started with `j[3]` high | 13881 |
+| `integrator_tb` | hold after a load and after a change of N, ramps at Ki = 4 and 1/2, saturation at 0 and 63 | 38 |
+| `lock_tb` | slewing sequences (1,1,1,1,0,0,0,0) do not lock, settled ones lock on the eighth error, clear and restart | 12 |
+| `schedule_tb` | Ki at every N and level, level sequence, cap after a band step, every landing code against the equal-current code | 136 |
+| `registers_tb` | reset values, refused GAIN, SEARCH and LEVEL writes, read-only STATUS and STATE, CODE fields, load timing, stopped ring with `lol` and a failed search, search on a level without a code, disable | 106 |
+| `loop_tb` | closed loop on a linear behavioural ring: lock from 3% off at N = 32, relock to N = 20 and N = 17 from stored codes, search on a level without a code, disable | 14 |
+| `sequencer_tb` | band search with the target 0.5% above and below fine 9 of every band at every N from 16 to 32 (544 cold starts), gain levels and code store, relock between N = 24 and 17 from stored codes, relock from a code 5% slow at N = 16, top-rail step at N = 16 band 0, top-rail step on a ring with base 3.1 units and span 0.43, bottom-rail step at N = 32, short and lasting droop in adaptive mode, stopped ring in both modes, dead ring, N out of reach at both ends, rail at band 15 | 1742 |
 
-RESULTS
+All 15929 checks passed in one run of `make -C tests/rtl` (150 CPU-seconds, builds included). Every one of the 544 searches ended in an acceptable floor band, and the slowest cold start locked 82 reference cycles after the CTRL write (3.3 us, behavioural ring, N = 20 to 32). A relock from stored codes between N = 24 and 17 stayed within 0.5% throughout, and a relock at N = 16 from a code 5% slow was within 0.5% after 22 reference cycles. Band steps came after 64 cycles at the rail (256 in a droop), and no step put the clock more than 0.70% above target with `clk_en` high (bottom-rail step at N = 32). A stopped ring raised `lol` 5 reference cycles after its last edge, the latency of the detector.
 
-The Icarus reset test is `benches/logic_reset.sh`. It compiles `tests/rtl/reset_tb.sv` with `iverilog -g2012` over `rtl/*.sv`, asserts reset before the first clock edge with `j` held at 0000, and counts every output bit that is x or z, with `reg_rdata` read at all 32 addresses, at five points: with reset asserted, after three cycles of reset, six cycles after release, and 20 and 80 cycles after an enable (a dead ring, so the search fails). It prints `reset_unknowns = N` and exits non-zero when compilation or the run fails or the line is missing. RESET
+The recovery from a short droop is not held to the 1% bound. In `sequencer_tb` an 8% drop for 100 cycles at N = 16 in adaptive mode runs fine to the top rail, and when the ring comes back the clock is 4.18% above target with `clk_en` high until acquisition pulls it down. This is the loop correcting the intended droop response and is printed, not checked.
 
-The fault patch `tests/faults/logic_join.patch` is a deliberate test bug: the join takes the rising copy at sampled phases 4 and 5, where that copy may be changing at the sample. FAULT
+Yosys maps the logic to 5054 generic cells, 520 of them flip-flops. Icarus compiles `rtl/` and notes only that some `always_comb` blocks are sensitive to whole vectors.
+
+The Icarus reset test is `benches/logic_reset.sh`. It compiles `tests/rtl/reset_tb.sv` with `iverilog -g2012` over `rtl/*.sv`, asserts reset before the first clock edge with `j` held at 0000, and counts every output bit that is x or z, with `reg_rdata` read at all 32 addresses, at five points: with reset asserted, after three cycles of reset, six cycles after release, and 20 and 80 cycles after an enable (a dead ring, so the search fails). It prints `reset_unknowns = N` and exits non-zero when compilation or the run fails or the line is missing. It printed `reset_unknowns = 0` (Icarus 13.0). With the reset of the search code removed in a scratch copy it printed 42.
+
+The fault patch `tests/faults/logic_join.patch` is a deliberate test bug: the join takes the rising copy at sampled phases 4 and 5, where that copy may be changing at the sample. On a patched copy `make -C tests/rtl test` failed with 803 failed checks, all in `detector_tb` (counter delay and Johnson skew). The closed-loop testbenches use counters without delay and do not see it.
 
 ## Divider started with j[3] high
 
