@@ -136,11 +136,15 @@ class Segments:
     logic_vdd, the corner's supply. The bias settles for settle_ns before the first point. A point starts
     with point_settle_ns for the ring and bias to follow the new code (twice
     that after a change of mode or supply), then measures periods periods of
-    the probe. length_ns(point) gives each segment's length.
+    the probe. length_ns(point) gives each segment's length. wait_ns(previous,
+    point), when given, replaces that settling rule (previous is None for the
+    first point). edges="cross" times the periods from any crossing of the
+    probe, rising or falling, which starts the measure half a period sooner on
+    average; the span still holds a whole number of periods.
     """
 
     def __init__(self, points, length_ns, logic_vdd, settle_ns=110.0, point_settle_ns=4.0, periods=4,
-                 probe=PROBE, edge_ns=0.1, step_ps=20):
+                 probe=PROBE, edge_ns=0.1, step_ps=20, wait_ns=None, edges="rise"):
         self.points = [(int(mode), int(band), int(fine), round(float(vdd), 3))
                        for mode, band, fine, vdd in points]
         if not self.points:
@@ -150,6 +154,9 @@ class Segments:
         self.step_ps = step_ps
         self.probe = probe
         self.edge_ns = edge_ns
+        if edges not in ("rise", "cross"):
+            raise DeckError(f"unknown edges '{edges}'")
+        self.edges = edges
         self.starts = []
         self.measure_at = []
         time = settle_ns
@@ -158,10 +165,13 @@ class Segments:
             wait = point_settle_ns
             if previous is not None and (point[0] != previous[0] or point[3] != previous[3]):
                 wait *= 2
+            if wait_ns is not None:
+                wait = wait_ns(previous, point)
             self.starts.append(time)
             self.measure_at.append(time + wait)
             time += wait + length_ns(point)
             previous = point
+        self.ends = self.starts[1:] + [time]
         self.stop_ns = time
 
     def sources(self):
@@ -188,8 +198,9 @@ class Segments:
         for index, (mode, band, fine, vdd) in enumerate(self.points):
             start = self.measure_at[index]
             level = vdd / 2
-            lines += [f"meas tran span{index} trig {self.probe} val={level:g} td={start:.3f}n rise=1"
-                      f" targ {self.probe} val={level:g} td={start:.3f}n rise={self.periods + 1}",
+            last = self.periods + 1 if self.edges == "rise" else 2 * self.periods + 1
+            lines += [f"meas tran span{index} trig {self.probe} val={level:g} td={start:.3f}n {self.edges}=1"
+                      f" targ {self.probe} val={level:g} td={start:.3f}n {self.edges}={last}",
                       f"echo tuning point {mode} {band} {fine} {vdd:g} $&span{index}"]
         return "\n".join(lines)
 

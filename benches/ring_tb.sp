@@ -1,43 +1,32 @@
 Ring core tuning sweep
-* cells: dd_cell ringcore
+* cells: dd_cell ringcore bias_cgm bias_adp bias_sel outbuf div8
 
 .option method=trap
 
-* Bin on finger width (W/nf). Without this, ngspice bins fingered devices on
-* total width, which gives wrong currents or stops on bad parameters.
-.option wnflag=1
-
-* supply, ring current through vmeas
+* supply, ring core current through vmeas
 vsup vdd 0 {vdd}
 vmeas vdd vddring 0
 
-* band bias fixture, four band units at 20 uA each
-iband vband 0 80u
-xbu1 vband vband vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbu2 vband vband vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbu3 vband vband vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbu4 vband vband vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* fine bias fixture, four fine units at 2 uA each
-ifine vfine 0 8u
-xfu1 vfine vfine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfu2 vfine vfine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfu3 vfine vfine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfu4 vfine vfine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* enable and code drivers, 100 ps edges through 1 kohm
-ven ens 0 pulse(0 {vdd} 1n 0.1n 0.1n 1 2)
-vb3 b3s 0 pulse(0 0 0.2n 0.1n 0.1n 1 2)
-vb2 b2s 0 pulse(0 0 0.2n 0.1n 0.1n 1 2)
-vb1 b1s 0 pulse(0 0 0.2n 0.1n 0.1n 1 2)
-vb0 b0s 0 pulse(0 0 0.2n 0.1n 0.1n 1 2)
-vf5 f5s 0 pulse(0 0 0.2n 0.1n 0.1n 1 2)
-vf4 f4s 0 pulse(0 0 0.2n 0.1n 0.1n 1 2)
-vf3 f3s 0 pulse(0 0 0.2n 0.1n 0.1n 1 2)
-vf2 f2s 0 pulse(0 0 0.2n 0.1n 0.1n 1 2)
-vf1 f1s 0 pulse(0 0 0.2n 0.1n 0.1n 1 2)
-vf0 f0s 0 pulse(0 0 0.2n 0.1n 0.1n 1 2)
+* enable, mode and code drivers through 1 kohm
+* en is high from the start, so each run starts with both biases settled.
+ven ens 0 {vdd}
+vmode modes 0 {vdd}
+vclken clkens 0 {vdd}
+vrst rsts 0 pwl(0 0 1n 0 1.1n {vdd})
+vb3 b3s 0 0
+vb2 b2s 0 0
+vb1 b1s 0 0
+vb0 b0s 0 0
+vf5 f5s 0 0
+vf4 f4s 0 0
+vf3 f3s 0 0
+vf2 f2s 0 0
+vf1 f1s 0 0
+vf0 f0s 0 0
 ren ens en 1k
+rmode modes mode 1k
+rclken clkens clk_en 1k
+rrst rsts rst_n 1k
 rb3 b3s b3 1k
 rb2 b2s b2 1k
 rb1 b1s b1 1k
@@ -49,22 +38,44 @@ rf2 f2s f2 1k
 rf1 f1s f1 1k
 rf0 f0s f0 1k
 
+* bias chain
+xcgm en vcg vdd 0 bias_cgm
+xadp en vad vdd 0 bias_adp
+xsel mode vcg vad vband vfine vdd 0 bias_sel
+cw_vcg vcg 0 10f $ wire estimate, as in the analog top
+cw_vad vad 0 10f $ wire estimate
+cw_vband vband 0 15f $ wire estimate
+cw_vfine vfine 0 15f $ wire estimate
+
 * ring core
 xring outp outn b3 b2 b1 b0 f5 f4 f3 f2 f1 f0 vband vfine en vddring 0 ringcore
+cw_outp outp 0 3f $ wire estimate, ring to buffer
+cw_outn outn 0 3f $ wire estimate, ring to buffer
 
-* output buffer input and route
-cbufp outp 0 6f $ estimate of the output buffer input
-cbufn outn 0 6f $ estimate of the output buffer input
-cwirep outp 0 5f $ wire estimate, ring to buffer
-cwiren outn 0 5f $ wire estimate, ring to buffer
+* output buffer, divider and the tile's clock load
+xbuf outp outn clk_en clk_out clk_div vdd 0 outbuf
+cw_div clk_div 0 5f $ wire estimate, buffer to divider
+xdiv clk_div rst_n j3 j2 j1 j0 vdd 0 div8
+xload clk_out 0 0 vdd vdd clk_load sky130_fd_sc_hd__clkbuf_16
+cwire clk_out 0 100f
+xj3 j3 0 0 vdd vdd nj3 sky130_fd_sc_hd__inv_1
+xj2 j2 0 0 vdd vdd nj2 sky130_fd_sc_hd__inv_1
+xj1 j1 0 0 vdd vdd nj1 sky130_fd_sc_hd__inv_1
+xj0 j0 0 0 vdd vdd nj0 sky130_fd_sc_hd__inv_1
+
+* ring kick
+* The operating point holds two ring nodes low, so the ring leaves its
+* balanced point as soon as the transient starts.
+.ic v(xring.r1p)=0 v(xring.r2n)=0
 
 .control
 set num_threads=1
 let vhigh = @vsup[dc]
 let freqs = vector(32)
 let itunes = vector(32)
+let currents = vector(32)
 let failures = 0
-echo "sweeping 16 bands at fine 0 and 63"
+echo "sweeping 16 bands at fine 0 and 63, adaptive bias"
 
 let band = 0
 while band < 16
@@ -76,26 +87,28 @@ while band < 16
     foreach src vf0 vf1 vf2 vf3 vf4 vf5 vb0 vb1 vb2 vb3
       let level = vhigh*(floor(code/2^bit) - 2*floor(code/2^(bit+1)))
       set source = $src
-      alter @{$source}[pulse] = [ 0 $&level 0.2n 0.1n 0.1n 1 2 ]
+      alter @{$source}[dc] = $&level
       let bit = bit + 1
     end
 
-    * run past start-up, then time ten periods
-    tran 10p 70n 0 10p
+    * run past the kick, then time three periods
+    tran 20p 25n 0 20p
     let diff = v(outp) - v(outn)
     let tstart = -1
     let tend = -1
-    meas tran tstart when diff=0 rise=1 td=20n
-    meas tran tend when diff=0 rise=11 td=20n
+    meas tran tstart when diff=0 rise=1 td=12n
+    meas tran tend when diff=0 rise=4 td=12n
     let itune = -1
-    meas tran itune avg v(xring.itune) from=20n to=70n
+    meas tran itune avg v(xring.itune) from=12n to=25n
+    meas tran icore avg i(vmeas) from=12n to=25n
 
     let index = 2*band + ($fine/63)
     set bandname = "$&band"
     if tstart > 0 & tend > tstart
-      let f = 10/(tend - tstart)/1e6
+      let f = 3/(tend - tstart)/1e6
       let const.freqs[index] = f
       let const.itunes[index] = itune
+      let const.currents[index] = icore
       echo "f_b{$bandname}_f$fine = $&f"
     else
       let const.failures = const.failures + 1
@@ -110,39 +123,29 @@ let fmin = vecmin(freqs)
 let fmax = vecmax(freqs)
 let itune_min = vecmin(itunes)
 let itune_max = vecmax(itunes)
+let icore_max_ua = vecmax(currents)*1e6
 let overlap_min = 1000
-let kf = 0
-let best = 1e9
 let band = 0
-while band < 16
+while band < 15
   let low = freqs[2*band]
   let high = freqs[2*band + 1]
-  if band < 15
-    let next = freqs[2*band + 2]
-    let overlap = 100*(high - next)/(high - low)
-    if overlap < overlap_min
-      let overlap_min = overlap
-    end
-  end
-  let distance = abs((low + high)/2 - 800)
-  if low <= 800 & high >= 800 & distance < best
-    let best = distance
-    let kf = (high - low)/63
-    let kfband = band
+  let next = freqs[2*band + 2]
+  let overlap = 100*(high - next)/(high - low)
+  if overlap < overlap_min
+    let overlap_min = overlap
   end
   let band = band + 1
 end
-let lsb0_pct = 100*(freqs[1] - freqs[0])/63/freqs[0]
+let span0_pct = 100*(freqs[1] - freqs[0])/freqs[0]
 
 echo "fmin = $&fmin"
 echo "fmax = $&fmax"
-echo "fine_gain_800 = $&kf"
 echo "overlap_min = $&overlap_min"
-echo "lsb_band0_pct = $&lsb0_pct"
+echo "band0_fine_span_pct = $&span0_pct"
 echo "itune_min = $&itune_min"
 echo "itune_max = $&itune_max"
+echo "icore_max_ua = $&icore_max_ua"
 echo "failed_points = $&failures"
-echo "fine gain taken over band $&kfband"
 .endc
 
 .end

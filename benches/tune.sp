@@ -4,8 +4,11 @@
 * SOURCES
 
 * Logic supply, enable and reset
+* en is high from the start, so the operating point already holds both biases
+* settled and no start-up transient is spent. The held ring nodes below kick
+* the ring out of its balanced operating point when the transient starts.
 vdig vdd_dig 0 {vdd}
-ven sen 0 pwl(0 0 2n 0 2.1n {vdd})
+ven sen 0 {vdd}
 vclken sclken 0 {vdd}
 vrst srst 0 pwl(0 0 1n 0 1.1n {vdd})
 
@@ -34,6 +37,9 @@ xj3 j3 0 0 vdd_dig vdd_dig nj3 sky130_fd_sc_hd__inv_1
 xj2 j2 0 0 vdd_dig vdd_dig nj2 sky130_fd_sc_hd__inv_1
 xj1 j1 0 0 vdd_dig vdd_dig nj1 sky130_fd_sc_hd__inv_1
 xj0 j0 0 0 vdd_dig vdd_dig nj0 sky130_fd_sc_hd__inv_1
+
+* Ring kick
+.ic v(xip.xring.r1p)=0 v(xip.xring.r2n)=0
 
 .option method=trap
 .control

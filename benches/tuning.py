@@ -1,0 +1,204 @@
+#!/usr/bin/env python3
+# Tuning range bench
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import deck
+
+MODES = {1: "adaptive", 0: "fallback"}
+TARGET_MHZ = 400.0
+PERIODS = 2
+MID_FINE = 32
+MID_BANDS = range(4)
+BIAS_NODES = ("vad", "vcg")
+BIAS_DRIFT_MV = 2.0
+
+# Band order with one band bit changing at a time
+GRAY_BANDS = [0, 1, 3, 2, 6, 7, 5, 4, 12, 13, 15, 14, 10, 11, 9, 8]
+
+# Settling before a point, ns
+# A band source that switches kicks the band bias through its gate
+# capacitance. The constant-gm bias recovers from the kick of a wide source
+# far more slowly than the adaptive one, so its waits after the upper band bits
+# are long. The first point waits for the ring to start from its kick.
+FINE_WAIT = 1.5
+BAND_WAIT = {1: [2.5, 4.0, 6.0, 6.0], 0: [4.0, 5.0, 12.0, 12.0]}
+INITIAL_WAIT = 10.0
+MODE_WAIT = 12.0
+
+# Low estimate of the band 0 frequency at each process, MHz
+# Segment lengths come from it. A segment that turns out too short fails the
+# bench rather than measuring into the next point.
+LOW_MHZ = {"tt": 300.0, "ss": 220.0, "ff": 300.0}
+EXPONENT = 0.62
+
+
+def fail(message):
+    print(f"tuning bench failed: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def sequence():
+    """Points of both modes, adaptive first, fallback through the bands in reverse."""
+    points = []
+    for mode, bands in ((1, GRAY_BANDS), (0, GRAY_BANDS[::-1])):
+        for band in bands:
+            fines = [0, MID_FINE, 63] if band in MID_BANDS else [0, 63]
+            upward = not points or points[-1][2] == 0
+            points += [(mode, band, fine) for fine in (fines if upward else fines[::-1])]
+    return points
+
+
+def wait_ns(previous, point):
+    if previous is None:
+        return INITIAL_WAIT
+    if previous[0] != point[0]:
+        return MODE_WAIT
+    changed = previous[1] ^ point[1]
+    if changed:
+        return BAND_WAIT[point[0]][changed.bit_length() - 1]
+    return FINE_WAIT
+
+
+def expected_mhz(band, fine, low_mhz):
+    return low_mhz * ((2.8 + band) / 2.8 * (1 + 0.47 * fine / 63)) ** EXPONENT
+
+
+def bias_checks(segments):
+    """Measures of both bias nodes as each mode begins, and 5 ns earlier.
+
+    The first mode is checked at the end of its first wait, the second at the
+    change of mode, while its own bias is still unloaded.
+    """
+    lines = []
+    for index, point in enumerate(segments.points):
+        if index and point[0] == segments.points[index - 1][0]:
+            continue
+        late = segments.starts[index] if index else segments.measure_at[index]
+        early = late - 5.0
+        for node in BIAS_NODES:
+            name = f"{node}{index}"
+            lines += [f"meas tran {name}a find v(xip.{node}) at={early:.3f}n",
+                      f"meas tran {name}b find v(xip.{node}) at={late:.3f}n",
+                      f"echo bias check {MODES[point[0]]} {node} $&{name}a $&{name}b"]
+    return "\n".join(lines)
+
+
+def check_biases(log):
+    found = re.findall(r"^bias check (\w+) (\w+) (\S+) (\S+)\s*$", log, re.M)
+    if len(found) != 2 * len(BIAS_NODES):
+        fail(f"expected {2 * len(BIAS_NODES)} bias checks in the log, found {len(found)}")
+    for mode, node, early, late in found:
+        try:
+            drift = 1000 * abs(float(late) - float(early))
+        except ValueError:
+            fail(f"bias check of {node} before the {mode} points did not measure")
+        print(f"{node} moved {drift:.2f} mV in the 5 ns before the first {mode} point")
+        if drift > BIAS_DRIFT_MV:
+            fail(f"{node} is not settled before the first {mode} point")
+
+
+def check_lengths(segments, table):
+    for index, point in enumerate(segments.points):
+        mode, band, fine, vdd = point
+        # The first crossing can come up to half a period after the wait
+        span_ns = (PERIODS + 0.5) * 1000 / table[point]
+        room = segments.ends[index] - segments.measure_at[index]
+        if span_ns > room:
+            fail(f"{MODES[mode]} band {band} fine {fine} needs {span_ns:.2f} ns, its segment leaves {room:.2f}")
+
+
+def overlap_pct(curve):
+    """Least overlap of adjacent bands, each as a share of the lower band's fine span."""
+    return min(100 * (curve[(band, 63)] - curve[(band + 1, 0)]) / (curve[(band, 63)] - curve[(band, 0)])
+               for band in range(15))
+
+
+def lsb_at_pct(curve, target):
+    """Worst fine LSB at the target frequency, as a share of it, over every band that holds it.
+
+    The local slope comes from the quadratic through fine 0, the middle code and 63.
+    """
+    worst = None
+    for band in range(16):
+        low, high = curve[(band, 0)], curve[(band, 63)]
+        if not low <= target <= high:
+            continue
+        if (band, MID_FINE) not in curve:
+            fail(f"{target:g} MHz lies in band {band}, which has no middle point")
+        codes = [0, MID_FINE, 63]
+        freqs = [curve[(band, code)] for code in codes]
+        slope = None
+        code = MID_FINE * (target - low) / (curve[(band, MID_FINE)] - low)
+        for _ in range(20):
+            value, slope = quadratic(codes, freqs, code)
+            code -= (value - target) / slope
+        share = 100 * slope / target
+        print(f"band {band} holds {target:g} MHz near fine {code:.1f}, LSB {slope:.3f} MHz")
+        worst = share if worst is None else max(worst, share)
+    if worst is None:
+        fail(f"no band holds {target:g} MHz")
+    return worst
+
+
+def quadratic(xs, ys, x):
+    """Value and slope at x of the parabola through three points."""
+    (x0, x1, x2), (y0, y1, y2) = xs, ys
+    l0 = ((x - x1) * (x - x2), (2 * x - x1 - x2), (x0 - x1) * (x0 - x2))
+    l1 = ((x - x0) * (x - x2), (2 * x - x0 - x2), (x1 - x0) * (x1 - x2))
+    l2 = ((x - x0) * (x - x1), (2 * x - x0 - x1), (x2 - x0) * (x2 - x1))
+    value = sum(y * term[0] / term[2] for y, term in zip(ys, (l0, l1, l2)))
+    slope = sum(y * term[1] / term[2] for y, term in zip(ys, (l0, l1, l2)))
+    return value, slope
+
+
+def main():
+    sys.stdout.reconfigure(line_buffering=True)
+    try:
+        _, _, vdd = deck.signoff_corner()
+    except deck.DeckError as error:
+        fail(str(error))
+    run = Path(os.environ["SIGNOFF_DIR"])
+    process = os.environ.get("SIGNOFF_PROCESS", "")
+    if process not in LOW_MHZ:
+        fail(f"no frequency estimate for process '{process}'")
+    seed = os.environ.get("SIGNOFF_SEED") or "none"
+    print(f"tuning bench at corner {os.environ['SIGNOFF_CORNER']}, supply {vdd} V, mismatch seed {seed}")
+
+    # Write one transient for both modes
+    low_mhz = LOW_MHZ[process]
+    points = [(mode, band, fine, vdd) for mode, band, fine in sequence()]
+    segments = deck.Segments(points, lambda point: (PERIODS + 0.7) * 1000 / expected_mhz(point[1], point[2], low_mhz),
+                             vdd, settle_ns=0.0, periods=PERIODS, wait_ns=wait_ns, edges="cross")
+    body = deck.tuning_body().replace("* MEASURES", "* MEASURES\n" + bias_checks(segments))
+    try:
+        path = deck.write_deck(run, "tuning", segments.fill(body))
+        print(f"measuring {len(points)} points in {segments.stop_ns:.0f} ns of transient")
+        log, cpu = deck.ngspice(run, path, "tuning.log")
+        table = deck.read_points(run, "tuning.log", segments)
+    except deck.DeckError as error:
+        fail(str(error))
+    check_biases(log)
+    check_lengths(segments, table)
+
+    # Report both modes
+    figures = {}
+    for mode, name in MODES.items():
+        curve = {(band, fine): freq for (m, band, fine, _), freq in table.items() if m == mode}
+        print(f"{name} mode, MHz at fine 0 and 63:")
+        for band in range(16):
+            print(f"  band {band:2d}: {curve[(band, 0)]:7.1f} {curve[(band, 63)]:7.1f}")
+        figures[f"fmin_{name}_mhz"] = curve[(0, 0)]
+        figures[f"fmax_{name}_mhz"] = curve[(15, 63)]
+        figures[f"overlap_{name}_pct"] = overlap_pct(curve)
+        figures[f"lsb400_{name}_pct"] = lsb_at_pct(curve, TARGET_MHZ)
+    figures["cpu_minutes"] = cpu / 60
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}")
+
+
+if __name__ == "__main__":
+    main()
