@@ -3,6 +3,11 @@ Ring core supply, bias and stop checks
 
 .option method=trap
 
+* Shunt every node
+* With en high the operating point at ff_cold does not converge without it.
+* 1 Tohm draws picoamperes.
+.option rshunt=1e12
+
 * supply, ring core current through vmeas
 vsup vdd 0 {vdd}
 vmeas vdd vddring 0

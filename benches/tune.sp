@@ -41,6 +41,11 @@ xj0 j0 0 0 vdd_dig vdd_dig nj0 sky130_fd_sc_hd__inv_1
 * Ring kick
 .ic v(xip.xring.r1p)=0 v(xip.xring.r2n)=0
 
+* Shunt every node
+* With en high the operating point at ff_cold does not converge without it,
+* and ngspice falls back to a pseudo-transient that takes many minutes. 1 Tohm
+* draws picoamperes.
+.option rshunt=1e12
 .option method=trap
 .control
 set num_threads=1

@@ -12,7 +12,7 @@ MODES = {1: "adaptive", 0: "fallback"}
 TARGET_MHZ = 400.0
 PERIODS = 2
 MID_FINE = 32
-MID_BANDS = range(4)
+MID_BANDS = range(3)
 BIAS_NODES = ("vad", "vcg")
 BIAS_DRIFT_MV = 2.0
 
@@ -24,15 +24,15 @@ GRAY_BANDS = [0, 1, 3, 2, 6, 7, 5, 4, 12, 13, 15, 14, 10, 11, 9, 8]
 # capacitance. The constant-gm bias recovers from the kick of a wide source
 # far more slowly than the adaptive one, so its waits after the upper band bits
 # are long. The first point waits for the ring to start from its kick.
-FINE_WAIT = 1.5
-BAND_WAIT = {1: [2.5, 4.0, 6.0, 6.0], 0: [4.0, 5.0, 12.0, 12.0]}
-INITIAL_WAIT = 10.0
+FINE_WAIT = 1.0
+BAND_WAIT = {1: [2.5, 4.0, 6.0, 6.0], 0: [3.5, 4.5, 12.0, 12.0]}
+INITIAL_WAIT = 5.0
 MODE_WAIT = 12.0
 
 # Low estimate of the band 0 frequency at each process, MHz
 # Segment lengths come from it. A segment that turns out too short fails the
 # bench rather than measuring into the next point.
-LOW_MHZ = {"tt": 300.0, "ss": 220.0, "ff": 300.0}
+LOW_MHZ = {"tt": 295.0, "ss": 240.0, "ff": 350.0}
 EXPONENT = 0.62
 
 
@@ -120,7 +120,9 @@ def overlap_pct(curve):
 def lsb_at_pct(curve, target):
     """Worst fine LSB at the target frequency, as a share of it, over every band that holds it.
 
-    The local slope comes from the quadratic through fine 0, the middle code and 63.
+    The local slope comes from the quadratic through fine 0, the middle code
+    and 63. Returns None with the reason when no band with a middle point
+    holds the target.
     """
     worst = None
     for band in range(16):
@@ -128,10 +130,9 @@ def lsb_at_pct(curve, target):
         if not low <= target <= high:
             continue
         if (band, MID_FINE) not in curve:
-            fail(f"{target:g} MHz lies in band {band}, which has no middle point")
+            return None, f"{target:g} MHz lies in band {band}, which has no middle point"
         codes = [0, MID_FINE, 63]
         freqs = [curve[(band, code)] for code in codes]
-        slope = None
         code = MID_FINE * (target - low) / (curve[(band, MID_FINE)] - low)
         for _ in range(20):
             value, slope = quadratic(codes, freqs, code)
@@ -140,8 +141,8 @@ def lsb_at_pct(curve, target):
         print(f"band {band} holds {target:g} MHz near fine {code:.1f}, LSB {slope:.3f} MHz")
         worst = share if worst is None else max(worst, share)
     if worst is None:
-        fail(f"no band holds {target:g} MHz")
-    return worst
+        return None, f"no band holds {target:g} MHz"
+    return worst, None
 
 
 def quadratic(xs, ys, x):
@@ -186,6 +187,7 @@ def main():
 
     # Report both modes
     figures = {}
+    problems = []
     for mode, name in MODES.items():
         curve = {(band, fine): freq for (m, band, fine, _), freq in table.items() if m == mode}
         print(f"{name} mode, MHz at fine 0 and 63:")
@@ -194,10 +196,16 @@ def main():
         figures[f"fmin_{name}_mhz"] = curve[(0, 0)]
         figures[f"fmax_{name}_mhz"] = curve[(15, 63)]
         figures[f"overlap_{name}_pct"] = overlap_pct(curve)
-        figures[f"lsb400_{name}_pct"] = lsb_at_pct(curve, TARGET_MHZ)
+        lsb, problem = lsb_at_pct(curve, TARGET_MHZ)
+        if problem:
+            problems.append(f"{name} LSB: {problem}")
+        else:
+            figures[f"lsb400_{name}_pct"] = lsb
     figures["cpu_minutes"] = cpu / 60
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
+    if problems:
+        fail("; ".join(problems))
 
 
 if __name__ == "__main__":
