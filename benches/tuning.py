@@ -12,7 +12,7 @@ MODES = {1: "adaptive", 0: "fallback"}
 TARGET_MHZ = 400.0
 PERIODS = 2
 MID_FINE = 32
-MID_BANDS = range(3)
+MID_BANDS = range(4)
 BIAS_NODES = ("vad", "vcg")
 BIAS_DRIFT_MV = 2.0
 
@@ -32,7 +32,7 @@ MODE_WAIT = 12.0
 # Low estimate of the band 0 frequency at each process, MHz
 # Segment lengths come from it. A segment that turns out too short fails the
 # bench rather than measuring into the next point.
-LOW_MHZ = {"tt": 295.0, "ss": 240.0, "ff": 350.0}
+LOW_MHZ = {"tt": 280.0, "ss": 228.0, "ff": 345.0}
 EXPONENT = 0.62
 
 

@@ -25,37 +25,37 @@ xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum area
 
 * base source, on while en is high
-* Every base, band and replica source is built of 0.75 um fingers at L=0.5, so
+* Every base, band and replica source is built of 0.65 um fingers at L=0.5, so
 * the replica carries a fixed share of the band current at every corner.
-xbase basesrc vband vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=16 ad=1.74 as=1.957 pd=16.64 ps=18.72 $ 16 fingers, 3.2 band units, sets band 0 fine 0 and the band 0 step
+xbase basesrc vband vdd vdd sky130_fd_pr__pfet_01v8 w=10.4 l=0.5 nf=16 ad=1.508 as=1.696 pd=15.04 ps=16.92 $ 16 fingers, 3.2 band units, sets band 0 fine 0 and the band 0 step
 xbasesw itune enb basesrc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ under 30 mV drop
 
 * band sources
 * Each switch is a low-threshold PMOS driven by nand(bit, en), so a set code
 * bit can't pass current while en is low. Switches are sized for about 40 mV
 * drop because the sources have only about 0.45 V left at the top code at 1.71 V.
-xbsrc0 bsrc0 vband vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.5 nf=5 ad=0.6525 as=0.6525 pd=6.24 ps=6.24 $ 5 fingers, one band unit
+xbsrc0 bsrc0 vband vdd vdd sky130_fd_pr__pfet_01v8 w=3.25 l=0.5 nf=5 ad=0.5655 as=0.5655 pd=5.64 ps=5.64 $ 5 fingers, one band unit
 xbsw0 itune bgate0 bsrc0 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drop under 40 mV
 xbnp0a bgate0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static gate, minimum area
 xbnp0b bgate0 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static gate, minimum area
 xbnn0a bgate0 band0 bmid0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static gate, minimum area
 xbnn0b bmid0 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static gate, minimum area
 
-xbsrc1 bsrc1 vband vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 nf=10 ad=1.087 as=1.305 pd=10.4 ps=12.48 $ 2 band units
+xbsrc1 bsrc1 vband vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.5 nf=10 ad=0.9425 as=1.131 pd=9.4 ps=11.28 $ 2 band units
 xbsw1 itune bgate1 bsrc1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ drop under 40 mV
 xbnp1a bgate1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static gate, minimum area
 xbnp1b bgate1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static gate, minimum area
 xbnn1a bgate1 band1 bmid1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static gate, minimum area
 xbnn1b bmid1 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static gate, minimum area
 
-xbsrc2 bsrc2 vband vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 nf=20 ad=2.175 as=2.392 pd=20.8 ps=22.88 $ 4 band units
+xbsrc2 bsrc2 vband vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.5 nf=20 ad=1.885 as=2.074 pd=18.8 ps=20.68 $ 4 band units
 xbsw2 itune bgate2 bsrc2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ drop under 40 mV
 xbnp2a bgate2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static gate, minimum area
 xbnp2b bgate2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static gate, minimum area
 xbnn2a bgate2 band2 bmid2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static gate, minimum area
 xbnn2b bmid2 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static gate, minimum area
 
-xbsrc3 bsrc3 vband vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=40 ad=4.35 as=4.567 pd=41.6 ps=43.68 $ 8 band units
+xbsrc3 bsrc3 vband vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=0.5 nf=40 ad=3.77 as=3.958 pd=37.6 ps=39.48 $ 8 band units
 xbsw3 itune bgate3 bsrc3 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ drop under 40 mV
 xbnp3a bgate3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static gate, minimum area
 xbnp3b bgate3 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static gate, minimum area
@@ -68,15 +68,15 @@ xbnn3b bmid3 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=
 * in the low bands by up to 6%, which keeps the LSB near 400 MHz in budget.
 * The replica drains into the NMOS mirror at about 0.8 V, so it stays saturated
 * where the core sources run short of headroom at the top code.
-xrbase rbase vband vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.5 nf=3 ad=0.435 as=0.435 pd=4.16 ps=4.16 $ 3 fingers against 16 in xbase
+xrbase rbase vband vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=0.5 nf=3 ad=0.377 as=0.377 pd=3.76 ps=3.76 $ 3 fingers against 16 in xbase
 xrbasesw nrep enb rbase vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, replica drop is not critical
-xrsrc0 rsrc0 vband vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.5 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ a fifth of xbsrc0
+xrsrc0 rsrc0 vband vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.5 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ a fifth of xbsrc0
 xrsw0 nrep bgate0 rsrc0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, replica drop is not critical
-xrsrc1 rsrc1 vband vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16 $ a fifth of xbsrc1
+xrsrc1 rsrc1 vband vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.5 nf=2 ad=0.1885 as=0.377 pd=1.88 ps=3.76 $ a fifth of xbsrc1
 xrsw1 nrep bgate1 rsrc1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, replica drop is not critical
-xrsrc2 rsrc2 vband vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=4 ad=0.435 as=0.6525 pd=4.16 ps=6.24 $ a fifth of xbsrc2
+xrsrc2 rsrc2 vband vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.5 nf=4 ad=0.377 as=0.5655 pd=3.76 ps=5.64 $ a fifth of xbsrc2
 xrsw2 nrep bgate2 rsrc2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, replica drop is not critical
-xrsrc3 rsrc3 vband vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=8 ad=0.87 as=1.087 pd=8.32 ps=10.4 $ a fifth of xbsrc3
+xrsrc3 rsrc3 vband vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.5 nf=8 ad=0.754 as=0.9425 pd=7.52 ps=9.4 $ a fifth of xbsrc3
 xrsw3 nrep bgate3 rsrc3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, replica drop is not critical
 
 * fine reference
