@@ -82,8 +82,8 @@ set num_threads=1
 let vnominal = @vsup[dc]
 
 * Codes near 800 and 400 MHz at tt in adaptive mode, read off the tuning bench
-let code800 = 6*64 + 40
-let code400 = 0*64 + 35
+let code800 = 8*64 + 36
+let code400 = 1*64 + 19
 
 * Each check runs one transient from the operating point and times ten
 * periods of the ring after 12 ns.
@@ -99,7 +99,7 @@ foreach src vf0 vf1 vf2 vf3 vf4 vf5 vb0 vb1 vb2 vb3
   alter @{$source}[dc] = $&level
   let bit = bit + 1
 end
-tran 20p 28n 0 20p
+tran 20p 34n 0 20p
 let diff = v(outp) - v(outn)
 let tstart = -1
 let tend = -1
@@ -131,7 +131,7 @@ end
 
 echo "running 800 MHz code, adaptive, supply 90 mV low"
 alter vsup dc = vnominal - 0.09
-tran 20p 28n 0 20p
+tran 20p 34n 0 20p
 let diff = v(outp) - v(outn)
 let tstart = -1
 let tend = -1
@@ -147,7 +147,7 @@ alter vsup dc = vnominal
 
 echo "running 800 MHz code, fallback"
 alter vmode dc = 0
-tran 20p 28n 0 20p
+tran 20p 34n 0 20p
 let diff = v(outp) - v(outn)
 let tstart = -1
 let tend = -1
@@ -162,7 +162,7 @@ end
 
 echo "running 800 MHz code, fallback, supply 90 mV low"
 alter vsup dc = vnominal - 0.09
-tran 20p 28n 0 20p
+tran 20p 34n 0 20p
 let diff = v(outp) - v(outn)
 let tstart = -1
 let tend = -1
@@ -186,7 +186,7 @@ foreach src vf0 vf1 vf2 vf3 vf4 vf5 vb0 vb1 vb2 vb3
   alter @{$source}[dc] = $&level
   let bit = bit + 1
 end
-tran 20p 40n 0 20p
+tran 20p 44n 0 20p
 let diff = v(outp) - v(outn)
 let tstart = -1
 let tend = -1

@@ -61,7 +61,77 @@ While `en` is low, every source switch and the fine dump return are open, `vfg` 
 
 ## Tuning
 
-RESULTS_TUNING
+The `tuning` bench (`benches/tuning.py`, run with `signoff sim signoff/valtic.toml tuning --corner CORNER`) simulates the analog top, with every block as transistors, kit drivers on the codes and the tile's clock load on `clk_out`, in one ngspice transient for both modes. It measures the 16 bands at fine 0 and 63 and, in bands 0 to 3, fine 32 as well. Adaptive mode comes first, then fallback mode through the bands in reverse.
+
+Each point waits for the ring and bias to follow the new code and then times two periods of `clk_div` from any crossing, with trap and a 20 ps step. Bands are taken in Gray order, so one band bit changes at a time. A band source that switches kicks `vband` through its gate capacitance, and the constant-gm bias recovers from the kick of the two upper bits slowly, so the waits depend on the bit and the mode.
+
+| Change before the point | Adaptive (ns) | Fallback (ns) |
+|---|---|---|
+| fine code only | 1.0 | 1.0 |
+| band bit 0 or 1 | 2.5, 4.0 | 3.5, 4.5 |
+| band bit 2 or 3 | 6.0 | 12.0 |
+| first point, change of mode | 5.0 | 12.0 |
+
+The fine LSB at 400 MHz comes from the parabola through fine 0, 32 and 63 of each band that holds 400 MHz, and the worst of those bands is printed. The bench fails when no band with a middle point holds 400 MHz, when a measure is missing, when a segment is too short for its periods, or when `vad` or `vcg` moves by more than 2 mV in the 5 ns before the first point of a mode.
+
+Every figure in this section is from the schematic (junction areas and estimated wire loads). Tuning at tt, in MHz, from the `tuning` bench at tt (nominal run of `signoff sim signoff/valtic.toml tuning --corner tt`):
+
+| Band | Adaptive, fine 0 | Adaptive, fine 63 | Fallback, fine 0 | Fallback, fine 63 |
+|---|---|---|---|---|
+| 0 | 306.9 | 387.9 | 311.3 | 392.8 |
+| 1 | 368.1 | 466.2 | 374.1 | 473.0 |
+| 2 | 426.6 | 537.7 | 433.0 | 545.6 |
+| 3 | 480.7 | 603.3 | 487.0 | 612.4 |
+| 4 | 529.8 | 663.3 | 537.3 | 671.4 |
+| 5 | 577.6 | 720.1 | 584.0 | 731.2 |
+| 6 | 622.2 | 772.7 | 629.7 | 782.5 |
+| 7 | 662.9 | 825.6 | 674.4 | 832.8 |
+| 8 | 703.2 | 872.7 | 713.2 | 878.9 |
+| 9 | 742.9 | 913.6 | 753.1 | 931.9 |
+| 10 | 780.0 | 960.4 | 790.2 | 975.6 |
+| 11 | 816.5 | 1008.9 | 827.5 | 1015.2 |
+| 12 | 849.1 | 1042.1 | 860.8 | 1059.7 |
+| 13 | 885.2 | 1088.0 | 893.0 | 1095.2 |
+| 14 | 917.2 | 1124.9 | 928.2 | 1131.4 |
+| 15 | 948.5 | 1155.5 | 962.4 | 1177.0 |
+
+At tt, 400 MHz lies in band 1 near fine 19 (adaptive) and 16 (fallback), and the LSB there is 1.63 MHz in both modes. The least overlap is in band 0 in both modes.
+
+Figures at each corner, each from the nominal run of the `tuning` bench at that corner:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Band 0 fine 0, adaptive (MHz) | 306.9 | 250.2 | 375.5 |
+| Band 15 fine 63, adaptive (MHz) | 1155.5 | 907.6 | 1453.5 |
+| Least overlap, adaptive (%) | 24.4 | 21.4 | 24.1 |
+| Fine LSB at 400 MHz, adaptive (%) | 0.407 | 0.421 | 0.427 |
+| Band 0 fine 0, fallback (MHz) | 311.3 | 299.9 | 329.4 |
+| Band 15 fine 63, fallback (MHz) | 1177.0 | 1062.9 | 1301.9 |
+| Least overlap, fallback (%) | 22.9 | 22.8 | 23.3 |
+| Fine LSB at 400 MHz, fallback (%) | 0.408 | 0.355 | 0.460 |
+| CPU time of the run (minutes) | 4.39 | 4.67 | 5.23 |
+
+Under mismatch the bench ran five fixed-seed samples at tt (`signoff sim signoff/valtic.toml tuning --corner tt`, samples 1 to 5):
+
+| Figure | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|
+| Band 0 fine 0, adaptive (MHz) | 316.2 | 304.9 | 305.3 | 304.8 | 315.7 |
+| Band 15 fine 63, adaptive (MHz) | 1193.8 | 1154.0 | 1145.8 | 1141.0 | 1167.0 |
+| Least overlap, adaptive (%) | 26.6 | 30.5 | 22.4 | 28.3 | 23.9 |
+| Fine LSB at 400 MHz, adaptive (%) | 0.422 | 0.412 | 0.376 | 0.408 | 0.395 |
+| Band 0 fine 0, fallback (MHz) | 338.7 | 328.6 | 321.1 | 305.9 | 309.5 |
+| Band 15 fine 63, fallback (MHz) | 1266.7 | 1237.6 | 1202.5 | 1153.8 | 1158.6 |
+| Least overlap, fallback (%) | 25.0 | 29.0 | 22.4 | 26.2 | 22.6 |
+| Fine LSB at 400 MHz, fallback (%) | 0.347 | 0.441 | 0.415 | 0.408 | 0.389 |
+| CPU time of the run (minutes) | 4.39 | 5.02 | 4.85 | 5.06 | 4.87 |
+
+The samples move every figure (band 0 fine 0 in fallback mode by up to 8.8%), so mismatch is applied to the band, replica and fine sources. The fallback mode moves more than the adaptive one because the constant-gm core's own mismatch shifts its current.
+
+The bench's CPU time is given in the tables. It is 4.4 to 5.2 CPU-minutes a run, above the 4 minutes budgeted for it, and moves with the load of the machine. Two periods are timed at each point, and the divider's loading makes the ring's period alternate by about 0.2% every four cycles, so one figure can differ by that much between two runs whose segments fall differently. The band 15 point at ss_hot in adaptive mode moved by 0.7% between two runs whose earlier points differed.
+
+### Supply step in adaptive mode
+
+With the earlier fine reference, a run of `benches/tune.sp` through the deck writer at tt (adaptive, band 5, fine 63, 110 ns initial settling, then 1.8 V and 1.71 V on the IP supply) gave only -0.94%. The deck and the settling time were not the cause of the small change. That fine reference took its current from `vcg`, and its gate node (`vfine`, 0.33 pF) was still falling at the time of the points (0.60 V at 125 ns, 0.44 V at 150 ns), so the fine current rose during the run and hid the drop. The same point measured again at 1.8 V at the end of that run was 7.6% faster than at its start. With the replica fine reference, the same pair of points on the first cut of this core (1 um fingers, tt) gave 845 MHz at 1.8 V and 803 MHz at 1.71 V, -5.0%, and the frequency had settled within 3 ns of the change.
 
 ## Block benches
 
@@ -69,7 +139,19 @@ RESULTS_BLOCK
 
 ## Shortfalls
 
-RESULTS_SHORT
+The frequency rises as about the 0.67 power of the injected current in the low bands (0.6 was assumed in the plan), so the fine LSB at fine 0 is about 0.67 s/63 of f. A fine share low enough for an LSB of 0.45% everywhere (s about 0.42) leaves the band 0 overlap near 20% with a band 0 step of a third. The core therefore uses a base of 3.2 band units, which lowers the band 0 step to 0.31, and a fine share of 0.41 to 0.43. The tuning runs of this section give three shortfalls against the design targets, none against a limit.
+
+- The worst fine LSB at 400 MHz is 0.460% (ff_cold, fallback mode, band 1 near fine 1), above the 0.45% target. It depends on where 400 MHz falls in its band, and is largest near fine 0.
+- Band 15 fine 63 at ss_hot in adaptive mode is 907.6 MHz, under the 920 MHz target (the limit is 800). Band 0 fine 0 at ff_cold in adaptive mode is 375.5 MHz against a target of 380. The adaptive band current is about 16% below its tt value at ss_hot and about 21% above it at ff_cold, so the adaptive range across corners (ss_hot top over ff_cold bottom) is about 2.4, which is just what the two targets need together.
+- The bench takes 4.4 to 5.2 CPU-minutes a run, against the 4 budgeted.
+
+Earlier cuts of the core, each run with the `tuning` bench:
+
+| Cut | tt, adaptive (MHz, overlap %, LSB %) | ss_hot, adaptive | ff_cold, adaptive | Missed |
+|---|---|---|---|---|
+| 1 um fingers, base 2.8 units, 28-finger diode | 340.0 to 1357.9, 23.8, 0.405 | 276.6 to 1061.4, 22.9, 0.458 | band 0 fine 0 at 418.6 | ff_cold band 0 above 400 MHz, LSB at ss_hot |
+| 0.8 um fingers, base 3.0 units, 28-finger diode | 320.5 to 1250.5, 24.6, 0.469 | 261.1 to 980.2, 24.5, 0.400 | not run (operating point did not converge) | LSB at tt (0.479 in fallback mode) |
+| 0.75 um fingers, base 3.2 units, 29-finger diode | 325.6 to 1216.7, 23.7, 0.433 | 265.2 to 954.2, 21.8, 0.379 | 400.2 to 1532.9, 22.1 | ff_cold band 0 at 400.2 MHz, LSB at tt (0.462 in fallback mode) |
 
 ## Simulation notes
 
