@@ -24,7 +24,7 @@ The cell departs from the thesis in three ways.
 
 The base and band sources are `pfet_01v8` fingers of 0.65/0.5 um with their gates on `vband`. The band unit is five fingers and the base is sixteen, so the base is 3.2 band units and the band 0 step is 31% of the band 0 current. Band current is I(b) = Ibase + b Iunit.
 
-The fine span is a fixed share of I(b). A replica of the band sources, a fifth of each, is switched by the same gates as the core's band switches and feeds a cascoded NMOS mirror. The mirror pulls the replica current out of a PMOS diode of 29 fine fingers (`vfg`), and each fine source is built of the same fingers, so a fine finger carries 1/29 of the replica current. The replica base has three fingers where a fifth of the core base would be 3.2, so the fine share s(b) = (63/29)(1/5)(3 + b)/(3.2 + b) runs from 0.407 in band 0 to 0.430 in band 15. The lower share in the low bands keeps the fine LSB near 400 MHz in budget, and the band 0 step of 0.31 keeps the band 0 overlap above 20% with it.
+The fine span is a fixed share of I(b). A replica of the band sources, a fifth of each, is switched by the same gates as the core's band switches and feeds a cascoded NMOS mirror. The mirror pulls the replica current out of a PMOS diode of 29 fine fingers (`vfg`), and each fine source is built of the same fingers, so a fine finger carries 1/29 of the replica current. The replica base has three fingers where a fifth of the core base would be 3.2, so the fine share s(b) = (63/29)(1/5)(3 + b)/(3.2 + b) runs by design from 0.407 in band 0 to 0.430 in band 15. The lower share in the low bands keeps the fine LSB near 400 MHz in budget, and the band 0 step of 0.31 keeps the band 0 overlap above 20% with it.
 
 | Source | Devices (um), fingers | Current |
 |---|---|---|
@@ -135,7 +135,25 @@ With the earlier fine reference, a run of `benches/tune.sp` through the deck wri
 
 ## Block benches
 
-RESULTS_BLOCK
+`benches/ring_tb.sp` and `benches/ring_check_tb.sp` drive the core from `bias_cgm`, `bias_adp` and `bias_sel` with the analog top's wire estimates, and load `outp` and `outn` with `outbuf`, its `div8` and the tile's clock load (one `sky130_fd_sc_hd__clkbuf_16` and 100 fF). Codes, `mode` and `en` come through 1 kohm. You run them with `bash benches/run_deck.sh DECK CORNER`. Each check starts a transient from the operating point with `en` high and times ten periods of `outp - outn` after 12 ns. The checks use band 8 fine 36 (800 MHz at tt, adaptive) and band 1 fine 19 (400 MHz at tt, adaptive), the same codes at every corner.
+
+| Figure (`ring_check_tb`) | tt | ss_hot |
+|---|---|---|
+| Frequency at the 800 MHz code, adaptive / fallback (MHz) | 804.1 / 814.2 | 640.2 / 750.4 |
+| Static shift for a supply 90 mV low, adaptive / fallback (%) | -4.68 / -0.50 | -4.77 / -0.94 |
+| Core power at the 800 MHz code, adaptive (mW) | 0.88 | 0.69 |
+| `itune` at the 800 and 400 MHz codes (V) | 0.94, 0.75 | 0.92, 0.71 |
+| `vfine` and `vfg` at the 800 MHz code (V) | 1.11, 0.74 | 1.26, 0.81 |
+| `outp` low and high at the 800 MHz code (V) | 0.008, 0.965 | 0.012, 0.932 |
+| `outp` low and high at the 400 MHz code (V) | 0.007, 0.766 | 0.011, 0.723 |
+| Frequency at the 400 MHz code (MHz) | 400.2 | 324.1 |
+| Core current with `en` low (uA) | 0.0006 | 0.0018 |
+| Gate load on `vband`, code bits high / low (pF) | 0.22 / 0.26 | 0.22 / 0.25 |
+| Gate load on `vfine`, code bits high / low (pF) | 0.030 / 0.029 | 0.029 / 0.048 |
+
+`outn` has the same levels as `outp`. The supply shifts are static, each from its own operating point, and are not the droop rows, whose step is a transient.
+
+Two runs did not complete, and both are open. At ff_cold the operating point of `ring_check_tb` at band 8 fine 36 did not converge even with the node shunts, and ngspice fell into its pseudo-transient, which was stopped. `ring_tb` takes a new operating point for each of its 32 codes, and at tt the operating point of its second code (band 0, fine 63) did not converge, so it was stopped too. The `tuning` bench holds the same sweep in one transient from a single operating point at band 0 fine 0, which converges at every corner, so the tuning figures above come from it.
 
 ## Shortfalls
 
