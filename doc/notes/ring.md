@@ -157,7 +157,7 @@ Two runs did not complete, and both are open. At ff_cold the operating point of 
 
 ## Shortfalls
 
-The frequency rises as about the 0.67 power of the injected current in the low bands (0.6 was assumed in the plan), so the fine LSB at fine 0 is about 0.67 s/63 of f. A fine share low enough for an LSB of 0.45% everywhere (s about 0.42) leaves the band 0 overlap near 20% with a band 0 step of a third. The core therefore uses a base of 3.2 band units, which lowers the band 0 step to 0.31, and a fine share of 0.41 to 0.43. The tuning runs of this section give three shortfalls against the design targets, none against a limit.
+The frequency rises as about the 0.67 power of the injected current in the low bands (the architecture, section Fine resolution and band overlap, takes 0.6), so the fine LSB at fine 0 is about 0.67 s/63 of f. A fine share low enough for an LSB of 0.45% everywhere (s about 0.42) leaves the band 0 overlap near 20% with a band 0 step of a third. The core therefore uses a base of 3.2 band units, which lowers the band 0 step to 0.31, and a fine share of 0.41 to 0.43. The tuning runs of this section give three shortfalls against the design targets, none against a limit.
 
 - The worst fine LSB at 400 MHz is 0.460% (ff_cold, fallback mode, band 1 near fine 1), above the 0.45% target. It depends on where 400 MHz falls in its band, and is largest near fine 0.
 - Band 15 fine 63 at ss_hot in adaptive mode is 907.6 MHz, under the 920 MHz target (the limit is 800). Band 0 fine 0 at ff_cold in adaptive mode is 375.5 MHz against a target of 380. The adaptive band current is about 16% below its tt value at ss_hot and about 21% above it at ff_cold, so the adaptive range across corners (ss_hot top over ff_cold bottom) is about 2.4, which is just what the two targets need together.
