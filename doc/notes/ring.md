@@ -22,17 +22,26 @@ The cell departs from the thesis in three ways.
 
 ## Current sources
 
-All sources are `pfet_01v8` with their sources at `vdd`. Band units match the 4/0.5 band reference and fine units match the 1/2 fine reference.
+The base and band sources are `pfet_01v8` fingers of 0.65/0.5 um with their gates on `vband`. The band unit is five fingers and the base is sixteen, so the base is 3.2 band units and the band 0 step is 31% of the band 0 current. Band current is I(b) = Ibase + b Iunit.
 
-| Source | W/L (um), fingers | Current at tt | Switch (pfet_01v8_lvt) |
-|---|---|---|---|
-| base | 13.5/0.5, 6 | 3.375 band units, about 64 uA | 10/0.35, gate `enb` |
-| band 0 to 3 | 9, 18, 36, 72 / 0.5, fingers of 2.25 | 2.25 band units (about 43 uA) times 1, 2, 4, 8 | 8, 15, 30, 60 / 0.35 |
-| fine 0 to 5 | 0.42/2 fingers, 1 to 32 | 1.13 uA per finger | 0.5 to 4 / 0.35 |
+The fine span is a fixed share of I(b). A replica of the band sources, a fifth of each, is switched by the same gates as the core's band switches and feeds a cascoded NMOS mirror. The mirror pulls the replica current out of a PMOS diode of 29 fine fingers (`vfg`), and each fine source is built of the same fingers, so a fine finger carries 1/29 of the replica current. The replica base has three fingers where a fifth of the core base would be 3.2, so the fine share s(b) = (63/29)(1/5)(3 + b)/(3.2 + b) runs by design from 0.407 in band 0 to 0.430 in band 15. The lower share in the low bands keeps the fine LSB near 400 MHz in budget, and the band 0 step of 0.31 keeps the band 0 overlap above 20% with it.
 
-Each band and fine switch is driven by a NAND of its code bit and `en`, built in the core. A fine bit that is off steers its current to `vss` through an NMOS, so every fine source stays saturated and `vfine` sees the same load at every code. The dump path returns through one NMOS gated by `en`. The fine sources use 0.42 um fingers because a narrow finger carries more current per width than the 1 um unit.
+| Source | Devices (um), fingers | Current |
+|---|---|---|
+| base | 10.4/0.5, 16 | 3.2 band units |
+| band 0 to 3 | 3.25, 6.5, 13, 26 / 0.5, fingers of 0.65 | 1, 2, 4, 8 band units |
+| replica base, band 0 to 3 | 1.95/0.5, 3 and 0.65, 1.3, 2.6, 5.2 / 0.5 | a fifth of each band source, 3/16 of the base |
+| NMOS mirror and its cascodes | nfet_01v8 16/1 (mirror) and 16/0.5 (cascode), 4 each | replica current, 1:1 |
+| fine diode | 29/0.5, 29 | replica current |
+| fine 0 to 5 | 1/0.5 fingers, 1 to 32 | 1/29 of the replica current per finger |
 
-The core contains 94 devices, against the limit of 150.
+The core's switches are low-threshold PMOS driven by a NAND of their code bit and `en` (8, 4, 8, 16 and 32 um at L=0.35 for base and bands, 0.5 to 8 um for the fine bits). A fine bit that is off steers its current to `vss` through an NMOS, so every fine source stays saturated and `vfg` sees the same load at every code. The replica switches share the band gates and are small, because their drop only moves the replica's drain, which sits at about 0.8 V.
+
+The NMOS mirror is a wide-swing cascode. Its cascode gates take `vfine`, which `bias_sel` now sets to about 1.1 V at tt from a quarter band unit on `vcg` into a long, narrow NMOS diode. With the mirror output cascoded, the fine current follows the replica through a supply step while `vfg` moves with `vdd`, so in fallback mode it holds as the band current does and in adaptive mode it follows the band current. The replica drains into the mirror input at about 0.66 V, which leaves it saturated at the top band and 1.71 V.
+
+`vfine` is therefore no longer a current reference. The port name is kept because every deck and the analog top instantiate the core with it.
+
+The core contains 110 devices, against the limit of 150.
 
 | Group | Devices |
 |---|---|
@@ -40,71 +49,130 @@ The core contains 94 devices, against the limit of 150.
 | Enable inverter | 2 |
 | Base source and switch | 2 |
 | Band bits (source, switch, NAND) | 24 |
+| Band replica (five sources, five switches) | 10 |
+| Fine reference (mirror, cascodes, diode, off switch) | 6 |
 | Fine bits (source, switch, NAND, dump) | 42 |
 | Fine dump return | 1 |
 | Stop pull-downs (`itune`, four ring nodes) | 5 |
 
 ## Enable
 
-While `en` is low, every source switch and the fine dump return are open, and `itune` and `outp` of every stage are pulled to `vss`, as is `outn` of the output stage. `outp` and `outn` then sit at 0 V, and the core draws only leakage. The ring starts from this state when `en` rises. Every sweep point below was started that way.
+While `en` is low, every source switch and the fine dump return are open, `vfg` is pulled to `vdd`, and `itune` and `outp` of every stage are pulled to `vss`, as is `outn` of the output stage. `outp` and `outn` then sit at 0 V, and the core draws only leakage.
 
-## Results
+## Tuning
 
-Every figure here is from the schematic with junction areas and estimated wire loads. The outputs are loaded by 6 fF (buffer input, estimated) and 5 fF of wire each. The tuning table comes from `benches/ring_tb.sp` and the other figures from `benches/ring_check_tb.sp`, run with `bash benches/run_deck.sh DECK CORNER`. The checks use the codes that run near 800 MHz (band 5, fine 34) and 400 MHz (band 1, fine 0) at tt. The same codes are used at the other corners.
+The `tuning` bench (`benches/tuning.py`, run with `signoff sim signoff/valtic.toml tuning --corner CORNER`) simulates the analog top, with every block as transistors, kit drivers on the codes and the tile's clock load on `clk_out`, in one ngspice transient for both modes. It measures the 16 bands at fine 0 and 63 and, in bands 0 to 3, fine 32 as well. Adaptive mode comes first, then fallback mode through the bands in reverse.
 
-Tuning at tt, in MHz:
+Each point waits for the ring and bias to follow the new code and then times two periods of `clk_div` from any crossing, with trap and a 20 ps step. Bands are taken in Gray order, so one band bit changes at a time. A band source that switches kicks `vband` through its gate capacitance, and the constant-gm bias recovers from the kick of the two upper bits slowly, so the waits depend on the bit and the mode.
 
-| Band | Fine 0 | Fine 63 | MHz per LSB | Overlap with next band (%) |
+| Change before the point | Adaptive (ns) | Fallback (ns) |
+|---|---|---|
+| fine code only | 1.0 | 1.0 |
+| band bit 0 or 1 | 2.5, 4.0 | 3.5, 4.5 |
+| band bit 2 or 3 | 6.0 | 12.0 |
+| first point, change of mode | 5.0 | 12.0 |
+
+The fine LSB at 400 MHz comes from the parabola through fine 0, 32 and 63 of each band that holds 400 MHz, and the worst of those bands is printed. The bench fails when no band with a middle point holds 400 MHz, when a measure is missing, when a segment is too short for its periods, or when `vad` or `vcg` moves by more than 2 mV in the 5 ns before the first point of a mode.
+
+Every figure in this section is from the schematic (junction areas and estimated wire loads). Tuning at tt, in MHz, from the `tuning` bench at tt (nominal run of `signoff sim signoff/valtic.toml tuning --corner tt`):
+
+| Band | Adaptive, fine 0 | Adaptive, fine 63 | Fallback, fine 0 | Fallback, fine 63 |
 |---|---|---|---|---|
-| 0 | 277.0 | 453.2 | 2.80 | 31.2 |
-| 1 | 398.2 | 548.2 | 2.38 | 32.4 |
-| 2 | 499.6 | 633.5 | 2.13 | 33.2 |
-| 3 | 589.0 | 710.6 | 1.93 | 33.6 |
-| 4 | 669.7 | 782.0 | 1.78 | 34.0 |
-| 5 | 743.8 | 848.6 | 1.66 | 34.4 |
-| 6 | 812.5 | 910.8 | 1.56 | 34.5 |
-| 7 | 876.9 | 969.8 | 1.48 | 34.8 |
-| 8 | 937.4 | 1025.7 | 1.40 | 35.0 |
-| 9 | 994.8 | 1079.0 | 1.34 | 35.2 |
-| 10 | 1049.4 | 1129.9 | 1.28 | 35.4 |
-| 11 | 1101.4 | 1178.7 | 1.23 | 35.6 |
-| 12 | 1151.2 | 1225.6 | 1.18 | 35.8 |
-| 13 | 1198.9 | 1270.5 | 1.14 | 36.0 |
-| 14 | 1244.7 | 1313.8 | 1.10 | 36.1 |
-| 15 | 1288.9 | 1355.5 | 1.06 | |
+| 0 | 306.9 | 387.9 | 311.3 | 392.8 |
+| 1 | 368.1 | 466.2 | 374.1 | 473.0 |
+| 2 | 426.6 | 537.7 | 433.0 | 545.6 |
+| 3 | 480.7 | 603.3 | 487.0 | 612.4 |
+| 4 | 529.8 | 663.3 | 537.3 | 671.4 |
+| 5 | 577.6 | 720.1 | 584.0 | 731.2 |
+| 6 | 622.2 | 772.7 | 629.7 | 782.5 |
+| 7 | 662.9 | 825.6 | 674.4 | 832.8 |
+| 8 | 703.2 | 872.7 | 713.2 | 878.9 |
+| 9 | 742.9 | 913.6 | 753.1 | 931.9 |
+| 10 | 780.0 | 960.4 | 790.2 | 975.6 |
+| 11 | 816.5 | 1008.9 | 827.5 | 1015.2 |
+| 12 | 849.1 | 1042.1 | 860.8 | 1059.7 |
+| 13 | 885.2 | 1088.0 | 893.0 | 1095.2 |
+| 14 | 917.2 | 1124.9 | 928.2 | 1131.4 |
+| 15 | 948.5 | 1155.5 | 962.4 | 1177.0 |
+
+At tt, 400 MHz lies in band 1 near fine 19 (adaptive) and 16 (fallback), and the LSB there is 1.63 MHz in both modes. The least overlap is in band 0 in both modes.
+
+Figures at each corner, each from the nominal run of the `tuning` bench at that corner:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Band 0 fine 0 (MHz) | 277.0 | 257.8 | 293.9 |
-| Band 15 fine 63 (MHz) | 1355.5 | 1159.8 | 1536.1 |
-| Fine gain of the band around 800 MHz (MHz/LSB) | 1.66 | 1.05 | 2.13 |
-| Least overlap (%) | 31.2 | 19.4 | 33.8 |
-| Fine LSB of band 0, over its fine 0 frequency (%) | 1.01 | 0.81 | 1.13 |
-| `itune` over the sweep (V) | 0.69 to 1.22 | 0.67 to 1.27 | 0.68 to 1.15 |
-| Frequency at the 800 MHz code (MHz) | 800.8 | 702.2 | 890.6 |
-| Shift for a 90 mV supply drop (%) | -0.47 | -0.56 | -0.45 |
-| Shift for 7.5% less band current (%) | -3.91 | -3.82 | -3.99 |
-| Core power at the 800 MHz code (mW) | 0.68 | 0.62 | 0.74 |
-| `outp` low and high, 800 MHz code (V) | 0.007, 0.965 | 0.012, 0.973 | 0.005, 0.936 |
-| `outp` low and high, 400 MHz code (V) | 0.005, 0.765 | 0.009, 0.753 | 0.003, 0.759 |
-| Core current with `en` low (uA) | 0.19 | 2.5 | 0.04 |
-| Gate load on `vband` (pF) | 0.47 to 0.53 | 0.49 to 0.51 | 0.47 to 0.55 |
-| Gate load on `vfine` (pF) | 0.30 to 0.33 | 0.30 to 0.35 | 0.30 to 0.31 |
+| Band 0 fine 0, adaptive (MHz) | 306.9 | 250.2 | 375.5 |
+| Band 15 fine 63, adaptive (MHz) | 1155.5 | 907.6 | 1453.5 |
+| Least overlap, adaptive (%) | 24.4 | 21.4 | 24.1 |
+| Fine LSB at 400 MHz, adaptive (%) | 0.407 | 0.421 | 0.427 |
+| Band 0 fine 0, fallback (MHz) | 311.3 | 299.9 | 329.4 |
+| Band 15 fine 63, fallback (MHz) | 1177.0 | 1062.9 | 1301.9 |
+| Least overlap, fallback (%) | 22.9 | 22.8 | 23.3 |
+| Fine LSB at 400 MHz, fallback (%) | 0.408 | 0.355 | 0.460 |
+| CPU time of the run (minutes) | 4.39 | 4.67 | 5.23 |
 
-`outn` has the same levels as `outp`. The outputs swing from `vss` to `itune`, so the output buffer must work from a swing of about 0.75 V at 400 MHz.
+Under mismatch the bench ran five fixed-seed samples at tt (`signoff sim signoff/valtic.toml tuning --corner tt`, samples 1 to 5):
 
-In the supply test the bias fixtures stay referenced to `vdd` with their currents held.
+| Figure | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|
+| Band 0 fine 0, adaptive (MHz) | 316.2 | 304.9 | 305.3 | 304.8 | 315.7 |
+| Band 15 fine 63, adaptive (MHz) | 1193.8 | 1154.0 | 1145.8 | 1141.0 | 1167.0 |
+| Least overlap, adaptive (%) | 26.6 | 30.5 | 22.4 | 28.3 | 23.9 |
+| Fine LSB at 400 MHz, adaptive (%) | 0.422 | 0.412 | 0.376 | 0.408 | 0.395 |
+| Band 0 fine 0, fallback (MHz) | 338.7 | 328.6 | 321.1 | 305.9 | 309.5 |
+| Band 15 fine 63, fallback (MHz) | 1266.7 | 1237.6 | 1202.5 | 1153.8 | 1158.6 |
+| Least overlap, fallback (%) | 25.0 | 29.0 | 22.4 | 26.2 | 22.6 |
+| Fine LSB at 400 MHz, fallback (%) | 0.347 | 0.441 | 0.415 | 0.408 | 0.389 |
+| CPU time of the run (minutes) | 4.39 | 5.02 | 4.85 | 5.06 | 4.87 |
+
+The samples move every figure (band 0 fine 0 in fallback mode by up to 8.8%), so mismatch is applied to the band, replica and fine sources. The fallback mode moves more than the adaptive one because the constant-gm core's own mismatch shifts its current.
+
+The bench's CPU time is given in the tables. It is 4.4 to 5.2 CPU-minutes a run, above the 4 minutes budgeted for it, and moves with the load of the machine. Two periods are timed at each point, and the divider's loading makes the ring's period alternate by about 0.2% every four cycles, so one figure can differ by that much between two runs whose segments fall differently. The band 15 point at ss_hot in adaptive mode moved by 0.7% between two runs whose earlier points differed.
+
+### Supply step in adaptive mode
+
+With the earlier fine reference, a run of `benches/tune.sp` through the deck writer at tt (adaptive, band 5, fine 63, 110 ns initial settling, then 1.8 V and 1.71 V on the IP supply) gave only -0.94%. The deck and the settling time were not the cause of the small change. That fine reference took its current from `vcg`, and its gate node (`vfine`, 0.33 pF) was still falling at the time of the points (0.60 V at 125 ns, 0.44 V at 150 ns), so the fine current rose during the run and hid the drop. The same point measured again at 1.8 V at the end of that run was 7.6% faster than at its start. With the replica fine reference, the same pair of points on the first cut of this core (1 um fingers, tt) gave 845 MHz at 1.8 V and 803 MHz at 1.71 V, -5.0%, and the frequency had settled within 3 ns of the change.
+
+## Block benches
+
+`benches/ring_tb.sp` and `benches/ring_check_tb.sp` drive the core from `bias_cgm`, `bias_adp` and `bias_sel` with the analog top's wire estimates, and load `outp` and `outn` with `outbuf`, its `div8` and the tile's clock load (one `sky130_fd_sc_hd__clkbuf_16` and 100 fF). Codes, `mode` and `en` come through 1 kohm. You run them with `bash benches/run_deck.sh DECK CORNER`. Each check starts a transient from the operating point with `en` high and times ten periods of `outp - outn` after 12 ns. The checks use band 8 fine 36 (800 MHz at tt, adaptive) and band 1 fine 19 (400 MHz at tt, adaptive), the same codes at every corner.
+
+| Figure (`ring_check_tb`) | tt | ss_hot |
+|---|---|---|
+| Frequency at the 800 MHz code, adaptive / fallback (MHz) | 804.1 / 814.2 | 640.2 / 750.4 |
+| Static shift for a supply 90 mV low, adaptive / fallback (%) | -4.68 / -0.50 | -4.77 / -0.94 |
+| Core power at the 800 MHz code, adaptive (mW) | 0.88 | 0.69 |
+| `itune` at the 800 and 400 MHz codes (V) | 0.94, 0.75 | 0.92, 0.71 |
+| `vfine` and `vfg` at the 800 MHz code (V) | 1.11, 0.74 | 1.26, 0.81 |
+| `outp` low and high at the 800 MHz code (V) | 0.008, 0.965 | 0.012, 0.932 |
+| `outp` low and high at the 400 MHz code (V) | 0.007, 0.766 | 0.011, 0.723 |
+| Frequency at the 400 MHz code (MHz) | 400.2 | 324.1 |
+| Core current with `en` low (uA) | 0.0006 | 0.0018 |
+| Gate load on `vband`, code bits high / low (pF) | 0.22 / 0.26 | 0.22 / 0.25 |
+| Gate load on `vfine`, code bits high / low (pF) | 0.030 / 0.029 | 0.029 / 0.048 |
+
+`outn` has the same levels as `outp`. The supply shifts are static, each from its own operating point, and are not the droop rows, whose step is a transient.
+
+Two runs did not complete, and both are open. At ff_cold the operating point of `ring_check_tb` at band 8 fine 36 did not converge even with the node shunts, and ngspice fell into its pseudo-transient, which was stopped. `ring_tb` takes a new operating point for each of its 32 codes, and at tt the operating point of its second code (band 0, fine 63) did not converge, so it was stopped too. The `tuning` bench holds the same sweep in one transient from a single operating point at band 0 fine 0, which converges at every corner, so the tuning figures above come from it.
 
 ## Shortfalls
 
-The frequency rises as about the 0.6 power of the injected current, because `itune` is also the swing of the ring. The fine step is therefore large in the low bands and small in the high ones. Three targets are missed for this reason.
+The frequency rises as about the 0.67 power of the injected current in the low bands (the architecture, section Fine resolution and band overlap, takes 0.6), so the fine LSB at fine 0 is about 0.67 s/63 of f. A fine share low enough for an LSB of 0.45% everywhere (s about 0.42) leaves the band 0 overlap near 20% with a band 0 step of a third. The core therefore uses a base of 3.2 band units, which lowers the band 0 step to 0.31, and a fine share of 0.41 to 0.43. The tuning runs of this section give three shortfalls against the design targets, none against a limit.
 
-- The fine LSB of band 0 is 1.0% of its frequency at tt (target 0.45%). At 400 MHz it is 0.6 to 0.7% at tt and 0.83% at ff_cold.
-- The fine gain around 800 MHz is 1.66 MHz/LSB at tt and 2.13 MHz/LSB at ff_cold (targets 1.4 and at most 1.8). A smaller gain costs range, because the fine LSB can't be made smaller than one 0.42 um finger at L=2.
-- A 7.5% drop of the band current lowers the frequency by 3.8 to 4.0% (target at least 4%).
+- The worst fine LSB at 400 MHz is 0.460% (ff_cold, fallback mode, band 1 near fine 1), above the 0.45% target. It depends on where 400 MHz falls in its band, and is largest near fine 0.
+- Band 15 fine 63 at ss_hot in adaptive mode is 907.6 MHz, under the 920 MHz target (the limit is 800). Band 0 fine 0 at ff_cold in adaptive mode is 375.5 MHz against a target of 380. The adaptive band current is about 16% below its tt value at ss_hot and about 21% above it at ff_cold, so the adaptive range across corners (ss_hot top over ff_cold bottom) is about 2.4, which is just what the two targets need together.
+- The bench takes 4.4 to 5.2 CPU-minutes a run, against the 4 budgeted.
 
-The least overlap at ss_hot is 19.4%, in band 0 (the specification's limit is 20%). The band-to-fine current ratio shifts between corners because the 0.42 um fine finger tracks its 1 um reference less well than the band finger tracks its 4 um reference.
+Earlier cuts of the core, each run with the `tuning` bench:
 
-## Simulation note
+| Cut | tt, adaptive (MHz, overlap %, LSB %) | ss_hot, adaptive | ff_cold, adaptive | Missed |
+|---|---|---|---|---|
+| 1 um fingers, base 2.8 units, 28-finger diode | 340.0 to 1357.9, 23.8, 0.405 | 276.6 to 1061.4, 22.9, 0.458 | band 0 fine 0 at 418.6 | ff_cold band 0 above 400 MHz, LSB at ss_hot |
+| 0.8 um fingers, base 3.0 units, 28-finger diode | 320.5 to 1250.5, 24.6, 0.469 | 261.1 to 980.2, 24.5, 0.400 | not run (operating point did not converge) | LSB at tt (0.479 in fallback mode) |
+| 0.75 um fingers, base 3.2 units, 29-finger diode | 325.6 to 1216.7, 23.7, 0.433 | 265.2 to 954.2, 21.8, 0.379 | 400.2 to 1532.9, 22.1 | ff_cold band 0 at 400.2 MHz, LSB at tt (0.462 in fallback mode) |
 
-Both decks set `.option wnflag=1`. Without it, ngspice selects the model bin of a multi-finger kit device from its total width. The currents are then wrong, and several fine-source geometries (for example W=1.68, nf=4, L=2) stop the run on invalid parameters.
+## Simulation notes
+
+`benches/run_deck.sh` writes `.option wnflag=1` into every block bench, and the deck writer of the ring-and-bias benches writes it into theirs. Without it, ngspice selects the model bin of a multi-finger kit device from its total width.
+
+Every bench here holds `en` high from the start, so the operating point already contains both biases settled and no start-up transient is simulated. Two ring nodes are held low during the operating point to kick the ring when the transient starts. At ff_cold that operating point does not converge in ngspice unless every node has a shunt (`.option rshunt=1e12`), and without it ngspice falls back to a pseudo-transient that ran for more than ten minutes.
