@@ -9,44 +9,59 @@ module band_step_table (
   // Land two fine codes below the equal current, so that a step never raises
   // the clock while clk_en is high.
   localparam logic [9:0] MARGIN = 10'd32;
-  localparam logic [9:0] TOP    = 10'd1008;
 
   logic [3:0] band_above;
   logic [3:0] band_below;
-  logic [9:0] span_above;
-  logic [9:0] span_below;
-  logic [9:0] step_up;
 
-  // Fine codes spanned by one band unit in each band, 4 fraction bits
-  function automatic logic [9:0] unit_span(input logic [3:0] index);
-    case (index)
-      4'd0:    return 10'd766;
-      4'd1:    return 10'd564;
-      4'd2:    return 10'd447;
-      4'd3:    return 10'd370;
-      4'd4:    return 10'd315;
-      4'd5:    return 10'd275;
-      4'd6:    return 10'd244;
-      4'd7:    return 10'd219;
-      4'd8:    return 10'd199;
-      4'd9:    return 10'd182;
-      4'd10:   return 10'd168;
-      4'd11:   return 10'd155;
-      4'd12:   return 10'd145;
-      4'd13:   return 10'd136;
-      4'd14:   return 10'd128;
-      default: return 10'd120;
+  // Equal-current code in band c after a step up from fine 63 of band c - 1
+  // The ring core's band current is (3.2 + c) units and its fine span
+  // 0.4345 (3 + c) units, so the code is 63 (0.4345 (c + 2) - 1) / (0.4345 (c + 3)),
+  // here with 4 fraction bits.
+  function automatic logic [9:0] equal_up(input logic [3:0] target);
+    case (target)
+      4'd1:     return 10'd176;
+      4'd2:     return 10'd342;
+      4'd3:     return 10'd453;
+      4'd4:     return 10'd533;
+      4'd5:     return 10'd592;
+      4'd6:     return 10'd638;
+      4'd7:     return 10'd675;
+      4'd8:     return 10'd705;
+      4'd9:     return 10'd731;
+      4'd10:    return 10'd752;
+      4'd11:    return 10'd770;
+      4'd12:    return 10'd786;
+      4'd13:    return 10'd800;
+      4'd14:    return 10'd812;
+      default: return 10'd823;
     endcase
   endfunction
 
-  assign band_above = band + 4'd1;
-  assign band_below = band - 4'd1;
-  assign span_above = unit_span(band_above);
-  assign span_below = unit_span(band_below);
+  // Equal-current code in band c after a step down from fine 0 of band c + 1,
+  // 63 / (0.4345 (c + 3))
+  function automatic logic [9:0] equal_down(input logic [3:0] target);
+    case (target)
+      4'd0:     return 10'd773;
+      4'd1:     return 10'd580;
+      4'd2:     return 10'd464;
+      4'd3:     return 10'd387;
+      4'd4:     return 10'd331;
+      4'd5:     return 10'd290;
+      4'd6:     return 10'd258;
+      4'd7:     return 10'd232;
+      4'd8:     return 10'd211;
+      4'd9:     return 10'd193;
+      4'd10:    return 10'd178;
+      4'd11:    return 10'd166;
+      4'd12:    return 10'd155;
+      4'd13:    return 10'd145;
+      default: return 10'd136;
+    endcase
+  endfunction
 
-  // Scale by 1 + s (1.469) for a step up, where the whole fine span is moved
-  assign step_up      = span_above + (span_above >> 1) - (span_above >> 5);
-  assign landing_up   = TOP - step_up - MARGIN;
-  assign landing_down = span_below - MARGIN;
+  assign band_above   = band + 4'd1;
+  assign band_below   = band - 4'd1;
+  assign landing_up   = equal_up(band_above) - MARGIN;
+  assign landing_down = equal_down(band_below) - MARGIN;
 
 endmodule

@@ -47,8 +47,13 @@ module schedule_tb;
     @(negedge clk);
   endtask
 
+  // Ring core current in band units: base 3.2, fine span 0.4345 (3 + b)
   function automatic real current(input int b, input real x);
-    return (2.8 + real'(b)) * (1.0 + 0.47 * x / 63.0);
+    return 3.2 + real'(b) + 0.4345 * (3.0 + real'(b)) * x / 63.0;
+  endfunction
+
+  function automatic real equal_code(input int b, input real i);
+    return 63.0 * (i - 3.2 - real'(b)) / (0.4345 * (3.0 + real'(b)));
   endfunction
 
   initial begin
@@ -126,7 +131,7 @@ module schedule_tb;
       band = 4'(b);
       #1;
       if (b < 15) begin
-        exact  = 63.0 / 0.47 * (current(b, 63.0) / current(b + 1, 0.0) - 1.0);
+        exact  = equal_code(b + 1, current(b, 63.0));
         landed = real'(landing_up) / 16.0;
         $display("band %0d up: equal current at %.2f, landing %.2f", b, exact, landed);
         check(landed <= exact - 1.5 && landed >= exact - 2.5,
@@ -134,7 +139,7 @@ module schedule_tb;
         check(current(b + 1, landed) < current(b, 63.0), $sformatf("band %0d up lands high", b));
       end
       if (b > 0) begin
-        exact  = 63.0 / 0.47 * (current(b, 0.0) / current(b - 1, 0.0) - 1.0);
+        exact  = equal_code(b - 1, current(b, 0.0));
         landed = real'(landing_down) / 16.0;
         $display("band %0d down: equal current at %.2f, landing %.2f", b, exact, landed);
         check(landed <= exact - 1.5 && landed >= exact - 2.5,

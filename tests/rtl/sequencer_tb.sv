@@ -24,10 +24,10 @@ module sequencer_tb;
   logic [5:0]  fine;
   logic        mode, en, clk_en, lock, lol, cal_fail;
 
-  // Ring current of 2.8 base units plus one unit a band, fine span 0.47 of it
+  // Ring current of 3.2 base units plus one unit a band, fine span 0.4345 (3 + band) units
   real  scale = 1.0;
-  real  base_units = 2.8;
-  real  span = 0.47;
+  real  base_units = 3.2;
+  real  span = 0.4345;
   bit   ring_dead = 1'b0;
   real  target_mhz = 800.0;
   real  worst_high = 0.0;
@@ -39,7 +39,7 @@ module sequencer_tb;
 
   function automatic real ring_mhz(input int ring_band, input real ring_fine);
     real current;
-    current = (base_units + real'(ring_band)) / base_units * (1.0 + span * ring_fine / 63.0);
+    current = (base_units + real'(ring_band) + span * (3.0 + real'(ring_band)) * ring_fine / 63.0) / base_units;
     return 300.0 * scale * $exp(0.6 * $ln(current));
   endfunction
 
@@ -285,9 +285,9 @@ module sequencer_tb;
     check(settled < 150, "no relock after the band step");
 
     // Same with a ring whose base and fine span are off the design values
-    $display("Top rail at N = 20 with base 3.1 units and fine span 0.43: lasting 15%% drop");
-    base_units = 3.1;
-    span       = 0.43;
+    $display("Top rail at N = 20 with base 3.5 units and fine span 0.40: lasting 15%% drop");
+    base_units = 3.5;
+    span       = 0.40;
     aim(20, 2, 36.0, 1.0);
     cold_start(20, 0);
     wait_lock(150, cycles, gated);
@@ -300,8 +300,8 @@ module sequencer_tb;
              band_before, band, 100.0 * worst_high, 100.0 * offset());
     check(int'(band) == band_before + 1, "off-design ring: no band step up");
     check(worst_high <= 0.01, $sformatf("off-design ring: clock %.2f%% above target", 100.0 * worst_high));
-    base_units = 2.8;
-    span       = 0.47;
+    base_units = 3.2;
+    span       = 0.4345;
 
     // Bottom rail at N = 32 under a slow rise
     $display("Bottom rail at N = 32, fallback: 7%% rise over 700 cycles");
