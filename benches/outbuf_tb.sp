@@ -1,267 +1,235 @@
-outbuf testbench
-* cells: outbuf div8
+* Output buffer testbench
 
-.param fring=800e6
-.param per={1/fring}
-.param vlo=0.2
-.param vhi=0.9
-.param toggle=0
-.param pen={(16 + 3/16)*per}
-.param ten0={8.03*per}
+.option method=trap
+
+* The ring core runs on the real bias chain (adaptive mode) and drives outbuf.
+* The code steps through the top code (band 15, fine 63), a code near 800 MHz
+* (band 5, fine 34) and the bottom code (band 0, fine 0) with clk_en high, then
+* clk_en toggles through a kit buffer at the top code and at the 800 MHz code.
+.param ttop=150n
+.param tmid=172n
+.param tlow=212n
+.param tgate=295n
+.param tstop=380n
 
 * supplies
-Vob vdd_ob 0 {vdd}
-Vdiv vdd_div 0 {vdd}
-Vaux vdd_aux 0 {vdd}
-Vsense sense 0 {vdd}
+vbias vddb 0 {vdd}
+vring vddr 0 {vdd}
+vob vdd_ob 0 {vdd}
+vdiv vdd_div 0 {vdd}
+vaux vdd_aux 0 {vdd}
 
-* ring stand-in, complementary with quarter-period edges, 2 kOhm source impedance
-Vinp inp_src 0 pulse({vlo} {vhi} {0.1*per} {0.25*per} {0.25*per} {0.25*per} {per})
-Vinn inn_src 0 pulse({vhi} {vlo} {0.1*per} {0.25*per} {0.25*per} {0.25*per} {per})
-Rinp inp_src inp 2k
-Rinn inn_src inn 2k
+* enable and reset from kit buffers
+vensrc ensrc 0 pulse(0 {vdd} 5n 100p 100p 1u 2u)
+rensrc ensrc ena 1k
+xenbuf ena 0 0 vdd_aux vdd_aux en sky130_fd_sc_hd__buf_2
+vrst rstsrc 0 pwl(0 0 100n 0 100.1n {vdd})
+rrst rstsrc rsta 1k
+xrstbuf rsta 0 0 vdd_aux vdd_aux rst_n sky130_fd_sc_hd__buf_1
 
-* enable from a kit cell, walking through the ring phase in steps of 3/16 of a period
-Ven en_src 0 pulse({vdd*(1 - toggle)} {vdd} {ten0} 200p 200p {0.5*pen - 200p} {pen})
-Xenbuf en_src 0 0 vdd_aux vdd_aux clk_en sky130_fd_sc_hd__buf_1
+* clk_en high for the free-running windows, then toggling with a 16.3 ns period
+vcesrc cesrc 0 pulse({vdd} 0 {tlow+12.15n} 100p 100p 8.05n 16.3n)
+rcesrc cesrc cea 1k
+xcebuf cea 0 0 vdd_aux vdd_aux clk_en sky130_fd_sc_hd__buf_1
+
+* code drivers: top, then 800 MHz, then bottom, then top and 800 MHz for the gate
+vb3 b3s 0 pwl(0 {vdd} {ttop} {vdd} {ttop+0.1n} 0 {tlow} 0 {tlow+0.1n} {vdd} {tgate} {vdd} {tgate+0.1n} 0)
+vb2 b2s 0 pwl(0 {vdd} {tmid} {vdd} {tmid+0.1n} 0 {tlow} 0 {tlow+0.1n} {vdd})
+vb1 b1s 0 pwl(0 {vdd} {ttop} {vdd} {ttop+0.1n} 0 {tlow} 0 {tlow+0.1n} {vdd} {tgate} {vdd} {tgate+0.1n} 0)
+vb0 b0s 0 pwl(0 {vdd} {tmid} {vdd} {tmid+0.1n} 0 {tlow} 0 {tlow+0.1n} {vdd})
+vf5 f5s 0 pwl(0 {vdd} {tmid} {vdd} {tmid+0.1n} 0 {tlow} 0 {tlow+0.1n} {vdd})
+vf4 f4s 0 pwl(0 {vdd} {ttop} {vdd} {ttop+0.1n} 0 {tlow} 0 {tlow+0.1n} {vdd} {tgate} {vdd} {tgate+0.1n} 0)
+vf3 f3s 0 pwl(0 {vdd} {ttop} {vdd} {ttop+0.1n} 0 {tlow} 0 {tlow+0.1n} {vdd} {tgate} {vdd} {tgate+0.1n} 0)
+vf2 f2s 0 pwl(0 {vdd} {ttop} {vdd} {ttop+0.1n} 0 {tlow} 0 {tlow+0.1n} {vdd} {tgate} {vdd} {tgate+0.1n} 0)
+vf1 f1s 0 pwl(0 {vdd} {tmid} {vdd} {tmid+0.1n} 0 {tlow} 0 {tlow+0.1n} {vdd})
+vf0 f0s 0 pwl(0 {vdd} {ttop} {vdd} {ttop+0.1n} 0 {tlow} 0 {tlow+0.1n} {vdd} {tgate} {vdd} {tgate+0.1n} 0)
+xdb3 b3s 0 0 vdd_aux vdd_aux b3 sky130_fd_sc_hd__buf_1
+xdb2 b2s 0 0 vdd_aux vdd_aux b2 sky130_fd_sc_hd__buf_1
+xdb1 b1s 0 0 vdd_aux vdd_aux b1 sky130_fd_sc_hd__buf_1
+xdb0 b0s 0 0 vdd_aux vdd_aux b0 sky130_fd_sc_hd__buf_1
+xdf5 f5s 0 0 vdd_aux vdd_aux f5 sky130_fd_sc_hd__buf_1
+xdf4 f4s 0 0 vdd_aux vdd_aux f4 sky130_fd_sc_hd__buf_1
+xdf3 f3s 0 0 vdd_aux vdd_aux f3 sky130_fd_sc_hd__buf_1
+xdf2 f2s 0 0 vdd_aux vdd_aux f2 sky130_fd_sc_hd__buf_1
+xdf1 f1s 0 0 vdd_aux vdd_aux f1 sky130_fd_sc_hd__buf_1
+xdf0 f0s 0 0 vdd_aux vdd_aux f0 sky130_fd_sc_hd__buf_1
+
+* bias chain and ring core, wired as in the analog top
+xtie 0 0 vdd_aux vdd_aux hi lo sky130_fd_sc_hd__conb_1
+xcgm en vcg vddb 0 bias_cgm
+xadp en vad vddb 0 bias_adp
+xsel hi vcg vad vband vfine vddb 0 bias_sel
+cw1 vcg 0 10f $ wire estimate, as in the analog top
+cw2 vad 0 10f $ wire estimate
+cw3 vband 0 15f $ wire estimate
+cw4 vfine 0 15f $ wire estimate
+xring outp outn b3 b2 b1 b0 f5 f4 f3 f2 f1 f0 vband vfine en vddr 0 ringcore
+cw5 outp 0 3f $ wire estimate, ring to buffer
+cw6 outn 0 3f $ wire estimate
 
 * buffer under test
-Xdut inp inn clk_en clk_out clk_div vdd_ob 0 outbuf
+xdut outp outn clk_en clk_out clk_div vdd_ob 0 outbuf
 
 * tile clock root and its wire
-Xroot clk_out 0 0 vdd_aux vdd_aux root_out sky130_fd_sc_hd__clkbuf_16
-Cwire clk_out 0 100f
+xroot clk_out 0 0 vdd_aux vdd_aux root_out sky130_fd_sc_hd__clkbuf_16
+cwire clk_out 0 100f
 
-* divider as the clk_div load, out of reset from the start
-Vrst rst_src 0 pwl(0 0 1n 0 1.05n {vdd})
-Xrstbuf rst_src 0 0 vdd_aux vdd_aux rst_n sky130_fd_sc_hd__buf_1
-Xdiv clk_div rst_n j3 j2 j1 j0 vdd_div 0 div8
-Xl0 j0 0 0 vdd_aux vdd_aux nc0 sky130_fd_sc_hd__inv_1
-Xl1 j1 0 0 vdd_aux vdd_aux nc1 sky130_fd_sc_hd__inv_1
-Xl2 j2 0 0 vdd_aux vdd_aux nc2 sky130_fd_sc_hd__inv_1
-Xl3 j3 0 0 vdd_aux vdd_aux nc3 sky130_fd_sc_hd__inv_1
-Cw0 j0 0 5f
-Cw1 j1 0 5f
-Cw2 j2 0 5f
-Cw3 j3 0 5f
+* divider on clk_div, its state bits into kit inputs
+cw7 clk_div 0 5f $ wire estimate, buffer to divider
+xdiv clk_div rst_n j3 j2 j1 j0 vdd_div 0 div8
+xl0 j0 0 0 vdd_aux vdd_aux nc0 sky130_fd_sc_hd__inv_1
+xl1 j1 0 0 vdd_aux vdd_aux nc1 sky130_fd_sc_hd__inv_1
+xl2 j2 0 0 vdd_aux vdd_aux nc2 sky130_fd_sc_hd__inv_1
+xl3 j3 0 0 vdd_aux vdd_aux nc3 sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-set noaskquit
-option noinit
-op
-let vs = v(sense)
-set vsup = "$&vs"
-set flist = ( 300e6 800e6 1.4e9 )
-if vs gt 1.85
-  set flist = ( 300e6 800e6 1.4e9 1.7e9 )
-end
+define total(x) mean(x)*length(x)
+echo "running the ring into the buffer"
+tran 10p 380n 0 10p
+linearize
+let dt = 10p
+let n = length(time)
+let k = vector(n)
+let vdd0 = v(vdd_ob)[0]
+let vh = vdd0/2
+let t = time[0,n-2]
 
-* free-running clock at each input level corner, and at the ring maximum of ff_cold
-foreach f $flist
-  set duty_min = 100
-  set duty_max = 0
-  set delay_max = 0
-  set cin_max = 0
-  set idd_max = 0
-  foreach lo 0 0.2
-    foreach hi 0.9 $vsup
-      alterparam fring = $f
-      alterparam vlo = $lo
-      alterparam vhi = $hi
-      alterparam toggle = 0
-      reset
-      let per = 1/$f
-      let dt = per/200
-      let tstop = 24*per
-      tran $&dt $&tstop 0 $&dt
-      linearize
-      let per = 1/$f
-      let dt = per/200
-      let n = length(time)
-      let vh = v(sense)[0]/2
-      let t = time[0,n-2]
+* crossings at half supply, interpolated
+let a = v(clk_out)[0,n-2] - vh
+let b = v(clk_out)[1,n-1] - vh
+let out_rise = (a le 0)*(b gt 0)
+let out_fall = (a gt 0)*(b le 0)
+let tout = t + dt*(-a/(b - a + ((out_rise + out_fall) eq 0)))
+let above = (a gt 0)*(b gt 0) + (out_rise + out_fall)*(a*(a gt 0) + b*(b gt 0))/abs(b - a + ((out_rise + out_fall) eq 0))
+let c = v(outp)[0,n-2] - v(outn)[0,n-2]
+let d = v(outp)[1,n-1] - v(outn)[1,n-1]
+let in_rise = (c le 0)*(d gt 0)
+let tin = t + dt*(-c/(d - c + ((in_rise) eq 0)))
+let e = v(clk_div)[0,n-2] - vh
+let f = v(clk_div)[1,n-1] - vh
+let div_rise = (e le 0)*(f gt 0)
+let g = v(j3)[0,n-2] - vh
+let h = v(j3)[1,n-1] - vh
+let j3_rise = (g le 0)*(h gt 0)
 
-      * clk_out and input crossings with linear interpolation
-      let a = v(clk_out)[0,n-2] - vh
-      let b = v(clk_out)[1,n-1] - vh
-      let rise = (a le 0)*(b gt 0)
-      let fall = (a gt 0)*(b le 0)
-      let frac = -a/(b - a + ((rise + fall) eq 0))
-      let tc = t + dt*frac
-      let d = v(inp)[0,n-2] - v(inn)[0,n-2]
-      let e = v(inp)[1,n-1] - v(inn)[1,n-1]
-      let in_rise = (d le 0)*(e gt 0)
-      let in_fall = (d gt 0)*(e le 0)
-      let tin = t + dt*(-d/(e - d + ((in_rise + in_fall) eq 0)))
+* free-running windows, 5 ns after each code change
+set names = ( top 800 bottom )
+set starts = ( 135e-9 155e-9 177e-9 )
+set stops = ( 150e-9 172e-9 212e-9 )
+foreach index 1 2 3
+  set name = $names[$index]
+  let ta = $starts[$index]
+  let tb = $stops[$index]
+  let win = (t ge ta)*(t lt tb)
+  let nin = total(in_rise*win)
+  let nout = total(out_rise*win)
+  if nin lt 8
+    echo "error: the ring does not run at the $name code"
+  else
+    let tfirst = vecmin(tin*in_rise*win + 1*(1 - in_rise*win))
+    let tlast = vecmax(tin*in_rise*win)
+    let per = (tlast - tfirst)/(nin - 1)
+    let freq_mhz = 1e-6/per
+    let whole = (t ge tfirst)*(t lt tlast)
+    let duty = total(above*whole)/total(whole)*100
 
-      * keep the last 16 periods
-      let win = time[0,n-2] gt 8*per
-      let rise = rise*win
-      let fall = fall*win
-      let in_rise = in_rise*win
-      let in_fall = in_fall*win
-      let nr = mean(rise)*(n - 1)
-      let nir = mean(in_rise)*(n - 1)
+    * delay from the ring crossing to the clk_out rise, modulo the period
+    let phase_in = total(in_rise*whole*(tin - per*floor((tin - tfirst)/per)))/total(in_rise*whole)
+    let rel = tout - phase_in - per*floor((tout - phase_in)/per)
+    let delay_ps = total(out_rise*whole*rel)/total(out_rise*whole)*1e12
 
-      * delay from the input crossing, taken modulo the period
-      let phase = tin - per*floor(tin/per)
-      let tin_r = mean(in_rise*phase)*(n - 1)/nir
-      let tin_f = mean(in_fall*phase)*(n - 1)/nir
-      let rel_r = tc - tin_r - per*floor((tc - tin_r)/per)
-      let rel_f = tc - tin_f - per*floor((tc - tin_f)/per)
-      let delay_r = mean(rise*rel_r)*(n - 1)/nr*1e12
-      let delay_f = mean(fall*rel_f)*(n - 1)/nr*1e12
-
-      * duty cycle as the share of time above half supply
-      let above = (a gt 0)*(b gt 0) + (rise + fall)*(a*(a gt 0) + b*(b gt 0))/abs(b - a + ((rise + fall) eq 0))
-      let duty = mean(above*win)/mean(win)*100
-
-      * input charge per rising edge over the swing
-      let i1 = floor(12.1*per/dt)
-      let i2 = i1 + 100
-      let cin_p = abs(mean(i(Vinp)[i1,i2]))*0.5*per/($hi - $lo)*1e15
-      let cin_n = abs(mean(i(Vinn)[i1+100,i2+100]))*0.5*per/($hi - $lo)*1e15
-      let cin = cin_p
-      if cin_n gt cin_p
-        let cin = cin_n
-      end
-
-      * supply current over the last 16 periods
-      let idd = -mean(i(Vob)[1600,n-1])*1e6
-      echo "ring stand-in $lo to $hi V at $f Hz: delay $&delay_r ps rising, $&delay_f ps falling, duty $&duty %, input $&cin fF, supply $&idd uA"
-
-      * keep the worst of the level corners
-      let delay = delay_r
-      if delay_f gt delay_r
-        let delay = delay_f
-      end
-      if duty lt $duty_min
-        set duty_min = "$&duty"
-      end
-      if duty gt $duty_max
-        set duty_max = "$&duty"
-      end
-      if delay gt $delay_max
-        set delay_max = "$&delay"
-      end
-      if cin gt $cin_max
-        set cin_max = "$&cin"
-      end
-      if idd gt $idd_max
-        set idd_max = "$&idd"
-      end
-      destroy all
-    end
+    * pulses against ring cycles, divider ratio and swing
+    let missing = total(in_rise*whole) - total(out_rise*whole)
+    let ratio = total(div_rise*whole)/(total(j3_rise*whole) + (total(j3_rise*whole) eq 0))
+    let ia = floor(tfirst/dt)
+    let ib = floor(tlast/dt)
+    let swing_high = vecmax(v(outp)[ia,ib])
+    let swing_low = vecmin(v(outp)[ia,ib])
+    let idd = -mean(i(vob)[ia,ib])
+    let power_uw = idd*vdd0*1e6
+    echo "ring_freq_mhz_$name = $&freq_mhz"
+    echo "duty_pct_$name = $&duty"
+    echo "delay_ps_$name = $&delay_ps"
+    echo "missing_pulses_$name = $&missing"
+    echo "div_ratio_$name = $&ratio"
+    echo "ring_high_v_$name = $&swing_high"
+    echo "ring_low_v_$name = $&swing_low"
+    echo "outbuf_power_uw_$name = $&power_uw"
   end
-  let label = $f/1e6
-  set mhz = "$&label"
-  echo "worst of the level corners at $mhz MHz"
-  echo "duty_min_pct_$mhz = $duty_min"
-  echo "duty_max_pct_$mhz = $duty_max"
-  echo "delay_max_ps_$mhz = $delay_max"
-  echo "cin_max_ff_$mhz = $cin_max"
-  echo "idd_max_ua_$mhz = $idd_max"
-  let power = $idd_max*$vsup
-  echo "power_max_uw_$mhz = $&power"
 end
 
-* gate the clock with the enable walking through the ring phase
-foreach f 300e6 800e6 1.4e9
-  alterparam fring = $f
-  alterparam vlo = 0.2
-  alterparam vhi = 0.9
-  alterparam toggle = 1
-  reset
-  let per = 1/$f
-  let dt = per/100
-  let pen = (16 + 3/16)*per
-  let ten0 = 8.03*per
-  let tstop = ten0 + 16*pen
-  echo "gating the clock at $f Hz"
-  tran $&dt $&tstop 0 $&dt
-  linearize
-  let per = 1/$f
-  let dt = per/100
-  let pen = (16 + 3/16)*per
-  let ten0 = 8.03*per
-  let n = length(time)
-  let vdd = v(sense)[0]
-  let vh = vdd/2
-  let t = time[0,n-2]
-  let settled = t gt 4*per
+* gate windows: runts, edges while disabled and latencies
+let ce = v(clk_en)[0,n-2] - vh
+let cf = v(clk_en)[1,n-1] - vh
+let en_rise = (ce le 0)*(cf gt 0)
+let en_fall = (ce gt 0)*(cf le 0)
+let ten = t + dt*(-ce/(cf - ce + ((en_rise + en_fall) eq 0)))
+set names = ( top 800 )
+set starts = ( 213e-9 297e-9 )
+set stops = ( 294e-9 379e-9 )
+foreach index 1 2
+  set name = $names[$index]
+  let ta = $starts[$index]
+  let tb = $stops[$index]
+  let win = (t ge ta)*(t lt tb)
+  let nin = total(in_rise*win)
+  if nin lt 8
+    echo "error: the ring does not run in the $name gate window"
+  else
+    let tfirst = vecmin(tin*in_rise*win + 1*(1 - in_rise*win))
+    let tlast = vecmax(tin*in_rise*win)
+    let per = (tlast - tfirst)/(nin - 1)
 
-  * clk_out crossings at half supply
-  let a = v(clk_out)[0,n-2] - vh
-  let b = v(clk_out)[1,n-1] - vh
-  let rise = (a le 0)*(b gt 0)*settled
-  let fall = (a gt 0)*(b le 0)*settled
-  let tc = t + dt*(-a/(b - a + ((rise + fall) eq 0)))
+    * a runt is a high or low pulse shorter than 40% of the period
+    let m = floor(0.4*per/dt)
+    let cum_rise = avg(out_rise*win)*(k[0,n-2] + 1)
+    let cum_fall = avg(out_fall*win)*(k[0,n-2] + 1)
+    let short_high = out_rise[0,n-2-m]*win[0,n-2-m]*((cum_fall[m,n-2] - cum_fall[0,n-2-m]) gt 0.5)
+    let short_low = out_fall[0,n-2-m]*win[0,n-2-m]*((cum_rise[m,n-2] - cum_rise[0,n-2-m]) gt 0.5)
+    let runts = total(short_high) + total(short_low)
 
-  * a partial pulse crosses 20 % or 80 % of the supply a different number of times
-  let r20 = mean((v(clk_out)[0,n-2] le 0.2*vdd)*(v(clk_out)[1,n-1] gt 0.2*vdd)*settled)*(n - 1)
-  let r80 = mean((v(clk_out)[0,n-2] le 0.8*vdd)*(v(clk_out)[1,n-1] gt 0.8*vdd)*settled)*(n - 1)
-  let r50 = mean(rise)*(n - 1)
-  let partial = abs(r20 - r50) + abs(r80 - r50)
-
-  * a runt is a high or low pulse narrower than 40 % of the period
-  let m = 40
-  let k = vector(n - 1)
-  let cum_rise = avg(rise)*(k + 1)
-  let cum_fall = avg(fall)*(k + 1)
-  let short_high = rise[0,n-2-m]*((cum_fall[m,n-2] - cum_fall[0,n-2-m]) gt 0.5)
-  let short_low = fall[0,n-2-m]*((cum_rise[m,n-2] - cum_rise[0,n-2-m]) gt 0.5)
-  let runts = mean(short_high + short_low)*(n - 1 - m) + partial
-
-  * enable crossings
-  let c = v(clk_en)[0,n-2] - vh
-  let d = v(clk_en)[1,n-1] - vh
-  let en_rise = (c le 0)*(d gt 0)
-  let en_fall = (c gt 0)*(d le 0)
-  let ten = t + dt*(-c/(d - c + ((en_rise + en_fall) eq 0)))
-
-  * latency of each enable edge and the edges left while disabled
-  let lat_on_min = 100
-  let lat_on_max = 0
-  let lat_off_max = 0
-  let edges_off = 0
-  let j = 0
-  while j lt 16
-    let start = ten0 + j*pen
-    let mask = (t gt start - per)*(t lt start + 0.5*pen)
-    let t_on = vecmin(ten*en_rise*mask + (1 - en_rise*mask))
-    let first = vecmin(tc*rise*(tc gt t_on) + (1 - rise*(tc gt t_on)))
-    let lat = (first - t_on)/per
-    if lat lt lat_on_min
-      let lat_on_min = lat
+    * walk the enable edges of the window
+    let lat_on_min = 100
+    let lat_on_max = 0
+    let lat_off_max = 0
+    let edges_off = 0
+    let toggles = 0
+    let tcur = ta
+    while tcur lt tb
+      let after = (t gt tcur)*(t lt tb)
+      let t_off = vecmin(ten*en_fall*after + 1*(1 - en_fall*after))
+      let t_on = vecmin(ten*en_rise*(t gt t_off)*(t lt tb) + 1*(1 - en_rise*(t gt t_off)*(t lt tb)))
+      if t_on gt tb
+        let tcur = tb
+      else
+        let last = vecmax(tout*out_fall*(tout gt t_off)*(tout lt t_on))
+        let lat = (last - t_off)/per
+        if lat gt lat_off_max
+          let lat_off_max = lat
+        end
+        let edges_off = edges_off + total((out_rise + out_fall)*(tout gt t_off + 5*per)*(tout lt t_on))
+        let first = vecmin(tout*out_rise*(tout gt t_on) + 1*(1 - out_rise*(tout gt t_on)))
+        let lat = (first - t_on)/per
+        if lat lt lat_on_min
+          let lat_on_min = lat
+        end
+        if lat gt lat_on_max
+          let lat_on_max = lat
+        end
+        let toggles = toggles + 1
+        let tcur = t_on
+      end
     end
-    if lat gt lat_on_max
-      let lat_on_max = lat
-    end
-    let mask = (t gt start + 0.5*pen - per)*(t lt start + pen)
-    let t_off = vecmin(ten*en_fall*mask + (1 - en_fall*mask))
-    let next_on = start + pen
-    let last = vecmax(tc*fall*(tc gt t_off)*(tc lt next_on))
-    let lat = (last - t_off)/per
-    if lat gt lat_off_max
-      let lat_off_max = lat
-    end
-    let off = (tc gt t_off + 5*per)*(tc lt next_on)
-    let edges_off = edges_off + mean((rise + fall)*off)*(n - 1)
-    let j = j + 1
+    echo "enable_toggles_$name = $&toggles"
+    echo "runt_pulses_$name = $&runts"
+    echo "edges_while_disabled_$name = $&edges_off"
+    echo "enable_latency_min_cycles_$name = $&lat_on_min"
+    echo "enable_latency_max_cycles_$name = $&lat_on_max"
+    echo "disable_latency_max_cycles_$name = $&lat_off_max"
   end
-
-  * print the gate figures
-  let label = $f/1e6
-  set mhz = "$&label"
-  echo "runt_pulses_$mhz = $&runts"
-  echo "edges_while_disabled_$mhz = $&edges_off"
-  echo "enable_latency_min_cycles_$mhz = $&lat_on_min"
-  echo "enable_latency_max_cycles_$mhz = $&lat_on_max"
-  echo "disable_latency_max_cycles_$mhz = $&lat_off_max"
-  destroy all
 end
-quit
+echo "done"
 .endc
 
 .end
