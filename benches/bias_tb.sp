@@ -162,23 +162,33 @@ foreach index 1 2
   echo "{$mode}_bias_supply_ua = $&bias_ua"
 
   * settle the cycle-averaged vband gate drive to 1% of its change
+  * The fallback change is too small for this to mean anything.
   let m = floor(per/dt)
-  let cum = avg(vsg)*(k + 1)
-  let vsg_avg = (cum[m,n-1] - cum[0,n-1-m])/m
   let kk = k[0,n-1-m]
-  let err = abs(vsg_avg - vsg1) gt 0.01*abs(vsg1 - vsg0)
-  let last = vecmax(kk*err*(kk gt istep - m/2) + 0*kk)
-  let settle_ns = ((last + m/2 - istep)*dt)*1e9
-  echo "{$mode}_vband_settle_ns = $&settle_ns"
+  if $index eq 1
+    let cum = avg(vsg)*(k + 1)
+    let vsg_avg = (cum[m,n-1] - cum[0,n-1-m])/m
+    let err = abs(vsg_avg - vsg1) gt 0.01*abs(vsg1 - vsg0)
+    let last = vecmax(kk*err*(kk gt istep - m/2))
+    let settle_ns = ((last + m/2 - istep)*dt)*1e9
+    echo "{$mode}_vband_settle_ns = $&settle_ns"
+  end
 
-  * time the start-up from en at half supply to the ring current within 1%
+  * time the start-up from en at half supply to the band probe and the ring
+  * current within 1% of their pre-step values
   meas tran ten when v(en)=0.9 rise=1 > /dev/null
+  let cum = avg(band)*(k + 1)
+  let band_avg = (cum[m,n-1] - cum[0,n-1-m])/m
+  let err = abs(band_avg - band0) gt 0.01*band0
+  let last = vecmax(kk*err*(kk lt istep - m))
+  let startup_ns = ((last + m/2)*dt - ten)*1e9
+  echo "{$mode}_band_startup_ns = $&startup_ns"
   let cum = avg(iring)*(k + 1)
   let ir_avg = (cum[m,n-1] - cum[0,n-1-m])/m
   let err = abs(ir_avg - iring0) gt 0.01*iring0
   let last = vecmax(kk*err*(kk lt istep - m))
   let startup_ns = ((last + m/2)*dt - ten)*1e9
-  echo "{$mode}_startup_ns = $&startup_ns"
+  echo "{$mode}_ring_startup_ns = $&startup_ns"
   end
 end
 

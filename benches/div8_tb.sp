@@ -1,175 +1,143 @@
-div8 testbench
-* cells: div8
+* Divider testbench
 
-.param fclk=800e6
-.param per={1/fclk}
-.param edge={min(0.15*per, 60p)}
+.option method=trap
+
+* The ring core runs on the real bias chain (adaptive mode) and drives outbuf,
+* whose clk_div clocks the divider. The ring starts at its top code (band 15,
+* fine 63), rst_n is released at trst, and the code steps to band 5, fine 34
+* (near 800 MHz) at tmid.
+.param trst=140n
+.param tmid=176n
+.param tstop=206n
 
 * supplies
-Vdiv vdd_div 0 {vdd}
-Vaux vdd_aux 0 {vdd}
-Vsense sense 0 {vdd}
+vbias vddb 0 {vdd}
+vring vddr 0 {vdd}
+vob vdd_ob 0 {vdd}
+vdiv vdd_div 0 {vdd}
+vaux vdd_aux 0 {vdd}
 
-* clock through a real source impedance and a kit clock buffer
-Vclk clk_src 0 pulse(0 {vdd} {0.25*per} {edge} {edge} {0.5*per-edge} {per})
-Rclk clk_src clk_in 1k
-Xclkbuf clk_in 0 0 vdd_aux vdd_aux clk sky130_fd_sc_hd__clkbuf_4
+* enable, reset and clk_en from kit buffers
+vensrc ensrc 0 pulse(0 {vdd} 5n 100p 100p 1u 2u)
+rensrc ensrc ena 1k
+xenbuf ena 0 0 vdd_aux vdd_aux en sky130_fd_sc_hd__buf_2
+vrst rstsrc 0 pwl(0 0 {trst} 0 {trst+0.1n} {vdd})
+rrst rstsrc rsta 1k
+xrstbuf rsta 0 0 vdd_aux vdd_aux rst_n sky130_fd_sc_hd__buf_1
+xtie 0 0 vdd_aux vdd_aux hi lo sky130_fd_sc_hd__conb_1
 
-* reset from a kit cell, released away from a clock edge
-Vrst rst_src 0 pwl(0 0 {2.6*per} 0 {2.6*per+50p} {vdd})
-Xrstbuf rst_src 0 0 vdd_aux vdd_aux rst_n sky130_fd_sc_hd__buf_1
+* code drivers: top, then band 5 fine 34
+vmid0 m0s 0 pwl(0 {vdd} {tmid} {vdd} {tmid+0.1n} 0)
+rmid0 m0s m0a 1k
+xmid0 m0a 0 0 vdd_aux vdd_aux m0 sky130_fd_sc_hd__buf_1
+
+* bias chain and ring core, wired as in the analog top
+xcgm en vcg vddb 0 bias_cgm
+xadp en vad vddb 0 bias_adp
+xsel hi vcg vad vband vfine vddb 0 bias_sel
+cw1 vcg 0 10f $ wire estimate, as in the analog top
+cw2 vad 0 10f $ wire estimate
+cw3 vband 0 15f $ wire estimate
+cw4 vfine 0 15f $ wire estimate
+xring outp outn m0 hi m0 hi hi m0 m0 m0 hi m0 vband vfine en vddr 0 ringcore
+cw5 outp 0 3f $ wire estimate, ring to buffer
+cw6 outn 0 3f $ wire estimate
+
+* output buffer, tile clock running into its load
+xbuf outp outn hi clk_out clk_div vdd_ob 0 outbuf
+xroot clk_out 0 0 vdd_aux vdd_aux root_out sky130_fd_sc_hd__clkbuf_16
+cwire clk_out 0 100f
+cw7 clk_div 0 5f $ wire estimate, buffer to divider
 
 * divider under test
-Xdut clk rst_n j3 j2 j1 j0 vdd_div 0 div8
+xdut clk_div rst_n j3 j2 j1 j0 vdd_div 0 div8
 
-* state loads, one kit input and a wire estimate each
-Xl0 j0 0 0 vdd_aux vdd_aux nc0 sky130_fd_sc_hd__inv_1
-Xl1 j1 0 0 vdd_aux vdd_aux nc1 sky130_fd_sc_hd__inv_1
-Xl2 j2 0 0 vdd_aux vdd_aux nc2 sky130_fd_sc_hd__inv_1
-Xl3 j3 0 0 vdd_aux vdd_aux nc3 sky130_fd_sc_hd__inv_1
-Cw0 j0 0 5f
-Cw1 j1 0 5f
-Cw2 j2 0 5f
-Cw3 j3 0 5f
+* state loads: j3 clocks the two counters (one through an inverter), the rest
+* go to the sampling flops
+xl3a lo j3 0 0 vdd_aux vdd_aux q3 sky130_fd_sc_hd__dfxtp_1
+xl3b j3 0 0 vdd_aux vdd_aux j3b sky130_fd_sc_hd__inv_1
+xl2 lo j2 0 0 vdd_aux vdd_aux q2 sky130_fd_sc_hd__dfxtp_1
+xl1 lo j1 0 0 vdd_aux vdd_aux q1 sky130_fd_sc_hd__dfxtp_1
+xl0 lo j0 0 0 vdd_aux vdd_aux q0 sky130_fd_sc_hd__dfxtp_1
+cw8 j3 0 5f $ wire estimate
+cw9 j2 0 5f $ wire estimate
+cw10 j1 0 5f $ wire estimate
+cw11 j0 0 5f $ wire estimate
 
 .control
 set num_threads=1
-set noaskquit
-option noinit
+define total(x) mean(x)*length(x)
+echo "running the ring, buffer and divider"
+tran 10p 206n 0 10p
+linearize
+let dt = 10p
+let n = length(time)
+let vh = v(vdd_div)[0]/2
+let t = time[0,n-2]
 
-* pick the corner's top frequency from its supply
-op
-let vs = v(sense)
-set ftop = 1.4e9
-if vs lt 1.75
-  set ftop = 1.1e9
+* clock rises and the state just before each
+let e = v(clk_div)[0,n-2] - vh
+let f = v(clk_div)[1,n-1] - vh
+let rise = (e le 0)*(f gt 0)
+let tclk = t + dt*(-e/(f - e + (rise eq 0)))
+let state = 8*(v(j3) gt vh) + 4*(v(j2) gt vh) + 2*(v(j1) gt vh) + (v(j0) gt vh)
+
+* checking windows: top code after reset, then the 800 MHz code
+set names = ( top 800 )
+set starts = ( 145e-9 180e-9 )
+set stops = ( 175e-9 205e-9 )
+foreach index 1 2
+  set name = $names[$index]
+  let ta = $starts[$index]
+  let tb = $stops[$index]
+  let win = (t ge ta)*(t lt tb)
+  let nclk = total(rise*win)
+  if nclk lt 8
+    echo "error: no clock at the $name code"
+  else
+    let tfirst = vecmin(tclk*rise*win + 1*(1 - rise*win))
+    let tlast = vecmax(tclk*rise*win)
+    let per = (tlast - tfirst)/(nclk - 1)
+    let freq_mhz = 1e-6/per
+
+    * compare the state before each rise with the one before the next
+    let p = floor(per/dt + 0.5)
+    let m = n - p - 4
+    let rs = rise[2,m+1]*win[2,m+1]
+    let before = state[0,m-1]
+    let after = state[p,p+m-1]
+    let top = floor(before/8)
+    let expect = 2*before - 16*top + 1 - top
+    let wrong = total(rs*(after ne expect))
+
+    * a bit that flips twice within two clock periods has glitched
+    let q = floor(2*per/dt)
+    let glitches = 0
+    foreach bit j0 j1 j2 j3
+      let g = v($bit)[0,n-2] - vh
+      let h = v($bit)[1,n-1] - vh
+      let edge = ((g le 0)*(h gt 0) + (g gt 0)*(h le 0))*win
+      let cum = avg(edge)*(vector(n - 1) + 1)
+      let glitches = glitches + total(edge[0,n-2-q]*((cum[q,n-2] - cum[0,n-2-q]) gt 0.5))
+    end
+
+    * count j3 edges against clocks
+    let g = v(j3)[0,n-2] - vh
+    let h = v(j3)[1,n-1] - vh
+    let j3_edge = ((g le 0)*(h gt 0) + (g gt 0)*(h le 0))*win
+    let nj = total(j3_edge)
+    let ia = floor(tfirst/dt)
+    let ib = floor(tlast/dt)
+    let power_uw = -mean(i(vdiv)[ia,ib])*vh*2e6
+    echo "clock_mhz_$name = $&freq_mhz"
+    echo "clocks_checked_$name = $&nclk"
+    echo "wrong_states_$name = $&wrong"
+    echo "glitches_$name = $&glitches"
+    echo "j3_edges_$name = $&nj"
+    echo "div8_power_uw_$name = $&power_uw"
+  end
 end
-if vs gt 1.85
-  set ftop = 1.7e9
-end
-let top_mhz = $ftop/1e6
-echo "top_mhz = $&top_mhz"
-
-* run the named points, then sweep upward for the highest working clock
-set fmax = 0
-set broken = 0
-set top_done = 0
-foreach f 125e6 250e6 800e6 $ftop 1.0e9 1.2e9 1.4e9 1.6e9 1.8e9 2.0e9 2.4e9 2.8e9 3.2e9 3.6e9 4.0e9
-  alterparam fclk = $f
-  reset
-  let per = 1/$f
-  let dt = per/100
-  let tstop = 44.22*per
-  echo "running the divider at $f Hz"
-  tran $&dt $&tstop 0 $&dt
-  linearize
-  let per = 1/$f
-  let dt = per/100
-  let tstop = 44.22*per
-  let vh = v(sense)[0]/2
-  let ncyc = 44
-
-  * sample each state just before the next rising clock edge
-  let state = vector(ncyc)
-  let expect = vector(ncyc)
-  let k = 0
-  while k lt ncyc
-    let idx = floor(((k + 1.2)*per)/dt)
-    let state[k] = 8*(v(j3)[idx] gt vh) + 4*(v(j2)[idx] gt vh) + 2*(v(j1)[idx] gt vh) + (v(j0)[idx] gt vh)
-    let expect[k] = 0
-    if k gt 2
-      let bit3 = floor(expect[k-1]/8)
-      let expect[k] = 2*expect[k-1] - 16*bit3 + 1 - bit3
-    end
-    let k = k + 1
-  end
-
-  * compare with the Johnson sequence from 0000
-  let wrong = 0
-  let flips_expected = 0
-  let k = 0
-  while k lt ncyc
-    if state[k] ne expect[k]
-      let wrong = wrong + 1
-    end
-    if k gt 0
-      if expect[k] ne expect[k-1]
-        let flips_expected = flips_expected + 1
-      end
-    end
-    let k = k + 1
-  end
-
-  * count every crossing of the state bits, a glitch adds two
-  let n = length(time)
-  let flips = 0
-  foreach bit j0 j1 j2 j3
-    let above = v($bit) gt vh
-    let flips = flips + mean(abs(above[1,n-1] - above[0,n-2]))*(n - 1)
-  end
-  let extra = flips - flips_expected
-  let fail = (wrong + abs(extra)) gt 0
-  let label = $f/1e6
-
-  * print the named points
-  if $f eq 125e6
-    echo "wrong_states_125mhz = $&wrong"
-    echo "extra_edges_125mhz = $&extra"
-  end
-  if $f eq 250e6
-    echo "wrong_states_250mhz = $&wrong"
-    echo "extra_edges_250mhz = $&extra"
-  end
-  if $f eq $ftop
-    if $top_done eq 0
-      set top_done = 1
-      echo "wrong_states_top = $&wrong"
-      echo "extra_edges_top = $&extra"
-    end
-  end
-  if $f eq 800e6
-    echo "wrong_states_800mhz = $&wrong"
-    echo "extra_edges_800mhz = $&extra"
-
-    * take the polarity of the first j3 change in the samples
-    let first_rising = -1
-    let k = 1
-    while k lt ncyc
-      if first_rising lt 0
-        if floor(state[k]/8) ne floor(state[k-1]/8)
-          let first_rising = floor(state[k]/8)
-        end
-      end
-      let k = k + 1
-    end
-    echo "j3_first_edge_rising = $&first_rising"
-
-    * count j3 rising edges and average the supply over the last 32 clocks
-    let i1 = floor((tstop - 32*per)/dt)
-    let i2 = i1 + 3200
-    let rising3 = (v(j3)[i1+1,i2] gt vh)*(v(j3)[i1,i2-1] lt vh)
-    let j3_mhz = mean(rising3)*3200/(32*per)/1e6
-    let idd_ua = -mean(i(Vdiv)[i1,i2])*1e6
-    let power_uw = idd_ua*v(sense)[0]
-    echo "j3_freq_mhz = $&j3_mhz"
-    echo "idd_800_ua = $&idd_ua"
-    echo "power_800_uw = $&power_uw"
-  end
-
-  * keep the highest clock of the unbroken sweep
-  if $f gt 0.99e9
-    if fail
-      set broken = 1
-    end
-    if $broken eq 0
-      set fmax = "$&label"
-    end
-  end
-  destroy all
-end
-echo "fmax_mhz = $fmax"
-echo "sweep ends at 4000 MHz"
-quit
+echo "done"
 .endc
 
 .end

@@ -111,7 +111,8 @@ let f = v(clk_div)[1,n-1] - vh
 let div_rise = (e le 0)*(f gt 0)
 let g = v(j3)[0,n-2] - vh
 let h = v(j3)[1,n-1] - vh
-let j3_rise = (g le 0)*(h gt 0)
+let j3_edge = ((g le 0)*(h gt 0) + (g gt 0)*(h le 0))
+let tj3 = t + dt*(-g/(h - g + (j3_edge eq 0)))
 
 * free-running windows, 5 ns after each code change
 set names = ( top 800 bottom )
@@ -141,7 +142,13 @@ foreach index 1 2 3
 
     * pulses against ring cycles, divider ratio and swing
     let missing = total(in_rise*whole) - total(out_rise*whole)
-    let ratio = total(div_rise*whole)/(total(j3_rise*whole) + (total(j3_rise*whole) eq 0))
+    let nj = total(j3_edge*win)
+    let ratio = 0
+    if nj gt 1
+      let tj_first = vecmin(tj3*j3_edge*win + 1*(1 - j3_edge*win))
+      let tj_last = vecmax(tj3*j3_edge*win)
+      let ratio = 2*total(div_rise*(t ge tj_first)*(t lt tj_last))/(nj - 1)
+    end
     let ia = floor(tfirst/dt)
     let ib = floor(tlast/dt)
     let swing_high = vecmax(v(outp)[ia,ib])

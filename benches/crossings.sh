@@ -1,0 +1,77 @@
+#!/usr/bin/env bash
+# Block benches at the crossings of the supply, temperature and process ranges
+#
+# Usage: benches/crossings.sh [BENCH...]
+# Runs each block bench once at every crossing through benches/run_deck.sh and
+# prints a table of its main figures, failures included. It exits non-zero only
+# when a run could not run (ngspice failed or printed no figure at all).
+set -uo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+benches=("$@")
+if [ ${#benches[@]} -eq 0 ]; then
+  benches=(bias_tb ring_check_tb outbuf_tb div8_tb)
+fi
+
+# process, vdd, temp, res and cap
+crossings=(
+  "ss,1.71,-40,typical"
+  "ff,1.71,125,typical"
+  "ss,1.71,125,low"
+  "ff,1.89,-40,high"
+)
+
+# figures shown for each bench
+figures() {
+  case $1 in
+    bias_tb) echo "fallback_freq_fourth_cycle_pct fallback_band_probe_4ns_pct fallback_freq_final_pct fallback_band_startup_ns fallback_ring_startup_ns adaptive_freq_fourth_cycle_pct adaptive_vband_settle_ns adaptive_band_startup_ns" ;;
+    ring_check_tb) echo "f800 supply_shift_pct f400 out800_high" ;;
+    outbuf_tb) echo "ring_freq_mhz_top duty_pct_top duty_pct_800 duty_pct_bottom missing_pulses_top runt_pulses_top edges_while_disabled_top runt_pulses_800 edges_while_disabled_800 div_ratio_top" ;;
+    div8_tb) echo "clock_mhz_top wrong_states_top glitches_top wrong_states_800 glitches_800" ;;
+    *) echo "" ;;
+  esac
+}
+
+table=$root/build/crossings.txt
+mkdir -p "$root/build"
+: > "$table"
+broken=0
+for bench in "${benches[@]}"; do
+  for crossing in "${crossings[@]}"; do
+    log=$root/build/bench/$bench/${crossing//,/_}/run.log
+    echo "running $bench at $crossing"
+    start=$(date +%s)
+    if ! bash "$root/benches/run_deck.sh" "benches/$bench.sp" "$crossing" > /dev/null 2>&1; then
+      echo "$bench $crossing did not run, see $log"
+      printf '%s\t%s\t%s\n' "$bench" "$crossing" "did not run" >> "$table"
+      broken=1
+      continue
+    fi
+    seconds=$(( $(date +%s) - start ))
+
+    # pick the figures from the log
+    found=0
+    row=""
+    for figure in $(figures "$bench"); do
+      value=$(grep -E "^$figure = " "$log" | tail -n 1 | awk '{print $3}')
+      if [ -n "$value" ]; then
+        found=1
+      else
+        value=missing
+      fi
+      row+="$figure=$value "
+    done
+    errors=$(grep -ciE '^error|no oscillation' "$log" || true)
+    if [ "$found" -eq 0 ]; then
+      echo "$bench $crossing printed no figure, see $log"
+      printf '%s\t%s\t%s\n' "$bench" "$crossing" "no figure" >> "$table"
+      broken=1
+      continue
+    fi
+    printf '%s\t%s\t%s\tfailures=%s\twall=%ss\n' "$bench" "$crossing" "$row" "$errors" "$seconds" >> "$table"
+  done
+done
+
+echo "crossing results"
+column -t -s $'\t' "$table"
+exit $broken
