@@ -4,16 +4,18 @@ The bias chain gives the ring core two PMOS gate voltages, both referenced to th
 
 | Output | Reference device (source and body at vdd) | Unit current at tt | Diode in the bias |
 |---|---|---|---|
-| `vband` (from `vcg` or `vad`) | `pfet_01v8` W=4 L=0.5 nf=1 | 20 uA | two units (`vcg`), four units (`vad`) |
+| `vband` (from `vcg` or `vad`) | `pfet_01v8` W=4 L=0.5 nf=1 | 20 uA | four units (`vcg` and `vad`) |
 | `vfine` | `pfet_01v8` W=1 L=2 nf=1 | 2 uA | two units |
 
 ## Constant-gm reference (`bias_cgm`)
 
-A beta multiplier with a 4:1 NMOS pair and a 4.3 um high-resistance poly resistor runs at 10 uA a branch, near weak inversion. The non-diode device of each half is cascoded, so the core current moves by about 0.1% for a 90 mV supply change in DC. Two small branches bias the cascodes: a narrow, long NMOS diode sets `vnc` and a narrow, long PMOS diode sets `vpc`. A cascoded NMOS mirror draws four times the core current out of the two-unit diode at `vcg`.
+A beta multiplier with a 4:1 NMOS pair and a 4.3 um high-resistance poly resistor runs at 10 uA a branch, near weak inversion. The non-diode device of each half is cascoded, so the band current settles within 0.7% after a 90 mV supply step. Two small branches bias the cascodes: a narrow, long NMOS diode sets `vnc` and a long PMOS diode at half the core current sets `vpc`. A cascoded NMOS mirror draws eight times the core current (80 uA) out of the four-unit diode at `vcg`.
 
-The start-up device pushes current from `vp` into `vn` while its gate `su` is high. A weak PMOS pulls `su` up once `en` is asserted, and `su` falls when `vnc` has risen, because the core can otherwise rest part way with its cascodes still off. While `su` is high a second device also pulls `vpc` down.
+The PMOS half of the core (both core PMOS, the `vnc` source, the `vpc` diode and their caps) runs from `vddc`, a copy of the supply filtered by a 2 kOhm poly resistor and 4 pF of MIM capacitance (about 8 ns). A fast supply step therefore reaches the core as a slow ramp that its cascodes can follow, and the core current no longer dips. The diode at `vcg` stays on the real supply, because `vcg` must follow it. The filter costs about 70 mV of headroom on the core, which still works at 1.71 V and 125 C.
 
-MIM capacitors tie `vp` and `vcg` to vdd and `vn` and `vnc` to ground, so that a fast supply step moves each gate node with the rail its devices are referenced to. They set the start-up time, so they are kept small.
+`vcg` carries 1 pF of MIM capacitance to vdd. The band route, the selection gates and the ring's band sources put about 60 fF of capacitance to ground on the node, and in a step the node lags the supply by that share of the step. The 1 pF keeps the lag near 2 mV at the end of the 1 ns edge, and the 80 uA diode removes it within a few ns.
+
+The start-up device pushes current from `vp` into `vn` while its gate `su` is high. A weak PMOS pulls `su` up once `en` is asserted. A source follower on `su` lifts `vnc` with it, so the cascodes conduct while the kick runs, and `su` falls once the core drives `vnc` above the follower. While `su` is high a second device also pulls `vpc` down.
 
 ## Supply-derived bias (`bias_adp`)
 
@@ -21,7 +23,7 @@ A 52.5 um high-resistance poly resistor feeds an NMOS diode from the supply (thr
 
 Note that a resistor from `vad` to ground, the more direct form, gives 12 to 13% for 90 mV. At these current densities the band unit drops about 1.2 V, so that resistor sees only about 0.6 V. The NMOS diode leaves the resistor about 1.1 V.
 
-A 50 fF MIM capacitor from `vad` to ground sets the first jump of `vad` in a supply step to its final share of the step (about 87%). With it the node settles within about 1 ns at tt.
+A 50 fF MIM capacitor from `vad` to ground sets the first jump of `vad` in a supply step to about its final share of the step.
 
 ## Selection (`bias_sel`)
 
@@ -34,41 +36,64 @@ Two transmission gates connect `vband` to `vad` (`mode` high, adaptive) or to `v
 | Signal | Level | Effect |
 |---|---|---|
 | `en` | low | every branch is off, and `vcg`, `vad`, `vband` and `vfine` are at vdd (1.4 nA at tt, 24 nA at ss_hot) |
-| `en` | high | both biases start, `bias_adp` in about 15 ns and `bias_cgm` in about 90 ns |
+| `en` | high | both biases start, the band current within 1% in 12 to 20 ns (`bias_adp`) and 51 to 82 ns (`bias_cgm`) |
 | `mode` | high | `vband` follows `vad` |
 | `mode` | low | `vband` follows `vcg` |
 
+## Testbench
+
+Run the testbench with `bash benches/run_deck.sh benches/bias_tb.sp CORNER`. It holds two full chains side by side, one in each mode. Each chain drives a ring core at band 5, fine 34 (near 800 MHz at tt) through the wire estimates of the analog top, and the ring drives an `outbuf` input. Bias blocks and ring have their own supplies, and every supply steps from vdd+90 mV down to vdd with a 1 ns edge at 200 ns. The codes and `mode` come from kit tie cells and `en` from a kit buffer. The code is fixed, so at ss_hot and ff_cold the rings run some way from 800 MHz (see the first row below).
+
+The bench reports, 2, 4 and 10 ns after the step begins and once settled (45 to 58 ns after it):
+
+- the ring frequency of the first cycle that begins after each time less half a period, and that of the fourth full cycle after the step against the mean of the ten before it, as the droop rows define it,
+- the ring supply current averaged over one cycle, which is the whole band, base and fine current of the core (the fine DAC dumps its unused bits to ground, so every fine unit is in it),
+- a band probe and a fine probe, one extra `vband` unit and one extra `vfine` unit outside the ring with their drains held 0.9 V below the supply, which show the bias alone.
+
+Start-up is timed from `en` at half supply to the last time that the band probe, or the ring current, averaged over one cycle, is more than 1% from its pre-step value. The adaptive settling time is the last time that the cycle-averaged `vdd - vband` is more than 1% of its change from its final value.
+
 ## Results
 
-Every figure below is from the schematic and comes from `benches/bias_tb.sp`, run with `bash benches/run_deck.sh benches/bias_tb.sp CORNER`. The bench loads each chain with the ring estimate (40 band units and 32 fine units with their drains held at 0.9 V) and steps the supply from vdd+90 mV to vdd with a 1 ns edge. The load figures include the load's own channel-length modulation, about -0.7% for the step. The probe figures come from one extra unit whose source-drain voltage is held at 0.9 V, so they show the bias alone.
+Every figure is from the schematic in `benches/bias_tb.sp` at the named corner. Changes are in percent of the pre-step value, after a 90 mV step with a 1 ns edge.
 
 | Figure | tt (1.8 V, 27 C) | ss_hot (1.71 V, 125 C) | ff_cold (1.89 V, -40 C) |
 |---|---|---|---|
-| Band unit, adaptive, load / probe (uA) | 19.4 / 19.4 | 16.3 / 16.4 | 23.5 / 23.4 |
-| Band unit, fallback, load / probe (uA) | 20.0 / 20.0 | 22.8 / 22.9 | 18.3 / 18.3 |
-| Fine unit, both modes (uA) | 2.00 | 2.26 | 1.88 |
-| Adaptive step, load, final (%) | -8.8 | -8.9 | -8.7 |
-| Adaptive step, probe, final / 2 ns / 4 ns / 10 ns (%) | -8.2 / -7.9 / -8.1 / -8.2 | -8.2 / -7.5 / -7.9 / -8.2 | -8.0 / -7.9 / -8.0 / -8.0 |
-| Fallback step, load, final / 2 ns / 4 ns / 10 ns (%) | -0.90 / -2.6 / -2.6 / -2.3 | -1.13 / -2.4 / -2.5 / -2.5 | -0.92 / -3.0 / -2.9 / -2.5 |
-| Fallback step, probe, final / 2 ns / 4 ns / 10 ns (%) | -0.18 / -1.9 / -1.9 / -1.6 | -0.40 / -1.7 / -1.8 / -1.7 | -0.17 / -2.2 / -2.2 / -1.7 |
-| Fine unit step, final (%) | -1.7 | -1.7 | -1.9 |
-| `vband` settling to 1%, adaptive / fallback (ns) | 1.3 / 22 | 3.0 / 27 | 1.0 / 19 |
-| Start-up after `en`, adaptive / fallback (ns) | 14 / 91 | 18 / 103 | 11 / 77 |
-| Supply current of the three blocks (uA) | 202 | 197 | 218 |
-| Bias power (uW) | 364 | 338 | 411 |
+| Ring frequency before the step, adaptive / fallback (MHz) | 873 / 833 | 701 / 781 | 1073 / 886 |
+| Fourth cycle, adaptive / fallback (%) | -4.68 / -0.88 | -4.60 / -0.92 | -4.72 / -1.01 |
+| Fallback frequency at 2 / 4 / 10 ns / settled (%) | -1.23 / -0.88 / -0.79 / -0.58 | -1.21 / -0.92 / -0.81 / -0.80 | -1.40 / -1.01 / -0.97 / -0.57 |
+| Fallback band probe at 2 / 4 / 10 ns / settled (%) | -1.50 / -0.94 / -0.76 / -0.45 | -1.41 / -0.92 / -0.65 / -0.67 | -1.67 / -1.04 / -0.99 / -0.37 |
+| Fallback ring current at 2 / 4 / 10 ns / settled (%) | -2.28 / -1.80 / -1.64 / -1.25 | -2.22 / -1.85 / -1.60 / -1.55 | -2.41 / -1.95 / -1.86 / -1.23 |
+| Adaptive frequency at 2 / 4 / 10 ns / settled (%) | -4.67 / -4.68 / -4.65 / -4.61 | -4.48 / -4.55 / -4.62 / -4.60 | -4.74 / -4.71 / -4.68 / -4.63 |
+| Adaptive band probe at 2 / 4 / 10 ns / settled (%) | -8.09 / -8.14 / -8.16 / -8.16 | -7.70 / -8.00 / -8.20 / -8.21 | -8.05 / -8.00 / -7.99 / -7.99 |
+| Adaptive ring current at 2 / 4 / 10 ns / settled (%) | -7.23 / -7.24 / -7.18 / -7.14 | -6.88 / -7.08 / -7.15 / -7.13 | -7.45 / -7.47 / -7.33 / -7.17 |
+| Fine probe, fallback chain, at 2 / 4 / 10 ns / settled (%) | -3.22 / -3.11 / -2.69 / -1.71 | -2.68 / -2.60 / -2.31 / -1.73 | -3.85 / -3.71 / -3.22 / -1.98 |
+| Band probe before the step, adaptive / fallback (uA) | 21.2 / 19.3 | 17.8 / 22.1 | 25.5 / 17.7 |
+| Fine probe before the step, fallback chain (uA) | 1.96 | 2.21 | 1.85 |
+| Ring current before the step, adaptive / fallback (uA) | 404 / 376 | 342 / 404 | 479 / 363 |
+| Adaptive `vband` settling to 1% of its change (ns) | 1.85 | 6.07 | 1.28 |
+| Start-up of the band probe, adaptive / fallback (ns) | 15 / 51 | 20 / 82 | 12 / 65 |
+| Start-up of the ring current, adaptive / fallback (ns) | 141 / 146 | 135 / 136 | 139 / 147 |
+| Supply current of one bias chain (uA) | 242 | 242 | 255 |
+| Supply current with `en` low (nA) | 1.4 | 23.7 | 0.3 |
 
-The step times count from the start of the 1 ns edge. Both chains of the bench carry all three blocks, so the supply current is that of one chain.
+The fallback ring runs a little slower than the adaptive one at the same code at tt because its band unit carries 19.3 uA rather than 21.2 uA. The ring current falls more than the band probe in fallback mode. Part of that is the fine current (about a fifth of the ring current, falling about 3%), part is the channel-length modulation of the ring's own sources, whose drains don't follow the supply.
+
+## Crossings
+
+`benches/crossings.sh` runs the bench once at each crossing of the specification's ranges (schematic).
+
+CROSSINGS_TABLE
 
 ## Limits of this version
 
-- In fallback mode the band current dips by about 2% in the first 10 ns of the step and recovers over some tens of ns, against a target of about 1%. The dip comes from the lag of `vcg` behind the supply (ground-referenced capacitance on the node) and from the core and the `vnc` node, whose recovery is slow. The final change is 0.2 to 0.4%.
-- The fine current falls 1.7% for the step in both modes. The band unit that feeds its mirror and the NMOS mirror are not cascoded.
-- The two modes agree within 1% at tt, but the adaptive current is 28% below the constant-gm one at ss_hot and 28% above it at ff_cold. The resistor corner and the lower supply both pull the adaptive current down at ss_hot, while the constant-gm current rises with temperature. The controller stores codes for each mode, so this costs range and no accuracy.
-- Adaptive settling at ss_hot is 3.0 ns, because the 50 fF shaping capacitor is set for tt.
-- Start-up of the constant-gm reference at ss_hot is 103 ns.
+- The fine current falls by about 3% for 2 to 10 ns after the step and settles 1.7% low, in both modes. The fine path in `bias_sel` takes its current from one band unit at `vcg` through an NMOS mirror, and neither is cascoded. It is the largest part of the fallback ring's current change after the band's first 2 ns.
+- The fine path also sets the ring's start-up: `vfine` is charged by 4 uA into the gates of every fine source, so the ring current reaches 1% of its final value only 135 to 148 ns after `en`, although the band current is there in under 82 ns.
+- In adaptive mode the last 3 to 4% of the `vad` change arrives slowly, over 2 to 10 ns. At tt and ff_cold `vband` settles within 2 ns, at ss_hot in about 6 ns. A diode of twice the current did not shorten it. The fourth-cycle drop (about 4.6%) is unaffected.
+- In fallback mode the band current is still about 1.5% low at the end of the supply edge, from the ground capacitance on `vcg` and `vband`. The analog top's wire estimates for the two routes (25 fF) are to ground; a route shielded by the supply would halve that part.
+- The two modes agree within 10% at tt, but the adaptive current is lower at ss_hot and higher at ff_cold. The controller stores codes for each mode, so this costs range and no accuracy.
 
 ## Model caveats
 
-Without `.option wnflag=1`, the kit's `pfet_01v8` selects its parameter bin by the total width and evaluates it at the finger width. The bench runner sets that option, so the table above bins every device on its finger width. At L=2, several devices with totals between about 1.7 and 7 um in two or more fingers (W=4 nf=4 among them) stop ngspice with a negative Vsat, u0 or Dsub, and 32 fine units drawn as W=32 nf=8 carry 1.38 uA each where the W=1 unit carries 2.0 uA (the bench prints this as `fine_load_unit_ua`, 1.43 uA with the option). At L=0.5 a band unit drawn with 2 um fingers carries about 8% more than the W=4 nf=1 unit at the same gate voltage. The blocks here use finger widths and totals that match their reference devices.
+Without `.option wnflag=1`, the kit's `pfet_01v8` selects its parameter bin by the total width and evaluates it at the finger width. The bench runner sets that option, so the tables above bin every device on its finger width. At L=2, several devices with totals between about 1.7 and 7 um in two or more fingers (W=4 nf=4 among them) stop ngspice with a negative Vsat, u0 or Dsub. At L=0.5 a band unit drawn with 2 um fingers carries about 8% more than the W=4 nf=1 unit at the same gate voltage. The blocks here use finger widths and totals that match their reference devices.
 
 The `res_xhigh_po` model carries its body resistance as a voltage-dependent expression, and ngspice then ignores its temperature coefficient. The blocks use `res_high_po`, whose temperature coefficient is applied.
