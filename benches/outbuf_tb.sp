@@ -136,7 +136,9 @@ foreach index 1 2 3
     let duty = total(above*whole)/total(whole)*100
 
     * delay from the ring crossing to the clk_out rise, modulo the period
-    let phase_in = total(in_rise*whole*(tin - per*floor((tin - tfirst)/per)))/total(in_rise*whole)
+    * Fold the crossings onto the first one from half a period either side, so
+    * the last crossing of the window doesn't wrap to the far end.
+    let phase_in = total(in_rise*whole*(tin - per*floor((tin - tfirst + per/2)/per)))/total(in_rise*whole)
     let rel = tout - phase_in - per*floor((tout - phase_in)/per)
     let delay_ps = total(out_rise*whole*rel)/total(out_rise*whole)*1e12
 

@@ -16,7 +16,7 @@ The restored clock `ring` drives three things: the `clk_div` inverter (never gat
 | `clk_div` | out | ungated clock for `div8` |
 | `vdd`, `vss` | supply | tile supply |
 
-From a rising edge of `clk_en` the first whole `clk_out` pulse starts 2.1 to 3.5 ring cycles later, depending on the phase of `clk_en` and including the path delay. After a falling edge, the last `clk_out` pulse ends within 2.9 ring cycles.
+From a rising edge of `clk_en` the first whole `clk_out` pulse starts 2.4 to 3.3 ring cycles later, depending on the phase of `clk_en` and including the path delay. After a falling edge, the last `clk_out` pulse ends within 2.7 ring cycles (`benches/outbuf_tb.sp`, three corners, schematic).
 
 ## div8
 
@@ -33,34 +33,57 @@ From reset the state (j3 j2 j1 j0) runs 0000, 0001, 0011, 0111, 1111, 1110, 1100
 
 ## Testbenches
 
-Run a testbench with `bash benches/run_deck.sh benches/outbuf_tb.sp tt` (or `div8_tb.sp`, and `ss_hot` or `ff_cold` for the corner). The outbuf testbench drives the block from two complementary pulse sources with quarter-period edges through 2 kOhm each. It loads `clk_out` with a `clkbuf_16` and 100 fF and `clk_div` with a `div8`. It first runs the clock free at each combination of 0 or 0.2 V low and 0.9 V or the supply high, then toggles `clk_en` through a kit buffer 16 times, stepping its phase by 3/16 of a ring period each time. A runt is a pulse narrower than 40% of the period at half supply, or a pulse that crosses 20%, 50% and 80% of the supply a different number of times. Edges while disabled are counted from 5 ring cycles after each falling `clk_en` to the next rising one.
+Run a testbench with `bash benches/run_deck.sh benches/outbuf_tb.sp CORNER` (or `div8_tb.sp`). Both drive the clock path from its real neighbours: the bias chain (`bias_cgm`, `bias_adp` and `bias_sel` in adaptive mode) runs the ring core, whose outputs reach `outbuf` through the analog top's wire estimates. `clk_out` drives one `clkbuf_16` input and 100 fF, and `clk_div` drives `div8` through 5 fF. Every code bit, `en`, `rst_n` and `clk_en` comes from a kit buffer.
 
-The div8 testbench clocks the divider from a pulse source through 1 kOhm and a `clkbuf_4`, releases `rst_n` through a `buf_1` 0.65 of a period before a clock edge, and samples the state 0.95 of a period after each edge for 44 cycles. A state is wrong when it differs from the sequence above, and any extra crossing of a state bit counts as a glitch. The highest working clock is the last point of a sweep from 1.0 to 4.0 GHz before its first failure.
+The outbuf testbench holds the top code (band 15, fine 63), then band 5, fine 34 (near 800 MHz) and then the bottom code (band 0, fine 0), with `clk_en` high, and measures each over 10 to 25 ring cycles from 5 ns after the code change. `clk_en` then toggles with a 16.3 ns period, four times at the top code and four times at the 800 MHz code. A runt is a `clk_out` pulse, high or low, shorter than 40% of the ring period at half supply. Edges while disabled are counted from 5 ring cycles after each falling `clk_en` to the next rising one. The divider ratio counts `clk_div` rising edges between the first and last `j3` edge of the window. Its state bits drive `inv_1` inputs.
+
+The div8 testbench starts the ring at the top code, releases `rst_n` at 140 ns and steps to band 5, fine 34 at 176 ns. Before every rising `clk_div` edge it compares the state with the Johnson successor of the state one period earlier, and it counts a glitch when a state bit changes twice within two clock periods. `j3` drives the clock pin of a `dfxtp_1` and an `inv_1` (the two counters), and `j2` to `j0` drive `dfxtp_1` data pins, each through 5 fF.
 
 ## Results
 
-Every figure is from the schematic in these testbenches. The outbuf figures are the worst over the four input swings.
+Every figure is from the schematic in these testbenches at the named corner.
 
-| Figure | tt | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|
-| `clk_out` duty cycle at 800 MHz (%) | 50.4 to 51.3 | 51.1 to 51.6 | 50.1 to 50.9 | 45 to 55 |
-| `clk_out` duty cycle at 1.4 GHz (%) | 50.9 to 51.8 | 52.3 to 52.7 | 50.3 to 51.3 | |
-| Delay, input crossing to `clk_out`, 800 MHz (ps) | 452 to 596 | 559 to 715 | 364 to 494 | |
-| Input capacitance, effective (fF) | 4.1 | 4.2 | 4.0 | 6 |
-| outbuf power at 800 MHz, `div8` clock pin included (mW) | 0.69 | 0.62 | 0.76 | 1.2 at tt |
-| Runt pulses, 300 MHz, 800 MHz, 1.4 GHz | 0 | 0 | 0 | 0 |
-| `clk_out` edges while `clk_en` is low | 0 | 0 | 0 | 0 |
-| div8 wrong states at 125 MHz, 250 MHz, 800 MHz and the corner's top | 0 | 0 | 0 | 0 |
-| div8 corner's top clock (MHz) | 1400 | 1100 | 1700 | |
-| div8 highest working clock (MHz) | 3200 | 2400 | at least 4000 | |
-| div8 power at 800 MHz (mW) | 0.054 | 0.051 | 0.057 | 0.6 at tt |
+The outbuf figures come from `benches/outbuf_tb.sp`.
 
-The effective input capacitance is the charge drawn through the source resistor over one rising half-period divided by the swing, so it includes the Miller charge. The div8 power leaves out the clock pin, which `outbuf` charges and which is counted in its figure. At 1.7 GHz at ff_cold the `clk_out` duty cycle is 50.3 to 51.4%.
+| Figure | tt (1.8 V, 27 C) | ss_hot (1.71 V, 125 C) | ff_cold (1.89 V, -40 C) |
+|---|---|---|---|
+| Ring frequency, top / 800 MHz / bottom code (MHz) | 1374 / 817 / 290 | 1090 / 655 / 238 | 1706 / 1003 / 353 |
+| Ring high level on `outp`, top / 800 / bottom (V) | 1.23 / 0.97 / 0.70 | 1.21 / 0.94 / 0.65 | 1.22 / 0.98 / 0.72 |
+| `clk_out` duty cycle, top / 800 / bottom (%) | 50.9 / 50.4 / 51.4 | 51.3 / 51.0 / 56.1 | 50.5 / 50.2 / 50.6 |
+| Delay, ring crossing to `clk_out`, top / 800 / bottom (ps) | 509 / 617 / 1262 | 622 / 765 / 815 | 414 / 495 / 922 |
+| Missing `clk_out` pulses, top / 800 / bottom | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| Divider ratio, top / 800 / bottom | 8.00 / 8.00 / 8.00 | 8.00 / 8.00 / 8.00 | 8.00 / 8.00 / 8.00 |
+| outbuf power, `div8` clock pin included, top / 800 / bottom (uW) | 1193 / 709 / 252 | 855 / 512 / 224 | 1628 / 962 / 342 |
+| Runt pulses while gating, top / 800 | 0 / 0 | 0 / 0 | 0 / 0 |
+| `clk_out` edges while `clk_en` is low, top / 800 | 0 / 0 | 0 / 0 | 0 / 0 |
+| Enable latency, least / most, top (ring cycles) | 2.45 / 3.05 | 2.47 / 2.95 | 2.39 / 3.31 |
+| Enable latency, least / most, 800 (ring cycles) | 2.37 / 3.04 | 2.36 / 3.10 | 2.52 / 3.11 |
+| Disable latency, most, top / 800 (ring cycles) | 2.68 / 2.56 | 2.37 / 2.51 | 2.08 / 2.63 |
+
+The div8 figures come from `benches/div8_tb.sp`.
+
+| Figure | tt (1.8 V, 27 C) | ss_hot (1.71 V, 125 C) | ff_cold (1.89 V, -40 C) |
+|---|---|---|---|
+| Clock, top / 800 MHz code (MHz) | 1381 / 818 | 1093 / 656 | 1717 / 1006 |
+| Clocks checked, top / 800 | 41 / 21 | 33 / 16 | 52 / 26 |
+| Wrong states, top / 800 | 0 / 0 | 0 / 0 | 0 / 0 |
+| Glitches, top / 800 | 0 / 0 | 0 / 0 | 0 / 0 |
+| div8 power, clock pin excluded, top / 800 (uW) | 91 / 56 | 68 / 41 | 121 / 70 |
+
+The delays at ss_hot and ff_cold come from the testbench before the fold of its ring crossings onto one period was corrected. At tt the corrected testbench gives the same delays to the picosecond. The effective input capacitance of `outbuf` (4.0 to 4.2 fF in the first testbench, with a 2 kOhm source) is not measured with the ring as the source.
+
+At the bottom code the ring swings only to 0.65 to 0.72 V, below the 0.9 V that the first buffer testbench assumed. The buffer still switches cleanly there, but at ss_hot the `clk_out` duty cycle is 56.1% at that code (238 MHz), outside 45 to 55%. The bottom code lies below the 400 MHz floor of the operating range, and `clk_en` is low while the band search tries it, so the tile never runs on it. The duty cycle near 400 MHz was not measured. The top code is the ring's maximum, so both blocks are covered up to it at every corner (R12). The highest clock at which `div8` works was not searched with the ring as the source.
+
+## Crossings
+
+`benches/crossings.sh` runs each testbench once at each crossing of the specification's ranges (schematic).
+
+CROSSINGS_TABLE
 
 ## Hazards and open points
 
 - Without `.option wnflag=1` the kit's `nfet_01v8` and `pfet_01v8` pick their model bin from the total width, and several multi-finger devices at L = 0.15 um then misbehave. An NMOS of 5.2 to 7 um at three to six fingers fails the parameter check at tt, one of 5 um at four fingers gives at ss_hot 1.04 times its tt current instead of about 0.7, and a PMOS of 4 um at four fingers gives 42 uA/um at tt instead of about 145. `benches/run_deck.sh` sets the option, and with it every device above behaves like its single-finger equivalent at the three corners. Any other header that simulates these blocks must set it too.
-- Metastability of the synchroniser is not characterised. The testbench steps the enable phase in sixteenths of a period and gives no failure rate.
-- A release of `rst_n` within about 20 ps before a clock edge delays the first count by one cycle, as seen at 1.4 GHz at tt. No partial level was seen on the state bits.
-- The path delay is long (up to 0.87 ns at ss_hot and 300 MHz) and depends on the ring swing. It does not enter the frequency loop, but its jitter has not been estimated.
+- Metastability of the synchroniser is not characterised. The testbench toggles `clk_en` eight times at each corner, at phases that the ring sets, and gives no failure rate.
+- A release of `rst_n` within about 20 ps before a clock edge delays the first count by one cycle, as seen at 1.4 GHz at tt with an ideal clock source. No partial level was seen on the state bits.
+- The path delay is long (up to 1.26 ns at tt at the bottom code) and depends on the ring swing. It does not enter the frequency loop, but its jitter has not been estimated.
 - The wire estimates are placeholders until the blocks are drawn.
