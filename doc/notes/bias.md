@@ -80,12 +80,35 @@ The fallback ring runs a little slower than the adaptive one at the same code at
 
 ## Crossings
 
-`benches/crossings.sh` runs the bench once at each crossing of the specification's ranges (schematic).
+`benches/crossings.sh` runs the bench once at each crossing of the specification's ranges (schematic). Each column is one run of `benches/bias_tb.sp` at that crossing, and the figures are named as the bench prints them.
 
-CROSSINGS_TABLE
+| Figure | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C | ss, 1.71 V, 125 C, R and C low | ff, 1.89 V, -40 C, R and C high |
+|---|---|---|---|---|
+| `fallback_freq_fourth_cycle_pct` | 0.94 | -1.14 | -1.51 | -0.81 |
+| `fallback_band_probe_4ns_pct` | -1.12 | -0.85 | -1.68 | -1.30 |
+| `fallback_freq_final_pct` | 5.99 | -0.95 | -1.69 | -0.33 |
+| `fallback_band_startup_ns` | 160 | 72.1 | 48.9 | 62.3 |
+| `fallback_ring_startup_ns` | 194 | 119 | 113 | 177 |
+| `adaptive_freq_fourth_cycle_pct` | -4.57 | -4.58 | -4.45 | -4.87 |
+| `adaptive_vband_settle_ns` | 1.53 | 4.93 | 7.61 | 5.54 |
+| `adaptive_band_startup_ns` | 15.5 | 16.9 | 16.8 | 14.8 |
+
+- At ss, -40 C and 1.71 V the constant-gm reference starts too slowly. Its band current is within 1% only 160 ns after `en`, and the fine current later still, so the rings are still speeding up when the step comes at 200 ns. The fallback step figures of that run mean nothing (the frequency ends 6% above its pre-step value). The start-up kick pulls `vpc` to ground, and once it ends `vpc` climbs back slowly through its weak diode while `xmp1` sits in triode. At that crossing `vpc` settles close to ground, because of the cold PMOS threshold and the 70 mV that the supply filter takes. Without the pull-down the core does not start, and a stronger `vnc` source or a smaller filter resistor did not bring the start-up under 100 ns.
+- At ss, 125 C with low resistors the constant-gm band current is 32.5 uA a unit, 63% above nominal, and the cascoded NMOS mirror into `vcg` runs short of headroom at 1.71 V. The band current then settles 2.0% low after the step, and the fourth cycle moves by 1.5%. That is inside the 2% limit but misses the 1% target.
+- The adaptive bias keeps a fourth-cycle drop of 4.5 to 4.9% at every crossing, but `vband` settles to 1% of its change only after 4.9 to 7.6 ns at three of them.
+
+The ring core's own check (`benches/ring_check_tb.sp`, fixed bias currents, schematic) at the same crossings:
+
+| Figure | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C | ss, 1.71 V, 125 C, R and C low | ff, 1.89 V, -40 C, R and C high |
+|---|---|---|---|---|
+| `f800` | 827 | 750 | 702 | 891 |
+| `supply_shift_pct` | -0.64 | -0.69 | -0.56 | -0.45 |
+| `f400` | 382 | 427 | 364 | 432 |
+| `out800_high` | 1.06 | 0.86 | 0.97 | 0.94 |
 
 ## Limits of this version
 
+- The constant-gm start-up misses 100 ns at ss, -40 C and 1.71 V, and the fallback step misses its 1% target at ss, 125 C with low resistors (see the crossings above).
 - The fine current falls by about 3% for 2 to 10 ns after the step and settles 1.7% low, in both modes. The fine path in `bias_sel` takes its current from one band unit at `vcg` through an NMOS mirror, and neither is cascoded. It is the largest part of the fallback ring's current change after the band's first 2 ns.
 - The fine path also sets the ring's start-up: `vfine` is charged by 4 uA into the gates of every fine source, so the ring current reaches 1% of its final value only 135 to 148 ns after `en`, although the band current is there in under 82 ns.
 - In adaptive mode the last 3 to 4% of the `vad` change arrives slowly, over 2 to 10 ns. At tt and ff_cold `vband` settles within 2 ns, at ss_hot in about 6 ns. A diode of twice the current did not shorten it. The fourth-cycle drop (about 4.6%) is unaffected.
