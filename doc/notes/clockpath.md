@@ -76,9 +76,36 @@ At the bottom code the ring swings only to 0.65 to 0.72 V, below the 0.9 V that 
 
 ## Crossings
 
-`benches/crossings.sh` runs each testbench once at each crossing of the specification's ranges (schematic).
+`benches/crossings.sh` runs each testbench once at each crossing of the specification's ranges (schematic). Each column is one run at that crossing, and the figures are named as the testbenches print them.
 
-CROSSINGS_TABLE
+The outbuf figures come from `benches/outbuf_tb.sp`.
+
+| Figure | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C | ss, 1.71 V, 125 C, R and C low | ff, 1.89 V, -40 C, R and C high |
+|---|---|---|---|---|
+| `ring_freq_mhz_top` | 1314 | 1199 | 1233 | 1435 |
+| `duty_pct_top` | 100 | 51.5 | 51.5 | 50.3 |
+| `duty_pct_800` | 100 | 51.8 | 51.0 | 50.2 |
+| `duty_pct_bottom` | 43.7 | 59.4 | 54.4 | 50.8 |
+| `missing_pulses_top` | 19 | 0 | 0 | 0 |
+| `runt_pulses_top` | 0 | 0 | 0 | 0 |
+| `edges_while_disabled_top` | 0 | 0 | 0 | 0 |
+| `runt_pulses_800` | 0 | 0 | 0 | 0 |
+| `edges_while_disabled_800` | 0 | 0 | 0 | 0 |
+| `div_ratio_top` | 0 | 8 | 8 | 8 |
+
+The div8 figures come from `benches/div8_tb.sp`. A missing figure is one that the testbench could not measure because it had no clock.
+
+| Figure | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C | ss, 1.71 V, 125 C, R and C low | ff, 1.89 V, -40 C, R and C high |
+|---|---|---|---|---|
+| `clock_mhz_top` | missing | 1200 | 1234 | 1452 |
+| `wrong_states_top` | missing | 0 | 0 | 0 |
+| `glitches_top` | missing | 0 | 0 | 0 |
+| `wrong_states_800` | missing | 0 | 0 | 0 |
+| `glitches_800` | missing | 0 | 0 | 0 |
+
+- At ss, -40 C and 1.71 V `outbuf` stops. `clk_out` stays high at the top code (1314 MHz there) and at band 5, fine 34 (733 MHz), and `clk_div` stops with it, so `div8` gets no clock and its testbench prints only its errors. Only the bottom code (244 MHz) gets through, with 43.7% duty cycle and 2.2 ns of delay. Cold and slow, the standard-threshold PMOS of the self-biased input stages get too little gate drive under their tails, and the stages slew far too slowly for the ring.
+- A trial with low-threshold PMOS in both input stages (`pfet_01v8_lvt`, L = 0.35 um, W = 1.5 um for the pairs and 3 um for the tails) runs at that crossing: 48.1% duty cycle and 674 ps of delay at 1296 MHz, 48.7% and 812 ps at 714 MHz (`benches/outbuf_tb.sp` cut to its first two windows, ss, 1.71 V, -40 C, schematic with the trial stages). It has not been run at the three corners, so the schematic still has the standard devices.
+- At the bottom code the duty cycle leaves 45 to 55% at ff, 1.71 V, 125 C (59.4%) and at ss, -40 C (43.7%), as at ss_hot. That code lies below the operating range.
 
 ## Hazards and open points
 
