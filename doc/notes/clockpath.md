@@ -104,7 +104,7 @@ The div8 figures come from `benches/div8_tb.sp`. A missing figure is one that th
 | `glitches_800` | missing | 0 | 0 | 0 |
 
 - At ss, -40 C and 1.71 V `outbuf` stops. `clk_out` stays high at the top code (1314 MHz there) and at band 5, fine 34 (733 MHz), and `clk_div` stops with it, so `div8` gets no clock and its testbench prints only its errors. Only the bottom code (244 MHz) gets through, with 43.7% duty cycle and 2.2 ns of delay. Cold and slow, the standard-threshold PMOS of the self-biased input stages get too little gate drive under their tails, and the stages slew far too slowly for the ring.
-- A trial with low-threshold PMOS in both input stages (`pfet_01v8_lvt`, L = 0.35 um, W = 1.5 um for the pairs and 3 um for the tails) runs at that crossing: 48.1% duty cycle and 674 ps of delay at 1296 MHz, 48.7% and 812 ps at 714 MHz (`benches/outbuf_tb.sp` cut to its first two windows, ss, 1.71 V, -40 C, schematic with the trial stages). It has not been run at the three corners, so the schematic still has the standard devices.
+- A trial with low-threshold PMOS in both input stages (`pfet_01v8_lvt`, L = 0.35 um, W = 1.5 um for the pairs and 3 um for the tails) runs at that crossing: 48.1% duty cycle and 674 ps of delay at 1296 MHz, 48.7% and 812 ps at 714 MHz (`benches/outbuf_tb.sp` cut to its first two windows, ss, 1.71 V, -40 C, schematic with the trial stages). The same cut testbench with the trial stages gives 50.3 to 53.2% duty cycle at the top and 800 MHz codes at tt, ss_hot and ff_cold. The larger input devices load the ring, so its top code runs 2.2 to 3.2% slower than with the standard stages (1338, 1066 and 1652 MHz). The full testbenches and the other crossings have not been run with the trial, so the schematic still has the standard devices.
 - At the bottom code the duty cycle leaves 45 to 55% at ff, 1.71 V, 125 C (59.4%) and at ss, -40 C (43.7%), as at ss_hot. That code lies below the operating range.
 
 ## Hazards and open points
