@@ -1,0 +1,189 @@
+#!/usr/bin/env python3
+# Model bench
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import deck
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL = ROOT / "build" / "model" / "valtic_model"
+
+SHAPE_BANDS = (3, 10)
+SUPPLY_BANDS = (0, 8, 15)
+SUPPLY_STEP = 0.09
+TAU_BAND = 10
+PERIODS = 2
+POINT_SETTLE_NS = 3.0
+SETTLE_NS = 25.0
+EN_EDGE_NS = 2.05
+EDGE_COUNT = 12
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def points(vdd):
+    """Band ends in both modes, fine bits alone in a few adaptive bands, supply points."""
+    listed = []
+    for mode in (1, 0):
+        for band in range(16):
+            listed.append((mode, band, 0, vdd))
+            if mode == 1 and band in SHAPE_BANDS:
+                listed += [(mode, band, 1 << bit, vdd) for bit in range(6)]
+            listed.append((mode, band, 63, vdd))
+        listed += [(mode, band, 32, round(vdd - SUPPLY_STEP, 3)) for band in SUPPLY_BANDS]
+    return listed
+
+
+def length_ns(point):
+    """Segment length for the periods, from a slow guess of the ring's frequency."""
+    _, band, fine, _ = point
+    guess_mhz = 0.65 * (277 + 62 * band + 2.5 * fine)
+    return (PERIODS + 0.6) * 1e3 / guess_mhz
+
+
+def edge_measures(name, start_ns, count, level):
+    lines = []
+    for index in range(1, count + 1):
+        lines += [f"meas tran {name}{index} when {deck.PROBE}={level:g} rise={index} td={start_ns:.3f}n",
+                  f"echo edge {name} {index} $&{name}{index}"]
+    return "\n".join(lines)
+
+
+def read_edges(log, name, count):
+    found = dict(re.findall(rf"^edge {name} (\d+) (\S+)\s*$", log, re.M))
+    edges = []
+    for index in range(1, count + 1):
+        try:
+            edges.append(float(found[str(index)]))
+        except (KeyError, ValueError):
+            raise BenchError(f"edge {index} of {name} was not measured")
+    return edges
+
+
+def fit_tau(run, name, edges, final_mhz):
+    path = Path(run) / f"edges_{name}.txt"
+    path.write_text("\n".join(f"{edge:.6e}" for edge in edges) + "\n")
+    result = subprocess.run([str(MODEL), "tau", "--edges", str(path), "--final-mhz", f"{final_mhz:.4f}"],
+                            capture_output=True, text=True)
+    match = re.search(r"tau_ns = (\S+)", result.stdout)
+    if result.returncode != 0 or not match:
+        raise BenchError(f"settling fit of {name}: {result.stderr.strip()}")
+    return float(match.group(1))
+
+
+def measure(run, vdd, header=None, netlist=None):
+    """Run the tuning points and the settling edges in one ngspice process."""
+    listed = points(vdd)
+    segments = deck.Segments(listed, length_ns, vdd, settle_ns=SETTLE_NS, point_settle_ns=POINT_SETTLE_NS,
+                             periods=PERIODS)
+    level = vdd / 2
+
+    # Edges after the bias starts, a code step and the change of mode
+    code_index = listed.index((1, TAU_BAND, 63, vdd))
+    mode_index = listed.index((0, 0, 0, vdd))
+    windows = {
+        "start": (0.0, EDGE_COUNT),
+        "code": (segments.starts[code_index], edges_in(segments, code_index, listed)),
+        "mode": (segments.starts[mode_index], edges_in(segments, mode_index, listed)),
+    }
+    extra = "\n".join(edge_measures(name, start, count, level) for name, (start, count) in windows.items())
+    body = deck.tuning_body().replace("* MEASURES", "* MEASURES\n" + extra)
+    path = deck.write_deck(run, "model_points", segments.fill(body), header=header, netlist=netlist)
+    print(f"measuring {len(listed)} tuning points in {segments.stop_ns:.0f} ns of transient")
+    log, cpu = deck.ngspice(run, path, "model_points.log")
+    table = deck.read_points(run, "model_points.log", segments)
+    print(f"ngspice took {cpu:.0f} CPU seconds")
+
+    # Settling constants
+    start = read_edges(log, "start", EDGE_COUNT)
+    code = read_edges(log, "code", windows["code"][1])
+    mode = read_edges(log, "mode", windows["mode"][1])
+    timing = {
+        "start-delay-ns": (start[0] * 1e9 - EN_EDGE_NS),
+        "bias-tau-ns": fit_tau(run, "start", start, table[listed[0]]),
+        "code-tau-ns": fit_tau(run, "code", code, table[listed[code_index]]),
+        "mode-tau-ns": fit_tau(run, "mode", mode, table[listed[mode_index]]),
+    }
+    print("settling: " + ", ".join(f"{key} {value:.3f}" for key, value in timing.items()))
+    return table, timing, cpu
+
+
+def edges_in(segments, index, listed):
+    """Edges that fit in a point's segment before the next code change."""
+    end = segments.starts[index + 1] if index + 1 < len(listed) else segments.stop_ns
+    span = end - segments.starts[index]
+    return max(5, min(EDGE_COUNT, int(span * 0.65 * (277 + 62 * listed[index][1]) * 1e-3) - 1))
+
+
+def model_options(timing):
+    # The bias starts and changes mode with the slower of the two fitted constants
+    bias = max(timing["bias-tau-ns"], timing["mode-tau-ns"])
+    return ["--code-tau-ns", f"{timing['code-tau-ns']:.4f}", "--bias-tau-ns", f"{bias:.4f}",
+            "--start-delay-ns", f"{max(0.0, timing['start-delay-ns']):.4f}"]
+
+
+def write_table(path, table, timing, command):
+    lines = [f"# Generated by {command}; do not edit",
+             "# timing " + " ".join(model_options(timing)),
+             "mode,band,fine,vdd,f_mhz"]
+    lines += [f"{mode},{band},{fine},{vdd:g},{mhz:.4f}" for (mode, band, fine, vdd), mhz in table.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main():
+    sys.stdout.reconfigure(line_buffering=True)
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--write-table", metavar="PATH")
+    args = parser.parse_args()
+    if not MODEL.is_file():
+        sys.exit(f"model bench failed: {MODEL.relative_to(ROOT)} is not built (run make)")
+    try:
+        if args.write_table:
+            generate(Path(args.write_table))
+        else:
+            bench()
+    except (deck.DeckError, BenchError) as error:
+        sys.exit(f"model bench failed: {error}")
+
+
+def generate(path):
+    corner = deck.corners()["tt"]
+    run = ROOT / "build" / "model" / "table_tt"
+    table, timing, _ = measure(run, corner["vdd"], header=deck.corner_header("tt"), netlist="ip")
+    write_table(path, table, timing, f"python3 benches/model.py --write-table {path} (corner tt, schematic)")
+    print(f"wrote {len(table)} points to {path}")
+
+
+def bench():
+    _, _, vdd = deck.signoff_corner()
+    run = Path(os.environ["SIGNOFF_DIR"])
+    print(f"model bench at corner {os.environ['SIGNOFF_CORNER']}, supply {vdd} V")
+    table, timing, cpu_spice = measure(run, vdd)
+    write_table(run / "model_table.csv", table, timing, "the model bench")
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    command = [str(MODEL), "scenarios", "--table", str(run / "model_table.csv"), "--vdd", f"{vdd}"]
+    command += model_options(timing)
+    print("running the model scenarios")
+    result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    sys.stdout.write(result.stdout)
+    if result.returncode != 0:
+        raise BenchError("model scenarios: " + result.stderr.strip())
+    cpu_model = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    for key, value in timing.items():
+        print(f"{key.replace('-', '_')} = {value:.3f}")
+    print(f"model_cpu_minutes = {cpu_model / 60:.2f}")
+    print(f"cpu_minutes = {(cpu_spice + cpu_model) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,298 @@
+// Event-driven model around the Verilated loop logic
+#include "simulator.hpp"
+
+#include "Vvaltic_ctrl.h"
+#include "Vvaltic_ctrl___024root.h"
+#include "verilated.h"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+namespace valtic {
+
+namespace {
+
+const unsigned johnson_codes[8] = {0x0, 0x1, 0x3, 0x7, 0xF, 0xE, 0xC, 0x8};
+
+}  // namespace
+
+struct Simulator::Logic {
+    VerilatedContext context;
+    std::unique_ptr<Vvaltic_ctrl> top;
+    bool applied = false;
+    bool en = false, mode = true;
+    int band = -1, fine = -1;
+
+    Logic() { top = std::make_unique<Vvaltic_ctrl>(&context, "valtic_ctrl"); }
+    auto& rise() { return top->rootp->valtic_ctrl__DOT__rise_gray; }
+    auto& fall() { return top->rootp->valtic_ctrl__DOT__fall_gray; }
+};
+
+Simulator::Simulator(const Tuning& tuning, const ModelSettings& settings, double vdd)
+    : tuning_(tuning), settings_(settings), supply_(vdd), ring_(tuning, settings.ring, supply_),
+      logic_(std::make_unique<Logic>())
+{
+    next_reference_ = settings_.reference_phase > 0 ? settings_.reference_phase : settings_.reference_period;
+    auto& top = *logic_->top;
+    top.clk_ref = 0;
+    top.rst_n = 0;
+    top.j = 0;
+    top.reg_addr = 0;
+    top.reg_wdata = 0;
+    top.reg_we = 0;
+    evaluate();
+}
+
+Simulator::~Simulator()
+{
+    logic_->top->final();
+}
+
+void Simulator::evaluate()
+{
+    logic_->top->eval();
+}
+
+// Pass the logic's codes to the ring
+void Simulator::apply_outputs()
+{
+    auto& top = *logic_->top;
+    bool en = top.en, mode = top.mode;
+    int band = top.band, fine = top.fine;
+    if (holding_) {
+        en = true;
+        mode = hold_mode_;
+        band = hold_band_;
+        fine = hold_fine_;
+    }
+    auto& logic = *logic_;
+    if (logic.applied && en == logic.en && mode == logic.mode && band == logic.band && fine == logic.fine)
+        return;
+    logic.applied = true;
+    logic.en = en;
+    logic.mode = mode;
+    logic.band = band;
+    logic.fine = fine;
+    ring_.set_inputs(now_, en, mode, band, fine);
+}
+
+void Simulator::set_reset(bool asserted)
+{
+    reset_ = asserted;
+    auto& top = *logic_->top;
+    top.rst_n = !asserted;
+    if (asserted) {
+        johnson_ = 0;
+        top.j = 0;
+        counter_events_.clear();
+    } else {
+        johnson_origin_ = std::floor(ring_.phase_at(now_));
+    }
+    evaluate();
+    apply_outputs();
+}
+
+void Simulator::write(int address, int data)
+{
+    if (pending_address_ >= 0)
+        throw std::logic_error("one register write a reference cycle");
+    pending_address_ = address;
+    pending_data_ = data;
+}
+
+int Simulator::read(int address)
+{
+    auto& top = *logic_->top;
+    const auto saved = top.reg_addr;
+    top.reg_addr = address;
+    evaluate();
+    const int data = top.reg_rdata;
+    top.reg_addr = saved;
+    evaluate();
+    return data;
+}
+
+void Simulator::hold_ring(int mode, int band, int fine)
+{
+    holding_ = true;
+    hold_mode_ = mode;
+    hold_band_ = band;
+    hold_fine_ = fine;
+    ring_.preset(now_, mode, band, fine);
+    logic_->applied = true;
+    logic_->en = true;
+    logic_->mode = mode;
+    logic_->band = band;
+    logic_->fine = fine;
+}
+
+void Simulator::set_johnson_phase(double phase)
+{
+    ring_.set_phase(now_, phase);
+    next_ring_edge_ = std::floor(phase) + 1;
+}
+
+void Simulator::stop_ring()
+{
+    ring_.stop(now_);
+}
+
+double Simulator::ring_frequency()
+{
+    return ring_.frequency_at(now_);
+}
+
+double Simulator::ring_phase()
+{
+    return ring_.phase_at(now_);
+}
+
+void Simulator::reset_clock_figures()
+{
+    gated_pulses_ = 0;
+    clk_out_excess_pct_ = 0;
+}
+
+std::vector<double> Simulator::reference_times(std::size_t first) const
+{
+    std::vector<double> times;
+    for (std::size_t k = first; k < edges_.size(); ++k)
+        times.push_back(edges_[k].time);
+    return times;
+}
+
+void Simulator::run_edges(int count)
+{
+    const std::size_t goal = edges_.size() + count;
+    while (edges_.size() < goal)
+        run_until(next_reference_);
+}
+
+void Simulator::run_until(double t_end)
+{
+    for (;;) {
+        double t_counter = Ring::never;
+        for (const auto& event : counter_events_)
+            t_counter = std::min(t_counter, event.time);
+        const double horizon = std::min({t_end, next_reference_, t_counter});
+        const double t_ring = ring_.time_of_phase(next_ring_edge_, horizon);
+
+        if (t_ring < next_reference_ && t_ring < t_counter && t_ring <= t_end) {
+            ring_edge(t_ring);
+        } else if (t_counter <= next_reference_ && t_counter <= t_end) {
+            auto first = std::min_element(counter_events_.begin(), counter_events_.end(),
+                                          [](auto& a, auto& b) { return a.time < b.time; });
+            const CounterEvent event = *first;
+            counter_events_.erase(first);
+            counter_event(event);
+        } else if (next_reference_ <= t_end) {
+            reference_edge(!reference_high_);
+        } else {
+            now_ = t_end;
+            return;
+        }
+    }
+}
+
+// Advance the Johnson state by one ring cycle and delay the counters' outputs
+void Simulator::ring_edge(double t)
+{
+    now_ = t;
+    oscillator_edges_.push_back(t);
+    const double level = next_ring_edge_;
+    next_ring_edge_ += 1;
+
+    auto& logic = *logic_;
+    auto& top = *logic.top;
+    if (!reset_) {
+        const long index = long(std::floor(level - johnson_origin_ + 0.5));
+        johnson_ = int(((index % 8) + 8) % 8);
+        const auto rise_before = logic.rise();
+        const auto fall_before = logic.fall();
+        top.j = johnson_codes[johnson_];
+        evaluate();
+        if (settings_.counter_delay > 0) {
+            if (logic.rise() != rise_before) {
+                counter_events_.push_back({t + settings_.counter_delay, true, logic.rise()});
+                logic.rise() = rise_before;
+            }
+            if (logic.fall() != fall_before) {
+                counter_events_.push_back({t + settings_.counter_delay, false, logic.fall()});
+                logic.fall() = fall_before;
+            }
+            evaluate();
+        }
+    }
+
+    // Clock gate, enable retimed by two ring flops
+    const bool clk_en = top.clk_en;
+    const bool pulse = sync_second_;
+    sync_second_ = sync_first_;
+    sync_first_ = clk_en;
+    cycles_since_disable_ = clk_en ? 0 : cycles_since_disable_ + 1;
+    if (pulse && !clk_en && cycles_since_disable_ > 5)
+        ++gated_pulses_;
+    if (!pulse)
+        gate_open_cycle_ = false;
+}
+
+void Simulator::counter_event(const CounterEvent& event)
+{
+    now_ = event.time;
+    if (reset_)
+        return;
+    (event.rising ? logic_->rise() : logic_->fall()) = event.value;
+    evaluate();
+}
+
+void Simulator::reference_edge(bool rising)
+{
+    now_ = next_reference_;
+    next_reference_ += 0.5 * settings_.reference_period;
+    reference_high_ = rising;
+    auto& top = *logic_->top;
+
+    if (!rising) {
+        top.clk_ref = 0;
+        evaluate();
+        return;
+    }
+
+    if (pending_address_ >= 0) {
+        top.reg_addr = pending_address_;
+        top.reg_wdata = pending_data_;
+        top.reg_we = 1;
+        pending_address_ = -1;
+    }
+    evaluate();
+    const bool load = top.rootp->valtic_ctrl__DOT__load;
+    top.clk_ref = 1;
+    evaluate();
+    top.reg_we = 0;
+    top.reg_addr = 0;
+    top.reg_wdata = 0;
+    evaluate();
+
+    if (holding_ && load)
+        holding_ = false;
+    apply_outputs();
+
+    EdgeRecord record{now_, ring_.phase_at(now_), int(top.band), int(top.fine),
+                      int(top.rootp->valtic_ctrl__DOT__ratio), bool(top.mode), bool(top.en),
+                      bool(top.clk_en), bool(top.lock), bool(top.lol), bool(top.cal_fail), load};
+
+    // Tile clock against the higher target of the cycle's two edges
+    if (!edges_.empty()) {
+        const auto& last = edges_.back();
+        if (gate_open_cycle_ && last.clk_en && record.clk_en && record.phase > last.phase) {
+            const double f = (record.phase - last.phase) / (record.time - last.time);
+            const double target = std::max(last.ratio, record.ratio) / settings_.reference_period;
+            clk_out_excess_pct_ = std::max(clk_out_excess_pct_, 100 * (f / target - 1));
+        }
+    }
+    gate_open_cycle_ = true;
+    edges_.push_back(record);
+}
+
+}  // namespace valtic

@@ -1,0 +1,57 @@
+// Tuning table of the ring
+#pragma once
+
+#include <array>
+#include <istream>
+#include <map>
+#include <string>
+#include <tuple>
+#include <vector>
+
+namespace valtic {
+
+// A measured point: mode (1 adaptive), band, fine, supply in volts, MHz
+struct TuningPoint {
+    int mode;
+    int band;
+    int fine;
+    double vdd;
+    double mhz;
+};
+
+// Read a table with the header "mode,band,fine,vdd,f_mhz". Lines starting
+// with '#' ahead of the header are skipped. Every fault throws
+// std::runtime_error naming the source and line.
+std::vector<TuningPoint> read_tuning(const std::string& path);
+std::vector<TuningPoint> read_tuning(std::istream& in, const std::string& source);
+
+// Static frequency of the ring from the measured points.
+// f = f(b, 0) + (f(b, 63) - f(b, 0)) * S(fine), where S sums the weights of
+// the bits that are set. The weights come from points with one fine bit alone
+// in a few bands, interpolated in band, and are scaled to sum to one.
+// The supply enters as a relative slope per volt, from points away from the
+// nominal supply, interpolated in band.
+class Tuning {
+public:
+    explicit Tuning(const std::vector<TuningPoint>& points, double scale = 1.0);
+
+    double frequency(int mode, int band, int fine, double vdd) const;  // Hz
+    double nominal_vdd() const { return nominal_; }
+    double weight(int mode, int band, int bit) const;
+    double supply_slope(int mode, int band) const;  // per volt
+    bool measured_shape(int mode) const { return !shape_bands_[mode].empty(); }
+    bool measured_supply(int mode) const { return !slopes_[mode].empty(); }
+
+private:
+    double nominal_;
+    double scale_;
+    std::array<std::array<std::array<double, 2>, 16>, 2> ends_{};
+    std::array<std::map<int, std::array<double, 6>>, 2> shape_bands_;
+    std::array<std::map<int, double>, 2> slopes_;
+    std::array<std::array<std::array<double, 6>, 16>, 2> weights_{};
+    std::array<std::array<double, 16>, 2> slope_by_band_{};
+
+    double nominal_frequency(int mode, int band, int fine) const;
+};
+
+}  // namespace valtic

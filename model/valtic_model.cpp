@@ -1,0 +1,329 @@
+// VALTIC event-driven model
+#include "measure.hpp"
+#include "scenarios.hpp"
+#include "settle.hpp"
+#include "simulator.hpp"
+#include "tuning.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+using namespace valtic;
+
+namespace {
+
+const char* usage =
+    "usage: valtic_model step --table FILE --mode M --ratio N --band B --fine F --start-phase X\n"
+    "                         --cycles K --fk OUT.csv [timing options] [--vdd V]\n"
+    "       valtic_model scenarios --table FILE [timing options] [--vdd V] [--ratios 16-32]\n"
+    "                         [--modes 0,1] [--long-cycles 1000] [--away-mv 90]\n"
+    "       valtic_model trace --table FILE --mode M --ratio N --cycles K [timing options]\n"
+    "       valtic_model tau --edges FILE --final-mhz F\n"
+    "timing options: --code-tau-ns T --bias-tau-ns T --start-delay-ns T --counter-delay-ns T\n";
+
+using Options = std::map<std::string, std::string>;
+
+Options parse(int argc, char** argv)
+{
+    Options options;
+    for (int i = 2; i < argc; i += 2) {
+        const std::string key = argv[i];
+        if (key.rfind("--", 0) != 0 || i + 1 >= argc)
+            throw std::invalid_argument("bad argument " + key);
+        options[key.substr(2)] = argv[i + 1];
+    }
+    return options;
+}
+
+std::string need(const Options& options, const std::string& key)
+{
+    auto found = options.find(key);
+    if (found == options.end())
+        throw std::invalid_argument("missing --" + key);
+    return found->second;
+}
+
+double number(const std::string& text, const std::string& key)
+{
+    std::size_t used = 0;
+    double value = 0;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used != text.size() || !std::isfinite(value))
+        throw std::invalid_argument("--" + key + " is not a number: " + text);
+    return value;
+}
+
+double number(const Options& options, const std::string& key, double fallback)
+{
+    auto found = options.find(key);
+    return found == options.end() ? fallback : number(found->second, key);
+}
+
+int integer(const Options& options, const std::string& key)
+{
+    const double value = number(need(options, key), key);
+    if (value != std::floor(value))
+        throw std::invalid_argument("--" + key + " is not a whole number");
+    return int(value);
+}
+
+ModelSettings settings_from(const Options& options)
+{
+    ModelSettings settings;
+    settings.ring.code_tau = number(options, "code-tau-ns", settings.ring.code_tau * 1e9) * 1e-9;
+    settings.ring.bias_tau = number(options, "bias-tau-ns", settings.ring.bias_tau * 1e9) * 1e-9;
+    settings.ring.start_delay = number(options, "start-delay-ns", settings.ring.start_delay * 1e9) * 1e-9;
+    settings.counter_delay = number(options, "counter-delay-ns", settings.counter_delay * 1e9) * 1e-9;
+    if (settings.ring.code_tau <= 0 || settings.ring.bias_tau <= 0 || settings.ring.start_delay < 0 ||
+        settings.counter_delay < 0)
+        throw std::invalid_argument("timing options must be positive");
+    return settings;
+}
+
+std::vector<int> list(const std::string& text)
+{
+    std::vector<int> values;
+    const auto dash = text.find('-');
+    if (dash != std::string::npos) {
+        const int low = std::stoi(text.substr(0, dash)), high = std::stoi(text.substr(dash + 1));
+        for (int value = low; value <= high; ++value)
+            values.push_back(value);
+        return values;
+    }
+    std::istringstream in(text);
+    for (std::string part; std::getline(in, part, ',');)
+        values.push_back(std::stoi(part));
+    return values;
+}
+
+// Run the register sequence of the co-simulation wrapper up to the code load
+std::size_t run_to_load(Simulator& sim, double release, int mode, int ratio, int band, int fine)
+{
+    sim.set_reset(true);
+    sim.run_until(release);
+    sim.set_reset(false);
+    sim.run_edges(3);
+    sim.write(address_code + mode, code_word(band, fine));
+    sim.run_edges(1);
+    sim.write(address_level, ratio);
+    sim.run_edges(1);
+    sim.write(address_ctrl, ctrl_word(true, mode, 0));
+    for (int k = 0; k < 40; ++k) {
+        sim.run_edges(1);
+        if (sim.edges().back().load)
+            return sim.edges().size() - 1;
+    }
+    throw std::runtime_error("the logic never loaded the code");
+}
+
+int step(const Options& options)
+{
+    const Tuning tuning(read_tuning(need(options, "table")));
+    ModelSettings settings = settings_from(options);
+    const double vdd = number(options, "vdd", tuning.nominal_vdd());
+    const int mode = integer(options, "mode"), ratio = integer(options, "ratio");
+    const int band = integer(options, "band"), fine = integer(options, "fine");
+    const int cycles = integer(options, "cycles");
+    const double start_phase = number(need(options, "start-phase"), "start-phase");
+    const std::string out = need(options, "fk");
+    if (mode < 0 || mode > 1 || band < 0 || band > 15 || fine < 0 || fine > 63 || ratio < 16 || ratio > 32 ||
+        cycles < 1 || !(start_phase >= 0 && start_phase < 8))
+        throw std::invalid_argument("step arguments out of range");
+
+    const double period = settings.reference_period;
+    settings.reference_phase = period;
+
+    // Find the load edge with any ring phase
+    std::size_t load_edge;
+    {
+        Simulator dry(tuning, settings, vdd);
+        dry.hold_ring(mode, band, fine);
+        load_edge = run_to_load(dry, 0.5 * period, mode, ratio, band, fine);
+    }
+    const double t_load = period * (load_edge + 1);
+
+    // Release reset just past Johnson state 0000, so that the first j[3] edge rises
+    const double f0 = tuning.frequency(mode, band, fine, vdd);
+    auto johnson_phase = [&](double t) { return start_phase + f0 * (t - t_load); };
+    const double earliest = 0.1 * period;
+    const double wrap = std::fmod(std::fmod(0.5 - johnson_phase(earliest), 8.0) + 8.0, 8.0);
+    const double release = earliest + wrap / f0;
+    if (release > 0.9 * period)
+        throw std::runtime_error("the ring is too slow to place its phase before the first edge");
+
+    Simulator sim(tuning, settings, vdd);
+    sim.hold_ring(mode, band, fine);
+    const double offset = 8 * std::ceil(-johnson_phase(0) / 8 + 1);
+    sim.set_johnson_phase(johnson_phase(0) + offset);
+    if (run_to_load(sim, release, mode, ratio, band, fine) != load_edge)
+        throw std::runtime_error("the load moved between the two runs");
+
+    sim.run_edges(cycles);
+    const Trace fk = trace(sim, load_edge);
+    if (fk.frequency.size() < std::size_t(cycles))
+        throw std::runtime_error("fewer cycles than asked for");
+    std::ofstream csv(out);
+    if (!csv)
+        throw std::runtime_error("cannot write " + out);
+    csv << "k,t_start_ns,f_mhz\n";
+    char line[96];
+    for (int k = 0; k < cycles; ++k) {
+        std::snprintf(line, sizeof line, "%d,%.6f,%.6f\n", k, (fk.start[k] - t_load) * 1e9,
+                      fk.frequency[k] * 1e-6);
+        csv << line;
+    }
+    if (!csv)
+        throw std::runtime_error("cannot write " + out);
+    std::cout << "model step response of " << cycles << " reference cycles written to " << out << std::endl;
+    return 0;
+}
+
+void figure(const std::string& name, double value, int digits)
+{
+    std::printf("%s = %.*f\n", name.c_str(), digits, value);
+    std::fflush(stdout);
+}
+
+int scenarios(const Options& options)
+{
+    const Tuning tuning(read_tuning(need(options, "table")));
+    const ModelSettings settings = settings_from(options);
+    const double vdd = number(options, "vdd", tuning.nominal_vdd());
+    const auto ratios = list(options.count("ratios") ? options.at("ratios") : "16-32");
+    const auto modes = list(options.count("modes") ? options.at("modes") : "0,1");
+    const int long_cycles = int(number(options, "long-cycles", 1000));
+    const double away = number(options, "away-mv", 90) * 1e-3;
+    const Conditions conditions{tuning, settings, vdd};
+    const int cold_cycles = 300;
+    const int relock_cycles = 250;
+    const double cold_run_us = cold_cycles * settings.reference_period * 1e6;
+    const double relock_run_us = relock_cycles * settings.reference_period * 1e6;
+
+    for (int mode : modes)
+        if (!tuning.measured_shape(mode))
+            std::cout << "note: no fine bit shape measured in mode " << mode << ", weights taken from elsewhere\n";
+
+    double worst_long = 0, worst_cold = 0, worst_excess = 0;
+    int gated = 0, unlocked = 0;
+    for (int mode : modes)
+        for (int ratio : ratios) {
+            const ColdStart run = cold_start(conditions, mode, ratio, cold_cycles, long_cycles);
+            const double cold_us = run.coldstart_s == unsettled ? cold_run_us : run.coldstart_s * 1e6;
+            std::printf("mode %d N %d: cold start %.3f us%s, long-term error %+.4f %%%s\n", mode, ratio, cold_us,
+                        run.coldstart_s == unsettled ? " (never settled, run length given)" : "",
+                        run.longterm_pct, run.locked_window ? "" : ", lock lost in the window");
+            std::fflush(stdout);
+            worst_cold = std::max(worst_cold, cold_us);
+            worst_long = std::max(worst_long, std::abs(run.longterm_pct));
+            worst_excess = std::max(worst_excess, run.clk_excess_pct);
+            gated += run.gated_pulses;
+            unlocked += !run.locked_window;
+        }
+
+    std::map<int, double> worst_relock;
+    const std::vector<int> levels{16, 20, 24, 28, 32};
+    for (int mode : modes) {
+        const Relock run = relock(conditions, mode, levels, vdd, relock_cycles);
+        const double us = run.worst_s == unsettled ? relock_run_us : run.worst_s * 1e6;
+        std::printf("mode %d: worst relock %.3f us, N %d to %d, over %zu level changes\n", mode, us, run.from,
+                    run.to, run.times.size());
+        worst_relock[mode] = us;
+        worst_excess = std::max(worst_excess, run.clk_excess_pct);
+        gated += run.gated_pulses;
+    }
+
+    double away_us = -1;
+    if (away > 0) {
+        const Relock run = relock(conditions, 1, levels, vdd - away, relock_cycles);
+        away_us = run.worst_s == unsettled ? relock_run_us : run.worst_s * 1e6;
+        std::printf("adaptive relock from codes stored %.0f mV low: worst %.3f us, N %d to %d\n", away * 1e3,
+                    away_us, run.from, run.to);
+        worst_excess = std::max(worst_excess, run.clk_excess_pct);
+        gated += run.gated_pulses;
+    }
+
+    figure("longterm_err_pct", worst_long, 4);
+    figure("coldstart_us", worst_cold, 3);
+    if (worst_relock.count(1))
+        figure("relock_adaptive_us", worst_relock[1], 3);
+    if (worst_relock.count(0))
+        figure("relock_fallback_us", worst_relock[0], 3);
+    if (away_us >= 0)
+        figure("relock_supply_away_us", away_us, 3);
+    figure("clk_en_excess_pct", worst_excess, 3);
+    figure("clk_out_gated_edges", gated, 0);
+    figure("longterm_unlocked_runs", unlocked, 0);
+    return 0;
+}
+
+// Print the edges of one cold start
+int cold_trace(const Options& options)
+{
+    const Tuning tuning(read_tuning(need(options, "table")), number(options, "scale", 1.0));
+    const ModelSettings settings = settings_from(options);
+    Simulator sim(tuning, settings, number(options, "vdd", tuning.nominal_vdd()));
+    start_logic(sim, integer(options, "mode"), {integer(options, "ratio")}, 0);
+    sim.run_edges(integer(options, "cycles"));
+    const Trace fk = trace(sim, 0);
+    std::printf("k,t_us,band,fine,lock,lol,cal_fail,clk_en,f_mhz\n");
+    for (std::size_t k = 0; k < fk.frequency.size(); ++k) {
+        const auto& edge = sim.edges()[k];
+        std::printf("%zu,%.3f,%d,%d,%d,%d,%d,%d,%.3f\n", k, edge.time * 1e6, edge.band, edge.fine, edge.lock,
+                    edge.lol, edge.cal_fail, edge.clk_en, fk.frequency[k] * 1e-6);
+    }
+    return 0;
+}
+
+int tau(const Options& options)
+{
+    std::ifstream in(need(options, "edges"));
+    if (!in)
+        throw std::runtime_error("cannot read " + need(options, "edges"));
+    std::vector<double> edges;
+    for (std::string line; std::getline(in, line);) {
+        if (line.empty() || line[0] == '#')
+            continue;
+        edges.push_back(number(line, "edges"));
+    }
+    const double value = settling_tau(edges, number(need(options, "final-mhz"), "final-mhz") * 1e6);
+    std::printf("tau_ns = %.4f\n", value * 1e9);
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc < 2) {
+        std::cerr << usage;
+        return 2;
+    }
+    const std::string command = argv[1];
+    try {
+        const Options options = parse(argc, argv);
+        if (command == "step")
+            return step(options);
+        if (command == "scenarios")
+            return scenarios(options);
+        if (command == "trace")
+            return cold_trace(options);
+        if (command == "tau")
+            return tau(options);
+        std::cerr << usage;
+        return 2;
+    } catch (const std::exception& error) {
+        std::cerr << "valtic_model " << command << ": " << error.what() << "\n";
+        return 1;
+    }
+}

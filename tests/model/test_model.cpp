@@ -1,0 +1,292 @@
+// Model tests
+#include "measure.hpp"
+#include "ring.hpp"
+#include "settle.hpp"
+#include "tuning.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace fs = std::filesystem;
+using namespace valtic;
+
+namespace {
+
+int passed = 0;
+int failed = 0;
+
+void check(bool ok, const std::string& name, const std::string& detail = "")
+{
+    ++(ok ? passed : failed);
+    std::cout << (ok ? "pass  " : "FAIL  ") << name << (ok || detail.empty() ? "" : ": " + detail) << "\n";
+}
+
+void check_near(double value, double expected, double relative, const std::string& name)
+{
+    std::ostringstream detail;
+    detail.precision(10);
+    detail << "got " << value << ", expected " << expected;
+    check(std::abs(value - expected) <= relative * std::abs(expected), name, detail.str());
+}
+
+void check_throws(const std::function<void()>& action, const std::string& name)
+{
+    try {
+        action();
+        check(false, name, "no error raised");
+    } catch (const std::exception&) {
+        check(true, name);
+    }
+}
+
+// Synthetic table: bands 1.13 apart, fine span 0.45 of the band, binary bits
+std::string synthetic_table(bool swap_top_bits)
+{
+    std::ostringstream out;
+    out.precision(12);
+    out << "# synthetic\nmode,band,fine,vdd,f_mhz\n";
+    for (int mode = 0; mode < 2; ++mode)
+        for (int band = 0; band < 16; ++band) {
+            const double base = 280 * std::pow(1.13, band);
+            for (int fine : {0, 1, 2, 4, 8, 16, 32, 63}) {
+                int weight = fine;
+                if (swap_top_bits && (fine == 16 || fine == 32))
+                    weight = 48 - fine;
+                out << mode << "," << band << "," << fine << ",1.8," << base * (1 + 0.45 * weight / 63) << "\n";
+            }
+            const double slope = mode ? 0.6 : 0.05;
+            out << mode << "," << band << ",32,1.71," << base * (1 + 0.45 * 32 / 63) * (1 - 0.09 * slope) << "\n";
+        }
+    return out.str();
+}
+
+Tuning tuning_from(const std::string& text)
+{
+    std::istringstream in(text);
+    return Tuning(read_tuning(in, "synthetic"));
+}
+
+// Settling time and the index it rests on
+void test_settling()
+{
+    std::vector<double> start, rising, falling;
+    for (int k = 0; k < 60; ++k) {
+        start.push_back(k * 40e-9);
+        rising.push_back(800e6 * (1 - 0.1 * std::exp(-k / 5.0)));
+        falling.push_back(800e6 * (1 + 0.1 * std::exp(-k / 5.0)));
+    }
+
+    // 0.1 exp(-k/5) <= 0.005 from k = 15
+    check_near(settling_time(rising, start, 0, 800e6, 0.005), 600e-9, 1e-9, "settling from below, 0.5%");
+    check_near(settling_time(falling, start, 0, 800e6, 0.005), 600e-9, 1e-9, "settling from above, 0.5%");
+    check_near(settling_time(rising, start, 0, 800e6, 0.01), 480e-9, 1e-9, "settling to 1% (k = 12)");
+    check_near(settling_time(rising, start, 200e-9, 800e6, 0.005), 400e-9, 1e-9, "settling from a later event");
+
+    // A late excursion moves the answer past it, in either direction
+    auto late = rising;
+    late[40] = 800e6 * 0.994;
+    check_near(settling_time(late, start, 0, 800e6, 0.005), 41 * 40e-9, 1e-9, "late excursion below");
+    late[40] = 800e6 * 1.006;
+    check_near(settling_time(late, start, 0, 800e6, 0.005), 41 * 40e-9, 1e-9, "late excursion above");
+
+    // The last cycle outside: never settled
+    late = rising;
+    late.back() = 820e6;
+    check(settling_time(late, start, 0, 800e6, 0.005) == unsettled, "last cycle outside gives unsettled");
+
+    std::vector<double> short_list{1.1, 0.9, 1.02, 1.0, 0.999};
+    check(settled_from(short_list, 1.0, 0.01) == 3, "settled_from picks the cycle after the last miss");
+}
+
+void test_settling_bad_input()
+{
+    const std::vector<double> start{0, 1, 2}, values{1, 1, 1};
+    check_throws([] { settled_from({}, 1, 0.01); }, "empty f(k) fails");
+    check_throws([] { settled_from({1.0, NAN, 1.0}, 1, 0.01); }, "NaN in f(k) fails");
+    check_throws([&] { settled_from(values, 0, 0.01); }, "zero target fails");
+    check_throws([&] { settling_time(values, {0, 1}, 0, 1, 0.01); }, "unequal lengths fail");
+    check_throws([&] { settling_time(values, start, 5, 1, 0.01); }, "no cycle after the event fails");
+}
+
+// Worst of a set, both orders
+void test_worst()
+{
+    const Extremes a = extremes({0.3, 1.2, 0.5});
+    const Extremes b = extremes({0.5, 1.2, 0.3});
+    const Extremes c = extremes({1.2, 0.5, 0.3});
+    check(a.max == 1.2 && a.max_index == 1 && b.max == 1.2 && c.max_index == 0, "worst relock in any order");
+    const Extremes d = extremes({-0.08, 0.05});
+    const Extremes e = extremes({0.05, -0.08});
+    check(d.worst == -0.08 && e.worst == -0.08 && e.worst_index == 1, "worst error keeps its sign, both orders");
+}
+
+// Phase integrator: exact f(k) at a steady code, first order after a step
+void test_ring()
+{
+    const Tuning tuning = tuning_from(synthetic_table(false));
+    Supply supply(1.8);
+    RingTiming timing;
+    timing.code_tau = 1.5e-9;
+    Ring ring(tuning, timing, supply);
+    ring.preset(0, 1, 5, 20);
+    const double f0 = tuning.frequency(1, 5, 20, 1.8);
+
+    std::vector<double> edges;
+    for (double level = 1; edges.size() < 400; level += 1)
+        edges.push_back(ring.time_of_phase(level, 1e-6));
+    std::vector<double> reference;
+    for (int k = 0; k < 10; ++k)
+        reference.push_back(5e-9 + k * 40e-9);
+    const auto fk = cycle_frequencies(edges, reference);
+    check_near(fk.front(), f0, 1e-9, "f(k) of a steady ring, first cycle");
+    check_near(fk.back(), f0, 1e-9, "f(k) of a steady ring, last cycle");
+
+    // Step the code and follow the exponential
+    ring.set_inputs(100e-9, true, 1, 5, 40);
+    const double f1 = tuning.frequency(1, 5, 40, 1.8);
+    const double t = 100e-9 + 3e-9;
+    check_near(ring.frequency_at(t), f1 + (f0 - f1) * std::exp(-2.0), 1e-9, "frequency two time constants on");
+    const double expected = f0 * 100e-9 + f1 * 3e-9 + (f0 - f1) * 1.5e-9 * (1 - std::exp(-2.0));
+    check_near(ring.phase_at(t), expected, 1e-9, "phase two time constants on");
+
+    // Fit the time constant back from the ring's edges
+    Ring fresh(tuning, timing, supply);
+    fresh.preset(0, 1, 5, 40);
+    fresh.set_inputs(10e-9, true, 1, 5, 10);
+    std::vector<double> falling;
+    for (double level = std::ceil(fresh.phase_at(10e-9)); falling.size() < 12; level += 1)
+        falling.push_back(fresh.time_of_phase(level, 1e-6));
+    check_near(settling_tau(falling, tuning.frequency(1, 5, 10, 1.8)), 1.5e-9, 0.05, "time constant of a falling step");
+    Ring upward(tuning, timing, supply);
+    upward.preset(0, 1, 5, 10);
+    upward.set_inputs(10e-9, true, 1, 5, 50);
+    std::vector<double> rising;
+    for (double level = std::ceil(upward.phase_at(10e-9)); rising.size() < 12; level += 1)
+        rising.push_back(upward.time_of_phase(level, 1e-6));
+    check_near(settling_tau(rising, tuning.frequency(1, 5, 50, 1.8)), 1.5e-9, 0.05, "time constant of a rising step");
+    check_throws([&] { settling_tau(std::vector<double>(rising.begin(), rising.begin() + 3), 1e9); },
+                 "fit with three edges fails");
+    std::vector<double> steady;
+    for (int i = 0; i < 10; ++i)
+        steady.push_back(i * 1e-9);
+    check_throws([&] { settling_tau(steady, 1e9); }, "fit without a step fails");
+
+    // Stopped ring: no further edge
+    ring.stop(200e-9);
+    check(ring.time_of_phase(std::ceil(ring.phase_at(200e-9)) + 1, 1e-6) == Ring::never, "a stopped ring has no edge");
+}
+
+void test_tuning()
+{
+    const Tuning straight = tuning_from(synthetic_table(false));
+    const Tuning swapped = tuning_from(synthetic_table(true));
+    check_near(straight.frequency(0, 3, 63, 1.8), 280 * std::pow(1.13, 3) * 1.45e6, 1e-9, "band end is the measured point");
+    check(straight.frequency(1, 7, 32, 1.8) > straight.frequency(1, 7, 31, 1.8), "straight DAC is monotonic at 31 to 32");
+    check(swapped.frequency(1, 7, 32, 1.8) < swapped.frequency(1, 7, 31, 1.8), "swapped top bits show at 31 to 32");
+    check_near(straight.weight(1, 7, 5), 32.0 / 63, 1e-9, "weight of the top bit");
+    check_near(straight.supply_slope(1, 4), 0.6, 1e-6, "adaptive supply slope");
+    check_near(straight.frequency(1, 4, 32, 1.71) / straight.frequency(1, 4, 32, 1.8), 1 - 0.054, 1e-6,
+               "90 mV lower supply in adaptive mode");
+    check_near(straight.nominal_vdd(), 1.8, 1e-12, "nominal supply");
+}
+
+void test_tuning_bad_input()
+{
+    auto reads = [](const std::string& text) {
+        return [text] {
+            std::istringstream in(text);
+            Tuning(read_tuning(in, "bad"));
+        };
+    };
+    const std::string header = "mode,band,fine,vdd,f_mhz\n";
+    check_throws(reads(""), "empty table fails");
+    check_throws(reads("mode,band,fine,f_mhz\n0,0,0,400\n"), "missing column fails");
+    check_throws(reads(header + "0,0,0,1.8,abc\n"), "garbled number fails");
+    check_throws(reads(header + "0,16,0,1.8,400\n"), "band 16 fails");
+    check_throws(reads(header + "0,0,0,1.8\n"), "short row fails");
+    std::string missing = synthetic_table(false);
+    missing.erase(missing.find("1,15,63,1.8"), missing.find('\n', missing.find("1,15,63,1.8")) -
+                                                    missing.find("1,15,63,1.8") + 1);
+    check_throws(reads(missing), "missing band end fails");
+}
+
+int run(const std::string& command)
+{
+    const int status = std::system(command.c_str());
+    return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+}
+
+// The step command against the committed table
+void test_step_tool(const std::string& tool, const fs::path& cases, const fs::path& folder)
+{
+    const fs::path table = cases / "table_tt.csv";
+    const fs::path fk = folder / "fk.csv";
+    check(fs::exists(table), "committed table is present");
+    const std::string base = tool + " step --table " + table.string() + " --mode 1 --ratio 32 --band 8 --fine 30";
+    check(run(base + " --start-phase 2.5 --cycles 20 --fk " + fk.string() + " > /dev/null") == 0, "step runs");
+    std::ifstream in(fk);
+    std::string line;
+    int rows = 0;
+    double first_start = -1, first_mhz = 0;
+    std::getline(in, line);
+    check(line == "k,t_start_ns,f_mhz", "step header");
+    while (std::getline(in, line)) {
+        int k;
+        double start, mhz;
+        if (std::sscanf(line.c_str(), "%d,%lf,%lf", &k, &start, &mhz) == 3 && k == rows) {
+            if (rows == 0)
+                first_start = start, first_mhz = mhz;
+            ++rows;
+        }
+    }
+    check(rows == 20, "step writes every cycle");
+    check(first_start == 0, "cycle 0 starts at the load edge");
+    std::ifstream points(table);
+    const Tuning tuning(read_tuning(points, table.string()));
+    check_near(first_mhz, tuning.frequency(1, 8, 30, tuning.nominal_vdd()) * 1e-6, 0.002,
+               "cycle 0 runs at the preset code");
+    check(run(base + " --start-phase 9 --cycles 20 --fk " + fk.string() + " 2> /dev/null") != 0, "phase of 9 fails");
+    check(run(tool + " step --table " + (folder / "none.csv").string() +
+              " --mode 1 --ratio 32 --band 8 --fine 30 --start-phase 1 --cycles 5 --fk " + fk.string() +
+              " 2> /dev/null") != 0,
+          "missing table fails");
+    check(run(base + " --start-phase x --cycles 20 --fk " + fk.string() + " 2> /dev/null") != 0, "garbled phase fails");
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc != 3) {
+        std::cerr << "usage: test_model MODEL CASE_FOLDER\n";
+        return 2;
+    }
+    std::string pattern = (fs::temp_directory_path() / "valtic_model_XXXXXX").string();
+    if (!mkdtemp(pattern.data())) {
+        std::cerr << "cannot make a temporary folder\n";
+        return 2;
+    }
+    const fs::path folder = pattern;
+
+    const std::vector<std::function<void()>> groups{
+        test_settling, test_settling_bad_input, test_worst, test_ring, test_tuning, test_tuning_bad_input,
+        [&] { test_step_tool(argv[1], argv[2], folder); }};
+    for (const auto& group : groups) {
+        try {
+            group();
+        } catch (const std::exception& error) {
+            check(false, "group ran to its end", error.what());
+        }
+    }
+    fs::remove_all(folder);
+    std::cout << passed << " passed, " << failed << " failed\n";
+    return failed == 0 ? 0 : 1;
+}
