@@ -20,9 +20,9 @@ SUPPLY_STEP = 0.09
 TAU_BAND = 10
 PERIODS = 2
 POINT_SETTLE_NS = 3.0
-SETTLE_NS = 25.0
+SETTLE_NS = 40.0
 EN_EDGE_NS = 2.05
-EDGE_COUNT = 12
+EDGE_COUNT = 8
 
 
 class BenchError(RuntimeError):
@@ -30,9 +30,12 @@ class BenchError(RuntimeError):
 
 
 def points(vdd):
-    """Band ends in both modes, fine bits alone in a few adaptive bands, supply points."""
+    """Band ends in both modes, fine bits alone in a few adaptive bands, supply points.
+
+    Fallback mode comes first, because the adaptive fine reference takes longer to start.
+    """
     listed = []
-    for mode in (1, 0):
+    for mode in (0, 1):
         for band in range(16):
             listed.append((mode, band, 0, vdd))
             if mode == 1 and band in SHAPE_BANDS:
@@ -88,9 +91,9 @@ def measure(run, vdd, header=None, netlist=None):
 
     # Edges after the bias starts, a code step and the change of mode
     code_index = listed.index((1, TAU_BAND, 63, vdd))
-    mode_index = listed.index((0, 0, 0, vdd))
+    mode_index = listed.index((1, 0, 0, vdd))
     windows = {
-        "start": (0.0, EDGE_COUNT),
+        "start": (0.0, 6),
         "code": (segments.starts[code_index], edges_in(segments, code_index, listed)),
         "mode": (segments.starts[mode_index], edges_in(segments, mode_index, listed)),
     }
@@ -103,7 +106,7 @@ def measure(run, vdd, header=None, netlist=None):
     print(f"ngspice took {cpu:.0f} CPU seconds")
 
     # Settling constants
-    start = read_edges(log, "start", EDGE_COUNT)
+    start = read_edges(log, "start", 6)
     code = read_edges(log, "code", windows["code"][1])
     mode = read_edges(log, "mode", windows["mode"][1])
     timing = {

@@ -63,11 +63,13 @@ double settling_tau(const std::vector<double>& edges, double f_final)
         error.push_back(f_final - 1 / period);
     }
     const double first = std::abs(error.front());
+    if (first < 1e-3 * f_final)
+        throw std::invalid_argument("no frequency step after the first edge");
     double n = 0, sx = 0, sy = 0, sxx = 0, sxy = 0;
     for (std::size_t i = 0; i < t.size(); ++i) {
         const double size = std::abs(error[i]);
-        if (error[i] * error.front() <= 0 || size < 0.05 * first || size > 0.9 * first)
-            continue;
+        if (size < 0.03 * first)
+            break;
         const double x = t[i] - t.front(), y = std::log(size);
         n += 1;
         sx += x;

@@ -21,7 +21,8 @@ double settling_time(const std::vector<double>& frequency, const std::vector<dou
 
 // Settling time constant of a frequency step, from the edges of the cycles
 // after the step: the slope of log |f_final - f(cycle)| against time, fitted
-// over the cycles whose error lies between 5% and 90% of the first one.
+// from the first cycle up to the first one whose error falls below 3% of the
+// first. The error's size is fitted, so an undershoot counts as settling.
 double settling_tau(const std::vector<double>& edges, double f_final);
 
 }  // namespace valtic

@@ -231,26 +231,38 @@ int scenarios(const Options& options)
             unlocked += !run.locked_window;
         }
 
+    // A relock that can't run prints no figure and fails the command
+    int status = 0;
     std::map<int, double> worst_relock;
     const std::vector<int> levels{16, 20, 24, 28, 32};
     for (int mode : modes) {
-        const Relock run = relock(conditions, mode, levels, vdd, relock_cycles);
-        const double us = run.worst_s == unsettled ? relock_run_us : run.worst_s * 1e6;
-        std::printf("mode %d: worst relock %.3f us, N %d to %d, over %zu level changes\n", mode, us, run.from,
-                    run.to, run.times.size());
-        worst_relock[mode] = us;
-        worst_excess = std::max(worst_excess, run.clk_excess_pct);
-        gated += run.gated_pulses;
+        try {
+            const Relock run = relock(conditions, mode, levels, vdd, relock_cycles);
+            const double us = run.worst_s == unsettled ? relock_run_us : run.worst_s * 1e6;
+            std::printf("mode %d: worst relock %.3f us, N %d to %d, over %zu level changes\n", mode, us, run.from,
+                        run.to, run.times.size());
+            worst_relock[mode] = us;
+            worst_excess = std::max(worst_excess, run.clk_excess_pct);
+            gated += run.gated_pulses;
+        } catch (const std::runtime_error& error) {
+            std::printf("mode %d: relock could not run, %s\n", mode, error.what());
+            status = 1;
+        }
     }
 
     double away_us = -1;
     if (away > 0) {
-        const Relock run = relock(conditions, 1, levels, vdd - away, relock_cycles);
-        away_us = run.worst_s == unsettled ? relock_run_us : run.worst_s * 1e6;
-        std::printf("adaptive relock from codes stored %.0f mV low: worst %.3f us, N %d to %d\n", away * 1e3,
-                    away_us, run.from, run.to);
-        worst_excess = std::max(worst_excess, run.clk_excess_pct);
-        gated += run.gated_pulses;
+        try {
+            const Relock run = relock(conditions, 1, levels, vdd - away, relock_cycles);
+            away_us = run.worst_s == unsettled ? relock_run_us : run.worst_s * 1e6;
+            std::printf("adaptive relock from codes stored %.0f mV low: worst %.3f us, N %d to %d\n", away * 1e3,
+                        away_us, run.from, run.to);
+            worst_excess = std::max(worst_excess, run.clk_excess_pct);
+            gated += run.gated_pulses;
+        } catch (const std::runtime_error& error) {
+            std::printf("adaptive relock from codes stored away could not run, %s\n", error.what());
+            status = 1;
+        }
     }
 
     figure("longterm_err_pct", worst_long, 4);
@@ -264,7 +276,7 @@ int scenarios(const Options& options)
     figure("clk_en_excess_pct", worst_excess, 3);
     figure("clk_out_gated_edges", gated, 0);
     figure("longterm_unlocked_runs", unlocked, 0);
-    return 0;
+    return status;
 }
 
 // Print the edges of one cold start
