@@ -14,13 +14,13 @@ import deck
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "build" / "model" / "valtic_model"
 
-SHAPE_BANDS = (3, 10)
+SHAPE_BANDS = (4,)
 SUPPLY_BANDS = (0, 8, 15)
 SUPPLY_STEP = 0.09
-TAU_BAND = 10
+TAU_BAND = 4
 PERIODS = 2
 POINT_SETTLE_NS = 3.0
-SETTLE_NS = 40.0
+SETTLE_NS = 110.0
 EN_EDGE_NS = 2.05
 EDGE_COUNT = 8
 
@@ -30,7 +30,7 @@ class BenchError(RuntimeError):
 
 
 def points(vdd):
-    """Band ends in both modes, fine bits alone in a few adaptive bands, supply points.
+    """Band ends in both modes, each fine bit set alone and cleared alone in an adaptive band, supply points.
 
     Fallback mode comes first, because the adaptive fine reference takes longer to start.
     """
@@ -40,6 +40,7 @@ def points(vdd):
             listed.append((mode, band, 0, vdd))
             if mode == 1 and band in SHAPE_BANDS:
                 listed += [(mode, band, 1 << bit, vdd) for bit in range(6)]
+                listed += [(mode, band, 63 - (1 << bit), vdd) for bit in range(6)]
             listed.append((mode, band, 63, vdd))
         listed += [(mode, band, 32, round(vdd - SUPPLY_STEP, 3)) for band in SUPPLY_BANDS]
     return listed
@@ -71,10 +72,11 @@ def read_edges(log, name, count):
     return edges
 
 
-def fit_tau(run, name, edges, final_mhz):
+def fit_tau(run, name, edges, step_ns, initial_mhz, final_mhz):
     path = Path(run) / f"edges_{name}.txt"
     path.write_text("\n".join(f"{edge:.6e}" for edge in edges) + "\n")
-    result = subprocess.run([str(MODEL), "tau", "--edges", str(path), "--final-mhz", f"{final_mhz:.4f}"],
+    result = subprocess.run([str(MODEL), "tau", "--edges", str(path), "--step-ns", f"{step_ns:.6f}",
+                             "--initial-mhz", f"{initial_mhz:.4f}", "--final-mhz", f"{final_mhz:.4f}"],
                             capture_output=True, text=True)
     match = re.search(r"tau_ns = (\S+)", result.stdout)
     if result.returncode != 0 or not match:
@@ -107,13 +109,19 @@ def measure(run, vdd, header=None, netlist=None):
 
     # Settling constants
     start = read_edges(log, "start", 6)
+    if start[-1] * 1e9 > SETTLE_NS:
+        raise BenchError(f"the ring's sixth edge came at {start[-1] * 1e9:.1f} ns, after the {SETTLE_NS:.0f} ns"
+                         " settle, so the first points would be measured on a ring that had not started")
     code = read_edges(log, "code", windows["code"][1])
     mode = read_edges(log, "mode", windows["mode"][1])
+    edge_ns = segments.edge_ns / 2
     timing = {
-        "start-delay-ns": (start[0] * 1e9 - EN_EDGE_NS),
-        "bias-tau-ns": fit_tau(run, "start", start, table[listed[0]]),
-        "code-tau-ns": fit_tau(run, "code", code, table[listed[code_index]]),
-        "mode-tau-ns": fit_tau(run, "mode", mode, table[listed[mode_index]]),
+        "start-delay-ns": start[0] * 1e9 - EN_EDGE_NS,
+        "bias-tau-ns": fit_tau(run, "start", start, start[0] * 1e9 - 1e-3, 0.0, table[listed[0]]),
+        "code-tau-ns": fit_tau(run, "code", code, segments.starts[code_index] + edge_ns,
+                               table[listed[code_index - 1]], table[listed[code_index]]),
+        "mode-tau-ns": fit_tau(run, "mode", mode, segments.starts[mode_index] + edge_ns,
+                               table[listed[mode_index - 1]], table[listed[mode_index]]),
     }
     print("settling: " + ", ".join(f"{key} {value:.3f}" for key, value in timing.items()))
     return table, timing, cpu

@@ -1,5 +1,7 @@
 # Model and measurement code
 
+SHELL := /bin/bash
+
 here := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 root := $(abspath $(here)..)
 build := $(root)/build/model

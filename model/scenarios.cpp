@@ -81,10 +81,8 @@ std::size_t locked_from(const Simulator& sim, std::size_t first)
 ColdStart cold_start(const Conditions& conditions, int mode, int ratio, int run_cycles, int long_cycles)
 {
     Simulator sim(conditions.tuning, conditions.settings, conditions.vdd);
-    sim.set_reset(true);
-    sim.run_edges(2);
-    const std::size_t release = sim.edges().size() - 1;
     start_logic(sim, mode, {ratio}, 0);
+    const std::size_t release = 1;
     sim.run_edges(run_cycles);
 
     ColdStart result{};
@@ -162,6 +160,7 @@ Relock relock(const Conditions& conditions, int mode, const std::vector<int>& ra
         const double target = ratios[to] / conditions.settings.reference_period;
         const double time = settling_time(after.frequency, after.start, sim.edges()[change].time, target, 0.005);
         result.times.push_back(time);
+        result.changes.emplace_back(ratios[from], ratios[to]);
         if (result.from < 0 || time > result.worst_s) {
             result.worst_s = time;
             result.from = ratios[from];

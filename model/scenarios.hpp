@@ -22,8 +22,9 @@ struct Conditions {
 int ctrl_word(bool enable, int mode, int level);
 int code_word(int band, double fine);
 
-// Reset, release, write the levels and enable at a level, as a register
-// master would: one write a reference cycle from the fourth edge after release
+// Reset, release just after the second reference edge, write the levels and
+// enable at a level, as a register master would: one write a reference cycle
+// from the fourth edge after release
 void start_logic(Simulator& sim, int mode, const std::vector<int>& ratios, int level);
 
 // f(k) of the reference cycles from edge first on, with each cycle's start.
@@ -53,6 +54,7 @@ struct Relock {
     double clk_excess_pct;
     int gated_pulses;
     std::vector<double> times;
+    std::vector<std::pair<int, int>> changes;  // N before and after
 };
 // Every ordered pair of levels once. With store_vdd away from the corner
 // supply, the codes are stored there, the supply moves back and only the

@@ -48,37 +48,44 @@ double settling_time(const std::vector<double>& frequency, const std::vector<dou
     return times[first] - event;
 }
 
-double settling_tau(const std::vector<double>& edges, double f_final)
+double settling_tau(const std::vector<double>& edges, double t_step, double f_initial, double f_final)
 {
-    if (edges.size() < 4)
-        throw std::invalid_argument("fewer than four edges after the step");
-    if (!(f_final > 0))
-        throw std::invalid_argument("final frequency must be positive");
-    std::vector<double> t, error;
+    if (edges.size() < 2)
+        throw std::invalid_argument("fewer than two edges after the step");
+    if (!(f_final > 0) || !(f_initial >= 0))
+        throw std::invalid_argument("frequencies must be positive");
+    const double step = std::abs(f_final - f_initial);
+    if (step < 1e-3 * f_final)
+        throw std::invalid_argument("no frequency step");
+    if (!(edges.front() >= t_step))
+        throw std::invalid_argument("an edge comes before the step");
+
+    // Anchor the fit at the step, where the error is the whole step, and move
+    // the anchor past leading cycles that have not yet moved, as a dead time
+    double n = 1, sx = 0, sy = std::log(step), sxx = 0, sxy = 0;
+    bool moving = false;
     for (std::size_t i = 0; i + 1 < edges.size(); ++i) {
         const double period = edges[i + 1] - edges[i];
         if (!(period > 0))
             throw std::invalid_argument("edges do not increase");
-        t.push_back(0.5 * (edges[i] + edges[i + 1]));
-        error.push_back(f_final - 1 / period);
-    }
-    const double first = std::abs(error.front());
-    if (first < 1e-3 * f_final)
-        throw std::invalid_argument("no frequency step after the first edge");
-    double n = 0, sx = 0, sy = 0, sxx = 0, sxy = 0;
-    for (std::size_t i = 0; i < t.size(); ++i) {
-        const double size = std::abs(error[i]);
-        if (size < 0.03 * first)
+        const double size = std::max(std::abs(f_final - 1 / period), 0.01 * step);
+        if (!moving && size >= 0.9 * step) {
+            const double anchor = edges[i + 1] - t_step;
+            sx = anchor;
+            sxx = anchor * anchor;
+            sxy = anchor * sy;
+            continue;
+        }
+        if (moving && size < 0.05 * step)
             break;
-        const double x = t[i] - t.front(), y = std::log(size);
+        moving = true;
+        const double x = 0.5 * (edges[i] + edges[i + 1]) - t_step, y = std::log(size);
         n += 1;
         sx += x;
         sy += y;
         sxx += x * x;
         sxy += x * y;
     }
-    if (n < 2)
-        throw std::invalid_argument("fewer than two cycles inside the fitted span");
     const double slope = (n * sxy - sx * sy) / (n * sxx - sx * sx);
     if (!(slope < 0))
         throw std::invalid_argument("the frequency does not approach its final value");

@@ -19,10 +19,13 @@ std::size_t settled_from(const std::vector<double>& values, double target, doubl
 double settling_time(const std::vector<double>& frequency, const std::vector<double>& start,
                      double event, double target, double tolerance);
 
-// Settling time constant of a frequency step, from the edges of the cycles
-// after the step: the slope of log |f_final - f(cycle)| against time, fitted
-// from the first cycle up to the first one whose error falls below 3% of the
-// first. The error's size is fitted, so an undershoot counts as settling.
-double settling_tau(const std::vector<double>& edges, double f_final);
+// Settling time constant of a frequency step at t_step from f_initial to
+// f_final, from the ring's edges after the step: the slope of
+// log |f_final - f(cycle)| against time, anchored at the whole step at t_step,
+// over the cycles whose error is at least 5% of the step (the first moving
+// cycle always). Leading cycles still within 10% of the old frequency are a
+// dead time, and the anchor moves to their end. Errors are floored at 1% of
+// the step, so a step that settles within one cycle gives an upper bound.
+double settling_tau(const std::vector<double>& edges, double t_step, double f_initial, double f_final);
 
 }  // namespace valtic

@@ -135,16 +135,25 @@ Tuning::Tuning(const std::vector<TuningPoint>& points, double scale) : scale_(sc
     for (int mode = 0; mode < 2; ++mode)
         for (int band = 0; band < 16; ++band) {
             std::array<double, 6> step{};
-            bool complete = true;
+            bool complete = true, complements = true;
             double sum = 0;
             for (int bit = 0; bit < 6 && complete; ++bit) {
                 auto found = at_nominal.find({mode, band, 1 << bit});
                 complete = found != at_nominal.end();
                 if (complete)
-                    sum += step[bit] = found->second - ends_[mode][band][0];
+                    step[bit] = found->second - ends_[mode][band][0];
+                complements = complements && at_nominal.count({mode, band, 63 - (1 << bit)});
             }
             if (!complete)
                 continue;
+
+            // Average each bit's rise from code 0 with its fall from code 63
+            for (int bit = 0; bit < 6; ++bit) {
+                if (complements)
+                    step[bit] = 0.5 * (step[bit] + ends_[mode][band][1] -
+                                       at_nominal.at({mode, band, 63 - (1 << bit)}));
+                sum += step[bit];
+            }
             if (!(sum > 0))
                 throw std::runtime_error("fine bits of mode " + std::to_string(mode) + " band " +
                                          std::to_string(band) + " add up to no rise");

@@ -28,7 +28,9 @@ std::vector<TuningPoint> read_tuning(std::istream& in, const std::string& source
 // Static frequency of the ring from the measured points.
 // f = f(b, 0) + (f(b, 63) - f(b, 0)) * S(fine), where S sums the weights of
 // the bits that are set. The weights come from points with one fine bit alone
-// in a few bands, interpolated in band, and are scaled to sum to one.
+// in a few bands, averaged with the fall from code 63 with that bit alone
+// cleared where those points are there too, interpolated in band and scaled
+// to sum to one.
 // The supply enters as a relative slope per volt, from points away from the
 // nominal supply, interpolated in band.
 class Tuning {

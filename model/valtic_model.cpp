@@ -25,7 +25,7 @@ const char* usage =
     "       valtic_model scenarios --table FILE [timing options] [--vdd V] [--ratios 16-32]\n"
     "                         [--modes 0,1] [--long-cycles 1000] [--away-mv 90]\n"
     "       valtic_model trace --table FILE --mode M --ratio N --cycles K [timing options]\n"
-    "       valtic_model tau --edges FILE --final-mhz F\n"
+    "       valtic_model tau --edges FILE --step-ns T --initial-mhz F --final-mhz F\n"
     "timing options: --code-tau-ns T --bias-tau-ns T --start-delay-ns T --counter-delay-ns T\n";
 
 using Options = std::map<std::string, std::string>;
@@ -239,6 +239,9 @@ int scenarios(const Options& options)
         try {
             const Relock run = relock(conditions, mode, levels, vdd, relock_cycles);
             const double us = run.worst_s == unsettled ? relock_run_us : run.worst_s * 1e6;
+            for (std::size_t i = 0; i < run.times.size(); ++i)
+                std::printf("mode %d: relock N %d to %d in %.3f us\n", mode, run.changes[i].first,
+                            run.changes[i].second, run.times[i] == unsettled ? relock_run_us : run.times[i] * 1e6);
             std::printf("mode %d: worst relock %.3f us, N %d to %d, over %zu level changes\n", mode, us, run.from,
                         run.to, run.times.size());
             worst_relock[mode] = us;
@@ -308,7 +311,9 @@ int tau(const Options& options)
             continue;
         edges.push_back(number(line, "edges"));
     }
-    const double value = settling_tau(edges, number(need(options, "final-mhz"), "final-mhz") * 1e6);
+    const double value = settling_tau(edges, number(need(options, "step-ns"), "step-ns") * 1e-9,
+                                      number(need(options, "initial-mhz"), "initial-mhz") * 1e6,
+                                      number(need(options, "final-mhz"), "final-mhz") * 1e6);
     std::printf("tau_ns = %.4f\n", value * 1e9);
     return 0;
 }

@@ -164,20 +164,30 @@ void test_ring()
     std::vector<double> falling;
     for (double level = std::ceil(fresh.phase_at(10e-9)); falling.size() < 12; level += 1)
         falling.push_back(fresh.time_of_phase(level, 1e-6));
-    check_near(settling_tau(falling, tuning.frequency(1, 5, 10, 1.8)), 1.5e-9, 0.05, "time constant of a falling step");
+    check_near(settling_tau(falling, 10e-9, tuning.frequency(1, 5, 40, 1.8), tuning.frequency(1, 5, 10, 1.8)), 1.5e-9,
+               0.1, "time constant of a falling step");
     Ring upward(tuning, timing, supply);
     upward.preset(0, 1, 5, 10);
     upward.set_inputs(10e-9, true, 1, 5, 50);
     std::vector<double> rising;
     for (double level = std::ceil(upward.phase_at(10e-9)); rising.size() < 12; level += 1)
         rising.push_back(upward.time_of_phase(level, 1e-6));
-    check_near(settling_tau(rising, tuning.frequency(1, 5, 50, 1.8)), 1.5e-9, 0.05, "time constant of a rising step");
-    check_throws([&] { settling_tau(std::vector<double>(rising.begin(), rising.begin() + 3), 1e9); },
-                 "fit with three edges fails");
-    std::vector<double> steady;
-    for (int i = 0; i < 10; ++i)
-        steady.push_back(i * 1e-9);
-    check_throws([&] { settling_tau(steady, 1e9); }, "fit without a step fails");
+    const double low = tuning.frequency(1, 5, 10, 1.8), high = tuning.frequency(1, 5, 50, 1.8);
+    check_near(settling_tau(rising, 10e-9, low, high), 1.5e-9, 0.1, "time constant of a rising step");
+    // A ring that answers one cycle late: the dead cycle moves the anchor
+    Ring delayed(tuning, timing, supply);
+    delayed.preset(0, 1, 5, 10);
+    delayed.set_phase(10e-9, 100.0);
+    delayed.set_inputs(10e-9, true, 1, 5, 50);
+    std::vector<double> late{10e-9 - 1 / low, 10e-9};
+    for (double level = 101; late.size() < 14; level += 1)
+        late.push_back(delayed.time_of_phase(level, 1e-6));
+    check_near(settling_tau(late, 10e-9 - 1 / low, low, high), 1.5e-9, 0.1, "time constant after a dead cycle");
+    check_throws([&] { settling_tau(std::vector<double>(rising.begin(), rising.begin() + 1), 10e-9, low, high); },
+                 "fit with one edge fails");
+    check_throws([&] { settling_tau(rising, 10e-9, high, high); }, "fit without a step fails");
+    check_throws([&] { settling_tau(rising, 20e-9, low, high); }, "fit with an edge before the step fails");
+    check_throws([&] { settling_tau(rising, 10e-9, high, low); }, "fit of a step with the wrong sign fails");
 
     // Stopped ring: no further edge
     ring.stop(200e-9);
@@ -192,6 +202,23 @@ void test_tuning()
     check(straight.frequency(1, 7, 32, 1.8) > straight.frequency(1, 7, 31, 1.8), "straight DAC is monotonic at 31 to 32");
     check(swapped.frequency(1, 7, 32, 1.8) < swapped.frequency(1, 7, 31, 1.8), "swapped top bits show at 31 to 32");
     check_near(straight.weight(1, 7, 5), 32.0 / 63, 1e-9, "weight of the top bit");
+
+    // Bit 1 reads 10% high from code 0 and 10% low from code 63, so the average is exact
+    std::string both = "mode,band,fine,vdd,f_mhz\n";
+    for (int band = 0; band < 16; ++band)
+        for (int mode = 0; mode < 2; ++mode) {
+            both += std::to_string(mode) + "," + std::to_string(band) + ",0,1.8,400\n";
+            both += std::to_string(mode) + "," + std::to_string(band) + ",63,1.8,526\n";
+        }
+    for (int bit = 0; bit < 6; ++bit) {
+        const double rise = 2.0 * (1 << bit) * (bit == 1 ? 1.1 : 1.0);
+        const double fall = 2.0 * (1 << bit) * (bit == 1 ? 0.9 : 1.0);
+        both += "1,4," + std::to_string(1 << bit) + ",1.8," + std::to_string(400 + rise) + "\n";
+        both += "1,4," + std::to_string(63 - (1 << bit)) + ",1.8," + std::to_string(526 - fall) + "\n";
+    }
+    const Tuning averaged = tuning_from(both);
+    check_near(averaged.weight(1, 4, 1), 2.0 / 63, 1e-9, "bit weight averaged from both ends");
+    check_near(averaged.weight(0, 9, 1), 2.0 / 63, 1e-9, "fallback mode takes the adaptive weights");
     check_near(straight.supply_slope(1, 4), 0.6, 1e-6, "adaptive supply slope");
     check_near(straight.frequency(1, 4, 32, 1.71) / straight.frequency(1, 4, 32, 1.8), 1 - 0.054, 1e-6,
                "90 mV lower supply in adaptive mode");

@@ -1,0 +1,110 @@
+# Event-driven model
+
+The model runs the Verilated `valtic_ctrl` against an oscillator that is a phase integrator, a `div8` Johnson counter that follows the oscillator's phase, and a 25 MHz reference. It is written in C++ under `model/` (`ring`, `simulator`, `scenarios`, `tuning`, `settle`) and built by `make -C model` into `build/model/valtic_model`. Verilator compiles the logic with `--cc` on one job into `build/model/verilated/`. The `model` bench measures the ring at the corner and runs the scenarios that the model rows judge, and the `logic` bench closes the logic's loops around the same model.
+
+## Equations
+
+The ring's phase θ counts oscillator cycles, and its frequency f relaxes to the static frequency F of the present inputs with one time constant:
+
+    dθ/dt = f(t)
+    f(t) = F + (f(t0) - F) exp(-(t - t0) / τ)
+    θ(t) = θ(t0) + F (t - t0) + (f(t0) - F) τ (1 - exp(-(t - t0) / τ))
+
+t0 is the last change of the inputs. τ is the code time constant τc after a band or fine change, and the bias time constant τb after `en` rises, after a change of mode, and for any change within 3 τb of either. While `en` is low F is 0 and the ring stops at once. After `en` rises the ring gives no edge for the start delay ts, and then starts from 0 Hz with τb.
+
+The static frequency is formed from the measured points of the corner's table:
+
+    F(mode, band, fine, vdd) = [f(b, 0) + (f(b, 63) - f(b, 0)) S(b, fine)] (1 + s(b) (vdd - v0))
+    S(b, fine) = sum of w_i(b) over the fine bits i that are set
+
+f(b, 0) and f(b, 63) are the measured ends of band b in that mode at the nominal supply v0 (the supply that holds the most points). The bit weights are w_i = (f(b, 2^i) - f(b, 0)) / sum over j of (f(b, 2^j) - f(b, 0)), from the bands where each fine bit was measured alone, so that S is 0 at code 0 and 1 at code 63. Between such bands the weights are interpolated in band and beyond them they are held. A mode without its own bit points takes the other mode's weights, and a table without any takes binary weights (the scenarios print a note then). The supply slope s(b) is the relative change per volt of the points measured away from v0, against the same code at v0, interpolated in band.
+
+Because the weights are measured bit by bit, a fault that swaps two fine DAC bits in the ring core makes S non-monotonic in the model, as it is in the circuit. With bits 4 and 5 swapped, code 32 runs below code 31, so the loop hunts across that step.
+
+The supply is a list of straight segments (a step with an edge, a ramp or a lasting drop). Over a ramp F is held for 50 ps slices at the slice's midpoint supply.
+
+## Events
+
+| Event | Time | Action |
+|---|---|---|
+| Johnson transition | θ crosses the next whole cycle | `j` steps to the next state of 0000, 0001, 0011, 0111, 1111, 1110, 1100, 1000, the logic is evaluated, the clock gate is stepped |
+| Counter output | a counter delay after each `j[3]` edge | the rising or falling Gray count takes its new value |
+| Reference edge | every 20 ns, rising at k x 40 ns | the logic is evaluated, a pending register write is applied with the rising edge, outputs go to the ring |
+
+`j` is held at 0000 while `rst_n` is low, and counts ring edges from the release, so the first `j[3]` edge after reset is a rising one. Between events the model solves θ(t) = n for the next whole cycle n by bracketed Newton steps on the closed form.
+
+The counters' clock-to-output delay (0.4 ns by default, `--counter-delay-ns`) is made with Verilator public signals. `model/valtic_model.vlt` marks `rise_gray` and `fall_gray` in `valtic_ctrl` as `public_flat_rw`. At each `j[3]` edge the model evaluates the logic, keeps the new count, writes the old count back and evaluates again, then writes the new count when the delay has passed. Nothing else writes these flops between edges of their own clock, so the old value holds until then. A sample taken by the synchronisers inside the delay therefore sees the old count with the new Johnson phase, as the circuit does (design review finding R5).
+
+The tile clock `clk_out` is the ring gated by `clk_en` through two ring-clocked flops, so the first pulse after `clk_en` rises comes on the third ring edge. A pulse counts as an edge while `clk_en` is low when it comes more than 5 ring cycles after `clk_en` fell, as in the output buffer's testbench. The excess over target is taken over every reference cycle in which `clk_en` was high at both edges and every ring edge gave a pulse, against the larger N of the two edges.
+
+## What is measured and what is assumed
+
+The `model` bench measures these at the corner, through `benches/deck.py` and `benches/tune.sp`, in one ngspice transient with 20 ps steps:
+
+| Quantity | Points or edges |
+|---|---|
+| Band ends | every band at fine 0 and 63, both modes, at the corner supply |
+| Fine bit weights | band 10, adaptive mode, each fine bit alone |
+| Supply slope | bands 0, 8 and 15 at fine 32, both modes, 90 mV below the corner supply |
+| Start delay ts | first ring edge after `en` rises (fallback mode, band 0, fine 0) |
+| Bias time constant τb | fit to the first 6 ring cycles after the start, and to the cycles after the change from fallback band 15 to adaptive band 0, the larger of the two |
+| Code time constant τc | fit to the cycles after the step from fine 32 to 63 in adaptive band 10 |
+
+Each point is measured over 2 ring periods after 3 ns of settling (6 ns after a change of mode or supply), after 110 ns for the bias to start. A time constant is the slope of log |f_final - f(cycle)| against time, from the first cycle after the change to the first cycle within 3% of the first error. Note that the first cycle after the change is partly at the old code, so these are upper bounds, and all of them are far shorter than a reference cycle.
+
+These are assumed and not measured:
+
+- The counter delay of 0.4 ns, a typical clock-to-output time of a `sky130_fd_sc_hd` flop. The frequency detector is built for up to 0.6 of a ring cycle.
+- The fine bit weights of fallback mode, taken from adaptive mode, because both modes drive the same fine DAC.
+- A supply slope that is linear in the supply and the same at every fine code.
+- Codes that reach the ring at the reference edge, with no driver delay.
+
+## Scenarios
+
+`valtic_model scenarios --table FILE` runs every scenario and prints the figures. The register sequence of every run is: reset for 2 reference cycles, release, 3 cycles for the synchroniser, one LEVEL write for each level, then CTRL with enable, mode and level, one write a cycle.
+
+| Figure | Definition |
+|---|---|
+| `coldstart_us` | worst over N = 16 to 32 and both modes of the time from reset release until `lock` is high for the rest of the run and f(k) stays within 1% of N x 25 MHz for the rest of the run (300 reference cycles) |
+| `longterm_err_pct` | worst over the same runs of abs(mean frequency over the 1,000 reference cycles that follow - N x 25 MHz) / (N x 25 MHz) x 100 |
+| `relock_adaptive_us`, `relock_fallback_us` | worst over every ordered pair of N = 16, 20, 24, 28 and 32 (20 changes) of the time from the reference edge that takes the CTRL write until f(k) stays within 0.5% of the new target for the rest of a 10 us run. The codes are stored by the logic itself after a cold start at each level, at the corner supply. |
+| `relock_supply_away_us` | as above in adaptive mode, but with every code stored at a supply 90 mV below the corner's. The supply then ramps back over 1 us, and the changes onto the codes stored low are judged. |
+| `clk_en_excess_pct` | worst `clk_out` excess over target with `clk_en` high, over every run above |
+| `clk_out_gated_edges` | `clk_out` edges while `clk_en` is low, over every run above |
+| `longterm_unlocked_runs` | runs whose long window was not in lock at every reference edge |
+
+A run that never settles gives its whole length as the figure, which is then a lower bound. A relock that can't run (no stored code) prints no figure, and the command exits with status 1. Relock from codes stored at the other temperature extreme is not run, because it needs a table of another corner in the same run.
+
+`valtic_model step` runs the register sequence of `benches/cosim/lock_ctrl.v` with the ring held at the preset code from the start, places the ring's phase so that it is X cycles past Johnson state 0000 at the edge that loads the code, and writes f(k) from that edge with the shared `valtic::cycle_frequencies`. The reset release is placed in the first reference cycle just after the ring enters state 0000, so that the first `j[3]` edge is a rising one. `valtic_model trace` prints one cold start edge by edge, and `valtic_model tau` fits a time constant to a list of edge times.
+
+## Benches
+
+The `model` bench (`benches/model.py`) runs the measurement and the scenarios and prints the figures with the fitted constants (`code_tau_ns`, `bias_tau_ns`, `mode_tau_ns`, `start_delay_ns`), `model_cpu_minutes` and `cpu_minutes`. You can run it alone at one corner:
+
+```
+signoff sim signoff/valtic.toml model --corner tt
+```
+
+With `--write-table PATH` the same measurement runs outside signoff at tt on the schematic and writes the table that the logic bench reads, with a `#` line that names the command and a `# timing` line that carries the fitted constants. `tests/cases/model/table_tt.csv` was written this way.
+
+The `logic` bench (`benches/logic_bench.sh`) runs `build/model/logic_bench` on the committed table, then `benches/logic_reset.sh`. It prints every failed check as `FAIL name: detail`, then `failures = N`, `reset_unknowns = N` and `cpu_minutes`.
+
+| Case | Checks |
+|---|---|
+| Refused writes | LEVEL0 keeps 20 after writes of 15, 33, 0x0110, 0xFFFF and 0, takes 24, and STATUS ignores a write |
+| Every N | cold start at N = 16 to 32 in both modes locks within 5 us and holds the mean within 0.1% over 200 cycles |
+| Band edges | a target 0.2% inside each end of every band (the table scaled to put it there), adaptive mode, locks and holds within 0.1% |
+| Relock at odd N | every change among N = 17, 23 and 31 in both modes relocks within 1.5 us |
+| Lasting drop | 90 mV drop with a 1 ns edge in adaptive mode at N = 16 and 32: no `lol`, lock kept, the mean of the last 100 of 1,500 cycles within 1% of target |
+| Stopped ring | the ring stops after lock at N = 24: `lock` falls, `lol` rises within 5 reference edges, `clk_en` falls |
+| Calibration failure | dead ring, N = 32 with the table scaled by 0.4, N = 16 with the table scaled by 2.6: `cal_fail` high, `lock` and `clk_en` low |
+
+Every case also checks that `clk_out` is never more than 1% above target while `clk_en` is high and that it has no edge while `clk_en` is low.
+
+## Tests
+
+`make -C model test` runs the measurement tests and the model tests (`tests/model/test_model.cpp`) and ends with one line that sums them. The model tests cover the settling time on an exponential with a known answer from both sides and at two tolerances, a late excursion above and below, a last cycle outside, the worst of a set in every order, f(k) of a steady ring, the phase and frequency two time constants after a step, the time constant fitted back from the ring's edges in both directions, the tuning table's weights and supply slope, a swapped pair of fine bits, the `step` command on the committed table, and garbled or missing input, which must fail.
+
+## Results
+
+RESULTS
