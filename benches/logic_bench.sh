@@ -37,7 +37,11 @@ else
 fi
 
 # Report the CPU time of every child process
-times | awk 'NR == 2 {
+# times must run in this shell, since a pipe would report a subshell's children.
+cpu_file=$(mktemp)
+times > "$cpu_file"
+awk 'NR == 2 {
   split($1, u, /[ms]/); split($2, s, /[ms]/)
-  printf "cpu_minutes = %.2f\n", (u[1] * 60 + u[2] + s[1] * 60 + s[2]) / 60 }'
+  printf "cpu_minutes = %.2f\n", (u[1] * 60 + u[2] + s[1] * 60 + s[2]) / 60 }' "$cpu_file"
+rm -f "$cpu_file"
 exit $status

@@ -17,9 +17,9 @@ The static frequency is formed from the measured points of the corner's table:
     F(mode, band, fine, vdd) = [f(b, 0) + (f(b, 63) - f(b, 0)) S(b, fine)] (1 + s(b) (vdd - v0))
     S(b, fine) = sum of w_i(b) over the fine bits i that are set
 
-f(b, 0) and f(b, 63) are the measured ends of band b in that mode at the nominal supply v0 (the supply that holds the most points). The bit weights are w_i = (f(b, 2^i) - f(b, 0)) / sum over j of (f(b, 2^j) - f(b, 0)), from the bands where each fine bit was measured alone, so that S is 0 at code 0 and 1 at code 63. Between such bands the weights are interpolated in band and beyond them they are held. A mode without its own bit points takes the other mode's weights, and a table without any takes binary weights (the scenarios print a note then). The supply slope s(b) is the relative change per volt of the points measured away from v0, against the same code at v0, interpolated in band.
+f(b, 0) and f(b, 63) are the measured ends of band b in that mode at the nominal supply v0 (the supply that holds the most points). The rise of bit i is d_i = [f(b, 2^i) - f(b, 0) + f(b, 63) - f(b, 63 - 2^i)] / 2, the mean of the bit set alone from code 0 and cleared alone from code 63, and the weights are w_i = d_i / sum of d_j, so that S is 0 at code 0 and 1 at code 63. Averaging both ends halves the effect of period noise on the small bits and takes in the compression of the DAC near the top. Between such bands the weights are interpolated in band and beyond them they are held. A mode without its own bit points takes the other mode's weights, and a table without any takes binary weights (the scenarios print a note then). The supply slope s(b) is the relative change per volt of the points measured away from v0, against the same code at v0, interpolated in band.
 
-Because the weights are measured bit by bit, a fault that swaps two fine DAC bits in the ring core makes S non-monotonic in the model, as it is in the circuit. With bits 4 and 5 swapped, code 32 runs below code 31, so the loop hunts across that step.
+Because the weights are measured bit by bit, a fault that swaps two fine DAC bits in the ring core makes S non-monotonic in the model, as it is in the circuit. With bits 4 and 5 swapped, code 32 runs below code 31, so the loop hunts across that step. With the 16 and 32 points of an interim tt table exchanged (the only change), the scenarios gave a long-term error of 0.37%, a cold start that never settled within its 12 us run, no stored code at N = 16, and 7 long windows out of lock.
 
 The supply is a list of straight segments (a step with an edge, a ramp or a lasting drop). Over a ramp F is held for 50 ps slices at the slice's midpoint supply.
 
@@ -35,7 +35,7 @@ The supply is a list of straight segments (a step with an edge, a ramp or a last
 
 The counters' clock-to-output delay (0.4 ns by default, `--counter-delay-ns`) is made with Verilator public signals. `model/valtic_model.vlt` marks `rise_gray` and `fall_gray` in `valtic_ctrl` as `public_flat_rw`. At each `j[3]` edge the model evaluates the logic, keeps the new count, writes the old count back and evaluates again, then writes the new count when the delay has passed. Nothing else writes these flops between edges of their own clock, so the old value holds until then. A sample taken by the synchronisers inside the delay therefore sees the old count with the new Johnson phase, as the circuit does (design review finding R5).
 
-The tile clock `clk_out` is the ring gated by `clk_en` through two ring-clocked flops, so the first pulse after `clk_en` rises comes on the third ring edge. A pulse counts as an edge while `clk_en` is low when it comes more than 5 ring cycles after `clk_en` fell, as in the output buffer's testbench. The excess over target is taken over every reference cycle in which `clk_en` was high at both edges and every ring edge gave a pulse, against the larger N of the two edges.
+The tile clock `clk_out` is the ring gated by `clk_en` through two ring-clocked flops, so the first pulse after `clk_en` rises comes on the third ring edge. A pulse counts as an edge while `clk_en` is low when it comes more than 5 ring cycles after `clk_en` fell, as in the output buffer's testbench. The excess over target is taken over every reference cycle in which `clk_en` was high at both edges and every ring edge gave a pulse, against the largest N of its two edges and the edge before. A new N takes effect one reference edge before its stored code loads, so the cycle between runs at the old level's frequency by design.
 
 ## What is measured and what is assumed
 
@@ -44,13 +44,13 @@ The `model` bench measures these at the corner, through `benches/deck.py` and `b
 | Quantity | Points or edges |
 |---|---|
 | Band ends | every band at fine 0 and 63, both modes, at the corner supply |
-| Fine bit weights | band 10, adaptive mode, each fine bit alone |
+| Fine bit weights | band 4, adaptive mode, each fine bit set alone and cleared alone |
 | Supply slope | bands 0, 8 and 15 at fine 32, both modes, 90 mV below the corner supply |
 | Start delay ts | first ring edge after `en` rises (fallback mode, band 0, fine 0) |
 | Bias time constant τb | fit to the first 6 ring cycles after the start, and to the cycles after the change from fallback band 15 to adaptive band 0, the larger of the two |
-| Code time constant τc | fit to the cycles after the step from fine 32 to 63 in adaptive band 10 |
+| Code time constant τc | fit to the cycles after the step from fine 31 to 63 in adaptive band 4 |
 
-Each point is measured over 2 ring periods after 3 ns of settling (6 ns after a change of mode or supply), after 110 ns for the bias to start. A time constant is the slope of log |f_final - f(cycle)| against time, from the first cycle after the change to the first cycle within 3% of the first error. Note that the first cycle after the change is partly at the old code, so these are upper bounds, and all of them are far shorter than a reference cycle.
+Each point is measured over 2 ring periods after 3 ns of settling (6 ns after a change of mode or supply), after 110 ns for the bias to start. Fallback points come first, because in the first loop's core the adaptive fine reference took tens of nanoseconds to start, and the bench fails if the ring has not given 6 edges by the end of the 110 ns. A time constant is the slope of log |f_final - f(cycle)| against time, anchored at the whole step at the change and fitted over the cycles whose error is at least 5% of the step. Leading cycles still within 10% of the old frequency count as a dead time. Errors are floored at 1% of the step, so a step that settles within a cycle gives an upper bound, and period noise of the 20 ps steps (about 0.2% at 1.1 GHz) limits what can be resolved. Every constant measured so far is below one ring period, far shorter than a reference cycle.
 
 These are assumed and not measured:
 
