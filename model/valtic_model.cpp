@@ -220,9 +220,9 @@ int scenarios(const Options& options)
         for (int ratio : ratios) {
             const ColdStart run = cold_start(conditions, mode, ratio, cold_cycles, long_cycles);
             const double cold_us = run.coldstart_s == unsettled ? cold_run_us : run.coldstart_s * 1e6;
-            std::printf("mode %d N %d: cold start %.3f us%s, long-term error %+.4f %%%s\n", mode, ratio, cold_us,
-                        run.coldstart_s == unsettled ? " (never settled, run length given)" : "",
-                        run.longterm_pct, run.locked_window ? "" : ", lock lost in the window");
+            std::printf("mode %d N %d: cold start %.3f us%s, long-term error %+.4f %%%s, clk_out up to %.2f %% over\n",
+                        mode, ratio, cold_us, run.coldstart_s == unsettled ? " (never settled, run length given)" : "",
+                        run.longterm_pct, run.locked_window ? "" : ", lock lost in the window", run.clk_excess_pct);
             std::fflush(stdout);
             worst_cold = std::max(worst_cold, cold_us);
             worst_long = std::max(worst_long, std::abs(run.longterm_pct));
@@ -242,8 +242,8 @@ int scenarios(const Options& options)
             for (std::size_t i = 0; i < run.times.size(); ++i)
                 std::printf("mode %d: relock N %d to %d in %.3f us\n", mode, run.changes[i].first,
                             run.changes[i].second, run.times[i] == unsettled ? relock_run_us : run.times[i] * 1e6);
-            std::printf("mode %d: worst relock %.3f us, N %d to %d, over %zu level changes\n", mode, us, run.from,
-                        run.to, run.times.size());
+            std::printf("mode %d: worst relock %.3f us, N %d to %d, over %zu level changes, clk_out up to %.2f %% over\n",
+                        mode, us, run.from, run.to, run.times.size(), run.clk_excess_pct);
             worst_relock[mode] = us;
             worst_excess = std::max(worst_excess, run.clk_excess_pct);
             gated += run.gated_pulses;
@@ -258,8 +258,11 @@ int scenarios(const Options& options)
         try {
             const Relock run = relock(conditions, 1, levels, vdd - away, relock_cycles);
             away_us = run.worst_s == unsettled ? relock_run_us : run.worst_s * 1e6;
-            std::printf("adaptive relock from codes stored %.0f mV low: worst %.3f us, N %d to %d\n", away * 1e3,
-                        away_us, run.from, run.to);
+            for (std::size_t i = 0; i < run.times.size(); ++i)
+                std::printf("adaptive relock onto a code stored low, N %d to %d in %.3f us\n", run.changes[i].first,
+                            run.changes[i].second, run.times[i] == unsettled ? relock_run_us : run.times[i] * 1e6);
+            std::printf("adaptive relock from codes stored %.0f mV low: worst %.3f us, N %d to %d, clk_out up to %.2f %% over\n",
+                        away * 1e3, away_us, run.from, run.to, run.clk_excess_pct);
             worst_excess = std::max(worst_excess, run.clk_excess_pct);
             gated += run.gated_pulses;
         } catch (const std::runtime_error& error) {

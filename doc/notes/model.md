@@ -107,4 +107,23 @@ Every case also checks that `clk_out` is never more than 1% above target while `
 
 ## Results
 
-RESULTS
+Figures of the `model` bench, `signoff sim signoff/valtic.toml model --corner tt`, on the schematic of every block (ring core with the fine reference derived from a band replica), with the constants that the same run fitted:
+
+| Figure | tt | Limit |
+|---|---|---|
+| `longterm_err_pct` | 0.0228 | at most 0.1 |
+| `coldstart_us` | 3.88 | at most 5 |
+| `relock_adaptive_us` | 0.08 | at most 1.5 (0.8 stretch) |
+| `relock_fallback_us` | 0.08 | at most 1.5 (0.8 stretch) |
+| `relock_supply_away_us` | 1.76 | no row |
+| `clk_en_excess_pct` | 7.54 | no row |
+| `clk_out_gated_edges` | 0 | no row |
+| `longterm_unlocked_runs` | 0 | no row |
+| `start_delay_ns`, `bias_tau_ns`, `code_tau_ns`, `mode_tau_ns` | 0.366, 0.318, 0.912, 0.508 | |
+| `cpu_minutes` (ngspice 9.1, model 0.04) | 9.17 | |
+
+The ngspice part took 548 CPU seconds for 851 ns of transient on a shared machine, against about 4 CPU-minutes planned, so the bench is over its share of the sign-off run's CPU time.
+
+Two results are findings on the design rather than on the model. The tile clock runs up to 7.5% above target with `clk_en` high while the adaptive loop relocks onto a code stored 90 mV low, because `clk_en` stays high during a relock from valid codes. In cold starts at N = 16, 19, 22 and 28 it runs 1.1 to 2.0% above target for a few cycles after lock is flagged, because lock allows an error of one cycle in N (up to 6% at N = 16) and comes at the tail of the acquisition overshoot. The relock from codes stored 90 mV low (1.76 us) is above the 1.5 us that the relock rows ask of codes stored at the corner supply.
+
+RESULTS_LOGIC
