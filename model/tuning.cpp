@@ -119,9 +119,11 @@ Tuning::Tuning(const std::vector<TuningPoint>& points, double scale) : scale_(sc
         if (std::lround(point.vdd * 1000) == std::lround(nominal_ * 1000))
             at_nominal[{point.mode, point.band, point.fine}] = point.mhz * 1e6;
 
-    // Band ends
+    // Band ends of every mode that the table holds
+    for (const auto& point : points)
+        present_[point.mode] = true;
     for (int mode = 0; mode < 2; ++mode)
-        for (int band = 0; band < 16; ++band)
+        for (int band = 0; band < 16 && present_[mode]; ++band)
             for (int end = 0; end < 2; ++end) {
                 auto found = at_nominal.find({mode, band, end * 63});
                 if (found == at_nominal.end())
@@ -176,6 +178,8 @@ Tuning::Tuning(const std::vector<TuningPoint>& points, double scale) : scale_(sc
         const double offset = point.vdd - nominal_;
         if (std::abs(offset) < 0.0005)
             continue;
+        if (!present_[point.mode])
+            continue;
         const double base = nominal_frequency(point.mode, point.band, point.fine);
         found[point.mode][point.band].push_back((point.mhz * 1e6 / base - 1) / offset);
     }
@@ -205,6 +209,8 @@ double Tuning::frequency(int mode, int band, int fine, double vdd) const
 {
     if (mode < 0 || mode > 1 || band < 0 || band > 15 || fine < 0 || fine > 63)
         throw std::out_of_range("no such code");
+    if (!present_[mode])
+        throw std::out_of_range("the tuning table holds no point in mode " + std::to_string(mode));
     const double base = nominal_frequency(mode, band, fine);
     return scale_ * base * std::max(0.0, 1 + slope_by_band_[mode][band] * (vdd - nominal_));
 }

@@ -25,7 +25,8 @@ struct TuningPoint {
 std::vector<TuningPoint> read_tuning(const std::string& path);
 std::vector<TuningPoint> read_tuning(std::istream& in, const std::string& source);
 
-// Static frequency of the ring from the measured points.
+// Static frequency of the ring from the measured points. A table may hold one
+// mode alone, and then every band end of that mode must be there.
 // f = f(b, 0) + (f(b, 63) - f(b, 0)) * S(fine), where S sums the weights of
 // the bits that are set. The weights come from points with one fine bit alone
 // in a few bands, averaged with the fall from code 63 with that bit alone
@@ -47,6 +48,7 @@ public:
 private:
     double nominal_;
     double scale_;
+    std::array<bool, 2> present_{};
     std::array<std::array<std::array<double, 2>, 16>, 2> ends_{};
     std::array<std::map<int, std::array<double, 6>>, 2> shape_bands_;
     std::array<std::map<int, double>, 2> slopes_;

@@ -141,6 +141,9 @@ int step(const Options& options)
         cycles < 1 || !(start_phase >= 0 && start_phase < 8))
         throw std::invalid_argument("step arguments out of range");
 
+    if (!tuning.measured_shape(mode))
+        std::cout << "note: no fine bit shape in the table, weights taken from elsewhere or binary" << std::endl;
+
     const double period = settings.reference_period;
     settings.reference_phase = period;
 

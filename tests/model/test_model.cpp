@@ -243,6 +243,17 @@ void test_tuning_bad_input()
     missing.erase(missing.find("1,15,63,1.8"), missing.find('\n', missing.find("1,15,63,1.8")) -
                                                     missing.find("1,15,63,1.8") + 1);
     check_throws(reads(missing), "missing band end fails");
+
+    // One mode alone serves that mode and refuses the other
+    std::string adaptive = header;
+    for (int band = 0; band < 16; ++band)
+        for (int fine : {0, 63})
+            adaptive += "1," + std::to_string(band) + "," + std::to_string(fine) + ",1.8," +
+                        std::to_string(300 + 60 * band + 2 * fine) + "\n";
+    std::istringstream in(adaptive);
+    const Tuning alone(read_tuning(in, "adaptive"));
+    check_near(alone.frequency(1, 2, 63, 1.8), 546e6, 1e-9, "adaptive table alone gives adaptive points");
+    check_throws([&] { alone.frequency(0, 2, 63, 1.8); }, "adaptive table alone refuses fallback");
 }
 
 int run(const std::string& command)

@@ -50,7 +50,7 @@ The `model` bench measures these at the corner, through `benches/deck.py` and `b
 | Bias time constant τb | fit to the first 6 ring cycles after the start, and to the cycles after the change from fallback band 15 to adaptive band 0, the larger of the two |
 | Code time constant τc | fit to the cycles after the step from fine 31 to 63 in adaptive band 4 |
 
-Each point is measured over 2 ring periods after 3 ns of settling (6 ns after a change of mode or supply), after 110 ns for the bias to start. Fallback points come first, because in the first loop's core the adaptive fine reference took tens of nanoseconds to start, and the bench fails if the ring has not given 6 edges by the end of the 110 ns. A time constant is the slope of log |f_final - f(cycle)| against time, anchored at the whole step at the change and fitted over the cycles whose error is at least 5% of the step. Leading cycles still within 10% of the old frequency count as a dead time. Errors are floored at 1% of the step, so a step that settles within a cycle gives an upper bound, and period noise of the 20 ps steps (about 0.2% at 1.1 GHz) limits what can be resolved. Every constant measured so far is below one ring period, far shorter than a reference cycle.
+Each point is measured over 2 ring periods after 3 ns of settling (6 ns after a change of mode or supply), after 110 ns for the bias to start. Fallback points come first, because in a run of this bench on the previous ring core the adaptive fine reference took tens of nanoseconds to start, and the bench fails if the ring has not given 6 edges by the end of the 110 ns. A time constant is the slope of log |f_final - f(cycle)| against time, anchored at the whole step at the change and fitted over the cycles whose error is at least 5% of the step. Leading cycles still within 10% of the old frequency count as a dead time. Errors are floored at 1% of the step, so a step that settles within a cycle gives an upper bound, and period noise of the 20 ps steps (about 0.2% at 1.1 GHz) limits what can be resolved. Every constant measured so far is below one ring period, far shorter than a reference cycle.
 
 These are assumed and not measured:
 
@@ -126,4 +126,15 @@ The ngspice part took 548 CPU seconds for 851 ns of transient on a shared machin
 
 Two results are findings on the design rather than on the model. The tile clock runs up to 7.5% above target with `clk_en` high while the adaptive loop relocks onto a code stored 90 mV low, because `clk_en` stays high during a relock from valid codes. In cold starts at N = 16, 19, 22 and 28 it runs 1.1 to 2.0% above target for a few cycles after lock is flagged, because lock allows an error of one cycle in N (up to 6% at N = 16) and comes at the tail of the acquisition overshoot. The relock from codes stored 90 mV low (1.76 us) is above the 1.5 us that the relock rows ask of codes stored at the corner supply.
 
-RESULTS_LOGIC
+The `logic` bench (`bash benches/logic_bench.sh`, committed tt table) ran 307 checks with 21 failures, and the reset test gave `reset_unknowns = 0`. The failed checks stay in the bench as listed misses:
+
+| Check | Result |
+|---|---|
+| `clk_out` at most 1% above target in cold starts (mode 0 at N = 19, 22, 24, 27, 28, 32, mode 1 at N = 16, 19, 21, 22) | 1.03 to 1.98% above, in the cycles after lock is flagged |
+| `clk_out` at most 1% above target at band edges (band 1 top, band 2 bottom and top) | 1.19 to 1.64% above |
+| `clk_out` at most 1% above target in relock at odd N, both modes | 1.69 and 1.76% above |
+| `clk_out` at most 1% above target in the lasting drop at N = 16 and 32 | 2.19 and 1.20% above |
+| `clk_out` at most 1% above target before the stopped ring | 1.15% above |
+| band 0 bottom edge locks and holds within 0.1% | the loop sits at fine 0 for 64 cycles, takes it as the bottom rail at band 0, raises `lol` and searches again, over and over |
+
+Every other check passed: refused writes, cold start within 5 us and long-term mean within 0.1% at every N in both modes, relock at odd N within 1.5 us, no `lol` and lock kept through the lasting drops, lock falling and `lol` rising within 5 edges of a stopped ring, `cal_fail` for a dead ring and for N out of reach at both ends, and no `clk_out` edge while `clk_en` was low.
