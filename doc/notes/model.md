@@ -19,7 +19,7 @@ The static frequency is formed from the measured points of the corner's table:
 
 f(b, 0) and f(b, 63) are the measured ends of band b in that mode at the nominal supply v0 (the supply that holds the most points). The rise of bit i is d_i = [f(b, 2^i) - f(b, 0) + f(b, 63) - f(b, 63 - 2^i)] / 2, the mean of the bit set alone from code 0 and cleared alone from code 63, and the weights are w_i = d_i / sum of d_j, so that S is 0 at code 0 and 1 at code 63. Averaging both ends halves the effect of period noise on the small bits and takes in the compression of the DAC near the top. Between such bands the weights are interpolated in band and beyond them they are held. A mode without its own bit points takes the other mode's weights, and a table without any takes binary weights (the scenarios print a note then). The supply slope s(b) is the relative change per volt of the points measured away from v0, against the same code at v0, interpolated in band.
 
-Because the weights are measured bit by bit, a fault that swaps two fine DAC bits in the ring core makes S non-monotonic in the model, as it is in the circuit. With bits 4 and 5 swapped, code 32 runs below code 31, so the loop hunts across that step. With the 16 and 32 points of an interim tt table exchanged (the only change), the scenarios gave a long-term error of 0.37%, a cold start that never settled within its 12 us run, no stored code at N = 16, and 7 long windows out of lock.
+Because the weights are measured bit by bit, a fault that swaps two fine DAC bits in the ring core makes S non-monotonic in the model, as it is in the circuit. With bits 4 and 5 swapped, code 32 runs below code 31, so the loop hunts across that step. With the committed tt table edited as such a fault would measure it (the points of codes 16 and 32, and of 47 and 31, exchanged in band 4), `valtic_model scenarios` gave a long-term error of 0.29%, a cold start that never settled within its 12 us run, no stored code at N = 16 (so no relock figure and exit status 1), and 11 long windows out of lock. The same command on the unedited table gives the tt figures below.
 
 The supply is a list of straight segments (a step with an edge, a ramp or a lasting drop). Over a ramp F is held for 50 ps slices at the slice's midpoint supply.
 
@@ -107,24 +107,27 @@ Every case also checks that `clk_out` is never more than 1% above target while `
 
 ## Results
 
-Figures of the `model` bench, `signoff sim signoff/valtic.toml model --corner tt`, on the schematic of every block (ring core with the fine reference derived from a band replica), with the constants that the same run fitted:
+Figures of the `model` bench, `signoff sim signoff/valtic.toml model --corner CORNER`, on the schematic of every block (ring core with the fine reference derived from a band replica), each with the constants that the same run fitted:
 
-| Figure | tt | Limit |
-|---|---|---|
-| `longterm_err_pct` | 0.0228 | at most 0.1 |
-| `coldstart_us` | 3.88 | at most 5 |
-| `relock_adaptive_us` | 0.08 | at most 1.5 (0.8 stretch) |
-| `relock_fallback_us` | 0.08 | at most 1.5 (0.8 stretch) |
-| `relock_supply_away_us` | 1.76 | no row |
-| `clk_en_excess_pct` | 7.54 | no row |
-| `clk_out_gated_edges` | 0 | no row |
-| `longterm_unlocked_runs` | 0 | no row |
-| `start_delay_ns`, `bias_tau_ns`, `code_tau_ns`, `mode_tau_ns` | 0.366, 0.318, 0.912, 0.508 | |
-| `cpu_minutes` (ngspice 9.1, model 0.04) | 9.17 | |
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| `longterm_err_pct` | 0.0228 | 0.0172 | FF1 | at most 0.1 |
+| `coldstart_us` | 3.88 | 3.56 | FF2 | at most 5 |
+| `relock_adaptive_us` | 0.08 | 0.08 | FF3 | at most 1.5 (0.8 stretch) |
+| `relock_fallback_us` | 0.08 | 0.08 | FF4 | at most 1.5 (0.8 stretch) |
+| `relock_supply_away_us` | 1.76 | 2.44 | FF5 | no row |
+| `clk_en_excess_pct` | 7.54 | 5.71 | FF6 | no row |
+| `clk_out_gated_edges` | 0 | 0 | FF7 | no row |
+| `longterm_unlocked_runs` | 0 | 0 | FF8 | no row |
+| `start_delay_ns` | 0.366 | 0.483 | FF9 | |
+| `bias_tau_ns` | 0.318 | 0.327 | FF10 | |
+| `code_tau_ns` | 0.912 | 0.496 | FF11 | |
+| `mode_tau_ns` | 0.508 | 0.401 | FF12 | |
+| `cpu_minutes` | 9.17 | 6.94 | FF13 | |
 
-The ngspice part took 548 CPU seconds for 851 ns of transient on a shared machine, against about 4 CPU-minutes planned, so the bench is over its share of the sign-off run's CPU time.
+The model itself takes 0.03 to 0.04 CPU-minutes. The ngspice part took 548 CPU seconds at tt for 851 ns of transient on a shared machine (364 seconds for the same deck in the table run), against about 4 CPU-minutes planned, so the bench is over its share of the sign-off run's CPU time.
 
-Two results are findings on the design rather than on the model. The tile clock runs up to 7.5% above target with `clk_en` high while the adaptive loop relocks onto a code stored 90 mV low, because `clk_en` stays high during a relock from valid codes. In cold starts at N = 16, 19, 22 and 28 it runs 1.1 to 2.0% above target for a few cycles after lock is flagged, because lock allows an error of one cycle in N (up to 6% at N = 16) and comes at the tail of the acquisition overshoot. The relock from codes stored 90 mV low (1.76 us) is above the 1.5 us that the relock rows ask of codes stored at the corner supply.
+Two results are findings on the design rather than on the model. The tile clock runs up to 7.5% above target with `clk_en` high while the adaptive loop relocks onto a code stored 90 mV low, because `clk_en` stays high during a relock from valid codes. In cold starts at N = 16, 19, 22 and 28 it runs 1.1 to 2.0% above target for a few cycles after lock is flagged, because lock allows an error of one cycle in N (up to 6% at N = 16) and comes at the tail of the acquisition overshoot. The relock from codes stored 90 mV low (1.76 us at tt, 2.44 us at ss_hot) is above the 1.5 us that the relock rows ask of codes stored at the corner supply.
 
 The `logic` bench (`bash benches/logic_bench.sh`, committed tt table) ran 307 checks with 21 failures, and the reset test gave `reset_unknowns = 0`. The failed checks stay in the bench as listed misses:
 
