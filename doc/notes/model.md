@@ -129,15 +129,15 @@ The model itself takes 0.03 to 0.04 CPU-minutes. The ngspice part took 548 CPU s
 
 Two results are findings on the design rather than on the model. The tile clock runs up to 7.5% above target with `clk_en` high while the adaptive loop relocks onto a code stored 90 mV low, because `clk_en` stays high during a relock from valid codes. In cold starts at N = 16, 19, 22 and 28 it runs 1.1 to 2.0% above target for a few cycles after lock is flagged, because lock allows an error of one cycle in N (up to 6% at N = 16) and comes at the tail of the acquisition overshoot. The relock from codes stored 90 mV low (1.76 us at tt, 2.44 us at ss_hot) is above the 1.5 us that the relock rows ask of codes stored at the corner supply.
 
-The `logic` bench (`bash benches/logic_bench.sh`, committed tt table) ran 307 checks with 21 failures, and the reset test gave `reset_unknowns = 0`. The failed checks stay in the bench as listed misses:
+The `logic` bench (`bash benches/logic_bench.sh`, committed tt table of the current ring core) ran 307 checks with 19 failures, and the reset test gave `reset_unknowns = 0`. The failed checks stay in the bench as listed misses:
 
 | Check | Result |
 |---|---|
-| `clk_out` at most 1% above target in cold starts (mode 0 at N = 19, 22, 24, 27, 28, 32, mode 1 at N = 16, 19, 21, 22) | 1.03 to 1.98% above, in the cycles after lock is flagged |
-| `clk_out` at most 1% above target at band edges (band 1 top, band 2 bottom and top) | 1.19 to 1.64% above |
-| `clk_out` at most 1% above target in relock at odd N, both modes | 1.69 and 1.76% above |
-| `clk_out` at most 1% above target in the lasting drop at N = 16 and 32 | 2.19 and 1.20% above |
-| `clk_out` at most 1% above target before the stopped ring | 1.15% above |
+| `clk_out` at most 1% above target in cold starts (mode 0 at N = 19, 20, 24, 25, 27, mode 1 at N = 23, 25, 29) | 1.06 to 1.59% above, in the cycles after lock is flagged |
+| `clk_out` at most 1% above target at band edges (band 2 bottom and top, band 3 bottom, band 4 bottom, band 5 top) | 1.25 to 2.41% above |
+| `clk_out` at most 1% above target in relock at odd N, both modes | 3.05 and 3.12% above |
+| `clk_out` at most 1% above target in the lasting drop at N = 16 | 1.63% above |
+| `clk_out` at most 1% above target before the stopped ring | 1.38% above |
 | band 0 bottom edge locks and holds within 0.1% | the loop sits at fine 0 for 64 cycles, takes it as the bottom rail at band 0, raises `lol` and searches again, over and over |
 
-Every other check passed: refused writes, cold start within 5 us and long-term mean within 0.1% at every N in both modes, relock at odd N within 1.5 us, no `lol` and lock kept through the lasting drops, lock falling and `lol` rising within 5 edges of a stopped ring, `cal_fail` for a dead ring and for N out of reach at both ends, and no `clk_out` edge while `clk_en` was low.
+Every other check passed: refused writes, cold start within 5 us and long-term mean within 0.1% at every N in both modes, relock at odd N within 1.5 us, no `lol` and lock kept through the lasting drops and the mean back within 1% of target, `clk_out` within 1% through the drop at N = 32, lock falling and `lol` rising within 5 edges of a stopped ring, `cal_fail` for a dead ring and for N out of reach at both ends, and no `clk_out` edge while `clk_en` was low.
