@@ -19,7 +19,7 @@ The static frequency is formed from the measured points of the corner's table:
 
 f(b, 0) and f(b, 63) are the measured ends of band b in that mode at the nominal supply v0 (the supply that holds the most points). The rise of bit i is d_i = [f(b, 2^i) - f(b, 0) + f(b, 63) - f(b, 63 - 2^i)] / 2, the mean of the bit set alone from code 0 and cleared alone from code 63, and the weights are w_i = d_i / sum of d_j, so that S is 0 at code 0 and 1 at code 63. Averaging both ends halves the effect of period noise on the small bits and takes in the compression of the DAC near the top. Between such bands the weights are interpolated in band and beyond them they are held. A mode without its own bit points takes the other mode's weights, and a table without any takes binary weights (the scenarios print a note then). The supply slope s(b) is the relative change per volt of the points measured away from v0, against the same code at v0, interpolated in band.
 
-Because the weights are measured bit by bit, a fault that swaps two fine DAC bits in the ring core makes S non-monotonic in the model, as it is in the circuit. With bits 4 and 5 swapped, code 32 runs below code 31, so the loop hunts across that step. With the committed tt table edited as such a fault would measure it (the points of codes 16 and 32, and of 47 and 31, exchanged in band 4), `valtic_model scenarios` gave a long-term error of 0.29%, a cold start that never settled within its 12 us run, no stored code at N = 16 (so no relock figure and exit status 1), and 11 long windows out of lock. The same command on the unedited table gives the tt figures below.
+Because the weights are measured bit by bit, a fault that swaps two fine DAC bits in the ring core makes S non-monotonic in the model, as it is in the circuit. With bits 4 and 5 swapped, code 32 runs below code 31, so the loop hunts across that step. With the committed tt table edited as such a fault would measure it (the points of codes 16 and 32, and of 47 and 31, exchanged in band 4), `valtic_model scenarios` gave a long-term error of 0.23%, a cold start that never settled within its 12 us run, no stored code at N = 16 (so no relock figure and exit status 1), and 9 long windows out of lock. The same command on the unedited table gives the tt figures below.
 
 The supply is a list of straight segments (a step with an edge, a ramp or a lasting drop). Over a ramp F is held for 50 ps slices at the slice's midpoint supply.
 
@@ -50,7 +50,7 @@ The `model` bench measures these at the corner, through `benches/deck.py` and `b
 | Bias time constant τb | fit to the first 6 ring cycles after the start, and to the cycles after the change from fallback band 15 to adaptive band 0, the larger of the two |
 | Code time constant τc | fit to the cycles after the step from fine 31 to 63 in adaptive band 4 |
 
-Each point is measured over 2 ring periods after 3 ns of settling (6 ns after a change of mode or supply), after 110 ns for the bias to start. Fallback points come first, because in a run of this bench on the previous ring core the adaptive fine reference took tens of nanoseconds to start, and the bench fails if the ring has not given 6 edges by the end of the 110 ns. A time constant is the slope of log |f_final - f(cycle)| against time, anchored at the whole step at the change and fitted over the cycles whose error is at least 5% of the step. Leading cycles still within 10% of the old frequency count as a dead time. Errors are floored at 1% of the step, so a step that settles within a cycle gives an upper bound, and period noise of the 20 ps steps (about 0.2% at 1.1 GHz) limits what can be resolved. Every constant measured so far is below one ring period, far shorter than a reference cycle.
+Each point is measured over 2 ring periods after 3 ns of settling (6 ns after a change of mode or supply), after 110 ns for the bias to start. Fallback points come first, because in a run of this bench on the previous ring core the adaptive fine reference took tens of nanoseconds to start, and the bench fails if the ring has not given 6 edges by the end of the 110 ns. A time constant is the slope of log |f_final - f(cycle)| against time, anchored at the whole step at the change and fitted over the cycles whose error is at least 5% of the step. Leading cycles still within 10% of the old frequency count as a dead time. Errors are floored at 1% of the step, so a step that settles within a cycle gives an upper bound, and period noise of the 20 ps steps (about 0.2% at 1.1 GHz) limits what can be resolved. Every constant measured so far is under 2 ns, far shorter than a reference cycle.
 
 These are assumed and not measured:
 
