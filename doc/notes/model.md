@@ -107,27 +107,29 @@ Every case also checks that `clk_out` is never more than 1% above target while `
 
 ## Results
 
-Figures of the `model` bench, `signoff sim signoff/valtic.toml model --corner CORNER`, on the schematic of every block (ring core with the fine reference derived from a band replica), each with the constants that the same run fitted:
+Figures of the `model` bench, `signoff sim signoff/valtic.toml model --corner CORNER`, on the schematic of every block, each with the constants that the same run fitted. The first column is the current ring core (band fingers of 0.65 um, base of 3.2 band units). The other two are the ring core before that change, with the fine reference already derived from a band replica.
 
-| Figure | tt | ss_hot | ff_cold | Limit |
+| Figure | tt | tt, previous core | ss_hot, previous core | Limit |
 |---|---|---|---|---|
-| `longterm_err_pct` | 0.0228 | 0.0172 | FF1 | at most 0.1 |
-| `coldstart_us` | 3.88 | 3.56 | FF2 | at most 5 |
-| `relock_adaptive_us` | 0.08 | 0.08 | FF3 | at most 1.5 (0.8 stretch) |
-| `relock_fallback_us` | 0.08 | 0.08 | FF4 | at most 1.5 (0.8 stretch) |
-| `relock_supply_away_us` | 1.76 | 2.44 | FF5 | no row |
-| `clk_en_excess_pct` | 7.54 | 5.71 | FF6 | no row |
-| `clk_out_gated_edges` | 0 | 0 | FF7 | no row |
-| `longterm_unlocked_runs` | 0 | 0 | FF8 | no row |
-| `start_delay_ns` | 0.366 | 0.483 | FF9 | |
-| `bias_tau_ns` | 0.318 | 0.327 | FF10 | |
-| `code_tau_ns` | 0.912 | 0.496 | FF11 | |
-| `mode_tau_ns` | 0.508 | 0.401 | FF12 | |
-| `cpu_minutes` | 9.17 | 6.94 | FF13 | |
+| `longterm_err_pct` | 0.016 | 0.0228 | 0.0172 | at most 0.1 |
+| `coldstart_us` | 2.96 | 3.88 | 3.56 | at most 5 |
+| `relock_adaptive_us` | 0.08 | 0.08 | 0.08 | at most 1.5 (0.8 stretch) |
+| `relock_fallback_us` | 0.08 | 0.08 | 0.08 | at most 1.5 (0.8 stretch) |
+| `relock_supply_away_us` | 1.44 | 1.76 | 2.44 | no row |
+| `clk_en_excess_pct` | 8.44 | 7.54 | 5.71 | no row |
+| `clk_out_gated_edges` | 0 | 0 | 0 | no row |
+| `longterm_unlocked_runs` | 0 | 0 | 0 | no row |
+| `start_delay_ns` | 0.646 | 0.366 | 0.483 | |
+| `bias_tau_ns` | 0.400 | 0.318 | 0.327 | |
+| `code_tau_ns` | 1.520 | 0.912 | 0.496 | |
+| `mode_tau_ns` | 0.732 | 0.508 | 0.401 | |
+| `cpu_minutes` | 6.48 | 9.17 | 6.94 | |
 
-The model itself takes 0.03 to 0.04 CPU-minutes. The ngspice part took 548 CPU seconds at tt for 851 ns of transient on a shared machine (364 seconds for the same deck in the table run), against about 4 CPU-minutes planned, so the bench is over its share of the sign-off run's CPU time.
+The ff_cold run did not finish. Its operating point found no solution even with the deck's `.option rshunt=1e12`, and ngspice then stayed in its transient operating point for more than 9 CPU-minutes, so the run was stopped. The same happened on the previous core without the shunt option. ff_cold has no model figures yet.
 
-Two results are findings on the design rather than on the model. The tile clock runs up to 7.5% above target with `clk_en` high while the adaptive loop relocks onto a code stored 90 mV low, because `clk_en` stays high during a relock from valid codes. In cold starts at N = 16, 19, 22 and 28 it runs 1.1 to 2.0% above target for a few cycles after lock is flagged, because lock allows an error of one cycle in N (up to 6% at N = 16) and comes at the tail of the acquisition overshoot. The relock from codes stored 90 mV low (1.76 us at tt, 2.44 us at ss_hot) is above the 1.5 us that the relock rows ask of codes stored at the corner supply.
+The model itself takes 0.03 to 0.04 CPU-minutes. The ngspice part took 387 CPU seconds at tt for 851 ns of transient on a shared machine (292 seconds for the same deck in the table run), against about 4 CPU-minutes planned, so the bench is over its share of the sign-off run's CPU time.
+
+Two results are findings on the design rather than on the model. The tile clock runs up to 8.4% above target with `clk_en` high while the adaptive loop relocks onto a code stored 90 mV low, because `clk_en` stays high during a relock from valid codes. In relocks from codes stored at the corner supply it runs up to 4.1% above target, and in cold starts 1.1 to 2.0% above target for a few cycles after lock is flagged, because lock allows an error of one cycle in N (up to 6% at N = 16) and can come at the tail of the acquisition overshoot. The relock from codes stored 90 mV low (1.44 us at tt on the current core, 2.44 us at ss_hot on the previous one) is near or above the 1.5 us that the relock rows ask of codes stored at the corner supply, and it moves with the fitted constants: the same tt table with the constants of the table run (τb 0.51 ns in place of 0.73 ns) gave 3.96 us.
 
 The `logic` bench (`bash benches/logic_bench.sh`, committed tt table of the current ring core) ran 307 checks with 19 failures, and the reset test gave `reset_unknowns = 0`. The failed checks stay in the bench as listed misses:
 
