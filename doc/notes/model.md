@@ -129,7 +129,7 @@ The ff_cold run did not finish. Its operating point found no solution even with 
 
 The model itself takes 0.03 to 0.04 CPU-minutes. The ngspice part took 387 CPU seconds at tt for 851 ns of transient on a shared machine (292 seconds for the same deck in the table run), against about 4 CPU-minutes planned, so the bench is over its share of the sign-off run's CPU time.
 
-Two results are findings on the design rather than on the model. The tile clock runs up to 8.4% above target with `clk_en` high while the adaptive loop relocks onto a code stored 90 mV low, because `clk_en` stays high during a relock from valid codes. In relocks from codes stored at the corner supply it runs up to 4.1% above target, and in cold starts 1.1 to 2.0% above target for a few cycles after lock is flagged, because lock allows an error of one cycle in N (up to 6% at N = 16) and can come at the tail of the acquisition overshoot. The relock from codes stored 90 mV low (1.44 us at tt on the current core, 2.44 us at ss_hot on the previous one) is near or above the 1.5 us that the relock rows ask of codes stored at the corner supply, and it moves with the fitted constants: the same tt table with the constants of the table run (τb 0.51 ns in place of 0.73 ns) gave 3.96 us.
+Two results are findings on the design rather than on the model. The tile clock runs up to 8.4% above target with `clk_en` high while the adaptive loop relocks onto a code stored 90 mV low, because `clk_en` stays high during a relock from valid codes. In relocks from codes stored at the corner supply it runs up to 4.1% above target, and in cold starts 1.1 to 2.0% above target for a few cycles after lock is flagged, because lock allows an error of one cycle in N (up to 6% at N = 16) and can come at the tail of the acquisition overshoot. The relock from codes stored 90 mV low (1.44 us at tt on the current core, 2.44 us at ss_hot on the previous one) is near or above the 1.5 us that the relock rows ask of codes stored at the corner supply, and it is fragile: the committed tt table, whose points differ from this run's in the fifth digit and whose constants are the same, gave 3.96 us, because a single late cycle outside 0.5% sets the figure.
 
 The `logic` bench (`bash benches/logic_bench.sh`, committed tt table of the current ring core) ran 307 checks with 19 failures, and the reset test gave `reset_unknowns = 0`. The failed checks stay in the bench as listed misses:
 
