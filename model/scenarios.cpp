@@ -148,7 +148,7 @@ Relock relock(const Conditions& conditions, int mode, const std::vector<int>& ra
     }
     sim.reset_clock_figures();
 
-    Relock result{0, -1, -1, 0, 0, {}};
+    Relock result{0, -1, -1, 0, 0, {}, {}};
     for (const auto& [from, to] : changes) {
         if (from != current)
             throw std::logic_error("level sequence broken");
