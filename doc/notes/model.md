@@ -1,0 +1,145 @@
+# Event-driven model
+
+The model runs the Verilated `valtic_ctrl` against an oscillator that is a phase integrator, a `div8` Johnson counter that follows the oscillator's phase, and a 25 MHz reference. It is written in C++ under `model/` (`ring`, `simulator`, `scenarios`, `tuning`, `settle`) and built by `make -C model` into `build/model/valtic_model`. Verilator compiles the logic with `--cc` on one job into `build/model/verilated/`. The `model` bench measures the ring at the corner and runs the scenarios that the model rows judge, and the `logic` bench closes the logic's loops around the same model.
+
+## Equations
+
+The ring's phase θ counts oscillator cycles, and its frequency f relaxes to the static frequency F of the present inputs with one time constant:
+
+    dθ/dt = f(t)
+    f(t) = F + (f(t0) - F) exp(-(t - t0) / τ)
+    θ(t) = θ(t0) + F (t - t0) + (f(t0) - F) τ (1 - exp(-(t - t0) / τ))
+
+t0 is the last change of the inputs. τ is the code time constant τc after a band or fine change, and the bias time constant τb after `en` rises, after a change of mode, and for any change within 3 τb of either. While `en` is low F is 0 and the ring stops at once. After `en` rises the ring gives no edge for the start delay ts, and then starts from 0 Hz with τb.
+
+The static frequency is formed from the measured points of the corner's table:
+
+    F(mode, band, fine, vdd) = [f(b, 0) + (f(b, 63) - f(b, 0)) S(b, fine)] (1 + s(b) (vdd - v0))
+    S(b, fine) = sum of w_i(b) over the fine bits i that are set
+
+f(b, 0) and f(b, 63) are the measured ends of band b in that mode at the nominal supply v0 (the supply that holds the most points). The rise of bit i is d_i = [f(b, 2^i) - f(b, 0) + f(b, 63) - f(b, 63 - 2^i)] / 2, the mean of the bit set alone from code 0 and cleared alone from code 63, and the weights are w_i = d_i / sum of d_j, so that S is 0 at code 0 and 1 at code 63. Averaging both ends halves the effect of period noise on the small bits and takes in the compression of the DAC near the top. Between such bands the weights are interpolated in band and beyond them they are held. A mode without its own bit points takes the other mode's weights, and a table without any takes binary weights (the scenarios print a note then). The supply slope s(b) is the relative change per volt of the points measured away from v0, against the same code at v0, interpolated in band.
+
+Because the weights are measured bit by bit, a fault that swaps two fine DAC bits in the ring core makes S non-monotonic in the model, as it is in the circuit. With bits 4 and 5 swapped, code 32 runs below code 31, so the loop hunts across that step. With the committed tt table edited as such a fault would measure it (the points of codes 16 and 32, and of 47 and 31, exchanged in band 4), `valtic_model scenarios` gave a long-term error of 0.23%, a cold start that never settled within its 12 us run, no stored code at N = 16 (so no relock figure and exit status 1), and 9 long windows out of lock. The same command on the unedited table gives the tt figures below.
+
+The supply is a list of straight segments (a step with an edge, a ramp or a lasting drop). Over a ramp F is held for 50 ps slices at the slice's midpoint supply.
+
+## Events
+
+| Event | Time | Action |
+|---|---|---|
+| Johnson transition | θ crosses the next whole cycle | `j` steps to the next state of 0000, 0001, 0011, 0111, 1111, 1110, 1100, 1000, the logic is evaluated, the clock gate is stepped |
+| Counter output | a counter delay after each `j[3]` edge | the rising or falling Gray count takes its new value |
+| Reference edge | every 20 ns, rising at k x 40 ns | the logic is evaluated, a pending register write is applied with the rising edge, outputs go to the ring |
+
+`j` is held at 0000 while `rst_n` is low, and counts ring edges from the release, so the first `j[3]` edge after reset is a rising one. Between events the model solves θ(t) = n for the next whole cycle n by bracketed Newton steps on the closed form.
+
+The counters' clock-to-output delay (0.4 ns by default, `--counter-delay-ns`) is made with Verilator public signals. `model/valtic_model.vlt` marks `rise_gray` and `fall_gray` in `valtic_ctrl` as `public_flat_rw`. At each `j[3]` edge the model evaluates the logic, keeps the new count, writes the old count back and evaluates again, then writes the new count when the delay has passed. Nothing else writes these flops between edges of their own clock, so the old value holds until then. A sample taken by the synchronisers inside the delay therefore sees the old count with the new Johnson phase, as the circuit does (design review finding R5).
+
+The tile clock `clk_out` is the ring gated by `clk_en` through two ring-clocked flops, so the first pulse after `clk_en` rises comes on the third ring edge. A pulse counts as an edge while `clk_en` is low when it comes more than 5 ring cycles after `clk_en` fell, as in the output buffer's testbench. The excess over target is taken over every reference cycle in which `clk_en` was high at both edges and every ring edge gave a pulse, against the largest N of its two edges and the edge before. A new N takes effect one reference edge before its stored code loads, so the cycle between runs at the old level's frequency by design.
+
+## What is measured and what is assumed
+
+The `model` bench measures these at the corner, through `benches/deck.py` and `benches/tune.sp`, in one ngspice transient with 20 ps steps:
+
+| Quantity | Points or edges |
+|---|---|
+| Band ends | every band at fine 0 and 63, both modes, at the corner supply |
+| Fine bit weights | band 4, adaptive mode, each fine bit set alone and cleared alone |
+| Supply slope | bands 0, 8 and 15 at fine 32, both modes, 90 mV below the corner supply |
+| Start delay ts | first ring edge after `en` rises (fallback mode, band 0, fine 0) |
+| Bias time constant τb | fit to the first 6 ring cycles after the start, and to the cycles after the change from fallback band 15 to adaptive band 0, the larger of the two |
+| Code time constant τc | fit to the cycles after the step from fine 31 to 63 in adaptive band 4 |
+
+Each point is measured over 2 ring periods after 3 ns of settling (6 ns after a change of mode or supply), after 110 ns for the bias to start. Fallback points come first, because in a run of this bench on the previous ring core the adaptive fine reference took tens of nanoseconds to start, and the bench fails if the ring has not given 6 edges by the end of the 110 ns. A time constant is the slope of log |f_final - f(cycle)| against time, anchored at the whole step at the change and fitted over the cycles whose error is at least 5% of the step. Leading cycles still within 10% of the old frequency count as a dead time. Errors are floored at 1% of the step, so a step that settles within a cycle gives an upper bound, and period noise of the 20 ps steps (about 0.2% at 1.1 GHz) limits what can be resolved. Every constant measured so far is under 2 ns, far shorter than a reference cycle.
+
+These are assumed and not measured:
+
+- The counter delay of 0.4 ns, a typical clock-to-output time of a `sky130_fd_sc_hd` flop. The frequency detector is built for up to 0.6 of a ring cycle.
+- The fine bit weights of fallback mode, taken from adaptive mode, because both modes drive the same fine DAC.
+- A supply slope that is linear in the supply and the same at every fine code.
+- Codes that reach the ring at the reference edge, with no driver delay.
+
+## Scenarios
+
+`valtic_model scenarios --table FILE` runs every scenario and prints the figures. The register sequence of every run is: reset for 2 reference cycles, release, 3 cycles for the synchroniser, one LEVEL write for each level, then CTRL with enable, mode and level, one write a cycle.
+
+| Figure | Definition |
+|---|---|
+| `coldstart_us` | worst over N = 16 to 32 and both modes of the time from reset release until `lock` is high for the rest of the run and f(k) stays within 1% of N x 25 MHz for the rest of the run (300 reference cycles) |
+| `longterm_err_pct` | worst over the same runs of abs(mean frequency over the 1,000 reference cycles that follow - N x 25 MHz) / (N x 25 MHz) x 100 |
+| `relock_adaptive_us`, `relock_fallback_us` | worst over every ordered pair of N = 16, 20, 24, 28 and 32 (20 changes) of the time from the reference edge that takes the CTRL write until f(k) stays within 0.5% of the new target for the rest of a 10 us run. The codes are stored by the logic itself after a cold start at each level, at the corner supply. |
+| `relock_supply_away_us` | as above in adaptive mode, but with every code stored at a supply 90 mV below the corner's. The supply then ramps back over 1 us, and the changes onto the codes stored low are judged. |
+| `clk_en_excess_pct` | worst `clk_out` excess over target with `clk_en` high, over every run above |
+| `clk_out_gated_edges` | `clk_out` edges while `clk_en` is low, over every run above |
+| `longterm_unlocked_runs` | runs whose long window was not in lock at every reference edge |
+
+A run that never settles gives its whole length as the figure, which is then a lower bound. A relock that can't run (no stored code) prints no figure, and the command exits with status 1. Relock from codes stored at the other temperature extreme is not run, because it needs a table of another corner in the same run.
+
+`valtic_model step` runs the register sequence of `benches/cosim/lock_ctrl.v` with the ring held at the preset code from the start, places the ring's phase so that it is X cycles past Johnson state 0000 at the edge that loads the code, and writes f(k) from that edge with the shared `valtic::cycle_frequencies`. The reset release is placed in the first reference cycle just after the ring enters state 0000, so that the first `j[3]` edge is a rising one. `valtic_model trace` prints one cold start edge by edge, and `valtic_model tau` fits a time constant to a list of edge times.
+
+## Benches
+
+The `model` bench (`benches/model.py`) runs the measurement and the scenarios and prints the figures with the fitted constants (`code_tau_ns`, `bias_tau_ns`, `mode_tau_ns`, `start_delay_ns`), `model_cpu_minutes` and `cpu_minutes`. You can run it alone at one corner:
+
+```
+signoff sim signoff/valtic.toml model --corner tt
+```
+
+With `--write-table PATH` the same measurement runs outside signoff at tt on the schematic and writes the table that the logic bench reads, with a `#` line that names the command and a `# timing` line that carries the fitted constants. `tests/cases/model/table_tt.csv` was written this way.
+
+The `logic` bench (`benches/logic_bench.sh`) runs `build/model/logic_bench` on the committed table, then `benches/logic_reset.sh`. It prints every failed check as `FAIL name: detail`, then `failures = N`, `reset_unknowns = N` and `cpu_minutes`.
+
+| Case | Checks |
+|---|---|
+| Refused writes | LEVEL0 keeps 20 after writes of 15, 33, 0x0110, 0xFFFF and 0, takes 24, and STATUS ignores a write |
+| Every N | cold start at N = 16 to 32 in both modes locks within 5 us and holds the mean within 0.1% over 200 cycles |
+| Band edges | a target 0.2% inside each end of every band (the table scaled to put it there), adaptive mode, locks and holds within 0.1% |
+| Relock at odd N | every change among N = 17, 23 and 31 in both modes relocks within 1.5 us |
+| Lasting drop | 90 mV drop with a 1 ns edge in adaptive mode at N = 16 and 32: no `lol`, lock kept, the mean of the last 100 of 1,500 cycles within 1% of target |
+| Stopped ring | the ring stops after lock at N = 24: `lock` falls, `lol` rises within 5 reference edges, `clk_en` falls |
+| Calibration failure | dead ring, N = 32 with the table scaled by 0.4, N = 16 with the table scaled by 2.6: `cal_fail` high, `lock` and `clk_en` low |
+
+Every case also checks that `clk_out` is never more than 1% above target while `clk_en` is high and that it has no edge while `clk_en` is low.
+
+## Tests
+
+`make -C model test` runs the measurement tests and the model tests (`tests/model/test_model.cpp`) and ends with one line that sums them. The model tests cover the settling time on an exponential with a known answer from both sides and at two tolerances, a late excursion above and below, a last cycle outside, the worst of a set in every order, f(k) of a steady ring, the phase and frequency two time constants after a step, the time constant fitted back from the ring's edges in both directions, the tuning table's weights and supply slope, a swapped pair of fine bits, the `step` command on the committed table, and garbled or missing input, which must fail.
+
+## Results
+
+Figures of the `model` bench, `signoff sim signoff/valtic.toml model --corner CORNER`, on the schematic of every block, each with the constants that the same run fitted. The first column is the current ring core (band fingers of 0.65 um, base of 3.2 band units). The other two are the ring core before that change, with the fine reference already derived from a band replica.
+
+| Figure | tt | tt, previous core | ss_hot, previous core | Limit |
+|---|---|---|---|---|
+| `longterm_err_pct` | 0.016 | 0.0228 | 0.0172 | at most 0.1 |
+| `coldstart_us` | 2.96 | 3.88 | 3.56 | at most 5 |
+| `relock_adaptive_us` | 0.08 | 0.08 | 0.08 | at most 1.5 (0.8 stretch) |
+| `relock_fallback_us` | 0.08 | 0.08 | 0.08 | at most 1.5 (0.8 stretch) |
+| `relock_supply_away_us` | 1.44 | 1.76 | 2.44 | no row |
+| `clk_en_excess_pct` | 8.44 | 7.54 | 5.71 | no row |
+| `clk_out_gated_edges` | 0 | 0 | 0 | no row |
+| `longterm_unlocked_runs` | 0 | 0 | 0 | no row |
+| `start_delay_ns` | 0.646 | 0.366 | 0.483 | |
+| `bias_tau_ns` | 0.400 | 0.318 | 0.327 | |
+| `code_tau_ns` | 1.520 | 0.912 | 0.496 | |
+| `mode_tau_ns` | 0.732 | 0.508 | 0.401 | |
+| `cpu_minutes` | 6.48 | 9.17 | 6.94 | |
+
+The ff_cold run did not finish. Its operating point found no solution even with the deck's `.option rshunt=1e12`, and ngspice then stayed in its transient operating point for more than 9 CPU-minutes, so the run was stopped. The same happened on the previous core without the shunt option. ff_cold has no model figures yet.
+
+The model itself takes 0.03 to 0.04 CPU-minutes. The ngspice part took 387 CPU seconds at tt for 851 ns of transient on a shared machine (292 seconds for the same deck in the table run), against about 4 CPU-minutes planned, so the bench is over its share of the sign-off run's CPU time.
+
+Two results are findings on the design rather than on the model. The tile clock runs up to 8.4% above target with `clk_en` high while the adaptive loop relocks onto a code stored 90 mV low, because `clk_en` stays high during a relock from valid codes. In relocks from codes stored at the corner supply it runs up to 4.1% above target, and in cold starts 1.1 to 2.0% above target for a few cycles after lock is flagged, because lock allows an error of one cycle in N (up to 6% at N = 16) and can come at the tail of the acquisition overshoot. The relock from codes stored 90 mV low (1.44 us at tt on the current core, 2.44 us at ss_hot on the previous one) is near or above the 1.5 us that the relock rows ask of codes stored at the corner supply, and it is fragile: the committed tt table, whose points differ from this run's in the fifth digit and whose constants are the same, gave 3.96 us, because a single late cycle outside 0.5% sets the figure.
+
+The `logic` bench (`bash benches/logic_bench.sh`, committed tt table of the current ring core) ran 307 checks with 19 failures, and the reset test gave `reset_unknowns = 0`. The failed checks stay in the bench as listed misses:
+
+| Check | Result |
+|---|---|
+| `clk_out` at most 1% above target in cold starts (mode 0 at N = 19, 20, 24, 25, 27, mode 1 at N = 23, 25, 29) | 1.06 to 1.59% above, in the cycles after lock is flagged |
+| `clk_out` at most 1% above target at band edges (band 2 bottom and top, band 3 bottom, band 4 bottom, band 5 top) | 1.25 to 2.41% above |
+| `clk_out` at most 1% above target in relock at odd N, both modes | 3.05 and 3.12% above |
+| `clk_out` at most 1% above target in the lasting drop at N = 16 | 1.63% above |
+| `clk_out` at most 1% above target before the stopped ring | 1.38% above |
+| band 0 bottom edge locks and holds within 0.1% | the loop sits at fine 0 for 64 cycles, takes it as the bottom rail at band 0, raises `lol` and searches again, over and over |
+
+Every other check passed: refused writes, cold start within 5 us and long-term mean within 0.1% at every N in both modes, relock at odd N within 1.5 us, no `lol` and lock kept through the lasting drops and the mean back within 1% of target, `clk_out` within 1% through the drop at N = 32, lock falling and `lol` rising within 5 edges of a stopped ring, `cal_fail` for a dead ring and for N out of reach at both ends, and no `clk_out` edge while `clk_en` was low.
