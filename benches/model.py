@@ -20,7 +20,8 @@ SUPPLY_STEP = 0.09
 TAU_BAND = 4
 PERIODS = 2
 POINT_SETTLE_NS = 3.0
-SETTLE_NS = 110.0
+SETTLE_NS = 30.0
+FALLBACK_ENTRY_NS = 40.0
 EN_EDGE_NS = 2.05
 EDGE_COUNT = 8
 
@@ -32,18 +33,33 @@ class BenchError(RuntimeError):
 def points(vdd):
     """Band ends in both modes, each fine bit set alone and cleared alone in an adaptive band, supply points.
 
-    Fallback mode comes first, because the adaptive fine reference takes longer to start.
+    One adaptive point leads in, because the operating point at ff_cold does
+    not converge with the fallback band 0 code at the start. Fallback mode
+    follows, then the rest of adaptive mode.
     """
-    listed = []
+    lead = (1, 0, 0, vdd)
+    listed = [lead]
     for mode in (0, 1):
         for band in range(16):
-            listed.append((mode, band, 0, vdd))
+            if (mode, band, 0, vdd) != lead:
+                listed.append((mode, band, 0, vdd))
             if mode == 1 and band in SHAPE_BANDS:
                 listed += [(mode, band, 1 << bit, vdd) for bit in range(6)]
                 listed += [(mode, band, 63 - (1 << bit), vdd) for bit in range(6)]
             listed.append((mode, band, 63, vdd))
         listed += [(mode, band, 32, round(vdd - SUPPLY_STEP, 3)) for band in SUPPLY_BANDS]
     return listed
+
+
+def wait_ns(previous, point):
+    """Settling before a point's periods; the change into fallback mode stalls the ring."""
+    if previous is None:
+        return POINT_SETTLE_NS
+    if previous[0] == 1 and point[0] == 0:
+        return FALLBACK_ENTRY_NS
+    if point[0] != previous[0] or point[3] != previous[3]:
+        return 2 * POINT_SETTLE_NS
+    return POINT_SETTLE_NS
 
 
 def length_ns(point):
@@ -88,12 +104,12 @@ def measure(run, vdd, header=None, netlist=None):
     """Run the tuning points and the settling edges in one ngspice process."""
     listed = points(vdd)
     segments = deck.Segments(listed, length_ns, vdd, settle_ns=SETTLE_NS, point_settle_ns=POINT_SETTLE_NS,
-                             periods=PERIODS)
+                             periods=PERIODS, wait_ns=wait_ns)
     level = vdd / 2
 
     # Edges after the bias starts, a code step and the change of mode
     code_index = listed.index((1, TAU_BAND, 63, vdd))
-    mode_index = listed.index((1, 0, 0, vdd))
+    mode_index = listed.index((1, 0, 63, vdd))
     windows = {
         "start": (0.0, 6),
         "code": (segments.starts[code_index], edges_in(segments, code_index, listed)),

@@ -6,8 +6,9 @@ specification and the plan. Each finding below is a case that failed in the
 plan as first written, worked step by step from the plan's own numbers. The
 fix is folded into the architecture. The last column names the test or run that
 covers the finding in this project, and says plainly where that test does not
-exist yet. Findings R1 to R13 come from the first review and S1 to S3 from a
-second reading of the plan.
+exist yet. Findings R1 to R13 come from the first review, S1 to S3 from a
+second reading of the plan, and L1 to L9 from the review of the first loop on
+transistors.
 
 .. list-table::
    :header-rows: 1
@@ -24,23 +25,27 @@ second reading of the plan.
      - high
      - Fine is held at a search code (SEARCH, reset value 9) during the
        search, so the floor band holds the target at codes 9 to 54.
-     - Not covered yet. The SEARCH register exists, the band search does not.
-       Pending as ``band_search`` and ``valtic:spec:cold_start``.
+     - ``tests/rtl`` (sequencer testbench: 544 cold starts over every N from
+       16 to 32 with targets on both sides of the search code in each band,
+       each ending in the floor band). The model's cold start at every N in
+       both modes (``cold_start``) and the logic bench's band-edge targets.
    * - R2
      - A search bit is shorter than the count latency, so each window holds a
        cycle of the previous trial (tt, N = 32, search ends in band 9).
      - high
      - Each bit takes 2 settling, 3 latency and 4 counting cycles.
-     - Not covered yet (band search not built). The three-cycle latency from
-       sample to fine code is measured by ``tests/rtl`` (loop testbench).
+     - ``tests/rtl`` (sequencer testbench, 9 cycles a bit), with the model's
+       cold start, whose latency is the logic's own because the model runs the
+       Verilated logic.
    * - R3
      - Lock is flagged during the acquisition slew (e = 1,1,1,1,0,0,0,0) and
        codes are stored at that instant, 1.45% off.
      - high
      - Lock needs every abs(e) at most 1 and abs(sum of e) at most 1 over 8
        errors. Codes are stored as the tracking mean after 64 cycles.
-     - The lock rule is built and tested by ``tests/rtl`` (lock testbench,
-       slewing sequences do not lock). Storing the tracking mean is not built.
+     - ``tests/rtl`` (lock testbench, slewing sequences do not lock; sequencer
+       testbench, stored word against the mean of the accumulator). The
+       model's relock rows use the codes that the logic stored.
    * - R4
      - Counts taken before a level change are integrated after it, moving
        fine 24 codes low (N 32 to 16).
@@ -48,7 +53,8 @@ second reading of the plan.
      - The integrator is held for 4 cycles after a code load or change of N,
        and the count difference restarts from the first sample after the load.
      - ``tests/rtl`` (integrator testbench, hold after a load; registers
-       testbench, sequencer timing). Model relock rows are not built yet.
+       testbench, sequencer timing). The model's relock rows over the 20
+       level changes among N = 16 to 32 in both modes.
    * - R5
      - The Gray and Johnson join cannot tell whether the count had advanced,
        because the counter output lags ``j[3]`` (tt, N = 17, e = +8 then -8).
@@ -57,15 +63,15 @@ second reading of the plan.
        the copy that last changed at least two cycles before the sample.
      - ``tests/rtl`` (detector testbench: N = 17, 24 and 32, counter delay 0 to
        0.6 cycle, 32 reference phases, every e(k) within one cycle and the sum
-       exact).
+       exact). The model gives the counters a clock-to-output delay of 0.4 ns
+       and runs long-term accuracy at every N, odd N included.
    * - R6
      - The range misses 800 MHz at ss_hot and leaves nothing for extraction.
      - high
      - Schematic range of 300 to 1340 MHz at tt, fine LSB at most 0.45% at
        400 MHz, dither of the fine LSB as the fallback.
-     - The lock bench measures every band at fine 0 and 63 in adaptive mode
-       at each corner (289.6 to 1384.2 MHz at tt, schematic). The tuning rows
-       are pending until the tuning bench exists.
+     - The tuning bench in both modes at every corner (schematic). The
+       extraction ratio is measured once the ring core is drawn.
    * - R7
      - An adaptive bias referenced to ground swings the band current by about
        50% over the supply range and destroys the band overlap at 1.89 V.
@@ -73,15 +79,16 @@ second reading of the plan.
      - ``bias_adp`` feeds a supply-referenced PMOS diode from a resistor
        current, 5 to 10% per 90 mV.
      - ``benches/bias_tb.sp`` at tt, ss_hot and ff_cold, schematic (adaptive
-       change 8.2, 8.2 and 8.0% for the step). The overlap rows are pending.
+       change 8.2, 8.2 and 8.0% for the step). ``overlap_adaptive`` at every
+       corner (tuning bench).
    * - R8
      - The acquisition gain is unstable once the fine gain grows for the
        corrected range (ff_cold, g = 0.47 against 0.44).
      - high
-     - Acquisition Ki of 4 (GAIN reset value 0x0840).
-     - ``tests/rtl`` (registers testbench, reset values). The lock bench locks
-       at ff_cold (``lock_corners``, schematic), where the fine gain is
-       2.06 MHz per code and g is 0.33.
+     - Acquisition Ki of 4 in the first loop, now 64/N (GAIN reset value
+       0x3246), see L5.
+     - ``tests/rtl`` (schedule testbench, Ki at every N). ``lock_corners`` at
+       ff_cold and the model's cold start at ff_cold.
    * - R9
      - A transistor lock run that starts in tracking cannot settle in its 60
        cycles.
@@ -96,7 +103,9 @@ second reading of the plan.
      - high
      - In adaptive mode the top rail with a slow clock is a droop. A rail held
        64 cycles steps the band by one.
-     - Not covered yet (sequencer step not built). Pending as ``band_search``.
+     - ``tests/rtl`` (sequencer testbench, droop at N = 16 held 256 cycles,
+       then a band step). The logic bench's lasting 90 mV drop in adaptive
+       mode at N = 16 and 32, through the model's supply input.
    * - R11
      - The CI time estimate left out the block benches that the model and lock
        benches rerun.
@@ -130,15 +139,18 @@ second reading of the plan.
      - The droop exemption must last a bounded time, after which the band
        steps as in fallback mode. At band 15, or when the count shows a
        stopped ring, lock drops and ``lol`` rises.
-     - Not built yet. Pending as ``droop_exemption_limit``.
+     - ``tests/rtl`` (sequencer testbench: the band steps after 256 cycles at
+       the top rail, a stopped ring raises ``lol`` within 5 reference cycles
+       in both modes). The logic bench's stopped-ring case.
    * - S2
      - Relock from a code stored at another supply uses only the tracking gain
        (g = 0.028), so 5% takes about 3.3 us against 1.5 us.
      - high
      - After a load the acquisition gain is used while the error exceeds a
        small threshold, then the gain is stepped down to tracking.
-     - Not built yet. Pending as ``relock_gain_schedule``. The relock rows use
-       codes stored at the same corner and would not show it.
+     - ``tests/rtl`` (schedule testbench, the gain levels; sequencer testbench,
+       relock at N = 16 from a code 5% slow). The model bench prints
+       ``relock_supply_away_us``, relock from codes stored 90 mV low.
    * - S3
      - A ``div8`` without reset can start with ``j[3]`` high, so the two counter
        copies stay one count apart and e shows errors of 8 for ever at N = 17.
@@ -150,3 +162,80 @@ second reading of the plan.
        ``j3`` edge at every corner. The ``tests/rtl`` detector testbench also
        starts a divider at each state with ``j[3]`` high and reports the
        errors of 8 that follow, which is the case the reset removes.
+   * - L1
+     - With a fixed fine unit of 1.13 uA the fine LSB is 0.6 to 1.0% of f in
+       band 0 against 0.45%, so at N = 16 tracking toggles the clock out of
+       the 0.5% relock band.
+     - high
+     - The fine reference is a replica of the base and band sources, switched
+       by the same band bits, so the fine span follows the selected band
+       current (0.41 to 0.43 of it in the built core).
+     - The tuning bench prints ``lsb400_adaptive_pct`` and
+       ``lsb400_fallback_pct`` at every corner. The design target of 0.45%
+       is missed by a small margin at ff_cold in fallback mode (0.460%, see
+       the failure notes); the model's relock rows at N = 16 hold.
+   * - L2
+     - Band 0 overlaps band 1 by 11.4% at ff_cold (adaptive) and at tt
+       (fallback).
+     - high
+     - Base of 3.2 band units, fine span following the band current.
+     - ``overlap_adaptive``, ``overlap_fallback`` at every corner and the two
+       mismatch rows over 5 samples at tt (tuning bench).
+   * - L3
+     - In fallback mode the band current dips 1.9% and the fine current 1.7%
+       at 2 to 4 ns after a 90 mV step.
+     - high
+     - The constant-gm core runs from a filtered supply, ``vcg`` is a
+       four-unit diode with 1 pF to the supply, and the fine path in the ring
+       core is cascoded.
+     - ``benches/bias_tb.sp`` prints the band and fine probes and the ring's
+       frequency at 2, 4 and 10 ns in both modes at every corner, and
+       ``benches/crossings.sh`` at the crossings. The droop rows come with the
+       droop bench.
+   * - L4
+     - The transistor lock run spends 15 of its 72 cycles before the codes
+       load and takes 22 to 37 CPU-minutes a corner.
+     - high
+     - The run starts in the logic's run state and lasts 48 reference cycles
+       from the load.
+     - The lock bench prints ``loop_cpu_minutes`` and ``cpu_minutes``, and
+       ``.ci/run`` prints every bench run's CPU minutes and their sum.
+   * - L5
+     - A fixed fine unit cannot give the LSB and the range together, and a
+       proportional one doubles the fine gain at 800 MHz, so a fixed Ki of 4
+       is unstable at N = 32.
+     - high
+     - Ki is set for each level as 64/N, 16/N and 4/N.
+     - ``tests/rtl`` (schedule testbench), the model's cold start at every N
+       and corner, ``lock_corners``.
+   * - L6
+     - Block benches drive and load their blocks with stand-ins.
+     - medium
+     - Each block bench drives its block from the block before it and loads
+       it with the block after it.
+     - ``bias_tb`` (bias into the ring core), ``outbuf_tb`` (ring core into the
+       buffer, the divider and the clock load), ``div8_tb`` (buffer into the
+       divider, kit cells as its load), ``ring_check_tb`` and ``ring_tb``
+       (real biases, buffer load). ``ring_tb`` and ``ring_check_tb`` at
+       ff_cold do not converge in their operating points yet (failure notes).
+   * - L7
+     - The relock gain chosen from one error cannot see a 5% error at N = 16.
+     - high
+     - The gain is chosen from the sum of the last 8 errors.
+     - ``tests/rtl`` (sequencer testbench, relock from a code 5% slow) and the
+       model bench's ``relock_supply_away_us``.
+   * - L8
+     - From a 3% start one count slips the model out of the 20% agreement.
+     - high
+     - The transistor run starts 8 to 10% from lock and the model starts from
+       that run's Johnson phase at the load.
+     - ``model_agreement`` at every corner (lock bench).
+   * - L9
+     - One band-step value cannot serve every band once the fine unit follows
+       the band.
+     - high
+     - A table of 16 landing codes from the ring core's current ratios, 2
+       codes low.
+     - ``tests/rtl`` (schedule testbench, every landing code against the
+       equal-current code; sequencer testbench, rail steps with the clock at
+       most 0.75% above target) and the logic bench's ``clk_out`` check.

@@ -124,10 +124,12 @@ Relock relock(const Conditions& conditions, int mode, const std::vector<int>& ra
         sim.write(address_ctrl, ctrl_word(true, mode, level));
         sim.run_edges(settle_cycles);
     }
+    // Note the levels whose code was not stored; a change onto one searches
     int current = levels - 1;
+    std::vector<int> unstored;
     for (int level = 0; level < levels; ++level)
         if (!(sim.read(address_code + 2 * level + mode) & 0x8000))
-            throw std::runtime_error("no code was stored at N = " + std::to_string(ratios[level]));
+            unstored.push_back(ratios[level]);
 
     // Move the supply back slowly and let the last level's code follow it
     std::vector<std::pair<int, int>> changes;
@@ -148,7 +150,7 @@ Relock relock(const Conditions& conditions, int mode, const std::vector<int>& ra
     }
     sim.reset_clock_figures();
 
-    Relock result{0, -1, -1, 0, 0, {}, {}};
+    Relock result{0, -1, -1, 0, 0, {}, {}, unstored};
     for (const auto& [from, to] : changes) {
         if (from != current)
             throw std::logic_error("level sequence broken");

@@ -55,6 +55,7 @@ struct Relock {
     int gated_pulses;
     std::vector<double> times;
     std::vector<std::pair<int, int>> changes;  // N before and after
+    std::vector<int> unstored;                 // N whose code was not stored
 };
 // Every ordered pair of levels once. With store_vdd away from the corner
 // supply, the codes are stored there, the supply moves back and only the

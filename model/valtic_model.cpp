@@ -241,6 +241,9 @@ int scenarios(const Options& options)
     for (int mode : modes) {
         try {
             const Relock run = relock(conditions, mode, levels, vdd, relock_cycles);
+            for (int ratio : run.unstored)
+                std::printf("mode %d: no code was stored at N = %d, so a change onto it runs the band search\n",
+                            mode, ratio);
             const double us = run.worst_s == unsettled ? relock_run_us : run.worst_s * 1e6;
             for (std::size_t i = 0; i < run.times.size(); ++i)
                 std::printf("mode %d: relock N %d to %d in %.3f us\n", mode, run.changes[i].first,
@@ -260,6 +263,9 @@ int scenarios(const Options& options)
     if (away > 0) {
         try {
             const Relock run = relock(conditions, 1, levels, vdd - away, relock_cycles);
+            for (int ratio : run.unstored)
+                std::printf("adaptive: no code was stored low at N = %d, so a change onto it runs the band search\n",
+                            ratio);
             away_us = run.worst_s == unsettled ? relock_run_us : run.worst_s * 1e6;
             for (std::size_t i = 0; i < run.times.size(); ++i)
                 std::printf("adaptive relock onto a code stored low, N %d to %d in %.3f us\n", run.changes[i].first,
