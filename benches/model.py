@@ -108,12 +108,14 @@ def measure(run, vdd, header=None, netlist=None):
     level = vdd / 2
 
     # Edges after the bias starts, a code step and the change of mode
+    # The windows open at the end of the code edge, after the step that each
+    # fit is anchored at, so an edge inside the 0.1 ns edge is never taken.
     code_index = listed.index((1, TAU_BAND, 63, vdd))
     mode_index = listed.index((1, 0, 63, vdd))
     windows = {
         "start": (0.0, 6),
-        "code": (segments.starts[code_index], edges_in(segments, code_index, listed)),
-        "mode": (segments.starts[mode_index], edges_in(segments, mode_index, listed)),
+        "code": (segments.starts[code_index] + segments.edge_ns, edges_in(segments, code_index, listed)),
+        "mode": (segments.starts[mode_index] + segments.edge_ns, edges_in(segments, mode_index, listed)),
     }
     extra = "\n".join(edge_measures(name, start, count, level) for name, (start, count) in windows.items())
     body = deck.tuning_body().replace("* MEASURES", "* MEASURES\n" + extra)
