@@ -6,6 +6,7 @@ module gain_schedule (
   input  logic              clear,
   input  logic              restart,
   input  logic              cap,
+  input  logic              settled,
   input  logic              error_valid,
   input  logic signed [6:0] sum,
   input  logic              pass,
@@ -25,6 +26,8 @@ module gain_schedule (
 
   logic [1:0]  level_next;
   logic        capped;
+  logic        relocking;
+  logic        slew_allowed;
   logic [6:0]  magnitude;
   logic [8:0]  reciprocal;
   logic [2:0]  shift;
@@ -58,7 +61,7 @@ module gain_schedule (
   always_comb
     if (!error_valid)
       level_next = level;
-    else if (magnitude >= 7'(threshold) && !capped)
+    else if (magnitude >= 7'(threshold) && slew_allowed)
       level_next = ACQUIRE;
     else if ((pass || level == TRACK) && magnitude <= 7'd1)
       level_next = TRACK;
@@ -94,6 +97,20 @@ module gain_schedule (
     else if (clear || restart || (error_valid && pass))
       capped <= 1'b0;
 
-  assign tracking = level == TRACK;
+  // Keep a settled loop off the acquisition gain except in a relock. A supply
+  // step in lock would otherwise be pulled back with the acquisition overshoot,
+  // about 1.6% above target at N = 16 with clk_en high.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      relocking <= 1'b0;
+    else if (clear)
+      relocking <= 1'b0;
+    else if (restart)
+      relocking <= 1'b1;
+    else if (error_valid && pass)
+      relocking <= 1'b0;
+
+  assign slew_allowed = !capped && !(settled && !relocking);
+  assign tracking     = level == TRACK;
 
 endmodule

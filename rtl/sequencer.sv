@@ -20,6 +20,7 @@ module sequencer #(
   input  logic                          error_valid,
   input  logic [5:0]                    fine,
   input  logic                          lock,
+  input  logic                          holding,
   input  logic [9:0]                    landing_up,
   input  logic [9:0]                    landing_down,
   output logic                          analog_enable,
@@ -210,9 +211,13 @@ module sequencer #(
             // Step the band toward the rail, or search again from its end
             if (rail_count == rail_last) begin
               rail_count_next = '0;
+              // Stay at the end band's rail code while it holds the lock
+              // test, because a target within the lock test there is reached.
               if (top_rail ? band == 4'd15 : band == 4'd0) begin
-                lol_next   = 1'b1;
-                state_next = SEARCH;
+                if (!holding) begin
+                  lol_next   = 1'b1;
+                  state_next = SEARCH;
+                end
               end else begin
                 load       = 1'b1;
                 band_step  = 1'b1;

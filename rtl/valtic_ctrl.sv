@@ -57,6 +57,7 @@ module valtic_ctrl (
   logic [9:0]                    accumulator;
   logic signed [6:0]             error_sum;
   logic                          lock_pass;
+  logic                          lock_holding;
   logic                          droop;
   logic [2:0]                    state;
   logic [9:0]                    landing_up;
@@ -131,7 +132,7 @@ module valtic_ctrl (
     .ratio(ratio), .ratio_changed(ratio_changed),
     .code_valid(code_valid), .code_band(code_band), .code_fine(code_fine),
     .search_fine(search_fine),
-    .error(error), .error_valid(error_valid), .fine(fine), .lock(lock),
+    .error(error), .error_valid(error_valid), .fine(fine), .lock(lock), .holding(lock && lock_holding),
     .landing_up(landing_up), .landing_down(landing_down),
     .analog_enable(en), .running(running), .load(load), .band_step(band_step), .load_value(load_value),
     .lock_clear(lock_clear), .band(band), .lol(lol), .cal_fail(cal_fail),
@@ -162,7 +163,7 @@ module valtic_ctrl (
   // Integrator with the scheduled gain
   gain_schedule schedule (
     .clk(clk_ref), .rst_n(reset_ref_n),
-    .clear(lock_clear), .restart(restart), .cap(band_step),
+    .clear(lock_clear), .restart(restart), .cap(band_step), .settled(clk_en),
     .error_valid(error_valid && running), .sum(error_sum), .pass(lock_pass),
     .ratio(ratio), .acquire_shift(acquire_shift), .middle_shift(middle_shift),
     .track_shift(track_shift), .threshold(threshold),
@@ -184,6 +185,15 @@ module valtic_ctrl (
     .lock(lock), .sum(error_sum), .pass(lock_pass)
   );
 
+  // Keep the last lock test result for the rail rule
+  always_ff @(posedge clk_ref or negedge reset_ref_n)
+    if (!reset_ref_n)
+      lock_holding <= 1'b0;
+    else if (lock_clear || restart)
+      lock_holding <= 1'b0;
+    else if (error_valid && running)
+      lock_holding <= lock_pass;
+
   // Store the tracking mean for the current level and mode
   code_store store_mean (
     .clk(clk_ref), .rst_n(reset_ref_n),
@@ -191,7 +201,12 @@ module valtic_ctrl (
     .accumulator(accumulator), .store(store), .mean(store_fine)
   );
 
-  // Gate the tile clock until lock
-  assign clk_en = lock;
+  // Gate the tile clock until the tracking loop has settled
+  clock_enable #(.ERROR_WIDTH(ERROR_WIDTH)) gate_enable (
+    .clk(clk_ref), .rst_n(reset_ref_n),
+    .clear(lock_clear), .lock(lock), .tracking(tracking),
+    .error(error), .error_valid(error_valid && running),
+    .clk_en(clk_en)
+  );
 
 endmodule

@@ -101,7 +101,16 @@ module loop_tb;
     $display("lock after %0d reference cycles at band %0d, fine %0d", cycles, band, fine);
     check(lock && cycles < 60, $sformatf("N 32: lock after %0d cycles", cycles));
     check(!clock_early, "clk_en before lock");
-    check(clk_en, "clk_en low in lock");
+
+    // Wait for the tracking window that raises clk_en
+    count = 0;
+    while (!clk_en && count < 40) begin
+      @(negedge clk_ref);
+      count++;
+    end
+    $display("clk_en %0d reference cycles after lock", count);
+    check(clk_en && lock, $sformatf("clk_en low %0d cycles after lock", count));
+    check(count >= 16, $sformatf("clk_en %0d cycles after lock, before a full tracking window", count));
     repeat (64) @(negedge clk_ref);
     measure(200, count);
     $display("N 32 tracking: %0d cycles in 200 reference cycles, fine %0d", count, fine);

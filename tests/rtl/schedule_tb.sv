@@ -11,6 +11,7 @@ module schedule_tb;
   logic              clear = 1'b0;
   logic              restart = 1'b0;
   logic              cap = 1'b0;
+  logic              settled = 1'b0;
   logic              error_valid = 1'b0;
   logic signed [6:0] sum = '0;
   logic              pass = 1'b0;
@@ -24,7 +25,7 @@ module schedule_tb;
   initial forever #20 clk = ~clk;
 
   gain_schedule schedule (
-    .clk(clk), .rst_n(rst_n), .clear(clear), .restart(restart), .cap(cap),
+    .clk(clk), .rst_n(rst_n), .clear(clear), .restart(restart), .cap(cap), .settled(settled),
     .error_valid(error_valid), .sum(sum), .pass(pass), .ratio(ratio),
     .acquire_shift(3'd6), .middle_shift(3'd4), .track_shift(3'd2), .threshold(4'd3),
     .gain(gain), .level(level), .tracking(tracking)

@@ -149,7 +149,7 @@ module sequencer_tb;
 
   initial begin
     int cycles, settled, value, word, worst_lock, missed, rail_cycles, stored, expected_mean;
-    int band_before, store_count, search_cycles;
+    int band_before, store_count, search_cycles, worst_enable;
     bit gated;
     real mean_total;
 
@@ -160,8 +160,9 @@ module sequencer_tb;
 
     // Search with the target at each band edge, every N
     $display("Band search, target 0.5%% above and below fine 9 of each band, N = 16 to 32");
-    worst_lock = 0;
-    missed     = 0;
+    worst_lock   = 0;
+    worst_enable = 0;
+    missed       = 0;
     for (int n = 16; n <= 32; n++) begin
       for (int b = 0; b < 16; b++)
         foreach (sides[s]) begin
@@ -181,10 +182,16 @@ module sequencer_tb;
           if (cycles > worst_lock) worst_lock = cycles;
           check(lock && !cal_fail, $sformatf("N %0d band %0d side %0d: no lock", n, b, s));
           check(gated, $sformatf("N %0d band %0d side %0d: clk_en high before lock", n, b, s));
+          while (lock && !clk_en && cycles < 200) begin
+            @(negedge clk_ref);
+            cycles++;
+          end
+          if (cycles > worst_enable) worst_enable = cycles;
+          check(clk_en && cycles <= 125, $sformatf("N %0d band %0d side %0d: clk_en %0d cycles after the CTRL write", n, b, s, cycles));
           if (!band_acceptable(n, found_band)) missed++;
         end
-      $display("N %0d: 32 searches, %0d outside the floor band so far, slowest lock %0d reference cycles after the CTRL write",
-               n, missed, worst_lock);
+      $display("N %0d: 32 searches, %0d outside the floor band so far, slowest lock %0d and slowest clk_en %0d reference cycles after the CTRL write",
+               n, missed, worst_lock, worst_enable);
     end
     check(worst_lock <= 125, $sformatf("cold start took %0d reference cycles", worst_lock));
 
@@ -410,6 +417,36 @@ module sequencer_tb;
     cold_start(16, 0);
     wait_lock(120, cycles, gated);
     check(lock && !cal_fail, "N 16 at band 0 fine 1: no lock");
+
+    // Rail codes of the end bands with the target within the lock test
+    $display("Target 0.2%% above band 0 fine 0 at N = 16, and 0.2%% above band 15 fine 63 at N = 32");
+    aim(16, 0, 0.0, 1.0 / 1.002);
+    cold_start(16, 0);
+    wait_lock(120, cycles, gated);
+    repeat (40) @(negedge clk_ref);
+    missed = 0;
+    rail_cycles = 0;
+    repeat (300) begin
+      @(negedge clk_ref);
+      if (lol || !lock || !clk_en) missed++;
+      if (fine == 0) rail_cycles++;
+    end
+    $display("band 0: %0d of 300 cycles at fine 0, %0d without lock or clk_en", rail_cycles, missed);
+    check(lock && band == 0 && missed == 0 && !cal_fail, $sformatf("band 0 fine 0: %0d cycles without lock, lol %0d", missed, lol));
+    check(magnitude(offset()) <= 0.005, $sformatf("band 0 fine 0: clock %.2f%% off target", 100.0 * offset()));
+    aim(32, 15, 63.0, 0.998);
+    cold_start(32, 0);
+    wait_lock(120, cycles, gated);
+    repeat (40) @(negedge clk_ref);
+    missed = 0;
+    rail_cycles = 0;
+    repeat (300) begin
+      @(negedge clk_ref);
+      if (lol || !lock || !clk_en) missed++;
+      if (fine == 63) rail_cycles++;
+    end
+    $display("band 15: %0d of 300 cycles at fine 63, %0d without lock or clk_en", rail_cycles, missed);
+    check(lock && band == 15 && missed == 0 && !cal_fail, $sformatf("band 15 fine 63: %0d cycles without lock, lol %0d", missed, lol));
 
     // Band end: lasting drop at band 15 raises lol and the search fails
     $display("Top rail at band 15, fallback");

@@ -10,6 +10,7 @@
 | `frequency_detector.sv` | `frequency_detector` | join of the two counts and the Johnson phase, e(k) |
 | `loop_integrator.sv` | `loop_integrator` | accumulator with 6 integer and 4 fraction bits, hold after a load |
 | `lock_detector.sv` | `lock_detector` | lock test and sum over the last 8 errors |
+| `clock_enable.sv` | `clock_enable` | `clk_en` after a window of tracking errors |
 | `gain_schedule.sv` | `gain_schedule` | acquisition, intermediate and tracking gain, Ki in inverse proportion to N |
 | `code_store.sv` | `code_store` | mean of 64 cycles of tracking |
 | `band_step_table.sv` | `band_step_table` | landing code of a band step up or down |
@@ -25,12 +26,12 @@
 | `reg_addr`, `reg_wdata`, `reg_we` | in | 5, 16, 1 | register write port, written on the rising `clk_ref` edge |
 | `reg_rdata` | out | 16 | read data, combinational from `reg_addr` |
 | `band`, `fine` | out | 4, 6 | DAC codes, registered in the `clk_ref` domain |
-| `mode`, `en`, `clk_en` | out | 1 | bias mode (1 adaptive), analog enable, tile clock enable (`clk_en` follows `lock`) |
+| `mode`, `en`, `clk_en` | out | 1 | bias mode (1 adaptive), analog enable, tile clock enable (raised after lock once the tracking window passes, held through a relock from valid codes) |
 | `lock`, `lol`, `cal_fail` | out | 1 | status |
 
 ## Normal operation
 
-You write the LEVEL words, then CTRL with `enable` set, the mode and the level. `en` rises one cycle after the CTRL write and the ring settles for 8 reference cycles. If the CODE word of the current level and mode is valid, its band and fine code (with fraction) are loaded and the loop acquires from there. Otherwise the band search runs with `clk_en` low. Lock raises `clk_en`. After 64 cycles at the tracking gain the mean of the accumulator is written to the CODE word of the current level and mode, and it is refreshed every 64 cycles while tracking lasts. A later level or mode change loads that word and relocks with `clk_en` held high.
+You write the LEVEL words, then CTRL with `enable` set, the mode and the level. `en` rises one cycle after the CTRL write and the ring settles for 8 reference cycles. If the CODE word of the current level and mode is valid, its band and fine code (with fraction) are loaded and the loop acquires from there. Otherwise the band search runs with `clk_en` low. After lock, `clk_en` rises once the loop has settled at the tracking gain (section Tile clock enable). After 64 cycles at the tracking gain the mean of the accumulator is written to the CODE word of the current level and mode, and it is refreshed every 64 cycles while tracking lasts. A later level or mode change loads that word and relocks with `clk_en` held high.
 
 | State | Code (STATE[2:0]) | Entered | Action |
 |---|---|---|---|
@@ -63,11 +64,19 @@ The integrator adds Ki times e(k) on every valid error in the run state. The acc
 
 The level is chosen on every error from S, the sum of the errors since the last restart over at most the last 8 (each error saturated at 7). Acquisition is used while |S| is at least the threshold (GAIN[15:12], reset 3). Below it the intermediate gain is used until the lock test of R3 passes, and the tracking gain is then kept while |S| is at most 1. A restart or a clear returns the level to intermediate, so a load relocks on the intermediate gain unless the errors since it show a large offset (design review L7, S2). After a band step the gain is held below acquisition until the lock test passes again, because the acquisition overshoot (about 23% of the step at g = 0.29 with three cycles of latency) would carry the clock above the target that the step approaches from below.
 
+Once `clk_en` is high the acquisition gain is used only in a relock, that is from a restart until the lock test passes again. A supply step in lock is pulled back on the intermediate gain, because the acquisition overshoot would take the clock above target with `clk_en` high. In the logic bench this overshoot reached 1.63% at N = 16 after the lasting 90 mV drop.
+
 The threshold of 3 is a mean error of 3/8 cycle a reference cycle, 2.3% at N = 16 and 1.2% at N = 32. The acquisition limit cycle keeps |S| at 2 or less, so the loop leaves acquisition once it has slewed. A 5% offset at N = 16 gives about 0.8 cycle an error, so acquisition starts on the fourth error after a load.
+
+## Tile clock enable
+
+The lock test passes on 8 errors, each within one cycle, with a sum within one cycle. That sum is the mean over the window, and at lock the code can still be moving, so a test that passes on the tail of the acquisition overshoot leaves the clock fast. In the logic bench, with `clk_en` equal to `lock`, the clock ran 1.06 to 2.41% above target in the cycles after lock in cold starts and at band edges. `clock_enable` therefore raises `clk_en` only after a window of 16 consecutive errors in lock at the tracking gain, each within one cycle, whose sum is within one cycle. At the tracking gain the code moves by at most Ki (a quarter of an LSB at N = 16) over such a window, so its sum measures the clock itself, to within 2 cycles in 16N (0.78% at N = 16, 0.39% at N = 32). A window that fails is started again. `clk_en` falls with `lock` whenever the sequencer leaves the run state, and it stays high through a load in the run state, which is a relock from valid codes or a band step.
+
+A start from a valid code also waits for the window, so `clk_en` rises at least 16 reference cycles after lock.
 
 ## Rails, droop and loss of lock
 
-A fine code held at a rail for 64 cycles in the run state steps the band by one toward that rail and loads the landing code of the new band. Only at band 15 (top rail) or band 0 (bottom rail) does the same event raise `lol` and start the search. A locked loop in adaptive mode at the top rail is in a droop (STATUS[15]): lock is kept, no code is stored, and the band steps only after 256 cycles (10.24 us) at the rail. The bound is long against a load-step droop, which the tile's supply recovers within a few microseconds, because a band step taken during a droop that then recovers would put the clock about one band step above target with `clk_en` high. A supply that stays low longer (design review S1) gets the band step. A reference cycle with fewer than 4 oscillator cycles (no `j[3]` edge) in the run state drops `lock` and `clk_en`, raises `lol` at once and starts the search (R10, S1), in either mode. `lol` stays high until `enable` is cleared.
+A fine code held at a rail for 64 cycles in the run state steps the band by one toward that rail and loads the landing code of the new band. Only at band 15 (top rail) or band 0 (bottom rail) does the same event raise `lol` and start the search, and only when the last lock test failed. A target just inside the end band's reach at its rail code (for example 0.2% above band 0 fine 0) holds the lock test with fine at the rail, so the rail count starts again there and lock is kept. A locked loop in adaptive mode at the top rail is in a droop (STATUS[15]): lock is kept, no code is stored, and the band steps only after 256 cycles (10.24 us) at the rail. The bound is long against a load-step droop, which the tile's supply recovers within a few microseconds, because a band step taken during a droop that then recovers would put the clock about one band step above target with `clk_en` high. A supply that stays low longer (design review S1) gets the band step. A reference cycle with fewer than 4 oscillator cycles (no `j[3]` edge) in the run state drops `lock` and `clk_en`, raises `lol` at once and starts the search (R10, S1), in either mode. `lol` stays high until `enable` is cleared.
 
 ### Band step table
 
