@@ -74,6 +74,8 @@ The lock test passes on 8 errors, each within one cycle, with a sum within one c
 
 A start from a valid code also waits for the window, so `clk_en` rises at least 16 reference cycles after lock.
 
+In a relock from valid codes `clk_en` stays high (architecture, Sequencer step 5), and a relock to a lower N then puts a short excess on the tile clock. The new N takes effect at the edge that takes the CTRL write and the code loads one edge later. The ring then falls to the new frequency with its code time constant, so the first reference cycle after the load still carries the tail of the old frequency. With the tt table's 1.52 ns, a change from N = 31 to 17 adds about (31 - 17) x 25 MHz x 1.52 ns = 0.53 cycle to that reference cycle, 3.1% of 17. The clock is never faster than at the old level, which the tile ran at one cycle before. The least change is to judge the first reference cycle after a relock load against the higher of the two levels, as is already done for the cycle between the change of N and the load. Dropping `clk_en` for such a relock would stop the tile clock in a change that the architecture keeps running.
+
 ## Rails, droop and loss of lock
 
 A fine code held at a rail for 64 cycles in the run state steps the band by one toward that rail and loads the landing code of the new band. Only at band 15 (top rail) or band 0 (bottom rail) does the same event raise `lol` and start the search, and only when the last lock test failed. A target just inside the end band's reach at its rail code (for example 0.2% above band 0 fine 0) holds the lock test with fine at the rail, so the rail count starts again there and lock is kept. A locked loop in adaptive mode at the top rail is in a droop (STATUS[15]): lock is kept, no code is stored, and the band steps only after 256 cycles (10.24 us) at the rail. The bound is long against a load-step droop, which the tile's supply recovers within a few microseconds, because a band step taken during a droop that then recovers would put the clock about one band step above target with `clk_en` high. A supply that stays low longer (design review S1) gets the band step. A reference cycle with fewer than 4 oscillator cycles (no `j[3]` edge) in the run state drops `lock` and `clk_en`, raises `lol` at once and starts the search (R10, S1), in either mode. `lol` stays high until `enable` is cleared.
@@ -182,14 +184,16 @@ The behavioural ring of `sequencer_tb` runs at 300 MHz times a scale factor time
 | `lock_tb` | slewing sequences (1,1,1,1,0,0,0,0) do not lock, settled ones lock on the eighth error, clear and restart | 12 |
 | `schedule_tb` | Ki at every N and level, level sequence, cap after a band step, every landing code against the equal-current code | 136 |
 | `registers_tb` | reset values, refused GAIN, SEARCH and LEVEL writes, read-only STATUS and STATE, CODE fields, load timing, stopped ring with `lol` and a failed search, search on a level without a code, disable | 106 |
-| `loop_tb` | closed loop on a linear behavioural ring: lock from 3% off at N = 32, relock to N = 20 and N = 17 from stored codes, search on a level without a code, disable | 14 |
-| `sequencer_tb` | band search with the target 0.5% above and below fine 9 of every band at every N from 16 to 32 (544 cold starts), gain levels and code store, relock between N = 24 and 17 from stored codes, relock from a code 5% slow at N = 16, top-rail step at N = 16 band 0, top-rail step on a ring with base 3.1 units and span 0.43, bottom-rail step at N = 32, short and lasting droop in adaptive mode, stopped ring in both modes, dead ring, N out of reach at both ends, rail at band 15 | 1742 |
+| `loop_tb` | closed loop on a linear behavioural ring: lock from 3% off at N = 32 and `clk_en` after a full tracking window, relock to N = 20 and N = 17 from stored codes, search on a level without a code, disable | 15 |
+| `sequencer_tb` | band search with the target 0.5% above and below fine 9 of every band at every N from 16 to 32 (544 cold starts, each with `clk_en` within 125 reference cycles of the CTRL write), gain levels and code store, relock between N = 24 and 17 from stored codes, relock from a code 5% slow at N = 16, top-rail step at N = 16 band 0, top-rail step on a ring with base 3.1 units and span 0.43, bottom-rail step at N = 32, short and lasting droop in adaptive mode, stopped ring in both modes, dead ring, N out of reach at both ends, rail at band 15, target 0.2% above band 0 fine 0 and 0.2% above band 15 fine 63 | 2289 |
 
-All 15929 checks passed in one run of `make -C tests/rtl` (150 CPU-seconds, builds included). Every one of the 544 searches ended in an acceptable floor band, and the slowest cold start locked 82 reference cycles after the CTRL write (3.3 us, behavioural ring, N = 20 to 32). A relock from stored codes between N = 24 and 17 stayed within 0.5% throughout, and a relock at N = 16 from a code 5% slow was within 0.5% after 22 reference cycles. Band steps came after 64 cycles at the rail (256 in a droop), and no step put the clock more than 0.70% above target with `clk_en` high (bottom-rail step at N = 32). A stopped ring raised `lol` 5 reference cycles after its last edge, the latency of the detector.
+All 16477 checks passed in one run of `make -C tests/rtl test` after `make -C tests/rtl lint synth`. Every one of the 544 searches ended in an acceptable floor band. The slowest cold start locked 84 reference cycles after the CTRL write (3.4 us, behavioural ring, N = 32), and the slowest raised `clk_en` after 118 cycles (4.7 us). `loop_tb` raised `clk_en` 16 reference cycles after lock. A relock from stored codes between N = 24 and 17 stayed within 0.5% throughout, and a relock at N = 16 from a code 5% slow was within 0.5% after 31 reference cycles. Band steps came after 64 cycles at the rail (256 in a droop), and no step put the clock more than 0.76% above target with `clk_en` high (bottom-rail step at N = 32). With the target 0.2% above band 0 fine 0 at N = 16, fine sat at code 0 for 181 of 300 cycles with lock and `clk_en` held throughout, and with it 0.2% above band 15 fine 63 at N = 32 fine stayed at 63 for all 300. A stopped ring raised `lol` 5 reference cycles after its last edge, the latency of the detector.
 
-The recovery from a short droop is not held to the 1% bound. In `sequencer_tb` an 8% drop for 100 cycles at N = 16 in adaptive mode runs fine to the top rail, and when the ring comes back the clock is 4.18% above target with `clk_en` high until acquisition pulls it down. This is the loop correcting the intended droop response and is printed, not checked.
+The recovery from a short droop is not held to the 1% bound. In `sequencer_tb` an 8% drop for 100 cycles at N = 16 in adaptive mode runs fine to the top rail, and when the ring comes back the clock is 3.76% above target with `clk_en` high until the loop pulls it down (same run). That excess is the rail code itself, not an overshoot. This is the loop correcting the intended droop response and is printed, not checked.
 
-Yosys maps the logic to 5054 generic cells, 520 of them flip-flops. Icarus compiles `rtl/` and notes only that some `always_comb` blocks are sensitive to whole vectors.
+The logic bench (`make -C model all`, then `bash benches/logic_bench.sh` on the committed tt table) ran 307 checks with 2 failures, both in relock at odd N (3.05% above target in fallback mode, 3.12% in adaptive mode), which is the relock tail described in section Tile clock enable. Every cold start, band edge (band 0 bottom included), lasting drop and stopped-ring case kept `clk_out` within 1% of target while `clk_en` was high, and the reset test printed `reset_unknowns = 0`. In the same build, `valtic_model scenarios` on that table gave `coldstart_us = 2.960` (lock) and `clk_en_excess_pct = 8.439` (relock onto codes stored 90 mV low).
+
+Yosys maps the logic to 5160 generic cells, 558 of them flip-flops (`make -C tests/rtl synth`). Icarus compiles `rtl/` and notes only that some `always_comb` blocks are sensitive to whole vectors.
 
 The Icarus reset test is `benches/logic_reset.sh`. It compiles `tests/rtl/reset_tb.sv` with `iverilog -g2012` over `rtl/*.sv`, asserts reset before the first clock edge with `j` held at 0000, and counts every output bit that is x or z, with `reg_rdata` read at all 32 addresses, at five points: with reset asserted, after three cycles of reset, six cycles after release, and 20 and 80 cycles after an enable (a dead ring, so the search fails). It prints `reset_unknowns = N` and exits non-zero when compilation or the run fails or the line is missing. It printed `reset_unknowns = 0` (Icarus 13.0). With the reset of the search code removed in a scratch copy it printed 42.
 
