@@ -43,11 +43,9 @@ module clock_enable #(
       run_next = run + 1'b1;
   end
 
-  // Raise the enable after a full window of tracking errors within one cycle
-  // in sum. The 8-error lock test can pass on the tail of the acquisition
-  // overshoot with the code still moving, which leaves the clock up to 3%
-  // fast at lock. At the tracking gain the code moves by at most Ki over the
-  // window, so the window's sum measures the clock itself.
+  // Wait for 16 tracking errors whose sum is within one cycle before raising
+  // the enable. The lock test can pass on the tail of the acquisition
+  // overshoot, with the clock still up to 3% fast.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       run    <= '0;
