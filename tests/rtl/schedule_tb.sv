@@ -126,6 +126,21 @@ module schedule_tb;
     clear = 1'b0;
     check(level == 2'd1, "level after a clear");
 
+    // Keep a settled loop off acquisition except in a relock
+    $display("Settled loop");
+    settled = 1'b1;
+    feed(6, 1'b0, 1, "large sum with clk_en high");
+    restart = 1'b1;
+    @(negedge clk);
+    restart = 1'b0;
+    feed(6, 1'b0, 0, "large sum in a relock with clk_en high");
+    feed(1, 1'b1, 2, "lock test ends the relock");
+    feed(6, 1'b0, 1, "large sum after the relock");
+    settled = 1'b0;
+    clear = 1'b1;
+    @(negedge clk);
+    clear = 1'b0;
+
     // Compare each landing code with the equal-current code
     $display("Band step landing codes");
     for (int b = 0; b < 16; b++) begin

@@ -182,12 +182,12 @@ The behavioural ring of `sequencer_tb` runs at 300 MHz times a scale factor time
 | `detector_tb` | counters, synchronisers and detector against a counted behavioural ring and Johnson divider: N = 17, 24 and 32, ring at N, N + 0.4 and N - 0.3, counter clock-to-output delay 0 to 0.6 cycle, Johnson sample skew 0 to 0.95 cycle, 32 reference phases; one invalid sample; a divider started with `j[3]` high | 13881 |
 | `integrator_tb` | hold after a load and after a change of N, ramps at Ki = 4 and 1/2, saturation at 0 and 63 | 38 |
 | `lock_tb` | slewing sequences (1,1,1,1,0,0,0,0) do not lock, settled ones lock on the eighth error, clear and restart | 12 |
-| `schedule_tb` | Ki at every N and level, level sequence, cap after a band step, every landing code against the equal-current code | 136 |
+| `schedule_tb` | Ki at every N and level, level sequence, cap after a band step, no acquisition with `clk_en` high outside a relock, every landing code against the equal-current code | 140 |
 | `registers_tb` | reset values, refused GAIN, SEARCH and LEVEL writes, read-only STATUS and STATE, CODE fields, load timing, stopped ring with `lol` and a failed search, search on a level without a code, disable | 106 |
 | `loop_tb` | closed loop on a linear behavioural ring: lock from 3% off at N = 32 and `clk_en` after a full tracking window, relock to N = 20 and N = 17 from stored codes, search on a level without a code, disable | 15 |
 | `sequencer_tb` | band search with the target 0.5% above and below fine 9 of every band at every N from 16 to 32 (544 cold starts, each with `clk_en` within 125 reference cycles of the CTRL write), gain levels and code store, relock between N = 24 and 17 from stored codes, relock from a code 5% slow at N = 16, top-rail step at N = 16 band 0, top-rail step on a ring with base 3.1 units and span 0.43, bottom-rail step at N = 32, short and lasting droop in adaptive mode, stopped ring in both modes, dead ring, N out of reach at both ends, rail at band 15, target 0.2% above band 0 fine 0 and 0.2% above band 15 fine 63 | 2289 |
 
-All 16477 checks passed in one run of `make -C tests/rtl test` after `make -C tests/rtl lint synth`. Every one of the 544 searches ended in an acceptable floor band. The slowest cold start locked 84 reference cycles after the CTRL write (3.4 us, behavioural ring, N = 32), and the slowest raised `clk_en` after 118 cycles (4.7 us). `loop_tb` raised `clk_en` 16 reference cycles after lock. A relock from stored codes between N = 24 and 17 stayed within 0.5% throughout, and a relock at N = 16 from a code 5% slow was within 0.5% after 31 reference cycles. Band steps came after 64 cycles at the rail (256 in a droop), and no step put the clock more than 0.76% above target with `clk_en` high (bottom-rail step at N = 32). With the target 0.2% above band 0 fine 0 at N = 16, fine sat at code 0 for 181 of 300 cycles with lock and `clk_en` held throughout, and with it 0.2% above band 15 fine 63 at N = 32 fine stayed at 63 for all 300. A stopped ring raised `lol` 5 reference cycles after its last edge, the latency of the detector.
+All 16481 checks passed in one run of `make -C tests/rtl test` after `make -C tests/rtl lint synth`. Every one of the 544 searches ended in an acceptable floor band. The slowest cold start locked 84 reference cycles after the CTRL write (3.4 us, behavioural ring, N = 32), and the slowest raised `clk_en` after 118 cycles (4.7 us). `loop_tb` raised `clk_en` 16 reference cycles after lock. A relock from stored codes between N = 24 and 17 stayed within 0.5% throughout, and a relock at N = 16 from a code 5% slow was within 0.5% after 31 reference cycles. Band steps came after 64 cycles at the rail (256 in a droop), and no step put the clock more than 0.76% above target with `clk_en` high (bottom-rail step at N = 32). With the target 0.2% above band 0 fine 0 at N = 16, fine sat at code 0 for 181 of 300 cycles with lock and `clk_en` held throughout, and with it 0.2% above band 15 fine 63 at N = 32 fine stayed at 63 for all 300. A stopped ring raised `lol` 5 reference cycles after its last edge, the latency of the detector.
 
 The recovery from a short droop is not held to the 1% bound. In `sequencer_tb` an 8% drop for 100 cycles at N = 16 in adaptive mode runs fine to the top rail, and when the ring comes back the clock is 3.76% above target with `clk_en` high until the loop pulls it down (same run). That excess is the rail code itself, not an overshoot. This is the loop correcting the intended droop response and is printed, not checked.
 
