@@ -70,7 +70,7 @@ The threshold of 3 is a mean error of 3/8 cycle a reference cycle, 2.3% at N = 1
 
 ## Tile clock enable
 
-The lock test passes on 8 errors, each within one cycle, with a sum within one cycle. That sum is the mean over the window, and at lock the code can still be moving, so a test that passes on the tail of the acquisition overshoot leaves the clock fast. In the logic bench, with `clk_en` equal to `lock`, the clock ran 1.06 to 2.41% above target in the cycles after lock in cold starts and at band edges. `clock_enable` therefore raises `clk_en` only after a window of 16 consecutive errors in lock at the tracking gain, each within one cycle, whose sum is within one cycle. At the tracking gain the code moves by at most Ki (a quarter of an LSB at N = 16) over such a window, so its sum measures the clock itself, to within 2 cycles in 16N (0.78% at N = 16, 0.39% at N = 32). A window that fails is started again. `clk_en` falls with `lock` whenever the sequencer leaves the run state, and it stays high through a load in the run state, which is a relock from valid codes or a band step.
+The lock test passes on 8 errors, each within one cycle, with a sum within one cycle. That sum is the mean over the window, and at lock the code can still be moving, so a test that passes on the tail of the acquisition overshoot leaves the clock fast. In the logic bench, with `clk_en` equal to `lock`, the clock ran 1.06 to 2.41% above target in the cycles after lock in cold starts and at band edges. `clock_enable` therefore raises `clk_en` only after a window of 16 consecutive errors in lock at the tracking gain, each within one cycle, whose sum is within one cycle. At the tracking gain the code moves by at most Ki (a quarter of an LSB at N = 16) over such a window, so its sum measures the clock itself, to within 2 cycles in 16N (0.78% at N = 16, 0.39% at N = 32). The window slides, so a sum outside one cycle only delays `clk_en`, while an error outside one cycle, or a cycle out of lock or off the tracking gain, starts it again. `clk_en` falls with `lock` whenever the sequencer leaves the run state, and it stays high through a load in the run state, which is a relock from valid codes or a band step.
 
 A start from a valid code also waits for the window, so `clk_en` rises at least 16 reference cycles after lock.
 
