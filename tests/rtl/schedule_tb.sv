@@ -11,6 +11,7 @@ module schedule_tb;
   logic              clear = 1'b0;
   logic              restart = 1'b0;
   logic              cap = 1'b0;
+  logic              settled = 1'b0;
   logic              error_valid = 1'b0;
   logic signed [6:0] sum = '0;
   logic              pass = 1'b0;
@@ -24,7 +25,7 @@ module schedule_tb;
   initial forever #20 clk = ~clk;
 
   gain_schedule schedule (
-    .clk(clk), .rst_n(rst_n), .clear(clear), .restart(restart), .cap(cap),
+    .clk(clk), .rst_n(rst_n), .clear(clear), .restart(restart), .cap(cap), .settled(settled),
     .error_valid(error_valid), .sum(sum), .pass(pass), .ratio(ratio),
     .acquire_shift(3'd6), .middle_shift(3'd4), .track_shift(3'd2), .threshold(4'd3),
     .gain(gain), .level(level), .tracking(tracking)
@@ -124,6 +125,21 @@ module schedule_tb;
     @(negedge clk);
     clear = 1'b0;
     check(level == 2'd1, "level after a clear");
+
+    // Keep a settled loop off acquisition except in a relock
+    $display("Settled loop");
+    settled = 1'b1;
+    feed(6, 1'b0, 1, "large sum with clk_en high");
+    restart = 1'b1;
+    @(negedge clk);
+    restart = 1'b0;
+    feed(6, 1'b0, 0, "large sum in a relock with clk_en high");
+    feed(1, 1'b1, 2, "lock test ends the relock");
+    feed(6, 1'b0, 1, "large sum after the relock");
+    settled = 1'b0;
+    clear = 1'b1;
+    @(negedge clk);
+    clear = 1'b0;
 
     // Compare each landing code with the equal-current code
     $display("Band step landing codes");
