@@ -19,6 +19,7 @@ module lock_ctrl (
   wire [3:0]  band;
   wire [5:0]  fine;
   wire        mode, en, clk_en, lock, lol, cal_fail;
+  reg         loaded;
 
   valtic_ctrl core (
     .clk_ref(clk_ref), .rst_n(rst_n), .j(j),
@@ -28,7 +29,17 @@ module lock_ctrl (
   );
 
   // Report the gain in use and any Johnson code fault with the outputs
-  assign dout = {band, fine, mode, en, clk_en, lock, core.tracking, core.code_fault_seen};
+  assign dout = {loaded ? band : preset_band, loaded ? fine : preset_fine, mode, en | ~loaded,
+                 clk_en, lock, core.tracking, core.code_fault_seen};
+
+  // Hold the preset codes and en on the IP until the logic's own first load.
+  // The bench runs the reset release, writes and settling on a burst of fast
+  // reference edges, so the ring must already run at the preset meanwhile.
+  always @(posedge clk_ref or negedge rst_n)
+    if (!rst_n)
+      loaded <= 1'b0;
+    else if (core.load)
+      loaded <= 1'b1;
 
   // Step through the writes once the reset release has passed the synchroniser
   always @(posedge clk_ref or negedge rst_n)

@@ -5,12 +5,17 @@ vip vdd_ip 0 {vdd}
 vdig vdd_dig 0 {vdd}
 
 * Reference through a kit inverter
-vref ref_src 0 pulse({vdd} 0 10n 200p 200p 19.8n 40n)
+* The first 14 edges are a bench stimulus and no 25 MHz clock. This burst
+* takes the logic through its reset release, register writes and settling
+* wait, so the codes load at the first 25 MHz edge. Meanwhile the wrapper
+* holds en and the preset codes on the IP, and the ring and bias start up
+* from en and settle before that edge.
+* REFERENCE
 rref ref_src ref_in 1k
 xref ref_in 0 0 vdd_dig vdd_dig ref sky130_fd_sc_hd__inv_2
 
 * Reset through a kit buffer
-vrst rst_src 0 pwl(0 0 25n 0 25.2n {vdd})
+vrst rst_src 0 pwl(0 0 0.3n 0 0.4n {vdd})
 xrst rst_src 0 0 vdd_dig vdd_dig rst_n sky130_fd_sc_hd__buf_2
 
 * Preset codes for the bench wrapper
@@ -68,7 +73,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 tran 25p TSTOP 0 25p
-wrdata loop.wave v(xip.clk_div) v(ref) v(vdd_ip) i(vip) v(lock) v(track) v(clk_out) v(en)
+wrdata loop.wave v(xip.clk_div) v(ref) v(vdd_ip) i(vip) v(lock) v(track) v(clk_out) v(en) v(j3) v(j2) v(j1) v(j0) v(fine5) v(fine4) v(fine3) v(fine2) v(fine1) v(fine0)
 rusage totcputime
 .endc
 .end
