@@ -389,3 +389,72 @@ std::map<Point, double> read_points(std::istream& log, const std::string& source
 
 }  // namespace valtic
 
+
+namespace valtic {
+
+std::map<int, double> read_cycle_frequencies(std::istream& in, const std::string& source)
+{
+    std::map<int, double> found;
+    std::string line;
+    std::size_t number = 0;
+
+    // Check the header, then read one cycle a line
+    if (!std::getline(in, line))
+        throw failure(source, 1, "empty f(k) table");
+    ++number;
+    if (line.find("k,t_start_ns,f_mhz") != 0)
+        throw failure(source, number, "header is not k,t_start_ns,f_mhz");
+    while (std::getline(in, line)) {
+        ++number;
+        if (blank(line))
+            continue;
+        std::string fields_line = line;
+        std::replace(fields_line.begin(), fields_line.end(), ',', ' ');
+        const auto fields = split(fields_line);
+        double cycle = 0, start = 0, frequency = 0;
+        if (fields.size() != 3 || std::count(line.begin(), line.end(), ',') != 2 ||
+            !parse_number(fields[0], cycle) || cycle != std::floor(cycle) || std::abs(cycle) > 1e6 ||
+            !parse_number(fields[1], start) || !parse_number(fields[2], frequency))
+            throw failure(source, number, "garbled row: " + line);
+        if (!(frequency > 0))
+            throw failure(source, number, "frequency is not positive: " + line);
+        if (found.count(int(cycle)))
+            throw failure(source, number, "cycle " + std::to_string(int(cycle)) + " appears twice");
+        found[int(cycle)] = frequency;
+    }
+    if (found.empty())
+        throw failure(source, number, "no cycles");
+    return found;
+}
+
+Agreement step_agreement(const std::map<int, double>& transistors, const std::map<int, double>& model,
+                         double target_mhz, int cycles)
+{
+    if (cycles < 1)
+        throw std::invalid_argument("at least one cycle must be compared");
+    if (!(target_mhz > 0))
+        throw std::invalid_argument("target must be positive");
+
+    // Take the difference in every compared cycle
+    std::vector<double> difference;
+    for (int k = 0; k < cycles; ++k) {
+        const auto ours = transistors.find(k);
+        const auto theirs = model.find(k);
+        if (ours == transistors.end())
+            throw std::runtime_error("transistors give no cycle " + std::to_string(k) + " of " +
+                                     std::to_string(cycles));
+        if (theirs == model.end())
+            throw std::runtime_error("model gives no cycle " + std::to_string(k) + " of " +
+                                     std::to_string(cycles));
+        difference.push_back(theirs->second - ours->second);
+    }
+
+    // Scale the worst by the step that the transistors start with
+    const double step = transistors.at(0) - target_mhz;
+    if (std::abs(step) < 1e-6 * target_mhz)
+        throw std::runtime_error("the transistors start at the target, so there is no step");
+    const auto worst = extremes(difference);
+    return Agreement{100 * std::abs(worst.worst) / std::abs(step), int(worst.worst_index), worst.worst, step};
+}
+
+}  // namespace valtic

@@ -74,3 +74,24 @@ std::map<Point, double> read_points(std::istream& log, const std::string& source
                                     const std::vector<Point>& expected, int periods);
 
 }  // namespace valtic
+
+namespace valtic {
+
+// Step response agreement
+// An f(k) table has the header k,t_start_ns,f_mhz and one row a reference
+// cycle, k = 0 at the load edge. Rows may come in any order, and every fault
+// (garbled row, repeated k, no rows) throws naming the source and line.
+std::map<int, double> read_cycle_frequencies(std::istream& in, const std::string& source);
+
+struct Agreement {
+    double pct;        // 100 worst |model - transistors| / |f(0) - target|
+    int worst_cycle;
+    double worst_mhz;  // model minus transistors at the worst cycle
+    double step_mhz;   // transistors' f(0) minus the target
+};
+
+// Compare cycles 0 to cycles - 1, which both tables must hold.
+Agreement step_agreement(const std::map<int, double>& transistors, const std::map<int, double>& model,
+                         double target_mhz, int cycles);
+
+}  // namespace valtic

@@ -20,12 +20,14 @@ const char* usage =
     "                           --target-mhz F --last M [--threshold-osc V] [--threshold-ref V]\n"
     "                           [--hysteresis-osc V] [--hysteresis-ref V]\n"
     "                           [--drawn-current negative|positive] [--fk OUT.csv]\n"
-    "       valtic_measure points --log FILE --list FILE --periods P --csv OUT.csv\n";
+    "       valtic_measure points --log FILE --list FILE --periods P --csv OUT.csv\n"
+    "       valtic_measure agree --transistors FILE --model FILE --target-mhz F --cycles K\n";
 
 const std::vector<std::string> known = {
     "--wave", "--osc", "--ref", "--supply-v", "--supply-i", "--target-mhz", "--last",
     "--threshold-osc", "--threshold-ref", "--hysteresis-osc", "--hysteresis-ref",
-    "--drawn-current", "--fk", "--log", "--list", "--periods", "--csv"};
+    "--drawn-current", "--fk", "--log", "--list", "--periods", "--csv", "--transistors", "--model",
+    "--cycles"};
 
 std::map<std::string, std::string> parse_options(int argc, char** argv)
 {
@@ -200,17 +202,47 @@ int points(const std::map<std::string, std::string>& options)
     return 0;
 }
 
+std::map<int, double> cycle_table(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw std::runtime_error(path + ": cannot read");
+    return valtic::read_cycle_frequencies(in, path);
+}
+
+// Compare the model's step response with the transistors'
+int agree(const std::map<std::string, std::string>& options)
+{
+    const double target = number("--target-mhz", required(options, "--target-mhz"));
+    const double cycles = number("--cycles", required(options, "--cycles"));
+    if (cycles < 1 || cycles != std::floor(cycles) || cycles > 1e6)
+        throw std::runtime_error("option --cycles must be a whole number of cycles");
+
+    const auto transistors = cycle_table(required(options, "--transistors"));
+    const auto model = cycle_table(required(options, "--model"));
+    std::cout << "comparing " << int(cycles) << " reference cycles from the load" << std::endl;
+    const auto result = valtic::step_agreement(transistors, model, target, int(cycles));
+
+    std::printf("step_agree_pct = %.6g\n", result.pct);
+    std::printf("agree_worst_cycle = %d\n", result.worst_cycle);
+    std::printf("agree_worst_mhz = %.6g\n", result.worst_mhz);
+    std::printf("agree_step_mhz = %.6g\n", result.step_mhz);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
 {
     const std::string command = argc < 2 ? "" : argv[1];
-    if (command != "loop" && command != "points") {
+    if (command != "loop" && command != "points" && command != "agree") {
         std::cerr << usage;
         return 2;
     }
     try {
         const auto options = parse_options(argc, argv);
+        if (command == "agree")
+            return agree(options);
         return command == "loop" ? loop(options) : points(options);
     } catch (const std::exception& error) {
         std::cout.flush();

@@ -210,7 +210,8 @@ Run run_tool(const std::string& tool, const std::string& arguments, const fs::pa
             continue;
         const std::string name = line.substr(0, equals);
         if (name == "freq_err_pct" || name == "freq_mean_mhz" || name == "power_mw" ||
-            name == "ref_cycles")
+            name == "ref_cycles" || name == "step_agree_pct" || name == "agree_worst_cycle" ||
+            name == "agree_worst_mhz" || name == "agree_step_mhz")
             run.figures[name] = std::atof(line.c_str() + equals + 3);
         else
             run.stray.push_back(line);
@@ -557,6 +558,110 @@ void test_points(const std::string& tool, const fs::path& folder)
           "tool fails on a missing point", short_run.error);
 }
 
+
+// f(k) table text for cycles 0 to count - 1
+std::string cycle_text(const std::function<double(int)>& frequency, int count)
+{
+    std::string text = "k,t_start_ns,f_mhz\n";
+    char row[96];
+    for (int k = 0; k < count; ++k) {
+        std::snprintf(row, sizeof row, "%d,%.3f,%.6f\n", k, 32 + 40.0 * k, frequency(k));
+        text += row;
+    }
+    return text;
+}
+
+std::map<int, double> cycles_from(const std::string& text)
+{
+    std::istringstream in(text);
+    return valtic::read_cycle_frequencies(in, "table");
+}
+
+void test_agree(const std::string& tool, const fs::path& folder)
+{
+    std::cout << "step agreement\n";
+
+    // Known answer: a 72 MHz step from below, the model 3.6 MHz high at cycle 3
+    const auto settle = [](int k) { return 800 - 72 * std::exp(-k / 5.0); };
+    const auto transistors = cycles_from(cycle_text(settle, 48));
+    auto model_values = transistors;
+    model_values[3] += 3.6;
+    model_values[40] += 50;
+    auto result = valtic::step_agreement(transistors, model_values, 800, 32);
+    check_near(result.pct, 5.0, 1e-6, "agreement of a known step");
+    check(result.worst_cycle == 3, "worst cycle of a known step", std::to_string(result.worst_cycle));
+    check_near(result.worst_mhz, 3.6, 1e-6, "model minus transistors keeps its sign");
+    check_near(result.step_mhz, -72, 1e-6, "step from below is negative");
+
+    // The same step from above gives the same share
+    const auto above = cycles_from(cycle_text([](int k) { return 800 + 72 * std::exp(-k / 5.0); }, 32));
+    auto above_model = above;
+    above_model[3] -= 3.6;
+    result = valtic::step_agreement(above, above_model, 800, 32);
+    check_near(result.pct, 5.0, 1e-6, "agreement of a step from above");
+    check_near(result.worst_mhz, -3.6, 1e-6, "model below the transistors is negative");
+
+    // Unequal differences in both orders
+    auto first = transistors;
+    first[5] += 2;
+    first[9] -= 3;
+    result = valtic::step_agreement(transistors, first, 800, 32);
+    check(result.worst_cycle == 9 && near(result.worst_mhz, -3, 1e-6), "larger later difference wins",
+          show(result.worst_mhz, -3));
+    auto second = transistors;
+    second[5] -= 3;
+    second[9] += 2;
+    result = valtic::step_agreement(transistors, second, 800, 32);
+    check(result.worst_cycle == 5 && near(result.worst_mhz, -3, 1e-6), "larger earlier difference wins",
+          show(result.worst_mhz, -3));
+
+    // Refuse garbled, doubled and missing cycles
+    auto refused = [&](const std::string& text, const std::string& words, const std::string& name) {
+        check_throws([&] { cycles_from(text); }, words, name);
+    };
+    refused("", "empty", "empty table");
+    refused("k,f_mhz\n0,728\n", "header", "table without start column");
+    refused("k,t_start_ns,f_mhz\n0,32,abc\n", "garbled", "garbled frequency");
+    refused("k,t_start_ns,f_mhz\n0.5,32,728\n", "garbled", "fractional cycle");
+    refused("k,t_start_ns,f_mhz\n0,32\n", "garbled", "short row");
+    refused("k,t_start_ns,f_mhz\n0,32,728,1\n", "garbled", "long row");
+    refused("k,t_start_ns,f_mhz\n0,32,-728\n", "not positive", "negative frequency");
+    refused("k,t_start_ns,f_mhz\n0,32,728\n0,72,730\n", "twice", "doubled cycle");
+    refused("k,t_start_ns,f_mhz\n", "no cycles", "table without rows");
+    auto gap = transistors;
+    gap.erase(7);
+    check_throws([&] { valtic::step_agreement(gap, transistors, 800, 32); }, "no cycle 7",
+                 "missing transistor cycle");
+    const auto short_model = cycles_from(cycle_text(settle, 20));
+    check_throws([&] { valtic::step_agreement(transistors, short_model, 800, 32); }, "model gives no cycle 20",
+                 "model with too few cycles");
+    const auto flat = cycles_from(cycle_text([](int) { return 800.0; }, 32));
+    check_throws([&] { valtic::step_agreement(flat, flat, 800, 32); }, "no step", "run without a step");
+
+    // Compare through the tool
+    const fs::path ours = folder / "transistors.csv";
+    const fs::path theirs = folder / "model.csv";
+    std::ofstream(ours) << cycle_text(settle, 48);
+    std::ofstream(theirs) << cycle_text([&](int k) { return settle(k) + (k == 3 ? 3.6 : 0.0); }, 32);
+    const std::string arguments = "agree --transistors '" + ours.string() + "' --model '" + theirs.string() +
+                                  "' --target-mhz 800 --cycles ";
+    auto run = run_tool(tool, arguments + "32", folder);
+    check(run.status == 0 && run.stray.empty() && near(run.figures["step_agree_pct"], 5.0, 1e-5) &&
+              run.figures["agree_worst_cycle"] == 3 && near(run.figures["agree_worst_mhz"], 3.6, 1e-5),
+          "tool compares a known step", run.error);
+    run = run_tool(tool, arguments + "33", folder);
+    check(run.status != 0 && run.error.find("model gives no cycle 32") != std::string::npos,
+          "tool fails on too few model cycles", run.error);
+    std::ofstream(theirs) << "k,t_start_ns,f_mhz\n0,32,728\n1,72\n";
+    run = run_tool(tool, arguments + "1", folder);
+    check(run.status != 0 && run.error.find("garbled") != std::string::npos, "tool fails on a garbled row",
+          run.error);
+    run = run_tool(tool, "agree --transistors '" + (folder / "none.csv").string() + "' --model '" +
+                             theirs.string() + "' --target-mhz 800 --cycles 1", folder);
+    check(run.status != 0 && run.error.find("cannot read") != std::string::npos, "tool fails on a missing table",
+          run.error);
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -584,7 +689,8 @@ int main(int argc, char** argv)
         [&] { test_bad_input(folder); },
         [&] { test_tool_sine(argv[1], folder); },
         [&] { test_tool_case(argv[1], argv[2], folder); },
-        [&] { test_points(argv[1], folder); }};
+        [&] { test_points(argv[1], folder); },
+        [&] { test_agree(argv[1], folder); }};
     for (const auto& group : groups) {
         try {
             group();
