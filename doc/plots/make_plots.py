@@ -3,8 +3,8 @@
 #
 # Usage: make_plots.py [tuning] [lock]
 # Writes doc/plots/tuning_tt.png from a fresh tuning sweep at tt (schematic),
-# and doc/plots/lock_tt.png from the f(k) table of the last lock bench run at
-# tt (build/signoff/valtic*/spec/lock/tt/lock_fk.csv).
+# and doc/plots/lock_tt.png from the transistor and model f(k) tables of the
+# last lock bench run at tt (build/signoff/valtic*/spec/lock/tt/).
 
 import subprocess
 import sys
@@ -72,37 +72,41 @@ def plot_tuning(bands):
          "Tuning curves near 800 MHz, tt, 1.8 V, 27 C (schematic)", "tuning_tt.png")
 
 
-def lock_time(wave):
-    """First time in ns at which the lock output is high, or None."""
-    with open(wave) as table:
-        names = table.readline().split()
-        column = names.index("v(lock)")
-        for line in table:
-            fields = line.split()
-            if float(fields[column]) > 0.9:
-                return float(fields[0]) * 1e9
+def read_cycles(path):
+    rows = [line.split(",") for line in path.read_text().splitlines()[1:]]
+    return [int(row[0]) for row in rows], [float(row[2]) for row in rows]
+
+
+def lock_cycle(folder):
+    """First reference cycle from the load that starts with lock high, from the bench's log."""
+    log = folder / "command.log"
+    if log.is_file():
+        for line in log.read_text().splitlines():
+            if line.startswith("lock_cycle = "):
+                return int(line.split("=")[1])
     return None
 
 
 def plot_lock():
     tables = sorted(ROOT.glob("build/signoff/valtic*/spec/lock/tt/lock_fk.csv"))
     if not tables:
-        sys.exit("no lock bench f(k) table at tt; run signoff first")
+        sys.exit("no lock bench f(k) table at tt; run the lock bench first")
     table = max(tables, key=lambda path: path.stat().st_mtime)
-    rows = [line.split(",") for line in table.read_text().splitlines()[1:]]
-    loaded = [row for row in rows if float(row[2]) > 0.9 * 800]
-    cycles = [int(row[0]) for row in loaded]
-    freqs = [float(row[2]) for row in loaded]
-    lock_ns = lock_time(table.parent / "loop.wave")
+    model = table.parent / "model_fk.csv"
+    if not model.is_file():
+        sys.exit(f"the lock bench run in {table.parent.relative_to(ROOT)} has no model f(k)")
     figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
-    axis.plot(cycles, freqs, marker="o", markersize=3, label="f(k)")
+    cycles, freqs = read_cycles(table)
+    axis.plot(cycles, freqs, marker="o", markersize=3, label="transistors (schematic)")
+    cycles, freqs = read_cycles(model)
+    axis.plot(cycles, freqs, marker="x", markersize=3, linestyle="--", label="model")
     axis.axhspan(792, 808, color="grey", alpha=0.15, label="800 MHz within 1%")
-    if lock_ns is not None:
-        lock_cycle = min(int(row[0]) for row in rows if float(row[1]) >= lock_ns - 40)
-        axis.axvline(lock_cycle, color="C1", linewidth=0.8, label="lock flagged")
-    save(figure, axis, "reference cycle k", "f(k) (MHz)",
-         "Lock transient on transistors, tt (schematic), N = 32", "lock_tt.png")
-    print(f"lock plot made from {table.relative_to(ROOT)}")
+    cycle = lock_cycle(table.parent)
+    if cycle is not None:
+        axis.axvline(cycle, color="C2", linewidth=0.8, label="lock flagged")
+    save(figure, axis, "reference cycle k from the code load", "f(k) (MHz)",
+         "Lock from a preset code, tt, N = 32", "lock_tt.png")
+    print(f"lock plot made from {table.relative_to(ROOT)} and {model.name}")
 
 
 def main():

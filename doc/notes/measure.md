@@ -1,6 +1,6 @@
 # Measurement code
 
-The benches and the model measure waveforms with one small library, `model/measure.hpp` in namespace `valtic`. It reads the tables that ngspice writes with `wrdata`, finds interpolated threshold crossings, and turns the oscillator's rising edges into a frequency for every reference cycle. The command-line tool `model/valtic_measure` applies it to a transistor loop run and prints the figures that the `lock` rows read.
+The benches and the model measure waveforms with one small library, `model/measure.hpp` in namespace `valtic`. It reads the tables that ngspice writes with `wrdata`, finds interpolated threshold crossings, and turns the oscillator's rising edges into a frequency for every reference cycle. The command-line tool `model/valtic_measure` applies it to a transistor loop run, converts tuning points and compares the model's step response with the transistors', and prints the figures that the `lock` rows read.
 
 ## Building and testing
 
@@ -47,6 +47,23 @@ The tool prints progress in words and these figures on standard output:
 | `ref_cycles` | number of reference cycles measured |
 
 Any error ends the tool with a message on standard error and a non-zero status. This includes fewer than M + 1 usable reference edges, fewer than two oscillator edges, a window of M cycles without an oscillator edge, and a supply power that comes out negative (usually a wrong `--drawn-current`).
+
+## Comparing the model with the transistors
+
+```
+valtic_measure agree --transistors lock_fk.csv --model model_fk.csv --target-mhz 800 --cycles 32
+```
+
+Both tables hold f(k) with the header `k,t_start_ns,f_mhz`, and k = 0 must be the reference cycle that starts at the edge where the codes load, in both. The lock bench rewrites the table of `loop --fk` in that form, and the model's `step` command writes it directly. The tool compares cycles 0 to K - 1 and prints these figures:
+
+| Figure | Value |
+|---|---|
+| `step_agree_pct` | 100 max over k of \|f_model(k) - f_transistors(k)\| / \|f_transistors(0) - f_target\| |
+| `agree_worst_cycle` | the k of that largest difference |
+| `agree_worst_mhz` | f_model - f_transistors at that cycle, with its sign |
+| `agree_step_mhz` | f_transistors(0) - f_target, negative for a start below the target |
+
+The rows may come in any order and rows past K are ignored. The tool fails on a missing or unreadable table, a wrong header, a row that is not three numbers, a fractional k, a frequency that is not positive, a k given twice, a table that lacks any cycle from 0 to K - 1, and a first cycle within one part per million of the target, where there is no step to scale by. The largest difference is found with `extremes`, so the first of two equal differences wins.
 
 ## Equations
 
