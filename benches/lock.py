@@ -25,6 +25,8 @@ MEASURE_CYCLES = 32
 AGREE_CYCLES = 32
 LOOP_CYCLES = 48
 FINE_CODES = list(range(0, 64, 8)) + [63]
+TUNING_PERIODS = 3
+FLOOR_MHZ = 200.0
 
 # The logic loads its codes on the 15th reference edge after reset release:
 # 2 edges of reset synchroniser, 3 register writes, 1 to leave idle and 8 of
@@ -61,10 +63,17 @@ def child_cpu():
 
 # Tuning points
 
+def segment_ns(point):
+    """Long enough for the measured periods at a low guess of the point's frequency."""
+    _, band, fine, _ = point
+    floor_mhz = FLOOR_MHZ * (1 + band / 3) ** 0.6 * (1 + 0.26 * fine / 63)
+    return 1e3 * (TUNING_PERIODS + 1.4) / floor_mhz + 0.3
+
+
 def tuning_points(run, vdd, points, name, table_name):
     """Measure the ring's frequency at a list of (band, fine) codes in adaptive mode."""
-    segments = deck.Segments([(1, band, fine, vdd) for band, fine in points],
-                             lambda point: 20.0, vdd, settle_ns=110.0, point_settle_ns=6.0)
+    segments = deck.Segments([(1, band, fine, vdd) for band, fine in points], segment_ns, vdd,
+                             settle_ns=40.0, point_settle_ns=5.0, periods=TUNING_PERIODS)
     path = deck.write_deck(run, name, segments.fill(deck.tuning_body()))
     print(f"measuring {len(points)} tuning points in {segments.stop_ns:.0f} ns of transient")
     _, cpu = deck.ngspice(run, path, f"{name}.log")
@@ -85,6 +94,11 @@ def choose_band(run, vdd):
     table, cpu = tuning_points(run, vdd, points, "tune_bands", "tune_bands.csv")
     for band in range(16):
         print(f"band {band}: {table[(band, 0)]:.1f} to {table[(band, 63)]:.1f} MHz")
+
+    # Refuse a table out of order, which a segment too short for its point would give
+    for band in range(16):
+        if table[(band, 63)] <= table[(band, 0)] or (band < 15 and table[(band + 1, 0)] <= table[(band, 0)]):
+            fail(f"band {band}'s tuning points are out of order")
     inside = [band for band in range(16) if table[(band, 0)] <= TARGET_MHZ <= table[(band, 63)]]
     if not inside:
         fail(f"no band holds {TARGET_MHZ:.0f} MHz at this corner")
@@ -92,13 +106,18 @@ def choose_band(run, vdd):
     def centring(band):
         low, high = table[(band, 0)], table[(band, 63)]
         return abs((TARGET_MHZ - low) / (high - low) - 0.5)
-    return min(inside, key=centring), cpu
+    band = min(inside, key=centring)
+    return band, {(band, fine): table[(band, fine)] for fine in (0, 63)}, cpu
 
 
-def choose_preset(run, vdd, band):
+def choose_preset(run, vdd, band, ends):
     """Measure the band's fine curve and pick a code 8 to 10% from lock."""
-    table, cpu = tuning_points(run, vdd, [(band, fine) for fine in FINE_CODES], "tune_fine", "tune_fine.csv")
+    inner = [fine for fine in FINE_CODES if fine not in (0, 63)]
+    table, cpu = tuning_points(run, vdd, [(band, fine) for fine in inner], "tune_fine", "tune_fine.csv")
+    table.update(ends)
     curve = [(fine, table[(band, fine)]) for fine in FINE_CODES]
+    if any(high <= low for (_, low), (_, high) in zip(curve, curve[1:])):
+        fail(f"band {band}'s fine curve is out of order")
     print("fine curve: " + ", ".join(f"{fine} {freq:.1f}" for fine, freq in curve))
     lock_code = interpolate_code(curve, TARGET_MHZ)
     if lock_code is None:
@@ -135,7 +154,7 @@ def model_table(run):
     rows = []
     for name in ("tune_bands.csv", "tune_fine.csv"):
         lines = (run / name).read_text().splitlines()
-        rows += [line for line in lines[1:] if line not in rows]
+        rows += lines[1:]
     path = run / "model_table.csv"
     path.write_text("\n".join(["mode,band,fine,vdd,f_mhz"] + rows) + "\n")
     return path
@@ -312,8 +331,8 @@ def main():
 def bench(run, vdd):
     print(f"lock bench at corner {os.environ['SIGNOFF_CORNER']}, supply {vdd} V")
     cpu_start = child_cpu()
-    band, _ = choose_band(run, vdd)
-    fine, gain, preset_freq, _ = choose_preset(run, vdd, band)
+    band, ends, _ = choose_band(run, vdd)
+    fine, gain, preset_freq, _ = choose_preset(run, vdd, band, ends)
     cpu_loop = run_loop(run, vdd, band, fine)
     figures = measure(run)
     load_ns, first_mhz = from_load(run)
