@@ -24,8 +24,7 @@ PRESET_LIMITS = (0.08, 0.10)
 MEASURE_CYCLES = 32
 AGREE_CYCLES = 32
 LOOP_CYCLES = 48
-FINE_CODES = list(range(0, 64, 8)) + [63]
-TUNING_PERIODS = 3
+FINE_CODES = [0, 1, 2, 4, 8, 16, 32, 63]
 FLOOR_MHZ = 200.0
 
 # The logic loads its codes on the 15th reference edge after reset release:
@@ -63,98 +62,92 @@ def child_cpu():
 
 # Tuning points
 
-def segment_ns(point):
+def segment_ns(point, periods):
     """Long enough for the measured periods at a low guess of the point's frequency."""
     _, band, fine, _ = point
     floor_mhz = FLOOR_MHZ * (1 + band / 3) ** 0.6 * (1 + 0.26 * fine / 63)
-    return 1e3 * (TUNING_PERIODS + 1.4) / floor_mhz + 0.3
+    return 1e3 * (periods + 1.4) / floor_mhz + 0.3
 
 
-def tuning_points(run, vdd, points, name, table_name):
-    """Measure the ring's frequency at a list of (band, fine) codes in adaptive mode."""
-    segments = deck.Segments([(1, band, fine, vdd) for band, fine in points], segment_ns, vdd,
-                             settle_ns=40.0, point_settle_ns=5.0, periods=TUNING_PERIODS)
+def tuning_points(run, vdd, points, name, periods, point_settle_ns, step_ps):
+    """Measure the ring's frequency at (mode, band, fine) points in one transient."""
+    segments = deck.Segments([(mode, band, fine, vdd) for mode, band, fine in points],
+                             lambda point: segment_ns(point, periods), vdd, settle_ns=40.0,
+                             point_settle_ns=point_settle_ns, periods=periods, step_ps=step_ps)
     path = deck.write_deck(run, name, segments.fill(deck.tuning_body()))
     print(f"measuring {len(points)} tuning points in {segments.stop_ns:.0f} ns of transient")
-    _, cpu = deck.ngspice(run, path, f"{name}.log")
-    table = deck.read_points(run, f"{name}.log", segments, table_name)
-    return {(band, fine): freq for (_, band, fine, _), freq in table.items()}, cpu
-
-
-def interpolate_code(curve, freq):
-    for (fine_a, freq_a), (fine_b, freq_b) in zip(curve, curve[1:]):
-        if min(freq_a, freq_b) <= freq <= max(freq_a, freq_b) and freq_a != freq_b:
-            return fine_a + (freq - freq_a) * (fine_b - fine_a) / (freq_b - freq_a)
-    return None
+    deck.ngspice(run, path, f"{name}.log")
+    table = deck.read_points(run, f"{name}.log", segments, f"{name}.csv")
+    return {(mode, band, fine): freq for (mode, band, fine, _), freq in table.items()}
 
 
 def choose_band(run, vdd):
-    """Find the band that holds 800 MHz nearest the middle of its fine span."""
-    points = [(band, fine) for band in range(16) for fine in (0, 63)]
-    table, cpu = tuning_points(run, vdd, points, "tune_bands", "tune_bands.csv")
+    """Find the band that holds 800 MHz nearest the middle of its fine span.
+
+    Both modes are measured because the model's table needs every band's ends
+    in each. Two periods a point are enough to choose the band, and the chosen
+    band is measured again with more care.
+    """
+    points = [(mode, band, fine) for mode in (1, 0) for band in range(16) for fine in (0, 63)]
+    table = tuning_points(run, vdd, points, "tune_bands", periods=2, point_settle_ns=4.0, step_ps=25)
     for band in range(16):
-        print(f"band {band}: {table[(band, 0)]:.1f} to {table[(band, 63)]:.1f} MHz")
+        print(f"band {band}: {table[(1, band, 0)]:.1f} to {table[(1, band, 63)]:.1f} MHz adaptive, "
+              f"{table[(0, band, 0)]:.1f} to {table[(0, band, 63)]:.1f} MHz fallback")
 
     # Refuse a table out of order, which a segment too short for its point would give
-    for band in range(16):
-        if table[(band, 63)] <= table[(band, 0)] or (band < 15 and table[(band + 1, 0)] <= table[(band, 0)]):
-            fail(f"band {band}'s tuning points are out of order")
-    inside = [band for band in range(16) if table[(band, 0)] <= TARGET_MHZ <= table[(band, 63)]]
+    for mode in (1, 0):
+        for band in range(16):
+            if table[(mode, band, 63)] <= table[(mode, band, 0)] or (
+                    band < 15 and table[(mode, band + 1, 0)] <= table[(mode, band, 0)]):
+                fail(f"band {band}'s tuning points in mode {mode} are out of order")
+
+    inside = [band for band in range(16) if table[(1, band, 0)] <= TARGET_MHZ <= table[(1, band, 63)]]
     if not inside:
         fail(f"no band holds {TARGET_MHZ:.0f} MHz at this corner")
 
     def centring(band):
-        low, high = table[(band, 0)], table[(band, 63)]
+        low, high = table[(1, band, 0)], table[(1, band, 63)]
         return abs((TARGET_MHZ - low) / (high - low) - 0.5)
-    band = min(inside, key=centring)
-    return band, {(band, fine): table[(band, fine)] for fine in (0, 63)}, cpu
+    return min(inside, key=centring)
 
 
-def choose_preset(run, vdd, band, ends):
-    """Measure the band's fine curve and pick a code 8 to 10% from lock."""
-    inner = [fine for fine in FINE_CODES if fine not in (0, 63)]
-    table, cpu = tuning_points(run, vdd, [(band, fine) for fine in inner], "tune_fine", "tune_fine.csv")
-    table.update(ends)
-    curve = [(fine, table[(band, fine)]) for fine in FINE_CODES]
-    if any(high <= low for (_, low), (_, high) in zip(curve, curve[1:])):
-        fail(f"band {band}'s fine curve is out of order")
-    print("fine curve: " + ", ".join(f"{fine} {freq:.1f}" for fine, freq in curve))
-    lock_code = interpolate_code(curve, TARGET_MHZ)
-    if lock_code is None:
-        fail(f"band {band} misses {TARGET_MHZ:.0f} MHz on its fine curve")
+def choose_preset(run, vdd, band):
+    """Measure the band's fine bits and pick a code 8 to 10% from lock."""
+    points = [(1, band, fine) for fine in FINE_CODES]
+    table = tuning_points(run, vdd, points, "tune_fine", periods=4, point_settle_ns=6.0, step_ps=20)
+    low, high = table[(1, band, 0)], table[(1, band, 63)]
+    rises = [table[(1, band, 1 << bit)] - low for bit in range(6)]
+    print("fine bits: " + ", ".join(f"{1 << bit} +{rise:.2f}" for bit, rise in enumerate(rises)) + " MHz")
+    if high <= low or sum(rises) <= 0:
+        fail(f"band {band}'s fine span does not rise")
+
+    # Predict every code from the bit weights, as the model does
+    def predicted(fine):
+        share = sum(rise for bit, rise in enumerate(rises) if (fine >> bit) & 1) / sum(rises)
+        return low + (high - low) * share
+    curve = {fine: predicted(fine) for fine in range(64)}
+    lock_code = min(curve, key=lambda fine: abs(curve[fine] - TARGET_MHZ))
 
     # Start below lock where there is room, else above
-    def code_near(freq):
-        code = interpolate_code(curve, freq)
-        return None if code is None else round(code)
-    below = code_near(TARGET_MHZ * (1 - PRESET_ERROR))
-    above = code_near(TARGET_MHZ * (1 + PRESET_ERROR))
-    preset = below if below is not None else above
-    if preset is None:
-        fail(f"no fine code lies {PRESET_ERROR:.0%} from lock in band {band}")
-    preset_freq = fine_frequency(curve, preset)
-    offset = abs(preset_freq - TARGET_MHZ) / TARGET_MHZ
-    if not PRESET_LIMITS[0] <= offset <= PRESET_LIMITS[1]:
-        fail(f"fine {preset} is {100 * offset:.1f}% from lock, outside 8 to 10%")
-    gain = (curve[-1][1] - curve[0][1]) / 63
-    print(f"lock expected at band {band} fine {lock_code:.1f}, mean gain {gain:.2f} MHz per code")
-    print(f"preset band {band} fine {preset}, about {preset_freq:.1f} MHz")
-    return preset, gain, preset_freq, cpu
+    for sign in (-1, 1):
+        goal = TARGET_MHZ * (1 + sign * PRESET_ERROR)
+        fine = min(curve, key=lambda code: abs(curve[code] - goal))
+        offset = abs(curve[fine] - TARGET_MHZ) / TARGET_MHZ
+        if PRESET_LIMITS[0] <= offset <= PRESET_LIMITS[1]:
+            break
+    else:
+        fail(f"no fine code lies 8 to 10% from lock in band {band}")
+    gain = (high - low) / 63
+    print(f"lock expected near band {band} fine {lock_code}, mean gain {gain:.2f} MHz per code")
+    print(f"preset band {band} fine {fine}, about {curve[fine]:.1f} MHz")
+    return fine, gain, curve[fine]
 
 
-def fine_frequency(curve, code):
-    for (fine_a, freq_a), (fine_b, freq_b) in zip(curve, curve[1:]):
-        if fine_a <= code <= fine_b:
-            return freq_a + (code - fine_a) * (freq_b - freq_a) / (fine_b - fine_a)
-    raise ValueError(code)
-
-
-def model_table(run):
-    """Join both tuning tables into the model's table."""
-    rows = []
-    for name in ("tune_bands.csv", "tune_fine.csv"):
-        lines = (run / name).read_text().splitlines()
-        rows += lines[1:]
+def model_table(run, band):
+    """Join both tuning tables into the model's table, the chosen band from the careful one."""
+    rows = [line for line in (run / "tune_bands.csv").read_text().splitlines()[1:]
+            if not line.startswith(f"1,{band},")]
+    rows += (run / "tune_fine.csv").read_text().splitlines()[1:]
     path = run / "model_table.csv"
     path.write_text("\n".join(["mode,band,fine,vdd,f_mhz"] + rows) + "\n")
     return path
@@ -257,34 +250,32 @@ def check_start(rows, vdd, load_ns, first_mhz):
 
 
 def johnson_phase(rows, vdd, load_ns):
-    """Oscillator cycles past Johnson state 0000 at the load edge."""
+    """Oscillator cycles past Johnson state 0000 at the load edge, as the logic sees j."""
     rows = [row for row in rows if load_ns - 10 <= row[0] <= load_ns + 10]
     times = [row[0] for row in rows]
     level = vdd / 2
 
-    # Find the clock edge that moves the divider
+    # Read the state at the load edge and when it began
     transitions = sorted(t for bit in range(2, 6) for rising in (True, False)
                          for t in crossings(times, [row[bit] for row in rows], level, rising))
-    clock = {rising: crossings(times, [row[1] for row in rows], level, rising) for rising in (True, False)}
-
-    def delay(rising):
-        gaps = [t - max(edge for edge in clock[rising] if edge < t) for t in transitions
-                if any(edge < t for edge in clock[rising])]
-        return sorted(gaps)[len(gaps) // 2] if gaps else float("inf")
-    active = clock[delay(True) <= delay(False)]
-
-    # Read the state that the last clock edge before the load set up
-    before = [edge for edge in active if edge <= load_ns]
-    after = [edge for edge in active if edge > load_ns]
-    if not before or not after:
-        fail("no divider clock edges around the load edge")
-    start, end = before[-1], after[0]
-    middle = min(range(len(times)), key=lambda index: abs(times[index] - (start + end) / 2))
-    code = "".join("1" if rows[middle][bit] > level else "0" for bit in range(2, 6))
+    entered = [t for t in transitions if t <= load_ns]
+    if not entered:
+        fail("no divider transition before the load edge")
+    index = min(range(len(times)), key=lambda row: abs(times[row] - load_ns))
+    code = "".join("1" if rows[index][bit] > level else "0" for bit in range(2, 6))
     if code not in JOHNSON:
         fail(f"divider state {code} at the load edge is not a Johnson state")
-    phase = JOHNSON[code] + (load_ns - start) / (end - start)
-    print(f"Johnson state {code} at the load edge, phase {phase:.3f} cycles")
+
+    # Take the cycle length from the divider's clock edges around the load
+    clock = crossings(times, [row[1] for row in rows], level, True)
+    before = [edge for edge in clock if edge <= load_ns]
+    after = [edge for edge in clock if edge > load_ns]
+    if not before or not after:
+        fail("no divider clock edges around the load edge")
+    cycle_ns = after[0] - before[-1]
+    phase = JOHNSON[code] + (load_ns - entered[-1]) / cycle_ns
+    print(f"Johnson state {code} at the load edge, entered {load_ns - entered[-1]:.3f} ns before it, "
+          f"cycle {cycle_ns:.3f} ns, phase {phase:.3f}")
     return phase % 8
 
 
@@ -299,7 +290,7 @@ def lock_cycle(rows, load_ns):
 def run_model(run, band, fine, phase):
     if not MODEL.is_file():
         fail(f"{MODEL.relative_to(ROOT)} is not built (run make)")
-    command = [str(MODEL), "step", "--table", str(model_table(run)), "--mode", "1",
+    command = [str(MODEL), "step", "--table", str(model_table(run, band)), "--mode", "1",
                "--ratio", str(N), "--band", str(band), "--fine", str(fine),
                "--start-phase", f"{phase:.4f}", "--cycles", str(LOOP_CYCLES),
                "--fk", str(run / "model_fk.csv")]
@@ -331,8 +322,8 @@ def main():
 def bench(run, vdd):
     print(f"lock bench at corner {os.environ['SIGNOFF_CORNER']}, supply {vdd} V")
     cpu_start = child_cpu()
-    band, ends, _ = choose_band(run, vdd)
-    fine, gain, preset_freq, _ = choose_preset(run, vdd, band, ends)
+    band = choose_band(run, vdd)
+    fine, gain, preset_freq = choose_preset(run, vdd, band)
     cpu_loop = run_loop(run, vdd, band, fine)
     figures = measure(run)
     load_ns, first_mhz = from_load(run)

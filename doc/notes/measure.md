@@ -65,6 +65,26 @@ Both tables hold f(k) with the header `k,t_start_ns,f_mhz`, and k = 0 must be th
 
 The rows may come in any order and rows past K are ignored. The tool fails on a missing or unreadable table, a wrong header, a row that is not three numbers, a fractional k, a frequency that is not positive, a k given twice, a table that lacks any cycle from 0 to K - 1, and a first cycle within one part per million of the target, where there is no step to scale by. The largest difference is found with `extremes`, so the first of two equal differences wins.
 
+## The lock bench's tables
+
+The lock bench (`benches/lock.py`) writes every table that it compares into its run folder, `build/signoff/<configuration>/spec/lock/<corner>/`.
+
+| File | Contents |
+|---|---|
+| `tune_bands.csv` | both modes, every band at fine 0 and 63, two periods a point |
+| `tune_fine.csv` | the chosen band in adaptive mode at fine 0, 63 and each bit alone, four periods a point |
+| `model_table.csv` | the model's table: `tune_bands.csv` with the chosen band taken from `tune_fine.csv` |
+| `loop.wave` | the closed loop's waveforms, with `j3` to `j0` and the fine code bits |
+| `loop_fk.csv` | f(k) from `loop --fk`, counted from the first reference edge of the run |
+| `lock_fk.csv` | the same f(k), with k = 0 at the load edge |
+| `model_fk.csv` | the model's f(k) from the same start |
+
+The band is the one that holds 800 MHz nearest the middle of its fine span in adaptive mode. The preset fine code is the one that the bit weights of `tune_fine.csv` put nearest 9% below 800 MHz (above, where the band has no room below), and it must lie 8 to 10% from 800 MHz. The bench predicts the code's frequency the way the model does, from the two ends and the rise of each bit alone.
+
+The loop starts with the logic in its run state. A burst of 14 reference edges at 1.2 ns spacing, a bench stimulus through the same kit inverter, takes the logic through its reset release, its three register writes and its settling wait, so the codes load at the first 25 MHz edge, 32 ns into the run. Until that load the co-simulation wrapper holds `en` high and the preset codes on the IP, so the ring and the bias start from `en` at about 1 ns. The bench fails unless the ring's frequency over the 8 ns before the load is within 0.5% of its first reference cycle after it. The run ends 48 reference cycles after the load.
+
+The model starts from the same codes and the same Johnson phase. The bench reads the divider state at the load edge from `j3` to `j0`, takes the time since its last transition at half the supply (when the logic sees it), and divides by the period of `clk_div` around the edge, so the phase counts oscillator cycles past state 0000 as the logic samples it.
+
 ## Equations
 
 The oscillator's phase is its count of rising edges, interpolated linearly between them. For reference edges t_k and t_k+1 the cycle's frequency is
