@@ -174,7 +174,8 @@ def reference_source(vdd, stop_ns):
 
 def run_loop(run, vdd, band, fine):
     """Run the closed loop on transistors with the logic co-simulated."""
-    stop_ns = LOAD_NS + LOOP_CYCLES * 1000 / REF_MHZ + 1.0
+    # Run a few oscillator cycles past the last reference edge, so that edge is measured
+    stop_ns = LOAD_NS + LOOP_CYCLES * 1000 / REF_MHZ + 4.0
     params = {f"p{name}": bit * vdd for name, bit in deck.code_bits(band, fine).items()}
     body = (BENCH / "loop.sp").read_text().replace("COSIM_LIBRARY", str(COSIM))
     body = body.replace("TSTOP", f"{stop_ns:.3f}n")
