@@ -85,6 +85,17 @@ The loop starts with the logic in its run state. A burst of 14 reference edges a
 
 The model starts from the same codes and the same Johnson phase. The bench reads the divider state at the load edge from `j3` to `j0`, takes the time since its last transition at half the supply (when the logic sees it), and divides by the period of `clk_div` around the edge, so the phase counts oscillator cycles past state 0000 as the logic samples it.
 
+### Last runs
+
+The figures below come from `signoff sim signoff/valtic.toml lock --corner CORNER`, one corner a run, on the schematic of every block (ring core with its band-replica fine reference) and the co-simulated logic. Two runs shared the machine with other ngspice jobs, so the CPU times are those of a loaded machine.
+
+| Corner | Band, preset fine | Preset error (%) | Lock flagged (cycle) | `freq_err_pct` | `step_agree_pct` (worst cycle) | `power_mw` | Loop CPU (min) | Bench CPU (min) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 6, 1 | -9.08 | 27 | 0.127 | 11.4 (10) | 1.88 | 23.6 | 33.9 |
+| ss_hot | 10, 2 | -9.00 | 27 | 0.085 | 6.4 (11) | 1.91 | 19.6 | 28.5 |
+
+The transistors and the model follow the same slew and overshoot (823 MHz at tt, 818 MHz at ss_hot). The largest differences sit at the cycles where one of them moves its code a reference cycle before the other, and in tracking, where the model settles one fine code lower (0.4% below the transistors at both corners) before it catches up near cycle 31. At both corners the first cycle after the load is 2 to 3 MHz slower than the next four, because the bias is still settling from `en`. The tuning transients took about a third of each bench's CPU time, half of it for the fallback-mode band ends that the model's table must hold.
+
 ## Equations
 
 The oscillator's phase is its count of rising edges, interpolated linearly between them. For reference edges t_k and t_k+1 the cycle's frequency is
