@@ -87,14 +87,14 @@ The model starts from the same codes and the same Johnson phase. The bench reads
 
 ### Last runs
 
-The figures below come from `signoff sim signoff/valtic.toml lock --corner CORNER`, one corner a run, on the schematic of every block (ring core with its band-replica fine reference) and the co-simulated logic. Two runs shared the machine with other ngspice jobs, so the CPU times are those of a loaded machine.
+The figures below come from `signoff sim signoff/valtic.toml lock --corner CORNER`, one corner a run, on the schematic of every block (ring core with its band-replica fine reference) and the co-simulated logic. The runs shared the machine with other ngspice jobs, so the CPU times are those of a loaded machine.
 
 | Corner | Band, preset fine | Preset error (%) | Lock flagged (cycle) | `freq_err_pct` | `step_agree_pct` (worst cycle) | `power_mw` | Loop CPU (min) | Bench CPU (min) |
 |---|---|---|---|---|---|---|---|---|
 | tt | 6, 1 | -9.08 | 27 | 0.127 | 11.4 (10) | 1.88 | 23.6 | 33.9 |
 | ss_hot | 10, 2 | -9.00 | 27 | 0.085 | 6.4 (11) | 1.91 | 19.6 | 28.5 |
 
-The transistors and the model follow the same slew and overshoot (823 MHz at tt, 818 MHz at ss_hot). The largest differences sit at the cycles where one of them moves its code a reference cycle before the other, and in tracking, where the model rests one fine code lower (0.4 to 0.5% below the transistors) until it catches up at cycle 31 or 32. At both corners the first cycle after the load is 2 to 3 MHz slower than the next four, because the bias is still settling from `en`. The tuning transients took about 30% of each bench's CPU time, and about 40% of that went to the fallback-mode band ends, which the model's table must hold although the step runs in adaptive mode.
+The transistors and the model follow the same slew and overshoot (823 MHz at tt, 818 MHz at ss_hot). The largest differences sit at the cycles where one of them moves its code a reference cycle before the other, and in tracking, where the model's frequency rests 0.4 to 0.5% (about one fine LSB) below the transistors' until cycle 31 or 32. At both corners the first cycle after the load is 2 to 3 MHz slower than the next four, because the ring is still settling from its start (722.7 MHz over the 8 ns before the load at tt, 721.9 MHz at ss_hot). The tuning transients took about 30% of each bench's CPU time, and about 40% of that went to the fallback-mode band ends, which the model's table must hold although the step runs in adaptive mode.
 
 ## Equations
 
