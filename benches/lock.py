@@ -203,7 +203,7 @@ def measure(run):
 
 
 def from_load(run):
-    """Rewrite f(k) with k = 0 at the load edge; return the load edge in ns."""
+    """Rewrite f(k) with k = 0 at the load edge; return that edge in ns and f(0) in MHz."""
     rows = [line.split(",") for line in (run / "loop_fk.csv").read_text().splitlines()[1:]]
     starts = [float(row[1]) for row in rows]
     index = min(range(len(rows)), key=lambda row: abs(starts[row] - LOAD_NS))
