@@ -113,7 +113,8 @@ def choose_band(run, vdd):
 
 def choose_preset(run, vdd, band):
     """Measure the band's fine bits and pick a code 8 to 10% from lock."""
-    points = [(1, band, fine) for fine in FINE_CODES]
+    # Lead in at band 0, whose operating point converges where the chosen band's may not
+    points = [(1, 0, 0)] + [(1, band, fine) for fine in FINE_CODES]
     table = tuning_points(run, vdd, points, "tune_fine", periods=4, point_settle_ns=6.0, step_ps=20)
     low, high = table[(1, band, 0)], table[(1, band, 63)]
     rises = [table[(1, band, 1 << bit)] - low for bit in range(6)]
@@ -147,7 +148,8 @@ def model_table(run, band):
     """Join both tuning tables into the model's table, the chosen band from the careful one."""
     rows = [line for line in (run / "tune_bands.csv").read_text().splitlines()[1:]
             if not line.startswith(f"1,{band},")]
-    rows += (run / "tune_fine.csv").read_text().splitlines()[1:]
+    rows += [line for line in (run / "tune_fine.csv").read_text().splitlines()[1:]
+             if line.startswith(f"1,{band},")]
     path = run / "model_table.csv"
     path.write_text("\n".join(["mode,band,fine,vdd,f_mhz"] + rows) + "\n")
     return path
