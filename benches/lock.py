@@ -114,7 +114,9 @@ def choose_band(run, vdd):
 def choose_preset(run, vdd, band):
     """Measure the band's fine bits and pick a code 8 to 10% from lock."""
     # Lead in at band 0, whose operating point converges where the chosen band's may not
-    points = [(1, 0, 0)] + [(1, band, fine) for fine in FINE_CODES]
+    points = [(1, band, fine) for fine in FINE_CODES]
+    if band != 0:
+        points.insert(0, (1, 0, 0))
     table = tuning_points(run, vdd, points, "tune_fine", periods=4, point_settle_ns=6.0, step_ps=20)
     low, high = table[(1, band, 0)], table[(1, band, 63)]
     rises = [table[(1, band, 1 << bit)] - low for bit in range(6)]
