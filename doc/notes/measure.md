@@ -94,6 +94,8 @@ The figures below come from `signoff sim signoff/valtic.toml lock --corner CORNE
 | tt | 6, 1 | -9.08 | 27 | 0.127 | 11.4 (10) | 1.88 | 23.6 | 33.9 |
 | ss_hot | 10, 2 | -9.00 | 27 | 0.085 | 6.4 (11) | 1.91 | 19.6 | 28.5 |
 
+At ff_cold the bench failed its start check (run after the fine transient got its band-0 lead-in): the ring ran at 688.0 MHz over the 8 ns before the load and at 709.2 MHz in the first cycle after it, so the bias had not settled 31 ns after `en` rose. The loop took 25.9 CPU-minutes there. tt and ss_hot were run before the lead-in.
+
 The transistors and the model follow the same slew and overshoot (823 MHz at tt, 818 MHz at ss_hot). The largest differences sit at the cycles where one of them moves its code a reference cycle before the other, and in tracking, where the model's frequency rests 0.4 to 0.5% (about one fine LSB) below the transistors' until cycle 31 or 32. At both corners the first cycle after the load is 2 to 3 MHz slower than the next four, because the ring is still settling from its start (722.7 MHz over the 8 ns before the load at tt, 721.9 MHz at ss_hot). The tuning transients took about 30% of each bench's CPU time, and about 40% of that went to the fallback-mode band ends, which the model's table must hold although the step runs in adaptive mode.
 
 ## Equations
