@@ -1,6 +1,6 @@
 # Measurement code
 
-The benches and the model measure waveforms with one small library, `model/measure.hpp` in namespace `valtic`. It reads the tables that ngspice writes with `wrdata`, finds interpolated threshold crossings, and turns the oscillator's rising edges into a frequency for every reference cycle. The command-line tool `model/valtic_measure` applies it to a transistor loop run and prints the figures that the `lock` rows read.
+The benches and the model measure waveforms with one small library, `model/measure.hpp` in namespace `valtic`. It reads the tables that ngspice writes with `wrdata`, finds interpolated threshold crossings, and turns the oscillator's rising edges into a frequency for every reference cycle. The command-line tool `model/valtic_measure` applies it to a transistor loop run, converts tuning points and compares the model's step response with the transistors', and prints the figures that the `lock` rows read.
 
 ## Building and testing
 
@@ -47,6 +47,56 @@ The tool prints progress in words and these figures on standard output:
 | `ref_cycles` | number of reference cycles measured |
 
 Any error ends the tool with a message on standard error and a non-zero status. This includes fewer than M + 1 usable reference edges, fewer than two oscillator edges, a window of M cycles without an oscillator edge, and a supply power that comes out negative (usually a wrong `--drawn-current`).
+
+## Comparing the model with the transistors
+
+```
+valtic_measure agree --transistors lock_fk.csv --model model_fk.csv --target-mhz 800 --cycles 32
+```
+
+Both tables hold f(k) with the header `k,t_start_ns,f_mhz`, and k = 0 must be the reference cycle that starts at the edge where the codes load, in both. The lock bench rewrites the table of `loop --fk` in that form, and the model's `step` command writes it directly. The tool compares cycles 0 to K - 1 and prints these figures:
+
+| Figure | Value |
+|---|---|
+| `step_agree_pct` | 100 max over k of \|f_model(k) - f_transistors(k)\| / \|f_transistors(0) - f_target\| |
+| `agree_worst_cycle` | the k of that largest difference |
+| `agree_worst_mhz` | f_model - f_transistors at that cycle, with its sign |
+| `agree_step_mhz` | f_transistors(0) - f_target, negative for a start below the target |
+
+The rows may come in any order and rows past K are ignored. The tool fails on a missing or unreadable table, a wrong header, a row that is not three numbers, a fractional k, a frequency that is not positive, a k given twice, a table that lacks any cycle from 0 to K - 1, and a first cycle within one part per million of the target, where there is no step to scale by. The largest difference is found with `extremes`, so the first of two equal differences wins.
+
+## The lock bench's tables
+
+The lock bench (`benches/lock.py`) writes every table that it compares into its run folder, `build/signoff/<configuration>/spec/lock/<corner>/`.
+
+| File | Contents |
+|---|---|
+| `tune_bands.csv` | both modes, every band at fine 0 and 63, two periods a point |
+| `tune_fine.csv` | the chosen band in adaptive mode at fine 0, 63 and each bit alone, four periods a point, after a lead-in point at band 0 |
+| `model_table.csv` | the model's table: `tune_bands.csv` with the chosen band taken from `tune_fine.csv` |
+| `loop.wave` | the closed loop's waveforms, with `j3` to `j0` and the fine code bits |
+| `loop_fk.csv` | f(k) from `loop --fk`, counted from the first reference edge of the run |
+| `lock_fk.csv` | the same f(k), with k = 0 at the load edge |
+| `model_fk.csv` | the model's f(k) from the same start |
+
+The band is the one that holds 800 MHz nearest the middle of its fine span in adaptive mode. The preset fine code is the one that the bit weights of `tune_fine.csv` put nearest 9% below 800 MHz (above, where the band has no room below), and it must lie 8 to 10% from 800 MHz. The bench predicts the code's frequency the way the model does, from the two ends and the rise of each bit alone. The fine transient starts at band 0 because its operating point, with `en` high from the start, did not converge at ff_cold with band 3 (gmin and source stepping failed, and the transient operating point ran for 12 CPU-minutes without finishing). Band 0 converges by source stepping at every corner run so far.
+
+The loop starts with the logic in its run state. A burst of 14 reference edges at 1.2 ns spacing, a bench stimulus through the same kit inverter, takes the logic through its reset release, its three register writes and its settling wait, so the codes load at the first 25 MHz edge, 32 ns into the run. Until that load the co-simulation wrapper holds `en` high and the preset codes on the IP, so the ring and the bias start from `en` at about 1 ns. The bench fails unless the ring's frequency over the 8 ns before the load is within 0.5% of its first reference cycle after it. The run ends 48 reference cycles after the load.
+
+The model starts from the same codes and the same Johnson phase. The bench reads the divider state at the load edge from `j3` to `j0`, takes the time since its last transition at half the supply (when the logic sees it), and divides by the period of `clk_div` around the edge, so the phase counts oscillator cycles past state 0000 as the logic samples it.
+
+### Last runs
+
+The figures below come from `signoff sim signoff/valtic.toml lock --corner CORNER`, one corner a run, on the schematic of every block (ring core with its band-replica fine reference) and the co-simulated logic. The runs shared the machine with other ngspice jobs, so the CPU times are those of a loaded machine.
+
+| Corner | Band, preset fine | Preset error (%) | Lock flagged (cycle) | `freq_err_pct` | `step_agree_pct` (worst cycle) | `power_mw` | Loop CPU (min) | Bench CPU (min) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 6, 1 | -9.08 | 27 | 0.127 | 11.4 (10) | 1.88 | 23.6 | 33.9 |
+| ss_hot | 10, 2 | -9.00 | 27 | 0.085 | 6.4 (11) | 1.91 | 19.6 | 28.5 |
+
+At ff_cold the bench failed its start check (run after the fine transient got its band-0 lead-in): the ring ran at 688.0 MHz over the 8 ns before the load and at 709.2 MHz in the first cycle after it, so the bias had not settled 31 ns after `en` rose. The loop took 25.9 CPU-minutes there. tt and ss_hot were run before the lead-in.
+
+The transistors and the model follow the same slew and overshoot (823 MHz at tt, 818 MHz at ss_hot). The largest differences sit at the cycles where one of them moves its code a reference cycle before the other, and in tracking, where the model's frequency rests 0.4 to 0.5% (about one fine LSB) below the transistors' until cycle 31 or 32. At both corners the first cycle after the load is 2 to 3 MHz slower than the next four, because the ring is still settling from its start (722.7 MHz over the 8 ns before the load at tt, 721.9 MHz at ss_hot). The tuning transients took about 30% of each bench's CPU time, and about 40% of that went to the fallback-mode band ends, which the model's table must hold although the step runs in adaptive mode.
 
 ## Equations
 
