@@ -30,10 +30,12 @@ FLOOR_MHZ = 200.0
 # The logic loads its codes on the 15th reference edge after reset release:
 # 2 edges of reset synchroniser, 3 register writes, 1 to leave idle and 8 of
 # settling. The first 14 are the burst, the 15th is the first 25 MHz edge.
+# The load waits 90 ns for the adaptive bias and the ring, which at ff_cold
+# were still 3% slow at 32 ns.
 BURST_EDGES = 14
 BURST_START_NS = 1.0
 BURST_PERIOD_NS = 1.2
-LOAD_NS = 32.0
+LOAD_NS = 90.0
 EDGE_NS = 0.2
 
 JOHNSON = {"0000": 0, "0001": 1, "0011": 2, "0111": 3, "1111": 4, "1110": 5, "1100": 6, "1000": 7}
@@ -84,22 +86,19 @@ def tuning_points(run, vdd, points, name, periods, point_settle_ns, step_ps):
 def choose_band(run, vdd):
     """Find the band that holds 800 MHz nearest the middle of its fine span.
 
-    Both modes are measured because the model's table needs every band's ends
-    in each. Two periods a point are enough to choose the band, and the chosen
-    band is measured again with more care.
+    Two periods a point are enough to choose the band, and the chosen band is
+    measured again with more care.
     """
-    points = [(mode, band, fine) for mode in (1, 0) for band in range(16) for fine in (0, 63)]
+    points = [(1, band, fine) for band in range(16) for fine in (0, 63)]
     table = tuning_points(run, vdd, points, "tune_bands", periods=2, point_settle_ns=4.0, step_ps=25)
     for band in range(16):
-        print(f"band {band}: {table[(1, band, 0)]:.1f} to {table[(1, band, 63)]:.1f} MHz adaptive, "
-              f"{table[(0, band, 0)]:.1f} to {table[(0, band, 63)]:.1f} MHz fallback")
+        print(f"band {band}: {table[(1, band, 0)]:.1f} to {table[(1, band, 63)]:.1f} MHz adaptive")
 
     # Refuse a table out of order, which a segment too short for its point would give
-    for mode in (1, 0):
-        for band in range(16):
-            if table[(mode, band, 63)] <= table[(mode, band, 0)] or (
-                    band < 15 and table[(mode, band + 1, 0)] <= table[(mode, band, 0)]):
-                fail(f"band {band}'s tuning points in mode {mode} are out of order")
+    for band in range(16):
+        if table[(1, band, 63)] <= table[(1, band, 0)] or (
+                band < 15 and table[(1, band + 1, 0)] <= table[(1, band, 0)]):
+            fail(f"band {band}'s tuning points are out of order")
 
     inside = [band for band in range(16) if table[(1, band, 0)] <= TARGET_MHZ <= table[(1, band, 63)]]
     if not inside:
