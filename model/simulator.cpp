@@ -282,15 +282,16 @@ void Simulator::reference_edge(bool rising)
                       int(top.rootp->valtic_ctrl__DOT__ratio), bool(top.mode), bool(top.en),
                       bool(top.clk_en), bool(top.lock), bool(top.lol), bool(top.cal_fail), load};
 
-    // Tile clock against the highest target of the cycle's edges and the edge
-    // before, because a new N takes effect one edge before its code loads
+    // Tile clock against the highest target of the cycle's edges and the two
+    // edges before. A new N takes effect one edge before its code loads, and
+    // the ring settles to the loaded code within the first cycle after it.
     if (!edges_.empty()) {
         const auto& last = edges_.back();
         if (gate_open_cycle_ && last.clk_en && record.clk_en && record.phase > last.phase) {
             const double f = (record.phase - last.phase) / (record.time - last.time);
             int ratio = std::max(last.ratio, record.ratio);
-            if (edges_.size() >= 2)
-                ratio = std::max(ratio, edges_[edges_.size() - 2].ratio);
+            for (std::size_t back = 2; back <= 3 && edges_.size() >= back; ++back)
+                ratio = std::max(ratio, edges_[edges_.size() - back].ratio);
             const double target = ratio / settings_.reference_period;
             clk_out_excess_pct_ = std::max(clk_out_excess_pct_, 100 * (f / target - 1));
         }

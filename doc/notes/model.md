@@ -35,7 +35,7 @@ The supply is a list of straight segments (a step with an edge, a ramp or a last
 
 The counters' clock-to-output delay (0.4 ns by default, `--counter-delay-ns`) is made with Verilator public signals. `model/valtic_model.vlt` marks `rise_gray` and `fall_gray` in `valtic_ctrl` as `public_flat_rw`. At each `j[3]` edge the model evaluates the logic, keeps the new count, writes the old count back and evaluates again, then writes the new count when the delay has passed. Nothing else writes these flops between edges of their own clock, so the old value holds until then. A sample taken by the synchronisers inside the delay therefore sees the old count with the new Johnson phase, as the circuit does (design review finding R5).
 
-The tile clock `clk_out` is the ring gated by `clk_en` through two ring-clocked flops, so the first pulse after `clk_en` rises comes on the third ring edge. A pulse counts as an edge while `clk_en` is low when it comes more than 5 ring cycles after `clk_en` fell, as in the output buffer's testbench. The excess over target is taken over every reference cycle in which `clk_en` was high at both edges and every ring edge gave a pulse, against the largest N of its two edges and the edge before. A new N takes effect one reference edge before its stored code loads, so the cycle between runs at the old level's frequency by design.
+The tile clock `clk_out` is the ring gated by `clk_en` through two ring-clocked flops, so the first pulse after `clk_en` rises comes on the third ring edge. A pulse counts as an edge while `clk_en` is low when it comes more than 5 ring cycles after `clk_en` fell, as in the output buffer's testbench. The excess over target is taken over every reference cycle in which `clk_en` was high at both edges and every ring edge gave a pulse, against the largest N of its two edges and the two edges before. A new N takes effect one reference edge before its stored code loads, so the cycle between runs at the old level's frequency by design, and the ring settles to the loaded code within the first cycle after the load (code time constant about 1.5 ns), so that cycle still carries part of the old frequency.
 
 ## What is measured and what is assumed
 
@@ -46,11 +46,11 @@ The `model` bench measures these at the corner, through `benches/deck.py` and `b
 | Band ends | every band at fine 0 and 63, both modes, at the corner supply |
 | Fine bit weights | band 4, adaptive mode, each fine bit set alone and cleared alone |
 | Supply slope | bands 0, 8 and 15 at fine 32, both modes, 90 mV below the corner supply |
-| Start delay ts | first ring edge after `en` rises (fallback mode, band 0, fine 0) |
+| Start delay ts | first ring edge from the operating point's kick (adaptive mode, band 0, fine 0); the bias is already up there, so the bias start-up after `en` (about 46 ns to the ring's start at tt in `benches/bias_tb.sp`) is not in the model's cold start |
 | Bias time constant τb | fit to the first 6 ring cycles after the start, and to the cycles after the change from fallback band 15 to adaptive band 0, the larger of the two |
 | Code time constant τc | fit to the cycles after the step from fine 31 to 63 in adaptive band 4 |
 
-Each point is measured over 2 ring periods after 3 ns of settling (6 ns after a change of mode or supply), after 110 ns for the bias to start. Fallback points come first, because in a run of this bench on the previous ring core the adaptive fine reference took tens of nanoseconds to start, and the bench fails if the ring has not given 6 edges by the end of the 110 ns. A time constant is the slope of log |f_final - f(cycle)| against time, anchored at the whole step at the change and fitted over the cycles whose error is at least 5% of the step. Leading cycles still within 10% of the old frequency count as a dead time. Errors are floored at 1% of the step, so a step that settles within a cycle gives an upper bound, and period noise of the 20 ps steps (about 0.2% at 1.1 GHz) limits what can be resolved. Every constant measured so far is under 2 ns, far shorter than a reference cycle.
+Each point is measured over 2 ring periods after 3 ns of settling (6 ns after a change of mode or supply, 40 ns on entering fallback mode), after 30 ns from the start. `en` is high from the operating point, so both biases start settled, and the bench fails if the ring has not given 6 edges by the end of the 30 ns. One adaptive point (band 0, fine 0) leads in, because at ff_cold the operating point does not converge with the fallback band 0 code. Fallback points follow, then the rest of adaptive mode. In a run at ff_cold the ring stalled for about 20 ns after the change from adaptive to fallback mode, which the 40 ns wait covers. A time constant is the slope of log |f_final - f(cycle)| against time, anchored at the whole step at the change and fitted over the cycles whose error is at least 5% of the step. Leading cycles still within 10% of the old frequency count as a dead time. Errors are floored at 1% of the step, so a step that settles within a cycle gives an upper bound, and period noise of the 20 ps steps (about 0.2% at 1.1 GHz) limits what can be resolved. Every constant measured so far is under 2 ns, far shorter than a reference cycle.
 
 These are assumed and not measured:
 
