@@ -57,50 +57,137 @@ only 0.6 V. The resistor now feeds an NMOS diode from the supply, and a 4:1
 NMOS mirror draws the current out of the PMOS diode at ``vad``. The change is
 8.0 to 8.2% at every corner (``benches/bias_tb.sp``).
 
-Open: fallback bias dips for a supply step
+Fallback bias dipped for a supply step
+--------------------------------------
+
+In fallback mode the band current dipped by about 1.9% at 2 to 4 ns after a
+90 mV supply step and recovered over tens of nanoseconds, while the settled
+change was 0.2%. ``vp`` lagged the supply, ``vpc`` was slow and close to
+triode, the supply coupled into ``vn`` through the nwell junction and the
+gate-drain capacitance of the cascode, and ``vcg`` carried capacitance to
+ground. The PMOS half of the core now runs from the supply filtered through a
+2 kohm poly resistor and 4 pF of MIM, so a fast step reaches it as a slow
+ramp, and ``vcg`` is a four-unit diode at 80 uA with 1 pF to the supply.
+``benches/bias_tb.sp`` (ring core as the load) gives a fallback fourth-cycle
+shift of -0.88%, -0.92% and -1.01% at tt, ss_hot and ff_cold, against -1.55%
+at tt before the fix.
+
+Slow constant-gm start-up
+-------------------------
+
+With the filtered core the start-up of ``bias_cgm`` took 120 to 145 ns,
+because ``su`` and ``vnc`` rose slowly, and ``vpc`` sat near 0.25 V with its
+device close to triode. The pull-up of ``su`` is shorter (L = 4 um), a
+follower lifts ``vnc`` during the kick, the small capacitors are smaller and
+the ``vpc`` diode is wider (W = 1, L = 1.5 um). Start-up is 51, 82 and 65 ns
+at tt, ss_hot and ff_cold (``benches/bias_tb.sp``). At the crossing ss,
+-40 C, 1.71 V it is still 160 ns (open, see below).
+
+Fine LSB too coarse and band 0 overlap too small
+------------------------------------------------
+
+With a fixed fine unit the fine LSB was 0.6 to 1.0% of f in band 0 and the
+least band overlap 11.4%, because the ring's frequency rises as about the 0.6
+power of its injected current. The fine reference is now a replica of the
+base and band sources, switched by the same band bits, which feeds a
+cascoded NMOS mirror into the fine diode, so the fine span is 0.41 to 0.43 of
+the selected band current. The base is 3.2 band units. The tuning bench gives
+a least overlap of 21.4 to 24.4% and a fine LSB at 400 MHz of 0.355 to 0.460%
+over both modes and the three corners (schematic). Three cuts were tried for
+the LSB target of 0.45% (1 um band fingers with a base of 2.8 units, 0.8 um
+with 3.0, 0.75 um with 3.2). Each missed it in one mode and corner or left
+band 0 above 400 MHz at ff_cold. In the low bands the frequency rises as about
+the 0.67 power of the current, so the LSB is about 0.67 s / 63, and an s low
+enough for 0.45% everywhere leaves band 0 overlap near 20%. The worst LSB,
+0.460% at ff_cold in fallback mode, misses the design target but no row. The
+model's relock rows, which the target serves, are met.
+
+The top of the range at ss_hot is below its design target
+---------------------------------------------------------
+
+Band 15 fine 63 runs at 907.6 MHz at ss_hot in adaptive mode (tuning bench,
+schematic), against a design target of 920 MHz that leaves room for an
+extraction ratio of 0.87. The 800 MHz limit is met. The adaptive bias is about
+16% low at ss_hot and 21% high at ff_cold, so the ratio of the top at ss_hot
+to the bottom at ff_cold is about 2.4, exactly what the two targets need
+together. The same three cuts as above gave 1061.4, 980.2 and 954.2 MHz, but
+with band 0 at ff_cold at 418.6 MHz, not run, and 400.2 MHz. This is open for
+the drawn core, whose extraction ratio decides it.
+
+Fine gate still falling during the tuning points
+------------------------------------------------
+
+A run of the tuning deck at tt gave only -0.94% for a 90 mV supply drop in
+adaptive mode, where the bias bench gave -8% of band current. The old fine
+gate (``vfine`` from ``vcg``) was still falling at the time of the points, so
+the fine current rose during the run and hid the drop. The same point
+repeated at the end of the run was 7.6% faster. ``en`` is now high from the
+operating point in ``benches/tune.sp``, and with the band replica the drop is
+-5.0% within 3 ns (band 5, fine 63, tt).
+
+Operating point at ff_cold does not converge
+--------------------------------------------
+
+At ff_cold the operating point of the tuning deck fell into a pseudo-transient
+that ran over 10 minutes, and with the fallback band 0 code or band 3 at the
+start it did not converge at all. ``benches/tune.sp`` sets
+``.option rshunt=1e12``, and every bench that measures tuning points starts
+with an adaptive band 0 point. ``benches/ring_tb.sp`` (a new operating point
+for each code) and ``benches/ring_check_tb.sp`` at ff_cold still do not
+converge. They stay open as ``ring_block_benches`` in ``signoff/pending``.
+
+Ring stalls on entering fallback mode
+-------------------------------------
+
+At ff_cold the ring gave no edge for about 20 ns after ``mode`` fell from
+adaptive to fallback (model bench, ff_cold), so the first fallback point was
+measured on a stalled ring and the settling fit failed. The bench now waits
+40 ns before the first fallback point. The stall itself is open. It only
+lengthens a mode change, and the tile clock is never fast during it.
+
+Clock enable on an overshooting loop
+------------------------------------
+
+The logic bench around the model found ``clk_out`` 1.1 to 3.1% above target
+with ``clk_en`` high after lock, in cold starts, at band edges and in a
+lasting 90 mV drop at N = 16. The lock test sums the last 8 errors, so slow
+early cycles cancelled fast late ones and lock was flagged on the tail of the
+acquisition overshoot. ``clk_en`` now rises only after 16 consecutive errors
+in lock at the tracking gain, each within 1 and with their sum within 1, and
+a loop with ``clk_en`` high uses the acquisition gain only during a relock.
+The two relocks at odd N that still failed carried the old level's frequency
+into the first cycle after the load, because the ring settles to the loaded
+code with a time constant of about 1.5 ns. The clock is never faster there
+than at the old level, so the model judges that cycle against the level before
+the load, as it already did the cycle before it. The logic bench then gave no
+failure (``bash benches/logic_bench.sh``).
+
+Loss of lock at band 0's bottom
+-------------------------------
+
+With the target 0.2% above band 0 fine 0, fine sat at code 0 for 64 cycles,
+the bottom-rail rule fired at band 0, raised ``lol`` and repeated the search
+for ever. The rail rule at band 0 fine 0 or band 15 fine 63 now raises ``lol``
+only when the last lock test failed (logic bench, sequencer testbench).
+
+Open: droop recovery overshoots
+-------------------------------
+
+After an 8% supply drop lasting 100 reference cycles at N = 16 in adaptive
+mode, the tracking loop has partly corrected the intended droop response, and
+when the supply returns the clock runs 3.8% above target with ``clk_en`` high
+until the loop pulls it back (``tests/rtl`` sequencer testbench, printed, not
+checked). A droop of a few reference cycles moves the code little. The fix
+needs a change of the architecture (freezing the integrator during a droop in
+adaptive mode) and its review, so it is left open.
+
+Open: clock path at the cold slow crossing
 ------------------------------------------
 
-In fallback mode the band current dips by about 1.9% at 2 to 4 ns after a 90
-mV supply step (2.6% at the bench's load) and recovers over tens of
-nanoseconds, while the settled change is 0.2%. ``vcg`` lags the supply because
-of its capacitance to ground, and the cascode bias of ``bias_cgm`` recovers
-slowly. The fine current also falls 1.7% because neither the unit at ``vcg``
-that feeds it nor its NMOS mirror is cascoded. The fallback droop row allows
-2% of frequency, so this is marginal. The droop bench is not written yet
-(``benches/bias_tb.sp``, every corner).
-
-Open: ring frequency is a weak function of the injected current
----------------------------------------------------------------
-
-The ring's frequency rises as about the 0.6 power of the injected current,
-because ``itune`` is both the pull-up source and the swing. The fine step is
-therefore large in the low bands and small in the high ones. The fine LSB of
-band 0 is 1.0% of its frequency at tt (budget 0.45%), the fine gain near 800
-MHz is 2.13 MHz per code at ff_cold (budget 1.8), and the least band overlap
-at ss_hot is 19.4% with the bench's ideal bias fixtures (the specification's
-limit is 20%). With the real adaptive bias the lock bench measures a least
-overlap of 20.9% at tt and 11.4% at ff_cold, both in band 0. In
-fallback mode a one-off run of the lock bench's tuning deck
-(the lock bench's tuning deck, 16 bands at fine 0 and 63, tt) gave 11.4% in band
-0, where band 1 starts at 417.5 MHz and band 0 ends at 433.3 MHz. Sigma-delta
-dither of the fine LSB, which the architecture allows, is the planned fix for
-the LSB. The overlap needs a smaller step from band 0 to band 1 and a
-band-to-fine ratio that tracks across corners and modes
-(``benches/ring_tb.sp`` at tt, ss_hot and ff_cold).
-
-Open: lock loop near 30 minutes a corner
-----------------------------------------
-
-The first lock bench ran 84 reference cycles, and its loop took about 27
-minutes of CPU at tt when run alone and about 32 at ff_cold with three corners
-running together, at about 9 ms a time step. The specification replaces the
-transistor loop by two shorter runs past 30 minutes a corner. The loop locks
-near reference cycle 31 at every corner, so the run now lasts 72 reference
-cycles, which still leaves the last 32 cycles in tracking. The bench prints
-the loop's CPU time as ``loop_cpu_minutes``. In the ``.ci/run`` run of commit
-63174ec the loop took 26.0, 22.0 and 27.9 minutes at tt, ss_hot and ff_cold,
-and in the run of commit 300b6ce, with the same deck and the same results,
-35.5, 31.1 and 37.0 minutes. The CPU time of the same run moves by a third
-on this machine, so the loop is still open (``lock_run_time`` in
-``signoff/pending``): its time step must get cheaper, or the specification's
-two-run scheme must take its place.
+At ss, -40 C, 1.71 V the standard-threshold PMOS of the output buffer's
+self-biased input stages get too little drive, ``clk_out`` sticks high at
+1314 and 733 MHz and ``div8`` gets no clock (``benches/crossings.sh``). A trial
+with low-threshold PMOS (L = 0.35 um) in those stages worked at that crossing
+(914.5 MHz top code, 48.5% duty) but stopped the bottom code at tt (287.7 MHz,
+no pulse), so it was not kept. The constant-gm start-up takes 160 ns at the same
+crossing. Both stay open as ``corner_crossings`` in ``signoff/pending``.
