@@ -4,7 +4,7 @@ SHELL := /bin/bash
 RTL := $(wildcard rtl/*.sv)
 COSIM := build/vlng/lock_ctrl.so
 
-.PHONY: all model cosim rtl test signoff plots clean
+.PHONY: all model cosim rtl test signoff plots crossings clean
 
 all: model cosim rtl
 
@@ -45,6 +45,10 @@ signoff: all
 
 plots:
 	python3 doc/plots/make_plots.py
+
+# Run the block benches at the crossings of the ranges, outside CI
+crossings:
+	bash benches/crossings.sh
 
 clean:
 	$(MAKE) -C model clean

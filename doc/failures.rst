@@ -191,3 +191,26 @@ with low-threshold PMOS (L = 0.35 um) in those stages worked at that crossing
 (914.5 MHz top code, 48.5% duty) but stopped the bottom code at tt (287.7 MHz,
 no pulse), so it was not kept. The constant-gm start-up takes 160 ns at the same
 crossing. Both stay open as ``corner_crossings`` in ``signoff/pending``.
+
+Lock loop near 30 minutes a corner
+----------------------------------
+
+The first lock bench ran 72 reference cycles, 15 of them before the codes
+loaded, and took 22 to 37 CPU-minutes a corner at about 9 ms a time step. The
+run now starts in the logic's run state: the co-simulation wrapper holds
+``en`` and the preset codes until the logic's own first load, a burst of 14
+fast reference edges takes the logic through its reset release, register
+writes and settling, and the run lasts 48 reference cycles from the load. The
+bench measures only adaptive band ends for the model's table. Runs of the
+lock bench at d92aebc took 21.0 CPU-minutes (loop 16.4) at tt and 19.9
+(loop 15.8) at ss_hot.
+
+Lock run started on an unsettled ring
+-------------------------------------
+
+With the load at 32 ns, the ring at ff_cold ran at 688.0 MHz before the load
+against 709.2 MHz in its first cycle, because the adaptive bias and the ring
+had not settled about 31 ns after ``en`` rose, and the bench's start check
+stopped the run. The load now comes at 90 ns. The same bench lost the last
+reference cycle because no oscillator edge followed the last reference edge,
+so the run now ends 4 ns after it.

@@ -22,24 +22,30 @@ VALTIC is the adaptive clock of one tile of a many-tile SKY130 processor. It run
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) with junction areas and estimated wire loads. Each names the run that made it: the lock bench figures come from the `.ci/run` run of `signoff run signoff/valtic.toml` (bench `lock`, `benches/lock.py`) on commit 63174ec, and a block bench is `bash benches/run_deck.sh benches/NAME.sp CORNER`. The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`.
+Every figure below is from the schematic (no block is drawn yet) with junction areas and estimated wire loads, or from the event-driven model, as the last column says. Each names its run: `signoff sim signoff/valtic.toml BENCH --corner CORNER` on the commit given, or a block bench `bash benches/run_deck.sh benches/NAME.sp CORNER`. The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which `.ci/run` prints with the CPU minutes of every bench run.
 
-| Figure | tt | ss_hot | ff_cold | Limit | Run |
+| Figure | tt | ss_hot | ff_cold | Limit | Source and run |
 |---|---|---|---|---|---|
-| Locked mean frequency error at 800 MHz, last 32 reference cycles, loop on transistors with the logic co-simulated (%) | 0.032 | 0.051 | 0.0072 | at most 1 | lock bench |
-| Supply power of the analog blocks, locked at 800 MHz (mW) | 1.79 | | | at most 7.5 | lock bench |
-| CPU time of the lock bench, tuning points and loop (minutes) | 32.2 (loop 26.0) | 27.7 (loop 22.0) | 34.7 (loop 27.9) | | lock bench |
-| The same, in the `.ci/run` run of commit 300b6ce (same figures otherwise) | 42.9 (loop 35.5) | 37.7 (loop 31.1) | 45.4 (loop 37.0) | | lock bench |
-| Lowest and highest frequency, adaptive (band 0 fine 0, band 15 fine 63) (MHz) | 289.6, 1384.2 | 245.1, 1096.4 | 353.2, 1714.8 | at most 400, at least 800 | lock bench, tuning points of 4 periods |
-| Fine gain of the band that holds 800 MHz, adaptive (MHz per code) | 1.63 | 1.17 | 2.06 | | lock bench, tuning points of 4 periods |
-| Least overlap of adjacent bands, adaptive (%) | 20.9 | 31.8 | 11.4 | at least 20 | lock bench, tuning points of 4 periods |
-| Band unit current change for a 90 mV supply drop, settled, adaptive and fallback (%) | -8.2, -0.18 | -8.2, -0.40 | -8.0, -0.17 | | `bias_tb` |
-| Ring frequency change for a 90 mV supply drop, bias current held (%) | -0.47 | -0.56 | -0.45 | | `ring_check_tb` |
-| `clk_out` duty cycle at 800 MHz (%) | 50.4 to 51.3 | 51.1 to 51.6 | 50.1 to 50.9 | | `outbuf_tb` |
-| Highest working clock of `div8` (GHz) | 3.2 | 2.4 | at least 4.0 | | `div8_tb` |
-| Logic testbench checks passed, failed | 14031, 0 | | | | `make test` |
+| Locked mean frequency error at 800 MHz, last 32 reference cycles (%) | 0.21 | 0.14 | | at most 1 | schematic, `lock` at d92aebc |
+| Model against transistors on the frequency step, first 32 cycles (%) | 15.9 | 10.5 | | at most 20 | model and schematic, `lock` at d92aebc |
+| Supply power of the analog blocks, locked at 800 MHz (mW) | 1.57 | | | at most 7.5 | schematic, `lock` at d92aebc |
+| CPU time of the lock bench, whole (loop) (minutes) | 21.0 (16.4) | 19.9 (15.8) | | | `lock` at d92aebc |
+| Lowest frequency, adaptive and fallback (MHz) | 306.9, 311.3 | 250.2, 299.9 | 375.5, 329.4 | at most 400 | schematic, `tuning` at ec8d48e |
+| Highest frequency, adaptive and fallback (MHz) | 1155.5, 1177.0 | 907.6, 1062.9 | 1453.5, 1301.9 | at least 800 | schematic, `tuning` at ec8d48e |
+| Least band overlap, adaptive and fallback (%) | 24.4, 22.9 | 21.4, 22.8 | 24.1, 23.3 | at least 20 | schematic, `tuning` at ec8d48e |
+| Least band overlap over 5 mismatch samples, adaptive and fallback (%) | 22.4, 22.4 | | | at least 20 | schematic, `tuning` at ec8d48e |
+| Fine LSB at 400 MHz, adaptive and fallback (%) | 0.407, 0.408 | 0.421, 0.355 | 0.427, 0.460 | (design target 0.45) | schematic, `tuning` at ec8d48e |
+| Long-term frequency error over 1,000 reference cycles, every N, both modes (%) | 0.024 | 0.024 | | at most 0.1 | model, `model` at 8bc6e02 |
+| Relock from stored codes, adaptive and fallback (us) | 0.08, 0.08 | 0.08, 0.08 | | at most 1.5 | model, `model` at 8bc6e02 |
+| Relock from codes stored 90 mV low, adaptive (us) | 3.24 | 3.96 | | (no row) | model, `model` at 8bc6e02 |
+| Cold start with band search, every N, both modes (us) | 3.20 | 3.24 | | at most 5 | model, `model` at 8bc6e02 |
+| Logic bench failures around the model, reset unknowns in Icarus | 0, 0 | | | 0, 0 | `bash benches/logic_bench.sh` at 8bc6e02 |
+| Fourth-cycle frequency change for a 90 mV supply step, adaptive and fallback (%) | -4.58, -0.77 | -4.60, -0.92 | -4.72, -1.01 | (droop rows pending) | schematic, `bias_tb` |
+| Logic testbench checks passed, failed | 16481, 0 | | | | `make -C tests/rtl test` |
 
-The lock transient at tt and the tuning curves around 800 MHz at tt are in `doc/plots/` (made by `make plots`).
+The tuning figures come from a run before the constant-gm bias was repaired for the supply step, so the fallback figures of the CI run can differ a little. The ff_cold runs of the lock and model benches did not complete in this session's own runs (their tuning transients hung in the operating point); the `.ci/run` log has the figures of every corner.
+
+The lock transient at tt with the model beside it is in `doc/plots/` (made by `make plots` from a lock bench run of this session's lock branch). The tuning curves there still show the first loop's ring core and are not redrawn yet.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
@@ -55,13 +61,13 @@ Build everything and run the main job, the sign-off of every row:
 make all && signoff run signoff/valtic.toml
 ```
 
-Run the tests (measurement code and logic testbenches):
+Run the tests (measurement code, model and logic testbenches):
 
 ```
 make test
 ```
 
-`bash .ci/run` does both from a clean build, then prints the pending list. While you design, run one bench at one corner with `signoff sim signoff/valtic.toml lock --corner tt`, and a block's own bench with `bash benches/run_deck.sh benches/ring_tb.sp tt`. `make plots` redraws the plots in `doc/plots/` (it needs `matplotlib`, for example from `pip install matplotlib`). It reruns a short tuning sweep at tt and takes the lock transient from the last lock bench run.
+`bash .ci/run` does both from a clean build, then prints the pending list. While you design, run one bench at one corner with `signoff sim signoff/valtic.toml lock --corner tt`, and a block's own bench with `bash benches/run_deck.sh benches/bias_tb.sp tt`. `make crossings` runs the block benches once at the crossings of the supply, temperature and process ranges (outside CI). `make plots` redraws the plots in `doc/plots/` (it needs `matplotlib`, for example from `pip install matplotlib`). It reruns a short tuning sweep at tt and takes the lock transient from the last lock bench run.
 
 ## Layout of the repository
 
@@ -69,8 +75,8 @@ make test
 |---|---|
 | `ip/` | hand-written SPICE subcircuits, one block a file, and `valtic_analog.sp`, which wires them |
 | `rtl/` | the control logic, one module a file |
-| `model/` | C++ measurement library and the `valtic_measure` tool |
-| `benches/` | block benches, the lock bench (`lock.py` with its decks in `lock/`), the behavioural loop and the co-simulation wrapper |
-| `tests/` | measurement tests, logic testbenches, test cases |
+| `model/` | C++ measurement library, the `valtic_measure` tool and the event-driven model `valtic_model` around the Verilated logic |
+| `benches/` | block benches, the deck writer (`deck.py`), the tuning, model, lock and logic benches, the crossings run and the co-simulation wrapper |
+| `tests/` | measurement and model tests, logic testbenches, the model-closed logic bench, test cases and fault patches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review table (`design_review.rst`), failure notes (`failures.rst`), block design notes (`notes/`) and plots (`plots/`) |

@@ -155,7 +155,7 @@ Unused bits read as zero. A refused write leaves the whole register unchanged.
 
 ## Co-simulation wrapper
 
-`benches/cosim/lock_ctrl.v` wraps `valtic_ctrl` for ngspice's `d_cosim` with one 16-bit input vector and one 16-bit output vector. Once the reset release has passed the synchroniser, on the fourth `clk_ref` edge after `rst_n` rises, it writes the CODE word of level 0 in adaptive mode from the preset pins, then LEVEL0 = 32, then CTRL = 0x0003, and leaves the logic alone. `en` rises one cycle after the CTRL write and the preset codes load 8 cycles later. The wrapper has no delays and needs no `--timing`. Build it in a folder of your own:
+`benches/cosim/lock_ctrl.v` wraps `valtic_ctrl` for ngspice's `d_cosim` with one 16-bit input vector and one 16-bit output vector. Once the reset release has passed the synchroniser, on the fourth `clk_ref` edge after `rst_n` rises, it writes the CODE word of level 0 in adaptive mode from the preset pins, then LEVEL0 = 32, then CTRL = 0x0003, and leaves the logic alone. `en` rises one cycle after the CTRL write and the preset codes load 8 cycles later. Until that first load the wrapper holds `en` high and the preset band and fine codes on its outputs, so that the transistor run starts with the ring already at the preset, as in the logic's run state. The wrapper has no delays and needs no `--timing`. Build it in a folder of your own:
 
 ```
 ngspice vlnggen /path/to/benches/cosim/lock_ctrl.v /path/to/rtl/*.sv
