@@ -27,6 +27,9 @@ GRAY_BANDS = [0, 1, 3, 2, 6, 7, 5, 4, 12, 13, 15, 14, 10, 11, 9, 8]
 FINE_WAIT = 1.0
 BAND_WAIT = {1: [2.5, 4.0, 6.0, 6.0], 0: [3.5, 4.5, 12.0, 12.0]}
 INITIAL_WAIT = 5.0
+# The deck starts from the node voltages of tt, so the constant-gm bias needs
+# time to reach the corner's before the first point.
+START_NS = 60.0
 MODE_WAIT = 12.0
 
 # Low estimate of the band 0 frequency at each process, MHz
@@ -173,7 +176,7 @@ def main():
     low_mhz = LOW_MHZ[process]
     points = [(mode, band, fine, vdd) for mode, band, fine in sequence()]
     segments = deck.Segments(points, lambda point: (PERIODS + 0.7) * 1000 / expected_mhz(point[1], point[2], low_mhz),
-                             vdd, settle_ns=0.0, periods=PERIODS, wait_ns=wait_ns, edges="cross")
+                             vdd, settle_ns=START_NS, periods=PERIODS, wait_ns=wait_ns, edges="cross")
     body = deck.tuning_body().replace("* MEASURES", "* MEASURES\n" + bias_checks(segments))
     try:
         path = deck.write_deck(run, "tuning", segments.fill(body))
