@@ -49,7 +49,7 @@ xbuff outpf outnf lo clkf divf vddl 0 outbuf
 cdivf divf 0 5f
 
 * probe units
-* One band unit and one fine unit on each chain, source-drain held at 0.9 V.
+* One band unit and one fine finger on each chain, source-drain held at 0.9 V.
 * They are not part of the ring and show the bias alone. The fine gate is
 * inside the ring core (vfg, set by the band replica), so a unity buffer
 * copies it to the fine probe without loading it.
@@ -57,11 +57,11 @@ efga fga 0 xringa.vfg 0 1
 efgf fgf 0 xringf.vfg 0 1
 xpba pba vbanda vddl vddl sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vpba vddl pba 0.9
-xpfa pfa fga vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpfa pfa fga vddl vddl sky130_fd_pr__pfet_01v8 w=0.6 l=1.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 vpfa vddl pfa 0.9
 xpbf pbf vbandf vddl vddl sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vpbf vddl pbf 0.9
-xpff pff fgf vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpff pff fgf vddl vddl sky130_fd_pr__pfet_01v8 w=0.6 l=1.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 vpff vddl pff 0.9
 
 .control

@@ -62,11 +62,30 @@ def wait_ns(previous, point):
     return POINT_SETTLE_NS
 
 
-def length_ns(point):
-    """Segment length for the periods, from a slow guess of the ring's frequency."""
-    _, band, fine, _ = point
-    guess_mhz = 0.65 * (277 + 62 * band + 2.5 * fine)
+def length_ns(point, vdd):
+    """Segment length for the periods, from a slow guess of the ring's frequency.
+
+    A point below the corner's supply runs slower in adaptive mode by design,
+    by about 10% for the supply step, so its guess is lowered by a quarter.
+    """
+    mode, band, fine, point_vdd = point
+    guess_mhz = 0.55 * (277 + 62 * band + 2.5 * fine)
+    if point_vdd < vdd:
+        guess_mhz *= 0.75
     return (PERIODS + 0.6) * 1e3 / guess_mhz
+
+
+def check_lengths(segments, table):
+    """Fail where a point's periods could run into the next point's segment.
+
+    The first rising edge can come up to a period after the wait, so a point
+    needs PERIODS + 1 periods of room.
+    """
+    for index, point in enumerate(segments.points):
+        need_ns = (PERIODS + 1) * 1e3 / table[point]
+        room_ns = segments.ends[index] - segments.measure_at[index]
+        if need_ns > room_ns:
+            raise BenchError(f"point {point} needs {need_ns:.2f} ns, its segment leaves {room_ns:.2f}")
 
 
 def edge_measures(name, start_ns, count, level):
@@ -103,7 +122,7 @@ def fit_tau(run, name, edges, step_ns, initial_mhz, final_mhz):
 def measure(run, vdd, header=None, netlist=None):
     """Run the tuning points and the settling edges in one ngspice process."""
     listed = points(vdd)
-    segments = deck.Segments(listed, length_ns, vdd, settle_ns=SETTLE_NS, point_settle_ns=POINT_SETTLE_NS,
+    segments = deck.Segments(listed, lambda point: length_ns(point, vdd), vdd, settle_ns=SETTLE_NS, point_settle_ns=POINT_SETTLE_NS,
                              periods=PERIODS, wait_ns=wait_ns)
     level = vdd / 2
 
@@ -123,6 +142,7 @@ def measure(run, vdd, header=None, netlist=None):
     print(f"measuring {len(listed)} tuning points in {segments.stop_ns:.0f} ns of transient")
     log, cpu = deck.ngspice(run, path, "model_points.log")
     table = deck.read_points(run, "model_points.log", segments)
+    check_lengths(segments, table)
     print(f"ngspice took {cpu:.0f} CPU seconds")
 
     # Settling constants

@@ -35,7 +35,7 @@ MODE_WAIT = 12.0
 # Low estimate of the band 0 frequency at each process, MHz
 # Segment lengths come from it. A segment that turns out too short fails the
 # bench rather than measuring into the next point.
-LOW_MHZ = {"tt": 280.0, "ss": 228.0, "ff": 345.0}
+LOW_MHZ = {"tt": 280.0, "ss": 228.0, "ff": 300.0}
 EXPONENT = 0.62
 
 

@@ -169,16 +169,21 @@ transistors.
      - high
      - The fine reference is a replica of the base and band sources, switched
        by the same band bits, so the fine span follows the selected band
-       current (0.41 to 0.43 of it in the built core).
+       current (0.44 of it in band 0, falling to 0.37 in band 15, in the
+       built core).
      - The tuning bench prints ``lsb400_adaptive_pct`` and
        ``lsb400_fallback_pct`` at every corner. The design target of 0.45%
-       is missed by a small margin at ff_cold in fallback mode (0.460%, see
-       the failure notes); the model's relock rows at N = 16 hold.
+       was missed at ff_cold in fallback mode (0.460%) by the core before
+       the mismatch repair (see the failure notes); runs of the repaired core
+       gave at most 0.447%.
    * - L2
      - Band 0 overlaps band 1 by 11.4% at ff_cold (adaptive) and at tt
        (fallback).
      - high
-     - Base of 3.2 band units, fine span following the band current.
+     - Base of 3.2 band units, fine span following the band current, 1.4
+       band units in band 0 against a step of one, from long source, mirror
+       and fine fingers whose mismatch moves the overlap by 1.7 points (one
+       sigma, ``benches/sources_mismatch.py``).
      - ``overlap_adaptive``, ``overlap_fallback`` at every corner and the two
        mismatch rows over 5 samples at tt (tuning bench).
    * - L3

@@ -214,3 +214,46 @@ had not settled about 31 ns after ``en`` rose, and the bench's start check
 stopped the run. The load now comes at 90 ns. The same bench lost the last
 reference cycle because no oscillator edge followed the last reference edge,
 so the run now ends 4 ns after it.
+
+Band overlap under mismatch
+---------------------------
+
+In the CI run of 7cb8f9b the first mismatch sample of the ``tuning`` bench at
+tt gave a least band overlap of 16.7% (adaptive) and 15.2% (fallback), and
+three and four of the five samples were under the limit of 20%; the nominal
+run at ss_hot gave 19.7% in adaptive mode. The five samples of ec8d48e had all
+passed, but the bias blocks had changed since, so the same seeds gave other
+draws. The least overlap is in band 0, where it is set by the ratio of the
+fine span (replica base, NMOS mirror, fine diode and sources) to the band 0
+step (base and band 0 source). Those devices were short and small (0.65/0.5
+um source fingers, a 16/1 mirror at a few uA, 1/0.5 fine fingers), and
+``benches/sources_mismatch.py`` gave 4.0 points of overlap for one sigma of
+their mismatch, against a nominal margin of 2 to 4 points. Two changes in
+``ringcore``: the base, band 0 and replica base sources are 2.2/1 um fingers,
+the mirror 8/3 and the fine fingers 0.6/1.5, which brings the sigma to 1.7
+points; and the replica base has four fingers against a 36-finger fine
+diode, so the band 0 fine span is 1.4 band units against a step of one, and
+the nominal overlap is about 27%. The fine share falls from 0.44 in band 0 to
+0.37 in band 15, which lowers the top frequency by about 3% (875 MHz at
+ss_hot in adaptive mode, against a target of 920). The logic's band step
+table and its testbenches follow the new span, 0.35 (4 + b) units. Before it,
+the same five samples at tt gave 24.2 to 29.4% (adaptive) and 25.8 to 30.6%
+(fallback) with ``signoff sim signoff/valtic.toml tuning --corner tt``.
+
+The longer fingers load ``vband`` and ``vfg`` more. In ``benches/bias_tb.sp``
+at tt, the adaptive ring current is 6.5% down 2 ns after a 90 mV step where
+it was 8.0% down, because the fine current follows it with a lag of a few ns,
+and the adaptive band current now reaches 1% of its final value 44 ns after
+``en`` instead of 11.
+
+Model bench: a point measured past its segment
+----------------------------------------------
+
+In the CI run of 7cb8f9b the ``model`` bench failed at ss_hot because the
+last point (adaptive band 15 fine 32 at 1.62 V) had no third rising edge
+before the transient ended. Segment lengths came from a frequency guess that
+did not allow for the slower ring at the lower supply in adaptive mode, and
+the earlier points could run into the next segment without a check. The
+guess is now lower (0.55 of the old line through the band codes, and three
+quarters of that below the corner's supply), and the bench fails where a
+point's segment leaves less than three periods after its wait.

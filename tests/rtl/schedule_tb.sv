@@ -48,13 +48,13 @@ module schedule_tb;
     @(negedge clk);
   endtask
 
-  // Ring core current in band units: base 3.2, fine span 0.4345 (3 + b)
+  // Ring core current in band units: base 3.2, fine span 0.35 (4 + b)
   function automatic real current(input int b, input real x);
-    return 3.2 + real'(b) + 0.4345 * (3.0 + real'(b)) * x / 63.0;
+    return 3.2 + real'(b) + 0.35 * (4.0 + real'(b)) * x / 63.0;
   endfunction
 
   function automatic real equal_code(input int b, input real i);
-    return 63.0 * (i - 3.2 - real'(b)) / (0.4345 * (3.0 + real'(b)));
+    return 63.0 * (i - 3.2 - real'(b)) / (0.35 * (4.0 + real'(b)));
   endfunction
 
   initial begin

@@ -24,10 +24,10 @@ module sequencer_tb;
   logic [5:0]  fine;
   logic        mode, en, clk_en, lock, lol, cal_fail;
 
-  // Ring current of 3.2 base units plus one unit a band, fine span 0.4345 (3 + band) units
+  // Ring current of 3.2 base units plus one unit a band, fine span 0.35 (4 + band) units
   real  scale = 1.0;
   real  base_units = 3.2;
-  real  span = 0.4345;
+  real  span = 0.35;
   bit   ring_dead = 1'b0;
   real  target_mhz = 800.0;
   real  worst_high = 0.0;
@@ -39,7 +39,7 @@ module sequencer_tb;
 
   function automatic real ring_mhz(input int ring_band, input real ring_fine);
     real current;
-    current = (base_units + real'(ring_band) + span * (3.0 + real'(ring_band)) * ring_fine / 63.0) / base_units;
+    current = (base_units + real'(ring_band) + span * (4.0 + real'(ring_band)) * ring_fine / 63.0) / base_units;
     return 300.0 * scale * $exp(0.6 * $ln(current));
   endfunction
 
@@ -266,14 +266,16 @@ module sequencer_tb;
     check(settled <= 37, $sformatf("relock from 5%% slow took %0d cycles", settled));
 
     // Lasting drop at N = 16 in band 0 in fallback mode
-    $display("Top rail at N = 16, band 0, fallback: lasting 4%% drop");
-    aim(16, 0, 54.0, 1.0);
+    // Fine 50 is the highest code of band 0 that the search at fine 9 keeps
+    // in band 0, and 5% takes it past the top rail.
+    $display("Top rail at N = 16, band 0, fallback: lasting 5%% drop");
+    aim(16, 0, 50.0, 1.0);
     cold_start(16, 0);
     wait_lock(150, cycles, gated);
     repeat (100) @(negedge clk_ref);
     check(lock && band == 0, $sformatf("N 16 band 0: lock %0d, band %0d", lock, band));
     worst_high = 0.0;
-    scale = scale * 0.96;
+    scale = scale * 0.95;
     rail_cycles = 0;
     band_before = int'(band);
     cycles = 0;
@@ -292,9 +294,9 @@ module sequencer_tb;
     check(settled < 150, "no relock after the band step");
 
     // Same with a ring whose base and fine span are off the design values
-    $display("Top rail at N = 20 with base 3.5 units and fine span 0.40: lasting 15%% drop");
+    $display("Top rail at N = 20 with base 3.5 units and fine span 0.32: lasting 15%% drop");
     base_units = 3.5;
-    span       = 0.40;
+    span       = 0.32;
     aim(20, 2, 36.0, 1.0);
     cold_start(20, 0);
     wait_lock(150, cycles, gated);
@@ -308,7 +310,7 @@ module sequencer_tb;
     check(int'(band) == band_before + 1, "off-design ring: no band step up");
     check(worst_high <= 0.01, $sformatf("off-design ring: clock %.2f%% above target", 100.0 * worst_high));
     base_units = 3.2;
-    span       = 0.4345;
+    span       = 0.35;
 
     // Bottom rail at N = 32 under a slow rise
     $display("Bottom rail at N = 32, fallback: 7%% rise over 700 cycles");

@@ -22,7 +22,7 @@ VALTIC is the adaptive clock of one tile of a many-tile SKY130 processor. It run
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) with junction areas and estimated wire loads, or from the event-driven model, as the last column says. Each names its run: `signoff sim signoff/valtic.toml BENCH --corner CORNER` on the commit given, or a block bench `bash benches/run_deck.sh benches/NAME.sp CORNER`. The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which `.ci/run` prints with the CPU minutes of every bench run.
+The lock, model and logic figures below are from the ring core before its mismatch repair (failure notes, Band overlap under mismatch); the tuning figures are from the repaired core. Every figure below is from the schematic (no block is drawn yet) with junction areas and estimated wire loads, or from the event-driven model, as the last column says. Each names its run: `signoff sim signoff/valtic.toml BENCH --corner CORNER` on the commit given, or a block bench `bash benches/run_deck.sh benches/NAME.sp CORNER`. The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which `.ci/run` prints with the CPU minutes of every bench run.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source and run |
 |---|---|---|---|---|---|
@@ -30,11 +30,11 @@ Every figure below is from the schematic (no block is drawn yet) with junction a
 | Model against transistors on the frequency step, first 32 cycles (%) | 15.9 | 10.5 | | at most 20 | model and schematic, `lock` at d92aebc |
 | Supply power of the analog blocks, locked at 800 MHz (mW) | 1.57 | | | at most 7.5 | schematic, `lock` at d92aebc |
 | CPU time of the lock bench, whole (loop) (minutes) | 21.0 (16.4) | 19.9 (15.8) | | | `lock` at d92aebc |
-| Lowest frequency, adaptive and fallback (MHz) | 306.9, 311.3 | 250.2, 299.9 | 375.5, 329.4 | at most 400 | schematic, `tuning` at ec8d48e |
-| Highest frequency, adaptive and fallback (MHz) | 1155.5, 1177.0 | 907.6, 1062.9 | 1453.5, 1301.9 | at least 800 | schematic, `tuning` at ec8d48e |
-| Least band overlap, adaptive and fallback (%) | 24.4, 22.9 | 21.4, 22.8 | 24.1, 23.3 | at least 20 | schematic, `tuning` at ec8d48e |
-| Least band overlap over 5 mismatch samples, adaptive and fallback (%) | 22.4, 22.4 | | | at least 20 | schematic, `tuning` at ec8d48e |
-| Fine LSB at 400 MHz, adaptive and fallback (%) | 0.407, 0.408 | 0.421, 0.355 | 0.427, 0.460 | (design target 0.45) | schematic, `tuning` at ec8d48e |
+| Lowest frequency, adaptive and fallback (MHz) | 299.2, 296.4 | 235.9, 295.1 | 372.5, 302.8 | at most 400 | schematic, `tuning` on the repaired core (ring notes, Tuning) |
+| Highest frequency, adaptive and fallback (MHz) | 1120.1, 1123.8 | 875.3, 1007.8 | 1406.5, 1238.8 | at least 800 | schematic, `tuning` on the repaired core (ring notes, Tuning) |
+| Least band overlap, adaptive and fallback (%) | 27.1, 29.8 | 24.6, 30.8 | 27.0, 29.0 | at least 20 | schematic, `tuning` on the repaired core (ring notes, Tuning) |
+| Least band overlap over 5 mismatch samples, adaptive and fallback (%) | 24.2, 25.8 | | | at least 20 | schematic, `tuning` on the repaired core (ring notes, Tuning) |
+| Fine LSB at 400 MHz, adaptive and fallback (%) | 0.377, 0.389 | 0.359, 0.351 | 0.447, 0.419 | (design target 0.45) | schematic, `tuning` on the repaired core (ring notes, Tuning) |
 | Long-term frequency error over 1,000 reference cycles, every N, both modes (%) | 0.024 | 0.024 | | at most 0.1 | model, `model` at 8bc6e02 |
 | Relock from stored codes, adaptive and fallback (us) | 0.08, 0.08 | 0.08, 0.08 | | at most 1.5 | model, `model` at 8bc6e02 |
 | Relock from codes stored 90 mV low, adaptive (us) | 3.24 | 3.96 | | (no row) | model, `model` at 8bc6e02 |
@@ -43,7 +43,7 @@ Every figure below is from the schematic (no block is drawn yet) with junction a
 | Fourth-cycle frequency change for a 90 mV supply step, adaptive and fallback (%) | -4.58, -0.77 | -4.60, -0.92 | -4.72, -1.01 | (droop rows pending) | schematic, `bias_tb` |
 | Logic testbench checks passed, failed | 16481, 0 | | | | `make -C tests/rtl test` |
 
-The tuning figures come from a run before the constant-gm bias was repaired for the supply step, so the fallback figures of the CI run can differ a little. The ff_cold runs of the lock and model benches did not complete in this session's own runs (their tuning transients hung in the operating point); the `.ci/run` log has the figures of every corner.
+The lock and model figures of ff_cold are in the `.ci/run` log of every landing.
 
 The lock transient at tt with the model beside it is in `doc/plots/` (made by `make plots` from a lock bench run of this session's lock branch). The tuning curves there still show the first loop's ring core and are not redrawn yet.
 

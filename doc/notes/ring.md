@@ -22,18 +22,31 @@ The cell departs from the thesis in three ways.
 
 ## Current sources
 
-The base and band sources are `pfet_01v8` fingers of 0.65/0.5 um with their gates on `vband`. The band unit is five fingers and the base is sixteen, so the base is 3.2 band units and the band 0 step is 31% of the band 0 current. Band current is I(b) = Ibase + b Iunit.
+The band 1 to 3 sources are `pfet_01v8` fingers of 0.65/0.5 um with their gates on `vband`. The base and the band 0 source are fingers of 2.2/1 um, which carry about the current of a short finger at tt (`python3 benches/sources_mismatch.py 100` gave a mean of 74.6 uA for the 16 long fingers, and 77.1 uA for the 16 short ones of the core at 7cb8f9b). The band unit is five fingers and the base is sixteen, so the base is 3.2 band units and the band 0 step is 31% of the band 0 current. Band current is I(b) = Ibase + b Iunit.
 
-The fine span is a fixed share of I(b). A replica of the band sources, a fifth of each, is switched by the same gates as the core's band switches and feeds a cascoded NMOS mirror. The mirror pulls the replica current out of a PMOS diode of 29 fine fingers (`vfg`), and each fine source is built of the same fingers, so a fine finger carries 1/29 of the replica current. The replica base has three fingers where a fifth of the core base would be 3.2, so the fine share s(b) = (63/29)(1/5)(3 + b)/(3.2 + b) runs by design from 0.407 in band 0 to 0.430 in band 15. The lower share in the low bands keeps the fine LSB near 400 MHz in budget, and the band 0 step of 0.31 keeps the band 0 overlap above 20% with it.
+The fine span is a fixed share of I(b). A replica of the band sources, a fifth of each, is switched by the same gates as the core's band switches and feeds a cascoded NMOS mirror. The mirror pulls the replica current out of a PMOS diode of 36 fine fingers (`vfg`), and each fine source is built of the same fingers, so a fine finger carries 1/36 of the replica current. The replica base has four long fingers where a fifth of the core base would be 3.2, so the fine span is 0.35 (4 + b) band units and the fine share s(b) = (63/36)(1/5)(4 + b)/(3.2 + b) runs by design from 0.4375 in band 0 through 0.417 in band 1 to 0.365 in band 15. The band 0 span of 1.4 units against the band 0 step of one unit sets the least overlap, about 27% at tt, and the share of 0.42 in band 1, where 400 MHz lies at tt, keeps the fine LSB there in budget. The share falls in the upper bands, whose overlap is over 40%.
+
+Each ratio that sets the band 0 overlap is a ratio of like fingers: base to band 0 source, replica base to base, fine sources to the fine diode, and the mirror's two halves. The fingers of those devices are long because their mismatch moved the overlap by several points. `python3 benches/sources_mismatch.py 100` runs these sources alone at DC (the ring replaced by 0.964 V on `itune`, `vband` at 0.577 V, seeds 1 to 100 at tt with the kit's mismatch). On this core and on the core at 7cb8f9b (`git show 7cb8f9b:ip/ringcore.sp` as its second argument) it gave these spreads, one sigma:
+
+| Ratio | Core at 7cb8f9b (0.65/0.5 fingers, mirror 16/1, fine 1/0.5) | This core |
+|---|---|---|
+| Replica base over base | 3.58% | 1.70% |
+| Mirror output over input | 2.13% | 0.81% |
+| Fine sources at code 63 over the fine diode | 2.94% | 1.33% |
+| Band 0 step over base | 2.64% | 1.41% |
+| Band 0 overlap from the currents at an exponent of 0.67, mean and sigma (points) | 22.4, 4.03 | 27.1, 1.72 |
+
+With short fingers, the `tuning` bench gave 16.7% and 15.2% in its first mismatch sample at tt (CI run of 7cb8f9b), against a limit of 20%.
 
 | Source | Devices (um), fingers | Current |
 |---|---|---|
-| base | 10.4/0.5, 16 | 3.2 band units |
-| band 0 to 3 | 3.25, 6.5, 13, 26 / 0.5, fingers of 0.65 | 1, 2, 4, 8 band units |
-| replica base, band 0 to 3 | 1.95/0.5, 3 and 0.65, 1.3, 2.6, 5.2 / 0.5 | a fifth of each band source, 3/16 of the base |
-| NMOS mirror and its cascodes | nfet_01v8 16/1 (mirror) and 16/0.5 (cascode), 4 each | replica current, 1:1 |
-| fine diode | 29/0.5, 29 | replica current |
-| fine 0 to 5 | 1/0.5 fingers, 1 to 32 | 1/29 of the replica current per finger |
+| base | 35.2/1, 16 | 3.2 band units |
+| band 0 | 11/1, 5 | 1 band unit |
+| band 1 to 3 | 6.5, 13, 26 / 0.5, fingers of 0.65 | 2, 4, 8 band units |
+| replica base, band 0 to 3 | 8.8/1, 4 and 0.65, 1.3, 2.6, 5.2 / 0.5 | a fifth of each band source, 4/16 of the base |
+| NMOS mirror and its cascodes | nfet_01v8 8/3 (mirror, 2 fingers) and 16/0.5 (cascode, 4 fingers) | replica current, 1:1 |
+| fine diode | 21.6/1.5, 36 | replica current |
+| fine 0 to 5 | 0.6/1.5 fingers, 1 to 32 | 1/36 of the replica current per finger |
 
 The core's switches are low-threshold PMOS driven by a NAND of their code bit and `en` (8, 4, 8, 16 and 32 um at L=0.35 for base and bands, 0.5 to 8 um for the fine bits). A fine bit that is off steers its current to `vss` through an NMOS, so every fine source stays saturated and `vfg` sees the same load at every code. The replica switches share the band gates and are small, because their drop only moves the replica's drain, which sits at about 0.8 V.
 
@@ -62,6 +75,18 @@ While `en` is low, every source switch and the fine dump return are open, `vfg` 
 ## Tuning
 
 The `tuning` bench (`benches/tuning.py`, run with `signoff sim signoff/valtic.toml tuning --corner CORNER`) simulates the analog top, with every block as transistors, kit drivers on the codes and the tile's clock load on `clk_out`, in one ngspice transient for both modes. It measures the 16 bands at fine 0 and 63 and, in bands 0 to 3, fine 32 as well. Adaptive mode comes first, then fallback mode through the bands in reverse.
+
+The core was repaired for mismatch after the runs in the tables of this section (failure notes, Band overlap under mismatch). Runs of the repaired core with `signoff sim signoff/valtic.toml tuning --corner CORNER`, before `benches/tune_start.spice` was written again from its operating point:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Band 0 fine 0, adaptive and fallback (MHz) | 299.2, 296.4 | 235.9, 295.1 | 372.5, 302.8 |
+| Band 15 fine 63, adaptive and fallback (MHz) | 1120.1, 1123.8 | 875.3, 1007.8 | 1406.5, 1238.8 |
+| Least overlap, adaptive and fallback (%) | 27.1, 29.8 | 24.6, 30.8 | 27.0, 29.0 |
+| Fine LSB at 400 MHz, adaptive and fallback (%) | 0.377, 0.389 | 0.359, 0.351 | 0.447, 0.419 |
+| CPU time of the run (minutes) | 7.03 | 7.24 | 7.46 |
+
+Its five mismatch samples at tt gave a least overlap of 24.2 to 29.4% in adaptive mode and 25.8 to 30.6% in fallback mode, a fine LSB at 400 MHz of 0.343 to 0.434%, and 7.0 to 7.2 CPU-minutes a run. The runs went eight at a time on this machine, which raises each one's CPU time.
 
 Each point waits for the ring and bias to follow the new code and then times two periods of `clk_div` from any crossing, with trap and a 20 ps step. Bands are taken in Gray order, so one band bit changes at a time. A band source that switches kicks `vband` through its gate capacitance, and the constant-gm bias recovers from the kick of the two upper bits slowly, so the waits depend on the bit and the mode.
 
