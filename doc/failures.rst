@@ -101,6 +101,10 @@ the 0.67 power of the current, so the LSB is about 0.67 s / 63, and an s low
 enough for 0.45% everywhere leaves band 0 overlap near 20%. The worst LSB,
 0.460% at ff_cold in fallback mode, misses the design target but no row. The
 model's relock rows, which the target serves, are met.
+The core repaired for mismatch (Band overlap under mismatch, below) has a fine
+share that falls from 0.44 in band 0 to 0.37 in band 15, and its tuning runs
+gave a worst LSB at 400 MHz of 0.447% (ff_cold, adaptive mode), within the
+target.
 
 The top of the range at ss_hot is below its design target
 ---------------------------------------------------------
@@ -113,6 +117,8 @@ to the bottom at ff_cold is about 2.4, exactly what the two targets need
 together. The same three cuts as above gave 1061.4, 980.2 and 954.2 MHz, but
 with band 0 at ff_cold at 418.6 MHz, not run, and 400.2 MHz. This is open for
 the drawn core, whose extraction ratio decides it.
+The core repaired for mismatch gives 875.3 MHz there, because its fine share
+falls to 0.37 in band 15, so the gap to the target is now 5%.
 
 Fine gate still falling during the tuning points
 ------------------------------------------------
