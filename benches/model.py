@@ -69,7 +69,7 @@ def length_ns(point, vdd):
     by about 10% for the supply step, so its guess is lowered by a quarter.
     """
     mode, band, fine, point_vdd = point
-    guess_mhz = 0.55 * (277 + 62 * band + 2.5 * fine)
+    guess_mhz = 0.5 * (277 + 62 * band + 2.5 * fine)
     if point_vdd < vdd:
         guess_mhz *= 0.75
     return (PERIODS + 0.6) * 1e3 / guess_mhz

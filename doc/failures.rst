@@ -260,6 +260,10 @@ last point (adaptive band 15 fine 32 at 1.62 V) had no third rising edge
 before the transient ended. Segment lengths came from a frequency guess that
 did not allow for the slower ring at the lower supply in adaptive mode, and
 the earlier points could run into the next segment without a check. The
-guess is now lower (0.55 of the old line through the band codes, and three
+guess is now lower (0.5 of the old line through the band codes, and three
 quarters of that below the corner's supply), and the bench fails where a
 point's segment leaves less than three periods after its wait.
+
+The first guess of 0.55 of that line still left adaptive band 14 fine 0 at
+ss_hot 4.13 ns for the 4.17 ns that three periods need (the CI run of b73a7bd,
+which the new check stopped), so the guess is 0.5 of it.
