@@ -129,6 +129,27 @@ def ngspice(run, deck, log_name):
 
 # Tuning points in one transient
 
+# Low estimate of the ring's frequency at band 0 fine 0 for each process, MHz.
+# Segment lengths come from it, and a segment that turns out too short fails
+# the bench (Segments.check_lengths) rather than measuring into the next point.
+LOW_MHZ = {"tt": 280.0, "ss": 228.0, "ff": 300.0}
+LOW_EXPONENT = 0.62
+
+
+def low_mhz(process, band, fine):
+    """A frequency that the ring at (band, fine) exceeds at the process's corner, either mode."""
+    if process not in LOW_MHZ:
+        raise DeckError(f"no frequency estimate for process '{process}'")
+    return LOW_MHZ[process] * ((2.8 + band) / 2.8 * (1 + 0.47 * fine / 63)) ** LOW_EXPONENT
+
+
+def signoff_process():
+    """The process of signoff's corner, failing where low_mhz has no estimate for it."""
+    process = os.environ.get("SIGNOFF_PROCESS", "")
+    low_mhz(process, 0, 0)
+    return process
+
+
 class Segments:
     """A list of (mode, band, fine, vdd) points, each held for one segment.
 
@@ -140,17 +161,22 @@ class Segments:
     point), when given, replaces that settling rule (previous is None for the
     first point). edges="cross" times the periods from any crossing of the
     probe, rising or falling, which starts the measure half a period sooner on
-    average; the span still holds a whole number of periods.
+    average; the span still holds a whole number of periods. periods_of(point),
+    when given, gives a point its own number of periods in place of periods.
     """
 
     def __init__(self, points, length_ns, logic_vdd, settle_ns=110.0, point_settle_ns=4.0, periods=4,
-                 probe=PROBE, edge_ns=0.1, step_ps=20, wait_ns=None, edges="rise"):
+                 probe=PROBE, edge_ns=0.1, step_ps=20, wait_ns=None, edges="rise", periods_of=None):
         self.points = [(int(mode), int(band), int(fine), round(float(vdd), 3))
                        for mode, band, fine, vdd in points]
         if not self.points:
             raise DeckError("no tuning points")
         self.logic_vdd = logic_vdd
         self.periods = periods
+        self.own_periods = periods_of is not None
+        self.point_periods = [periods_of(point) if periods_of else periods for point in self.points]
+        if any(count < 1 or count != int(count) for count in self.point_periods):
+            raise DeckError("a point's periods must be a whole number of at least one")
         self.step_ps = step_ps
         self.probe = probe
         self.edge_ns = edge_ns
@@ -198,7 +224,8 @@ class Segments:
         for index, (mode, band, fine, vdd) in enumerate(self.points):
             start = self.measure_at[index]
             level = vdd / 2
-            last = self.periods + 1 if self.edges == "rise" else 2 * self.periods + 1
+            periods = self.point_periods[index]
+            last = periods + 1 if self.edges == "rise" else 2 * periods + 1
             lines += [f"meas tran span{index} trig {self.probe} val={level:g} td={start:.3f}n {self.edges}=1"
                       f" targ {self.probe} val={level:g} td={start:.3f}n {self.edges}={last}",
                       f"echo tuning point {mode} {band} {fine} {vdd:g} $&span{index}"]
@@ -210,8 +237,27 @@ class Segments:
             raise DeckError("the deck body has no '* SOURCES' or '* MEASURES' line")
         return body.replace("* SOURCES", self.sources()).replace("* MEASURES", self.measures())
 
+    def check_lengths(self, table):
+        """Fail where a point's periods could run into the next point's segment.
+
+        The first edge can come up to a period after the wait with rising
+        edges, and half a period with crossings of either sense.
+        """
+        late = 1.0 if self.edges == "rise" else 0.5
+        for index, point in enumerate(self.points):
+            need_ns = (self.point_periods[index] + late) * 1e3 / table[point]
+            room_ns = self.ends[index] - self.measure_at[index]
+            if need_ns > room_ns:
+                mode, band, fine, vdd = point
+                raise DeckError(f"mode {mode} band {band} fine {fine} at {vdd:g} V needs {need_ns:.2f} ns,"
+                                f" its segment leaves {room_ns:.2f}")
+
     def write_list(self, path):
-        rows = ["mode,band,fine,vdd"] + [f"{mode},{band},{fine},{vdd:g}" for mode, band, fine, vdd in self.points]
+        if self.own_periods:
+            rows = ["mode,band,fine,vdd,periods"] + [f"{mode},{band},{fine},{vdd:g},{count}" for (mode, band, fine, vdd), count
+                                                     in zip(self.points, self.point_periods)]
+        else:
+            rows = ["mode,band,fine,vdd"] + [f"{mode},{band},{fine},{vdd:g}" for mode, band, fine, vdd in self.points]
         Path(path).write_text("\n".join(rows) + "\n")
 
 

@@ -25,7 +25,6 @@ MEASURE_CYCLES = 32
 AGREE_CYCLES = 32
 LOOP_CYCLES = 48
 FINE_CODES = [0, 1, 2, 4, 8, 16, 32, 63]
-FLOOR_MHZ = 200.0
 
 # The logic loads its codes on the 15th reference edge after reset release:
 # 2 edges of reset synchroniser, 3 register writes, 1 to leave idle and 8 of
@@ -64,22 +63,18 @@ def child_cpu():
 
 # Tuning points
 
-def segment_ns(point, periods):
-    """Long enough for the measured periods at a low guess of the point's frequency."""
-    _, band, fine, _ = point
-    floor_mhz = FLOOR_MHZ * (1 + band / 3) ** 0.6 * (1 + 0.26 * fine / 63)
-    return 1e3 * (periods + 1.4) / floor_mhz + 0.3
-
-
 def tuning_points(run, vdd, points, name, periods, point_settle_ns, step_ps):
     """Measure the ring's frequency at (mode, band, fine) points in one transient."""
+    process = deck.signoff_process()
     segments = deck.Segments([(mode, band, fine, vdd) for mode, band, fine in points],
-                             lambda point: segment_ns(point, periods), vdd, settle_ns=40.0,
-                             point_settle_ns=point_settle_ns, periods=periods, step_ps=step_ps)
+                             lambda point: (periods + 0.7) * 1e3 / deck.low_mhz(process, point[1], point[2]),
+                             vdd, settle_ns=40.0, point_settle_ns=point_settle_ns, periods=periods,
+                             step_ps=step_ps, edges="cross")
     path = deck.write_deck(run, name, segments.fill(deck.tuning_body()))
     print(f"measuring {len(points)} tuning points in {segments.stop_ns:.0f} ns of transient")
     deck.ngspice(run, path, f"{name}.log")
     table = deck.read_points(run, f"{name}.log", segments, f"{name}.csv")
+    segments.check_lengths(table)
     return {(mode, band, fine): freq for (mode, band, fine, _), freq in table.items()}
 
 

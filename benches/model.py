@@ -19,7 +19,16 @@ SUPPLY_BANDS = (0, 8, 15)
 SUPPLY_STEP = 0.09
 TAU_BAND = 4
 PERIODS = 2
+# The divider's load makes the ring's period repeat over eight cycles, so the
+# fine bit points, whose steps are a few tenths of a percent, time eight.
+SHAPE_PERIODS = 8
 POINT_SETTLE_NS = 3.0
+# The fine bit weights come from small steps in the shape band, which still
+# moved by up to 0.7 MHz (a third of a fine step) from 3 to 8 ns after a code
+# change at tt, so those points wait longer.
+SHAPE_SETTLE_NS = 8.0
+# Below the corner's supply the ring runs up to 10% slower in adaptive mode
+LOW_SUPPLY_FACTOR = 0.85
 SETTLE_NS = 30.0
 FALLBACK_ENTRY_NS = 40.0
 EN_EDGE_NS = 0.0
@@ -51,41 +60,34 @@ def points(vdd):
     return listed
 
 
+def shape_point(point):
+    return point[0] == 1 and point[1] in SHAPE_BANDS
+
+
+def periods_of(point, vdd):
+    return SHAPE_PERIODS if shape_point(point) and point[3] == vdd else PERIODS
+
+
 def wait_ns(previous, point):
     """Settling before a point's periods; the change into fallback mode stalls the ring."""
     if previous is None:
         return POINT_SETTLE_NS
     if previous[0] == 1 and point[0] == 0:
         return FALLBACK_ENTRY_NS
+    if shape_point(point) and point[3] == previous[3]:
+        return SHAPE_SETTLE_NS
     if point[0] != previous[0] or point[3] != previous[3]:
         return 2 * POINT_SETTLE_NS
     return POINT_SETTLE_NS
 
 
-def length_ns(point, vdd):
-    """Segment length for the periods, from a slow guess of the ring's frequency.
-
-    A point below the corner's supply runs slower in adaptive mode by design,
-    by about 10% for the supply step, so its guess is lowered by a quarter.
-    """
+def length_ns(point, vdd, process):
+    """Segment length for the periods, from the low estimate of the ring's frequency."""
     mode, band, fine, point_vdd = point
-    guess_mhz = 0.5 * (277 + 62 * band + 2.5 * fine)
+    low_mhz = deck.low_mhz(process, band, fine)
     if point_vdd < vdd:
-        guess_mhz *= 0.75
-    return (PERIODS + 0.6) * 1e3 / guess_mhz
-
-
-def check_lengths(segments, table):
-    """Fail where a point's periods could run into the next point's segment.
-
-    The first rising edge can come up to a period after the wait, so a point
-    needs PERIODS + 1 periods of room.
-    """
-    for index, point in enumerate(segments.points):
-        need_ns = (PERIODS + 1) * 1e3 / table[point]
-        room_ns = segments.ends[index] - segments.measure_at[index]
-        if need_ns > room_ns:
-            raise BenchError(f"point {point} needs {need_ns:.2f} ns, its segment leaves {room_ns:.2f}")
+        low_mhz *= LOW_SUPPLY_FACTOR
+    return (periods_of(point, vdd) + 0.7) * 1e3 / low_mhz
 
 
 def edge_measures(name, start_ns, count, level):
@@ -119,11 +121,12 @@ def fit_tau(run, name, edges, step_ns, initial_mhz, final_mhz):
     return float(match.group(1))
 
 
-def measure(run, vdd, header=None, netlist=None):
+def measure(run, vdd, process, header=None, netlist=None):
     """Run the tuning points and the settling edges in one ngspice process."""
     listed = points(vdd)
-    segments = deck.Segments(listed, lambda point: length_ns(point, vdd), vdd, settle_ns=SETTLE_NS, point_settle_ns=POINT_SETTLE_NS,
-                             periods=PERIODS, wait_ns=wait_ns)
+    segments = deck.Segments(listed, lambda point: length_ns(point, vdd, process), vdd, settle_ns=SETTLE_NS,
+                             point_settle_ns=POINT_SETTLE_NS, periods=PERIODS, wait_ns=wait_ns, edges="cross",
+                             periods_of=lambda point: periods_of(point, round(vdd, 3)))
     level = vdd / 2
 
     # Edges after the bias starts, a code step and the change of mode
@@ -142,7 +145,7 @@ def measure(run, vdd, header=None, netlist=None):
     print(f"measuring {len(listed)} tuning points in {segments.stop_ns:.0f} ns of transient")
     log, cpu = deck.ngspice(run, path, "model_points.log")
     table = deck.read_points(run, "model_points.log", segments)
-    check_lengths(segments, table)
+    segments.check_lengths(table)
     print(f"ngspice took {cpu:.0f} CPU seconds")
 
     # Settling constants
@@ -206,16 +209,17 @@ def main():
 def generate(path):
     corner = deck.corners()["tt"]
     run = ROOT / "build" / "model" / "table_tt"
-    table, timing, _ = measure(run, corner["vdd"], header=deck.corner_header("tt"), netlist="ip")
+    table, timing, _ = measure(run, corner["vdd"], corner["process"], header=deck.corner_header("tt"), netlist="ip")
     write_table(path, table, timing, f"python3 benches/model.py --write-table {path} (corner tt, schematic)")
     print(f"wrote {len(table)} points to {path}")
 
 
 def bench():
     _, _, vdd = deck.signoff_corner()
+    process = deck.signoff_process()
     run = Path(os.environ["SIGNOFF_DIR"])
     print(f"model bench at corner {os.environ['SIGNOFF_CORNER']}, supply {vdd} V")
-    table, timing, cpu_spice = measure(run, vdd)
+    table, timing, cpu_spice = measure(run, vdd, process)
     write_table(run / "model_table.csv", table, timing, "the model bench")
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)

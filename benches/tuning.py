@@ -32,12 +32,6 @@ INITIAL_WAIT = 5.0
 START_NS = 60.0
 MODE_WAIT = 12.0
 
-# Low estimate of the band 0 frequency at each process, MHz
-# Segment lengths come from it. A segment that turns out too short fails the
-# bench rather than measuring into the next point.
-LOW_MHZ = {"tt": 280.0, "ss": 228.0, "ff": 300.0}
-EXPONENT = 0.62
-
 
 def fail(message):
     print(f"tuning bench failed: {message}", file=sys.stderr)
@@ -64,10 +58,6 @@ def wait_ns(previous, point):
     if changed:
         return BAND_WAIT[point[0]][changed.bit_length() - 1]
     return FINE_WAIT
-
-
-def expected_mhz(band, fine, low_mhz):
-    return low_mhz * ((2.8 + band) / 2.8 * (1 + 0.47 * fine / 63)) ** EXPONENT
 
 
 def bias_checks(segments):
@@ -102,16 +92,6 @@ def check_biases(log):
         print(f"{node} moved {drift:.2f} mV in the 5 ns before the first {mode} point")
         if drift > BIAS_DRIFT_MV:
             fail(f"{node} is not settled before the first {mode} point")
-
-
-def check_lengths(segments, table):
-    for index, point in enumerate(segments.points):
-        mode, band, fine, vdd = point
-        # The first crossing can come up to half a period after the wait
-        span_ns = (PERIODS + 0.5) * 1000 / table[point]
-        room = segments.ends[index] - segments.measure_at[index]
-        if span_ns > room:
-            fail(f"{MODES[mode]} band {band} fine {fine} needs {span_ns:.2f} ns, its segment leaves {room:.2f}")
 
 
 def overlap_pct(curve):
@@ -163,19 +143,16 @@ def main():
     sys.stdout.reconfigure(line_buffering=True)
     try:
         _, _, vdd = deck.signoff_corner()
+        process = deck.signoff_process()
     except deck.DeckError as error:
         fail(str(error))
     run = Path(os.environ["SIGNOFF_DIR"])
-    process = os.environ.get("SIGNOFF_PROCESS", "")
-    if process not in LOW_MHZ:
-        fail(f"no frequency estimate for process '{process}'")
     seed = os.environ.get("SIGNOFF_SEED") or "none"
     print(f"tuning bench at corner {os.environ['SIGNOFF_CORNER']}, supply {vdd} V, mismatch seed {seed}")
 
     # Write one transient for both modes
-    low_mhz = LOW_MHZ[process]
     points = [(mode, band, fine, vdd) for mode, band, fine in sequence()]
-    segments = deck.Segments(points, lambda point: (PERIODS + 0.7) * 1000 / expected_mhz(point[1], point[2], low_mhz),
+    segments = deck.Segments(points, lambda point: (PERIODS + 0.7) * 1000 / deck.low_mhz(process, point[1], point[2]),
                              vdd, settle_ns=START_NS, periods=PERIODS, wait_ns=wait_ns, edges="cross")
     body = deck.tuning_body().replace("* MEASURES", "* MEASURES\n" + bias_checks(segments))
     try:
@@ -183,10 +160,10 @@ def main():
         print(f"measuring {len(points)} points in {segments.stop_ns:.0f} ns of transient")
         log, cpu = deck.ngspice(run, path, "tuning.log")
         table = deck.read_points(run, "tuning.log", segments)
+        segments.check_lengths(table)
     except deck.DeckError as error:
         fail(str(error))
     check_biases(log)
-    check_lengths(segments, table)
 
     # Report both modes
     figures = {}

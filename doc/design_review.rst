@@ -202,7 +202,12 @@ transistors.
        load and takes 22 to 37 CPU-minutes a corner.
      - high
      - The run starts in the logic's run state and lasts 48 reference cycles
-       from the load.
+       from the load. The lock, model and tuning benches take their segment
+       lengths from one low frequency estimate in ``benches/deck.py``, which
+       also fails a bench whose segment was too short, and ``.ci/run`` runs
+       at most four benches at once, because eight at once on a shared
+       machine raised each run's CPU time by 1.75 to 3 times (failure notes,
+       Bench CPU time on a busy machine).
      - The lock bench prints ``loop_cpu_minutes`` and ``cpu_minutes``, and
        ``.ci/run`` prints every bench run's CPU minutes and their sum.
    * - L5

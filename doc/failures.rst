@@ -267,3 +267,48 @@ point's segment leaves less than three periods after its wait.
 The first guess of 0.55 of that line still left adaptive band 14 fine 0 at
 ss_hot 4.13 ns for the 4.17 ns that three periods need (the CI run of b73a7bd,
 which the new check stopped), so the guess is 0.5 of it.
+
+Relock held outside 0.5% by a step that the ring does not have
+--------------------------------------------------------------
+
+The CI run of 943b5bb missed ``relock_adaptive`` at tt with 9.6 us: every
+relock onto N = 20 took 7 to 10 us, because the tracking loop, resting
+between adaptive band 3 fines 15 and 16, reached 0.54% above target at fine
+16, outside the 0.5% band that the settling time is judged in. The step from
+fine 15 to 16 was 2.8 MHz in the model against 1.9 MHz around it. On
+transistors it is not there: a run of ``benches/tune.sp`` at tt timing eight
+periods after 8 ns of settling gave steps of 1.86 to 1.90 MHz from band 3
+fine 12 to 19. Two things made it in the model:
+
+- The fine bit points were timed over two periods, 3 ns after each code
+  change. The ring's period repeats over the eight cycles of the divider's
+  load, and the fine current still moves a few ns after a code step, so the
+  same point read up to 0.7 MHz apart, a third of a fine step. Timing two
+  periods after 8 ns still left 0.5 MHz; eight periods after 8 ns agreed to
+  0.05 MHz.
+- The model added bit weights linearly, while the frequency bows over the
+  fine current: each bit rose 4.7% more from code 0 than it fell from code
+  63. Averaging the two and scaling the sum to one pushed that bow into the
+  largest carries.
+
+The first attempt, 8 ns of settling at two periods, moved the miss to fallback
+mode (9.9 us onto N = 24, the same carry in band 5). The fine bit points of
+the ``model`` bench now wait 8 ns and time eight periods (the measurement tool
+takes a point's own number of periods from the point list), and the model
+bends each band's span by the bow that the rise and fall of the bits give,
+f = f(0) + span (S + c S (1 - S)). With both, the ``model`` bench at tt gave
+0.08 us in both modes.
+
+Bench CPU time on a busy machine
+--------------------------------
+
+The CI run of 943b5bb summed 199.6 CPU-minutes, over the 180 that the
+sign-off run may take. The same runs take far less CPU time when fewer run at
+once: the ``model`` bench at tt took 3.4 CPU-minutes alone and 11.1 in a
+whole CI run with eight at a time, and a 26-point tuning deck at tt took 0.345
+CPU-seconds a nanosecond of transient with eight copies at once and 0.197 with
+four. ``.ci/run`` now runs at most four benches at once (``signoff run -j``).
+The segment lengths of the ``lock``, ``model`` and ``tuning`` benches now come
+from one low estimate of the ring's frequency for each process, with one check
+that fails a bench whose segment was too short; the ``model`` transient at tt
+went from 971 to 922 ns with its eight-period bit points.

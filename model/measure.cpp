@@ -314,18 +314,21 @@ std::string name(const Point& point)
 
 }  // namespace
 
-std::vector<Point> read_point_list(std::istream& in, const std::string& source)
+std::vector<Point> read_point_list(std::istream& in, const std::string& source, std::map<Point, int>* periods)
 {
     std::vector<Point> points;
     std::string line;
     std::size_t number = 0;
 
-    // Read the header, then one point a line
+    // Read the header, then one point a line, with its periods where the header names them
     if (!std::getline(in, line))
         throw failure(source, 1, "empty point list");
     ++number;
-    if (line.find("mode,band,fine,vdd") != 0)
-        throw failure(source, number, "header is not mode,band,fine,vdd");
+    if (!line.empty() && line.back() == '\r')
+        line.pop_back();
+    if (line != "mode,band,fine,vdd" && line != "mode,band,fine,vdd,periods")
+        throw failure(source, number, "header is not mode,band,fine,vdd with an optional periods");
+    const std::size_t columns = line == "mode,band,fine,vdd" ? 4 : 5;
     while (std::getline(in, line)) {
         ++number;
         if (blank(line))
@@ -334,11 +337,15 @@ std::vector<Point> read_point_list(std::istream& in, const std::string& source)
         std::replace(fields_line.begin(), fields_line.end(), ',', ' ');
         const auto fields = split(fields_line);
         Point point;
-        if (fields.size() != 4 || !parse_point(fields, 0, point))
+        int count = 0;
+        if (fields.size() != columns || !parse_point(fields, 0, point) ||
+            (columns == 5 && !whole(fields[4], 1, 1000, count)))
             throw failure(source, number, "not a point: " + line);
         if (std::find(points.begin(), points.end(), point) != points.end())
             throw failure(source, number, "point listed twice: " + name(point));
         points.push_back(point);
+        if (columns == 5 && periods)
+            (*periods)[point] = count;
     }
     if (points.empty())
         throw failure(source, number, "no points listed");
@@ -346,10 +353,14 @@ std::vector<Point> read_point_list(std::istream& in, const std::string& source)
 }
 
 std::map<Point, double> read_points(std::istream& log, const std::string& source,
-                                    const std::vector<Point>& expected, int periods)
+                                    const std::vector<Point>& expected, int periods,
+                                    const std::map<Point, int>& own_periods)
 {
     if (periods < 1)
         throw std::invalid_argument("periods must be at least 1");
+    for (const auto& [point, count] : own_periods)
+        if (count < 1)
+            throw std::invalid_argument("periods of " + name(point) + " must be at least 1");
     std::map<Point, double> found;
     std::string line;
     std::size_t number = 0;
@@ -370,7 +381,8 @@ std::map<Point, double> read_points(std::istream& log, const std::string& source
             throw failure(source, number, "point not asked for: " + name(point));
         if (found.count(point))
             throw failure(source, number, "point printed twice: " + name(point));
-        found[point] = periods / span;
+        const auto own = own_periods.find(point);
+        found[point] = (own == own_periods.end() ? periods : own->second) / span;
     }
 
     // Every expected point must be there

@@ -65,13 +65,16 @@ double mean_power(const std::vector<double>& t, const std::vector<double>& v,
 // Tuning points
 // A point is (mode, band, fine, supply in mV). The deck prints one line a
 // point, "tuning point MODE BAND FINE VDD SPAN", where SPAN is the time of
-// the given number of periods in seconds. Every expected point must appear
-// exactly once with a positive span; anything else throws.
+// the point's number of periods in seconds: its own where the list gives one
+// (a fifth column, periods), else the given number. Every expected point must
+// appear exactly once with a positive span; anything else throws.
 using Point = std::tuple<int, int, int, int>;
 
-std::vector<Point> read_point_list(std::istream& in, const std::string& source);
+std::vector<Point> read_point_list(std::istream& in, const std::string& source,
+                                   std::map<Point, int>* periods = nullptr);
 std::map<Point, double> read_points(std::istream& log, const std::string& source,
-                                    const std::vector<Point>& expected, int periods);
+                                    const std::vector<Point>& expected, int periods,
+                                    const std::map<Point, int>& own_periods = {});
 
 }  // namespace valtic
 

@@ -133,27 +133,36 @@ Tuning::Tuning(const std::vector<TuningPoint>& points, double scale) : scale_(sc
                 ends_[mode][band][end] = found->second;
             }
 
-    // Fine bit weights where every bit was measured alone
+    // Fine bit weights and the bow where every bit was measured alone
+    // The fine DAC adds currents, and the frequency bows over the current
+    // share S as h(S) = S + c S (1 - S). A bit of weight w then rises by
+    // r = w (1 + c (1 - w)) of the span from code 0 and falls by
+    // q = w (1 - c (1 - w)) from code 63, so w is the mean of r and q and
+    // c comes from their difference, fitted over the bits.
     for (int mode = 0; mode < 2; ++mode)
         for (int band = 0; band < 16; ++band) {
-            std::array<double, 6> step{};
+            std::array<double, 6> rise{}, fall{}, step{};
             bool complete = true, complements = true;
-            double sum = 0;
+            const double span = ends_[mode][band][1] - ends_[mode][band][0];
             for (int bit = 0; bit < 6 && complete; ++bit) {
                 auto found = at_nominal.find({mode, band, 1 << bit});
                 complete = found != at_nominal.end();
                 if (complete)
-                    step[bit] = found->second - ends_[mode][band][0];
-                complements = complements && at_nominal.count({mode, band, 63 - (1 << bit)});
+                    rise[bit] = found->second - ends_[mode][band][0];
+                auto cleared = at_nominal.find({mode, band, 63 - (1 << bit)});
+                complements = complements && cleared != at_nominal.end();
+                if (complements)
+                    fall[bit] = ends_[mode][band][1] - cleared->second;
             }
             if (!complete)
                 continue;
+            if (!(span > 0))
+                throw std::runtime_error("fine span of mode " + std::to_string(mode) + " band " +
+                                         std::to_string(band) + " does not rise");
 
-            // Average each bit's rise from code 0 with its fall from code 63
+            double sum = 0;
             for (int bit = 0; bit < 6; ++bit) {
-                if (complements)
-                    step[bit] = 0.5 * (step[bit] + ends_[mode][band][1] -
-                                       at_nominal.at({mode, band, 63 - (1 << bit)}));
+                step[bit] = complements ? 0.5 * (rise[bit] + fall[bit]) : rise[bit];
                 sum += step[bit];
             }
             if (!(sum > 0))
@@ -162,14 +171,33 @@ Tuning::Tuning(const std::vector<TuningPoint>& points, double scale) : scale_(sc
             for (auto& each : step)
                 each /= sum;
             shape_bands_[mode][band] = step;
+
+            double bow = 0;
+            if (complements) {
+                double num = 0, den = 0;
+                for (int bit = 0; bit < 6; ++bit) {
+                    const double d = 2 * step[bit] * (1 - step[bit]);
+                    num += (rise[bit] - fall[bit]) / span * d;
+                    den += d * d;
+                }
+                bow = num / den;
+            }
+            if (!(std::abs(bow) < 1))
+                throw std::runtime_error("fine bits of mode " + std::to_string(mode) + " band " +
+                                         std::to_string(band) + " bow the span by " + std::to_string(bow) +
+                                         ", which no monotonic DAC does");
+            bow_bands_[mode][band] = bow;
         }
 
-    // Fall back on the other mode's shape, then on binary weights
+    // Fall back on the other mode's shape, then on binary weights with no bow
     for (int mode = 0; mode < 2; ++mode) {
-        const auto& shapes = !shape_bands_[mode].empty() ? shape_bands_[mode] : shape_bands_[1 - mode];
-        for (int band = 0; band < 16; ++band)
+        const int source = !shape_bands_[mode].empty() ? mode : 1 - mode;
+        const auto& shapes = shape_bands_[source];
+        for (int band = 0; band < 16; ++band) {
             for (int bit = 0; bit < 6; ++bit)
                 weights_[mode][band][bit] = shapes.empty() ? (1 << bit) / 63.0 : in_band(shapes, band)[bit];
+            bows_[mode][band] = shapes.empty() ? 0.0 : in_band(bow_bands_[source], band);
+        }
     }
 
     // Supply slopes from points away from nominal
@@ -201,8 +229,9 @@ double Tuning::nominal_frequency(int mode, int band, int fine) const
     for (int bit = 0; bit < 6; ++bit)
         if ((fine >> bit) & 1)
             share += weights_[mode][band][bit];
+    const double bowed = share + bows_[mode][band] * share * (1 - share);
     const auto& end = ends_[mode][band];
-    return end[0] + (end[1] - end[0]) * share;
+    return end[0] + (end[1] - end[0]) * bowed;
 }
 
 double Tuning::frequency(int mode, int band, int fine, double vdd) const
@@ -218,6 +247,11 @@ double Tuning::frequency(int mode, int band, int fine, double vdd) const
 double Tuning::weight(int mode, int band, int bit) const
 {
     return weights_.at(mode).at(band).at(bit);
+}
+
+double Tuning::bow(int mode, int band) const
+{
+    return bows_.at(mode).at(band);
 }
 
 double Tuning::supply_slope(int mode, int band) const

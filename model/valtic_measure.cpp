@@ -21,6 +21,7 @@ const char* usage =
     "                           [--hysteresis-osc V] [--hysteresis-ref V]\n"
     "                           [--drawn-current negative|positive] [--fk OUT.csv]\n"
     "       valtic_measure points --log FILE --list FILE --periods P --csv OUT.csv\n"
+    "         (a list column 'periods' gives a point its own number of periods)\n"
     "       valtic_measure agree --transistors FILE --model FILE --target-mhz F --cycles K\n";
 
 const std::vector<std::string> known = {
@@ -178,13 +179,14 @@ int points(const std::map<std::string, std::string>& options)
     std::ifstream list(list_path);
     if (!list)
         throw std::runtime_error(list_path + ": cannot read");
-    const auto expected = valtic::read_point_list(list, list_path);
+    std::map<valtic::Point, int> own_periods;
+    const auto expected = valtic::read_point_list(list, list_path, &own_periods);
 
     const std::string log_path = required(options, "--log");
     std::ifstream log(log_path);
     if (!log)
         throw std::runtime_error(log_path + ": cannot read");
-    const auto found = valtic::read_points(log, log_path, expected, int(periods));
+    const auto found = valtic::read_points(log, log_path, expected, int(periods), own_periods);
 
     const std::string out_path = required(options, "--csv");
     std::ofstream out(out_path);

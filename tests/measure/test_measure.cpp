@@ -538,6 +538,20 @@ void test_points(const std::string& tool, const fs::path& folder)
     std::istringstream doubled_list("mode,band,fine,vdd\n1,5,32,1.8\n1,5,32,1.8\n");
     check_throws([&] { valtic::read_point_list(doubled_list, "list"); }, "twice", "list with a doubled point");
 
+    // A point's own periods: 8 periods in 10 ns is 800 MHz, where the default 4 would give 400
+    std::map<valtic::Point, int> own;
+    std::istringstream own_list("mode,band,fine,vdd,periods\n1,5,32,1.8,8\n1,0,0,1.89,2\n");
+    const auto own_expected = valtic::read_point_list(own_list, "list", &own);
+    check(own_expected.size() == 2 && own.size() == 2 && own.at({1, 5, 32, 1800}) == 8, "list with periods read");
+    std::istringstream own_log("tuning point 1 0 0 1.89 5e-09\ntuning point 1 5 32 1.8 1e-08\n");
+    const auto own_found = valtic::read_points(own_log, "log", own_expected, 4, own);
+    check_near(own_found.at({1, 5, 32, 1800}), 800e6, 1e-12, "a point's own periods, more than the default");
+    check_near(own_found.at({1, 0, 0, 1890}), 400e6, 1e-12, "a point's own periods, fewer than the default");
+    for (const std::string row : {"1,5,32,1.8,0", "1,5,32,1.8,x", "1,5,32,1.8", "1,5,32,1.8,8,1"}) {
+        std::istringstream bad("mode,band,fine,vdd,periods\n" + row + "\n");
+        check_throws([&] { valtic::read_point_list(bad, "list", &own); }, "not a point", "periods row " + row);
+    }
+
     // Write the table through the tool
     const fs::path list = folder / "points.csv";
     const fs::path log = folder / "points.log";

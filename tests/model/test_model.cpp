@@ -219,6 +219,48 @@ void test_tuning()
     const Tuning averaged = tuning_from(both);
     check_near(averaged.weight(1, 4, 1), 2.0 / 63, 1e-9, "bit weight averaged from both ends");
     check_near(averaged.weight(0, 9, 1), 2.0 / 63, 1e-9, "fallback mode takes the adaptive weights");
+    // Bit 1 alone reads apart, by 0.8 MHz of the 126 MHz span, so the
+    // least-squares bow is that difference against 2 w (1 - w) of bit 1
+    double spread = 0;
+    for (int bit = 0; bit < 6; ++bit) {
+        const double w = 2.0 * (1 << bit) / 126;
+        spread += std::pow(2 * w * (1 - w), 2);
+    }
+    const double w1 = 4.0 / 126;
+    check_near(averaged.bow(1, 4), 0.8 / 126 * 2 * w1 * (1 - w1) / spread, 1e-6,
+               "one bit read apart gives the least-squares bow");
+
+    // A bowed span: the frequency over the current share S is S + 0.1 S (1 - S),
+    // with binary weights, so every code comes back and the carry at 15 to 16
+    // is no larger than its neighbours
+    std::string bowed = "mode,band,fine,vdd,f_mhz\n";
+    auto bowed_mhz = [](int fine) {
+        const double share = fine / 63.0;
+        return 500 + 120 * (share + 0.1 * share * (1 - share));
+    };
+    for (int band = 0; band < 16; ++band)
+        for (int mode = 0; mode < 2; ++mode)
+            for (int fine : {0, 63})
+                bowed += std::to_string(mode) + "," + std::to_string(band) + "," + std::to_string(fine) + ",1.8," +
+                         std::to_string(bowed_mhz(fine)) + "\n";
+    for (int bit = 0; bit < 6; ++bit)
+        for (int fine : {1 << bit, 63 - (1 << bit)}) {
+            char row[64];
+            std::snprintf(row, sizeof row, "1,4,%d,1.8,%.9f\n", fine, bowed_mhz(fine));
+            bowed += row;
+        }
+    const Tuning bent = tuning_from(bowed);
+    check_near(bent.bow(1, 4), 0.1, 1e-6, "bow of a bowed span");
+    check_near(bent.bow(0, 11), 0.1, 1e-6, "fallback mode takes the adaptive bow");
+    check_near(bent.weight(1, 4, 3), 8.0 / 63, 1e-6, "weights of a bowed span are its current shares");
+    for (int fine : {15, 16, 31, 32, 47})
+        check_near(bent.frequency(1, 4, fine, 1.8), bowed_mhz(fine) * 1e6, 1e-7,
+                   "bowed span at fine " + std::to_string(fine));
+    const double carry = bent.frequency(1, 9, 16, 1.8) - bent.frequency(1, 9, 15, 1.8);
+    const double before = bent.frequency(1, 9, 15, 1.8) - bent.frequency(1, 9, 14, 1.8);
+    check(carry < 1.05 * before, "no step at the carry from 15 to 16 of a bowed span");
+    check_near(straight.bow(1, 7), 0.0, 1e-6, "a straight span has no bow");
+
     check_near(straight.supply_slope(1, 4), 0.6, 1e-6, "adaptive supply slope");
     check_near(straight.frequency(1, 4, 32, 1.71) / straight.frequency(1, 4, 32, 1.8), 1 - 0.054, 1e-6,
                "90 mV lower supply in adaptive mode");

@@ -65,6 +65,14 @@ Both tables hold f(k) with the header `k,t_start_ns,f_mhz`, and k = 0 must be th
 
 The rows may come in any order and rows past K are ignored. The tool fails on a missing or unreadable table, a wrong header, a row that is not three numbers, a fractional k, a frequency that is not positive, a k given twice, a table that lacks any cycle from 0 to K - 1, and a first cycle within one part per million of the target, where there is no step to scale by. The largest difference is found with `extremes`, so the first of two equal differences wins.
 
+## Converting tuning points
+
+```
+valtic_measure points --log tuning.log --list points_list.csv --periods 2 --csv table.csv
+```
+
+A tuning deck prints one line a point, `tuning point MODE BAND FINE VDD SPAN`, with SPAN the time of the point's periods in seconds. The list (`mode,band,fine,vdd`, written by `deck.Segments`) names every point that must be there, once; a fifth column `periods` gives a point its own number of periods in place of `--periods`, as the `model` bench does for its fine bit points. The tool writes `mode,band,fine,vdd,f_mhz` and fails on a point that is missing, printed twice, not listed or garbled, and on a periods entry that is not a whole number of at least one.
+
 ## The lock bench's tables
 
 The lock bench (`benches/lock.py`) writes every table that it compares into its run folder, `build/signoff/<configuration>/spec/lock/<corner>/`.

@@ -14,10 +14,11 @@ t0 is the last change of the inputs. τ is the code time constant τc after a ba
 
 The static frequency is formed from the measured points of the corner's table:
 
-    F(mode, band, fine, vdd) = [f(b, 0) + (f(b, 63) - f(b, 0)) S(b, fine)] (1 + s(b) (vdd - v0))
+    F(mode, band, fine, vdd) = [f(b, 0) + (f(b, 63) - f(b, 0)) H(b, fine)] (1 + s(b) (vdd - v0))
+    H(b, fine) = S + c(b) S (1 - S)
     S(b, fine) = sum of w_i(b) over the fine bits i that are set
 
-f(b, 0) and f(b, 63) are the measured ends of band b in that mode at the nominal supply v0 (the supply that holds the most points). The rise of bit i is d_i = [f(b, 2^i) - f(b, 0) + f(b, 63) - f(b, 63 - 2^i)] / 2, the mean of the bit set alone from code 0 and cleared alone from code 63, and the weights are w_i = d_i / sum of d_j, so that S is 0 at code 0 and 1 at code 63. Averaging both ends halves the effect of period noise on the small bits and takes in the compression of the DAC near the top. Between such bands the weights are interpolated in band and beyond them they are held. A mode without its own bit points takes the other mode's weights, and a table without any takes binary weights (the scenarios print a note then). The supply slope s(b) is the relative change per volt of the points measured away from v0, against the same code at v0, interpolated in band.
+f(b, 0) and f(b, 63) are the measured ends of band b in that mode at the nominal supply v0 (the supply that holds the most points). S is the fine DAC's share of its full current, and H bends it by the bow c of frequency over that current, since the frequency rises as about the 0.6 power of the ring's current. For a bit of weight w the bow makes the rise from code 0, r = [f(b, 2^i) - f(b, 0)] / span, equal to w (1 + c (1 - w)), and the fall from code 63, q = [f(b, 63) - f(b, 63 - 2^i)] / span, equal to w (1 - c (1 - w)). So the weight is the mean d_i = (r_i + q_i) / 2, scaled so that the weights sum to one (S is 0 at code 0 and 1 at code 63), and c is the least-squares fit of r_i - q_i = c 2 w_i (1 - w_i) over the six bits. Without the bow, the sum of the bit weights, pushed to one, put the whole curvature into the largest carries: at tt the step from fine 15 to 16 came out 1.6 fine steps, where the ring has none (failure notes, Relock held outside 0.5% by a step that the ring does not have). Between bands with bit points the weights and the bow are interpolated in band, and beyond them they are held. A mode without its own bit points takes the other mode's weights and bow, and a table without any takes binary weights with no bow (the scenarios print a note then). Without the cleared-alone points the weights are the rises alone and the bow is 0. The supply slope s(b) is the relative change per volt of the points measured away from v0, against the same code at v0, interpolated in band.
 
 Because the weights are measured bit by bit, a fault that swaps two fine DAC bits in the ring core makes S non-monotonic in the model, as it is in the circuit. With bits 4 and 5 swapped, code 32 runs below code 31, so the loop hunts across that step. With the committed tt table edited as such a fault would measure it (the points of codes 16 and 32, and of 47 and 31, exchanged in band 4), `valtic_model scenarios` gave a long-term error of 0.23%, a cold start that never settled within its 12 us run, no stored code at N = 16 (so no relock figure and exit status 1), and 9 long windows out of lock. The same command on the unedited table gives the tt figures below.
 
@@ -50,7 +51,7 @@ The `model` bench measures these at the corner, through `benches/deck.py` and `b
 | Bias time constant τb | fit to the first 6 ring cycles after the start, and to the cycles after the change from fallback band 15 to adaptive band 0, the larger of the two |
 | Code time constant τc | fit to the cycles after the step from fine 31 to 63 in adaptive band 4 |
 
-Each point is measured over 2 ring periods after 3 ns of settling (6 ns after a change of mode or supply, 40 ns on entering fallback mode), after 30 ns from the start. `en` is high from the operating point, so both biases start settled, and the bench fails if the ring has not given 6 edges by the end of the 30 ns. One adaptive point (band 0, fine 0) leads in, because at ff_cold the operating point does not converge with the fallback band 0 code. Fallback points follow, then the rest of adaptive mode. In a run at ff_cold the ring stalled for about 20 ns after the change from adaptive to fallback mode, which the 40 ns wait covers. A time constant is the slope of log |f_final - f(cycle)| against time, anchored at the whole step at the change and fitted over the cycles whose error is at least 5% of the step. Leading cycles still within 10% of the old frequency count as a dead time. Errors are floored at 1% of the step, so a step that settles within a cycle gives an upper bound, and period noise of the 20 ps steps (about 0.2% at 1.1 GHz) limits what can be resolved. Every constant measured so far is under 2 ns, far shorter than a reference cycle.
+Each point is measured over 2 ring periods after 3 ns of settling (6 ns after a change of mode or supply, 40 ns on entering fallback mode), after 30 ns from the start. The band 4 points of the fine bit weights, its ends included, are measured over 8 periods after 8 ns, because the divider's load makes the ring's period repeat over eight cycles and the fine current still moves a few ns after a code step: two periods after 3 ns read the same point up to 0.7 MHz apart at tt, a third of a fine step, and eight periods after 8 ns agreed to 0.05 MHz. Segment lengths come from one low estimate of the frequency for each process (`low_mhz` in `benches/deck.py`, 0.85 of it below the corner supply), and the bench fails where a point's segment leaves too little room for its periods. `en` is high from the operating point, so both biases start settled, and the bench fails if the ring has not given 6 edges by the end of the 30 ns. One adaptive point (band 0, fine 0) leads in, because at ff_cold the operating point does not converge with the fallback band 0 code. Fallback points follow, then the rest of adaptive mode. In a run at ff_cold the ring stalled for about 20 ns after the change from adaptive to fallback mode, which the 40 ns wait covers. A time constant is the slope of log |f_final - f(cycle)| against time, anchored at the whole step at the change and fitted over the cycles whose error is at least 5% of the step. Leading cycles still within 10% of the old frequency count as a dead time. Errors are floored at 1% of the step, so a step that settles within a cycle gives an upper bound, and period noise of the 20 ps steps (about 0.2% at 1.1 GHz) limits what can be resolved. Every constant measured so far is under 2 ns, far shorter than a reference cycle.
 
 These are assumed and not measured:
 
@@ -103,7 +104,7 @@ Every case also checks that `clk_out` is never more than 1% above target while `
 
 ## Tests
 
-`make -C model test` runs the measurement tests and the model tests (`tests/model/test_model.cpp`) and ends with one line that sums them. The model tests cover the settling time on an exponential with a known answer from both sides and at two tolerances, a late excursion above and below, a last cycle outside, the worst of a set in every order, f(k) of a steady ring, the phase and frequency two time constants after a step, the time constant fitted back from the ring's edges in both directions, the tuning table's weights and supply slope, a swapped pair of fine bits, the `step` command on the committed table, and garbled or missing input, which must fail.
+`make -C model test` runs the measurement tests and the model tests (`tests/model/test_model.cpp`) and ends with one line that sums them. The model tests cover the settling time on an exponential with a known answer from both sides and at two tolerances, a late excursion above and below, a last cycle outside, the worst of a set in every order, f(k) of a steady ring, the phase and frequency two time constants after a step, the time constant fitted back from the ring's edges in both directions, the tuning table's weights and supply slope, the bow of a bowed span (every code returned, no step at the carry from 15 to 16) and the bow of one bit read apart, a swapped pair of fine bits, the `step` command on the committed table, and garbled or missing input, which must fail.
 
 ## Results
 
