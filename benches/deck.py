@@ -129,18 +129,26 @@ def ngspice(run, deck, log_name):
 
 # Tuning points in one transient
 
-# Low estimate of the ring's frequency at band 0 fine 0 for each process, MHz.
+# Low estimate of the ring's frequency at band 0 fine 0 for each process, MHz,
+# and the power of the band and fine current that it rises with. 0.62 put
+# band 15 fine 63 at ss_hot above the 875 MHz that the ring runs there.
 # Segment lengths come from it, and a segment that turns out too short fails
 # the bench (Segments.check_lengths) rather than measuring into the next point.
 LOW_MHZ = {"tt": 280.0, "ss": 228.0, "ff": 300.0}
-LOW_EXPONENT = 0.62
+LOW_EXPONENT = 0.58
 
 
 def low_mhz(process, band, fine):
-    """A frequency that the ring at (band, fine) exceeds at the process's corner, either mode."""
+    """A frequency that the ring at (band, fine) exceeds at the process's corner, either mode.
+
+    A fine code other than 63 counts as 0: its frequency depends on the fine
+    DAC's bit weights, which a bench may be there to measure, and a DAC with
+    two bits swapped runs such a code far below its place on the line.
+    """
     if process not in LOW_MHZ:
         raise DeckError(f"no frequency estimate for process '{process}'")
-    return LOW_MHZ[process] * ((2.8 + band) / 2.8 * (1 + 0.47 * fine / 63)) ** LOW_EXPONENT
+    share = 1.0 if fine == 63 else 0.0
+    return LOW_MHZ[process] * ((2.8 + band) / 2.8 * (1 + 0.47 * share)) ** LOW_EXPONENT
 
 
 def signoff_process():

@@ -10,7 +10,10 @@ import deck
 
 MODES = {1: "adaptive", 0: "fallback"}
 TARGET_MHZ = 400.0
-PERIODS = 2
+# The divider's load makes the ring's period repeat over eight cycles, so
+# eight periods are timed: two moved the least overlap by 1.7 points between
+# runs whose segments differed.
+PERIODS = 8
 MID_FINE = 32
 MID_BANDS = range(4)
 BIAS_NODES = ("vad", "vcg")
@@ -24,7 +27,9 @@ GRAY_BANDS = [0, 1, 3, 2, 6, 7, 5, 4, 12, 13, 15, 14, 10, 11, 9, 8]
 # capacitance. The constant-gm bias recovers from the kick of a wide source
 # far more slowly than the adaptive one, so its waits after the upper band bits
 # are long. The first point waits for the ring to start from its kick.
-FINE_WAIT = 1.0
+# The fine current still moves a few ns after a code step: 1 ns after the
+# step from fine 0 to 63 the ring ran 0.15% slow at tt.
+FINE_WAIT = 3.0
 BAND_WAIT = {1: [2.5, 4.0, 6.0, 6.0], 0: [3.5, 4.5, 12.0, 12.0]}
 INITIAL_WAIT = 5.0
 # The deck starts from the node voltages of tt, so the constant-gm bias needs

@@ -312,3 +312,29 @@ The segment lengths of the ``lock``, ``model`` and ``tuning`` benches now come
 from one low estimate of the ring's frequency for each process, with one check
 that fails a bench whose segment was too short; the ``model`` transient at tt
 went from 971 to 922 ns with its eight-period bit points.
+
+Circuit fault stopped by a segment length
+-----------------------------------------
+
+In ``.ci/run`` at d32a04a the fault ``ringcore_fine_swap`` (fine bits 4 and 5
+swapped in the ring core) was not caught: its ``model`` run at ss_hot stopped
+because adaptive band 4 fine 47 ran at about 465 MHz and needed 18.29 ns where
+its segment left 18.27, so ``cold_start`` had no value there (at tt and
+ff_cold the faulty core failed it, 12.0 and 12.2 us). The frequency estimate
+that sizes the segments put each fine code on a straight line, which a swapped
+DAC leaves. It now counts every code other than 63 as fine 0, so no fine code
+of a faulty DAC runs below it; the ``model`` transient at tt grew from 922 to
+951 ns and the ``tuning`` one from 589 to 597 ns.
+
+Tuning figures that moved with the segments
+-------------------------------------------
+
+The ``tuning`` bench at ss_hot gave a least adaptive overlap of 24.6% in
+``.ci/run`` at d32a04a and 22.9% in the next tree, whose only change there
+was longer segments for the fine 32 points. Two periods a point, taken 1 ns
+after a fine step, read a point up to about 0.15% apart, which is a point of
+overlap. The bench now times eight periods after 3 ns. With eight periods the
+band 15 fine 63 point at ss_hot needed 9.66 ns where its segment left 9.55,
+because the low estimate rose with the 0.62 power of the current and put that
+point at 912 MHz against the ring's 875; the estimate now rises with the 0.58
+power.

@@ -2,7 +2,8 @@
 # Datasheet plots
 #
 # Usage: make_plots.py [tuning] [lock]
-# Writes doc/plots/tuning_tt.png from a fresh tuning sweep at tt (schematic),
+# Writes doc/plots/tuning_tt.png from a fresh tuning sweep of every band in
+# both modes at tt (schematic),
 # and doc/plots/lock_tt.png from the transistor and model f(k) tables of the
 # last lock bench run at tt (build/signoff/valtic*/spec/lock/tt/).
 
@@ -21,28 +22,40 @@ import deck  # noqa: E402
 
 OUT = ROOT / "doc" / "plots"
 BUILD = ROOT / "build" / "plots"
-FINE_CODES = list(range(0, 64, 9)) + [63]
-VDD = 1.8
+FINE_CODES = [0, 16, 32, 48, 63]
+PERIODS = 4
+CORNER = "tt"
+MODES = {1: "adaptive", 0: "fallback"}
 
 
-def tuning_sweep(bands):
-    """Run the tuning deck over a few bands in both modes, one process a mode."""
+def wait_ns(previous, point):
+    """Longer after a band change, whose kick the constant-gm bias is slow to take."""
+    return 12.0 if previous is None or previous[1] != point[1] else 5.0
+
+
+def tuning_sweep():
+    """Run every band at a few fine codes in both modes at tt, one ngspice process a mode."""
+    vdd = deck.corners()[CORNER]["vdd"]
+    process = deck.corners()[CORNER]["process"]
     jobs = {}
-    for mode in (1, 0):
+    for mode in MODES:
         run = BUILD / f"tuning_{mode}"
-        points = [(mode, band, fine, VDD) for band in bands for fine in FINE_CODES]
-        segments = deck.Segments(points, lambda point: 20.0, VDD, settle_ns=110.0, point_settle_ns=6.0)
+        # Each band from fine 0 up, so a band change comes after fine 63
+        points = [(mode, band, fine, vdd) for band in range(16) for fine in FINE_CODES]
+        segments = deck.Segments(points, lambda point: (PERIODS + 1.2) * 1e3 / deck.low_mhz(process, point[1], point[2]),
+                                 vdd, settle_ns=60.0, periods=PERIODS, edges="cross", wait_ns=wait_ns)
         path = deck.write_deck(run, "tuning", segments.fill(deck.tuning_body()),
-                               header=deck.corner_header("tt"), netlist="ip")
-        print(f"running {len(points)} tuning points in mode {mode} ({segments.stop_ns:.0f} ns)")
+                               header=deck.corner_header(CORNER), netlist="ip")
+        print(f"running {len(points)} tuning points in {MODES[mode]} mode ({segments.stop_ns:.0f} ns)")
         jobs[mode] = (run, segments, subprocess.Popen(["ngspice", "-b", path.name], cwd=run,
                                                       stdout=open(run / "tuning.log", "w"),
                                                       stderr=subprocess.STDOUT))
     curves = {}
     for mode, (run, segments, job) in jobs.items():
         if job.wait() != 0:
-            sys.exit(f"tuning sweep in mode {mode} failed, see {run / 'tuning.log'}")
+            sys.exit(f"tuning sweep in {MODES[mode]} mode failed, see {run / 'tuning.log'}")
         table = deck.read_points(run, "tuning.log", segments)
+        segments.check_lengths(table)
         curves.update({(mode, band, fine): freq for (_, band, fine, _), freq in table.items()})
     return curves
 
@@ -58,18 +71,25 @@ def save(figure, axis, xlabel, ylabel, title, name):
     print(f"wrote doc/plots/{name}")
 
 
-def plot_tuning(bands):
-    points = tuning_sweep(bands)
-    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
-    for mode, style in ((1, "-"), (0, "--")):
-        for index, band in enumerate(bands):
+def plot_tuning():
+    points = tuning_sweep()
+    figure, axes = plt.subplots(1, 2, figsize=(8, 4), dpi=100, sharey=True)
+    for axis, (mode, name) in zip(axes, MODES.items()):
+        for band in range(16):
             freqs = [points[(mode, band, fine)] for fine in FINE_CODES]
-            label = f"band {band}, {'adaptive' if mode else 'fallback'}"
-            axis.plot(FINE_CODES, freqs, style, color=f"C{index}", marker="o", markersize=3,
-                      label=label)
-    axis.axhline(800, color="grey", linewidth=0.8)
-    save(figure, axis, "fine code", "frequency (MHz)",
-         "Tuning curves near 800 MHz, tt, 1.8 V, 27 C (schematic)", "tuning_tt.png")
+            axis.plot(FINE_CODES, freqs, color=plt.cm.viridis(band / 15), marker="o", markersize=2,
+                      linewidth=1, label=f"band {band}" if band % 5 == 0 or band == 15 else None)
+        axis.axhspan(400, 800, color="grey", alpha=0.12, label="400 to 800 MHz")
+        axis.set_xticks(FINE_CODES)
+        axis.set_title(f"{name} mode")
+        axis.set_xlabel("fine code")
+        axis.grid(True, linewidth=0.3)
+        axis.legend(fontsize=7, loc="upper left")
+    axes[0].set_ylabel("frequency (MHz)")
+    figure.suptitle("Tuning curves of every band, tt, 1.8 V, 27 C (schematic)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(OUT / "tuning_tt.png")
+    print("wrote doc/plots/tuning_tt.png")
 
 
 def read_cycles(path):
@@ -112,7 +132,7 @@ def plot_lock():
 def main():
     plots = sys.argv[1:] or ["tuning", "lock"]
     if "tuning" in plots:
-        plot_tuning([4, 5, 6])
+        plot_tuning()
     if "lock" in plots:
         plot_lock()
 

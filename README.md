@@ -22,30 +22,28 @@ VALTIC is the adaptive clock of one tile of a many-tile SKY130 processor. It run
 
 ## Results
 
-The lock, model and logic figures below are from the ring core before its mismatch repair (failure notes, Band overlap under mismatch); the tuning figures are from the repaired core. Every figure below is from the schematic (no block is drawn yet) with junction areas and estimated wire loads, or from the event-driven model, as the last column says. Each names its run: `signoff sim signoff/valtic.toml BENCH --corner CORNER` on the commit given, or a block bench `bash benches/run_deck.sh benches/NAME.sp CORNER`. The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which `.ci/run` prints with the CPU minutes of every bench run.
+Every figure below is from the schematic (no block is drawn yet) with junction areas and estimated wire loads, or from the event-driven model, as the last column says. Each names its run: `.ci/run` at d32a04a is the whole CI run in a fresh clone of that commit, whose `signoff run` ran each bench at each corner; a block bench is `bash benches/run_deck.sh benches/NAME.sp CORNER`. The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which `.ci/run` prints with the CPU minutes of every bench run.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source and run |
 |---|---|---|---|---|---|
-| Locked mean frequency error at 800 MHz, last 32 reference cycles (%) | 0.21 | 0.14 | | at most 1 | schematic, `lock` at d92aebc |
-| Model against transistors on the frequency step, first 32 cycles (%) | 15.9 | 10.5 | | at most 20 | model and schematic, `lock` at d92aebc |
-| Supply power of the analog blocks, locked at 800 MHz (mW) | 1.57 | | | at most 7.5 | schematic, `lock` at d92aebc |
-| CPU time of the lock bench, whole (loop) (minutes) | 21.0 (16.4) | 19.9 (15.8) | | | `lock` at d92aebc |
-| Lowest frequency, adaptive and fallback (MHz) | 299.2, 296.4 | 235.9, 295.1 | 372.5, 302.8 | at most 400 | schematic, `tuning` on the repaired core (ring notes, Tuning) |
-| Highest frequency, adaptive and fallback (MHz) | 1120.1, 1123.8 | 875.3, 1007.8 | 1406.5, 1238.8 | at least 800 | schematic, `tuning` on the repaired core (ring notes, Tuning) |
-| Least band overlap, adaptive and fallback (%) | 27.1, 29.8 | 24.6, 30.8 | 27.0, 29.0 | at least 20 | schematic, `tuning` on the repaired core (ring notes, Tuning) |
-| Least band overlap over 5 mismatch samples, adaptive and fallback (%) | 24.2, 25.8 | | | at least 20 | schematic, `tuning` on the repaired core (ring notes, Tuning) |
-| Fine LSB at 400 MHz, adaptive and fallback (%) | 0.377, 0.389 | 0.359, 0.351 | 0.447, 0.419 | (design target 0.45) | schematic, `tuning` on the repaired core (ring notes, Tuning) |
-| Long-term frequency error over 1,000 reference cycles, every N, both modes (%) | 0.024 | 0.024 | | at most 0.1 | model, `model` at 8bc6e02 |
-| Relock from stored codes, adaptive and fallback (us) | 0.08, 0.08 | 0.08, 0.08 | | at most 1.5 | model, `model` at 8bc6e02 |
-| Relock from codes stored 90 mV low, adaptive (us) | 3.24 | 3.96 | | (no row) | model, `model` at 8bc6e02 |
-| Cold start with band search, every N, both modes (us) | 3.20 | 3.24 | | at most 5 | model, `model` at 8bc6e02 |
-| Logic bench failures around the model, reset unknowns in Icarus | 0, 0 | | | 0, 0 | `bash benches/logic_bench.sh` at 8bc6e02 |
+| Locked mean frequency error at 800 MHz, last 32 reference cycles (%) | 0.007 | 0.45 | 0.28 | at most 1 | schematic, `lock`, `.ci/run` at d32a04a |
+| Model against transistors on the frequency step, first 32 cycles (%) | 8.4 | 5.5 | 9.5 | at most 20 | model and schematic, `lock`, `.ci/run` at d32a04a |
+| Supply power of the analog blocks, locked at 800 MHz (mW) | 1.62 | 1.63 | 1.60 | at most 7.5 (tt) | schematic, `lock`, `.ci/run` at d32a04a |
+| Lowest frequency, adaptive and fallback (MHz) | 299.1, 296.4 | 235.9, 295.1 | 372.5, 302.9 | at most 400 | schematic, `tuning`, `.ci/run` at d32a04a |
+| Highest frequency, adaptive and fallback (MHz) | 1120.1, 1123.7 | 875.3, 1007.8 | 1406.5, 1238.1 | at least 800 | schematic, `tuning`, `.ci/run` at d32a04a |
+| Least band overlap, adaptive and fallback (%) | 27.0, 29.8 | 24.6, 30.7 | 27.0, 29.0 | at least 20 | schematic, `tuning`, `.ci/run` at d32a04a |
+| Least band overlap over 5 mismatch samples, adaptive and fallback (%) | 24.2, 25.8 | | | at least 20 | schematic, `tuning`, `.ci/run` at d32a04a |
+| Fine LSB at 400 MHz, adaptive and fallback (%) | 0.378, 0.389 | 0.359, 0.351 | 0.447, 0.419 | (design target 0.45) | schematic, `tuning`, `.ci/run` at d32a04a |
+| Long-term frequency error over 1,000 reference cycles, every N, both modes (%) | 0.022 | 0.017 | 0.016 | at most 0.1 | model, `model`, `.ci/run` at d32a04a |
+| Relock from stored codes, adaptive and fallback (us) | 0.08, 0.08 | 0.08, 0.08 | 0.08, 0.08 | at most 1.5 | model, `model`, `.ci/run` at d32a04a |
+| Relock from codes stored 90 mV low, adaptive (us) | 3.68 | 4.80 | 3.56 | (no row) | model, `model`, `.ci/run` at d32a04a |
+| Cold start with band search, every N, both modes (us) | 3.00 | 3.28 | 3.84 | at most 5 | model, `model`, `.ci/run` at d32a04a |
+| Logic bench failures around the model, reset unknowns in Icarus | 0, 0 | | | 0, 0 | `logic`, `.ci/run` at d32a04a |
 | Fourth-cycle frequency change for a 90 mV supply step, adaptive and fallback (%) | -4.58, -0.77 | -4.60, -0.92 | -4.72, -1.01 | (droop rows pending) | schematic, `bias_tb` |
-| Logic testbench checks passed, failed | 16481, 0 | | | | `make -C tests/rtl test` |
+| Logic testbench checks passed, failed | 16481, 0 | | | | `make -C tests/rtl test`, `.ci/run` at d32a04a |
+| CPU minutes of the bench run (lock, model, tuning) | 9.7, 3.7, 2.4 | 8.5, 3.7, 2.8 | 10.7, 3.5, 2.6 | | `.ci/run` at d32a04a, four runs at once on eight cores |
 
-The lock and model figures of ff_cold are in the `.ci/run` log of every landing.
-
-The lock transient at tt with the model beside it is in `doc/plots/` (made by `make plots` from a lock bench run of this session's lock branch). The tuning curves there still show the first loop's ring core and are not redrawn yet.
+The plots in `doc/plots/` are made by `make plots` (schematic): the tuning curves of every band in both modes at tt from the sweep that the script runs, and the lock transient at tt with the model beside it, from the `lock` bench run at tt of d32a04a.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
@@ -67,7 +65,7 @@ Run the tests (measurement code, model and logic testbenches):
 make test
 ```
 
-`bash .ci/run` does both from a clean build, then prints each bench run's CPU minutes and the pending list. It lets `signoff` run at most four benches at once, because on a shared machine eight at once spent up to three times the CPU time (failure notes, Bench CPU time on a busy machine). While you design, run one bench at one corner with `signoff sim signoff/valtic.toml lock --corner tt`, and a block's own bench with `bash benches/run_deck.sh benches/bias_tb.sp tt`. `make crossings` runs the block benches once at the crossings of the supply, temperature and process ranges (outside CI). `make plots` redraws the plots in `doc/plots/` (it needs `matplotlib`, for example from `pip install matplotlib`). It reruns a short tuning sweep at tt and takes the lock transient from the last lock bench run.
+`bash .ci/run` does both from a clean build, then prints each bench run's CPU minutes and the pending list. It lets `signoff` run at most four benches at once, because on a shared machine eight at once spent up to three times the CPU time (failure notes, Bench CPU time on a busy machine). While you design, run one bench at one corner with `signoff sim signoff/valtic.toml lock --corner tt`, and a block's own bench with `bash benches/run_deck.sh benches/bias_tb.sp tt`. `make crossings` runs the block benches once at the crossings of the supply, temperature and process ranges (outside CI). `make plots` redraws the plots in `doc/plots/` (it needs `matplotlib`, for example from `pip install matplotlib`). It runs a tuning sweep of every band at five fine codes in both modes at tt (two ngspice processes of about 1.2 us of transient each) and takes the lock transient from the last lock bench run at tt.
 
 ## Layout of the repository
 

@@ -51,7 +51,7 @@ The `model` bench measures these at the corner, through `benches/deck.py` and `b
 | Bias time constant τb | fit to the first 6 ring cycles after the start, and to the cycles after the change from fallback band 15 to adaptive band 0, the larger of the two |
 | Code time constant τc | fit to the cycles after the step from fine 31 to 63 in adaptive band 4 |
 
-Each point is measured over 2 ring periods after 3 ns of settling (6 ns after a change of mode or supply, 40 ns on entering fallback mode), after 30 ns from the start. The band 4 points of the fine bit weights, its ends included, are measured over 8 periods after 8 ns, because the divider's load makes the ring's period repeat over eight cycles and the fine current still moves a few ns after a code step: two periods after 3 ns read the same point up to 0.7 MHz apart at tt, a third of a fine step, and eight periods after 8 ns agreed to 0.05 MHz. Segment lengths come from one low estimate of the frequency for each process (`low_mhz` in `benches/deck.py`, 0.85 of it below the corner supply), and the bench fails where a point's segment leaves too little room for its periods. `en` is high from the operating point, so both biases start settled, and the bench fails if the ring has not given 6 edges by the end of the 30 ns. One adaptive point (band 0, fine 0) leads in, because at ff_cold the operating point does not converge with the fallback band 0 code. Fallback points follow, then the rest of adaptive mode. In a run at ff_cold the ring stalled for about 20 ns after the change from adaptive to fallback mode, which the 40 ns wait covers. A time constant is the slope of log |f_final - f(cycle)| against time, anchored at the whole step at the change and fitted over the cycles whose error is at least 5% of the step. Leading cycles still within 10% of the old frequency count as a dead time. Errors are floored at 1% of the step, so a step that settles within a cycle gives an upper bound, and period noise of the 20 ps steps (about 0.2% at 1.1 GHz) limits what can be resolved. Every constant measured so far is under 2 ns, far shorter than a reference cycle.
+Each point is measured over 2 ring periods after 3 ns of settling (6 ns after a change of mode or supply, 40 ns on entering fallback mode), after 30 ns from the start. The band 4 points of the fine bit weights, its ends included, are measured over 8 periods after 8 ns, because the divider's load makes the ring's period repeat over eight cycles and the fine current still moves a few ns after a code step: two periods after 3 ns read the same point up to 0.7 MHz apart at tt, a third of a fine step, and eight periods after 8 ns agreed to 0.05 MHz. Segment lengths come from one low estimate of the frequency for each process (`low_mhz` in `benches/deck.py`, 0.85 of it below the corner supply), which counts every fine code other than 63 as fine 0, so that a DAC with swapped bits still fits, and the bench fails where a point's segment leaves too little room for its periods. `en` is high from the operating point, so both biases start settled, and the bench fails if the ring has not given 6 edges by the end of the 30 ns. One adaptive point (band 0, fine 0) leads in, because at ff_cold the operating point does not converge with the fallback band 0 code. Fallback points follow, then the rest of adaptive mode. In a run at ff_cold the ring stalled for about 20 ns after the change from adaptive to fallback mode, which the 40 ns wait covers. A time constant is the slope of log |f_final - f(cycle)| against time, anchored at the whole step at the change and fitted over the cycles whose error is at least 5% of the step. Leading cycles still within 10% of the old frequency count as a dead time. Errors are floored at 1% of the step, so a step that settles within a cycle gives an upper bound, and period noise of the 20 ps steps (about 0.2% at 1.1 GHz) limits what can be resolved. Every constant measured so far is under 2 ns, far shorter than a reference cycle.
 
 These are assumed and not measured:
 
@@ -108,39 +108,26 @@ Every case also checks that `clk_out` is never more than 1% above target while `
 
 ## Results
 
-Figures of the `model` bench, `signoff sim signoff/valtic.toml model --corner CORNER`, on the schematic of every block, each with the constants that the same run fitted. The first column is the current ring core (band fingers of 0.65 um, base of 3.2 band units). The other two are the ring core before that change, with the fine reference already derived from a band replica.
+Figures of the `model` bench from `.ci/run` in a fresh clone of d32a04a (the repaired ring core, fine bit points over eight periods, the bowed fine span), on the schematic of every block, each with the constants that the same run fitted.
 
-| Figure | tt | tt, previous core | ss_hot, previous core | Limit |
+| Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| `longterm_err_pct` | 0.016 | 0.0228 | 0.0172 | at most 0.1 |
-| `coldstart_us` | 2.96 | 3.88 | 3.56 | at most 5 |
+| `longterm_err_pct` | 0.0217 | 0.0172 | 0.0158 | at most 0.1 |
+| `coldstart_us` | 3.00 | 3.28 | 3.84 | at most 5 |
 | `relock_adaptive_us` | 0.08 | 0.08 | 0.08 | at most 1.5 (0.8 stretch) |
 | `relock_fallback_us` | 0.08 | 0.08 | 0.08 | at most 1.5 (0.8 stretch) |
-| `relock_supply_away_us` | 1.44 | 1.76 | 2.44 | no row |
-| `clk_en_excess_pct` | 8.44 | 7.54 | 5.71 | no row |
+| `relock_supply_away_us` | 3.68 | 4.80 | 3.56 | no row |
+| `clk_en_excess_pct` | 7.13 | 8.53 | 6.76 | no row |
 | `clk_out_gated_edges` | 0 | 0 | 0 | no row |
 | `longterm_unlocked_runs` | 0 | 0 | 0 | no row |
-| `start_delay_ns` | 0.646 | 0.366 | 0.483 | |
-| `bias_tau_ns` | 0.400 | 0.318 | 0.327 | |
-| `code_tau_ns` | 1.520 | 0.912 | 0.496 | |
-| `mode_tau_ns` | 0.732 | 0.508 | 0.401 | |
-| `cpu_minutes` | 6.48 | 9.17 | 6.94 | |
+| `start_delay_ns` | 2.649 | 2.347 | 2.602 | |
+| `bias_tau_ns` | 0.363 | 1.005 | 0.420 | |
+| `code_tau_ns` | 0.483 | 0.656 | 0.339 | |
+| `mode_tau_ns` | 2.075 | 2.371 | 1.941 | |
+| `cpu_minutes` | 3.71 | 3.71 | 3.54 | |
 
-The ff_cold run did not finish. Its operating point found no solution even with the deck's `.option rshunt=1e12`, and ngspice then stayed in its transient operating point for more than 9 CPU-minutes, so the run was stopped. The same happened on the previous core without the shunt option. ff_cold has no model figures yet.
+The model itself takes 0.02 CPU-minutes; the rest is the ngspice transient of 922 ns (tt) to 1043 ns (ss_hot), with four bench runs at once on an eight-core machine. The segment estimate changed after this run (failure notes, Circuit fault stopped by a segment length), which lengthens the transient by about 3%.
 
-The model itself takes 0.03 to 0.04 CPU-minutes. The ngspice part took 387 CPU seconds at tt for 851 ns of transient on a shared machine (292 seconds for the same deck in the table run), against about 4 CPU-minutes planned, so the bench is over its share of the sign-off run's CPU time.
+Two results are findings on the design rather than on the model. The tile clock runs up to 8.5% above target (ss_hot in the run above) with `clk_en` high while the adaptive loop relocks onto a code stored 90 mV low, because `clk_en` stays high during a relock from valid codes; the supply is then 90 mV above the one the code was stored at, and in adaptive mode the frequency follows the supply by design. In relocks from codes stored at the corner supply it runs up to 4.1% above target, and in cold starts 1.1 to 2.0% above target for a few cycles after lock is flagged, because lock allows an error of one cycle in N (up to 6% at N = 16) and can come at the tail of the acquisition overshoot. The relock from codes stored 90 mV low (3.56 to 4.80 us in the run above) is above the 1.5 us that the relock rows ask of codes stored at the corner supply; it has no row. It is also fragile, because a single late cycle outside 0.5% sets the figure: on an earlier core, two tt tables whose points differed in the fifth digit gave 1.44 and 3.96 us. The 4.1% excess in relocks at the corner supply and the cold-start figures in this paragraph come from runs of an earlier core and were not measured again.
 
-Two results are findings on the design rather than on the model. The tile clock runs up to 8.4% above target with `clk_en` high while the adaptive loop relocks onto a code stored 90 mV low, because `clk_en` stays high during a relock from valid codes. In relocks from codes stored at the corner supply it runs up to 4.1% above target, and in cold starts 1.1 to 2.0% above target for a few cycles after lock is flagged, because lock allows an error of one cycle in N (up to 6% at N = 16) and can come at the tail of the acquisition overshoot. The relock from codes stored 90 mV low (1.44 us at tt on the current core, 2.44 us at ss_hot on the previous one) is near or above the 1.5 us that the relock rows ask of codes stored at the corner supply, and it is fragile: the committed tt table, whose points differ from this run's in the fifth digit and whose constants are the same, gave 3.96 us, because a single late cycle outside 0.5% sets the figure.
-
-The `logic` bench (`bash benches/logic_bench.sh`, committed tt table of the current ring core) ran 307 checks with 19 failures, and the reset test gave `reset_unknowns = 0`. The failed checks stay in the bench as listed misses:
-
-| Check | Result |
-|---|---|
-| `clk_out` at most 1% above target in cold starts (mode 0 at N = 19, 20, 24, 25, 27, mode 1 at N = 23, 25, 29) | 1.06 to 1.59% above, in the cycles after lock is flagged |
-| `clk_out` at most 1% above target at band edges (band 2 bottom and top, band 3 bottom, band 4 bottom, band 5 top) | 1.25 to 2.41% above |
-| `clk_out` at most 1% above target in relock at odd N, both modes | 3.05 and 3.12% above |
-| `clk_out` at most 1% above target in the lasting drop at N = 16 | 1.63% above |
-| `clk_out` at most 1% above target before the stopped ring | 1.38% above |
-| band 0 bottom edge locks and holds within 0.1% | the loop sits at fine 0 for 64 cycles, takes it as the bottom rail at band 0, raises `lol` and searches again, over and over |
-
-Every other check passed: refused writes, cold start within 5 us and long-term mean within 0.1% at every N in both modes, relock at odd N within 1.5 us, no `lol` and lock kept through the lasting drops and the mean back within 1% of target, `clk_out` within 1% through the drop at N = 32, lock falling and `lol` rising within 5 edges of a stopped ring, `cal_fail` for a dead ring and for N out of reach at both ends, and no `clk_out` edge while `clk_en` was low.
+The `logic` bench in `.ci/run` at d32a04a, on the committed tt table that `python3 benches/model.py --write-table` wrote at that commit, ran 307 checks with 0 failures, and the reset test gave `reset_unknowns = 0`. On the table of an earlier ring core (band fingers of 0.65 um) the same bench failed 19 checks, which stay in the bench: `clk_out` more than 1% above target after lock in cold starts at eight N (1.06 to 1.59%), at five band edges (1.25 to 2.41%), in relock at odd N (3.05 and 3.12%), in the lasting drop at N = 16 (1.63%) and before the stopped ring (1.38%), and the band 0 bottom edge, where the loop took fine 0 as the bottom rail and searched again over and over.

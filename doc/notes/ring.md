@@ -88,11 +88,11 @@ The core was repaired for mismatch after the runs in the tables of this section 
 
 Its five mismatch samples at tt gave a least overlap of 24.2 to 29.4% in adaptive mode and 25.8 to 30.6% in fallback mode, a fine LSB at 400 MHz of 0.343 to 0.434%, and 7.0 to 7.2 CPU-minutes a run. The runs went eight at a time on this machine, which raises each one's CPU time.
 
-Each point waits for the ring and bias to follow the new code and then times two periods of `clk_div` from any crossing, with trap and a 20 ps step. Bands are taken in Gray order, so one band bit changes at a time. A band source that switches kicks `vband` through its gate capacitance, and the constant-gm bias recovers from the kick of the two upper bits slowly, so the waits depend on the bit and the mode.
+Each point waits for the ring and bias to follow the new code and then times eight periods of `clk_div` from any crossing, with trap and a 20 ps step. Eight, because the divider's load makes the ring's period repeat over eight cycles: with two periods the least overlap at ss_hot moved from 24.6 to 22.9% between two runs whose segment lengths differed (`tuning` at ss_hot in `.ci/run` at d32a04a, and a run of the next tree). Segment lengths come from the low frequency estimate in `benches/deck.py`. Bands are taken in Gray order, so one band bit changes at a time. A band source that switches kicks `vband` through its gate capacitance, and the constant-gm bias recovers from the kick of the two upper bits slowly, so the waits depend on the bit and the mode.
 
 | Change before the point | Adaptive (ns) | Fallback (ns) |
 |---|---|---|
-| fine code only | 1.0 | 1.0 |
+| fine code only | 3.0 | 3.0 |
 | band bit 0 or 1 | 2.5, 4.0 | 3.5, 4.5 |
 | band bit 2 or 3 | 6.0 | 12.0 |
 | first point, change of mode | 5.0 | 12.0 |
@@ -185,7 +185,7 @@ Two runs did not complete, and both are open. At ff_cold the operating point of 
 The frequency rises as about the 0.67 power of the injected current in the low bands (the architecture, section Fine resolution and band overlap, takes 0.6), so the fine LSB at fine 0 is about 0.67 s/63 of f. The core uses a base of 3.2 band units, which lowers the band 0 step to 0.31 of the band 0 current, and a fine span of 0.35 (4 + b) band units, whose share of the band current falls from 0.44 in band 0 to 0.37 in band 15. The runs of the repaired core (section Tuning) give two shortfalls against the design targets, none against a limit.
 
 - Band 15 fine 63 at ss_hot in adaptive mode is 875.3 MHz, under the 920 MHz target (the limit is 800). The falling fine share of the repaired core cost about 3% of it (907.6 MHz before). The adaptive band current is about 16% below its tt value at ss_hot and about 21% above it at ff_cold, so the adaptive range across corners (ss_hot top over ff_cold bottom, 372.5 MHz) is about 2.35.
-- The bench takes 6.0 to 7.5 CPU-minutes a run on this machine, against the 4 budgeted.
+- The bench took 6.0 to 7.5 CPU-minutes a run with eight runs at once on this machine, against the 4 budgeted, and 2.1 to 2.9 with four at once and two periods a point (`.ci/run` at d32a04a); eight periods a point cost more (see the table above).
 
 The fine LSB at 400 MHz is at most 0.447% (ff_cold, adaptive mode, band 0), within the 0.45% target; before the repair it was 0.460% at ff_cold in fallback mode.
 
