@@ -233,7 +233,9 @@ transistors.
      - high
      - The gain is chosen from the sum of the last 8 errors.
      - ``tests/rtl`` (sequencer testbench, relock from a code 5% slow) and the
-       model bench's ``relock_supply_away_us``.
+       model bench's ``relock_supply_away_us``. Relock from codes stored at
+       the other temperature extreme is not built yet (``relock_temperature``
+       in ``signoff/pending``).
    * - L8
      - From a 3% start one count slips the model out of the 20% agreement.
      - high

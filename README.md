@@ -22,26 +22,26 @@ VALTIC is the adaptive clock of one tile of a many-tile SKY130 processor. It run
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) with junction areas and estimated wire loads, or from the event-driven model, as the last column says. Each names its run: `.ci/run` at d32a04a is the whole CI run in a fresh clone of that commit, whose `signoff run` ran each bench at each corner; a block bench is `bash benches/run_deck.sh benches/NAME.sp CORNER`. The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which `.ci/run` prints with the CPU minutes of every bench run.
+Every figure below is from the schematic (no block is drawn yet) with junction areas and estimated wire loads, or from the event-driven model, as the last column says. Each names its run: `.ci/run` at 0e94ce2 is the whole CI run in a fresh clone of that commit, whose `signoff run` ran each bench at each corner; a block bench is `bash benches/run_deck.sh benches/NAME.sp CORNER`. The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which `.ci/run` prints with the CPU minutes of every bench run.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source and run |
 |---|---|---|---|---|---|
-| Locked mean frequency error at 800 MHz, last 32 reference cycles (%) | 0.007 | 0.45 | 0.28 | at most 1 | schematic, `lock`, `.ci/run` at d32a04a |
-| Model against transistors on the frequency step, first 32 cycles (%) | 8.4 | 5.5 | 9.5 | at most 20 | model and schematic, `lock`, `.ci/run` at d32a04a |
-| Supply power of the analog blocks, locked at 800 MHz (mW) | 1.62 | 1.63 | 1.60 | at most 7.5 (tt) | schematic, `lock`, `.ci/run` at d32a04a |
-| Lowest frequency, adaptive and fallback (MHz) | 299.1, 296.4 | 235.9, 295.1 | 372.5, 302.9 | at most 400 | schematic, `tuning`, `.ci/run` at d32a04a |
-| Highest frequency, adaptive and fallback (MHz) | 1120.1, 1123.7 | 875.3, 1007.8 | 1406.5, 1238.1 | at least 800 | schematic, `tuning`, `.ci/run` at d32a04a |
-| Least band overlap, adaptive and fallback (%) | 27.0, 29.8 | 24.6, 30.7 | 27.0, 29.0 | at least 20 | schematic, `tuning`, `.ci/run` at d32a04a |
-| Least band overlap over 5 mismatch samples, adaptive and fallback (%) | 24.2, 25.8 | | | at least 20 | schematic, `tuning`, `.ci/run` at d32a04a |
-| Fine LSB at 400 MHz, adaptive and fallback (%) | 0.378, 0.389 | 0.359, 0.351 | 0.447, 0.419 | (design target 0.45) | schematic, `tuning`, `.ci/run` at d32a04a |
-| Long-term frequency error over 1,000 reference cycles, every N, both modes (%) | 0.022 | 0.017 | 0.016 | at most 0.1 | model, `model`, `.ci/run` at d32a04a |
-| Relock from stored codes, adaptive and fallback (us) | 0.08, 0.08 | 0.08, 0.08 | 0.08, 0.08 | at most 1.5 | model, `model`, `.ci/run` at d32a04a |
-| Relock from codes stored 90 mV low, adaptive (us) | 3.68 | 4.80 | 3.56 | (no row) | model, `model`, `.ci/run` at d32a04a |
-| Cold start with band search, every N, both modes (us) | 3.00 | 3.28 | 3.84 | at most 5 | model, `model`, `.ci/run` at d32a04a |
-| Logic bench failures around the model, reset unknowns in Icarus | 0, 0 | | | 0, 0 | `logic`, `.ci/run` at d32a04a |
+| Locked mean frequency error at 800 MHz, last 32 reference cycles (%) | 0.18 | 0.45 | 0.13 | at most 1 | schematic, `lock`, `.ci/run` at 0e94ce2 |
+| Model against transistors on the frequency step, first 32 cycles (%) | 14.9 | 6.6 | 5.1 | at most 20 | model and schematic, `lock`, `.ci/run` at 0e94ce2 |
+| Supply power of the analog blocks, locked at 800 MHz (mW) | 1.69 | 1.63 | 1.62 | at most 7.5 (tt) | schematic, `lock`, `.ci/run` at 0e94ce2 |
+| Lowest frequency, adaptive and fallback (MHz) | 299.3, 297.3 | 235.8, 294.3 | 372.5, 303.1 | at most 400 | schematic, `tuning`, `.ci/run` at 0e94ce2 |
+| Highest frequency, adaptive and fallback (MHz) | 1124.9, 1122.4 | 880.3, 1005.4 | 1411.9, 1235.1 | at least 800 | schematic, `tuning`, `.ci/run` at 0e94ce2 |
+| Least band overlap, adaptive and fallback (%) | 26.8, 27.7 | 27.0, 27.8 | 27.1, 27.8 | at least 20 | schematic, `tuning`, `.ci/run` at 0e94ce2 |
+| Least band overlap over 5 mismatch samples, adaptive and fallback (%) | 23.7, 24.6 | | | at least 20 | schematic, `tuning`, `.ci/run` at 0e94ce2 |
+| Fine LSB at 400 MHz, adaptive and fallback (%) | 0.383, 0.383 | 0.361, 0.347 | 0.436, 0.417 | (design target 0.45) | schematic, `tuning`, `.ci/run` at 0e94ce2 |
+| Long-term frequency error over 1,000 reference cycles, every N, both modes (%) | 0.012 | 0.019 | 0.018 | at most 0.1 | model, `model`, `.ci/run` at 0e94ce2 |
+| Relock from stored codes, adaptive and fallback (us) | 0.08, 0.08 | 0.08, 0.08 | 0.08, 0.08 | at most 1.5 | model, `model`, `.ci/run` at 0e94ce2 |
+| Relock from codes stored 90 mV low, adaptive (us) | 3.64 | 4.92 | 3.56 | (no row) | model, `model`, `.ci/run` at 0e94ce2 |
+| Cold start with band search, every N, both modes (us) | 3.16 | 3.28 | 3.88 | at most 5 | model, `model`, `.ci/run` at 0e94ce2 |
+| Logic bench failures around the model, reset unknowns in Icarus | 0, 0 | | | 0, 0 | `logic`, `.ci/run` at 0e94ce2 |
 | Fourth-cycle frequency change for a 90 mV supply step, adaptive and fallback (%) | -4.58, -0.77 | -4.60, -0.92 | -4.72, -1.01 | (droop rows pending) | schematic, `bias_tb` |
-| Logic testbench checks passed, failed | 16481, 0 | | | | `make -C tests/rtl test`, `.ci/run` at d32a04a |
-| CPU minutes of the bench run (lock, model, tuning) | 9.7, 3.7, 2.4 | 8.5, 3.7, 2.8 | 10.7, 3.5, 2.6 | | `.ci/run` at d32a04a, four runs at once on eight cores |
+| Logic testbench checks passed, failed | 16481, 0 | | | | `make -C tests/rtl test`, `.ci/run` at 0e94ce2 |
+| CPU minutes of the bench run (lock, model, tuning) | 9.3, 3.3, 4.9 | 7.8, 3.8, 5.4 | 10.3, 3.5, 5.1 | | `.ci/run` at 0e94ce2, four runs at once on eight cores |
 
 The plots in `doc/plots/` are made by `make plots` (schematic): the tuning curves of every band in both modes at tt from the sweep that the script runs, and the lock transient at tt with the model beside it, from the `lock` bench run at tt of d32a04a.
 

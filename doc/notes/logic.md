@@ -191,7 +191,7 @@ All 16481 checks passed in one run of `make -C tests/rtl test` after `make -C te
 
 The recovery from a short droop is not held to the 1% bound. In `sequencer_tb` an 8% drop for 100 cycles at N = 16 in adaptive mode runs fine to the top rail, and when the ring comes back the clock is 3.76% above target with `clk_en` high until the loop pulls it down (same run). That excess is the rail code itself, not an overshoot. This is the loop correcting the intended droop response and is printed, not checked.
 
-The logic bench (`make -C model all`, then `bash benches/logic_bench.sh` on the committed tt table) ran 307 checks with 0 failures in `.ci/run` at d32a04a. On the tt table before the fine bit points were timed over eight periods it failed 2, both in relock at odd N (3.05% above target in fallback mode, 3.12% in adaptive mode), which is the relock tail described in section Tile clock enable. Every cold start, band edge (band 0 bottom included), lasting drop and stopped-ring case kept `clk_out` within 1% of target while `clk_en` was high, and the reset test printed `reset_unknowns = 0`. With the earlier table, `valtic_model scenarios` gave `coldstart_us = 2.960` (lock) and `clk_en_excess_pct = 8.439` (relock onto codes stored 90 mV low).
+The logic bench (`make -C model all`, then `bash benches/logic_bench.sh` on the committed tt table) ran 307 checks with 0 failures in `.ci/run` at d32a04a and at 0e94ce2. On the tt table before the fine bit points were timed over eight periods it failed 2, both in relock at odd N (3.05% above target in fallback mode, 3.12% in adaptive mode), which is the relock tail described in section Tile clock enable. Every cold start, band edge (band 0 bottom included), lasting drop and stopped-ring case kept `clk_out` within 1% of target while `clk_en` was high, and the reset test printed `reset_unknowns = 0`. With the earlier table, `valtic_model scenarios` gave `coldstart_us = 2.960` (lock) and `clk_en_excess_pct = 8.439` (relock onto codes stored 90 mV low).
 
 Yosys maps the logic to 5160 generic cells, 558 of them flip-flops (`make -C tests/rtl synth`). Icarus compiles `rtl/` and notes only that some `always_comb` blocks are sensitive to whole vectors.
 

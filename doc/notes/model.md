@@ -108,26 +108,26 @@ Every case also checks that `clk_out` is never more than 1% above target while `
 
 ## Results
 
-Figures of the `model` bench from `.ci/run` in a fresh clone of d32a04a (the repaired ring core, fine bit points over eight periods, the bowed fine span), on the schematic of every block, each with the constants that the same run fitted.
+Figures of the `model` bench from `.ci/run` in a fresh clone of 0e94ce2 (the repaired ring core, fine bit points over eight periods, the bowed fine span), on the schematic of every block, each with the constants that the same run fitted.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| `longterm_err_pct` | 0.0217 | 0.0172 | 0.0158 | at most 0.1 |
-| `coldstart_us` | 3.00 | 3.28 | 3.84 | at most 5 |
+| `longterm_err_pct` | 0.0122 | 0.0194 | 0.0178 | at most 0.1 |
+| `coldstart_us` | 3.16 | 3.28 | 3.88 | at most 5 |
 | `relock_adaptive_us` | 0.08 | 0.08 | 0.08 | at most 1.5 (0.8 stretch) |
 | `relock_fallback_us` | 0.08 | 0.08 | 0.08 | at most 1.5 (0.8 stretch) |
-| `relock_supply_away_us` | 3.68 | 4.80 | 3.56 | no row |
-| `clk_en_excess_pct` | 7.13 | 8.53 | 6.76 | no row |
+| `relock_supply_away_us` | 3.64 | 4.92 | 3.56 | no row |
+| `clk_en_excess_pct` | 7.67 | 7.99 | 6.45 | no row |
 | `clk_out_gated_edges` | 0 | 0 | 0 | no row |
 | `longterm_unlocked_runs` | 0 | 0 | 0 | no row |
 | `start_delay_ns` | 2.649 | 2.347 | 2.602 | |
 | `bias_tau_ns` | 0.363 | 1.005 | 0.420 | |
-| `code_tau_ns` | 0.483 | 0.656 | 0.339 | |
-| `mode_tau_ns` | 2.075 | 2.371 | 1.941 | |
-| `cpu_minutes` | 3.71 | 3.71 | 3.54 | |
+| `code_tau_ns` | 0.802 | 0.629 | 0.375 | |
+| `mode_tau_ns` | 2.059 | 2.387 | 1.940 | |
+| `cpu_minutes` | 3.29 | 3.84 | 3.53 | |
 
-The model itself takes 0.02 CPU-minutes; the rest is the ngspice transient of 922 ns (tt) to 1043 ns (ss_hot), with four bench runs at once on an eight-core machine. The segment estimate changed after this run (failure notes, Circuit fault stopped by a segment length), which lengthens the transient by about 3%.
+The model itself takes 0.02 CPU-minutes; the rest is the ngspice transient of about 0.95 us (tt) to 1.08 us (ss_hot), with four bench runs at once on an eight-core machine. The code time constant comes from the edges after the step from fine 31 to 63 in band 4 and moved from 0.48 to 0.80 ns at tt between d32a04a and 0e94ce2, whose segments there differ in length, so the fit window sees more or less of the fine current's slow tail.
 
-Two results are findings on the design rather than on the model. The tile clock runs up to 8.5% above target (ss_hot in the run above) with `clk_en` high while the adaptive loop relocks onto a code stored 90 mV low, because `clk_en` stays high during a relock from valid codes; the supply is then 90 mV above the one the code was stored at, and in adaptive mode the frequency follows the supply by design. In relocks from codes stored at the corner supply it runs up to 4.1% above target, and in cold starts 1.1 to 2.0% above target for a few cycles after lock is flagged, because lock allows an error of one cycle in N (up to 6% at N = 16) and can come at the tail of the acquisition overshoot. The relock from codes stored 90 mV low (3.56 to 4.80 us in the run above) is above the 1.5 us that the relock rows ask of codes stored at the corner supply; it has no row. It is also fragile, because a single late cycle outside 0.5% sets the figure: on an earlier core, two tt tables whose points differed in the fifth digit gave 1.44 and 3.96 us. The 4.1% excess in relocks at the corner supply and the cold-start figures in this paragraph come from runs of an earlier core and were not measured again.
+Two results are findings on the design rather than on the model. The tile clock runs up to 8.0% above target (ss_hot in the run above) with `clk_en` high while the adaptive loop relocks onto a code stored 90 mV low, because `clk_en` stays high during a relock from valid codes; the supply is then 90 mV above the one the code was stored at, and in adaptive mode the frequency follows the supply by design. In relocks from codes stored at the corner supply it runs up to 4.1% above target, and in cold starts 1.1 to 2.0% above target for a few cycles after lock is flagged, because lock allows an error of one cycle in N (up to 6% at N = 16) and can come at the tail of the acquisition overshoot. The relock from codes stored 90 mV low (3.56 to 4.92 us in the run above) is above the 1.5 us that the relock rows ask of codes stored at the corner supply; it has no row. It is also fragile, because a single late cycle outside 0.5% sets the figure: on an earlier core, two tt tables whose points differed in the fifth digit gave 1.44 and 3.96 us. The 4.1% excess in relocks at the corner supply and the cold-start figures in this paragraph come from runs of an earlier core and were not measured again.
 
-The `logic` bench in `.ci/run` at d32a04a, on the committed tt table that `python3 benches/model.py --write-table` wrote at that commit, ran 307 checks with 0 failures, and the reset test gave `reset_unknowns = 0`. On the table of an earlier ring core (band fingers of 0.65 um) the same bench failed 19 checks, which stay in the bench: `clk_out` more than 1% above target after lock in cold starts at eight N (1.06 to 1.59%), at five band edges (1.25 to 2.41%), in relock at odd N (3.05 and 3.12%), in the lasting drop at N = 16 (1.63%) and before the stopped ring (1.38%), and the band 0 bottom edge, where the loop took fine 0 as the bottom rail and searched again over and over.
+The `logic` bench in `.ci/run` at 0e94ce2, on the committed tt table that `python3 benches/model.py --write-table` wrote at that commit (and at d32a04a on the table written then), ran 307 checks with 0 failures, and the reset test gave `reset_unknowns = 0`. On the table of an earlier ring core (band fingers of 0.65 um) the same bench failed 19 checks, which stay in the bench: `clk_out` more than 1% above target after lock in cold starts at eight N (1.06 to 1.59%), at five band edges (1.25 to 2.41%), in relock at odd N (3.05 and 3.12%), in the lasting drop at N = 16 (1.63%) and before the stopped ring (1.38%), and the band 0 bottom edge, where the loop took fine 0 as the bottom rail and searched again over and over.

@@ -76,7 +76,19 @@ While `en` is low, every source switch and the fine dump return are open, `vfg` 
 
 The `tuning` bench (`benches/tuning.py`, run with `signoff sim signoff/valtic.toml tuning --corner CORNER`) simulates the analog top, with every block as transistors, kit drivers on the codes and the tile's clock load on `clk_out`, in one ngspice transient for both modes. It measures the 16 bands at fine 0 and 63 and, in bands 0 to 3, fine 32 as well. Adaptive mode comes first, then fallback mode through the bands in reverse.
 
-The core was repaired for mismatch after the runs in the tables of this section (failure notes, Band overlap under mismatch). Runs of the repaired core with `signoff sim signoff/valtic.toml tuning --corner CORNER`, before `benches/tune_start.spice` was written again from its operating point:
+The core was repaired for mismatch after the runs in the later tables of this section (failure notes, Band overlap under mismatch). The repaired core in `.ci/run` at 0e94ce2, eight periods a point:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Band 0 fine 0, adaptive and fallback (MHz) | 299.3, 297.3 | 235.8, 294.3 | 372.5, 303.1 |
+| Band 15 fine 63, adaptive and fallback (MHz) | 1124.9, 1122.4 | 880.3, 1005.4 | 1411.9, 1235.1 |
+| Least overlap, adaptive and fallback (%) | 26.8, 27.7 | 27.0, 27.8 | 27.1, 27.8 |
+| Fine LSB at 400 MHz, adaptive and fallback (%) | 0.383, 0.383 | 0.361, 0.347 | 0.436, 0.417 |
+| CPU time of the run (minutes) | 4.95 | 5.42 | 5.14 |
+
+Its five mismatch samples at tt gave a least overlap of 23.7 to 27.4% in adaptive mode and 24.6 to 28.3% in fallback mode, a fine LSB at 400 MHz of 0.359 to 0.419%, and 4.8 to 5.1 CPU-minutes a run, four runs at once.
+
+Runs of the repaired core with two periods a point and a 1 ns wait after a fine step, with `signoff sim signoff/valtic.toml tuning --corner CORNER`, before `benches/tune_start.spice` was written again from its operating point:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -184,10 +196,10 @@ Two runs did not complete, and both are open. At ff_cold the operating point of 
 
 The frequency rises as about the 0.67 power of the injected current in the low bands (the architecture, section Fine resolution and band overlap, takes 0.6), so the fine LSB at fine 0 is about 0.67 s/63 of f. The core uses a base of 3.2 band units, which lowers the band 0 step to 0.31 of the band 0 current, and a fine span of 0.35 (4 + b) band units, whose share of the band current falls from 0.44 in band 0 to 0.37 in band 15. The runs of the repaired core (section Tuning) give two shortfalls against the design targets, none against a limit.
 
-- Band 15 fine 63 at ss_hot in adaptive mode is 875.3 MHz, under the 920 MHz target (the limit is 800). The falling fine share of the repaired core cost about 3% of it (907.6 MHz before). The adaptive band current is about 16% below its tt value at ss_hot and about 21% above it at ff_cold, so the adaptive range across corners (ss_hot top over ff_cold bottom, 372.5 MHz) is about 2.35.
+- Band 15 fine 63 at ss_hot in adaptive mode is 880.3 MHz (875.3 with two periods a point), under the 920 MHz target (the limit is 800). The falling fine share of the repaired core cost about 3% of it (907.6 MHz before). The adaptive band current is about 16% below its tt value at ss_hot and about 21% above it at ff_cold, so the adaptive range across corners (ss_hot top over ff_cold bottom, 372.5 MHz) is about 2.35.
 - The bench took 6.0 to 7.5 CPU-minutes a run with eight runs at once on this machine, against the 4 budgeted, and 2.1 to 2.9 with four at once and two periods a point (`.ci/run` at d32a04a); eight periods a point cost more (see the table above).
 
-The fine LSB at 400 MHz is at most 0.447% (ff_cold, adaptive mode, band 0), within the 0.45% target; before the repair it was 0.460% at ff_cold in fallback mode.
+The fine LSB at 400 MHz is at most 0.436% (ff_cold, adaptive mode, `.ci/run` at 0e94ce2; 0.447% with two periods a point), within the 0.45% target; before the repair it was 0.460% at ff_cold in fallback mode.
 
 Earlier cuts of the core, each run with the `tuning` bench:
 
