@@ -25,7 +25,7 @@ crossings=(
 figures() {
   case $1 in
     bias_tb) echo "fallback_freq_fourth_cycle_pct fallback_band_probe_4ns_pct fallback_freq_final_pct fallback_band_startup_ns fallback_ring_startup_ns adaptive_freq_fourth_cycle_pct adaptive_vband_settle_ns adaptive_band_startup_ns" ;;
-    ring_check_tb) echo "f800 supply_shift_pct f400 out800_high" ;;
+    ring_check_tb) echo "f800 adaptive_supply_shift_pct f800_fallback fallback_supply_shift_pct f400 out800_high" ;;
     outbuf_tb) echo "ring_freq_mhz_top duty_pct_top duty_pct_800 duty_pct_bottom missing_pulses_top runt_pulses_top edges_while_disabled_top runt_pulses_800 edges_while_disabled_800 div_ratio_top" ;;
     div8_tb) echo "clock_mhz_top wrong_states_top glitches_top wrong_states_800 glitches_800" ;;
     *) echo "" ;;

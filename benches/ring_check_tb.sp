@@ -72,9 +72,14 @@ xj2 j2 0 0 vdd vdd nj2 sky130_fd_sc_hd__inv_1
 xj1 j1 0 0 vdd vdd nj1 sky130_fd_sc_hd__inv_1
 xj0 j0 0 0 vdd vdd nj0 sky130_fd_sc_hd__inv_1
 
-* ring kick
-* The operating point holds two ring nodes low, so the ring leaves its
-* balanced point as soon as the transient starts.
+* Starting voltages
+* Each transient starts from the node voltages that benches/tune_start.spice
+* holds for the analog top at tt (uic), because at ff_cold the operating point
+* with en high does not converge. run_deck.sh writes start.spice from it, with
+* the instance prefix of the analog top taken off. The supplies start at the
+* corner's value, and two ring nodes start low to kick the ring.
+.include start.spice
+.ic v(vdd)={vdd} v(vddring)={vdd} v(en)={vdd} v(mode)={vdd} v(clk_en)={vdd}
 .ic v(xring.r1p)=0 v(xring.r2n)=0
 
 .control
@@ -85,8 +90,10 @@ let vnominal = @vsup[dc]
 let code800 = 8*64 + 36
 let code400 = 1*64 + 19
 
-* Each check runs one transient from the operating point and times ten
-* periods of the ring after 12 ns.
+* Each check runs one transient from the starting voltages and times ten
+* periods of the ring after 62 ns, because the constant-gm bias takes about
+* 60 ns to reach the corner's voltages from tt's. The check with en low
+* takes the core current 50 to 60 ns after the start.
 let f800 = 0
 let f800_fallback = 0
 
@@ -99,12 +106,12 @@ foreach src vf0 vf1 vf2 vf3 vf4 vf5 vb0 vb1 vb2 vb3
   alter @{$source}[dc] = $&level
   let bit = bit + 1
 end
-tran 20p 34n 0 20p
+tran 20p 84n 0 20p uic
 let diff = v(outp) - v(outn)
 let tstart = -1
 let tend = -1
-meas tran tstart when diff=0 rise=1 td=12n
-meas tran tend when diff=0 rise=11 td=12n
+meas tran tstart when diff=0 rise=1 td=62n
+meas tran tend when diff=0 rise=11 td=62n
 if tstart > 0 & tend > tstart
   let const.f800 = 10/(tend - tstart)/1e6
   meas tran iring avg i(vmeas) from=tstart to=tend
@@ -131,12 +138,12 @@ end
 
 echo "running 800 MHz code, adaptive, supply 90 mV low"
 alter vsup dc = vnominal - 0.09
-tran 20p 34n 0 20p
+tran 20p 84n 0 20p uic
 let diff = v(outp) - v(outn)
 let tstart = -1
 let tend = -1
-meas tran tstart when diff=0 rise=1 td=12n
-meas tran tend when diff=0 rise=11 td=12n
+meas tran tstart when diff=0 rise=1 td=62n
+meas tran tend when diff=0 rise=11 td=62n
 if tstart > 0 & tend > tstart & const.f800 > 0
   let shift = 100*(10/(tend - tstart)/1e6 - const.f800)/const.f800
   echo "adaptive_supply_shift_pct = $&shift"
@@ -147,12 +154,12 @@ alter vsup dc = vnominal
 
 echo "running 800 MHz code, fallback"
 alter vmode dc = 0
-tran 20p 34n 0 20p
+tran 20p 84n 0 20p uic
 let diff = v(outp) - v(outn)
 let tstart = -1
 let tend = -1
-meas tran tstart when diff=0 rise=1 td=12n
-meas tran tend when diff=0 rise=11 td=12n
+meas tran tstart when diff=0 rise=1 td=62n
+meas tran tend when diff=0 rise=11 td=62n
 if tstart > 0 & tend > tstart
   let const.f800_fallback = 10/(tend - tstart)/1e6
   echo "f800_fallback = $&const.f800_fallback"
@@ -162,12 +169,12 @@ end
 
 echo "running 800 MHz code, fallback, supply 90 mV low"
 alter vsup dc = vnominal - 0.09
-tran 20p 34n 0 20p
+tran 20p 84n 0 20p uic
 let diff = v(outp) - v(outn)
 let tstart = -1
 let tend = -1
-meas tran tstart when diff=0 rise=1 td=12n
-meas tran tend when diff=0 rise=11 td=12n
+meas tran tstart when diff=0 rise=1 td=62n
+meas tran tend when diff=0 rise=11 td=62n
 if tstart > 0 & tend > tstart & const.f800_fallback > 0
   let shift = 100*(10/(tend - tstart)/1e6 - const.f800_fallback)/const.f800_fallback
   echo "fallback_supply_shift_pct = $&shift"
@@ -186,12 +193,12 @@ foreach src vf0 vf1 vf2 vf3 vf4 vf5 vb0 vb1 vb2 vb3
   alter @{$source}[dc] = $&level
   let bit = bit + 1
 end
-tran 20p 44n 0 20p
+tran 20p 94n 0 20p uic
 let diff = v(outp) - v(outn)
 let tstart = -1
 let tend = -1
-meas tran tstart when diff=0 rise=1 td=12n
-meas tran tend when diff=0 rise=9 td=12n
+meas tran tstart when diff=0 rise=1 td=62n
+meas tran tend when diff=0 rise=9 td=62n
 if tstart > 0 & tend > tstart
   let f400 = 8/(tend - tstart)/1e6
   meas tran out400_high max v(outp) from=tstart to=tend
@@ -215,11 +222,11 @@ foreach src vf0 vf1 vf2 vf3 vf4 vf5 vb0 vb1 vb2 vb3
   alter @{$source}[dc] = $&vnominal
 end
 alter ven dc = 0
-tran 20p 10n 0 20p
-meas tran istop avg i(vmeas) from=5n to=10n
-meas tran stop_outp_max max v(outp) from=5n to=10n
-meas tran stop_outn_max max v(outn) from=5n to=10n
-meas tran stop_itune_max max v(xring.itune) from=5n to=10n
+tran 20p 60n 0 20p uic
+meas tran istop avg i(vmeas) from=50n to=60n
+meas tran stop_outp_max max v(outp) from=50n to=60n
+meas tran stop_outn_max max v(outn) from=50n to=60n
+meas tran stop_itune_max max v(xring.itune) from=50n to=60n
 let stop_current_ua = istop*1e6
 echo "stop_current_ua = $&stop_current_ua"
 echo "stop_outp_max = $&stop_outp_max"

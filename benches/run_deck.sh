@@ -30,6 +30,9 @@ print(deck.kit_header(sys.argv[2], float(sys.argv[3]), float(sys.argv[4]), sys.a
   echo ".option wnflag=1"
 } > "$run/header.spice"
 
+# Starting voltages of the analog top at tt, for a deck that includes start.spice
+sed -n 's/^\.ic v(xip\./.ic v(/p' "$root/benches/tune_start.spice" > "$run/start.spice"
+
 # Gather the cells named on the deck's "* cells:" line, else every ip/ block
 cells=$(sed -n 's/^\* *cells: *//p' "$root/$deck" | head -n 1)
 if [ -n "$cells" ]; then

@@ -225,9 +225,9 @@ transistors.
        it with the block after it.
      - ``bias_tb`` (bias into the ring core), ``outbuf_tb`` (ring core into the
        buffer, the divider and the clock load), ``div8_tb`` (buffer into the
-       divider, kit cells as its load), ``ring_check_tb`` and ``ring_tb``
-       (real biases, buffer load). ``ring_tb`` and ``ring_check_tb`` at
-       ff_cold do not converge in their operating points yet (failure notes).
+       divider, kit cells as its load), ``ring_check_tb`` (real biases,
+       buffer load, started from the tuning deck's node voltages at every
+       corner) and the ``tuning`` bench (the whole analog top).
    * - L7
      - The relock gain chosen from one error cannot see a 5% error at N = 16.
      - high

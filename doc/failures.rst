@@ -338,3 +338,17 @@ band 15 fine 63 point at ss_hot needed 9.66 ns where its segment left 9.55,
 because the low estimate rose with the 0.62 power of the current and put that
 point at 912 MHz against the ring's 875; the estimate now rises with the 0.58
 power.
+
+Ring core check without an operating point
+------------------------------------------
+
+``benches/ring_check_tb.sp`` at ff_cold never found its operating point with
+``en`` high, even with every node shunted, and ngspice fell into its
+pseudo-transient. With the starting voltages that nodesets gave, gmin and
+source stepping still failed. Each check now starts its transient from the
+tuning deck's node voltages at tt (``uic``), as the ``tuning`` bench does, and
+times the ring after 62 ns; it then runs at tt, ss_hot and ff_cold. A first
+try without the supplies among the initial conditions started them at 0 V,
+read ``vfg`` at 2.46 V at ff_cold and found no fallback oscillation within
+34 ns. ``benches/ring_tb.sp``, which took an operating point for each of 32
+codes, was removed; the ``tuning`` bench holds that sweep.

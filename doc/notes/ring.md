@@ -172,25 +172,25 @@ With the earlier fine reference, a run of `benches/tune.sp` through the deck wri
 
 ## Block benches
 
-`benches/ring_tb.sp` and `benches/ring_check_tb.sp` drive the core from `bias_cgm`, `bias_adp` and `bias_sel` with the analog top's wire estimates, and load `outp` and `outn` with `outbuf`, its `div8` and the tile's clock load (one `sky130_fd_sc_hd__clkbuf_16` and 100 fF). Codes, `mode` and `en` come through 1 kohm. You run them with `bash benches/run_deck.sh DECK CORNER`. Each check starts a transient from the operating point with `en` high and times ten periods of `outp - outn` after 12 ns. The checks use band 8 fine 36 (800 MHz at tt, adaptive) and band 1 fine 19 (400 MHz at tt, adaptive), the same codes at every corner.
+`benches/ring_check_tb.sp` drives the core from `bias_cgm`, `bias_adp` and `bias_sel` with the analog top's wire estimates, and loads `outp` and `outn` with `outbuf`, its `div8` and the tile's clock load (one `sky130_fd_sc_hd__clkbuf_16` and 100 fF). Codes, `mode` and `en` come through 1 kohm. You run it with `bash benches/run_deck.sh benches/ring_check_tb.sp CORNER`. Each check starts a transient (`uic`) from the node voltages of `benches/tune_start.spice`, which `run_deck.sh` copies into `start.spice` without the analog top's instance prefix, with the supplies at the corner's value and two ring nodes low to kick the ring. It times ten periods of `outp - outn` after 62 ns, because the constant-gm bias takes about 60 ns to reach the corner's voltages from tt's. The checks use band 8 fine 36 (800 MHz at tt, adaptive) and band 1 fine 19 (400 MHz at tt, adaptive), the same codes at every corner. The bias gate loads come from an AC analysis at the operating point, which converges at every corner once the starting voltages are there as initial conditions.
 
-| Figure (`ring_check_tb`) | tt | ss_hot |
-|---|---|---|
-| Frequency at the 800 MHz code, adaptive / fallback (MHz) | 804.1 / 814.2 | 640.2 / 750.4 |
-| Static shift for a supply 90 mV low, adaptive / fallback (%) | -4.68 / -0.50 | -4.77 / -0.94 |
-| Core power at the 800 MHz code, adaptive (mW) | 0.88 | 0.69 |
-| `itune` at the 800 and 400 MHz codes (V) | 0.94, 0.75 | 0.92, 0.71 |
-| `vfine` and `vfg` at the 800 MHz code (V) | 1.11, 0.74 | 1.26, 0.81 |
-| `outp` low and high at the 800 MHz code (V) | 0.008, 0.965 | 0.012, 0.932 |
-| `outp` low and high at the 400 MHz code (V) | 0.007, 0.766 | 0.011, 0.723 |
-| Frequency at the 400 MHz code (MHz) | 400.2 | 324.1 |
-| Core current with `en` low (uA) | 0.0006 | 0.0018 |
-| Gate load on `vband`, code bits high / low (pF) | 0.22 / 0.26 | 0.22 / 0.25 |
-| Gate load on `vfine`, code bits high / low (pF) | 0.030 / 0.029 | 0.029 / 0.048 |
+| Figure (`ring_check_tb`) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Frequency at the 800 MHz code, adaptive / fallback (MHz) | 788.1 / 784.4 | 620.9 / 729.6 | 983.7 / 839.5 |
+| Static shift for a supply 90 mV low, adaptive / fallback (%) | -5.04 / -0.51 | -5.19 / -1.27 | -4.93 / -0.37 |
+| Core power at the 800 MHz code, adaptive (mW) | 0.86 | 0.66 | 1.11 |
+| `itune` at the 800 and 400 MHz codes (V) | 0.93, 0.74 | 0.91, 0.70 | 0.94, 0.76 |
+| `vfine` and `vfg` at the 800 MHz code (V) | 1.10, 0.54 | 1.25, 0.59 | 1.02, 0.54 |
+| `outp` low and high at the 800 MHz code (V) | 0.008, 0.957 | 0.012, 0.919 | 0.007, 0.969 |
+| `outp` low and high at the 400 MHz code (V) | 0.006, 0.761 | 0.011, 0.708 | 0.006, 0.784 |
+| Frequency at the 400 MHz code (MHz) | 390.9 | 304.5 | 491.2 |
+| Core current with `en` low, 50 to 60 ns after the start (uA) | 0.18 | 0.74 | 0.07 |
+| Gate load on `vband`, code bits high / low (pF) | 0.49 / 0.53 | 0.47 / 0.50 | 0.51 / 0.55 |
+| Gate load on `vfine`, code bits high / low (pF) | 0.039 / 0.029 | 0.054 / 0.030 | 0.041 / 0.031 |
 
-`outn` has the same levels as `outp`. The supply shifts are static, each from its own operating point, and are not the droop rows, whose step is a transient.
+These are runs of `bash benches/run_deck.sh benches/ring_check_tb.sp CORNER` on the tree of 629db66 with the bench changed as above, on the repaired ring core. `outn` has the same levels as `outp`. The supply shifts are static, each from its own transient, and are not the droop rows, whose step is a transient. The core current with `en` low is still falling 60 ns after a start from running voltages; an earlier run of this bench from an operating point with `en` low, on the core before its mismatch repair, gave 0.0006 uA at tt. With the check timed after 12 ns instead of 62, the adaptive 800 MHz code read 802.0 MHz at tt, 1.8% fast, because the bias had not reached the corner.
 
-Two runs did not complete, and both are open. At ff_cold the operating point of `ring_check_tb` at band 8 fine 36 did not converge even with the node shunts, and ngspice fell into its pseudo-transient, which was stopped. `ring_tb` takes a new operating point for each of its 32 codes, and at tt the operating point of its second code (band 0, fine 63) did not converge, so it was stopped too. The `tuning` bench holds the same sweep in one transient from a single operating point at band 0 fine 0, which converges at every corner, so the tuning figures above come from it.
+The core's tuning sweep is the `tuning` bench, which holds every band in both modes in one transient. `benches/ring_tb.sp`, which took a new operating point for each of its 32 codes and did not converge at tt, was removed.
 
 ## Shortfalls
 
