@@ -151,6 +151,15 @@ def low_mhz(process, band, fine):
     return LOW_MHZ[process] * ((2.8 + band) / 2.8 * (1 + 0.47 * share)) ** LOW_EXPONENT
 
 
+def segment_ns(process, point, periods, slow=1.0, room=0.7):
+    """Segment length for a point's periods at the low estimate, slowed by a factor where the bench expects it.
+
+    room is the extra periods for the first edge to come after the wait.
+    """
+    _, band, fine, _ = point
+    return (periods + room) * 1e3 / (slow * low_mhz(process, band, fine))
+
+
 def signoff_process():
     """The process of signoff's corner, failing where low_mhz has no estimate for it."""
     process = os.environ.get("SIGNOFF_PROCESS", "")

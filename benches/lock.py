@@ -67,8 +67,8 @@ def tuning_points(run, vdd, points, name, periods, point_settle_ns, step_ps):
     """Measure the ring's frequency at (mode, band, fine) points in one transient."""
     process = deck.signoff_process()
     segments = deck.Segments([(mode, band, fine, vdd) for mode, band, fine in points],
-                             lambda point: (periods + 0.7) * 1e3 / deck.low_mhz(process, point[1], point[2]),
-                             vdd, settle_ns=40.0, point_settle_ns=point_settle_ns, periods=periods,
+                             lambda point: deck.segment_ns(process, point, periods), vdd, settle_ns=40.0,
+                             point_settle_ns=point_settle_ns, periods=periods,
                              step_ps=step_ps, edges="cross")
     path = deck.write_deck(run, name, segments.fill(deck.tuning_body()))
     print(f"measuring {len(points)} tuning points in {segments.stop_ns:.0f} ns of transient")

@@ -65,7 +65,7 @@ def shape_point(point):
 
 
 def periods_of(point, vdd):
-    return SHAPE_PERIODS if shape_point(point) and point[3] == vdd else PERIODS
+    return SHAPE_PERIODS if shape_point(point) and point[3] == round(vdd, 3) else PERIODS
 
 
 def wait_ns(previous, point):
@@ -83,11 +83,8 @@ def wait_ns(previous, point):
 
 def length_ns(point, vdd, process):
     """Segment length for the periods, from the low estimate of the ring's frequency."""
-    mode, band, fine, point_vdd = point
-    low_mhz = deck.low_mhz(process, band, fine)
-    if point_vdd < vdd:
-        low_mhz *= LOW_SUPPLY_FACTOR
-    return (periods_of(point, vdd) + 0.7) * 1e3 / low_mhz
+    slow = LOW_SUPPLY_FACTOR if point[3] < vdd else 1.0
+    return deck.segment_ns(process, point, periods_of(point, vdd), slow)
 
 
 def edge_measures(name, start_ns, count, level):
@@ -126,7 +123,7 @@ def measure(run, vdd, process, header=None, netlist=None):
     listed = points(vdd)
     segments = deck.Segments(listed, lambda point: length_ns(point, vdd, process), vdd, settle_ns=SETTLE_NS,
                              point_settle_ns=POINT_SETTLE_NS, periods=PERIODS, wait_ns=wait_ns, edges="cross",
-                             periods_of=lambda point: periods_of(point, round(vdd, 3)))
+                             periods_of=lambda point: periods_of(point, vdd))
     level = vdd / 2
 
     # Edges after the bias starts, a code step and the change of mode

@@ -157,8 +157,8 @@ def main():
 
     # Write one transient for both modes
     points = [(mode, band, fine, vdd) for mode, band, fine in sequence()]
-    segments = deck.Segments(points, lambda point: (PERIODS + 0.7) * 1000 / deck.low_mhz(process, point[1], point[2]),
-                             vdd, settle_ns=START_NS, periods=PERIODS, wait_ns=wait_ns, edges="cross")
+    segments = deck.Segments(points, lambda point: deck.segment_ns(process, point, PERIODS), vdd,
+                             settle_ns=START_NS, periods=PERIODS, wait_ns=wait_ns, edges="cross")
     body = deck.tuning_body().replace("* MEASURES", "* MEASURES\n" + bias_checks(segments))
     try:
         path = deck.write_deck(run, "tuning", segments.fill(body))

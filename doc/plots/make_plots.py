@@ -42,8 +42,8 @@ def tuning_sweep():
         run = BUILD / f"tuning_{mode}"
         # Each band from fine 0 up, so a band change comes after fine 63
         points = [(mode, band, fine, vdd) for band in range(16) for fine in FINE_CODES]
-        segments = deck.Segments(points, lambda point: (PERIODS + 1.2) * 1e3 / deck.low_mhz(process, point[1], point[2]),
-                                 vdd, settle_ns=60.0, periods=PERIODS, edges="cross", wait_ns=wait_ns)
+        segments = deck.Segments(points, lambda point: deck.segment_ns(process, point, PERIODS, room=1.2), vdd,
+                                 settle_ns=60.0, periods=PERIODS, edges="cross", wait_ns=wait_ns)
         path = deck.write_deck(run, "tuning", segments.fill(deck.tuning_body()),
                                header=deck.corner_header(CORNER), netlist="ip")
         print(f"running {len(points)} tuning points in {MODES[mode]} mode ({segments.stop_ns:.0f} ns)")
