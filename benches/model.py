@@ -34,6 +34,14 @@ FALLBACK_ENTRY_NS = 40.0
 EN_EDGE_NS = 0.0
 EDGE_COUNT = 8
 
+# Codes stored at the other end of the temperature range: band ends measured
+# there, and the main table scaled by their ratio, interpolated in band
+STORED_BANDS = (0, 5, 10, 15)
+# At tt the ring at 125 C runs about a sixth slower than at 27 C
+STORED_SLOW_FACTOR = 0.75
+# The constant-gm bias takes up to 160 ns to start at ss, -40 C and 1.71 V
+STORED_SETTLE_NS = 160.0
+
 
 class BenchError(RuntimeError):
     pass
@@ -172,6 +180,72 @@ def edges_in(segments, index, listed):
     return max(5, min(EDGE_COUNT, int(span * 0.65 * (277 + 62 * listed[index][1]) * 1e-3) - 1))
 
 
+def stored_temperature(temp):
+    """The end of the corners' temperature range farther from temp."""
+    temps = [corner["temp"] for corner in deck.corners().values()]
+    low, high = min(temps), max(temps)
+    return low if temp - low > high - temp else high
+
+
+def header_at(text, temp):
+    """The corner header with its temperature replaced."""
+    text, count = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temp:g}", text, flags=re.M)
+    if count != 1:
+        raise BenchError(f"the corner header holds {count} .temp lines, not one")
+    return text
+
+
+def stored_points(vdd):
+    """Adaptive mode first, so the constant-gm bias has the longest time to start."""
+    lead = (1, 0, 0, vdd)
+    listed = [lead]
+    for mode in (1, 0):
+        for band in STORED_BANDS:
+            listed += [point for point in ((mode, band, 0, vdd), (mode, band, 63, vdd)) if point != lead]
+    return listed
+
+
+def measure_stored(run, vdd, process, header_text, temp):
+    """Band ends in both modes at another temperature, as their ratio to the main table's."""
+    listed = stored_points(vdd)
+    segments = deck.Segments(listed, lambda point: deck.segment_ns(process, point, PERIODS, STORED_SLOW_FACTOR),
+                             vdd, settle_ns=STORED_SETTLE_NS, point_settle_ns=POINT_SETTLE_NS, periods=PERIODS,
+                             wait_ns=wait_ns, edges="cross")
+    path = deck.write_deck(run, "stored_points", segments.fill(deck.tuning_body()),
+                           header=header_at(header_text, temp))
+    print(f"measuring {len(listed)} band ends at {temp:g} C in {segments.stop_ns:.0f} ns of transient")
+    _, cpu = deck.ngspice(run, path, "stored_points.log")
+    table = deck.read_points(run, "stored_points.log", segments, "stored_points_table.csv")
+    segments.check_lengths(table)
+    print(f"ngspice took {cpu:.0f} CPU seconds")
+    return table, cpu
+
+
+def interpolate(pairs, band):
+    """Straight lines through (band, value) pairs sorted by band."""
+    for (low, low_value), (high, high_value) in zip(pairs, pairs[1:]):
+        if low <= band <= high:
+            return low_value + (high_value - low_value) * (band - low) / (high - low)
+    raise BenchError(f"band {band} lies outside the measured bands")
+
+
+def stored_table(table, stored, vdd):
+    """The main table scaled by the measured ratio at each band end, linear in band and fine code."""
+    ratio = {}
+    for mode in (0, 1):
+        for fine in (0, 63):
+            pairs = [(band, stored[(mode, band, fine, vdd)] / table[(mode, band, fine, vdd)])
+                     for band in STORED_BANDS]
+            ratio[(mode, fine)] = pairs
+    scaled = {}
+    for (mode, band, fine, point_vdd), mhz in table.items():
+        low = interpolate(ratio[(mode, 0)], band)
+        high = interpolate(ratio[(mode, 63)], band)
+        scaled[(mode, band, fine, point_vdd)] = mhz * (low + (high - low) * fine / 63)
+    factors = [value for pairs in ratio.values() for _, value in pairs]
+    return scaled, min(factors), max(factors)
+
+
 def model_options(timing):
     # The bias starts and changes mode with the slower of the two fitted constants
     bias = max(timing["bias-tau-ns"], timing["mode-tau-ns"])
@@ -219,8 +293,20 @@ def bench():
     table, timing, cpu_spice = measure(run, vdd, process)
     write_table(run / "model_table.csv", table, timing, "the model bench")
 
+    # Band ends at the other end of the temperature range
+    header, _, _ = deck.signoff_corner()
+    temp = stored_temperature(deck.corners()[os.environ["SIGNOFF_CORNER"]]["temp"])
+    stored, cpu_stored = measure_stored(run, vdd, process, header.read_text(), temp)
+    cpu_spice += cpu_stored
+    scaled, low, high = stored_table(table, stored, vdd)
+    write_table(run / "stored_table.csv", scaled, timing, f"the model bench, scaled to {temp:g} C")
+    print(f"stored_temp_c = {temp:g}")
+    print(f"stored_ratio_min = {low:.4f}")
+    print(f"stored_ratio_max = {high:.4f}")
+
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    command = [str(MODEL), "scenarios", "--table", str(run / "model_table.csv"), "--vdd", f"{vdd}"]
+    command = [str(MODEL), "scenarios", "--table", str(run / "model_table.csv"), "--vdd", f"{vdd}",
+               "--stored-table", str(run / "stored_table.csv")]
     command += model_options(timing)
     print("running the model scenarios")
     result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)

@@ -187,16 +187,35 @@ checked). A droop of a few reference cycles moves the code little. The fix
 needs a change of the architecture (freezing the integrator during a droop in
 adaptive mode) and its review, so it is left open.
 
-Open: clock path at the cold slow crossing
-------------------------------------------
+Clock path at the cold slow crossing
+------------------------------------
 
 At ss, -40 C, 1.71 V the standard-threshold PMOS of the output buffer's
-self-biased input stages get too little drive, ``clk_out`` sticks high at
-1314 and 733 MHz and ``div8`` gets no clock (``benches/crossings.sh``). A trial
-with low-threshold PMOS (L = 0.35 um) in those stages worked at that crossing
-(914.5 MHz top code, 48.5% duty) but stopped the bottom code at tt (287.7 MHz,
-no pulse), so it was not kept. The constant-gm start-up takes 160 ns at the same
-crossing. Both stay open as ``corner_crossings`` in ``signoff/pending``.
+self-biased input stages got too little drive, ``clk_out`` stuck high at
+1314 and 733 MHz and ``div8`` got no clock (``benches/crossings.sh``).
+
+1. Low-threshold PMOS (L = 0.35 um) in those stages worked at that crossing
+   (914.5 MHz top code, 48.5% duty) but stopped the bottom code at tt
+   (287.7 MHz, no pulse): at the ring's 0.65 to 0.7 V high level the PMOS
+   never turns off.
+2. NMOS-input stages, first under self-biased PMOS mirrors and then under
+   cross-coupled PMOS loads, stopped the bottom or the 800 MHz code at tt and
+   ss_hot. ``nfet_01v8_lvt`` at L = 0.15 um carries 4 to 5 uA/um at 0.65 V, so
+   it can't pull a node down against a PMOS that is on. With the mirrors the
+   stage's swing was partial, and the cross-coupled restore pair then held
+   its state.
+3. PMOS inputs under cross-coupled long NMOS (0.42/0.5 um) switch at every
+   code at the three corners and four crossings. With 1 um inputs the duty
+   cycle at the settled top code at ss, -40 C was 62%, because the weak cold
+   PMOS rises slowly against the NMOS; with 1.5 um it reached 59.4% at the
+   800 MHz code at ff, 1.71 V, 125 C, where the inputs at the ring's high
+   level are not quite off. 1.25 um, with a restore pair whose PMOS is as
+   strong as its NMOS, gives 50.6 to 56.1% from the top to the 800 MHz code
+   at every corner and crossing, and 60.9% at the bottom code at ff, 1.71 V,
+   125 C, which lies below the operating range (clock path notes).
+
+The constant-gm start-up still takes 159 ns at the same crossing. No row
+judges it, and it is listed in the bias notes.
 
 Lock loop near 30 minutes a corner
 ----------------------------------

@@ -26,19 +26,11 @@ XPs4 s3 clk s1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.121
 
 .subckt outbuf inp inn clk_en clk_out clk_div vdd vss
 
-* mirrored self-biased input stages, so both outputs carry the same edge shapes
-XNa1 bias_a inp tail_na vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ low threshold for a 0.45 V input common mode, each input sees one pair of each stage, about 4 fF
-XPa1 bias_a inp tail_pa vdd sky130_fd_pr__pfet_01v8 w=0.96 l=0.15 nf=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ 1.5 times the NMOS, balances the pull-up
-XNa2 amp_p inn tail_na vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ matches XNa1
-XPa2 amp_p inn tail_pa vdd sky130_fd_pr__pfet_01v8 w=0.96 l=0.15 nf=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ matches XPa1
-XNa3 tail_na bias_a vss vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 nf=2 ad=0.1856 as=0.3712 pd=1.86 ps=3.72 $ tail, twice the pair so the pair sets the switching point
-XPa3 tail_pa bias_a vdd vdd sky130_fd_pr__pfet_01v8 w=1.92 l=0.15 nf=2 ad=0.2784 as=0.5568 pd=2.5 ps=5 $ as XNa3
-XNb1 bias_b inn tail_nb vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ mirror of XNa1
-XPb1 bias_b inn tail_pb vdd sky130_fd_pr__pfet_01v8 w=0.96 l=0.15 nf=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ mirror of XPa1
-XNb2 amp_n inp tail_nb vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ mirror of XNa2
-XPb2 amp_n inp tail_pb vdd sky130_fd_pr__pfet_01v8 w=0.96 l=0.15 nf=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ mirror of XPa2
-XNb3 tail_nb bias_b vss vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 nf=2 ad=0.1856 as=0.3712 pd=1.86 ps=3.72 $ mirror of XNa3
-XPb3 tail_pb bias_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.92 l=0.15 nf=2 ad=0.2784 as=0.5568 pd=2.5 ps=5 $ mirror of XPa3
+* differential input stage, PMOS inputs under cross-coupled NMOS loads
+XPi1 amp_n inp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ the ring swings up from ground, so a PMOS input is on hard at its low level at every corner
+XPi2 amp_p inn vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ matches XPi1
+XNa1 amp_n amp_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so a PMOS at the ring's 0.65 V high level loses and one at 0 V wins (ss cold to ff hot)
+XNa2 amp_p amp_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XNa1
 
 * restore full swing, the cross-coupled pair pulls the two edges together
 XNr1 ring_b amp_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the stage output
@@ -46,9 +38,9 @@ XPr1 ring_b amp_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 a
 XNr2 ring_t amp_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XNr1
 XPr2 ring_t amp_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches XPr1
 XNx1 ring_b ring_t vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the strength of the forward inverters
-XPx1 ring_b ring_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XNx1
+XPx1 ring_b ring_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as strong as XNx1, pulls the two sides to their crossing
 XNx2 ring_t ring_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XNx1
-XPx2 ring_t ring_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XPx1
+XPx2 ring_t ring_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches XPx1
 XNr3 ring ring_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the gate, the flops and the latch
 XPr3 ring ring_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as XNr3
 XNr4 div_b ring_t vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same load on both sides of the pair

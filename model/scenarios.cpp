@@ -110,32 +110,62 @@ ColdStart cold_start(const Conditions& conditions, int mode, int ratio, int run_
     return result;
 }
 
-Relock relock(const Conditions& conditions, int mode, const std::vector<int>& ratios,
-              double store_vdd, int run_cycles)
+// Run the logic at every level in turn and give the CODE words it stored
+std::vector<int> store_codes(Simulator& sim, int mode, const std::vector<int>& ratios)
 {
-    const bool away = std::abs(store_vdd - conditions.vdd) > 1e-6;
-    Simulator sim(conditions.tuning, conditions.settings, store_vdd);
     const int levels = int(ratios.size());
-
-    // Store a code at every level
     start_logic(sim, mode, ratios, 0);
     sim.run_edges(settle_cycles);
     for (int level = 1; level < levels; ++level) {
         sim.write(address_ctrl, ctrl_word(true, mode, level));
         sim.run_edges(settle_cycles);
     }
-    // Note the levels whose code was not stored; a change onto one searches
+    std::vector<int> words;
+    for (int level = 0; level < levels; ++level)
+        words.push_back(sim.read(address_code + 2 * level + mode));
+    return words;
+}
+
+Relock relock(const Conditions& conditions, int mode, const std::vector<int>& ratios,
+              double store_vdd, int run_cycles, const Tuning* store_tuning)
+{
+    const bool away = std::abs(store_vdd - conditions.vdd) > 1e-6 || store_tuning != nullptr;
+    const int levels = int(ratios.size());
     int current = levels - 1;
+
+    // Store a code at every level, on another ring when one is given. One
+    // Verilated logic runs at a time, so that ring is gone before this one.
+    std::vector<int> words;
+    if (store_tuning) {
+        Simulator elsewhere(*store_tuning, conditions.settings, conditions.vdd);
+        words = store_codes(elsewhere, mode, ratios);
+    }
+    Simulator sim(conditions.tuning, conditions.settings, store_tuning ? conditions.vdd : store_vdd);
+    if (store_tuning) {
+        // Lock at the last level here, then load the codes stored elsewhere
+        start_logic(sim, mode, ratios, current);
+        sim.run_edges(settle_cycles);
+        for (int level = 0; level < current; ++level) {
+            sim.write(address_code + 2 * level + mode, words[level]);
+            sim.run_edges(1);
+        }
+    } else {
+        words = store_codes(sim, mode, ratios);
+    }
+
+    // Note the levels whose code was not stored; a change onto one searches
     std::vector<int> unstored;
     for (int level = 0; level < levels; ++level)
-        if (!(sim.read(address_code + 2 * level + mode) & 0x8000))
+        if (!(words[level] & 0x8000))
             unstored.push_back(ratios[level]);
 
     // Move the supply back slowly and let the last level's code follow it
     std::vector<std::pair<int, int>> changes;
     if (away) {
-        sim.supply().ramp(sim.now(), conditions.vdd, 1e-6);
-        sim.run_edges(settle_cycles + 25);
+        if (!store_tuning) {
+            sim.supply().ramp(sim.now(), conditions.vdd, 1e-6);
+            sim.run_edges(settle_cycles + 25);
+        }
         for (int step = 0; step < levels - 1; ++step)
             changes.emplace_back(step == 0 ? current : step - 1, step);
     } else {

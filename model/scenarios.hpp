@@ -59,8 +59,11 @@ struct Relock {
 };
 // Every ordered pair of levels once. With store_vdd away from the corner
 // supply, the codes are stored there, the supply moves back and only the
-// changes onto codes stored away are judged.
+// changes onto codes stored away are judged. With store_tuning, the codes are
+// stored by a ring of that tuning (another temperature), loaded into the
+// CODE words of a loop locked at the last level, and only the changes onto
+// them are judged.
 Relock relock(const Conditions& conditions, int mode, const std::vector<int>& ratios,
-              double store_vdd, int run_cycles);
+              double store_vdd, int run_cycles, const Tuning* store_tuning = nullptr);
 
 }  // namespace valtic

@@ -24,6 +24,7 @@ const char* usage =
     "                         --cycles K --fk OUT.csv [timing options] [--vdd V]\n"
     "       valtic_model scenarios --table FILE [timing options] [--vdd V] [--ratios 16-32]\n"
     "                         [--modes 0,1] [--long-cycles 1000] [--away-mv 90]\n"
+    "                         [--stored-table FILE]\n"
     "       valtic_model trace --table FILE --mode M --ratio N --cycles K [timing options]\n"
     "       valtic_model tau --edges FILE --step-ns T --initial-mhz F --final-mhz F\n"
     "timing options: --code-tau-ns T --bias-tau-ns T --start-delay-ns T --counter-delay-ns T\n";
@@ -280,6 +281,33 @@ int scenarios(const Options& options)
         }
     }
 
+    // Codes stored by the ring of another table, at another temperature
+    double elsewhere_us = -1;
+    if (options.count("stored-table")) {
+        const Tuning stored(read_tuning(options.at("stored-table")));
+        for (int mode : modes) {
+            try {
+                const Relock run = relock(conditions, mode, levels, vdd, relock_cycles, &stored);
+                for (int ratio : run.unstored)
+                    std::printf("mode %d: no code was stored elsewhere at N = %d, so a change onto it runs the band search\n",
+                                mode, ratio);
+                const double us = run.worst_s == unsettled ? relock_run_us : run.worst_s * 1e6;
+                for (std::size_t i = 0; i < run.times.size(); ++i)
+                    std::printf("mode %d: relock onto a code of the stored table, N %d to %d in %.3f us\n", mode,
+                                run.changes[i].first, run.changes[i].second,
+                                run.times[i] == unsettled ? relock_run_us : run.times[i] * 1e6);
+                std::printf("mode %d: relock from codes of the stored table: worst %.3f us, N %d to %d, clk_out up to %.2f %% over\n",
+                            mode, us, run.from, run.to, run.clk_excess_pct);
+                elsewhere_us = std::max(elsewhere_us, us);
+                worst_excess = std::max(worst_excess, run.clk_excess_pct);
+                gated += run.gated_pulses;
+            } catch (const std::runtime_error& error) {
+                std::printf("mode %d: relock from codes of the stored table could not run, %s\n", mode, error.what());
+                status = 1;
+            }
+        }
+    }
+
     figure("longterm_err_pct", worst_long, 4);
     figure("coldstart_us", worst_cold, 3);
     if (worst_relock.count(1))
@@ -288,6 +316,8 @@ int scenarios(const Options& options)
         figure("relock_fallback_us", worst_relock[0], 3);
     if (away_us >= 0)
         figure("relock_supply_away_us", away_us, 3);
+    if (elsewhere_us >= 0)
+        figure("relock_stored_table_us", elsewhere_us, 3);
     figure("clk_en_excess_pct", worst_excess, 3);
     figure("clk_out_gated_edges", gated, 0);
     figure("longterm_unlocked_runs", unlocked, 0);

@@ -99,6 +99,22 @@ void odd_relock(const Bench& bench)
     }
 }
 
+// Codes stored by an identical ring and written into the CODE words
+void stored_elsewhere(const Bench& bench)
+{
+    std::cout << "relock onto codes written into the CODE words in both modes" << std::endl;
+    const Conditions conditions{bench.tuning, bench.settings, bench.vdd};
+    for (int mode = 0; mode < 2; ++mode) {
+        const std::string name = "relock onto written codes mode " + std::to_string(mode);
+        const Relock run = relock(conditions, mode, {16, 24, 32}, bench.vdd, 250, &bench.tuning);
+        check(run.unstored.empty() && run.times.size() == 2, name + " judges every change onto a written code",
+              text("%.0f changes", double(run.times.size())));
+        check(run.worst_s != unsettled && run.worst_s <= 1.5e-6, name + " within 1.5 us",
+              run.worst_s == unsettled ? "never settled" : text("%.3f us", run.worst_s * 1e6));
+        std::printf("%s: clk_out up to %.2f %% over\n", name.c_str(), run.clk_excess_pct);
+    }
+}
+
 void lasting_drop(const Bench& bench, int n)
 {
     const std::string name = "lasting 90 mV drop at N " + std::to_string(n);
@@ -241,6 +257,7 @@ int main(int argc, char** argv)
             {"every N", [&] { every_ratio(bench); }},
             {"band edges", [&] { band_edges(bench, points); }},
             {"relock at odd N", [&] { odd_relock(bench); }},
+            {"codes written", [&] { stored_elsewhere(bench); }},
             {"lasting drop at N 16", [&] { lasting_drop(bench, 16); }},
             {"lasting drop at N 32", [&] { lasting_drop(bench, 32); }},
             {"stopped ring", [&] { stopped_ring(bench); }},

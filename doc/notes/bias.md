@@ -80,31 +80,36 @@ The fallback ring runs a little slower than the adaptive one at the same code at
 
 ## Crossings
 
-`benches/crossings.sh` runs the bench once at each crossing of the specification's ranges (schematic). Each column is one run of `benches/bias_tb.sp` at that crossing, and the figures are named as the bench prints them. The whole script, sixteen runs of four testbenches, took 2145 CPU-seconds.
+`benches/crossings.sh` runs the bench once at each crossing of the specification's ranges (schematic, with the output buffer of PMOS inputs). Each column is one run of `benches/bias_tb.sp` at that crossing, and the figures are named as the bench prints them. The sixteen runs of the four testbenches took 1148 seconds in all, four at a time.
 
 | Figure | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C | ss, 1.71 V, 125 C, R and C low | ff, 1.89 V, -40 C, R and C high |
 |---|---|---|---|---|
-| `fallback_freq_fourth_cycle_pct` | 0.94 | -1.14 | -1.51 | -0.81 |
-| `fallback_band_probe_4ns_pct` | -1.12 | -0.85 | -1.68 | -1.30 |
-| `fallback_freq_final_pct` | 5.99 | -0.95 | -1.69 | -0.33 |
-| `fallback_band_startup_ns` | 160 | 72.1 | 48.9 | 62.3 |
-| `fallback_ring_startup_ns` | 194 | 119 | 113 | 177 |
-| `adaptive_freq_fourth_cycle_pct` | -4.57 | -4.58 | -4.45 | -4.87 |
-| `adaptive_vband_settle_ns` | 1.53 | 4.93 | 7.61 | 5.54 |
-| `adaptive_band_startup_ns` | 15.5 | 16.9 | 16.8 | 14.8 |
+| `fallback_freq_fourth_cycle_pct` | -1.01 | -0.96 | -1.67 | -0.97 |
+| `fallback_band_probe_4ns_pct` | -1.11 | -0.85 | -1.71 | -1.31 |
+| `fallback_freq_final_pct` | -0.78 | -0.86 | -1.85 | -0.76 |
+| `fallback_band_startup_ns` | 159 | 72.2 | 48.9 | 62.3 |
+| `fallback_ring_startup_ns` | 159 | 71.6 | 45.2 | 65.8 |
+| `adaptive_freq_fourth_cycle_pct` | -6.18 | -5.02 | -4.94 | -4.97 |
+| `adaptive_vband_settle_ns` | 1.54 | 4.55 | 7.56 | 5.58 |
+| `adaptive_band_startup_ns` | 120 | 34.9 | 39.2 | 52.5 |
 
-- At ss, -40 C and 1.71 V the constant-gm reference starts too slowly. Its band current is within 1% only 160 ns after `en`, and the fine current later still, so the rings are still speeding up when the step comes at 200 ns. The fallback step figures of that run mean nothing (the frequency ends 6% above its pre-step value). The start-up kick pulls `vpc` to ground, and once it ends `vpc` climbs back slowly through its weak diode while `xmp1` sits in triode. At that crossing `vpc` settles close to ground, because of the cold PMOS threshold and the 70 mV that the supply filter takes. Without the pull-down the core does not start, and a stronger `vnc` source or a smaller filter resistor did not bring the start-up under 100 ns.
-- At ss, 125 C with low resistors the constant-gm band current is 32.5 uA a unit, 63% above nominal, and the cascoded NMOS mirror into `vcg` runs short of headroom at 1.71 V. The band current then settles 2.0% low after the step, and the fourth cycle moves by 1.5%. That is inside the 2% limit but misses the 1% target.
-- The adaptive bias keeps a fourth-cycle drop of 4.5 to 4.9% at every crossing, but `vband` settles to 1% of its change only after 4.9 to 7.6 ns at three of them.
+- At ss, -40 C and 1.71 V the constant-gm reference starts slowly. Its band current is within 1% only 159 ns after `en`. The start-up kick pulls `vpc` to ground, and once it ends `vpc` climbs back slowly through its weak diode while `xmp1` sits in triode. At that crossing `vpc` settles close to ground, because of the cold PMOS threshold and the 70 mV that the supply filter takes. Without the pull-down the core does not start, and a stronger `vnc` source or a smaller filter resistor did not bring the start-up under 100 ns. The step comes at 200 ns, after it, so the step figures of that run hold. The start-up is a small part of a cold start (3 to 4 us), and no row judges it, so it stays as it is.
+- In the same run the adaptive band current also starts late (120 ns), because the ring's fine current, which the band replica sets, waits for the same start.
+- At ss, 125 C with low resistors the constant-gm band current is 32.5 uA a unit, 63% above nominal, and the cascoded NMOS mirror into `vcg` runs short of headroom at 1.71 V. The band current then settles 1.85% low after the step, and the fourth cycle moves by 1.67%. That is inside the 2% limit but misses the 1% target.
+- The adaptive bias keeps a fourth-cycle drop of 4.9 to 6.2% at every crossing, but `vband` settles to 1% of its change only after 4.6 to 7.6 ns at three of them.
 
-The ring core's own check (`benches/ring_check_tb.sp`, fixed bias currents, schematic) at the same crossings:
+The ring core's own check (`benches/ring_check_tb.sp`, driven by the bias chain, schematic) at the same crossings:
 
 | Figure | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C | ss, 1.71 V, 125 C, R and C low | ff, 1.89 V, -40 C, R and C high |
 |---|---|---|---|---|
-| `f800` | 827 | 750 | 702 | 891 |
-| `supply_shift_pct` | -0.64 | -0.69 | -0.56 | -0.45 |
-| `f400` | 382 | 427 | 364 | 432 |
-| `out800_high` | 1.06 | 0.86 | 0.97 | 0.94 |
+| `f800` | 780 | 687 | 717 | 863 |
+| `adaptive_supply_shift_pct` | -6.57 | -5.23 | -5.45 | -5.07 |
+| `f800_fallback` | 714 | 792 | 880 | 686 |
+| `fallback_supply_shift_pct` | -1.84 | -1.03 | -3.03 | -0.79 |
+| `f400` | 372 | 356 | 370 | 412 |
+| `out800_high` | 1.03 | 0.82 | 0.97 | 0.92 |
+
+At ss, 125 C with low resistors the settled fallback ring runs 3.03% slower at the supply 90 mV lower in this check. That static shift is not the figure of `droop_fallback`, which takes the fourth cycle after a step (1.67% in `bias_tb` at the same crossing), but it shows the constant-gm mirror short of headroom there.
 
 ## Limits of this version
 

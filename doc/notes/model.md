@@ -70,11 +70,14 @@ These are assumed and not measured:
 | `longterm_err_pct` | worst over the same runs of abs(mean frequency over the 1,000 reference cycles that follow - N x 25 MHz) / (N x 25 MHz) x 100 |
 | `relock_adaptive_us`, `relock_fallback_us` | worst over every ordered pair of N = 16, 20, 24, 28 and 32 (20 changes) of the time from the reference edge that takes the CTRL write until f(k) stays within 0.5% of the new target for the rest of a 10 us run. The codes are stored by the logic itself after a cold start at each level, at the corner supply. |
 | `relock_supply_away_us` | as above in adaptive mode, but with every code stored at a supply 90 mV below the corner's. The supply then ramps back over 1 us, and the changes onto the codes stored low are judged. |
+| `relock_stored_table_us` | as `relock_supply_away_us` in both modes, but with the codes stored by a ring at the other end of the temperature range (125 C at tt and ff_cold, -40 C at ss_hot). The logic stores them on that ring's table, they are written into the CODE words of a loop that has locked at N = 32 on the corner's table, and the four changes onto them are judged. |
 | `clk_en_excess_pct` | worst `clk_out` excess over target with `clk_en` high, over every run above |
 | `clk_out_gated_edges` | `clk_out` edges while `clk_en` is low, over every run above |
 | `longterm_unlocked_runs` | runs whose long window was not in lock at every reference edge |
 
-A run that never settles gives its whole length as the figure, which is then a lower bound. A relock that can't run (no stored code) prints no figure, and the command exits with status 1. Relock from codes stored at the other temperature extreme is not run, because it needs a table of another corner in the same run.
+A run that never settles gives its whole length as the figure, which is then a lower bound. A relock that can't run (no stored code) prints no figure, and the command exits with status 1.
+
+The table of the other temperature comes from the `model` bench. After the corner's points it runs a second transient at the same process and supply and the other temperature, with both band ends of bands 0, 5, 10 and 15 in both modes, and prints the temperature and the least and greatest ratio of those ends to the corner's (`stored_temp_c`, `stored_ratio_min`, `stored_ratio_max`). Every point of the corner's table is then scaled by that ratio, interpolated in band between the measured bands and in fine code between its two ends, and passed as `--stored-table`. The scaled table keeps the corner's fine bit weights and supply slopes, so it is an estimate of the other temperature's ring, not a measured table.
 
 `valtic_model step` runs the register sequence of `benches/cosim/lock_ctrl.v` with the ring held at the preset code from the start, places the ring's phase so that it is X cycles past Johnson state 0000 at the edge that loads the code, and writes f(k) from that edge with the shared `valtic::cycle_frequencies`. The reset release is placed in the first reference cycle just after the ring enters state 0000, so that the first `j[3]` edge is a rising one. `valtic_model trace` prints one cold start edge by edge, and `valtic_model tau` fits a time constant to a list of edge times.
 
