@@ -47,6 +47,12 @@ xj0 j0 0 0 vdd_dig vdd_dig nj0 sky130_fd_sc_hd__inv_1
 * draws picoamperes.
 .option rshunt=1e12
 .option method=trap
+
+* Tighten the relative tolerance
+* At the default of 1e-3 the model deck at ss_hot stopped at the code step from
+* band 14 fine 63 to band 15 fine 0 (timestep too small); at 5e-4 it runs
+* through for about 3% more CPU time.
+.option reltol=5e-4
 .control
 set num_threads=1
 * MEASURES

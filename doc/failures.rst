@@ -371,3 +371,15 @@ try without the supplies among the initial conditions started them at 0 V,
 read ``vfg`` at 2.46 V at ff_cold and found no fallback oscillation within
 34 ns. ``benches/ring_tb.sp``, which took an operating point for each of 32
 codes, was removed; the ``tuning`` bench holds that sweep.
+
+Model deck stopped at a code step
+---------------------------------
+
+With the output buffer of PMOS inputs, the ``model`` bench's transient at
+ss_hot stopped at 1056.8 ns, on the step from band 14 fine 63 to band 15
+fine 0 (timestep too small), so the bench printed no figure and
+``cold_start`` could not serve the ``ringcore_fine_swap`` fault (``.ci/run``
+at c815464). The same deck ran through with ``gmin`` at 1e-11, and with the
+relative tolerance at 5e-4 for about 3% more time. The tuning deck body,
+which the lock, model, tuning and plot decks share, now sets
+``reltol=5e-4``.

@@ -1,11 +1,11 @@
 # Bias blocks
 
-The bias chain gives the ring core two PMOS gate voltages, both referenced to the tile supply. `vband` sets the base and band sources and `vfine` sets the fine DAC sources. Each output is the gate and drain of a diode made of copies of a reference device, so a copy of that device in the ring carries the unit current by construction.
+The bias chain gives the ring core two gate voltages. `vband` is a PMOS gate voltage referenced to the tile supply and sets the base and band sources, whose replica in the ring core also sets the fine DAC sources. `vfine` is the gate voltage of the NMOS cascodes in the ring core's fine mirror. `vband` is the gate and drain of a diode made of copies of the band reference device, so a copy of that device in the ring carries the unit current by construction.
 
-| Output | Reference device (source and body at vdd) | Unit current at tt | Diode in the bias |
+| Output | Reference device | Current at tt | Diode in the bias |
 |---|---|---|---|
-| `vband` (from `vcg` or `vad`) | `pfet_01v8` W=4 L=0.5 nf=1 | 20 uA | four units (`vcg` and `vad`) |
-| `vfine` | `pfet_01v8` W=1 L=2 nf=1 | 2 uA | two units |
+| `vband` (from `vcg` or `vad`) | `pfet_01v8` W=4 L=0.5 nf=1, source and body at vdd | 20 uA a unit | four units (`vcg` and `vad`) |
+| `vfine` | `nfet_01v8` W=0.42 L=2 nf=1, source and body at vss | about 5 uA | one device |
 
 ## Constant-gm reference (`bias_cgm`)
 
@@ -29,13 +29,13 @@ A 50 fF MIM capacitor from `vad` to ground sets the first jump of `vad` in a sup
 
 Two transmission gates connect `vband` to `vad` (`mode` high, adaptive) or to `vcg` (`mode` low, fallback). Near 0.6 V only their NMOS halves conduct. The PMOS halves pass the supply level while the biases are disabled, so `vband` then sits at vdd.
 
-`vfine` comes from `vcg` in both modes. One band unit at `vcg` feeds an NMOS diode, and a 5:1 NMOS mirror draws 4 uA out of the two-unit fine diode. A small inverter senses `vcg`, and when `vcg` is near vdd (reference disabled) it pulls `vfine` to vdd.
+`vfine` comes from `vcg` in both modes. A quarter band unit at `vcg` (W=1 L=0.5) feeds a narrow, long NMOS diode, which puts `vfine` about 0.4 V above a cascode's threshold, enough for the fine mirror at the top band and low enough for its input at band 0. With the biases disabled `vcg` is at vdd, so `vfine` falls and the fine reference stops.
 
 ## Enable
 
 | Signal | Level | Effect |
 |---|---|---|
-| `en` | low | every branch is off, and `vcg`, `vad`, `vband` and `vfine` are at vdd (1.4 nA at tt, 24 nA at ss_hot) |
+| `en` | low | every branch is off, `vcg`, `vad` and `vband` are at vdd and `vfine` is at vss (1.4 nA at tt, 24 nA at ss_hot) |
 | `en` | high | both biases start, the band current within 1% in 12 to 20 ns (`bias_adp`) and 51 to 82 ns (`bias_cgm`) |
 | `mode` | high | `vband` follows `vad` |
 | `mode` | low | `vband` follows `vcg` |
@@ -48,7 +48,7 @@ The bench reports, 2, 4 and 10 ns after the step begins and once settled (45 to 
 
 - the ring frequency of the first cycle that begins after each time less half a period, and that of the fourth full cycle after the step against the mean of the ten before it, as the droop rows define it,
 - the ring supply current averaged over one cycle, which is the whole band, base and fine current of the core (the fine DAC dumps its unused bits to ground, so every fine unit is in it),
-- a band probe and a fine probe, one extra `vband` unit and one extra `vfine` unit outside the ring with their drains held 0.9 V below the supply, which show the bias alone.
+- a band probe and a fine probe, one extra `vband` unit and one extra fine finger on the ring core's fine gate (`vfg`, copied by a unity buffer) outside the ring with their drains held 0.9 V below the supply, which show the bias alone.
 
 Start-up is timed from `en` at half supply to the last time that the band probe, or the ring current, averaged over one cycle, is more than 1% from its pre-step value. The adaptive settling time is the last time that the cycle-averaged `vdd - vband` is more than 1% of its change from its final value.
 
@@ -114,8 +114,7 @@ At ss, 125 C with low resistors the settled fallback ring runs 3.03% slower at t
 ## Limits of this version
 
 - The constant-gm start-up misses 100 ns at ss, -40 C and 1.71 V, and the fallback step misses its 1% target at ss, 125 C with low resistors (see the crossings above).
-- The fine current falls by about 3% for 2 to 10 ns after the step and settles 1.7% low, in both modes. The fine path in `bias_sel` takes its current from one band unit at `vcg` through an NMOS mirror, and neither is cascoded. It is the largest part of the fallback ring's current change after the band's first 2 ns.
-- The fine path also sets the ring's start-up: `vfine` is charged by 4 uA into the gates of every fine source, so the ring current reaches 1% of its final value only 135 to 148 ns after `en`, although the band current is there in under 82 ns.
+- The fine sources take their gate from the band replica inside the ring core, so the fine current follows the band current in a step. The first loop's fine path (an uncascoded NMOS mirror in `bias_sel`, a fine current 3% low for 2 to 10 ns after a step and a ring start of 135 to 148 ns) no longer exists, and `bias_tb` prints the fine probe at every corner.
 - In adaptive mode the last 3 to 4% of the `vad` change arrives slowly, over 2 to 10 ns. At tt and ff_cold `vband` settles within 2 ns, at ss_hot in about 6 ns. A diode of twice the current did not shorten it. The fourth-cycle drop (about 4.6%) is unaffected.
 - In fallback mode the band current is still about 1.5% low at the end of the supply edge, from the ground capacitance on `vcg` and `vband`. The analog top's wire estimates for the two routes (25 fF) are to ground; a route shielded by the supply would halve that part.
 - The two modes agree within 10% at tt, but the adaptive current is lower at ss_hot and higher at ff_cold. The controller stores codes for each mode, so this costs range and no accuracy.
