@@ -232,10 +232,15 @@ transistors.
      - The relock gain chosen from one error cannot see a 5% error at N = 16.
      - high
      - The gain is chosen from the sum of the last 8 errors.
-     - ``tests/rtl`` (sequencer testbench, relock from a code 5% slow) and the
-       model bench's ``relock_supply_away_us``. Relock from codes stored at
-       the other temperature extreme is not built yet (``relock_temperature``
-       in ``signoff/pending``).
+     - ``tests/rtl`` (sequencer testbench, relock from a code 5% slow), the
+       logic bench (codes written into the CODE words) and the model bench's
+       ``relock_supply_away_us`` (4.0 to 5.4 us) and ``relock_stored_table_us``
+       (codes stored at the other end of the temperature range: 6.4 us at tt,
+       7.6 us at ff_cold, not settled within 10 us at ss_hot; ``.ci/run`` at
+       61f8f59). Both are above the 1.5 us that the fix expected, because the
+       band ends move by up to 27% over the temperature range and 8 to 10%
+       over 90 mV in adaptive mode, not the 5% of the failing case. Open as
+       ``relock_temperature`` in ``signoff/pending``.
    * - L8
      - From a 3% start one count slips the model out of the 20% agreement.
      - high

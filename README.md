@@ -22,26 +22,27 @@ VALTIC is the adaptive clock of one tile of a many-tile SKY130 processor. It run
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) with junction areas and estimated wire loads, or from the event-driven model, as the last column says. Each names its run: `.ci/run` at 0e94ce2 is the whole CI run in a fresh clone of that commit, whose `signoff run` ran each bench at each corner; a block bench is `bash benches/run_deck.sh benches/NAME.sp CORNER`. The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which `.ci/run` prints with the CPU minutes of every bench run.
+Every figure below is from the schematic (no block is drawn yet) with junction areas and estimated wire loads, or from the event-driven model, as the last column says. Each names its run: `.ci/run` at 61f8f59 is the whole CI run in a fresh clone of that commit, whose `signoff run` ran each bench at each corner; a block bench is `bash benches/run_deck.sh benches/NAME.sp CORNER`. The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which `.ci/run` prints with the CPU minutes of every bench run.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source and run |
 |---|---|---|---|---|---|
-| Locked mean frequency error at 800 MHz, last 32 reference cycles (%) | 0.18 | 0.45 | 0.13 | at most 1 | schematic, `lock`, `.ci/run` at 0e94ce2 |
-| Model against transistors on the frequency step, first 32 cycles (%) | 14.9 | 6.6 | 5.1 | at most 20 | model and schematic, `lock`, `.ci/run` at 0e94ce2 |
-| Supply power of the analog blocks, locked at 800 MHz (mW) | 1.69 | 1.63 | 1.62 | at most 7.5 (tt) | schematic, `lock`, `.ci/run` at 0e94ce2 |
-| Lowest frequency, adaptive and fallback (MHz) | 299.3, 297.3 | 235.8, 294.3 | 372.5, 303.1 | at most 400 | schematic, `tuning`, `.ci/run` at 0e94ce2 |
-| Highest frequency, adaptive and fallback (MHz) | 1124.9, 1122.4 | 880.3, 1005.4 | 1411.9, 1235.1 | at least 800 | schematic, `tuning`, `.ci/run` at 0e94ce2 |
-| Least band overlap, adaptive and fallback (%) | 26.8, 27.7 | 27.0, 27.8 | 27.1, 27.8 | at least 20 | schematic, `tuning`, `.ci/run` at 0e94ce2 |
-| Least band overlap over 5 mismatch samples, adaptive and fallback (%) | 23.7, 24.6 | | | at least 20 | schematic, `tuning`, `.ci/run` at 0e94ce2 |
-| Fine LSB at 400 MHz, adaptive and fallback (%) | 0.383, 0.383 | 0.361, 0.347 | 0.436, 0.417 | (design target 0.45) | schematic, `tuning`, `.ci/run` at 0e94ce2 |
-| Long-term frequency error over 1,000 reference cycles, every N, both modes (%) | 0.012 | 0.019 | 0.018 | at most 0.1 | model, `model`, `.ci/run` at 0e94ce2 |
-| Relock from stored codes, adaptive and fallback (us) | 0.08, 0.08 | 0.08, 0.08 | 0.08, 0.08 | at most 1.5 | model, `model`, `.ci/run` at 0e94ce2 |
-| Relock from codes stored 90 mV low, adaptive (us) | 3.64 | 4.92 | 3.56 | (no row) | model, `model`, `.ci/run` at 0e94ce2 |
-| Cold start with band search, every N, both modes (us) | 3.16 | 3.28 | 3.88 | at most 5 | model, `model`, `.ci/run` at 0e94ce2 |
-| Logic bench failures around the model, reset unknowns in Icarus | 0, 0 | | | 0, 0 | `logic`, `.ci/run` at 0e94ce2 |
+| Locked mean frequency error at 800 MHz, last 32 reference cycles (%) | 0.08 | 0.17 | 0.23 | at most 1 | schematic, `lock`, `.ci/run` at 61f8f59 |
+| Model against transistors on the frequency step, first 32 cycles (%) | 5.4 | 13.0 | 7.7 | at most 20 | model and schematic, `lock`, `.ci/run` at 61f8f59 |
+| Supply power of the analog blocks, locked at 800 MHz (mW) | 1.67 | 1.76 | 1.76 | at most 7.5 (tt) | schematic, `lock`, `.ci/run` at 61f8f59 |
+| Lowest frequency, adaptive and fallback (MHz) | 303.1, 301.1 | 239.7, 298.4 | 378.6, 308.8 | at most 400 | schematic, `tuning`, `.ci/run` at 61f8f59 |
+| Highest frequency, adaptive and fallback (MHz) | 1135.1, 1132.8 | 888.9, 1014.7 | 1425.7, 1247.4 | at least 800 | schematic, `tuning`, `.ci/run` at 61f8f59 |
+| Least band overlap, adaptive and fallback (%) | 26.8, 27.7 | 27.1, 27.6 | 27.0, 28.1 | at least 20 | schematic, `tuning`, `.ci/run` at 61f8f59 |
+| Least band overlap over 5 mismatch samples, adaptive and fallback (%) | 23.7, 24.6 | | | at least 20 | schematic, `tuning`, `.ci/run` at 61f8f59 |
+| Fine LSB at 400 MHz, adaptive and fallback (%) | 0.393, 0.392 | 0.367, 0.353 | 0.444, 0.426 | (design target 0.45) | schematic, `tuning`, `.ci/run` at 61f8f59 |
+| Long-term frequency error over 1,000 reference cycles, every N, both modes (%) | 0.023 | 0.025 | 0.016 | at most 0.1 | model, `model`, `.ci/run` at 61f8f59 |
+| Relock from stored codes, adaptive and fallback (us) | 0.08, 0.08 | 0.08, 0.08 | 0.08, 0.08 | at most 1.5 | model, `model`, `.ci/run` at 61f8f59 |
+| Relock from codes stored 90 mV low, adaptive (us) | 4.08 | 5.40 | 4.04 | (no row) | model, `model`, `.ci/run` at 61f8f59 |
+| Relock from codes stored at the other end of the temperature range, both modes (us) | 6.44 | 10.0 (never settled) | 7.64 | (no row) | model on a scaled table, `model`, `.ci/run` at 61f8f59 |
+| Cold start with band search, every N, both modes (us) | 3.16 | 3.28 | 3.56 | at most 5 | model, `model`, `.ci/run` at 61f8f59 |
+| Logic bench failures around the model, reset unknowns in Icarus | 0, 0 | | | 0, 0 | `logic`, `.ci/run` at 61f8f59 |
 | Fourth-cycle frequency change for a 90 mV supply step, adaptive and fallback (%) | -4.58, -0.77 | -4.60, -0.92 | -4.72, -1.01 | (droop rows pending) | schematic, `bias_tb` |
-| Logic testbench checks passed, failed | 16481, 0 | | | | `make -C tests/rtl test`, `.ci/run` at 0e94ce2 |
-| CPU minutes of the bench run (lock, model, tuning) | 9.3, 3.3, 4.9 | 7.8, 3.8, 5.4 | 10.3, 3.5, 5.1 | | `.ci/run` at 0e94ce2, four runs at once on eight cores |
+| Logic testbench checks passed, failed | 16481, 0 | | | | `make -C tests/rtl test`, `.ci/run` at 61f8f59 |
+| CPU minutes of the bench run (lock, model, tuning) | 8.5, 4.8, 5.2 | 7.7, 4.7, 5.5 | 9.8, 4.9, 5.6 | | `.ci/run` at 61f8f59, four runs at once on eight cores |
 
 The plots in `doc/plots/` are made by `make plots` (schematic): the tuning curves of every band in both modes at tt from the sweep that the script runs, and the lock transient at tt with the model beside it, from the `lock` bench run at tt of d32a04a.
 

@@ -111,26 +111,29 @@ Every case also checks that `clk_out` is never more than 1% above target while `
 
 ## Results
 
-Figures of the `model` bench from `.ci/run` in a fresh clone of 0e94ce2 (the repaired ring core, fine bit points over eight periods, the bowed fine span), on the schematic of every block, each with the constants that the same run fitted.
+Figures of the `model` bench from `.ci/run` in a fresh clone of 61f8f59 (the output buffer of PMOS inputs, a relative tolerance of 5e-4 in the tuning deck), on the schematic of every block, each with the constants that the same run fitted.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| `longterm_err_pct` | 0.0122 | 0.0194 | 0.0178 | at most 0.1 |
-| `coldstart_us` | 3.16 | 3.28 | 3.88 | at most 5 |
+| `longterm_err_pct` | 0.0228 | 0.0245 | 0.0157 | at most 0.1 |
+| `coldstart_us` | 3.16 | 3.28 | 3.56 | at most 5 |
 | `relock_adaptive_us` | 0.08 | 0.08 | 0.08 | at most 1.5 (0.8 stretch) |
 | `relock_fallback_us` | 0.08 | 0.08 | 0.08 | at most 1.5 (0.8 stretch) |
-| `relock_supply_away_us` | 3.64 | 4.92 | 3.56 | no row |
-| `clk_en_excess_pct` | 7.67 | 7.99 | 6.45 | no row |
+| `relock_supply_away_us` | 4.08 | 5.40 | 4.04 | no row |
+| `relock_stored_table_us` | 6.44 | 10.00 (never settled) | 7.64 | no row |
+| `stored_temp_c` | 125 | -40 | 125 | |
+| `stored_ratio_min`, `stored_ratio_max` | 0.870, 1.101 | 0.750, 1.201 | 0.796, 1.271 | |
+| `clk_en_excess_pct` | 11.16 | 20.20 | 21.51 | no row |
 | `clk_out_gated_edges` | 0 | 0 | 0 | no row |
 | `longterm_unlocked_runs` | 0 | 0 | 0 | no row |
-| `start_delay_ns` | 2.649 | 2.347 | 2.602 | |
-| `bias_tau_ns` | 0.363 | 1.005 | 0.420 | |
-| `code_tau_ns` | 0.802 | 0.629 | 0.375 | |
-| `mode_tau_ns` | 2.059 | 2.387 | 1.940 | |
-| `cpu_minutes` | 3.29 | 3.84 | 3.53 | |
+| `start_delay_ns` | 2.035 | 2.007 | 2.197 | |
+| `bias_tau_ns` | 0.357 | 1.018 | 0.435 | |
+| `code_tau_ns` | 0.488 | 0.713 | 0.529 | |
+| `mode_tau_ns` | 2.239 | 2.146 | 1.963 | |
+| `cpu_minutes` | 4.82 | 4.69 | 4.91 | |
 
 The model itself takes 0.02 CPU-minutes; the rest is the ngspice transient of about 0.95 us (tt) to 1.08 us (ss_hot), with four bench runs at once on an eight-core machine. The code time constant comes from the edges after the step from fine 31 to 63 in band 4 and moved from 0.48 to 0.80 ns at tt between d32a04a and 0e94ce2, whose segments there differ in length, so the fit window sees more or less of the fine current's slow tail.
 
-Two results are findings on the design rather than on the model. The tile clock runs up to 8.0% above target (ss_hot in the run above) with `clk_en` high while the adaptive loop relocks onto a code stored 90 mV low, because `clk_en` stays high during a relock from valid codes; the supply is then 90 mV above the one the code was stored at, and in adaptive mode the frequency follows the supply by design. In relocks from codes stored at the corner supply it runs up to 4.1% above target, and in cold starts 1.1 to 2.0% above target for a few cycles after lock is flagged, because lock allows an error of one cycle in N (up to 6% at N = 16) and can come at the tail of the acquisition overshoot. The relock from codes stored 90 mV low (3.56 to 4.92 us in the run above) is above the 1.5 us that the relock rows ask of codes stored at the corner supply; it has no row. It is also fragile, because a single late cycle outside 0.5% sets the figure: on an earlier core, two tt tables whose points differed in the fifth digit gave 1.44 and 3.96 us. The 4.1% excess in relocks at the corner supply and the cold-start figures in this paragraph come from runs of an earlier core and were not measured again.
+Three results are findings on the design rather than on the model. The band ends move by -25 to +27% between the ends of the temperature range (the stored ratios above; the fallback ring runs faster when hot, the adaptive one slower), so a code stored at the other temperature lies up to a band step away. The relock onto such codes takes 6.4 to 7.6 us at tt and ff_cold and does not settle within the 10 us run at ss_hot, and because `clk_en` stays high through a relock from valid codes, the tile clock runs up to 21.5% above target meanwhile (`clk_en_excess_pct` at ff_cold, which that relock sets). Codes stored at the corner supply and temperature keep the excess at a few percent. Dropping `clk_en` when the first errors after a load show a code far off would bound the excess; it changes the architecture's sequencer (step 5), so it is listed as open and not built. The other two findings follow. The tile clock runs up to 8.0% above target (ss_hot in the run of 0e94ce2) with `clk_en` high while the adaptive loop relocks onto a code stored 90 mV low, because `clk_en` stays high during a relock from valid codes; the supply is then 90 mV above the one the code was stored at, and in adaptive mode the frequency follows the supply by design. In relocks from codes stored at the corner supply it runs up to 4.1% above target, and in cold starts 1.1 to 2.0% above target for a few cycles after lock is flagged, because lock allows an error of one cycle in N (up to 6% at N = 16) and can come at the tail of the acquisition overshoot. The relock from codes stored 90 mV low (4.04 to 5.40 us in the run above) is above the 1.5 us that the relock rows ask of codes stored at the corner supply; it has no row. It is also fragile, because a single late cycle outside 0.5% sets the figure: on an earlier core, two tt tables whose points differed in the fifth digit gave 1.44 and 3.96 us. The 4.1% excess in relocks at the corner supply and the cold-start figures in this paragraph come from runs of an earlier core and were not measured again.
 
-The `logic` bench in `.ci/run` at 0e94ce2, on the committed tt table that `python3 benches/model.py --write-table` wrote at that commit (and at d32a04a on the table written then), ran 307 checks with 0 failures, and the reset test gave `reset_unknowns = 0`. On the table of an earlier ring core (band fingers of 0.65 um) the same bench failed 19 checks, which stay in the bench: `clk_out` more than 1% above target after lock in cold starts at eight N (1.06 to 1.59%), at five band edges (1.25 to 2.41%), in relock at odd N (3.05 and 3.12%), in the lasting drop at N = 16 (1.63%) and before the stopped ring (1.38%), and the band 0 bottom edge, where the loop took fine 0 as the bottom rail and searched again over and over.
+The `logic` bench in `.ci/run` at 61f8f59, on the committed tt table that `python3 benches/model.py --write-table` wrote at c815464 (the output buffer of PMOS inputs), ran 311 checks with 0 failures, and the reset test gave `reset_unknowns = 0`. Four of those checks load codes stored by an identical ring into the CODE words and relock onto them in both modes. At 0e94ce2, on the table written then, the bench ran 307 checks with 0 failures. On the table of an earlier ring core (band fingers of 0.65 um) the same bench failed 19 checks, which stay in the bench: `clk_out` more than 1% above target after lock in cold starts at eight N (1.06 to 1.59%), at five band edges (1.25 to 2.41%), in relock at odd N (3.05 and 3.12%), in the lasting drop at N = 16 (1.63%) and before the stopped ring (1.38%), and the band 0 bottom edge, where the loop took fine 0 as the bottom rail and searched again over and over.
