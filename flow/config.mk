@@ -1,0 +1,27 @@
+export DESIGN_NAME = valtic_ctrl
+export PLATFORM    = sky130hd
+
+export VERILOG_FILES      = $(sort $(wildcard $(DESIGN_DIR)/../rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(DESIGN_DIR)/constraint.sdc
+
+# Slow and fast corners
+export CORNERS           = slow fast
+export SLOW_LIB_FILES    = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES    = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# Floorplan
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.6
+
+# Repair timing after the tree, against port budgets taken from it
+export SKIP_CTS_REPAIR_TIMING = 1
+export CONSTRAINT_SDC         = $(DESIGN_DIR)/constraint.sdc
+export POST_CTS_TCL           = $(DESIGN_DIR)/post_cts.tcl
+
+# Tie cell padding before every legalisation
+export PRE_DETAIL_PLACE_TCL  = $(DESIGN_DIR)/padding.tcl
+export PRE_CTS_TCL           = $(DESIGN_DIR)/padding.tcl
+export PRE_GLOBAL_ROUTE_TCL  = $(DESIGN_DIR)/padding.tcl
+export PRE_DETAIL_ROUTE_TCL  = $(DESIGN_DIR)/padding.tcl
