@@ -1,0 +1,89 @@
+#!/usr/bin/env bash
+# Logic flow on sky130hd and its figures
+
+set -u
+cd "$(dirname "$0")/.."
+root=$PWD
+work=$root/build/flow
+results=$work/results/sky130hd/valtic_ctrl/base
+reports=$work/reports/sky130hd/valtic_ctrl/base
+
+fail() {
+  echo "flow failed: $*" >&2
+  exit 1
+}
+
+# Check the tools and the kit
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "FLOW_HOME does not hold OpenROAD-flow-scripts"
+[ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || fail "PDK_ROOT does not hold sky130A"
+for tool in make yosys openroad klayout; do
+  command -v "$tool" > /dev/null || fail "$tool is not on PATH"
+done
+typical_lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+[ -f "$typical_lib" ] || fail "$typical_lib is missing"
+
+# Run every stage into build/flow with two threads
+rm -rf "$work"
+mkdir -p "$work"
+export WORK_HOME=$work NUM_CORES=2 TMPDIR=/tmp
+for stage in synth floorplan place cts route finish; do
+  echo "running the flow: $stage"
+  make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" "$stage" >> "$work/flow.log" 2>&1 \
+    || { tail -n 30 "$work/flow.log" >&2; fail "stage $stage, log in build/flow/flow.log"; }
+done
+
+# Report power at the typical corner
+echo "reporting power at the typical corner"
+RESULTS_DIR=$results REPORTS_DIR=$reports CONSTRAINT_SDC=$root/flow/constraint.sdc TYPICAL_LIB=$typical_lib \
+  openroad -no_init -threads 1 -exit "$root/flow/power.tcl" > "$work/power.log" 2>&1 \
+  || { tail -n 30 "$work/power.log" >&2; fail "power report, log in build/flow/power.log"; }
+
+# Count what detailed routing left
+echo "reading the reports"
+drc_report=$reports/5_route_drc.rpt
+antenna_report=$reports/drt_antennas.log
+for report in "$drc_report" "$antenna_report" "$reports/6_finish.rpt" "$reports/6_power_typical.rpt"; do
+  [ -f "$report" ] || fail "$report is missing"
+done
+drc=$(grep -c '^violation type' "$drc_report")
+if [ "$drc" -eq 0 ] && grep -q '[^[:space:]]' "$drc_report"; then
+  fail "$drc_report lists no violation type but is not empty"
+fi
+antenna=$(grep -c '^Net:' "$antenna_report")
+if [ "$antenna" -eq 0 ] && grep -q '[^[:space:]]' "$antenna_report"; then
+  fail "$antenna_report lists no net but is not empty"
+fi
+
+# Read the worst slacks of both corners
+section() {
+  awk -v title="$1" '
+    $0 == title { inside = 1; next }
+    inside && /^=====/ { exit }
+    inside { print }' "$reports/6_finish.rpt"
+}
+setup=$(section "finish report_worst_slack" | awk '$1 == "worst" && $2 == "slack" && $3 == "max" { print $4 }')
+hold=$(section "finish report_checks -path_delay min" \
+  | awk '$2 == "slack" && ($3 == "(MET)" || $3 == "(VIOLATED)") { if (n == 0 || $1 < worst) worst = $1; n++ } END { if (n) print worst }')
+
+# Read the typical power
+power=$(awk '$1 == "Total" && NF >= 5 { printf "%.4f", $5 * 1000; found = 1; exit } END { if (!found) exit 1 }' \
+  "$reports/6_power_typical.rpt") || fail "no total in $reports/6_power_typical.rpt"
+
+number='^-?[0-9]+(\.[0-9]+)?$'
+[[ $setup =~ $number ]] || fail "no worst setup slack in $reports/6_finish.rpt"
+[[ $hold =~ $number ]] || fail "no hold slack in $reports/6_finish.rpt"
+[[ $power =~ $number ]] || fail "unreadable power in $reports/6_power_typical.rpt"
+
+echo "route_violations = $((drc + antenna))"
+echo "setup_slack_ns = $setup"
+echo "hold_slack_ns = $hold"
+echo "power_mw = $power"
+
+# Report the CPU time of every child process
+# times must run in this shell, since a pipe would report a subshell's children.
+cpu_file=$(mktemp)
+times > "$cpu_file"
+awk 'NR == 2 {
+  split($1, u, /[ms]/); split($2, s, /[ms]/)
+  printf "cpu_minutes = %.2f\n", (u[1] * 60 + u[2] + s[1] * 60 + s[2]) / 60 }' "$cpu_file"
+rm -f "$cpu_file"
