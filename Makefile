@@ -4,7 +4,7 @@ SHELL := /bin/bash
 RTL := $(wildcard rtl/*.sv)
 COSIM := build/vlng/lock_ctrl.so
 
-.PHONY: all model cosim rtl test signoff plots crossings clean
+.PHONY: all model cosim rtl test signoff plots crossings flow clean
 
 all: model cosim rtl
 
@@ -49,6 +49,10 @@ plots:
 # Run the block benches at the crossings of the ranges, outside CI
 crossings:
 	bash benches/crossings.sh
+
+# Place and route the logic with the stock OpenROAD flow
+flow:
+	bash flow/run.sh
 
 clean:
 	$(MAKE) -C model clean
