@@ -15,6 +15,11 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.6
 
+# Clock tree of small buffers over large clusters
+export CTS_BUF_LIST         = sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
+export CTS_CLUSTER_SIZE     = 30
+export CTS_CLUSTER_DIAMETER = 100
+
 # Repair timing after the tree, against port budgets taken from it
 export SKIP_CTS_REPAIR_TIMING = 1
 export CONSTRAINT_SDC         = $(DESIGN_DIR)/constraint.sdc
