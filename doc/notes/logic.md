@@ -199,6 +199,82 @@ The Icarus reset test is `benches/logic_reset.sh`. It compiles `tests/rtl/reset_
 
 The fault patch `tests/faults/logic_join.patch` is a deliberate test bug: the join takes the rising copy at sampled phases 4 and 5, where that copy may be changing at the sample. On a patched copy `make -C tests/rtl test` failed with 803 failed checks, all in `detector_tb` (counter delay and Johnson skew). The closed-loop testbenches use counters without delay and do not see it.
 
+## Flow
+
+The logic is placed and routed on sky130hd with the stock OpenROAD-flow-scripts in `$FLOW_HOME`. `flow/config.mk` and `flow/constraint.sdc` describe the design, `flow/post_cts.tcl` and `flow/padding.tcl` are step hooks, and `flow/power.tcl` reports the power. Run `make flow` (or `bash flow/run.sh`) with `FLOW_HOME` and `PDK_ROOT` set. Every stage runs with two threads into `build/flow/` (log in `build/flow/flow.log`), and the script then prints `route_violations`, `setup_slack_ns`, `hold_slack_ns`, `power_mw` and `cpu_minutes`. It exits non-zero with no figure when a stage fails or a report is missing or unreadable. In sign-off it is the bench `flow`, which you can run alone with `signoff sim signoff/valtic.toml flow --corner tt`.
+
+Synthesis reads `rtl/*.sv` through slang (SYNTH_HDL_FRONTEND = slang). The flow repairs and times a slow and a fast corner, and the final report gives the worse of the two, from the routed layout with its extracted parasitics. Power is reported in a separate OpenROAD session on the routed layout and the same parasitics, with the typical library.
+
+| Corner | Liberty | Used for |
+|---|---|---|
+| slow | `sky130_fd_sc_hd__ss_100C_1v60` | repair, setup and hold |
+| fast | `sky130_fd_sc_hd__ff_n40C_1v95` | repair, setup and hold |
+| typical | `sky130_fd_sc_hd__tt_025C_1v80` | power |
+
+### Constraints
+
+Every delay is derated by 5% (0.95 early, 1.05 late). The port delays of the register port and the codes count from the mean `clk_ref` arrival at the registers, so the constraints are read again once the clock tree is built (SKIP_CTS_REPAIR_TIMING = 1 and the repair in `flow/post_cts.tcl`). Inputs are driven by a `buf_2`, and outputs carry 10 fF.
+
+| Clock or port | Constraint |
+|---|---|
+| `clk_ref` | 40 ns |
+| `j3` on `j[3]` | 4.545 ns (220 MHz, the rate that the band search reaches, both edges used) |
+| `reg_addr`, `reg_wdata`, `reg_we` | input delay 20 ns (max) and 1 ns (min) |
+| `reg_rdata` and the codes (`band`, `fine`, `mode`, `en`, `clk_en`, `lock`, `lol`, `cal_fail`) | output delay 10 ns (max) and 0 (min) |
+| `j[2:0]` | input delay 0 against `j3` |
+| `rst_n` | input delay 0 against `clk_ref` |
+
+The crossings are bounded rather than cut. Every path from `j3` into the first stage of `rise_sync`, `fall_sync` and `johnson_sync_flops` has a maximum delay of one `j3` period (4.545 ns) without clock latency and no hold check, so that the bits of a Gray count reach a sample within one count of each other. The release of `rst_n` has the same bound and no hold check.
+
+### Flow settings
+
+| Variable | Value | Why |
+|---|---|---|
+| CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | slow, fast | the flow repairs both corners |
+| HOLD_SLACK_MARGIN | 0.1 ns | hold repair ahead of the routed parasitics |
+| CORE_UTILIZATION, PLACE_DENSITY | 40%, 0.6 | 55% and 0.7 gave no less power and took twice as long to route |
+| CTS_BUF_LIST | `clkbuf_4`, `clkbuf_8` | the `clkbuf_16` buffers of the default tree took 0.64 mW with their nets |
+| CTS_CLUSTER_SIZE, CTS_CLUSTER_DIAMETER | 30, 100 um | fewer leaf buffers |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, `flow/post_cts.tcl` | port budgets from the built tree |
+| PRE_DETAIL_PLACE_TCL, PRE_CTS_TCL, PRE_GLOBAL_ROUTE_TCL, PRE_DETAIL_ROUTE_TCL | `flow/padding.tcl` | one site of padding on each side of `conb_1` before every legalisation, because a `conb_1` beside some cells breaks npc.2 |
+
+The clock tree names its buffers and nets after the net `j[3]`, and `read_spef` can't find a name with brackets that is not a bus bit. Those nets would then have no parasitics in the final timing and power, so `flow/post_cts.tcl` renames them without brackets.
+
+### Power
+
+The power is that of lock at N = 32: `j[3]` at 100 MHz and `clk_ref` at 25 MHz. The register port and `rst_n` are held, `j[2:0]` are 100 MHz square waves like `j[3]`, and OpenSTA carries these and the clocks through the registers and gates to every other net.
+
+| Group | Power (mW) |
+|---|---|
+| Sequential | 0.670 |
+| Combinational | 0.306 |
+| Clock tree | 0.411 |
+| Total | 1.39 |
+
+The power row (0.5 mW) is not met. The clock pin of a `dfrtp_1` takes 41 fJ a cycle at the typical corner, so the 532 registers on `clk_ref` draw about 0.54 mW and the 26 on `j[3]` about 0.11 mW before any data moves. No placement or tree setting can bring that below 0.5 mW. Most of the `clk_ref` registers are the CODE and LEVEL words (240 and 48 bits), which change only on a register write or a store, so gating their clock in the RTL is what would bring the logic near the limit.
+
+| Run (`bash flow/run.sh`) | Power (mW) |
+|---|---|
+| default tree of `clkbuf_16` (tree of commit fcc078f) | 1.72 |
+| tree of `clkbuf_4` and `clkbuf_8` over clusters of 30 (commit bbb6499) | 1.39 |
+| the same with ABC_AREA = 1, 55% utilisation and a density of 0.7 (bbb6499 with those three changes, not committed) | 1.41 |
+
+### Results
+
+`signoff sim signoff/valtic.toml flow --corner tt` at commit bbb6499 gave these figures, in 8 min 11 s on an 8-core machine with the flow on two threads.
+
+| Figure | Value | Row |
+|---|---|---|
+| `route_violations` | 0 | met |
+| `setup_slack_ns` | 1.18 (the `j3` falling counter at the slow corner) | met |
+| `hold_slack_ns` | 0.11 | met |
+| `power_mw` | 1.39 | missed |
+| `cpu_minutes` | 13.95 | |
+
+The layout holds 40709 um² of cells at 44% utilisation, with 558 registers and 35 clock buffers.
+
+In the same run, at the slow corner, the `j3` tree reached the counters after 0.80 to 0.90 ns and a count took 0.79 to 0.91 ns from the counter's clock pin to its synchroniser, while `j[0]` to `j[2]` reached theirs in 0.35 to 0.36 ns. The counts therefore lag the sampled Johnson state by about 1.4 ns, which is 1.1 oscillator cycles at 800 MHz and 2.5 cycles at 1.76 GHz. `detector_tb` covers counter delays up to 0.6 cycle (section Frequency detector), and the constraints do not bound this lag.
+
 ## Divider started with j[3] high
 
 The join assumes that the first `j[3]` edge after reset is a rising one. A divider that came up with `j[3]` high and no reset makes the rising count one lower, relative to the falling count, than the join expects. The offset never decays, so every error computed across a change between the two copies is off by plus or minus 8 for ever. At N = 17 with the ring on frequency this hits 29 of 116 errors. At N = 24 and 32 on frequency the sample phase stays in one group and no error is wrong, but a ring 0.4 cycle off frequency gives 11 to 12 wrong errors in 116. The sum of the errors stays within 8 cycles of the truth, so the long-term mean frequency is kept, but at N = 17 the lock test can't pass. The architecture allows a self-correcting or a reset `div8` (section Analog blocks), and only one reset with the logic is safe here. If that can't be guaranteed, the detector could learn the copy offset at sampled phases 1 and 5, where both copies are stable, though the margin there is only 0.4 cycle at the largest counter delay.
