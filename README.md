@@ -51,7 +51,7 @@ The plots in `doc/plots/` are made by `make plots` (schematic): the tuning curve
 
 ## Getting started
 
-You need the tools of this machine kind on the PATH: ngspice 45 (with `vlnggen`), Verilator, Icarus Verilog, Yosys, g++, GNU make, Python 3, the SKY130 PDK under `$PDK_ROOT` (`sky130A`), and `signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`.
+You need the tools of this machine kind on the PATH: ngspice 45 (with `vlnggen`), Verilator, Icarus Verilog, Yosys, g++, GNU make, Python 3, the SKY130 PDK under `$PDK_ROOT` (`sky130A`), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` and KLayout (for the logic flow, `make flow`), and `signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`.
 
 Build everything and run the main job, the sign-off of every row:
 
