@@ -1,3 +1,5 @@
+# VALTIC loop controller on sky130hd
+
 export DESIGN_NAME = valtic_ctrl
 export PLATFORM    = sky130hd
 
