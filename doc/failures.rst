@@ -383,3 +383,15 @@ at c815464). The same deck ran through with ``gmin`` at 1e-11, and with the
 relative tolerance at 5e-4 for about 3% more time. The tuning deck body,
 which the lock, model, tuning and plot decks share, now sets
 ``reltol=5e-4``.
+
+Logic power above its limit
+---------------------------
+
+The routed logic draws 1.72 mW at the typical corner with the stock clock
+tree of ``clkbuf_16`` (``bash flow/run.sh``), against 0.5 mW. A tree of
+``clkbuf_4`` and ``clkbuf_8`` over clusters of 30 sinks gave 1.39 mW, and
+with ABC_AREA, 55% utilisation and a density of 0.7 on top of it 1.41 mW.
+The clock pins of the 558 registers alone take about 0.65 mW, so no flow
+setting reaches the limit. Most of them hold the CODE and LEVEL words, which
+change only on a register write or a store; gating their clock in the RTL is
+the fix, which is not built (``logic_power`` in ``signoff/pending``).
