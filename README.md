@@ -42,6 +42,8 @@ Every figure below is from the schematic (no block is drawn yet) with junction a
 | Logic bench failures around the model, reset unknowns in Icarus | 0, 0 | | | 0, 0 | `logic`, `.ci/run` at 61f8f59 |
 | Fourth-cycle frequency change for a 90 mV supply step, adaptive and fallback (%) | -4.58, -0.77 | -4.60, -0.92 | -4.72, -1.01 | (droop rows pending) | schematic, `bias_tb` |
 | Logic testbench checks passed, failed | 16481, 0 | | | | `make -C tests/rtl test`, `.ci/run` at 61f8f59 |
+| Routed logic: violations after detailed routing, setup and hold slack at the slow and fast corners with 5% derate (ns) | 0, 1.18, 0.11 | | | 0, at least 0, at least 0 | OpenROAD flow, `flow`, `.ci/run` at aa0d523 |
+| Routed logic power at N = 32, typical library (mW) | 1.39 | | | at most 0.5 (not met) | OpenROAD flow, `flow`, `.ci/run` at aa0d523 |
 | CPU minutes of the bench run (lock, model, tuning) | 8.5, 4.8, 5.2 | 7.7, 4.7, 5.5 | 9.8, 4.9, 5.6 | | `.ci/run` at 61f8f59, four runs at once on eight cores |
 
 The plots in `doc/plots/` are made by `make plots` (schematic): the tuning curves of every band in both modes at tt from the sweep that the script runs, and the lock transient at tt with the model beside it, from the `lock` bench run at tt of d32a04a.
@@ -75,6 +77,7 @@ make test
 | `ip/` | hand-written SPICE subcircuits, one block a file, and `valtic_analog.sp`, which wires them |
 | `rtl/` | the control logic, one module a file |
 | `model/` | C++ measurement library, the `valtic_measure` tool and the event-driven model `valtic_model` around the Verilated logic |
+| `flow/` | the stock OpenROAD flow's configuration and constraints for the logic, its step hooks and the script that runs it and prints the routed figures |
 | `benches/` | block benches, the deck writer (`deck.py`), the tuning, model, lock and logic benches, the crossings run and the co-simulation wrapper |
 | `tests/` | measurement and model tests, logic testbenches, the model-closed logic bench, test cases and fault patches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
