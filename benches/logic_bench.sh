@@ -37,11 +37,6 @@ else
 fi
 
 # Report the CPU time of every child process
-# times must run in this shell, since a pipe would report a subshell's children.
-cpu_file=$(mktemp)
-times > "$cpu_file"
-awk 'NR == 2 {
-  split($1, u, /[ms]/); split($2, s, /[ms]/)
-  printf "cpu_minutes = %.2f\n", (u[1] * 60 + u[2] + s[1] * 60 + s[2]) / 60 }' "$cpu_file"
-rm -f "$cpu_file"
+source benches/cpu_minutes.sh || { echo "no CPU figure: benches/cpu_minutes.sh is missing" >&2; exit 1; }
+print_cpu_minutes
 exit $status
