@@ -9,17 +9,6 @@ x1 outn outp r2p r2n r1p r1n itune vdd vss dd_cell
 x2 r1n r1p outp outn r2p r2n itune vdd vss dd_cell
 x3 r2n r2p r1p r1n outp outn itune vdd vss dd_cell
 
-* ring wiring
-c1p r1p vss 4f $ wire estimate, stage output to next input and skew input
-c1n r1n vss 4f $ wire estimate
-c2p r2p vss 4f $ wire estimate
-c2n r2n vss 4f $ wire estimate
-c3p outp vss 4f $ wire estimate
-c3n outn vss 4f $ wire estimate
-cit itune vss 15f $ wire estimate, itune spans the three cells and every switch
-cfg vfg vss 8f $ wire estimate, fine gate spans the DAC
-crep nrep vss 3f $ wire estimate
-
 * enable inverter
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum area
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum area
