@@ -1,0 +1,517 @@
+# Ring core layout
+
+import itertools
+import os
+import re
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT = os.path.join(ROOT, "build", "layout", "ringcore.gds")
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "lvtn": (125, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "met2.pin": (69, 16), "met2.label": (69, 5),
+    "met3.pin": (70, 16), "met3.label": (70, 5), "boundary": (235, 4),
+}
+
+SUPPLIES = ("vdd", "vss")
+PORTS = ("outp outn band3 band2 band1 band0 fine5 fine4 fine3 fine2 fine1 fine0 "
+         "vband vfine en vdd vss").split()
+
+# strip, gate and wiring pitches (um)
+SD = 0.29
+STRIP_METAL = 0.26
+TRACK_PITCH = 0.5
+TRACK_WIDTH = 0.3
+VERTICAL_WIDTH = 0.4
+VERTICAL_PITCH = 0.8
+DEVICE_GAP = 0.35
+VT_GAP = 0.8
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("ringcore")
+index = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+class Frame:
+    """Places row-local shapes: x as given, y from a base, mirrored for a row that faces down."""
+
+    def __init__(self, base=0.0, down=False, cell=None):
+        self.base, self.down, self.cell = base, down, cell or top
+
+    def y(self, value):
+        return self.base - value if self.down else self.base + value
+
+    def box(self, layer, x1, y1, x2, y2):
+        ya, yb = sorted((self.y(y1), self.y(y2)))
+        self.cell.shapes(index[layer]).insert(db.Box(nm(min(x1, x2)), nm(ya), nm(max(x1, x2)), nm(yb)))
+
+
+PLAIN = Frame()
+
+
+def square(frame, layer, x, y, size):
+    frame.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+# netlist
+
+def read_subcircuits(*names):
+    found = {}
+    for name in names:
+        text = open(os.path.join(ROOT, "ip", name)).read().replace("\n+", " ")
+        for block in re.findall(r"(?ms)^\.subckt (\S+) ([^\n]*)\n(.*?)^\.ends", text):
+            devices = []
+            for line in block[2].split("\n"):
+                line = line.split("$")[0].strip()
+                if not line or line[0] in "*.":
+                    continue
+                words = line.split()
+                sizes = dict(word.split("=") for word in words if "=" in word)
+                plain = [word for word in words if "=" not in word]
+                devices.append((plain[0], plain[1:-1], plain[-1], sizes))
+            found[block[0]] = (block[1].split(), devices)
+    return found
+
+
+def flatten(circuits, name="ringcore", prefix="", nets=None):
+    ports, devices = circuits[name]
+    nets = nets or {port: port for port in ports}
+    flat = {}
+    for instance, terminals, model, sizes in devices:
+        mapped = [nets.get(net, prefix + net) for net in terminals]
+        if model in circuits:
+            flat.update(flatten(circuits, model, prefix + instance + "_", dict(zip(circuits[model][0], mapped))))
+            continue
+        kind = "n" if "nfet" in model else "p"
+        fingers = int(sizes["nf"])
+        flat[prefix + instance] = dict(
+            d=mapped[0], g=mapped[1], s=mapped[2], b=mapped[3], kind=kind, lvt=model.endswith("_lvt"),
+            l=float(sizes["l"]), w=float(sizes["w"]) / fingers, nf=fingers)
+    return flat
+
+
+# devices
+
+class Diffusion:
+    """One diffusion with its fingers: strip nets, finger gate nets, and shorted dummies at the ends."""
+
+    def __init__(self, name, kind, lvt, length, width, strips, gate, dummies=False):
+        self.name, self.kind, self.lvt, self.l, self.w = name, kind, lvt, length, width
+        self.strips, self.gate, self.dummies = list(strips), gate, dummies
+        if dummies:
+            self.strips = [self.strips[0]] + self.strips + [self.strips[-1]]
+
+    @property
+    def fingers(self):
+        return len(self.strips) - 1
+
+    def width(self):
+        return SD * len(self.strips) + self.l * self.fingers
+
+    def strip_x(self, left, i):
+        return left + SD / 2 + i * (self.l + SD)
+
+
+def simple(name, device, rail):
+    """A plain device, its source strips on the rail where it can."""
+    source, drain = device["s"], device["d"]
+    if drain == rail and source != rail:
+        source, drain = drain, source
+    strips = [source if i % 2 == 0 else drain for i in range(device["nf"] + 1)]
+    return Diffusion(name, device["kind"], device["lvt"], device["l"], device["w"], strips, device["g"])
+
+
+def interleave(devices, order):
+    """Finger pairs of several devices spread along one diffusion; the one odd finger goes last."""
+    spread, single = [], None
+    for rank, name in enumerate(order):
+        pairs, odd = divmod(devices[name]["nf"], 2)
+        spread += [((k + 0.5) / pairs, rank, name) for k in range(pairs)]
+        if odd:
+            assert single is None
+            single = name
+    return [name for _, _, name in sorted(spread)], single
+
+
+def group_rows(devices, order, chunks, kind="p"):
+    """Split an interleaved group into diffusions of about equal length, each with its end dummies."""
+    units, single = interleave(devices, order)
+    first = devices[order[0]]
+    rows, start = [], 0
+    for count in chunks:
+        part = units[start:start + count]
+        start += count
+        strips = [first["s"]]
+        for name in part:
+            strips += [devices[name]["d"], first["s"]]
+        if start >= len(units) and single:
+            strips.append(devices[single]["d"])
+        rows.append(Diffusion("+".join(sorted(set(part))), kind, first["lvt"], first["l"], first["w"], strips, first["g"], True))
+    assert start == len(units)
+    return rows
+
+
+def draw_diffusion(frame, device, left, rail, row_top, pins):
+    """Draws one diffusion from its left edge; returns its right edge. Pins facing the channel go to pins."""
+    w, l = device.w, device.l
+    right = left + device.width()
+    frame.box("diff", left, 0, right, w)
+
+    # contacts on every strip
+    count = max(1, int((w - 0.12 + 0.19) / 0.36 + 1e-9))
+    span = 0.36 * count - 0.19
+    first = (w - span) / 2
+    contact_rows = [first + 0.085 + 0.36 * k for k in range(count)]
+    for i, net in enumerate(device.strips):
+        x = device.strip_x(left, i)
+        for y in contact_rows:
+            square(frame, "licon", x, y, 0.17)
+            square(frame, "mcon", x, y, 0.17)
+        frame.box("li", x - 0.085, first - 0.09, x + 0.085, first + span + 0.09)
+        if net == rail:
+            frame.box("met1", x - STRIP_METAL / 2, RAIL[0], x + STRIP_METAL / 2, first + span + 0.06)
+        else:
+            frame.box("met1", x - STRIP_METAL / 2, first - 0.06, x + STRIP_METAL / 2, row_top)
+            pins.append((x, net))
+
+    # gates and their bar
+    bar = (w + 0.25, w + 0.58)
+    pad_y = (bar[0] + bar[1]) / 2
+    real = range(1, device.fingers - 1) if device.dummies else range(device.fingers)
+    for i in range(device.fingers):
+        x = left + SD + i * (l + SD)
+        frame.box("poly", x, -0.13, x + l, bar[0] + 0.01)
+    inner = [i for i in range(1, len(device.strips) - 1) if device.strips[i] == rail]
+    if device.dummies:
+        inner = [i for i in inner if 1 < i < len(device.strips) - 2]
+    if inner:
+        middle = min(inner, key=lambda i: abs(i - (len(device.strips) - 1) / 2))
+        gate_x = device.strip_x(left, middle)
+    elif device.strips[0] == rail and not device.dummies:
+        gate_x = device.strip_x(left, 0)
+    else:
+        assert not device.dummies, device.name
+        gate_x = left - 0.45
+    first_gate = left + SD + real[0] * (l + SD)
+    last_gate = left + SD + real[-1] * (l + SD) + l
+    frame.box("poly", min(first_gate, gate_x - 0.165), bar[0], max(last_gate, gate_x + 0.165), bar[1])
+    poly_contact(frame, gate_x, pad_y)
+    frame.box("li", gate_x - 0.085, pad_y - 0.17, gate_x + 0.085, pad_y + 0.17)
+    square(frame, "mcon", gate_x, pad_y, 0.17)
+    frame.box("met1", gate_x - STRIP_METAL / 2, pad_y - 0.145, gate_x + STRIP_METAL / 2, row_top)
+    pins.append((gate_x, device.gate))
+
+    # dummies tied to their outer strip
+    if device.dummies:
+        for i in (0, device.fingers - 1):
+            strip = 0 if i == 0 else len(device.strips) - 1
+            x = device.strip_x(left, strip)
+            finger = left + SD + i * (l + SD)
+            frame.box("poly", min(x - 0.165, finger), bar[0], max(x + 0.165, finger + l), bar[1])
+            poly_contact(frame, x, pad_y)
+            frame.box("li", x - 0.085, first - 0.09, x + 0.085, pad_y + 0.17)
+    return right
+
+
+def poly_contact(frame, x, y):
+    square(frame, "poly", x, y, 0.33)
+    square(frame, "licon", x, y, 0.17)
+    square(frame, "npc", x, y, 0.37)
+
+
+# rows
+
+RAIL = (-0.70, -0.41)
+TAP = (-0.76, -0.35)
+
+
+def row_top(devices):
+    return max(device.w for device in devices) + 0.9
+
+
+def draw_row(frame, x0, devices, rail, until=None):
+    """A row of diffusions above its tap and rail; returns the pins toward the channel and the row's extent."""
+    widest = max(device.w for device in devices)
+    top_y = row_top(devices)
+    pins, x, lvt_runs, last_lvt = [], x0, [], None
+    kind = devices[0].kind
+    for device in devices:
+        if last_lvt is not None and device.lvt != last_lvt:
+            x += VT_GAP
+        needs_pad = not (device.strips[0] == rail and not device.dummies) and rail not in device.strips[1:-1]
+        left = x + (0.615 if needs_pad else 0.02)
+        right = draw_diffusion(frame, device, left, rail, top_y, pins)
+        if device.lvt:
+            if last_lvt and lvt_runs:
+                lvt_runs[-1][1] = right
+            else:
+                lvt_runs.append([left - 0.7, right])
+        last_lvt = device.lvt
+        x = right + DEVICE_GAP
+    x1 = max(x, until or x)
+    diff_implant, tap_implant = ("psdm", "nsdm") if kind == "p" else ("nsdm", "psdm")
+    frame.box(diff_implant, x0 - 0.2, -0.175, x1, widest + 0.2)
+    frame.box(tap_implant, x0 - 0.2, -0.9, x1, -0.175)
+    for start, end in lvt_runs:
+        frame.box("lvtn", start - 0.18, -0.2, end + 0.18, widest + 0.7)
+
+    # tap and rail
+    frame.box("tap", x0, TAP[0], x1 - 0.2, TAP[1])
+    frame.box("li", x0, -0.65, x1 - 0.2, -0.46)
+    frame.box("met1", x0 - 0.3, RAIL[0], x1, RAIL[1])
+    x = x0 + 0.3
+    while x < x1 - 0.5:
+        square(frame, "licon", x, -0.555, 0.17)
+        square(frame, "mcon", x, -0.555, 0.17)
+        x += 0.68
+    if kind == "p":
+        frame.box("nwell", x0 - 0.4, -1.0, x1 + 0.2, top_y)
+    return pins, (x0 - 0.3, x1), top_y
+
+
+# channels
+
+def assign_tracks(lower, upper, nets_at_edge):
+    """Orders the tracks: a net whose stub comes up under another's stub coming down lies below it."""
+    nets = sorted({net for _, net in lower + upper} | set(nets_at_edge))
+    above = {net: set() for net in nets}
+    for (xa, a), (xb, b) in itertools.product(lower, upper):
+        if a != b and abs(xa - xb) < 0.5:
+            above[a].add(b)
+    order, placed = [], set()
+    while len(order) < len(nets):
+        ready = [net for net in nets if net not in placed and not any(
+            net in above[other] for other in nets if other not in placed and other != net)]
+        if not ready:
+            return None
+        order.append(ready[0])
+        placed.add(ready[0])
+    return order
+
+
+def pack_tracks(pins, reach):
+    """Left-edge packing of one-sided channel nets onto tracks."""
+    spans = {}
+    for x, net in pins:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    for net, x in reach.items():
+        if net in spans:
+            spans[net] = (min(spans[net][0], x), max(spans[net][1], x))
+    tracks, ends = {}, []
+    for net in sorted(spans, key=lambda net: spans[net][0]):
+        for i, end in enumerate(ends):
+            if end < spans[net][0] - 0.9:
+                tracks[net], ends[i] = i, spans[net][1]
+                break
+        else:
+            tracks[net] = len(ends)
+            ends.append(spans[net][1])
+    return tracks, spans, len(ends)
+
+
+def draw_channel(bottom, lower, tracks, spans, upper=(), upper_y=None):
+    """Stubs, vias and met2 tracks; returns each net's track height."""
+    heights = {net: bottom + 0.6 + TRACK_PITCH * i for net, i in tracks.items()}
+    for net, (low, high) in spans.items():
+        y = heights[net]
+        PLAIN.box("met2", low - 0.3, y - TRACK_WIDTH / 2, high + 0.3, y + TRACK_WIDTH / 2)
+    vias = {}
+    for x, net in lower:
+        y = heights[net]
+        PLAIN.box("met1", x - STRIP_METAL / 2, bottom - 0.01, x + STRIP_METAL / 2, y + 0.16)
+        vias.setdefault(net, []).append(x)
+    for x, net in upper:
+        y = heights[net]
+        PLAIN.box("met1", x - STRIP_METAL / 2, y - 0.16, x + STRIP_METAL / 2, upper_y + 0.01)
+        vias.setdefault(net, []).append(x)
+
+    # one via where stubs of a net land close together
+    for net, xs in vias.items():
+        y, last = heights[net], None
+        for x in sorted(xs):
+            if last is not None and x - last < 0.5:
+                PLAIN.box("met1", last, y - 0.16, x, y + 0.16)
+                continue
+            square(PLAIN, "via1", x, y, 0.15)
+            last = x
+    return heights
+
+
+def via_stack(x, y):
+    square(PLAIN, "via1", x, y, 0.15)
+    PLAIN.box("met2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    square(PLAIN, "via2", x, y, 0.2)
+
+
+def pins_of(row, x0, rail):
+    scratch = layout.create_cell("scratch")
+    pins, _, _ = draw_row(Frame(0.0, True, scratch), x0, row, rail)
+    layout.delete_cell(scratch.cell_index())
+    return pins
+
+
+def nearest_slot(target, taken):
+    for step in itertools.count():
+        for slot in (target + step, target - step):
+            if slot >= 0 and slot not in taken:
+                taken.add(slot)
+                return slot
+
+
+def label(layer, net, x, y):
+    top.shapes(index[layer + ".label"]).insert(db.Text(net, db.Trans(db.Point(nm(x), nm(y)))))
+
+
+def main():
+    circuits = read_subcircuits("ringcore.sp", "dd_cell.sp")
+    devices = flatten(circuits)
+    print(f"read {len(devices)} devices of ringcore")
+    placed = set()
+
+    def plain(names, rail):
+        placed.update(names)
+        return [simple(name, devices[name], rail) for name in names]
+
+    def grouped(order, chunks, kind="p"):
+        placed.update(order)
+        return group_rows(devices, order, chunks, kind)
+
+    # ring stages, placed alike
+    stage_pitch = 10.6
+    pulldowns = {1: ["xpd1"], 2: ["xpd2"], 3: ["xpdp", "xpdn"]}
+    ring_n = [plain([f"x{stage}_xn1", f"x{stage}_xn2"], "vss") + plain(pulldowns[stage], "vss") for stage in (1, 2, 3)]
+    ring_p = [plain([f"x{stage}_xp3", f"x{stage}_xp5", f"x{stage}_xp6", f"x{stage}_xp4"], "itune") for stage in (1, 2, 3)]
+
+    # main rows
+    logic_n = plain(["xenn"] + [f"xbnn{b}{s}" for b in range(4) for s in "ab"]
+                    + [f"xfnn{b}{s}" for b in range(6) for s in "ab"]
+                    + [f"xfdump{b}" for b in range(6)] + ["xfdumpen", "xpdit"], "vss")
+    mirror = grouped(["xnd", "xnm"], [2], "n") + plain(["xndc", "xnmc"], "vss")
+    logic_p = plain(["xenp"] + [f"xbnp{b}{s}" for b in range(4) for s in "ab"]
+                    + [f"xfnp{b}{s}" for b in range(6) for s in "ab"] + ["xfoff"], "vdd")
+    switches = plain(["xbasesw", "xbsw0", "xbsw1", "xbsw2", "xbsw3", "xrbasesw", "xrsw0", "xrsw1", "xrsw2", "xrsw3"]
+                     + [f"xfsw{b}" for b in range(6)], "vdd")
+    long_rows = grouped(["xbase", "xbsrc0", "xrbase"], [12])
+    short_rows = grouped(["xbsrc1", "xbsrc2", "xbsrc3", "xrsrc1", "xrsrc2", "xrsrc3", "xrsrc0"], [21, 21])
+    fine_rows = grouped(["xfd", "xfsrc5", "xfsrc4", "xfsrc3", "xfsrc2", "xfsrc1", "xfsrc0"], [9, 20, 20])
+    if set(devices) - placed:
+        sys.exit(f"error: devices not placed: {sorted(set(devices) - placed)}")
+    rows = [
+        ("logic and mirror", logic_n + mirror, "vss"),
+        ("gates and switches", logic_p + switches, "vdd"),
+        ("band sources", long_rows + short_rows[:1], "vdd"),
+        ("band and fine sources", short_rows[1:] + fine_rows[:1], "vdd"),
+        ("fine sources 1", fine_rows[1:2], "vdd"),
+        ("fine sources 2", fine_rows[2:], "vdd"),
+    ]
+
+    # ring NMOS row
+    print("drawing the ring stages")
+    lower, rails = [], {"vss": [], "vdd": [], "itune": []}
+    for stage in range(3):
+        pins, extent, ring_n_top = draw_row(Frame(0.0), stage * stage_pitch, ring_n[stage], "vss",
+                                            (stage + 1) * stage_pitch - 0.2)
+        assert extent[1] <= (stage + 1) * stage_pitch, "ring NMOS stage too wide"
+        lower += pins
+        rails["vss"].append(((RAIL[0] + RAIL[1]) / 2, extent))
+
+    # ring PMOS row, facing down, shifted until the channel has a track order
+    ring_nets = {net for _, net in lower} - {"enb"}
+    for shift in (0.0, 0.22, 0.11, 0.33, 0.44):
+        upper = [pin for stage in range(3) for pin in pins_of(ring_p[stage], stage * stage_pitch + shift, "itune")]
+        order = assign_tracks(lower, upper, ["enb"])
+        if order:
+            break
+    else:
+        sys.exit("error: no track order fits the ring channel")
+    ring_channel = 0.6 + TRACK_PITCH * len(order) + 0.4
+    ring_p_top = row_top(ring_p[0])
+    ring_p_base = ring_n_top + ring_channel + ring_p_top
+    upper = []
+    for stage in range(3):
+        frame = Frame(ring_p_base, down=True)
+        pins, extent, _ = draw_row(frame, stage * stage_pitch + shift, ring_p[stage], "itune",
+                                   (stage + 1) * stage_pitch + shift - 0.2)
+        assert extent[1] <= (stage + 1) * stage_pitch + shift, "ring PMOS stage too wide"
+        upper += pins
+        rails["itune"].append((frame.y((RAIL[0] + RAIL[1]) / 2), extent))
+    print(f"ring channel tracks, bottom up: {' '.join(order)}")
+
+    # main rows, each with its channel above
+    y = ring_p_base + 2.5
+    channels = []
+    for name, row, rail in rows:
+        print(f"drawing the row of {name}")
+        frame = Frame(y + 1.0)
+        pins, extent, top_y = draw_row(frame, 0.0, row, rail)
+        rails[rail].append((frame.y((RAIL[0] + RAIL[1]) / 2), extent))
+        channels.append((frame.y(top_y), pins))
+        y = frame.y(top_y) + 0.6 + TRACK_PITCH * len({net for _, net in pins}) + 1.0
+
+    # a met3 vertical for each net that leaves its channel, and for each port
+    seen = {}
+    for number, (_, pins) in enumerate(channels):
+        for _, net in pins:
+            seen.setdefault(net, set()).add(number)
+    seen["enb"].add("ring")
+    seen["itune"].add("ring")
+    wanted = sorted(net for net, where in seen.items() if len(where) > 1 or net in PORTS)
+    wanted += ["vss", "vdd"]
+    taken, verticals = set(), {}
+    for net in ["vss", "vdd"] + [net for net in wanted if net not in SUPPLIES]:
+        xs = [x for _, pins in channels for x, other in pins if other == net] or [0.0]
+        verticals[net] = VERTICAL_PITCH * nearest_slot(round(sum(xs) / len(xs) / VERTICAL_PITCH), taken)
+
+    # channels
+    print("drawing the channels")
+    ring_span = (min(x for x, _ in lower + upper), max(x for x, _ in lower + upper))
+    spans = {net: ring_span for net in order}
+    spans["enb"] = (min(ring_span[0], verticals["enb"]), max(ring_span[1], verticals["enb"]))
+    heights = [draw_channel(ring_n_top, lower, {net: i for i, net in enumerate(order)}, spans,
+                            upper, ring_p_base - ring_p_top)]
+    for net in ("outp", "outn"):
+        x, y = ring_span[1] + 0.1, heights[0][net]
+        PLAIN.box("met2.pin", x - 0.2, y - 0.15, x + 0.2, y + 0.15)
+        label("met2", net, x, y)
+    for bottom, pins in channels:
+        tracks, spans, count = pack_tracks(pins, verticals)
+        heights.append(draw_channel(bottom, pins, tracks, spans))
+        print(f"  {count} tracks for {len(tracks)} nets")
+
+    # verticals, rails and ports
+    for net, x in verticals.items():
+        points = [height[net] for height in heights if net in height]
+        for rail_y, (low, high) in rails.get(net, []):
+            PLAIN.box("met1", min(low, x - 0.3), rail_y - 0.145, max(high, x + 0.3), rail_y + 0.145)
+            square(PLAIN, "via1", x, rail_y, 0.15)
+            PLAIN.box("met2", x - 0.185, rail_y - 0.185, x + 0.185, rail_y + 0.185)
+            points.append(rail_y)
+        for point in points:
+            square(PLAIN, "via2", x, point, 0.2)
+        low, high = min(points) - 0.3, max(max(points) + 0.3, min(points) + 1.2)
+        PLAIN.box("met3", x - VERTICAL_WIDTH / 2, low, x + VERTICAL_WIDTH / 2, high)
+        if net in PORTS:
+            PLAIN.box("met3.pin", x - VERTICAL_WIDTH / 2, high - 0.6, x + VERTICAL_WIDTH / 2, high)
+            label("met3", net, x, high - 0.3)
+
+    os.makedirs(os.path.dirname(OUT), exist_ok=True)
+    bbox = top.bbox()
+    top.shapes(index["boundary"]).insert(bbox)
+    layout.write(OUT)
+    print(f"wrote {os.path.relpath(OUT, ROOT)}, {bbox.width() / 1000:.2f} by {bbox.height() / 1000:.2f} um")
+
+
+if __name__ == "__main__":
+    main()
