@@ -34,10 +34,10 @@ cwire clk_out 0 100f
 .control
 set num_threads=1
 echo "running band 15 fine 63 into the buffer"
-tran 10p 40n 0 10p
+tran 10p 60n 0 10p
 let vdiff = v(outp) - v(outn)
-meas tran tper trig vdiff val=0 rise=20 targ vdiff val=0 rise=40
-meas tran swing pp v(outp) from=20n to=40n
+meas tran tper trig vdiff val=0 rise=10 targ vdiff val=0 rise=30
+meas tran swing pp v(outp) from=20n to=60n
 if swing < 0.3
   echo "error: the ring swings only $&swing V"
 else

@@ -20,6 +20,7 @@ LAYERS = {
 }
 
 SUPPLIES = ("vdd", "vss")
+DEVICES = {}
 PORTS = ("outp outn band3 band2 band1 band0 fine5 fine4 fine3 fine2 fine1 fine0 "
          "vband vfine en vdd vss").split()
 
@@ -27,6 +28,7 @@ PORTS = ("outp outn band3 band2 band1 band0 fine5 fine4 fine3 fine2 fine1 fine0 
 SD = 0.29
 STRIP_METAL = 0.26
 TRACK_PITCH = 0.5
+RING_PITCH = 0.7
 TRACK_WIDTH = 0.3
 VERTICAL_WIDTH = 0.4
 VERTICAL_PITCH = 0.8
@@ -106,11 +108,26 @@ def flatten(circuits, name="ringcore", prefix="", nets=None):
 class Diffusion:
     """One diffusion with its fingers: strip nets, finger gate nets, and shorted dummies at the ends."""
 
-    def __init__(self, name, kind, lvt, length, width, strips, gate, dummies=False):
+    def __init__(self, name, kind, lvt, length, width, strips, gate, dummies=False, runs=None):
         self.name, self.kind, self.lvt, self.l, self.w = name, kind, lvt, length, width
         self.strips, self.gate, self.dummies = list(strips), gate, dummies
         if dummies:
             self.strips = [self.strips[0]] + self.strips + [self.strips[-1]]
+        self.runs = runs or ([(1, self.fingers - 2, gate)] if dummies else [(0, self.fingers - 1, gate)])
+
+    def gate_strips(self, rail):
+        """Each run of fingers on one gate net, with the rail strip that its contact sits over (None: left of it)."""
+        found = []
+        for first, last, net in self.runs:
+            spots = [i for i in range(first + 1, last + 1) if self.strips[i] == rail]
+            if not self.dummies:
+                spots += [i for i, edge in ((0, first == 0), (self.fingers, last == self.fingers - 1))
+                          if edge and self.strips[i] == rail]
+            middle = (first + last + 1) / 2
+            strip = min(spots, key=lambda i: abs(i - middle)) if spots else None
+            assert strip is not None or first == 0, self.name
+            found.append((first, last, net, strip))
+        return found
 
     @property
     def fingers(self):
@@ -130,6 +147,22 @@ def simple(name, device, rail):
         source, drain = drain, source
     strips = [source if i % 2 == 0 else drain for i in range(device["nf"] + 1)]
     return Diffusion(name, device["kind"], device["lvt"], device["l"], device["w"], strips, device["g"])
+
+
+def merged(name, parts, rail):
+    """Devices side by side on one diffusion, sharing the rail strip between them."""
+    strips, runs = [], []
+    for part in parts:
+        one = simple(part, DEVICES[part], rail)
+        if strips:
+            assert strips[-1] == one.strips[0] == rail
+            strips += one.strips[1:]
+        else:
+            strips = one.strips
+        start = runs[-1][1] + 1 if runs else 0
+        runs.append((start, start + one.fingers - 1, one.gate))
+    first = DEVICES[parts[0]]
+    return Diffusion(name, first["kind"], first["lvt"], first["l"], first["w"], strips, None, runs=runs)
 
 
 def interleave(devices, order):
@@ -188,29 +221,19 @@ def draw_diffusion(frame, device, left, rail, row_top, pins):
     # gates and their bar
     bar = (w + 0.25, w + 0.58)
     pad_y = (bar[0] + bar[1]) / 2
-    real = range(1, device.fingers - 1) if device.dummies else range(device.fingers)
     for i in range(device.fingers):
         x = left + SD + i * (l + SD)
         frame.box("poly", x, -0.13, x + l, bar[0] + 0.01)
-    inner = [i for i in range(1, len(device.strips) - 1) if device.strips[i] == rail]
-    if device.dummies:
-        inner = [i for i in inner if 1 < i < len(device.strips) - 2]
-    if inner:
-        middle = min(inner, key=lambda i: abs(i - (len(device.strips) - 1) / 2))
-        gate_x = device.strip_x(left, middle)
-    elif device.strips[0] == rail and not device.dummies:
-        gate_x = device.strip_x(left, 0)
-    else:
-        assert not device.dummies, device.name
-        gate_x = left - 0.45
-    first_gate = left + SD + real[0] * (l + SD)
-    last_gate = left + SD + real[-1] * (l + SD) + l
-    frame.box("poly", min(first_gate, gate_x - 0.165), bar[0], max(last_gate, gate_x + 0.165), bar[1])
-    poly_contact(frame, gate_x, pad_y)
-    frame.box("li", gate_x - 0.085, pad_y - 0.17, gate_x + 0.085, pad_y + 0.17)
-    square(frame, "mcon", gate_x, pad_y, 0.17)
-    frame.box("met1", gate_x - STRIP_METAL / 2, pad_y - 0.145, gate_x + STRIP_METAL / 2, row_top)
-    pins.append((gate_x, device.gate))
+    for first_finger, last_finger, net, strip in device.gate_strips(rail):
+        gate_x = left - 0.45 if strip is None else device.strip_x(left, strip)
+        first_gate = left + SD + first_finger * (l + SD)
+        last_gate = left + SD + last_finger * (l + SD) + l
+        frame.box("poly", min(first_gate, gate_x - 0.165), bar[0], max(last_gate, gate_x + 0.165), bar[1])
+        poly_contact(frame, gate_x, pad_y)
+        frame.box("li", gate_x - 0.085, pad_y - 0.17, gate_x + 0.085, pad_y + 0.17)
+        square(frame, "mcon", gate_x, pad_y, 0.17)
+        frame.box("met1", gate_x - STRIP_METAL / 2, pad_y - 0.145, gate_x + STRIP_METAL / 2, row_top)
+        pins.append((gate_x, net))
 
     # dummies tied to their outer strip
     if device.dummies:
@@ -249,7 +272,7 @@ def draw_row(frame, x0, devices, rail, until=None):
     for device in devices:
         if last_lvt is not None and device.lvt != last_lvt:
             x += VT_GAP
-        needs_pad = not (device.strips[0] == rail and not device.dummies) and rail not in device.strips[1:-1]
+        needs_pad = any(strip is None for *_, strip in device.gate_strips(rail))
         left = x + (0.615 if needs_pad else 0.02)
         right = draw_diffusion(frame, device, left, rail, top_y, pins)
         if device.lvt:
@@ -321,9 +344,9 @@ def pack_tracks(pins, reach):
     return tracks, spans, len(ends)
 
 
-def draw_channel(bottom, lower, tracks, spans, upper=(), upper_y=None):
+def draw_channel(bottom, lower, tracks, spans, upper=(), upper_y=None, pitch=TRACK_PITCH):
     """Stubs, vias and met2 tracks; returns each net's track height."""
-    heights = {net: bottom + 0.6 + TRACK_PITCH * i for net, i in tracks.items()}
+    heights = {net: bottom + 0.6 + pitch * i for net, i in tracks.items()}
     for net, (low, high) in spans.items():
         y = heights[net]
         PLAIN.box("met2", low - 0.3, y - TRACK_WIDTH / 2, high + 0.3, y + TRACK_WIDTH / 2)
@@ -377,6 +400,7 @@ def label(layer, net, x, y):
 def main():
     circuits = read_subcircuits("ringcore.sp", "dd_cell.sp")
     devices = flatten(circuits)
+    DEVICES.update(devices)
     print(f"read {len(devices)} devices of ringcore")
     placed = set()
 
@@ -389,10 +413,14 @@ def main():
         return group_rows(devices, order, chunks, kind)
 
     # ring stages, placed alike
-    stage_pitch = 10.6
+    stage_pitch = 8.6
     pulldowns = {1: ["xpd1"], 2: ["xpd2"], 3: ["xpdp", "xpdn"]}
-    ring_n = [plain([f"x{stage}_xn1", f"x{stage}_xn2"], "vss") + plain(pulldowns[stage], "vss") for stage in (1, 2, 3)]
-    ring_p = [plain([f"x{stage}_xp3", f"x{stage}_xp5", f"x{stage}_xp6", f"x{stage}_xp4"], "itune") for stage in (1, 2, 3)]
+    def stage_row(names, rail):
+        placed.update(names)
+        return merged("+".join(names), names, rail)
+
+    ring_n = [[stage_row([f"x{stage}_xn1", f"x{stage}_xn2"], "vss")] + plain(pulldowns[stage], "vss") for stage in (1, 2, 3)]
+    ring_p = [[stage_row([f"x{stage}_xp3", f"x{stage}_xp5", f"x{stage}_xp6", f"x{stage}_xp4"], "itune")] for stage in (1, 2, 3)]
 
     # main rows
     logic_n = plain(["xenn"] + [f"xbnn{b}{s}" for b in range(4) for s in "ab"]
@@ -436,7 +464,7 @@ def main():
             break
     else:
         sys.exit("error: no track order fits the ring channel")
-    ring_channel = 0.6 + TRACK_PITCH * len(order) + 0.4
+    ring_channel = 0.6 + RING_PITCH * (len(order) - 1) + 0.7
     ring_p_top = row_top(ring_p[0])
     ring_p_base = ring_n_top + ring_channel + ring_p_top
     upper = []
@@ -477,12 +505,13 @@ def main():
     # channels
     print("drawing the channels")
     ring_span = (min(x for x, _ in lower + upper), max(x for x, _ in lower + upper))
-    spans = {net: ring_span for net in order}
-    spans["enb"] = (min(ring_span[0], verticals["enb"]), max(ring_span[1], verticals["enb"]))
+    spans = {net: (min(x for x, other in lower + upper if other == net),
+                   max(x for x, other in lower + upper if other == net)) for net in order}
+    spans["enb"] = (min(spans["enb"][0], verticals["enb"]), max(spans["enb"][1], verticals["enb"]))
     heights = [draw_channel(ring_n_top, lower, {net: i for i, net in enumerate(order)}, spans,
-                            upper, ring_p_base - ring_p_top)]
+                            upper, ring_p_base - ring_p_top, RING_PITCH)]
     for net in ("outp", "outn"):
-        x, y = ring_span[1] + 0.1, heights[0][net]
+        x, y = spans[net][1] + 0.1, heights[0][net]
         PLAIN.box("met2.pin", x - 0.2, y - 0.15, x + 0.2, y + 0.15)
         label("met2", net, x, y)
     for bottom, pins in channels:
