@@ -28,7 +28,8 @@ PORTS = ("outp outn band3 band2 band1 band0 fine5 fine4 fine3 fine2 fine1 fine0 
 SD = 0.29
 STRIP_METAL = 0.26
 TRACK_PITCH = 0.5
-RING_PITCH = 0.7
+RING_PITCH = 0.6
+RING_MARGIN = 0.4
 TRACK_WIDTH = 0.3
 VERTICAL_WIDTH = 0.4
 VERTICAL_PITCH = 0.8
@@ -260,7 +261,7 @@ TAP = (-0.76, -0.35)
 
 
 def row_top(devices):
-    return max(device.w for device in devices) + 0.9
+    return max(device.w for device in devices) + 0.75
 
 
 def draw_row(frame, x0, devices, rail, until=None):
@@ -344,9 +345,9 @@ def pack_tracks(pins, reach):
     return tracks, spans, len(ends)
 
 
-def draw_channel(bottom, lower, tracks, spans, upper=(), upper_y=None, pitch=TRACK_PITCH):
+def draw_channel(bottom, lower, tracks, spans, upper=(), upper_y=None, pitch=TRACK_PITCH, margin=0.6):
     """Stubs, vias and met2 tracks; returns each net's track height."""
-    heights = {net: bottom + 0.6 + pitch * i for net, i in tracks.items()}
+    heights = {net: bottom + margin + pitch * i for net, i in tracks.items()}
     for net, (low, high) in spans.items():
         y = heights[net]
         PLAIN.box("met2", low - 0.3, y - TRACK_WIDTH / 2, high + 0.3, y + TRACK_WIDTH / 2)
@@ -464,7 +465,7 @@ def main():
             break
     else:
         sys.exit("error: no track order fits the ring channel")
-    ring_channel = 0.6 + RING_PITCH * (len(order) - 1) + 0.7
+    ring_channel = 2 * RING_MARGIN + RING_PITCH * (len(order) - 1)
     ring_p_top = row_top(ring_p[0])
     ring_p_base = ring_n_top + ring_channel + ring_p_top
     upper = []
@@ -509,7 +510,7 @@ def main():
                    max(x for x, other in lower + upper if other == net)) for net in order}
     spans["enb"] = (min(spans["enb"][0], verticals["enb"]), max(spans["enb"][1], verticals["enb"]))
     heights = [draw_channel(ring_n_top, lower, {net: i for i, net in enumerate(order)}, spans,
-                            upper, ring_p_base - ring_p_top, RING_PITCH)]
+                            upper, ring_p_base - ring_p_top, RING_PITCH, RING_MARGIN)]
     for net in ("outp", "outn"):
         x, y = spans[net][1] + 0.1, heights[0][net]
         PLAIN.box("met2.pin", x - 0.2, y - 0.15, x + 0.2, y + 0.15)
