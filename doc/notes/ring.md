@@ -192,6 +192,30 @@ These are runs of `bash benches/run_deck.sh benches/ring_check_tb.sp CORNER` on 
 
 The core's tuning sweep is the `tuning` bench, which holds every band in both modes in one transient. `benches/ring_tb.sp`, which took a new operating point for each of its 32 codes and did not converge at tt, was removed.
 
+## Layout
+
+The core is drawn by `layout/ringcore.py`, which you run with `$PYTHON_EXE layout/ringcore.py`. It reads the device lines of `ip/ringcore.sp` and `ip/dd_cell.sp`, so every finger keeps its schematic W, L and count, and writes `build/layout/ringcore.gds`. The extracted netlist for your own benches comes from `signoff extract signoff/ringcore.toml ringcore`.
+
+Devices stand in rows, each over its own tap and supply rail in first metal, with their drains, shared sources and gate contacts brought up into a channel of second-metal tracks above the row. A net that leaves its channel, and every port, has one third-metal vertical. The ring sits at the bottom: the three stages are placed alike, each stage's NMOS pair on one diffusion and its four PMOS on another (in their own well on `itune`), facing each other across one channel that holds only the six ring nets and `enb`. Above it follow the enable, NAND, dump and mirror NMOS, then the NAND PMOS and the source switches, then three kinds of source rows. Each kind of finger is one interleaved group with a shorted dummy at both ends: the long 2.2/1 fingers (base, band 0, replica base), the short 0.65/0.5 fingers (bands 1 to 3 and their replicas, in two rows) and the 0.6/1.5 fine fingers (diode and fine bits, in three rows). The mirror pair shares one diffusion with dummies too. Ports are labelled on their third-metal verticals, and `outp` and `outn` on their ring tracks in second metal.
+
+![Ring core layout](../plots/ringcore_layout.png)
+
+The picture is written by `$PYTHON_EXE layout/plot.py` from the GDS, in the kit's layer colours, and is committed with that script.
+
+The block measures 78.7 by 107.3 um (8440 um2). The channels above the main rows are sized for one track per net and are packed to fewer, so about a third of the height is unused.
+
+The ring bench (`benches/ring.sp`) holds band 15, fine 63 with `en` high, sets `vband` with the four-unit diode of `bias_cgm` on 80 uA and `vfine` with the diode of `bias_sel` on 5 uA, and loads `outp` and `outn` with `outbuf`, its divider and the tile clock load. It times 20 periods after ten with trap and a 10 ps step. Results from `signoff run signoff/ringcore.toml` on d1fa6f1 (extracted core) and `signoff sim signoff/ringcore.toml ring --corner CORNER --schematic` on the same tree:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Extracted core (MHz) | 953.0 | 808.4 | 1103.1 |
+| Schematic, no wire estimates (MHz) | 1238.9 | 1046.1 | 1426.2 |
+| Extraction ratio | 0.769 | 0.773 | 0.773 |
+
+The same run found no violation in Magic's full rules or in the kit's KLayout deck, and LVS matched. The row `ring_top` (at least 800 MHz) holds at every corner, with 1% to spare at ss_hot. The extracted ring nodes carry 12 to 16 fF of wiring each, about a third of it on the channel tracks and two thirds on the stubs and strips, so the ratio stays below the 0.87 of the design target. A shorter ring needs the stage-local drains joined before they enter the channel, which would also shorten the channel.
+
+The extracted core with its wiring capacitors removed ran at 1036 MHz at ss_hot, so the device junctions of the drawn core match the schematic's areas and the loss is in the wiring alone.
+
 ## Shortfalls
 
 The frequency rises as about the 0.67 power of the injected current in the low bands (the architecture, section Fine resolution and band overlap, takes 0.6), so the fine LSB at fine 0 is about 0.67 s/63 of f. The core uses a base of 3.2 band units, which lowers the band 0 step to 0.31 of the band 0 current, and a fine span of 0.35 (4 + b) band units, whose share of the band current falls from 0.44 in band 0 to 0.37 in band 15. The runs of the repaired core (section Tuning) give two shortfalls against the design targets, none against a limit.
