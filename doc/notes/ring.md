@@ -214,7 +214,7 @@ The ring bench (`benches/ring.sp`) holds band 15, fine 63 with `en` high, sets `
 
 The same run found no violation in Magic's full rules or in the kit's KLayout deck, and LVS matched. The row `ring_top` (at least 800 MHz) holds at every corner, with 1% to spare at ss_hot. The ring nodes of the extracted netlist of d1fa6f1 carry 11 to 16 fF of wiring capacitance each (sum of the capacitors on the node), so the ratio stays below the 0.87 of the design target. A shorter ring needs the drains of a stage joined before they enter the channel, which would also shorten the channel.
 
-An earlier cut (697ee05, stages 10.6 um apart) ran at 762 MHz at ss_hot, and at 1036 MHz with every wiring capacitor taken out of its extracted netlist (ngspice by hand on the bench deck that signoff wrote). The drawn devices therefore match the schematic closely, and the loss is in the wiring.
+The first cut (697ee05, stages 10.6 um apart) ran at 762 MHz at ss_hot. A tree between it and a25df95, with the ring tracks 0.9 um apart, ran at 774 MHz, and at 1036 MHz with every wiring capacitor taken out of its extracted netlist (ngspice by hand on the bench deck that signoff wrote). The drawn devices therefore match the schematic closely, and the loss is in the wiring.
 
 
 ## Shortfalls
