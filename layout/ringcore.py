@@ -373,13 +373,8 @@ def draw_channel(bottom, lower, tracks, spans, upper=(), upper_y=None, pitch=TRA
     return heights
 
 
-def via_stack(x, y):
-    square(PLAIN, "via1", x, y, 0.15)
-    PLAIN.box("met2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-    square(PLAIN, "via2", x, y, 0.2)
-
-
 def pins_of(row, x0, rail):
+    """The channel pins of a row facing down, drawn into a scratch cell."""
     scratch = layout.create_cell("scratch")
     pins, _, _ = draw_row(Frame(0.0, True, scratch), x0, row, rail)
     layout.delete_cell(scratch.cell_index())
@@ -497,7 +492,6 @@ def main():
     seen["enb"].add("ring")
     seen["itune"].add("ring")
     wanted = sorted(net for net, where in seen.items() if len(where) > 1 or net in PORTS)
-    wanted += ["vss", "vdd"]
     taken, verticals = set(), {}
     for net in ["vss", "vdd"] + [net for net in wanted if net not in SUPPLIES]:
         xs = [x for _, pins in channels for x, other in pins if other == net] or [0.0]
@@ -505,7 +499,6 @@ def main():
 
     # channels
     print("drawing the channels")
-    ring_span = (min(x for x, _ in lower + upper), max(x for x, _ in lower + upper))
     spans = {net: (min(x for x, other in lower + upper if other == net),
                    max(x for x, other in lower + upper if other == net)) for net in order}
     spans["enb"] = (min(spans["enb"][0], verticals["enb"]), max(spans["enb"][1], verticals["enb"]))
