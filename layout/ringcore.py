@@ -21,6 +21,7 @@ LAYERS = {
 
 SUPPLIES = ("vdd", "vss")
 DEVICES = {}
+STUB_TARGETS = {}
 PORTS = ("outp outn band3 band2 band1 band0 fine5 fine4 fine3 fine2 fine1 fine0 "
          "vband vfine en vdd vss").split()
 
@@ -28,12 +29,14 @@ PORTS = ("outp outn band3 band2 band1 band0 fine5 fine4 fine3 fine2 fine1 fine0 
 SD = 0.29
 STRIP_METAL = 0.26
 TRACK_PITCH = 0.5
-RING_PITCH = 0.6
-RING_MARGIN = 0.4
+RING_PITCH = 0.5
+RING_MARGIN = 0.35
 TRACK_WIDTH = 0.3
 VERTICAL_WIDTH = 0.4
 VERTICAL_PITCH = 0.8
 DEVICE_GAP = 0.35
+STUB_METAL = 0.14
+JOIN = (0.755, 0.925)
 VT_GAP = 0.8
 
 layout = db.Layout()
@@ -112,6 +115,7 @@ class Diffusion:
     def __init__(self, name, kind, lvt, length, width, strips, gate, dummies=False, runs=None):
         self.name, self.kind, self.lvt, self.l, self.w = name, kind, lvt, length, width
         self.strips, self.gate, self.dummies = list(strips), gate, dummies
+        self.joined = False
         if dummies:
             self.strips = [self.strips[0]] + self.strips + [self.strips[-1]]
         self.runs = runs or ([(1, self.fingers - 2, gate)] if dummies else [(0, self.fingers - 1, gate)])
@@ -207,8 +211,15 @@ def draw_diffusion(frame, device, left, rail, row_top, pins):
     span = 0.36 * count - 0.19
     first = (w - span) / 2
     contact_rows = [first + 0.085 + 0.36 * k for k in range(count)]
+    joined = {}
     for i, net in enumerate(device.strips):
         x = device.strip_x(left, i)
+        if device.joined and net != rail:
+            joined.setdefault(net, []).append(i)
+            for y in contact_rows:
+                square(frame, "licon", x, y, 0.17)
+            frame.box("li", x - 0.085, first - 0.09, x + 0.085, w + JOIN[1])
+            continue
         for y in contact_rows:
             square(frame, "licon", x, y, 0.17)
             square(frame, "mcon", x, y, 0.17)
@@ -218,6 +229,17 @@ def draw_diffusion(frame, device, left, rail, row_top, pins):
         else:
             frame.box("met1", x - STRIP_METAL / 2, first - 0.06, x + STRIP_METAL / 2, row_top)
             pins.append((x, net))
+
+    # drains of one net joined in li1 above the gate bar, with one stub
+    for net, strips in joined.items():
+        xs = [device.strip_x(left, i) for i in strips]
+        frame.box("li", xs[0] - 0.085, w + JOIN[0], xs[-1] + 0.085, w + JOIN[1])
+        middle = (xs[0] + xs[-1]) / 2
+        x = min(xs, key=lambda x: abs(x - STUB_TARGETS.get(net, middle)))
+        square(frame, "mcon", x, w + sum(JOIN) / 2, 0.17)
+        frame.box("met1", x - 0.115, w + JOIN[0] - 0.06, x + 0.115, w + JOIN[1] + 0.06)
+        frame.box("met1", x - STUB_METAL / 2, w + JOIN[0], x + STUB_METAL / 2, row_top)
+        pins.append((x, net))
 
     # gates and their bar
     bar = (w + 0.25, w + 0.58)
@@ -233,7 +255,11 @@ def draw_diffusion(frame, device, left, rail, row_top, pins):
         poly_contact(frame, gate_x, pad_y)
         frame.box("li", gate_x - 0.085, pad_y - 0.17, gate_x + 0.085, pad_y + 0.17)
         square(frame, "mcon", gate_x, pad_y, 0.17)
-        frame.box("met1", gate_x - STRIP_METAL / 2, pad_y - 0.145, gate_x + STRIP_METAL / 2, row_top)
+        if device.joined:
+            frame.box("met1", gate_x - 0.13, pad_y - 0.145, gate_x + 0.13, pad_y + 0.145)
+            frame.box("met1", gate_x - STUB_METAL / 2, pad_y, gate_x + STUB_METAL / 2, row_top)
+        else:
+            frame.box("met1", gate_x - STRIP_METAL / 2, pad_y - 0.145, gate_x + STRIP_METAL / 2, row_top)
         pins.append((gate_x, net))
 
     # dummies tied to their outer strip
@@ -261,7 +287,7 @@ TAP = (-0.76, -0.35)
 
 
 def row_top(devices):
-    return max(device.w for device in devices) + 0.75
+    return max(device.w + (JOIN[1] + 0.09 if device.joined else 0.75) for device in devices)
 
 
 def draw_row(frame, x0, devices, rail, until=None):
@@ -345,20 +371,22 @@ def pack_tracks(pins, reach):
     return tracks, spans, len(ends)
 
 
-def draw_channel(bottom, lower, tracks, spans, upper=(), upper_y=None, pitch=TRACK_PITCH, margin=0.6):
+def draw_channel(bottom, lower, tracks, spans, upper=(), upper_y=None, pitch=TRACK_PITCH, margin=0.6,
+                 track=TRACK_WIDTH, stub=STRIP_METAL):
     """Stubs, vias and met2 tracks; returns each net's track height."""
     heights = {net: bottom + margin + pitch * i for net, i in tracks.items()}
     for net, (low, high) in spans.items():
         y = heights[net]
-        PLAIN.box("met2", low - 0.3, y - TRACK_WIDTH / 2, high + 0.3, y + TRACK_WIDTH / 2)
+        end = max(0.16, track)
+        PLAIN.box("met2", low - end, y - track / 2, high + end, y + track / 2)
     vias = {}
     for x, net in lower:
         y = heights[net]
-        PLAIN.box("met1", x - STRIP_METAL / 2, bottom - 0.01, x + STRIP_METAL / 2, y + 0.16)
+        PLAIN.box("met1", x - stub / 2, bottom - 0.01, x + stub / 2, y)
         vias.setdefault(net, []).append(x)
     for x, net in upper:
         y = heights[net]
-        PLAIN.box("met1", x - STRIP_METAL / 2, y - 0.16, x + STRIP_METAL / 2, upper_y + 0.01)
+        PLAIN.box("met1", x - stub / 2, y, x + stub / 2, upper_y + 0.01)
         vias.setdefault(net, []).append(x)
 
     # one via where stubs of a net land close together
@@ -369,6 +397,8 @@ def draw_channel(bottom, lower, tracks, spans, upper=(), upper_y=None, pitch=TRA
                 PLAIN.box("met1", last, y - 0.16, x, y + 0.16)
                 continue
             square(PLAIN, "via1", x, y, 0.15)
+            square(PLAIN, "met1", x, y, 0.32)
+            square(PLAIN, "met2", x, y, 0.32)
             last = x
     return heights
 
@@ -388,6 +418,84 @@ def nearest_slot(target, taken):
                 taken.add(slot)
                 return slot
 
+# ring plan
+
+RING_NETS = ("r1p", "r1n", "r2p", "r2n", "outp", "outn")
+PULLDOWNS = {1: ["xpd1"], 2: ["xpd2"], 3: ["xpdp", "xpdn"]}
+
+
+def flipped(device):
+    """The same diffusion drawn right to left."""
+    strips = device.strips[::-1]
+    last = device.fingers - 1
+    runs = [(last - b, last - a, net) for a, b, net in device.runs[::-1]]
+    return Diffusion(device.name, device.kind, device.lvt, device.l, device.w, strips, device.gate, device.dummies, runs)
+
+
+def stage_rows(stage, flip):
+    """The NMOS and PMOS rows of one stage with the drains of each net joined, pulldowns on the right unless flipped."""
+    nmos = [merged(f"x{stage}_n", [f"x{stage}_xn1", f"x{stage}_xn2"], "vss")]
+    nmos += [simple(name, DEVICES[name], "vss") for name in PULLDOWNS[stage]]
+    pmos = [merged(f"x{stage}_p", [f"x{stage}_xp3", f"x{stage}_xp5", f"x{stage}_xp6", f"x{stage}_xp4"], "itune")]
+    if flip[0]:
+        nmos = [flipped(device) for device in nmos[::-1]]
+    if flip[1]:
+        pmos = [flipped(device) for device in pmos]
+    for device in nmos + pmos:
+        device.joined = True
+    return nmos, pmos
+
+
+def scratch_pins(rows):
+    """Channel pins of rows drawn into a scratch cell."""
+    scratch = layout.create_cell("scratch")
+    pins = []
+    for base, down, x0, devices, rail, until in rows:
+        found, _, _ = draw_row(Frame(base, down, scratch), x0, devices, rail, until)
+        pins += found
+    layout.delete_cell(scratch.cell_index())
+    return pins
+
+
+def spans_of(pins):
+    spans = {}
+    for x, net in pins:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    return spans
+
+
+def aim_stubs(pins):
+    """Aims each joined drain stub at the middle of its net's pins."""
+    STUB_TARGETS.clear()
+    for net, (low, high) in spans_of(pins).items():
+        STUB_TARGETS[net] = (low + high) / 2
+
+
+def ring_rows(order, flips, pitch, p_base):
+    rows = []
+    for position, (stage, flip) in enumerate(zip(order, flips)):
+        nmos, pmos = stage_rows(stage, flip)
+        left = position * pitch
+        rows.append((0.0, False, left, nmos, "vss", left + pitch - 0.2))
+        rows.append((p_base, True, left, pmos, "itune", left + pitch - 0.2))
+    return rows
+
+
+def plan_ring(pitch, p_base):
+    """Tries every stage order and flip; keeps the plan with the shortest ring tracks."""
+    best = None
+    for order in itertools.permutations((1, 2, 3)):
+        for flips in itertools.product(itertools.product((False, True), repeat=2), repeat=3):
+            STUB_TARGETS.clear()
+            rows = ring_rows(order, flips, pitch, p_base)
+            aim_stubs(scratch_pins(rows))
+            spans = spans_of(scratch_pins(rows))
+            lengths = [spans[net][1] - spans[net][0] for net in RING_NETS]
+            cost = sum(lengths) + max(lengths)
+            if best is None or cost < best[0]:
+                best = (cost, order, flips, dict(STUB_TARGETS))
+    return best
 
 def label(layer, net, x, y):
     top.shapes(index[layer + ".label"]).insert(db.Text(net, db.Trans(db.Point(nm(x), nm(y)))))
@@ -408,15 +516,9 @@ def main():
         placed.update(order)
         return group_rows(devices, order, chunks, kind)
 
-    # ring stages, placed alike
-    stage_pitch = 8.6
-    pulldowns = {1: ["xpd1"], 2: ["xpd2"], 3: ["xpdp", "xpdn"]}
-    def stage_row(names, rail):
-        placed.update(names)
-        return merged("+".join(names), names, rail)
-
-    ring_n = [[stage_row([f"x{stage}_xn1", f"x{stage}_xn2"], "vss")] + plain(pulldowns[stage], "vss") for stage in (1, 2, 3)]
-    ring_p = [[stage_row([f"x{stage}_xp3", f"x{stage}_xp5", f"x{stage}_xp6", f"x{stage}_xp4"], "itune")] for stage in (1, 2, 3)]
+    # ring stages
+    stage_pitch = 8.45
+    placed.update(name for name in devices if name.startswith(("x1_", "x2_", "x3_", "xpd")) and name != "xpdit")
 
     # main rows
     logic_n = plain(["xenn"] + [f"xbnn{b}{s}" for b in range(4) for s in "ab"]
@@ -441,37 +543,40 @@ def main():
         ("fine sources 2", fine_rows[2:], "vdd"),
     ]
 
-    # ring NMOS row
-    print("drawing the ring stages")
-    lower, rails = [], {"vss": [], "vdd": [], "itune": []}
-    for stage in range(3):
-        pins, extent, ring_n_top = draw_row(Frame(0.0), stage * stage_pitch, ring_n[stage], "vss",
-                                            (stage + 1) * stage_pitch - 0.2)
-        assert extent[1] <= (stage + 1) * stage_pitch, "ring NMOS stage too wide"
-        lower += pins
-        rails["vss"].append(((RAIL[0] + RAIL[1]) / 2, extent))
+    # ring plan: stage order, flips and drain stubs
+    print("planning the ring stages")
+    sample = stage_rows(1, (False, False))
+    ring_n_top, ring_p_top = row_top(sample[0]), row_top(sample[1])
+    cost, stage_order, flips, targets = plan_ring(stage_pitch, ring_n_top + 4.0 + ring_p_top)
+    print(f"  stages left to right: {' '.join(map(str, stage_order))}, flips {flips}")
 
-    # ring PMOS row, facing down, shifted until the channel has a track order
-    ring_nets = {net for _, net in lower} - {"enb"}
-    for shift in (0.0, 0.22, 0.11, 0.33, 0.44):
-        upper = [pin for stage in range(3) for pin in pins_of(ring_p[stage], stage * stage_pitch + shift, "itune")]
+    # ring channel, PMOS shifted until the tracks have an order
+    for shift in (0.0, 0.11, 0.22, -0.11, -0.22, 0.33, -0.33):
+        STUB_TARGETS.clear()
+        STUB_TARGETS.update(targets)
+        stage_rows_drawn = ring_rows(stage_order, flips, stage_pitch, 0.0)
+        lower = scratch_pins(stage_rows_drawn[0::2])
+        upper = scratch_pins([(base, True, x0 + shift, devices, rail, until + shift)
+                              for base, _, x0, devices, rail, until in stage_rows_drawn[1::2]])
         order = assign_tracks(lower, upper, ["enb"])
         if order:
             break
     else:
         sys.exit("error: no track order fits the ring channel")
     ring_channel = 2 * RING_MARGIN + RING_PITCH * (len(order) - 1)
-    ring_p_top = row_top(ring_p[0])
     ring_p_base = ring_n_top + ring_channel + ring_p_top
-    upper = []
-    for stage in range(3):
-        frame = Frame(ring_p_base, down=True)
-        pins, extent, _ = draw_row(frame, stage * stage_pitch + shift, ring_p[stage], "itune",
-                                   (stage + 1) * stage_pitch + shift - 0.2)
-        assert extent[1] <= (stage + 1) * stage_pitch + shift, "ring PMOS stage too wide"
-        upper += pins
-        rails["itune"].append((frame.y((RAIL[0] + RAIL[1]) / 2), extent))
-    print(f"ring channel tracks, bottom up: {' '.join(order)}")
+    print(f"  PMOS shifted by {shift} um, ring channel tracks bottom up: {' '.join(order)}")
+
+    # ring rows
+    print("drawing the ring stages")
+    rails = {"vss": [], "vdd": [], "itune": []}
+    for base, down, x0, row, rail, until in stage_rows_drawn:
+        if down:
+            base, x0, until = ring_p_base, x0 + shift, until + shift
+        frame = Frame(base, down)
+        _, extent, _ = draw_row(frame, x0, row, rail, until)
+        assert extent[1] <= until + 0.2, f"ring stage too wide: {extent} against {until}"
+        rails[rail].append((frame.y((RAIL[0] + RAIL[1]) / 2), extent))
 
     # main rows, each with its channel above
     y = ring_p_base + 2.5
@@ -503,7 +608,7 @@ def main():
                    max(x for x, other in lower + upper if other == net)) for net in order}
     spans["enb"] = (min(spans["enb"][0], verticals["enb"]), max(spans["enb"][1], verticals["enb"]))
     heights = [draw_channel(ring_n_top, lower, {net: i for i, net in enumerate(order)}, spans,
-                            upper, ring_p_base - ring_p_top, RING_PITCH, RING_MARGIN)]
+                            upper, ring_p_base - ring_p_top, RING_PITCH, RING_MARGIN, 0.14, STUB_METAL)]
     for net in ("outp", "outn"):
         x, y = spans[net][1] + 0.1, heights[0][net]
         PLAIN.box("met2.pin", x - 0.2, y - 0.15, x + 0.2, y + 0.15)
@@ -523,6 +628,8 @@ def main():
             points.append(rail_y)
         for point in points:
             square(PLAIN, "via2", x, point, 0.2)
+        if net in heights[0]:
+            square(PLAIN, "met2", x, heights[0][net], 0.37)
         low, high = min(points) - 0.3, max(max(points) + 0.3, min(points) + 1.2)
         PLAIN.box("met3", x - VERTICAL_WIDTH / 2, low, x + VERTICAL_WIDTH / 2, high)
         if net in PORTS:
