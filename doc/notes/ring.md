@@ -194,27 +194,42 @@ The core's tuning sweep is the `tuning` bench, which holds every band in both mo
 
 ## Layout
 
-The core is drawn by `layout/ringcore.py`, which you run with `$PYTHON_EXE layout/ringcore.py`. It reads the device lines of `ip/ringcore.sp` and `ip/dd_cell.sp`, so every finger keeps its schematic W, L and count, and writes `build/layout/ringcore.gds`. The extracted netlist for your own benches comes from `signoff extract signoff/ringcore.toml ringcore`.
+The core is drawn by `layout/ringcore.py`, which you run with `$PYTHON_EXE layout/ringcore.py`. It reads the device lines of `ip/ringcore.sp` and `ip/dd_cell.sp`, so every finger keeps its schematic W, L and count, and writes `build/layout/ringcore.gds`. The extracted netlist for your own benches comes from `signoff extract signoff/ringcore.toml ringcore`, and `$PYTHON_EXE layout/wiring.py` sums the wiring capacitors on each ring node of that netlist.
 
-Devices stand in rows, each over its own tap and supply rail in first metal, with their drains, shared sources and gate contacts brought up into a channel of second-metal tracks above the row. A net that leaves its channel, and every port, has one third-metal vertical. The ring sits at the bottom: the three stages are placed alike, each stage's NMOS pair on one diffusion and its four PMOS on another (in their own well on `itune`), facing each other across one channel that holds only the six ring nets and `enb`. Above it follow the enable, NAND, dump and mirror NMOS, then the NAND PMOS and the source switches, then three kinds of source rows. Each kind of finger is one interleaved group with a shorted dummy at both ends: the long 2.2/1 fingers (base, band 0, replica base), the short 0.65/0.5 fingers (bands 1 to 3 and their replicas, in two rows) and the 0.6/1.5 fine fingers (diode and fine bits, in three rows). The mirror pair shares one diffusion with dummies too. Ports are labelled on their third-metal verticals, and `outp` and `outn` on their ring tracks in second metal.
+Devices stand in rows, each over its own tap and supply rail in first metal, with their drains, shared sources and gate contacts brought up into a channel of second-metal tracks above the row. A net that leaves its channel, and every port, has one third-metal vertical. Above the ring follow the enable, NAND, dump and mirror NMOS, then the NAND PMOS and the source switches, then three kinds of source rows. Each kind of finger is one interleaved group with a shorted dummy at both ends: the long 2.2/1 fingers (base, band 0, replica base), the short 0.65/0.5 fingers (bands 1 to 3 and their replicas, in two rows) and the 0.6/1.5 fine fingers (diode and fine bits, in three rows). The mirror pair shares one diffusion with dummies too. Ports are labelled on their third-metal verticals, and `outp` and `outn` on their ring tracks in second metal.
+
+The ring sits at the bottom. Each stage has its NMOS pair on one diffusion with its pulldowns beside it, and its four PMOS on another, in their own well on `itune` and facing the NMOS across one channel that holds only the six ring nets and `enb`. The drains of one net on a diffusion are joined in li1 above the gate bar and leave it through a single stub, so each ring node has one stub per diffusion. The script tries every order and mirror image of the three stages and keeps the one with the shortest ring tracks (stages 3, 2, 1 from the left, stage 3 and the PMOS of stage 1 mirrored). Ring tracks and stubs are 0.14 um wide on a 0.5 um pitch.
 
 ![Ring core layout](../plots/ringcore_layout.png)
 
 The picture is written by `$PYTHON_EXE layout/plot.py` from the GDS, in the kit's layer colours, and is committed with that script.
 
-The block measures 78.7 by 107.3 um (8440 um2). The channels above the main rows are sized for one track per net and are packed to fewer, so about a third of the height is unused.
+The block measures 78.9 by 107.1 um (8450 um2). The channels above the main rows are sized for one track per net and are packed to fewer, so about a third of the height is unused.
 
-The ring bench (`benches/ring.sp`) holds band 15, fine 63 with `en` high, sets `vband` with the four-unit diode of `bias_cgm` on 80 uA and `vfine` with the diode of `bias_sel` on 5 uA, and loads `outp` and `outn` with `outbuf`, its divider and the tile clock load. It times 20 periods after ten with trap and a 10 ps step. Results from `signoff run signoff/ringcore.toml` on d1fa6f1 (extracted core) and `signoff sim signoff/ringcore.toml ring --corner CORNER --schematic` on the same tree:
+Wiring capacitance on each ring node of the extracted netlist of 1825817 (`layout/wiring.py`), split into the capacitance to other nets (supplies, `itune`, `enb`) and to the other ring nodes:
+
+| Node | Total (fF) | To other nets (fF) | To ring nodes (fF) |
+|---|---|---|---|
+| r1p | 10.9 | 5.1 | 5.8 |
+| r1n | 10.8 | 4.8 | 6.0 |
+| r2p | 10.7 | 5.5 | 5.2 |
+| r2n | 9.4 | 4.2 | 5.2 |
+| outp | 11.2 | 6.6 | 4.6 |
+| outn | 11.1 | 5.0 | 6.1 |
+
+A one-off Magic extraction of the ring rows without their channel, on a tree just before 1825817, put about half of it inside the rows. The largest pairs are in the devices themselves: each NMOS pair's drain against its gate (`outn` to `r1n`, `r1p` to `r2p`, about 2 fF each) and each latch's two nodes.
+
+The ring bench (`benches/ring.sp`) holds band 15, fine 63 with `en` high, sets `vband` with the four-unit diode of `bias_cgm` on 80 uA and `vfine` with the diode of `bias_sel` on 5 uA, and loads `outp` and `outn` with `outbuf`, its divider and the tile clock load. It times 20 periods after ten with trap and a 10 ps step. Results from `signoff run signoff/ringcore.toml` on 1825817 (extracted core) and `signoff sim signoff/ringcore.toml ring --corner CORNER --schematic` on the same tree:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Extracted core (MHz) | 953.0 | 808.4 | 1103.1 |
+| Extracted core (MHz) | 1000.2 | 846.4 | 1159.2 |
 | Schematic, no wire estimates (MHz) | 1238.9 | 1046.1 | 1426.2 |
-| Extraction ratio | 0.769 | 0.773 | 0.773 |
+| Extraction ratio | 0.807 | 0.809 | 0.813 |
 
-The same run found no violation in Magic's full rules or in the kit's KLayout deck, and LVS matched. The row `ring_top` (at least 800 MHz) holds at every corner, with 1% to spare at ss_hot. The ring nodes of the extracted netlist of d1fa6f1 carry 11 to 16 fF of wiring capacitance each (sum of the capacitors on the node), so the ratio stays below the 0.87 of the design target. A shorter ring needs the drains of a stage joined before they enter the channel, which would also shorten the channel.
+The same run found no violation in Magic's full rules or in the kit's KLayout deck, and LVS matched. The row `ring_top` (at least 800 MHz) holds at every corner, with 6% to spare at ss_hot. The ratio is still below the 0.87 of the design target, which needs about 6.5 fF on each ring node. The channel tracks of the three stages in one line span 10 to 21 um, so the next cut needs a more compact ring, for example the PMOS of a stage split into a latch row and a skew row to narrow the stage.
 
-The first cut (697ee05, stages 10.6 um apart) ran at 762 MHz at ss_hot. A tree between it and a25df95, with the ring tracks 0.9 um apart, ran at 774 MHz, and at 1036 MHz with every wiring capacitor taken out of its extracted netlist (ngspice by hand on the bench deck that signoff wrote). The drawn devices therefore match the schematic closely, and the loss is in the wiring.
+Earlier cuts ran at 762 MHz at ss_hot (697ee05, stages 10.6 um apart) and 808.4 MHz (d1fa6f1, ratio 0.77, 11 to 16 fF on each ring node, every drain strip brought into the channel). With every wiring capacitor taken out of an extracted netlist of a tree before a25df95, the ss_hot ring ran at 1036 MHz (ngspice by hand on the bench deck that signoff wrote), so the drawn devices match the schematic closely and the loss is in the wiring.
 
 
 ## Shortfalls
