@@ -403,14 +403,6 @@ def draw_channel(bottom, lower, tracks, spans, upper=(), upper_y=None, pitch=TRA
     return heights
 
 
-def pins_of(row, x0, rail):
-    """The channel pins of a row facing down, drawn into a scratch cell."""
-    scratch = layout.create_cell("scratch")
-    pins, _, _ = draw_row(Frame(0.0, True, scratch), x0, row, rail)
-    layout.delete_cell(scratch.cell_index())
-    return pins
-
-
 def nearest_slot(target, taken):
     for step in itertools.count():
         for slot in (target + step, target - step):
@@ -547,7 +539,7 @@ def main():
     print("planning the ring stages")
     sample = stage_rows(1, (False, False))
     ring_n_top, ring_p_top = row_top(sample[0]), row_top(sample[1])
-    cost, stage_order, flips, targets = plan_ring(stage_pitch, ring_n_top + 4.0 + ring_p_top)
+    _, stage_order, flips, targets = plan_ring(stage_pitch, ring_n_top + 4.0 + ring_p_top)
     print(f"  stages left to right: {' '.join(map(str, stage_order))}, flips {flips}")
 
     # ring channel, PMOS shifted until the tracks have an order
