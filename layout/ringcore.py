@@ -36,7 +36,7 @@ VERTICAL_WIDTH = 0.4
 VERTICAL_PITCH = 0.8
 DEVICE_GAP = 0.35
 STUB_METAL = 0.14
-JOIN = (0.755, 0.925)
+JOIN = (0.58, 0.75)
 VT_GAP = 0.8
 
 layout = db.Layout()
@@ -242,8 +242,12 @@ def draw_diffusion(frame, device, left, rail, row_top, pins):
         pins.append((x, net))
 
     # gates and their bar
-    bar = (w + 0.25, w + 0.58)
-    pad_y = (bar[0] + bar[1]) / 2
+    # a joined device has a narrow bar at the minimum end cap, to keep gate poly off the field
+    if device.joined:
+        bar, pad_y = (w + 0.13, w + 0.30), w + 0.32
+    else:
+        bar = (w + 0.25, w + 0.58)
+        pad_y = (bar[0] + bar[1]) / 2
     for i in range(device.fingers):
         x = left + SD + i * (l + SD)
         frame.box("poly", x, -0.13, x + l, bar[0] + 0.01)
@@ -253,7 +257,10 @@ def draw_diffusion(frame, device, left, rail, row_top, pins):
         last_gate = left + SD + last_finger * (l + SD) + l
         frame.box("poly", min(first_gate, gate_x - 0.165), bar[0], max(last_gate, gate_x + 0.165), bar[1])
         poly_contact(frame, gate_x, pad_y)
-        frame.box("li", gate_x - 0.085, pad_y - 0.17, gate_x + 0.085, pad_y + 0.17)
+        if device.joined:
+            frame.box("li", gate_x - 0.165, pad_y - 0.085, gate_x + 0.165, pad_y + 0.085)
+        else:
+            frame.box("li", gate_x - 0.085, pad_y - 0.17, gate_x + 0.085, pad_y + 0.17)
         square(frame, "mcon", gate_x, pad_y, 0.17)
         if device.joined:
             frame.box("met1", gate_x - 0.13, pad_y - 0.145, gate_x + 0.13, pad_y + 0.145)
@@ -306,13 +313,16 @@ def draw_row(frame, x0, devices, rail, until=None):
             if last_lvt and lvt_runs:
                 lvt_runs[-1][1] = right
             else:
-                lvt_runs.append([left - 0.7, right])
+                lvt_runs.append([left - (0.7 if needs_pad else 0.0), right])
         last_lvt = device.lvt
         x = right + DEVICE_GAP
     x1 = max(x, until or x)
     diff_implant, tap_implant = ("psdm", "nsdm") if kind == "p" else ("nsdm", "psdm")
     frame.box(diff_implant, x0 - 0.2, -0.175, x1, widest + 0.2)
     frame.box(tap_implant, x0 - 0.2, -0.9, x1, -0.175)
+    # a row of low-threshold devices only is covered to its ends, so that neighbouring rows abut
+    if all(device.lvt for device in devices):
+        lvt_runs = [[x0 - 0.02, x1 - 0.18]]
     for start, end in lvt_runs:
         frame.box("lvtn", start - 0.18, -0.2, end + 0.18, widest + 0.7)
 
@@ -464,30 +474,52 @@ def aim_stubs(pins):
         STUB_TARGETS[net] = (low + high) / 2
 
 
-def ring_rows(order, flips, pitch, p_base):
+def ring_rows(n_order, p_order, flips, pitch, p_base):
+    """Rows of the ring, NMOS and PMOS of each position in turn; flips are given per stage."""
     rows = []
-    for position, (stage, flip) in enumerate(zip(order, flips)):
-        nmos, pmos = stage_rows(stage, flip)
+    for position, (n_stage, p_stage) in enumerate(zip(n_order, p_order)):
         left = position * pitch
-        rows.append((0.0, False, left, nmos, "vss", left + pitch - 0.2))
-        rows.append((p_base, True, left, pmos, "itune", left + pitch - 0.2))
+        rows.append((0.0, False, left, stage_rows(n_stage, flips[n_stage - 1])[0], "vss", left + pitch - 0.2))
+        rows.append((p_base, True, left, stage_rows(p_stage, flips[p_stage - 1])[1], "itune", left + pitch - 0.2))
     return rows
 
 
+def plan_cost(pins):
+    spans = spans_of(pins)
+    lengths = [spans[net][1] - spans[net][0] for net in RING_NETS]
+    return sum(lengths) + max(lengths)
+
+
 def plan_ring(pitch, p_base):
-    """Tries every stage order and flip; keeps the plan with the shortest ring tracks."""
-    best = None
-    for order in itertools.permutations((1, 2, 3)):
+    """Tries every order of the NMOS and of the PMOS stages and every flip; keeps the shortest ring tracks."""
+
+    # rank the plans with centred drain stubs, from the pins of each stage row drawn once
+    STUB_TARGETS.clear()
+    cached = {}
+    for stage, flip in itertools.product((1, 2, 3), itertools.product((False, True), repeat=2)):
+        rows = ring_rows((stage,), (stage,), {stage - 1: flip}, pitch, p_base)
+        cached[stage, flip] = (scratch_pins(rows[:1]), scratch_pins(rows[1:]))
+    ranked = []
+    for n_order, p_order in itertools.product(itertools.permutations((1, 2, 3)), repeat=2):
         for flips in itertools.product(itertools.product((False, True), repeat=2), repeat=3):
-            STUB_TARGETS.clear()
-            rows = ring_rows(order, flips, pitch, p_base)
-            aim_stubs(scratch_pins(rows))
-            spans = spans_of(scratch_pins(rows))
-            lengths = [spans[net][1] - spans[net][0] for net in RING_NETS]
-            cost = sum(lengths) + max(lengths)
-            if best is None or cost < best[0]:
-                best = (cost, order, flips, dict(STUB_TARGETS))
+            pins = []
+            for position, (n_stage, p_stage) in enumerate(zip(n_order, p_order)):
+                pins += [(x + position * pitch, net) for x, net in cached[n_stage, flips[n_stage - 1]][0]]
+                pins += [(x + position * pitch, net) for x, net in cached[p_stage, flips[p_stage - 1]][1]]
+            ranked.append((plan_cost(pins), n_order, p_order, flips))
+    ranked.sort()
+
+    # aim the drain stubs of the best few and keep the shortest
+    best = None
+    for _, n_order, p_order, flips in ranked[:24]:
+        STUB_TARGETS.clear()
+        rows = ring_rows(n_order, p_order, flips, pitch, p_base)
+        aim_stubs(scratch_pins(rows))
+        cost = plan_cost(scratch_pins(rows))
+        if best is None or cost < best[0]:
+            best = (cost, n_order, p_order, flips, dict(STUB_TARGETS))
     return best
+
 
 def label(layer, net, x, y):
     top.shapes(index[layer + ".label"]).insert(db.Text(net, db.Trans(db.Point(nm(x), nm(y)))))
@@ -539,14 +571,15 @@ def main():
     print("planning the ring stages")
     sample = stage_rows(1, (False, False))
     ring_n_top, ring_p_top = row_top(sample[0]), row_top(sample[1])
-    _, stage_order, flips, targets = plan_ring(stage_pitch, ring_n_top + 4.0 + ring_p_top)
-    print(f"  stages left to right: {' '.join(map(str, stage_order))}, flips {flips}")
+    _, n_order, p_order, flips, targets = plan_ring(stage_pitch, ring_n_top + 4.0 + ring_p_top)
+    print(f"  NMOS stages left to right: {' '.join(map(str, n_order))}, PMOS {' '.join(map(str, p_order))}, "
+          f"flips {flips}")
 
     # ring channel, PMOS shifted until the tracks have an order
     for shift in (0.0, 0.11, 0.22, -0.11, -0.22, 0.33, -0.33):
         STUB_TARGETS.clear()
         STUB_TARGETS.update(targets)
-        stage_rows_drawn = ring_rows(stage_order, flips, stage_pitch, 0.0)
+        stage_rows_drawn = ring_rows(n_order, p_order, flips, stage_pitch, 0.0)
         lower = scratch_pins(stage_rows_drawn[0::2])
         upper = scratch_pins([(base, True, x0 + shift, devices, rail, until + shift)
                               for base, _, x0, devices, rail, until in stage_rows_drawn[1::2]])
