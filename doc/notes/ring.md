@@ -198,39 +198,38 @@ The core is drawn by `layout/ringcore.py`, which you run with `$PYTHON_EXE layou
 
 Devices stand in rows, each over its own tap and supply rail in first metal, with their drains, shared sources and gate contacts brought up into a channel of second-metal tracks above the row. A net that leaves its channel, and every port, has one third-metal vertical. Above the ring follow the enable, NAND, dump and mirror NMOS, then the NAND PMOS and the source switches, then three kinds of source rows. Each kind of finger is one interleaved group with a shorted dummy at both ends: the long 2.2/1 fingers (base, band 0, replica base), the short 0.65/0.5 fingers (bands 1 to 3 and their replicas, in two rows) and the 0.6/1.5 fine fingers (diode and fine bits, in three rows). The mirror pair shares one diffusion with dummies too. Ports are labelled on their third-metal verticals, and `outp` and `outn` on their ring tracks in second metal.
 
-The ring sits at the bottom. Each stage has its NMOS pair on one diffusion with its pulldowns beside it, and its four PMOS on another, in their own well on `itune` and facing the NMOS across one channel that holds only the six ring nets and `enb`. The drains of one net on a diffusion are joined in li1 above the gate bar and leave it through a single stub, so each ring node has one stub per diffusion. The script tries every order and mirror image of the three stages and keeps the one with the shortest ring tracks (stages 3, 2, 1 from the left, stage 3 and the PMOS of stage 1 mirrored). Ring tracks and stubs are 0.14 um wide on a 0.5 um pitch.
+The ring sits at the bottom. Each stage has its NMOS pair on one diffusion with its pulldowns beside it, and its four PMOS on another, in their own well on `itune` and facing the NMOS across one channel that holds only the six ring nets and `enb`. The drains of one net on a diffusion are joined in li1 above the gate bar and leave it through a single stub, so each ring node has one stub per diffusion. On the ring diffusions the gate bar is 0.17 um tall at the minimum end cap of 0.13 um, and the drain joins lie 0.58 um above the diffusion. The script tries every order of the three NMOS pairs, apart from it every order of the three PMOS diffusions, and every mirror image of both, and keeps the plan with the shortest ring tracks. The plan drawn has the NMOS of stages 2, 3, 1 from the left under the PMOS of stages 1, 2, 3, with both diffusions of stage 2 and the PMOS of stage 3 mirrored. Ring tracks and stubs are 0.14 um wide on a 0.5 um pitch.
 
 ![Ring core layout](../plots/ringcore_layout.png)
 
 The picture is written by `$PYTHON_EXE layout/plot.py` from the GDS, in the kit's layer colours, and is committed with that script.
 
-The block measures 78.9 by 107.1 um (8450 um2). The channels above the main rows are sized for one track per net and are packed to fewer, so about a third of the height is unused.
+The block measures 78.2 by 106.7 um (8349.5 um2 in the figures of the run below). The channels above the main rows are sized for one track per net and are packed to fewer, so about a third of the height is unused.
 
-Wiring capacitance on each ring node of the extracted netlist of 1825817 (`layout/wiring.py`), split into the capacitance to other nets (supplies, `itune`, `enb`) and to the other ring nodes:
+Wiring capacitance on each ring node of the extracted netlist of b90a87e (`signoff extract signoff/ringcore.toml ringcore`, then `layout/wiring.py`), split into the capacitance to other nets (supplies, `itune`, `enb`) and to the other ring nodes:
 
 | Node | Total (fF) | To other nets (fF) | To ring nodes (fF) |
 |---|---|---|---|
-| r1p | 10.9 | 5.1 | 5.8 |
-| r1n | 10.8 | 4.8 | 6.0 |
-| r2p | 10.7 | 5.5 | 5.2 |
-| r2n | 9.4 | 4.2 | 5.2 |
-| outp | 11.2 | 6.6 | 4.6 |
-| outn | 11.1 | 5.0 | 6.1 |
+| r1p | 10.9 | 6.8 | 4.1 |
+| r1n | 8.8 | 4.2 | 4.6 |
+| r2p | 9.6 | 5.1 | 4.5 |
+| r2n | 7.4 | 4.2 | 3.2 |
+| outp | 8.7 | 5.1 | 3.6 |
+| outn | 9.7 | 4.8 | 4.8 |
 
-A one-off Magic extraction of the ring rows without their channel, on a tree just before 1825817, put about half of it inside the rows. The largest pairs are in the devices themselves: each NMOS pair's drain against its gate (`outn` to `r1n`, `r1p` to `r2p`, about 2 fF each) and each latch's two nodes.
+The ring tracks span 6.9 to 22.0 um. The longest is `r1p`, which also lies next to the `enb` track. A one-off Magic extraction of the rows of stage 2 alone, without any channel, on the tree of 467d768, gave each ring node about 5.6 fF inside the rows: 3.7 to 4.2 fF on its own drains and latch gate, 1.2 fF as the gate of the next NMOS pair and 0.8 fF as a skew gate.
 
-The ring bench (`benches/ring.sp`) holds band 15, fine 63 with `en` high, sets `vband` with the four-unit diode of `bias_cgm` on 80 uA and `vfine` with the diode of `bias_sel` on 5 uA, and loads `outp` and `outn` with `outbuf`, its divider and the tile clock load. It times 20 periods after ten with trap and a 10 ps step. Results from `signoff run signoff/ringcore.toml` on 1825817 (extracted core) and `signoff sim signoff/ringcore.toml ring --corner CORNER --schematic` on the same tree:
+The ring bench (`benches/ring.sp`) holds band 15, fine 63 with `en` high, sets `vband` with the four-unit diode of `bias_cgm` on 80 uA and `vfine` with the diode of `bias_sel` on 5 uA, and loads `outp` and `outn` with `outbuf`, its divider and the tile clock load. It times 20 periods after ten with trap and a 10 ps step. Results from `signoff run signoff/ringcore.toml` on b90a87e (extracted core) and `signoff sim signoff/ringcore.toml ring --corner CORNER --schematic` on the same tree:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Extracted core (MHz) | 1000.2 | 846.4 | 1159.2 |
+| Extracted core (MHz) | 1047.4 | 884.3 | 1215.3 |
 | Schematic, no wire estimates (MHz) | 1238.9 | 1046.1 | 1426.2 |
-| Extraction ratio | 0.807 | 0.809 | 0.813 |
+| Extraction ratio | 0.845 | 0.845 | 0.852 |
 
-The same run found no violation in Magic's full rules or in the kit's KLayout deck, and LVS matched. The row `ring_top` (at least 800 MHz) holds at every corner, with 6% to spare at ss_hot. The ratio is still below the 0.87 of the design target, which needs about 6.5 fF on each ring node. The channel tracks of the three stages in one line span 10 to 21 um, so the next cut needs a more compact ring, for example the PMOS of a stage split into a latch row and a skew row to narrow the stage.
+The same run found no violation in Magic's full rules or in the kit's KLayout deck, and LVS matched. The row `ring_top` (at least 800 MHz) holds at every corner, with 10% to spare at ss_hot. The ratio is still below the 0.87 of the design target, which needs about 6.6 fF on each ring node against 9.2 on average here. One channel cannot be made much shorter, because every ring node has pins on all three stages and about 45 um of ring diffusion must face the channel from its two sides. The next cut therefore needs the stages placed in two dimensions, each stage narrowed by a latch row and a skew row of its own, so that the links between stages are a few um long.
 
-Earlier cuts ran at 762 MHz at ss_hot (697ee05, stages 10.6 um apart) and 808.4 MHz (d1fa6f1, ratio 0.77, 11 to 16 fF on each ring node, every drain strip brought into the channel). With every wiring capacitor taken out of an extracted netlist of a tree before a25df95, the ss_hot ring ran at 1036 MHz (ngspice by hand on the bench deck that signoff wrote), so the drawn devices match the schematic closely and the loss is in the wiring.
-
+Earlier cuts ran at 762 MHz at ss_hot (697ee05, stages 10.6 um apart), 808.4 MHz (d1fa6f1, ratio 0.77, 11 to 16 fF on each ring node) and 846.4 MHz (1825817, ratio 0.81, 9.4 to 11.2 fF, NMOS and PMOS of a stage in one column). With every wiring capacitor taken out of an extracted netlist of a tree before a25df95, the ss_hot ring ran at 1036 MHz (ngspice by hand on the bench deck that signoff wrote), so the drawn devices match the schematic closely and the loss is in the wiring.
 
 ## Shortfalls
 
