@@ -37,6 +37,8 @@ VERTICAL_PITCH = 0.8
 DEVICE_GAP = 0.35
 STUB_METAL = 0.14
 JOIN = (0.58, 0.75)
+PAD_RISE = 0.32
+ENB_LINE = -1.3
 VT_GAP = 0.8
 
 layout = db.Layout()
@@ -244,7 +246,7 @@ def draw_diffusion(frame, device, left, rail, row_top, pins):
     # gates and their bar
     # a joined device has a narrow bar at the minimum end cap, to keep gate poly off the field
     if device.joined:
-        bar, pad_y = (w + 0.13, w + 0.30), w + 0.32
+        bar, pad_y = (w + 0.13, w + 0.30), w + PAD_RISE
     else:
         bar = (w + 0.25, w + 0.58)
         pad_y = (bar[0] + bar[1]) / 2
@@ -581,9 +583,11 @@ def main():
         STUB_TARGETS.update(targets)
         stage_rows_drawn = ring_rows(n_order, p_order, flips, stage_pitch, 0.0)
         lower = scratch_pins(stage_rows_drawn[0::2])
+        enb_pins = [x for x, net in lower if net == "enb"]
+        lower = [(x, net) for x, net in lower if net != "enb"]
         upper = scratch_pins([(base, True, x0 + shift, devices, rail, until + shift)
                               for base, _, x0, devices, rail, until in stage_rows_drawn[1::2]])
-        order = assign_tracks(lower, upper, ["enb"])
+        order = assign_tracks(lower, upper, [])
         if order:
             break
     else:
@@ -631,13 +635,25 @@ def main():
     print("drawing the channels")
     spans = {net: (min(x for x, other in lower + upper if other == net),
                    max(x for x, other in lower + upper if other == net)) for net in order}
-    spans["enb"] = (min(spans["enb"][0], verticals["enb"]), max(spans["enb"][1], verticals["enb"]))
     heights = [draw_channel(ring_n_top, lower, {net: i for i, net in enumerate(order)}, spans,
                             upper, ring_p_base - ring_p_top, RING_PITCH, RING_MARGIN, 0.14, STUB_METAL)]
     for net in ("outp", "outn"):
         x, y = spans[net][1] + 0.1, heights[0][net]
         PLAIN.box("met2.pin", x - 0.2, y - 0.15, x + 0.2, y + 0.15)
         label("met2", net, x, y)
+
+    # enb runs under the ring rail, so that no ring track lies beside it
+    pad_y = DEVICES["xpd1"]["w"] + PAD_RISE
+    xs = enb_pins + [verticals["enb"]]
+    PLAIN.box("met2", min(xs) - 0.16, ENB_LINE - 0.15, max(xs) + 0.16, ENB_LINE + 0.15)
+    for x in enb_pins:
+        square(PLAIN, "via1", x, pad_y, 0.15)
+        square(PLAIN, "met1", x, pad_y, 0.32)
+        square(PLAIN, "met2", x, pad_y, 0.32)
+        PLAIN.box("met2", x - 0.07, ENB_LINE, x + 0.07, pad_y)
+    heights.append({"enb": ENB_LINE})
+    square(PLAIN, "met2", verticals["enb"], ENB_LINE, 0.37)
+
     for bottom, pins in channels:
         tracks, spans, count = pack_tracks(pins, verticals)
         heights.append(draw_channel(bottom, pins, tracks, spans))
