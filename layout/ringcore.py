@@ -635,6 +635,7 @@ def main():
     print("drawing the channels")
     spans = {net: (min(x for x, other in lower + upper if other == net),
                    max(x for x, other in lower + upper if other == net)) for net in order}
+    print("  ring track lengths (um): " + ", ".join(f"{net} {spans[net][1] - spans[net][0]:.1f}" for net in order))
     heights = [draw_channel(ring_n_top, lower, {net: i for i, net in enumerate(order)}, spans,
                             upper, ring_p_base - ring_p_top, RING_PITCH, RING_MARGIN, 0.14, STUB_METAL)]
     for net in ("outp", "outn"):
