@@ -638,6 +638,9 @@ def main():
     print("  ring track lengths (um): " + ", ".join(f"{net} {spans[net][1] - spans[net][0]:.1f}" for net in order))
     heights = [draw_channel(ring_n_top, lower, {net: i for i, net in enumerate(order)}, spans,
                             upper, ring_p_base - ring_p_top, RING_PITCH, RING_MARGIN, 0.14, STUB_METAL)]
+    stubs = {net: sum(heights[0][net] - ring_n_top for _, other in lower if other == net)
+             + sum(ring_p_base - ring_p_top - heights[0][net] for _, other in upper if other == net) for net in order}
+    print("  ring stub lengths (um): " + ", ".join(f"{net} {stubs[net]:.1f}" for net in order))
     for net in ("outp", "outn"):
         x, y = spans[net][1] + 0.1, heights[0][net]
         PLAIN.box("met2.pin", x - 0.2, y - 0.15, x + 0.2, y + 0.15)
