@@ -409,8 +409,8 @@ def draw_channel(bottom, lower, tracks, spans, upper=(), upper_y=None, pitch=TRA
                 PLAIN.box("met1", last, y - 0.16, x, y + 0.16)
                 continue
             square(PLAIN, "via1", x, y, 0.15)
-            square(PLAIN, "met1", x, y, 0.32)
-            square(PLAIN, "met2", x, y, 0.32)
+            PLAIN.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+            PLAIN.box("met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
             last = x
     return heights
 
