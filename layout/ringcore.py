@@ -1,6 +1,7 @@
 # Ring core layout
 
 import itertools
+import math
 import os
 import re
 import sys
@@ -425,7 +426,9 @@ def nearest_slot(target, taken):
 # ring plan
 
 RING_NETS = ("r1p", "r1n", "r2p", "r2n", "outp", "outn")
-PULLDOWNS = {1: ["xpd1"], 2: ["xpd2"], 3: ["xpdp", "xpdn"]}
+EDGE = JOIN[1] + 0.09
+TAP_GAP = 0.6
+TAP_WIDTH = 0.34
 
 
 def flipped(device):
@@ -433,32 +436,99 @@ def flipped(device):
     strips = device.strips[::-1]
     last = device.fingers - 1
     runs = [(last - b, last - a, net) for a, b, net in device.runs[::-1]]
-    return Diffusion(device.name, device.kind, device.lvt, device.l, device.w, strips, device.gate, device.dummies, runs)
+    turned = Diffusion(device.name, device.kind, device.lvt, device.l, device.w, strips, device.gate, device.dummies,
+                       runs)
+    turned.joined = device.joined
+    return turned
 
 
-def stage_rows(stage, flip):
-    """The NMOS and PMOS rows of one stage with the drains of each net joined, pulldowns on the right unless flipped."""
-    nmos = [merged(f"x{stage}_n", [f"x{stage}_xn1", f"x{stage}_xn2"], "vss")]
-    nmos += [simple(name, DEVICES[name], "vss") for name in PULLDOWNS[stage]]
-    pmos = [merged(f"x{stage}_p", [f"x{stage}_xp3", f"x{stage}_xp5", f"x{stage}_xp6", f"x{stage}_xp4"], "itune")]
-    if flip[0]:
-        nmos = [flipped(device) for device in nmos[::-1]]
-    if flip[1]:
-        pmos = [flipped(device) for device in pmos]
-    for device in nmos + pmos:
-        device.joined = True
-    return nmos, pmos
+def draw_two_sided(frame, device, left, rail):
+    """A PMOS diffusion with its gate contacts above it and its drains joined below it; returns gate and drain pins."""
+    w, l = device.w, device.l
+    right = left + device.width()
+    frame.box("diff", left, 0, right, w)
+    count = max(1, int((w - 0.12 + 0.19) / 0.36 + 1e-9))
+    span = 0.36 * count - 0.19
+    first = (w - span) / 2
+    contact_rows = [first + 0.085 + 0.36 * k for k in range(count)]
+
+    # sources up to the rail across the diffusion, drains down to their join
+    drains = {}
+    for i, net in enumerate(device.strips):
+        x = device.strip_x(left, i)
+        for y in contact_rows:
+            square(frame, "licon", x, y, 0.17)
+        if net == rail:
+            for y in contact_rows:
+                square(frame, "mcon", x, y, 0.17)
+            frame.box("li", x - 0.085, first - 0.09, x + 0.085, first + span + 0.09)
+            frame.box("met1", x - STRIP_METAL / 2, first - 0.06, x + STRIP_METAL / 2, first + span + 0.06)
+        else:
+            frame.box("li", x - 0.085, -JOIN[1], x + 0.085, first + span + 0.09)
+            drains.setdefault(net, []).append(x)
+    drain_pins = []
+    for net, xs in drains.items():
+        frame.box("li", xs[0] - 0.085, -JOIN[1], xs[-1] + 0.085, -JOIN[0])
+        x = min(xs, key=lambda x: abs(x - STUB_TARGETS.get(net, (xs[0] + xs[-1]) / 2)))
+        square(frame, "mcon", x, -sum(JOIN) / 2, 0.17)
+        frame.box("met1", x - 0.115, -JOIN[1] - 0.06, x + 0.115, -JOIN[0] + 0.06)
+        frame.box("met1", x - STUB_METAL / 2, -EDGE, x + STUB_METAL / 2, -JOIN[1])
+        drain_pins.append((x, net))
+
+    # gates and their bars at the minimum end cap
+    bar, pad_y = (w + 0.13, w + 0.30), w + PAD_RISE
+    for i in range(device.fingers):
+        x = left + SD + i * (l + SD)
+        frame.box("poly", x, -0.13, x + l, bar[0] + 0.01)
+    gate_pins = []
+    for first_finger, last_finger, net, strip in device.gate_strips(rail):
+        assert strip is not None, device.name
+        gate_x = device.strip_x(left, strip)
+        first_gate = left + SD + first_finger * (l + SD)
+        last_gate = left + SD + last_finger * (l + SD) + l
+        frame.box("poly", min(first_gate, gate_x - 0.165), bar[0], max(last_gate, gate_x + 0.165), bar[1])
+        poly_contact(frame, gate_x, pad_y)
+        frame.box("li", gate_x - 0.165, pad_y - 0.085, gate_x + 0.165, pad_y + 0.085)
+        square(frame, "mcon", gate_x, pad_y, 0.17)
+        frame.box("met1", gate_x - 0.13, pad_y - 0.145, gate_x + 0.13, pad_y + 0.145)
+        frame.box("met1", gate_x - STUB_METAL / 2, pad_y, gate_x + STUB_METAL / 2, w + EDGE)
+        gate_pins.append((gate_x, net))
+    return right, gate_pins, drain_pins
 
 
-def scratch_pins(rows):
-    """Channel pins of rows drawn into a scratch cell."""
-    scratch = layout.create_cell("scratch")
-    pins = []
-    for base, down, x0, devices, rail, until in rows:
-        found, _, _ = draw_row(Frame(base, down, scratch), x0, devices, rail, until)
-        pins += found
-    layout.delete_cell(scratch.cell_index())
-    return pins
+def ring_sides(devices):
+    """The two halves of the ring: drains of the first and of the second NMOS of every stage."""
+    halves = ({devices[f"x{k}_xn1"]["d"] for k in (1, 2, 3)}, {devices[f"x{k}_xn2"]["d"] for k in (1, 2, 3)})
+    assert not halves[0] & halves[1]
+    return halves
+
+
+def pmos_units():
+    """Each stage's PMOS in two diffusions, one per drain net."""
+    units = []
+    for k in (1, 2, 3):
+        names = [f"x{k}_xp3", f"x{k}_xp5", f"x{k}_xp6", f"x{k}_xp4"]
+        by_drain = {}
+        for name in names:
+            by_drain.setdefault(DEVICES[name]["d"], []).append(name)
+        for net, parts in by_drain.items():
+            units.append(merged(f"x{k}_{net}", parts, "itune"))
+    return units
+
+
+def nmos_units(halves):
+    """Each NMOS of the ring with the pulldown on its drain, for the row of each half."""
+    pulldowns = [name for name in DEVICES if name.startswith("xpd") and name != "xpdit"]
+    rows = ([], [])
+    for k in (1, 2, 3):
+        for name in (f"x{k}_xn1", f"x{k}_xn2"):
+            drain = DEVICES[name]["d"]
+            extra = [pd for pd in pulldowns if DEVICES[pd]["d"] == drain]
+            unit = [simple(name, DEVICES[name], "vss")] + [simple(pd, DEVICES[pd], "vss") for pd in extra]
+            for device in unit:
+                device.joined = True
+            rows[0 if drain in halves[0] else 1].append(unit)
+    return rows
 
 
 def spans_of(pins):
@@ -469,57 +539,102 @@ def spans_of(pins):
     return spans
 
 
-def aim_stubs(pins):
-    """Aims each joined drain stub at the middle of its net's pins."""
+def span_cost(pins):
+    lengths = [high - low for low, high in spans_of(pins).values()]
+    return sum(lengths) + max(lengths) if lengths else 0.0
+
+
+def unit_pins(device, gates_up):
+    """Pins of one PMOS unit drawn at x = 0 into a scratch cell, as (upper side, lower side)."""
+    scratch = layout.create_cell("scratch")
+    frame = Frame(0.0, False, scratch) if gates_up else Frame(device.w, True, scratch)
+    _, gates, drains = draw_two_sided(frame, device, 0.0, "itune")
+    layout.delete_cell(scratch.cell_index())
+    return (gates, drains) if gates_up else (drains, gates)
+
+
+def nmos_pins(unit):
+    """Pins, without enb, and width of one NMOS unit drawn at x = 0."""
+    scratch = layout.create_cell("scratch")
+    pins, extent, _ = draw_row(Frame(0.0, False, scratch), 0.0, unit, "vss")
+    layout.delete_cell(scratch.cell_index())
+    return [(x, net) for x, net in pins if net != "enb"], extent[1]
+
+
+def place_nmos(units, targets):
+    """NMOS units of one row, each flipped as given, in the order of their aims and at them where there is room."""
+    placed, x = [], None
+    for aim, unit, pins, width in sorted(zip(targets, *zip(*units)), key=lambda item: item[0]):
+        left = round((aim - width / 2) / 0.01) * 0.01
+        # keep the implants and lvtn of neighbouring units at least their spacing apart
+        if x is not None and left < x + 0.4:
+            left = x + 0.4
+        placed.append((left, unit, [(left + px, net) for px, net in pins], width))
+        x = left + width + 0.2
+    return placed
+
+
+def unit_gap(position):
+    """Space after a PMOS unit; the third one is followed by a well tap."""
+    return 2 * TAP_GAP + TAP_WIDTH if position == 2 else DEVICE_GAP
+
+
+def plan_split(halves):
+    """Tries every order and flip of the six PMOS units, then places the NMOS of each half under its pins."""
     STUB_TARGETS.clear()
-    for net, (low, high) in spans_of(pins).items():
-        STUB_TARGETS[net] = (low + high) / 2
-
-
-def ring_rows(n_order, p_order, flips, pitch, p_base):
-    """Rows of the ring, NMOS and PMOS of each position in turn; flips are given per stage."""
-    rows = []
-    for position, (n_stage, p_stage) in enumerate(zip(n_order, p_order)):
-        left = position * pitch
-        rows.append((0.0, False, left, stage_rows(n_stage, flips[n_stage - 1])[0], "vss", left + pitch - 0.2))
-        rows.append((p_base, True, left, stage_rows(p_stage, flips[p_stage - 1])[1], "itune", left + pitch - 0.2))
-    return rows
-
-
-def plan_cost(pins):
-    spans = spans_of(pins)
-    lengths = [spans[net][1] - spans[net][0] for net in RING_NETS]
-    return sum(lengths) + max(lengths)
-
-
-def plan_ring(pitch, p_base):
-    """Tries every order of the NMOS and of the PMOS stages and every flip; keeps the shortest ring tracks."""
-
-    # rank the plans with centred drain stubs, from the pins of each stage row drawn once
-    STUB_TARGETS.clear()
-    cached = {}
-    for stage, flip in itertools.product((1, 2, 3), itertools.product((False, True), repeat=2)):
-        rows = ring_rows((stage,), (stage,), {stage - 1: flip}, pitch, p_base)
-        cached[stage, flip] = (scratch_pins(rows[:1]), scratch_pins(rows[1:]))
+    units = pmos_units()
+    options = []
+    for device in units:
+        gates_up = device.strips[1] in halves[0]
+        versions = []
+        for turned in (device, flipped(device)):
+            upper, lower = unit_pins(turned, gates_up)
+            versions.append((turned, upper, lower))
+        options.append((gates_up, versions))
     ranked = []
-    for n_order, p_order in itertools.product(itertools.permutations((1, 2, 3)), repeat=2):
-        for flips in itertools.product(itertools.product((False, True), repeat=2), repeat=3):
-            pins = []
-            for position, (n_stage, p_stage) in enumerate(zip(n_order, p_order)):
-                pins += [(x + position * pitch, net) for x, net in cached[n_stage, flips[n_stage - 1]][0]]
-                pins += [(x + position * pitch, net) for x, net in cached[p_stage, flips[p_stage - 1]][1]]
-            ranked.append((plan_cost(pins), n_order, p_order, flips))
+    for order in itertools.permutations(range(6)):
+        for flips in itertools.product((0, 1), repeat=6):
+            x, upper, lower = 0.0, [], []
+            for position, number in enumerate(order):
+                turned, up, low = options[number][1][flips[number]]
+                upper += [(x + px, net) for px, net in up]
+                lower += [(x + px, net) for px, net in low]
+                x += turned.width() + unit_gap(position)
+            ranked.append((span_cost(upper) + span_cost(lower), order, flips))
     ranked.sort()
 
-    # aim the drain stubs of the best few and keep the shortest
+    nmos = nmos_units(halves)
+    versions = [[[(turned, *nmos_pins(turned)) for turned in (unit, [flipped(d) for d in unit[::-1]])]
+                 for unit in row] for row in nmos]
     best = None
-    for _, n_order, p_order, flips in ranked[:24]:
-        STUB_TARGETS.clear()
-        rows = ring_rows(n_order, p_order, flips, pitch, p_base)
-        aim_stubs(scratch_pins(rows))
-        cost = plan_cost(scratch_pins(rows))
+    for _, order, flips in ranked[:40]:
+        x, pmos, upper, lower = 0.0, [], [], []
+        for position, number in enumerate(order):
+            gates_up = options[number][0]
+            turned, up, low = options[number][1][flips[number]]
+            pmos.append((x, turned, gates_up))
+            upper += [(x + px, net) for px, net in up]
+            lower += [(x + px, net) for px, net in low]
+            x += turned.width() + unit_gap(position)
+        rows, cost = [], 0.0
+        for side, (row, pmos_pins) in enumerate(zip(versions, (lower, upper))):
+            choice = None
+            for turns in itertools.product((0, 1), repeat=len(row)):
+                chosen = [row[i][turn] for i, turn in enumerate(turns)]
+                targets = []
+                for unit, pins, width in chosen:
+                    nets = {net for _, net in pins}
+                    xs = [px for px, net in pmos_pins if net in nets] or [x / 2]
+                    targets.append(sum(xs) / len(xs))
+                placed = place_nmos(chosen, targets)
+                pins = [pin for item in placed for pin in item[2]]
+                row_cost = span_cost(pins + pmos_pins)
+                if choice is None or row_cost < choice[0]:
+                    choice = (row_cost, placed)
+            rows.append(choice[1])
+            cost += choice[0]
         if best is None or cost < best[0]:
-            best = (cost, n_order, p_order, flips, dict(STUB_TARGETS))
+            best = (cost, pmos, rows, x - unit_gap(len(order) - 1))
     return best
 
 
@@ -543,7 +658,6 @@ def main():
         return group_rows(devices, order, chunks, kind)
 
     # ring stages
-    stage_pitch = 8.45
     placed.update(name for name in devices if name.startswith(("x1_", "x2_", "x3_", "xpd")) and name != "xpdit")
 
     # main rows
@@ -569,43 +683,96 @@ def main():
         ("fine sources 2", fine_rows[2:], "vdd"),
     ]
 
-    # ring plan: stage order, flips and drain stubs
-    print("planning the ring stages")
-    sample = stage_rows(1, (False, False))
-    ring_n_top, ring_p_top = row_top(sample[0]), row_top(sample[1])
-    _, n_order, p_order, flips, targets = plan_ring(stage_pitch, ring_n_top + 4.0 + ring_p_top)
-    print(f"  NMOS stages left to right: {' '.join(map(str, n_order))}, PMOS {' '.join(map(str, p_order))}, "
-          f"flips {flips}")
+    # ring plan: PMOS units between a channel for each half of the ring, NMOS of each half beyond it
+    print("planning the ring")
+    halves = ring_sides(devices)
+    _, pmos, nmos, pmos_width = plan_split(halves)
+    shift = round(TAP_GAP + TAP_WIDTH + 0.3 - min(0.0, min(left for row in nmos for left, *_ in row)), 2)
+    print("  PMOS left to right: " + " ".join(device.name for _, device, _ in pmos))
+    for side, row in zip(("n", "p"), nmos):
+        print(f"  NMOS of the {side} half: " + " ".join(unit[0].name for _, unit, _, _ in row))
 
-    # ring channel, PMOS shifted until the tracks have an order
-    for shift in (0.0, 0.11, 0.22, -0.11, -0.22, 0.33, -0.33):
-        STUB_TARGETS.clear()
-        STUB_TARGETS.update(targets)
-        stage_rows_drawn = ring_rows(n_order, p_order, flips, stage_pitch, 0.0)
-        lower = scratch_pins(stage_rows_drawn[0::2])
-        enb_pins = [x for x, net in lower if net == "enb"]
-        lower = [(x, net) for x, net in lower if net != "enb"]
-        upper = scratch_pins([(base, True, x0 + shift, devices, rail, until + shift)
-                              for base, _, x0, devices, rail, until in stage_rows_drawn[1::2]])
-        order = assign_tracks(lower, upper, [])
-        if order:
-            break
-    else:
-        sys.exit("error: no track order fits the ring channel")
-    ring_channel = 2 * RING_MARGIN + RING_PITCH * (len(order) - 1)
-    ring_p_base = ring_n_top + ring_channel + ring_p_top
-    print(f"  PMOS shifted by {shift} um, ring channel tracks bottom up: {' '.join(order)}")
+    # aim the drain stubs at the middle of their nets, then take the pins
+    def ring_pins(offsets):
+        pins = ([], [], [], [])
+        scratch = layout.create_cell("scratch")
+        for x, device, gates_up in pmos:
+            frame = Frame(0.0, False, scratch) if gates_up else Frame(device.w, True, scratch)
+            _, gates, drains = draw_two_sided(frame, device, x + shift, "itune")
+            below, above = (drains, gates) if gates_up else (gates, drains)
+            pins[1].extend(below)
+            pins[2].extend(above)
+        for side, row in enumerate(nmos):
+            for left, unit, _, _ in row:
+                found, _, _ = draw_row(Frame(0.0, False, scratch), left + shift + offsets[side], unit, "vss")
+                pins[3 * side].extend(found)
+        layout.delete_cell(scratch.cell_index())
+        return pins
+
+    STUB_TARGETS.clear()
+    for net, (low, high) in spans_of([pin for group in ring_pins((0.0, 0.0)) for pin in group
+                                      if pin[1] != "enb"]).items():
+        STUB_TARGETS[net] = (low + high) / 2
+
+    # NMOS rows shifted until the tracks of their channel have an order
+    offsets, orders = [0.0, 0.0], [None, None]
+    for side in (0, 1):
+        for offset in [0.0] + [sign * 0.11 * step for step in range(1, 9) for sign in (1, -1)]:
+            offsets[side] = offset
+            pins = ring_pins(offsets)
+            row = [(x, net) for x, net in pins[3 * side] if net != "enb"]
+            orders[side] = assign_tracks(row, pins[1], []) if side == 0 else assign_tracks(pins[2], row, [])
+            if orders[side]:
+                break
+        else:
+            sys.exit("error: no track order fits a ring channel")
+    n_row, n_pmos, p_pmos, p_row = ring_pins(offsets)
+    enb_pins = ([x for x, net in n_row if net == "enb"], [x for x, net in p_row if net == "enb"])
+    n_row = [(x, net) for x, net in n_row if net != "enb"]
+    p_row = [(x, net) for x, net in p_row if net != "enb"]
+    n_top = max(row_top(unit) for _, unit, _, _ in nmos[0])
+    p_top = max(row_top(unit) for _, unit, _, _ in nmos[1])
+    width = max(device.w for _, device, _ in pmos)
+    channel = [2 * RING_MARGIN + RING_PITCH * (len(order) - 1) for order in orders]
+    pmos_y = n_top + channel[0] + EDGE
+    ring_p_base = pmos_y + width + EDGE + channel[1] + p_top
+    print(f"  tracks bottom up: {' '.join(orders[0])} under the PMOS, {' '.join(orders[1])} over them")
 
     # ring rows
-    print("drawing the ring stages")
+    print("drawing the ring")
     rails = {"vss": [], "vdd": [], "itune": []}
-    for base, down, x0, row, rail, until in stage_rows_drawn:
-        if down:
-            base, x0, until = ring_p_base, x0 + shift, until + shift
-        frame = Frame(base, down)
-        _, extent, _ = draw_row(frame, x0, row, rail, until)
-        assert extent[1] <= until + 0.2, f"ring stage too wide: {extent} against {until}"
-        rails[rail].append((frame.y((RAIL[0] + RAIL[1]) / 2), extent))
+    for side, row in enumerate(nmos):
+        frame = Frame(0.0, False) if side == 0 else Frame(ring_p_base, True)
+        for left, unit, _, _ in row:
+            _, extent, _ = draw_row(frame, left + shift + offsets[side], unit, "vss")
+            rails["vss"].append((frame.y((RAIL[0] + RAIL[1]) / 2), extent))
+    for x, device, gates_up in pmos:
+        frame = Frame(pmos_y, False) if gates_up else Frame(pmos_y + width, True)
+        draw_two_sided(frame, device, x + shift, "itune")
+
+    # PMOS well, implants, taps at both ends and in the middle and the itune rail across the diffusions
+    low, high = shift, shift + pmos_width
+    taps = [low - TAP_GAP - TAP_WIDTH, pmos[3][0] + shift - TAP_GAP - TAP_WIDTH, high + TAP_GAP]
+    for start, end in ((0, 2), (3, 5)):
+        group_low = pmos[start][0] + shift
+        group_high = pmos[end][0] + shift + pmos[end][1].width()
+        PLAIN.box("psdm", group_low - 0.125, pmos_y - 0.125, group_high + 0.125, pmos_y + width + 0.125)
+        PLAIN.box("lvtn", group_low - 0.18, pmos_y - 0.2, group_high + 0.18, pmos_y + width + 0.2)
+    for tap in taps:
+        PLAIN.box("tap", tap, pmos_y, tap + TAP_WIDTH, pmos_y + width)
+        PLAIN.box("nsdm", tap - 0.125, pmos_y - 0.125, tap + TAP_WIDTH + 0.125, pmos_y + width + 0.125)
+        x = tap + TAP_WIDTH / 2
+        y = pmos_y + 0.3
+        while y < pmos_y + width - 0.25:
+            square(PLAIN, "licon", x, y, 0.17)
+            square(PLAIN, "mcon", x, y, 0.17)
+            y += 0.36
+        PLAIN.box("li", x - 0.085, pmos_y + 0.125, x + 0.085, y - 0.36 + 0.175)
+        PLAIN.box("met1", x - 0.13, pmos_y + 0.155, x + 0.13, y - 0.36 + 0.145)
+    PLAIN.box("nwell", taps[0] - 0.3, pmos_y - 0.4, taps[-1] + TAP_WIDTH + 0.3, pmos_y + width + 0.4)
+    rail_y = pmos_y + width / 2
+    PLAIN.box("met1", taps[0], rail_y - 0.15, taps[-1] + TAP_WIDTH, rail_y + 0.15)
+    rails["itune"].append((rail_y, (taps[0], taps[-1] + TAP_WIDTH)))
 
     # main rows, each with its channel above
     y = ring_p_base + 2.5
@@ -627,36 +794,50 @@ def main():
     seen["itune"].add("ring")
     wanted = sorted(net for net, where in seen.items() if len(where) > 1 or net in PORTS)
     taken, verticals = set(), {}
+
+    # keep the via stacks on the ring's rails clear of the enb stubs that cross them
+    for x in enb_pins[0] + enb_pins[1]:
+        taken.update(slot for slot in (math.floor(x / VERTICAL_PITCH), math.ceil(x / VERTICAL_PITCH))
+                     if abs(slot * VERTICAL_PITCH - x) < 0.45)
     for net in ["vss", "vdd"] + [net for net in wanted if net not in SUPPLIES]:
         xs = [x for _, pins in channels for x, other in pins if other == net] or [0.0]
         verticals[net] = VERTICAL_PITCH * nearest_slot(round(sum(xs) / len(xs) / VERTICAL_PITCH), taken)
 
     # channels
     print("drawing the channels")
-    spans = {net: (min(x for x, other in lower + upper if other == net),
-                   max(x for x, other in lower + upper if other == net)) for net in order}
-    print("  ring track lengths (um): " + ", ".join(f"{net} {spans[net][1] - spans[net][0]:.1f}" for net in order))
-    heights = [draw_channel(ring_n_top, lower, {net: i for i, net in enumerate(order)}, spans,
-                            upper, ring_p_base - ring_p_top, RING_PITCH, RING_MARGIN, 0.14, STUB_METAL)]
-    stubs = {net: sum(heights[0][net] - ring_n_top for _, other in lower if other == net)
-             + sum(ring_p_base - ring_p_top - heights[0][net] for _, other in upper if other == net) for net in order}
-    print("  ring stub lengths (um): " + ", ".join(f"{net} {stubs[net]:.1f}" for net in order))
-    for net in ("outp", "outn"):
-        x, y = spans[net][1] + 0.1, heights[0][net]
-        PLAIN.box("met2.pin", x - 0.2, y - 0.15, x + 0.2, y + 0.15)
-        label("met2", net, x, y)
+    heights, ring_spans, ring_stubs = [], {}, {}
+    for order, lower, upper, bottom, top_edge in (
+            (orders[0], n_row, n_pmos, n_top, pmos_y - EDGE),
+            (orders[1], p_pmos, p_row, pmos_y + width + EDGE, ring_p_base - p_top)):
+        spans = spans_of(lower + upper)
+        heights.append(draw_channel(bottom, lower, {net: i for i, net in enumerate(order)}, spans,
+                                    upper, top_edge, RING_PITCH, RING_MARGIN, 0.14, STUB_METAL))
+        for net in order:
+            ring_spans[net] = spans[net][1] - spans[net][0]
+            ring_stubs[net] = (sum(heights[-1][net] - bottom for _, other in lower if other == net)
+                               + sum(top_edge - heights[-1][net] for _, other in upper if other == net))
+            if net in PORTS:
+                x, y = spans[net][1] + 0.1, heights[-1][net]
+                PLAIN.box("met2.pin", x - 0.2, y - 0.15, x + 0.2, y + 0.15)
+                label("met2", net, x, y)
+    print("  ring track lengths (um): " + ", ".join(f"{net} {ring_spans[net]:.1f}" for net in RING_NETS))
+    print("  ring stub lengths (um): " + ", ".join(f"{net} {ring_stubs[net]:.1f}" for net in RING_NETS))
 
-    # enb runs under the ring rail, so that no ring track lies beside it
-    pad_y = DEVICES["xpd1"]["w"] + PAD_RISE
-    xs = enb_pins + [verticals["enb"]]
-    PLAIN.box("met2", min(xs) - 0.16, ENB_LINE - 0.15, max(xs) + 0.16, ENB_LINE + 0.15)
-    for x in enb_pins:
-        square(PLAIN, "via1", x, pad_y, 0.15)
-        square(PLAIN, "met1", x, pad_y, 0.32)
-        square(PLAIN, "met2", x, pad_y, 0.32)
-        PLAIN.box("met2", x - 0.07, ENB_LINE, x + 0.07, pad_y)
-    heights.append({"enb": ENB_LINE})
-    square(PLAIN, "met2", verticals["enb"], ENB_LINE, 0.37)
+    # enb runs beyond the rails of both NMOS rows, so that no ring track lies beside it
+    pad = DEVICES["xpd1"]["w"] + PAD_RISE
+    for frame, xs in ((Frame(0.0, False), enb_pins[0]), (Frame(ring_p_base, True), enb_pins[1])):
+        if not xs:
+            continue
+        line = frame.y(ENB_LINE)
+        ends = xs + [verticals["enb"]]
+        PLAIN.box("met2", min(ends) - 0.16, line - 0.15, max(ends) + 0.16, line + 0.15)
+        for x in xs:
+            square(PLAIN, "via1", x, frame.y(pad), 0.15)
+            square(PLAIN, "met1", x, frame.y(pad), 0.32)
+            square(PLAIN, "met2", x, frame.y(pad), 0.32)
+            PLAIN.box("met2", x - 0.07, min(line, frame.y(pad)), x + 0.07, max(line, frame.y(pad)))
+        heights.append({"enb": line})
+        square(PLAIN, "met2", verticals["enb"], line, 0.37)
 
     for bottom, pins in channels:
         tracks, spans, count = pack_tracks(pins, verticals)
@@ -673,8 +854,8 @@ def main():
             points.append(rail_y)
         for point in points:
             square(PLAIN, "via2", x, point, 0.2)
-        if net in heights[0]:
-            square(PLAIN, "met2", x, heights[0][net], 0.37)
+        if net in heights[0] or net in heights[1]:
+            square(PLAIN, "met2", x, (heights[0].get(net) or heights[1][net]), 0.37)
         low, high = min(points) - 0.3, max(max(points) + 0.3, min(points) + 1.2)
         PLAIN.box("met3", x - VERTICAL_WIDTH / 2, low, x + VERTICAL_WIDTH / 2, high)
         if net in PORTS:
