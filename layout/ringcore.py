@@ -429,6 +429,7 @@ RING_NETS = ("r1p", "r1n", "r2p", "r2n", "outp", "outn")
 EDGE = JOIN[1] + 0.09
 TAP_GAP = 0.6
 TAP_WIDTH = 0.34
+MIDDLE_TAP = 3
 
 
 def flipped(device):
@@ -575,8 +576,8 @@ def place_nmos(units, targets):
 
 
 def unit_gap(position):
-    """Space after a PMOS unit; the third one is followed by a well tap."""
-    return 2 * TAP_GAP + TAP_WIDTH if position == 2 else DEVICE_GAP
+    """Space after a PMOS unit, wider where the middle well tap stands."""
+    return 2 * TAP_GAP + TAP_WIDTH if position == MIDDLE_TAP - 1 else DEVICE_GAP
 
 
 def plan_split(halves):
@@ -752,8 +753,8 @@ def main():
 
     # PMOS well, implants, taps at both ends and in the middle and the itune rail across the diffusions
     low, high = shift, shift + pmos_width
-    taps = [low - TAP_GAP - TAP_WIDTH, pmos[3][0] + shift - TAP_GAP - TAP_WIDTH, high + TAP_GAP]
-    for start, end in ((0, 2), (3, 5)):
+    taps = [low - TAP_GAP - TAP_WIDTH, pmos[MIDDLE_TAP][0] + shift - TAP_GAP - TAP_WIDTH, high + TAP_GAP]
+    for start, end in ((0, MIDDLE_TAP - 1), (MIDDLE_TAP, len(pmos) - 1)):
         group_low = pmos[start][0] + shift
         group_high = pmos[end][0] + shift + pmos[end][1].width()
         PLAIN.box("psdm", group_low - 0.125, pmos_y - 0.125, group_high + 0.125, pmos_y + width + 0.125)
