@@ -4,12 +4,17 @@ SHELL := /bin/bash
 RTL := $(wildcard rtl/*.sv)
 COSIM := build/vlng/lock_ctrl.so
 
-.PHONY: all model cosim rtl test signoff plots crossings flow clean
+.PHONY: all model cosim rtl layout test signoff plots crossings flow clean
 
-all: model cosim rtl
+all: model cosim rtl layout
 
 model:
 	$(MAKE) -C model all
+
+# Draw the ring core into build/layout
+layout:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) layout/ringcore.py
 
 # Build the logic library that ngspice co-simulates
 cosim: $(COSIM)

@@ -131,10 +131,11 @@ def ngspice(run, deck, log_name):
 
 # Low estimate of the ring's frequency at band 0 fine 0 for each process, MHz,
 # and the power of the band and fine current that it rises with. 0.62 put
-# band 15 fine 63 at ss_hot above the 875 MHz that the ring runs there.
+# band 15 fine 63 at ss_hot above the 875 MHz that the ring runs there. The
+# extracted core ran band 0 fine 0 at 219.5 MHz at ss_hot in adaptive mode.
 # Segment lengths come from it, and a segment that turns out too short fails
 # the bench (Segments.check_lengths) rather than measuring into the next point.
-LOW_MHZ = {"tt": 280.0, "ss": 228.0, "ff": 300.0}
+LOW_MHZ = {"tt": 250.0, "ss": 200.0, "ff": 270.0}
 LOW_EXPONENT = 0.58
 
 

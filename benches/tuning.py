@@ -15,7 +15,7 @@ TARGET_MHZ = 400.0
 # runs whose segments differed.
 PERIODS = 8
 MID_FINE = 32
-MID_BANDS = range(4)
+MID_BANDS = range(6)
 BIAS_NODES = ("vad", "vcg")
 BIAS_DRIFT_MV = 2.0
 
