@@ -192,6 +192,45 @@ These are runs of `bash benches/run_deck.sh benches/ring_check_tb.sp CORNER` on 
 
 The core's tuning sweep is the `tuning` bench, which holds every band in both modes in one transient. `benches/ring_tb.sp`, which took a new operating point for each of its 32 codes and did not converge at tt, was removed.
 
+## Layout
+
+The core is drawn by `layout/ringcore.py`, which you run with `$PYTHON_EXE layout/ringcore.py`. It reads the device lines of `ip/ringcore.sp` and `ip/dd_cell.sp`, so every finger keeps its schematic W, L and count, and writes `build/layout/ringcore.gds`. The extracted netlist for your own benches comes from `signoff extract signoff/ringcore.toml ringcore`, and `$PYTHON_EXE layout/wiring.py` sums the wiring capacitors on each ring node of that netlist.
+
+Devices stand in rows, each over its own tap and supply rail in first metal, with their drains, shared sources and gate contacts brought up into a channel of second-metal tracks above the row. A net that leaves its channel, and every port, has one third-metal vertical. Above the ring follow the enable, NAND, dump and mirror NMOS, then the NAND PMOS and the source switches, then three kinds of source rows. Each kind of finger is one interleaved group with a shorted dummy at both ends: the long 2.2/1 fingers (base, band 0, replica base), the short 0.65/0.5 fingers (bands 1 to 3 and their replicas, in two rows) and the 0.6/1.5 fine fingers (diode and fine bits, in three rows). The mirror pair shares one diffusion with dummies too. Ports are labelled on their third-metal verticals, and `outp` and `outn` on their ring tracks in second metal.
+
+The ring sits at the bottom, in three rows around two channels. The PMOS of each stage stand in two diffusions, one for each drain net: the skew and latch devices that drive `outn` in one, those that drive `outp` in the other. These diffusions are contacted on both sides. Their sources go to an `itune` rail in first metal that runs across the middle of the diffusions, their drains are joined in li1 on one side and leave through a single stub, and their gate contacts lie on the other side. Every PMOS gate and drain on a `p` node (`r1p`, `r2p`, `outp`) faces the channel above the row and every one on an `n` node the channel below it, so each channel holds three tracks. The first NMOS of every stage and the `outn` pulldown stand below the lower channel, and the second NMOS with the other three pulldowns above the upper one, each under the middle of the pins of its nets. The PMOS row has n-taps at both ends and in the middle. The script tries every order and mirror image of the six PMOS diffusions, places the NMOS of both halves for the forty plans with the shortest PMOS tracks, and draws the one with the shortest tracks. The plan drawn has the PMOS of stages 1, 2 and 3 from the left. Ring tracks and stubs are 0.14 um wide on a 0.8 um pitch, with the outer tracks 0.3 um from the rows, and the script prints the track and stub length of each ring node. `enb` reaches the pulldown gates on second-metal lines 1.3 um beyond the rails of both NMOS rows, so no ring track runs beside it.
+
+![Ring core layout](../plots/ringcore_layout.png)
+
+The picture is written by `$PYTHON_EXE layout/plot.py` from the GDS, in the kit's layer colours, and is committed with that script.
+
+The block measures 78.2 by 111.8 um (8746.9 um2 in the figures of the run below). The channels above the main rows are sized for one track per net and are packed to fewer, so about a third of the height is unused.
+
+Wiring capacitance on each ring node of the extracted netlist of e7f9256 (`signoff extract signoff/ringcore.toml ringcore`, then `layout/wiring.py`), split into the capacitance to other nets (supplies, `itune`, `enb`) and to the other ring nodes, with the track and stub lengths that the layout script prints:
+
+| Node | Total (fF) | To other nets (fF) | To ring nodes (fF) | Track (um) | Stubs (um) |
+|---|---|---|---|---|---|
+| r1p | 8.5 | 5.8 | 2.7 | 22.3 | 6.6 |
+| r1n | 7.4 | 4.8 | 2.7 | 15.9 | 5.5 |
+| r2p | 7.2 | 4.9 | 2.3 | 12.1 | 6.6 |
+| r2n | 6.7 | 4.2 | 2.5 | 9.6 | 4.7 |
+| outp | 7.5 | 5.2 | 2.3 | 10.6 | 6.6 |
+| outn | 7.4 | 5.4 | 2.1 | 11.4 | 6.6 |
+
+The mean is 7.45 fF. Magic, run by hand on the ring rows cut out of the same layout (channels, verticals and main rows removed), puts 5.4 fF of it inside the rows on each node: 1.7 fF on PMOS gates (latch and skew), 1.4 fF on PMOS drains, 1.1 fF on NMOS gates, 0.9 fF on NMOS drains and 0.3 fF on the pulldowns. The remaining 2.1 fF is in the two channels, about 0.11 fF for each um of stub and track. Every ring node has pins on all three stages, so with the stages in one line the tracks of `r1p` and `r1n` run from the first stage to the last.
+
+The ring bench (`benches/ring.sp`) holds band 15, fine 63 with `en` high, sets `vband` with the four-unit diode of `bias_cgm` on 80 uA and `vfine` with the diode of `bias_sel` on 5 uA, and loads `outp` and `outn` with `outbuf`, its divider and the tile clock load. It times 20 periods after ten with trap and a 10 ps step. Results from `signoff run signoff/ringcore.toml` on e7f9256 (extracted core) and `signoff sim signoff/ringcore.toml ring --corner CORNER --schematic` on the same tree:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Extracted core (MHz) | 1071.4 | 903.5 | 1244.2 |
+| Schematic, no wire estimates (MHz) | 1238.9 | 1046.1 | 1426.2 |
+| Extraction ratio | 0.865 | 0.864 | 0.872 |
+
+The same run found no violation in Magic's full rules or in the kit's KLayout deck, and LVS matched. The row `ring_top` (at least 800 MHz) holds at every corner, with 13% to spare at ss_hot. The ratio meets the 0.87 of the design target at ff_cold and misses it by 0.005 at tt and 0.006 at ss_hot. Going by the change between this cut and the one before, about 0.6 fF less on each ring node would close that gap. Most of the excess is on `r1p` and `r1n`, whose tracks span the whole PMOS row.
+
+Earlier cuts ran at 762 MHz at ss_hot (697ee05, stages 10.6 um apart), 808.4 MHz (d1fa6f1, ratio 0.77, 11 to 16 fF on each ring node), 846.4 MHz (1825817, ratio 0.81, 9.4 to 11.2 fF, NMOS and PMOS of a stage in one column), 884.3 MHz (b90a87e, ratio 0.845, 7.4 to 10.9 fF, the NMOS and PMOS diffusion of every stage facing one channel, with `enb` on a track beside `r1p`) and 889.5 MHz (7ffc50e, ratio 0.850, 7.2 to 9.7 fF, the same plan with `enb` under the NMOS rail). With every wiring capacitor taken out of an extracted netlist of a tree before a25df95, the ss_hot ring ran at 1036 MHz (ngspice by hand on the bench deck that signoff wrote), so the drawn devices match the schematic closely and the loss is in the wiring.
+
 ## Shortfalls
 
 The frequency rises as about the 0.67 power of the injected current in the low bands (the architecture, section Fine resolution and band overlap, takes 0.6), so the fine LSB at fine 0 is about 0.67 s/63 of f. The core uses a base of 3.2 band units, which lowers the band 0 step to 0.31 of the band 0 current, and a fine span of 0.35 (4 + b) band units, whose share of the band current falls from 0.44 in band 0 to 0.37 in band 15. The runs of the repaired core (section Tuning) give two shortfalls against the design targets, none against a limit.
