@@ -11,10 +11,13 @@ all: model cosim rtl layout
 model:
 	$(MAKE) -C model all
 
-# Draw the ring core into build/layout
+# Draw the ring core into build/layout, extract it (Magic, through signoff)
+# and merge its parallel fingers into the netlist that the benches simulate
 layout:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	$(PYTHON_EXE) layout/ringcore.py
+	signoff extract signoff/ringcore.toml ringcore
+	python3 layout/fingers.py
 
 # Build the logic library that ngspice co-simulates
 cosim: $(COSIM)

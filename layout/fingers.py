@@ -1,0 +1,107 @@
+# Ring core netlist for the benches: Magic's extraction with its fingers merged
+#
+# Usage: python3 layout/fingers.py [EXTRACTED] [OUT]
+#
+# Magic writes each finger of a drawn device as a device of its own, so the
+# extracted core has 378 transistors where the schematic has 98 instances,
+# and every bench ran about twice as long on it. Fingers that share all four
+# nets, the model and the finger's w and l are written here as one instance
+# with m, and the diffusion areas and perimeters of the group are averaged,
+# so that their sum (the junction capacitance) is kept. Nothing else changes:
+# every capacitor of the extraction is copied as it is. A device whose four
+# terminals are one net carries no current and no charge, and is left out, as
+# LVS leaves shorted dummies out. The output is the netlist that the benches
+# of signoff/valtic.toml simulate (its extracted key), and signoff checks that
+# it matches the schematic and holds Magic's capacitance.
+
+import collections
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+EXTRACTED = os.path.join(ROOT, "build", "extracted", "ringcore.spice")
+OUT = os.path.join(ROOT, "build", "layout", "ringcore.spice")
+SIZES = ("ad", "as", "pd", "ps")
+
+
+def fail(message):
+    sys.exit(f"error: {message}")
+
+
+def device(words):
+    """Name, nets, model and parameters of a transistor line."""
+    if len(words) < 6:
+        fail(f"short device line: {' '.join(words)}")
+    params = {}
+    for word in words[6:]:
+        key, sep, value = word.partition("=")
+        if not sep:
+            fail(f"unread parameter {word} in {words[0]}")
+        params[key] = value
+    for key in ("w", "l") + SIZES:
+        if key not in params:
+            fail(f"{words[0]} has no {key}")
+    if "m" in params or "nf" in params:
+        fail(f"{words[0]} already has m or nf, which this script does not expect from Magic")
+    return words[0], words[1:5], words[5], params
+
+
+def merge(lines):
+    """Header, merged devices and the other lines of the subcircuit."""
+    groups = collections.OrderedDict()
+    others = []
+    dropped = 0
+    for line in lines:
+        words = line.split()
+        if not words or not words[0][:1].upper() == "X":
+            others.append(line)
+            continue
+        name, (drain, gate, source, bulk), model, params = device(words)
+        if drain == gate == source == bulk:
+            dropped += 1
+            continue
+        # source and drain are alike in the kit's models: order them by name
+        if source < drain:
+            drain, source = source, drain
+            params = dict(params, ad=params["as"], pd=params["ps"], **{"as": params["ad"], "ps": params["pd"]})
+        key = (drain, gate, source, bulk, model, params["w"], params["l"])
+        groups.setdefault(key, []).append(params)
+    merged = []
+    for index, (key, members) in enumerate(groups.items()):
+        drain, gate, source, bulk, model, w, l = key
+        sizes = " ".join(f"{size}={sum(float(p[size]) for p in members) / len(members):.6g}" for size in SIZES)
+        merged.append(f"X{index} {drain} {gate} {source} {bulk} {model} {sizes} w={w} l={l} m={len(members)}")
+    return merged, others, dropped
+
+
+def main():
+    source = sys.argv[1] if len(sys.argv) > 1 else EXTRACTED
+    out = sys.argv[2] if len(sys.argv) > 2 else OUT
+    if not os.path.exists(source):
+        fail(f"{source} is missing (signoff extract signoff/ringcore.toml ringcore writes it)")
+    text = open(source).read().replace("\n+", " ")
+    lines = text.splitlines()
+    try:
+        start = next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt ringcore "))
+        end = next(i for i, line in enumerate(lines) if line.lower().startswith(".ends"))
+    except StopIteration:
+        fail(f"{source} holds no ringcore subcircuit")
+    body = lines[start + 1:end]
+    transistors = sum(1 for line in body if line[:1].upper() == "X")
+    merged, others, dropped = merge(body)
+    capacitors = [line for line in others if line[:1].upper() == "C"]
+    unread = [line for line in others if line.strip() and line[:1] not in "C*c"]
+    if unread:
+        fail(f"unread line in {source}: {unread[0]}")
+    os.makedirs(os.path.dirname(out), exist_ok=True)
+    with open(out, "w") as file:
+        file.write("* ringcore, extracted by Magic, parallel fingers merged by layout/fingers.py\n"
+                   f"* {transistors} transistors as {len(merged)} instances, {dropped} shorted dummies left out,"
+                   f" {len(capacitors)} capacitors as extracted\n")
+        file.write(lines[start] + "\n" + "\n".join(merged + capacitors) + "\n" + lines[end] + "\n")
+    print(f"{os.path.relpath(out, ROOT)}: {transistors} transistors as {len(merged)} instances, "
+          f"{dropped} shorted dummies left out, {len(capacitors)} capacitors")
+
+
+if __name__ == "__main__":
+    main()
