@@ -23,10 +23,10 @@ PERIODS = 2
 # fine bit points, whose steps are a few tenths of a percent, time eight.
 SHAPE_PERIODS = 8
 POINT_SETTLE_NS = 3.0
-# The fine bit weights come from small steps in the shape band, which still
-# moved by up to 0.7 MHz (a third of a fine step) from 3 to 8 ns after a code
-# change at tt, so those points wait longer.
-SHAPE_SETTLE_NS = 8.0
+# A fine step slows the extracted ring by up to 29% for a few ns and leaves a
+# tail of 0.2% after 16 ns at tt (ring notes), so every point after a fine
+# change waits that long.
+FINE_SETTLE_NS = 16.0
 # Below the corner's supply the ring runs up to 10% slower in adaptive mode
 LOW_SUPPLY_FACTOR = 0.85
 SETTLE_NS = 30.0
@@ -52,18 +52,26 @@ def points(vdd):
 
     One adaptive point leads in, because the operating point at ff_cold does
     not converge with the fallback band 0 code at the start. Fallback mode
-    follows, then the rest of adaptive mode.
+    follows, then the rest of adaptive mode. Each mode runs through its bands
+    at one fine end and back at the other, because a large fine step settles
+    far more slowly than a band step on the extracted ring. The shape band's
+    points lie on the way back, and end with the step from 31 to 63 that the
+    code time constant is fitted to.
     """
     lead = (1, 0, 0, vdd)
     listed = [lead]
-    for mode in (0, 1):
-        for band in range(16):
-            if (mode, band, 0, vdd) != lead:
+    for mode, first in ((0, 0), (1, 63)):
+        last = 63 - first
+        shaped = SHAPE_BANDS if mode == 1 else ()
+        listed += [(mode, band, first, vdd) for band in range(16) if band not in shaped]
+        for band in reversed(range(16)):
+            if band in shaped:
                 listed.append((mode, band, 0, vdd))
-            if mode == 1 and band in SHAPE_BANDS:
                 listed += [(mode, band, 1 << bit, vdd) for bit in range(6)]
                 listed += [(mode, band, 63 - (1 << bit), vdd) for bit in range(6)]
-            listed.append((mode, band, 63, vdd))
+                listed.append((mode, band, 63, vdd))
+            elif (mode, band, last, vdd) != lead:
+                listed.append((mode, band, last, vdd))
         listed += [(mode, band, 32, round(vdd - SUPPLY_STEP, 3)) for band in SUPPLY_BANDS]
     return listed
 
@@ -82,8 +90,8 @@ def wait_ns(previous, point):
         return POINT_SETTLE_NS
     if previous[0] == 1 and point[0] == 0:
         return FALLBACK_ENTRY_NS
-    if shape_point(point) and point[3] == previous[3]:
-        return SHAPE_SETTLE_NS
+    if point[2] != previous[2]:
+        return FINE_SETTLE_NS
     if point[0] != previous[0] or point[3] != previous[3]:
         return 2 * POINT_SETTLE_NS
     return POINT_SETTLE_NS
@@ -196,12 +204,12 @@ def header_at(text, temp):
 
 
 def stored_points(vdd):
-    """Adaptive mode first, so the constant-gm bias has the longest time to start."""
+    """Adaptive mode first, so the constant-gm bias has the longest time to start, each mode in two passes."""
     lead = (1, 0, 0, vdd)
     listed = [lead]
     for mode in (1, 0):
-        for band in STORED_BANDS:
-            listed += [point for point in ((mode, band, 0, vdd), (mode, band, 63, vdd)) if point != lead]
+        listed += [(mode, band, 0, vdd) for band in STORED_BANDS if (mode, band, 0, vdd) != lead]
+        listed += [(mode, band, 63, vdd) for band in reversed(STORED_BANDS)]
     return listed
 
 

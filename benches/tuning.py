@@ -27,9 +27,10 @@ GRAY_BANDS = [0, 1, 3, 2, 6, 7, 5, 4, 12, 13, 15, 14, 10, 11, 9, 8]
 # capacitance. The constant-gm bias recovers from the kick of a wide source
 # far more slowly than the adaptive one, so its waits after the upper band bits
 # are long. The first point waits for the ring to start from its kick.
-# The fine current still moves a few ns after a code step: 1 ns after the
-# step from fine 0 to 63 the ring ran 0.15% slow at tt.
-FINE_WAIT = 3.0
+# A large fine step slows the extracted ring by up to 29% for a few ns and
+# leaves a tail that is still 0.2% after 16 ns at tt (ring notes), so each
+# mode is measured in passes of one fine code, with only two fine steps.
+FINE_WAIT = 20.0
 BAND_WAIT = {1: [2.5, 4.0, 6.0, 6.0], 0: [3.5, 4.5, 12.0, 12.0]}
 INITIAL_WAIT = 5.0
 # The deck starts from the node voltages of tt, so the constant-gm bias needs
@@ -43,14 +44,14 @@ def fail(message):
     sys.exit(1)
 
 
-def sequence():
-    """Points of both modes, adaptive first, fallback through the bands in reverse."""
+def sequence(middle=True):
+    """Points of both modes, adaptive first, each mode in passes at fine 0, 63 and the middle code."""
     points = []
     for mode, bands in ((1, GRAY_BANDS), (0, GRAY_BANDS[::-1])):
-        for band in bands:
-            fines = [0, MID_FINE, 63] if band in MID_BANDS else [0, 63]
-            upward = not points or points[-1][2] == 0
-            points += [(mode, band, fine) for fine in (fines if upward else fines[::-1])]
+        points += [(mode, band, 0) for band in bands]
+        points += [(mode, band, 63) for band in bands[::-1]]
+        if middle:
+            points += [(mode, band, MID_FINE) for band in bands if band in MID_BANDS]
     return points
 
 
@@ -156,7 +157,11 @@ def main():
     print(f"tuning bench at corner {os.environ['SIGNOFF_CORNER']}, supply {vdd} V, mismatch seed {seed}")
 
     # Write one transient for both modes
-    points = [(mode, band, fine, vdd) for mode, band, fine in sequence()]
+    # Leave the middle points out of a mismatch sample, whose rows are the overlaps alone
+    sampled = seed != "none"
+    points = [(mode, band, fine, vdd) for mode, band, fine in sequence(middle=not sampled)]
+    if sampled:
+        print("mismatch sample: no middle points, so no LSB figure")
     segments = deck.Segments(points, lambda point: deck.segment_ns(process, point, PERIODS), vdd,
                              settle_ns=START_NS, periods=PERIODS, wait_ns=wait_ns, edges="cross")
     body = deck.tuning_body().replace("* MEASURES", "* MEASURES\n" + bias_checks(segments))
@@ -181,6 +186,8 @@ def main():
         figures[f"fmin_{name}_mhz"] = curve[(0, 0)]
         figures[f"fmax_{name}_mhz"] = curve[(15, 63)]
         figures[f"overlap_{name}_pct"] = overlap_pct(curve)
+        if sampled:
+            continue
         lsb, problem = lsb_at_pct(curve, TARGET_MHZ)
         if problem:
             problems.append(f"{name} LSB: {problem}")

@@ -1,18 +1,14 @@
-# Ring core netlist for the benches: Magic's extraction with its fingers merged
+# Ring core netlist with merged fingers
 #
 # Usage: python3 layout/fingers.py [EXTRACTED] [OUT]
 #
-# Magic writes each finger of a drawn device as a device of its own, so the
-# extracted core has 378 transistors where the schematic has 98 instances,
-# and every bench ran about twice as long on it. Fingers that share all four
-# nets, the model and the finger's w and l are written here as one instance
-# with m, and the diffusion areas and perimeters of the group are averaged,
-# so that their sum (the junction capacitance) is kept. Nothing else changes:
-# every capacitor of the extraction is copied as it is. A device whose four
-# terminals are one net carries no current and no charge, and is left out, as
-# LVS leaves shorted dummies out. The output is the netlist that the benches
-# of signoff/valtic.toml simulate (its extracted key), and signoff checks that
-# it matches the schematic and holds Magic's capacitance.
+# Magic writes each finger as a device of its own (378 in the core against 110
+# schematic instances), which doubled every bench's CPU time. Fingers with the
+# same four nets, model, w and l become one instance with m, and their
+# diffusion areas and perimeters are averaged, so the junction capacitance
+# is kept. The kit scales mismatch by the square root of mult, not of m, so
+# mult carries the count too. Every capacitor is copied as extracted, and a
+# device with its four terminals on one net is left out, as LVS leaves it.
 
 import collections
 import os
@@ -70,7 +66,7 @@ def merge(lines):
     for index, (key, members) in enumerate(groups.items()):
         drain, gate, source, bulk, model, w, l = key
         sizes = " ".join(f"{size}={sum(float(p[size]) for p in members) / len(members):.6g}" for size in SIZES)
-        merged.append(f"X{index} {drain} {gate} {source} {bulk} {model} {sizes} w={w} l={l} m={len(members)}")
+        merged.append(f"X{index} {drain} {gate} {source} {bulk} {model} {sizes} w={w} l={l} mult={len(members)} m={len(members)}")
     return merged, others, dropped
 
 

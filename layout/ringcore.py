@@ -21,6 +21,8 @@ LAYERS = {
 }
 
 SUPPLIES = ("vdd", "vss")
+# high-impedance bias nets that a switching neighbour would kick
+QUIET = ("nrep", "vfg", "itune")
 DEVICES = {}
 STUB_TARGETS = {}
 PORTS = ("outp outn band3 band2 band1 band0 fine5 fine4 fine3 fine2 fine1 fine0 "
@@ -364,7 +366,7 @@ def assign_tracks(lower, upper, nets_at_edge):
 
 
 def pack_tracks(pins, reach):
-    """Left-edge packing of one-sided channel nets onto tracks."""
+    """Left-edge packing of one-sided channel nets onto tracks, the quiet nets on top."""
     spans = {}
     for x, net in pins:
         low, high = spans.get(net, (x, x))
@@ -373,7 +375,7 @@ def pack_tracks(pins, reach):
         if net in spans:
             spans[net] = (min(spans[net][0], x), max(spans[net][1], x))
     tracks, ends = {}, []
-    for net in sorted(spans, key=lambda net: spans[net][0]):
+    for net in sorted((net for net in spans if net not in QUIET), key=lambda net: spans[net][0]):
         for i, end in enumerate(ends):
             if end < spans[net][0] - 0.9:
                 tracks[net], ends[i] = i, spans[net][1]
@@ -381,7 +383,19 @@ def pack_tracks(pins, reach):
         else:
             tracks[net] = len(ends)
             ends.append(spans[net][1])
-    return tracks, spans, len(ends)
+    count = len(ends)
+
+    # lay the quiet nets above a vdd track that shields them from the rest
+    quiet = [net for net in QUIET if net in spans]
+    if quiet:
+        low = min(span[0] for span in spans.values())
+        high = max(span[1] for span in spans.values())
+        spans["vdd"] = (min(low, reach["vdd"]), max(high, reach["vdd"]))
+        tracks["vdd"] = count
+        for number, net in enumerate(quiet):
+            tracks[net] = count + 1 + number
+        count += 1 + len(quiet)
+    return tracks, spans, count
 
 
 def draw_channel(bottom, lower, tracks, spans, upper=(), upper_y=None, pitch=TRACK_PITCH, margin=0.6,
@@ -416,12 +430,18 @@ def draw_channel(bottom, lower, tracks, spans, upper=(), upper_y=None, pitch=TRA
     return heights
 
 
-def nearest_slot(target, taken):
+def nearest_slot(target, taken, clear=False, quiet=()):
+    """The free slot nearest the target; a quiet net's slot, and any slot beside one, keeps its neighbours free."""
     for step in itertools.count():
         for slot in (target + step, target - step):
-            if slot >= 0 and slot not in taken:
-                taken.add(slot)
-                return slot
+            if slot < 0 or slot in taken:
+                continue
+            if clear and {slot - 1, slot + 1} & taken:
+                continue
+            if not clear and {slot - 1, slot + 1} & set(quiet):
+                continue
+            taken.add(slot)
+            return slot
 
 # ring plan
 
@@ -784,7 +804,8 @@ def main():
         pins, extent, top_y = draw_row(frame, 0.0, row, rail)
         rails[rail].append((frame.y((RAIL[0] + RAIL[1]) / 2), extent))
         channels.append((frame.y(top_y), pins))
-        y = frame.y(top_y) + 0.6 + TRACK_PITCH * len({net for _, net in pins}) + 1.0
+        nets = {net for _, net in pins}
+        y = frame.y(top_y) + 0.6 + TRACK_PITCH * (len(nets) + bool(nets & set(QUIET))) + 1.0
 
     # a met3 vertical for each net that leaves its channel, and for each port
     seen = {}
@@ -794,7 +815,7 @@ def main():
     seen["enb"].add("ring")
     seen["itune"].add("ring")
     wanted = sorted(net for net, where in seen.items() if len(where) > 1 or net in PORTS)
-    taken, verticals = set(), {}
+    taken, verticals, quiet_slots = set(), {}, set()
 
     # keep the via stacks on the ring's rails clear of the enb stubs that cross them
     for x in enb_pins[0] + enb_pins[1]:
@@ -802,7 +823,11 @@ def main():
                      if abs(slot * VERTICAL_PITCH - x) < 0.45)
     for net in ["vss", "vdd"] + [net for net in wanted if net not in SUPPLIES]:
         xs = [x for _, pins in channels for x, other in pins if other == net] or [0.0]
-        verticals[net] = VERTICAL_PITCH * nearest_slot(round(sum(xs) / len(xs) / VERTICAL_PITCH), taken)
+        slot = nearest_slot(round(sum(xs) / len(xs) / VERTICAL_PITCH), taken,
+                            clear=net in QUIET, quiet=quiet_slots)
+        verticals[net] = VERTICAL_PITCH * slot
+        if net in QUIET:
+            quiet_slots.add(slot)
 
     # channels
     print("drawing the channels")
