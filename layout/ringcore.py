@@ -294,14 +294,48 @@ def poly_contact(frame, x, y):
 
 RAIL = (-0.70, -0.41)
 TAP = (-0.76, -0.35)
+GUARD_WIDTH = 0.34
+GUARD_SPACE = 0.33
+GUARD_RISE = 0.05
 
 
 def row_top(devices):
     return max(device.w + (JOIN[1] + 0.09 if device.joined else 0.75) for device in devices)
 
 
-def draw_row(frame, x0, devices, rail, until=None):
-    """A row of diffusions above its tap and rail; returns the pins toward the channel and the row's extent."""
+def tap_strip(frame, implant, x1, y1, x2, y2, contacts=None, metal=None, crossed=False):
+    """A tap strip in its implant under li1, contacted along its length, with first metal over the contacts in metal."""
+    frame.box("tap", x1, y1, x2, y2)
+    frame.box(implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    along_x = x2 - x1 >= y2 - y1
+    low, high = contacts or ((x1, x2) if along_x else (y1, y2))
+    middle = (y1 + y2) / 2 if along_x else (x1 + x2) / 2
+
+    def box(layer, start, end, half):
+        if along_x:
+            frame.box(layer, start, middle - half, end, middle + half)
+        else:
+            frame.box(layer, middle - half, start, middle + half, end)
+
+    # li1 of a strip under stubs is only as wide as its contacts, to keep the stubs' load down
+    if crossed:
+        box("li", *((x1, x2) if along_x else (y1, y2)), 0.085)
+    else:
+        frame.box("li", x1, y1, x2, y2)
+    spots = [low + 0.3 + 0.68 * k for k in range(max(0, math.ceil((high - low - 0.55) / 0.68)))]
+    covered = [spot for spot in spots if metal and metal[0] <= spot < metal[1]]
+    for spot in spots:
+        x, y = (spot, middle) if along_x else (middle, spot)
+        square(frame, "licon", x, y, 0.17)
+        if spot in covered:
+            square(frame, "mcon", x, y, 0.17)
+    if covered:
+        box("met1", covered[0] - 0.145, covered[-1] + 0.145, 0.13)
+
+
+def draw_row(frame, x0, devices, rail, until=None, guard=False):
+    """A row of diffusions above its tap and rail, ringed by that tap if guarded; returns the pins toward the
+    channel and the row's extent."""
     widest = max(device.w for device in devices)
     top_y = row_top(devices)
     pins, x, lvt_runs, last_lvt = [], x0, [], None
@@ -320,9 +354,15 @@ def draw_row(frame, x0, devices, rail, until=None):
         last_lvt = device.lvt
         x = right + DEVICE_GAP
     x1 = max(x, until or x)
+    if guard:
+        low, high = x0 - GUARD_SPACE - GUARD_WIDTH, x1 + GUARD_WIDTH
+        diff_low, diff_high = x0 - GUARD_SPACE + 0.125, x1 - 0.125
+    else:
+        low, high = x0, x1 - 0.2
+        diff_low, diff_high = x0 - 0.2, x1
     diff_implant, tap_implant = ("psdm", "nsdm") if kind == "p" else ("nsdm", "psdm")
-    frame.box(diff_implant, x0 - 0.2, -0.175, x1, widest + 0.2)
-    frame.box(tap_implant, x0 - 0.2, -0.9, x1, -0.175)
+    frame.box(diff_implant, diff_low, -0.175, diff_high, widest + 0.2)
+    frame.box(tap_implant, min(low - 0.125, x0 - 0.2), -0.9, max(high + 0.125, x1), -0.175)
     # a row of low-threshold devices only is covered to its ends, so that neighbouring rows abut
     if all(device.lvt for device in devices):
         lvt_runs = [[x0 - 0.02, x1 - 0.18]]
@@ -330,17 +370,27 @@ def draw_row(frame, x0, devices, rail, until=None):
         frame.box("lvtn", start - 0.18, -0.2, end + 0.18, widest + 0.7)
 
     # tap and rail
-    frame.box("tap", x0, TAP[0], x1 - 0.2, TAP[1])
-    frame.box("li", x0, -0.65, x1 - 0.2, -0.46)
-    frame.box("met1", x0 - 0.3, RAIL[0], x1, RAIL[1])
+    rail_low, rail_high = (low, high) if guard else (x0 - 0.3, x1)
+    frame.box("tap", low, TAP[0], high, TAP[1])
+    frame.box("li", low, -0.65, high, -0.46)
+    frame.box("met1", rail_low, RAIL[0], rail_high, RAIL[1])
     x = x0 + 0.3
     while x < x1 - 0.5:
         square(frame, "licon", x, -0.555, 0.17)
         square(frame, "mcon", x, -0.555, 0.17)
         x += 0.68
-    if kind == "p":
+
+    # guard ring sides in first metal, its top strip under the channel's stubs
+    if guard:
+        strip = (top_y + GUARD_RISE, top_y + GUARD_RISE + GUARD_WIDTH)
+        tap_strip(frame, tap_implant, low, strip[0], high, strip[1], contacts=(x0, x1 - 0.2), crossed=True)
+        for side in (low, x1):
+            tap_strip(frame, tap_implant, side, TAP[0], side + GUARD_WIDTH, strip[1], metal=(TAP[0], strip[1]))
+        if kind == "p":
+            frame.box("nwell", low - 0.2, -1.0, high + 0.2, strip[1] + 0.2)
+    elif kind == "p":
         frame.box("nwell", x0 - 0.4, -1.0, x1 + 0.2, top_y)
-    return pins, (x0 - 0.3, x1), top_y
+    return pins, (rail_low, rail_high), top_y
 
 
 # channels
@@ -430,6 +480,9 @@ EDGE = JOIN[1] + 0.09
 TAP_GAP = 0.6
 TAP_WIDTH = 0.34
 MIDDLE_TAP = 3
+# guard strips in the ring's channels, each midway between two tracks
+ROW_GUARD = RING_MARGIN + RING_PITCH / 2
+WELL_GUARD = EDGE + RING_MARGIN + RING_PITCH / 2
 
 
 def flipped(device):
@@ -742,16 +795,18 @@ def main():
     # ring rows
     print("drawing the ring")
     rails = {"vss": [], "vdd": [], "itune": []}
+    extents = []
     for side, row in enumerate(nmos):
         frame = Frame(0.0, False) if side == 0 else Frame(ring_p_base, True)
         for left, unit, _, _ in row:
             _, extent, _ = draw_row(frame, left + shift + offsets[side], unit, "vss")
             rails["vss"].append((frame.y((RAIL[0] + RAIL[1]) / 2), extent))
+            extents.append(extent)
     for x, device, gates_up in pmos:
         frame = Frame(pmos_y, False) if gates_up else Frame(pmos_y + width, True)
         draw_two_sided(frame, device, x + shift, "itune")
 
-    # PMOS well, implants, taps at both ends and in the middle and the itune rail across the diffusions
+    # PMOS well, implants and the itune rail across the diffusions
     low, high = shift, shift + pmos_width
     taps = [low - TAP_GAP - TAP_WIDTH, pmos[MIDDLE_TAP][0] + shift - TAP_GAP - TAP_WIDTH, high + TAP_GAP]
     for start, end in ((0, MIDDLE_TAP - 1), (MIDDLE_TAP, len(pmos) - 1)):
@@ -759,29 +814,48 @@ def main():
         group_high = pmos[end][0] + shift + pmos[end][1].width()
         PLAIN.box("psdm", group_low - 0.125, pmos_y - 0.125, group_high + 0.125, pmos_y + width + 0.125)
         PLAIN.box("lvtn", group_low - 0.18, pmos_y - 0.2, group_high + 0.18, pmos_y + width + 0.2)
-    for tap in taps:
-        PLAIN.box("tap", tap, pmos_y, tap + TAP_WIDTH, pmos_y + width)
-        PLAIN.box("nsdm", tap - 0.125, pmos_y - 0.125, tap + TAP_WIDTH + 0.125, pmos_y + width + 0.125)
-        x = tap + TAP_WIDTH / 2
-        y = pmos_y + 0.3
-        while y < pmos_y + width - 0.25:
-            square(PLAIN, "licon", x, y, 0.17)
-            square(PLAIN, "mcon", x, y, 0.17)
-            y += 0.36
-        PLAIN.box("li", x - 0.085, pmos_y + 0.125, x + 0.085, y - 0.36 + 0.175)
-        PLAIN.box("met1", x - 0.13, pmos_y + 0.155, x + 0.13, y - 0.36 + 0.145)
-    PLAIN.box("nwell", taps[0] - 0.3, pmos_y - 0.4, taps[-1] + TAP_WIDTH + 0.3, pmos_y + width + 0.4)
+    well = (taps[0] - 0.3, taps[-1] + TAP_WIDTH + 0.3)
+    reach = WELL_GUARD + GUARD_WIDTH / 2
+    PLAIN.box("nwell", well[0], pmos_y - reach - 0.18, well[1], pmos_y + width + reach + 0.18)
     rail_y = pmos_y + width / 2
     PLAIN.box("met1", taps[0], rail_y - 0.15, taps[-1] + TAP_WIDTH, rail_y + 0.15)
     rails["itune"].append((rail_y, (taps[0], taps[-1] + TAP_WIDTH)))
 
-    # main rows, each with its channel above
+    # itune well ring: n-taps at both ends and in the middle, joined by strips in the channels
+    # The strips carry no first metal, because the ring's stubs cross them.
+    assert min(len(order) for order in orders) >= 3, "the guard strips need three tracks in each ring channel"
+    for tap in taps:
+        tap_strip(PLAIN, "nsdm", tap, pmos_y - reach, tap + TAP_WIDTH, pmos_y + width + reach,
+                  metal=(pmos_y + 0.3, pmos_y + width - 0.25))
+    for y in (pmos_y - reach, pmos_y + width + WELL_GUARD - GUARD_WIDTH / 2):
+        for start, end in zip(taps, taps[1:]):
+            tap_strip(PLAIN, "nsdm", start + TAP_WIDTH, y, end, y + GUARD_WIDTH, crossed=True)
+
+    # substrate ring round the whole ring, with a bar in each channel that closes it round each NMOS row
+    # Its sides carry no first metal, so that the itune rail can leave across them.
+    starts = [extent[0] + 0.3 for extent in extents]
+    ends = [extent[1] for extent in extents]
+    ring_low = min(min(starts) - 0.325, well[0] - 0.2) - GUARD_WIDTH
+    ring_high = max(max(ends) + 0.125, well[1] + 0.2) + GUARD_WIDTH
+    for frame, top_y in ((Frame(0.0, False), n_top), (Frame(ring_p_base, True), p_top)):
+        frame.box("tap", ring_low, TAP[0], ring_high, TAP[1])
+        frame.box("psdm", ring_low - 0.125, TAP[0] - 0.125, ring_high + 0.125, TAP[1] + 0.125)
+        frame.box("li", ring_low, -0.65, ring_high, -0.46)
+        frame.box("met1", ring_low, RAIL[0], ring_high, RAIL[1])
+        rails["vss"].append((frame.y((RAIL[0] + RAIL[1]) / 2), (ring_low, ring_high)))
+        bar = top_y + ROW_GUARD - GUARD_WIDTH / 2
+        tap_strip(frame, "psdm", ring_low, bar, ring_high, bar + GUARD_WIDTH,
+                  contacts=(ring_low + GUARD_WIDTH, ring_high - GUARD_WIDTH), crossed=True)
+    for side in (ring_low, ring_high - GUARD_WIDTH):
+        tap_strip(PLAIN, "psdm", side, TAP[0], side + GUARD_WIDTH, ring_p_base - TAP[0])
+
+    # main rows, each in its own guard ring with its channel above
     y = ring_p_base + 2.5
     channels = []
     for name, row, rail in rows:
         print(f"drawing the row of {name}")
         frame = Frame(y + 1.0)
-        pins, extent, top_y = draw_row(frame, 0.0, row, rail)
+        pins, extent, top_y = draw_row(frame, 0.0, row, rail, guard=True)
         rails[rail].append((frame.y((RAIL[0] + RAIL[1]) / 2), extent))
         channels.append((frame.y(top_y), pins))
         y = frame.y(top_y) + 0.6 + TRACK_PITCH * len({net for _, net in pins}) + 1.0
