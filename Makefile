@@ -4,18 +4,22 @@ SHELL := /bin/bash
 RTL := $(wildcard rtl/*.sv)
 COSIM := build/vlng/lock_ctrl.so
 
-.PHONY: all model cosim rtl layout test signoff plots crossings flow clean
+.PHONY: all model cosim rtl gds layout test signoff plots crossings flow clean
 
 all: model cosim rtl layout
 
 model:
 	$(MAKE) -C model all
 
-# Draw the ring core into build/layout, extract it (Magic, through signoff)
-# and merge its parallel fingers into the netlist that the benches simulate
-layout:
+# Draw the ring core into build/layout
+gds:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	$(PYTHON_EXE) layout/ringcore.py
+
+# Extract the drawn core (Magic, through signoff), which stops on a layout
+# that does not match the schematic, and merge its parallel fingers into the
+# netlist that the benches simulate
+layout: gds
 	signoff extract signoff/ringcore.toml ringcore
 	python3 layout/fingers.py
 
