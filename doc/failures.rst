@@ -395,3 +395,19 @@ The clock pins of the 558 registers alone take about 0.65 mW, so no flow
 setting reaches the limit. Most of them hold the CODE and LEVEL words, which
 change only on a register write or a store; gating their clock in the RTL is
 the fix, which is not built (``logic_power`` in ``signoff/pending``).
+
+Guard strips loaded the ring nodes
+----------------------------------
+
+The first guard rings of the ring core put their channel strips next to the
+rows, 0.18 to 0.19 um from the li1 that joins the drains of every ring
+diffusion, with li1 as wide as the tap (0.34 um). Every ring node gained 0.52
+to 0.70 fF, a mean of 8.07 fF against 7.45 fF without guard rings
+(``signoff extract``, then ``layout/wiring.py``, on that uncommitted cut), which is about
+what costs 0.005 of the extraction ratio. The li1 beside the drain joins,
+under the crossing stubs and along the tracks carried most of it: the strips
+moved midway between two tracks gave 7.86 fF, and with their li1 removed
+altogether 7.50 fF. Each strip now lies midway between two tracks of its
+channel, with li1 only as wide as its contacts, and the mean is 7.73 fF. The
+ring bench ratios fell by 0.0034 to 0.0037, to 0.861, 0.860 and 0.869 at tt,
+ss_hot and ff_cold (``signoff run -j 1 signoff/ringcore.toml`` at 9f1af5f).

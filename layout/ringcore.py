@@ -304,7 +304,7 @@ def row_top(devices):
 
 
 def tap_strip(frame, implant, x1, y1, x2, y2, contacts=None, metal=None, crossed=False):
-    """A tap strip in its implant under li1, contacted along its length, with first metal over the contacts in metal."""
+    """A tap strip in its implant under li1, contacted along its length, with first metal over the contacts within metal."""
     frame.box("tap", x1, y1, x2, y2)
     frame.box(implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
     along_x = x2 - x1 >= y2 - y1
