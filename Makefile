@@ -4,7 +4,7 @@ SHELL := /bin/bash
 RTL := $(wildcard rtl/*.sv)
 COSIM := build/vlng/lock_ctrl.so
 
-.PHONY: all model cosim rtl layout test signoff plots crossings flow clean
+.PHONY: all model cosim rtl layout test datasheet-test signoff plots datasheet crossings flow clean
 
 all: model cosim rtl layout
 
@@ -38,21 +38,31 @@ test: all
 	@rm -f build/test-counts
 	@mkdir -p build
 	@status=0; \
-	for suite in "model test" "tests/rtl test"; do \
+	for suite in "model test" "tests/rtl test" ". datasheet-test"; do \
 	  set -- $$suite; \
-	  echo "test suite $$1"; \
+	  echo "test suite $$1 $$2"; \
 	  $(MAKE) --no-print-directory -C $$1 $$2 2>&1 | tee build/test-suite.log; \
 	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	  tail -n 1 build/test-suite.log >> build/test-counts; \
 	done; \
-	awk '$$2 == "passed," { p += $$1; f += $$3; n++ } END { if (n != 2) { print "a suite gave no counts"; exit 1 } print p " passed, " f " failed" }' build/test-counts || status=1; \
+	awk '$$2 == "passed," { p += $$1; f += $$3; n++ } END { if (n != 3) { print "a suite gave no counts"; exit 1 } print p " passed, " f " failed" }' build/test-counts || status=1; \
 	exit $$status
+
+# Test the datasheet generator on its own cases
+datasheet-test:
+	python3 tests/datasheet/test_datasheet.py
 
 signoff: all
 	signoff run signoff/valtic.toml
 
 plots:
 	python3 doc/plots/make_plots.py
+
+# Fill the datasheet from a sign-off run, by default the last one in this tree
+RUN ?= build/signoff/valtic
+datasheet:
+	@test -n "$(COMMIT)" || { echo "COMMIT must name the commit that the run in $(RUN) was made at"; exit 1; }
+	python3 doc/datasheet.py --run $(RUN) --commit $(COMMIT)
 
 # Run the block benches at the crossings of the ranges, outside CI
 crossings:

@@ -1,0 +1,17 @@
+# Datasheet test case
+
+{{run}}
+
+{{corners}}
+
+{{characteristics}}
+
+{{definitions}}
+
+{{unmet}}
+
+{{unjudged}}
+
+![Tuning curves](plots/tuning_tt.png)
+
+![Phase noise](plots/no_such_plot.png)
