@@ -1,0 +1,221 @@
+# VALTIC adaptive tile clock
+
+VALTIC is the clock of one tile of a many-tile SKY130 processor. It runs at N times a 25 MHz reference, with N from 16 to 32 (400 to 800 MHz), from the tile's own 1.8 V supply (plus or minus 5%) at -40 to 125 C. The oscillator is a three-stage differential ring of dual-delay cells with negative skewed delay, and the current injected into the ring sets its frequency. A frequency-locked loop counts every ring cycle against the reference and integrates the error into the fine code.
+
+The bias has two modes. In adaptive mode the band current follows the tile supply, so the period stretches within a few cycles when the supply droops and the tile's logic keeps its timing. In fallback mode a constant-gm reference holds the frequency through a droop.
+
+You program VALTIC through a small register port in the reference domain. You store the divide ratio of up to eight levels, select a level and a mode, and read the lock status. The logic finds the band by a binary search at the first start of each level and mode, stores the tracking code, and relocks from that code when you return to the level.
+
+## Block diagram
+
+```
+ vdd (tile) ──┬──────────────┬─────────────────────┬──────────────┬────────────┐
+              │              │                     │              │            │
+         ┌────┴─────┐   ┌────┴─────┐         ┌─────┴─────────┐ ┌──┴─────┐  ┌───┴─────┐
+ en ────►│ bias_cgm │──►│ bias_sel │─vband──►│ ringcore      │►│ outbuf │─►│ div8    │
+         └──────────┘ ┌►│ (mode)   │─vfine──►│ 3 x dd_cell,  │ │ d2s,   │  │ TSPC    │
+         ┌──────────┐ │ └──────────┘         │ base, band    │ │ gate,  │  │ Johnson │
+ en ────►│ bias_adp │─┘                      │ and fine DACs │ │ chain  │  └───┬─────┘
+         └──────────┘                        └──▲─────────▲──┘ └──┬─────┘      │ j[3:0]
+                                        band[3:0]   fine[5:0]     ▼ clk_out    │
+                                                │         │         to tile    ▼
+ clk_ref 25 MHz ─────────────────────────► ┌────┴─────────┴───────────────────────────┐
+ rst_n, register port ───────────────────► │ valtic_ctrl (SystemVerilog)              │
+ lock, lol, cal_fail ◄──────────────────── │ counters, synchronisers, detector,       │
+                                           │ integrator, lock test, sequencer, regs   │
+                                           └──────────────────────────────────────────┘
+```
+
+| Block | Function |
+|---|---|
+| `ringcore` | Three `dd_cell` stages that take all of their pull-up current from one node, with the base source, four binary-weighted band sources and a 6-bit fine DAC injecting into it. A replica of the base and band sources, switched by the same band bits, sets the fine current, so the fine span is a fixed share of the selected band current in every band. This is the one drawn block. |
+| `bias_adp` | Supply-derived bias for adaptive mode. A poly resistor from the supply sets its current, which therefore falls when the supply droops. |
+| `bias_cgm` | Constant-gm reference with start-up for fallback mode. |
+| `bias_sel` | Selects the band bias from `bias_adp` (`mode` high) or `bias_cgm` (`mode` low) and sets the gate of the fine mirror's cascodes. |
+| `outbuf` | Differential-to-single-ended stage with PMOS inputs and an inverter chain. A glitch-free gate, retimed in the ring's own clock, holds `clk_out` low while `clk_en` is low. The divider's clock is never gated. |
+| `div8` | TSPC Johnson divide-by-8 with asynchronous clear. Its state `j[3:0]` feeds the frequency detector, and `j[3]` runs at N times 25 MHz divided by 8, at most 100 MHz in lock. |
+| `valtic_ctrl` | Two Gray counters on both edges of `j[3]`, synchronisers, the join of the counts with the Johnson phase, the integrator with its gain schedule, the band search, the lock and loss-of-lock detector, the code store and the register block. It is written for `sky130_fd_sc_hd`. |
+
+The detector counts every oscillator cycle and never clears its counts, so the residue carries from one reference cycle to the next and no cycle is lost between them. The loop is first order in phase, with up to three reference cycles between a count and the code that it moves. The integrator gain Ki is set in inverse proportion to N, so the loop gain is the same at every level.
+
+## Pins
+
+VALTIC is delivered as two views, the analog top `valtic_analog` (SPICE) and the controller `valtic_ctrl` (SystemVerilog). These are the pins that the tile connects.
+
+| Pin | View | Direction | Width | Use |
+|---|---|---|---|---|
+| `vdd`, `vss` | analog | supply | 1 | tile supply and ground, shared by every block |
+| `clk_ref` | logic | in | 1 | 25 MHz reference |
+| `rst_n` | both | in | 1 | asynchronous reset, active low, released synchronously in each clock domain of the logic, and clear of `div8` |
+| `reg_addr` | logic | in | 5 | register address |
+| `reg_wdata` | logic | in | 16 | write data, taken on the rising edge of `clk_ref` while `reg_we` is high |
+| `reg_we` | logic | in | 1 | write enable |
+| `reg_rdata` | logic | out | 16 | read data, combinational from `reg_addr` |
+| `clk_out` | analog | out | 1 | tile clock, low while `clk_en` is low, rated for one `sky130_fd_sc_hd__clkbuf_16` input and 100 fF of wire |
+| `lock`, `lol`, `cal_fail` | logic | out | 1 each | lock, loss of lock and calibration failure |
+
+The two views are joined by these signals. The logic drives its outputs from kit cells, and each `j` output drives one kit cell input.
+
+| Signal | From | To | Use |
+|---|---|---|---|
+| `band[3:0]`, `fine[5:0]` | `valtic_ctrl` | `valtic_analog` | DAC codes, registered in the `clk_ref` domain |
+| `mode` | `valtic_ctrl` | `valtic_analog` | bias mode, high for adaptive |
+| `en` | `valtic_ctrl` | `valtic_analog` | enable of the bias and the ring |
+| `clk_en` | `valtic_ctrl` | `valtic_analog` | tile clock enable |
+| `j[3:0]` (`j3` to `j0`) | `valtic_analog` | `valtic_ctrl` | Johnson state of `div8`, with `j[3]` clocking the counters |
+
+The same `rst_n` must clear `div8` and the logic. The detector assumes that the first `j[3]` edge after reset is a rising one, and a divider that starts with `j[3]` high leaves every error across a change of counter copy off by 8 cycles. The counters are timed for 220 MHz on `j[3]`, because band search trials run the ring far above 800 MHz.
+
+## Registers
+
+Unused bits read as zero, and a refused write leaves the whole register unchanged.
+
+| Address | Name | Fields | Reset | Refused writes |
+|---|---|---|---|---|
+| 0x00 | CTRL | [0] enable, [1] mode (1 adaptive), [4:2] level | 0x0002 | none |
+| 0x01 | GAIN | [2:0] acquisition shift, [6:4] intermediate shift, [10:8] tracking shift, [15:12] acquisition threshold | 0x3246 | a shift above 6, bit 3, 7 or 11 set, a threshold below 2 |
+| 0x02 | SEARCH | [5:0] fine code held during the band search | 0x0009 | a value outside 1 to 15 |
+| 0x03 | STATUS (read only) | [0] lock, [1] lol, [2] cal_fail, [6:3] band, [12:7] fine, [13] Johnson code fault, [14] tracking gain in use, [15] droop held | 0x0000 | every write |
+| 0x04 | STATE (read only) | [2:0] sequencer state, [5:4] gain level (0 acquisition, 1 intermediate, 2 tracking) | 0x0010 | every write |
+| 0x05 to 0x07 | | reserved, read as zero | 0 | every write |
+| 0x08 to 0x0F | LEVEL0 to LEVEL7 | [5:0] N | 32 | a value outside 16 to 32 |
+| 0x10 to 0x1F | CODE | [15] valid, [13:10] band, [9:0] fine with 4 fraction bits, at 0x10 + 2 level + mode | 0 | none (bit 14 is ignored) |
+
+Each gain is Ki = 2^shift / N fine codes per cycle of error. The reset values give 64/N for acquisition, 16/N for the intermediate gain and 4/N for tracking. The acquisition gain is used while the magnitude of the sum of the last 8 errors is at least the threshold. The reset values are the design values, and you should not need to change them.
+
+| State (STATE[2:0]) | Name | Action |
+|---|---|---|
+| 0 | idle | `en`, `clk_en`, `lock`, `lol` and `cal_fail` low, codes held |
+| 1 | settle | `en` high for 8 reference cycles |
+| 2 | search | 4-bit band search at the search fine code, `clk_en` low |
+| 3 | check | end code measured for 8 cycles after a search that ended in band 0 or 15 |
+| 4 | run | integrator, lock test, code store and band steps |
+| 5 | failed | codes held, `cal_fail` high |
+
+## Programming
+
+### Start-up
+
+1. Assert `rst_n` and release it. The logic leaves reset through a two-flop synchroniser, so wait at least three reference cycles before the first write.
+2. Write the LEVEL word of every level that you use.
+3. Write CTRL with `enable` set, the mode and the level.
+
+`en` rises one reference cycle after the CTRL write, and the bias and ring settle for 8 cycles. The first start of a level and mode has no valid code, so the band search runs next with `clk_en` low. It holds fine at the search code and decides one band bit every 9 reference cycles, 36 cycles in all. A search that ends in band 0 or 15 is followed by a 13-cycle check of that end code. The loop then acquires, and `lock` rises when 8 consecutive errors are each within one cycle and their sum is within one cycle. `clk_en` rises, and `clk_out` starts, once 16 consecutive errors in lock at the tracking gain pass the same test, so at least 16 reference cycles after `lock`. After 64 cycles at the tracking gain the mean code is written to the CODE word of that level and mode, with its valid bit, and it is refreshed every 64 cycles while tracking lasts.
+
+This sequence starts at 800 MHz in adaptive mode and stores a second level at 400 MHz.
+
+| Order | `reg_addr` | `reg_wdata` | Effect |
+|---|---|---|---|
+| 1 | 0x08 | 0x0020 | LEVEL0 = 32 (800 MHz) |
+| 2 | 0x09 | 0x0010 | LEVEL1 = 16 (400 MHz) |
+| 3 | 0x00 | 0x0003 | enable, adaptive mode, level 0 |
+| 4 | 0x03 | read | wait for STATUS[0] (lock) |
+| 5 | 0x11 | read | wait for bit 15, the stored code of level 0 in adaptive mode |
+
+### Level change
+
+To change the level, write CTRL with the new level, for example 0x0007 for level 1 in adaptive mode. The new N takes effect at the edge that takes the write. When the CODE word of the new level and mode is valid (0x13 here), its band and fine code are loaded one edge later, the integrator is held for 4 cycles and the count restarts from the first sample after the load. The loop then relocks with `clk_en` held high, on a gain chosen from the sum of its recent errors. When the word is not valid, the band search runs as at start-up, and `clk_en` is low, so `clk_out` stops for the search.
+
+Visit each level and mode once at start-up and wait for its valid bit before you rely on fast relocks. In a relock to a lower N the first reference cycle after the load still carries part of the old frequency. The clock is never faster there than at the old level.
+
+Writing the LEVEL word of the active level changes N without a load and restarts the count. You can also write CODE words yourself. A code stored at another supply or temperature can lie a band step or more away, and because `clk_en` stays high during the relock, `clk_out` can run well above its target until the loop settles (section Not met and open). To force a band search with `clk_en` low instead, write 0 to the CODE word.
+
+### Mode change and disable
+
+Each mode has its own CODE words, because the two biases need different codes. A CTRL write that changes the mode loads the code of the new mode, as a level change does.
+
+Clearing `enable` returns the logic to idle. `en`, `clk_en`, `lock`, `lol` and `cal_fail` fall, the codes are held, `clk_out` stays low and the analog blocks draw only leakage.
+
+## Operating modes
+
+### Adaptive mode
+
+With `mode` high the band bias comes from `bias_adp`, whose current is set by the supply across a resistor. The band current, and with it the fine current, falls with the supply, so a droop lowers the frequency within a few ring cycles. The droop rows in Electrical characteristics give the fall of the fourth cycle after a 90 mV step.
+
+In lock the loop pulls a droop back on its intermediate gain, far more slowly than the ring responds, so the first cycles after a step keep the drop. When fine reaches its top code with a slow clock while in lock, the logic holds the droop (STATUS[15]). Lock is kept, no code is stored, and the band steps up only after 256 reference cycles (10.24 us) at the rail, so only a supply that stays low longer than that gets a band step.
+
+### Fallback mode
+
+With `mode` low the band bias comes from the constant-gm reference, which holds the frequency through a supply step, and the loop pulls back what remains.
+
+### Band steps, loss of lock and calibration failure
+
+In either mode a fine code held at a rail for 64 reference cycles steps the band by one toward that rail and loads the landing code of the new band. The landing code lies 2 fine codes below the equal-current code, so a step never raises the clock.
+
+| Event | Response |
+|---|---|
+| A reference cycle with fewer than 4 oscillator cycles (stopped ring) | `lock` and `clk_en` fall, `lol` rises at once and the search restarts |
+| Fine at the bottom rail of band 0 or the top rail of band 15 for 64 cycles, with the last lock test failed | `lol` rises and the search restarts |
+| Search that ends with the target out of reach of the end code by at least 2 cycles in 8 reference cycles (a dead ring included) | `cal_fail` rises, the codes are held, `lock` and `clk_en` stay low |
+| Sampled divider state that is not a Johnson code | no error that cycle, STATUS[13] set until `enable` is cleared |
+
+`lol` stays high until you clear `enable`. `cal_fail` is cleared by a new search, which a level or mode change starts, or by clearing `enable`.
+
+## Electrical characteristics
+
+| Condition | Value |
+|---|---|
+| Supply `vdd` | 1.8 V plus or minus 5% (1.71 to 1.89 V) |
+| Temperature | -40 to 125 C |
+| Reference `clk_ref` | 25 MHz |
+| Divide ratio N | 16 to 32 (400 to 800 MHz) |
+| Load on `clk_out` | one `sky130_fd_sc_hd__clkbuf_16` input and 100 fF |
+| Power at 800 MHz, tt | at most 8 mW, of which 7.5 mW for the analog blocks and 0.5 mW for the logic |
+
+The rows are judged at these corners of process, supply and temperature.
+
+{{corners}}
+
+{{run}} The table gives every row at the corners that it applies to, with the worst of its fixed-seed samples for the mismatch rows. The Source column names the bench and says whether the figure comes from the model, the schematic or the extracted layout. Only the ring core is drawn, so an extracted figure simulates the ring core's extracted netlist with its layout's capacitance and the other blocks as schematics. Schematics carry junction areas and estimated wire loads. A model figure comes from the event-driven model around the Verilated logic, with its parameters measured by the same bench at the same corner. A stretch row gates nothing. The jitter row is an estimate from the impulse sensitivity function and `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+{{characteristics}}
+
+The specification defines each row as follows.
+
+{{definitions}}
+
+The `model` bench of the same run also prints these figures, which no row judges. The relock onto codes stored at the other end of the temperature range runs on the corner's table scaled by the band ends measured at that temperature, so it is an estimate. A relock that never settles gives the 10 us length of its run, which is then a lower bound.
+
+{{unjudged}}
+
+## Plots
+
+The tuning curves of every band at fine 0, 16, 32, 48 and 63, in both modes at tt, are from the schematic. They were made by `make plots` with its own tuning sweep and committed with 0e94ce2.
+
+![Tuning curves at tt](plots/tuning_tt.png)
+
+The lock transient shows f(k) from a preset code about 9% above 800 MHz at tt, on transistors (schematic) and in the model from the same start. It was made by `make plots` from the `lock` bench at tt in the CI run of d32a04a.
+
+![Lock transient at tt](plots/lock_tt.png)
+
+The phase noise at tt by noise source is an estimate made by the `jitter` bench on the extracted ring core, from the impulse sensitivity function and `.noise`.
+
+![Phase noise at tt by source](plots/phase_noise_tt.png)
+
+The ring core layout of e7f9256 measures 78.2 by 111.8 um. The picture was drawn by `layout/plot.py` from the GDS that `layout/ringcore.py` writes. The ring stands in the bottom rows, with the source rows above it.
+
+![Ring core layout](plots/ringcore_layout.png)
+
+## Not met and open
+
+These rows were not met or not measured in the run above. The reasons are those of the project's pending list.
+
+{{unmet}}
+
+These limitations are not judged by any row.
+
+- A code stored at another supply or temperature relocks slowly, and `clk_out` runs above its target meanwhile because `clk_en` stays high through a relock from valid codes (the model figures above). Dropping `clk_en` when the first errors after a load show a code far off would bound the excess. It changes the sequencer and is not built.
+- After a droop that lasts long enough for the loop to run fine to its top code, the clock runs above target with `clk_en` high when the supply returns, until the loop pulls it back. In the sequencer testbench (`make -C tests/rtl test`, behavioural ring) an 8% drop for 100 reference cycles at N = 16 in adaptive mode left the clock 3.76% above target. That figure is printed, not checked.
+- On the routed logic at the slow corner the Gray counts reach their synchronisers about 1.4 ns after the Johnson state (`flow` bench at bbb6499). That is 1.1 oscillator cycles at 800 MHz, but 2.5 cycles at the 1.76 GHz that a band search trial can reach, beyond the 2 cycles that the join allows. No constraint bounds it and no bench covers it yet.
+- At ff_cold the ring gave no edge for about 20 ns after a change from adaptive to fallback mode (`model` bench at ff_cold). It lengthens a mode change, and the clock is never fast during it.
+- Metastability of the `clk_en` synchroniser in `outbuf`, the jitter of the output path and the duty cycle near 400 MHz were not characterised.
+
+## Crossings of the ranges
+
+`make crossings` runs each block's shortest bench once at four crossings that the specification's ranges allow: ss at 1.71 V and -40 C, ff at 1.71 V and 125 C, ss at 1.71 V and 125 C with low resistors and capacitors, and ff at 1.89 V and -40 C with high resistors and capacitors. Those runs were on the schematic blocks, and their figures are in the block notes (Bias blocks and Clock path, sections Crossings). They showed the following.
+
+- Every block ran at every code at every crossing. `div8` divided by 8, and `clk_out` had no missing or runt pulse and no edge while disabled.
+- In adaptive mode the fourth cycle after a 90 mV step fell by 4.9 to 6.2%, but the band bias settled to 1% of its change only after 4.6 to 7.6 ns at three of the crossings.
+- In fallback mode the fourth cycle moved by at most 1.67%, at ss, 125 C with low resistors. That is inside the 2% limit, but the constant-gm mirror runs short of headroom there, and the ring core's own check gave a static shift of 3.03% for a supply 90 mV low at the same crossing.
+- The constant-gm reference took 159 ns to start at ss, 1.71 V and -40 C, against 51 to 82 ns at the three corners (`benches/bias_tb.sp`, schematic). No row judges it, and it is a small part of a cold start.
+- At ff, 1.71 V and 125 C the duty cycle of `clk_out` was 56.1% at the code that gives 800 MHz at tt (565 MHz there) and 60.9% at band 0, fine 0, which lies below the operating range.
