@@ -411,3 +411,27 @@ altogether 7.50 fF. Each strip now lies midway between two tracks of its
 channel, with li1 only as wide as its contacts, and the mean is 7.73 fF. The
 ring bench ratios fell by 0.0034 to 0.0037, to 0.861, 0.860 and 0.869 at tt,
 ss_hot and ff_cold (``signoff run -j 1 signoff/ringcore.toml`` at 9f1af5f).
+
+Fine steps settled slowly on the extracted core
+-----------------------------------------------
+
+On the extracted core the tuning bench missed ``overlap_adaptive`` at tt
+with 19.9% (``signoff sim`` at 6738578), where the schematic gave 26.8%. Its
+fine 63 points ran 0.5 to 1.7% slower than their fine 0 neighbours predicted,
+and the model bench's code time constant rose from 0.49 to 1.61 ns. A step
+from fine 0 to 63 in band 0 at tt slowed the ring by 29% for about 3 ns and
+left 2.2% after 10 ns and 0.2% after 16 ns, where the schematic settled
+within 3 ns. The fine sources' drain nets carry 22 to 51 fF of wiring each
+in the drawn core. Deleting their capacitors from the extracted netlist cut
+the first dip to 12%, while the fine gates' coupling into ``itune`` gave
+about 3 points of it. A diode-connected dump that held the idle drains near
+``itune`` still left a 16% dip, so the drain swing is not the only path, and
+a dump above ``itune`` turned the dip into an overshoot that would raise the
+tile clock. The circuit was left as it is. ``vfg`` and ``nrep`` now run on
+tracks of their own above a ``vdd`` track, away from the switching tracks,
+which halved ``vfg``'s coupling to the fine drains (38 to 16 fF) and the tail
+at 10 ns (3.3 to 2.2%). The tuning and model benches now measure each mode in
+passes of one fine code, so only two or three large fine steps remain, and
+wait 16 to 20 ns after each. At tt the overlap is then 28.5% and 27.1%, and
+every mismatch sample at least 25.8% (``signoff sim`` at tt on the benches
+of fdd8d3a, whose mismatch samples still had their middle points then).

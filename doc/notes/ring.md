@@ -198,6 +198,8 @@ The core is drawn by `layout/ringcore.py`, which you run with `$PYTHON_EXE layou
 
 Devices stand in rows, each over its own tap and supply rail in first metal, with their drains, shared sources and gate contacts brought up into a channel of second-metal tracks above the row. A net that leaves its channel, and every port, has one third-metal vertical. Above the ring follow the enable, NAND, dump and mirror NMOS, then the NAND PMOS and the source switches, then three kinds of source rows. Each kind of finger is one interleaved group with a shorted dummy at both ends: the long 2.2/1 fingers (base, band 0, replica base), the short 0.65/0.5 fingers (bands 1 to 3 and their replicas, in two rows) and the 0.6/1.5 fine fingers (diode and fine bits, in three rows). The mirror pair shares one diffusion with dummies too. Ports are labelled on their third-metal verticals, and `outp` and `outn` on their ring tracks in second metal.
 
+The high-impedance bias nets `vfg`, `nrep` and `itune` take the top tracks of every channel that they enter, above a `vdd` track that spans the channel, and their verticals keep the slots beside them free. Packed among the drain tracks of the fine sources, `vfg` had 38 fF to those drains, which swing by about 0.7 V when a bit switches, and 16 fF with the shield.
+
 Every one of these rows stands in a guard ring of its own tap, p-taps on `vss` round an NMOS row and n-taps on `vdd` in the well round a PMOS row. The tap under the rail runs up both ends of the row in li1 and first metal, and a strip across the top, 0.05 um above the row, closes the ring under the stubs of the row's channel. That strip has li1 only as wide as its contacts and no first metal, because the stubs cross it.
 
 The ring sits at the bottom, in three rows around two channels. The PMOS of each stage stand in two diffusions, one for each drain net: the skew and latch devices that drive `outn` in one, those that drive `outp` in the other. These diffusions are contacted on both sides. Their sources go to an `itune` rail in first metal that runs across the middle of the diffusions, their drains are joined in li1 on one side and leave through a single stub, and their gate contacts lie on the other side. Every PMOS gate and drain on a `p` node (`r1p`, `r2p`, `outp`) faces the channel above the row and every one on an `n` node the channel below it, so each channel holds three tracks. The first NMOS of every stage and the `outn` pulldown stand below the lower channel, and the second NMOS with the other three pulldowns above the upper one, each under the middle of the pins of its nets. The script tries every order and mirror image of the six PMOS diffusions, places the NMOS of both halves for the forty plans with the shortest PMOS tracks, and draws the one with the shortest tracks. The plan drawn has the PMOS of stages 1, 2 and 3 from the left. Ring tracks and stubs are 0.14 um wide on a 0.8 um pitch, with the outer tracks 0.3 um from the rows, and the script prints the track and stub length of each ring node. `enb` reaches the pulldown gates on second-metal lines 1.3 um beyond the rails of both NMOS rows, so no ring track runs beside it.
@@ -251,6 +253,10 @@ With this layout extracted, the `tuning` bench at ss_hot (`signoff sim -j 1 --sa
 Earlier cuts ran at 762 MHz at ss_hot (697ee05, stages 10.6 um apart), 808.4 MHz (d1fa6f1, ratio 0.77, 11 to 16 fF on each ring node), 846.4 MHz (1825817, ratio 0.81, 9.4 to 11.2 fF, NMOS and PMOS of a stage in one column), 884.3 MHz (b90a87e, ratio 0.845, 7.4 to 10.9 fF, the NMOS and PMOS diffusion of every stage facing one channel, with `enb` on a track beside `r1p`), 889.5 MHz (7ffc50e, ratio 0.850, 7.2 to 9.7 fF, the same plan with `enb` under the NMOS rail) and 903.5 MHz (e7f9256, ratio 0.864, 6.7 to 8.5 fF, this plan without guard rings). With every wiring capacitor taken out of an extracted netlist of a tree before a25df95, the ss_hot ring ran at 1036 MHz (ngspice by hand on the bench deck that signoff wrote), so the drawn devices match the schematic closely and the loss is in the wiring.
 
 The layout fault `tests/faults/ringcore_layout_odd_finger.patch` is a deliberate test bug in the layout script. The odd finger that ends each interleaved source group gets the source net on its drain strip, so the odd finger of the band 0 source, the replica's band 0 finger and the fine LSB are drawn between two `vdd` strips. The fault of `signoff/ringcore.toml` builds a patched copy with `make gds` alone, because `make layout` stops at its own extraction on a layout that does not match. In the run above `lvs` caught it (40 `pfet_01v8` in the layout against 39 in the schematic, with `fsrc0` among the unmatched nets). Only `lvs` runs on the patched copy. By estimate the three fingers carry about 2.5% of the top code's current (a fifth of a band unit, a nineteenth of the replica current and so of the fine span, and the LSB), too little for the ring bench to fall from 900 MHz to its 800 MHz bound at ss_hot.
+
+### Fine steps
+
+A large fine step slows the extracted ring for several nanoseconds before it settles to the faster code. From fine 0 to 63 in band 0 at tt the ring ran 29% slow in the first 3 ns, 2.2% slow after 10 ns and 0.2% slow after 16 ns, where the schematic settled within 3 ns (a one-off ngspice run of the tuning bench's deck at tt cut to this one step, on the layout of fdd8d3a before `itune` joined the shielded nets). The fine sources' drains carry 22 to 51 fF of wiring each, and most of the dip comes from them (failure notes, Fine steps settled slowly on the extracted core). A step of one code, which is what the loop makes in tracking, moves a fraction of that charge, and the slow direction is the safe one for the tile's timing. The tuning and model benches measure each mode in passes of one fine code and wait 16 to 20 ns after each large fine step.
 
 ## Shortfalls
 
