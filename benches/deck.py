@@ -122,7 +122,9 @@ def ngspice(run, deck, log_name):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = (Path(run) / log_name).read_text(errors="replace")
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses: ", text, re.M):
+    # A transient stopped on purpose (stop when, resume) prints "doAnalyses: pause requested"
+    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses: (?!pause requested)",
+                                           text, re.M):
         raise DeckError(f"ngspice failed on {Path(deck).name}, see {Path(run) / log_name}")
     return text, cpu
 
@@ -304,19 +306,30 @@ START = ROOT / "benches" / "tune_start.spice"
 KICKED = ("xip.xring.r1p", "xip.xring.r2n")
 
 
-def tuning_body():
+RING_KICK = ".ic v(xip.xring.r1p)=0 v(xip.xring.r2n)=0"
+
+
+def tuning_body(start=None, ring_kick=True):
     """The tuning deck body with its starting node voltages.
 
     The transient starts from these voltages (uic) instead of an operating
     point, because at ff_cold the operating point of this deck converges or
-    not with the order of the netlist.
+    not with the order of the netlist. start, when given, is the text of
+    .ic lines to use in place of the committed ones; a bench that starts
+    from a running ring's voltages drops the ring kick.
     """
-    if not START.is_file():
-        raise DeckError(f"{START.relative_to(ROOT)} is missing (python3 benches/deck.py start)")
+    if start is None:
+        if not START.is_file():
+            raise DeckError(f"{START.relative_to(ROOT)} is missing (python3 benches/deck.py start)")
+        start = START.read_text()
     body = (ROOT / "benches" / "tune.sp").read_text()
     if body.count(".control") != 1:
         raise DeckError("benches/tune.sp must hold one .control section")
-    return body.replace(".control", START.read_text() + ".control")
+    if not ring_kick:
+        if body.count(RING_KICK) != 1:
+            raise DeckError(f"benches/tune.sp must hold the ring kick line '{RING_KICK}' once")
+        body = body.replace(RING_KICK, "")
+    return body.replace(".control", start + ".control")
 
 
 def write_start():

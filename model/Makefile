@@ -17,7 +17,7 @@ logic_lib := $(verilated)/libVvaltic_ctrl.a $(verilated)/libverilated.a
 logic_flags := -isystem $(verilated) -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd
 model_objects := $(addprefix $(build)/,tuning.o ring.o settle.o simulator.o scenarios.o)
 
-.PHONY: all test case clean
+.PHONY: all test test-jitter case clean
 
 all: $(here)valtic_measure $(build)/valtic_model $(build)/logic_bench
 
@@ -25,11 +25,18 @@ $(build)/measure.o: $(here)measure.cpp $(here)measure.hpp
 	@mkdir -p $(build)
 	$(CXX) $(CXXFLAGS) -c $< -o $@
 
-$(here)valtic_measure: $(here)valtic_measure.cpp $(build)/measure.o $(here)measure.hpp
-	$(CXX) $(CXXFLAGS) $< $(build)/measure.o -o $@
+$(build)/jitter.o: $(here)jitter.cpp $(here)jitter.hpp
+	@mkdir -p $(build)
+	$(CXX) $(CXXFLAGS) -c $< -o $@
+
+$(here)valtic_measure: $(here)valtic_measure.cpp $(build)/measure.o $(build)/jitter.o $(here)measure.hpp $(here)jitter.hpp
+	$(CXX) $(CXXFLAGS) $< $(build)/measure.o $(build)/jitter.o -o $@
 
 $(build)/test_measure: $(root)/tests/measure/test_measure.cpp $(build)/measure.o $(here)measure.hpp
 	$(CXX) $(CXXFLAGS) -I$(here) $< $(build)/measure.o -o $@
+
+$(build)/test_jitter: $(root)/tests/measure/test_jitter.cpp $(build)/measure.o $(build)/jitter.o $(here)jitter.hpp
+	$(CXX) $(CXXFLAGS) -I$(here) $< $(build)/measure.o $(build)/jitter.o -o $@
 
 # Verilate the loop logic on one job
 $(verilated)/stamp: $(rtl) $(here)valtic_model.vlt
@@ -60,21 +67,28 @@ $(build)/logic_bench: $(root)/tests/model/logic_bench.cpp $(model_objects) $(bui
 	$(CXX) $(CXXFLAGS) $(logic_flags) -I$(here) $< $(model_objects) $(build)/measure.o $(logic_lib) -pthread -o $@
 
 # Run the measurement and model tests, one count line at the end
-test: $(build)/test_measure $(here)valtic_measure $(build)/test_model $(build)/valtic_model
+test: $(build)/test_measure $(build)/test_jitter $(here)valtic_measure $(build)/test_model $(build)/valtic_model
 	@status=0; rm -f $(build)/test-counts; \
 	for suite in "$(build)/test_measure $(here)valtic_measure $(root)/tests/cases/measure" \
+	             "$(build)/test_jitter $(here)valtic_measure $(root)/tests/cases/jitter" \
 	             "$(build)/test_model $(build)/valtic_model $(root)/tests/cases/model"; do \
 	  $$suite | tee $(build)/suite.log; \
 	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	  tail -n 1 $(build)/suite.log >> $(build)/test-counts; \
 	done; \
-	awk '$$2 == "passed," { p += $$1; f += $$3; n++ } END { if (n != 2) { print "a suite gave no counts"; exit 1 } print p " passed, " f " failed" }' $(build)/test-counts || status=1; \
+	awk '$$2 == "passed," { p += $$1; f += $$3; n++ } END { if (n != 3) { print "a suite gave no counts"; exit 1 } print p " passed, " f " failed" }' $(build)/test-counts || status=1; \
 	exit $$status
 
-# Rewrite the committed loop case
-case: $(build)/test_measure
+# Run the jitter measurement tests alone
+test-jitter: $(build)/test_jitter $(here)valtic_measure
+	$(build)/test_jitter $(here)valtic_measure $(root)/tests/cases/jitter
+
+# Rewrite the committed loop and jitter cases
+case: $(build)/test_measure $(build)/test_jitter
 	$(build)/test_measure --write-case $(root)/tests/cases/measure/loop_case.txt
+	$(build)/test_jitter --write-cases $(root)/tests/cases/jitter
 
 clean:
-	rm -rf $(here)valtic_measure $(build)/measure.o $(build)/test_measure $(build)/verilated \
+	rm -rf $(here)valtic_measure $(build)/measure.o $(build)/jitter.o $(build)/test_measure $(build)/test_jitter \
+	  $(build)/verilated \
 	  $(model_objects) $(build)/valtic_model $(build)/test_model $(build)/logic_bench

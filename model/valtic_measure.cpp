@@ -1,4 +1,5 @@
 // Loop measurement tool
+#include "jitter.hpp"
 #include "measure.hpp"
 
 #include <algorithm>
@@ -22,13 +23,17 @@ const char* usage =
     "                           [--drawn-current negative|positive] [--fk OUT.csv]\n"
     "       valtic_measure points --log FILE --list FILE --periods P --csv OUT.csv\n"
     "         (a list column 'periods' gives a point its own number of periods)\n"
-    "       valtic_measure agree --transistors FILE --model FILE --target-mhz F --cycles K\n";
+    "       valtic_measure agree --transistors FILE --model FILE --target-mhz F --cycles K\n"
+    "       valtic_measure kicks --wave FILE --kicks FILE --reference COL --complement COL\n"
+    "                            --pattern Q --csv OUT.csv --offsets OUT.csv [--hysteresis V] [--from S]\n"
+    "       valtic_measure jitter --spectrum FILE --f0-hz F --low-hz F --total NAME --csv OUT.csv\n";
 
 const std::vector<std::string> known = {
     "--wave", "--osc", "--ref", "--supply-v", "--supply-i", "--target-mhz", "--last",
     "--threshold-osc", "--threshold-ref", "--hysteresis-osc", "--hysteresis-ref",
     "--drawn-current", "--fk", "--log", "--list", "--periods", "--csv", "--transistors", "--model",
-    "--cycles"};
+    "--cycles", "--kicks", "--reference", "--complement", "--pattern", "--hysteresis", "--offsets",
+    "--spectrum", "--f0-hz", "--low-hz", "--total", "--from"};
 
 std::map<std::string, std::string> parse_options(int argc, char** argv)
 {
@@ -232,12 +237,139 @@ int agree(const std::map<std::string, std::string>& options)
     return 0;
 }
 
+// Differential crossings of two wave columns through zero
+std::pair<std::vector<double>, std::vector<double>> differential_crossings(
+    const valtic::Table& table, const std::string& plus, const std::string& minus, double hysteresis)
+{
+    const auto& p = table.column(plus);
+    const auto& m = table.column(minus);
+    std::vector<double> difference(p.size());
+    for (std::size_t j = 0; j < p.size(); ++j)
+        difference[j] = p[j] - m[j];
+    return {valtic::crossings(table.time(), difference, 0.0, hysteresis, valtic::Edge::rising),
+            valtic::crossings(table.time(), difference, 0.0, hysteresis, valtic::Edge::falling)};
+}
+
+// Read each kick's phase shift from the reference crossings
+int kicks(const std::map<std::string, std::string>& options)
+{
+    const double pattern = number("--pattern", required(options, "--pattern"));
+    if (pattern < 2 || pattern != std::floor(pattern) || pattern > 64)
+        throw std::runtime_error("option --pattern must be a whole, even number of crossings");
+    double hysteresis = 0.05;
+    if (options.count("--hysteresis"))
+        hysteresis = number("--hysteresis", options.at("--hysteresis"));
+
+    const std::string kicks_path = required(options, "--kicks");
+    std::ifstream kick_file(kicks_path);
+    if (!kick_file)
+        throw std::runtime_error(kicks_path + ": cannot read");
+    const auto kick_list = valtic::read_kicks(kick_file, kicks_path);
+
+    const std::string wave = required(options, "--wave");
+    std::cout << "reading " << wave << std::endl;
+    const auto table = valtic::read_wrdata(wave);
+    auto [rising, falling] = differential_crossings(table, required(options, "--reference"),
+                                                    required(options, "--complement"), hysteresis);
+
+    // Leave out the crossings before --from, where the ring may still be starting
+    if (options.count("--from")) {
+        const double from = number("--from", options.at("--from"));
+        rising.erase(rising.begin(), std::lower_bound(rising.begin(), rising.end(), from));
+        falling.erase(falling.begin(), std::lower_bound(falling.begin(), falling.end(), from));
+    }
+    std::cout << "found " << rising.size() << " rising and " << falling.size()
+              << " falling reference crossings" << std::endl;
+    const auto fit = valtic::kick_shifts(rising, falling, kick_list, int(pattern));
+
+    // Place every kicked node's own frame from its crossings before the first kick
+    std::map<std::string, double> offsets;
+    std::map<std::string, std::string> partners;
+    for (const auto& kick : kick_list) {
+        if (kick.complement.empty() || offsets.count(kick.node))
+            continue;
+        const auto node = differential_crossings(table, kick.node, kick.complement, hysteresis);
+        offsets[kick.node] = valtic::frame_offset(rising, node.first, fit.period, kick_list.front().start);
+        partners[kick.node] = kick.complement;
+    }
+
+    const std::string out_path = required(options, "--csv");
+    std::ofstream out(out_path);
+    out << "index,node,start_s,end_s,charge_c,shift_s,phase,node_phase,isf_rad_per_c\n";
+    const double pi = std::acos(-1.0);
+    char row[512];
+    for (std::size_t j = 0; j < kick_list.size(); ++j) {
+        const auto& kick = kick_list[j];
+        double node_phase = fit.phase[j];
+        if (offsets.count(kick.node))
+            node_phase -= offsets[kick.node];
+        node_phase -= std::floor(node_phase);
+        const double isf = -2 * pi * fit.shift[j] / fit.period / kick.charge;
+        std::snprintf(row, sizeof row, "%zu,%s,%.9e,%.9e,%.6e,%.9e,%.6f,%.6f,%.6e\n", j, kick.node.c_str(),
+                      kick.start, kick.end, kick.charge, fit.shift[j], fit.phase[j], node_phase, isf);
+        out << row;
+    }
+    if (!out)
+        throw std::runtime_error(out_path + ": cannot write");
+
+    const std::string offsets_path = required(options, "--offsets");
+    std::ofstream frames(offsets_path);
+    frames << "node,complement,offset\n";
+    for (const auto& [node, offset] : offsets) {
+        std::snprintf(row, sizeof row, "%s,%s,%.6f\n", node.c_str(), partners[node].c_str(), offset);
+        frames << row;
+    }
+    if (!frames)
+        throw std::runtime_error(offsets_path + ": cannot write");
+    std::cout << "wrote " << kick_list.size() << " kicks to " << out_path << std::endl;
+
+    std::printf("period_ps = %.6f\n", fit.period * 1e12);
+    std::printf("residual_ps = %.6g\n", fit.residual_rms * 1e12);
+    std::printf("crossings_used = %zu\n", fit.used);
+    return 0;
+}
+
+// Integrate each spectrum column into the variance of one period
+int jitter(const std::map<std::string, std::string>& options)
+{
+    const double f0 = number("--f0-hz", required(options, "--f0-hz"));
+    const double low = number("--low-hz", required(options, "--low-hz"));
+    const std::string total = required(options, "--total");
+    const std::string path = required(options, "--spectrum");
+    std::ifstream in(path);
+    if (!in)
+        throw std::runtime_error(path + ": cannot read");
+    const auto spectrum = valtic::read_spectrum(in, path);
+    spectrum.column(total);
+    std::cout << "integrating " << spectrum.names.size() << " spectra from " << low << " Hz" << std::endl;
+
+    const std::string out_path = required(options, "--csv");
+    std::ofstream out(out_path);
+    out << "name,variance_s2,rms_ps\n";
+    double total_variance = 0;
+    char row[512];
+    for (std::size_t c = 0; c < spectrum.names.size(); ++c) {
+        const double variance = valtic::period_variance(spectrum.frequency, spectrum.columns[c], f0, low);
+        if (spectrum.names[c] == total)
+            total_variance = variance;
+        std::snprintf(row, sizeof row, "%s,%.9e,%.9g\n", spectrum.names[c].c_str(), variance,
+                      std::sqrt(variance) * 1e12);
+        out << row;
+    }
+    if (!out)
+        throw std::runtime_error(out_path + ": cannot write");
+    std::cout << "wrote the period variance of each spectrum to " << out_path << std::endl;
+    std::printf("period_rms_ps = %.6g\n", std::sqrt(total_variance) * 1e12);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
 {
     const std::string command = argc < 2 ? "" : argv[1];
-    if (command != "loop" && command != "points" && command != "agree") {
+    if (command != "loop" && command != "points" && command != "agree" && command != "kicks" &&
+        command != "jitter") {
         std::cerr << usage;
         return 2;
     }
@@ -245,6 +377,10 @@ int main(int argc, char** argv)
         const auto options = parse_options(argc, argv);
         if (command == "agree")
             return agree(options);
+        if (command == "kicks")
+            return kicks(options);
+        if (command == "jitter")
+            return jitter(options);
         return command == "loop" ? loop(options) : points(options);
     } catch (const std::exception& error) {
         std::cout.flush();

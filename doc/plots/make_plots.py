@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 # Datasheet plots
 #
-# Usage: make_plots.py [tuning] [lock]
+# Usage: make_plots.py [tuning] [lock] [phase_noise]
 # Writes doc/plots/tuning_tt.png from a fresh tuning sweep of every band in
 # both modes at tt (schematic),
-# and doc/plots/lock_tt.png from the transistor and model f(k) tables of the
-# last lock bench run at tt (build/signoff/valtic*/spec/lock/tt/).
+# doc/plots/lock_tt.png from the transistor and model f(k) tables of the
+# last lock bench run at tt (build/signoff/valtic*/spec/lock/tt/),
+# and doc/plots/phase_noise_tt.png from the phase noise tables of the last
+# jitter bench run at tt (build/signoff/valtic*/spec/jitter/tt/).
 
 import subprocess
 import sys
@@ -129,12 +131,58 @@ def plot_lock():
     print(f"lock plot made from {table.relative_to(ROOT)} and {model.name}")
 
 
+def read_phase_noise(path):
+    """Columns of a jitter bench phase noise table, by label, in dBc/Hz."""
+    rows = [line.split(",") for line in path.read_text().splitlines()]
+    labels = [name.replace(" (dBc/Hz)", "") for name in rows[0][1:]]
+    frequency = [float(row[0]) for row in rows[1:]]
+    columns = {label: [float(row[k + 1]) for row in rows[1:]] for k, label in enumerate(labels)}
+    return frequency, columns
+
+
+def plot_phase_noise():
+    folders = sorted({path.parent for path in ROOT.glob("build/signoff/valtic*/spec/jitter/tt/phase_noise_*.csv")},
+                     key=lambda folder: folder.stat().st_mtime)
+    if not folders:
+        sys.exit("no jitter bench phase noise table at tt; run the jitter bench first")
+    folder = folders[-1]
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.6), dpi=100, sharey=True)
+    for axis, name in zip(axes, MODES.values()):
+        table = folder / f"phase_noise_{name}.csv"
+        if not table.is_file():
+            sys.exit(f"{table.relative_to(ROOT)} is missing")
+        frequency, columns = read_phase_noise(table)
+        axis.semilogx(frequency, columns.pop("total"), color="black", linewidth=1.6, label="total")
+        axis.semilogx(frequency, columns.pop("thermal"), color="black", linestyle="--", linewidth=0.8,
+                      label="thermal")
+        axis.semilogx(frequency, columns.pop("flicker"), color="black", linestyle=":", linewidth=0.8,
+                      label="flicker")
+        # Draw the ring devices and the three largest groups
+        axis.semilogx(frequency, columns.pop("ring devices"), color="C3", linewidth=1, label="ring devices")
+        for index, (label, values) in enumerate(sorted(columns.items(), key=lambda item: -max(item[1]))[:3]):
+            axis.semilogx(frequency, values, color=f"C{index}", linewidth=1, label=label)
+        axis.set_xlim(1e3, 1e9)
+        axis.set_ylim(-180, 10)
+        axis.set_title(f"{name} mode", fontsize=9)
+        axis.set_xlabel("offset (Hz)")
+        axis.grid(True, linewidth=0.3)
+        axis.legend(fontsize=6, loc="upper right")
+    axes[0].set_ylabel("L(f) (dBc/Hz)")
+    figure.suptitle("Phase noise by source at 800 MHz, tt, extracted core (estimate from ISF and .noise)",
+                    fontsize=9)
+    figure.tight_layout()
+    figure.savefig(OUT / "phase_noise_tt.png")
+    print(f"wrote doc/plots/phase_noise_tt.png from {folder.relative_to(ROOT)}")
+
+
 def main():
-    plots = sys.argv[1:] or ["tuning", "lock"]
+    plots = sys.argv[1:] or ["tuning", "lock", "phase_noise"]
     if "tuning" in plots:
         plot_tuning()
     if "lock" in plots:
         plot_lock()
+    if "phase_noise" in plots:
+        plot_phase_noise()
 
 
 if __name__ == "__main__":
