@@ -395,3 +395,52 @@ The clock pins of the 558 registers alone take about 0.65 mW, so no flow
 setting reaches the limit. Most of them hold the CODE and LEVEL words, which
 change only on a register write or a store; gating their clock in the RTL is
 the fix, which is not built (``logic_power`` in ``signoff/pending``).
+
+Jitter bench search misread the fine code after a large step
+------------------------------------------------------------
+
+The first code search of the ``jitter`` bench timed each fine point 3 ns
+after its code step and fitted a parabola through fine 0, 32 and 63. After a
+step from fine 63 to 32, or across the major carry between 31 and 32, the
+ring still ran up to 0.7% fast (810.6 MHz against 804.9 MHz 10 ns after the
+step, adaptive band 10 at tt), so the parabola fell three codes low and the
+search kept fine 29 at 797.0 MHz while fine 30 and 31 lie nearer. The
+parabola points and every later step now wait 8 ns, the search walks one
+code at a time from the parabola's code until it passes 800 MHz (the bench
+fails after 8 codes), and the chosen code is held for 20 ns before its node
+voltages are kept for the kick run. At tt the search then kept band 10
+fine 30 (adaptive) at 798.9 MHz, and the kick run ran at 800.4 MHz.
+
+Kick shifts drifted in fallback mode
+------------------------------------
+
+With every kick of one sign, the eight itune kicks of the ``jitter`` bench
+in fallback mode at tt read an impulse sensitivity that rose kick by kick
+from 8.1e12 to 11.4e12 rad/C, while the adaptive ones stayed within 7%, and
+the mean ring node sensitivity of the two modes differed by a factor of 2.6
+(5.9e12 and 2.3e12 rad/C) at the same band and ring current. Each itune kick
+disturbs ``vband``, from which the constant-gm bias recovers over tens of
+nanoseconds, so the ring's frequency crept and the fit took the creep for
+shifts. The kicks now alternate in sign, so the disturbances cancel instead
+of adding up, and the fit takes a cubic drift. The two modes then agreed
+within 1% on the ring node sensitivity at tt (mean 6.56e12 and 6.59e12,
+rms 1.042e13 and 1.048e13 rad/C). The bench prints the difference between ring kicks of the two signs,
+which shows what is left of the drift.
+
+Jitter bench control lines lost or misread
+------------------------------------------
+
+Three faults of the ``jitter`` bench's ngspice control lines stopped it
+during its first runs.
+
+- A control vector named ``mode`` read as the node of that name, so the
+  search printed the node's waveform where it meant the mode. The search's
+  vectors now carry a ``js_`` prefix.
+- ngspice writes the messages of a stopped transient unbuffered while
+  ``echo`` output is buffered, so in the log a line of kept node voltages
+  was split at ff_cold and the bench found 171 of 172. The search and the
+  kick runs now write their results to files of their own (``search.txt``,
+  ``kick_MODE.txt``).
+- A transient stopped on purpose (``stop when``, ``resume``) prints
+  ``doAnalyses: pause requested``, which the deck writer's runner took for a
+  failed analysis. The runner now lets that message pass.

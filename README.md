@@ -39,6 +39,7 @@ Every figure below is from the schematic (no block is drawn yet) with junction a
 | Relock from codes stored 90 mV low, adaptive (us) | 4.08 | 5.40 | 4.04 | (no row) | model, `model`, `.ci/run` at 61f8f59 |
 | Relock from codes stored at the other end of the temperature range, both modes (us) | 6.44 | 10.0 (never settled) | 7.64 | (no row) | model on a scaled table, `model`, `.ci/run` at 61f8f59 |
 | Cold start with band search, every N, both modes (us) | 3.16 | 3.28 | 3.56 | at most 5 | model, `model`, `.ci/run` at 61f8f59 |
+| Period jitter at 800 MHz, adaptive and fallback, estimate from simulated sensitivities and device noise (ps rms) | 1.32, 2.14 | 1.18, 1.70 | 1.38, 2.35 | at most 6 | extracted core, `jitter`, `signoff sim` at bfbdf89 |
 | Logic bench failures around the model, reset unknowns in Icarus | 0, 0 | | | 0, 0 | `logic`, `.ci/run` at 61f8f59 |
 | Fourth-cycle frequency change for a 90 mV supply step, adaptive and fallback (%) | -4.58, -0.77 | -4.60, -0.92 | -4.72, -1.01 | (droop rows pending) | schematic, `bias_tb` |
 | Logic testbench checks passed, failed | 16481, 0 | | | | `make -C tests/rtl test`, `.ci/run` at 61f8f59 |
@@ -46,11 +47,13 @@ Every figure below is from the schematic (no block is drawn yet) with junction a
 | Routed logic power at N = 32, typical library (mW) | 1.39 | | | at most 0.5 (not met) | OpenROAD flow, `flow`, `.ci/run` at aa0d523 |
 | CPU minutes of the bench run (lock, model, tuning) | 8.5, 4.8, 5.2 | 7.7, 4.7, 5.5 | 9.8, 4.9, 5.6 | | `.ci/run` at 61f8f59, four runs at once on eight cores |
 
-The plots in `doc/plots/` are made by `make plots` (schematic): the tuning curves of every band in both modes at tt from the sweep that the script runs, and the lock transient at tt with the model beside it, from the `lock` bench run at tt of d32a04a.
+The plots in `doc/plots/` are made by `make plots` (schematic): the tuning curves of every band in both modes at tt from the sweep that the script runs, and the lock transient at tt with the model beside it, from the `lock` bench run at tt of d32a04a. The phase noise by source at tt is an estimate from the impulse sensitivity and `.noise`, from the `jitter` bench run at tt of bfbdf89 (ring core notes, section Jitter).
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
+
+![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
 ## Getting started
 
@@ -62,13 +65,13 @@ Build everything and run the main job, the sign-off of every row:
 make all && signoff run signoff/valtic.toml
 ```
 
-Run the tests (measurement code, model and logic testbenches):
+Run the tests (measurement code, jitter measurement, model and logic testbenches; `make -C model test-jitter` runs the jitter measurement tests alone):
 
 ```
 make test
 ```
 
-`bash .ci/run` does both from a clean build, then prints each bench run's CPU minutes and the pending list. It lets `signoff` run at most four benches at once, because on a shared machine eight at once spent up to three times the CPU time (failure notes, Bench CPU time on a busy machine). While you design, run one bench at one corner with `signoff sim signoff/valtic.toml lock --corner tt`, and a block's own bench with `bash benches/run_deck.sh benches/bias_tb.sp tt`. `make crossings` runs the block benches once at the crossings of the supply, temperature and process ranges (outside CI). `make plots` redraws the plots in `doc/plots/` (it needs `matplotlib`, for example from `pip install matplotlib`). It runs a tuning sweep of every band at five fine codes in both modes at tt (two ngspice processes of about 1.2 us of transient each) and takes the lock transient from the last lock bench run at tt.
+`bash .ci/run` does both from a clean build, then prints each bench run's CPU minutes and the pending list. It lets `signoff` run at most four benches at once, because on a shared machine eight at once spent up to three times the CPU time (failure notes, Bench CPU time on a busy machine). While you design, run one bench at one corner with `signoff sim signoff/valtic.toml lock --corner tt`, and a block's own bench with `bash benches/run_deck.sh benches/bias_tb.sp tt`. `make crossings` runs the block benches once at the crossings of the supply, temperature and process ranges (outside CI). `make plots` redraws the plots in `doc/plots/` (it needs `matplotlib`, for example from `pip install matplotlib`). It runs a tuning sweep of every band at five fine codes in both modes at tt (two ngspice processes of about 1.2 us of transient each), takes the lock transient from the last lock bench run at tt and the phase noise from the last jitter bench run at tt (`python3 doc/plots/make_plots.py phase_noise` draws that plot alone).
 
 ## Layout of the repository
 
@@ -78,7 +81,7 @@ make test
 | `rtl/` | the control logic, one module a file |
 | `model/` | C++ measurement library, the `valtic_measure` tool and the event-driven model `valtic_model` around the Verilated logic |
 | `flow/` | the stock OpenROAD flow's configuration and constraints for the logic, its step hooks and the script that runs it and prints the routed figures |
-| `benches/` | block benches, the deck writer (`deck.py`), the tuning, model, lock and logic benches, the crossings run and the co-simulation wrapper |
+| `benches/` | block benches, the deck writer (`deck.py`), the tuning, jitter, model, lock and logic benches, the crossings run and the co-simulation wrapper |
 | `tests/` | measurement and model tests, logic testbenches, the model-closed logic bench, test cases and fault patches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review table (`design_review.rst`), failure notes (`failures.rst`), block design notes (`notes/`) and plots (`plots/`) |

@@ -170,6 +170,68 @@ The bench's CPU time is given in the tables. It is 4.4 to 5.2 CPU-minutes a run,
 
 With the earlier fine reference, a run of `benches/tune.sp` through the deck writer at tt (adaptive, band 5, fine 63, 110 ns initial settling, then 1.8 V and 1.71 V on the IP supply) gave only -0.94%. The deck and the settling time were not the cause of the small change. That fine reference took its current from `vcg`, and its gate node (`vfine`, 0.33 pF) was still falling at the time of the points (0.60 V at 125 ns, 0.44 V at 150 ns), so the fine current rose during the run and hid the drop. The same point measured again at 1.8 V at the end of that run was 7.6% faster than at its start. With the replica fine reference, the same pair of points on the first cut of this core (1 um fingers, tt) gave 845 MHz at 1.8 V and 803 MHz at 1.71 V, -5.0%, and the frequency had settled within 3 ns of the change.
 
+## Jitter
+
+The period jitter of the ring at 800 MHz is an estimate from simulated sensitivities and device noise. ngspice has no periodic noise analysis and its devices are silent in transient, so the `jitter` bench (`benches/jitter.py`) measures the ring's impulse sensitivity function (ISF) with small charge kicks in one transient, runs `.noise` at bias points taken from the same cycle, and combines the two after Hajimiri and Lee. You run it with `signoff sim signoff/valtic.toml jitter --corner CORNER`. It simulates the analog top with the extracted core, kit drivers on the codes and the tile's clock load, as the `tuning` bench does, in three ngspice processes a corner.
+
+### Method
+
+The search holds the ring at 25 ps steps and finds, in each mode, the code nearest 800 MHz at the corner's supply. It halves the band at fine 32, takes the band whose fine span holds 800 MHz nearer its middle, fits a parabola through fine 0, 63 and 32, and walks one code at a time from the parabola's code until 800 MHz is passed. Every point after a large fine step waits 8 ns (failure notes, Jitter bench search misread the fine code after a large step). The chosen code is held for 20 ns and the search keeps every node's voltage.
+
+Each mode then has a run of its own at 200 steps a cycle, which starts from those voltages. After 12 unkicked cycles it kicks the six ring nodes 30 times with triangles of 0.5 fC, 2.2 cycles apart, then `itune` 8 times with 2 fC, 4.125 cycles apart. The ring nodes are kicked in the order of their crossings, so kick j lands near j/30 of a cycle in the kicked node's own frame, whatever phase the run starts in. Kicks alternate in sign (failure notes, Kick shifts drifted in fallback mode). The measurement tool (`valtic_measure kicks`) fits every crossing of `outp - outn` outside the kicks' settling windows (one cycle for a ring node, three for `itune`) with an offset for rising and falling crossings, a cubic drift and one step a kick. A step of Δt after a kick of charge q at phase x gives
+
+    h(x) = -2π Δt / (T q)    (rad/C)
+
+The node's own frame starts at its differential rising crossing, so the 30 ring kicks give one ISF for all six nodes. The run then holds the six ring nodes and `itune` at their voltages at 11 phases of an unkicked cycle, each through a noiseless 1 mohm resistor, and runs `.noise` from 1 kHz to 10 GHz at each. One output is the sum of the ring nodes' holding currents, which carries each ring device's own drain noise, and the other is the `itune` holding current, which carries the noise that the sources and the bias chain inject.
+
+A ring device from drain node d to source node s has h = h_d - h_s. Its thermal noise S_th is white and cyclostationary, and its flicker noise S_fl is modulated in amplitude, so, with averages over the 11 phases,
+
+    S_φ(f) = [ <h² S_th> + <h √S_fl(f)>² ] / (2πf)²
+
+A source that feeds `itune` is taken as stationary, with c0 the mean of the `itune` ISF and S its noise at 6 f0 for the harmonic terms:
+
+    S_φ(f) = [ c0² S(f) + (<h²> - c0²) S(6 f0) ] / (2πf)²
+
+The single-sideband phase noise is L(f) = S_φ(f)/2, and the variance of one period is
+
+    σ² = 8/(2π f0)² · ∫ L(f) sin²(π f / f0) df,  from 10 kHz upward
+
+`valtic_measure jitter` integrates each source's L(f) as a power law between the sweep's points and as 1/f² above 10 GHz. The lower limit is 10 kHz because flicker frequency noise grows without bound toward zero offset. It is an observation of 80,000 periods and lies below the loop's tracking bandwidth of about 70 kHz. From 1 kHz the figures grow by 1 to 3%. White frequency noise gives exactly L(f) f² / f0³, and the tests check that and the growth of flicker noise with the lower limit (`make -C model test-jitter`, also part of `make test`).
+
+The estimate assumes that each kick moves the phase by a step. A ring node kick settles within a cycle, and an `itune` kick moves most of its shift within half a cycle. The slow part that the bias adds over tens of ns is left out. It assumes one ISF for the six ring nodes in their own frames, and noise that is quasi-static at each bias point and independent from device to device. It leaves out the noise of the supply and the substrate (the supplies are ideal), the noise of the output buffer and the divider, which add jitter to `clk_out` but not to the ring, and the loop's correction below its bandwidth. The search times its points at 25 ps steps, so the kick run at 6.25 ps runs 0.05 to 0.23% faster than the search read.
+
+### Results
+
+Runs of `signoff sim signoff/valtic.toml jitter --corner CORNER` on bfbdf89 (extracted core; bias, buffer and divider schematic):
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Code, adaptive / fallback (band, fine) | 10, 30 / 10, 32 | 15, 54 / 12, 36 | 6, 27 / 8, 35 |
+| Frequency of the kick run, adaptive / fallback (MHz) | 800.4 / 801.4 | 802.0 / 802.1 | 801.0 / 800.9 |
+| Period jitter estimate, adaptive / fallback (ps rms) | 1.32 / 2.14 | 1.18 / 1.70 | 1.38 / 2.35 |
+| Thermal and flicker parts, adaptive (ps rms) | 1.08, 0.75 | 1.03, 0.57 | 1.04, 0.89 |
+| Thermal and flicker parts, fallback (ps rms) | 1.84, 1.07 | 1.51, 0.77 | 1.94, 1.30 |
+| Ring devices' thermal noise alone, adaptive / fallback (ps rms) | 0.28 / 0.28 | 0.30 / 0.28 | 0.26 / 0.27 |
+| L(1 MHz), adaptive / fallback (dBc/Hz) | -78.2 / -70.6 | -79.5 / -72.6 | -77.2 / -69.9 |
+| Largest group of sources, adaptive / fallback (share of the variance) | adaptive bias 88% / constant-gm bias 94% | 84% / 92% | 90% / 95% |
+| Ring node ISF rms, `itune` ISF mean (rad/C, adaptive) | 1.04e13, 8.41e12 | 8.64e12, 6.47e12 | 1.18e13, 1.00e13 |
+| Ring current at the code, adaptive (uA) | 368 | 444 | 322 |
+| CPU time of the run (minutes) | 4.04 | 4.13 | 5.22 |
+
+The row's figure is the worse mode, 2.35 ps at ff_cold in fallback mode, against a limit of 6 ps. The single largest sources are the diode and mirror NMOS of `bias_adp` (`xmnr` 60 to 67% of the variance, `xmno` about 19%) in adaptive mode, and the NMOS `xmn1` of the constant-gm core (51 to 54%) with `xmp1`, `xmp2`, `xmn2` and the resistor `xr1` in fallback mode. The base and band sources give 1 to 3%, and the ring's own devices 1 to 6%. Kicks of the two signs differ by at most 2% of the ISF rms in adaptive mode and by up to 13% in fallback mode (ff_cold), whose constant-gm bias still recovers from each kick.
+
+![Phase noise by source at tt](../plots/phase_noise_tt.png)
+
+The plot is drawn by `python3 doc/plots/make_plots.py phase_noise` from the phase noise tables of the last `jitter` run at tt, here the tt run above. The bias's flicker and thermal noise set the spectrum up to a few hundred MHz, and the ring devices' own noise comes near the total only at about 1 GHz.
+
+### Checks against the figure of merit and by hand
+
+The ring devices' thermal noise alone gives L(1 MHz) = -104.1 dBc/Hz at tt in adaptive mode, which at the ring's 0.66 mW (368 uA from the 1.8 V supply) is a figure of merit of -163.9 dBc/Hz and 0.28 ps. A ring figure of merit of -155 dBc/Hz would give 0.77 ps at that power and 0.4 ps at the 2.5 mW that the architecture budgets for the core, so the ring itself does better than the architecture's basis. By hand, the ring node ISF rms of 1.04e13 rad/C and the ring devices' summed drain noise of 1.34e-22 A²/Hz (mean over the 11 bias points at f0) give σ² = h_rms² (S/2) T / (2π f0)², or 0.60 ps. The bench's 0.28 ps is lower because a ring device is noisiest while its node is held, where the ISF is small, which the cyclostationary average <h² S> takes into account and the product of the two means does not.
+
+The total, 1.2 to 2.4 ps, is close to the architecture's 2 ps, but for another reason: noise of the bias references reaches `itune` as noise of the band current and modulates the ring's frequency. The mean `itune` ISF is that frequency gain, 8.41e12 rad/C or 1.34e12 Hz/A at tt in adaptive mode, and the fine span of the same search gives 1.29e12 Hz/A (149 MHz over 116 uA). The `bias_adp` and `bias_sel` devices inject 2.8e-21 A²/Hz of thermal noise into `itune`, flat to 10 MHz and down to a third at 100 MHz, a pole near 66 MHz. White frequency noise S_f = K² S_I cut at f_b gives σ² = S_f π f_b / (2 f0⁴), here 1.12 ps against the bench's 1.08 ps thermal part. Their flicker noise, 1.41e-20 A²/Hz at 1 MHz, gives L(f) = b/f³ with b = 1.26e10, and each decade of offset adds 2 b ln 10 / f0⁴ to the variance. The 3.8 decades from 10 kHz to the bias pole give 0.74 ps against the bench's 0.75 ps. In fallback mode the constant-gm core injects 5.3e-20 A²/Hz with a pole near 11 MHz, which gives 2.0 ps by hand against the bench's 1.84 ps thermal part. These figures are from the noise tables of the tt run above.
+
+The jitter is therefore set by the biases, not the ring. The adaptive bias's mirror (`xmnr` and `xmno`, L = 0.5 um) and the constant-gm core are the places to lower it, for example with longer devices or a filter on `vad` and `vcg` that leaves the adaptive bias fast enough for the droop rows. Neither has been tried.
+
 ## Block benches
 
 `benches/ring_check_tb.sp` drives the core from `bias_cgm`, `bias_adp` and `bias_sel` with the analog top's wire estimates, and loads `outp` and `outn` with `outbuf`, its `div8` and the tile's clock load (one `sky130_fd_sc_hd__clkbuf_16` and 100 fF). Codes, `mode` and `en` come through 1 kohm. You run it with `bash benches/run_deck.sh benches/ring_check_tb.sp CORNER`. Each check starts a transient (`uic`) from the node voltages of `benches/tune_start.spice`, which `run_deck.sh` copies into `start.spice` without the analog top's instance prefix, with the supplies at the corner's value and two ring nodes low to kick the ring. It times ten periods of `outp - outn` after 62 ns, because the constant-gm bias takes about 60 ns to reach the corner's voltages from tt's. The checks use band 8 fine 36 (800 MHz at tt, adaptive) and band 1 fine 19 (400 MHz at tt, adaptive), the same codes at every corner. The bias gate loads come from an AC analysis at the operating point, which converges at every corner once the starting voltages are there as initial conditions.
