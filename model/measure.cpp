@@ -236,6 +236,30 @@ double error_pct(double measured, double target)
     return 100 * (measured - target) / target;
 }
 
+DroopResponse droop_response(const std::vector<double>& osc_edges, double step_time, int cycle, int before_cycles)
+{
+    check_increasing(osc_edges, "oscillator");
+    if (cycle < 1 || before_cycles < 1)
+        throw std::invalid_argument("the cycle after the step and the cycles before it must be at least 1");
+
+    // Count the edges on each side of the step
+    const std::size_t first = std::lower_bound(osc_edges.begin(), osc_edges.end(), step_time) - osc_edges.begin();
+    if (first < 2 * std::size_t(before_cycles) + 1)
+        throw std::invalid_argument(std::to_string(first) + " oscillator edges before the step at " +
+                                    text(step_time) + " s, " + std::to_string(2 * before_cycles + 1) + " needed");
+    const std::size_t start = first + cycle - 1;
+    if (start + 1 >= osc_edges.size())
+        throw std::invalid_argument(std::to_string(osc_edges.size() - first) + " oscillator edges after the step at " +
+                                    text(step_time) + " s, " + std::to_string(cycle + 1) + " needed");
+
+    const std::size_t last = first - 1;
+    const double before = before_cycles / (osc_edges[last] - osc_edges[last - before_cycles]);
+    const double earlier = before_cycles / (osc_edges[last - before_cycles] - osc_edges[last - 2 * before_cycles]);
+    const double after = 1 / (osc_edges[start + 1] - osc_edges[start]);
+    return DroopResponse{before, after, 100 * (after - before) / before, 100 * (before - earlier) / earlier,
+                         osc_edges[start + 1], first};
+}
+
 Extremes extremes(const std::vector<double>& values)
 {
     if (values.empty())

@@ -42,6 +42,24 @@ double mean_frequency(const std::vector<double>& osc_edges,
                       const std::vector<double>& ref_edges, std::size_t last);
 double error_pct(double measured, double target);
 
+// Response to a supply step
+// A cycle runs from one oscillator edge to the next. The first full cycle
+// after the step starts at the first edge at or after it, and cycle n is the
+// nth from there. The reference is the mean of the given number of cycles
+// that end at the last edge before the step, and the drift compares it with
+// the mean of as many cycles just before those. Too few edges on either side
+// throws.
+struct DroopResponse {
+    double before;      // Hz
+    double after;       // Hz, cycle n
+    double change_pct;  // 100 (after - before) / before
+    double drift_pct;   // 100 (before - earlier) / earlier
+    double after_end;   // s, end of cycle n
+    std::size_t edges_before;
+};
+
+DroopResponse droop_response(const std::vector<double>& osc_edges, double step_time, int cycle, int before_cycles);
+
 // Worst of a set
 struct Extremes {
     double worst;

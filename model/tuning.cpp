@@ -104,7 +104,7 @@ std::vector<TuningPoint> read_tuning(std::istream& in, const std::string& source
     return points;
 }
 
-Tuning::Tuning(const std::vector<TuningPoint>& points, double scale) : scale_(scale)
+Tuning::Tuning(const std::vector<TuningPoint>& points, double scale, Coverage coverage) : scale_(scale)
 {
     // Take the supply that holds the most points as nominal
     std::map<long, int> count;
@@ -120,10 +120,16 @@ Tuning::Tuning(const std::vector<TuningPoint>& points, double scale) : scale_(sc
             at_nominal[{point.mode, point.band, point.fine}] = point.mhz * 1e6;
 
     // Band ends of every mode that the table holds
-    for (const auto& point : points)
+    for (const auto& point : points) {
         present_[point.mode] = true;
+        band_present_[point.mode][point.band] = true;
+    }
     for (int mode = 0; mode < 2; ++mode)
-        for (int band = 0; band < 16 && present_[mode]; ++band)
+        for (int band = 0; band < 16 && present_[mode]; ++band) {
+            if (coverage == Coverage::every_band)
+                band_present_[mode][band] = true;
+            if (!band_present_[mode][band])
+                continue;
             for (int end = 0; end < 2; ++end) {
                 auto found = at_nominal.find({mode, band, end * 63});
                 if (found == at_nominal.end())
@@ -132,6 +138,7 @@ Tuning::Tuning(const std::vector<TuningPoint>& points, double scale) : scale_(sc
                                              " at " + std::to_string(nominal_) + " V");
                 ends_[mode][band][end] = found->second;
             }
+        }
 
     // Fine bit weights and the bow where every bit was measured alone
     // The fine DAC adds currents, and the frequency bows over the current
@@ -240,6 +247,9 @@ double Tuning::frequency(int mode, int band, int fine, double vdd) const
         throw std::out_of_range("no such code");
     if (!present_[mode])
         throw std::out_of_range("the tuning table holds no point in mode " + std::to_string(mode));
+    if (!band_present_[mode][band])
+        throw std::out_of_range("the tuning table holds no point in mode " + std::to_string(mode) + " band " +
+                                std::to_string(band));
     const double base = nominal_frequency(mode, band, fine);
     return scale_ * base * std::max(0.0, 1 + slope_by_band_[mode][band] * (vdd - nominal_));
 }

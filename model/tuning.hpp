@@ -25,6 +25,11 @@ struct TuningPoint {
 std::vector<TuningPoint> read_tuning(const std::string& path);
 std::vector<TuningPoint> read_tuning(std::istream& in, const std::string& source);
 
+// Which bands a table must hold: every band of each mode that it holds, or
+// only the bands that it lists (a table of a few points for one code), where
+// a band without its two ends is refused when asked for.
+enum class Coverage { every_band, listed_bands };
+
 // Static frequency of the ring from the measured points. A table may hold one
 // mode alone, and then every band end of that mode must be there.
 // f = f(b, 0) + (f(b, 63) - f(b, 0)) * (S + c S (1 - S)), where S(fine) sums
@@ -38,7 +43,8 @@ std::vector<TuningPoint> read_tuning(std::istream& in, const std::string& source
 // nominal supply, interpolated in band.
 class Tuning {
 public:
-    explicit Tuning(const std::vector<TuningPoint>& points, double scale = 1.0);
+    explicit Tuning(const std::vector<TuningPoint>& points, double scale = 1.0,
+                    Coverage coverage = Coverage::every_band);
 
     double frequency(int mode, int band, int fine, double vdd) const;  // Hz
     double nominal_vdd() const { return nominal_; }
@@ -52,6 +58,7 @@ private:
     double nominal_;
     double scale_;
     std::array<bool, 2> present_{};
+    std::array<std::array<bool, 16>, 2> band_present_{};
     std::array<std::array<std::array<double, 2>, 16>, 2> ends_{};
     std::array<std::map<int, std::array<double, 6>>, 2> shape_bands_;
     std::array<std::map<int, double>, 2> slopes_;

@@ -22,13 +22,15 @@ const char* usage =
     "                           [--drawn-current negative|positive] [--fk OUT.csv]\n"
     "       valtic_measure points --log FILE --list FILE --periods P --csv OUT.csv\n"
     "         (a list column 'periods' gives a point its own number of periods)\n"
-    "       valtic_measure agree --transistors FILE --model FILE --target-mhz F --cycles K\n";
+    "       valtic_measure agree --transistors FILE --model FILE --target-mhz F --cycles K\n"
+    "       valtic_measure droop --wave FILE --osc COL [--minus COL] --step-ns T [--cycle 4] [--before 10]\n"
+    "                           [--threshold-osc V] [--hysteresis-osc V]\n";
 
 const std::vector<std::string> known = {
     "--wave", "--osc", "--ref", "--supply-v", "--supply-i", "--target-mhz", "--last",
     "--threshold-osc", "--threshold-ref", "--hysteresis-osc", "--hysteresis-ref",
     "--drawn-current", "--fk", "--log", "--list", "--periods", "--csv", "--transistors", "--model",
-    "--cycles"};
+    "--cycles", "--minus", "--step-ns", "--cycle", "--before"};
 
 std::map<std::string, std::string> parse_options(int argc, char** argv)
 {
@@ -232,12 +234,62 @@ int agree(const std::map<std::string, std::string>& options)
     return 0;
 }
 
+int whole_option(const std::map<std::string, std::string>& options, const std::string& name, int fallback)
+{
+    if (!options.count(name))
+        return fallback;
+    const double value = number(name, options.at(name));
+    if (value < 1 || value > 1e6 || value != std::floor(value))
+        throw std::runtime_error("option " + name + " must be a whole number of at least 1");
+    return int(value);
+}
+
+// Time one cycle after a supply step against the cycles before it
+int droop(const std::map<std::string, std::string>& options)
+{
+    const double step_time = number("--step-ns", required(options, "--step-ns")) * 1e-9;
+    const int cycle = whole_option(options, "--cycle", 4);
+    const int before = whole_option(options, "--before", 10);
+    const std::string wave = required(options, "--wave");
+    const auto table = valtic::read_wrdata(wave);
+    const std::string osc = required(options, "--osc");
+
+    // Take the difference of two columns where --minus names the second
+    std::vector<double> edges;
+    if (options.count("--minus")) {
+        const auto& plus = table.column(osc);
+        const auto& minus = table.column(options.at("--minus"));
+        std::vector<double> difference(plus.size());
+        for (std::size_t j = 0; j < plus.size(); ++j)
+            difference[j] = plus[j] - minus[j];
+        const auto [low, high] = std::minmax_element(difference.begin(), difference.end());
+        const double threshold =
+            options.count("--threshold-osc") ? number("--threshold-osc", options.at("--threshold-osc")) : 0.0;
+        const double hysteresis = options.count("--hysteresis-osc")
+                                      ? number("--hysteresis-osc", options.at("--hysteresis-osc"))
+                                      : (*high - *low) / 10;
+        edges = valtic::crossings(table.time(), difference, threshold, hysteresis, valtic::Edge::rising);
+    } else {
+        edges = rising_edges(table, osc, options, "--threshold-osc", "--hysteresis-osc");
+    }
+    std::cout << "found " << edges.size() << " oscillator edges in " << wave << std::endl;
+
+    const auto response = valtic::droop_response(edges, step_time, cycle, before);
+    std::printf("before_mhz = %.6f\n", response.before * 1e-6);
+    std::printf("after_mhz = %.6f\n", response.after * 1e-6);
+    std::printf("change_pct = %.6f\n", response.change_pct);
+    std::printf("drift_pct = %.6f\n", response.drift_pct);
+    std::printf("after_end_ns = %.6f\n", response.after_end * 1e9);
+    std::printf("edges_before = %zu\n", response.edges_before);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
 {
     const std::string command = argc < 2 ? "" : argv[1];
-    if (command != "loop" && command != "points" && command != "agree") {
+    if (command != "loop" && command != "points" && command != "agree" && command != "droop") {
         std::cerr << usage;
         return 2;
     }
@@ -245,6 +297,8 @@ int main(int argc, char** argv)
         const auto options = parse_options(argc, argv);
         if (command == "agree")
             return agree(options);
+        if (command == "droop")
+            return droop(options);
         return command == "loop" ? loop(options) : points(options);
     } catch (const std::exception& error) {
         std::cout.flush();

@@ -1,5 +1,6 @@
 // VALTIC event-driven model
 #include "measure.hpp"
+#include "ring.hpp"
 #include "scenarios.hpp"
 #include "settle.hpp"
 #include "simulator.hpp"
@@ -27,6 +28,8 @@ const char* usage =
     "                         [--stored-table FILE]\n"
     "       valtic_model trace --table FILE --mode M --ratio N --cycles K [timing options]\n"
     "       valtic_model tau --edges FILE --step-ns T --initial-mhz F --final-mhz F\n"
+    "       valtic_model droop --table FILE --mode M --band B --fine F --vdd-before V --vdd-after V\n"
+    "                         [--edge-ns 1] [--cycle 4] [--before 10] [timing options]\n"
     "timing options: --code-tau-ns T --bias-tau-ns T --start-delay-ns T --counter-delay-ns T\n";
 
 using Options = std::map<std::string, std::string>;
@@ -360,6 +363,56 @@ int tau(const Options& options)
     return 0;
 }
 
+// Ring alone through a supply step, settled at a code before it
+int droop(const Options& options)
+{
+    const Tuning tuning(read_tuning(need(options, "table")), 1.0, Coverage::listed_bands);
+    const ModelSettings settings = settings_from(options);
+    const int mode = integer(options, "mode"), band = integer(options, "band"), fine = integer(options, "fine");
+    const double before = number(need(options, "vdd-before"), "vdd-before");
+    const double after = number(need(options, "vdd-after"), "vdd-after");
+    const double edge = number(options, "edge-ns", 1.0) * 1e-9;
+    const int cycle = options.count("cycle") ? integer(options, "cycle") : 4;
+    const int before_cycles = options.count("before") ? integer(options, "before") : 10;
+    if (mode < 0 || mode > 1 || band < 0 || band > 15 || fine < 0 || fine > 63 || !(before > 0) || !(after > 0) ||
+        edge < 0 || cycle < 1 || before_cycles < 1)
+        throw std::invalid_argument("droop arguments out of range");
+
+    // Place the step a few cycles after the reference window has filled
+    const double f_before = tuning.frequency(mode, band, fine, before);
+    const double f_after = tuning.frequency(mode, band, fine, after);
+    if (!(f_before > 0) || !(f_after > 0))
+        throw std::runtime_error("the table gives no frequency at this code");
+    const double step_time = (2 * before_cycles + 2.5) / f_before;
+    Supply supply(before);
+    supply.ramp(step_time, after, edge);
+    Ring ring(tuning, settings.ring, supply);
+    ring.preset(0, mode, band, fine);
+
+    // Collect edges until the counted cycle has ended
+    const double horizon = step_time + edge + 4 * (cycle + 2) / std::min(f_before, f_after);
+    std::vector<double> edges;
+    for (double level = 1;; level += 1) {
+        const double t = ring.time_of_phase(level, horizon);
+        if (t == Ring::never)
+            break;
+        edges.push_back(t);
+        if (t >= step_time && edges.size() > std::size_t(2 * before_cycles + cycle + 4))
+            break;
+    }
+    const DroopResponse response = droop_response(edges, step_time, cycle, before_cycles);
+    std::printf("model ring at mode %d band %d fine %d, %.3f V to %.3f V over %.2f ns at %.3f ns\n", mode, band,
+                fine, before, after, edge * 1e9, step_time * 1e9);
+    figure("static_before_mhz", f_before * 1e-6, 4);
+    figure("static_after_mhz", f_after * 1e-6, 4);
+    figure("static_change_pct", 100 * (f_after - f_before) / f_before, 4);
+    figure("before_mhz", response.before * 1e-6, 4);
+    figure("after_mhz", response.after * 1e-6, 4);
+    figure("change_pct", response.change_pct, 4);
+    figure("drift_pct", response.drift_pct, 4);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -379,6 +432,8 @@ int main(int argc, char** argv)
             return cold_trace(options);
         if (command == "tau")
             return tau(options);
+        if (command == "droop")
+            return droop(options);
         std::cerr << usage;
         return 2;
     } catch (const std::exception& error) {

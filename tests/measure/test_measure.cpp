@@ -211,7 +211,8 @@ Run run_tool(const std::string& tool, const std::string& arguments, const fs::pa
         const std::string name = line.substr(0, equals);
         if (name == "freq_err_pct" || name == "freq_mean_mhz" || name == "power_mw" ||
             name == "ref_cycles" || name == "step_agree_pct" || name == "agree_worst_cycle" ||
-            name == "agree_worst_mhz" || name == "agree_step_mhz")
+            name == "agree_worst_mhz" || name == "agree_step_mhz" || name == "before_mhz" || name == "after_mhz" ||
+            name == "change_pct" || name == "drift_pct" || name == "after_end_ns" || name == "edges_before")
             run.figures[name] = std::atof(line.c_str() + equals + 3);
         else
             run.stray.push_back(line);
@@ -676,6 +677,103 @@ void test_agree(const std::string& tool, const fs::path& folder)
           run.error);
 }
 
+// Edges from a list of cycle frequencies, the first edge at start
+std::vector<double> edges_of(double start, const std::vector<double>& frequencies)
+{
+    std::vector<double> edges{start};
+    for (double f : frequencies)
+        edges.push_back(edges.back() + 1 / f);
+    return edges;
+}
+
+void test_droop()
+{
+    std::cout << "cycle after a supply step\n";
+
+    // Ten cycles at 780 MHz, ten at 800, the cycle that holds the step, then
+    // one frequency a cycle, so a cycle off by one reads another value
+    std::vector<double> frequencies(10, 780e6);
+    frequencies.insert(frequencies.end(), 10, 800e6);
+    frequencies.push_back(795e6);
+    for (double mhz : {790, 780, 770, 760, 750, 740})
+        frequencies.push_back(mhz * 1e6);
+    const auto edges = edges_of(3e-9, frequencies);
+    const double step = edges[20] + 0.4 / 795e6;
+    auto response = valtic::droop_response(edges, step, 4, 10);
+    check_near(response.before, 800e6, 1e-9, "mean of the ten cycles before the step");
+    check_near(response.after, 760e6, 1e-9, "fourth full cycle after the step");
+    check_near(response.change_pct, -5.0, 1e-7, "fall of the fourth cycle is negative");
+    check_near(response.drift_pct, 100 * (800.0 / 780 - 1), 1e-7, "drift over the cycles before");
+    check(response.edges_before == 21, "edges before the step", std::to_string(response.edges_before));
+    check_near(response.after_end, edges[25], 1e-12, "end of the fourth cycle");
+    check_near(valtic::droop_response(edges, step, 1, 10).after, 790e6, 1e-9, "first full cycle after the step");
+    check_near(valtic::droop_response(edges, step, 2, 5).before, 800e6, 1e-9, "five cycles before the step");
+    check_near(valtic::droop_response(edges, step, 2, 5).after, 780e6, 1e-9, "second cycle after the step");
+
+    // An edge at the step itself starts the first cycle after it
+    check_near(valtic::droop_response(edges, edges[22], 4, 10).after, 750e6, 1e-9, "edge at the step counts as after");
+
+    // A rise keeps its sign, and the reference takes every one of its cycles
+    std::vector<double> rising(21, 760e6);
+    rising[20] = 740e6;
+    rising.insert(rising.end(), {770e6, 780e6, 790e6, 800e6, 810e6});
+    const auto up_edges = edges_of(0, rising);
+    const auto up = valtic::droop_response(up_edges, up_edges[21] + 0.1 / 770e6, 4, 10);
+    check_near(up.before, 10 / (9 / 760e6 + 1 / 740e6), 1e-9, "reference mean holds its last cycle");
+    check_near(up.change_pct, 100 * (810e6 / up.before - 1), 1e-9, "rise of the fourth cycle is positive");
+
+    // Refuse too few edges and broken input
+    check_throws([&] { valtic::droop_response(edges, edges[19] + 1e-12, 4, 10); }, "before the step",
+                 "too few edges before the step");
+    check_throws([&] { valtic::droop_response(edges, edges[24], 4, 10); }, "after the step",
+                 "too few edges after the step");
+    check_throws([&] { valtic::droop_response(edges, step, 0, 10); }, "at least 1", "cycle 0 refused");
+    auto shuffled = edges;
+    std::swap(shuffled[5], shuffled[6]);
+    check_throws([&] { valtic::droop_response(shuffled, step, 4, 10); }, "do not increase", "edges out of order");
+}
+
+void test_tool_droop(const std::string& tool, const fs::path& folder)
+{
+    std::cout << "tool on a differential ring stepping from 800 to 760 MHz\n";
+    const double f1 = 800e6, f2 = 760e6, step = 40.3e-9;
+    std::vector<std::vector<double>> rows;
+    for (double time = 0; time <= 60e-9; time += 0.005e-9) {
+        const double phase = time < step ? f1 * time : f1 * step + f2 * (time - step);
+        const double swing = 0.4 * std::sin(2 * pi * (phase + 0.2));
+        rows.push_back({time, 0.6 + swing, 0.6 - swing});
+    }
+    const fs::path wave = folder / "droop.txt";
+    write_table(wave, {"time", "v(outp)", "v(outn)"}, rows);
+    const std::string base = "droop --wave '" + wave.string() + "' --osc 'v(outp)' --minus 'v(outn)'";
+    auto run = run_tool(tool, base + " --step-ns 40.3", folder);
+    check(run.status == 0 && run.stray.empty(), "tool times a differential step", run.error);
+    check_near(run.figures["before_mhz"], 800, 1e-5, "tool mean before the step");
+    check_near(run.figures["after_mhz"], 760, 1e-5, "tool fourth cycle after the step");
+    check_near(run.figures["change_pct"], -5.0, 2e-4, "tool fall of the fourth cycle");
+    check(std::abs(run.figures["drift_pct"]) < 1e-3, "tool drift of a steady ring");
+
+    // The positive side alone crosses its mid-level at the same rate
+    run = run_tool(tool, "droop --wave '" + wave.string() + "' --osc 'v(outp)' --threshold-osc 0.6 --step-ns 40.3",
+                   folder);
+    check(run.status == 0 && near(run.figures["change_pct"], -5.0, 2e-4), "tool on one side", run.error);
+
+    auto refused = [&](const std::string& arguments, const std::string& words, const std::string& name) {
+        const auto bad = run_tool(tool, arguments, folder);
+        check(bad.status != 0 && bad.figures.empty() && bad.error.find(words) != std::string::npos, name,
+              bad.error);
+    };
+    refused(base, "missing option --step-ns", "tool refuses a missing step time");
+    refused(base + " --step-ns 12", "before the step", "tool refuses a step too early");
+    refused(base + " --step-ns 58", "after the step", "tool refuses a step too late");
+    refused(base + " --step-ns 40.3 --cycle 0", "at least 1", "tool refuses cycle 0");
+    refused("droop --wave '" + wave.string() + "' --osc 'v(outp)' --minus 'v(out)' --step-ns 40.3", "no column",
+            "tool refuses a missing column");
+    std::ofstream(folder / "garbled.txt") << "time v(outp) v(outn)\n0 0.6 0.6\n1e-12 0.6 x\n";
+    refused("droop --wave '" + (folder / "garbled.txt").string() + "' --osc 'v(outp)' --minus 'v(outn)' --step-ns 1",
+            "unparsable", "tool refuses a garbled table");
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -704,7 +802,9 @@ int main(int argc, char** argv)
         [&] { test_tool_sine(argv[1], folder); },
         [&] { test_tool_case(argv[1], argv[2], folder); },
         [&] { test_points(argv[1], folder); },
-        [&] { test_agree(argv[1], folder); }};
+        [&] { test_agree(argv[1], folder); },
+        test_droop,
+        [&] { test_tool_droop(argv[1], folder); }};
     for (const auto& group : groups) {
         try {
             group();

@@ -10,6 +10,7 @@
 #include <filesystem>
 #include <fstream>
 #include <functional>
+#include <map>
 #include <iostream>
 #include <sstream>
 #include <string>
@@ -304,6 +305,101 @@ int run(const std::string& command)
     return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
 }
 
+// One band's ends at two supplies, 0.6 of the frequency per volt in adaptive
+// mode and 0.05 in fallback mode, and its middle code at the upper supply
+std::string one_band_table()
+{
+    std::ostringstream out;
+    out.precision(12);
+    out << "mode,band,fine,vdd,f_mhz\n";
+    for (int mode = 0; mode < 2; ++mode) {
+        const double slope = mode ? 0.6 : 0.05;
+        for (int fine : {0, 63})
+            for (double vdd : {1.89, 1.8})
+                out << mode << ",9," << fine << "," << vdd << "," << (700 + 200 * fine / 63.0) * (1 + slope * (vdd - 1.89))
+                    << "\n";
+        out << mode << ",9,32,1.89,800\n";
+    }
+    return out.str();
+}
+
+void test_coverage()
+{
+    std::istringstream listed_in(one_band_table());
+    const Tuning listed(read_tuning(listed_in, "one band"), 1.0, Coverage::listed_bands);
+    check_near(listed.nominal_vdd(), 1.89, 1e-12, "one-band table is nominal at its upper supply");
+    check_near(listed.frequency(1, 9, 63, 1.89), 900e6, 1e-9, "one-band table gives its band end");
+    check_near(listed.frequency(1, 9, 63, 1.8) / listed.frequency(1, 9, 63, 1.89), 1 - 0.054, 1e-9,
+               "one-band table gives its supply slope");
+    check_throws([&] { listed.frequency(1, 10, 0, 1.89); }, "one-band table refuses another band");
+    std::istringstream every_in(one_band_table());
+    const auto points = read_tuning(every_in, "one band");
+    check_throws([&] { Tuning every(points); }, "one-band table refused where every band is needed");
+    std::string lacking = one_band_table();
+    lacking.erase(lacking.find("1,9,63,1.89"), lacking.find('\n', lacking.find("1,9,63,1.89")) -
+                                                    lacking.find("1,9,63,1.89") + 1);
+    std::istringstream lacking_in(lacking);
+    const auto lacking_points = read_tuning(lacking_in, "lacking");
+    check_throws([&] { Tuning partial(lacking_points, 1.0, Coverage::listed_bands); },
+                 "listed band without its upper end fails");
+}
+
+// Read the figures that a command prints
+std::map<std::string, double> figures_of(const std::string& command, int& status)
+{
+    const fs::path out = fs::temp_directory_path() / "valtic_model_droop.out";
+    status = run(command + " > " + out.string() + " 2> /dev/null");
+    std::map<std::string, double> figures;
+    std::ifstream in(out);
+    for (std::string line; std::getline(in, line);) {
+        const auto equals = line.find(" = ");
+        if (equals != std::string::npos)
+            figures[line.substr(0, equals)] = std::atof(line.c_str() + equals + 3);
+    }
+    fs::remove(out);
+    return figures;
+}
+
+// The droop command on a one-band table
+void test_droop_tool(const std::string& tool, const fs::path& folder)
+{
+    const fs::path table = folder / "one_band.csv";
+    std::ofstream(table) << one_band_table();
+    const std::string base = tool + " droop --table " + table.string() + " --band 9 --fine 32";
+    int status = -1;
+
+    // A fast ring has followed the whole static change by the fourth cycle
+    auto adaptive = figures_of(base + " --mode 1 --vdd-before 1.89 --vdd-after 1.8 --code-tau-ns 0.05", status);
+    check(status == 0, "droop runs");
+    check_near(adaptive["static_change_pct"], -5.4, 1e-6, "adaptive static change");
+    check_near(adaptive["change_pct"], -5.4, 1e-4, "adaptive fourth cycle of a fast ring");
+    check_near(adaptive["before_mhz"], adaptive["static_before_mhz"], 1e-9, "cycles before the step at the code");
+    check(std::abs(adaptive["drift_pct"]) < 1e-9, "settled ring has no drift");
+    auto fallback = figures_of(base + " --mode 0 --vdd-before 1.89 --vdd-after 1.8 --code-tau-ns 0.05", status);
+    check(status == 0 && std::abs(fallback["change_pct"] + 0.45) < 1e-4, "fallback fourth cycle of a fast ring");
+
+    // A slow ring has followed only part of it, and a rise keeps its sign
+    auto slow = figures_of(base + " --mode 1 --vdd-before 1.89 --vdd-after 1.8 --code-tau-ns 3", status);
+    check(status == 0 && slow["change_pct"] < -1 && slow["change_pct"] > -4.5, "slow ring follows part of the step",
+          std::to_string(slow["change_pct"]));
+    auto later = figures_of(base + " --mode 1 --vdd-before 1.89 --vdd-after 1.8 --code-tau-ns 3 --cycle 8", status);
+    check(status == 0 && later["change_pct"] < slow["change_pct"], "a later cycle has followed more");
+    auto rise = figures_of(base + " --mode 1 --vdd-before 1.8 --vdd-after 1.89 --code-tau-ns 0.05", status);
+    check(status == 0 && std::abs(rise["change_pct"] - 100 * (1 / 0.946 - 1)) < 1e-3, "a rising supply speeds the ring");
+
+    // Refuse what the table can't give and broken requests
+    figures_of(tool + " droop --table " + table.string() + " --band 10 --fine 32 --mode 1 --vdd-before 1.89"
+               " --vdd-after 1.8", status);
+    check(status != 0, "droop refuses a band that the table lacks");
+    figures_of(base + " --mode 1 --vdd-before 1.89", status);
+    check(status != 0, "droop refuses a missing supply");
+    figures_of(base + " --mode 1 --vdd-before 1.89 --vdd-after x", status);
+    check(status != 0, "droop refuses a garbled supply");
+    figures_of(tool + " droop --table " + (folder / "none.csv").string() + " --band 9 --fine 32 --mode 1"
+               " --vdd-before 1.89 --vdd-after 1.8", status);
+    check(status != 0, "droop refuses a missing table");
+}
+
 // The step command against the committed table
 void test_step_tool(const std::string& tool, const fs::path& cases, const fs::path& folder)
 {
@@ -358,7 +454,8 @@ int main(int argc, char** argv)
 
     const std::vector<std::function<void()>> groups{
         test_settling, test_settling_bad_input, test_worst, test_ring, test_tuning, test_tuning_bad_input,
-        [&] { test_step_tool(argv[1], argv[2], folder); }};
+        [&] { test_step_tool(argv[1], argv[2], folder); }, test_coverage,
+        [&] { test_droop_tool(argv[1], folder); }};
     for (const auto& group : groups) {
         try {
             group();

@@ -1,6 +1,6 @@
 # Measurement code
 
-The benches and the model measure waveforms with one small library, `model/measure.hpp` in namespace `valtic`. It reads the tables that ngspice writes with `wrdata`, finds interpolated threshold crossings, and turns the oscillator's rising edges into a frequency for every reference cycle. The command-line tool `model/valtic_measure` applies it to a transistor loop run, converts tuning points and compares the model's step response with the transistors', and prints the figures that the `lock` rows read.
+The benches and the model measure waveforms with one small library, `model/measure.hpp` in namespace `valtic`. It reads the tables that ngspice writes with `wrdata`, finds interpolated threshold crossings, and turns the oscillator's rising edges into a frequency for every reference cycle. The command-line tool `model/valtic_measure` applies it to a transistor loop run, converts tuning points and compares the model's step response with the transistors', times one cycle after a supply step, and prints the figures that the `lock` and `droop` rows read.
 
 ## Building and testing
 
@@ -64,6 +64,34 @@ Both tables hold f(k) with the header `k,t_start_ns,f_mhz`, and k = 0 must be th
 | `agree_step_mhz` | f_transistors(0) - f_target, negative for a start below the target |
 
 The rows may come in any order and rows past K are ignored. The tool fails on a missing or unreadable table, a wrong header, a row that is not three numbers, a fractional k, a frequency that is not positive, a k given twice, a table that lacks any cycle from 0 to K - 1, and a first cycle within one part per million of the target, where there is no step to scale by. The largest difference is found with `extremes`, so the first of two equal differences wins.
+
+## Timing a cycle after a supply step
+
+```
+valtic_measure droop --wave droop.wave --osc 'v(xip.outp)' --minus 'v(xip.outn)' --step-ns 50 --cycle 4 --before 10
+```
+
+The tool finds the rising crossings of the oscillator column, or of its difference with the `--minus` column, and applies `valtic::droop_response` to them, which the model's `droop` command also uses on its ring's edges. A cycle runs from one rising edge to the next. The first full cycle after the step starts at the first edge at or after the step time, and cycle n is the nth from there. The reference is the mean frequency of the `--before` cycles that end at the last edge before the step.
+
+| Option | Meaning | Default |
+|---|---|---|
+| `--wave`, `--osc` | wrdata table and oscillator column | required |
+| `--minus` | column subtracted from `--osc`, for a differential ring | none |
+| `--step-ns` | time at which the step begins | required |
+| `--cycle` | the cycle after the step that is timed | 4 |
+| `--before` | cycles before the step in the reference | 10 |
+| `--threshold-osc`, `--hysteresis-osc` | crossing threshold and full hysteresis band in V | 0 V for a difference, else half the maximum; a tenth of the swing |
+
+| Figure | Value |
+|---|---|
+| `before_mhz` | mean frequency of the reference cycles |
+| `after_mhz` | frequency of the timed cycle |
+| `change_pct` | 100 (after - before) / before, negative when the ring slows |
+| `drift_pct` | change of the reference against the mean of as many cycles just before it |
+| `after_end_ns` | end of the timed cycle, so a bench can check that it ends before its next change |
+| `edges_before` | rising edges before the step |
+
+The tool fails with fewer than twice `--before` plus one edges before the step or fewer than `--cycle` plus one at or after it, on edges that do not increase, and on a cycle or count below one.
 
 ## Converting tuning points
 

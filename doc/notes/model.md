@@ -60,6 +60,24 @@ These are assumed and not measured:
 - A supply slope that is linear in the supply and the same at every fine code.
 - Codes that reach the ring at the reference edge, with no driver delay.
 
+### Supply step
+
+The `droop` bench (`benches/droop.py`) gives the model its own table, measured in the same ngspice run as its search for the fine code, at the corner and on the extracted ring core:
+
+| Quantity | Points or edges |
+|---|---|
+| Band ends | the chosen band at fine 0 and 63, each mode, at the supply before the step (corner supply plus 90 mV) and at the corner supply |
+| Middle code | the chosen band at fine 32 at the supply before the step, which makes that supply the table's nominal one |
+| Code time constant τc | fit to the cycles after the step from fine 32 to 63 in the chosen band, each mode |
+
+Each point is measured over 2 periods, 8 ns after a code change and 10 ns after the change of supply, because the fine current still moved by about 1% from 3 to 8 ns after a step of 32 codes at tt. The table holds one band of one mode, so the command reads it with `Coverage::listed_bands`. For the step the model then assumes:
+
+- A supply slope that is the mean of the slopes of the band's two ends, the same at every fine code and linear between the two supplies.
+- A ring that follows the supply with τc alone. The biases' own response (the dip and recovery of the constant-gm bias, the settling of `vad`) is not modelled, except for the part of it that is left 10 ns after the supply change, which the points at the corner supply hold.
+- Binary fine weights without a bow, because the table holds no fine bit points. They set the frequency at the code but cancel from its change.
+
+The model bench's table differs from this one: its supply slope comes from fine 32 in bands 0, 8 and 15, 90 mV below the corner supply, 6 ns after the change.
+
 ## Scenarios
 
 `valtic_model scenarios --table FILE` runs every scenario and prints the figures. The register sequence of every run is: reset for 2 reference cycles, release, 3 cycles for the synchroniser, one LEVEL write for each level, then CTRL with enable, mode and level, one write a cycle.
@@ -78,6 +96,8 @@ These are assumed and not measured:
 A run that never settles gives its whole length as the figure, which is then a lower bound. A relock that can't run (no stored code) prints no figure, and the command exits with status 1.
 
 The table of the other temperature comes from the `model` bench. After the corner's points it runs a second transient at the same process and supply and the other temperature, with both band ends of bands 0, 5, 10 and 15 in both modes, and prints the temperature and the least and greatest ratio of those ends to the corner's (`stored_temp_c`, `stored_ratio_min`, `stored_ratio_max`). Every point of the corner's table is then scaled by that ratio, interpolated in band between the measured bands and in fine code between its two ends, and passed as `--stored-table`. The scaled table keeps the corner's fine bit weights and supply slopes, so it is an estimate of the other temperature's ring, not a measured table.
+
+`valtic_model droop --table FILE --mode M --band B --fine F --vdd-before V --vdd-after V` runs the ring alone, without the logic. The ring is preset and settled at the code with the supply at the first value, and the supply then moves in a straight line to the second over `--edge-ns` (1 ns by default). The command prints the frequency of cycle `--cycle` (4) after the step against the mean of the `--before` (10) cycles before it (`before_mhz`, `after_mhz`, `change_pct`, `drift_pct`), timed by `valtic::droop_response`, which the droop bench also uses on the transistors' edges, and the static frequencies at the code at both supplies (`static_before_mhz`, `static_after_mhz`, `static_change_pct`). It reads a table of a few bands: every band that the table holds must have both ends at the nominal supply, and a code in a band that it lacks is refused. The scenarios still require every band end of a mode.
 
 `valtic_model step` runs the register sequence of `benches/cosim/lock_ctrl.v` with the ring held at the preset code from the start, places the ring's phase so that it is X cycles past Johnson state 0000 at the edge that loads the code, and writes f(k) from that edge with the shared `valtic::cycle_frequencies`. The reset release is placed in the first reference cycle just after the ring enters state 0000, so that the first `j[3]` edge is a rising one. `valtic_model trace` prints one cold start edge by edge, and `valtic_model tau` fits a time constant to a list of edge times.
 
@@ -107,7 +127,7 @@ Every case also checks that `clk_out` is never more than 1% above target while `
 
 ## Tests
 
-`make -C model test` runs the measurement tests and the model tests (`tests/model/test_model.cpp`) and ends with one line that sums them. The model tests cover the settling time on an exponential with a known answer from both sides and at two tolerances, a late excursion above and below, a last cycle outside, the worst of a set in every order, f(k) of a steady ring, the phase and frequency two time constants after a step, the time constant fitted back from the ring's edges in both directions, the tuning table's weights and supply slope, the bow of a bowed span (every code returned, no step at the carry from 15 to 16) and the bow of one bit read apart, a swapped pair of fine bits, the `step` command on the committed table, and garbled or missing input, which must fail.
+`make -C model test` runs the measurement tests and the model tests (`tests/model/test_model.cpp`) and ends with one line that sums them. The model tests cover the settling time on an exponential with a known answer from both sides and at two tolerances, a late excursion above and below, a last cycle outside, the worst of a set in every order, f(k) of a steady ring, the phase and frequency two time constants after a step, the time constant fitted back from the ring's edges in both directions, the tuning table's weights and supply slope, the bow of a bowed span (every code returned, no step at the carry from 15 to 16) and the bow of one bit read apart, a swapped pair of fine bits, the `step` command on the committed table, a table of one band (its supply slope, another band refused, a band without its upper end refused, and the same table refused where every band is needed), the `droop` command on that table (the static change of both modes reached by a fast ring at the fourth cycle, part of it by a slow ring and more of it four cycles later, a rising supply), and garbled or missing input, which must fail.
 
 ## Results
 
