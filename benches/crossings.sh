@@ -36,7 +36,7 @@ figures() {
 
 # Settle the droop bench longer where the constant-gm bias starts slowly
 # At ss, -40 C, 1.71 V the bias takes about 160 ns to start, and the adaptive
-# ring, whose fine mirror takes its cascode gate from it, drifts until then.
+# ring there drifted by 0.35% before a step 50 ns after the start.
 droop_start_ns() {
   case $1 in
     ss,1.71,-40,*) echo 170 ;;

@@ -37,8 +37,8 @@ COARSE_WAIT_NS = {1: 3.0, 0: 6.0}
 REFINE_PERIODS = 2
 CODE_WAIT_NS = 8.0
 SUPPLY_WAIT_NS = 10.0
-# Every run starts in adaptive mode, whose bias settles within about 30 ns of
-# the start. The constant-gm bias took about 80 ns at tt, and at ss, -40 C,
+# The searches start in adaptive mode, whose bias settles within about 30 ns
+# of the start. The constant-gm bias took about 80 ns at tt, and at ss, -40 C,
 # 1.71 V the fallback ring in band 0 ran at 120 MHz 30 ns after the start.
 START_NS = 30.0
 # The ring stalled for about 20 ns after the change into fallback mode at ff_cold
@@ -46,10 +46,15 @@ FALLBACK_ENTRY_NS = 40.0
 TAU_EDGES = 6
 
 # Step run
-STEP_ORDER = (1, 0)
-PRE_STEP_NS = 20.0
+# Fallback mode steps first, because the constant-gm bias recovers from the
+# supply's return over tens of ns: stepped 45 ns after it at ff_cold, its
+# fourth cycle moved by 1.21%, against 1.05% in a run that stepped it 56 ns
+# after a change of mode. The first step waits for that bias to start, since
+# at ff_cold the fallback ring was still about 0.5% slow 80 ns after the start.
+STEP_ORDER = (0, 1)
+FIRST_SETTLE_NS = 100.0
 AFTER_STEP_NS = 10.0
-MODE_SETTLE_NS = 55.0
+SECOND_SETTLE_NS = 35.0
 
 # Fail a ring that still drifts before the step or runs far from the target
 DRIFT_LIMIT_PCT = 0.1
@@ -152,29 +157,31 @@ def run_points(run, name, segments, corner, extra=""):
     return table, log, cpu
 
 
-def code_sources(codes, switch_ns, logic_vdd):
-    """Code and mode drivers: the first mode's code, then the second's from switch_ns."""
-    (first_mode, first), (second_mode, second) = codes
-    lines = []
-    for name in deck.CODE_NAMES:
-        before = deck.code_bits(*first)[name] * logic_vdd
-        after = deck.code_bits(*second)[name] * logic_vdd
-        lines.append(f"v{name} s{name} 0 pwl(0 {before:g} {switch_ns:.3f}n {before:g} {switch_ns + 0.1:.3f}n {after:g})")
-    before, after = first_mode * logic_vdd, second_mode * logic_vdd
-    lines.append(f"vmode smode 0 pwl(0 {before:g} {switch_ns:.3f}n {before:g} {switch_ns + 0.1:.3f}n {after:g})")
+def code_sources(phases, logic_vdd):
+    """Code and mode drivers for (start ns, mode, (band, fine)) phases, the first at 0."""
+    def pwl(levels):
+        knots = [f"0 {levels[0]:g}"]
+        for (start, *_), before, after in zip(phases[1:], levels, levels[1:]):
+            knots.append(f"{start:.3f}n {before:g} {start + 0.1:.3f}n {after:g}")
+        return f"pwl({' '.join(knots)})"
+
+    lines = [f"v{name} s{name} 0 " + pwl([deck.code_bits(*code)[name] * logic_vdd for _, _, code in phases])
+             for name in deck.CODE_NAMES]
+    lines.append("vmode smode 0 " + pwl([mode * logic_vdd for _, mode, _ in phases]))
     return "\n".join(lines)
 
 
 def step_run(run, order, codes, high, low, corner):
     """One transient: the first mode steps down, the supply returns with the second mode, which steps down."""
-    first_step = corner["start_ns"] + PRE_STEP_NS
+    first_step = corner["start_ns"] + FIRST_SETTLE_NS
     switch = first_step + AFTER_STEP_NS
-    second_step = switch + STEP_EDGE_NS + MODE_SETTLE_NS
+    second_step = switch + STEP_EDGE_NS + SECOND_SETTLE_NS
     stop = second_step + AFTER_STEP_NS
     supply = (f"vip vdd_ip 0 pwl(0 {high:g} {first_step:.3f}n {high:g} {first_step + STEP_EDGE_NS:.3f}n {low:g}"
               f" {switch:.3f}n {low:g} {switch + STEP_EDGE_NS:.3f}n {high:g}"
               f" {second_step:.3f}n {high:g} {second_step + STEP_EDGE_NS:.3f}n {low:g})")
-    sources = code_sources([(mode, codes[mode]) for mode in order], switch, corner["vdd"]) + "\n" + supply
+    phases = [(0.0, order[0], codes[order[0]]), (switch, order[1], codes[order[1]])]
+    sources = code_sources(phases, corner["vdd"]) + "\n" + supply
     measures = "\n".join([f"tran 20p {stop:.3f}n 0 20p uic",
                           "set wr_singlescale",
                           "set wr_vecnames",
