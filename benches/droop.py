@@ -48,13 +48,14 @@ TAU_EDGES = 6
 # Step run
 # Fallback mode steps first, because the constant-gm bias recovers from the
 # supply's return over tens of ns: stepped 45 ns after it at ff_cold, its
-# fourth cycle moved by 1.21%, against 1.05% in a run that stepped it 56 ns
-# after a change of mode. The first step waits for that bias to start, since
-# at ff_cold the fallback ring was still about 0.5% slow 80 ns after the start.
+# fourth cycle moved by 1.21%, against 1.14% when it stepped first. The first
+# step waits for that bias to start, since at ff_cold the fallback ring was
+# still about 0.5% slow 80 ns after the start. After the change to adaptive
+# mode the ring at ss_hot ran 6% fast and came within 0.1% about 20 ns later.
 STEP_ORDER = (0, 1)
 FIRST_SETTLE_NS = 100.0
 AFTER_STEP_NS = 10.0
-SECOND_SETTLE_NS = 35.0
+SECOND_SETTLE_NS = 55.0
 
 # Fail a ring that still drifts before the step or runs far from the target
 DRIFT_LIMIT_PCT = 0.1
