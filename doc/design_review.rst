@@ -80,7 +80,8 @@ transistors.
        current, 5 to 10% per 90 mV.
      - ``benches/bias_tb.sp`` at tt, ss_hot and ff_cold, schematic (adaptive
        change 8.2, 8.2 and 8.0% for the step). ``overlap_adaptive`` at every
-       corner (tuning bench).
+       corner (tuning bench). ``droop_adaptive`` at every corner and once at
+       the crossings (droop bench, extracted ring core).
    * - R8
      - The acquisition gain is unstable once the fine gain grows for the
        corrected range (ff_cold, g = 0.47 against 0.44).
@@ -195,8 +196,10 @@ transistors.
        core is cascoded.
      - ``benches/bias_tb.sp`` prints the band and fine probes and the ring's
        frequency at 2, 4 and 10 ns in both modes at every corner, and
-       ``benches/crossings.sh`` at the crossings. The droop rows come with the
-       droop bench.
+       ``benches/crossings.sh`` at the crossings. ``droop_fallback`` at every
+       corner and once at the crossings (droop bench, extracted ring core),
+       and the fault ``cgm_decoupling_ground``, which returns the decoupling
+       of ``vcg`` to ground.
    * - L4
      - The transistor lock run spends 15 of its 72 cycles before the codes
        load and takes 22 to 37 CPU-minutes a corner.

@@ -187,6 +187,19 @@ checked). A droop of a few reference cycles moves the code little. The fix
 needs a change of the architecture (freezing the integrator during a droop in
 adaptive mode) and its review, so it is left open.
 
+Open: fallback droop above its target
+-------------------------------------
+
+The droop bench moves the fourth cycle after a 90 mV step by 1.10%, 1.49% and
+1.14% in fallback mode at tt, ss_hot and ff_cold (``signoff sim`` at
+4b84c7d), above the architecture's 1% though under the 2% limit, and by 1.90%
+at ss, 125 C with low resistors (``bash benches/crossings.sh droop`` at the
+same commit), 0.1 point from the limit. At that crossing the constant-gm band
+current is 63% above nominal and the cascoded mirror into ``vcg`` is short of
+headroom at 1.71 V (bias notes, section Crossings). No fix was tried, because
+every row holds. A bias change there would move the fallback tuning, so the
+tuning, model and lock benches would have to run again with it.
+
 Clock path at the cold slow crossing
 ------------------------------------
 

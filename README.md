@@ -22,7 +22,7 @@ VALTIC is the adaptive clock of one tile of a many-tile SKY130 processor. It run
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) with junction areas and estimated wire loads, or from the event-driven model, as the last column says. Each names its run: `.ci/run` at 61f8f59 is the whole CI run in a fresh clone of that commit, whose `signoff run` ran each bench at each corner; a block bench is `bash benches/run_deck.sh benches/NAME.sp CORNER`. The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which `.ci/run` prints with the CPU minutes of every bench run.
+Every figure below is from the schematic with junction areas and estimated wire loads, from the extracted ring core with the other blocks as schematics, or from the event-driven model, as the last column says. Each names its run: `.ci/run` at 61f8f59 is the whole CI run in a fresh clone of that commit, whose `signoff run` ran each bench at each corner; a block bench is `bash benches/run_deck.sh benches/NAME.sp CORNER`. The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which `.ci/run` prints with the CPU minutes of every bench run.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source and run |
 |---|---|---|---|---|---|
@@ -40,7 +40,9 @@ Every figure below is from the schematic (no block is drawn yet) with junction a
 | Relock from codes stored at the other end of the temperature range, both modes (us) | 6.44 | 10.0 (never settled) | 7.64 | (no row) | model on a scaled table, `model`, `.ci/run` at 61f8f59 |
 | Cold start with band search, every N, both modes (us) | 3.16 | 3.28 | 3.56 | at most 5 | model, `model`, `.ci/run` at 61f8f59 |
 | Logic bench failures around the model, reset unknowns in Icarus | 0, 0 | | | 0, 0 | `logic`, `.ci/run` at 61f8f59 |
-| Fourth-cycle frequency change for a 90 mV supply step, adaptive and fallback (%) | -4.58, -0.77 | -4.60, -0.92 | -4.72, -1.01 | (droop rows pending) | schematic, `bias_tb` |
+| Fourth-cycle fall for a 90 mV, 1 ns supply step at 800 MHz, adaptive (%) | 4.80 | 4.75 | 5.04 | at least 3 | extracted ring core, `droop`, `signoff sim` at 4b84c7d |
+| Fourth-cycle change for the same step, fallback, magnitude (%) | 1.10 | 1.49 | 1.14 | at most 2 | extracted ring core, `droop`, `signoff sim` at 4b84c7d |
+| The same two figures from the model, adaptive and fallback (%) | 4.57, 0.89 | 4.43, 1.07 | 5.03, 0.83 | | model on the bench's own points, `droop`, `signoff sim` at 4b84c7d |
 | Logic testbench checks passed, failed | 16481, 0 | | | | `make -C tests/rtl test`, `.ci/run` at 61f8f59 |
 | Routed logic: violations after detailed routing, setup and hold slack at the slow and fast corners with 5% derate (ns) | 0, 1.18, 0.11 | | | 0, at least 0, at least 0 | OpenROAD flow, `flow`, `.ci/run` at aa0d523 |
 | Routed logic power at N = 32, typical library (mW) | 1.39 | | | at most 0.5 (not met) | OpenROAD flow, `flow`, `.ci/run` at aa0d523 |
@@ -68,7 +70,7 @@ Run the tests (measurement code, model and logic testbenches):
 make test
 ```
 
-`bash .ci/run` does both from a clean build, then prints each bench run's CPU minutes and the pending list. It lets `signoff` run at most four benches at once, because on a shared machine eight at once spent up to three times the CPU time (failure notes, Bench CPU time on a busy machine). While you design, run one bench at one corner with `signoff sim signoff/valtic.toml lock --corner tt`, and a block's own bench with `bash benches/run_deck.sh benches/bias_tb.sp tt`. `make crossings` runs the block benches once at the crossings of the supply, temperature and process ranges (outside CI). `make plots` redraws the plots in `doc/plots/` (it needs `matplotlib`, for example from `pip install matplotlib`). It runs a tuning sweep of every band at five fine codes in both modes at tt (two ngspice processes of about 1.2 us of transient each) and takes the lock transient from the last lock bench run at tt.
+`bash .ci/run` does both from a clean build, then prints each bench run's CPU minutes and the pending list. It lets `signoff` run at most four benches at once, because on a shared machine eight at once spent up to three times the CPU time (failure notes, Bench CPU time on a busy machine). While you design, run one bench at one corner with `signoff sim signoff/valtic.toml lock --corner tt`, and a block's own bench with `bash benches/run_deck.sh benches/bias_tb.sp tt`. `make crossings` runs the block benches and the droop bench once at the crossings of the supply, temperature and process ranges (outside CI). `make plots` redraws the plots in `doc/plots/` (it needs `matplotlib`, for example from `pip install matplotlib`). It runs a tuning sweep of every band at five fine codes in both modes at tt (two ngspice processes of about 1.2 us of transient each) and takes the lock transient from the last lock bench run at tt.
 
 ## Layout of the repository
 

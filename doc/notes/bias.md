@@ -78,6 +78,43 @@ Every figure is from the schematic in `benches/bias_tb.sp` at the named corner. 
 
 The fallback ring runs a little slower than the adaptive one at the same code at tt because its band unit carries 19.3 uA rather than 21.2 uA. The ring current falls more than the band probe in fallback mode. Part of that is the fine current (about a fifth of the ring current, falling about 3%), part is the channel-length modulation of the ring's own sources, whose drains don't follow the supply.
 
+## Droop bench
+
+The `droop` bench (`benches/droop.py`) holds the rows `droop_adaptive` and `droop_fallback`. Run it at one corner with `signoff sim signoff/valtic.toml droop --corner CORNER`. It simulates the analog top through the deck writer of the tuning bench: the extracted ring core, the bias chain, the output buffer and `div8` as its load, kit drivers on the codes and the tile's clock load on `clk_out`. Only the IP supply steps, and the drivers and loads stay on the corner supply. Each transient uses trap with a 20 ps step, about 60 steps a cycle at 800 MHz.
+
+The bench runs three ngspice transients at the corner:
+
+1. A coarse search times one period at fine 32 of bands 0, 5, 10 and 15 in each mode at the supply before the step (the corner supply plus 90 mV). The band nearest 800 MHz comes from straight lines between them.
+2. A fine search times two periods at fine 0, 32 and 63 of that band at the supply before the step, and at fine 63 and 0 at the corner supply, 8 ns after a code change and 10 ns after the supply change. The code of the step is the fine code nearest 800 MHz on the parabola through the first three. All five points are the model's table (model notes, section Supply step).
+3. The step run holds the fallback code from the start and steps the supply from the corner supply plus 90 mV to the corner supply with a 1 ns edge 130 ns later. 10 ns after that step the supply returns over 1 ns, the mode changes to adaptive at its own code, and the second step comes 55 ns later.
+
+`valtic_measure droop` times the rising crossings of `outp - outn` of the ring, which the step run writes with `wrdata`. The first full cycle after a step starts at the first crossing at or after the start of the step, and the fourth is timed against the mean of the ten cycles that end at the last crossing before it. `adaptive_drop_pct` is the fall of the fourth cycle in adaptive mode, positive when the ring slows, and `fallback_shift_pct` is the size of its change in fallback mode (`fallback_change_pct` keeps the sign). The bench fails when the ring runs more than 1% from 800 MHz before a step, when those ten cycles differ by more than 0.1% from the ten before them, when the fourth cycle ends after the next change of the sources, and on a missing point, measure or figure. Beside each figure it prints the model's fourth cycle for the same step (`model_adaptive_drop_pct`, `model_fallback_shift_pct`), the codes, the frequency and drift before each step, the fitted code time constants and `cpu_minutes`, the CPU time of its three ngspice runs.
+
+Fallback mode steps first, because the constant-gm bias recovers from the supply's return over tens of ns. Stepped 45 ns after that return at ff_cold, its fourth cycle moved by 1.21%, against 1.14% when it stepped first, 130 ns after the start, in a run with the same codes. Both modes also wait for the constant-gm bias to reach the corner from the starting voltages of tt, because the adaptive ring still slowed by 0.19% over the cycles before a step 50 ns after the start at ff_cold.
+
+### Results
+
+Every figure is from one run of `signoff sim signoff/valtic.toml droop --corner CORNER` on 4b84c7d, one run at a time on a shared machine, on the extracted ring core and the schematic of the other blocks. The model figures are from `valtic_model droop` in the same run, on the table that the run measured.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Code of the step, adaptive (band, fine) | 9, 30 | 15, 34 | 5, 34 | |
+| Code of the step, fallback (band, fine) | 10, 29 | 12, 30 | 8, 32 | |
+| Frequency before the step, adaptive and fallback (MHz) | 800.3, 798.0 | 800.6, 797.3 | 799.8, 796.7 | |
+| `adaptive_drop_pct`, transistors (%) | 4.80 | 4.75 | 5.04 | at least 3 |
+| `model_adaptive_drop_pct`, model (%) | 4.57 | 4.43 | 5.03 | |
+| `fallback_shift_pct`, transistors (%) | 1.10 | 1.49 | 1.14 | at most 2 |
+| `model_fallback_shift_pct`, model (%) | 0.89 | 1.07 | 0.83 | |
+| Drift before the step, adaptive and fallback (%) | -0.001, -0.002 | 0.000, -0.014 | -0.001, 0.011 | at most 0.1 (bench check) |
+| Code time constant, adaptive and fallback (ns) | 1.79, 1.70 | 1.61, 1.24 | 1.26, 1.39 | |
+| CPU time of the three ngspice runs (minutes) | 2.58 | 2.12 | 3.10 | |
+
+The adaptive drop is 4.75 to 5.04%, inside the architecture's 5 to 10% at ff_cold and a little under it at tt and ss_hot, and at least 1.75 points above the limit of 3%. The fallback shift is 1.10 to 1.49%, under the limit of 2% but above the architecture's target of 1% at every corner. It is larger than the fourth cycle of `bias_tb` (0.88 to 1.01%), whose schematic ring runs at band 5, fine 34, while the extracted ring runs at 800 MHz in bands 8 to 12 in fallback mode. The two benches were not run on the same code, so the part of the difference that comes from the code and the part that comes from the extracted core are not separated. Before the step the adaptive ring runs within 0.07% of 800 MHz and the fallback ring 0.25 to 0.41% below it, up to 1.3 fine LSB, so at the fallback code the search's points, timed after the change into fallback mode, read the ring faster than the step run, which holds fallback mode from its start, finds it.
+
+The model gives 0.83 to 1.07% in fallback mode, a fifth to more than a quarter less than the transistors. Its supply slope comes from points 10 ns after the supply change, when the constant-gm bias has recovered part of its dip (in `bias_tb` at tt the fallback frequency was 0.88% low at 4 ns, 0.79% at 10 ns and 0.58% once settled), and the model has no bias dynamics of its own. In adaptive mode it is within 0.32 points of the transistors. The code time constants fitted here (1.2 to 1.8 ns) are longer than those of the model bench in its last recorded run (0.49 to 0.71 ns, schematic ring, step from fine 31 to 63 in band 4). The two fits are not on the same ring or step, and the difference was not looked into further.
+
+The fault `cgm_decoupling_ground` (`tests/faults/cgm_decoupling_ground.patch`) returns the 1 pF capacitor of `vcg` to ground instead of the supply. On a copy of 4b84c7d with the patch applied, the bench at tt gave `fallback_shift_pct = 6.48` (against 1.10 without it) and `adaptive_drop_pct = 5.04`, so `droop_fallback` fails there. The model gave 1.46% on the table of the same run, whose points at the corner supply come 10 ns after the supply change.
+
 ## Crossings
 
 `benches/crossings.sh` runs the bench once at each crossing of the specification's ranges (schematic, with the output buffer of PMOS inputs). Each column is one run of `benches/bias_tb.sp` at that crossing, and the figures are named as the bench prints them. The sixteen runs of the four testbenches took 1148 seconds in all, four at a time.
@@ -111,9 +148,23 @@ The ring core's own check (`benches/ring_check_tb.sp`, driven by the bias chain,
 
 At ss, 125 C with low resistors the settled fallback ring runs 3.03% slower at the supply 90 mV lower in this check. That static shift is not the figure of `droop_fallback`, which takes the fourth cycle after a step (1.67% in `bias_tb` at the same crossing), but it shows the constant-gm mirror short of headroom there.
 
+The droop bench at the same crossings, on the extracted ring core, from one run of `bash benches/crossings.sh droop` on 4b84c7d (one ngspice at a time). At ss, -40 C it waits 170 ns instead of 30 from the start of each run, because the constant-gm bias starts slowly there. With the usual wait, in an earlier run whose first step came 50 ns after the start, the adaptive ring drifted by 0.35% before that step and the bench failed.
+
+| Figure | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C | ss, 1.71 V, 125 C, R and C low | ff, 1.89 V, -40 C, R and C high |
+|---|---|---|---|---|
+| `adaptive_drop_pct` (at least 3) | 5.83 | 4.49 | 4.70 | 4.75 |
+| `model_adaptive_drop_pct` | 5.47 | 4.31 | 4.59 | 4.35 |
+| `fallback_shift_pct` (at most 2) | 1.60 | 1.13 | 1.90 | 1.32 |
+| `model_fallback_shift_pct` | 1.36 | 0.94 | 2.18 | 1.02 |
+| Frequency before the step, adaptive and fallback (MHz) | 801.3, 799.4 | 799.8, 801.6 | 799.4, 800.5 | 797.3, 798.6 |
+| `fallback_drift_pct` | -0.002 | -0.011 | -0.004 | 0.033 |
+| `cpu_minutes` | 3.49 | 2.06 | 2.02 | 2.22 |
+
+Every crossing meets both droop limits. At ss, 125 C with low resistors the fallback shift is 1.90%, 0.1 point under its limit, and the model's 2.18%, from its points 10 ns after the supply change, is above it. The static shift of `ring_check_tb` there (-3.03%, above) points the same way.
+
 ## Limits of this version
 
-- The constant-gm start-up misses 100 ns at ss, -40 C and 1.71 V, and the fallback step misses its 1% target at ss, 125 C with low resistors (see the crossings above).
+- The constant-gm start-up misses 100 ns at ss, -40 C and 1.71 V. The fallback step misses its 1% target at every corner of the droop bench (1.10 to 1.49%) and at every crossing, and at ss, 125 C with low resistors it comes within 0.1 point of the 2% limit (1.90%, see the crossings above). No change to the bias was tried for it, because every row holds.
 - The fine sources take their gate from the band replica inside the ring core, so the fine current follows the band current in a step. The first loop's fine path (an uncascoded NMOS mirror in `bias_sel`, a fine current 3% low for 2 to 10 ns after a step and a ring start of 135 to 148 ns) no longer exists, and `bias_tb` prints the fine probe at every corner.
 - In adaptive mode the last 3 to 4% of the `vad` change arrives slowly, over 2 to 10 ns. At tt and ff_cold `vband` settles within 2 ns, at ss_hot in about 6 ns. A diode of twice the current did not shorten it. The fourth-cycle drop (about 4.6%) is unaffected.
 - In fallback mode the band current is still about 1.5% low at the end of the supply edge, from the ground capacitance on `vcg` and `vband`. The analog top's wire estimates for the two routes (25 fF) are to ground; a route shielded by the supply would halve that part.

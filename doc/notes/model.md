@@ -78,6 +78,8 @@ Each point is measured over 2 periods, 8 ns after a code change and 10 ns after 
 
 The model bench's table differs from this one: its supply slope comes from fine 32 in bands 0, 8 and 15, 90 mV below the corner supply, 6 ns after the change.
 
+The droop bench prints the model's fourth cycle beside the transistors' (bias notes, section Droop bench). In the runs there the model's fallback change is a fifth to more than a quarter smaller than the transistors' at the three corners, with a slope from points taken 10 ns after the supply change, when the constant-gm bias has recovered part of its dip, and its adaptive drop is within 0.32 points.
+
 ## Scenarios
 
 `valtic_model scenarios --table FILE` runs every scenario and prints the figures. The register sequence of every run is: reset for 2 reference cycles, release, 3 cycles for the synchroniser, one LEVEL write for each level, then CTRL with enable, mode and level, one write a cycle.
