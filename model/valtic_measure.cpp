@@ -26,14 +26,17 @@ const char* usage =
     "       valtic_measure agree --transistors FILE --model FILE --target-mhz F --cycles K\n"
     "       valtic_measure kicks --wave FILE --kicks FILE --reference COL --complement COL\n"
     "                            --pattern Q --csv OUT.csv --offsets OUT.csv [--hysteresis V] [--from S]\n"
-    "       valtic_measure jitter --spectrum FILE --f0-hz F --low-hz F --total NAME --csv OUT.csv\n";
+    "       valtic_measure jitter --spectrum FILE --f0-hz F --low-hz F --total NAME --csv OUT.csv\n"
+    "       valtic_measure droop --wave FILE --osc COL [--minus COL] --step-ns T [--cycle 4] [--before 10]\n"
+    "                           [--threshold-osc V] [--hysteresis-osc V]\n";
 
 const std::vector<std::string> known = {
     "--wave", "--osc", "--ref", "--supply-v", "--supply-i", "--target-mhz", "--last",
     "--threshold-osc", "--threshold-ref", "--hysteresis-osc", "--hysteresis-ref",
     "--drawn-current", "--fk", "--log", "--list", "--periods", "--csv", "--transistors", "--model",
     "--cycles", "--kicks", "--reference", "--complement", "--pattern", "--hysteresis", "--offsets",
-    "--spectrum", "--f0-hz", "--low-hz", "--total", "--from"};
+    "--spectrum", "--f0-hz", "--low-hz", "--total", "--from",
+    "--minus", "--step-ns", "--cycle", "--before"};
 
 std::map<std::string, std::string> parse_options(int argc, char** argv)
 {
@@ -360,6 +363,54 @@ int jitter(const std::map<std::string, std::string>& options)
         throw std::runtime_error(out_path + ": cannot write");
     std::cout << "wrote the period variance of each spectrum to " << out_path << std::endl;
     std::printf("period_rms_ps = %.6g\n", std::sqrt(total_variance) * 1e12);
+
+int whole_option(const std::map<std::string, std::string>& options, const std::string& name, int fallback)
+{
+    if (!options.count(name))
+        return fallback;
+    const double value = number(name, options.at(name));
+    if (value < 1 || value > 1e6 || value != std::floor(value))
+        throw std::runtime_error("option " + name + " must be a whole number of at least 1");
+    return int(value);
+}
+
+// Time one cycle after a supply step against the cycles before it
+int droop(const std::map<std::string, std::string>& options)
+{
+    const double step_time = number("--step-ns", required(options, "--step-ns")) * 1e-9;
+    const int cycle = whole_option(options, "--cycle", 4);
+    const int before = whole_option(options, "--before", 10);
+    const std::string wave = required(options, "--wave");
+    const auto table = valtic::read_wrdata(wave);
+    const std::string osc = required(options, "--osc");
+
+    // Take the difference of two columns where --minus names the second
+    std::vector<double> edges;
+    if (options.count("--minus")) {
+        const auto& plus = table.column(osc);
+        const auto& minus = table.column(options.at("--minus"));
+        std::vector<double> difference(plus.size());
+        for (std::size_t j = 0; j < plus.size(); ++j)
+            difference[j] = plus[j] - minus[j];
+        const auto [low, high] = std::minmax_element(difference.begin(), difference.end());
+        const double threshold =
+            options.count("--threshold-osc") ? number("--threshold-osc", options.at("--threshold-osc")) : 0.0;
+        const double hysteresis = options.count("--hysteresis-osc")
+                                      ? number("--hysteresis-osc", options.at("--hysteresis-osc"))
+                                      : (*high - *low) / 10;
+        edges = valtic::crossings(table.time(), difference, threshold, hysteresis, valtic::Edge::rising);
+    } else {
+        edges = rising_edges(table, osc, options, "--threshold-osc", "--hysteresis-osc");
+    }
+    std::cout << "found " << edges.size() << " oscillator edges in " << wave << std::endl;
+
+    const auto response = valtic::droop_response(edges, step_time, cycle, before);
+    std::printf("before_mhz = %.6f\n", response.before * 1e-6);
+    std::printf("after_mhz = %.6f\n", response.after * 1e-6);
+    std::printf("change_pct = %.6f\n", response.change_pct);
+    std::printf("drift_pct = %.6f\n", response.drift_pct);
+    std::printf("after_end_ns = %.6f\n", response.after_end * 1e9);
+    std::printf("edges_before = %zu\n", response.edges_before);
     return 0;
 }
 
@@ -369,7 +420,7 @@ int main(int argc, char** argv)
 {
     const std::string command = argc < 2 ? "" : argv[1];
     if (command != "loop" && command != "points" && command != "agree" && command != "kicks" &&
-        command != "jitter") {
+        command != "jitter" && command != "droop") {
         std::cerr << usage;
         return 2;
     }
@@ -381,6 +432,8 @@ int main(int argc, char** argv)
             return kicks(options);
         if (command == "jitter")
             return jitter(options);
+        if (command == "droop")
+            return droop(options);
         return command == "loop" ? loop(options) : points(options);
     } catch (const std::exception& error) {
         std::cout.flush();
