@@ -363,6 +363,8 @@ int jitter(const std::map<std::string, std::string>& options)
         throw std::runtime_error(out_path + ": cannot write");
     std::cout << "wrote the period variance of each spectrum to " << out_path << std::endl;
     std::printf("period_rms_ps = %.6g\n", std::sqrt(total_variance) * 1e12);
+    return 0;
+}
 
 int whole_option(const std::map<std::string, std::string>& options, const std::string& name, int fallback)
 {
