@@ -497,3 +497,17 @@ during its first runs.
 - A transient stopped on purpose (``stop when``, ``resume``) prints
   ``doAnalyses: pause requested``, which the deck writer's runner took for a
   failed analysis. The runner now lets that message pass.
+
+Model ring missed a supply ramp added while a code was held
+-----------------------------------------------------------
+
+The model's ring took the end of its present stretch from the supply's knots
+when its code last changed, so a ramp added while a code was held went unseen
+until the next code change. A held code stayed at 781.1 MHz 30 ns after a
+ramp to 1.71 V, where the static value was 724.9 MHz (a check beside the
+droop bench's model command, which sets its ramp before the ring starts and
+was not affected). The logic bench's lasting drop adds its ramp this way.
+The supply now counts its ramps, and the ring shortens its stretch at a knot
+added after it looked. ``make -C model test`` has a case for it, which fails
+without the repair, and the logic bench still runs 311 checks with no
+failure.

@@ -15,6 +15,7 @@ void Supply::ramp(double t, double vdd, double edge)
     if (t > knots_.back().first)
         knots_.emplace_back(t, from);
     knots_.emplace_back(t + std::max(edge, 1e-15), vdd);
+    ++version_;
 }
 
 double Supply::at(double t) const
@@ -65,6 +66,16 @@ double Ring::static_frequency(double t) const
     return tuning_.frequency(mode_, band_, fine_, supply_.at(t));
 }
 
+// End a segment at a supply knot added after the segment began
+// A ramp can be added while the ring holds a code, and the segment's end was
+// then taken from the knots of before.
+Ring::Segment Ring::with_supply(Segment s) const
+{
+    if (supply_.version() != supply_version_)
+        s.end = std::min(s.end, supply_.hold_until(s.start));
+    return s;
+}
+
 // Start the next segment at the end of this one
 Ring::Segment Ring::next_segment(const Segment& from) const
 {
@@ -84,6 +95,8 @@ void Ring::rebase(double t)
 {
     if (t < segment_.start)
         throw std::logic_error("ring time went back");
+    segment_ = with_supply(segment_);
+    supply_version_ = supply_.version();
     while (segment_.end <= t)
         segment_ = next_segment(segment_);
     segment_.phase = phase_in(segment_, t);
@@ -93,6 +106,7 @@ void Ring::rebase(double t)
 
 void Ring::retarget(double tau)
 {
+    supply_version_ = supply_.version();
     segment_.tau = tau;
     segment_.end = std::min(supply_.hold_until(segment_.start),
                             bias_up_ > segment_.start ? bias_up_ : never);
@@ -162,7 +176,7 @@ double Ring::frequency_at(double t)
 
 double Ring::time_of_phase(double level, double horizon) const
 {
-    Segment s = segment_;
+    Segment s = with_supply(segment_);
     while (s.start < horizon) {
         const double end = std::min(s.end, horizon);
         const bool moving = s.frequency > 0 || s.target > 0;

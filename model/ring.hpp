@@ -30,8 +30,12 @@ public:
 
     static constexpr double slice = 50e-12;
 
+    // Count of ramps so far, so that a ring can see knots added after it looked
+    unsigned version() const { return version_; }
+
 private:
     std::vector<std::pair<double, double>> knots_;
+    unsigned version_ = 0;
 };
 
 class Ring {
@@ -76,8 +80,10 @@ private:
     int fine_ = 0;
     double bias_up_ = never;
     double bias_settled_ = 0;
+    unsigned supply_version_ = 0;
 
     double static_frequency(double t) const;
+    Segment with_supply(Segment s) const;
     Segment next_segment(const Segment& from) const;
     void rebase(double t);
     void retarget(double tau);

@@ -190,6 +190,23 @@ void test_ring()
     check_throws([&] { settling_tau(rising, 20e-9, low, high); }, "fit with an edge before the step fails");
     check_throws([&] { settling_tau(rising, 10e-9, high, low); }, "fit of a step with the wrong sign fails");
 
+    // Supply ramp added while the code is held
+    Supply later(1.8);
+    Ring held(tuning, timing, later);
+    held.preset(0, 1, 5, 20);
+    check_near(held.frequency_at(20e-9), f0, 1e-9, "held ring before a ramp");
+    later.ramp(25e-9, 1.71, 1e-9);
+    const double f_low = tuning.frequency(1, 5, 20, 1.71);
+    check(f_low < f0, "the synthetic table slows at the lower supply");
+    check_near(held.frequency_at(60e-9), f_low, 1e-6, "held ring follows a ramp added after its code");
+    Supply unseen(1.8);
+    Ring looking(tuning, timing, unseen);
+    looking.preset(0, 1, 5, 20);
+    unseen.ramp(10e-9, 1.71, 1e-9);
+    const double edge = looking.time_of_phase(std::ceil(f0 * 40e-9), 1e-6);
+    const double slow_edge = looking.time_of_phase(std::ceil(f0 * 40e-9), 1e-6);
+    check(edge > std::ceil(f0 * 40e-9) / f0 && edge == slow_edge, "next edge comes later after a ramp added ahead of it");
+
     // Stopped ring: no further edge
     ring.stop(200e-9);
     check(ring.time_of_phase(std::ceil(ring.phase_at(200e-9)) + 1, 1e-6) == Ring::never, "a stopped ring has no edge");
