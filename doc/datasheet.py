@@ -15,7 +15,7 @@ TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 # Netlist words of the run's values, as the datasheet writes them
-NETLISTS = {"schematic": "schematic", "extracted": "extracted layout", "configured": "digital"}
+NETLISTS = {"schematic": "schematic", "extracted": "extracted ring core", "configured": "digital"}
 TRANSISTOR_BENCHES = ("tuning", "lock", "droop", "jitter", "model")
 
 PLACEHOLDERS = ("run", "corners", "characteristics", "definitions", "unmet", "unjudged")
@@ -291,6 +291,34 @@ def corner_cell(spec, entries, corner):
     return ", ".join(parts) if parts else "not measured"
 
 
+def ring_core_view(run):
+    """Whether the run simulated the ring core's extracted netlist or its schematic.
+
+    signoff writes the ring core's netlist into the run's netlists folder, as
+    ringcore.spice when it is an extraction and ringcore.schematic.spice when
+    not. Its values name the netlist of a bench after its blocks, so with the
+    other blocks still schematics they say schematic for the extracted core too.
+    """
+    folder = run / "netlists"
+    extracted = folder / "ringcore.spice"
+    if extracted.is_file():
+        head = extracted.read_text(errors="replace").splitlines()[:1]
+        if head and "extracted" in head[0]:
+            return "extracted"
+        fail(f"{extracted} does not say that it is an extraction")
+    if (folder / "ringcore.schematic.spice").is_file():
+        return "schematic"
+    fail(f"{folder} holds no ring core netlist")
+
+
+def mark_extracted(specs, values):
+    """Name the transistor benches' figures after the extracted ring core."""
+    for spec in specs:
+        if spec["figure"].split(".")[0] in TRANSISTOR_BENCHES:
+            values[spec["name"]] = [(corner, sample, value, "extracted" if netlist == "schematic" else netlist)
+                                    for corner, sample, value, netlist in values[spec["name"]]]
+
+
 def netlist_words(entries):
     words = []
     for _, _, _, netlist in entries:
@@ -453,6 +481,9 @@ def main(argv=None):
         print(f"reading the run in {args.run}")
         rows = read_table(args.run / "spec" / "table.md", specs, names)
         values = read_values(args.run / "spec" / "values.csv", specs, names)
+        if ring_core_view(args.run) == "extracted":
+            print("the run simulated the extracted ring core")
+            mark_extracted(specs, values)
         reasons = read_pending(args.pending)
         if not args.template.is_file():
             fail(f"{args.template} is missing")

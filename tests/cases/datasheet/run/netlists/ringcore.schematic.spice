@@ -1,0 +1,3 @@
+* ringcore, schematic
+.subckt ringcore outp outn
+.ends ringcore

@@ -24,40 +24,46 @@ If you integrate the IP, read the datasheet, `doc/datasheet.md`. It covers the p
 
 ## Results
 
-Every figure below is from the schematic with junction areas and estimated wire loads, from the extracted ring core with the other blocks as schematics, or from the event-driven model, as the last column says. Each names its run: `.ci/run` at 61f8f59 is the whole CI run in a fresh clone of that commit, whose `signoff run` ran each bench at each corner; a block bench is `bash benches/run_deck.sh benches/NAME.sp CORNER`. The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which `.ci/run` prints with the CPU minutes of every bench run.
+The ring core in every transistor figure below is the extracted layout (Magic's netlist of the drawn core with its wiring capacitance), with the biases, the output buffer and the divider as schematics. Other figures come from the event-driven model, the routed logic or the schematic alone, as the last column says. Each names its run: `.ci/run` at 2110d3c is the whole CI run in a fresh clone of that commit, whose `signoff run` ran each bench at each corner. The rows that are not met are listed, with their reasons, in `signoff/pending`, which `.ci/run` prints with the CPU minutes of every bench run.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source and run |
 |---|---|---|---|---|---|
-| Locked mean frequency error at 800 MHz, last 32 reference cycles (%) | 0.08 | 0.17 | 0.23 | at most 1 | schematic, `lock`, `.ci/run` at 61f8f59 |
-| Model against transistors on the frequency step, first 32 cycles (%) | 5.4 | 13.0 | 7.7 | at most 20 | model and schematic, `lock`, `.ci/run` at 61f8f59 |
-| Supply power of the analog blocks, locked at 800 MHz (mW) | 1.67 | 1.76 | 1.76 | at most 7.5 (tt) | schematic, `lock`, `.ci/run` at 61f8f59 |
-| Lowest frequency, adaptive and fallback (MHz) | 303.1, 301.1 | 239.7, 298.4 | 378.6, 308.8 | at most 400 | schematic, `tuning`, `.ci/run` at 61f8f59 |
-| Highest frequency, adaptive and fallback (MHz) | 1135.1, 1132.8 | 888.9, 1014.7 | 1425.7, 1247.4 | at least 800 | schematic, `tuning`, `.ci/run` at 61f8f59 |
-| Least band overlap, adaptive and fallback (%) | 26.8, 27.7 | 27.1, 27.6 | 27.0, 28.1 | at least 20 | schematic, `tuning`, `.ci/run` at 61f8f59 |
-| Least band overlap over 5 mismatch samples, adaptive and fallback (%) | 23.7, 24.6 | | | at least 20 | schematic, `tuning`, `.ci/run` at 61f8f59 |
-| Fine LSB at 400 MHz, adaptive and fallback (%) | 0.393, 0.392 | 0.367, 0.353 | 0.444, 0.426 | (design target 0.45) | schematic, `tuning`, `.ci/run` at 61f8f59 |
-| Long-term frequency error over 1,000 reference cycles, every N, both modes (%) | 0.023 | 0.025 | 0.016 | at most 0.1 | model, `model`, `.ci/run` at 61f8f59 |
-| Relock from stored codes, adaptive and fallback (us) | 0.08, 0.08 | 0.08, 0.08 | 0.08, 0.08 | at most 1.5 | model, `model`, `.ci/run` at 61f8f59 |
-| Relock from codes stored 90 mV low, adaptive (us) | 4.08 | 5.40 | 4.04 | (no row) | model, `model`, `.ci/run` at 61f8f59 |
-| Relock from codes stored at the other end of the temperature range, both modes (us) | 6.44 | 10.0 (never settled) | 7.64 | (no row) | model on a scaled table, `model`, `.ci/run` at 61f8f59 |
-| Cold start with band search, every N, both modes (us) | 3.16 | 3.28 | 3.56 | at most 5 | model, `model`, `.ci/run` at 61f8f59 |
-| Period jitter at 800 MHz, adaptive and fallback, estimate from simulated sensitivities and device noise (ps rms) | 1.32, 2.14 | 1.18, 1.70 | 1.38, 2.35 | at most 6 | extracted core, `jitter`, `signoff sim` at bfbdf89 |
-| Logic bench failures around the model, reset unknowns in Icarus | 0, 0 | | | 0, 0 | `logic`, `.ci/run` at 61f8f59 |
-| Fourth-cycle fall for a 90 mV, 1 ns supply step at 800 MHz, adaptive (%) | 4.80 | 4.75 | 5.04 | at least 3 | extracted ring core, `droop`, `signoff sim` at 4b84c7d |
-| Fourth-cycle change for the same step, fallback, magnitude (%) | 1.10 | 1.49 | 1.14 | at most 2 | extracted ring core, `droop`, `signoff sim` at 4b84c7d |
-| The same two figures from the model, adaptive and fallback (%) | 4.57, 0.89 | 4.43, 1.07 | 5.03, 0.83 | | model on the bench's own points, `droop`, `signoff sim` at 4b84c7d |
-| Logic testbench checks passed, failed | 16481, 0 | | | | `make -C tests/rtl test`, `.ci/run` at 61f8f59 |
-| Routed logic: violations after detailed routing, setup and hold slack at the slow and fast corners with 5% derate (ns) | 0, 1.18, 0.11 | | | 0, at least 0, at least 0 | OpenROAD flow, `flow`, `.ci/run` at aa0d523 |
-| Routed logic power at N = 32, typical library (mW) | 1.39 | | | at most 0.5 (not met) | OpenROAD flow, `flow`, `.ci/run` at aa0d523 |
-| CPU minutes of the bench run (lock, model, tuning) | 8.5, 4.8, 5.2 | 7.7, 4.7, 5.5 | 9.8, 4.9, 5.6 | | `.ci/run` at 61f8f59, four runs at once on eight cores |
+| Locked mean frequency error at 800 MHz, last 32 reference cycles (%) | 0.18 | 0.29 | 0.08 | at most 1 | extracted core, `lock`, `.ci/run` at 2110d3c |
+| Model against transistors on the frequency step, first 32 cycles (%) | 10.6 | 17.3 | 9.5 | at most 20 | model and extracted core, `lock`, `.ci/run` at 2110d3c |
+| Supply power of the analog blocks, locked at 800 MHz (mW) | 1.85 | 1.80 | 1.90 | at most 7.5 (tt) | extracted core, `lock`, `.ci/run` at 2110d3c |
+| Lowest frequency, adaptive and fallback (MHz) | 275.8, 273.6 | 218.5, 272.0 | 345.7, 281.3 | at most 400 | extracted core, `tuning`, `.ci/run` at 2110d3c |
+| Highest frequency, adaptive and fallback (MHz) | 1050.8, 1044.0 | 817.7, 931.8 | 1332.5, 1164.3 | at least 800 | extracted core, `tuning`, `.ci/run` at 2110d3c |
+| Least band overlap, adaptive and fallback (%) | 28.8, 27.3 | 29.3, 27.1 | 28.4, 27.5 | at least 20 | extracted core, `tuning`, `.ci/run` at 2110d3c |
+| Least band overlap over 5 mismatch samples, adaptive and fallback (%) | 27.9, 25.8 | | | at least 20 | extracted core, `tuning`, `.ci/run` at 2110d3c |
+| Fine LSB at 400 MHz, adaptive and fallback (%) | 0.423, 0.408 | 0.368, 0.369 | 0.407, 0.376 | (design target 0.45) | extracted core, `tuning`, `.ci/run` at 2110d3c |
+| Fourth-cycle fall for a 90 mV, 1 ns supply step at 800 MHz, adaptive (%) | 4.76 | 4.71 | 5.04 | at least 3 | extracted core, `droop`, `.ci/run` at 2110d3c |
+| Fourth-cycle change for the same step, fallback, magnitude (%) | 1.11 | 1.53 | 1.20 | at most 2 | extracted core, `droop`, `.ci/run` at 2110d3c |
+| The same two figures from the model, adaptive and fallback (%) | 4.68, 0.79 | 4.58, 1.05 | 4.99, 0.99 | | model on the droop bench's own points, `droop`, `.ci/run` at 2110d3c |
+| Period jitter at 800 MHz, adaptive and fallback, estimate from impulse sensitivity and device noise (ps rms) | 1.32, 2.14 | 1.17, 1.70 | 1.38, 2.36 | at most 6 (worse mode) | extracted core, `jitter`, `.ci/run` at 2110d3c |
+| Long-term frequency error over 1,000 reference cycles, every N, both modes (%) | 0.023 | 0.038 | 0.018 | at most 0.1 | model on the bench's table of the extracted core, `model`, `.ci/run` at 2110d3c |
+| Relock from stored codes, adaptive and fallback (us) | 0.08, 0.08 | 0.08, 0.08 | 0.08, 0.08 | at most 1.5 | model, `model`, `.ci/run` at 2110d3c |
+| Relock from codes stored 90 mV low, adaptive (us) | 3.88 | 4.00 | 3.92 | (no row) | model, `model`, `.ci/run` at 2110d3c |
+| Relock from codes stored at the other end of the temperature range, both modes (us) | 3.88 | 10.0 (never settled) | 7.16 | (no row) | model on a scaled table, `model`, `.ci/run` at 2110d3c |
+| Cold start with band search, every N, both modes (us) | 3.32 | 3.28 | 3.28 | at most 5 | model, `model`, `.ci/run` at 2110d3c |
+| Ring core top frequency, band 15 fine 63 (MHz) | 1067.0 | 900.0 | 1238.9 | at least 800 | extracted core, `ring` of `signoff/ringcore.toml`, `.ci/run` at 2110d3c |
+| Ring core DRC (Magic and KLayout), LVS | clean, match | | | clean, match | `signoff/ringcore.toml`, `.ci/run` at 2110d3c |
+| Logic bench failures around the model, reset unknowns in Icarus | 0, 0 | | | 0, 0 | `logic`, `.ci/run` at 2110d3c |
+| Logic testbench checks passed, failed | 16481, 0 | | | | `make -C tests/rtl test`, `.ci/run` at 2110d3c |
+| Routed logic: violations after detailed routing, setup and hold slack at the slow and fast corners with 5% derate (ns) | 0, 1.18, 0.11 | | | 0, at least 0, at least 0 | OpenROAD flow, `flow`, `.ci/run` at 2110d3c |
+| Routed logic power at N = 32, typical library (mW) | 1.39 | | | at most 0.5 (not met) | OpenROAD flow, `flow`, `.ci/run` at 2110d3c |
+| CPU minutes of the bench run (lock, model, tuning, droop, jitter) | 9.9, 6.4, 7.5, 2.2, 4.1 | 8.8, 6.6, 8.0, 2.1, 4.0 | 11.1, 6.8, 8.1, 2.5, 5.0 | | `.ci/run` at 2110d3c, four runs at once on eight cores |
 
-The plots in `doc/plots/` are made by `make plots` (schematic): the tuning curves of every band in both modes at tt from the sweep that the script runs, and the lock transient at tt with the model beside it, from the `lock` bench run at tt of d32a04a. The phase noise by source at tt is an estimate from the impulse sensitivity and `.noise`, from the `jitter` bench run at tt of bfbdf89 (ring core notes, section Jitter).
+Earlier schematic figures are kept in the notes of each block, and the extraction ratio at the loop's codes is in the ring notes (section Extraction ratio in the loop).
+
+The tuning curves and the lock transient in `doc/plots/` are still those of the schematic ring core: `make plots` draws the tuning curves of every band in both modes at tt from a sweep of its own, and the lock transient at tt with the model beside it from the `lock` bench run at tt of d32a04a. The phase noise by source at tt is an estimate from the impulse sensitivity and `.noise` on the extracted core, from the `jitter` bench run at tt of bfbdf89 (ring notes, section Jitter). The layout picture of the ring core is drawn from the GDS by `layout/plot.py`.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
+
+![Ring core layout](doc/plots/ringcore_layout.png)
 
 ## Getting started
 

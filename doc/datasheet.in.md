@@ -166,7 +166,7 @@ The rows are judged at these corners of process, supply and temperature.
 
 {{corners}}
 
-{{run}} The table gives every row at the corners that it applies to, with the worst of its fixed-seed samples for the mismatch rows. The Source column names the bench and says whether the figure comes from the model, the schematic or the extracted layout. Only the ring core is drawn, so an extracted figure simulates the ring core's extracted netlist with its layout's capacitance and the other blocks as schematics. Schematics carry junction areas and estimated wire loads. A model figure comes from the event-driven model around the Verilated logic, with its parameters measured by the same bench at the same corner. A stretch row gates nothing. The jitter row is an estimate from the impulse sensitivity function and `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient.
+{{run}} The table gives every row at the corners that it applies to, with the worst of its fixed-seed samples for the mismatch rows. The Source column names the bench and says whether the figure comes from the model, the schematic or the extracted ring core. Only the ring core is drawn, so an extracted figure simulates the ring core's extracted netlist with its layout's capacitance and the other blocks as schematics. Schematics carry junction areas and estimated wire loads. A model figure comes from the event-driven model around the Verilated logic, with its parameters measured by the same bench at the same corner. A stretch row gates nothing. The jitter row is an estimate from the impulse sensitivity function and `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 {{characteristics}}
 

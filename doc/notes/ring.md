@@ -316,6 +316,18 @@ Earlier cuts ran at 762 MHz at ss_hot (697ee05, stages 10.6 um apart), 808.4 MHz
 
 The layout fault `tests/faults/ringcore_layout_odd_finger.patch` is a deliberate test bug in the layout script. The odd finger that ends each interleaved source group gets the source net on its drain strip, so the odd finger of the band 0 source, the replica's band 0 finger and the fine LSB are drawn between two `vdd` strips. The fault of `signoff/ringcore.toml` builds a patched copy with `make gds` alone, because `make layout` stops at its own extraction on a layout that does not match. In the run above `lvs` caught it (40 `pfet_01v8` in the layout against 39 in the schematic, with `fsrc0` among the unmatched nets). Only `lvs` runs on the patched copy. By estimate the three fingers carry about 2.5% of the top code's current (a fifth of a band unit, a nineteenth of the replica current and so of the fine span, and the LSB), too little for the ring bench to fall from 900 MHz to its 800 MHz bound at ss_hot.
 
+### Extraction ratio in the loop
+
+The tuning bench gives the ratio at the codes where the loop runs. `python3 benches/extraction_ratio.py SCHEMATIC_RUN EXTRACTED_RUN` divides the extracted band ends by the schematic ones at band 15 fine 63 and at the measured band ends nearest 400 and 800 MHz on the schematic, in adaptive mode. The extracted run is `.ci/run` at 2110d3c, and the schematic one `signoff sim -j 3 signoff/valtic.toml tuning --schematic --samples 0` on 0f2eb99, whose schematic has no wire estimates.
+
+| Corner | Band 15, fine 63 | Nearest 400 MHz (code, ratio) | Nearest 800 MHz (code, ratio) |
+|---|---|---|---|
+| tt | 0.864 | 1/0, 0.841 | 9/0, 0.854 |
+| ss_hot | 0.860 | 3/0, 0.848 | 15/0, 0.856 |
+| ff_cold | 0.872 | 0/0, 0.838 | 3/63, 0.854 |
+
+The ratio falls toward the low codes, where the ring's own current is smallest and the fixed wiring weighs most. The top of the adaptive range at ss_hot, which the ratio bounds, is 817.7 MHz in that run, 2.2% above the limit of 800 MHz. The ring nodes would need about 0.8 fF less each to reach the design target of 0.87 at every corner (section Layout).
+
 ### Fine steps
 
 A large fine step slows the extracted ring for several nanoseconds before it settles to the faster code. From fine 0 to 63 in band 0 at tt the ring ran 29% slow in the first 3 ns, 2.2% slow after 10 ns and 0.2% slow after 16 ns, where the schematic settled within 3 ns (a one-off ngspice run of the tuning bench's deck at tt cut to this one step, on the layout of fdd8d3a before `itune` joined the shielded nets). The fine sources' drains carry 22 to 51 fF of wiring each, and most of the dip comes from them (failure notes, Fine steps settled slowly on the extracted core). A step of one code, which is what the loop makes in tracking, moves a fraction of that charge, and the slow direction is the safe one for the tile's timing. The tuning and model benches measure each mode in passes of one fine code and wait 16 to 20 ns after each large fine step.
