@@ -4,7 +4,7 @@ SHELL := /bin/bash
 RTL := $(wildcard rtl/*.sv)
 COSIM := build/vlng/lock_ctrl.so
 
-.PHONY: all model cosim rtl gds layout test datasheet-test signoff plots datasheet crossings flow clean
+.PHONY: all model cosim rtl gds layout test datasheet-test ci-test signoff plots datasheet crossings flow clean
 
 all: model cosim rtl layout
 
@@ -42,19 +42,23 @@ test: all
 	@rm -f build/test-counts
 	@mkdir -p build
 	@status=0; \
-	for suite in "model test" "tests/rtl test" ". datasheet-test"; do \
+	for suite in "model test" "tests/rtl test" ". datasheet-test" ". ci-test"; do \
 	  set -- $$suite; \
 	  echo "test suite $$1 $$2"; \
 	  $(MAKE) --no-print-directory -C $$1 $$2 2>&1 | tee build/test-suite.log; \
 	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	  tail -n 1 build/test-suite.log >> build/test-counts; \
 	done; \
-	awk '$$2 == "passed," { p += $$1; f += $$3; n++ } END { if (n != 3) { print "a suite gave no counts"; exit 1 } print p " passed, " f " failed" }' build/test-counts || status=1; \
+	awk '$$2 == "passed," { p += $$1; f += $$3; m += $$5; n++; if ($$1 == 0) z++ } END { if (n != 4) { print "a suite gave no counts"; exit 1 } if (z) { print z " suites ran no checks"; exit 1 } print p " passed, " f " failed, " m " listed misses" }' build/test-counts || status=1; \
 	exit $$status
 
 # Test the datasheet generator on its own cases
 datasheet-test:
 	python3 tests/datasheet/test_datasheet.py
+
+# Test CI's sum of CPU minutes on planted sign-off folders
+ci-test:
+	bash tests/ci/test_cpu_minutes.sh
 
 signoff: all
 	signoff run signoff/valtic.toml

@@ -9,6 +9,7 @@ import time
 from pathlib import Path
 
 import deck
+import model as model_bench
 
 ROOT = Path.cwd()
 BENCH = ROOT / "benches" / "lock"
@@ -25,6 +26,11 @@ MEASURE_CYCLES = 32
 AGREE_CYCLES = 32
 LOOP_CYCLES = 48
 FINE_CODES = [0, 1, 2, 4, 8, 16, 32, 63]
+
+# The flow times the logic only at its own slow and fast Liberty corners, and
+# the logic notes give the counters' lag only at the slow one, so the model
+# keeps its default clock-to-output time at every corner of this bench.
+COUNTER_DELAY_NS = 0.4
 
 # The logic loads its codes on the 15th reference edge after reset release:
 # 2 edges of reset synchroniser, 3 register writes, 1 to leave idle and 8 of
@@ -63,19 +69,25 @@ def child_cpu():
 
 # Tuning points
 
-def tuning_points(run, vdd, points, name, periods, point_settle_ns, step_ps):
-    """Measure the ring's frequency at (mode, band, fine) points in one transient."""
+def point_segments(vdd, points, periods, point_settle_ns, step_ps):
     process = deck.signoff_process()
-    segments = deck.Segments([(mode, band, fine, vdd) for mode, band, fine in points],
-                             lambda point: deck.segment_ns(process, point, periods), vdd, settle_ns=40.0,
-                             point_settle_ns=point_settle_ns, periods=periods,
-                             step_ps=step_ps, edges="cross")
-    path = deck.write_deck(run, name, segments.fill(deck.tuning_body()))
-    print(f"measuring {len(points)} tuning points in {segments.stop_ns:.0f} ns of transient")
-    deck.ngspice(run, path, f"{name}.log")
+    return deck.Segments([(mode, band, fine, vdd) for mode, band, fine in points],
+                         lambda point: deck.segment_ns(process, point, periods), vdd, settle_ns=40.0,
+                         point_settle_ns=point_settle_ns, periods=periods,
+                         step_ps=step_ps, edges="cross")
+
+
+def tuning_points(run, segments, name, extra=""):
+    """Measure the ring's frequency at the segments' points in one transient; return the table and the log."""
+    body = deck.tuning_body()
+    if extra:
+        body = body.replace("* MEASURES", "* MEASURES\n" + extra)
+    path = deck.write_deck(run, name, segments.fill(body))
+    print(f"measuring {len(segments.points)} tuning points in {segments.stop_ns:.0f} ns of transient")
+    log, _ = deck.ngspice(run, path, f"{name}.log")
     table = deck.read_points(run, f"{name}.log", segments, f"{name}.csv")
     segments.check_lengths(table)
-    return {(mode, band, fine): freq for (mode, band, fine, _), freq in table.items()}
+    return {(mode, band, fine): freq for (mode, band, fine, _), freq in table.items()}, log
 
 
 def choose_band(run, vdd):
@@ -85,7 +97,8 @@ def choose_band(run, vdd):
     measured again with more care.
     """
     points = [(1, band, fine) for band in range(16) for fine in (0, 63)]
-    table = tuning_points(run, vdd, points, "tune_bands", periods=2, point_settle_ns=4.0, step_ps=25)
+    segments = point_segments(vdd, points, periods=2, point_settle_ns=4.0, step_ps=25)
+    table, _ = tuning_points(run, segments, "tune_bands")
     for band in range(16):
         print(f"band {band}: {table[(1, band, 0)]:.1f} to {table[(1, band, 63)]:.1f} MHz adaptive")
 
@@ -106,12 +119,24 @@ def choose_band(run, vdd):
 
 
 def choose_preset(run, vdd, band):
-    """Measure the band's fine bits and pick a code 8 to 10% from lock."""
+    """Measure the band's fine bits and the code time constant, and pick a code 8 to 10% from lock."""
     # Lead in at band 0, whose operating point converges where the chosen band's may not
     points = [(1, band, fine) for fine in FINE_CODES]
     if band != 0:
         points.insert(0, (1, 0, 0))
-    table = tuning_points(run, vdd, points, "tune_fine", periods=4, point_settle_ns=6.0, step_ps=20)
+    segments = point_segments(vdd, points, periods=4, point_settle_ns=6.0, step_ps=20)
+
+    # Time the ring's edges after the last step, fine 32 to 63, as the model bench does
+    step = points.index((1, band, 63))
+    window_ns = segments.starts[step] + segments.edge_ns
+    count = model_bench.edges_in(segments, step, segments.points)
+    extra = model_bench.edge_measures("code", window_ns, count, vdd / 2)
+    table, log = tuning_points(run, segments, "tune_fine", extra)
+    edges = model_bench.read_edges(log, "code", count)
+    code_tau = model_bench.fit_tau(run, "code", edges, segments.starts[step] + segments.edge_ns / 2,
+                                   table[points[step - 1]], table[points[step]])
+    print(f"code time constant {code_tau:.3f} ns from {count} edges after the step from fine "
+          f"{points[step - 1][2]} to 63")
     low, high = table[(1, band, 0)], table[(1, band, 63)]
     rises = [table[(1, band, 1 << bit)] - low for bit in range(6)]
     print("fine bits: " + ", ".join(f"{1 << bit} +{rise:.2f}" for bit, rise in enumerate(rises)) + " MHz")
@@ -137,7 +162,7 @@ def choose_preset(run, vdd, band):
     gain = (high - low) / 63
     print(f"lock expected near band {band} fine {lock_code}, mean gain {gain:.2f} MHz per code")
     print(f"preset band {band} fine {fine}, about {curve[fine]:.1f} MHz")
-    return fine, gain, curve[fine]
+    return fine, gain, curve[fine], code_tau
 
 
 def model_table(run, band):
@@ -286,14 +311,17 @@ def lock_cycle(rows, load_ns):
     return int((high - load_ns) // (1000 / REF_MHZ)) + 1
 
 
-def run_model(run, band, fine, phase):
+def run_model(run, band, fine, phase, code_tau):
     if not MODEL.is_file():
         fail(f"{MODEL.relative_to(ROOT)} is not built (run make)")
     command = [str(MODEL), "step", "--table", str(model_table(run, band)), "--mode", "1",
                "--ratio", str(N), "--band", str(band), "--fine", str(fine),
                "--start-phase", f"{phase:.4f}", "--cycles", str(LOOP_CYCLES),
+               "--code-tau-ns", f"{code_tau:.4f}", "--counter-delay-ns", f"{COUNTER_DELAY_NS:g}",
                "--fk", str(run / "model_fk.csv")]
-    print("running the model from the same start")
+    print(f"running the model from the same start with a code time constant of {code_tau:.3f} ns")
+    print(f"counter delay {COUNTER_DELAY_NS:g} ns, the model's default: the project has no routed counter delay"
+          " at this corner")
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         fail("model failed: " + result.stderr.strip())
@@ -314,7 +342,7 @@ def main():
     run, vdd = environment()
     try:
         bench(run, vdd)
-    except deck.DeckError as error:
+    except (deck.DeckError, model_bench.BenchError) as error:
         fail(str(error))
 
 
@@ -322,7 +350,7 @@ def bench(run, vdd):
     print(f"lock bench at corner {os.environ['SIGNOFF_CORNER']}, supply {vdd} V")
     cpu_start = child_cpu()
     band = choose_band(run, vdd)
-    fine, gain, preset_freq = choose_preset(run, vdd, band)
+    fine, gain, preset_freq, code_tau = choose_preset(run, vdd, band)
     cpu_loop = run_loop(run, vdd, band, fine)
     figures = measure(run)
     load_ns, first_mhz = from_load(run)
@@ -330,13 +358,15 @@ def bench(run, vdd):
     check_start(rows, vdd, load_ns, first_mhz)
     phase = johnson_phase(rows, vdd, load_ns)
     cycle = lock_cycle(rows, load_ns)
-    run_model(run, band, fine, phase)
+    run_model(run, band, fine, phase, code_tau)
     compared = agreement(run)
     print("lock flagged " + (f"in reference cycle {cycle} from the load" if cycle is not None else "never"))
     sys.stdout.write(figures)
     sys.stdout.write(compared)
     print(f"fine_gain_mhz = {gain:.3f}")
     print(f"preset_err_pct = {100 * (preset_freq - TARGET_MHZ) / TARGET_MHZ:.2f}")
+    print(f"code_tau_ns = {code_tau:.3f}")
+    print(f"counter_delay_ns = {COUNTER_DELAY_NS:.3f}")
     if cycle is not None:
         print(f"lock_cycle = {cycle}")
     print(f"loop_cpu_minutes = {cpu_loop / 60:.2f}")

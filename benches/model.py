@@ -2,6 +2,7 @@
 # Model bench
 
 import argparse
+import copy
 import os
 import re
 import resource
@@ -14,13 +15,12 @@ import deck
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "build" / "model" / "valtic_model"
 
-SHAPE_BANDS = (4,)
 SUPPLY_BANDS = (0, 8, 15)
 SUPPLY_STEP = 0.09
 TAU_BAND = 4
 PERIODS = 2
 # The divider's load makes the ring's period repeat over eight cycles, so the
-# fine bit points, whose steps are a few tenths of a percent, time eight.
+# end of the code step, whose edges its fit takes, times eight.
 SHAPE_PERIODS = 8
 POINT_SETTLE_NS = 3.0
 # A fine step slows the extracted ring by up to 29% for a few ns and leaves a
@@ -41,6 +41,27 @@ STORED_BANDS = (0, 5, 10, 15)
 STORED_SLOW_FACTOR = 0.75
 # The constant-gm bias takes up to 160 ns to start at ss, -40 C and 1.71 V
 STORED_SETTLE_NS = 160.0
+COLD_SLOW_PROCESS = "ss"
+
+
+# Fine DAC shape: the top band at its largest carries in both modes, after the
+# tuning points. In adaptive mode the band also holds each bit set alone and
+# cleared alone, which give the model its fine bit weights and bow. The top
+# band is the fastest, so its eight periods take the least time, and the
+# replica gives every band the same fine finger ratios.
+FINE_BAND = 15
+FINE_CODES = {
+    1: (0, 1, 2, 4, 8, 16, 31, 32, 47, 55, 59, 61, 62, 63),
+    0: (0, 31, 32, 62, 63),
+}
+FINE_PERIODS = 8
+# After a carry the fine gate node (vfg) is kicked by several mV and recovers
+# with a time constant of about 4 ns at ss_hot, so the new code first runs fast
+# and a short wait overstates the carry's step (ring notes, Fine DAC
+# nonlinearity). The waits of a one-code step go by the bits that turn off.
+FINE_STEP_NS = (7.0, 7.0, 8.0, 10.0, 12.0, 12.0)
+FINE_JUMP_NS = 14.0
+FINE_BAND_NS = 20.0
 
 
 class BenchError(RuntimeError):
@@ -48,13 +69,13 @@ class BenchError(RuntimeError):
 
 
 def points(vdd):
-    """Band ends in both modes, each fine bit set alone and cleared alone in an adaptive band, supply points.
+    """Band ends in both modes, the code step in an adaptive band, supply points.
 
     One adaptive point leads in, because the operating point at ff_cold does
     not converge with the fallback band 0 code at the start. Fallback mode
     follows, then the rest of adaptive mode. Each mode runs through its bands
     at one fine end and back at the other, because a large fine step settles
-    far more slowly than a band step on the extracted ring. The shape band's
+    far more slowly than a band step on the extracted ring. The step band's
     points lie on the way back, and end with the step from 31 to 63 that the
     code time constant is fitted to.
     """
@@ -62,14 +83,11 @@ def points(vdd):
     listed = [lead]
     for mode, first in ((0, 0), (1, 63)):
         last = 63 - first
-        shaped = SHAPE_BANDS if mode == 1 else ()
+        shaped = (TAU_BAND,) if mode == 1 else ()
         listed += [(mode, band, first, vdd) for band in range(16) if band not in shaped]
         for band in reversed(range(16)):
             if band in shaped:
-                listed.append((mode, band, 0, vdd))
-                listed += [(mode, band, 1 << bit, vdd) for bit in range(6)]
-                listed += [(mode, band, 63 - (1 << bit), vdd) for bit in range(6)]
-                listed.append((mode, band, 63, vdd))
+                listed += [(mode, band, code, vdd) for code in (0, 31, 63)]
             elif (mode, band, last, vdd) != lead:
                 listed.append((mode, band, last, vdd))
         listed += [(mode, band, 32, round(vdd - SUPPLY_STEP, 3)) for band in SUPPLY_BANDS]
@@ -77,11 +95,14 @@ def points(vdd):
 
 
 def shape_point(point):
-    return point[0] == 1 and point[1] in SHAPE_BANDS
+    return point[0] == 1 and point[1] == TAU_BAND
 
 
 def periods_of(point, vdd):
-    return SHAPE_PERIODS if shape_point(point) and point[3] == round(vdd, 3) else PERIODS
+    """Eight periods at the end of the code step, whose edges the fit takes, two elsewhere."""
+    if shape_point(point) and point[2] == 63 and point[3] == round(vdd, 3):
+        return SHAPE_PERIODS
+    return PERIODS
 
 
 def wait_ns(previous, point):
@@ -91,6 +112,10 @@ def wait_ns(previous, point):
     if previous[0] == 1 and point[0] == 0:
         return FALLBACK_ENTRY_NS
     if point[2] != previous[2]:
+        return FINE_SETTLE_NS
+    # Wait for the band change into the step band as for a fine change,
+    # because its first point anchors the code step's fit
+    if shape_point(point) and point[1] != previous[1]:
         return FINE_SETTLE_NS
     if point[0] != previous[0] or point[3] != previous[3]:
         return 2 * POINT_SETTLE_NS
@@ -154,11 +179,16 @@ def measure(run, vdd, process, header=None, netlist=None):
     }
     extra = "\n".join(edge_measures(name, start, count, level) for name, (start, count) in windows.items())
     body = deck.tuning_body().replace("* MEASURES", "* MEASURES\n" + extra)
-    path = deck.write_deck(run, "model_points", segments.fill(body), header=header, netlist=netlist)
+    fine = fine_segments(segments, vdd, process)
+    path = deck.write_deck(run, "model_points", fill_with_fine(segments, fine, body), header=header, netlist=netlist)
     print(f"measuring {len(listed)} tuning points in {segments.stop_ns:.0f} ns of transient")
+    print(f"then {len(fine.points)} fine DAC points in {fine.stop_ns - segments.stop_ns:.0f} ns more")
     log, cpu = deck.ngspice(run, path, "model_points.log")
     table = deck.read_points(run, "model_points.log", segments)
     segments.check_lengths(table)
+    # The fine band's points, timed over eight periods, go into the model's
+    # table too, where they give its fine bit weights
+    table.update(write_fine_table(run, fine, table))
     print(f"ngspice took {cpu:.0f} CPU seconds")
 
     # Settling constants
@@ -186,6 +216,91 @@ def edges_in(segments, index, listed):
     end = segments.starts[index + 1] if index + 1 < len(listed) else segments.stop_ns
     span = end - segments.starts[index]
     return max(5, min(EDGE_COUNT, int(span * 0.65 * (277 + 62 * listed[index][1]) * 1e-3) - 1))
+
+
+def fine_points(vdd):
+    """Adaptive mode first, where the tuning points end, then fallback mode from the band where adaptive ends."""
+    listed = []
+    for mode in (1, 0):
+        listed += [(mode, FINE_BAND, code, round(vdd, 3)) for code in FINE_CODES[mode]]
+    return listed
+
+
+def fine_wait_ns(previous, point):
+    """Settling before a fine point, by the change from the point before."""
+    if previous[0] == 1 and point[0] == 0:
+        return FALLBACK_ENTRY_NS
+    if previous[:2] != point[:2] or previous[3] != point[3]:
+        return FINE_BAND_NS
+    if point[2] != previous[2] + 1:
+        return FINE_JUMP_NS
+    carried = len(bin(previous[2])) - len(bin(previous[2]).rstrip("1"))
+    return FINE_STEP_NS[carried]
+
+
+def fine_segments(segments, vdd, process):
+    """The fine points as segments that start where the tuning points end."""
+    last = segments.points[-1]
+    return deck.Segments(fine_points(vdd), lambda point: deck.segment_ns(process, point, FINE_PERIODS), vdd,
+                         settle_ns=segments.stop_ns, periods=FINE_PERIODS, edges="cross",
+                         wait_ns=lambda previous, point: fine_wait_ns(previous or last, point))
+
+
+def fill_with_fine(segments, fine, body):
+    """The deck body with one set of sources and one transient through both sets of points.
+
+    The fine points print as 'fine point', so that the tuning points' reader
+    passes over them.
+    """
+    joined = copy.copy(segments)
+    joined.points = segments.points + fine.points
+    joined.starts = segments.starts + fine.starts
+    main = segments.measures().splitlines()
+    if not main[0].startswith("tran "):
+        raise BenchError("the tuning measures do not start with their transient")
+    main[0] = f"tran {segments.step_ps}p {fine.stop_ns:.3f}n 0 {segments.step_ps}p uic"
+    extra = fine.measures().splitlines()[1:]
+    extra = [re.sub(r"\bspan(\d+)", r"finespan\1", line).replace("echo tuning point", "echo fine point")
+             for line in extra]
+    return body.replace("* SOURCES", deck.Segments.sources(joined)).replace("* MEASURES", "\n".join(main + extra))
+
+
+def write_fine_table(run, fine, table):
+    """Read the fine points and write them with the end bands' fine 0 and 63 from the tuning points."""
+    run = Path(run)
+    log = (run / "model_points.log").read_text(errors="replace")
+    lines = re.findall(r"^fine point (.*)$", log, re.M)
+    (run / "fine_points.log").write_text("".join(f"tuning point {line}\n" for line in lines))
+    fine.write_list(run / "fine_list.csv")
+    result = subprocess.run([str(deck.MEASURE), "points", "--log", str(run / "fine_points.log"),
+                             "--list", str(run / "fine_list.csv"), "--periods", str(FINE_PERIODS),
+                             "--csv", str(run / "fine_points.csv")], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError("fine DAC points: " + result.stderr.strip())
+    measured = {}
+    for line in (run / "fine_points.csv").read_text().splitlines()[1:]:
+        mode, band, code, vdd, mhz = line.split(",")
+        measured[(int(mode), int(band), int(code), round(float(vdd), 3))] = float(mhz)
+    fine.check_lengths(measured)
+    timed = dict(measured)
+    for mode, band, code, vdd in list(measured):
+        for end in (0, 63):
+            if (mode, band, end, vdd) not in measured:
+                measured[(mode, band, end, vdd)] = table[(mode, band, end, vdd)]
+    rows = ["mode,band,fine,vdd,f_mhz"] + [f"{mode},{band},{code},{vdd:g},{mhz:.6f}"
+                                           for (mode, band, code, vdd), mhz in sorted(measured.items())]
+    (run / "fine_table.csv").write_text("\n".join(rows) + "\n")
+    return timed
+
+
+def fine_nonlinearity(run, vdd):
+    """Print the fine DAC's differential nonlinearity over the fine table."""
+    run = Path(run)
+    result = subprocess.run([str(deck.MEASURE), "dnl", "--table", str(run / "fine_table.csv"), "--vdd", f"{vdd}",
+                             "--csv", str(run / "fine_steps.csv")], capture_output=True, text=True)
+    sys.stdout.write(result.stdout)
+    if result.returncode != 0:
+        raise BenchError("fine DAC nonlinearity: " + result.stderr.strip())
 
 
 def stored_temperature(temp):
@@ -216,8 +331,9 @@ def stored_points(vdd):
 def measure_stored(run, vdd, process, header_text, temp):
     """Band ends in both modes at another temperature, as their ratio to the main table's."""
     listed = stored_points(vdd)
+    cold_slow = process == COLD_SLOW_PROCESS and temp < min(corner["temp"] for corner in deck.corners().values()) + 1
     segments = deck.Segments(listed, lambda point: deck.segment_ns(process, point, PERIODS, STORED_SLOW_FACTOR),
-                             vdd, settle_ns=STORED_SETTLE_NS, point_settle_ns=POINT_SETTLE_NS, periods=PERIODS,
+                             vdd, settle_ns=STORED_SETTLE_NS if cold_slow else SETTLE_NS, point_settle_ns=POINT_SETTLE_NS, periods=PERIODS,
                              wait_ns=wait_ns, edges="cross")
     path = deck.write_deck(run, "stored_points", segments.fill(deck.tuning_body()),
                            header=header_at(header_text, temp))
@@ -251,7 +367,18 @@ def stored_table(table, stored, vdd):
         high = interpolate(ratio[(mode, 63)], band)
         scaled[(mode, band, fine, point_vdd)] = mhz * (low + (high - low) * fine / 63)
     factors = [value for pairs in ratio.values() for _, value in pairs]
-    return scaled, min(factors), max(factors)
+    return scaled, min(factors), max(factors), leave_one_out_pct(ratio)
+
+
+def leave_one_out_pct(ratio):
+    """Worst error of the scaling at an inner measured band, interpolated from the bands either side of it."""
+    worst = 0.0
+    for pairs in ratio.values():
+        for index in range(1, len(pairs) - 1):
+            band, measured = pairs[index]
+            guess = interpolate(pairs[:index] + pairs[index + 1:], band)
+            worst = max(worst, abs(guess / measured - 1) * 100)
+    return worst
 
 
 def model_options(timing):
@@ -300,17 +427,19 @@ def bench():
     print(f"model bench at corner {os.environ['SIGNOFF_CORNER']}, supply {vdd} V")
     table, timing, cpu_spice = measure(run, vdd, process)
     write_table(run / "model_table.csv", table, timing, "the model bench")
+    fine_nonlinearity(run, vdd)
 
     # Band ends at the other end of the temperature range
     header, _, _ = deck.signoff_corner()
     temp = stored_temperature(deck.corners()[os.environ["SIGNOFF_CORNER"]]["temp"])
     stored, cpu_stored = measure_stored(run, vdd, process, header.read_text(), temp)
     cpu_spice += cpu_stored
-    scaled, low, high = stored_table(table, stored, vdd)
+    scaled, low, high, spread = stored_table(table, stored, vdd)
     write_table(run / "stored_table.csv", scaled, timing, f"the model bench, scaled to {temp:g} C")
     print(f"stored_temp_c = {temp:g}")
     print(f"stored_ratio_min = {low:.4f}")
     print(f"stored_ratio_max = {high:.4f}")
+    print(f"stored_scaling_err_pct = {spread:.3f}")
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     command = [str(MODEL), "scenarios", "--table", str(run / "model_table.csv"), "--vdd", f"{vdd}",

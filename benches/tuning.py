@@ -10,10 +10,17 @@ import deck
 
 MODES = {1: "adaptive", 0: "fallback"}
 TARGET_MHZ = 400.0
-# The divider's load makes the ring's period repeat over eight cycles, so
-# eight periods are timed: two moved the least overlap by 1.7 points between
-# runs whose segments differed.
-PERIODS = 8
+# The divider's load makes the ring's period repeat over eight cycles, with
+# four cycles about 0.2% slower than the other four. Two periods moved the
+# least overlap by 1.7 points between runs whose segments differed. Six leave
+# at most about 0.03% of that pattern, a quarter point of overlap, and cost
+# three quarters of the time of eight, which the sign-off run's CPU budget
+# needs.
+PERIODS = 6
+# A mismatch sample gives only overlaps, which four periods hold to about a
+# point at most, against a margin of six points in the least sample. The
+# sign-off run's CPU budget needs the time.
+SAMPLE_PERIODS = 4
 MID_FINE = 32
 MID_BANDS = range(6)
 BIAS_NODES = ("vad", "vcg")
@@ -161,9 +168,10 @@ def main():
     sampled = seed != "none"
     points = [(mode, band, fine, vdd) for mode, band, fine in sequence(middle=not sampled)]
     if sampled:
-        print("mismatch sample: no middle points, so no LSB figure")
-    segments = deck.Segments(points, lambda point: deck.segment_ns(process, point, PERIODS), vdd,
-                             settle_ns=START_NS, periods=PERIODS, wait_ns=wait_ns, edges="cross")
+        print(f"mismatch sample: no middle points, so no LSB figure, and {SAMPLE_PERIODS} periods a point")
+    periods = SAMPLE_PERIODS if sampled else PERIODS
+    segments = deck.Segments(points, lambda point: deck.segment_ns(process, point, periods), vdd,
+                             settle_ns=START_NS, periods=periods, wait_ns=wait_ns, edges="cross")
     body = deck.tuning_body().replace("* MEASURES", "* MEASURES\n" + bias_checks(segments))
     try:
         path = deck.write_deck(run, "tuning", segments.fill(body))

@@ -7,8 +7,10 @@ plan as first written, worked step by step from the plan's own numbers. The
 fix is folded into the architecture. The last column names the test or run that
 covers the finding in this project, and says plainly where that test does not
 exist yet. Findings R1 to R13 come from the first review, S1 to S3 from a
-second reading of the plan, and L1 to L9 from the review of the first loop on
-transistors.
+second reading of the plan, L1 to L9 from the review of the first loop on
+transistors, T1 to T10, U1 to U6 and V1 to V3 from the review of the
+complete loop, and W1 to W8 from two reviews of the second attempt at the
+transitions (failure notes, Open: tile clock fast in transition scenarios).
 
 .. list-table::
    :header-rows: 1
@@ -242,8 +244,8 @@ transistors.
        7.6 us at ff_cold, not settled within 10 us at ss_hot; ``.ci/run`` at
        61f8f59). Both are above the 1.5 us that the fix expected, because the
        band ends move by up to 27% over the temperature range and 8 to 10%
-       over 90 mV in adaptive mode, not the 5% of the failing case. Open as
-       ``relock_temperature`` in ``signoff/pending``.
+       over 90 mV in adaptive mode, not the 5% of the failing case. The row
+       ``relock_stale`` now judges that relock (finding T3).
    * - L8
      - From a 3% start one count slips the model out of the 20% agreement.
      - high
@@ -259,3 +261,240 @@ transistors.
      - ``tests/rtl`` (schedule testbench, every landing code against the
        equal-current code; sequencer testbench, rail steps with the clock at
        most 0.75% above target) and the logic bench's ``clk_out`` check.
+   * - T1
+     - Disabling passes the tile clock: ``en`` and ``clk_en`` fall on one
+       reference edge, the ring stops before the retiming flops of ``outbuf``
+       see ``clk_en`` low, and two pulses pass after the next enable.
+     - high
+     - ``clk_en`` falls at least two reference cycles before ``en`` (Sequencer,
+       step 7). The clearing of the retiming flops and the gate latch of
+       ``outbuf`` while ``en`` is low is not built yet.
+     - The logic bench checks that ``clk_en`` falls before ``en`` at every
+       disable (logic bench at 376144a: 686 checks, none failed, 7 listed misses). The ``gate`` bench and its row ``gate_stray_edges``
+       do not exist yet and stay in ``signoff/pending``.
+   * - T2
+     - A write to the active level's N leaves ``lock`` and ``clk_en`` high on
+       a clock 100% fast (N 32 to 16) or 26% slow (N 16 to 32).
+     - high
+     - The write is a level change without valid codes: the level's CODE
+       words are invalidated, ``lock`` and ``clk_en`` fall, and the band search
+       runs (Sequencer, step 7).
+     - The logic bench (writes both ways while locked and during a relock) and
+       the model's scenarios inside ``clock_excess``: at most 0.45% above
+       target with ``clk_en`` high, ``clk_en`` low for up to 3.84 us while the
+       search runs (model bench at 5c84240).
+   * - T3
+     - Codes stored during a 90 mV sag or at the other end of the temperature
+       range relock 8 to 21% fast with ``clk_en`` high.
+     - high
+     - ``clk_en`` falls on the edge that takes the change, the code loads one
+       edge later 2 to 3 fine codes below its stored frequency, ``clk_en``
+       rises when the 8 errors after the load sum to at least +1, and a rail
+       steps the band within 2 cycles while ``clk_en`` is low (Sequencer, step
+       5).
+     - Rows ``clock_excess`` and ``relock_stale`` at every corner. Onto codes
+       of the other temperature the clock stays within 0.56% of target, and
+       onto codes stored 90 mV low within 0.51% after the change (model bench
+       at 5c84240). The relock takes 1.80, 2.72 and 3.20 us at tt, ss_hot and
+       ff_cold, so ``relock_stale`` is missed at ff_cold, and the
+       loop that stored the codes 90 mV low ran up to 4.71% fast while the
+       supply ramped back, so ``clock_excess`` is missed (pending).
+   * - T4
+     - With ``en`` low both ring outputs park at ground and turn on both PMOS
+       inputs of ``outbuf``, 0.2 to 0.6 mW.
+     - medium
+     - Not built yet: the stop state without a DC path.
+     - The ``gate`` bench and its row ``off_current`` do not exist yet and stay
+       in ``signoff/pending``.
+   * - T5
+     - The lock bench's model ran on default timing, not the corner's.
+     - low
+     - The lock bench fits the code time constant to its own fine transient
+       and passes it, with the stated counter delay, to the model.
+     - ``model_agreement`` at every corner (10.6% at tt, lock bench at 3ce2054, with the corner's fitted code time constant of 1.55 ns).
+   * - T6
+     - After a lasting 8% drop in adaptive mode the tracking loop has
+       corrected the droop, and the clock returns 3.8% fast with ``clk_en``
+       high.
+     - high
+     - The droop is held with the code at most one LSB above the level's
+       stored tracking mean, the stored codes frozen, and that mean restored
+       as soon as the errors show the clock fast (Sequencer, step 6).
+     - ``clock_excess`` over the lasting 30, 60 and 90 mV drops and their
+       return: at most 0.37% above target in adaptive mode at every corner
+       (model bench at 5c84240), and the sequencer testbench in ``tests/rtl``.
+       In fallback mode, which has no hold, the returns run 2.4 to 2.8% fast,
+       so the row is missed (pending).
+   * - T7
+     - The detector's join budget is not constrained: at the slow corner the
+       counts reach their synchronisers about 1.4 ns after the Johnson bits.
+     - medium
+     - Not built yet: the flow's bound on that skew, or the join one phase
+       later.
+     - No constraint or testbench yet; open as ``detector_join_lag`` in
+       ``signoff/pending``.
+   * - T8
+     - The logic draws 1.39 mW at tt against 0.5 mW.
+     - medium
+     - Not built yet: clock gating of the register words and the cuts by
+       group of finding U5.
+     - Row ``logic_power``, unmet and listed in ``signoff/pending``.
+   * - T9
+     - Checks that pass when they can't run: a CPU sum without logs, test
+       suites with no checks, a noise vector dropped silently, and the
+       datasheet naming a path of the build machine.
+     - medium
+     - The CPU sum fails on a run without a figure, an unparsed figure or no
+       runs at all; ``make test`` fails on a suite that runs no checks; the
+       jitter bench places every noise vector or fails with its name; the
+       datasheet names its run by commit and a folder relative to the project.
+     - ``tests/ci`` (planted sign-off folders with an empty log, an unparsed
+       figure and no runs), ``tests/measure`` (jitter noise table cases, two
+       refused vectors) and ``tests/datasheet``.
+   * - T10
+     - The layout script of the ring core is a generator (netlist reader,
+       placement search, channel router).
+     - medium
+     - Not built yet: a short script with explicit coordinates.
+     - DRC, LVS and ``ring_top`` in ``signoff/ringcore.toml`` run on the
+       present script; the redraw is not done yet.
+   * - U1
+     - A fast stored code reaches the tile before any error can show it
+       (ff_cold, N 20 to 24 onto codes from 125 C, 19% fast for 5 cycles).
+     - high
+     - ``clk_en`` falls on the edge that takes the change, the code loads one
+       edge later, and ``clk_en`` rises on the proof of the 8 errors after the
+       load.
+     - ``clock_excess`` and the relock rows: level changes between every pair
+       of 8 levels, odd N included, stay within 0.45% of target with
+       ``clk_en`` low for 0.52 us, and relock in at most 1.40 us (model bench
+       at 5c84240); the logic bench's ``clk_out`` check.
+   * - U2
+     - ``mode`` came straight from CTRL and switched one edge before its code.
+     - high
+     - ``mode`` is registered in the sequencer and changes with the code, after
+       ``clk_en`` falls.
+     - ``clock_excess`` (change of mode, locked and during a relock, model bench at 5c84240);
+       the logic bench checks that ``clk_en`` falls before ``mode`` changes.
+   * - U3
+     - The droop hold let the code rise about 1% of f, and its restore fired
+       on the droop's first error.
+     - high
+     - The code may rise at most one LSB above the stored tracking mean, and
+       the mean is restored when the errors show the clock fast.
+     - ``clock_excess`` over the lasting drops and their return in adaptive
+       mode, at most 0.37% above target (model bench at 5c84240).
+   * - U4
+     - The stale-code relock missed 3 us after its first band step, because
+       the later steps waited 64 cycles at the rail.
+     - high
+     - While ``clk_en`` is low after a load a rail steps the band within 2
+       cycles, with the acquisition gain after each step.
+     - ``relock_stale`` at every corner: 1.80, 2.72 and 3.20 us at tt, ss_hot
+       and ff_cold (model bench at 5c84240), and 1.88, 2.72 and 2.32 us with
+       the approach of W3 (model bench on the tree of 4d54a6b).
+   * - U5
+     - Gating the register words alone leaves the logic at about 0.88 mW.
+     - high
+     - Not built yet: a power budget by group from the routed report.
+     - Row ``logic_power``, unmet and listed in ``signoff/pending``.
+   * - U6
+     - A write to another level's N left its codes valid, so selecting it
+       loaded a code for the old N (96% fast).
+     - medium
+     - Every LEVEL write invalidates that level's CODE words in both modes.
+     - The logic bench (write to another level's N, then select it) and
+       ``clock_excess``: at most 0.45% above target (model bench at 5c84240).
+   * - V1
+     - ``cal_fail`` never cleared by itself once the target was reachable
+       again.
+     - high
+     - While ``cal_fail`` stands the search reruns with ``clk_en`` low every
+       256 reference cycles, and ``cal_fail`` clears at the next lock.
+     - The logic bench and the model's scenario with a target out of reach
+       for a while, which relocks once the target is back in reach at every
+       corner (model bench at 5c84240). Below the range the clock ran up to 1.63% fast before
+       ``clk_en`` fell, and at most 0.56% with the floor block of W4 (model
+       bench on the tree of 4d54a6b).
+   * - V2
+     - The fine DAC's monotonicity was not judged.
+     - high
+     - Differential nonlinearity of at least -0.5 LSB in frequency at every
+       corner and mode.
+     - Row ``fine_monotonic`` (model bench on the extracted core, -0.17, -0.10 and -0.13 LSB at tt, ss_hot and ff_cold, model bench at 5c84240).
+   * - V3
+     - The tuning bench was not run at the crossings and stopped there.
+     - medium
+     - ``make crossings`` runs the tuning bench in both modes at every
+       crossing.
+     - Not built yet: ``make crossings`` runs the block benches and the droop bench, not the tuning bench.
+   * - W1
+     - A restore that loaded a relock's stored code as the droop mean made the
+       clock 5% fast (N 17 to 20 onto codes stored 90 mV low).
+     - high
+     - The hold arms only on a stored mean whose 64-cycle window was quiet,
+       never on a load, and a restore always lowers the code.
+     - ``sequencer_tb`` (droop hold armed after a load, restore on the first
+       fast error); ``clock_excess`` outside the sag return at most 0.62%
+       (model bench on the tree of 4d54a6b).
+   * - W2
+     - A hold whose cap sat below the right code never ended, because a slow
+       clock gives no negative error; a lasting drop in fallback mode stayed
+       slow for good.
+     - high
+     - The reference follows the stores by one sixteenth of a fine code every
+       fourth store, either way, one fine code in about 164 us.
+     - ``sequencer_tb`` (a drift of one fine code in 8192 cycles reaches the
+       band step with the hold never engaged); long-term error 0.012 to
+       0.018% (model bench on the tree of 4d54a6b).
+   * - W3
+     - A reload from an acquisition accumulator that is still ringing failed
+       proof after proof.
+     - high
+     - Not built. The relock keeps its single proof, and the intermediate
+       gain runs for the first 47 errors after every relock load, rail step
+       of a relock and hand-over from the search.
+     - ``relock_stale`` 1.88, 2.72 and 2.32 us (model bench on the tree of
+       4d54a6b); ``schedule_tb`` (approach over 47 errors).
+   * - W4
+     - A floor trigger that searched again fired again after every search that
+       landed on the same floor.
+     - high
+     - ``clk_en`` alone falls at a fast floor, and a block keeps it low until
+       the ring is slow there, the loop holds lock above the floor or in
+       another band, or the target changes.
+     - ``sequencer_tb`` (floor 3% fast, short and lasting, then back in
+       reach); the model's targets below the range at most 0.56% fast with
+       ``clk_en`` high (model bench on the tree of 4d54a6b).
+   * - W5
+     - Small drops below the droop flag (30 mV in fallback mode at N = 16)
+       were tracked and returned 1.02 to 1.07% fast.
+     - high
+     - The rate of the reference bounds what any drop can correct before it
+       returns.
+     - ``clock_excess`` over the 30, 60 and 90 mV drops held 16 and 100 us
+       and the 90 mV drop over 20 us (model bench on the tree of 4d54a6b).
+   * - W6
+     - A drop that falls over tens of us is tracked, and a 1 ns return then
+       runs fast.
+     - medium
+     - Held by the same rate, down to about one fine code in 164 us. A
+       slower drop is tracked.
+     - ``clock_excess``, 90 mV drop over 20 us in both modes at N = 16 and 32
+       (model bench on the tree of 4d54a6b).
+   * - W7
+     - A droop within about 110 cycles of a load finds no reference and is
+       corrected.
+     - medium
+     - Not fixed. Listed in the datasheet's limitations.
+     - No scenario of a droop just after a level change is built.
+   * - W8
+     - A loop that locks on a sagging supply runs fast when the supply
+       returns, and no status bit shows a held droop beyond STATUS[15] or a
+       gated floor.
+     - high
+     - Out of reach without a supply sensor (failure notes, Open: tile clock
+       fast in transition scenarios). Status bits for the floor block are not
+       built.
+     - ``clock_excess`` (pending), printed apart as
+       ``clk_excess_sag_return_pct``.

@@ -176,8 +176,8 @@ the bottom-rail rule fired at band 0, raised ``lol`` and repeated the search
 for ever. The rail rule at band 0 fine 0 or band 15 fine 63 now raises ``lol``
 only when the last lock test failed (logic bench, sequencer testbench).
 
-Open: droop recovery overshoots
--------------------------------
+Droop recovery overshoots
+-------------------------
 
 After an 8% supply drop lasting 100 reference cycles at N = 16 in adaptive
 mode, the tracking loop has partly corrected the intended droop response, and
@@ -185,7 +185,12 @@ when the supply returns the clock runs 3.8% above target with ``clk_en`` high
 until the loop pulls it back (``tests/rtl`` sequencer testbench, printed, not
 checked). A droop of a few reference cycles moves the code little. The fix
 needs a change of the architecture (freezing the integrator during a droop in
-adaptive mode) and its review, so it is left open.
+adaptive mode) and its review, so it was left open. The sequencer now holds
+a droop in adaptive mode with the code at most one LSB above the stored
+tracking mean and restores that mean on the first error that shows the clock
+fast. The returns from lasting 30, 60 and 90 mV drops run at most 0.37%
+above target at every corner (model bench at 5c84240). Fallback mode has no
+hold yet (Open: tile clock fast in transition scenarios).
 
 Open: fallback droop above its target
 -------------------------------------
@@ -511,3 +516,165 @@ The supply now counts its ramps, and the ring shortens its stretch at a knot
 added after it looked. ``make -C model test`` has a case for it, which fails
 without the repair, and the logic bench still runs 311 checks with no
 failure.
+
+Relock restarted a second time by its own change of N
+-----------------------------------------------------
+
+With the level in use registered in the sequencer, a level change puts the
+new N on the detector one edge after the CTRL write, on the same edge as the
+load. The logic also restarted the count on every change of N, so the edge
+after the load restarted the integrator hold and the count once more, and
+``loop_tb`` measured ``clk_en`` low for 14 reference cycles where the proof
+allows 13. Every new N now comes with a load (a level change loads its code,
+and a new N for the level in use starts the search), so the count restarts
+on the load alone. ``loop_tb`` checks the 13 cycles.
+
+Relock stalled half a percent slow at the tracking gain
+-------------------------------------------------------
+
+After a relock load the gain schedule moved to the tracking gain once the
+lock test passed with the sum of the last 8 errors at 0 or below. At N = 16
+the guarded code gives that sum with the clock still about 0.5% slow, and the
+tracking gain needs some 50 reference cycles to close the gap. In the logic
+bench's relock onto written codes (tt table, adaptive mode) the change from
+N = 32 to 16 sat at 0.51% slow and settled within 0.5% after 2.48 us, against
+1.5 us. The schedule now waits for a sum below 0, or for 48 errors after the
+load, before the tracking gain, and the same change settled in 1.00 us.
+
+Model tests hung with two live simulators
+-----------------------------------------
+
+The clock judge's case in the model tests kept one simulator alive while it
+made and destroyed others, and the test hung in the destructor of the
+Verilated logic, which waited on a mutex of Verilator 5.046's scope table.
+``make -C model test`` then never printed its counts. The simulator now
+refuses a second live instance with an error, the case keeps one at a time,
+and a test checks the refusal.
+
+Open: tile clock fast in transition scenarios
+---------------------------------------------
+
+The row ``clock_excess`` is missed in one case that no change of the logic
+can reach: a loop that locked while the supply sat 90 mV low, whose supply
+then returns over 1 us with ``clk_en`` high. The code that is right at the low
+supply runs fast at the corner's by the ring's supply sensitivity, at least
+3% in adaptive mode by the row ``droop_adaptive``. At N = 16 a ring 1% fast
+gains one cycle of error in about 6 reference cycles, and the code moves up to
+three cycles after its sample, so the clock passes 1% before any error can
+show it. Without a supply sensor the case stays out of reach. The model bench
+prints it apart as ``clk_excess_sag_return_pct``.
+
+First attempt (model bench at 5c84240): ``clk_excess_pct`` = 3.95, 2.81 and
+4.71% at tt, ss_hot and ff_cold. Besides the sag return (4.71% adaptive,
+1.55% fallback), fallback returns from lasting drops ran 0.9 to 2.8% fast
+because the tracking loop had corrected the drop, and a target drifting below
+the range ran 1.27 to 1.63% fast because the rail rule waits 64 cycles.
+
+Second attempt (logic and model at 4d54a6b, after two reviews by reviewers
+who had no part in it, design review W1 to W8). The droop hold runs in both
+modes on a reference of the tracking code that arms on a quiet store and then
+follows the stores by one fine code in about 164 us, either way. A first
+version that refused stores after a droop, with no rate, held the loop slow
+for good after a drift and left small fallback drops tracked (1.02 and 1.07%
+at N = 16 after 30 mV). ``clk_en`` falls and stays low at a fast floor. The
+model's scenarios gained a 90 mV drop held 100 us, a 90 mV drop over 20 us with
+a 1 ns return, and a lowest code 0.2% fast for 50 us, in both modes. The model
+bench gave ``clk_excess_pct`` = 3.95, 1.57 and 4.71% at tt, ss_hot and
+ff_cold, all of it the sag return, and ``clk_excess_other_pct`` = 0.56, 0.57
+and 0.62% over every other scenario (``signoff sim signoff/valtic.toml model
+--corner CORNER`` on the tree of 4d54a6b). The logic bench on the committed tt
+table lists as misses the sag return in both modes and, new in this attempt,
+the targets that drift back into reach by 2% in 40 us after the bottom of the
+range, which the hold now keeps 0.8 to 1.5% slow for their 10 us, and a 1.02%
+excess at the start of the fallback drop of 100 us on that table, whose
+fallback ring speeds up when the supply falls.
+
+The third attempt is a supply sense in the logic: the ratio of the adaptive
+and constant-gm band currents, or a replica ring, would show a rising supply
+within a few ring cycles, so that ``clk_en`` could fall before the clock runs
+fast. It needs a new analog block and is not built.
+
+Floor block that never cleared
+------------------------------
+
+The first floor block cleared only on a positive error at the floor, on the
+band leaving 0 in RUN, or on a register write. In ``sequencer_tb`` a floor 3%
+fast for 400 cycles raised ``lol``, the search failed, and its retry locked in
+band 0 at fine 5 once the ring had slowed, but the loop never went back to the
+floor, so ``clk_en`` stayed low for good with ``lock`` high. A lock test pass
+with the fine code above 0 now clears the block too, and the case passes
+(``make -C tests/rtl`` on the tree of 4d54a6b).
+
+Relock onto stale codes above 3 us
+----------------------------------
+
+The first attempt at the row ``relock_stale`` gave 1.80, 2.72 and 3.20 us at
+tt, ss_hot and ff_cold (model bench at 5c84240), against 3 us. The worst was
+N = 17 to 20 onto adaptive codes stored 90 mV low at ff_cold. The proof
+failed, the acquisition gain brought the code back, and the first negative
+sum of 8 ended the approach on the tracking gain with the clock 0.51% fast,
+where one fine code takes some 50 cycles. The figure moved by up to 1 us with
+small changes of the model's table. The tracking gain now waits for the 48th
+error after every relock load, rail step of a relock and hand-over from the
+search, and the lock rule that raises ``clk_en`` counts errors at the
+intermediate gain too. The model bench gives 1.88, 2.72 and 2.32 us on the
+tree of 4d54a6b, with the relock rows at 1.36 us at most and the cold start at
+3.36 us at most. A first try that ended the approach on the error after the
+first negative sum left a relock 0.51% slow instead, 3.24 us at tt, and a
+shorter approach of 24 or 32 errors stored means low enough to hold the loop
+0.17% slow in lock once the hold armed on them.
+
+Droop cap held the tracking loop under a low mean
+-------------------------------------------------
+
+With the droop hold of adaptive mode on main, the model bench gave a
+long-term error of -0.18% at N = 20 at ss_hot and -0.17% at N = 18 at tt
+(``signoff sim`` at 3018104 and 347397e), against 0.1%. The cap of one LSB
+above the stored tracking mean also stood in plain tracking, and a code at
+the cap stopped the stores. A mean stored a little low then held the loop
+under its code for good. Stores now stop at the cap only while the last 8
+errors sum to two or more, which the tracking toggle never reaches and a
+droop reaches within a few cycles. The long-term error is 0.020 to 0.023% at
+every corner (model bench at 5c84240), and the sequencer testbench still
+finds no store during its droops.
+
+Model bench CPU time with the fine DAC points
+---------------------------------------------
+
+The fine DAC points added 869 ns to the model bench's transient, about 4
+CPU-minutes a run (ring notes, Fine DAC nonlinearity), and the circuit fault
+``ringcore_fine_swap`` runs that bench at every corner again, so the sign-off
+run would have passed its 180 CPU-minutes. The fine bit weights of the model
+now come from the fine DAC points, which are timed over eight periods, in
+place of a band of their own in the tuning points. The points moved to band
+15, whose periods are the shortest. The bench's transient at tt went from
+2094 to 1420 ns (model bench at 9ca1170). With the routed logic's flow at
+19.7 CPU-minutes (``bash flow/run.sh`` at d948f59, 13.6 before) the sum was
+still estimated above 180 from the CI run of 2110d3c, so the model bench now
+keeps only the fine DAC's top carry and top and bottom steps (the carries 7
+to 8, 15 to 16 and 47 to 48 are no longer measured), and the tuning bench
+times six periods a point in place of eight (ring notes, section Tuning).
+
+Sign-off run at 180 CPU-minutes
+-------------------------------
+
+The CI run of dda18cd summed 180.08 CPU-minutes over its 30 bench runs, and
+the run of 127017b, with the same benches, 178.13. The flow alone moved from
+18.7 to 20.0 CPU-minutes between them, and two trial flows with a utilisation
+of 30% and a density of 0.5, and of 25% and 0.4, took 24.0 and 19.4
+CPU-minutes (``bash flow/run.sh`` on dda18cd), so the placement does not buy
+the time back. The tuning bench's mismatch samples, which give only overlaps,
+now time four periods a point in place of six: their transient went from
+1211 to 965 ns, and two samples at tt gave least overlaps of 28.96 and 26.11%
+(``signoff sim signoff/valtic.toml tuning --corner tt --samples 2`` on the
+tree of 4d54a6b).
+
+The CI run of a39f280 summed 184.22 CPU-minutes. Its only change to the logic
+from e5eef45 (171.08) let the code store take the lock test's saturated error
+in place of saturating it itself, which keeps every output the same (the
+model's scenarios printed the same lines at every corner), yet the flow took
+27.58 CPU-minutes in place of 18.19. The detailed router's time moves that
+much with a small change of the netlist, so that change was taken back and the
+logic is that of e5eef45 again. The flow is the largest single bench run and
+the least repeatable one, and the budget needs a margin of about 10
+CPU-minutes for it.

@@ -494,3 +494,76 @@ Agreement step_agreement(const std::map<int, double>& transistors, const std::ma
 }
 
 }  // namespace valtic
+
+namespace valtic {
+
+std::map<Point, double> read_frequency_table(std::istream& in, const std::string& source)
+{
+    std::map<Point, double> table;
+    std::string line;
+    std::size_t number = 0;
+
+    // Read the header, then one point and its frequency a line
+    if (!std::getline(in, line))
+        throw failure(source, 1, "empty frequency table");
+    ++number;
+    if (!line.empty() && line.back() == '\r')
+        line.pop_back();
+    if (line != "mode,band,fine,vdd,f_mhz")
+        throw failure(source, number, "header is not mode,band,fine,vdd,f_mhz");
+    while (std::getline(in, line)) {
+        ++number;
+        if (blank(line))
+            continue;
+        std::string fields_line = line;
+        std::replace(fields_line.begin(), fields_line.end(), ',', ' ');
+        const auto fields = split(fields_line);
+        Point point;
+        double frequency = 0;
+        if (fields.size() != 5 || !parse_point(fields, 0, point) || !parse_number(fields[4], frequency) ||
+            !(frequency > 0))
+            throw failure(source, number, "garbled row: " + line);
+        if (table.count(point))
+            throw failure(source, number, "point given twice: " + name(point));
+        table[point] = frequency;
+    }
+    if (table.empty())
+        throw failure(source, number, "no rows");
+    return table;
+}
+
+std::vector<FineStep> fine_steps(const std::map<Point, double>& table, int millivolts)
+{
+    std::vector<FineStep> steps;
+    for (int mode : {0, 1})
+        for (int band = 0; band < 16; ++band) {
+            // Collect the band's codes at the supply
+            std::map<int, double> codes;
+            for (int fine = 0; fine < 64; ++fine) {
+                const auto found = table.find(Point{mode, band, fine, millivolts});
+                if (found != table.end())
+                    codes[fine] = found->second;
+            }
+            std::vector<int> starts;
+            for (const auto& [fine, frequency] : codes)
+                if (fine < 63 && codes.count(fine + 1))
+                    starts.push_back(fine);
+            if (starts.empty())
+                continue;
+
+            // Scale each step by the band's mean step
+            const std::string where = "mode " + std::to_string(mode) + " band " + std::to_string(band);
+            if (!codes.count(0) || !codes.count(63))
+                throw std::runtime_error(where + " has fine steps but lacks fine 0 or 63");
+            const double mean_step = (codes[63] - codes[0]) / 63;
+            if (!(mean_step > 0))
+                throw std::runtime_error(where + " does not rise from fine 0 to 63");
+            for (int fine : starts) {
+                const double step = codes[fine + 1] - codes[fine];
+                steps.push_back(FineStep{mode, band, fine, step, mean_step, step / mean_step - 1});
+            }
+        }
+    return steps;
+}
+
+}  // namespace valtic

@@ -116,3 +116,29 @@ Agreement step_agreement(const std::map<int, double>& transistors, const std::ma
                          double target_mhz, int cycles);
 
 }  // namespace valtic
+
+namespace valtic {
+
+// Fine DAC nonlinearity
+// A frequency table has the header mode,band,fine,vdd,f_mhz, as the points
+// command writes it. A point given twice, a garbled row or no rows throws,
+// naming the source and line.
+std::map<Point, double> read_frequency_table(std::istream& in, const std::string& source);
+
+// The step from code to code + 1 in one band, in LSB of that band: its rise
+// over the band's mean step (f(63) - f(0)) / 63, less one.
+struct FineStep {
+    int mode;
+    int band;
+    int code;
+    double step;
+    double mean_step;
+    double dnl;
+};
+
+// Every step whose two codes the table holds at the given supply (mV), in
+// mode, band and code order. A band with a step must hold fine 0 and 63 at
+// that supply and rise from one to the other, or it throws.
+std::vector<FineStep> fine_steps(const std::map<Point, double>& table, int millivolts);
+
+}  // namespace valtic

@@ -63,7 +63,7 @@ double Ring::static_frequency(double t) const
 {
     if (!enable_ || stopped_ || t < bias_up_)
         return 0;
-    return tuning_.frequency(mode_, band_, fine_, supply_.at(t));
+    return scale_ * tuning_.frequency(mode_, band_, fine_, supply_.at(t));
 }
 
 // End a segment at a supply knot added after the segment began
@@ -160,6 +160,13 @@ void Ring::set_phase(double t, double phase)
 {
     rebase(t);
     segment_.phase = phase;
+}
+
+void Ring::set_scale(double t, double scale)
+{
+    rebase(t);
+    scale_ = scale;
+    retarget(segment_.tau);
 }
 
 double Ring::phase_at(double t)

@@ -46,6 +46,7 @@ public:
     void stop(double t);                    // the ring stops for good
     void preset(double t, int mode, int band, int fine);  // running and settled at a code
     void set_phase(double t, double phase);  // place the phase, frequency kept
+    void set_scale(double t, double scale);  // every static frequency times scale from t
 
     double phase_at(double t);      // advance to t and give the phase in cycles
     double frequency_at(double t);  // advance to t and give Hz
@@ -78,6 +79,7 @@ private:
     int mode_ = 1;
     int band_ = 0;
     int fine_ = 0;
+    double scale_ = 1;
     double bias_up_ = never;
     double bias_settled_ = 0;
     unsigned supply_version_ = 0;

@@ -15,6 +15,10 @@ namespace {
 
 const unsigned johnson_codes[8] = {0x0, 0x1, 0x3, 0x7, 0xF, 0xE, 0xC, 0x8};
 
+// Refuse a second live simulator, because destroying a Verilated model while
+// another one lives hangs Verilator 5.046 on a mutex of its scope table.
+int live_simulators = 0;
+
 }  // namespace
 
 struct Simulator::Logic {
@@ -31,8 +35,12 @@ struct Simulator::Logic {
 
 Simulator::Simulator(const Tuning& tuning, const ModelSettings& settings, double vdd)
     : tuning_(tuning), settings_(settings), supply_(vdd), ring_(tuning, settings.ring, supply_),
-      logic_(std::make_unique<Logic>())
+      corner_vdd_(vdd)
 {
+    if (live_simulators > 0)
+        throw std::logic_error("one simulator at a time: the last one must be destroyed first");
+    logic_ = std::make_unique<Logic>();
+    ++live_simulators;
     next_reference_ = settings_.reference_phase > 0 ? settings_.reference_phase : settings_.reference_period;
     auto& top = *logic_->top;
     top.clk_ref = 0;
@@ -47,6 +55,8 @@ Simulator::Simulator(const Tuning& tuning, const ModelSettings& settings, double
 Simulator::~Simulator()
 {
     logic_->top->final();
+    logic_.reset();
+    --live_simulators;
 }
 
 void Simulator::evaluate()
@@ -138,6 +148,20 @@ void Simulator::stop_ring()
     ring_.stop(now_);
 }
 
+void Simulator::ramp_frequency_scale(double scale, double duration)
+{
+    if (!(scale > 0) || duration < 0)
+        throw std::invalid_argument("a frequency scale must be positive and its ramp not negative");
+    scale_from_ = scale_now_;
+    scale_to_ = scale;
+    scale_start_ = now_;
+    scale_end_ = now_ + duration;
+    if (duration == 0) {
+        scale_now_ = scale;
+        ring_.set_scale(now_, scale);
+    }
+}
+
 double Simulator::ring_frequency()
 {
     return ring_.frequency_at(now_);
@@ -151,7 +175,9 @@ double Simulator::ring_phase()
 void Simulator::reset_clock_figures()
 {
     gated_pulses_ = 0;
-    clk_out_excess_pct_ = 0;
+    clk_out_excess_pct_ = no_period;
+    clk_out_excess_time_ = -1;
+    judged_periods_ = 0;
 }
 
 std::vector<double> Simulator::reference_times(std::size_t first) const
@@ -233,8 +259,21 @@ void Simulator::ring_edge(double t)
     cycles_since_disable_ = clk_en ? 0 : cycles_since_disable_ + 1;
     if (pulse && !clk_en && cycles_since_disable_ > 5)
         ++gated_pulses_;
-    if (!pulse)
-        gate_open_cycle_ = false;
+
+    // Judge each clk_out period against the target, at or below the corner supply.
+    // The two pulses that the gate passes after clk_en falls are judged too.
+    if (pulse && last_pulse_ >= 0 && judged_ratio_ > 0) {
+        const double limit = corner_vdd_ + 1e-6;
+        if (supply_.at(last_pulse_) <= limit && supply_.at(t) <= limit) {
+            const double excess = 100 * (settings_.reference_period / (judged_ratio_ * (t - last_pulse_)) - 1);
+            ++judged_periods_;
+            if (excess > clk_out_excess_pct_) {
+                clk_out_excess_pct_ = excess;
+                clk_out_excess_time_ = t;
+            }
+        }
+    }
+    last_pulse_ = pulse ? t : -1;
 }
 
 void Simulator::counter_event(const CounterEvent& event)
@@ -257,6 +296,14 @@ void Simulator::reference_edge(bool rising)
         top.clk_ref = 0;
         evaluate();
         return;
+    }
+
+    // Step the frequency scale along its ramp
+    if (now_ > scale_start_ && scale_now_ != scale_to_) {
+        scale_now_ = now_ >= scale_end_ ? scale_to_
+                                         : scale_from_ + (scale_to_ - scale_from_) * (now_ - scale_start_) /
+                                                             (scale_end_ - scale_start_);
+        ring_.set_scale(now_, scale_now_);
     }
 
     if (pending_address_ >= 0) {
@@ -282,22 +329,13 @@ void Simulator::reference_edge(bool rising)
                       int(top.rootp->valtic_ctrl__DOT__ratio), bool(top.mode), bool(top.en),
                       bool(top.clk_en), bool(top.lock), bool(top.lol), bool(top.cal_fail), load};
 
-    // Tile clock against the highest target of the cycle's edges and the two
-    // edges before. A new N takes effect one edge before its code loads, and
-    // the ring settles to the loaded code within the first cycle after it.
-    if (!edges_.empty()) {
-        const auto& last = edges_.back();
-        if (gate_open_cycle_ && last.clk_en && record.clk_en && record.phase > last.phase) {
-            const double f = (record.phase - last.phase) / (record.time - last.time);
-            int ratio = std::max(last.ratio, record.ratio);
-            for (std::size_t back = 2; back <= 3 && edges_.size() >= back; ++back)
-                ratio = std::max(ratio, edges_[edges_.size() - back].ratio);
-            const double target = ratio / settings_.reference_period;
-            clk_out_excess_pct_ = std::max(clk_out_excess_pct_, 100 * (f / target - 1));
-        }
-    }
-    gate_open_cycle_ = true;
+    // Target of the next cycle: the largest N of this edge and the four before
+    // it, so that the old target holds for four cycles after a level change
     edges_.push_back(record);
+    int ratio = 0;
+    for (std::size_t back = 1; back <= 5 && back <= edges_.size(); ++back)
+        ratio = std::max(ratio, edges_[edges_.size() - back].ratio);
+    judged_ratio_ = ratio;
 }
 
 }  // namespace valtic

@@ -4,6 +4,7 @@
 #include "ring.hpp"
 #include "tuning.hpp"
 
+#include <limits>
 #include <memory>
 #include <vector>
 
@@ -48,6 +49,14 @@ public:
     Supply& supply() { return supply_; }
     void stop_ring();
 
+    // Scale every frequency of the ring, in steps at the rising reference
+    // edges when spread over a time, as a drift of temperature would
+    void ramp_frequency_scale(double scale, double duration);
+    double frequency_scale() const { return scale_now_; }
+
+    // Supply above which clk_out periods are not judged
+    void set_corner_supply(double vdd) { corner_vdd_ = vdd; }
+
     // Hold the ring at a code, enabled, until the edge at which the logic
     // loads its code, as a transistor bench that presets the codes does.
     void hold_ring(int mode, int band, int fine);
@@ -62,9 +71,13 @@ public:
     double ring_phase();
 
     // Tile clock: pulses while clk_en is low, past the gate's own latency,
-    // and the worst rise of f(k) over target in cycles with clk_out running
+    // and the worst excess of a clk_out period's frequency over target
+    // (no_period until a period has been judged)
+    static constexpr double no_period = -std::numeric_limits<double>::infinity();
     int gated_pulses() const { return gated_pulses_; }
     double clk_out_excess_pct() const { return clk_out_excess_pct_; }
+    double clk_out_excess_time() const { return clk_out_excess_time_; }
+    long judged_periods() const { return judged_periods_; }
     void reset_clock_figures();
 
 private:
@@ -97,12 +110,21 @@ private:
     bool holding_ = false;
     int hold_mode_ = 1, hold_band_ = 0, hold_fine_ = 0;
 
-    // Clock gate
+    // Frequency scale
+    double scale_now_ = 1;
+    double scale_from_ = 1, scale_to_ = 1;
+    double scale_start_ = 0, scale_end_ = 0;
+
+    // Clock gate and its judge
     bool sync_first_ = false, sync_second_ = false;
-    bool gate_open_cycle_ = true;
     int cycles_since_disable_ = 0;
     int gated_pulses_ = 0;
-    double clk_out_excess_pct_ = 0;
+    double corner_vdd_;
+    double judged_ratio_ = 0;
+    double last_pulse_ = -1;
+    double clk_out_excess_pct_ = no_period;
+    double clk_out_excess_time_ = -1;
+    long judged_periods_ = 0;
 
     void evaluate();
     void apply_outputs();

@@ -28,7 +28,8 @@ const char* usage =
     "                            --pattern Q --csv OUT.csv --offsets OUT.csv [--hysteresis V] [--from S]\n"
     "       valtic_measure jitter --spectrum FILE --f0-hz F --low-hz F --total NAME --csv OUT.csv\n"
     "       valtic_measure droop --wave FILE --osc COL [--minus COL] --step-ns T [--cycle 4] [--before 10]\n"
-    "                           [--threshold-osc V] [--hysteresis-osc V]\n";
+    "                           [--threshold-osc V] [--hysteresis-osc V]\n"
+    "       valtic_measure dnl --table FILE --vdd V [--csv OUT.csv]\n";
 
 const std::vector<std::string> known = {
     "--wave", "--osc", "--ref", "--supply-v", "--supply-i", "--target-mhz", "--last",
@@ -36,7 +37,7 @@ const std::vector<std::string> known = {
     "--drawn-current", "--fk", "--log", "--list", "--periods", "--csv", "--transistors", "--model",
     "--cycles", "--kicks", "--reference", "--complement", "--pattern", "--hysteresis", "--offsets",
     "--spectrum", "--f0-hz", "--low-hz", "--total", "--from",
-    "--minus", "--step-ns", "--cycle", "--before"};
+    "--minus", "--step-ns", "--cycle", "--before", "--table", "--vdd"};
 
 std::map<std::string, std::string> parse_options(int argc, char** argv)
 {
@@ -416,13 +417,73 @@ int droop(const std::map<std::string, std::string>& options)
     return 0;
 }
 
+// Differential nonlinearity of the fine DAC from a frequency table
+int dnl(const std::map<std::string, std::string>& options)
+{
+    const double vdd = number("--vdd", required(options, "--vdd"));
+    if (!(vdd > 0))
+        throw std::runtime_error("option --vdd must be positive");
+    const std::string path = required(options, "--table");
+    std::ifstream in(path);
+    if (!in)
+        throw std::runtime_error(path + ": cannot read");
+    const auto table = valtic::read_frequency_table(in, path);
+    const auto steps = valtic::fine_steps(table, int(std::lround(vdd * 1000)));
+
+    // List every step
+    if (options.count("--csv")) {
+        const std::string out_path = options.at("--csv");
+        std::ofstream out(out_path);
+        out << "mode,band,fine,step_mhz,mean_step_mhz,dnl_lsb\n";
+        char row[160];
+        for (const auto& step : steps) {
+            std::snprintf(row, sizeof row, "%d,%d,%d,%.6f,%.6f,%.6f\n", step.mode, step.band, step.code, step.step,
+                          step.mean_step, step.dnl);
+            out << row;
+        }
+        if (!out)
+            throw std::runtime_error(out_path + ": cannot write");
+        std::cout << "wrote " << steps.size() << " fine steps to " << out_path << std::endl;
+    }
+
+    // Take the most negative step of each mode, then of both
+    const char* names[] = {"fine_dnl_fallback_lsb", "fine_dnl_adaptive_lsb"};
+    const valtic::FineStep* mode_worst[2] = {nullptr, nullptr};
+    const valtic::FineStep* largest = nullptr;
+    int counts[2] = {0, 0};
+    for (const auto& step : steps) {
+        ++counts[step.mode];
+        if (!mode_worst[step.mode] || step.dnl < mode_worst[step.mode]->dnl)
+            mode_worst[step.mode] = &step;
+        if (!largest || step.dnl > largest->dnl)
+            largest = &step;
+    }
+    for (int mode : {1, 0})
+        if (!mode_worst[mode])
+            throw std::runtime_error(path + " holds no fine step of mode " + std::to_string(mode) + " at " +
+                                     options.at("--vdd") + " V");
+    const valtic::FineStep* worst = nullptr;
+    for (int mode : {1, 0}) {
+        std::cout << "mode " << mode << ": " << counts[mode] << " fine steps, worst from fine "
+                  << mode_worst[mode]->code << " in band " << mode_worst[mode]->band << std::endl;
+        std::printf("%s = %.5f\n", names[mode], mode_worst[mode]->dnl);
+        if (!worst || mode_worst[mode]->dnl < worst->dnl)
+            worst = mode_worst[mode];
+    }
+    std::cout << "worst step: mode " << worst->mode << " band " << worst->band << " fine " << worst->code
+              << " to " << worst->code + 1 << std::endl;
+    std::printf("fine_dnl_lsb = %.5f\n", worst->dnl);
+    std::printf("fine_dnl_max_lsb = %.5f\n", largest->dnl);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
 {
     const std::string command = argc < 2 ? "" : argv[1];
     if (command != "loop" && command != "points" && command != "agree" && command != "kicks" &&
-        command != "jitter" && command != "droop") {
+        command != "jitter" && command != "droop" && command != "dnl") {
         std::cerr << usage;
         return 2;
     }
@@ -436,6 +497,8 @@ int main(int argc, char** argv)
             return jitter(options);
         if (command == "droop")
             return droop(options);
+        if (command == "dnl")
+            return dnl(options);
         return command == "loop" ? loop(options) : points(options);
     } catch (const std::exception& error) {
         std::cout.flush();

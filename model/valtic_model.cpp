@@ -11,6 +11,7 @@
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <memory>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -24,8 +25,8 @@ const char* usage =
     "usage: valtic_model step --table FILE --mode M --ratio N --band B --fine F --start-phase X\n"
     "                         --cycles K --fk OUT.csv [timing options] [--vdd V]\n"
     "       valtic_model scenarios --table FILE [timing options] [--vdd V] [--ratios 16-32]\n"
-    "                         [--modes 0,1] [--long-cycles 1000] [--away-mv 90]\n"
-    "                         [--stored-table FILE]\n"
+    "                         [--modes 0,1] [--long-cycles 1000] [--stored-table FILE]\n"
+    "                         [--stored-scale X]\n"
     "       valtic_model trace --table FILE --mode M --ratio N --cycles K [timing options]\n"
     "       valtic_model tau --edges FILE --step-ns T --initial-mhz F --final-mhz F\n"
     "       valtic_model droop --table FILE --mode M --band B --fine F --vdd-before V --vdd-after V\n"
@@ -112,15 +113,16 @@ std::vector<int> list(const std::string& text)
 }
 
 // Run the register sequence of the co-simulation wrapper up to the code load
+// LEVEL goes before CODE, because a LEVEL write invalidates that level's CODE words.
 std::size_t run_to_load(Simulator& sim, double release, int mode, int ratio, int band, int fine)
 {
     sim.set_reset(true);
     sim.run_until(release);
     sim.set_reset(false);
     sim.run_edges(3);
-    sim.write(address_code + mode, code_word(band, fine));
-    sim.run_edges(1);
     sim.write(address_level, ratio);
+    sim.run_edges(1);
+    sim.write(address_code + mode, code_word(band, fine));
     sim.run_edges(1);
     sim.write(address_ctrl, ctrl_word(true, mode, 0));
     for (int k = 0; k < 40; ++k) {
@@ -202,127 +204,163 @@ void figure(const std::string& name, double value, int digits)
     std::fflush(stdout);
 }
 
+std::string excess_text(const ClockFigures& clock)
+{
+    if (clock.periods == 0)
+        return "no clk_out period";
+    char text[64];
+    std::snprintf(text, sizeof text, "clk_out up to %+.2f %% over target", clock.excess_pct);
+    return text;
+}
+
+std::string relock_text(double seconds, double run_us)
+{
+    char text[64];
+    if (seconds == unsettled)
+        std::snprintf(text, sizeof text, "never within 0.5%% in %.1f us", run_us);
+    else
+        std::snprintf(text, sizeof text, "relock %.3f us", seconds * 1e6);
+    return text;
+}
+
+// One line a scenario, and one a phase where the phases are few
+void print_outcome(const Outcome& outcome, double run_us)
+{
+    if (!outcome.error.empty()) {
+        std::printf("%s: could not run, %s\n", outcome.name.c_str(), outcome.error.c_str());
+        std::fflush(stdout);
+        return;
+    }
+    for (int ratio : outcome.unstored)
+        std::printf("%s: no code was stored at N = %d, so a change onto it runs the band search\n",
+                    outcome.name.c_str(), ratio);
+    const Phase* worst = outcome.worst_relock();
+    std::string relock = worst ? relock_text(worst->relock_s, run_us) + " (" + worst->name + ")" : "no relock judged";
+    std::printf("%s: %s, %s, clk_en low up to %.2f us%s\n", outcome.name.c_str(), relock.c_str(),
+                excess_text(outcome.clock).c_str(), outcome.clk_en_low_s() * 1e6,
+                outcome.order.empty() ? "" : (", " + std::to_string(outcome.order.size()) + " faults of order").c_str());
+    std::printf("  before the first change: %s\n", excess_text(outcome.setup).c_str());
+    const Phase* fastest = nullptr;
+    for (const auto& phase : outcome.phases)
+        if (!fastest || phase.clock.excess_pct > fastest->clock.excess_pct)
+            fastest = &phase;
+    for (const auto& phase : outcome.phases)
+        if (outcome.kind != Kind::level_change || &phase == fastest)
+            std::printf("  %s: %s, %s, clk_en low %.2f us\n", phase.name.c_str(),
+                        phase.relock ? relock_text(phase.relock_s, run_us).c_str() : "no relock judged",
+                        excess_text(phase.clock).c_str(), phase.clk_en_low_s * 1e6);
+    for (const auto& fault : outcome.order)
+        std::printf("  fault of order: %s\n", fault.c_str());
+    std::fflush(stdout);
+}
+
 int scenarios(const Options& options)
 {
-    const Tuning tuning(read_tuning(need(options, "table")));
+    const auto points = read_tuning(need(options, "table"));
+    const Tuning tuning(points);
     const ModelSettings settings = settings_from(options);
     const double vdd = number(options, "vdd", tuning.nominal_vdd());
     const auto ratios = list(options.count("ratios") ? options.at("ratios") : "16-32");
     const auto modes = list(options.count("modes") ? options.at("modes") : "0,1");
     const int long_cycles = int(number(options, "long-cycles", 1000));
-    const double away = number(options, "away-mv", 90) * 1e-3;
     const Conditions conditions{tuning, settings, vdd};
     const int cold_cycles = 300;
-    const int relock_cycles = 250;
     const double cold_run_us = cold_cycles * settings.reference_period * 1e6;
-    const double relock_run_us = relock_cycles * settings.reference_period * 1e6;
+    const double relock_run_us = 250 * settings.reference_period * 1e6;
 
     for (int mode : modes)
         if (!tuning.measured_shape(mode))
             std::cout << "note: no fine bit shape measured in mode " << mode << ", weights taken from elsewhere\n";
 
-    double worst_long = 0, worst_cold = 0, worst_excess = 0;
-    int gated = 0, unlocked = 0;
+    // Rings of another temperature, from a table or the corner's scaled
+    std::vector<std::unique_ptr<Tuning>> others;
+    std::vector<Stored> stored;
+    if (options.count("stored-table")) {
+        others.push_back(std::make_unique<Tuning>(read_tuning(options.at("stored-table"))));
+        stored.push_back({*others.back(), "by the ring of the stored table"});
+    }
+    if (options.count("stored-scale")) {
+        const double scale = number(options, "stored-scale", 1);
+        others.push_back(std::make_unique<Tuning>(points, scale));
+        stored.push_back({*others.back(), "by a ring " + std::to_string(scale).substr(0, 5) + " times as fast"});
+    }
+
+    double worst_long = 0, worst_cold = 0;
+    ClockFigures clock;
+    int unlocked = 0, order = 0;
     for (int mode : modes)
         for (int ratio : ratios) {
             const ColdStart run = cold_start(conditions, mode, ratio, cold_cycles, long_cycles);
             const double cold_us = run.coldstart_s == unsettled ? cold_run_us : run.coldstart_s * 1e6;
-            std::printf("mode %d N %d: cold start %.3f us%s, long-term error %+.4f %%%s, clk_out up to %.2f %% over\n",
+            std::printf("mode %d N %d: cold start %.3f us%s, long-term error %+.4f %%%s, %s, clk_en low %.2f us%s\n",
                         mode, ratio, cold_us, run.coldstart_s == unsettled ? " (never settled, run length given)" : "",
-                        run.longterm_pct, run.locked_window ? "" : ", lock lost in the window", run.clk_excess_pct);
+                        run.longterm_pct, run.locked_window ? "" : ", lock lost in the window",
+                        excess_text(run.clock).c_str(),
+                        (run.clk_en_low_s == unsettled ? cold_run_us * 1e-6 : run.clk_en_low_s) * 1e6,
+                        run.order.empty() ? "" : ", faults of order");
+            for (const auto& fault : run.order)
+                std::printf("  fault of order: %s\n", fault.c_str());
             std::fflush(stdout);
             worst_cold = std::max(worst_cold, cold_us);
             worst_long = std::max(worst_long, std::abs(run.longterm_pct));
-            worst_excess = std::max(worst_excess, run.clk_excess_pct);
-            gated += run.gated_pulses;
+            clock.add(run.clock);
             unlocked += !run.locked_window;
+            order += int(run.order.size());
         }
 
-    // A relock that can't run prints no figure and fails the command
+    // A scenario that can't run leaves out every figure that it bears on
+    const auto outcomes = transition_scenarios(conditions, modes, stored,
+                                               [&](const Outcome& outcome) { print_outcome(outcome, relock_run_us); });
     int status = 0;
-    std::map<int, double> worst_relock;
-    const std::vector<int> levels{16, 20, 24, 28, 32};
-    for (int mode : modes) {
-        try {
-            const Relock run = relock(conditions, mode, levels, vdd, relock_cycles);
-            for (int ratio : run.unstored)
-                std::printf("mode %d: no code was stored at N = %d, so a change onto it runs the band search\n",
-                            mode, ratio);
-            const double us = run.worst_s == unsettled ? relock_run_us : run.worst_s * 1e6;
-            for (std::size_t i = 0; i < run.times.size(); ++i)
-                std::printf("mode %d: relock N %d to %d in %.3f us\n", mode, run.changes[i].first,
-                            run.changes[i].second, run.times[i] == unsettled ? relock_run_us : run.times[i] * 1e6);
-            std::printf("mode %d: worst relock %.3f us, N %d to %d, over %zu level changes, clk_out up to %.2f %% over\n",
-                        mode, us, run.from, run.to, run.times.size(), run.clk_excess_pct);
-            worst_relock[mode] = us;
-            worst_excess = std::max(worst_excess, run.clk_excess_pct);
-            gated += run.gated_pulses;
-        } catch (const std::runtime_error& error) {
-            std::printf("mode %d: relock could not run, %s\n", mode, error.what());
+    bool complete = true;
+    std::map<Kind, double> worst;
+    std::map<Kind, bool> ran;
+    std::map<int, double> relock_by_mode;
+    // The return of the supply under a loop locked on the sag, apart from the rest
+    ClockFigures sag_return, rest = clock;
+    for (const auto& outcome : outcomes) {
+        rest.add(outcome.setup);
+        for (const auto& phase : outcome.phases)
+            (phase.name == sag_return_phase ? sag_return : rest).add(phase.clock);
+        if (!outcome.error.empty()) {
             status = 1;
+            complete = false;
+            ran[outcome.kind] = false;
+            continue;
         }
-    }
-
-    double away_us = -1;
-    if (away > 0) {
-        try {
-            const Relock run = relock(conditions, 1, levels, vdd - away, relock_cycles);
-            for (int ratio : run.unstored)
-                std::printf("adaptive: no code was stored low at N = %d, so a change onto it runs the band search\n",
-                            ratio);
-            away_us = run.worst_s == unsettled ? relock_run_us : run.worst_s * 1e6;
-            for (std::size_t i = 0; i < run.times.size(); ++i)
-                std::printf("adaptive relock onto a code stored low, N %d to %d in %.3f us\n", run.changes[i].first,
-                            run.changes[i].second, run.times[i] == unsettled ? relock_run_us : run.times[i] * 1e6);
-            std::printf("adaptive relock from codes stored %.0f mV low: worst %.3f us, N %d to %d, clk_out up to %.2f %% over\n",
-                        away * 1e3, away_us, run.from, run.to, run.clk_excess_pct);
-            worst_excess = std::max(worst_excess, run.clk_excess_pct);
-            gated += run.gated_pulses;
-        } catch (const std::runtime_error& error) {
-            std::printf("adaptive relock from codes stored away could not run, %s\n", error.what());
-            status = 1;
-        }
-    }
-
-    // Codes stored by the ring of another table, at another temperature
-    double elsewhere_us = -1;
-    if (options.count("stored-table")) {
-        const Tuning stored(read_tuning(options.at("stored-table")));
-        for (int mode : modes) {
-            try {
-                const Relock run = relock(conditions, mode, levels, vdd, relock_cycles, &stored);
-                for (int ratio : run.unstored)
-                    std::printf("mode %d: no code was stored elsewhere at N = %d, so a change onto it runs the band search\n",
-                                mode, ratio);
-                const double us = run.worst_s == unsettled ? relock_run_us : run.worst_s * 1e6;
-                for (std::size_t i = 0; i < run.times.size(); ++i)
-                    std::printf("mode %d: relock onto a code of the stored table, N %d to %d in %.3f us\n", mode,
-                                run.changes[i].first, run.changes[i].second,
-                                run.times[i] == unsettled ? relock_run_us : run.times[i] * 1e6);
-                std::printf("mode %d: relock from codes of the stored table: worst %.3f us, N %d to %d, clk_out up to %.2f %% over\n",
-                            mode, us, run.from, run.to, run.clk_excess_pct);
-                elsewhere_us = std::max(elsewhere_us, us);
-                worst_excess = std::max(worst_excess, run.clk_excess_pct);
-                gated += run.gated_pulses;
-            } catch (const std::runtime_error& error) {
-                std::printf("mode %d: relock from codes of the stored table could not run, %s\n", mode, error.what());
-                status = 1;
-            }
-        }
+        if (!ran.count(outcome.kind))
+            ran[outcome.kind] = true;
+        const double relock = outcome.relock_s() == unsettled ? relock_run_us * 1e-6 : outcome.relock_s();
+        worst[outcome.kind] = std::max(worst[outcome.kind], relock);
+        if (outcome.kind == Kind::level_change)
+            relock_by_mode[outcome.mode] = relock;
+        clock.add(outcome.clock);
+        order += int(outcome.order.size());
     }
 
     figure("longterm_err_pct", worst_long, 4);
     figure("coldstart_us", worst_cold, 3);
-    if (worst_relock.count(1))
-        figure("relock_adaptive_us", worst_relock[1], 3);
-    if (worst_relock.count(0))
-        figure("relock_fallback_us", worst_relock[0], 3);
-    if (away_us >= 0)
-        figure("relock_supply_away_us", away_us, 3);
-    if (elsewhere_us >= 0)
-        figure("relock_stored_table_us", elsewhere_us, 3);
-    figure("clk_en_excess_pct", worst_excess, 3);
-    figure("clk_out_gated_edges", gated, 0);
+    for (auto [mode, name] : {std::pair{1, "relock_adaptive_us"}, std::pair{0, "relock_fallback_us"}})
+        if (relock_by_mode.count(mode))
+            figure(name, relock_by_mode[mode] * 1e6, 3);
+    if (ran[Kind::stale_supply])
+        figure("relock_supply_away_us", worst[Kind::stale_supply] * 1e6, 3);
+    if (ran[Kind::stale_temperature])
+        figure("relock_stored_table_us", worst[Kind::stale_temperature] * 1e6, 3);
+    if (ran[Kind::stale_supply] && ran[Kind::stale_temperature])
+        figure("relock_stale_us", std::max(worst[Kind::stale_supply], worst[Kind::stale_temperature]) * 1e6, 3);
+    else
+        std::printf("no relock figure from stale codes: it needs the codes stored low and a stored table\n");
+    if (complete && clock.periods > 0) {
+        figure("clk_excess_pct", clock.excess_pct, 3);
+        if (sag_return.periods > 0)
+            figure("clk_excess_sag_return_pct", sag_return.excess_pct, 3);
+        figure("clk_excess_other_pct", rest.excess_pct, 3);
+    }
+    else
+        std::printf("no clk_out excess figure: %s\n", complete ? "no period was judged" : "a scenario did not run");
+    figure("clk_out_gated_edges", clock.gated_pulses, 0);
+    figure("clk_en_order_faults", order, 0);
     figure("longterm_unlocked_runs", unlocked, 0);
     return status;
 }

@@ -1,14 +1,12 @@
 // Band step landing codes
 
-module band_step_table (
+module band_step_table #(
+  parameter logic [9:0] MARGIN = 10'd32
+) (
   input  logic [3:0] band,
   output logic [9:0] landing_up,
   output logic [9:0] landing_down
 );
-
-  // Land two fine codes below the equal current, so that a step never raises
-  // the clock while clk_en is high.
-  localparam logic [9:0] MARGIN = 10'd32;
 
   logic [3:0] band_above;
   logic [3:0] band_below;
@@ -59,6 +57,8 @@ module band_step_table (
     endcase
   endfunction
 
+  // Land MARGIN (two fine codes) below the equal current, so that a step
+  // never raises the clock while clk_en is high.
   assign band_above   = band + 4'd1;
   assign band_below   = band - 4'd1;
   assign landing_up   = equal_up(band_above) - MARGIN;

@@ -5,7 +5,7 @@ module gain_schedule (
   input  logic              rst_n,
   input  logic              clear,
   input  logic              restart,
-  input  logic              cap,
+  input  logic              arm,
   input  logic              settled,
   input  logic              error_valid,
   input  logic signed [6:0] sum,
@@ -25,9 +25,11 @@ module gain_schedule (
   localparam logic [1:0] TRACK   = 2'd2;
 
   logic [1:0]  level_next;
-  logic        capped;
-  logic        relocking;
+  logic        approaching;
+  logic [5:0]  approach_count;
+  logic        approach_over;
   logic        slew_allowed;
+  logic        track_allowed;
   logic [6:0]  magnitude;
   logic [8:0]  reciprocal;
   logic [2:0]  shift;
@@ -63,7 +65,7 @@ module gain_schedule (
       level_next = level;
     else if (magnitude >= 7'(threshold) && slew_allowed)
       level_next = ACQUIRE;
-    else if ((pass || level == TRACK) && magnitude <= 7'd1)
+    else if ((track_allowed || level == TRACK) && magnitude <= 7'd1)
       level_next = TRACK;
     else
       level_next = MIDDLE;
@@ -86,31 +88,34 @@ module gain_schedule (
     else
       level <= level_next;
 
-  // Hold the gain below acquisition after a band step until the lock test
-  // passes again, because the acquisition overshoot would carry the clock
-  // above the target that the step approaches from below.
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
-      capped <= 1'b0;
-    else if (cap)
-      capped <= 1'b1;
-    else if (clear || restart || (error_valid && pass))
-      capped <= 1'b0;
+  // Keep the loop off acquisition while clk_en is high. A supply step in
+  // lock would otherwise be pulled back with the acquisition overshoot, about
+  // 1.6% above target at N = 16.
+  assign slew_allowed = !settled;
 
-  // Keep a settled loop off the acquisition gain except in a relock. A supply
-  // step in lock would otherwise be pulled back with the acquisition overshoot,
-  // about 1.6% above target at N = 16 with clk_en high.
+  // After a relock load or the end of a search, hold the intermediate gain
+  // for the first 47 errors. The lock test passes with the code up to about one fine
+  // code off target, and the tracking gain takes some 50 cycles to move one
+  // fine code, which left relocks onto stale codes 0.5% off for 2 us.
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
-      relocking <= 1'b0;
-    else if (clear)
-      relocking <= 1'b0;
-    else if (restart)
-      relocking <= 1'b1;
-    else if (error_valid && pass)
-      relocking <= 1'b0;
+    if (!rst_n) begin
+      approaching    <= 1'b0;
+      approach_count <= '0;
+    end else if (clear) begin
+      approaching    <= 1'b0;
+      approach_count <= '0;
+    end else if (arm) begin
+      approaching    <= 1'b1;
+      approach_count <= '0;
+    end else if (error_valid && approaching) begin
+      if (level_next == TRACK)
+        approaching <= 1'b0;
+      if (!approach_over)
+        approach_count <= approach_count + 1'b1;
+    end
 
-  assign slew_allowed = !capped && !(settled && !relocking);
-  assign tracking     = level == TRACK;
+  assign approach_over = approach_count == 6'd47;
+  assign track_allowed = pass && (!approaching || approach_over);
+  assign tracking      = level == TRACK;
 
 endmodule

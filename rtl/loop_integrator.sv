@@ -9,6 +9,9 @@ module loop_integrator #(
   input  logic                          load,
   input  logic [9:0]                    load_value,
   input  logic                          restart,
+  input  logic                          freeze,
+  input  logic                          cap_enable,
+  input  logic [9:0]                    cap_value,
   input  logic signed [ERROR_WIDTH-1:0] error,
   input  logic                          error_valid,
   input  logic [7:0]                    gain,
@@ -27,17 +30,19 @@ module loop_integrator #(
   logic [9:0]                  sum_low;
   logic [9:0]                  saturated;
 
-  assign update = run && error_valid && hold == 3'd0 && !restart;
+  assign update = run && error_valid && hold == 3'd0 && !restart && !freeze;
 
   // Scale the error by Ki with four fraction bits
   assign step = SUM_WIDTH'(error) * $signed(SUM_WIDTH'({1'b0, gain}));
   assign sum  = $signed(SUM_WIDTH'(accumulator)) + step;
   assign sum_low = sum[9:0];
 
-  // Saturate at both rails
+  // Saturate at both rails, and at the droop cap when it is set
   always_comb
     if (sum < 0)
       saturated = '0;
+    else if (cap_enable && sum > $signed(SUM_WIDTH'(cap_value)))
+      saturated = cap_value;
     else if (sum > TOP)
       saturated = '1;
     else

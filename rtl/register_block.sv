@@ -18,12 +18,21 @@ module register_block (
   input  logic        droop,
   input  logic [2:0]  state,
   input  logic [1:0]  gain_level,
+  input  logic        relocking,
+  input  logic        proving,
+  input  logic        droop_armed,
   input  logic        store,
   input  logic [9:0]  store_fine,
+  input  logic [2:0]  active_level,
+  input  logic        active_mode,
 
   output logic        enable,
   output logic        mode,
   output logic [2:0]  level,
+  output logic        selection_write,
+  output logic        stop_write,
+  output logic        level_write,
+  output logic        level_rewritten,
   output logic [2:0]  acquire_shift,
   output logic [2:0]  middle_shift,
   output logic [2:0]  track_shift,
@@ -47,11 +56,14 @@ module register_block (
   logic [14:0] code_read;
   logic [5:0]  ratio_read;
   logic [3:0]  code_address;
-  logic [3:0]  selected;
+  logic [3:0]  requested;
+  logic [3:0]  active;
   logic [2:0]  level_address;
   logic        ratio_legal;
   logic        gain_legal;
   logic        search_legal;
+  logic        ctrl_write;
+  logic        ratio_write;
 
   // Refuse values that the loop can't use, whole words included
   assign ratio_legal  = write_data >= 16'd16 && write_data <= 16'd32;
@@ -59,7 +71,15 @@ module register_block (
                         write_data[6:4] <= 3'd6 && write_data[10:8] <= 3'd6 &&
                         write_data[3] == 1'b0 && write_data[7] == 1'b0 && write_data[11] == 1'b0;
   assign search_legal = write_data >= 16'd1 && write_data <= 16'd15;
-  assign selected     = {level, mode};
+  assign requested    = {level, mode};
+  assign active       = {active_level, active_mode};
+
+  // Decode the writes that must drop clk_en on the edge that takes them
+  assign ctrl_write      = write_enable && address == ADDRESS_CTRL;
+  assign ratio_write     = write_enable && address[4:3] == 2'b01 && ratio_legal;
+  assign selection_write = ctrl_write && {write_data[4:2], write_data[1]} != requested;
+  assign stop_write      = ctrl_write && !write_data[0] && enable;
+  assign level_write     = ratio_write && (address[2:0] == active_level || address[2:0] == level);
 
   // Write port
   always_ff @(posedge clk or negedge rst_n)
@@ -76,10 +96,13 @@ module register_block (
         level_ratio[i] <= 6'd32;
       for (int i = 0; i < 16; i++)
         code_word[i] <= '0;
+      level_rewritten <= 1'b0;
     end else begin
+      level_rewritten <= level_write;
+
       // Store the tracking mean unless the same word is written
-      if (store && !(write_enable && address == {1'b1, selected}))
-        code_word[selected] <= {1'b1, band, store_fine};
+      if (store && !(write_enable && address == {1'b1, active}))
+        code_word[active] <= {1'b1, band, store_fine};
 
       if (write_enable) begin
         if (address == ADDRESS_CTRL) begin
@@ -95,16 +118,20 @@ module register_block (
         end
         if (address == ADDRESS_SEARCH && search_legal)
           search_fine <= write_data[5:0];
-        if (address[4:3] == 2'b01 && ratio_legal)
-          level_ratio[address[2:0]] <= write_data[5:0];
+        // Invalidate both codes of a level whose N is written, over any store
+        if (ratio_write) begin
+          level_ratio[address[2:0]]           <= write_data[5:0];
+          code_word[{address[2:0], 1'b0}][14] <= 1'b0;
+          code_word[{address[2:0], 1'b1}][14] <= 1'b0;
+        end
         if (address[4])
           code_word[address[3:0]] <= {write_data[15], write_data[13:0]};
       end
     end
 
-  // Select the words of the current level and mode
-  assign ratio        = level_ratio[level];
-  assign code_current = code_word[selected];
+  // N of the level in use, and the code of the level and mode requested
+  assign ratio        = level_ratio[active_level];
+  assign code_current = code_word[requested];
   assign code_valid   = code_current[14];
   assign code_band    = code_current[13:10];
   assign code_fine    = code_current[9:0];
@@ -127,7 +154,7 @@ module register_block (
         ADDRESS_GAIN:   read_data = {threshold, 1'b0, track_shift, 1'b0, middle_shift, 1'b0, acquire_shift};
         ADDRESS_SEARCH: read_data[5:0] = search_fine;
         ADDRESS_STATUS: read_data = {droop, tracking, code_fault, fine, band, cal_fail, lol, lock};
-        ADDRESS_STATE:  read_data[5:0] = {gain_level, 1'b0, state};
+        ADDRESS_STATE:  read_data[7:0] = {droop_armed, proving, gain_level, relocking, state};
         default:        read_data = '0;
       endcase
   end

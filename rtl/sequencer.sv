@@ -3,36 +3,47 @@
 module sequencer #(
   parameter int ERROR_WIDTH  = 10,
   parameter int RAIL_CYCLES  = 64,
-  parameter int DROOP_CYCLES = 256
+  parameter int RETRY_CYCLES = 256,
+  parameter logic [9:0] LANDING_MARGIN = 10'd32
 ) (
   input  logic                          clk,
   input  logic                          rst_n,
   input  logic                          enable,
-  input  logic [2:0]                    level,
-  input  logic                          mode,
+  input  logic [2:0]                    requested_level,
+  input  logic                          requested_mode,
   input  logic [5:0]                    ratio,
-  input  logic                          ratio_changed,
+  input  logic                          level_rewritten,
   input  logic                          code_valid,
   input  logic [3:0]                    code_band,
   input  logic [9:0]                    code_fine,
+  input  logic [9:0]                    code_landing_down,
   input  logic [5:0]                    search_fine,
   input  logic signed [ERROR_WIDTH-1:0] error,
   input  logic                          error_valid,
   input  logic [5:0]                    fine,
   input  logic                          lock,
   input  logic                          holding,
+  input  logic                          clk_en,
+  input  logic                          proving,
+  input  logic                          droop,
+  input  logic                          restore,
+  input  logic [9:0]                    restore_value,
   input  logic [9:0]                    landing_up,
   input  logic [9:0]                    landing_down,
   output logic                          analog_enable,
   output logic                          running,
   output logic                          load,
-  output logic                          band_step,
   output logic [9:0]                    load_value,
+  output logic                          proof_arm,
+  output logic                          landed,
+  output logic                          drop,
   output logic                          lock_clear,
   output logic [3:0]                    band,
+  output logic [2:0]                    active_level,
+  output logic                          mode,
+  output logic                          relocking,
   output logic                          lol,
   output logic                          cal_fail,
-  output logic                          droop,
   output logic [2:0]                    state_code
 );
 
@@ -42,7 +53,8 @@ module sequencer #(
     SEARCH,
     CHECK,
     RUN,
-    FAILED
+    FAILED,
+    STOP
   } state_t;
 
   localparam int SUM_WIDTH = ERROR_WIDTH + 3;
@@ -50,14 +62,20 @@ module sequencer #(
   localparam logic [3:0] CHECK_LAST  = 4'd12;
   localparam logic [3:0] COUNT_FIRST = 4'd5;
   localparam logic [8:0] RAIL_LAST   = 9'(RAIL_CYCLES - 1);
-  localparam logic [8:0] DROOP_LAST  = 9'(DROOP_CYCLES - 1);
+  localparam logic [8:0] RELOCK_LAST = 9'd1;
+  localparam logic [8:0] RETRY_LAST  = 9'(RETRY_CYCLES - 1);
+  localparam logic [9:0] GUARD_BASE  = 10'd40;
 
   state_t                       state;
   state_t                       state_next;
   logic [2:0]                   settle_count;
-  logic [3:0]                   selection;
-  logic [3:0]                   selection_last;
+  logic [3:0]                   requested;
+  logic [3:0]                   active;
+  logic [3:0]                   active_next;
   logic                         selection_changed;
+  logic                         relock_next;
+  logic                         leaving;
+  logic                         leaving_next;
   logic [1:0]                   search_bit;
   logic [1:0]                   search_bit_next;
   logic [3:0]                   timer;
@@ -80,9 +98,14 @@ module sequencer #(
   logic                         lol_next;
   logic                         cal_fail_next;
   logic [9:0]                   search_value;
+  logic [9:0]                   guard;
+  logic [9:0]                   landing_guard;
+  logic [3:0]                   guarded_band;
+  logic [9:0]                   guarded_fine;
 
-  assign selection         = {level, mode};
-  assign selection_changed = selection != selection_last;
+  assign requested         = {requested_level, requested_mode};
+  assign active            = {active_level, mode};
+  assign selection_changed = requested != active;
   assign search_value      = {search_fine, 4'b0000};
   assign bit_mask          = 4'b0001 << search_bit;
 
@@ -93,18 +116,41 @@ module sequencer #(
   // Fewer than 4 oscillator cycles means no j[3] edge in the reference cycle
   assign stopped = error_valid && error > $signed(ERROR_WIDTH'(ratio) - ERROR_WIDTH'(4));
 
-  // Hold a locked adaptive loop at the top rail as a droop for longer
+  // Step the band within two cycles at a rail while a relock has clk_en low
   assign top_rail    = fine == 6'd63;
   assign bottom_rail = fine == 6'd0;
-  assign droop       = state == RUN && mode && lock && top_rail;
-  assign rail_last   = droop ? DROOP_LAST : RAIL_LAST;
+  assign rail_last   = relocking && !clk_en ? RELOCK_LAST : RAIL_LAST;
+
+  // Place a stored code about 1% below its frequency, in the band below
+  // when the fine code is too low. The guard grows with the fine code
+  // because the share of f in one fine code falls as the code rises.
+  assign guard = GUARD_BASE + 10'(code_fine[9:6]);
+
+  // The landing code already lies the table's margin below equal current,
+  // so only the rest of the guard at that code is taken off it
+  assign landing_guard = GUARD_BASE + 10'(code_landing_down[9:6]) - LANDING_MARGIN;
+
+  always_comb
+    if (code_fine >= guard) begin
+      guarded_band = code_band;
+      guarded_fine = code_fine - guard;
+    end else if (code_band != 4'd0) begin
+      guarded_band = code_band - 1'b1;
+      guarded_fine = code_landing_down + code_fine - landing_guard;
+    end else begin
+      guarded_band = 4'd0;
+      guarded_fine = 10'd0;
+    end
 
   // Choose the next state, the band and the load
   always_comb begin
     state_next      = state;
+    active_next     = active;
     band_next       = band;
     load            = 1'b0;
-    band_step       = 1'b0;
+    proof_arm       = 1'b0;
+    drop            = 1'b0;
+    leaving_next    = 1'b0;
     load_value      = code_fine;
     search_bit_next = search_bit;
     timer_next      = timer;
@@ -116,29 +162,45 @@ module sequencer #(
     band_kept       = window_total >= 0 ? band : band & ~bit_mask;
 
     if (!enable) begin
-      state_next    = IDLE;
+      if (state == IDLE || state == STOP)
+        state_next = IDLE;
+      else
+        state_next = STOP;
       lol_next      = 1'b0;
       cal_fail_next = 1'b0;
+      if (state == IDLE)
+        active_next = requested;
+    end else if (selection_changed && (state == SEARCH || state == CHECK || state == RUN || state == FAILED)) begin
+      // Take a new level or mode one edge after clk_en fell
+      active_next = requested;
+      if (code_valid) begin
+        load       = 1'b1;
+        proof_arm  = 1'b1;
+        band_next  = guarded_band;
+        load_value = guarded_fine;
+        state_next = RUN;
+      end else
+        state_next = SEARCH;
     end else
       case (state)
-        IDLE:
-          state_next = SETTLE;
+        IDLE: begin
+          active_next = requested;
+          state_next  = SETTLE;
+        end
 
-        SETTLE:
-          if (settle_count == 3'd7)
+        SETTLE: begin
+          active_next = requested;
+          if (settle_count == 3'd7 && !selection_changed)
             if (code_valid) begin
               load       = 1'b1;
               band_next  = code_band;
               state_next = RUN;
             end else
               state_next = SEARCH;
+        end
 
         SEARCH:
-          if (selection_changed && code_valid) begin
-            load       = 1'b1;
-            band_next  = code_band;
-            state_next = RUN;
-          end else if (selection_changed || ratio_changed)
+          if (level_rewritten)
             state_next = SEARCH;
           else begin
             timer_next = timer + 1'b1;
@@ -171,11 +233,7 @@ module sequencer #(
           end
 
         CHECK:
-          if (selection_changed && code_valid) begin
-            load       = 1'b1;
-            band_next  = code_band;
-            state_next = RUN;
-          end else if (selection_changed || ratio_changed)
+          if (level_rewritten)
             state_next = SEARCH;
           else begin
             timer_next = timer + 1'b1;
@@ -196,16 +254,16 @@ module sequencer #(
           end
 
         RUN:
-          if (selection_changed)
-            if (code_valid) begin
-              load      = 1'b1;
-              band_next = code_band;
-            end else
-              state_next = SEARCH;
-          else if (stopped) begin
-            lol_next   = 1'b1;
+          if (level_rewritten || leaving)
             state_next = SEARCH;
-          end else if (top_rail || bottom_rail) begin
+          else if (stopped) begin
+            lol_next     = 1'b1;
+            drop         = 1'b1;
+            leaving_next = 1'b1;
+          end else if (restore) begin
+            load       = 1'b1;
+            load_value = restore_value;
+          end else if ((top_rail || bottom_rail) && !proving && !droop) begin
             rail_count_next = rail_count + 1'b1;
 
             // Step the band toward the rail, or search again from its end
@@ -215,44 +273,59 @@ module sequencer #(
               // test, because a target within the lock test there is reached.
               if (top_rail ? band == 4'd15 : band == 4'd0) begin
                 if (!holding) begin
-                  lol_next   = 1'b1;
-                  state_next = SEARCH;
+                  lol_next     = 1'b1;
+                  drop         = 1'b1;
+                  leaving_next = 1'b1;
                 end
               end else begin
                 load       = 1'b1;
-                band_step  = 1'b1;
+                proof_arm  = relocking && !clk_en;
                 band_next  = top_rail ? band + 1'b1 : band - 1'b1;
                 load_value = top_rail ? landing_up : landing_down;
               end
             end
           end
 
+        // Search again every 256 cycles while cal_fail stands
         FAILED:
-          if ((selection_changed || ratio_changed) && code_valid) begin
-            load       = 1'b1;
-            band_next  = code_band;
-            state_next = RUN;
-          end else if (selection_changed || ratio_changed)
+          if (level_rewritten)
             state_next = SEARCH;
+          else begin
+            rail_count_next = rail_count + 1'b1;
+            if (rail_count == RETRY_LAST)
+              state_next = SEARCH;
+          end
+
+        // Pass through idle, so that en stays low for a cycle
+        STOP:
+          state_next = IDLE;
 
         default:
           state_next = IDLE;
       endcase
 
     // Start the search from the top bit with fine at the search code
-    if (enable && state_next == SEARCH && (state != SEARCH || selection_changed || ratio_changed)) begin
+    if (enable && state_next == SEARCH && (state != SEARCH || selection_changed || level_rewritten)) begin
       band_next       = 4'b1000;
       load            = 1'b1;
       load_value      = search_value;
       search_bit_next = 2'd3;
       timer_next      = '0;
       window_sum_next = '0;
-      cal_fail_next   = 1'b0;
     end
+
+    if (lock)
+      cal_fail_next = 1'b0;
 
     if (load)
       rail_count_next = '0;
   end
+
+  // A relock lasts from a load of stored codes until clk_en rises
+  assign relock_next = state_next == RUN && (proof_arm || (state == SETTLE && load) || (relocking && !clk_en));
+
+  // The search hands over to the loop
+  assign landed = load && (state == SEARCH || state == CHECK) && state_next == RUN;
 
   assign running    = state == RUN;
   assign lock_clear = state_next != RUN;
@@ -261,32 +334,37 @@ module sequencer #(
   // Step the state and the registers
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state          <= IDLE;
-      settle_count   <= '0;
-      selection_last <= '0;
-      analog_enable  <= 1'b0;
-      band           <= '0;
-      search_bit     <= '0;
-      timer          <= '0;
-      window_sum     <= '0;
-      check_top      <= 1'b0;
-      rail_count     <= '0;
-      lol            <= 1'b0;
-      cal_fail       <= 1'b0;
+      state         <= IDLE;
+      settle_count  <= '0;
+      active_level  <= '0;
+      mode          <= 1'b1;
+      relocking     <= 1'b0;
+      leaving       <= 1'b0;
+      analog_enable <= 1'b0;
+      band          <= '0;
+      search_bit    <= '0;
+      timer         <= '0;
+      window_sum    <= '0;
+      check_top     <= 1'b0;
+      rail_count    <= '0;
+      lol           <= 1'b0;
+      cal_fail      <= 1'b0;
     end else begin
-      state          <= state_next;
-      selection_last <= selection;
-      analog_enable  <= state_next != IDLE;
-      band           <= band_next;
-      search_bit     <= search_bit_next;
-      timer          <= timer_next;
-      window_sum     <= window_sum_next;
-      check_top      <= check_top_next;
-      rail_count     <= rail_count_next;
-      lol            <= lol_next;
-      cal_fail       <= cal_fail_next;
+      state         <= state_next;
+      {active_level, mode} <= active_next;
+      relocking     <= relock_next;
+      leaving       <= leaving_next;
+      analog_enable <= state_next != IDLE;
+      band          <= band_next;
+      search_bit    <= search_bit_next;
+      timer         <= timer_next;
+      window_sum    <= window_sum_next;
+      check_top     <= check_top_next;
+      rail_count    <= rail_count_next;
+      lol           <= lol_next;
+      cal_fail      <= cal_fail_next;
 
-      if (state == SETTLE)
+      if (state == SETTLE && !selection_changed)
         settle_count <= settle_count + 1'b1;
       else
         settle_count <= '0;

@@ -20,6 +20,7 @@ module valtic_ctrl (
 
   localparam int COUNT_WIDTH = 6;
   localparam int ERROR_WIDTH = 10;
+  localparam logic [9:0] LANDING_MARGIN = 10'd32;
 
   logic                          reset_ref_n;
   logic                          reset_rise_n;
@@ -33,23 +34,38 @@ module valtic_ctrl (
 
   logic                          enable;
   logic [2:0]                    level;
+  logic                          requested_mode;
+  logic [2:0]                    active_level;
+  logic                          selection_write;
+  logic                          stop_write;
+  logic                          level_write;
+  logic                          level_rewritten;
   logic [2:0]                    acquire_shift;
   logic [2:0]                    middle_shift;
   logic [2:0]                    track_shift;
   logic [3:0]                    threshold;
   logic [5:0]                    search_fine;
   logic [5:0]                    ratio;
-  logic [5:0]                    ratio_last;
-  logic                          ratio_changed;
   logic                          code_valid;
   logic [3:0]                    code_band;
   logic [9:0]                    code_fine;
+  logic [9:0]                    code_landing_down;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [9:0]                    code_landing_up;
+  /* verilator lint_on UNUSEDSIGNAL */
 
   logic                          running;
   logic                          load;
-  logic                          band_step;
   logic [9:0]                    load_value;
+  logic                          proof_arm;
+  logic                          drop;
+  logic                          relocking;
+  logic                          proving;
+  logic                          freeze;
+  logic                          proof_freeze;
   logic                          lock_clear;
+  logic                          lock_reset;
+  logic                          clock_clear;
   logic                          restart;
   logic                          tracking;
   logic [1:0]                    gain_level;
@@ -59,10 +75,18 @@ module valtic_ctrl (
   logic                          lock_pass;
   logic                          lock_holding;
   logic                          droop;
+  logic                          droop_armed;
+  logic                          cap_enable;
+  logic [9:0]                    cap_value;
+  logic                          restore;
+  logic [9:0]                    restore_value;
   logic [2:0]                    state;
   logic [9:0]                    landing_up;
   logic [9:0]                    landing_down;
   logic                          store;
+  logic                          landed;
+  logic                          floor_blocked;
+  logic                          store_quiet;
   logic [9:0]                    store_fine;
   logic signed [ERROR_WIDTH-1:0] error;
   logic                          error_valid;
@@ -114,43 +138,59 @@ module valtic_ctrl (
     .lock(lock), .lol(lol), .cal_fail(cal_fail), .band(band), .fine(fine),
     .code_fault(code_fault_seen), .tracking(tracking), .droop(droop),
     .state(state), .gain_level(gain_level),
+    .relocking(relocking), .proving(proving), .droop_armed(droop_armed),
     .store(store), .store_fine(store_fine),
-    .enable(enable), .mode(mode), .level(level),
+    .active_level(active_level), .active_mode(mode),
+    .enable(enable), .mode(requested_mode), .level(level),
+    .selection_write(selection_write), .stop_write(stop_write),
+    .level_write(level_write), .level_rewritten(level_rewritten),
     .acquire_shift(acquire_shift), .middle_shift(middle_shift), .track_shift(track_shift),
     .threshold(threshold), .search_fine(search_fine), .ratio(ratio),
     .code_valid(code_valid), .code_band(code_band), .code_fine(code_fine)
   );
 
-  // Sequencer
-  band_step_table steps (
+  // Sequencer, with the band step table at the band in use and at the
+  // stored band
+  band_step_table #(.MARGIN(LANDING_MARGIN)) steps (
     .band(band), .landing_up(landing_up), .landing_down(landing_down)
   );
 
-  sequencer #(.ERROR_WIDTH(ERROR_WIDTH)) control (
-    .clk(clk_ref), .rst_n(reset_ref_n),
-    .enable(enable), .level(level), .mode(mode),
-    .ratio(ratio), .ratio_changed(ratio_changed),
-    .code_valid(code_valid), .code_band(code_band), .code_fine(code_fine),
-    .search_fine(search_fine),
-    .error(error), .error_valid(error_valid), .fine(fine), .lock(lock), .holding(lock && lock_holding),
-    .landing_up(landing_up), .landing_down(landing_down),
-    .analog_enable(en), .running(running), .load(load), .band_step(band_step), .load_value(load_value),
-    .lock_clear(lock_clear), .band(band), .lol(lol), .cal_fail(cal_fail),
-    .droop(droop), .state_code(state)
+  band_step_table #(.MARGIN(LANDING_MARGIN)) code_steps (
+    .band(code_band), .landing_up(code_landing_up), .landing_down(code_landing_down)
   );
 
-  // Restart the count difference on a load or a new N
-  assign ratio_changed = ratio != ratio_last;
-  assign restart       = load || ratio_changed;
+  sequencer #(.ERROR_WIDTH(ERROR_WIDTH), .LANDING_MARGIN(LANDING_MARGIN)) control (
+    .clk(clk_ref), .rst_n(reset_ref_n),
+    .enable(enable), .requested_level(level), .requested_mode(requested_mode),
+    .ratio(ratio), .level_rewritten(level_rewritten),
+    .code_valid(code_valid), .code_band(code_band), .code_fine(code_fine),
+    .code_landing_down(code_landing_down), .search_fine(search_fine),
+    .error(error), .error_valid(error_valid), .fine(fine), .lock(lock), .holding(lock && lock_holding),
+    .clk_en(clk_en), .proving(proving), .droop(droop),
+    .restore(restore), .restore_value(restore_value),
+    .landing_up(landing_up), .landing_down(landing_down),
+    .analog_enable(en), .running(running), .load(load), .load_value(load_value),
+    .proof_arm(proof_arm), .landed(landed), .drop(drop), .lock_clear(lock_clear), .band(band),
+    .active_level(active_level), .mode(mode), .relocking(relocking),
+    .lol(lol), .cal_fail(cal_fail), .state_code(state)
+  );
+
+  // Drop clk_en on the edge that takes a change of level or mode, a clear
+  // of enable or a new N for the level in use, one edge ahead of any code
+  assign clock_clear = lock_clear || drop || selection_write || stop_write || level_write;
+  assign lock_reset  = lock_clear || drop || level_write;
+
+  // Restart the count difference on every load. A new N always comes with
+  // one, because the level changes with its code and a new N for the level
+  // in use starts the search. A restart on the change of N itself would
+  // follow the load by one edge and lengthen every relock by a cycle.
+  assign restart = load;
 
   always_ff @(posedge clk_ref or negedge reset_ref_n)
-    if (!reset_ref_n) begin
-      ratio_last      <= 6'd32;
+    if (!reset_ref_n)
       code_fault_seen <= 1'b0;
-    end else begin
-      ratio_last      <= ratio;
+    else
       code_fault_seen <= enable && (code_fault_seen || code_fault);
-    end
 
   // Frequency detector
   frequency_detector #(.COUNT_WIDTH(COUNT_WIDTH), .ERROR_WIDTH(ERROR_WIDTH)) detector (
@@ -163,16 +203,20 @@ module valtic_ctrl (
   // Integrator with the scheduled gain
   gain_schedule schedule (
     .clk(clk_ref), .rst_n(reset_ref_n),
-    .clear(lock_clear), .restart(restart), .cap(band_step), .settled(clk_en),
+    .clear(lock_reset), .restart(restart), .arm(proof_arm || landed), .settled(clk_en),
     .error_valid(error_valid && running), .sum(error_sum), .pass(lock_pass),
     .ratio(ratio), .acquire_shift(acquire_shift), .middle_shift(middle_shift),
     .track_shift(track_shift), .threshold(threshold),
     .gain(gain), .level(gain_level), .tracking(tracking)
   );
 
+  // Hold the code on the edge that drops clk_en and while a proof runs
+  assign freeze = proof_freeze || clock_clear;
+
   loop_integrator #(.ERROR_WIDTH(ERROR_WIDTH)) integrator (
     .clk(clk_ref), .rst_n(reset_ref_n),
     .run(running), .load(load), .load_value(load_value), .restart(restart),
+    .freeze(freeze), .cap_enable(cap_enable), .cap_value(cap_value),
     .error(error), .error_valid(error_valid),
     .gain(gain), .fine(fine), .accumulator_value(accumulator)
   );
@@ -180,7 +224,7 @@ module valtic_ctrl (
   // Lock test
   lock_detector #(.ERROR_WIDTH(ERROR_WIDTH)) lock_test (
     .clk(clk_ref), .rst_n(reset_ref_n),
-    .clear(lock_clear), .restart(restart),
+    .clear(lock_reset), .restart(restart),
     .error(error), .error_valid(error_valid && running),
     .lock(lock), .sum(error_sum), .pass(lock_pass)
   );
@@ -194,19 +238,36 @@ module valtic_ctrl (
     else if (error_valid && running)
       lock_holding <= lock_pass;
 
-  // Store the tracking mean for the current level and mode
-  code_store store_mean (
+  // Store the tracking mean for the level and mode in use
+  // Stores stop during a droop, where the last 8 errors sum to two or more.
+  // A code at the cap with the errors in the tracking toggle is no droop, and
+  // its stores go on, so that a mean stored a little low can rise.
+  code_store #(.ERROR_WIDTH(ERROR_WIDTH)) store_mean (
     .clk(clk_ref), .rst_n(reset_ref_n),
-    .tracking(tracking), .droop(droop), .restart(restart),
-    .accumulator(accumulator), .store(store), .mean(store_fine)
+    .tracking(tracking), .droop(droop && error_sum >= 7'sd2), .restart(restart),
+    .accumulator(accumulator), .error(error), .store(store), .quiet(store_quiet), .mean(store_fine)
   );
 
-  // Gate the tile clock until the tracking loop has settled
+  // Hold a droop below the stored mean plus one fine code, in both modes. In
+  // fallback mode the tracking loop would otherwise correct a lasting drop, and
+  // the return would run fast by the ring's own supply sensitivity.
+  droop_hold #(.ERROR_WIDTH(ERROR_WIDTH)) hold_droop (
+    .clk(clk_ref), .rst_n(reset_ref_n),
+    .clear(lock_clear), .forget((load && !restore) || floor_blocked), .store(store), .quiet(store_quiet), .mean(store_fine),
+    .running(running), .accumulator(accumulator),
+    .error(error), .error_valid(error_valid),
+    .armed(droop_armed), .cap_enable(cap_enable), .cap_value(cap_value),
+    .held(droop), .restore(restore), .restore_value(restore_value)
+  );
+
+  // Gate the tile clock until a relock proof or the tracking loop allows it
   clock_enable #(.ERROR_WIDTH(ERROR_WIDTH)) gate_enable (
     .clk(clk_ref), .rst_n(reset_ref_n),
-    .clear(lock_clear), .lock(lock), .tracking(tracking),
-    .error(error), .error_valid(error_valid && running),
-    .clk_en(clk_en)
+    .clear(clock_clear), .arm(proof_arm), .lock(lock), .steady(gain_level != 2'd0),
+    .ratio_eighth(ratio[5:3]), .error(error), .error_valid(error_valid && running),
+    .floor(running && band == 4'd0 && accumulator == 10'd0),
+    .unblock(selection_write || stop_write || level_write || (running && (band != 4'd0 || (fine != 6'd0 && lock_pass)))),
+    .clk_en(clk_en), .proving(proving), .freeze(proof_freeze), .blocked(floor_blocked)
   );
 
 endmodule

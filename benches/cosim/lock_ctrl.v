@@ -48,7 +48,8 @@ module lock_ctrl (
     else if (step != 3'd6)
       step <= step + 3'd1;
 
-  // Write the preset code of level 0 in adaptive mode, N = 32 and enable
+  // Write N = 32, then the preset code of level 0 in adaptive mode, because
+  // a LEVEL write invalidates the level's codes, and enable
   always @* begin
     reg_we    = 1'b0;
     reg_addr  = 5'h00;
@@ -56,13 +57,13 @@ module lock_ctrl (
     case (step)
       3'd3: begin
         reg_we    = 1'b1;
-        reg_addr  = 5'h11;
-        reg_wdata = {1'b1, 1'b0, preset_band, preset_fine, 4'b0000};
+        reg_addr  = 5'h08;
+        reg_wdata = 16'd32;
       end
       3'd4: begin
         reg_we    = 1'b1;
-        reg_addr  = 5'h08;
-        reg_wdata = 16'd32;
+        reg_addr  = 5'h11;
+        reg_wdata = {1'b1, 1'b0, preset_band, preset_fine, 4'b0000};
       end
       3'd5: begin
         reg_we    = 1'b1;

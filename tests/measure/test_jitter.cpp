@@ -12,6 +12,7 @@
 #include <fstream>
 #include <functional>
 #include <iostream>
+#include <iterator>
 #include <map>
 #include <sstream>
 #include <string>
@@ -518,6 +519,92 @@ void test_tool(const std::string& tool, const fs::path& cases, const fs::path& f
             "cannot read", "spectrum case refuses a missing table");
 }
 
+// Bench's noise table reader on the committed ngspice table
+// The table holds a kit nfet and poly resistor, a plain resistor and a device
+// (n1) whose noise has no flicker vector, which the bench keeps as thermal noise.
+void test_noise_table(const fs::path& cases, const fs::path& folder)
+{
+    std::cout << "bench noise table reader on the committed ngspice table\n";
+    const fs::path benches = (fs::absolute(cases) / ".." / ".." / ".." / "benches").lexically_normal();
+    std::ofstream(folder / "read_noise.py")
+        << "import sys\n"
+           "from pathlib import Path\n"
+           "sys.path.insert(0, sys.argv[1])\n"
+           "import jitter\n"
+           "frequency, sources, thermal_only = jitter.read_noise(Path(sys.argv[2]))\n"
+           "for source in sorted(sources):\n"
+           "    kind = 'thermal-only' if source in thermal_only else 'flicker'\n"
+           "    print(source, kind, repr(sources[source][0][0]), repr(sources[source][1][0]))\n";
+    auto read = [&](const fs::path& table) {
+        return run_tool("python3", "'" + (folder / "read_noise.py").string() + "' '" + benches.string() + "' '" +
+                                       table.string() + "'",
+                        folder);
+    };
+
+    // Read the first row of the table by vector name
+    std::ifstream in(cases / "noise_table.txt");
+    std::string header, first;
+    std::getline(in, header);
+    std::getline(in, first);
+    std::istringstream names(header), values(first);
+    std::map<std::string, double> row;
+    for (std::string name; names >> name;) {
+        double value = 0;
+        values >> value;
+        row[name] = value;
+    }
+    const double nfet = std::pow(row["onoise.m.xm1.msky130_fd_pr__nfet_01v8"], 2);
+    const double nfet_flicker = std::pow(row["onoise.m.xm1.msky130_fd_pr__nfet_01v8.1overf"], 2);
+    const double white = std::pow(row["onoise_n1"], 2);
+    check(row.size() > 20 && nfet > 0 && white > 0, "noise table case read");
+
+    // Place every vector
+    const auto run = read(cases / "noise_table.txt");
+    check(run.status == 0, "noise table case reads cleanly", run.error);
+    std::ifstream out(folder / "tool.out");
+    std::map<std::string, std::vector<std::string>> sources;
+    for (std::string line; std::getline(out, line);) {
+        std::istringstream fields(line);
+        std::string source, kind, thermal, flicker;
+        if (fields >> source >> kind >> thermal >> flicker)
+            sources[source] = {kind, thermal, flicker};
+    }
+    const std::map<std::string, std::string> kinds{
+        {"n1", "thermal-only"}, {"r1", "flicker"}, {"xm1", "flicker"}, {"xr1", "flicker"}};
+    bool placed = sources.size() == kinds.size();
+    for (const auto& [source, kind] : kinds)
+        placed = placed && sources.count(source) && sources[source][0] == kind;
+    check(placed, "noise table case places every device, n1 as thermal noise only");
+    if (placed) {
+        check_near(std::atof(sources["n1"][1].c_str()), white, 1e-9 * white, "noise table case keeps n1's total");
+        check(std::atof(sources["n1"][2].c_str()) == 0, "noise table case gives n1 no flicker noise");
+        check_near(std::atof(sources["xm1"][1].c_str()) + std::atof(sources["xm1"][2].c_str()), nfet, 1e-9 * nfet,
+                   "noise table case splits the nfet's total");
+        check_near(std::atof(sources["xm1"][2].c_str()), nfet_flicker, 1e-9 * nfet_flicker,
+                   "noise table case takes the nfet's flicker part");
+    }
+
+    // Refuse a vector that it cannot place
+    auto refused = [&](const std::string& from, const std::string& to, const std::string& words,
+                       const std::string& name) {
+        std::ifstream source(cases / "noise_table.txt");
+        std::string text((std::istreambuf_iterator<char>(source)), std::istreambuf_iterator<char>());
+        const auto at = text.find(from);
+        if (at == std::string::npos || at > text.find('\n')) {
+            check(false, name, from + " is not in the table's header");
+            return;
+        }
+        text.replace(at, from.size(), to);
+        std::ofstream(folder / "bad_noise.txt") << text;
+        const auto bad = read(folder / "bad_noise.txt");
+        check(bad.status != 0 && bad.error.find(words) != std::string::npos, name, bad.error);
+    };
+    refused("onoise_r1_thermal", "onoise_r1_shot", "onoise_r1_shot is no known part of onoise_r1",
+            "noise table case refuses an unknown part");
+    refused("onoise_r1 ", "onoise_r2 ", "onoise_r1_1overf is a part whose total is not in the table",
+            "noise table case refuses a part without its total");
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -542,7 +629,7 @@ int main(int argc, char** argv)
 
     const std::vector<std::function<void()>> groups{
         test_shifts, test_shift_refusals, test_offset, test_kick_list, test_integration, test_spectrum_table,
-        [&] { test_tool(argv[1], argv[2], folder); }};
+        [&] { test_tool(argv[1], argv[2], folder); }, [&] { test_noise_table(argv[2], folder); }};
     for (const auto& group : groups) {
         try {
             group();

@@ -212,7 +212,8 @@ Run run_tool(const std::string& tool, const std::string& arguments, const fs::pa
         if (name == "freq_err_pct" || name == "freq_mean_mhz" || name == "power_mw" ||
             name == "ref_cycles" || name == "step_agree_pct" || name == "agree_worst_cycle" ||
             name == "agree_worst_mhz" || name == "agree_step_mhz" || name == "before_mhz" || name == "after_mhz" ||
-            name == "change_pct" || name == "drift_pct" || name == "after_end_ns" || name == "edges_before")
+            name == "change_pct" || name == "drift_pct" || name == "after_end_ns" || name == "edges_before" ||
+            name.rfind("fine_dnl_", 0) == 0)
             run.figures[name] = std::atof(line.c_str() + equals + 3);
         else
             run.stray.push_back(line);
@@ -774,6 +775,156 @@ void test_tool_droop(const std::string& tool, const fs::path& folder)
             "unparsable", "tool refuses a garbled table");
 }
 
+// Frequency of a binary fine DAC whose bit weights are given in LSB, on the ring's 0.6 power
+double dac_mhz(double base_mhz, double share, const std::vector<double>& weights, int code)
+{
+    double units = 0;
+    for (int bit = 0; bit < 6; ++bit)
+        if ((code >> bit) & 1)
+            units += weights[bit];
+    return base_mhz * std::pow(1 + share * units / 63, 0.6);
+}
+
+std::string dac_table(const std::map<valtic::Point, double>& points)
+{
+    std::ostringstream out;
+    out << "mode,band,fine,vdd,f_mhz\n";
+    for (const auto& [point, mhz] : points) {
+        char row[96];
+        std::snprintf(row, sizeof row, "%d,%d,%d,%.3f,%.6f\n", std::get<0>(point), std::get<1>(point),
+                      std::get<2>(point), std::get<3>(point) / 1000.0, mhz);
+        out << row;
+    }
+    return out.str();
+}
+
+void test_fine_steps()
+{
+    std::cout << "fine DAC steps from a frequency table\n";
+    const std::vector<double> binary{1, 2, 4, 8, 16, 32};
+    std::map<valtic::Point, double> table;
+    for (int code = 0; code < 64; ++code)
+        table[{1, 8, code, 1800}] = 2 * code + 600.0;
+    for (int code : {0, 31, 32, 63}) {
+        table[{0, 8, code, 1800}] = dac_mhz(640, 0.4, binary, code);
+        table[{0, 8, code, 1710}] = dac_mhz(600, 0.4, {1, 2, 4, 8, 16, 20}, code);
+    }
+
+    // A straight line has no nonlinearity, and every step is listed in order
+    auto steps = valtic::fine_steps(table, 1800);
+    check(steps.size() == 64 && steps.front().mode == 0 && steps.front().code == 31 && steps[1].mode == 1 &&
+              steps[1].code == 0 && steps.back().code == 62,
+          "steps in mode, band and code order", std::to_string(steps.size()));
+    double largest = 0;
+    for (std::size_t j = 1; j < steps.size(); ++j)
+        largest = std::max(largest, std::abs(steps[j].dnl));
+    check(largest < 1e-12 && near(steps[1].mean_step, 2, 1e-12), "a straight band has no nonlinearity",
+          std::to_string(largest));
+
+    // The 0.6 power alone bends the steps by known amounts
+    const double mean = (dac_mhz(640, 0.4, binary, 63) - dac_mhz(640, 0.4, binary, 0)) / 63;
+    const double expected = (dac_mhz(640, 0.4, binary, 32) - dac_mhz(640, 0.4, binary, 31)) / mean - 1;
+    check_near(steps[0].dnl, expected, 1e-9, "carry of a bent band");
+    check(std::abs(steps[0].dnl) < 0.08, "bend alone stays within 0.08 LSB", std::to_string(steps[0].dnl));
+
+    // Points at another supply are a table of their own
+    steps = valtic::fine_steps(table, 1710);
+    check(steps.size() == 1, "supply picks its own points", std::to_string(steps.size()));
+    check(steps.at(0).dnl < -0.5, "short top bit gives a negative carry", std::to_string(steps.at(0).dnl));
+
+    // Bits 4 and 5 swapped make the carry into 32 fall
+    std::map<valtic::Point, double> swapped;
+    for (int code : {0, 15, 16, 31, 32, 63})
+        swapped[{1, 0, code, 1800}] = dac_mhz(300, 0.44, {1, 2, 4, 8, 32, 16}, code);
+    steps = valtic::fine_steps(swapped, 1800);
+    check(steps.size() == 2 && steps[0].code == 15 && steps[1].code == 31, "pairs of a swapped DAC");
+    check(steps.size() == 2 && steps[1].dnl < -10 && steps[0].dnl > 10, "swapped bits give a falling carry",
+          steps.size() == 2 ? std::to_string(steps[1].dnl) : "");
+
+    // A band with steps needs both ends, rising
+    auto short_band = table;
+    short_band.erase({0, 8, 63, 1800});
+    check_throws([&] { valtic::fine_steps(short_band, 1800); }, "lacks fine 0 or 63", "band without fine 63");
+    auto falling = table;
+    falling[{0, 8, 63, 1800}] = 100;
+    check_throws([&] { valtic::fine_steps(falling, 1800); }, "does not rise", "band that falls");
+    std::map<valtic::Point, double> ends{{{1, 3, 0, 1800}, 400.0}, {{1, 3, 63, 1800}, 500.0}};
+    check(valtic::fine_steps(ends, 1800).empty(), "band ends alone give no step");
+}
+
+void test_frequency_table()
+{
+    std::cout << "frequency tables\n";
+    std::istringstream good("mode,band,fine,vdd,f_mhz\n1,8,31,1.8,700.5\n\n0,0,0,1.71,275\n");
+    const auto table = valtic::read_frequency_table(good, "good");
+    check(table.size() == 2 && table.at({1, 8, 31, 1800}) == 700.5 && table.at({0, 0, 0, 1710}) == 275,
+          "table read");
+    auto refused = [](const std::string& text, const std::string& words, const std::string& name) {
+        check_throws(
+            [&] {
+                std::istringstream in(text);
+                valtic::read_frequency_table(in, "bad");
+            },
+            words, name);
+    };
+    refused("mode,band,fine,vdd\n1,8,31,1.8\n", "header", "wrong header refused");
+    refused("mode,band,fine,vdd,f_mhz\n1,8,31,1.8,700\n1,8,31,1.8,701\n", "given twice", "repeated point refused");
+    refused("mode,band,fine,vdd,f_mhz\n1,8,64,1.8,700\n", "garbled", "code 64 refused");
+    refused("mode,band,fine,vdd,f_mhz\n1,8,3,1.8,-7\n", "garbled", "negative frequency refused");
+    refused("mode,band,fine,vdd,f_mhz\n", "no rows", "empty table refused");
+}
+
+void test_tool_dnl(const std::string& tool, const fs::path& folder)
+{
+    std::cout << "tool on a fine DAC with a short top bit in fallback mode\n";
+    std::map<valtic::Point, double> table;
+    for (int code : {0, 1, 15, 16, 31, 32, 63}) {
+        table[{1, 8, code, 1800}] = dac_mhz(650, 0.39, {1, 2, 4, 8, 16, 32}, code);
+        table[{0, 8, code, 1800}] = dac_mhz(640, 0.39, {1, 2, 4, 8, 16, 31.4}, code);
+    }
+    for (int band : {0, 15})
+        for (int code = 0; code < 64; code += 63)
+            table[{0, band, code, 1800}] = 300.0 + 40 * band + code;
+    const fs::path path = folder / "fine.csv";
+    std::ofstream(path) << dac_table(table);
+
+    const auto steps = valtic::fine_steps(table, 1800);
+    double adaptive = 0, fallback = 0;
+    for (const auto& step : steps)
+        (step.mode == 1 ? adaptive : fallback) = std::min(step.mode == 1 ? adaptive : fallback, step.dnl);
+    const fs::path csv_path = folder / "fine_steps.csv";
+    auto run = run_tool(tool, "dnl --table '" + path.string() + "' --vdd 1.8 --csv '" + csv_path.string() + "'",
+                        folder);
+    check(run.status == 0 && run.stray.empty() && run.figures.size() == 4, "tool prints its four figures",
+          run.error);
+    check(std::abs(run.figures["fine_dnl_adaptive_lsb"] - adaptive) < 1e-4, "tool adaptive figure",
+          show(run.figures["fine_dnl_adaptive_lsb"], adaptive));
+    check(std::abs(run.figures["fine_dnl_fallback_lsb"] - fallback) < 1e-4, "tool fallback figure",
+          show(run.figures["fine_dnl_fallback_lsb"], fallback));
+    check(run.figures["fine_dnl_lsb"] == run.figures["fine_dnl_fallback_lsb"] && fallback < -0.5,
+          "worst of both modes is the short bit", std::to_string(run.figures["fine_dnl_lsb"]));
+    const auto csv = read_csv(csv_path);
+    check(csv.size() == 7 && csv[0].size() == 6 && csv[0][5] == "dnl_lsb", "tool lists every step",
+          std::to_string(csv.size()));
+
+    auto refused = [&](const std::string& arguments, const std::string& words, const std::string& name) {
+        const auto bad = run_tool(tool, arguments, folder);
+        check(bad.status != 0 && bad.figures.empty() && bad.error.find(words) != std::string::npos, name,
+              bad.error);
+    };
+    refused("dnl --table '" + path.string() + "'", "missing option --vdd", "tool refuses a missing supply");
+    refused("dnl --table '" + path.string() + "' --vdd 1.71", "no fine step", "tool refuses a supply without steps");
+    std::map<valtic::Point, double> one_mode;
+    for (const auto& [point, mhz] : table)
+        if (std::get<0>(point) == 1)
+            one_mode[point] = mhz;
+    std::ofstream(folder / "one_mode.csv") << dac_table(one_mode);
+    refused("dnl --table '" + (folder / "one_mode.csv").string() + "' --vdd 1.8", "no fine step of mode 0",
+            "tool refuses a table of one mode");
+    refused("dnl --table '" + (folder / "none.csv").string() + "' --vdd 1.8", "cannot read",
+            "tool refuses a missing table");
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -804,7 +955,10 @@ int main(int argc, char** argv)
         [&] { test_points(argv[1], folder); },
         [&] { test_agree(argv[1], folder); },
         test_droop,
-        [&] { test_tool_droop(argv[1], folder); }};
+        [&] { test_tool_droop(argv[1], folder); },
+        test_fine_steps,
+        test_frequency_table,
+        [&] { test_tool_dnl(argv[1], folder); }};
     for (const auto& group : groups) {
         try {
             group();

@@ -1,7 +1,9 @@
 // Model tests
 #include "measure.hpp"
 #include "ring.hpp"
+#include "scenarios.hpp"
 #include "settle.hpp"
+#include "simulator.hpp"
 #include "tuning.hpp"
 
 #include <cmath>
@@ -316,6 +318,94 @@ void test_tuning_bad_input()
     check_throws([&] { alone.frequency(0, 2, 63, 1.8); }, "adaptive table alone refuses fallback");
 }
 
+// Frequency scale and the clk_out judge on a loop locked on the synthetic table
+void test_clock_judge()
+{
+    const Tuning tuning = tuning_from(synthetic_table(false));
+    ModelSettings settings;
+    const double vdd = 1.8;
+
+    // Refuse a second simulator while one lives
+    {
+        Simulator idle(tuning, settings, vdd);
+        check(idle.clk_out_excess_pct() == Simulator::no_period && idle.judged_periods() == 0,
+              "no clk_out period judged before any ran");
+        check_throws([&] { Simulator second(tuning, settings, vdd); }, "a second live simulator is refused");
+    }
+
+    // Scale the ring at once and along a ramp
+    {
+        Simulator scaled(tuning, settings, vdd);
+        scaled.hold_ring(1, 5, 20);
+        scaled.run_until(100e-9);
+        const double f0 = scaled.ring_frequency();
+        scaled.ramp_frequency_scale(1.03, 0);
+        scaled.run_until(140e-9);
+        check_near(scaled.ring_frequency(), 1.03 * f0, 1e-6, "frequency scale applied at once");
+        scaled.ramp_frequency_scale(0.97, 400e-9);
+        scaled.run_until(scaled.now() + 205e-9);
+        check(scaled.frequency_scale() < 1.03 && scaled.frequency_scale() > 0.97,
+              "frequency scale halfway on its ramp", std::to_string(scaled.frequency_scale()));
+        scaled.run_until(scaled.now() + 300e-9);
+        check_near(scaled.ring_frequency(), 0.97 * f0, 1e-6, "frequency scale at the end of its ramp");
+        check_throws([&] { scaled.ramp_frequency_scale(0, 1e-6); }, "a scale of zero fails");
+    }
+
+    auto locked = [&](Simulator& sim) {
+        start_logic(sim, 1, {24}, 0);
+        sim.run_edges(400);
+        sim.reset_clock_figures();
+        sim.run_edges(50);
+    };
+
+    // Lock, then speed the ring by 3% between two reference edges
+    {
+        Simulator fast(tuning, settings, vdd);
+        locked(fast);
+        check(fast.edges().back().clk_en && fast.judged_periods() > 1000, "locked loop has clk_out periods judged",
+              std::to_string(fast.judged_periods()));
+        check(fast.clk_out_excess_pct() < 1, "locked loop runs within 1% of target",
+              std::to_string(fast.clk_out_excess_pct()));
+        fast.reset_clock_figures();
+        fast.run_until(fast.now() + 15e-9);
+        fast.ramp_frequency_scale(1.03, 0);
+        fast.run_until(fast.now() + 20e-9);
+        check(fast.clk_out_excess_pct() > 2.5, "a ring 3% fast with clk_en high is judged",
+              std::to_string(fast.clk_out_excess_pct()));
+    }
+
+    // Judge the four reference cycles after a lower N against the old target
+    {
+        Simulator lowered(tuning, settings, vdd);
+        locked(lowered);
+        lowered.reset_clock_figures();
+        lowered.write(address_level, 16);
+        lowered.run_edges(5);
+        check(lowered.judged_periods() > 0 && lowered.clk_out_excess_pct() < 1,
+              "the old target holds for four reference cycles after the N in use falls",
+              std::to_string(lowered.judged_periods()) + " periods, " +
+                  std::to_string(lowered.clk_out_excess_pct()));
+    }
+
+    // A supply above the corner's speeds the adaptive ring without a judgement
+    for (bool above : {true, false}) {
+        Simulator raised(tuning, settings, vdd);
+        locked(raised);
+        if (!above)
+            raised.set_corner_supply(vdd + 0.1);
+        raised.reset_clock_figures();
+        raised.run_until(raised.now() + 15e-9);
+        raised.supply().ramp(raised.now(), vdd + 0.09, 1e-9);
+        raised.run_until(raised.now() + 20e-9);
+        if (above)
+            check(raised.clk_out_excess_pct() < 1, "periods above the corner supply are not judged",
+                  std::to_string(raised.clk_out_excess_pct()));
+        else
+            check(raised.clk_out_excess_pct() > 2.5, "the same periods at or below the corner supply are judged",
+                  std::to_string(raised.clk_out_excess_pct()));
+    }
+}
+
 int run(const std::string& command)
 {
     const int status = std::system(command.c_str());
@@ -472,7 +562,7 @@ int main(int argc, char** argv)
     const std::vector<std::function<void()>> groups{
         test_settling, test_settling_bad_input, test_worst, test_ring, test_tuning, test_tuning_bad_input,
         [&] { test_step_tool(argv[1], argv[2], folder); }, test_coverage,
-        [&] { test_droop_tool(argv[1], folder); }};
+        [&] { test_droop_tool(argv[1], folder); }, test_clock_judge};
     for (const auto& group : groups) {
         try {
             group();

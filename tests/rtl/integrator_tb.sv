@@ -12,6 +12,9 @@ module integrator_tb;
   logic              load = 1'b0;
   logic [9:0]        load_value = '0;
   logic              restart = 1'b0;
+  logic              freeze = 1'b0;
+  logic              cap_enable = 1'b0;
+  logic [9:0]        cap_value = '0;
   logic signed [9:0] error = '0;
   logic              error_valid = 1'b0;
   logic [7:0]        gain = 8'h40;
@@ -21,7 +24,8 @@ module integrator_tb;
 
   loop_integrator dut (
     .clk(clk), .rst_n(rst_n), .run(run), .load(load), .load_value(load_value),
-    .restart(restart), .error(error), .error_valid(error_valid), .gain(gain), .fine(fine), .accumulator_value()
+    .restart(restart), .freeze(freeze), .cap_enable(cap_enable), .cap_value(cap_value),
+    .error(error), .error_valid(error_valid), .gain(gain), .fine(fine), .accumulator_value()
   );
 
   // Apply one cycle of inputs and compare the accumulator after the edge
@@ -115,6 +119,32 @@ module integrator_tb;
     gain = 8'hFF;
     step(511, 1'b1, 1023, "largest step from the bottom rail");
     step(-512, 1'b1, 0, "largest step from the top rail");
+
+    // Hold the code while frozen
+    $display("Freeze");
+    gain = 8'h10;
+    load_code(300);
+    for (int k = 1; k <= 4; k++)
+      step(3, 1'b1, 300, $sformatf("hold cycle %0d before the freeze", k));
+    freeze = 1'b1;
+    step(3, 1'b1, 300, "frozen");
+    step(-3, 1'b1, 300, "frozen, negative error");
+    freeze = 1'b0;
+    step(3, 1'b1, 348, "first update after the freeze");
+
+    // Stop a rise at the droop cap
+    $display("Droop cap");
+    cap_value  = 10'd380;
+    cap_enable = 1'b1;
+    step(2, 1'b1, 380, "rise stopped at the cap");
+    step(4, 1'b1, 380, "held at the cap");
+    step(-1, 1'b1, 364, "leaving the cap");
+    step(1, 1'b1, 380, "back at the cap");
+    cap_enable = 1'b0;
+    step(1, 1'b1, 396, "rise past the cap once it is off");
+    cap_enable = 1'b1;
+    cap_value  = 10'd1023;
+    step(60, 1'b1, 1023, "cap at the top rail");
 
     finish_checks();
   end

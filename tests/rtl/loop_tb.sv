@@ -78,7 +78,7 @@ module loop_tb;
   endtask
 
   initial begin
-    int cycles, count, fine_before, worst_step;
+    int cycles, count, fine_before, band_before, worst_step, low_cycles;
     bit clock_early;
 
     $display("Closed loop");
@@ -116,23 +116,32 @@ module loop_tb;
     $display("N 32 tracking: %0d cycles in 200 reference cycles, fine %0d", count, fine);
     check(count >= 32 * 200 - 2 && count <= 32 * 200 + 2, $sformatf("N 32: %0d cycles in 200", count));
 
-    // Relock to N = 20 from its stored code with lock held
+    // Relock to N = 20 from its stored code, clk_en low until the proof
     $display("Level change to N = 20 from band 3, fine 8");
     write_register('h09, 20);
     write_register('h13, code_word(3, 8.0));
+    band_before = int'(band);
+    fine_before = int'(fine);
     write_register('h00, 'h0007);
+    check(!clk_en && int'(band) == band_before && int'(fine) == fine_before && mode,
+          "clk_en high or code or mode moved on the edge of the CTRL write");
     @(negedge clk_ref);
-    check(band == 3 && fine == 8, $sformatf("relock load: band %0d, fine %0d", band, fine));
+    check(band == 3 && fine == 5 && mode, $sformatf("relock load with its guard: band %0d, fine %0d", band, fine));
     worst_step = 0;
-    fine_before = 8;
-    repeat (8) begin
+    fine_before = 5;
+    low_cycles = 1;
+    while (!clk_en && low_cycles < 40) begin
       @(negedge clk_ref);
       if ((int'(fine) - fine_before) > worst_step) worst_step = int'(fine) - fine_before;
       if ((fine_before - int'(fine)) > worst_step) worst_step = fine_before - int'(fine);
+      low_cycles++;
     end
-    check(worst_step <= 1, $sformatf("stale counts moved fine by %0d after the load", worst_step));
-    check(lock && clk_en, "lock dropped on a relock from a valid code");
-    repeat (64) @(negedge clk_ref);
+    $display("clk_en low for %0d reference cycles, fine within %0d of the load", low_cycles, worst_step);
+    check(worst_step == 0, $sformatf("fine moved by %0d before the proof", worst_step));
+    check(clk_en && low_cycles == 13, $sformatf("clk_en low for %0d reference cycles, expected 13", low_cycles));
+    check(lock, "lock dropped on a relock from a valid code");
+    // Wait out the approach from the guard at the tracking gain
+    repeat (200) @(negedge clk_ref);
     measure(200, count);
     $display("N 20 tracking: %0d cycles in 200 reference cycles, fine %0d", count, fine);
     check(count >= 20 * 200 - 2 && count <= 20 * 200 + 2, $sformatf("N 20: %0d cycles in 200", count));
@@ -142,7 +151,7 @@ module loop_tb;
     write_register('h0A, 17);
     write_register('h15, code_word(1, 40.0));
     write_register('h00, 'h000B);
-    repeat (100) @(negedge clk_ref);
+    repeat (200) @(negedge clk_ref);
     measure(1000, count);
     $display("N 17 tracking: %0d cycles in 1000 reference cycles, fine %0d", count, fine);
     check(count >= 17 * 1000 - 2 && count <= 17 * 1000 + 2, $sformatf("N 17: %0d cycles in 1000", count));
@@ -157,9 +166,41 @@ module loop_tb;
     repeat (20) @(negedge clk_ref);
     check(int'(fine) == fine_before, "fine left the search code during the search");
 
-    // Disable stops the ring and holds the codes
+    // New N on the level in use: lock and clk_en fall and the search runs
+    $display("Back to N = 17, then LEVEL2 written with N = 18");
+    write_register('h00, 'h000B);
+    wait_lock(200, cycles);
+    count = 0;
+    while (!clk_en && count < 100) begin
+      @(negedge clk_ref);
+      count++;
+    end
+    check(lock && clk_en, "N 17: no lock or clk_en after the return");
+    write_register('h0A, 18);
+    check(!lock && !clk_en, "lock or clk_en high on the edge of the LEVEL write");
+    @(negedge clk_ref);
+    check(!lock && !clk_en && band == 8 && fine == 9 && int'(dut.state) == 2,
+          $sformatf("no search after the LEVEL write: state %0d, band %0d, fine %0d", dut.state, band, fine));
+    check(!dut.registers.code_word[5][14] && !dut.registers.code_word[4][14], "level 2 codes still valid");
+    wait_lock(200, cycles);
+    count = 0;
+    while (!clk_en && count < 100) begin
+      @(negedge clk_ref);
+      count++;
+    end
+    repeat (64) @(negedge clk_ref);
+    measure(200, count);
+    $display("N 18 after the search: %0d cycles in 200 reference cycles", count);
+    check(count >= 18 * 200 - 2 && count <= 18 * 200 + 2, $sformatf("N 18: %0d cycles in 200", count));
+
+    // Disable drops clk_en two edges before en
     $display("Disable");
-    write_register('h00, 'h000E);
+    check(clk_en, "clk_en low before the disable");
+    fine_before = int'(fine);
+    write_register('h00, 'h000A);
+    check(!clk_en && en, "clk_en high or en low on the edge that clears enable");
+    @(negedge clk_ref);
+    check(!clk_en && en, "en low one edge after enable is cleared");
     @(negedge clk_ref);
     check(!en && !clk_en && !lock, "outputs with enable low");
     check(int'(fine) == fine_before, "fine moved on disable");

@@ -129,14 +129,32 @@ module registers_tb;
     for (int a = 16; a < 32; a++)
       expect_register(a, ((a & 1) << 15) | ((a & 15) << 10) | (a * 37 % 1024), "CODE readback");
 
+    // Invalidate both CODE words of a level on every LEVEL write
+    $display("LEVEL write invalidates the level's codes");
+    write_register('h1A, 'h8000 | (3 << 10) | 100);
+    write_register('h1B, 'h8000 | (4 << 10) | 200);
+    write_register('h0D, 26);
+    expect_register('h1A, (3 << 10) | 100, "fallback code of level 5 after its LEVEL write");
+    expect_register('h1B, (4 << 10) | 200, "adaptive code of level 5 after its LEVEL write");
+    for (int a = 16; a < 32; a++)
+      if (a != 'h1A && a != 'h1B)
+        expect_register(a, ((a & 1) << 15) | ((a & 15) << 10) | (a * 37 % 1024), "CODE of another level");
+    write_register('h1B, 'h8000 | (4 << 10) | 200);
+    write_register('h0D, 26);
+    expect_register('h1B, (4 << 10) | 200, "code after a LEVEL write of the same N");
+    write_register('h1B, 'h8000 | (4 << 10) | 200);
+    write_register('h0D, 40);
+    expect_register('h1B, 'h8000 | (4 << 10) | 200, "code after a refused LEVEL write");
+
     // Load the word of level 3 in fallback mode
     $display("Code load after enable");
     write_register('h16, (1 << 15) | (5 << 10) | (20 * 16 + 8));
     write_register('h00, 'h000D);
-    check(mode == 1'b0, "mode follows CTRL");
+    check(mode == 1'b1, "mode changed on the edge of the CTRL write");
     check(!en, "en in the cycle of the enable write");
     @(negedge clk_ref);
     check(en, "en one cycle after enable");
+    check(mode == 1'b0, "mode one edge after the CTRL write");
     cycles = 0;
     while (band != 5 && cycles < 20) begin
       @(negedge clk_ref);
@@ -158,23 +176,41 @@ module registers_tb;
     $display("Level without a valid code");
     write_register('h00, 'h0009);
     repeat (2) @(negedge clk_ref);
-    check(band == 8 && fine == 9 && en && !clk_en && !cal_fail, $sformatf("level 2 without code: band %0d, fine %0d", band, fine));
+    check(band == 8 && fine == 9 && en && !clk_en, $sformatf("level 2 without code: band %0d, fine %0d", band, fine));
+    check(cal_fail, "cal_fail cleared before a lock");
     write_register('h14, (1 << 15) | (9 << 10) | (33 * 16));
     @(negedge clk_ref);
     check(fine == 9, "code written during the search loaded");
+    // Load the code with its guard, 3 fine codes at 33, one edge after the write
     write_register('h00, 'h000D);
     write_register('h00, 'h0009);
+    check(band == 5, $sformatf("code of level 3 on the edge of the next write: band %0d", band));
     @(negedge clk_ref);
-    check(band == 9 && fine == 33, $sformatf("code of level 2 after a level change: band %0d fine %0d", band, fine));
+    check(band == 9 && fine == 30, $sformatf("code of level 2 after a level change: band %0d fine %0d", band, fine));
+    check(dut.accumulator == 10'(33 * 16 - 40 - 8), $sformatf("guarded load %0d, expected %0d", dut.accumulator, 33 * 16 - 48));
+
+    // Take the guard into the band below when the fine code is under it
+    write_register('h16, (1 << 15) | (5 << 10) | 16);
+    write_register('h00, 'h000D);
+    @(negedge clk_ref);
+    check(band == 4 && dut.accumulator == 10'(328 + 16 - 13),
+          $sformatf("band 5 fine 1 with its guard: band %0d, accumulator %0d, expected band 4, %0d", band, dut.accumulator, 328 + 16 - 13));
+    write_register('h14, (1 << 15) | (0 << 10) | 16);
+    write_register('h00, 'h0009);
+    @(negedge clk_ref);
+    check(band == 0 && dut.accumulator == 0, $sformatf("band 0 fine 1 with its guard: band %0d, accumulator %0d", band, dut.accumulator));
 
     // Disable and hold the codes
     $display("Disable");
     write_register('h00, 'h0008);
+    check(en && !clk_en && !lock, "en low or clk_en high on the edge that clears enable");
     @(negedge clk_ref);
-    check(!en && !clk_en && !lock, "outputs with enable low");
+    check(en, "en low one edge after enable is cleared");
+    @(negedge clk_ref);
+    check(!en && !clk_en && !lock && !cal_fail && !lol, "outputs two edges after enable is cleared");
     cycles = int'(fine);
     repeat (10) @(negedge clk_ref);
-    check(band == 9 && int'(fine) == cycles, "codes held with enable low");
+    check(band == 0 && int'(fine) == cycles, "codes held with enable low");
 
     finish_checks();
   end

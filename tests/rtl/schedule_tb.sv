@@ -10,7 +10,7 @@ module schedule_tb;
   logic              rst_n = 1'b0;
   logic              clear = 1'b0;
   logic              restart = 1'b0;
-  logic              cap = 1'b0;
+  logic              arm = 1'b0;
   logic              settled = 1'b0;
   logic              error_valid = 1'b0;
   logic signed [6:0] sum = '0;
@@ -25,7 +25,7 @@ module schedule_tb;
   initial forever #20 clk = ~clk;
 
   gain_schedule schedule (
-    .clk(clk), .rst_n(rst_n), .clear(clear), .restart(restart), .cap(cap), .settled(settled),
+    .clk(clk), .rst_n(rst_n), .clear(clear), .restart(restart), .arm(arm), .settled(settled),
     .error_valid(error_valid), .sum(sum), .pass(pass), .ratio(ratio),
     .acquire_shift(3'd6), .middle_shift(3'd4), .track_shift(3'd2), .threshold(4'd3),
     .gain(gain), .level(level), .tracking(tracking)
@@ -111,32 +111,89 @@ module schedule_tb;
     restart = 1'b0;
     check(level == 2'd1 && !tracking, "level after a restart");
 
-    // Keep below acquisition after a band step
-    $display("Band step cap");
-    cap = 1'b1;
+    // Hold the intermediate gain for 48 errors after an arm
+    $display("Approach after a relock load");
+    arm     = 1'b1;
     restart = 1'b1;
     @(negedge clk);
-    cap = 1'b0;
+    arm     = 1'b0;
     restart = 1'b0;
-    feed(6, 1'b0, 1, "large sum after a band step");
-    feed(1, 1'b1, 2, "lock test after a band step");
-    feed(6, 1'b0, 0, "large sum once the cap is gone");
+    feed(1, 1'b1, 1, "lock test with a sum of 1 while approaching");
+    feed(2, 1'b0, 1, "sum of 2 while approaching");
+    feed(0, 1'b1, 1, "lock test with a sum of 0 while approaching");
+    feed(-1, 1'b1, 1, "lock test with a sum of -1 while approaching");
+    feed(-5, 1'b0, 0, "sum of -5 while approaching");
+    for (int k = 5; k < 47; k++)
+      feed(k % 3 - 1, 1'b1, 1, $sformatf("lock test %0d errors after the arm", k + 1));
+    feed(1, 1'b1, 2, "lock test 48 errors after the arm ends the approach");
+    feed(1, 1'b0, 2, "sum of 1 in tracking");
+    restart = 1'b1;
+    @(negedge clk);
+    restart = 1'b0;
+    feed(1, 1'b1, 2, "lock test with a sum of 1 after a plain restart");
+
+    // Count only errors, and let the approach wait for the lock test once over
+    arm     = 1'b1;
+    restart = 1'b1;
+    @(negedge clk);
+    arm     = 1'b0;
+    restart = 1'b0;
+    repeat (60) @(negedge clk);
+    feed(-1, 1'b1, 1, "lock test 60 cycles without errors after the arm");
+    for (int k = 1; k < 47; k++)
+      feed(0, 1'b0, 1, $sformatf("sum of 0 without the lock test %0d errors after the arm", k + 1));
+    feed(0, 1'b0, 1, "sum of 0 without the lock test 48 errors after the arm");
+    feed(2, 1'b0, 1, "sum of 2 after the approach is over");
+    feed(-1, 1'b1, 2, "lock test after the approach is over");
+
+    // Start the count again on a second arm, but not on a plain restart
+    arm     = 1'b1;
+    restart = 1'b1;
+    @(negedge clk);
+    arm     = 1'b0;
+    restart = 1'b0;
+    for (int k = 0; k < 30; k++)
+      feed(0, 1'b1, 1, $sformatf("lock test %0d errors after the first arm", k + 1));
+    arm     = 1'b1;
+    restart = 1'b1;
+    @(negedge clk);
+    arm     = 1'b0;
+    restart = 1'b0;
+    for (int k = 0; k < 20; k++)
+      feed(0, 1'b1, 1, $sformatf("lock test %0d errors after the second arm", k + 1));
+    restart = 1'b1;
+    @(negedge clk);
+    restart = 1'b0;
+    for (int k = 20; k < 47; k++)
+      feed(0, 1'b1, 1, $sformatf("lock test %0d errors after the second arm and a restart", k + 1));
+    feed(0, 1'b1, 2, "lock test 48 errors after the second arm");
+
+    // A clear ends the approach
+    arm     = 1'b1;
+    restart = 1'b1;
+    @(negedge clk);
+    arm     = 1'b0;
+    restart = 1'b0;
+    feed(-1, 1'b1, 1, "lock test with a sum of -1 while approaching");
     clear = 1'b1;
     @(negedge clk);
     clear = 1'b0;
     check(level == 2'd1, "level after a clear");
+    feed(1, 1'b1, 2, "lock test with a sum of 1 after a clear ends the approach");
 
-    // Keep a settled loop off acquisition except in a relock
+    // Keep the loop off acquisition while clk_en is high
     $display("Settled loop");
+    restart = 1'b1;
+    @(negedge clk);
+    restart = 1'b0;
     settled = 1'b1;
     feed(6, 1'b0, 1, "large sum with clk_en high");
     restart = 1'b1;
     @(negedge clk);
     restart = 1'b0;
-    feed(6, 1'b0, 0, "large sum in a relock with clk_en high");
-    feed(1, 1'b1, 2, "lock test ends the relock");
-    feed(6, 1'b0, 1, "large sum after the relock");
+    feed(-6, 1'b0, 1, "large sum after a restart with clk_en high");
     settled = 1'b0;
+    feed(6, 1'b0, 0, "large sum with clk_en low");
     clear = 1'b1;
     @(negedge clk);
     clear = 1'b0;

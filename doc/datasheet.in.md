@@ -76,9 +76,9 @@ Unused bits read as zero, and a refused write leaves the whole register unchange
 | 0x01 | GAIN | [2:0] acquisition shift, [6:4] intermediate shift, [10:8] tracking shift, [15:12] acquisition threshold | 0x3246 | a shift above 6, bit 3, 7 or 11 set, a threshold below 2 |
 | 0x02 | SEARCH | [5:0] fine code held during the band search | 0x0009 | a value outside 1 to 15 |
 | 0x03 | STATUS (read only) | [0] lock, [1] lol, [2] cal_fail, [6:3] band, [12:7] fine, [13] Johnson code fault, [14] tracking gain in use, [15] droop held | 0x0000 | every write |
-| 0x04 | STATE (read only) | [2:0] sequencer state, [5:4] gain level (0 acquisition, 1 intermediate, 2 tracking) | 0x0010 | every write |
+| 0x04 | STATE (read only) | [2:0] sequencer state, [3] relock with `clk_en` low, [5:4] gain level (0 acquisition, 1 intermediate, 2 tracking), [6] relock proof running, [7] droop hold armed | 0x0010 | every write |
 | 0x05 to 0x07 | | reserved, read as zero | 0 | every write |
-| 0x08 to 0x0F | LEVEL0 to LEVEL7 | [5:0] N | 32 | a value outside 16 to 32 |
+| 0x08 to 0x0F | LEVEL0 to LEVEL7 | [5:0] N (an accepted write invalidates both CODE words of the level) | 32 | a value outside 16 to 32 |
 | 0x10 to 0x1F | CODE | [15] valid, [13:10] band, [9:0] fine with 4 fraction bits, at 0x10 + 2 level + mode | 0 | none (bit 14 is ignored) |
 
 Each gain is Ki = 2^shift / N fine codes per cycle of error. The reset values give 64/N for acquisition, 16/N for the intermediate gain and 4/N for tracking. The acquisition gain is used while the magnitude of the sum of the last 8 errors is at least the threshold. The reset values are the design values, and you should not need to change them.
@@ -89,8 +89,9 @@ Each gain is Ki = 2^shift / N fine codes per cycle of error. The reset values gi
 | 1 | settle | `en` high for 8 reference cycles |
 | 2 | search | 4-bit band search at the search fine code, `clk_en` low |
 | 3 | check | end code measured for 8 cycles after a search that ended in band 0 or 15 |
-| 4 | run | integrator, lock test, code store and band steps |
-| 5 | failed | codes held, `cal_fail` high |
+| 4 | run | integrator, lock test, code store, band steps and droop hold |
+| 5 | failed | codes held, `cal_fail` high, search again every 256 cycles |
+| 6 | stop | one cycle with `clk_en` low and `en` still high after `enable` is cleared |
 
 ## Programming
 
@@ -100,7 +101,7 @@ Each gain is Ki = 2^shift / N fine codes per cycle of error. The reset values gi
 2. Write the LEVEL word of every level that you use.
 3. Write CTRL with `enable` set, the mode and the level.
 
-`en` rises one reference cycle after the CTRL write, and the bias and ring settle for 8 cycles. The first start of a level and mode has no valid code, so the band search runs next with `clk_en` low. It holds fine at the search code and decides one band bit every 9 reference cycles, 36 cycles in all. A search that ends in band 0 or 15 is followed by a 13-cycle check of that end code. The loop then acquires, and `lock` rises when 8 consecutive errors are each within one cycle and their sum is within one cycle. `clk_en` rises, and `clk_out` starts, once 16 consecutive errors in lock at the tracking gain pass the same test, so at least 16 reference cycles after `lock`. After 64 cycles at the tracking gain the mean code is written to the CODE word of that level and mode, with its valid bit, and it is refreshed every 64 cycles while tracking lasts.
+`en` rises one reference cycle after the CTRL write, and the bias and ring settle for 8 cycles. The first start of a level and mode has no valid code, so the band search runs next with `clk_en` low. It holds fine at the search code and decides one band bit every 9 reference cycles, 36 cycles in all. A search that ends in band 0 or 15 is followed by a 13-cycle check of that end code. The loop then acquires, and `lock` rises when 8 consecutive errors are each within one cycle and their sum is within one cycle. The intermediate gain runs for the first 47 errors after the search, and `clk_en` rises, and `clk_out` starts, once 16 consecutive errors in lock off the acquisition gain pass the same test, so at least 16 reference cycles after `lock`. After 64 cycles at the tracking gain the mean code is written to the CODE word of that level and mode, with its valid bit, and it is refreshed every 64 cycles while tracking lasts.
 
 This sequence starts at 800 MHz in adaptive mode and stores a second level at 400 MHz.
 
@@ -114,17 +115,26 @@ This sequence starts at 800 MHz in adaptive mode and stores a second level at 40
 
 ### Level change
 
-To change the level, write CTRL with the new level, for example 0x0007 for level 1 in adaptive mode. The new N takes effect at the edge that takes the write. When the CODE word of the new level and mode is valid (0x13 here), its band and fine code are loaded one edge later, the integrator is held for 4 cycles and the count restarts from the first sample after the load. The loop then relocks with `clk_en` held high, on a gain chosen from the sum of its recent errors. When the word is not valid, the band search runs as at start-up, and `clk_en` is low, so `clk_out` stops for the search.
+To change the level, write CTRL with the new level, for example 0x0007 for level 1 in adaptive mode. `clk_en` falls on the edge that takes the write, so `clk_out` stops within four ring cycles. When the CODE word of the new level and mode is valid (0x13 here), its band and fine code are loaded one edge later together with the new `mode` and N, about 1% of f below the stored frequency. The integrator is held until the first 8 errors after the load have been counted. When they sum to at least +1, which shows the clock at or below target, `clk_en` rises again, 13 reference cycles (0.52 us) after the write. A sum of -2 to 0 can't yet tell the guarded code from one on target at N = 16, so the logic then counts 8 more errors and judges the 16 by the same rule, 21 cycles after the write. The loop then closes the 1% on its intermediate gain with `clk_out` running.
 
-Visit each level and mode once at start-up and wait for its valid bit before you rely on fast relocks. In a relock to a lower N the first reference cycle after the load still carries part of the old frequency. The clock is never faster there than at the old level.
+A code that is far off fails that proof, and the loop then relocks with `clk_en` low. It uses the acquisition gain, steps the band on the second cycle that fine spends at a rail, and raises `clk_en` by the same rule as at start-up. In the logic's own testbench on a behavioural ring at N = 24 this took 46 reference cycles from a code 5% off and 61 to 63 from a code three bands off. When the word is not valid, the band search runs as at start-up.
 
-Writing the LEVEL word of the active level changes N without a load and restarts the count. You can also write CODE words yourself. A code stored at another supply or temperature can lie a band step or more away, and because `clk_en` stays high during the relock, `clk_out` can run well above its target until the loop settles (section Not met and open). To force a band search with `clk_en` low instead, write 0 to the CODE word.
+| Change | `clk_en` | Codes and `mode` | `clk_en` low for (reference cycles) |
+|---|---|---|---|
+| CTRL write of a new level or mode, valid code | falls on the write | loaded one edge later, 1% low | 13 or 21 after a passed proof, else as a relock with `clk_en` low |
+| CTRL write of a new level or mode, no valid code | falls on the write | search | search, lock and 16 tracking errors |
+| LEVEL write to the N of the level in use | falls on the write, with `lock` | search | as a search |
+| LEVEL write to another level | unchanged | that level's CODE words invalid | 0 |
+| `enable` cleared | falls on the write | held | `en` falls 2 cycles later |
+| band step with `clk_en` high, or droop restored | unchanged | landing code or stored mean | 0 |
+
+Visit each level and mode once at start-up and wait for its valid bit before you rely on fast relocks. Every accepted write to a LEVEL word clears the valid bit of both CODE words of that level, so write the LEVEL words before any CODE word that you write yourself. A write to the LEVEL word of the level in use is a level change without valid codes: `lock` and `clk_en` fall and the band search runs for the new N.
 
 ### Mode change and disable
 
-Each mode has its own CODE words, because the two biases need different codes. A CTRL write that changes the mode loads the code of the new mode, as a level change does.
+Each mode has its own CODE words, because the two biases need different codes. A CTRL write that changes the mode is handled as a level change, and `mode` itself changes only with the new code, one edge after `clk_en` falls.
 
-Clearing `enable` returns the logic to idle. `en`, `clk_en`, `lock`, `lol` and `cal_fail` fall, the codes are held, `clk_out` stays low and the analog blocks draw only leakage.
+Clearing `enable` drops `clk_en` on the edge that takes the write, and `en` follows two reference cycles later, so the gate in `outbuf` closes while the ring still runs. The logic then returns to idle. `lock`, `lol` and `cal_fail` fall, the codes are held, `clk_out` stays low and the analog blocks draw only leakage.
 
 ## Operating modes
 
@@ -132,24 +142,34 @@ Clearing `enable` returns the logic to idle. `en`, `clk_en`, `lock`, `lol` and `
 
 With `mode` high the band bias comes from `bias_adp`, whose current is set by the supply across a resistor. The band current, and with it the fine current, falls with the supply, so a droop lowers the frequency within a few ring cycles. The droop rows in Electrical characteristics give the fall of the fourth cycle after a 90 mV step.
 
-In lock the loop pulls a droop back on its intermediate gain, far more slowly than the ring responds, so the first cycles after a step keep the drop. When fine reaches its top code with a slow clock while in lock, the logic holds the droop (STATUS[15]). Lock is kept, no code is stored, and the band steps up only after 256 reference cycles (10.24 us) at the rail, so only a supply that stays low longer than that gets a band step.
+Adaptive mode is meant to let the frequency follow the supply, so the logic holds a droop instead of correcting it (section Droop hold).
 
 ### Fallback mode
 
-With `mode` low the band bias comes from the constant-gm reference, which holds the frequency through a supply step, and the loop pulls back what remains.
+With `mode` low the band bias comes from the constant-gm reference, which holds the frequency through a supply step. The ring keeps some supply sensitivity of its own, about 1% for 30 mV, which the loop pulls back only as far as the droop hold allows.
+
+### Droop hold
+
+The tile must never see `clk_out` more than 1% fast, and a droop that the loop corrected would run that fast when the supply returns. The logic therefore holds a droop in both modes. It keeps a reference of the tracking code, taken from the first stored mean whose 64 cycles held the clock on target, and follows later stores by one sixteenth of a fine code every fourth store (one fine code in about 164 us). The fine code may rise at most one LSB above that reference. While the code sits at that bound the droop is held and STATUS[15] is high. Lock and `clk_en` stay high and the band does not step. On the first error that shows the clock fast, after the supply returns, the reference is loaded again, so the clock is then at most one LSB (about 0.45%) above target for a few reference cycles.
+
+A drop lasts as long as it likes and falls as slowly as it likes within that rate, so in fallback mode a lasting drop leaves the clock slow by the ring's own supply sensitivity less one LSB until the reference has followed it. A ring that slows faster than the reference follows, for example a target that drifts back into range quickly, is held slow the same way and recovers at that rate.
+
+### Bottom of the range
+
+When the target lies below the ring's lowest code (band 0, fine 0), the loop can't slow the clock further. Once the code has sat there for 4 reference cycles and the errors since it got there sum to 2 fast cycles, `clk_en` falls and stays low until the ring runs slow at its lowest code, the loop holds lock above it, or you write CTRL or the N in use. A lowest code only 0.2% fast gates the clock too.
 
 ### Band steps, loss of lock and calibration failure
 
-In either mode a fine code held at a rail for 64 reference cycles steps the band by one toward that rail and loads the landing code of the new band. The landing code lies 2 fine codes below the equal-current code, so a step never raises the clock.
+In either mode a fine code held at a rail for 64 reference cycles steps the band by one toward that rail and loads the landing code of the new band. The landing code lies 2 fine codes below the equal-current code, so a step never raises the clock. During a relock with `clk_en` low the step comes on the second cycle at the rail.
 
 | Event | Response |
 |---|---|
 | A reference cycle with fewer than 4 oscillator cycles (stopped ring) | `lock` and `clk_en` fall, `lol` rises at once and the search restarts |
 | Fine at the bottom rail of band 0 or the top rail of band 15 for 64 cycles, with the last lock test failed | `lol` rises and the search restarts |
-| Search that ends with the target out of reach of the end code by at least 2 cycles in 8 reference cycles (a dead ring included) | `cal_fail` rises, the codes are held, `lock` and `clk_en` stay low |
+| Search that ends with the target out of reach of the end code by at least 2 cycles in 8 reference cycles (a dead ring included) | `cal_fail` rises, the codes are held, `lock` and `clk_en` stay low, and the search runs again every 256 reference cycles (10.24 us) |
 | Sampled divider state that is not a Johnson code | no error that cycle, STATUS[13] set until `enable` is cleared |
 
-`lol` stays high until you clear `enable`. `cal_fail` is cleared by a new search, which a level or mode change starts, or by clearing `enable`.
+`lol` stays high until you clear `enable`. `cal_fail` stays high through the repeated searches and falls at the next lock, so a target that was out of reach for a while needs no register write once it can be reached again. Clearing `enable` clears it too.
 
 ## Electrical characteristics
 
@@ -204,8 +224,8 @@ These rows were not met or not measured in the run above. The reasons are those 
 
 These limitations are not judged by any row.
 
-- A code stored at another supply or temperature relocks slowly, and `clk_out` runs above its target meanwhile because `clk_en` stays high through a relock from valid codes (the model figures above). Dropping `clk_en` when the first errors after a load show a code far off would bound the excess. It changes the sequencer and is not built.
-- After a droop that lasts long enough for the loop to run fine to its top code, the clock runs above target with `clk_en` high when the supply returns, until the loop pulls it back. In the sequencer testbench (`make -C tests/rtl test`, behavioural ring) an 8% drop for 100 reference cycles at N = 16 in adaptive mode left the clock 3.76% above target. That figure is printed, not checked.
+- A droop within about 110 reference cycles of a load (47 at the intermediate gain, then 64 at the tracking gain before the first quiet store) finds no reference and is corrected, so its return can run fast.
+- A loop that locks while the supply sits low runs fast by the ring's supply sensitivity when the supply returns, up to 4.71% in adaptive mode at ff_cold (row `clock_excess`, model bench at 4d54a6b). The loop has no supply sensor and sees the error only after several reference cycles.
 - On the routed logic at the slow corner the Gray counts reach their synchronisers about 1.4 ns after the Johnson state (`flow` bench at bbb6499). That is 1.1 oscillator cycles at 800 MHz, but 2.5 cycles at the 1.76 GHz that a band search trial can reach, beyond the 2 cycles that the join allows. No constraint bounds it and no bench covers it yet.
 - At ff_cold the ring gave no edge for about 20 ns after a change from adaptive to fallback mode (`model` bench at ff_cold). It lengthens a mode change, and the clock is never fast during it.
 - Metastability of the `clk_en` synchroniser in `outbuf`, the jitter of the output path and the duty cycle near 400 MHz were not characterised.

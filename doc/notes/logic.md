@@ -1,6 +1,6 @@
 # Loop logic
 
-`valtic_ctrl` is the clock controller of one tile. It counts every oscillator cycle on both edges of `j[3]`, joins the counts with the sampled Johnson phase into a frequency error e(k) each reference cycle, finds the band by a binary search, integrates e(k) into the fine code with a gain scheduled from the recent errors, flags lock and loss of lock, stores the tracking code of each level and mode, and steps the band when the fine code stays at a rail. It is written for `sky130_fd_sc_hd`, one module a file under `rtl/`.
+`valtic_ctrl` is the clock controller of one tile. It counts every oscillator cycle on both edges of `j[3]`, joins the counts with the sampled Johnson phase into a frequency error e(k) each reference cycle, finds the band by a binary search, integrates e(k) into the fine code with a gain scheduled from the recent errors, flags lock and loss of lock, stores the tracking code of each level and mode, and steps the band when the fine code stays at a rail. It also gates the tile clock through every change of level, mode, N or enable, and holds a supply droop in either mode. It is written for `sky130_fd_sc_hd`, one module a file under `rtl/`.
 
 | File | Module | Function |
 |---|---|---|
@@ -10,11 +10,12 @@
 | `frequency_detector.sv` | `frequency_detector` | join of the two counts and the Johnson phase, e(k) |
 | `loop_integrator.sv` | `loop_integrator` | accumulator with 6 integer and 4 fraction bits, hold after a load |
 | `lock_detector.sv` | `lock_detector` | lock test and sum over the last 8 errors |
-| `clock_enable.sv` | `clock_enable` | `clk_en` after a window of tracking errors |
+| `clock_enable.sv` | `clock_enable` | `clk_en` after a window of tracking errors or after the proof of a relock load |
 | `gain_schedule.sv` | `gain_schedule` | acquisition, intermediate and tracking gain, Ki in inverse proportion to N |
 | `code_store.sv` | `code_store` | mean of 64 cycles of tracking |
+| `droop_hold.sv` | `droop_hold` | slowly following reference of the stored means, cap of the code one LSB above it, restore of the reference |
 | `band_step_table.sv` | `band_step_table` | landing code of a band step up or down |
-| `sequencer.sv` | `sequencer` | enable, band search, end check, loads, rail steps, `lol`, `cal_fail` |
+| `sequencer.sv` | `sequencer` | enable, band search, end check, guarded loads, registered level and mode, rail steps, retries, `lol`, `cal_fail` |
 | `register_block.sv` | `register_block` | register file, stores and read mux |
 
 ## Ports
@@ -26,23 +27,26 @@
 | `reg_addr`, `reg_wdata`, `reg_we` | in | 5, 16, 1 | register write port, written on the rising `clk_ref` edge |
 | `reg_rdata` | out | 16 | read data, combinational from `reg_addr` |
 | `band`, `fine` | out | 4, 6 | DAC codes, registered in the `clk_ref` domain |
-| `mode`, `en`, `clk_en` | out | 1 | bias mode (1 adaptive), analog enable, tile clock enable (raised after lock once the tracking window passes, held through a relock from valid codes) |
+| `mode`, `en`, `clk_en` | out | 1 | bias mode (1 adaptive) registered in the sequencer, analog enable, tile clock enable (section Tile clock enable) |
 | `lock`, `lol`, `cal_fail` | out | 1 | status |
 
 ## Normal operation
 
-You write the LEVEL words, then CTRL with `enable` set, the mode and the level. `en` rises one cycle after the CTRL write and the ring settles for 8 reference cycles. If the CODE word of the current level and mode is valid, its band and fine code (with fraction) are loaded and the loop acquires from there. Otherwise the band search runs with `clk_en` low. After lock, `clk_en` rises once the loop has settled at the tracking gain (section Tile clock enable). After 64 cycles at the tracking gain the mean of the accumulator is written to the CODE word of the current level and mode, and it is refreshed every 64 cycles while tracking lasts. A later level or mode change loads that word and relocks with `clk_en` held high.
+You write the LEVEL words, then CTRL with `enable` set, the mode and the level. `en` rises one cycle after the CTRL write and the ring settles for 8 reference cycles. If the CODE word of the level and mode is valid, its band and fine code (with fraction) are loaded as stored and the loop acquires from there. Otherwise the band search runs with `clk_en` low. After lock, `clk_en` rises once the loop has settled at the tracking gain (section Tile clock enable). After 64 cycles at the tracking gain the mean of the accumulator is written to the CODE word of the level and mode in use, and it is refreshed every 64 cycles while tracking lasts. A later change of level or mode stops the tile clock, loads that word below its stored frequency and proves the clock at or below target before `clk_en` rises again (section Transitions).
 
 | State | Code (STATE[2:0]) | Entered | Action |
 |---|---|---|---|
 | idle | 0 | reset, or `enable` low | `en`, `clk_en`, `lock`, `lol` and `cal_fail` low, codes held |
 | settle | 1 | `enable` high | `en` high for 8 reference cycles |
-| search | 2 | no valid code, a stopped ring, or a rail at the band end | 4-bit band search, fine at the search code, `clk_en` low |
+| search | 2 | no valid code, a new N for the level in use, a stopped ring, a rail at the band end, or a retry after `cal_fail` | 4-bit band search, fine at the search code, `clk_en` low |
 | check | 3 | search ended in band 0 or 15 | end code measured for 8 cycles |
-| run | 4 | a code loaded or a search passed | integrator runs, lock test, stores, rail steps |
-| failed | 5 | end check missed the target | codes held, `cal_fail` high |
+| run | 4 | a code loaded or a search passed | integrator runs, lock test, stores, rail steps, droop hold |
+| failed | 5 | end check missed the target | codes held, `cal_fail` high, search again every 256 cycles |
+| stop | 6 | `enable` cleared | one cycle with `en` still high and `clk_en` low, then idle |
 
-A load copies the band and the fine code, holds the integrator for 4 cycles and restarts the count difference from the first sample after the load (design review R4). A change of N on the current level restarts the count difference without a load. A level or mode change in the search, check or failed state loads a valid code, or else starts the search again.
+The level and the mode in use are registers of the sequencer. They take the CTRL request one edge after the write, with the code, so `mode` never reaches the bias ahead of its code (design review U2). The N of the level in use, the code store and the droop hold follow the level in use, and the code word that a load reads is that of the requested level and mode.
+
+A load copies the band and the fine code, holds the integrator for 4 cycles and restarts the count difference from the first sample after the load (design review R4). Every new N comes with a load, because a level change loads its code and a new N for the level in use starts the search, so the count restarts on the load alone. A level or mode change in the search, check or failed state loads a valid code with its guard, or else starts the search again.
 
 ### Band search
 
@@ -50,7 +54,9 @@ The fine code is held at the search code (SEARCH, reset 9) and the band is found
 
 ### End check and cal_fail
 
-A search that ends in band 0 or band 15 is followed by an end check of 13 cycles at band 0 fine 0 or at band 15 fine 63, which sums 8 errors. `cal_fail` rises when the band 15 sum is at least 2 (the ring is at least 2 cycles in 8 reference cycles slow at its fastest code) or the band 0 sum is at most -2 (at least 2 cycles fast at its slowest code). The count of 8 cycles is exact to within one cycle, so a target within one cycle in 8 reference cycles of an end code is never failed. A dead ring counts nothing, so every trial bit is kept and the band 15 check fails. `cal_fail` holds the codes until `enable` is cleared or the level or mode changes, and a new search clears it.
+A search that ends in band 0 or band 15 is followed by an end check of 13 cycles at band 0 fine 0 or at band 15 fine 63, which sums 8 errors. `cal_fail` rises when the band 15 sum is at least 2 (the ring is at least 2 cycles in 8 reference cycles slow at its fastest code) or the band 0 sum is at most -2 (at least 2 cycles fast at its slowest code). The count of 8 cycles is exact to within one cycle, so a target within one cycle in 8 reference cycles of an end code is never failed. A dead ring counts nothing, so every trial bit is kept and the band 15 check fails.
+
+While `cal_fail` stands the failed state holds the codes and starts the search again every 256 reference cycles (10.24 us), with `clk_en` low throughout (design review V1). A target that was out of reach for a while is therefore found again without a register write. `cal_fail` stays high through these searches and falls on the edge after the next lock, or when `enable` is cleared. A level or mode change in the failed state loads the new code or searches at once, and `cal_fail` again waits for lock.
 
 ## Gain schedule
 
@@ -62,23 +68,57 @@ The integrator adds Ki times e(k) on every valid error in the run state. The acc
 | intermediate | [6:4] | 4 | 16/N | 0.07 |
 | tracking | [10:8] | 2 | 4/N | 0.018 |
 
-The level is chosen on every error from S, the sum of the errors since the last restart over at most the last 8 (each error saturated at 7). Acquisition is used while |S| is at least the threshold (GAIN[15:12], reset 3). Below it the intermediate gain is used until the lock test of R3 passes, and the tracking gain is then kept while |S| is at most 1. A restart or a clear returns the level to intermediate, so a load relocks on the intermediate gain unless the errors since it show a large offset (design review L7, S2). After a band step the gain is held below acquisition until the lock test passes again, because the acquisition overshoot (about 23% of the step at g = 0.29 with three cycles of latency) would carry the clock above the target that the step approaches from below.
+The level is chosen on every error from S, the sum of the errors since the last restart over at most the last 8 (each error saturated at 7). Acquisition is used while |S| is at least the threshold (GAIN[15:12], reset 3). Below it the intermediate gain is used until the lock test of R3 passes, and the tracking gain is then kept while |S| is at most 1. A restart or a clear returns the level to intermediate, so a load relocks on the intermediate gain unless the errors since it show a large offset (design review L7). After a relock load, a rail step during a relock and the search's hand-over to the loop, the tracking gain waits for the 48th error (`approaching` in STATE). The lock test passes with the code up to about one fine code off target, and at the tracking gain one fine code takes some 50 cycles at N = 20. The first version of this rule ended the wait on the first negative sum, and the model's relock from N = 17 to 20 onto adaptive codes stored 90 mV low then sat 0.51% fast at the tracking gain and took 3.2 us at ff_cold (model bench at 5c84240). With the wait over 48 errors the worst relock onto codes stored 90 mV low at ff_cold takes 1.80 us, and the worst onto stale codes at any corner 2.72 us at ss_hot (failure notes, Relock onto stale codes above 3 us). A new N for the level in use clears the level on the edge of the write.
 
-Once `clk_en` is high the acquisition gain is used only in a relock, that is from a restart until the lock test passes again. A supply step in lock is pulled back on the intermediate gain, because the acquisition overshoot would take the clock above target with `clk_en` high. In the logic bench this overshoot reached 1.63% at N = 16 after the lasting 90 mV drop.
+The acquisition gain is used only while `clk_en` is low, which covers every relock and every band step of a relock (design review U4). With `clk_en` high a supply step in lock is pulled back on the intermediate gain, because the acquisition overshoot (about 23% of the step at g = 0.29 with three cycles of latency) would take the clock above target with `clk_en` high. In the logic bench this overshoot reached 1.63% at N = 16 after the lasting 90 mV drop.
 
 The threshold of 3 is a mean error of 3/8 cycle a reference cycle, 2.3% at N = 16 and 1.2% at N = 32. The acquisition limit cycle keeps |S| at 2 or less, so the loop leaves acquisition once it has slewed. A 5% offset at N = 16 gives about 0.8 cycle an error, so acquisition starts on the fourth error after a load.
 
 ## Tile clock enable
 
-The lock test passes on 8 errors, each within one cycle, with a sum within one cycle. That sum is the mean over the window, and at lock the code can still be moving, so a test that passes on the tail of the acquisition overshoot leaves the clock fast. In the logic bench, with `clk_en` equal to `lock`, the clock ran 1.06 to 2.41% above target in the cycles after lock in cold starts and at band edges. `clock_enable` therefore raises `clk_en` only after a window of 16 consecutive errors in lock at the tracking gain, each within one cycle, whose sum is within one cycle. At the tracking gain the code moves by at most Ki (a quarter of an LSB at N = 16) over such a window, so its sum measures the clock itself, to within 2 cycles in 16N (0.78% at N = 16, 0.39% at N = 32). The window slides, so a sum outside one cycle only delays `clk_en`, while an error outside one cycle, or a cycle out of lock or off the tracking gain, starts it again. `clk_en` falls with `lock` whenever the sequencer leaves the run state, and it stays high through a load in the run state, which is a relock from valid codes or a band step.
+`clk_en` rises by one of two rules, and falls on the edge that takes any change that could move the clock above its target.
 
-A start from a valid code also waits for the window, so `clk_en` rises at least 16 reference cycles after lock.
+The lock rule serves a start and a search. The lock test passes on 8 errors, each within one cycle, with a sum within one cycle. That sum is the mean over the window, and at lock the code can still be moving, so a test that passes on the tail of the acquisition overshoot leaves the clock fast. In the logic bench, with `clk_en` equal to `lock`, the clock ran 1.06 to 2.41% above target in the cycles after lock in cold starts and at band edges. `clock_enable` therefore raises `clk_en` only after a window of 16 consecutive errors in lock at the tracking gain, each within one cycle, whose sum is within one cycle. At the tracking gain the code moves by at most Ki (a quarter of an LSB at N = 16) over such a window, so its sum measures the clock itself, to within 2 cycles in 16N (0.78% at N = 16, 0.39% at N = 32). The window slides, so a sum outside one cycle only delays `clk_en`, while an error outside one cycle, or a cycle out of lock or off the tracking gain, starts it again. A start from a valid code also waits for the window, so `clk_en` rises at least 16 reference cycles after lock.
 
-In a relock from valid codes `clk_en` stays high (architecture, Sequencer step 5), and a relock to a lower N then puts a short excess on the tile clock. The new N takes effect at the edge that takes the CTRL write and the code loads one edge later. The ring then falls to the new frequency with its code time constant, so the first reference cycle after the load still carries the tail of the old frequency. With the tt table's 1.52 ns, a change from N = 31 to 17 adds about (31 - 17) x 25 MHz x 1.52 ns = 0.53 cycle to that reference cycle, 3.1% of 17. The clock is never faster than at the old level, which the tile ran at one cycle before. The least change is to judge the first reference cycle after a relock load against the higher of the two levels, as is already done for the cycle between the change of N and the load. Dropping `clk_en` for such a relock would stop the tile clock in a change that the architecture keeps running.
+The proof rule serves a relock from stored codes (design review U1). The load arms a proof, and the integrator stays frozen on the loaded code until the proof ends. The proof sums the first 8 errors after the load, and `clk_en` rises on the eighth when the sum is at least +1, which shows the clock at or below target. A code 1% fast gives a sum of 0 at most at N = 16. At N = 16 the 1% guard gives a sum of only about 1.3, so a sum of -2 to 0 after 8 errors carries the proof on to 16 errors, whose sum is judged by the same rule. The proof ends without `clk_en` after 16 errors whose sum is below +1, or early in two cases, and the loop then moves on with `clk_en` low until the lock rule raises it:
+
+- The sum passes N/8 + 1 (about 2% of f). The code is far slow and is left to the acquisition gain, which is barred once `clk_en` is high.
+- The sum reaches -3. At a held code the count error of each end of the span is at most one cycle, so such a sum can't end at +1.
+
+A band step taken while a relock has `clk_en` low is a load too, and arms a new proof.
+
+### Transitions
+
+The first error after a load is registered 4 edges after it (section Frequency detector), so a relock whose proof passes on 8 errors keeps `clk_en` low for 13 reference cycles (0.52 us), and one that passes on 16 for 21. The table gives the time from the edge that takes the change to the edge that raises `clk_en` again, in `clk_ref` cycles. It was read from `loop_tb`, `sequencer_tb` and `registers_tb` on their behavioural rings, except the 21 cycles, which follow from the same timing.
+
+| Change | Edge that drops `clk_en` | Codes and `mode` | `clk_en` low for |
+|---|---|---|---|
+| CTRL write of a new level or mode, valid code | the write | loaded one edge later with the guard | 13 when the proof passes on 8 errors, 21 on 16, else until the lock rule (46 for a code 5% off at N = 24, 61 to 63 for a code three bands off) |
+| CTRL write of a new level or mode, no valid code | the write | search code one edge later | search, lock and the tracking window (up to 107 with a search) |
+| LEVEL write to the N of the level in use | the write | search code one edge later, `lock` low | as a search |
+| LEVEL write to another level | none | that level's CODE words invalid | 0 |
+| `enable` cleared | the write | held | `en` falls 2 edges after `clk_en` |
+| band step at a rail with `clk_en` high | none | landing code, 2 codes below equal current | 0 |
+| droop restored in adaptive mode | none | stored mean | 0 |
+| stopped ring, or rail at the band end | the edge that sees it | search code one edge later | as a search |
+
+### Guard
+
+A relock load places the stored code about 1% of f below its stored frequency, so that the loop approaches the target from below. The guard is 2.5 fine codes plus one sixteenth of a code for every 4 codes of the stored fine value (the fraction of f in one code falls as the code rises), so 2.5 codes at fine 0 and 3.4 at fine 63, and the fine LSB of 0.45% at the bottom of a band and about 0.31% at its top makes both about 1.1%. Where the stored fine code is below its guard, the code moves to the band below at that band's landing code for a step down (section Band step table) plus the stored fine code, less the part of the guard at the landing code that the table's 2-code margin does not already give. A code in band 0 below its guard loads as band 0 fine 0. The load at the end of the settle state and the search code after a band search take no guard, because `clk_en` is low there until the lock rule.
 
 ## Rails, droop and loss of lock
 
-A fine code held at a rail for 64 cycles in the run state steps the band by one toward that rail and loads the landing code of the new band. Only at band 15 (top rail) or band 0 (bottom rail) does the same event raise `lol` and start the search, and only when the last lock test failed. A target just inside the end band's reach at its rail code (for example 0.2% above band 0 fine 0) holds the lock test with fine at the rail, so the rail count starts again there and lock is kept. A locked loop in adaptive mode at the top rail is in a droop (STATUS[15]): lock is kept, no code is stored, and the band steps only after 256 cycles (10.24 us) at the rail. The bound is long against a load-step droop, which the tile's supply recovers within a few microseconds, because a band step taken during a droop that then recovers would put the clock about one band step above target with `clk_en` high. A supply that stays low longer (design review S1) gets the band step. A reference cycle with fewer than 4 oscillator cycles (no `j[3]` edge) in the run state drops `lock` and `clk_en`, raises `lol` at once and starts the search (R10, S1), in either mode. `lol` stays high until `enable` is cleared.
+A fine code held at a rail for 64 cycles in the run state steps the band by one toward that rail and loads the landing code of the new band. While a relock has `clk_en` low, after a load of stored codes or at a start from a valid code, the step comes on the second cycle at the rail, and the acquisition gain is allowed again at once (design review U4). Only at band 15 (top rail) or band 0 (bottom rail) does the same event raise `lol` and start the search, and only when the last lock test failed. A target just inside the end band's reach at its rail code (for example 0.2% above band 0 fine 0) holds the lock test with fine at the rail, so the rail count starts again there and lock is kept. A reference cycle with fewer than 4 oscillator cycles (no `j[3]` edge) in the run state drops `lock` and `clk_en`, raises `lol` at once and starts the search, in either mode. `lol` stays high until `enable` is cleared.
+
+### Droop hold
+
+The droop hold keeps a supply droop from being corrected and then running fast when the supply returns, in both modes (design review T6, U3, W1 to W6). `droop_hold` keeps a reference of the tracking code. It arms on the first stored mean whose 64-cycle window was quiet (its errors sum within 2 cycles), so a mean taken while the loop was still closing in never arms it. It then follows every fourth store by one sixteenth of a fine code, up or down, which is one fine code in about 164 us. While it is armed the integrator saturates one LSB (16 accumulator units) above the reference. The code is held in a droop while the accumulator sits at that cap, and STATUS[15] is high then. While it is held the rail count does not run, so a held droop never steps the band. The first error below zero (the clock fast, e = N minus the count) while held loads the reference, without dropping `clk_en` or `lock`. That load holds the integrator and restarts the count as any load does. A restore always lowers the code, because the cap lies above the reference. Any other load forgets the reference, and so does the floor block below.
+
+A drop that slows the ring faster than the reference can follow is therefore held with the clock slow, however long it lasts and however slowly it falls, and the return runs at most about one fine code fast. In fallback mode a lasting drop leaves the clock slow by the ring's own supply sensitivity less one fine code, until the reference has followed it (about 164 us a fine code). A drift of the ring that is faster than that is held the same way, so the clock runs slow until the reference catches up. The model's targets that drift back into reach by 2% in 40 us stay 0.8 to 1.5% slow for the rest of their 10 us (listed misses of the logic bench). Temperature moves the ring far more slowly.
+
+### Floor block
+
+At band 0 with the accumulator empty the loop can't slow the ring any further. `clock_enable` counts the errors at that floor, and once the code has sat there for 4 errors with their sum since it got there at -2 or less, `clk_en` falls and a block stands that keeps it low (design review W4). Neither the lock rule nor a proof raises `clk_en` while it stands. It clears on a positive error at the floor (the ring slow there), on a lock test pass with the fine code above 0 or with the band above 0, and on a write of CTRL, of the N in use, or a disable. A search that lands on the same floor leaves it standing. The rail rule above still raises `lol` and searches at band 0. The model's target that drifts below the range by 3% now runs at most 0.56% fast with `clk_en` high, against 1.27 to 1.63% before (model bench at the commit of this change), and a floor only 0.2% fast also gates the clock.
 
 ### Band step table
 
@@ -112,7 +152,7 @@ The step up is 51.8 codes at band 0 and 11.1 codes at band 14. Note that in the 
 
 ## Code store
 
-`code_store` sums the accumulator (with its fraction) over 64 consecutive cycles at the tracking gain and writes the rounded mean, the band and the valid bit to the CODE word of the current level and mode. The window starts again after each store and whenever tracking stops, a restart occurs or a droop is held. A register write to the same word in the same cycle wins over the store.
+`code_store` sums the accumulator (with its fraction) over 64 consecutive cycles at the tracking gain and writes the rounded mean, the band and the valid bit to the CODE word of the level and mode in use. The window starts again after each store and whenever tracking stops, a restart occurs or a droop is held. It also sums the window's errors, each saturated at 7 cycles, and marks the store quiet when they lie within 2 cycles, which the droop hold needs before it arms. A register write to the same word in the same cycle wins over the store, and so does the invalidation of a LEVEL write.
 
 ## Clocks and reset
 
@@ -134,7 +174,7 @@ C(k) is 9 bits wide and e(k) = N - (C(k) - C(k-1)) is taken modulo 512, with the
 
 The sample taken at edge k gives an error registered at edge k + 2, and `fine` moves at edge k + 3. That is the three cycles of latency assumed in the stability bound of the architecture (section Integrator and gains).
 
-After a code load or a change of N at edge L, the sample of edge L + 1 is the new base, so the first error covers the reference cycle from L + 1 to L + 2. It is registered at edge L + 4 and integrated at edge L + 5, exactly when the four-cycle hold ends. No count taken before the load reaches the integrator (design review finding R4).
+After a code load at edge L, the sample of edge L + 1 is the new base, so the first error covers the reference cycle from L + 1 to L + 2. It is registered at edge L + 4 and integrated at edge L + 5, exactly when the four-cycle hold ends. No count taken before the load reaches the integrator (design review finding R4).
 
 A sampled code that is not a Johnson state gives no error. The next valid sample becomes the new base, so one reference cycle of residue is dropped, and STATUS bit 13 is set until `enable` is cleared.
 
@@ -148,14 +188,14 @@ Unused bits read as zero. A refused write leaves the whole register unchanged.
 | 0x01 | GAIN | [2:0] acquisition shift, [6:4] intermediate shift, [10:8] tracking shift (Ki = 2^shift/N), [15:12] acquisition threshold on the error sum | 0x3246 | a shift above 6 (acquisition g would reach 0.58), a set bit 3, 7 or 11, a threshold below 2 |
 | 0x02 | SEARCH | [5:0] search fine code | 0x0009 | a value outside 1 to 15 |
 | 0x03 | STATUS (read only) | [0] lock, [1] lol, [2] cal_fail, [6:3] band, [12:7] fine, [13] Johnson code fault, [14] tracking gain in use, [15] droop held | 0x0000 | every write |
-| 0x04 | STATE (read only) | [2:0] sequencer state, [5:4] gain level (0 acquisition, 1 intermediate, 2 tracking) | 0x0010 | every write |
+| 0x04 | STATE (read only) | [2:0] sequencer state, [3] relock with `clk_en` low, [5:4] gain level (0 acquisition, 1 intermediate, 2 tracking), [6] relock proof running, [7] droop hold armed (a mean stored since the last load) | 0x0010 | every write |
 | 0x05 to 0x07 | | reserved, read zero | 0 | every write |
-| 0x08 to 0x0F | LEVEL0 to LEVEL7 | [5:0] N | 32 | a value outside 16 to 32 |
+| 0x08 to 0x0F | LEVEL0 to LEVEL7 | [5:0] N; an accepted write clears the valid bit of both CODE words of that level, and a write to the level in use starts the search | 32 | a value outside 16 to 32 |
 | 0x10 to 0x1F | CODE, at 0x10 + 2 level + mode | [15] valid, [13:10] band, [9:0] fine with 4 fraction bits | 0 | none (bit 14 is ignored) |
 
 ## Co-simulation wrapper
 
-`benches/cosim/lock_ctrl.v` wraps `valtic_ctrl` for ngspice's `d_cosim` with one 16-bit input vector and one 16-bit output vector. Once the reset release has passed the synchroniser, on the fourth `clk_ref` edge after `rst_n` rises, it writes the CODE word of level 0 in adaptive mode from the preset pins, then LEVEL0 = 32, then CTRL = 0x0003, and leaves the logic alone. `en` rises one cycle after the CTRL write and the preset codes load 8 cycles later. Until that first load the wrapper holds `en` high and the preset band and fine codes on its outputs, so that the transistor run starts with the ring already at the preset, as in the logic's run state. The wrapper has no delays and needs no `--timing`. Build it in a folder of your own:
+`benches/cosim/lock_ctrl.v` wraps `valtic_ctrl` for ngspice's `d_cosim` with one 16-bit input vector and one 16-bit output vector. Once the reset release has passed the synchroniser, on the fourth `clk_ref` edge after `rst_n` rises, it writes LEVEL0 = 32, then the CODE word of level 0 in adaptive mode from the preset pins (in that order, because a LEVEL write invalidates the level's CODE words), then CTRL = 0x0003, and leaves the logic alone. `en` rises one cycle after the CTRL write and the preset codes load 8 cycles later. Until that first load the wrapper holds `en` high and the preset band and fine codes on its outputs, so that the transistor run starts with the ring already at the preset, as in the logic's run state. The wrapper has no delays and needs no `--timing`. Build it in a folder of your own:
 
 ```
 ngspice vlnggen /path/to/benches/cosim/lock_ctrl.v /path/to/rtl/*.sv
@@ -173,29 +213,31 @@ This writes `lock_ctrl.so` in the current folder. Bit 15 is the first node of ea
 
 ## Tests
 
-Run `make -C tests/rtl`. It lints `rtl/` with `verilator --lint-only -Wall`, maps it with Yosys (`read_slang`, `synth -top valtic_ctrl`), then builds and runs each testbench with `verilator --binary --timing` on one job. Every testbench ends with a line `N passed, N failed` and exits non-zero when a check fails, and the last line of the run sums them. Builds go to `build/rtl/`.
+Run `make -C tests/rtl`. It lints `rtl/` with `verilator --lint-only -Wall`, maps it with Yosys (`read_slang`, `synth -top valtic_ctrl`), then builds and runs each testbench with `verilator --binary --timing` on one job. Every testbench ends with a line `N passed, N failed, N listed misses` and exits non-zero when a check fails. A listed miss is a check that a bench names at its start as known to fail on the present logic. It prints `MISS` and doesn't fail the bench, and it prints `listed miss passes now` once it passes. The last line of the run sums them. Builds go to `build/rtl/`.
 
 The behavioural ring of `sequencer_tb` runs at 300 MHz times a scale factor times (I/I(0, 0))^0.6, with the design values of the band step table, so its fine LSB is about 0.45%.
 
 | Testbench | Covers | Checks |
 |---|---|---|
 | `detector_tb` | counters, synchronisers and detector against a counted behavioural ring and Johnson divider: N = 17, 24 and 32, ring at N, N + 0.4 and N - 0.3, counter clock-to-output delay 0 to 0.6 cycle, Johnson sample skew 0 to 0.95 cycle, 32 reference phases; one invalid sample; a divider started with `j[3]` high | 13881 |
-| `integrator_tb` | hold after a load and after a change of N, ramps at Ki = 4 and 1/2, saturation at 0 and 63 | 38 |
+| `integrator_tb` | hold after a load and after a restart, ramps at Ki = 4 and 1/2, saturation at 0 and 63, freeze, droop cap | 52 |
 | `lock_tb` | slewing sequences (1,1,1,1,0,0,0,0) do not lock, settled ones lock on the eighth error, clear and restart | 12 |
-| `schedule_tb` | Ki at every N and level, level sequence, cap after a band step, no acquisition with `clk_en` high outside a relock, every landing code against the equal-current code | 140 |
-| `registers_tb` | reset values, refused GAIN, SEARCH and LEVEL writes, read-only STATUS and STATE, CODE fields, load timing, stopped ring with `lol` and a failed search, search on a level without a code, disable | 106 |
-| `loop_tb` | closed loop on a linear behavioural ring: lock from 3% off at N = 32 and `clk_en` after a full tracking window, relock to N = 20 and N = 17 from stored codes, search on a level without a code, disable | 15 |
-| `sequencer_tb` | band search with the target 0.5% above and below fine 9 of every band at every N from 16 to 32 (544 cold starts, each with `clk_en` within 125 reference cycles of the CTRL write), gain levels and code store, relock between N = 24 and 17 from stored codes, relock from a code 5% slow at N = 16, top-rail step at N = 16 band 0, top-rail step on a ring with base 3.1 units and span 0.43, bottom-rail step at N = 32, short and lasting droop in adaptive mode, stopped ring in both modes, dead ring, N out of reach at both ends, rail at band 15, target 0.2% above band 0 fine 0 and 0.2% above band 15 fine 63 | 2289 |
+| `schedule_tb` | Ki at every N and level, level sequence, approach over 47 errors after an arm whatever the sum, a plain restart and a clear, no acquisition with `clk_en` high, every landing code against the equal-current code | 316 |
+| `registers_tb` | reset values, refused GAIN, SEARCH and LEVEL writes, read-only STATUS and STATE, CODE fields, invalidation of both CODE words by a LEVEL write, `mode` one edge after the CTRL write, load timing, stopped ring with `lol` and a failed search, `cal_fail` kept through a new search, guarded loads (in the band, into the band below, band 0), `en` two edges after `clk_en` on disable | 132 |
+| `loop_tb` | closed loop on a linear behavioural ring: lock from 3% off at N = 32 and `clk_en` after a full tracking window, relock to N = 20 with `clk_en` falling on the CTRL write, the guarded code one edge later and `clk_en` low for 13 cycles, relock to N = 17, search on a level without a code, a new N for the level in use, disable order | 25 |
+| `sequencer_tb` | band search with the target 0.5% above and below fine 9 of every band at every N from 16 to 32 (544 cold starts, each with `clk_en` within 125 reference cycles of the CTRL write), gain levels and code store, relock between N = 24 and 17 from stored codes, relock from a code 5% slow at N = 16, relock at N = 24 from codes 1% slow, 5% slow, 5% fast and three bands fast and slow, lasting 5% drop held in fallback mode at N = 16 band 0 and a 15% drop on a ring with base 3.5 units and span 0.32, top-rail step under a drift of one fine code in 8192 cycles on both rings, bottom-rail step at N = 32, short and lasting droop held in adaptive mode and its restore, floor 3% fast with `clk_en` blocked, short and lasting, then back in reach, droop hold after a load, stopped ring in both modes, dead ring, N out of reach at both ends, retries while `cal_fail` stands, rail at band 15, target 0.2% above band 0 fine 0 and 0.2% above band 15 fine 63 | 2375 |
 
-All 16481 checks passed in one run of `make -C tests/rtl test` after `make -C tests/rtl lint synth`. Every one of the 544 searches ended in an acceptable floor band. The slowest cold start locked 84 reference cycles after the CTRL write (3.4 us, behavioural ring, N = 32), and the slowest raised `clk_en` after 118 cycles (4.7 us). `loop_tb` raised `clk_en` 16 reference cycles after lock. A relock from stored codes between N = 24 and 17 stayed within 0.5% throughout, and a relock at N = 16 from a code 5% slow was within 0.5% after 31 reference cycles. Band steps came after 64 cycles at the rail (256 in a droop), and no step put the clock more than 0.76% above target with `clk_en` high (bottom-rail step at N = 32). With the target 0.2% above band 0 fine 0 at N = 16, fine sat at code 0 for 181 of 300 cycles with lock and `clk_en` held throughout, and with it 0.2% above band 15 fine 63 at N = 32 fine stayed at 63 for all 300. A stopped ring raised `lol` 5 reference cycles after its last edge, the latency of the detector.
+All 16793 checks passed, with no listed miss, in one run of `make -C tests/rtl` on the tree of 4d54a6b. In `sequencer_tb` the relocks to N = 24 and 17 were within 0.5% after 27 and 20 reference cycles, a lasting 5% drop in fallback mode was held with the clock at or below target and restored 17 cycles after the return, at most 0.31% fast, and the floor 3% fast dropped `clk_en` 4 cycles after the code reached it. The earlier figures of this paragraph follow. All 16579 checks passed in one run of `make -C tests/rtl` (lint, synthesis and every testbench) at d948f59. Every one of the 544 searches ended in an acceptable floor band. The slowest cold start locked 86 reference cycles after the CTRL write (3.4 us, behavioural ring, N = 26 to 32), and the slowest raised `clk_en` after 107 cycles (4.3 us). `loop_tb` raised `clk_en` 16 reference cycles after lock, and 13 cycles after the CTRL write of a relock. It waits 200 reference cycles after a relock before it counts 200 or 1000 cycles, because the approach from the guard ends on the tracking gain, which closes its last fraction of a code slowly on the linear ring.
 
-The recovery from a short droop is not held to the 1% bound. In `sequencer_tb` an 8% drop for 100 cycles at N = 16 in adaptive mode runs fine to the top rail, and when the ring comes back the clock is 3.76% above target with `clk_en` high until the loop pulls it down (same run). That excess is the rail code itself, not an overshoot. This is the loop correcting the intended droop response and is printed, not checked.
+In `sequencer_tb` the relock from stored codes was within 0.5% of target 26 reference cycles after the change to N = 24 and 13 after the change to N = 17, and the relock at N = 16 from a code 5% slow after 28. At N = 24 a code 1% slow kept `clk_en` low for 13 cycles and settled within 36, codes 5% off kept it low for 46, and codes three bands off took two band steps (at most 2 cycles at a rail) and 61 to 63 cycles. No relock put the clock more than 0.46% above target with `clk_en` high. Band steps in tracking came after 64 cycles at the rail, and no step put the clock more than 0.78% above target with `clk_en` high (bottom-rail step at N = 32). An 8% drop at N = 16 in adaptive mode, for 100 and for 600 reference cycles, was held with the code exactly one LSB above the stored mean, STATUS[15] high, lock and `clk_en` high, no store and no band step. The mean was restored on the first fast error, 13 and 8 cycles after the ring came back, with the clock at most 0.31% above target. After a load the hold armed again with the first store, 116 cycles later. With a target out of reach the search ran again 256 cycles after `cal_fail`, and once the ring reached the target the loop locked within 29 cycles without a write and `cal_fail` fell on the next edge. With the target 0.2% above band 0 fine 0 at N = 16, fine sat at code 0 for 153 of 300 cycles with lock and `clk_en` held throughout, and with it 0.2% above band 15 fine 63 at N = 32 fine stayed at 63 for all 300. A stopped ring raised `lol` 5 reference cycles after its last edge, the latency of the detector.
 
-The logic bench (`make -C model all`, then `bash benches/logic_bench.sh` on the committed tt table) ran 307 checks with 0 failures in `.ci/run` at d32a04a and at 0e94ce2. On the tt table before the fine bit points were timed over eight periods it failed 2, both in relock at odd N (3.05% above target in fallback mode, 3.12% in adaptive mode), which is the relock tail described in section Tile clock enable. Every cold start, band edge (band 0 bottom included), lasting drop and stopped-ring case kept `clk_out` within 1% of target while `clk_en` was high, and the reset test printed `reset_unknowns = 0`. With the earlier table, `valtic_model scenarios` gave `coldstart_us = 2.960` (lock) and `clk_en_excess_pct = 8.439` (relock onto codes stored 90 mV low).
+The logic bench (`make -C model all`, then `bash benches/logic_bench.sh` on the committed tt table) printed `failures = 2` on the same rtl. Both are its lasting 90 mV drop in adaptive mode at N = 16 and 32, which expects the loop to pull the frequency back within 1% while the supply stays low (371.9 against 400 MHz and 746.6 against 800 MHz). The droop hold keeps the frequency low there by design, so that check no longer matches the architecture. It was not changed here. Every other case passed, the relock onto written codes among them. `make -C model test` passed its 289 checks, and the reset test printed `reset_unknowns = 0`.
 
-Yosys maps the logic to 5160 generic cells, 558 of them flip-flops (`make -C tests/rtl synth`). Icarus compiles `rtl/` and notes only that some `always_comb` blocks are sensitive to whole vectors.
+Yosys maps the logic to 5278 generic cells, 583 of them flip-flops (`make -C tests/rtl synth`). Icarus compiles `rtl/` and notes only that some `always_comb` blocks are sensitive to whole vectors.
 
 The Icarus reset test is `benches/logic_reset.sh`. It compiles `tests/rtl/reset_tb.sv` with `iverilog -g2012` over `rtl/*.sv`, asserts reset before the first clock edge with `j` held at 0000, and counts every output bit that is x or z, with `reg_rdata` read at all 32 addresses, at five points: with reset asserted, after three cycles of reset, six cycles after release, and 20 and 80 cycles after an enable (a dead ring, so the search fails). It prints `reset_unknowns = N` and exits non-zero when compilation or the run fails or the line is missing. It printed `reset_unknowns = 0` (Icarus 13.0). With the reset of the search code removed in a scratch copy it printed 42.
+
+The fault patch `tests/faults/clk_en_order.patch` is a deliberate test bug: `clk_en` falls when the relock proof is armed, on the edge that loads the code and `mode`, instead of on the edge that takes the CTRL write. On a patched copy `loop_tb` failed 1 check and `sequencer_tb` 5, every one of them the check that `clk_en` is low and the code unchanged on the edge of the CTRL write. Its sign-off entry expects the logic bench to fail, and that bench does not yet check this order.
 
 The fault patch `tests/faults/logic_join.patch` is a deliberate test bug: the join takes the rising copy at sampled phases 4 and 5, where that copy may be changing at the sample. On a patched copy `make -C tests/rtl test` failed with 803 failed checks, all in `detector_tb` (counter delay and Johnson skew). The closed-loop testbenches use counters without delay and do not see it.
 
@@ -272,6 +314,18 @@ The power row (0.5 mW) is not met. The clock pin of a `dfrtp_1` takes 41 fJ a cy
 | `cpu_minutes` | 13.95 | |
 
 The layout holds 40709 um² of cells at 44% utilisation, with 558 registers and 35 clock buffers.
+
+`bash flow/run.sh` at d948f59 (the sequencer's transitions) gave these figures, with the flow on two threads and the slow and fast corners that the flow sets itself.
+
+| Figure | Value | Row |
+|---|---|---|
+| `route_violations` | 0 | met |
+| `setup_slack_ns` | 1.30 (the `j3` falling counter at the slow corner) | met |
+| `hold_slack_ns` | 0.10 | met |
+| `power_mw` | 1.83 (sequential 0.714, combinational 0.734, clock tree 0.381) | missed |
+| `cpu_minutes` | 19.65 | |
+
+That layout holds 44519 um² of cells at 44% utilisation, with 570 registers and 37 clock buffers. The power rose by 0.44 mW, almost all of it in the combinational group (0.306 to 0.734 mW). The new logic is mostly combinational and reads the stored CODE word (guard, landing code of the band below) and the error (proof sum, droop cap). The power is a vectorless estimate, in which those inputs toggle although a CODE word changes only on a store or a write, but the rise was not traced to cells. A run of the same flow on an earlier, uncommitted state of these changes gave 2.04 mW (0.928 combinational).
 
 In the same run, at the slow corner, the `j3` tree reached the counters after 0.80 to 0.90 ns and a count took 0.79 to 0.91 ns from the counter's clock pin to its synchroniser, while `j[0]` to `j[2]` reached theirs in 0.35 to 0.36 ns. The counts therefore lag the sampled Johnson state by about 1.4 ns, which is 1.1 oscillator cycles at 800 MHz and 2.5 cycles at 1.76 GHz. `detector_tb` covers counter delays up to 0.6 cycle (section Frequency detector), and the constraints do not bound this lag.
 

@@ -1,6 +1,6 @@
 # Measurement code
 
-The benches and the model measure waveforms with one small library, `model/measure.hpp` in namespace `valtic`. It reads the tables that ngspice writes with `wrdata`, finds interpolated threshold crossings, and turns the oscillator's rising edges into a frequency for every reference cycle. The command-line tool `model/valtic_measure` applies it to a transistor loop run, converts tuning points and compares the model's step response with the transistors', times one cycle after a supply step, and prints the figures that the `lock` and `droop` rows read.
+The benches and the model measure waveforms with one small library, `model/measure.hpp` in namespace `valtic`. It reads the tables that ngspice writes with `wrdata`, finds interpolated threshold crossings, and turns the oscillator's rising edges into a frequency for every reference cycle. The command-line tool `model/valtic_measure` applies it to a transistor loop run, converts tuning points and compares the model's step response with the transistors', times one cycle after a supply step, measures the fine DAC's differential nonlinearity, and prints the figures that the `lock`, `droop` and `model` rows read.
 
 ## Building and testing
 
@@ -100,6 +100,26 @@ valtic_measure points --log tuning.log --list points_list.csv --periods 2 --csv 
 ```
 
 A tuning deck prints one line a point, `tuning point MODE BAND FINE VDD SPAN`, with SPAN the time of the point's periods in seconds. The list (`mode,band,fine,vdd`, written by `deck.Segments`) names every point that must be there, once; a fifth column `periods` gives a point its own number of periods in place of `--periods`, as the `model` bench does for its fine bit points. The tool writes `mode,band,fine,vdd,f_mhz` and fails on a point that is missing, printed twice, not listed or garbled, and on a periods entry that is not a whole number of at least one.
+
+## Fine DAC nonlinearity
+
+```
+valtic_measure dnl --table fine_table.csv --vdd 1.8 --csv fine_steps.csv
+```
+
+The table has the header `mode,band,fine,vdd,f_mhz`, as the `points` command writes it. `valtic::fine_steps` takes every pair of codes c and c + 1 that the table holds at `--vdd`, in every band and mode, and scales the rise between them by the band's mean step:
+
+    DNL(c) = (f(c + 1) - f(c)) / m - 1,    m = (f(63) - f(0)) / 63
+
+A band that holds a pair must also hold fine 0 and 63 at that supply, and f(63) must lie above f(0). Points at other supplies are left out. The tool prints the most negative step of each mode and of both, which is the figure of the row `fine_monotonic`, and lists every step in the `--csv` file (`mode,band,fine,step_mhz,mean_step_mhz,dnl_lsb`, with `fine` the lower code of the pair).
+
+| Figure | Meaning |
+|---|---|
+| `fine_dnl_adaptive_lsb`, `fine_dnl_fallback_lsb` | most negative step of that mode |
+| `fine_dnl_lsb` | most negative step of both modes |
+| `fine_dnl_max_lsb` | largest step of both modes |
+
+The tool fails on a garbled row, a point given twice, a band with a pair but without both ends or with a span that does not rise, and on a mode without any pair at the supply. It prints no figure then.
 
 ## The lock bench's tables
 

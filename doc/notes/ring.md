@@ -100,7 +100,7 @@ Runs of the repaired core with two periods a point and a 1 ns wait after a fine 
 
 Its five mismatch samples at tt gave a least overlap of 24.2 to 29.4% in adaptive mode and 25.8 to 30.6% in fallback mode, a fine LSB at 400 MHz of 0.343 to 0.434%, and 7.0 to 7.2 CPU-minutes a run. The runs went eight at a time on this machine, which raises each one's CPU time.
 
-Each point waits for the ring and bias to follow the new code and then times eight periods of `clk_div` from any crossing, with trap and a 20 ps step. Eight, because the divider's load makes the ring's period repeat over eight cycles: with two periods the least overlap at ss_hot moved from 24.6 to 22.9% between two runs whose segment lengths differed (`tuning` at ss_hot in `.ci/run` at d32a04a, and a run of the next tree). Segment lengths come from the low frequency estimate in `benches/deck.py`. Bands are taken in Gray order, so one band bit changes at a time. A band source that switches kicks `vband` through its gate capacitance, and the constant-gm bias recovers from the kick of the two upper bits slowly, so the waits depend on the bit and the mode.
+Each point waits for the ring and bias to follow the new code and then times six periods of the ring from any crossing, with trap and a 20 ps step. The divider's load makes the ring's period repeat over eight cycles: with two periods the least overlap at ss_hot moved from 24.6 to 22.9% between two runs whose segment lengths differed (`tuning` at ss_hot in `.ci/run` at d32a04a, and a run of the next tree). Eight periods average that pattern out, and six leave at most about 0.03% of it, a quarter point of overlap. The bench timed eight up to 9ca1170 and times six from 5c84240, so that the sign-off run keeps within its CPU budget (failure notes, Model bench CPU time with the fine DAC points). Segment lengths come from the low frequency estimate in `benches/deck.py`. Bands are taken in Gray order, so one band bit changes at a time. A band source that switches kicks `vband` through its gate capacitance, and the constant-gm bias recovers from the kick of the two upper bits slowly, so the waits depend on the bit and the mode.
 
 | Change before the point | Adaptive (ns) | Fallback (ns) |
 |---|---|---|
@@ -331,6 +331,40 @@ The ratio falls toward the low codes, where the ring's own current is smallest a
 ### Fine steps
 
 A large fine step slows the extracted ring for several nanoseconds before it settles to the faster code. From fine 0 to 63 in band 0 at tt the ring ran 29% slow in the first 3 ns, 2.2% slow after 10 ns and 0.2% slow after 16 ns, where the schematic settled within 3 ns (a one-off ngspice run of the tuning bench's deck at tt cut to this one step, on the layout of fdd8d3a before `itune` joined the shielded nets). The fine sources' drains carry 22 to 51 fF of wiring each, and most of the dip comes from them (failure notes, Fine steps settled slowly on the extracted core). A step of one code, which is what the loop makes in tracking, moves a fraction of that charge, and the slow direction is the safe one for the tile's timing. The tuning and model benches measure each mode in passes of one fine code and wait 16 to 20 ns after each large fine step.
+
+On the layout of this tree the same step settles faster. `python3 benches/fine_settle.py tt 1 ...` (band 8, adaptive mode, on the circuit and layout of 7f5f88a; the script came in the next commit) timed eight periods from each wait against the last eight of a 50 ns hold: from fine 0 to 63 the ring ran 0.36% slow from 4 ns, 0.053% from 8 ns, 0.008% from 12 ns and settled to within 0.003% from 14 ns. At ss_hot (`python3 benches/fine_settle.py ss_hot 1 ...`, same band and tree) it ran 0.136% slow from 8 ns, 0.045% from 12 ns and 0.005% from 18 ns.
+
+### Fine DAC nonlinearity
+
+The fine DAC is binary, one finger of 0.6/1.5 um for the LSB and 32 for the top bit, so its static steps are set by the finger ratios and by the ring's curve of frequency against current. That curve alone makes the steps fall by about 13% from the bottom to the top of a band.
+
+A step of one code settles more slowly than its size suggests, because every carry moves the fine gate `vfg`. The drains of the bits that turn off fall to the dump node and those that turn on rise to `itune`, and `itune` itself dips while the new drains charge. The net kick on `vfg` is a dip of about 6 mV at band 8 and tt, which raises every fine source's current, and `vfg` recovers only through the 36-finger diode at the replica current. Its time constant is about 3 ns at band 8 at tt and 5 ns at band 0 at ss_hot, where the replica current is smallest. The code that a carry reaches therefore runs up to 0.2% fast for several nanoseconds (about half an LSB), and a measurement taken too early overstates the carry's step, which hides a negative nonlinearity. The waits of the `model` bench come from these runs of `benches/fine_settle.py` on the circuit and layout of 7f5f88a (adaptive mode, holds of 30 to 80 ns), with the error of eight periods from each wait:
+
+| Step (band) | Corner | Error at 8 ns | Error at 12 ns | Error at 14 ns | Wait in the bench |
+|---|---|---|---|---|---|
+| 0 to 1 (8) | ss_hot | -0.004% | -0.002% | | 7 ns |
+| 3 to 4 (8) | ss_hot | -0.007% | -0.001% | 0.000% | 8 ns |
+| 7 to 8 (8) | ss_hot | +0.010% | -0.001% | 0.000% | 10 ns |
+| 15 to 16 (8) | ss_hot | +0.029% | +0.002% | 0.000% | 12 ns |
+| 31 to 32 (8) | tt, ss_hot | +0.010%, +0.034% | +0.003%, +0.005% | -0.010%, +0.001% | 12 ns |
+| 47 to 48 (8) | tt, ss_hot | +0.042%, +0.053% | +0.006%, +0.013% | 0.000%, +0.003% | 12 ns |
+| 16 to 31, 32 to 47 (8) | ss_hot | -0.053%, -0.092% | -0.011%, -0.017% | -0.005%, -0.008% | 14 ns |
+| 31 to 32 (15) | ss_hot | +0.033% | +0.009% | +0.004% | 12 ns |
+| 31 to 32 (4) | ss_hot | +0.054% | +0.013% | +0.010% | not measured |
+| 31 to 32 (0) | ss_hot | +0.085% | +0.036% | +0.022% | not measured |
+
+The LSB is about 0.3% of the frequency in band 8, so 0.01% is 0.03 LSB. At the bench's waits the points of band 8 and band 15 are within about 0.015% of settled, and the pairs that the figure takes are within about 0.07 LSB. What is left makes a carry's step look larger, not smaller. Band 0 would need 25 ns after a carry and 30 ns after a change of band, and its eight periods take 35 to 44 ns, so the bench leaves it out. Its finger ratios are those of every other band, because the replica scales the whole fine current with the band.
+
+The `model` bench measures band 15 at fine 0, 1, 2, 4, 8, 16, 31, 32, 47, 55, 59, 61, 62 and 63 in adaptive mode and at fine 0, 31, 32, 62 and 63 in fallback mode, so it judges the top carry 31 to 32 and the top steps 61 to 63 in both modes and the lowest steps 0 to 2 in adaptive mode, after its tuning points and in the same transient (model notes, section What is measured and what is assumed). The adaptive points also give the model its fine bit weights. It prints the most negative step as `fine_dnl_lsb`, the row `fine_monotonic` (at least -0.5 LSB). The runs are `signoff sim --out build/signoff/q_CORNER signoff/valtic.toml model --corner CORNER` on 5c84240, five bench runs at a time:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Most negative step, adaptive (LSB) | -0.169 (61 to 62) | -0.103 (61 to 62) | -0.132 (62 to 63) |
+| Most negative step, fallback (LSB) | -0.082 (62 to 63) | -0.059 (62 to 63) | +0.023 (31 to 32) |
+| Largest step (LSB) | +0.086 | +0.141 | +0.163 |
+| Top carry 31 to 32, adaptive and fallback (LSB) | +0.042, +0.039 | +0.060, +0.096 | +0.044, +0.023 |
+
+Every step is within 0.17 LSB of its mean, as the ring's curve alone predicts (the architecture gives about 0.08), and the most negative steps are the top plain steps, where that curve makes the steps smallest. The top carry shows no deficit of the top bit in either mode. An earlier set of points on 9ca1170, with the carries 7 to 8, 15 to 16 and 47 to 48 in adaptive mode and 47 to 48 in fallback mode too, gave -0.107, -0.110 and -0.264 LSB at tt, ss_hot and ff_cold. At ff_cold, where band 15 runs at about 1.4 GHz and a 20 ps step gives 35 steps a cycle, its steps spread to -0.26 and +0.26 LSB, and that scatter has not been traced further. The runs in band 8 on 7f5f88a gave -0.048 to -0.108 LSB at the three corners. The fine points add about 480 ns to the bench's 820 ns transient at tt.
 
 ## Shortfalls
 
