@@ -22,10 +22,10 @@ done
 typical_lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 [ -f "$typical_lib" ] || fail "$typical_lib is missing"
 
-# Run every stage into build/flow with two threads
+# Run every stage into build/flow with one thread
 rm -rf "$work"
 mkdir -p "$work"
-export WORK_HOME=$work NUM_CORES=2 TMPDIR=/tmp
+export WORK_HOME=$work NUM_CORES=1 TMPDIR=/tmp
 for stage in synth floorplan place cts route finish; do
   echo "running the flow: $stage"
   make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" "$stage" >> "$work/flow.log" 2>&1 \
