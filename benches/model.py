@@ -381,6 +381,31 @@ def leave_one_out_pct(ratio):
     return worst
 
 
+# Figures of the supply sense that the model takes, from its block bench
+SENSE_FIGURES = ("vth_mv", "lag_ns", "delay_ns", "delay_step_ns", "supply_ua", "off_ua")
+
+
+def measure_sense(run, header=None, netlist=None):
+    """Threshold, lag and delay of the supply sense at the corner, from its block bench."""
+    body = (ROOT / "benches" / "vsense_tb.sp").read_text().split("\n", 1)[1]
+    path = deck.write_deck(run, "vsense", body, header=header, netlist=netlist)
+    log, cpu = deck.ngspice(run, path, "vsense.log")
+    if re.search(r"^error", log, re.M):
+        raise BenchError(f"the sense bench failed, see {Path(run) / 'vsense.log'}")
+    figures = {}
+    for name in SENSE_FIGURES:
+        found = re.findall(rf"^{name} = (\S+)$", log, re.M)
+        if len(found) != 1:
+            raise BenchError(f"the sense bench printed {len(found)} values of {name}")
+        figures[name] = float(found[0])
+    return figures, cpu
+
+
+def sense_options(sense):
+    return ["--sense-vth-mv", f"{sense['vth_mv']:.4f}", "--sense-lag-ns", f"{sense['lag_ns']:.4f}",
+            "--sense-delay-ns", f"{sense['delay_ns']:.4f}"]
+
+
 def model_options(timing):
     # The bias starts and changes mode with the slower of the two fitted constants
     bias = max(timing["bias-tau-ns"], timing["mode-tau-ns"])
@@ -434,6 +459,10 @@ def bench():
     temp = stored_temperature(deck.corners()[os.environ["SIGNOFF_CORNER"]]["temp"])
     stored, cpu_stored = measure_stored(run, vdd, process, header.read_text(), temp)
     cpu_spice += cpu_stored
+    sense, cpu_sense = measure_sense(run)
+    cpu_spice += cpu_sense
+    for name, value in sense.items():
+        print(f"sense_{name} = {value:.4f}")
     scaled, low, high, spread = stored_table(table, stored, vdd)
     write_table(run / "stored_table.csv", scaled, timing, f"the model bench, scaled to {temp:g} C")
     print(f"stored_temp_c = {temp:g}")
@@ -444,7 +473,7 @@ def bench():
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     command = [str(MODEL), "scenarios", "--table", str(run / "model_table.csv"), "--vdd", f"{vdd}",
                "--stored-table", str(run / "stored_table.csv")]
-    command += model_options(timing)
+    command += model_options(timing) + sense_options(sense)
     print("running the model scenarios")
     result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

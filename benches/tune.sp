@@ -12,6 +12,9 @@ ven sen 0 {vdd}
 vclken sclken 0 {vdd}
 vrst srst 0 pwl(0 0 1n 0 1.1n {vdd})
 
+* The supply sense stays disarmed, so the gate follows clk_en
+varm sarm 0 0
+
 * Kit drivers
 xdb3 sb3 0 0 vdd_dig vdd_dig band3 sky130_fd_sc_hd__buf_2
 xdb2 sb2 0 0 vdd_dig vdd_dig band2 sky130_fd_sc_hd__buf_2
@@ -27,16 +30,18 @@ xdmode smode 0 0 vdd_dig vdd_dig mode sky130_fd_sc_hd__buf_2
 xden sen 0 0 vdd_dig vdd_dig en sky130_fd_sc_hd__buf_2
 xdclken sclken 0 0 vdd_dig vdd_dig clk_en sky130_fd_sc_hd__buf_2
 xdrst srst 0 0 vdd_dig vdd_dig rst_n sky130_fd_sc_hd__buf_2
+xdarm sarm 0 0 vdd_dig vdd_dig sense_arm sky130_fd_sc_hd__buf_2
 
 * IP and its loads
 xip band3 band2 band1 band0 fine5 fine4 fine3 fine2 fine1 fine0 mode en clk_en rst_n
-+ clk_out j3 j2 j1 j0 vdd_ip 0 valtic_analog
++ clk_out j3 j2 j1 j0 sense_arm sense_rise vdd_ip 0 valtic_analog
 xload clk_out 0 0 vdd_dig vdd_dig clk_load sky130_fd_sc_hd__clkbuf_16
 cwire clk_out 0 100f
 xj3 j3 0 0 vdd_dig vdd_dig nj3 sky130_fd_sc_hd__inv_1
 xj2 j2 0 0 vdd_dig vdd_dig nj2 sky130_fd_sc_hd__inv_1
 xj1 j1 0 0 vdd_dig vdd_dig nj1 sky130_fd_sc_hd__inv_1
 xj0 j0 0 0 vdd_dig vdd_dig nj0 sky130_fd_sc_hd__inv_1
+xrise sense_rise 0 0 vdd_dig vdd_dig nrise sky130_fd_sc_hd__inv_1
 
 * Ring kick
 .ic v(xip.xring.r1p)=0 v(xip.xring.r2n)=0

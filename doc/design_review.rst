@@ -9,8 +9,9 @@ covers the finding in this project, and says plainly where that test does not
 exist yet. Findings R1 to R13 come from the first review, S1 to S3 from a
 second reading of the plan, L1 to L9 from the review of the first loop on
 transistors, T1 to T10, U1 to U6 and V1 to V3 from the review of the
-complete loop, and W1 to W8 from two reviews of the second attempt at the
-transitions (failure notes, Open: tile clock fast in transition scenarios).
+complete loop, W1 to W8 from two reviews of the second attempt at the
+transitions (failure notes, Open: tile clock fast in transition scenarios),
+and X1 to X11 from the review of the supply sense, the third attempt.
 
 .. list-table::
    :header-rows: 1
@@ -493,8 +494,107 @@ transitions (failure notes, Open: tile clock fast in transition scenarios).
        returns, and no status bit shows a held droop beyond STATUS[15] or a
        gated floor.
      - high
-     - Out of reach without a supply sensor (failure notes, Open: tile clock
-       fast in transition scenarios). Status bits for the floor block are not
-       built.
-     - ``clock_excess`` (pending), printed apart as
-       ``clk_excess_sag_return_pct``.
+     - A supply sense, the third attempt (X1 to X11, failure notes, Open:
+       tile clock fast in transition scenarios). STATE[8] shows a rise taken.
+       Status bits for the floor block are not built.
+     - ``clock_excess``, printed apart as ``clk_excess_sag_return_pct`` and by
+       return time (model bench).
+   * - X1
+     - The sense as planned compared once a reference cycle and gated through
+       the logic, about 65 ns after the supply crossed its threshold. A 90 mV
+       return over 1 us after a lock 90 mV low then ran up to 1.14% fast at
+       tt in adaptive mode, and a return over 0.2 us 3%.
+     - high
+     - The comparator runs continuously and its latch closes the clock gate
+       of ``outbuf`` directly (``gate`` = ``clk_en`` and not ``rise``); the
+       logic takes the rise at its next edge. ``arm`` falls one edge after
+       the logic takes a rise, so the latch holds the gate closed until
+       ``clk_en`` has fallen.
+     - ``clock_excess`` over returns of 90 mV over 0.2, 1, 5 and 30 us from
+       up to eight starts across the reference cycle and the store window,
+       both modes, N = 16 and 32, printed by return time (model bench);
+       ``sequencer_tb`` (supply return, rise in a relock).
+   * - X2
+     - A resample at a store of the tracking mean absorbed the part of a rise
+       that came within the store's cycle, and the sense is blind while it
+       samples (a 0.2 us return that began in that cycle ran 2.6% fast at
+       ss_hot).
+     - high
+     - Stores leave the sample alone. The supply is sampled at each relock
+       load, at the search's hand-over and after each rise taken, all with
+       ``clk_en`` low.
+     - ``clock_excess`` (the starts of the supply returns move across the
+       64-cycle store window); the lasting and slow drops, whose returns to
+       the sampled supply take no rise (model bench).
+   * - X3
+     - A comparator whose offset makes its threshold negative trips at every
+       comparison and holds ``clk_en`` low for good with no flag.
+     - high
+     - The input pair is sized for its offset (block notes). After 64 rises
+       with no store of the tracking mean between them the watch stops, the
+       loop runs on without it, and STATE[9] shows it until a write of one
+       to it or a disable.
+     - ``sequencer_tb`` (a sense that trips at every comparison: the watch
+       stops after 64 rises and the loop holds lock and ``clk_en``). No
+       mismatch run of the sense is in CI.
+   * - X4
+     - The held sample leaks, most while the supply sits below it in a droop,
+       and a return then takes a rise that it does not need.
+     - medium
+     - Figures at the droop's bias in the block notes. A needless rise costs a
+       relock with ``clk_en`` low and never a fast clock.
+     - ``vsense`` bench (drift figure); the model takes the bench's drift.
+   * - X5
+     - The sample and the comparison see different supply disturbances, so
+       the threshold moves with the ring's ripple and the sampling instant.
+     - medium
+     - The comparison passes through an RC of about 2 ns; the sample is taken
+       while ``clk_en`` is low. Not otherwise fixed.
+     - ``vsense`` bench with 800 MHz ripple on the supply. The loop bench's
+       supply is an ideal source, so no run shows the ring's own ripple.
+   * - X6
+     - Device and supply noise can trip the sense, and each rise costs about
+       0.5 us of tile clock; the benches are noiseless.
+     - medium
+     - Not fixed. The cost of a rise is in the datasheet.
+     - No noise run of the sense is built.
+   * - X7
+     - A rise on the same edge as a level or mode change, a disable or a
+       store, or during the search or the hold after a load, had no defined
+       order.
+     - medium
+     - A disable wins, then a level or mode change (which loads its stored
+       code, not the present one), then the rise. A rise while the
+       sequencer is not in its run state is cleared by ``arm`` and not taken.
+       ``rise`` comes from a latch set at least a setup time before the edge,
+       or it is taken at the next.
+     - ``sequencer_tb``; the flow's input delay on ``sense_rise``.
+   * - X8
+     - A rise during a relock proof restarted the proof with the integrator
+       frozen, so a ramp left the code up to several % fast with ``clk_en``
+       low for long.
+     - medium
+     - A rise during a relock ends the proof and lets the loop take the
+       errors; ``clk_en`` then rises by the lock rule after 16 quiet errors.
+     - ``sequencer_tb`` (supply return, rise in a relock).
+   * - X9
+     - A hold node preset away from the supply trips at the loop bench's
+       first edge.
+     - medium
+     - ``arm`` is low until the loop's first load, so the hold follows the
+       supply from the start.
+     - ``lock`` bench at every corner, with the sense on transistors in the
+       analog top.
+   * - X10
+     - The failing case had been run in adaptive mode only.
+     - low
+     - The supply returns run in both modes.
+     - ``clock_excess`` (model bench).
+   * - X11
+     - STATUS has no spare bit; a running reference with ``en`` low must draw
+       no current.
+     - low
+     - The flags sit in STATE (bits 8 and 9). The sense has no clock, and
+       with ``en`` low it draws leakage only.
+     - ``sequencer_tb`` (STATE[8] and STATE[9] set and cleared); the
+       ``vsense`` bench's ``off_ua``.

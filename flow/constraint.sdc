@@ -29,7 +29,7 @@ set outside [at_mean_arrival clk_ref]
 
 set register_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_we}]
 set register_outputs [get_ports {reg_rdata[*]}]
-set code_outputs [get_ports {band[*] fine[*] mode en clk_en lock lol cal_fail}]
+set code_outputs [get_ports {band[*] fine[*] mode en clk_en lock lol cal_fail sense_arm}]
 
 set_input_delay {*}$outside -max 20.0 $register_inputs
 set_input_delay {*}$outside -min 1.0 $register_inputs
@@ -52,6 +52,12 @@ if {[llength $sync_inputs] != 16} {
 # Bound the crossings instead of cutting them, so that the bits of a Gray count reach a sample within one count of each other.
 set_max_delay -ignore_clock_latency $j3_period -from [get_clocks j3] -to $sync_inputs
 set_false_path -hold -from [get_clocks j3] -to $sync_inputs
+
+# Supply sense
+# rise comes from the sense's latch whenever the supply crosses, and reaches a synchroniser only.
+set_input_delay -clock clk_ref 0.0 [get_ports sense_rise]
+set_max_delay -ignore_clock_latency $ref_period -from [get_ports sense_rise]
+set_false_path -hold -from [get_ports sense_rise]
 
 # Bound the reset release, which every domain synchronises
 set_max_delay -ignore_clock_latency $j3_period -from [get_ports rst_n]

@@ -12,7 +12,7 @@
 namespace valtic {
 
 const std::vector<int> relock_ratios{16, 17, 20, 23, 24, 28, 31, 32};
-const char* const sag_return_phase = "supply returns over 1 us";
+const char* const sag_return_phase = "supply returns over";
 
 namespace {
 
@@ -277,6 +277,7 @@ void ClockFigures::add(const ClockFigures& other)
     }
     periods += other.periods;
     gated_pulses += other.gated_pulses;
+    supply_rises += other.supply_rises;
 }
 
 ClockFigures ClockFigures::take(Simulator& sim)
@@ -286,6 +287,7 @@ ClockFigures ClockFigures::take(Simulator& sim)
     figures.excess_time = sim.clk_out_excess_time();
     figures.periods = sim.judged_periods();
     figures.gated_pulses = sim.gated_pulses();
+    figures.supply_rises = sim.sense_trips();
     sim.reset_clock_figures();
     return figures;
 }
@@ -412,7 +414,7 @@ Outcome stale_supply(const Conditions& conditions, int mode, const std::vector<i
     const auto words = store_codes(session, mode, ratios);
 
     // Move the supply back and let the last level's code follow it
-    session.mark(sag_return_phase, ratios.back(), false, false);
+    session.mark(std::string(sag_return_phase) + " 1 us", ratios.back(), false, false);
     session.sim().supply().ramp(session.sim().now(), conditions.vdd, 1e-6);
     session.run(settle_cycles + 25);
     change_onto_each(session, mode, ratios, words, run_cycles);
@@ -477,6 +479,34 @@ Outcome slow_drop(const Conditions& conditions, int mode, int ratio, double drop
     sim.supply().ramp(sim.now() + 5e-9, conditions.vdd, 1e-9);
     session.run(run_cycles);
     return session.finish(Kind::supply_drop, mode, mode_name(mode) + ", N " + std::to_string(ratio) + ", " + label);
+}
+
+// Lock on a supply 90 mV low and return it over a ramp, from starts spread
+// over the reference cycle and the 64-cycle store window
+Outcome supply_returns(const Conditions& conditions, int mode, int ratio, double drop, double ramp_s, int starts,
+                       int run_cycles)
+{
+    const double period = conditions.settings.reference_period;
+    Session session(conditions, conditions.vdd - drop);
+    Simulator& sim = session.sim();
+    start_logic(sim, mode, {ratio}, 0);
+    for (int start = 0; start < starts; ++start) {
+        if (start > 0) {
+            session.write(address_ctrl, ctrl_word(false, mode, 0));
+            sim.supply().ramp(sim.now() + 5e-9, conditions.vdd - drop, 1e-9);
+            session.run(20);
+            session.select(mode, 0);
+            session.mark(format("enable %.0f mV low", drop * 1e3), ratio, false, true);
+        }
+        const int step = 8 / starts;
+        session.run(300 + 8 * step * start);
+        session.mark(format("supply returns over %g us, start %.0f", ramp_s * 1e6, start), ratio, false, false);
+        sim.supply().ramp(sim.now() + step * start * period / 8, conditions.vdd, ramp_s);
+        session.run(int(std::ceil(ramp_s / period)) + run_cycles);
+    }
+    return session.finish(Kind::supply_return, mode,
+                          mode_name(mode) + ", N " + std::to_string(ratio) +
+                              format(", lock %.0f mV low, return over %g us", drop * 1e3, ramp_s * 1e6));
 }
 
 Outcome active_ratio_writes(const Conditions& conditions, int mode, int run_cycles)
@@ -674,6 +704,13 @@ std::vector<Outcome> transition_scenarios(const Conditions& conditions, const st
             plan.push_back({Kind::supply_drop, mode, mode_name(mode) + ", slow drop",
                             [&, mode, ratio] { return slow_drop(conditions, mode, ratio, 0.09, 20e-6, 100, 300); }});
         }
+    for (int mode : modes)
+        for (int ratio : {16, 32})
+            for (auto [ramp_s, starts] : {std::pair{0.2e-6, 8}, {1e-6, 8}, {5e-6, 4}, {30e-6, 2}})
+                plan.push_back({Kind::supply_return, mode, mode_name(mode) + ", supply returns",
+                                [&, mode, ratio, ramp_s = ramp_s, starts = starts] {
+                                    return supply_returns(conditions, mode, ratio, 0.09, ramp_s, starts, 300);
+                                }});
     for (int mode : modes) {
         plan.push_back({Kind::active_ratio, mode, mode_name(mode) + ", writes to the N in use",
                         [&, mode] { return active_ratio_writes(conditions, mode, relock_window); }});

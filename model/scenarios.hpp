@@ -46,6 +46,7 @@ struct ClockFigures {
     double excess_time = -1;
     long periods = 0;  // clk_out periods judged
     int gated_pulses = 0;
+    int supply_rises = 0;  // rises of the supply that the logic took
 
     void add(const ClockFigures& other);
     static ClockFigures take(Simulator& sim);  // read and restart the simulator's figures
@@ -87,6 +88,7 @@ enum class Kind {
     stale_supply,
     stale_temperature,
     supply_drop,
+    supply_return,
     active_ratio,
     other_ratio,
     mode_change,
@@ -165,8 +167,8 @@ std::vector<Outcome> transition_scenarios(const Conditions& conditions, const st
 // Levels of the relock scenarios, odd N among them
 extern const std::vector<int> relock_ratios;
 
-// The phase of stale_supply in which a loop locked on the low supply sees it
-// return with clk_en high
+// The start of the name of each phase in which a loop locked on a low supply
+// sees it return with clk_en high
 extern const char* const sag_return_phase;
 
 }  // namespace valtic

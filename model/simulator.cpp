@@ -49,6 +49,8 @@ Simulator::Simulator(const Tuning& tuning, const ModelSettings& settings, double
     top.reg_addr = 0;
     top.reg_wdata = 0;
     top.reg_we = 0;
+    top.sense_rise = 0;
+    sense_sample_ = vdd;
     evaluate();
 }
 
@@ -178,6 +180,7 @@ void Simulator::reset_clock_figures()
     clk_out_excess_pct_ = no_period;
     clk_out_excess_time_ = -1;
     judged_periods_ = 0;
+    sense_trips_ = 0;
 }
 
 std::vector<double> Simulator::reference_times(std::size_t first) const
@@ -252,7 +255,9 @@ void Simulator::ring_edge(double t)
     }
 
     // Clock gate, enable retimed by two ring flops
-    const bool clk_en = top.clk_en;
+    if (settings_.sense.continuous)
+        sense_compare();
+    const bool clk_en = top.clk_en && !sense_closed();
     const bool pulse = sync_second_;
     sync_second_ = sync_first_;
     sync_first_ = clk_en;
@@ -295,6 +300,8 @@ void Simulator::reference_edge(bool rising)
     if (!rising) {
         top.clk_ref = 0;
         evaluate();
+        if (!settings_.sense.continuous)
+            sense_compare();
         return;
     }
 
@@ -305,6 +312,10 @@ void Simulator::reference_edge(bool rising)
                                                              (scale_end_ - scale_start_);
         ring_.set_scale(now_, scale_now_);
     }
+
+    // Show a latched rise once its delay has passed
+    if (sense_latched_ && now_ >= sense_visible_at_)
+        top.sense_rise = 1;
 
     if (pending_address_ >= 0) {
         top.reg_addr = pending_address_;
@@ -324,6 +335,7 @@ void Simulator::reference_edge(bool rising)
     if (holding_ && load)
         holding_ = false;
     apply_outputs();
+    sense_follow();
 
     EdgeRecord record{now_, ring_.phase_at(now_), int(top.band), int(top.fine),
                       int(top.rootp->valtic_ctrl__DOT__ratio), bool(top.mode), bool(top.en),
@@ -336,6 +348,45 @@ void Simulator::reference_edge(bool rising)
     for (std::size_t back = 1; back <= 5 && back <= edges_.size(); ++back)
         ratio = std::max(ratio, edges_[edges_.size() - back].ratio);
     judged_ratio_ = ratio;
+}
+
+// Latched rise, once its delay has passed, where it closes the gate
+bool Simulator::sense_closed() const
+{
+    return settings_.sense.direct_gate && sense_latched_ && now_ >= sense_visible_at_;
+}
+
+// Compare the supply with the sample, which leaks down
+void Simulator::sense_compare()
+{
+    if (!sense_armed_ || sense_latched_)
+        return;
+    const auto& sense = settings_.sense;
+    const double sample = sense_sample_ - sense.drift * (now_ - sense_frozen_at_);
+    if (supply_.at(std::max(0.0, now_ - sense.lag)) - sample > sense.vth) {
+        sense_latched_ = true;
+        sense_visible_at_ = now_ + sense.delay;
+        ++sense_trips_;
+    }
+}
+
+// Track the supply while arm is low, and hold the sample from the edge that raises it
+void Simulator::sense_follow()
+{
+    auto& top = *logic_->top;
+    const bool armed = top.sense_arm && top.en;
+    if (!armed) {
+        sense_sample_ = supply_.at(now_);
+        sense_latched_ = false;
+        if (top.sense_rise) {
+            top.sense_rise = 0;
+            evaluate();
+        }
+    } else if (!sense_armed_) {
+        sense_sample_ = supply_.at(now_);
+        sense_frozen_at_ = now_;
+    }
+    sense_armed_ = armed;
 }
 
 }  // namespace valtic

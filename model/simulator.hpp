@@ -10,8 +10,24 @@
 
 namespace valtic {
 
+// Supply rise sense: it samples the supply while arm is low, and with arm
+// high latches rise once the supply, seen through its filter's lag, stands
+// vth above the sample. A clocked sense compares on each falling reference
+// edge, a continuous one at every ring edge. rise closes the clock gate
+// directly, and the logic takes it at its next edge. The sample leaks down
+// at drift volts a second.
+struct SenseSettings {
+    double vth = 3e-3;       // V
+    double delay = 5e-9;     // crossing or falling edge to rise, s
+    double lag = 2e-9;       // filter before the comparator, s
+    double drift = 0;        // V/s, downward
+    bool continuous = true;
+    bool direct_gate = true;
+};
+
 struct ModelSettings {
     RingTiming ring;
+    SenseSettings sense;
     double counter_delay = 0.4e-9;  // clock to output of the j[3] counters, s
     double reference_period = 40e-9;
     double reference_phase = 0;  // time of the first rising reference edge past zero, s
@@ -80,6 +96,9 @@ public:
     long judged_periods() const { return judged_periods_; }
     void reset_clock_figures();
 
+    // Supply rises that set the sense's latch, since the last reset of the figures
+    int sense_trips() const { return sense_trips_; }
+
 private:
     struct Logic;
     struct CounterEvent {
@@ -126,7 +145,18 @@ private:
     double clk_out_excess_time_ = -1;
     long judged_periods_ = 0;
 
+    // Supply sense
+    bool sense_armed_ = false;
+    bool sense_latched_ = false;
+    double sense_sample_ = 0;
+    double sense_frozen_at_ = 0;
+    double sense_visible_at_ = 0;
+    int sense_trips_ = 0;
+
     void evaluate();
+    void sense_compare();
+    bool sense_closed() const;
+    void sense_follow();
     void apply_outputs();
     void reference_edge(bool rising);
     void ring_edge(double t);

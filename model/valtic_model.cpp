@@ -31,7 +31,9 @@ const char* usage =
     "       valtic_model tau --edges FILE --step-ns T --initial-mhz F --final-mhz F\n"
     "       valtic_model droop --table FILE --mode M --band B --fine F --vdd-before V --vdd-after V\n"
     "                         [--edge-ns 1] [--cycle 4] [--before 10] [timing options]\n"
-    "timing options: --code-tau-ns T --bias-tau-ns T --start-delay-ns T --counter-delay-ns T\n";
+    "timing options: --code-tau-ns T --bias-tau-ns T --start-delay-ns T --counter-delay-ns T\n"
+    "                --sense-vth-mv V --sense-delay-ns T --sense-lag-ns T --sense-drift-mv-per-us D\n"
+    "                --sense-compare continuous|reference --sense-gate direct|logic\n";
 
 using Options = std::map<std::string, std::string>;
 
@@ -93,6 +95,24 @@ ModelSettings settings_from(const Options& options)
     if (settings.ring.code_tau <= 0 || settings.ring.bias_tau <= 0 || settings.ring.start_delay < 0 ||
         settings.counter_delay < 0)
         throw std::invalid_argument("timing options must be positive");
+
+    auto& sense = settings.sense;
+    sense.vth = number(options, "sense-vth-mv", sense.vth * 1e3) * 1e-3;
+    sense.delay = number(options, "sense-delay-ns", sense.delay * 1e9) * 1e-9;
+    sense.lag = number(options, "sense-lag-ns", sense.lag * 1e9) * 1e-9;
+    sense.drift = number(options, "sense-drift-mv-per-us", sense.drift * 1e-3) * 1e3;
+    if (!(sense.vth > 0) || sense.delay < 0 || sense.lag < 0 || sense.drift < 0)
+        throw std::invalid_argument("sense options: the threshold must be positive and the rest not negative");
+    if (auto found = options.find("sense-compare"); found != options.end()) {
+        if (found->second != "continuous" && found->second != "reference")
+            throw std::invalid_argument("--sense-compare is continuous or reference");
+        sense.continuous = found->second == "continuous";
+    }
+    if (auto found = options.find("sense-gate"); found != options.end()) {
+        if (found->second != "direct" && found->second != "logic")
+            throw std::invalid_argument("--sense-gate is direct or logic");
+        sense.direct_gate = found->second == "direct";
+    }
     return settings;
 }
 
@@ -206,10 +226,14 @@ void figure(const std::string& name, double value, int digits)
 
 std::string excess_text(const ClockFigures& clock)
 {
-    if (clock.periods == 0)
-        return "no clk_out period";
-    char text[64];
-    std::snprintf(text, sizeof text, "clk_out up to %+.2f %% over target", clock.excess_pct);
+    std::string text = "no clk_out period";
+    if (clock.periods > 0) {
+        char figure[64];
+        std::snprintf(figure, sizeof figure, "clk_out up to %+.2f %% over target", clock.excess_pct);
+        text = figure;
+    }
+    if (clock.supply_rises > 0)
+        text += ", " + std::to_string(clock.supply_rises) + " supply rises";
     return text;
 }
 
@@ -318,10 +342,15 @@ int scenarios(const Options& options)
     std::map<int, double> relock_by_mode;
     // The return of the supply under a loop locked on the sag, apart from the rest
     ClockFigures sag_return, rest = clock;
+    std::map<std::string, ClockFigures> by_ramp;
     for (const auto& outcome : outcomes) {
+        if (outcome.kind == Kind::supply_return && outcome.error.empty()) {
+            const std::string ramp = outcome.name.substr(outcome.name.rfind("over ") + 5);
+            by_ramp[ramp].add(outcome.clock);
+        }
         rest.add(outcome.setup);
         for (const auto& phase : outcome.phases)
-            (phase.name == sag_return_phase ? sag_return : rest).add(phase.clock);
+            (phase.name.rfind(sag_return_phase, 0) == 0 ? sag_return : rest).add(phase.clock);
         if (!outcome.error.empty()) {
             status = 1;
             complete = false;
@@ -356,10 +385,14 @@ int scenarios(const Options& options)
         if (sag_return.periods > 0)
             figure("clk_excess_sag_return_pct", sag_return.excess_pct, 3);
         figure("clk_excess_other_pct", rest.excess_pct, 3);
+        for (const auto& [ramp, figures] : by_ramp)
+            std::printf("worst excess after a lock 90 mV low, supply returned over %s: %+.3f %%, %d rises taken\n",
+                        ramp.c_str(), figures.excess_pct, figures.supply_rises);
     }
     else
         std::printf("no clk_out excess figure: %s\n", complete ? "no period was judged" : "a scenario did not run");
     figure("clk_out_gated_edges", clock.gated_pulses, 0);
+    figure("supply_rises", clock.supply_rises, 0);
     figure("clk_en_order_faults", order, 0);
     figure("longterm_unlocked_runs", unlocked, 0);
     return status;

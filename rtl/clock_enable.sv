@@ -9,6 +9,7 @@ module clock_enable #(
   input  logic                          rst_n,
   input  logic                          clear,
   input  logic                          arm,
+  input  logic                          abort,
   input  logic                          lock,
   input  logic                          steady,
   input  logic                          floor,
@@ -145,6 +146,9 @@ module clock_enable #(
       proving     <= 1'b1;
       proof_count <= '0;
       proof_sum   <= '0;
+    end else if (abort) begin
+      run     <= '0;
+      proving <= 1'b0;
     end else if (error_valid) begin
       run <= run_next;
       for (int i = 0; i < WINDOW; i++)

@@ -21,6 +21,10 @@ module register_block (
   input  logic        relocking,
   input  logic        proving,
   input  logic        droop_armed,
+  input  logic        supply_rise,
+  output logic        supply_rise_clear,
+  input  logic        supply_stuck,
+  output logic        supply_stuck_clear,
   input  logic        store,
   input  logic [9:0]  store_fine,
   input  logic [2:0]  active_level,
@@ -80,6 +84,10 @@ module register_block (
   assign selection_write = ctrl_write && {write_data[4:2], write_data[1]} != requested;
   assign stop_write      = ctrl_write && !write_data[0] && enable;
   assign level_write     = ratio_write && (address[2:0] == active_level || address[2:0] == level);
+
+  // Clear the sticky supply flags by writing one to them
+  assign supply_rise_clear  = write_enable && address == ADDRESS_STATE && write_data[8];
+  assign supply_stuck_clear = write_enable && address == ADDRESS_STATE && write_data[9];
 
   // Write port
   always_ff @(posedge clk or negedge rst_n)
@@ -154,7 +162,7 @@ module register_block (
         ADDRESS_GAIN:   read_data = {threshold, 1'b0, track_shift, 1'b0, middle_shift, 1'b0, acquire_shift};
         ADDRESS_SEARCH: read_data[5:0] = search_fine;
         ADDRESS_STATUS: read_data = {droop, tracking, code_fault, fine, band, cal_fail, lol, lock};
-        ADDRESS_STATE:  read_data[7:0] = {droop_armed, proving, gain_level, relocking, state};
+        ADDRESS_STATE:  read_data[9:0] = {supply_stuck, supply_rise, droop_armed, proving, gain_level, relocking, state};
         default:        read_data = '0;
       endcase
   end

@@ -30,6 +30,8 @@ module sequencer #(
   input  logic [9:0]                    restore_value,
   input  logic [9:0]                    landing_up,
   input  logic [9:0]                    landing_down,
+  input  logic                          reload,
+  input  logic [9:0]                    present_fine,
   output logic                          analog_enable,
   output logic                          running,
   output logic                          load,
@@ -98,6 +100,10 @@ module sequencer #(
   logic                         lol_next;
   logic                         cal_fail_next;
   logic [9:0]                   search_value;
+  logic [3:0]                   from_band;
+  logic [9:0]                   from_fine;
+  logic [9:0]                   from_landing;
+  logic                         reloading;
   logic [9:0]                   guard;
   logic [9:0]                   landing_guard;
   logic [3:0]                   guarded_band;
@@ -121,22 +127,27 @@ module sequencer #(
   assign bottom_rail = fine == 6'd0;
   assign rail_last   = relocking && !clk_en ? RELOCK_LAST : RAIL_LAST;
 
-  // Place a stored code about 1% below its frequency, in the band below
-  // when the fine code is too low. The guard grows with the fine code
-  // because the share of f in one fine code falls as the code rises.
-  assign guard = GUARD_BASE + 10'(code_fine[9:6]);
+  // Place a stored code, or the present one after a supply rise, about 1%
+  // below its frequency, in the band below when the fine code is too low.
+  // The guard grows with the fine code because the share of f in one fine
+  // code falls as the code rises.
+  assign reloading    = reload && !selection_changed;
+  assign from_band    = reloading ? band : code_band;
+  assign from_fine    = reloading ? present_fine : code_fine;
+  assign from_landing = reloading ? landing_down : code_landing_down;
+  assign guard        = GUARD_BASE + 10'(from_fine[9:6]);
 
   // The landing code already lies the table's margin below equal current,
   // so only the rest of the guard at that code is taken off it
-  assign landing_guard = GUARD_BASE + 10'(code_landing_down[9:6]) - LANDING_MARGIN;
+  assign landing_guard = GUARD_BASE + 10'(from_landing[9:6]) - LANDING_MARGIN;
 
   always_comb
-    if (code_fine >= guard) begin
-      guarded_band = code_band;
-      guarded_fine = code_fine - guard;
-    end else if (code_band != 4'd0) begin
-      guarded_band = code_band - 1'b1;
-      guarded_fine = code_landing_down + code_fine - landing_guard;
+    if (from_fine >= guard) begin
+      guarded_band = from_band;
+      guarded_fine = from_fine - guard;
+    end else if (from_band != 4'd0) begin
+      guarded_band = from_band - 1'b1;
+      guarded_fine = from_landing + from_fine - landing_guard;
     end else begin
       guarded_band = 4'd0;
       guarded_fine = 10'd0;
@@ -260,6 +271,13 @@ module sequencer #(
             lol_next     = 1'b1;
             drop         = 1'b1;
             leaving_next = 1'b1;
+          end else if (reload) begin
+            // Take the present code less the guard, one edge after the
+            // supply rise dropped clk_en
+            load       = 1'b1;
+            proof_arm  = 1'b1;
+            band_next  = guarded_band;
+            load_value = guarded_fine;
           end else if (restore) begin
             load       = 1'b1;
             load_value = restore_value;

@@ -15,7 +15,9 @@ module valtic_ctrl (
   output logic        clk_en,
   output logic        lock,
   output logic        lol,
-  output logic        cal_fail
+  output logic        cal_fail,
+  input  logic        sense_rise,
+  output logic        sense_arm
 );
 
   localparam int COUNT_WIDTH = 6;
@@ -92,6 +94,13 @@ module valtic_ctrl (
   logic                          error_valid;
   logic                          code_fault;
   logic                          code_fault_seen;
+  logic                          sense_trip;
+  logic                          sense_reload;
+  logic                          sense_rearm;
+  logic                          sense_seen;
+  logic                          sense_clear;
+  logic                          sense_stuck;
+  logic                          sense_unstick;
 
   // Release reset in each clock domain
   assign j3_inverted = ~j[3];
@@ -139,6 +148,8 @@ module valtic_ctrl (
     .code_fault(code_fault_seen), .tracking(tracking), .droop(droop),
     .state(state), .gain_level(gain_level),
     .relocking(relocking), .proving(proving), .droop_armed(droop_armed),
+    .supply_rise(sense_seen), .supply_rise_clear(sense_clear),
+    .supply_stuck(sense_stuck), .supply_stuck_clear(sense_unstick),
     .store(store), .store_fine(store_fine),
     .active_level(active_level), .active_mode(mode),
     .enable(enable), .mode(requested_mode), .level(level),
@@ -169,15 +180,26 @@ module valtic_ctrl (
     .clk_en(clk_en), .proving(proving), .droop(droop),
     .restore(restore), .restore_value(restore_value),
     .landing_up(landing_up), .landing_down(landing_down),
+    .reload(sense_reload), .present_fine(accumulator),
     .analog_enable(en), .running(running), .load(load), .load_value(load_value),
     .proof_arm(proof_arm), .landed(landed), .drop(drop), .lock_clear(lock_clear), .band(band),
     .active_level(active_level), .mode(mode), .relocking(relocking),
     .lol(lol), .cal_fail(cal_fail), .state_code(state)
   );
 
+  // Watch the supply for a rise above its level at the last sample
+  supply_watch watch (
+    .clk(clk_ref), .rst_n(reset_ref_n),
+    .running(running), .entering(proof_arm || landed), .store(store),
+    .clk_en(clk_en), .rise(sense_rise), .clear_seen(sense_clear), .clear_stuck(sense_unstick || stop_write),
+    .arm(sense_arm), .trip(sense_trip), .reload(sense_reload), .rearm(sense_rearm),
+    .seen(sense_seen), .stuck(sense_stuck)
+  );
+
   // Drop clk_en on the edge that takes a change of level or mode, a clear
-  // of enable or a new N for the level in use, one edge ahead of any code
-  assign clock_clear = lock_clear || drop || selection_write || stop_write || level_write;
+  // of enable, a new N for the level in use or a supply rise, one edge ahead
+  // of any code
+  assign clock_clear = lock_clear || drop || selection_write || stop_write || level_write || sense_trip;
   assign lock_reset  = lock_clear || drop || level_write;
 
   // Restart the count difference on every load. A new N always comes with
@@ -203,7 +225,7 @@ module valtic_ctrl (
   // Integrator with the scheduled gain
   gain_schedule schedule (
     .clk(clk_ref), .rst_n(reset_ref_n),
-    .clear(lock_reset), .restart(restart), .arm(proof_arm || landed), .settled(clk_en),
+    .clear(lock_reset), .restart(restart), .arm(proof_arm || landed || sense_rearm), .settled(clk_en),
     .error_valid(error_valid && running), .sum(error_sum), .pass(lock_pass),
     .ratio(ratio), .acquire_shift(acquire_shift), .middle_shift(middle_shift),
     .track_shift(track_shift), .threshold(threshold),
@@ -263,7 +285,7 @@ module valtic_ctrl (
   // Gate the tile clock until a relock proof or the tracking loop allows it
   clock_enable #(.ERROR_WIDTH(ERROR_WIDTH)) gate_enable (
     .clk(clk_ref), .rst_n(reset_ref_n),
-    .clear(clock_clear), .arm(proof_arm), .lock(lock), .steady(gain_level != 2'd0),
+    .clear(clock_clear), .arm(proof_arm), .abort(sense_rearm), .lock(lock), .steady(gain_level != 2'd0),
     .ratio_eighth(ratio[5:3]), .error(error), .error_valid(error_valid && running),
     .floor(running && band == 4'd0 && accumulator == 10'd0),
     .unblock(selection_write || stop_write || level_write || (running && (band != 4'd0 || (fine != 6'd0 && lock_pass)))),

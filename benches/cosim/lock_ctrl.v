@@ -1,10 +1,11 @@
 // Loop controller for co-simulation
 
 module lock_ctrl (
-  input  wire [15:0] din,
-  output wire [15:0] dout
+  input  wire [16:0] din,
+  output wire [16:0] dout
 );
 
+  wire        sense_rise  = din[16];
   wire        clk_ref     = din[15];
   wire        rst_n       = din[14];
   wire [3:0]  j           = din[13:10];
@@ -18,18 +19,19 @@ module lock_ctrl (
   wire [15:0] reg_rdata;
   wire [3:0]  band;
   wire [5:0]  fine;
-  wire        mode, en, clk_en, lock, lol, cal_fail;
+  wire        mode, en, clk_en, lock, lol, cal_fail, sense_arm;
   reg         loaded;
 
   valtic_ctrl core (
     .clk_ref(clk_ref), .rst_n(rst_n), .j(j),
     .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
     .band(band), .fine(fine), .mode(mode), .en(en), .clk_en(clk_en),
-    .lock(lock), .lol(lol), .cal_fail(cal_fail)
+    .lock(lock), .lol(lol), .cal_fail(cal_fail),
+    .sense_rise(sense_rise), .sense_arm(sense_arm)
   );
 
   // Report the gain in use and any Johnson code fault with the outputs
-  assign dout = {loaded ? band : preset_band, loaded ? fine : preset_fine, mode, en | ~loaded,
+  assign dout = {sense_arm, loaded ? band : preset_band, loaded ? fine : preset_fine, mode, en | ~loaded,
                  clk_en, lock, core.tracking, core.code_fault_seen};
 
   // Hold the preset codes and en on the IP until the logic's own first load.

@@ -34,12 +34,12 @@ vpf0 pf0 0 {pf0}
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p
 .model ctrl d_cosim simulation="COSIM_LIBRARY"
-ain [ref rst_n j3 j2 j1 j0 pb3 pb2 pb1 pb0 pf5 pf4 pf3 pf2 pf1 pf0]
-+ [d_ref d_rst d_j3 d_j2 d_j1 d_j0 d_pb3 d_pb2 d_pb1 d_pb0 d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0] to_logic
-actrl [d_ref d_rst d_j3 d_j2 d_j1 d_j0 d_pb3 d_pb2 d_pb1 d_pb0 d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0]
-+ [d_b3 d_b2 d_b1 d_b0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_mode d_en d_clken d_lock d_track d_spare] ctrl
-aout [d_b3 d_b2 d_b1 d_b0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_mode d_en d_clken d_lock d_track]
-+ [sb3 sb2 sb1 sb0 sf5 sf4 sf3 sf2 sf1 sf0 smode sen sclken lock track] from_logic
+ain [sense_rise ref rst_n j3 j2 j1 j0 pb3 pb2 pb1 pb0 pf5 pf4 pf3 pf2 pf1 pf0]
++ [d_rise d_ref d_rst d_j3 d_j2 d_j1 d_j0 d_pb3 d_pb2 d_pb1 d_pb0 d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0] to_logic
+actrl [d_rise d_ref d_rst d_j3 d_j2 d_j1 d_j0 d_pb3 d_pb2 d_pb1 d_pb0 d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0]
++ [d_arm d_b3 d_b2 d_b1 d_b0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_mode d_en d_clken d_lock d_track d_spare] ctrl
+aout [d_arm d_b3 d_b2 d_b1 d_b0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_mode d_en d_clken d_lock d_track]
++ [sarm sb3 sb2 sb1 sb0 sf5 sf4 sf3 sf2 sf1 sf0 smode sen sclken lock track] from_logic
 
 * Kit drivers into the IP
 xdb3 sb3 0 0 vdd_dig vdd_dig band3 sky130_fd_sc_hd__buf_2
@@ -55,16 +55,18 @@ xdf0 sf0 0 0 vdd_dig vdd_dig fine0 sky130_fd_sc_hd__buf_2
 xdmode smode 0 0 vdd_dig vdd_dig mode sky130_fd_sc_hd__buf_2
 xden sen 0 0 vdd_dig vdd_dig en sky130_fd_sc_hd__buf_2
 xdclken sclken 0 0 vdd_dig vdd_dig clk_en sky130_fd_sc_hd__buf_2
+xdarm sarm 0 0 vdd_dig vdd_dig sense_arm sky130_fd_sc_hd__buf_2
 
 * IP and its loads
 xip band3 band2 band1 band0 fine5 fine4 fine3 fine2 fine1 fine0 mode en clk_en rst_n
-+ clk_out j3 j2 j1 j0 vdd_ip 0 valtic_analog
++ clk_out j3 j2 j1 j0 sense_arm sense_rise vdd_ip 0 valtic_analog
 xload clk_out 0 0 vdd_dig vdd_dig clk_load sky130_fd_sc_hd__clkbuf_16
 cwire clk_out 0 100f
 xj3 j3 0 0 vdd_dig vdd_dig nj3 sky130_fd_sc_hd__inv_1
 xj2 j2 0 0 vdd_dig vdd_dig nj2 sky130_fd_sc_hd__inv_1
 xj1 j1 0 0 vdd_dig vdd_dig nj1 sky130_fd_sc_hd__inv_1
 xj0 j0 0 0 vdd_dig vdd_dig nj0 sky130_fd_sc_hd__inv_1
+xrise sense_rise 0 0 vdd_dig vdd_dig nrise sky130_fd_sc_hd__inv_1
 
 .option method=trap
 .control

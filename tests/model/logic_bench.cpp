@@ -27,8 +27,6 @@ int misses = 0;
 // as MISS, and are counted apart from the failures, so that a new failure, or a
 // planted fault, still shows in the judged count.
 const std::set<std::string> listed_misses{
-    "fallback, changes onto codes stored 90 mV low clk_out at most 1% above target",
-    "adaptive, changes onto codes stored 90 mV low clk_out at most 1% above target",
     "fallback, N 16, lasting drops held 100 us and returned clk_out at most 1% above target",
     "fallback, N 16, lowest code 0.2% fast for a while, back in reach settles",
     "adaptive, N 16, lowest code 0.2% fast for a while, back in reach settles",
@@ -157,6 +155,7 @@ double relock_limit(Kind kind)
     case Kind::other_ratio:
         return 5e-6;
     case Kind::supply_drop:
+    case Kind::supply_return:
     case Kind::out_of_reach:
         break;
     }

@@ -404,6 +404,32 @@ void test_clock_judge()
             check(raised.clk_out_excess_pct() > 2.5, "the same periods at or below the corner supply are judged",
                   std::to_string(raised.clk_out_excess_pct()));
     }
+
+    // A supply rise under the sense's threshold passes, a larger one closes
+    // the gate at once, drops clk_en within the synchroniser's latency and
+    // shows in STATE[8]
+    for (double rise : {0.5 * settings.sense.vth, 4 * settings.sense.vth}) {
+        Simulator sensed(tuning, settings, vdd - 0.05);
+        locked(sensed);
+        const std::size_t before = sensed.edges().size();
+        sensed.supply().ramp(sensed.now() + 5e-9, vdd - 0.05 + rise, 1e-9);
+        sensed.run_edges(4);
+        bool clk_en_fell = false;
+        for (std::size_t k = before; k < sensed.edges().size(); ++k)
+            clk_en_fell = clk_en_fell || !sensed.edges()[k].clk_en;
+        const bool shown = (sensed.read(0x04) >> 8) & 1;
+        const std::string seen = std::to_string(sensed.sense_trips()) + " rises, clk_en " +
+                                 (clk_en_fell ? "fell" : "held") + ", STATE[8] " + (shown ? "1" : "0");
+        if (rise < settings.sense.vth)
+            check(sensed.sense_trips() == 0 && !clk_en_fell && !shown, "a rise under the sense's threshold passes",
+                  seen);
+        else {
+            check(sensed.sense_trips() == 1 && clk_en_fell && shown,
+                  "a rise over the sense's threshold is taken once and drops clk_en", seen);
+            check(sensed.clk_out_excess_pct() < 1, "the sense closes the gate before the clock runs 1% fast",
+                  std::to_string(sensed.clk_out_excess_pct()));
+        }
+    }
 }
 
 int run(const std::string& command)

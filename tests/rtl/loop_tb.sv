@@ -18,6 +18,9 @@ module loop_tb;
   logic [3:0]  band;
   logic [5:0]  fine;
   logic        mode, en, clk_en, lock, lol, cal_fail;
+  // The supply stays constant, so the sense never reports a rise
+  logic        sense_rise = 1'b0;
+  logic        sense_arm;
 
   logic        osc = 1'b0;
   int          osc_cycles = 0;

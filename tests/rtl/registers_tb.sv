@@ -16,6 +16,9 @@ module registers_tb;
   logic [3:0]  band;
   logic [5:0]  fine;
   logic        mode, en, clk_en, lock, lol, cal_fail;
+  // The supply stays constant, so the sense never reports a rise
+  logic        sense_rise = 1'b0;
+  logic        sense_arm;
 
   initial forever #20 clk_ref = ~clk_ref;
 

@@ -14,6 +14,9 @@ module reset_tb;
   logic [3:0]  band;
   logic [5:0]  fine;
   logic        mode, en, clk_en, lock, lol, cal_fail;
+  // The supply stays constant, so the sense never reports a rise
+  logic        sense_rise = 1'b0;
+  logic        sense_arm;
 
   int unknowns = 0;
   int samples = 0;

@@ -64,9 +64,38 @@ module sequencer_tb;
   // Track the highest clock above target while clk_en is high
   always @(posedge clk_ref) begin
     reference_cycles <= reference_cycles + 1;
-    if (clk_en && ring_mhz(int'(band), real'(fine)) / target_mhz - 1.0 > worst_high)
+    if (clk_en && !sense_rise && ring_mhz(int'(band), real'(fine)) / target_mhz - 1.0 > worst_high)
       worst_high = ring_mhz(int'(band), real'(fine)) / target_mhz - 1.0;
   end
+
+  // Supply sense as its block behaves: the sample follows the supply while
+  // disarmed, and with arm high rise sets 5 ns after the supply stands 3 mV
+  // above the sample and holds until arm falls. rise closes the clock gate.
+  real  supply = 1.8;
+  real  sense_sample = 1.8;
+  real  sense_threshold = 0.003;
+  logic sense_rise = 1'b0;
+  logic sense_arm;
+  int   sense_trips = 0;
+  int   sense_rearms = 0;
+
+  always_latch
+    if (!(sense_arm && en)) begin
+      sense_sample = supply;
+      sense_rise   = 1'b0;
+    end
+
+  always begin
+    wait (sense_arm && en && !sense_rise && supply - sense_sample > sense_threshold);
+    #5000;
+    if (sense_arm && en && !sense_rise) begin
+      sense_rise = 1'b1;
+      sense_trips++;
+    end
+  end
+
+  always @(posedge clk_ref)
+    if (dut.sense_rearm) sense_rearms++;
 
   valtic_ctrl dut (.*);
 
@@ -142,6 +171,25 @@ module sequencer_tb;
     end
   endtask
 
+  // Ramp the supply over a number of cycles, the ring speeding up with it
+  task automatic ramp_supply(input real volts, input real speed_up, input int steps);
+    repeat (steps) begin
+      @(posedge clk_ref);
+      #5000;
+      supply = supply + volts / real'(steps);
+      scale  = scale * $exp($ln(1.0 + speed_up) / real'(steps));
+    end
+  endtask
+
+  // Count the cycles with clk_en low over a span
+  task automatic count_gated(input int span, output int gated_cycles);
+    gated_cycles = 0;
+    repeat (span) begin
+      @(negedge clk_ref);
+      if (!clk_en) gated_cycles++;
+    end
+  endtask
+
   // Wait until the frequency stays within a band for a span of cycles
   task automatic settle_time(input int limit, input real tolerance, output int settled);
     settled = 0;
@@ -181,7 +229,7 @@ module sequencer_tb;
     int band_before, store_count, search_cycles, worst_enable, highest, fast_errors;
     int fine_before, low_cycles, steps, retry_start, retries;
     int landed_at, errors, enable_level, held_cycles, step_cycles, bad_steps, drift_n, drift_band;
-    int last_reference;
+    int last_reference, trips_before, rearms_before;
     real stale_fine, code_before, drop, drift_start;
     int  stale_band;
     string kind;
@@ -549,7 +597,9 @@ module sequencer_tb;
       kind = lasting != 0 ? "lasting" : "short";
       read_register('h11, stored);
       expected_mean = int'(dut.hold_droop.reference);
-      scale = scale * 0.92;
+      trips_before  = sense_trips;
+      scale  = scale * 0.92;
+      supply = supply - 0.09;
       highest = 0;
       missed = 0;
       store_count = 0;
@@ -571,7 +621,8 @@ module sequencer_tb;
 
       // Return the supply and restore the mean on the first fast error
       worst_high = 0.0;
-      scale = scale / 0.92;
+      scale  = scale / 0.92;
+      supply = supply + 0.09;
       await_restore(cycles, fast_errors);
       check(int'(dut.accumulator) == expected_mean, $sformatf("restored %0d, expected the mean %0d", dut.accumulator, expected_mean));
       count_missed(100, missed);
@@ -580,6 +631,7 @@ module sequencer_tb;
       check(fast_errors == 1 && !dut.droop, $sformatf("restore after %0d fast errors", fast_errors));
       check(worst_high <= 0.01, $sformatf("droop return: clock %.2f%% above target", 100.0 * worst_high));
       check(missed == 0 && !dut.droop, $sformatf("after the return: %0d cycles without lock or clk_en", missed));
+      check(sense_trips == trips_before, $sformatf("%s droop: %0d supply rises taken at the return to the sampled supply", kind, sense_trips - trips_before));
     end
 
     // A load forgets the mean until the next store
@@ -595,6 +647,83 @@ module sequencer_tb;
     end
     $display("droop hold armed %0d cycles after the load", cycles);
     check(dut.droop_armed && cycles >= 64, $sformatf("droop hold armed %0d cycles after the load", cycles));
+
+
+    // Supply return after a lock at a low supply, and a rise during a relock
+    $display("Supply return after a lock 90 mV low, N = 16, adaptive: 90 mV and 4%% faster over 25 cycles");
+    aim(16, 0, 50.0, 1.0);
+    supply = 1.71;
+    cold_start(16, 1);
+    wait_lock(150, cycles, gated);
+    repeat (200) @(negedge clk_ref);
+    check(lock && clk_en, "supply return: no lock at the low supply");
+    worst_high    = 0.0;
+    trips_before  = sense_trips;
+    rearms_before = sense_rearms;
+    fork
+      ramp_supply(0.09, 0.04, 25);
+      count_gated(400, low_cycles);
+    join
+    read_register('h04, value);
+    $display("supply return: %0d rises taken, %0d proofs restarted, clk_en low %0d cycles, worst %.2f%% above target with clk_en high, offset %.2f%%",
+             sense_trips - trips_before, sense_rearms - rearms_before, low_cycles, 100.0 * worst_high, 100.0 * offset());
+    check(sense_trips > trips_before, "supply return: no rise taken");
+    check(sense_rearms > rearms_before, "supply return: no proof restarted by a later rise");
+    check(worst_high <= 0.01, $sformatf("supply return: clock %.2f%% above target", 100.0 * worst_high));
+    check(lock && clk_en && magnitude(offset()) <= 0.005, "supply return: no relock at the new supply");
+    check(value[8], "STATE[8] low after a supply rise");
+    write_register('h04, 1 << 8);
+    read_register('h04, value);
+    check(!value[8], "STATE[8] not cleared by writing one to it");
+
+    $display("Supply rise of 20 mV during a relock onto level 2, N = 16, adaptive");
+    read_register('h11, word);
+    write_register('h0A, 16);
+    write_register('h15, word);
+    worst_high    = 0.0;
+    trips_before  = sense_trips;
+    rearms_before = sense_rearms;
+    write_register('h00, 1 | (2 << 2) | 2);
+    repeat (3) @(negedge clk_ref);
+    fork
+      ramp_supply(0.02, 0.01, 4);
+      count_gated(300, low_cycles);
+    join
+    $display("rise in a relock: %0d rises taken, %0d proofs restarted, clk_en low %0d cycles, worst %.2f%% above target with clk_en high",
+             sense_trips - trips_before, sense_rearms - rearms_before, low_cycles, 100.0 * worst_high);
+    check(sense_rearms > rearms_before, "rise in a relock: proof not restarted");
+    check(worst_high <= 0.01, $sformatf("rise in a relock: clock %.2f%% above target", 100.0 * worst_high));
+    check(lock && clk_en && magnitude(offset()) <= 0.005, "rise in a relock: no relock");
+    write_register('h00, 2);
+    supply = 1.8;
+
+    // A sense that trips at a steady supply stops the watch, and the loop runs on
+    $display("Sense tripping at every comparison, N = 16, adaptive");
+    sense_threshold = -0.001;
+    trips_before    = sense_trips;
+    cold_start(16, 1);
+    cycles = 0;
+    while (!dut.sense_stuck && cycles < 1000) begin
+      @(negedge clk_ref);
+      cycles++;
+    end
+    low_cycles = 0;
+    while (!(lock && clk_en) && low_cycles < 100) begin
+      @(negedge clk_ref);
+      low_cycles++;
+    end
+    count_missed(200, missed);
+    read_register('h04, value);
+    $display("watch stopped after %0d rises, %0d cycles after enable, clk_en back %0d cycles later, then %0d of 200 cycles without lock or clk_en, STATE 0x%04h",
+             sense_trips - trips_before, cycles, low_cycles, missed, value);
+    check(value[9] && sense_trips - trips_before == 64, $sformatf("watch not stopped after 64 rises (%0d)", sense_trips - trips_before));
+    check(missed == 0, $sformatf("stopped watch: %0d cycles without lock or clk_en", missed));
+    sense_threshold = 0.003;
+    write_register('h04, 1 << 9);
+    read_register('h04, value);
+    repeat (4) @(negedge clk_ref);
+    check(!value[9] && sense_arm, "STATE[9] not cleared, or the watch not armed again, by writing one to it");
+    write_register('h00, 2);
 
     // Stopped ring in either mode
     for (int adaptive = 0; adaptive < 2; adaptive++) begin

@@ -1,6 +1,6 @@
 # Loop logic
 
-`valtic_ctrl` is the clock controller of one tile. It counts every oscillator cycle on both edges of `j[3]`, joins the counts with the sampled Johnson phase into a frequency error e(k) each reference cycle, finds the band by a binary search, integrates e(k) into the fine code with a gain scheduled from the recent errors, flags lock and loss of lock, stores the tracking code of each level and mode, and steps the band when the fine code stays at a rail. It also gates the tile clock through every change of level, mode, N or enable, and holds a supply droop in either mode. It is written for `sky130_fd_sc_hd`, one module a file under `rtl/`.
+`valtic_ctrl` is the clock controller of one tile. It counts every oscillator cycle on both edges of `j[3]`, joins the counts with the sampled Johnson phase into a frequency error e(k) each reference cycle, finds the band by a binary search, integrates e(k) into the fine code with a gain scheduled from the recent errors, flags lock and loss of lock, stores the tracking code of each level and mode, and steps the band when the fine code stays at a rail. It also gates the tile clock through every change of level, mode, N or enable, holds a supply droop in either mode, and relocks after a rise of the supply that the supply sense reports. It is written for `sky130_fd_sc_hd`, one module a file under `rtl/`.
 
 | File | Module | Function |
 |---|---|---|
@@ -15,6 +15,7 @@
 | `code_store.sv` | `code_store` | mean of 64 cycles of tracking |
 | `droop_hold.sv` | `droop_hold` | slowly following reference of the stored means, cap of the code one LSB above it, restore of the reference |
 | `band_step_table.sv` | `band_step_table` | landing code of a band step up or down |
+| `supply_watch.sv` | `supply_watch` | arming of the supply sense, synchroniser of its rise, relock and proof restart on a rise, stop after 64 rises |
 | `sequencer.sv` | `sequencer` | enable, band search, end check, guarded loads, registered level and mode, rail steps, retries, `lol`, `cal_fail` |
 | `register_block.sv` | `register_block` | register file, stores and read mux |
 
@@ -29,6 +30,8 @@
 | `band`, `fine` | out | 4, 6 | DAC codes, registered in the `clk_ref` domain |
 | `mode`, `en`, `clk_en` | out | 1 | bias mode (1 adaptive) registered in the sequencer, analog enable, tile clock enable (section Tile clock enable) |
 | `lock`, `lol`, `cal_fail` | out | 1 | status |
+| `sense_rise` | in | 1 | latch of the supply sense, asynchronous, set when the supply rises above the sample |
+| `sense_arm` | out | 1 | registered; low to take a new sample of the supply and clear the latch |
 
 ## Normal operation
 
@@ -116,6 +119,16 @@ The droop hold keeps a supply droop from being corrected and then running fast w
 
 A drop that slows the ring faster than the reference can follow is therefore held with the clock slow, however long it lasts and however slowly it falls, and the return runs at most about one fine code fast. In fallback mode a lasting drop leaves the clock slow by the ring's own supply sensitivity less one fine code, until the reference has followed it (about 164 us a fine code). A drift of the ring that is faster than that is held the same way, so the clock runs slow until the reference catches up. The model's targets that drift back into reach by 2% in 40 us stay 0.8 to 1.5% slow for the rest of their 10 us (listed misses of the logic bench). Temperature moves the ring far more slowly.
 
+### Supply sense
+
+A loop that locked on a low supply runs fast once the supply returns, in adaptive mode by about 0.06 to 0.1% a mV, and its frequency loop sees that only after several reference cycles. The sense block `vsense` therefore holds a sample of the supply and closes the clock gate of `outbuf` itself as soon as the supply stands its threshold (about 3 mV) above the sample, and the logic then relocks (design review W8, X1 to X11).
+
+`sense_arm` is low outside the run state. It falls for one cycle at each load that starts a relock or ends the search, and one edge after each rise that the logic takes, and the block takes a new sample of the supply while it is low. Stores of the tracking mean leave the sample alone, because the block is blind while it samples (design review X2). `sense_rise` passes a two-flop synchroniser, and a rise is taken once, only if `sense_arm` stood high from the edge that sampled it until the present one. With `clk_en` high a rise clears `clk_en` on the edge that takes it, as a level change does, and one edge later the present band and fine code load less the guard (section Guard), with the relock proof armed. A level or mode change on that edge wins and loads its stored code instead. With `clk_en` low a further rise ends a running proof, so that the integrator takes the errors again, restarts the window of the lock rule and the 48-error wait for the tracking gain, and `clk_en` rises again by the lock rule once 16 errors after the last rise sum within one cycle (design review X8). `sense_arm` falls one edge after the rise is taken, so the block's latch keeps the gate closed until `clk_en` has fallen.
+
+STATE[8] shows that a rise was taken and clears on a write of one to it. After 64 rises with no store of the tracking mean between them, as from a block whose offset trips it at a steady supply, `sense_arm` stays low, the loop runs on without the sense, and STATE[9] stands until a write of one to it or a disable (design review X3).
+
+A falling supply is not judged, because adaptive mode is meant to slow with it and the droop hold above keeps the code. A return to the sampled supply takes no rise.
+
 ### Floor block
 
 At band 0 with the accumulator empty the loop can't slow the ring any further. `clock_enable` counts the errors at that floor, and once the code has sat there for 4 errors with their sum since it got there at -2 or less, `clk_en` falls and a block stands that keeps it low (design review W4). Neither the lock rule nor a proof raises `clk_en` while it stands. It clears on a positive error at the floor (the ring slow there), on a lock test pass with the fine code above 0 or with the band above 0, and on a write of CTRL, of the N in use, or a disable. A search that lands on the same floor leaves it standing. The rail rule above still raises `lol` and searches at band 0. The model's target that drifts below the range by 3% now runs at most 0.56% fast with `clk_en` high, against 1.27 to 1.63% before (model bench at the commit of this change), and a floor only 0.2% fast also gates the clock.
@@ -188,23 +201,24 @@ Unused bits read as zero. A refused write leaves the whole register unchanged.
 | 0x01 | GAIN | [2:0] acquisition shift, [6:4] intermediate shift, [10:8] tracking shift (Ki = 2^shift/N), [15:12] acquisition threshold on the error sum | 0x3246 | a shift above 6 (acquisition g would reach 0.58), a set bit 3, 7 or 11, a threshold below 2 |
 | 0x02 | SEARCH | [5:0] search fine code | 0x0009 | a value outside 1 to 15 |
 | 0x03 | STATUS (read only) | [0] lock, [1] lol, [2] cal_fail, [6:3] band, [12:7] fine, [13] Johnson code fault, [14] tracking gain in use, [15] droop held | 0x0000 | every write |
-| 0x04 | STATE (read only) | [2:0] sequencer state, [3] relock with `clk_en` low, [5:4] gain level (0 acquisition, 1 intermediate, 2 tracking), [6] relock proof running, [7] droop hold armed (a mean stored since the last load) | 0x0010 | every write |
+| 0x04 | STATE | [2:0] sequencer state, [3] relock with `clk_en` low, [5:4] gain level (0 acquisition, 1 intermediate, 2 tracking), [6] relock proof running, [7] droop hold armed (a mean stored since the last load), all read only; [8] a supply rise was taken, [9] the supply watch stopped after 64 rises, each cleared by writing one to it | 0x0010 | every write, but a one in bit 8 or 9 clears that bit |
 | 0x05 to 0x07 | | reserved, read zero | 0 | every write |
 | 0x08 to 0x0F | LEVEL0 to LEVEL7 | [5:0] N; an accepted write clears the valid bit of both CODE words of that level, and a write to the level in use starts the search | 32 | a value outside 16 to 32 |
 | 0x10 to 0x1F | CODE, at 0x10 + 2 level + mode | [15] valid, [13:10] band, [9:0] fine with 4 fraction bits | 0 | none (bit 14 is ignored) |
 
 ## Co-simulation wrapper
 
-`benches/cosim/lock_ctrl.v` wraps `valtic_ctrl` for ngspice's `d_cosim` with one 16-bit input vector and one 16-bit output vector. Once the reset release has passed the synchroniser, on the fourth `clk_ref` edge after `rst_n` rises, it writes LEVEL0 = 32, then the CODE word of level 0 in adaptive mode from the preset pins (in that order, because a LEVEL write invalidates the level's CODE words), then CTRL = 0x0003, and leaves the logic alone. `en` rises one cycle after the CTRL write and the preset codes load 8 cycles later. Until that first load the wrapper holds `en` high and the preset band and fine codes on its outputs, so that the transistor run starts with the ring already at the preset, as in the logic's run state. The wrapper has no delays and needs no `--timing`. Build it in a folder of your own:
+`benches/cosim/lock_ctrl.v` wraps `valtic_ctrl` for ngspice's `d_cosim` with one 17-bit input vector and one 17-bit output vector. Once the reset release has passed the synchroniser, on the fourth `clk_ref` edge after `rst_n` rises, it writes LEVEL0 = 32, then the CODE word of level 0 in adaptive mode from the preset pins (in that order, because a LEVEL write invalidates the level's CODE words), then CTRL = 0x0003, and leaves the logic alone. `en` rises one cycle after the CTRL write and the preset codes load 8 cycles later. Until that first load the wrapper holds `en` high and the preset band and fine codes on its outputs, so that the transistor run starts with the ring already at the preset, as in the logic's run state. The wrapper has no delays and needs no `--timing`. Build it in a folder of your own:
 
 ```
 ngspice vlnggen /path/to/benches/cosim/lock_ctrl.v /path/to/rtl/*.sv
 ```
 
-This writes `lock_ctrl.so` in the current folder. Bit 15 is the first node of each vector on the `d_cosim` instance line.
+This writes `lock_ctrl.so` in the current folder. Bit 16 is the first node of each vector on the `d_cosim` instance line.
 
 | Bit | `din` | `dout` |
 |---|---|---|
+| 16 | `sense_rise` | `sense_arm` |
 | 15 | `clk_ref` | `band[3]` |
 | 14 | `rst_n` | `band[2]` |
 | 13 to 10 | `j[3]` to `j[0]` | `band[1]`, `band[0]`, `fine[5]`, `fine[4]` |

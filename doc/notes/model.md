@@ -31,12 +31,15 @@ The supply is a list of straight segments (a step with an edge, a ramp or a last
 | Johnson transition | θ crosses the next whole cycle | `j` steps to the next state of 0000, 0001, 0011, 0111, 1111, 1110, 1100, 1000, the logic is evaluated, the clock gate is stepped |
 | Counter output | a counter delay after each `j[3]` edge | the rising or falling Gray count takes its new value |
 | Reference edge | every 20 ns, rising at k x 40 ns | the logic is evaluated, a pending register write is applied with the rising edge, outputs go to the ring |
+| Supply sense | every ring edge while `sense_arm` and `en` are high | the latch sets once the supply, taken a lag earlier, stands the threshold above the sample; it closes the clock gate after the delay, and the logic sees `sense_rise` from the next rising reference edge |
 
 `j` is held at 0000 while `rst_n` is low, and counts ring edges from the release, so the first `j[3]` edge after reset is a rising one. Between events the model solves θ(t) = n for the next whole cycle n by bracketed Newton steps on the closed form.
 
 The counters' clock-to-output delay (0.4 ns by default, `--counter-delay-ns`) is made with Verilator public signals. `model/valtic_model.vlt` marks `rise_gray` and `fall_gray` in `valtic_ctrl` as `public_flat_rw`. At each `j[3]` edge the model evaluates the logic, keeps the new count, writes the old count back and evaluates again, then writes the new count when the delay has passed. Nothing else writes these flops between edges of their own clock, so the old value holds until then. A sample taken by the synchronisers inside the delay therefore sees the old count with the new Johnson phase, as the circuit does (design review finding R5).
 
-The tile clock `clk_out` is the ring gated by `clk_en` through two ring-clocked flops, so the first pulse after `clk_en` rises comes on the third ring edge, and two pulses still pass after it falls. A pulse counts as an edge while `clk_en` is low when it comes more than 5 ring cycles after `clk_en` fell, as in the output buffer's testbench.
+The supply sense keeps its sample of the supply while `sense_arm` is high, and after each rising reference edge with `sense_arm` or `en` low it takes the present supply and clears its latch. The sample falls by the bench's drift while it is held. Its threshold, delay and lag come from the `vsense` bench at the corner (section What is measured and what is assumed).
+
+The tile clock `clk_out` is the ring gated by `clk_en` and the sense's latch through two ring-clocked flops, so the first pulse after `clk_en` rises comes on the third ring edge, and two pulses still pass after it falls. A pulse counts as an edge while `clk_en` is low when it comes more than 5 ring cycles after `clk_en` fell, as in the output buffer's testbench.
 
 Every `clk_out` period, from one passed pulse to the next, is judged against the target N x 25 MHz of the N in use (the sequencer's `ratio`). The two pulses after `clk_en` falls are judged too, because they reach the tile. A period is left out when the supply at either of its ends is above the corner's supply, since the adaptive ring then speeds up by design, and so is any gap in the pulses. For the four reference cycles after N changes the target is the largest N of the edge that starts the cycle and the four edges before it, so the old target holds through those cycles and the new one from the fifth edge on. The worst excess, 100 (f / target - 1), and its time are kept for each phase of a scenario.
 
@@ -98,6 +101,8 @@ The droop bench prints the model's fourth cycle beside the transistors' (bias no
 | `relock_stored_table_us` | the same over the changes onto codes stored by the ring of the other temperature, both modes |
 | `relock_stale_us` | the larger of the two above |
 | `clk_excess_pct` | worst excess of a `clk_out` period over its target (section Events) over every cold start and every phase of every transition scenario |
+| `clk_excess_sag_return_pct`, `clk_excess_other_pct` | the same, apart, over the phases in which the supply returns under a loop locked 90 mV low, and over the rest; the first is also printed for each return time |
+| `supply_rises` | rises that set the sense's latch, over every run |
 | `clk_out_gated_edges` | `clk_out` edges while `clk_en` is low, over every run |
 | `clk_en_order_faults` | faults of order, over every run (below) |
 | `longterm_unlocked_runs` | cold starts whose long window was not in lock at every reference edge |
@@ -116,6 +121,7 @@ Each scenario is one run of the logic from reset, split into phases at the event
 | Lasting drops | each, N = 16 and 32 | drops of 30, 60 and 90 mV with a 1 ns edge, each held 400 cycles (16 us) and returned with a 1 ns edge, 300 cycles after each return |
 | Lasting drop of 100 us | each, N = 16 and 32 | a drop of 90 mV with a 1 ns edge held 2500 cycles (100 us), returned with a 1 ns edge, 300 cycles after the return |
 | Slow drop | each, N = 16 and 32 | a drop of 90 mV over 20 us, held 100 cycles, returned with a 1 ns edge, 300 cycles after the return |
+| Supply returns | each, N = 16 and 32 | a lock with the supply 90 mV below the corner's, then the supply back over 0.2, 1, 5 or 30 us, from 8, 8, 4 and 2 starts spread over the reference cycle and the 64-cycle store window; before each start after the first, a disable, the supply back down and an enable on the stored codes; 300 cycles after each return |
 | Fast floor | each, N = 16 | the ring drifted over 40 us until its lowest code runs 0.2% fast, held 50 us, drifted back over 40 us until the target lies 2% inside the range, 500 cycles judged after that |
 | Writes to the N in use | each | locked at N = 32, LEVEL0 written to 16 and back to 32, then 3 cycles into a relock onto N = 16 that level written to 24, and 3 cycles into a relock onto N = 32 that level written to 20 |
 | Writes to another level's N | each | at N = 24, LEVEL1 written from 32 to 16 and that level selected 20 cycles later, then the same for LEVEL0 from 24 to 32 |
