@@ -454,15 +454,18 @@ def bench():
     write_table(run / "model_table.csv", table, timing, "the model bench")
     fine_nonlinearity(run, vdd)
 
+    # Supply sense at the corner, before the deck of the other temperature
+    # writes its header over the corner's
+    sense, cpu_sense = measure_sense(run)
+    cpu_spice += cpu_sense
+    for name, value in sense.items():
+        print(f"sense_{name} = {value:.4f}")
+
     # Band ends at the other end of the temperature range
     header, _, _ = deck.signoff_corner()
     temp = stored_temperature(deck.corners()[os.environ["SIGNOFF_CORNER"]]["temp"])
     stored, cpu_stored = measure_stored(run, vdd, process, header.read_text(), temp)
     cpu_spice += cpu_stored
-    sense, cpu_sense = measure_sense(run)
-    cpu_spice += cpu_sense
-    for name, value in sense.items():
-        print(f"sense_{name} = {value:.4f}")
     scaled, low, high, spread = stored_table(table, stored, vdd)
     write_table(run / "stored_table.csv", scaled, timing, f"the model bench, scaled to {temp:g} C")
     print(f"stored_temp_c = {temp:g}")

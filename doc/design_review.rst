@@ -10,7 +10,7 @@ exist yet. Findings R1 to R13 come from the first review, S1 to S3 from a
 second reading of the plan, L1 to L9 from the review of the first loop on
 transistors, T1 to T10, U1 to U6 and V1 to V3 from the review of the
 complete loop, W1 to W8 from two reviews of the second attempt at the
-transitions (failure notes, Open: tile clock fast in transition scenarios),
+transitions (failure notes, Tile clock fast in transition scenarios),
 and X1 to X11 from the review of the supply sense, the third attempt.
 
 .. list-table::

@@ -190,7 +190,7 @@ a droop in adaptive mode with the code at most one LSB above the stored
 tracking mean and restores that mean on the first error that shows the clock
 fast. The returns from lasting 30, 60 and 90 mV drops run at most 0.37%
 above target at every corner (model bench at 5c84240). Fallback mode has no
-hold yet (Open: tile clock fast in transition scenarios).
+hold yet (Tile clock fast in transition scenarios).
 
 Open: fallback droop above its target
 -------------------------------------
@@ -551,8 +551,8 @@ Verilated logic, which waited on a mutex of Verilator 5.046's scope table.
 refuses a second live instance with an error, the case keeps one at a time,
 and a test checks the refusal.
 
-Open: tile clock fast in transition scenarios
----------------------------------------------
+Tile clock fast in transition scenarios
+---------------------------------------
 
 The row ``clock_excess`` is missed in one case that no change of the logic
 can reach: a loop that locked while the supply sat 90 mV low, whose supply
@@ -589,10 +589,30 @@ range, which the hold now keeps 0.8 to 1.5% slow for their 10 us, and a 1.02%
 excess at the start of the fallback drop of 100 us on that table, whose
 fallback ring speeds up when the supply falls.
 
-The third attempt is a supply sense in the logic: the ratio of the adaptive
-and constant-gm band currents, or a replica ring, would show a rising supply
-within a few ring cycles, so that ``clk_en`` could fall before the clock runs
-fast. It needs a new analog block and is not built.
+Third attempt (supply sense, design review X1 to X11, after a review by a
+reviewer who had no part in it). A first plan compared the supply with a
+held sample once a reference cycle, on the falling edge, and let the logic
+drop ``clk_en``. A clocked StrongARM block was drawn for it, with a 4.6 mV
+threshold whose spread from its latch pair came to about 4.7 mV. The model
+showed the plan short before that mattered: with returns over 0.2, 1, 5 and
+30 us from eight starts across the reference cycle, the clock ran up to
+2.98% fast at tt (0.2 us) and 1.14% (1 us), because up to 65 ns passed from
+the crossing to the gate, and a resample at a store of the tracking mean
+absorbed the part of a rise inside its cycle (2.63% at ss_hot). The built
+design compares continuously and its latch closes the clock gate at once;
+the logic resamples only at relock loads and after rises, all with
+``clk_en`` low, ends a running proof on a further rise, and stops arming the
+block after 64 rises with no store between them. The block (``vsense``,
+block notes) trips at 3.2 to 3.7 mV with 2.6 to 4.7 ns of delay and about
+1 ns of filter lag. On the tables of the model bench at 77e41e9 with those
+figures the model gave ``clk_excess_pct`` = 0.81, 0.82 and 0.62% at tt,
+ss_hot and ff_cold, worst on the 0.2 us return, and ``signoff sim
+signoff/valtic.toml model --corner tt`` on 52dfaeb gave 0.914% with the
+bench's own figures at that corner (threshold 4.57 mV). Every rise costs the
+tile about 0.5 us of clock, and a return over 30 us about 12 us of it. The
+threshold's spread from mismatch is estimated at 1.75 mV, so some parts
+would trip at a steady supply and run without the sense once the logic
+stops arming it.
 
 Floor block that never cleared
 ------------------------------

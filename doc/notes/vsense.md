@@ -54,7 +54,7 @@ Run `bash benches/run_deck.sh benches/vsense_tb.sp CORNER` and `bash benches/run
 
 ## Results
 
-Every figure is from `bash benches/run_deck.sh benches/vsense_tb.sp CORNER` on the tree of commit 3ccb616 (schematic, one thread), when one deck held both benches. CPU time is user time for that whole deck on a machine with three runs at once. Split, the first takes about 16 CPU seconds at tt and the second about 45.
+Every figure is from `bash benches/run_deck.sh benches/vsense_tb.sp CORNER` and `bash benches/run_deck.sh benches/vsense_hold_tb.sp CORNER` on the tree of 52dfaeb (schematic, one thread). The first took about 16 CPU seconds a corner and the second about 45.
 
 | Figure | Limit | tt (1.8 V, 27 C) | ss_hot (1.71 V, 125 C) | ff_cold (1.89 V, -40 C) |
 |---|---|---|---|---|
@@ -67,7 +67,6 @@ Every figure is from `bash benches/run_deck.sh benches/vsense_tb.sp CORNER` on t
 | `supply_ua` | at most 20 | 17.6 | 16.6 | 19.4 |
 | `off_ua` | below 0.5 | 0.088 | 0.190 | 0.051 |
 | `track_ns` | | 60 | 84 | 42 |
-| CPU time (s) | 60 | 47.5 | 46.6 | 47.0 |
 
 The drift at ss_hot comes from the 90 mV droop. The switch gate then sits at the drooped supply, 90 mV below the sample. With a 0.15 um switch the same test gave -4.5 mV.
 
