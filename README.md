@@ -1,6 +1,6 @@
 # VALTIC
 
-VALTIC is the adaptive clock of one tile of a many-tile SKY130 processor. It runs from 400 to 800 MHz at N times a 25 MHz reference (N from 16 to 32), from the tile's own 1.8 V supply (plus or minus 5%, -40 to 125 C). The oscillator is a three-stage differential ring of dual-delay cells with negative skewed delay, tuned by injected current: a base source, four binary-weighted band sources and a 6-bit fine DAC. A frequency-locked loop in SystemVerilog counts every ring cycle against the reference and integrates the error into the fine code. In adaptive mode the band current follows the tile supply, so the period stretches when the supply droops. In fallback mode a constant-gm reference holds the frequency.
+VALTIC is the adaptive clock of one tile of a many-tile SKY130 processor. It runs from 400 to 800 MHz at N times a 25 MHz reference (N from 16 to 32), from the tile's own 1.8 V supply (plus or minus 5%, -40 to 125 C). The oscillator is a three-stage differential ring of dual-delay cells with negative skewed delay, tuned by injected current: a base source, four binary-weighted band sources and a 6-bit fine DAC. A frequency-locked loop in SystemVerilog counts every ring cycle against the reference and integrates the error into the fine code. In adaptive mode the band current follows the tile supply, so the period stretches when the supply droops. In fallback mode a constant-gm reference holds the frequency. A supply sense (`vsense`) holds a sample of the supply and closes the clock gate as soon as the supply rises about 3 mV above it, so a loop that locked on a low supply never runs the tile fast when the supply returns, and the logic then relocks.
 
 If you integrate the IP, read the datasheet, `doc/datasheet.md`. It covers the pins, the registers, the start-up and level-change sequences and the electrical characteristics, and `make datasheet RUN=build/signoff/valtic COMMIT=HASH` generates it from a sign-off run and its template `doc/datasheet.in.md`.
 
@@ -13,8 +13,10 @@ If you integrate the IP, read the datasheet, `doc/datasheet.md`. It covers the p
          ┌──────────┐ │ └──────────┘         │ base, band    │ │ gate,  │  │ Johnson │
  en ────►│ bias_adp │─┘                      │ and fine DACs │ │ chain  │  └───┬─────┘
          └──────────┘                        └──▲─────────▲──┘ └──┬─────┘      │ j[3:0]
-                                        band[3:0]   fine[5:0]     ▼ clk_out    │
-                                                │         │         to tile    ▼
+                                        band[3:0]   fine[5:0]   ▲ ▼ clk_out    │
+                               ┌────────┐       │         │   gate ─┘   to tile    ▼
+ vdd, en, clk_en, sense_arm ──►│ vsense │─ sense_rise, gate ───────────────────────┐
+                               └────────┘       │         │                      │
  clk_ref 25 MHz ─────────────────────────► ┌────┴─────────┴───────────────────────────┐
  rst_n, register port ───────────────────► │ valtic_ctrl (SystemVerilog)              │
  lock, lol, cal_fail ◄──────────────────── │ counters, synchronisers, detector,       │

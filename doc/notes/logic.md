@@ -239,9 +239,9 @@ The behavioural ring of `sequencer_tb` runs at 300 MHz times a scale factor time
 | `schedule_tb` | Ki at every N and level, level sequence, approach over 47 errors after an arm whatever the sum, a plain restart and a clear, no acquisition with `clk_en` high, every landing code against the equal-current code | 316 |
 | `registers_tb` | reset values, refused GAIN, SEARCH and LEVEL writes, read-only STATUS and STATE, CODE fields, invalidation of both CODE words by a LEVEL write, `mode` one edge after the CTRL write, load timing, stopped ring with `lol` and a failed search, `cal_fail` kept through a new search, guarded loads (in the band, into the band below, band 0), `en` two edges after `clk_en` on disable | 132 |
 | `loop_tb` | closed loop on a linear behavioural ring: lock from 3% off at N = 32 and `clk_en` after a full tracking window, relock to N = 20 with `clk_en` falling on the CTRL write, the guarded code one edge later and `clk_en` low for 13 cycles, relock to N = 17, search on a level without a code, a new N for the level in use, disable order | 25 |
-| `sequencer_tb` | band search with the target 0.5% above and below fine 9 of every band at every N from 16 to 32 (544 cold starts, each with `clk_en` within 125 reference cycles of the CTRL write), gain levels and code store, relock between N = 24 and 17 from stored codes, relock from a code 5% slow at N = 16, relock at N = 24 from codes 1% slow, 5% slow, 5% fast and three bands fast and slow, lasting 5% drop held in fallback mode at N = 16 band 0 and a 15% drop on a ring with base 3.5 units and span 0.32, top-rail step under a drift of one fine code in 8192 cycles on both rings, bottom-rail step at N = 32, short and lasting droop held in adaptive mode and its restore, floor 3% fast with `clk_en` blocked, short and lasting, then back in reach, droop hold after a load, stopped ring in both modes, dead ring, N out of reach at both ends, retries while `cal_fail` stands, rail at band 15, target 0.2% above band 0 fine 0 and 0.2% above band 15 fine 63 | 2375 |
+| `sequencer_tb` | band search with the target 0.5% above and below fine 9 of every band at every N from 16 to 32 (544 cold starts, each with `clk_en` within 125 reference cycles of the CTRL write), gain levels and code store, relock between N = 24 and 17 from stored codes, relock from a code 5% slow at N = 16, relock at N = 24 from codes 1% slow, 5% slow, 5% fast and three bands fast and slow, lasting 5% drop held in fallback mode at N = 16 band 0 and a 15% drop on a ring with base 3.5 units and span 0.32, top-rail step under a drift of one fine code in 8192 cycles on both rings, bottom-rail step at N = 32, short and lasting droop held in adaptive mode and its restore, floor 3% fast with `clk_en` blocked, short and lasting, then back in reach, droop hold after a load, stopped ring in both modes, dead ring, N out of reach at both ends, retries while `cal_fail` stands, rail at band 15, target 0.2% above band 0 fine 0 and 0.2% above band 15 fine 63, a behavioural supply sense (3 mV, 5 ns) with a supply return of 90 mV over 25 cycles after a lock 90 mV low, a 20 mV rise during a relock, droop returns to the sampled supply that take no rise, a sense that trips at every comparison and the stop of the watch after 64 rises, STATE[8] and STATE[9] set and cleared | 2390 |
 
-All 16793 checks passed, with no listed miss, in one run of `make -C tests/rtl` on the tree of 4d54a6b. In `sequencer_tb` the relocks to N = 24 and 17 were within 0.5% after 27 and 20 reference cycles, a lasting 5% drop in fallback mode was held with the clock at or below target and restored 17 cycles after the return, at most 0.31% fast, and the floor 3% fast dropped `clk_en` 4 cycles after the code reached it. The earlier figures of this paragraph follow. All 16579 checks passed in one run of `make -C tests/rtl` (lint, synthesis and every testbench) at d948f59. Every one of the 544 searches ended in an acceptable floor band. The slowest cold start locked 86 reference cycles after the CTRL write (3.4 us, behavioural ring, N = 26 to 32), and the slowest raised `clk_en` after 107 cycles (4.3 us). `loop_tb` raised `clk_en` 16 reference cycles after lock, and 13 cycles after the CTRL write of a relock. It waits 200 reference cycles after a relock before it counts 200 or 1000 cycles, because the approach from the guard ends on the tracking gain, which closes its last fraction of a code slowly on the linear ring.
+All 16808 checks passed, with no listed miss, in one run of `make -C tests/rtl` on the tree of 8dafbe9. In `sequencer_tb` the supply return after a lock 90 mV low kept the clock at most 0.09% above target with `clk_en` high and relocked with `clk_en` low for 44 cycles, a rise during a relock kept it low for 19 cycles, and a sense that trips at every comparison stopped the watch after 64 rises, after which lock and `clk_en` held for 200 cycles. Earlier, all 16793 checks passed, with no listed miss, in one run on the tree of 4d54a6b. In `sequencer_tb` the relocks to N = 24 and 17 were within 0.5% after 27 and 20 reference cycles, a lasting 5% drop in fallback mode was held with the clock at or below target and restored 17 cycles after the return, at most 0.31% fast, and the floor 3% fast dropped `clk_en` 4 cycles after the code reached it. The earlier figures of this paragraph follow. All 16579 checks passed in one run of `make -C tests/rtl` (lint, synthesis and every testbench) at d948f59. Every one of the 544 searches ended in an acceptable floor band. The slowest cold start locked 86 reference cycles after the CTRL write (3.4 us, behavioural ring, N = 26 to 32), and the slowest raised `clk_en` after 107 cycles (4.3 us). `loop_tb` raised `clk_en` 16 reference cycles after lock, and 13 cycles after the CTRL write of a relock. It waits 200 reference cycles after a relock before it counts 200 or 1000 cycles, because the approach from the guard ends on the tracking gain, which closes its last fraction of a code slowly on the linear ring.
 
 In `sequencer_tb` the relock from stored codes was within 0.5% of target 26 reference cycles after the change to N = 24 and 13 after the change to N = 17, and the relock at N = 16 from a code 5% slow after 28. At N = 24 a code 1% slow kept `clk_en` low for 13 cycles and settled within 36, codes 5% off kept it low for 46, and codes three bands off took two band steps (at most 2 cycles at a rail) and 61 to 63 cycles. No relock put the clock more than 0.46% above target with `clk_en` high. Band steps in tracking came after 64 cycles at the rail, and no step put the clock more than 0.78% above target with `clk_en` high (bottom-rail step at N = 32). An 8% drop at N = 16 in adaptive mode, for 100 and for 600 reference cycles, was held with the code exactly one LSB above the stored mean, STATUS[15] high, lock and `clk_en` high, no store and no band step. The mean was restored on the first fast error, 13 and 8 cycles after the ring came back, with the clock at most 0.31% above target. After a load the hold armed again with the first store, 116 cycles later. With a target out of reach the search ran again 256 cycles after `cal_fail`, and once the ring reached the target the loop locked within 29 cycles without a write and `cal_fail` fell on the next edge. With the target 0.2% above band 0 fine 0 at N = 16, fine sat at code 0 for 153 of 300 cycles with lock and `clk_en` held throughout, and with it 0.2% above band 15 fine 63 at N = 32 fine stayed at 63 for all 300. A stopped ring raised `lol` 5 reference cycles after its last edge, the latency of the detector.
 
