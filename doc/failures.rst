@@ -698,3 +698,20 @@ much with a small change of the netlist, so that change was taken back and the
 logic is that of e5eef45 again. The flow is the largest single bench run and
 the least repeatable one, and the budget needs a margin of about 10
 CPU-minutes for it.
+
+CPU minutes of the sign-off run over the budget on a busy machine
+-----------------------------------------------------------------
+
+In ``.ci/run`` on a fresh clone of 8dafbe9 on an eight-processor machine,
+with four bench runs at once, the benches that had finished before the
+session ended took 164 CPU minutes without the flow and the fault runs:
+lock 14.5, 14.9 and 17.3, model 10.1, 11.0 and 10.8, tuning 9.2, 9.2 and
+9.5 and 5.1 to 5.8 for each mismatch sample, jitter 5.8 to 7.5 and droop
+3.4 to 4.0 at tt, ss_hot and ff_cold (``build/signoff/valtic`` of that
+clone). The model bench at tt took 4.1 CPU minutes alone earlier the same
+day, so the machine's shared processors more than double the CPU time of a
+run when four run at once, and the budget of 180 minutes would be passed.
+The supply sense adds about 16 CPU seconds to each model run and 8 to its
+scenarios. The run did not end within the session, so its sum, the flow
+and the fault runs are not known. Not fixed yet: fewer runs at once on such
+a machine, or a cheaper model bench, is the next step.
