@@ -715,3 +715,14 @@ The supply sense adds about 16 CPU seconds to each model run and 8 to its
 scenarios. The run did not end within the session, so its sum, the flow
 and the fault runs are not known. Not fixed yet: fewer runs at once on such
 a machine, or a cheaper model bench, is the next step.
+
+Sense measured at the other temperature
+---------------------------------------
+
+The first model bench with the supply sense ran the sense's deck after the
+deck of the band ends at the other end of the temperature range, which
+writes its own header over the corner's in the run folder. At tt the sense
+was then measured at 125 C, with a threshold of 4.57 mV against 3.24 mV at
+27 C (``signoff sim signoff/valtic.toml model --corner tt`` at 52dfaeb). The
+bench now measures the sense first, and the run at 8dafbe9 read 3.24 mV at
+tt.

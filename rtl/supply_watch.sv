@@ -36,7 +36,8 @@ module supply_watch (
   assign risen = arm && &arm_before && rise_seen && running && !taken;
 
   // Gate the clock at a rise with clk_en high and reload one edge later. A
-  // further rise before clk_en is back restarts the proof of the clock.
+  // further rise before clk_en is back ends a running proof, so that the
+  // loop takes the errors again.
   assign trip  = risen && clk_en;
   assign rearm = risen && !clk_en;
 
