@@ -12,6 +12,11 @@ MEASURE = ROOT / "model" / "valtic_measure"
 LIMITS = ROOT / "signoff" / "valtic.limits.toml"
 KIT = Path(os.environ.get("PDK_ROOT", "")) / "sky130A"
 PROBE = "v(xip.clk_div)"
+# Vectors that a run of tuning points keeps: the probe and both bias nodes,
+# which the benches measure. Keeping every node's vector as well took 8% more
+# CPU time and 1.5 times the memory on the first 360 ns of the tuning deck at
+# tt (ngspice -b on the deck of signoff sim, 106 against 97 CPU-seconds).
+SAVED = ("v(xip.vad)", "v(xip.vcg)")
 CODE_NAMES = [f"b{i}" for i in range(4)] + [f"f{i}" for i in range(6)]
 
 
@@ -239,8 +244,8 @@ class Segments:
         return "\n".join(lines)
 
     def measures(self):
-        """The transient and the lines that print 'tuning point MODE BAND FINE VDD SPAN'."""
-        lines = [f"tran {self.step_ps}p {self.stop_ns:.3f}n 0 {self.step_ps}p uic"]
+        """The saved vectors, the transient and the lines that print 'tuning point MODE BAND FINE VDD SPAN'."""
+        lines = [self.save_line(), f"tran {self.step_ps}p {self.stop_ns:.3f}n 0 {self.step_ps}p uic"]
         for index, (mode, band, fine, vdd) in enumerate(self.points):
             start = self.measure_at[index]
             level = vdd / 2
@@ -250,6 +255,10 @@ class Segments:
                       f" targ {self.probe} val={level:g} td={start:.3f}n {self.edges}={last}",
                       f"echo tuning point {mode} {band} {fine} {vdd:g} $&span{index}"]
         return "\n".join(lines)
+
+    def save_line(self):
+        """The save command for the probe and the bias nodes, which must come before the transient."""
+        return "save " + " ".join(dict.fromkeys((self.probe,) + SAVED))
 
     def fill(self, body):
         """Put the sources and measures into a deck body at '* SOURCES' and '* MEASURES'."""
@@ -309,14 +318,28 @@ KICKED = ("xip.xring.r1p", "xip.xring.r2n")
 RING_KICK = ".ic v(xip.xring.r1p)=0 v(xip.xring.r2n)=0"
 
 
-def tuning_body(start=None, ring_kick=True):
+# The KLU solver took 14% less CPU time than ngspice's default one on the
+# first 360 ns of the tuning deck at tt, with every period within 0.002%
+# (87 against 101 CPU-seconds, two runs side by side). It breaks .noise, so a
+# deck that runs .noise keeps the default solver.
+KLU = ".option klu"
+# Bypass skips a device's evaluation where its voltages barely moved. It took
+# a further 13% off the same run, and moved the periods by up to 0.064%, a
+# quarter of a fine LSB at band 15, so only the tuning bench, whose rows are
+# ranges and overlaps with margins of several points, takes it.
+BYPASS = ".option bypass=1"
+
+
+def tuning_body(start=None, ring_kick=True, klu=True, bypass=False):
     """The tuning deck body with its starting node voltages.
 
     The transient starts from these voltages (uic) instead of an operating
     point, because at ff_cold the operating point of this deck converges or
     not with the order of the netlist. start, when given, is the text of
     .ic lines to use in place of the committed ones; a bench that starts
-    from a running ring's voltages drops the ring kick.
+    from a running ring's voltages drops the ring kick. klu=False keeps the
+    default solver, for a deck that runs .noise. bypass=True skips the
+    evaluation of devices whose voltages barely moved.
     """
     if start is None:
         if not START.is_file():
@@ -329,6 +352,10 @@ def tuning_body(start=None, ring_kick=True):
         if body.count(RING_KICK) != 1:
             raise DeckError(f"benches/tune.sp must hold the ring kick line '{RING_KICK}' once")
         body = body.replace(RING_KICK, "")
+    if klu:
+        start += KLU + "\n"
+    if bypass:
+        start += BYPASS + "\n"
     return body.replace(".control", start + ".control")
 
 

@@ -146,9 +146,13 @@ def point_segments(points, wait, process, logic_vdd, periods):
                          periods=periods, wait_ns=wait, edges="cross")
 
 
-def run_points(run, name, segments, corner, extra=""):
-    """Run the points in one transient; return their table, the log and the CPU seconds."""
-    body = deck.tuning_body().replace("* MEASURES", "* MEASURES\n" + extra)
+def run_points(run, name, segments, corner, extra="", bypass=False):
+    """Run the points in one transient; return their table, the log and the CPU seconds.
+
+    bypass=True takes ngspice's device bypass (benches/deck.py), for points
+    that only choose a band.
+    """
+    body = deck.tuning_body(bypass=bypass).replace("* MEASURES", "* MEASURES\n" + extra)
     path = deck.write_deck(run, name, segments.fill(body), header=corner["header"], netlist=corner["netlist"])
     print(f"measuring {len(segments.points)} points in {segments.stop_ns:.0f} ns of transient")
     log, cpu = deck.ngspice(run, path, f"{name}.log")
@@ -183,7 +187,8 @@ def step_run(run, order, codes, high, low, corner):
               f" {second_step:.3f}n {high:g} {second_step + STEP_EDGE_NS:.3f}n {low:g})")
     phases = [(0.0, order[0], codes[order[0]]), (switch, order[1], codes[order[1]])]
     sources = code_sources(phases, corner["vdd"]) + "\n" + supply
-    measures = "\n".join([f"tran 20p {stop:.3f}n 0 20p uic",
+    measures = "\n".join(["save v(xip.outp) v(xip.outn) v(vdd_ip)",
+                          f"tran 20p {stop:.3f}n 0 20p uic",
                           "set wr_singlescale",
                           "set wr_vecnames",
                           "wrdata droop.wave v(xip.outp) v(xip.outn) v(vdd_ip)",
@@ -279,7 +284,7 @@ def bench(corner):
     start_ns = corner["start_ns"]
     coarse = point_segments(coarse_points(high), lambda previous, point: coarse_wait(previous, point, start_ns),
                             process, vdd, COARSE_PERIODS)
-    table, _, cpu = run_points(run, "droop_coarse", coarse, corner)
+    table, _, cpu = run_points(run, "droop_coarse", coarse, corner, bypass=True)
     bands = {}
     for mode, name in MODES.items():
         curve = {band: mhz for (m, band, _, _), mhz in table.items() if m == mode}

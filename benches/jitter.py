@@ -344,7 +344,7 @@ def kick_run(run, mode, code, vdd, netlist):
     start = "".join(f".ic v({node})={value:.6g}\n" for node, value in code["state"])
     held = set(RING.values()) | {ITUNE}
     nodesets = "".join(f".nodeset v({node})={value:.6g}\n" for node, value in code["state"] if node not in held)
-    body = deck.tuning_body(start=start + nodesets, ring_kick=False)
+    body = deck.tuning_body(start=start + nodesets, ring_kick=False, klu=False)
     body = body.replace("* SOURCES", dc_sources(mode, code["band"], code["fine"], vdd))
     body = body.replace("* Ring kick", "* Ring kicks and bias point holds\n" + kick_sources(kicks) + "\n" + hold)
 

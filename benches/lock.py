@@ -77,9 +77,13 @@ def point_segments(vdd, points, periods, point_settle_ns, step_ps):
                          step_ps=step_ps, edges="cross")
 
 
-def tuning_points(run, segments, name, extra=""):
-    """Measure the ring's frequency at the segments' points in one transient; return the table and the log."""
-    body = deck.tuning_body()
+def tuning_points(run, segments, name, extra="", bypass=False):
+    """Measure the ring's frequency at the segments' points in one transient; return the table and the log.
+
+    bypass=True takes ngspice's device bypass (benches/deck.py), for the band
+    ends, which choose the band and give the model's table its other bands.
+    """
+    body = deck.tuning_body(bypass=bypass)
     if extra:
         body = body.replace("* MEASURES", "* MEASURES\n" + extra)
     path = deck.write_deck(run, name, segments.fill(body))
@@ -98,7 +102,7 @@ def choose_band(run, vdd):
     """
     points = [(1, band, fine) for band in range(16) for fine in (0, 63)]
     segments = point_segments(vdd, points, periods=2, point_settle_ns=4.0, step_ps=25)
-    table, _ = tuning_points(run, segments, "tune_bands")
+    table, _ = tuning_points(run, segments, "tune_bands", bypass=True)
     for band in range(16):
         print(f"band {band}: {table[(1, band, 0)]:.1f} to {table[(1, band, 63)]:.1f} MHz adaptive")
 

@@ -256,10 +256,10 @@ def fill_with_fine(segments, fine, body):
     joined.points = segments.points + fine.points
     joined.starts = segments.starts + fine.starts
     main = segments.measures().splitlines()
-    if not main[0].startswith("tran "):
-        raise BenchError("the tuning measures do not start with their transient")
-    main[0] = f"tran {segments.step_ps}p {fine.stop_ns:.3f}n 0 {segments.step_ps}p uic"
-    extra = fine.measures().splitlines()[1:]
+    if not (main[0].startswith("save ") and main[1].startswith("tran ")):
+        raise BenchError("the tuning measures do not start with their saved vectors and transient")
+    main[1] = f"tran {segments.step_ps}p {fine.stop_ns:.3f}n 0 {segments.step_ps}p uic"
+    extra = fine.measures().splitlines()[2:]
     extra = [re.sub(r"\bspan(\d+)", r"finespan\1", line).replace("echo tuning point", "echo fine point")
              for line in extra]
     return body.replace("* SOURCES", deck.Segments.sources(joined)).replace("* MEASURES", "\n".join(main + extra))
@@ -335,7 +335,9 @@ def measure_stored(run, vdd, process, header_text, temp):
     segments = deck.Segments(listed, lambda point: deck.segment_ns(process, point, PERIODS, STORED_SLOW_FACTOR),
                              vdd, settle_ns=STORED_SETTLE_NS if cold_slow else SETTLE_NS, point_settle_ns=POINT_SETTLE_NS, periods=PERIODS,
                              wait_ns=wait_ns, edges="cross")
-    path = deck.write_deck(run, "stored_points", segments.fill(deck.tuning_body()),
+    # The ratios carry a scaling error of a few percent (model notes), so
+    # the device bypass's 0.064% costs nothing here
+    path = deck.write_deck(run, "stored_points", segments.fill(deck.tuning_body(bypass=True)),
                            header=header_at(header_text, temp))
     print(f"measuring {len(listed)} band ends at {temp:g} C in {segments.stop_ns:.0f} ns of transient")
     _, cpu = deck.ngspice(run, path, "stored_points.log")

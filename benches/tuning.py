@@ -12,15 +12,15 @@ MODES = {1: "adaptive", 0: "fallback"}
 TARGET_MHZ = 400.0
 # The divider's load makes the ring's period repeat over eight cycles, with
 # four cycles about 0.2% slower than the other four. Two periods moved the
-# least overlap by 1.7 points between runs whose segments differed. Six leave
-# at most about 0.03% of that pattern, a quarter point of overlap, and cost
-# three quarters of the time of eight, which the sign-off run's CPU budget
-# needs.
-PERIODS = 6
-# A mismatch sample gives only overlaps, which four periods hold to about a
-# point at most, against a margin of six points in the least sample. The
-# sign-off run's CPU budget needs the time.
-SAMPLE_PERIODS = 4
+# least overlap by 1.7 points between runs whose segments differed. Four hold
+# the overlap to about a point at most, against a margin of nine points at the
+# corners, and the fine LSB at 400 MHz, a slope over 32 codes, to about 2% of
+# itself. Six periods held the overlap to a quarter point, and the sign-off
+# run's CPU budget needs the time.
+PERIODS = 4
+# A mismatch sample gives only overlaps. Three periods hold them to about a
+# point and a half, against a margin of six points in the least sample.
+SAMPLE_PERIODS = 3
 MID_FINE = 32
 MID_BANDS = range(6)
 BIAS_NODES = ("vad", "vcg")
@@ -172,7 +172,7 @@ def main():
     periods = SAMPLE_PERIODS if sampled else PERIODS
     segments = deck.Segments(points, lambda point: deck.segment_ns(process, point, periods), vdd,
                              settle_ns=START_NS, periods=periods, wait_ns=wait_ns, edges="cross")
-    body = deck.tuning_body().replace("* MEASURES", "* MEASURES\n" + bias_checks(segments))
+    body = deck.tuning_body(bypass=True).replace("* MEASURES", "* MEASURES\n" + bias_checks(segments))
     try:
         path = deck.write_deck(run, "tuning", segments.fill(body))
         print(f"measuring {len(points)} points in {segments.stop_ns:.0f} ns of transient")

@@ -699,22 +699,50 @@ logic is that of e5eef45 again. The flow is the largest single bench run and
 the least repeatable one, and the budget needs a margin of about 10
 CPU-minutes for it.
 
-CPU minutes of the sign-off run over the budget on a busy machine
------------------------------------------------------------------
+CPU minutes of the sign-off run over the budget
+-----------------------------------------------
 
 In ``.ci/run`` on a fresh clone of 8dafbe9 on an eight-processor machine,
-with four bench runs at once, the benches that had finished before the
-session ended took 164 CPU minutes without the flow and the fault runs:
-lock 14.5, 14.9 and 17.3, model 10.1, 11.0 and 10.8, tuning 9.2, 9.2 and
-9.5 and 5.1 to 5.8 for each mismatch sample, jitter 5.8 to 7.5 and droop
-3.4 to 4.0 at tt, ss_hot and ff_cold (``build/signoff/valtic`` of that
-clone). The model bench at tt took 4.1 CPU minutes alone earlier the same
-day, so the machine's shared processors more than double the CPU time of a
-run when four run at once, and the budget of 180 minutes would be passed.
-The supply sense adds about 16 CPU seconds to each model run and 8 to its
-scenarios. The run did not end within the session, so its sum, the flow
-and the fault runs are not known. Not fixed yet: fewer runs at once on such
-a machine, or a cheaper model bench, is the next step.
+with four bench runs at once, the bench runs took 225.85 CPU minutes: lock
+14.5, 14.9 and 17.3, model 10.1, 11.0 and 10.8 and 8.7 to 10.1 again for the
+fault ``ringcore_fine_swap``, tuning 9.2 to 9.5 and 5.1 to 5.8 for each
+mismatch sample, jitter 5.8 to 7.5, droop 3.4 to 4.0 and 2.9 to 3.2 again
+for the fault ``cgm_decoupling_ground``, and the flow 24.2
+(``build/signoff/valtic`` of that clone). The project's CI run of ec73edd
+summed 243.12. An earlier reading of 4.1 CPU minutes for the model bench
+alone had been taken on the schematic ring core: on the extracted core it
+took 10.22 alone at tt (``signoff sim signoff/valtic.toml model --corner
+tt`` in the clone of 8dafbe9), against 10.05 in the CI run, so the benches
+cost that much themselves, and fewer runs at once would not have saved it.
+The flow took 25.7 CPU minutes with the machine half busy (``bash
+flow/run.sh`` at ec73edd), where the budget of the plan gives the logic and
+the flow 10 together.
+
+The ring-and-bias decks now keep only the vectors that they measure or
+write (ngspice kept every node's vector before) and use the KLU solver,
+except the jitter bench's noise deck, which KLU breaks. On the first 360 ns
+of the tuning deck at tt the two took 22% off the CPU time (106 to 83
+CPU-seconds) with every period within 0.002%. ngspice's device bypass,
+which skips the evaluation of devices whose voltages barely moved, took 13%
+more and moved the periods by up to 0.064%, a quarter of a fine LSB at band
+15. In the closed loop it moved the locked error from 0.085 to 0.273% and
+the power by 2.4% at tt, so only decks whose figures have room for it take
+it: the tuning bench (ranges and overlaps, several points of margin), the
+band ends that the lock and droop benches choose a band from, and the model
+bench's band ends at the other temperature, whose scaling errs by a few
+percent anyway. The tuning bench times four periods a point at the corners
+and three in a mismatch sample. The flow pads each cell by two sites in
+global placement and one in detailed placement, which cut the detailed
+router's work (flow configuration). With these, ``signoff sim`` at one
+corner on a machine running other benches gave lock 10.87 CPU minutes at tt
+and 10.67 at ss_hot (14.51 and 14.90 before, every figure within 0.01 of its
+value), model 8.07 at tt and 8.27 at ss_hot (10.05 and 11.02), tuning 5.06 at
+tt and 5.34 at ff_cold (9.19 and 9.51) and 3.7 to 4.0 a mismatch sample (5.1
+to 5.8), droop 3.13 at ff_cold (3.97) and jitter 6.20 at tt (6.53); the flow
+took 16.23 (24.95). The fallback step from fine 62 to 63 in band 15 at tt
+came out 2.32 MHz in place of 2.62, a DNL of -0.135 LSB in place of -0.025,
+with the adaptive points equal to the last digit: the last fine points of
+the deck move by up to 0.018% with the solver.
 
 Sense measured at the other temperature
 ---------------------------------------

@@ -17,6 +17,15 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.6
 
+# Two sites of padding on each side of a cell in global placement and one in
+# detailed placement. Without them the detailed router began with 2603
+# violations, 1425 of them shorts on met1, and took 24.95 CPU minutes in all;
+# with them it began with 1917 and took 16.23, with setup and hold slack of
+# 1.30 and 0.11 ns against 1.28 and 0.11 (bash flow/run.sh on the logic of
+# ec73edd, the two runs partly at once on one machine).
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # Clock tree of small buffers over large clusters
 export CTS_BUF_LIST         = sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
 export CTS_CLUSTER_SIZE     = 30

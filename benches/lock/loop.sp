@@ -69,11 +69,15 @@ xj0 j0 0 0 vdd_dig vdd_dig nj0 sky130_fd_sc_hd__inv_1
 xrise sense_rise 0 0 vdd_dig vdd_dig nrise sky130_fd_sc_hd__inv_1
 
 .option method=trap
+* KLU, as in the tuning decks (benches/deck.py)
+.option klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+* Keep only the vectors that are written, as the tuning decks do
+save v(xip.clk_div) v(ref) v(vdd_ip) i(vip) v(lock) v(track) v(clk_out) v(en) v(j3) v(j2) v(j1) v(j0) v(fine5) v(fine4) v(fine3) v(fine2) v(fine1) v(fine0)
 tran 25p TSTOP 0 25p
 wrdata loop.wave v(xip.clk_div) v(ref) v(vdd_ip) i(vip) v(lock) v(track) v(clk_out) v(en) v(j3) v(j2) v(j1) v(j0) v(fine5) v(fine4) v(fine3) v(fine2) v(fine1) v(fine0)
 rusage totcputime

@@ -127,7 +127,7 @@ The lock bench (`benches/lock.py`) writes every table that it compares into its 
 
 | File | Contents |
 |---|---|
-| `tune_bands.csv` | both modes, every band at fine 0 and 63, two periods a point |
+| `tune_bands.csv` | both modes, every band at fine 0 and 63, two periods a point, with ngspice's device bypass |
 | `tune_fine.csv` | the chosen band in adaptive mode at fine 0, 63 and each bit alone, four periods a point, after a lead-in point at band 0 |
 | `model_table.csv` | the model's table: `tune_bands.csv` with the chosen band taken from `tune_fine.csv` |
 | `loop.wave` | the closed loop's waveforms, with `j3` to `j0` and the fine code bits |

@@ -100,7 +100,7 @@ Runs of the repaired core with two periods a point and a 1 ns wait after a fine 
 
 Its five mismatch samples at tt gave a least overlap of 24.2 to 29.4% in adaptive mode and 25.8 to 30.6% in fallback mode, a fine LSB at 400 MHz of 0.343 to 0.434%, and 7.0 to 7.2 CPU-minutes a run. The runs went eight at a time on this machine, which raises each one's CPU time.
 
-Each point waits for the ring and bias to follow the new code and then times six periods of the ring from any crossing, with trap and a 20 ps step. The divider's load makes the ring's period repeat over eight cycles: with two periods the least overlap at ss_hot moved from 24.6 to 22.9% between two runs whose segment lengths differed (`tuning` at ss_hot in `.ci/run` at d32a04a, and a run of the next tree). Eight periods average that pattern out, and six leave at most about 0.03% of it, a quarter point of overlap. The bench timed eight up to 9ca1170 and times six from 5c84240, so that the sign-off run keeps within its CPU budget (failure notes, Model bench CPU time with the fine DAC points). Segment lengths come from the low frequency estimate in `benches/deck.py`. Bands are taken in Gray order, so one band bit changes at a time. A band source that switches kicks `vband` through its gate capacitance, and the constant-gm bias recovers from the kick of the two upper bits slowly, so the waits depend on the bit and the mode.
+Each point waits for the ring and bias to follow the new code and then times four periods of the ring from any crossing, with trap and a 20 ps step. The divider's load makes the ring's period repeat over eight cycles: with two periods the least overlap at ss_hot moved from 24.6 to 22.9% between two runs whose segment lengths differed (`tuning` at ss_hot in `.ci/run` at d32a04a, and a run of the next tree). Eight periods average that pattern out, and six leave at most about 0.03% of it, a quarter point of overlap. The bench timed eight up to 9ca1170, six from 5c84240, and times four at the corners and three in a mismatch sample now, which hold the overlap to about a point and a point and a half, so that the sign-off run keeps within its CPU budget (failure notes, Model bench CPU time with the fine DAC points, and CPU minutes of the sign-off run over the budget). The tuning deck keeps only the vectors that it measures, and runs with the KLU solver and ngspice's device bypass, which moved the periods by up to 0.064% (`benches/deck.py`). Segment lengths come from the low frequency estimate in `benches/deck.py`. Bands are taken in Gray order, so one band bit changes at a time. A band source that switches kicks `vband` through its gate capacitance, and the constant-gm bias recovers from the kick of the two upper bits slowly, so the waits depend on the bit and the mode.
 
 | Change before the point | Adaptive (ns) | Fallback (ns) |
 |---|---|---|
