@@ -744,6 +744,16 @@ came out 2.32 MHz in place of 2.62, a DNL of -0.135 LSB in place of -0.025,
 with the adaptive points equal to the last digit: the last fine points of
 the deck move by up to 0.018% with the solver.
 
+The CI run of d461bdb (``.ci/run`` in a fresh clone, four bench runs at
+once on eight processors) summed 165.48 CPU minutes over its 30 bench runs,
+in 4279 s from start to end: lock 11.29, 10.12 and 12.14 at tt, ss_hot and
+ff_cold, model 7.43, 7.49 and 7.57 and 7.79, 8.42 and 8.11 for the fault
+``ringcore_fine_swap``, tuning 5.23, 5.44 and 5.37 and 3.54 to 3.93 for each
+mismatch sample, jitter 5.47, 5.26 and 6.44, droop 2.94, 2.29 and 2.63 and
+2.72, 2.61 and 3.09 for the fault ``cgm_decoupling_ground``, the flow 16.14
+and the logic bench 0.24 and 0.24 and 0.25 for its two faults. Every row met
+before was met again, and every fault was caught.
+
 Sense measured at the other temperature
 ---------------------------------------
 

@@ -26,35 +26,35 @@ If you integrate the IP, read the datasheet, `doc/datasheet.md`. It covers the p
 
 ## Results
 
-The ring core in every transistor figure below is the extracted layout (Magic's netlist of the drawn core with its wiring capacitance), with the biases, the output buffer and the divider as schematics. Other figures come from the event-driven model, the routed logic or the schematic alone, as the last column says. Each names its run: `.ci/run` at e5eef45 is the whole CI run in a fresh clone of that commit, whose `signoff run` ran each bench at each corner. The rows that are not met are listed, with their reasons, in `signoff/pending`, which `.ci/run` prints with the CPU minutes of every bench run.
+The ring core in every transistor figure below is the extracted layout (Magic's netlist of the drawn core with its wiring capacitance), with the biases, the output buffer and the divider as schematics. Other figures come from the event-driven model, the routed logic or the schematic alone, as the last column says. Each names its run: `.ci/run` at d461bdb is the whole CI run in a fresh clone of that commit, whose `signoff run` ran each bench at each corner. The rows that are not met are listed, with their reasons, in `signoff/pending`, which `.ci/run` prints with the CPU minutes of every bench run.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source and run |
 |---|---|---|---|---|---|
-| Locked mean frequency error at 800 MHz, last 32 reference cycles (%) | 0.18 | 0.29 | 0.08 | at most 1 | extracted core, `lock`, `.ci/run` at e5eef45 |
-| Model against transistors on the frequency step, first 32 cycles (%) | 10.6 | 17.3 | 9.5 | at most 20 | model and extracted core, `lock`, `.ci/run` at e5eef45 |
-| Supply power of the analog blocks, locked at 800 MHz (mW) | 1.88 | 1.86 | 1.90 | at most 7.5 (tt) | extracted core, `lock`, `.ci/run` at e5eef45 |
-| Lowest frequency, adaptive and fallback (MHz) | 275.8, 273.1 | 218.5, 272.0 | 345.8, 281.2 | at most 400 | extracted core, `tuning`, `.ci/run` at e5eef45 |
-| Highest frequency, adaptive and fallback (MHz) | 1050.5, 1044.0 | 818.5, 932.1 | 1332.3, 1163.7 | at least 800 | extracted core, `tuning`, `.ci/run` at e5eef45 |
-| Least band overlap, adaptive and fallback (%) | 29.6, 27.2 | 29.1, 27.1 | 29.1, 27.6 | at least 20 | extracted core, `tuning`, `.ci/run` at e5eef45 |
-| Least band overlap over 5 mismatch samples, adaptive and fallback (%) | 29.0, 26.1 | | | at least 20 | extracted core, `tuning`, `.ci/run` at e5eef45 |
-| Fine LSB at 400 MHz, adaptive and fallback (%) | 0.420, 0.406 | 0.372, 0.370 | 0.412, 0.375 | (design target 0.45) | extracted core, `tuning`, `.ci/run` at e5eef45 |
-| Fourth-cycle fall for a 90 mV, 1 ns supply step at 800 MHz, adaptive (%) | 4.76 | 4.71 | 5.04 | at least 3 | extracted core, `droop`, `.ci/run` at e5eef45 |
-| Fourth-cycle change for the same step, fallback, magnitude (%) | 1.11 | 1.53 | 1.20 | at most 2 | extracted core, `droop`, `.ci/run` at e5eef45 |
-| The same two figures from the model, adaptive and fallback (%) | 4.68, 0.79 | 4.58, 1.05 | 4.99, 0.99 | | model on the droop bench's own points, `droop`, `.ci/run` at e5eef45 |
-| Period jitter at 800 MHz, adaptive and fallback, estimate from impulse sensitivity and device noise (ps rms) | 1.32, 2.13 | 1.17, 1.70 | 1.38, 2.36 | at most 6 (worse mode) | extracted core, `jitter`, `.ci/run` at e5eef45 |
-| Long-term frequency error over 1,000 reference cycles, every N, both modes (%) | 0.011 | 0.018 | 0.017 | at most 0.1 | model on the bench's table of the extracted core, `model`, `.ci/run` at e5eef45 |
-| Relock from stored codes, adaptive and fallback (us) | 1.32, 1.36 | 1.28, 1.28 | 1.20, 1.08 | at most 1.5 | model, `model`, `.ci/run` at e5eef45 |
-| Relock onto codes stored 90 mV low or at the other end of the temperature range, both modes (us) | 1.88 | 2.72 | 2.32 | at most 3 | model, `model`, `.ci/run` at e5eef45 |
-| Worst `clk_out` excess over target with `clk_en` high, every transition scenario, supply returns included (%) | 0.82 | 0.82 | 0.69 | at most 1 | model on the bench's table of the extracted core with the supply sense's figures at the corner, `model` runs of `.ci/run` on a clone of 8dafbe9, a run that did not end in its session |
-| Fine DAC differential nonlinearity in frequency, worst step, both modes (LSB) | -0.17 | -0.10 | -0.13 | at least -0.5 | extracted core, `model`, `.ci/run` at e5eef45 |
-| Cold start with band search, every N, both modes (us) | 3.08 | 3.32 | 3.36 | at most 5 | model, `model`, `.ci/run` at e5eef45 |
-| Ring core top frequency, band 15 fine 63 (MHz) | 1067.0 | 900.0 | 1238.9 | at least 800 | extracted core, `ring` of `signoff/ringcore.toml`, `.ci/run` at e5eef45 |
-| Ring core DRC (Magic and KLayout), LVS | clean, match | | | clean, match | `signoff/ringcore.toml`, `.ci/run` at e5eef45 |
-| Logic bench failures around the model, reset unknowns in Icarus | 0 (7 listed misses), 0 | | | 0, 0 | `logic`, `.ci/run` at e5eef45 |
-| Logic testbench checks passed, failed | 16793, 0 | | | | `make -C tests/rtl test`, `.ci/run` at e5eef45 |
-| Routed logic: violations after detailed routing, setup and hold slack at the slow and fast corners with 5% derate (ns) | 0, 1.33, 0.10 | | | 0, at least 0, at least 0 | OpenROAD flow, `flow`, `.ci/run` at e5eef45 |
-| Routed logic power at N = 32, typical library (mW) | 1.86 | | | at most 0.5 (not met) | OpenROAD flow, `flow`, `.ci/run` at e5eef45 |
-| CPU minutes of the bench run (lock, model, tuning, droop, jitter) | 10.4, 7.2, 6.9, 2.4, 4.9 | 9.7, 8.1, 7.0, 2.1, 4.7 | 12.1, 8.0, 7.1, 2.7, 5.7 | | `.ci/run` at e5eef45, four runs at once on eight cores |
+| Locked mean frequency error at 800 MHz, last 32 reference cycles (%) | 0.08 | 0.29 | 0.08 | at most 1 | extracted core, `lock`, `.ci/run` at d461bdb |
+| Model against transistors on the frequency step, first 32 cycles (%) | 12.9 | 17.3 | 9.3 | at most 20 | model and extracted core, `lock`, `.ci/run` at d461bdb |
+| Supply power of the analog blocks, locked at 800 MHz (mW) | 1.84 | 1.89 | 1.94 | at most 7.5 (tt) | extracted core, `lock`, `.ci/run` at d461bdb |
+| Lowest frequency, adaptive and fallback (MHz) | 275.8, 272.8 | 218.5, 271.8 | 345.9, 280.9 | at most 400 | extracted core, `tuning`, `.ci/run` at d461bdb |
+| Highest frequency, adaptive and fallback (MHz) | 1052.3, 1042.4 | 819.3, 931.8 | 1331.1, 1162.9 | at least 800 | extracted core, `tuning`, `.ci/run` at d461bdb |
+| Least band overlap, adaptive and fallback (%) | 30.2, 27.1 | 32.0, 27.1 | 30.2, 27.7 | at least 20 | extracted core, `tuning`, `.ci/run` at d461bdb |
+| Least band overlap over 5 mismatch samples, adaptive and fallback (%) | 29.9, 25.6 | | | at least 20 | extracted core, `tuning`, `.ci/run` at d461bdb |
+| Fine LSB at 400 MHz, adaptive and fallback (%) | 0.435, 0.408 | 0.373, 0.372 | 0.420, 0.376 | (design target 0.45) | extracted core, `tuning`, `.ci/run` at d461bdb |
+| Fourth-cycle fall for a 90 mV, 1 ns supply step at 800 MHz, adaptive (%) | 4.76 | 4.71 | 5.04 | at least 3 | extracted core, `droop`, `.ci/run` at d461bdb |
+| Fourth-cycle change for the same step, fallback, magnitude (%) | 1.11 | 1.53 | 1.20 | at most 2 | extracted core, `droop`, `.ci/run` at d461bdb |
+| The same two figures from the model, adaptive and fallback (%) | 4.69, 0.78 | 4.56, 1.05 | 4.99, 0.97 |  | model on the droop bench's own points, `droop`, `.ci/run` at d461bdb |
+| Period jitter at 800 MHz, adaptive and fallback, estimate from impulse sensitivity and device noise (ps rms) | 1.32, 2.13 | 1.17, 1.70 | 1.38, 2.36 | at most 6 (worse mode) | extracted core, `jitter`, `.ci/run` at d461bdb |
+| Long-term frequency error over 1,000 reference cycles, every N, both modes (%) | 0.013 | 0.018 | 0.022 | at most 0.1 | model on the bench's table of the extracted core, `model`, `.ci/run` at d461bdb |
+| Relock from stored codes, adaptive and fallback (us) | 1.24, 1.36 | 1.28, 1.32 | 1.20, 1.08 | at most 1.5 | model, `model`, `.ci/run` at d461bdb |
+| Relock onto codes stored 90 mV low or at the other end of the temperature range, both modes (us) | 2.04 | 2.72 | 2.28 | at most 3 | model, `model`, `.ci/run` at d461bdb |
+| Worst `clk_out` excess over target with `clk_en` high, every transition scenario, supply returns included (%) | 0.82 | 0.82 | 0.63 | at most 1 | model on the bench's table of the extracted core with the supply sense's figures at the corner, `model`, `.ci/run` at d461bdb |
+| Fine DAC differential nonlinearity in frequency, worst step, both modes (LSB) | -0.13 | -0.10 | -0.19 | at least -0.5 | extracted core, `model`, `.ci/run` at d461bdb |
+| Cold start with band search, every N, both modes (us) | 3.16 | 3.32 | 3.60 | at most 5 | model, `model`, `.ci/run` at d461bdb |
+| Ring core top frequency, band 15 fine 63 (MHz) | 1067.0 | 900.0 | 1238.9 | at least 800 | extracted core, `ring` of `signoff/ringcore.toml`, `.ci/run` at d461bdb |
+| Ring core DRC (Magic and KLayout), LVS | clean, match | | | clean, match | `signoff/ringcore.toml`, `.ci/run` at d461bdb |
+| Logic bench failures around the model, reset unknowns in Icarus | 0 (5 listed misses), 0 | | | 0, 0 | `logic`, `.ci/run` at d461bdb |
+| Logic testbench checks passed, failed | 16808, 0 | | | | `make -C tests/rtl test`, `.ci/run` at d461bdb |
+| Routed logic: violations after detailed routing, setup and hold slack at the slow and fast corners with 5% derate (ns) | 0, 1.30, 0.11 | | | 0, at least 0, at least 0 | OpenROAD flow, `flow`, `.ci/run` at d461bdb |
+| Routed logic power at N = 32, typical library (mW) | 1.59 | | | at most 0.5 (not met) | OpenROAD flow, `flow`, `.ci/run` at d461bdb |
+| CPU minutes of the bench run (lock, model, tuning, droop, jitter) | 11.3, 7.4, 5.2, 2.9, 5.5 | 10.1, 7.5, 5.4, 2.3, 5.3 | 12.1, 7.6, 5.4, 2.6, 6.4 |  | `.ci/run` at d461bdb, four runs at once on eight cores |
 
 Earlier schematic figures are kept in the notes of each block, and the extraction ratio at the loop's codes is in the ring notes (section Extraction ratio in the loop).
 

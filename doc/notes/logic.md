@@ -343,6 +343,18 @@ That layout holds 44519 um² of cells at 44% utilisation, with 570 registers and
 
 In the same run, at the slow corner, the `j3` tree reached the counters after 0.80 to 0.90 ns and a count took 0.79 to 0.91 ns from the counter's clock pin to its synchroniser, while `j[0]` to `j[2]` reached theirs in 0.35 to 0.36 ns. The counts therefore lag the sampled Johnson state by about 1.4 ns, which is 1.1 oscillator cycles at 800 MHz and 2.5 cycles at 1.76 GHz. `detector_tb` covers counter delays up to 0.6 cycle (section Frequency detector), and the constraints do not bound this lag.
 
+The CI run of d461bdb (`.ci/run` in a fresh clone, with the supply watch in the logic and cells padded by two sites in global placement and one in detailed placement, `flow/config.mk`) gave these figures. The padding took the detailed router from 2603 violations after its first pass to 1917, and the flow from 24.95 to 16.23 CPU minutes on the same logic (failure notes, CPU minutes of the sign-off run over the budget).
+
+| Figure | Value | Row |
+|---|---|---|
+| `route_violations` | 0 | met |
+| `setup_slack_ns` | 1.30 | met |
+| `hold_slack_ns` | 0.11 | met |
+| `power_mw` | 1.59 (sequential 0.733, combinational 0.404, clock tree 0.457) | missed |
+| `cpu_minutes` | 16.14 | |
+
+That layout holds 48152 um² at 44% utilisation.
+
 ## Divider started with j[3] high
 
 The join assumes that the first `j[3]` edge after reset is a rising one. A divider that came up with `j[3]` high and no reset makes the rising count one lower, relative to the falling count, than the join expects. The offset never decays, so every error computed across a change between the two copies is off by plus or minus 8 for ever. At N = 17 with the ring on frequency this hits 29 of 116 errors. At N = 24 and 32 on frequency the sample phase stays in one group and no error is wrong, but a ring 0.4 cycle off frequency gives 11 to 12 wrong errors in 116. The sum of the errors stays within 8 cycles of the truth, so the long-term mean frequency is kept, but at N = 17 the lock test can't pass. The architecture allows a self-correcting or a reset `div8` (section Analog blocks), and only one reset with the logic is safe here. If that can't be guaranteed, the detector could learn the copy offset at sampled phases 1 and 5, where both copies are stable, though the margin there is only 0.4 cycle at the largest counter delay.

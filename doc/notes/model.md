@@ -175,6 +175,27 @@ Every case also checks that `clk_out` is never more than 1% above target while `
 
 ### Transition scenarios
 
+With the third attempt at the transitions (the supply sense, which closes the clock gate on a rise of the tile supply, and the supply watch in the logic), the `model` bench of `.ci/run` at d461bdb (a fresh clone, `build/signoff/valtic/spec/model/CORNER`) gave:
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| `clk_excess_pct` | 0.819 | 0.824 | 0.634 | at most 1 |
+| `clk_excess_sag_return_pct`, `clk_excess_other_pct` | 0.819, 0.617 | 0.824, 0.651 | 0.634, 0.634 | |
+| `relock_stale_us` | 2.04 | 2.72 | 2.28 | at most 3 |
+| `relock_supply_away_us`, `relock_stored_table_us` | 2.04, 1.72 | 2.72, 2.24 | 1.76, 2.28 | |
+| `relock_adaptive_us`, `relock_fallback_us` | 1.24, 1.36 | 1.28, 1.32 | 1.20, 1.08 | at most 1.5 |
+| `coldstart_us` | 3.16 | 3.32 | 3.60 | at most 5 |
+| `longterm_err_pct` | 0.0126 | 0.0178 | 0.0220 | at most 0.1 |
+| `fine_dnl_lsb` | -0.135 | -0.103 | -0.191 | at least -0.5 |
+| `supply_rises` | 518 | 402 | 492 | |
+| `clk_out_gated_edges`, `clk_en_order_faults` | 0, 0 | 0, 0 | 0, 0 | |
+| `sense_vth_mv`, `sense_delay_ns` | 3.24, 3.49 | 3.20, 4.66 | 3.70, 2.61 | |
+| `cpu_minutes` | 7.43 | 7.49 | 7.57 | |
+
+The earlier attempts follow.
+
+### Transition scenarios, second attempt
+
 With the second attempt at the transitions (the droop hold in both modes on a slowly following reference, the floor block and the approach over 47 errors) the `model` bench at every corner (`signoff sim signoff/valtic.toml model --corner CORNER` on the tree of 4d54a6b, three runs at a time) gave:
 
 | Figure | tt | ss_hot | ff_cold | Limit |
