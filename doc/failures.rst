@@ -754,6 +754,15 @@ mismatch sample, jitter 5.47, 5.26 and 6.44, droop 2.94, 2.29 and 2.63 and
 and the logic bench 0.24 and 0.24 and 0.25 for its two faults. Every row met
 before was met again, and every fault was caught.
 
+A second ``.ci/run`` in a fresh clone of aa4bc74, whose changes from
+d461bdb are docs alone, ran every bench 5 to 28% slower on the same machine
+(model 9.58, 8.98 and 9.58, lock 11.58, 11.03 and 14.21, flow 18.27) and had
+summed 165.73 CPU minutes over 28 of its 30 runs when the session ended, so
+its sum would pass 180. The margin of one run under the budget does not hold
+against the machine's spread. Not fixed yet: the next step is a cut of about
+20 CPU minutes more, such as the model bench's transient or fewer fault
+reruns of it.
+
 Sense measured at the other temperature
 ---------------------------------------
 
