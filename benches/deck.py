@@ -245,7 +245,15 @@ class Segments:
 
     def measures(self):
         """The saved vectors, the transient and the lines that print 'tuning point MODE BAND FINE VDD SPAN'."""
-        lines = [self.save_line(), f"tran {self.step_ps}p {self.stop_ns:.3f}n 0 {self.step_ps}p uic"]
+        return "\n".join([self.save_line(), self.transient(self.stop_ns)] + self.point_measures())
+
+    def transient(self, stop_ns):
+        """The transient line, at this set's time step, to stop_ns."""
+        return f"tran {self.step_ps}p {stop_ns:.3f}n 0 {self.step_ps}p uic"
+
+    def point_measures(self):
+        """The measure and echo lines of every point."""
+        lines = []
         for index, (mode, band, fine, vdd) in enumerate(self.points):
             start = self.measure_at[index]
             level = vdd / 2
@@ -254,7 +262,7 @@ class Segments:
             lines += [f"meas tran span{index} trig {self.probe} val={level:g} td={start:.3f}n {self.edges}=1"
                       f" targ {self.probe} val={level:g} td={start:.3f}n {self.edges}={last}",
                       f"echo tuning point {mode} {band} {fine} {vdd:g} $&span{index}"]
-        return "\n".join(lines)
+        return lines
 
     def save_line(self):
         """The save command for the probe and the bias nodes, which must come before the transient."""
@@ -325,8 +333,10 @@ RING_KICK = ".ic v(xip.xring.r1p)=0 v(xip.xring.r2n)=0"
 KLU = ".option klu"
 # Bypass skips a device's evaluation where its voltages barely moved. It took
 # a further 13% off the same run, and moved the periods by up to 0.064%, a
-# quarter of a fine LSB at band 15, so only the tuning bench, whose rows are
-# ranges and overlaps with margins of several points, takes it.
+# quarter of a fine LSB at band 15, so only decks whose figures have room for
+# it take it: the tuning bench, whose rows are ranges and overlaps with
+# margins of several points, and band ends that choose a band or scale a
+# table.
 BYPASS = ".option bypass=1"
 
 

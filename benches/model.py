@@ -255,11 +255,8 @@ def fill_with_fine(segments, fine, body):
     joined = copy.copy(segments)
     joined.points = segments.points + fine.points
     joined.starts = segments.starts + fine.starts
-    main = segments.measures().splitlines()
-    if not (main[0].startswith("save ") and main[1].startswith("tran ")):
-        raise BenchError("the tuning measures do not start with their saved vectors and transient")
-    main[1] = f"tran {segments.step_ps}p {fine.stop_ns:.3f}n 0 {segments.step_ps}p uic"
-    extra = fine.measures().splitlines()[2:]
+    main = [segments.save_line(), segments.transient(fine.stop_ns)] + segments.point_measures()
+    extra = fine.point_measures()
     extra = [re.sub(r"\bspan(\d+)", r"finespan\1", line).replace("echo tuning point", "echo fine point")
              for line in extra]
     return body.replace("* SOURCES", deck.Segments.sources(joined)).replace("* MEASURES", "\n".join(main + extra))
