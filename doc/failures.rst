@@ -759,9 +759,23 @@ d461bdb are docs alone, ran every bench 5 to 28% slower on the same machine
 (model 9.58, 8.98 and 9.58, lock 11.58, 11.03 and 14.21, flow 18.27) and had
 summed 165.73 CPU minutes over 28 of its 30 runs when the session ended, so
 its sum would pass 180. The margin of one run under the budget does not hold
-against the machine's spread. Not fixed yet: the next step is a cut of about
-20 CPU minutes more, such as the model bench's transient or fewer fault
-reruns of it.
+against the machine's spread.
+
+Each circuit fault reran its row's bench at all three corners, so the
+fault ``ringcore_fine_swap`` cost three ``model`` runs (about 24 CPU
+minutes) and ``cgm_decoupling_ground`` three ``droop`` runs (about 8). Both
+faults miss their rows at tt by far: with the patches applied to copies of
+df8300e, ``signoff sim signoff/valtic.toml model --corner tt`` gave
+``coldstart_us = 12`` (at most 5, 3.16 without the patch) and ``droop``
+gave ``fallback_shift_pct = 6.83`` (at most 2). The configuration now holds
+two rows of its own, ``cold_start_typical`` and ``droop_fallback_typical``,
+which repeat the specification's rows at tt alone, and the two faults are
+caught by those, so each fault's copy simulates one corner. The
+specification's rows still hold their figures at every corner in the
+sign-off run itself. ``signoff run signoff/valtic.toml --only faults`` on
+that tree caught all four faults, each fault copy running only its row at
+tt. This takes about 21 CPU minutes off the sum, about 144 at the speeds of
+the run of d461bdb.
 
 Sense measured at the other temperature
 ---------------------------------------
