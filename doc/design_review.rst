@@ -214,12 +214,13 @@ and X1 to X11 from the review of the supply sense, the third attempt.
        at most four benches at once, because eight at once on a shared
        machine raised each run's CPU time by 1.75 to 3 times (failure notes,
        Bench CPU time on a busy machine). The ring-and-bias decks keep only
-       the vectors that they measure and use the KLU solver (failure notes,
-       CPU minutes of the sign-off run over the budget).
+       the vectors that they measure and use the KLU solver, and the circuit
+       faults are caught at tt alone (failure notes, CPU minutes of the
+       sign-off run over the budget).
      - The lock bench prints ``loop_cpu_minutes`` and ``cpu_minutes``, and
-       ``.ci/run`` prints every bench run's CPU minutes and their sum: 10.1
-       to 12.1 a corner for the lock bench and 165.48 in all in the CI run
-       of d461bdb.
+       ``.ci/run`` prints every bench run's CPU minutes and their sum: 11.9
+       to 13.7 a corner for the lock bench and 143.19 in all in the CI run
+       of 4f45512.
    * - L5
      - A fixed fine unit cannot give the LSB and the range together, and a
        proportional one doubles the fine gain at 800 MHz, so a fixed Ki of 4

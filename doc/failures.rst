@@ -777,6 +777,18 @@ that tree caught all four faults, each fault copy running only its row at
 tt. This takes about 21 CPU minutes off the sum, about 144 at the speeds of
 the run of d461bdb.
 
+The CI run of 4f45512 (``.ci/run`` in a fresh clone, four bench runs at once
+on eight processors, with one more ngspice or OpenROAD run beside it most of
+the time) summed 143.19 CPU minutes over its 26 bench runs, in 3248 s from
+start to end: lock 12.65, 11.92 and 13.70 at tt, ss_hot and ff_cold, model
+6.76, 7.64 and 7.46 and 7.08 for the fault ``ringcore_fine_swap``, tuning
+4.51, 4.56 and 4.69 and 2.89 to 4.40 for each mismatch sample, jitter 6.01,
+5.34 and 6.19, droop 3.22, 2.37 and 2.87 and 2.02 for the fault
+``cgm_decoupling_ground``, the flow 14.31 and the logic bench 0.22 and 0.19
+for each of its two faults. It ended in ``SIGNOFF PASS`` for the ring core
+and ``SIGNOFF OPEN`` for VALTIC on the three rows of ``signoff/pending``
+alone, with every fault caught.
+
 Sense measured at the other temperature
 ---------------------------------------
 
