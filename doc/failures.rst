@@ -786,8 +786,8 @@ start to end: lock 12.65, 11.92 and 13.70 at tt, ss_hot and ff_cold, model
 5.34 and 6.19, droop 3.22, 2.37 and 2.87 and 2.02 for the fault
 ``cgm_decoupling_ground``, the flow 14.31 and the logic bench 0.22 and 0.19
 for each of its two faults. It ended in ``SIGNOFF PASS`` for the ring core
-and ``SIGNOFF OPEN`` for VALTIC on the three rows of ``signoff/pending``
-alone, with every fault caught.
+and ``SIGNOFF OPEN`` for VALTIC on its pending rows ``logic_power``,
+``gate_stray_edges`` and ``off_current`` alone, with every fault caught.
 
 Sense measured at the other temperature
 ---------------------------------------
