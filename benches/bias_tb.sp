@@ -33,7 +33,7 @@ cwa2 vada 0 10f $ wire estimate
 cwa3 vbanda 0 15f $ wire estimate
 cwa4 vfinea 0 15f $ wire estimate
 xringa outpa outna lo hi lo hi hi lo lo lo hi lo vbanda vfinea en vdra 0 ringcore
-xbufa outpa outna lo clka diva vddl 0 outbuf
+xbufa outpa outna en lo clka diva vddl 0 outbuf
 cdiva diva 0 5f
 
 * fallback chain
@@ -45,7 +45,7 @@ cwf2 vadf 0 10f $ wire estimate
 cwf3 vbandf 0 15f $ wire estimate
 cwf4 vfinef 0 15f $ wire estimate
 xringf outpf outnf lo hi lo hi hi lo lo lo hi lo vbandf vfinef en vdrf 0 ringcore
-xbuff outpf outnf lo clkf divf vddl 0 outbuf
+xbuff outpf outnf en lo clkf divf vddl 0 outbuf
 cdivf divf 0 5f
 
 * probe units

@@ -44,7 +44,7 @@ cw5 outp 0 3f $ wire estimate, ring to buffer
 cw6 outn 0 3f $ wire estimate
 
 * output buffer, tile clock running into its load
-xbuf outp outn hi clk_out clk_div vdd_ob 0 outbuf
+xbuf outp outn en hi clk_out clk_div vdd_ob 0 outbuf
 xroot clk_out 0 0 vdd_aux vdd_aux root_out sky130_fd_sc_hd__clkbuf_16
 cwire clk_out 0 100f
 cw7 clk_div 0 5f $ wire estimate, buffer to divider

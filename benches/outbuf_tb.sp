@@ -68,7 +68,7 @@ cw5 outp 0 3f $ wire estimate, ring to buffer
 cw6 outn 0 3f $ wire estimate
 
 * buffer under test
-xdut outp outn clk_en clk_out clk_div vdd_ob 0 outbuf
+xdut outp outn en clk_en clk_out clk_div vdd_ob 0 outbuf
 
 * tile clock root and its wire
 xroot clk_out 0 0 vdd_aux vdd_aux root_out sky130_fd_sc_hd__clkbuf_16

@@ -26,7 +26,7 @@ xcore outp outn code code code code code code code code code code vband vfine en
 ikick outp 0 pulse(0 200u 0 20p 20p 200p 1)
 
 * output buffer with the divider and the tile clock load
-xbuf outp outn clk_en clk_out clk_div vdd 0 outbuf
+xbuf outp outn en clk_en clk_out clk_div vdd 0 outbuf
 xdiv clk_div rst_n j3 j2 j1 j0 vdd 0 div8
 xload clk_out 0 0 vdd vdd clk_load sky130_fd_sc_hd__clkbuf_16
 cwire clk_out 0 100f

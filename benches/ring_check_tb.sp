@@ -62,7 +62,7 @@ cw_outp outp 0 3f $ wire estimate, ring to buffer
 cw_outn outn 0 3f $ wire estimate, ring to buffer
 
 * output buffer, divider and the tile's clock load
-xbuf outp outn clk_en clk_out clk_div vdd 0 outbuf
+xbuf outp outn en clk_en clk_out clk_div vdd 0 outbuf
 cw_div clk_div 0 5f $ wire estimate, buffer to divider
 xdiv clk_div rst_n j3 j2 j1 j0 vdd 0 div8
 xload clk_out 0 0 vdd vdd clk_load sky130_fd_sc_hd__clkbuf_16

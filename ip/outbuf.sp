@@ -1,13 +1,18 @@
 * Clock output buffer
 
-* static master-slave flop, rising edge
-.subckt outbuf_dff d q clk clkb vdd vss
+* static master-slave flop, rising edge, cleared while en is low
+* The clear enters the forward gate of each half as a second input, a NAND
+* in the master and a NOR in the slave, so it never fights a pass gate,
+* whichever half is open.
+.subckt outbuf_dff d q clk clkb en en_b vdd vss
 
 * master, open while the clock is low
 XNm1 d clkb m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
 XPm1 d clk m1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-XNm2 m2 m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ forward inverter, sets the regeneration rate
-XPm2 m2 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XNm2
+XNm2 m2 m1 m2_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ forward NAND, sets the regeneration rate, double width as two are in series
+XNm2c m2_mid en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XNm2
+XPm2 m2 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ the PMOS width of a forward inverter
+XPm2c m2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clear, minimum
 XNm3 m3 m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback inverter, minimum
 XPm3 m3 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak so the pass gate overrides it
 XNm4 m3 clk m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback pass gate, closed while the clock is high
@@ -16,19 +21,33 @@ XPm4 m3 clkb m1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.12
 * slave, open while the clock is high
 XNs1 m2 clk s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
 XPs1 m2 clkb s1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-XNs2 q s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, drives one gate and the feedback
-XPs2 q s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XNs2
+XNs2 q s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output NOR, drives one gate and the feedback
+XNs2c q en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clear, minimum
+XPs2 q s1 s2_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ double width, two in series give an inverter's pull-up
+XPs2c s2_mid en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as XPs2
 XNs3 s3 q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback inverter, minimum
 XPs3 s3 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak so the pass gate overrides it
 XNs4 s3 clkb s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback pass gate, closed while the clock is low
 XPs4 s3 clk s1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XNs4
 .ends outbuf_dff
 
-.subckt outbuf inp inn clk_en clk_out clk_div vdd vss
+.subckt outbuf inp inn en clk_en clk_out clk_div vdd vss
+
+* enable inverse, clears the gate and switches the input stage
+XNen en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives about 15 um of gate, so the clear reaches clk_out within a few gate delays
+XPen en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as XNen
 
 * differential input stage, PMOS inputs under cross-coupled NMOS loads
-XPi1 amp_n inp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ the ring swings up from ground, so a PMOS input is on hard at its low level at every corner
-XPi2 amp_p inn vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ matches XPi1
+* The ring core parks both outputs at ground while en is low, which turns both
+* inputs on. Each input therefore has its own header, since a shared one would
+* join amp_n and amp_p through the two inputs, and the amplifier nodes are parked
+* at opposite levels so that the cross-coupled pairs after them agree.
+XPhn head_n en_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ four times the input width, at 2.5 um it added 100 to 145 ps to the path delay at tt
+XPhp head_p en_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ matches XPhn
+XPi1 amp_n inp head_n vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ the ring swings up from ground, so a PMOS input is on hard at its low level at every corner
+XPi2 amp_p inn head_p vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ matches XPi1
+XPpk amp_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks amp_n high while en is low, minimum load on the node
+XNpk amp_p en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks amp_p low, balances the load of XPpk
 XNa1 amp_n amp_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so a PMOS at the ring's 0.65 V high level loses and one at 0 V wins (ss cold to ff hot)
 XNa2 amp_p amp_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XNa1
 
@@ -53,8 +72,8 @@ XNdiv clk_div div_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0
 XPdiv clk_div div_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XNdiv
 
 * synchronise the enable into the ring clock
-Xsync1 clk_en meta ring ring_n vdd vss outbuf_dff
-Xsync2 meta sync ring ring_n vdd vss outbuf_dff
+Xsync1 clk_en meta ring ring_n en en_b vdd vss outbuf_dff
+Xsync2 meta sync ring ring_n en en_b vdd vss outbuf_dff
 
 * delay the synchronised enable for latch hold
 XNh1 sync_b sync vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only adds delay
@@ -62,11 +81,13 @@ XPh1 sync_b sync vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as
 XNh2 sync_d sync_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XNh1
 XPh2 sync_d sync_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XNh1
 
-* gate latch, open while the ring clock is low
+* gate latch, open while the ring clock is low, cleared while en is low
 XNl1 sync_d ring_n latch vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
 XPl1 sync_d ring latch vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-XNl2 latch_n latch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ forward inverter
-XPl2 latch_n latch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XNl2
+XNl2 latch_n latch latch_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ forward NAND, double width as two are in series
+XNl2c latch_mid en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XNl2
+XPl2 latch_n latch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ the PMOS width of a forward inverter
+XPl2c latch_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clear, minimum
 XNl3 latch_keep latch_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback inverter, minimum
 XPl3 latch_keep latch_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak so the pass gate overrides it
 XNl4 latch_keep ring latch vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback pass gate, closed while the clock is high
@@ -75,14 +96,20 @@ XNl5 enable_latched latch_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 a
 XPl5 enable_latched latch_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XNl5
 
 * gate and drive the tile clock
+* en also enters the chain two stages before clk_out, directly and without
+* the latch's delay. A falling en then holds clk_out low within one stage,
+* while a ring edge that reached the NAND just before it would otherwise
+* still pass as a short pulse.
 XNg1 out1 ring nand_mid vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series pair, drives the first inverter at fan-out three
 XNg2 nand_mid enable_latched vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XNg1
 XPg1 out1 ring vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ parallel pair
 XPg2 out1 enable_latched vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XPg1
 XNo1 out2 out1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fan-out of about three, sharp edges keep the duty cycle flat over the corners
 XPo1 out2 out1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 2.3 times the NMOS, as in every chain stage
-XNo2 out3 out2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ as XNo1
+XNo2 out3 out2 out3_mid vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ NAND with en, double width as two are in series
+XNo2e out3_mid en vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ as XNo2
 XPo2 out3 out2 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ as XNo1
+XPo2e out3 en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ lifts out3 about 60 ps after en falls, so a pulse still in the chain can't reach clk_out
 XNo3 clk_out out3 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ final driver into the tile clock root and its wire
 XPo3 clk_out out3 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ 2.4 times the NMOS, keeps the duty cycle near 50% at every corner
 

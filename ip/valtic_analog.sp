@@ -14,7 +14,7 @@ xring outp outn band3 band2 band1 band0 fine5 fine4 fine3 fine2 fine1 fine0
 + vband vfine en vdd vss ringcore
 
 * Clock path
-xbuf outp outn gate clk_out clk_div vdd vss outbuf
+xbuf outp outn en gate clk_out clk_div vdd vss outbuf
 xdiv clk_div rst_n j3 j2 j1 j0 vdd vss div8
 
 * Supply sense

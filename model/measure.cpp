@@ -567,3 +567,125 @@ std::vector<FineStep> fine_steps(const std::map<Point, double>& table, int milli
 }
 
 }  // namespace valtic
+
+namespace valtic {
+
+namespace {
+
+// Level of a waveform at a time, linear between samples
+double level_at(const std::vector<double>& t, const std::vector<double>& v, double time)
+{
+    const auto after = std::upper_bound(t.begin(), t.end(), time);
+    if (after == t.begin())
+        return v.front();
+    if (after == t.end())
+        return v.back();
+    const std::size_t j = std::size_t(after - t.begin());
+    const double span = t[j] - t[j - 1];
+    return span > 0 ? v[j - 1] + (v[j] - v[j - 1]) * (time - t[j - 1]) / span : v[j];
+}
+
+// Low spans of a level: (start, end) from each fall, or the record's start, to the next rise
+std::vector<std::pair<double, double>> low_spans(const std::vector<double>& rises, const std::vector<double>& falls,
+                                                 bool low_at_start, double start, double end)
+{
+    std::vector<std::pair<double, double>> spans;
+    std::vector<double> froms = falls;
+    if (low_at_start)
+        froms.insert(froms.begin(), start);
+    for (double from : froms) {
+        const auto rise = std::upper_bound(rises.begin(), rises.end(), from);
+        spans.emplace_back(from, rise == rises.end() ? end : *rise);
+    }
+    return spans;
+}
+
+double ring_period(const std::vector<double>& ring_edges, double time)
+{
+    const auto after = std::lower_bound(ring_edges.begin(), ring_edges.end(), time);
+    const std::size_t count = std::size_t(after - ring_edges.begin());
+    if (count < 2)
+        throw std::runtime_error("fewer than two ring edges before " + std::to_string(time * 1e9) + " ns");
+    const std::size_t periods = std::min<std::size_t>(4, count - 1);
+    return (ring_edges[count - 1] - ring_edges[count - 1 - periods]) / double(periods);
+}
+
+bool inside(const std::vector<std::pair<double, double>>& spans, double time)
+{
+    for (const auto& [from, to] : spans)
+        if (time > from && time <= to)
+            return true;
+    return false;
+}
+
+}  // namespace
+
+GateCount gate_edges(const std::vector<double>& t, const std::vector<double>& out, const std::vector<double>& en,
+                     const std::vector<double>& clk_en, const std::vector<double>& ring, double threshold,
+                     double hysteresis, double cycles)
+{
+    if (t.size() < 2 || out.size() != t.size() || en.size() != t.size() || clk_en.size() != t.size() ||
+        ring.size() != t.size())
+        throw std::invalid_argument("the gate waveforms differ in length or hold fewer than two samples");
+    if (!(cycles >= 0))
+        throw std::invalid_argument("negative number of ring periods");
+    const double start = t.front();
+    const double end = t.back();
+
+    // Edges of every level
+    const auto en_rises = crossings(t, en, threshold, hysteresis, Edge::rising);
+    const auto en_falls = crossings(t, en, threshold, hysteresis, Edge::falling);
+    const auto clk_en_rises = crossings(t, clk_en, threshold, hysteresis, Edge::rising);
+    const auto clk_en_falls = crossings(t, clk_en, threshold, hysteresis, Edge::falling);
+    const auto ring_edges = crossings(t, ring, threshold, hysteresis, Edge::rising);
+    std::vector<GateEdge> edges;
+    for (double time : crossings(t, out, threshold, hysteresis, Edge::rising))
+        edges.push_back(GateEdge{time, true});
+    for (double time : crossings(t, out, threshold, hysteresis, Edge::falling))
+        edges.push_back(GateEdge{time, false});
+    std::sort(edges.begin(), edges.end(), [](const GateEdge& a, const GateEdge& b) { return a.time < b.time; });
+
+    // Windows where clk_out must hold
+    const auto en_low = low_spans(en_rises, en_falls, en.front() < threshold, start, end);
+    auto quiet = low_spans(clk_en_rises, clk_en_falls, clk_en.front() < threshold, start, end);
+    for (auto& span : quiet)
+        if (span.first > start || clk_en.front() >= threshold)
+            span.first += cycles * ring_period(ring_edges, span.first);
+
+    // Set apart the edge that clears a high clk_out at each fall of en
+    std::vector<double> clears;
+    for (double fall : en_falls) {
+        if (level_at(t, out, fall) <= threshold)
+            continue;
+        const auto next = std::find_if(edges.begin(), edges.end(), [&](const GateEdge& e) { return e.time > fall; });
+        if (next != edges.end() && !next->rising && next->time <= fall + ring_period(ring_edges, fall))
+            clears.push_back(next->time);
+    }
+
+    GateCount count;
+    for (const auto& edge : edges) {
+        if (std::find(clears.begin(), clears.end(), edge.time) != clears.end())
+            count.cleared.push_back(edge);
+        else if (inside(en_low, edge.time) || inside(quiet, edge.time))
+            count.stray.push_back(edge);
+    }
+
+    // Count the edges of each enabled window
+    for (double rise : clk_en_rises) {
+        if (level_at(t, en, rise) <= threshold)
+            continue;
+        double to = end;
+        const auto clk_en_fall = std::upper_bound(clk_en_falls.begin(), clk_en_falls.end(), rise);
+        if (clk_en_fall != clk_en_falls.end())
+            to = std::min(to, *clk_en_fall);
+        const auto en_fall = std::upper_bound(en_falls.begin(), en_falls.end(), rise);
+        if (en_fall != en_falls.end())
+            to = std::min(to, *en_fall);
+        const auto inside_window = std::count_if(edges.begin(), edges.end(),
+                                                 [&](const GateEdge& e) { return e.time > rise && e.time <= to; });
+        count.enabled.push_back(GateWindow{rise, to, std::size_t(inside_window), ring_period(ring_edges, to)});
+    }
+    return count;
+}
+
+}  // namespace valtic

@@ -142,3 +142,41 @@ struct FineStep {
 std::vector<FineStep> fine_steps(const std::map<Point, double>& table, int millivolts);
 
 }  // namespace valtic
+
+namespace valtic {
+
+// Clock gate
+// clk_out must not move while en is low, nor from a number of ring periods
+// after each fall of clk_en until clk_en rises again (from the start of the
+// record where clk_en starts low). Every level is read at one threshold with
+// hysteresis, and an edge of clk_out is a crossing of either sense. The ring
+// period at a fall is the mean of the last periods (at most four) of the ring
+// clock before it, and a fall with fewer than two ring edges before it
+// throws. Where clk_out is above the threshold as en falls, its first edge
+// after that fall clears it: when that edge falls within one ring period it is
+// kept apart and not counted. An enabled window runs from each rise of clk_en
+// with en high to the next fall of either, or the end of the record, and
+// carries the ring period at its end.
+struct GateEdge {
+    double time;
+    bool rising;
+};
+
+struct GateWindow {
+    double start;
+    double end;
+    std::size_t edges;
+    double ring_period;
+};
+
+struct GateCount {
+    std::vector<GateEdge> stray;
+    std::vector<GateEdge> cleared;
+    std::vector<GateWindow> enabled;
+};
+
+GateCount gate_edges(const std::vector<double>& t, const std::vector<double>& out, const std::vector<double>& en,
+                     const std::vector<double>& clk_en, const std::vector<double>& ring, double threshold,
+                     double hysteresis, double cycles);
+
+}  // namespace valtic

@@ -29,7 +29,9 @@ const char* usage =
     "       valtic_measure jitter --spectrum FILE --f0-hz F --low-hz F --total NAME --csv OUT.csv\n"
     "       valtic_measure droop --wave FILE --osc COL [--minus COL] --step-ns T [--cycle 4] [--before 10]\n"
     "                           [--threshold-osc V] [--hysteresis-osc V]\n"
-    "       valtic_measure dnl --table FILE --vdd V [--csv OUT.csv]\n";
+    "       valtic_measure dnl --table FILE --vdd V [--csv OUT.csv]\n"
+    "       valtic_measure gate --wave FILE --out COL --en COL --clk-en COL --ring COL --vdd V\n"
+    "                           [--cycles 4] [--csv OUT.csv]\n";
 
 const std::vector<std::string> known = {
     "--wave", "--osc", "--ref", "--supply-v", "--supply-i", "--target-mhz", "--last",
@@ -37,7 +39,8 @@ const std::vector<std::string> known = {
     "--drawn-current", "--fk", "--log", "--list", "--periods", "--csv", "--transistors", "--model",
     "--cycles", "--kicks", "--reference", "--complement", "--pattern", "--hysteresis", "--offsets",
     "--spectrum", "--f0-hz", "--low-hz", "--total", "--from",
-    "--minus", "--step-ns", "--cycle", "--before", "--table", "--vdd"};
+    "--minus", "--step-ns", "--cycle", "--before", "--table", "--vdd",
+    "--out", "--en", "--clk-en", "--ring", "--cycles"};
 
 std::map<std::string, std::string> parse_options(int argc, char** argv)
 {
@@ -477,13 +480,67 @@ int dnl(const std::map<std::string, std::string>& options)
     return 0;
 }
 
+
+// Edges of the gated clock against en and clk_en
+int gate(const std::map<std::string, std::string>& options)
+{
+    const double vdd = number("--vdd", required(options, "--vdd"));
+    if (!(vdd > 0))
+        throw std::runtime_error("option --vdd must be positive");
+    const double cycles = options.count("--cycles") ? number("--cycles", options.at("--cycles")) : 4.0;
+    if (!(cycles >= 0))
+        throw std::runtime_error("option --cycles must not be negative");
+    const std::string wave = required(options, "--wave");
+    const auto table = valtic::read_wrdata(wave);
+    const auto count = valtic::gate_edges(table.time(), table.column(required(options, "--out")),
+                                          table.column(required(options, "--en")),
+                                          table.column(required(options, "--clk-en")),
+                                          table.column(required(options, "--ring")), vdd / 2, vdd / 10, cycles);
+    if (count.enabled.empty())
+        throw std::runtime_error(wave + ": clk_en never rises with en high");
+    std::cout << "found " << count.enabled.size() << " enabled windows in " << wave << std::endl;
+
+    // List every counted edge and window
+    if (options.count("--csv")) {
+        const std::string out_path = options.at("--csv");
+        std::ofstream out(out_path);
+        out << "kind,start_ns,end_ns,edges,ring_mhz\n";
+        char row[160];
+        for (const auto& edge : count.stray) {
+            std::snprintf(row, sizeof row, "stray_%s,%.4f,%.4f,1,\n", edge.rising ? "rise" : "fall",
+                          edge.time * 1e9, edge.time * 1e9);
+            out << row;
+        }
+        for (const auto& edge : count.cleared) {
+            std::snprintf(row, sizeof row, "cleared_fall,%.4f,%.4f,1,\n", edge.time * 1e9, edge.time * 1e9);
+            out << row;
+        }
+        for (const auto& window : count.enabled) {
+            std::snprintf(row, sizeof row, "enabled,%.4f,%.4f,%zu,%.3f\n", window.start * 1e9, window.end * 1e9,
+                          window.edges, 1e-6 / window.ring_period);
+            out << row;
+        }
+        if (!out)
+            throw std::runtime_error(out_path + ": cannot write");
+    }
+
+    std::size_t least = count.enabled.front().edges;
+    for (const auto& window : count.enabled)
+        least = std::min(least, window.edges);
+    std::printf("stray_edges = %zu\n", count.stray.size());
+    std::printf("cleared_edges = %zu\n", count.cleared.size());
+    std::printf("enabled_windows = %zu\n", count.enabled.size());
+    std::printf("least_enabled_edges = %zu\n", least);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
 {
     const std::string command = argc < 2 ? "" : argv[1];
     if (command != "loop" && command != "points" && command != "agree" && command != "kicks" &&
-        command != "jitter" && command != "droop" && command != "dnl") {
+        command != "jitter" && command != "droop" && command != "dnl" && command != "gate") {
         std::cerr << usage;
         return 2;
     }
@@ -499,6 +556,8 @@ int main(int argc, char** argv)
             return droop(options);
         if (command == "dnl")
             return dnl(options);
+        if (command == "gate")
+            return gate(options);
         return command == "loop" ? loop(options) : points(options);
     } catch (const std::exception& error) {
         std::cout.flush();

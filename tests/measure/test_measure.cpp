@@ -213,7 +213,8 @@ Run run_tool(const std::string& tool, const std::string& arguments, const fs::pa
             name == "ref_cycles" || name == "step_agree_pct" || name == "agree_worst_cycle" ||
             name == "agree_worst_mhz" || name == "agree_step_mhz" || name == "before_mhz" || name == "after_mhz" ||
             name == "change_pct" || name == "drift_pct" || name == "after_end_ns" || name == "edges_before" ||
-            name.rfind("fine_dnl_", 0) == 0)
+            name.rfind("fine_dnl_", 0) == 0 || name == "stray_edges" || name == "cleared_edges" ||
+            name == "enabled_windows" || name == "least_enabled_edges")
             run.figures[name] = std::atof(line.c_str() + equals + 3);
         else
             run.stray.push_back(line);
@@ -925,6 +926,158 @@ void test_tool_dnl(const std::string& tool, const fs::path& folder)
             "tool refuses a missing table");
 }
 
+
+// Gate waveforms
+// A 500 MHz ring from 10 ns, gated onto clk_out while a gate span is open.
+// Levels switch in 20 ps, sampled every 10 ps.
+struct GateWave {
+    std::vector<double> t, out, en, clk_en, ring;
+};
+
+double square(double time, double from, double period)
+{
+    if (time < from)
+        return 0.0;
+    const double phase = std::fmod(time - from, period) / period;
+    return phase < 0.5 ? 1.8 : 0.0;
+}
+
+GateWave gate_wave(const std::vector<std::pair<double, double>>& en_spans,
+                   const std::vector<std::pair<double, double>>& clk_en_spans,
+                   const std::vector<std::pair<double, double>>& out_spans, double end)
+{
+    auto high = [](const std::vector<std::pair<double, double>>& spans, double time) {
+        for (const auto& [from, to] : spans)
+            if (time >= from && time < to)
+                return 1.8;
+        return 0.0;
+    };
+    GateWave wave;
+    for (double time = 0; time <= end; time += 10e-12) {
+        wave.t.push_back(time);
+        wave.en.push_back(high(en_spans, time));
+        wave.clk_en.push_back(high(clk_en_spans, time));
+        const double ring = square(time, 10e-9, 2e-9);
+        wave.ring.push_back(ring);
+        wave.out.push_back(high(out_spans, time) > 0 ? ring : 0.0);
+    }
+    return wave;
+}
+
+valtic::GateCount count_gate(const GateWave& wave)
+{
+    return valtic::gate_edges(wave.t, wave.out, wave.en, wave.clk_en, wave.ring, 0.9, 0.18, 4);
+}
+
+void test_gate()
+{
+    std::cout << "gate edges of a 500 MHz ring\n";
+
+    // Clean episode: en at 12 ns, clk_en from 20 to 39.5 ns, pulses from 22 to 42 ns, en falls at 60 ns
+    auto clean = count_gate(gate_wave({{12e-9, 60e-9}}, {{20e-9, 39.5e-9}}, {{22e-9, 42e-9}}, 80e-9));
+    check(clean.stray.empty() && clean.cleared.empty(), "no stray edge in a clean episode",
+          std::to_string(clean.stray.size()));
+    check(clean.enabled.size() == 1 && clean.enabled[0].edges == 18,
+          "enabled window holds its 9 pulses", clean.enabled.empty() ? "none" : std::to_string(clean.enabled[0].edges));
+    check(clean.enabled.size() == 1 && near(clean.enabled[0].ring_period, 2e-9, 1e-6), "ring period at the window's end");
+
+    // A pulse 3 cycles after clk_en falls is allowed, one after 4 cycles is not
+    auto late = count_gate(gate_wave({{12e-9, 60e-9}}, {{20e-9, 40e-9}}, {{22e-9, 42e-9}, {46e-9, 47e-9}}, 80e-9));
+    check(late.stray.empty(), "pulse within four ring cycles allowed", std::to_string(late.stray.size()));
+    late = count_gate(gate_wave({{12e-9, 60e-9}}, {{20e-9, 40e-9}}, {{22e-9, 42e-9}, {50e-9, 51e-9}}, 80e-9));
+    check(late.stray.size() == 2 && late.stray[0].rising && !late.stray[1].rising && near(late.stray[0].time, 50e-9, 1e-3),
+          "pulse after four ring cycles counted twice", std::to_string(late.stray.size()));
+
+    // Pulses after en rises again with clk_en low, as in the uncleared synchroniser
+    auto passed_on = count_gate(gate_wave({{12e-9, 40e-9}, {50e-9, 80e-9}}, {{20e-9, 40e-9}},
+                                          {{22e-9, 40e-9}, {60e-9, 64e-9}}, 80e-9));
+    check(passed_on.stray.size() == 4, "two pulses after a new enable counted",
+          std::to_string(passed_on.stray.size()));
+
+    // clk_out high as en falls: its fall within one ring period clears it
+    auto cleared = count_gate(gate_wave({{12e-9, 40.5e-9}}, {{20e-9, 40.5e-9}}, {{22e-9, 40.8e-9}}, 60e-9));
+    check(cleared.stray.empty() && cleared.cleared.size() == 1 && !cleared.cleared[0].rising &&
+              near(cleared.cleared[0].time, 40.8e-9, 1e-3),
+          "falling edge that clears clk_out kept apart", std::to_string(cleared.stray.size()));
+
+    // The same edge later than one ring period, and a held-high clk_out, are stray
+    auto slow = count_gate(gate_wave({{12e-9, 40.5e-9}}, {{20e-9, 40.5e-9}},
+                                     {{22e-9, 40.5e-9}, {40.5e-9, 41e-9}}, 60e-9));
+    check(slow.stray.empty() && slow.cleared.size() == 1, "clock low in time is no stray edge");
+    GateWave held = gate_wave({{12e-9, 40.5e-9}}, {{20e-9, 40.5e-9}}, {{22e-9, 40.5e-9}}, 60e-9);
+    for (std::size_t j = 0; j < held.t.size(); ++j)
+        if (held.t[j] >= 40e-9 && held.t[j] < 43e-9)
+            held.out[j] = 1.8;
+    auto stuck = count_gate(held);
+    check(stuck.cleared.empty() && stuck.stray.size() == 1 && !stuck.stray[0].rising,
+          "clock held high past one ring period is stray", std::to_string(stuck.stray.size()));
+
+    // A dead clk_out gives an enabled window without edges
+    auto dead = count_gate(gate_wave({{12e-9, 60e-9}}, {{20e-9, 40e-9}}, {}, 80e-9));
+    check(dead.stray.empty() && dead.enabled.size() == 1 && dead.enabled[0].edges == 0, "dead clock shows no edges");
+
+    // clk_en low from the start counts from the start, and a rise with en low opens no window
+    auto early = count_gate(gate_wave({{0, 80e-9}}, {{20e-9, 40e-9}}, {{14e-9, 15e-9}, {22e-9, 42e-9}}, 80e-9));
+    check(early.stray.size() == 2 && early.enabled.size() == 1, "pulse before the first clk_en counted",
+          std::to_string(early.stray.size()));
+    auto off = count_gate(gate_wave({{50e-9, 80e-9}}, {{20e-9, 40e-9}}, {}, 80e-9));
+    check(off.enabled.empty(), "clk_en with en low opens no window");
+
+    // A fall of clk_en before the ring runs has no period
+    check_throws([] { count_gate(gate_wave({{2e-9, 30e-9}}, {{4e-9, 9e-9}}, {}, 30e-9)); }, "fewer than two ring edges",
+                 "fall before the ring runs refused");
+    GateWave cut = gate_wave({{12e-9, 60e-9}}, {{20e-9, 40e-9}}, {{22e-9, 42e-9}}, 80e-9);
+    cut.ring.pop_back();
+    check_throws([&] { count_gate(cut); }, "differ in length", "waveforms of different lengths refused");
+}
+
+void test_tool_gate(const std::string& tool, const fs::path& folder)
+{
+    std::cout << "tool on a gated clock with one stray pulse\n";
+    const GateWave wave = gate_wave({{12e-9, 40e-9}, {50e-9, 80e-9}}, {{20e-9, 40e-9}, {60e-9, 70e-9}},
+                                    {{22e-9, 40e-9}, {54e-9, 56e-9}, {62e-9, 70e-9}}, 80e-9);
+    std::vector<std::vector<double>> rows;
+    for (std::size_t j = 0; j < wave.t.size(); ++j)
+        rows.push_back({wave.t[j], wave.out[j], wave.en[j], wave.clk_en[j], wave.ring[j]});
+    const fs::path path = folder / "gate.txt";
+    write_table(path, {"time", "v(clk_out)", "v(en)", "v(clk_en)", "v(ring)"}, rows);
+    const fs::path csv_path = folder / "gate.csv";
+    const std::string base = "gate --wave '" + path.string() + "' --out 'v(clk_out)' --en 'v(en)' --clk-en 'v(clk_en)'";
+    auto run = run_tool(tool, base + " --ring 'v(ring)' --vdd 1.8 --csv '" + csv_path.string() + "'", folder);
+    check(run.status == 0 && run.stray.empty(), "tool counts gate edges", run.error);
+    check(run.figures.size() == 4 && run.figures["stray_edges"] == 2 && run.figures["cleared_edges"] == 0,
+          "tool stray edges", std::to_string(run.figures["stray_edges"]));
+    check(run.figures["enabled_windows"] == 2 && run.figures["least_enabled_edges"] == 8,
+          "tool enabled windows", std::to_string(run.figures["least_enabled_edges"]));
+    const auto csv = read_csv(csv_path);
+    check(csv.size() == 5 && csv[0].size() == 5 && csv[1][0] == "stray_rise" && csv[3][0] == "enabled",
+          "tool lists every counted edge and window", std::to_string(csv.size()));
+
+    auto refused = [&](const std::string& arguments, const std::string& words, const std::string& name) {
+        const auto bad = run_tool(tool, arguments, folder);
+        check(bad.status != 0 && bad.figures.empty() && bad.error.find(words) != std::string::npos, name,
+              bad.error);
+    };
+    refused(base + " --vdd 1.8", "missing option --ring", "tool refuses a missing ring column option");
+    refused(base + " --ring 'v(clk_div)' --vdd 1.8", "no column", "tool refuses a missing column");
+    refused(base + " --ring 'v(ring)'", "missing option --vdd", "tool refuses a missing supply");
+    std::ofstream(folder / "gate_garbled.txt") << "time v(clk_out) v(en) v(clk_en) v(ring)\n0 0 0 0 0\n1e-12 0 x 0 0\n";
+    refused("gate --wave '" + (folder / "gate_garbled.txt").string() +
+                "' --out 'v(clk_out)' --en 'v(en)' --clk-en 'v(clk_en)' --ring 'v(ring)' --vdd 1.8",
+            "unparsable", "tool refuses a garbled table");
+    refused("gate --wave '" + (folder / "none.txt").string() +
+                "' --out 'v(clk_out)' --en 'v(en)' --clk-en 'v(clk_en)' --ring 'v(ring)' --vdd 1.8",
+            "", "tool refuses a missing table");
+    const GateWave never = gate_wave({{12e-9, 40e-9}}, {}, {}, 60e-9);
+    rows.clear();
+    for (std::size_t j = 0; j < never.t.size(); ++j)
+        rows.push_back({never.t[j], never.out[j], never.en[j], never.clk_en[j], never.ring[j]});
+    write_table(folder / "gate_never.txt", {"time", "v(clk_out)", "v(en)", "v(clk_en)", "v(ring)"}, rows);
+    refused("gate --wave '" + (folder / "gate_never.txt").string() +
+                "' --out 'v(clk_out)' --en 'v(en)' --clk-en 'v(clk_en)' --ring 'v(ring)' --vdd 1.8",
+            "never rises", "tool refuses a record without an enabled window");
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -958,7 +1111,9 @@ int main(int argc, char** argv)
         [&] { test_tool_droop(argv[1], folder); },
         test_fine_steps,
         test_frequency_table,
-        [&] { test_tool_dnl(argv[1], folder); }};
+        [&] { test_tool_dnl(argv[1], folder); },
+        test_gate,
+        [&] { test_tool_gate(argv[1], folder); }};
     for (const auto& group : groups) {
         try {
             group();

@@ -1,0 +1,337 @@
+#!/usr/bin/env python3
+# Clock gate and stop state bench
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import deck
+
+ROOT = Path(__file__).resolve().parents[1]
+MEASURE = ROOT / "model" / "valtic_measure"
+
+MODES = {1: "adaptive", 0: "fallback"}
+TARGETS_MHZ = (400.0, 800.0)
+
+# Code table
+# Four bands at fine 32 in each mode, as the droop bench chooses its band.
+# Between two of them the frequency is taken to rise as a power of the
+# injected current, (2.8 + band) (1 + 0.47 fine / 63) in band units, which
+# puts the chosen code within about 1% of the target. The gate run prints the
+# frequency that each case reached.
+TABLE_BANDS = (0, 5, 10, 15)
+TABLE_FINE = 32
+TABLE_PERIODS = 1
+TABLE_WAIT_NS = {1: 3.0, 0: 6.0}
+START_NS = 30.0
+FALLBACK_ENTRY_NS = 40.0
+BASE_UNITS = 2.8
+FINE_SHARE = 0.47
+
+# Gate episodes
+# Each episode raises en with clk_en low, raises clk_en once the ring runs,
+# runs the clock and disables it, then holds en low. At tt the ring's first
+# edge came 5 to 12 ns after en in adaptive mode and 31 to 53 ns in fallback
+# mode, whose constant-gm bias starts slowly, and the fine reference settles
+# over some 60 ns more. The ring is therefore still short of its settled
+# frequency at the disable, and the bench prints the frequency it reached.
+# In the logic's order clk_en falls 6 ring cycles before en. The sequencer
+# leaves two reference cycles (80 ns) there, but a short gap puts the fall of
+# en soon after the last gated pulse, while the ring still runs at speed, and
+# it costs less transient.
+EPISODE_START_NS = 2.0
+SETTLE_NS = {1: 30.0, 0: 50.0}
+RUN_CYCLES = 8
+LOGIC_GAP_CYCLES = 6
+OFF_NS = 6.0
+QUIET_CYCLES = 4
+STEP_PS = 25
+EDGE_NS = 0.1
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def fail(message):
+    print(f"gate bench failed: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+# Code choice
+
+def units(band, fine):
+    return (BASE_UNITS + band) * (1 + FINE_SHARE * fine / 63)
+
+
+def table_points(vdd):
+    return [(mode, band, TABLE_FINE, vdd) for mode in MODES for band in TABLE_BANDS]
+
+
+def table_wait(previous, point):
+    if previous is None:
+        return START_NS
+    if previous[0] != point[0]:
+        return FALLBACK_ENTRY_NS
+    return TABLE_WAIT_NS[point[0]]
+
+
+def predicted_mhz(curve, band, fine):
+    """Frequency at a code, by a power law of the current through the two table bands around it."""
+    bands = sorted(curve)
+    current = units(band, fine)
+    low, high = bands[0], bands[1]
+    for below, above in zip(bands, bands[1:]):
+        if units(above, TABLE_FINE) >= current:
+            low, high = below, above
+            break
+        low, high = below, above
+    x0, x1 = math.log(units(low, TABLE_FINE)), math.log(units(high, TABLE_FINE))
+    y0, y1 = math.log(curve[low]), math.log(curve[high])
+    return math.exp(y0 + (y1 - y0) * (math.log(current) - x0) / (x1 - x0))
+
+
+def nearest_code(curve, target):
+    """The band whose middle code lies nearest the target, then the fine code nearest it in that band."""
+    if any(curve[a] >= curve[b] for a, b in zip(sorted(curve), sorted(curve)[1:])):
+        raise BenchError("the table's frequency does not rise with the band")
+    band = min(range(16), key=lambda band: abs(predicted_mhz(curve, band, TABLE_FINE) - target))
+    return band, min(range(64), key=lambda fine: abs(predicted_mhz(curve, band, fine) - target))
+
+
+def choose_codes(corner):
+    run, vdd, process = corner["run"], corner["vdd"], corner["process"]
+    segments = deck.Segments(table_points(vdd), lambda point: deck.segment_ns(process, point, TABLE_PERIODS), vdd,
+                             settle_ns=0.0, periods=TABLE_PERIODS, wait_ns=table_wait, edges="cross")
+    body = segments.fill(deck.tuning_body(bypass=True))
+    path = deck.write_deck(run, "gate_table", body, header=corner["header"], netlist=corner["netlist"])
+    print(f"measuring {len(segments.points)} table points in {segments.stop_ns:.0f} ns of transient")
+    _, cpu = deck.ngspice(run, path, "gate_table.log")
+    print(f"ngspice took {cpu:.0f} CPU seconds")
+    table = deck.read_points(run, "gate_table.log", segments, "gate_table.csv")
+    segments.check_lengths(table)
+    cases = []
+    for mode, name in MODES.items():
+        curve = {band: mhz for (m, band, _, _), mhz in table.items() if m == mode}
+        print(f"{name} mode: fine {TABLE_FINE} at " + ", ".join(f"band {band} {mhz:.1f}" for band, mhz in curve.items())
+              + " MHz")
+        for target in TARGETS_MHZ:
+            band, fine = nearest_code(curve, target)
+            print(f"{name} mode: band {band} fine {fine} chosen for {target:g} MHz"
+                  f" ({predicted_mhz(curve, band, fine):.1f} MHz by the table)")
+            cases.append({"mode": mode, "band": band, "fine": fine, "target": target})
+    return cases, cpu
+
+
+# Gate run
+
+def episodes(cases):
+    """Two episodes a case, disabled together and then in the logic's order, with their times in ns."""
+    time = EPISODE_START_NS
+    listed = []
+    for case in cases:
+        period = 1e3 / case["target"]
+        for order in ("together", "logic"):
+            enable = time
+            clock = enable + SETTLE_NS[case["mode"]]
+            disable = clock + RUN_CYCLES * period
+            en_fall = disable + (LOGIC_GAP_CYCLES * period if order == "logic" else 0.0)
+            time = en_fall + OFF_NS
+            listed.append(dict(case, order=order, enable=enable, clock=clock, disable=disable, en_fall=en_fall,
+                               end=time))
+    return listed
+
+
+def pwl(knots):
+    """A PWL text from (time ns, level) steps, each level held until the next step."""
+    text = [f"0 {knots[0][1]:g}"]
+    level = knots[0][1]
+    for time, value in knots[1:]:
+        if value != level:
+            text.append(f"{time:.3f}n {level:g} {time + EDGE_NS:.3f}n {value:g}")
+            level = value
+    return f"pwl({' '.join(text)})"
+
+
+def gate_sources(listed, vdd):
+    """Code, mode, en and clk_en drivers; each code loads in the middle of the off time before its episode."""
+    lines = []
+    loads = [(0.0 if index == 0 else episode["enable"] - OFF_NS / 2, episode) for index, episode in enumerate(listed)]
+    for name in deck.CODE_NAMES:
+        lines.append(f"v{name} s{name} 0 " + pwl([(time, deck.code_bits(e["band"], e["fine"])[name] * vdd)
+                                                    for time, e in loads]))
+    lines.append("vmode smode 0 " + pwl([(time, e["mode"] * vdd) for time, e in loads]))
+    en = [(0.0, 0.0)]
+    clk_en = [(0.0, 0.0)]
+    for e in listed:
+        en += [(e["enable"], vdd), (e["en_fall"], 0.0)]
+        clk_en += [(e["clock"], vdd), (e["disable"], 0.0)]
+    lines.append("ven sen 0 " + pwl(en))
+    lines.append("vclken sclken 0 " + pwl(clk_en))
+    return "\n".join(lines)
+
+
+def gate_body(listed, vdd, stop_ns):
+    return f"""* Clock gate episodes on the analog top, every driver a kit cell
+
+* Codes, mode, en and clk_en
+{gate_sources(listed, vdd)}
+
+* Supplies, reset and the disarmed supply sense
+* rst_n is high throughout, as the tile holds it while the IP is off.
+vip vdd_ip 0 {vdd:g}
+vdig vdd_dig 0 {vdd:g}
+vrst srst 0 {vdd:g}
+varm sarm 0 0
+
+* Kit drivers
+xdb3 sb3 0 0 vdd_dig vdd_dig band3 sky130_fd_sc_hd__buf_2
+xdb2 sb2 0 0 vdd_dig vdd_dig band2 sky130_fd_sc_hd__buf_2
+xdb1 sb1 0 0 vdd_dig vdd_dig band1 sky130_fd_sc_hd__buf_2
+xdb0 sb0 0 0 vdd_dig vdd_dig band0 sky130_fd_sc_hd__buf_2
+xdf5 sf5 0 0 vdd_dig vdd_dig fine5 sky130_fd_sc_hd__buf_2
+xdf4 sf4 0 0 vdd_dig vdd_dig fine4 sky130_fd_sc_hd__buf_2
+xdf3 sf3 0 0 vdd_dig vdd_dig fine3 sky130_fd_sc_hd__buf_2
+xdf2 sf2 0 0 vdd_dig vdd_dig fine2 sky130_fd_sc_hd__buf_2
+xdf1 sf1 0 0 vdd_dig vdd_dig fine1 sky130_fd_sc_hd__buf_2
+xdf0 sf0 0 0 vdd_dig vdd_dig fine0 sky130_fd_sc_hd__buf_2
+xdmode smode 0 0 vdd_dig vdd_dig mode sky130_fd_sc_hd__buf_2
+xden sen 0 0 vdd_dig vdd_dig en sky130_fd_sc_hd__buf_2
+xdclken sclken 0 0 vdd_dig vdd_dig clk_en sky130_fd_sc_hd__buf_2
+xdrst srst 0 0 vdd_dig vdd_dig rst_n sky130_fd_sc_hd__buf_2
+xdarm sarm 0 0 vdd_dig vdd_dig sense_arm sky130_fd_sc_hd__buf_2
+
+* IP and its loads
+xip band3 band2 band1 band0 fine5 fine4 fine3 fine2 fine1 fine0 mode en clk_en rst_n
++ clk_out j3 j2 j1 j0 sense_arm sense_rise vdd_ip 0 valtic_analog
+xload clk_out 0 0 vdd_dig vdd_dig clk_load sky130_fd_sc_hd__clkbuf_16
+cwire clk_out 0 100f
+xj3 j3 0 0 vdd_dig vdd_dig nj3 sky130_fd_sc_hd__inv_1
+xj2 j2 0 0 vdd_dig vdd_dig nj2 sky130_fd_sc_hd__inv_1
+xj1 j1 0 0 vdd_dig vdd_dig nj1 sky130_fd_sc_hd__inv_1
+xj0 j0 0 0 vdd_dig vdd_dig nj0 sky130_fd_sc_hd__inv_1
+xrise sense_rise 0 0 vdd_dig vdd_dig nrise sky130_fd_sc_hd__inv_1
+
+* Solver settings of the tuning deck, with its bypass
+* Bypass skips only devices whose voltages barely moved, so it can't hide a
+* clk_out edge. The transient starts from the operating point with en low,
+* which is also the settled stop state whose supply current the bench reports.
+.option rshunt=1e12
+.option method=trap
+.option reltol=5e-4
+{deck.KLU}
+{deck.BYPASS}
+.control
+set num_threads=1
+save v(clk_out) v(en) v(clk_en) v(xip.clk_div) vip#branch
+tran {STEP_PS}p {stop_ns:.3f}n 0 {STEP_PS}p
+let off_ua = -vip#branch[0]*1e6
+echo "stop state current $&off_ua uA"
+set wr_singlescale
+set wr_vecnames
+wrdata gate.wave v(clk_out) v(en) v(clk_en) v(xip.clk_div)
+echo "gate run done"
+.endc
+.end"""
+
+
+def measure_gate(run, vdd):
+    result = subprocess.run([str(MEASURE), "gate", "--wave", str(Path(run) / "gate.wave"), "--out", "v(clk_out)",
+                             "--en", "v(en)", "--clk-en", "v(clk_en)", "--ring", "v(xip.clk_div)",
+                             "--vdd", f"{vdd:g}", "--cycles", str(QUIET_CYCLES),
+                             "--csv", str(Path(run) / "gate_edges.csv")], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError("gate measurement: " + result.stderr.strip())
+    found = dict(re.findall(r"^(\w+) = (\S+)\s*$", result.stdout, re.M))
+    figures = {}
+    for name in ("stray_edges", "cleared_edges", "enabled_windows", "least_enabled_edges"):
+        try:
+            figures[name] = int(found[name])
+        except (KeyError, ValueError):
+            raise BenchError(f"no {name} in the gate measurement")
+    rows = []
+    for line in (Path(run) / "gate_edges.csv").read_text().splitlines()[1:]:
+        kind, start, end, count, mhz = line.split(",")
+        rows.append((kind, float(start), float(end), int(count), float(mhz) if mhz else None))
+    return figures, rows
+
+
+def gate_run(corner, cases):
+    run, vdd = corner["run"], corner["vdd"]
+    listed = episodes(cases)
+    stop = listed[-1]["end"]
+    body = gate_body(listed, vdd, stop)
+    path = deck.write_deck(run, "gate_run", body, header=corner["header"], netlist=corner["netlist"])
+    print(f"running {len(listed)} episodes in {stop:.0f} ns of transient")
+    log, cpu = deck.ngspice(run, path, "gate_run.log")
+    print(f"ngspice took {cpu:.0f} CPU seconds")
+    current = re.search(r"^stop state current (\S+) uA", log, re.M)
+    if "gate run done" not in log or not current or not (Path(run) / "gate.wave").is_file():
+        raise BenchError("the gate run wrote no stop current or waveform")
+    figures, rows = measure_gate(run, vdd)
+    figures["off_current_ua"] = float(current.group(1))
+    return listed, figures, rows, cpu
+
+
+def report_episodes(listed, figures, rows):
+    """Print each episode's edges and fail on one whose enabled window gave none."""
+    windows = [row for row in rows if row[0] == "enabled"]
+    if figures["enabled_windows"] != len(listed) or len(windows) != len(listed):
+        raise BenchError(f"{figures['enabled_windows']} enabled windows measured for {len(listed)} episodes")
+    dead = []
+    for index, (episode, window) in enumerate(zip(listed, windows)):
+        start = episode["enable"] if index else -math.inf
+        stray = sum(1 for row in rows if row[0].startswith("stray") and start < row[1] <= episode["end"])
+        cleared = sum(1 for row in rows if row[0] == "cleared_fall" and start < row[1] <= episode["end"])
+        print(f"{MODES[episode['mode']]} band {episode['band']} fine {episode['fine']} ({episode['target']:g} MHz),"
+              f" disabled {'together' if episode['order'] == 'together' else 'in the logic order'}:"
+              f" ring at {window[4]:.1f} MHz, {window[3]} edges enabled, {stray} stray, {cleared} cleared")
+        if window[3] == 0:
+            dead.append(episode)
+    if dead:
+        raise BenchError(f"clk_out made no edge while enabled in {len(dead)} episodes")
+
+
+def signoff_corner():
+    header, netlist, vdd = deck.signoff_corner()
+    return {"name": os.environ["SIGNOFF_CORNER"], "process": deck.signoff_process(), "vdd": vdd,
+            "header": header, "netlist": netlist, "run": Path(os.environ["SIGNOFF_DIR"])}
+
+
+def bench(corner):
+    if not MEASURE.is_file():
+        raise BenchError(f"{MEASURE.relative_to(ROOT)} is not built (run make)")
+    print(f"gate bench at corner {corner['name']}, supply {corner['vdd']:g} V")
+
+    # Choose the codes nearest the targets
+    cases, cpu = choose_codes(corner)
+
+    # Run every episode in one transient
+    listed, figures, rows, seconds = gate_run(corner, cases)
+    cpu += seconds
+    report_episodes(listed, figures, rows)
+
+    results = {
+        "stray_edges": figures["stray_edges"],
+        "cleared_edges": figures["cleared_edges"],
+        "least_enabled_edges": figures["least_enabled_edges"],
+        "off_current_ua": figures["off_current_ua"],
+        "cpu_minutes": cpu / 60,
+    }
+    for name, value in results.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def main():
+    sys.stdout.reconfigure(line_buffering=True)
+    try:
+        bench(signoff_corner())
+    except (deck.DeckError, BenchError) as error:
+        fail(str(error))
+
+
+if __name__ == "__main__":
+    main()

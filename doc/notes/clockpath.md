@@ -8,9 +8,12 @@ The input stage is a differential cascode voltage switch with PMOS inputs. Each 
 
 The restored clock `ring` drives three things: the `clk_div` inverter (never gated), two static master-slave flops that synchronise `clk_en`, and the gate. The gate is an ICG-style latch that is open while `ring` is low, followed by a NAND with `ring` and three inverters into the load. The latched enable can only change while `ring` is low, so every `clk_out` pulse is either whole or absent. Two minimum inverters between the second flop and the latch give the latch its hold margin at the rising edge.
 
+While `en` is low the buffer is in its stop state. The ring core then parks both outputs at ground, which turns both PMOS inputs on, so each input has its own PMOS header from the supply, and both headers are off while `en` is low. A shared header would join `amp_n` and `amp_p` through the two inputs. `amp_n` is parked at the supply and `amp_p` at ground, so the cross-coupled inverters after them agree with the forward ones, `ring` and `clk_div` sit low and no node floats. The forward gate of each flop half and of the gate latch takes `en` as a second input (a NAND in the master and the latch, a NOR in the slave), so both synchroniser flops and the latch are cleared while `en` is low, whichever half is open and in whatever order `en` and `clk_en` fall. `en` also enters the output chain directly, as a NAND two stages before `clk_out`, so a ring edge that reached the gate just before `en` fell can't pass as a short pulse. When `en` rises again with `clk_en` low the gate stays closed until `clk_en` has passed both flops.
+
 | Port | Direction | Use |
 |---|---|---|
 | `inp`, `inn` | in | ring output, at most 6 fF each |
+| `en` | in | block enable from a kit cell, asynchronous to the ring; low clears the gate, holds `clk_out` and `clk_div` low and switches the input stage off |
 | `clk_en` | in | tile clock enable from a kit cell, asynchronous to the ring |
 | `clk_out` | out | tile clock, drives one `sky130_fd_sc_hd__clkbuf_16` input and 100 fF of wire |
 | `clk_div` | out | ungated clock for `div8` |
