@@ -33,17 +33,20 @@ FINE_SHARE = 0.47
 
 # Gate episodes
 # Each episode raises en with clk_en low, raises clk_en once the ring runs,
-# runs the clock and disables it, then holds en low. At tt the ring's first
-# edge came 5 to 12 ns after en in adaptive mode and 31 to 53 ns in fallback
-# mode, whose constant-gm bias starts slowly, and the fine reference settles
-# over some 60 ns more. The ring is therefore still short of its settled
-# frequency at the disable, and the bench prints the frequency it reached.
+# runs the clock and disables it, then holds en low. At tt and ss_hot the
+# ring's first edge came 2 to 15 ns after en in adaptive mode and 28 to 53 ns
+# in fallback mode, whose constant-gm bias starts slowly. In adaptive mode
+# the ring then overshot by up to 16% at the 400 MHz code and came within 2%
+# of its settled frequency about 55 ns after en, and in fallback mode about
+# 60 ns after en. The disables come 50 to 70 ns after en, so the ring may
+# still run a few percent slow there, and the bench prints the frequency
+# that it reached.
 # In the logic's order clk_en falls 6 ring cycles before en. The sequencer
 # leaves two reference cycles (80 ns) there, but a short gap puts the fall of
 # en soon after the last gated pulse, while the ring still runs at speed, and
 # it costs less transient.
 EPISODE_START_NS = 2.0
-SETTLE_NS = {1: 30.0, 0: 50.0}
+SETTLE_NS = {1: 40.0, 0: 50.0}
 RUN_CYCLES = 8
 LOGIC_GAP_CYCLES = 6
 OFF_NS = 6.0
@@ -83,12 +86,8 @@ def predicted_mhz(curve, band, fine):
     """Frequency at a code, by a power law of the current through the two table bands around it."""
     bands = sorted(curve)
     current = units(band, fine)
-    low, high = bands[0], bands[1]
-    for below, above in zip(bands, bands[1:]):
-        if units(above, TABLE_FINE) >= current:
-            low, high = below, above
-            break
-        low, high = below, above
+    pairs = list(zip(bands, bands[1:]))
+    low, high = next(((below, above) for below, above in pairs if units(above, TABLE_FINE) >= current), pairs[-1])
     x0, x1 = math.log(units(low, TABLE_FINE)), math.log(units(high, TABLE_FINE))
     y0, y1 = math.log(curve[low]), math.log(curve[high])
     return math.exp(y0 + (y1 - y0) * (math.log(current) - x0) / (x1 - x0))

@@ -16,7 +16,7 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 # Netlist words of the run's values, as the datasheet writes them
 NETLISTS = {"schematic": "schematic", "extracted": "extracted ring core", "configured": "digital"}
-TRANSISTOR_BENCHES = ("tuning", "lock", "droop", "jitter", "model")
+TRANSISTOR_BENCHES = ("tuning", "lock", "droop", "jitter", "model", "gate")
 
 PLACEHOLDERS = ("run", "corners", "characteristics", "definitions", "unmet", "unjudged")
 
@@ -36,6 +36,8 @@ LABELS = {
     "droop_adaptive": "Fall of the fourth cycle after a 90 mV supply step, adaptive",
     "droop_fallback": "Change of the fourth cycle after a 90 mV supply step, fallback",
     "jitter": "Period jitter at 800 MHz (estimate)",
+    "gate_stray_edges": "`clk_out` edges while `en` is low or from four ring cycles after `clk_en` falls",
+    "off_current": "Supply current of the analog blocks with `en` low",
     "long_term_accuracy": "Long-term frequency error over 1,000 reference cycles",
     "relock_adaptive": "Relock from stored codes, adaptive",
     "relock_fallback": "Relock from stored codes, fallback",

@@ -272,11 +272,16 @@ and X1 to X11 from the review of the supply sense, the third attempt.
        see ``clk_en`` low, and two pulses pass after the next enable.
      - high
      - ``clk_en`` falls at least two reference cycles before ``en`` (Sequencer,
-       step 7). The clearing of the retiming flops and the gate latch of
-       ``outbuf`` while ``en`` is low is not built yet.
+       step 7). ``outbuf`` clears both synchroniser flops and its gate latch
+       while ``en`` is low, and ``en`` holds ``clk_out`` low through a NAND two
+       stages before it, so a pulse in the chain can't pass short.
      - The logic bench checks that ``clk_en`` falls before ``en`` at every
-       disable (logic bench at 376144a: 686 checks, none failed, 7 listed misses). The ``gate`` bench and its row ``gate_stray_edges``
-       do not exist yet and stay in ``signoff/pending``.
+       disable (logic bench at 376144a: 686 checks, none failed, 7 listed
+       misses). The ``gate`` bench disables together and in the logic's order
+       at the codes nearest 400 and 800 MHz in both modes, row
+       ``gate_stray_edges`` (GATE_RESULTS). The fault ``outbuf_gate``, the
+       clear kept from the second flop, gives 9 stray edges at tt and is
+       caught by ``gate_stray_edges_typical``.
    * - T2
      - A write to the active level's N leaves ``lock`` and ``clk_en`` high on
        a clock 100% fast (N 32 to 16) or 26% slow (N 16 to 32).
@@ -308,9 +313,11 @@ and X1 to X11 from the review of the supply sense, the third attempt.
      - With ``en`` low both ring outputs park at ground and turn on both PMOS
        inputs of ``outbuf``, 0.2 to 0.6 mW.
      - medium
-     - Not built yet: the stop state without a DC path.
-     - The ``gate`` bench and its row ``off_current`` do not exist yet and stay
-       in ``signoff/pending``.
+     - Each PMOS input of ``outbuf`` has its own header, off while ``en`` is
+       low, and the amplifier nodes are parked at opposite levels, so the
+       ring core stays as drawn and no node of the buffer floats.
+     - Row ``off_current`` of the ``gate`` bench, from the operating point
+       with ``en`` low (OFF_RESULTS).
    * - T5
      - The lock bench's model ran on default timing, not the corner's.
      - low

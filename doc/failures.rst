@@ -787,3 +787,62 @@ was then measured at 125 C, with a threshold of 4.57 mV against 3.24 mV at
 27 C (``signoff sim signoff/valtic.toml model --corner tt`` at 52dfaeb). The
 bench now measures the sense first, and the run at 8dafbe9 read 3.24 mV at
 tt.
+
+Output buffer clear of the wrong sense
+--------------------------------------
+
+The first netlist with the ``en`` input of ``outbuf`` put the clear into the
+forward gate of the flop master and of the gate latch as a NOR with the
+inverse of ``en``. That drives the master's output and ``latch_n`` low,
+which stores a one, not a zero: a DC operating point of ``outbuf`` alone at
+tt with ``en`` low and ``clk_en`` high gave ``enable_latched`` at 1.8 V. The
+master and the latch now take ``en`` in a NAND and the slave keeps its NOR,
+and the same operating point gives the synchroniser nodes, the latch and
+``enable_latched`` at ground, with 4.7 nA from the supply. The same netlist
+also gave a header the instance name of a hold inverter (``XPh1``), which
+ngspice refused.
+
+Output buffer headers too narrow
+--------------------------------
+
+With headers of 2.5 um, twice the input width, ``bash benches/run_deck.sh
+benches/outbuf_tb.sp tt`` put the delay from the ring crossing to
+``clk_out`` at 546, 582 and 735 ps at the top, 800 MHz and bottom codes,
+against 450, 481 and 590 ps on the buffer without headers (the same
+testbench at 4f45512). The headers are now 5 um in two fingers.
+
+Gate bench with the ring not yet running
+----------------------------------------
+
+The first ``gate`` run at tt raised ``clk_en`` 40 ns after ``en`` in fallback
+mode and stopped with fewer than two ring edges before the first fall of
+``clk_en``. From the operating point with ``en`` low the ring's first edge
+came 53 ns after ``en``, and 31 to 40 ns after a stop of 6 ns, because the
+constant-gm bias starts slowly. The bench now runs adaptive mode first and
+raises ``clk_en`` 30 ns (adaptive) and 50 ns (fallback) after ``en``. The
+measurement refused the case, as it must, rather than count no edges.
+
+Short pulse after en fell with clk_en
+-------------------------------------
+
+The next ``gate`` run at tt met ``off_current`` (0.55 uA) but counted 2
+stray edges. With ``en`` and ``clk_en`` falling together at 52.15 ns, in
+adaptive mode at band 1 fine 47 with the ring at 332 MHz, ``clk_out`` rose
+at 52.50 ns and fell at 52.81 ns. The ring edge had reached the gate's NAND
+before ``en`` fell, and the clear, which reached that NAND through the
+inverse of ``en``, the latch and an inverter, cut the pulse short after it
+had left. ``en`` now also enters the output chain as a NAND two stages before
+``clk_out``, and the rerun at tt counted no stray edge (clock path notes,
+Gate bench).
+
+Divider current in the stop state
+---------------------------------
+
+The ``gate`` bench at ff_cold (settles of 30 and 50 ns, otherwise the bench
+and design of the run at tt above) met ``gate_stray_edges`` but drew
+41.1 uA with ``en`` low, against at most 10 uA (0.55 uA at tt and 0.22 uA at
+ss_hot). The operating point put the output nodes of the four TSPC flops of
+``div8`` at 0.73 V: with ``clk_div`` parked low those nodes are dynamic, and
+the inverters on them carried 4 to 7 uA each. Each flop's output node now
+has a weak inverter from its state output, and the same operating point with
+the new ``div8`` gives 11 nA.

@@ -32,7 +32,7 @@ You program VALTIC through a small register port in the reference domain. You st
 | `bias_adp` | Supply-derived bias for adaptive mode. A poly resistor from the supply sets its current, which therefore falls when the supply droops. |
 | `bias_cgm` | Constant-gm reference with start-up for fallback mode. |
 | `bias_sel` | Selects the band bias from `bias_adp` (`mode` high) or `bias_cgm` (`mode` low) and sets the gate of the fine mirror's cascodes. |
-| `outbuf` | Differential-to-single-ended stage with PMOS inputs and an inverter chain. A glitch-free gate, retimed in the ring's own clock, holds `clk_out` low while `clk_en` is low. The divider's clock is never gated. |
+| `outbuf` | Differential-to-single-ended stage with PMOS inputs and an inverter chain. A glitch-free gate, retimed in the ring's own clock, holds `clk_out` low while `clk_en` is low. While `en` is low the gate is cleared, `clk_out` is held low and the input stage is switched off. The divider's clock is never gated while `en` is high. |
 | `div8` | TSPC Johnson divide-by-8 with asynchronous clear. Its state `j[3:0]` feeds the frequency detector, and `j[3]` runs at N times 25 MHz divided by 8, at most 100 MHz in lock. |
 | `valtic_ctrl` | Two Gray counters on both edges of `j[3]`, synchronisers, the join of the counts with the Johnson phase, the integrator with its gain schedule, the band search, the lock and loss-of-lock detector, the code store and the register block. It is written for `sky130_fd_sc_hd`. |
 
@@ -51,7 +51,7 @@ VALTIC is delivered as two views, the analog top `valtic_analog` (SPICE) and the
 | `reg_wdata` | logic | in | 16 | write data, taken on the rising edge of `clk_ref` while `reg_we` is high |
 | `reg_we` | logic | in | 1 | write enable |
 | `reg_rdata` | logic | out | 16 | read data, combinational from `reg_addr` |
-| `clk_out` | analog | out | 1 | tile clock, low while `clk_en` is low, rated for one `sky130_fd_sc_hd__clkbuf_16` input and 100 fF of wire |
+| `clk_out` | analog | out | 1 | tile clock, low from four ring cycles after `clk_en` falls until it rises again, and low while `en` is low, rated for one `sky130_fd_sc_hd__clkbuf_16` input and 100 fF of wire |
 | `lock`, `lol`, `cal_fail` | logic | out | 1 each | lock, loss of lock and calibration failure |
 
 The two views are joined by these signals. The logic drives its outputs from kit cells, and each `j` output drives one kit cell input.
@@ -60,7 +60,7 @@ The two views are joined by these signals. The logic drives its outputs from kit
 |---|---|---|---|
 | `band[3:0]`, `fine[5:0]` | `valtic_ctrl` | `valtic_analog` | DAC codes, registered in the `clk_ref` domain |
 | `mode` | `valtic_ctrl` | `valtic_analog` | bias mode, high for adaptive |
-| `en` | `valtic_ctrl` | `valtic_analog` | enable of the bias and the ring |
+| `en` | `valtic_ctrl` | `valtic_analog` | enable of the bias, the ring and the output buffer; while it is low the clock gate is cleared and the analog blocks draw leakage only |
 | `clk_en` | `valtic_ctrl` | `valtic_analog` | tile clock enable |
 | `j[3:0]` (`j3` to `j0`) | `valtic_analog` | `valtic_ctrl` | Johnson state of `div8`, with `j[3]` clocking the counters |
 

@@ -23,7 +23,7 @@ From a rising edge of `clk_en` the first whole `clk_out` pulse starts 2.2 to 3.2
 
 ## div8
 
-Each of the four flops is a rising-edge TSPC flop of nine transistors with three more for the asynchronous clear. While `rst_n` is low a PMOS holds the first-stage node high and a series NMOS cuts its pull-down, so the precharged node discharges on every clock high, and a second PMOS holds the output node high (state bit low). When `rst_n` rises the flop therefore keeps 0 until the next rising clock edge. The Johnson feedback takes the inverted output node of the last flop directly, so j0 gets not j3 without an extra inverter. Every state bit leaves through its own static inverter, and a separate inverter feeds the next flop, so the external load does not slow the ring of flops.
+Each of the four flops is a rising-edge TSPC flop of nine transistors with three more for the asynchronous clear. While `rst_n` is low a PMOS holds the first-stage node high and a series NMOS cuts its pull-down, so the precharged node discharges on every clock high, and a second PMOS holds the output node high (state bit low). When `rst_n` rises the flop therefore keeps 0 until the next rising clock edge. The Johnson feedback takes the inverted output node of the last flop directly, so j0 gets not j3 without an extra inverter. Every state bit leaves through its own static inverter, and a separate inverter feeds the next flop, so the external load does not slow the ring of flops. The output node of each flop is dynamic while the clock is low, which is where `outbuf` parks `clk_div` while `en` is low, so a weak inverter (L = 1 um) from the state output holds it. Without it the node drifts to mid-supply in the stop state and the inverters on it conduct.
 
 From reset the state (j3 j2 j1 j0) runs 0000, 0001, 0011, 0111, 1111, 1110, 1100, 1000, and the first edge of j3 is a rising one.
 
@@ -76,6 +76,31 @@ The div8 figures come from `benches/div8_tb.sp`.
 The ring here is the core with the fine reference, so its codes run slower than in the first loop. The buffer's static current flows only while a ring input is near its high level, where its PMOS is not quite off, so the power at the bottom code is a larger share than in the self-biased stages that it replaced. The effective input capacitance of `outbuf` is not measured with the ring as the source.
 
 The bottom code lies below the 400 MHz floor of the operating range, and `clk_en` is low while the band search tries it, so the tile never runs on it. The buffer must still pass it to `div8`, because the search counts every trial band. The duty cycle near 400 MHz was not measured. The top code is the ring's maximum, so both blocks are covered up to it at every corner (R12). The highest clock at which `div8` works was not searched with the ring as the source.
+
+## Gate bench
+
+The `gate` bench judges the second and third promises of the architecture's Transitions section on the analog top (`valtic_analog`), with every block, the extracted ring core and kit drivers on every input, as the tuning deck wires it. Run it at one corner with `signoff sim signoff/valtic.toml gate --corner tt --out build/signoff/gate_tt`.
+
+The bench first measures a short table: bands 0, 5, 10 and 15 at fine 32 in both modes, one period each, in one transient. Between two table bands the frequency is taken to rise as a power of the injected current, (2.8 + band)(1 + 0.47 fine / 63) in band units. For 400 and 800 MHz in each mode it chooses the band whose fine 32 lies nearest the target and then the fine code nearest it in that band. These four cases then run in one transient that starts from the DC operating point with `en` low. Each case has two episodes, and each episode does the following:
+
+1. `en` rises with `clk_en` low.
+2. `clk_en` rises 30 ns (adaptive) or 50 ns (fallback) after `en`.
+3. After 8 ring cycles at the target, `en` and `clk_en` fall together (first episode), or `clk_en` falls and `en` follows 6 ring cycles later (second episode, the logic's order with a shorter gap).
+4. `en` stays low for 6 ns, and the next case's code and mode load in the middle of that time.
+
+`clk_out`, `en`, `clk_en` and `clk_div` are read at half the supply with a tenth of it as hysteresis (`valtic_measure gate`). An edge of `clk_out` in either sense is stray while `en` is low, and from four ring cycles after a fall of `clk_en` until `clk_en` rises again. The ring period there is the mean of the last four `clk_div` periods before the fall. When `clk_out` is high as `en` falls, the promise needs it low, so its first edge after that fall is the clear. It is counted apart (`cleared_edges`) when it is a falling edge within one ring period, and it is a stray edge otherwise. Every window with `en` and `clk_en` high must hold at least one `clk_out` edge, or the bench fails, so a dead `clk_out` can't pass. The bench lists each episode with the ring frequency at its disable, the edges while enabled and the stray and cleared edges that fall within it. Stray edges are listed with the episode in which they fall, so pulses passed after a new enable appear with the episode that follows the faulty disable.
+
+`off_current_ua` is the supply current of the IP (`vip`, every block) at the operating point where the transient starts, which is the settled stop state: `en`, `clk_en` and the sense arm low, `rst_n` high, the first case's code set.
+
+| Figure | Meaning |
+|---|---|
+| `stray_edges` | stray `clk_out` edges summed over the eight episodes (row `gate_stray_edges`, at most 0) |
+| `cleared_edges` | falling edges that cleared a high `clk_out` as `en` fell |
+| `least_enabled_edges` | fewest `clk_out` edges in one enabled window |
+| `off_current_ua` | IP supply current with `en` low (row `off_current`, at most 10 uA) |
+| `cpu_minutes` | ngspice CPU time of both transients |
+
+GATE_TABLE
 
 ## Crossings
 
