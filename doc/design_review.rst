@@ -279,9 +279,11 @@ and X1 to X11 from the review of the supply sense, the third attempt.
        disable (logic bench at 376144a: 686 checks, none failed, 7 listed
        misses). The ``gate`` bench disables together and in the logic's order
        at the codes nearest 400 and 800 MHz in both modes, row
-       ``gate_stray_edges`` (GATE_RESULTS). The fault ``outbuf_gate``, the
-       clear kept from the second flop, gives 9 stray edges at tt and is
-       caught by ``gate_stray_edges_typical``.
+       ``gate_stray_edges``: no stray edge at tt, ss_hot and ff_cold
+       (``signoff sim signoff/valtic.toml gate`` at 7b3ee57, clock path notes,
+       Gate bench). The fault ``outbuf_gate``, the clear kept from the second
+       flop, gives 9 stray edges at tt and is caught by
+       ``gate_stray_edges_typical``.
    * - T2
      - A write to the active level's N leaves ``lock`` and ``clk_en`` high on
        a clock 100% fast (N 32 to 16) or 26% slow (N 16 to 32).
@@ -317,7 +319,11 @@ and X1 to X11 from the review of the supply sense, the third attempt.
        low, and the amplifier nodes are parked at opposite levels, so the
        ring core stays as drawn and no node of the buffer floats.
      - Row ``off_current`` of the ``gate`` bench, from the operating point
-       with ``en`` low (OFF_RESULTS).
+       with ``en`` low: 0.023, 0.227 and 0.011 uA at tt, ss_hot and ff_cold
+       (``signoff sim signoff/valtic.toml gate`` at 7b3ee57). The bench also
+       found the flops of ``div8`` floating with the clock parked (41.1 uA at
+       ff_cold), mended by a keeper on each flop's output node (failure
+       notes, Divider current in the stop state).
    * - T5
      - The lock bench's model ran on default timing, not the corner's.
      - low

@@ -819,7 +819,7 @@ mode and stopped with fewer than two ring edges before the first fall of
 ``clk_en``. From the operating point with ``en`` low the ring's first edge
 came 53 ns after ``en``, and 31 to 40 ns after a stop of 6 ns, because the
 constant-gm bias starts slowly. The bench now runs adaptive mode first and
-raises ``clk_en`` 30 ns (adaptive) and 50 ns (fallback) after ``en``. The
+raises ``clk_en`` 40 ns (adaptive) and 50 ns (fallback) after ``en``. The
 measurement refused the case, as it must, rather than count no edges.
 
 Short pulse after en fell with clk_en

@@ -73,6 +73,35 @@ The div8 figures come from `benches/div8_tb.sp`.
 | Glitches, top / 800 | 0 / 0 | 0 / 0 | 0 / 0 |
 | div8 power, clock pin excluded, top / 800 (uW) | 75 / 43 | 55 / 30 | 101 / 59 |
 
+### Stop state at tt
+
+The two tables above were made before `outbuf` had its `en` input and `div8` its keepers. The testbenches were run again at tt on the buffer with the headers, the clear and `en` in the output chain (commit 9a3d4d0 for `outbuf_tb.sp`), and with the divider keepers (commit 7b3ee57 for `div8_tb.sp`), each with `bash benches/run_deck.sh benches/NAME.sp tt`. The first column is the same testbench at commit 4f45512, before the change.
+
+| Figure at tt | Before | After |
+|---|---|---|
+| Ring frequency, top / 800 MHz / bottom code (MHz) | 1216.9 / 703.3 / 329.0 | 1217.5 / 703.4 / 328.9 |
+| `clk_out` duty cycle, top / 800 / bottom (%) | 53.3 / 52.6 / 52.0 | 54.4 / 53.1 / 52.0 |
+| Delay, ring crossing to `clk_out`, top / 800 / bottom (ps) | 450 / 481 / 590 | 499 / 532 / 663 |
+| outbuf power, top / 800 / bottom (uW) | 1119 / 702 / 412 | 1167 / 721 / 410 |
+| Missing pulses, runts, edges while `clk_en` is low | 0 | 0 |
+| Enable latency, most, top / 800 (ring cycles) | 2.86 / 3.16 | 3.31 / 3.18 |
+| Disable latency, most, top / 800 (ring cycles) | 2.29 / 2.52 | 2.78 / 2.44 |
+| div8 wrong states and glitches, top / 800 | 0 / 0 | 0 / 0 |
+| div8 power, top / 800 (uW) | 81.7 / 47.0 | 102.6 / 59.2 |
+
+The headers and the NAND with `en` add about 50 to 70 ps to the path, and the keepers' fight at each transition adds a quarter to the divider's power, well inside its 0.6 mW budget.
+
+The ring-and-bias benches see the buffer as the ring's load, so they were run at tt before and after as well, with `signoff sim signoff/valtic.toml droop --corner tt` and `signoff sim signoff/valtic.toml tuning --corner tt` at 4f45512 and at 7b3ee57 (the tuning run at 7b3ee57 with `--samples 0`).
+
+| Figure at tt | Before | After |
+|---|---|---|
+| `droop.adaptive_drop_pct` | 4.758 | 4.761 |
+| `droop.fallback_shift_pct` | 1.106 | 1.113 |
+| `tuning.fmin_adaptive_mhz`, `fmax_adaptive_mhz` | 275.75, 1052.3 | 275.66, 1052.1 |
+| `tuning.fmin_fallback_mhz`, `fmax_fallback_mhz` | 272.81, 1042.4 | 272.84, 1043.4 |
+| `tuning.overlap_adaptive_pct`, `overlap_fallback_pct` | 30.19, 27.13 | 30.27, 27.49 |
+| `tuning.lsb400_adaptive_pct`, `lsb400_fallback_pct` | 0.435, 0.408 | 0.435, 0.407 |
+
 The ring here is the core with the fine reference, so its codes run slower than in the first loop. The buffer's static current flows only while a ring input is near its high level, where its PMOS is not quite off, so the power at the bottom code is a larger share than in the self-biased stages that it replaced. The effective input capacitance of `outbuf` is not measured with the ring as the source.
 
 The bottom code lies below the 400 MHz floor of the operating range, and `clk_en` is low while the band search tries it, so the tile never runs on it. The buffer must still pass it to `div8`, because the search counts every trial band. The duty cycle near 400 MHz was not measured. The top code is the ring's maximum, so both blocks are covered up to it at every corner (R12). The highest clock at which `div8` works was not searched with the ring as the source.
@@ -100,7 +129,21 @@ The bench first measures a short table: bands 0, 5, 10 and 15 at fine 32 in both
 | `off_current_ua` | IP supply current with `en` low (row `off_current`, at most 10 uA) |
 | `cpu_minutes` | ngspice CPU time of both transients |
 
-GATE_TABLE
+The results below come from `signoff sim -j 1 signoff/valtic.toml gate --corner CORNER --out build/signoff/gate_CORNER` at commit 7b3ee57, with the extracted ring core and the other blocks as schematics.
+
+| Figure | tt (1.8 V, 27 C) | ss_hot (1.71 V, 125 C) | ff_cold (1.89 V, -40 C) |
+|---|---|---|---|
+| Codes for 400 / 800 MHz, adaptive (band, fine) | 1, 47 / 10, 37 | 3, 44 / 15, 46 | 0, 33 / 6, 35 |
+| Codes for 400 / 800 MHz, fallback (band, fine) | 1, 47 / 10, 34 | 2, 17 / 12, 36 | 1, 36 / 8, 37 |
+| Ring at the disables, 400 MHz codes (MHz) | 329 to 411 | 376 to 410 | 319 to 417 |
+| Ring at the disables, 800 MHz codes (MHz) | 751 to 837 | 785 to 800 | 730 to 860 |
+| `stray_edges` (at most 0) | 0 | 0 | 0 |
+| `cleared_edges` | 3 | 1 | 2 |
+| `least_enabled_edges` | 8 | 9 | 7 |
+| `off_current_ua` (at most 10) | 0.023 | 0.227 | 0.011 |
+| `cpu_minutes` | 1.63 | 2.09 | 2.84 |
+
+With the fault `outbuf_gate` (`tests/faults/outbuf_gate_clear.patch`, the clear kept from the second synchroniser flop) applied to a copy of 7b3ee57, the same command at tt gave `stray_edges = 9`, so the rows `gate_stray_edges` and `gate_stray_edges_typical` fail. Each is a pulse passed after `en` rose again with `clk_en` low, following a disable with `en` and `clk_en` together (or the start, from the operating point). Before the divider keepers, at 9a3d4d0, the stop state drew 0.55 uA at tt, 0.22 uA at ss_hot and 41.1 uA at ff_cold (failure notes, Divider current in the stop state).
 
 ## Crossings
 
@@ -141,3 +184,6 @@ The div8 figures come from `benches/div8_tb.sp`.
 - A release of `rst_n` within about 20 ps before a clock edge delays the first count by one cycle, as seen at 1.4 GHz at tt with an ideal clock source. No partial level was seen on the state bits.
 - The path delay is long (up to 1.21 ns at ss_hot at the bottom code) and depends on the ring swing. It does not enter the frequency loop, but its jitter has not been estimated.
 - The wire estimates are placeholders until the blocks are drawn.
+- A ring edge that has already passed the NAND with `en` when `en` falls, but not yet the final stage, can still reach `clk_out` as a short pulse after `en` has fallen. The window is about the delay of the final stage. It was not measured, and the `gate` bench does not sweep the phase of `en` against the ring. In the logic's order `clk_out` has stopped long before `en` falls, so only a disable with `en` and `clk_en` together can meet it.
+- The `gate` bench disables 50 to 70 ns after `en` rises, before the bias has settled, so the ring runs between 20% below (fallback mode at the 400 MHz code at ff_cold, 319 MHz) and 8% above (adaptive mode at the 800 MHz code at ff_cold, 860 MHz) its code's frequency there. A disable at the settled frequency needs about 90 ns of settling in fallback mode, which the CPU budget does not leave.
+- The `gate` bench took 1.6 to 2.8 CPU minutes a corner, more than the 1.5 that the sign-off budget aims at, and about 8 in all with its fault's run at tt. Most of it waits for the bias to start after each of the eight enables, and 0.45 to 0.7 minutes is the code table.
