@@ -1,6 +1,6 @@
 # Clock path: outbuf and div8
 
-The clock path takes the ring's differential output, turns it into a full-swing clock and splits it in two. `clk_div` runs free and clocks `div8`, whose Johnson state feeds the frequency detector. `clk_out` is the tile clock, and a glitch-free gate holds it low while `clk_en` is low. Both blocks are schematic-only, on `sky130_fd_pr` devices with junction areas and estimated wire loads.
+The clock path takes the ring's differential output, turns it into a full-swing clock and splits it in two. `clk_div` runs free and clocks `div8`, whose Johnson state feeds the frequency detector. `clk_out` is the tile clock, and a glitch-free gate holds it low while `clk_en` or `en` is low. Both blocks are schematic-only, on `sky130_fd_pr` devices with junction areas and estimated wire loads.
 
 ## outbuf
 
@@ -8,7 +8,7 @@ The input stage is a differential cascode voltage switch with PMOS inputs. Each 
 
 The restored clock `ring` drives three things: the `clk_div` inverter (never gated), two static master-slave flops that synchronise `clk_en`, and the gate. The gate is an ICG-style latch that is open while `ring` is low, followed by a NAND with `ring` and three inverters into the load. The latched enable can only change while `ring` is low, so every `clk_out` pulse is either whole or absent. Two minimum inverters between the second flop and the latch give the latch its hold margin at the rising edge.
 
-While `en` is low the buffer is in its stop state. The ring core then parks both outputs at ground, which turns both PMOS inputs on, so each input has its own PMOS header from the supply, and both headers are off while `en` is low. A shared header would join `amp_n` and `amp_p` through the two inputs. `amp_n` is parked at the supply and `amp_p` at ground, so the cross-coupled inverters after them agree with the forward ones, `ring` and `clk_div` sit low and no node floats. The forward gate of each flop half and of the gate latch takes `en` as a second input (a NAND in the master and the latch, a NOR in the slave), so both synchroniser flops and the latch are cleared while `en` is low, whichever half is open and in whatever order `en` and `clk_en` fall. `en` also enters the output chain directly, as a NAND two stages before `clk_out`, so a ring edge that reached the gate just before `en` fell can't pass as a short pulse. When `en` rises again with `clk_en` low the gate stays closed until `clk_en` has passed both flops.
+While `en` is low the buffer is in its stop state. The ring core then parks both outputs at ground, which turns both PMOS inputs on, so each input has its own PMOS header from the supply, and both headers are off while `en` is low. A shared header would join `amp_n` and `amp_p` through the two inputs. `amp_n` is parked at the supply and `amp_p` at ground, so the cross-coupled inverters after them agree with the forward ones, `ring` and `clk_div` sit low and no node floats. The forward gate of each flop half and of the gate latch takes `en` as a second input (a NAND in the master and the latch, a NOR in the slave), so both synchroniser flops and the latch are cleared while `en` is low, whichever half is open and in whatever order `en` and `clk_en` fall. `en` also enters the output chain directly, as a NAND two stages before `clk_out`, so a ring edge that has not yet passed that stage when `en` falls is stopped there and leaves no short pulse on `clk_out` (Hazards and open points has the rest of the window). When `en` rises again with `clk_en` low the gate stays closed until `clk_en` has passed both flops.
 
 | Port | Direction | Use |
 |---|---|---|
@@ -19,7 +19,7 @@ While `en` is low the buffer is in its stop state. The ring core then parks both
 | `clk_div` | out | ungated clock for `div8` |
 | `vdd`, `vss` | supply | tile supply |
 
-From a rising edge of `clk_en` the first whole `clk_out` pulse starts 2.2 to 3.2 ring cycles later, depending on the phase of `clk_en` and including the path delay. After a falling edge, the last `clk_out` pulse ends within 2.8 ring cycles (`benches/outbuf_tb.sp`, three corners, schematic).
+From a rising edge of `clk_en` the first whole `clk_out` pulse starts 2.2 to 3.2 ring cycles later, depending on the phase of `clk_en` and including the path delay. After a falling edge, the last `clk_out` pulse ends within 2.8 ring cycles (`benches/outbuf_tb.sp`, three corners, schematic, before the `en` input). With the `en` input the testbench at tt gives up to 3.31 and 2.78 ring cycles (Stop state at tt).
 
 ## div8
 
@@ -75,7 +75,7 @@ The div8 figures come from `benches/div8_tb.sp`.
 
 ### Stop state at tt
 
-The two tables above were made before `outbuf` had its `en` input and `div8` its keepers. The testbenches were run again at tt on the buffer with the headers, the clear and `en` in the output chain (commit 9a3d4d0 for `outbuf_tb.sp`), and with the divider keepers (commit 7b3ee57 for `div8_tb.sp`), each with `bash benches/run_deck.sh benches/NAME.sp tt`. The first column is the same testbench at commit 4f45512, before the change.
+The two tables above, and those under Crossings, were made before `outbuf` had its `en` input and `div8` its keepers. The testbenches were run again at tt on the buffer with the headers, the clear and `en` in the output chain (commit 9a3d4d0 for `outbuf_tb.sp`), and with the divider keepers (commit 7b3ee57 for `div8_tb.sp`), each with `bash benches/run_deck.sh benches/NAME.sp tt`. The first column is the same testbench at commit 4f45512, before the change.
 
 | Figure at tt | Before | After |
 |---|---|---|
@@ -113,7 +113,7 @@ The `gate` bench judges the second and third promises of the architecture's Tran
 The bench first measures a short table: bands 0, 5, 10 and 15 at fine 32 in both modes, one period each, in one transient. Between two table bands the frequency is taken to rise as a power of the injected current, (2.8 + band)(1 + 0.47 fine / 63) in band units. For 400 and 800 MHz in each mode it chooses the band whose fine 32 lies nearest the target and then the fine code nearest it in that band. These four cases then run in one transient that starts from the DC operating point with `en` low. Each case has two episodes, and each episode does the following:
 
 1. `en` rises with `clk_en` low.
-2. `clk_en` rises 30 ns (adaptive) or 50 ns (fallback) after `en`.
+2. `clk_en` rises 40 ns (adaptive) or 50 ns (fallback) after `en`.
 3. After 8 ring cycles at the target, `en` and `clk_en` fall together (first episode), or `clk_en` falls and `en` follows 6 ring cycles later (second episode, the logic's order with a shorter gap).
 4. `en` stays low for 6 ns, and the next case's code and mode load in the middle of that time.
 
@@ -143,7 +143,7 @@ The results below come from `signoff sim -j 1 signoff/valtic.toml gate --corner 
 | `off_current_ua` (at most 10) | 0.023 | 0.227 | 0.011 |
 | `cpu_minutes` | 1.63 | 2.09 | 2.84 |
 
-With the fault `outbuf_gate` (`tests/faults/outbuf_gate_clear.patch`, the clear kept from the second synchroniser flop) applied to a copy of 7b3ee57, the same command at tt gave `stray_edges = 9`, so the rows `gate_stray_edges` and `gate_stray_edges_typical` fail. Each is a pulse passed after `en` rose again with `clk_en` low, following a disable with `en` and `clk_en` together (or the start, from the operating point). Before the divider keepers, at 9a3d4d0, the stop state drew 0.55 uA at tt, 0.22 uA at ss_hot and 41.1 uA at ff_cold (failure notes, Divider current in the stop state).
+With the fault `outbuf_gate` (`tests/faults/outbuf_gate_clear.patch`, the clear kept from the second synchroniser flop) applied to a copy of 7b3ee57, the same command at tt gave `stray_edges = 9`, so the rows `gate_stray_edges` and `gate_stray_edges_typical` fail. They belong to pulses passed after `en` rose again with `clk_en` low, following a disable with `en` and `clk_en` together or the start from the operating point. Before the divider keepers, at 9a3d4d0, the stop state drew 0.55 uA at tt, 0.22 uA at ss_hot and 41.1 uA at ff_cold (failure notes, Divider current in the stop state).
 
 ## Crossings
 
