@@ -89,7 +89,19 @@ The two tables above, and those under Crossings, were made before `outbuf` had i
 | div8 wrong states and glitches, top / 800 | 0 / 0 | 0 / 0 |
 | div8 power, top / 800 (uW) | 81.7 / 47.0 | 102.6 / 59.2 |
 
-The headers and the NAND with `en` add about 50 to 70 ps to the path, and the keepers' fight at each transition adds a quarter to the divider's power, well inside its 0.6 mW budget.
+The headers and the NAND with `en` add about 50 to 70 ps to the path, and the keepers' fight at each transition adds a quarter to the divider's power, well inside its 0.6 mW budget. With the keepers the divider testbench also ran without a wrong state or a glitch at ss_hot (top and 800 MHz codes at 948 and 550 MHz, 73.5 and 44.0 uW) and at ff_cold (1532 and 883 MHz, 139.5 and 79.9 uW), at 7b3ee57.
+
+The outbuf testbench at 544ae51, whose netlists differ from 9a3d4d0 and 7b3ee57 in comments only, gave the same figures at tt and these at the other corners.
+
+| Figure, with the `en` input | ss_hot (1.71 V, 125 C) | ff_cold (1.89 V, -40 C) |
+|---|---|---|
+| Ring frequency, top / 800 MHz / bottom code (MHz) | 947.7 / 549.0 / 256.2 | 1532.1 / 882.9 / 413.7 |
+| `clk_out` duty cycle, top / 800 / bottom (%) | 55.0 / 53.8 / 52.7 | 53.7 / 52.6 / 51.6 |
+| Delay, ring crossing to `clk_out`, top / 800 / bottom (ps) | 659 / 745 / 1094 | 436 / 458 / 577 |
+| outbuf power, top / 800 / bottom (uW) | 835 / 533 / 337 | 1648 / 1010 / 568 |
+| Missing pulses, runts, edges while `clk_en` is low | 0 | 0 |
+| Enable latency, most, top / 800 (ring cycles) | 3.15 / 2.86 | 2.56 / 3.05 |
+| Disable latency, most, top / 800 (ring cycles) | 2.42 / 2.65 | 2.58 / 2.64 |
 
 The ring-and-bias benches see the buffer as the ring's load, so they were run at tt before and after as well, with `signoff sim signoff/valtic.toml droop --corner tt` and `signoff sim signoff/valtic.toml tuning --corner tt` at 4f45512 and at 7b3ee57 (the tuning run at 7b3ee57 with `--samples 0`).
 
