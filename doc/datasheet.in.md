@@ -229,7 +229,7 @@ These limitations are not judged by any row.
 - On the routed logic at the slow corner the Gray counts reach their synchronisers about 1.4 ns after the Johnson state (`flow` bench at bbb6499). That is 1.1 oscillator cycles at 800 MHz, but 2.5 cycles at the 1.76 GHz that a band search trial can reach, beyond the 2 cycles that the join allows. No constraint bounds it and no bench covers it yet.
 - At ff_cold the ring gave no edge for about 20 ns after a change from adaptive to fallback mode (`model` bench at ff_cold). It lengthens a mode change, and the clock is never fast during it.
 - Metastability of the `clk_en` synchroniser in `outbuf`, the jitter of the output path and the duty cycle near 400 MHz were not characterised.
-- When `en` and `clk_en` fall together, a `clk_out` edge that is already in the buffer's last stage as `en` falls can still pass as a short pulse. The logic always drops `clk_en` two reference cycles before `en`, so only a controller that does not can meet it.
+- When `en` and `clk_en` fall together, a `clk_out` edge that is already in the buffer's last stage as `en` falls can still pass as a pulse of 70 to 170 ps, in a window of about 20 to 40 ps of the ring period. The logic always drops `clk_en` two reference cycles before `en`, so only a controller that does not can meet it.
 
 ## Crossings of the ranges
 
