@@ -283,7 +283,10 @@ and X1 to X11 from the review of the supply sense, the third attempt.
        (``signoff sim signoff/valtic.toml gate`` at 7b3ee57, clock path notes,
        Gate bench). The fault ``outbuf_gate``, the clear kept from the second
        flop, gives 9 stray edges at tt and is caught by
-       ``gate_stray_edges_typical``.
+       ``gate_stray_edges_typical``. With ``en`` and ``clk_en`` together, a
+       window of about 20 to 40 ps of the 800 MHz period still passes a short
+       pulse (``benches/outbuf_en_tb.sp``, clock path notes, Hazards and open
+       points).
    * - T2
      - A write to the active level's N leaves ``lock`` and ``clk_en`` high on
        a clock 100% fast (N 32 to 16) or 26% slow (N 16 to 32).

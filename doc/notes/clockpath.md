@@ -196,6 +196,6 @@ The div8 figures come from `benches/div8_tb.sp`.
 - A release of `rst_n` within about 20 ps before a clock edge delays the first count by one cycle, as seen at 1.4 GHz at tt with an ideal clock source. No partial level was seen on the state bits.
 - The path delay is long (up to 1.21 ns at ss_hot at the bottom code) and depends on the ring swing. It does not enter the frequency loop, but its jitter has not been estimated.
 - The wire estimates are placeholders until the blocks are drawn.
-- A ring edge that has already passed the NAND with `en` when `en` falls, but not yet the final stage, can still reach `clk_out` as a short pulse after `en` has fallen. `benches/outbuf_en_tb.sp` drives `outbuf` from an ideal 800 MHz sine (0 to 0.9 V) with `clk_en` high and lets `en` fall 63 times, 20 ps later in the ring period each time. Of the 63 falls, 2 at tt and ss_hot and 1 at ff_cold gave a pulse of 70 to 170 ps after `en` fell, so the window is about 20 to 40 ps of the 1.25 ns period. About 33 falls found `clk_out` high and cleared it with one falling edge, and the rest left it low without an edge. Run it with `bash benches/run_deck.sh benches/outbuf_en_tb.sp CORNER` and count with `model/valtic_measure gate --wave build/bench/outbuf_en_tb/CORNER/en_phase.wave --out 'v(clk_out)' --en 'v(en)' --clk-en 'v(clk_en)' --ring 'v(clk_div)' --vdd VDD` (figures at 544ae51 with this testbench added). The `gate` bench does not sweep the phase of `en`. In the logic's order `clk_out` has stopped long before `en` falls, so only a disable with `en` and `clk_en` together can meet the window.
+- A ring edge that has already passed the NAND with `en` when `en` falls, but not yet the final stage, can still reach `clk_out` as a short pulse after `en` has fallen. `benches/outbuf_en_tb.sp` drives `outbuf` from an ideal 800 MHz sine (0 to 0.9 V) with `clk_en` high and lets `en` fall 63 times, 20 ps later in the ring period each time. Of the 63 falls, 2 at tt and ss_hot and 1 at ff_cold gave a pulse of 70 to 170 ps after `en` fell, so the window is about 20 to 40 ps of the 1.25 ns period. About 33 falls found `clk_out` high and cleared it with one falling edge, and the rest left it low without an edge. Run it with `bash benches/run_deck.sh benches/outbuf_en_tb.sp CORNER` and count with `model/valtic_measure gate --wave build/bench/outbuf_en_tb/CORNER/en_phase.wave --out 'v(clk_out)' --en 'v(en)' --clk-en 'v(clk_en)' --ring 'v(clk_div)' --vdd VDD` (figures from the testbench at 2c1f6f1). The `gate` bench does not sweep the phase of `en`. In the logic's order `clk_out` has stopped long before `en` falls, so only a disable with `en` and `clk_en` together can meet the window.
 - The `gate` bench disables 50 to 70 ns after `en` rises, before the bias has settled, so the ring runs between 20% below (fallback mode at the 400 MHz code at ff_cold, 319 MHz) and 8% above (adaptive mode at the 800 MHz code at ff_cold, 860 MHz) its code's frequency there. A disable at the settled frequency needs about 90 ns of settling in fallback mode, which the CPU budget does not leave.
 - The `gate` bench took 1.6 to 2.8 CPU minutes a corner, more than the 1.5 that the sign-off budget aims at, and about 8 in all with its fault's run at tt. Most of it waits for the bias to start after each of the eight enables, and 0.45 to 0.7 minutes is the code table.
