@@ -274,7 +274,7 @@ and X1 to X11 from the review of the supply sense, the third attempt.
      - ``clk_en`` falls at least two reference cycles before ``en`` (Sequencer,
        step 7). ``outbuf`` clears both synchroniser flops and its gate latch
        while ``en`` is low, and ``en`` holds ``clk_out`` low through a NAND two
-       stages before it, so a pulse in the chain can't pass short.
+       stages before it, which stops a pulse still ahead of that stage.
      - The logic bench checks that ``clk_en`` falls before ``en`` at every
        disable (logic bench at 376144a: 686 checks, none failed, 7 listed
        misses). The ``gate`` bench disables together and in the logic's order
