@@ -1,6 +1,6 @@
 # Clock path: outbuf and div8
 
-The clock path takes the ring's differential output, turns it into a full-swing clock and splits it in two. `clk_div` runs free and clocks `div8`, whose Johnson state feeds the frequency detector. `clk_out` is the tile clock, and a glitch-free gate holds it low while `clk_en` is low. Both blocks are schematic-only, on `sky130_fd_pr` devices with junction areas and estimated wire loads.
+The clock path takes the ring's differential output, turns it into a full-swing clock and splits it in two. `clk_div` runs free and clocks `div8`, whose Johnson state feeds the frequency detector. `clk_out` is the tile clock, and a glitch-free gate holds it low while `clk_en` or `en` is low. Both blocks are schematic-only, on `sky130_fd_pr` devices with junction areas and estimated wire loads.
 
 ## outbuf
 
@@ -8,19 +8,22 @@ The input stage is a differential cascode voltage switch with PMOS inputs. Each 
 
 The restored clock `ring` drives three things: the `clk_div` inverter (never gated), two static master-slave flops that synchronise `clk_en`, and the gate. The gate is an ICG-style latch that is open while `ring` is low, followed by a NAND with `ring` and three inverters into the load. The latched enable can only change while `ring` is low, so every `clk_out` pulse is either whole or absent. Two minimum inverters between the second flop and the latch give the latch its hold margin at the rising edge.
 
+While `en` is low the buffer is in its stop state. The ring core then parks both outputs at ground, which turns both PMOS inputs on, so each input has its own PMOS header from the supply, and both headers are off while `en` is low. A shared header would join `amp_n` and `amp_p` through the two inputs. `amp_n` is parked at the supply and `amp_p` at ground, so the cross-coupled inverters after them agree with the forward ones, `ring` and `clk_div` sit low and no node floats. The forward gate of each flop half and of the gate latch takes `en` as a second input (a NAND in the master and the latch, a NOR in the slave), so both synchroniser flops and the latch are cleared while `en` is low, whichever half is open and in whatever order `en` and `clk_en` fall. `en` also enters the output chain directly, as a NAND two stages before `clk_out`, so a ring edge that has not yet passed that stage when `en` falls is stopped there and leaves no short pulse on `clk_out` (Hazards and open points has the rest of the window). When `en` rises again with `clk_en` low the gate stays closed until `clk_en` has passed both flops.
+
 | Port | Direction | Use |
 |---|---|---|
 | `inp`, `inn` | in | ring output, at most 6 fF each |
+| `en` | in | block enable from a kit cell, asynchronous to the ring; low clears the gate, holds `clk_out` and `clk_div` low and switches the input stage off |
 | `clk_en` | in | tile clock enable from a kit cell, asynchronous to the ring |
 | `clk_out` | out | tile clock, drives one `sky130_fd_sc_hd__clkbuf_16` input and 100 fF of wire |
 | `clk_div` | out | ungated clock for `div8` |
 | `vdd`, `vss` | supply | tile supply |
 
-From a rising edge of `clk_en` the first whole `clk_out` pulse starts 2.2 to 3.2 ring cycles later, depending on the phase of `clk_en` and including the path delay. After a falling edge, the last `clk_out` pulse ends within 2.8 ring cycles (`benches/outbuf_tb.sp`, three corners, schematic).
+From a rising edge of `clk_en` the first whole `clk_out` pulse starts 2.2 to 3.2 ring cycles later, depending on the phase of `clk_en` and including the path delay. After a falling edge, the last `clk_out` pulse ends within 2.8 ring cycles (`benches/outbuf_tb.sp`, three corners, schematic, before the `en` input). With the `en` input the testbench at tt gives up to 3.31 and 2.78 ring cycles (Stop state at tt).
 
 ## div8
 
-Each of the four flops is a rising-edge TSPC flop of nine transistors with three more for the asynchronous clear. While `rst_n` is low a PMOS holds the first-stage node high and a series NMOS cuts its pull-down, so the precharged node discharges on every clock high, and a second PMOS holds the output node high (state bit low). When `rst_n` rises the flop therefore keeps 0 until the next rising clock edge. The Johnson feedback takes the inverted output node of the last flop directly, so j0 gets not j3 without an extra inverter. Every state bit leaves through its own static inverter, and a separate inverter feeds the next flop, so the external load does not slow the ring of flops.
+Each of the four flops is a rising-edge TSPC flop of nine transistors with three more for the asynchronous clear. While `rst_n` is low a PMOS holds the first-stage node high and a series NMOS cuts its pull-down, so the precharged node discharges on every clock high, and a second PMOS holds the output node high (state bit low). When `rst_n` rises the flop therefore keeps 0 until the next rising clock edge. The Johnson feedback takes the inverted output node of the last flop directly, so j0 gets not j3 without an extra inverter. Every state bit leaves through its own static inverter, and a separate inverter feeds the next flop, so the external load does not slow the ring of flops. The output node of each flop is dynamic while the clock is low, which is where `outbuf` parks `clk_div` while `en` is low, so a weak inverter (L = 1 um) from the state output holds it. Without it the node drifts to mid-supply in the stop state and the inverters on it conduct.
 
 From reset the state (j3 j2 j1 j0) runs 0000, 0001, 0011, 0111, 1111, 1110, 1100, 1000, and the first edge of j3 is a rising one.
 
@@ -70,9 +73,89 @@ The div8 figures come from `benches/div8_tb.sp`.
 | Glitches, top / 800 | 0 / 0 | 0 / 0 | 0 / 0 |
 | div8 power, clock pin excluded, top / 800 (uW) | 75 / 43 | 55 / 30 | 101 / 59 |
 
+### Stop state at tt
+
+The two tables above, and those under Crossings, were made before `outbuf` had its `en` input and `div8` its keepers. The testbenches were run again at tt on the buffer with the headers, the clear and `en` in the output chain (commit 9a3d4d0 for `outbuf_tb.sp`), and with the divider keepers (commit 7b3ee57 for `div8_tb.sp`), each with `bash benches/run_deck.sh benches/NAME.sp tt`. The first column is the same testbench at commit 4f45512, before the change.
+
+| Figure at tt | Before | After |
+|---|---|---|
+| Ring frequency, top / 800 MHz / bottom code (MHz) | 1216.9 / 703.3 / 329.0 | 1217.5 / 703.4 / 328.9 |
+| `clk_out` duty cycle, top / 800 / bottom (%) | 53.3 / 52.6 / 52.0 | 54.4 / 53.1 / 52.0 |
+| Delay, ring crossing to `clk_out`, top / 800 / bottom (ps) | 450 / 481 / 590 | 499 / 532 / 663 |
+| outbuf power, top / 800 / bottom (uW) | 1119 / 702 / 412 | 1167 / 721 / 410 |
+| Missing pulses, runts, edges while `clk_en` is low | 0 | 0 |
+| Enable latency, most, top / 800 (ring cycles) | 2.86 / 3.16 | 3.31 / 3.18 |
+| Disable latency, most, top / 800 (ring cycles) | 2.29 / 2.52 | 2.78 / 2.44 |
+| div8 wrong states and glitches, top / 800 | 0 / 0 | 0 / 0 |
+| div8 power, top / 800 (uW) | 81.7 / 47.0 | 102.6 / 59.2 |
+
+The headers and the NAND with `en` add about 50 to 70 ps to the path, and the keepers' fight at each transition adds a quarter to the divider's power, well inside its 0.6 mW budget. With the keepers the divider testbench also ran without a wrong state or a glitch at ss_hot (top and 800 MHz codes at 948 and 550 MHz, 73.5 and 44.0 uW) and at ff_cold (1532 and 883 MHz, 139.5 and 79.9 uW), at 7b3ee57.
+
+The outbuf testbench at 544ae51, whose netlists differ from 9a3d4d0 and 7b3ee57 in comments only, gave the same figures at tt and these at the other corners.
+
+| Figure, with the `en` input | ss_hot (1.71 V, 125 C) | ff_cold (1.89 V, -40 C) |
+|---|---|---|
+| Ring frequency, top / 800 MHz / bottom code (MHz) | 947.7 / 549.0 / 256.2 | 1532.1 / 882.9 / 413.7 |
+| `clk_out` duty cycle, top / 800 / bottom (%) | 55.0 / 53.8 / 52.7 | 53.7 / 52.6 / 51.6 |
+| Delay, ring crossing to `clk_out`, top / 800 / bottom (ps) | 659 / 745 / 1094 | 436 / 458 / 577 |
+| outbuf power, top / 800 / bottom (uW) | 835 / 533 / 337 | 1648 / 1010 / 568 |
+| Missing pulses, runts, edges while `clk_en` is low | 0 | 0 |
+| Enable latency, most, top / 800 (ring cycles) | 3.15 / 2.86 | 2.56 / 3.05 |
+| Disable latency, most, top / 800 (ring cycles) | 2.42 / 2.65 | 2.58 / 2.64 |
+
+The ring-and-bias benches see the buffer as the ring's load, so they were run at tt before and after as well, with `signoff sim signoff/valtic.toml droop --corner tt` and `signoff sim signoff/valtic.toml tuning --corner tt` at 4f45512 and at 7b3ee57 (the tuning run at 7b3ee57 with `--samples 0`).
+
+| Figure at tt | Before | After |
+|---|---|---|
+| `droop.adaptive_drop_pct` | 4.758 | 4.761 |
+| `droop.fallback_shift_pct` | 1.106 | 1.113 |
+| `tuning.fmin_adaptive_mhz`, `fmax_adaptive_mhz` | 275.75, 1052.3 | 275.66, 1052.1 |
+| `tuning.fmin_fallback_mhz`, `fmax_fallback_mhz` | 272.81, 1042.4 | 272.84, 1043.4 |
+| `tuning.overlap_adaptive_pct`, `overlap_fallback_pct` | 30.19, 27.13 | 30.27, 27.49 |
+| `tuning.lsb400_adaptive_pct`, `lsb400_fallback_pct` | 0.435, 0.408 | 0.435, 0.407 |
+
 The ring here is the core with the fine reference, so its codes run slower than in the first loop. The buffer's static current flows only while a ring input is near its high level, where its PMOS is not quite off, so the power at the bottom code is a larger share than in the self-biased stages that it replaced. The effective input capacitance of `outbuf` is not measured with the ring as the source.
 
 The bottom code lies below the 400 MHz floor of the operating range, and `clk_en` is low while the band search tries it, so the tile never runs on it. The buffer must still pass it to `div8`, because the search counts every trial band. The duty cycle near 400 MHz was not measured. The top code is the ring's maximum, so both blocks are covered up to it at every corner (R12). The highest clock at which `div8` works was not searched with the ring as the source.
+
+## Gate bench
+
+The `gate` bench judges the second and third promises of the architecture's Transitions section on the analog top (`valtic_analog`), with every block, the extracted ring core and kit drivers on every input, as the tuning deck wires it. Run it at one corner with `signoff sim signoff/valtic.toml gate --corner tt --out build/signoff/gate_tt`.
+
+The bench first measures a short table: bands 0, 5, 10 and 15 at fine 32 in both modes, one period each, in one transient. Between two table bands the frequency is taken to rise as a power of the injected current, (2.8 + band)(1 + 0.47 fine / 63) in band units. For 400 and 800 MHz in each mode it chooses the band whose fine 32 lies nearest the target and then the fine code nearest it in that band. These four cases then run in one transient that starts from the DC operating point with `en` low. Each case has two episodes, and each episode does the following:
+
+1. `en` rises with `clk_en` low.
+2. `clk_en` rises 40 ns (adaptive) or 50 ns (fallback) after `en`.
+3. After 8 ring cycles at the target, `en` and `clk_en` fall together (first episode), or `clk_en` falls and `en` follows 6 ring cycles later (second episode, the logic's order with a shorter gap).
+4. `en` stays low for 6 ns, and the next case's code and mode load in the middle of that time.
+
+`clk_out`, `en`, `clk_en` and `clk_div` are read at half the supply with a tenth of it as hysteresis (`valtic_measure gate`). An edge of `clk_out` in either sense is stray while `en` is low, and from four ring cycles after a fall of `clk_en` until `clk_en` rises again. The ring period there is the mean of the last four `clk_div` periods before the fall. When `clk_out` is high as `en` falls, the promise needs it low, so its first edge after that fall is the clear. It is counted apart (`cleared_edges`) when it is a falling edge within one ring period, and it is a stray edge otherwise. Every window with `en` and `clk_en` high must hold at least one `clk_out` edge, or the bench fails, so a dead `clk_out` can't pass. The bench lists each episode with the ring frequency at its disable, the edges while enabled and the stray and cleared edges that fall within it. Stray edges are listed with the episode in which they fall, so pulses passed after a new enable appear with the episode that follows the faulty disable.
+
+`off_current_ua` is the supply current of the IP (`vip`, every block) at the operating point where the transient starts, which is the settled stop state: `en`, `clk_en` and the sense arm low, `rst_n` high, the first case's code set.
+
+| Figure | Meaning |
+|---|---|
+| `stray_edges` | stray `clk_out` edges summed over the eight episodes (row `gate_stray_edges`, at most 0) |
+| `cleared_edges` | falling edges that cleared a high `clk_out` as `en` fell |
+| `least_enabled_edges` | fewest `clk_out` edges in one enabled window |
+| `off_current_ua` | IP supply current with `en` low (row `off_current`, at most 10 uA) |
+| `cpu_minutes` | ngspice CPU time of both transients |
+
+The results below come from `signoff sim -j 1 signoff/valtic.toml gate --corner CORNER --out build/signoff/gate_CORNER` at commit 7b3ee57, with the extracted ring core and the other blocks as schematics.
+
+| Figure | tt (1.8 V, 27 C) | ss_hot (1.71 V, 125 C) | ff_cold (1.89 V, -40 C) |
+|---|---|---|---|
+| Codes for 400 / 800 MHz, adaptive (band, fine) | 1, 47 / 10, 37 | 3, 44 / 15, 46 | 0, 33 / 6, 35 |
+| Codes for 400 / 800 MHz, fallback (band, fine) | 1, 47 / 10, 34 | 2, 17 / 12, 36 | 1, 36 / 8, 37 |
+| Ring at the disables, 400 MHz codes (MHz) | 329 to 411 | 376 to 410 | 319 to 417 |
+| Ring at the disables, 800 MHz codes (MHz) | 751 to 837 | 785 to 800 | 730 to 860 |
+| `stray_edges` (at most 0) | 0 | 0 | 0 |
+| `cleared_edges` | 3 | 1 | 2 |
+| `least_enabled_edges` | 8 | 9 | 7 |
+| `off_current_ua` (at most 10) | 0.023 | 0.227 | 0.011 |
+| `cpu_minutes` | 1.63 | 2.09 | 2.84 |
+
+With the fault `outbuf_gate` (`tests/faults/outbuf_gate_clear.patch`, the clear kept from the second synchroniser flop) applied to a copy of 7b3ee57, the same command at tt gave `stray_edges = 9`, so the rows `gate_stray_edges` and `gate_stray_edges_typical` fail. They belong to pulses passed after `en` rose again with `clk_en` low, following a disable with `en` and `clk_en` together or the start from the operating point. Before the divider keepers, at 9a3d4d0, the stop state drew 0.55 uA at tt, 0.22 uA at ss_hot and 41.1 uA at ff_cold (failure notes, Divider current in the stop state).
 
 ## Crossings
 
@@ -113,3 +196,6 @@ The div8 figures come from `benches/div8_tb.sp`.
 - A release of `rst_n` within about 20 ps before a clock edge delays the first count by one cycle, as seen at 1.4 GHz at tt with an ideal clock source. No partial level was seen on the state bits.
 - The path delay is long (up to 1.21 ns at ss_hot at the bottom code) and depends on the ring swing. It does not enter the frequency loop, but its jitter has not been estimated.
 - The wire estimates are placeholders until the blocks are drawn.
+- A ring edge that has already passed the NAND with `en` when `en` falls, but not yet the final stage, can still reach `clk_out` as a short pulse after `en` has fallen. `benches/outbuf_en_tb.sp` drives `outbuf` from an ideal 800 MHz sine (0 to 0.9 V) with `clk_en` high and lets `en` fall 63 times, 20 ps later in the ring period each time. Of the 63 falls, 2 at tt and ss_hot and 1 at ff_cold gave a pulse of 70 to 170 ps after `en` fell, so the window is about 20 to 40 ps of the 1.25 ns period. About 33 falls found `clk_out` high and cleared it with one falling edge, and the rest left it low without an edge. Run it with `bash benches/run_deck.sh benches/outbuf_en_tb.sp CORNER` and count with `model/valtic_measure gate --wave build/bench/outbuf_en_tb/CORNER/en_phase.wave --out 'v(clk_out)' --en 'v(en)' --clk-en 'v(clk_en)' --ring 'v(clk_div)' --vdd VDD` (figures from the testbench at 2c1f6f1). The `gate` bench does not sweep the phase of `en`. In the logic's order `clk_out` has stopped long before `en` falls, so only a disable with `en` and `clk_en` together can meet the window.
+- The `gate` bench disables 50 to 70 ns after `en` rises, before the bias has settled, so the ring runs between 20% below (fallback mode at the 400 MHz code at ff_cold, 319 MHz) and 8% above (adaptive mode at the 800 MHz code at ff_cold, 860 MHz) its code's frequency there. A disable at the settled frequency needs about 90 ns of settling in fallback mode, which the CPU budget does not leave.
+- The `gate` bench took 1.6 to 2.8 CPU minutes a corner, more than the 1.5 that the sign-off budget aims at, and about 8 in all with its fault's run at tt. Most of it waits for the bias to start after each of the eight enables, and 0.45 to 0.7 minutes is the code table.
