@@ -47,18 +47,18 @@ test: all
 	  echo "test suite $$1 $$2"; \
 	  $(MAKE) --no-print-directory -C $$1 $$2 2>&1 | tee build/test-suite.log; \
 	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
-	  tail -n 1 build/test-suite.log >> build/test-counts; \
+	  printf '%s\t%s\n' "$$*" "$$(tail -n 1 build/test-suite.log)" >> build/test-counts; \
 	done; \
-	awk '$$2 == "passed," { p += $$1; f += $$3; m += $$5; n++; if ($$1 == 0) z++ } END { if (n != 4) { print "a suite gave no counts"; exit 1 } if (z) { print z " suites ran no checks"; exit 1 } print p " passed, " f " failed, " m " listed misses" }' build/test-counts || status=1; \
+	awk -v suites=4 -f tests/counts.awk build/test-counts || status=1; \
 	exit $$status
 
 # Test the datasheet generator on its own cases
 datasheet-test:
 	python3 tests/datasheet/test_datasheet.py
 
-# Test CI's sum of CPU minutes on planted sign-off folders
+# Test CI's CPU minutes, the suite counts and the crossings run on planted cases
 ci-test:
-	bash tests/ci/test_cpu_minutes.sh
+	bash tests/ci/test_checks.sh
 
 signoff: all
 	signoff run signoff/valtic.toml

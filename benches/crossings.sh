@@ -3,15 +3,16 @@
 #
 # Usage: benches/crossings.sh [BENCH...]
 # Runs each block bench once at every crossing through benches/run_deck.sh, and
-# the droop bench through its own --crossing option on the extracted ring core,
-# and prints a table of its main figures, failures included. It exits non-zero
-# only when a run could not run (ngspice failed or printed no figure at all).
+# the droop and tuning benches through their own --crossing option on the
+# extracted ring core, and prints a table of their main figures, failures
+# included. It exits non-zero when a run exited non-zero or left one of its
+# figures out, after the whole table is printed.
 set -uo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 benches=("$@")
 if [ ${#benches[@]} -eq 0 ]; then
-  benches=(bias_tb ring_check_tb outbuf_tb div8_tb droop)
+  benches=(bias_tb ring_check_tb outbuf_tb div8_tb droop tuning)
 fi
 
 # process, vdd, temp, res and cap
@@ -30,6 +31,7 @@ figures() {
     outbuf_tb) echo "ring_freq_mhz_top duty_pct_top duty_pct_800 duty_pct_bottom missing_pulses_top runt_pulses_top edges_while_disabled_top runt_pulses_800 edges_while_disabled_800 div_ratio_top" ;;
     div8_tb) echo "clock_mhz_top wrong_states_top glitches_top wrong_states_800 glitches_800" ;;
     droop) echo "adaptive_drop_pct fallback_shift_pct model_adaptive_drop_pct model_fallback_shift_pct adaptive_before_mhz fallback_before_mhz fallback_drift_pct cpu_minutes" ;;
+    tuning) echo "fmin_adaptive_mhz fmax_adaptive_mhz overlap_adaptive_pct lsb400_adaptive_pct fmin_fallback_mhz fmax_fallback_mhz overlap_fallback_pct lsb400_fallback_pct cpu_minutes" ;;
     *) echo "" ;;
   esac
 }
@@ -44,14 +46,39 @@ droop_start_ns() {
   esac
 }
 
-# Run one bench at one crossing; the droop bench writes its own log
+# Start the tuning bench late where the bias starts slowly, and size its segments from the crossing
+# The tuning deck starts from the node voltages of tt. The bias bench at the
+# crossings (bias notes, Crossings) puts the constant-gm start at 159 ns at
+# ss, -40 C, 1.71 V and at 62 to 72 ns at both ff crossings. Each band 0
+# estimate is about 0.8 of the slower mode's band 0 frequency, scaled from the
+# extracted core's corner figures by the ring check's 400 and 800 MHz codes at
+# that crossing. Two crossings fall under the corners' estimate for ff: the
+# fallback 800 MHz code ran 18% below ff_cold at ff, 1.89 V, -40 C with high
+# resistors, and the adaptive one 13% below tt at ff, 1.71 V, 125 C.
+tuning_options() {
+  case $1 in
+    ss,1.71,-40,*) echo "--start-ns 200 --low-mhz 200" ;;
+    ff,1.71,125,*) echo "--start-ns 100 --low-mhz 200" ;;
+    ss,1.71,125,*) echo "--start-ns 60 --low-mhz 200" ;;
+    ff,1.89,-40,*) echo "--start-ns 100 --low-mhz 185" ;;
+    *) return 1 ;;
+  esac
+}
+
+# Run one bench at one crossing; the droop and tuning benches write their own log
 run_bench() {
-  if [ "$1" = droop ]; then
-    mkdir -p "$(dirname "$3")"
-    python3 "$root/benches/droop.py" --crossing "$2" --start-ns "$(droop_start_ns "$2")" > "$3" 2>&1
-  else
-    bash "$root/benches/run_deck.sh" "benches/$1.sp" "$2" > /dev/null 2>&1
-  fi
+  local options
+  case $1 in
+    droop)
+      mkdir -p "$(dirname "$3")"
+      python3 "$root/benches/droop.py" --crossing "$2" --start-ns "$(droop_start_ns "$2")" > "$3" 2>&1 ;;
+    tuning)
+      mkdir -p "$(dirname "$3")"
+      options=$(tuning_options "$2") || { echo "no tuning settings for crossing $2" > "$3"; return 1; }
+      python3 "$root/benches/tuning.py" --crossing "$2" $options > "$3" 2>&1 ;;
+    *)
+      bash "$root/benches/run_deck.sh" "benches/$1.sp" "$2" > /dev/null 2>&1 ;;
+  esac
 }
 
 table=$root/build/crossings.txt
@@ -61,40 +88,51 @@ broken=0
 for bench in "${benches[@]}"; do
   for crossing in "${crossings[@]}"; do
     log=$root/build/bench/$bench/${crossing//,/_}/run.log
+    rm -f "$log"
     echo "running $bench at $crossing"
     start=$(date +%s)
-    if ! run_bench "$bench" "$crossing" "$log"; then
-      echo "$bench $crossing did not run, see $log"
-      printf '%s\t%s\t%s\n' "$bench" "$crossing" "did not run" >> "$table"
-      broken=1
-      continue
-    fi
+    run_bench "$bench" "$crossing" "$log"
+    rc=$?
     seconds=$(( $(date +%s) - start ))
 
-    # pick the figures from the log
-    found=0
+    # Pick the figures from the log, whatever the run's exit
+    missing=()
     row=""
     for figure in $(figures "$bench"); do
-      value=$(grep -E "^$figure = " "$log" | tail -n 1 | awk '{print $3}')
-      if [ -n "$value" ]; then
-        found=1
-      else
+      value=""
+      [ -f "$log" ] && value=$(grep -E "^$figure = " "$log" | tail -n 1 | awk '{print $3}')
+      if [ -z "$value" ]; then
         value=missing
+        missing+=("$figure")
       fi
       row+="$figure=$value "
     done
-    # A bench that reports its own failure has run, so only silence counts as broken
-    errors=$(grep -ciE '^error|no oscillation|bench failed' "$log" || true)
-    if [ "$found" -eq 0 ] && [ "$errors" -eq 0 ]; then
-      echo "$bench $crossing printed no figure, see $log"
-      printf '%s\t%s\t%s\n' "$bench" "$crossing" "no figure" >> "$table"
+    errors=0
+    [ -f "$log" ] && errors=$(grep -ciE '^error|no oscillation|bench failed' "$log")
+
+    # Count a run that stopped or left a figure out as one that could not run
+    state=ran
+    if [ "$rc" -ne 0 ]; then
+      state="exit $rc"
+      echo "$bench $crossing exited with $rc, see ${log#"$root"/}"
       broken=1
-      continue
     fi
-    printf '%s\t%s\t%s\tfailures=%s\twall=%ss\n' "$bench" "$crossing" "$row" "$errors" "$seconds" >> "$table"
+    if [ -z "$row" ]; then
+      state+=", no figures known for this bench"
+      echo "$bench has no figures to read"
+      broken=1
+    elif [ ${#missing[@]} -gt 0 ]; then
+      state+=", missing ${missing[*]}"
+      echo "$bench $crossing printed no ${missing[*]}, see ${log#"$root"/}"
+      broken=1
+    fi
+    printf '%s\t%s\t%s\t%s\tfailures=%s\twall=%ss\n' "$bench" "$crossing" "$state" "$row" "$errors" "$seconds" >> "$table"
   done
 done
 
 echo "crossing results"
 column -t -s $'\t' "$table"
+if [ "$broken" -ne 0 ]; then
+  echo "some runs did not finish with every figure"
+fi
 exit $broken

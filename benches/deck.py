@@ -146,26 +146,32 @@ LOW_MHZ = {"tt": 250.0, "ss": 200.0, "ff": 270.0}
 LOW_EXPONENT = 0.58
 
 
-def low_mhz(process, band, fine):
+def low_mhz(process, band, fine, base_mhz=None):
     """A frequency that the ring at (band, fine) exceeds at the process's corner, either mode.
 
     A fine code other than 63 counts as 0: its frequency depends on the fine
     DAC's bit weights, which a bench may be there to measure, and a DAC with
     two bits swapped runs such a code far below its place on the line.
+    base_mhz, when given, replaces the process's band 0 fine 0 estimate, for a
+    crossing of the ranges that no corner covers.
     """
-    if process not in LOW_MHZ:
-        raise DeckError(f"no frequency estimate for process '{process}'")
+    if base_mhz is None:
+        if process not in LOW_MHZ:
+            raise DeckError(f"no frequency estimate for process '{process}'")
+        base_mhz = LOW_MHZ[process]
+    elif not base_mhz > 0:
+        raise DeckError(f"the band 0 estimate must be positive, not {base_mhz:g} MHz")
     share = 1.0 if fine == 63 else 0.0
-    return LOW_MHZ[process] * ((2.8 + band) / 2.8 * (1 + 0.47 * share)) ** LOW_EXPONENT
+    return base_mhz * ((2.8 + band) / 2.8 * (1 + 0.47 * share)) ** LOW_EXPONENT
 
 
-def segment_ns(process, point, periods, slow=1.0, room=0.7):
+def segment_ns(process, point, periods, slow=1.0, room=0.7, base_mhz=None):
     """Segment length for a point's periods at the low estimate, slowed by a factor where the bench expects it.
 
     room is the extra periods for the first edge to come after the wait.
     """
     _, band, fine, _ = point
-    return (periods + room) * 1e3 / (slow * low_mhz(process, band, fine))
+    return (periods + room) * 1e3 / (slow * low_mhz(process, band, fine, base_mhz))
 
 
 def signoff_process():

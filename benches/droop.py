@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 MEASURE = ROOT / "model" / "valtic_measure"
 MODEL = ROOT / "build" / "model" / "valtic_model"
 EXTRACTED = ROOT / "build" / "layout" / "ringcore.spice"
-CELLS = ("dd_cell", "bias_cgm", "bias_adp", "bias_sel", "outbuf", "div8")
+CELLS = ("dd_cell", "bias_cgm", "bias_adp", "bias_sel", "outbuf", "div8", "vsense")
 
 MODES = {1: "adaptive", 0: "fallback"}
 TARGET_MHZ = 800.0

@@ -524,12 +524,14 @@ NOISE_PARTS = {"1overf", "thermal", "id", "igb", "igd", "igs", "rbdb", "rbpb", "
 def read_noise(path):
     """Per-source PSD in A^2/Hz at each frequency, and the frequencies.
 
-    Returns the frequencies, {source: (thermal list, flicker list)} and the
-    sources that have no flicker vector. ngspice gives each source's output
-    noise density in V/sqrt(Hz) through the 1 ohm sense, with its flicker
-    part and its other parts as vectors of their own.
+    Returns the frequencies and {source: (thermal list, flicker list)}.
+    ngspice gives each source's output noise density in V/sqrt(Hz) through the
+    1 ohm sense, with its flicker part and its other parts as vectors of their
+    own. Lines starting with '#' ahead of the header are skipped.
     """
     lines = Path(path).read_text().splitlines()
+    while lines and lines[0].startswith("#"):
+        lines.pop(0)
     names = lines[0].split() if lines else []
     rows = [[float(value) for value in line.split()] for line in lines[1:] if line.strip()]
     if not rows or any(len(row) != len(names) for row in rows) or "frequency" not in names:
@@ -538,29 +540,41 @@ def read_noise(path):
     frequency = [row[column["frequency"]] for row in rows]
     vectors = [name for name in names if name.startswith("onoise") and name not in ("onoise_spectrum", "onoise_total")]
     present = set(vectors)
-    sources = {}
-    thermal_only = set()
+
+    # Place a part under its device's total, the shortest vector that it extends
+    parts = {}
+    part_vectors = set()
     for name in vectors:
-        # Place a part under its device's total, the shortest vector that it extends
         cuts = [index for index, char in enumerate(name) if char in "._" and name[:index] in present]
         if cuts:
             total_name, part = name[:cuts[0]], name[cuts[0] + 1:]
             if part not in NOISE_PARTS:
                 fail(f"{path.name}: noise vector {name} is no known part of {total_name}")
-            continue
+            parts.setdefault(total_name, set()).add(part)
+            part_vectors.add(name)
 
-        # Take a total with its flicker part, or alone as thermal noise
-        flicker = next((name + tail for tail in (".1overf", "_1overf") if name + tail in column), None)
+    # Split each total into its flicker part and the rest
+    # A total must come with its flicker part and at least one thermal part.
+    # Without the pair the split is unknown, and a source counted as thermal
+    # alone would drop its flicker noise from the sum.
+    sources = {}
+    for name in vectors:
+        if name in part_vectors:
+            continue
         stem, _, last = name.replace("_", ".").rpartition(".")
-        if flicker is None and last in NOISE_PARTS and stem != "onoise":
+        found = parts.get(name, set())
+        if not found and last in NOISE_PARTS and stem != "onoise":
             fail(f"{path.name}: noise vector {name} is a part whose total is not in the table")
+        if "1overf" not in found:
+            fail(f"{path.name}: noise vector {name} has no flicker partner (1overf)")
+        if not found - {"1overf"}:
+            fail(f"{path.name}: noise vector {name} has a flicker part and no thermal partner")
+        flicker = next(name + tail for tail in (".1overf", "_1overf") if name + tail in column)
         total = [row[column[name]] ** 2 for row in rows]
-        flick = [row[column[flicker]] ** 2 for row in rows] if flicker else [0.0] * len(rows)
+        flick = [row[column[flicker]] ** 2 for row in rows]
         source = re.sub(r"^onoise[._]((m|r)\.)?", "", name)
         source = re.sub(r"\.msky130_fd_pr__\w+$", "", source)
         source = re.sub(r"\.x0\.r(body|head)$", "", source)
-        if flicker is None:
-            thermal_only.add(source)
         thermal = [max(0.0, t - k) for t, k in zip(total, flick)]
         if source in sources:
             old = sources[source]
@@ -569,7 +583,7 @@ def read_noise(path):
         sources[source] = (thermal, flick)
     if not sources:
         fail(f"{path.name} holds no noise sources")
-    return frequency, sources, thermal_only
+    return frequency, sources
 
 
 def log_interpolate(frequency, values, f):
@@ -630,20 +644,15 @@ def phase_noise(run, name, sensitivity, f0, devices):
     ring_tables = []
     itune_tables = []
     frequency = None
-    thermal_only = set()
     for phase in range(PHASES):
-        f_ring, ring, ring_white = read_noise(run / f"noise_ring_{name}_{phase}.txt")
-        f_itune, itune, itune_white = read_noise(run / f"noise_itune_{name}_{phase}.txt")
+        f_ring, ring = read_noise(run / f"noise_ring_{name}_{phase}.txt")
+        f_itune, itune = read_noise(run / f"noise_itune_{name}_{phase}.txt")
         if frequency is None:
             frequency = f_ring
         if f_ring != frequency or f_itune != frequency:
             fail("the noise sweeps differ between bias points")
         ring_tables.append(ring)
         itune_tables.append(itune)
-        thermal_only |= ring_white | itune_white
-    if thermal_only:
-        print(f"{name} mode: {len(thermal_only)} noise sources have no flicker vector and count as thermal noise"
-              f" only: {' '.join(sorted(thermal_only))}")
     phases = [p / PHASES for p in range(PHASES)]
     c0, square = sensitivity.itune_stats()
     w = [2 * math.pi * f for f in frequency]

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Tuning range bench
 
+import argparse
 import os
 import re
 import sys
@@ -44,6 +45,10 @@ INITIAL_WAIT = 5.0
 # time to reach the corner's before the first point.
 START_NS = 60.0
 MODE_WAIT = 12.0
+
+# A crossing runs outside signoff on the extracted ring core and these blocks
+EXTRACTED = deck.ROOT / "build" / "layout" / "ringcore.spice"
+CELLS = ("dd_cell", "bias_cgm", "bias_adp", "bias_sel", "outbuf", "div8", "vsense")
 
 
 def fail(message):
@@ -152,16 +157,37 @@ def quadratic(xs, ys, x):
     return value, slope
 
 
-def main():
-    sys.stdout.reconfigure(line_buffering=True)
+def signoff_corner():
+    header, netlist, vdd = deck.signoff_corner()
+    return {"name": os.environ["SIGNOFF_CORNER"], "process": deck.signoff_process(), "vdd": vdd,
+            "header": header, "netlist": netlist, "run": Path(os.environ["SIGNOFF_DIR"]),
+            "seed": os.environ.get("SIGNOFF_SEED") or "none", "start_ns": START_NS, "low_mhz": None}
+
+
+def crossing_corner(text, start_ns, low_mhz):
+    """A crossing written PROCESS,VDD,TEMP,RC, with its own start and band 0 estimate."""
     try:
-        _, _, vdd = deck.signoff_corner()
-        process = deck.signoff_process()
-    except deck.DeckError as error:
-        fail(str(error))
-    run = Path(os.environ["SIGNOFF_DIR"])
-    seed = os.environ.get("SIGNOFF_SEED") or "none"
-    print(f"tuning bench at corner {os.environ['SIGNOFF_CORNER']}, supply {vdd} V, mismatch seed {seed}")
+        process, vdd, temp, rc = text.split(",")
+        vdd, temp = float(vdd), float(temp)
+    except ValueError:
+        raise deck.DeckError(f"a crossing is written PROCESS,VDD,TEMP,RC, not '{text}'")
+    if rc not in ("typical", "low", "high"):
+        raise deck.DeckError(f"res and cap of a crossing are typical, low or high, not '{rc}'")
+    deck.low_mhz(process, 0, 0, low_mhz)
+    if not EXTRACTED.is_file():
+        raise deck.DeckError(f"{EXTRACTED.relative_to(deck.ROOT)} is missing (run make layout)")
+    run = deck.ROOT / "build" / "bench" / "tuning" / text.replace(",", "_")
+    run.mkdir(parents=True, exist_ok=True)
+    netlist = run / "cells.spice"
+    netlist.write_text("".join(path.read_text()
+                               for path in [EXTRACTED] + [deck.ROOT / "ip" / f"{cell}.sp" for cell in CELLS]))
+    return {"name": text, "process": process, "vdd": vdd, "header": deck.kit_header(process, vdd, temp, rc),
+            "netlist": netlist, "run": run, "seed": "none", "start_ns": start_ns, "low_mhz": low_mhz}
+
+
+def bench(corner):
+    run, vdd, process, seed = corner["run"], corner["vdd"], corner["process"], corner["seed"]
+    print(f"tuning bench at corner {corner['name']}, supply {vdd} V, mismatch seed {seed}")
 
     # Write one transient for both modes
     # Leave the middle points out of a mismatch sample, whose rows are the overlaps alone
@@ -170,17 +196,15 @@ def main():
     if sampled:
         print(f"mismatch sample: no middle points, so no LSB figure, and {SAMPLE_PERIODS} periods a point")
     periods = SAMPLE_PERIODS if sampled else PERIODS
-    segments = deck.Segments(points, lambda point: deck.segment_ns(process, point, periods), vdd,
-                             settle_ns=START_NS, periods=periods, wait_ns=wait_ns, edges="cross")
+    length = lambda point: deck.segment_ns(process, point, periods, base_mhz=corner["low_mhz"])
+    segments = deck.Segments(points, length, vdd, settle_ns=corner["start_ns"], periods=periods, wait_ns=wait_ns,
+                             edges="cross")
     body = deck.tuning_body(bypass=True).replace("* MEASURES", "* MEASURES\n" + bias_checks(segments))
-    try:
-        path = deck.write_deck(run, "tuning", segments.fill(body))
-        print(f"measuring {len(points)} points in {segments.stop_ns:.0f} ns of transient")
-        log, cpu = deck.ngspice(run, path, "tuning.log")
-        table = deck.read_points(run, "tuning.log", segments)
-        segments.check_lengths(table)
-    except deck.DeckError as error:
-        fail(str(error))
+    path = deck.write_deck(run, "tuning", segments.fill(body), header=corner["header"], netlist=corner["netlist"])
+    print(f"measuring {len(points)} points in {segments.stop_ns:.0f} ns of transient")
+    log, cpu = deck.ngspice(run, path, "tuning.log")
+    table = deck.read_points(run, "tuning.log", segments)
+    segments.check_lengths(table)
     check_biases(log)
 
     # Report both modes
@@ -206,6 +230,23 @@ def main():
         print(f"{name} = {value:.3f}")
     if problems:
         fail("; ".join(problems))
+
+
+def main():
+    sys.stdout.reconfigure(line_buffering=True)
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--crossing", metavar="PROCESS,VDD,TEMP,RC")
+    parser.add_argument("--start-ns", type=float, default=START_NS, help="settling before the first point")
+    parser.add_argument("--low-mhz", type=float, help="low estimate of band 0 fine 0 at the crossing")
+    args = parser.parse_args()
+    if not args.crossing and (args.start_ns != START_NS or args.low_mhz is not None):
+        fail("--start-ns and --low-mhz serve a crossing only")
+    if args.crossing and args.low_mhz is None:
+        fail("a crossing needs its own --low-mhz, because the corners' estimates assume their supply and temperature")
+    try:
+        bench(crossing_corner(args.crossing, args.start_ns, args.low_mhz) if args.crossing else signoff_corner())
+    except deck.DeckError as error:
+        fail(str(error))
 
 
 if __name__ == "__main__":

@@ -8,10 +8,13 @@ import klayout.lay as lay
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build", "layout", "ringcore.gds")
 PNG = os.path.join(ROOT, "doc", "plots", "ringcore_layout.png")
-LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+PDK_ROOT = os.environ.get("PDK_ROOT", "")
+LYP = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 
 
 def main():
+    if not PDK_ROOT:
+        sys.exit("error: PDK_ROOT is not set, so the kit's layer properties can't be found")
     for path in (GDS, LYP):
         if not os.path.exists(path):
             sys.exit(f"error: {path} is missing (run layout/ringcore.py first for the GDS)")

@@ -74,9 +74,9 @@ test: $(build)/test_measure $(build)/test_jitter $(here)valtic_measure $(build)/
 	             "$(build)/test_model $(build)/valtic_model $(root)/tests/cases/model"; do \
 	  $$suite | tee $(build)/suite.log; \
 	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
-	  tail -n 1 $(build)/suite.log >> $(build)/test-counts; \
+	  printf '%s\t%s\n' "$$(basename $${suite%% *})" "$$(tail -n 1 $(build)/suite.log)" >> $(build)/test-counts; \
 	done; \
-	awk '$$2 == "passed," { p += $$1; f += $$3; n++ } END { if (n != 3) { print "a suite gave no counts"; exit 1 } print p " passed, " f " failed" }' $(build)/test-counts || status=1; \
+	awk -v suites=3 -f $(root)/tests/counts.awk $(build)/test-counts || status=1; \
 	exit $$status
 
 # Run the jitter measurement tests alone

@@ -115,13 +115,24 @@ std::vector<double> least_squares(std::vector<std::vector<double>> a, std::vecto
     return x;
 }
 
+// Read up to the header, past comment lines
+bool header_line(std::istream& in, std::string& line, std::size_t& number)
+{
+    while (std::getline(in, line)) {
+        ++number;
+        if (line.empty() || line[0] != '#')
+            return true;
+    }
+    return false;
+}
+
 }  // namespace
 
 std::vector<Kick> read_kicks(std::istream& in, const std::string& source)
 {
     std::string line;
-    std::size_t number = 1;
-    if (!std::getline(in, line))
+    std::size_t number = 0;
+    if (!header_line(in, line, number))
         throw std::runtime_error(source + ": empty kick list");
     if (split_csv(line) != std::vector<std::string>{"node", "complement", "start_s", "end_s", "charge_c", "settle_s"})
         throw failure(source, number, "header is not node,complement,start_s,end_s,charge_c,settle_s");
@@ -299,8 +310,8 @@ const std::vector<double>& Spectrum::column(const std::string& name) const
 Spectrum read_spectrum(std::istream& in, const std::string& source)
 {
     std::string line;
-    std::size_t number = 1;
-    if (!std::getline(in, line))
+    std::size_t number = 0;
+    if (!header_line(in, line, number))
         throw std::runtime_error(source + ": empty spectrum");
     const auto header = split_csv(line);
     if (header.size() < 2 || header[0] != "frequency_hz")

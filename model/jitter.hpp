@@ -22,6 +22,7 @@ struct Kick {
     double settle;
 };
 
+// Lines starting with '#' ahead of the header are skipped.
 std::vector<Kick> read_kicks(std::istream& in, const std::string& source);
 
 // Phase shifts read from the reference crossings
@@ -58,6 +59,7 @@ struct Spectrum {
     const std::vector<double>& column(const std::string& name) const;
 };
 
+// Lines starting with '#' ahead of the header are skipped.
 Spectrum read_spectrum(std::istream& in, const std::string& source);
 
 // Variance of one period, s^2: 8 / (2 pi f0)^2 times the integral from low

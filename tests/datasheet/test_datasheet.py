@@ -236,5 +236,7 @@ with tempfile.TemporaryDirectory() as scratch:
     status, messages, text = generate(case, folder, drop=("--commit",))
     check("commit not given", status != 0 and not text and "--commit" in messages, messages.strip())
 
+if results["passed"] + results["failed"] == 0:
+    print("no checks ran")
 print(f"{results['passed']} passed, {results['failed']} failed")
-sys.exit(1 if results["failed"] else 0)
+sys.exit(1 if results["failed"] or not results["passed"] else 0)

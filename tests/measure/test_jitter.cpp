@@ -12,7 +12,6 @@
 #include <fstream>
 #include <functional>
 #include <iostream>
-#include <iterator>
 #include <map>
 #include <sstream>
 #include <string>
@@ -399,6 +398,7 @@ void write_cases(const fs::path& folder)
     }
 
     std::ofstream kicks(folder / "kick_list.csv");
+    kicks << "# Written by tests/measure/test_jitter.cpp (make -C model case), do not edit\n";
     kicks << "node,complement,start_s,end_s,charge_c,settle_s\n";
     for (const auto& kick : ring.kicks) {
         std::snprintf(row, sizeof row, "%s,%s,%.12e,%.12e,%.6e,%.6e\n", kick.node.c_str(), kick.complement.c_str(),
@@ -407,6 +407,7 @@ void write_cases(const fs::path& folder)
     }
 
     std::ofstream spectrum(folder / "spectrum.csv");
+    spectrum << "# Written by tests/measure/test_jitter.cpp (make -C model case), do not edit\n";
     spectrum << "frequency_hz,total,white,flicker\n";
     for (double f : decade_points()) {
         const double w = case_a / (f * f), k = case_b / (f * f * f);
@@ -519,9 +520,56 @@ void test_tool(const std::string& tool, const fs::path& cases, const fs::path& f
             "cannot read", "spectrum case refuses a missing table");
 }
 
+// Noise table as names and rows, the comment lines above it left out
+struct NoiseTable {
+    std::vector<std::string> names;
+    std::vector<std::vector<std::string>> rows;
+};
+
+NoiseTable read_noise_table(const fs::path& path)
+{
+    NoiseTable table;
+    std::ifstream in(path);
+    std::string line;
+    while (std::getline(in, line) && !line.empty() && line[0] == '#') {
+    }
+    std::istringstream header(line);
+    for (std::string name; header >> name;)
+        table.names.push_back(name);
+    while (std::getline(in, line)) {
+        std::istringstream fields(line);
+        std::vector<std::string> row;
+        for (std::string field; fields >> field;)
+            row.push_back(field);
+        if (!row.empty())
+            table.rows.push_back(row);
+    }
+    return table;
+}
+
+// Write the table without some of its vectors, keeping the first rows only
+void write_noise_table(const NoiseTable& table, const std::vector<std::string>& dropped, std::size_t rows,
+                       const fs::path& path)
+{
+    std::vector<std::size_t> kept;
+    for (std::size_t c = 0; c < table.names.size(); ++c)
+        if (std::find(dropped.begin(), dropped.end(), table.names[c]) == dropped.end())
+            kept.push_back(c);
+    std::ofstream out(path);
+    for (std::size_t c : kept)
+        out << " " << table.names[c];
+    out << "\n";
+    for (std::size_t r = 0; r < std::min(rows, table.rows.size()); ++r) {
+        for (std::size_t c : kept)
+            out << " " << table.rows[r][c];
+        out << "\n";
+    }
+}
+
 // Bench's noise table reader on the committed ngspice table
 // The table holds a kit nfet and poly resistor, a plain resistor and a device
-// (n1) whose noise has no flicker vector, which the bench keeps as thermal noise.
+// (n1) whose noise has a thermal part and no flicker part. The bench refuses
+// n1, so the table reads cleanly only without it.
 void test_noise_table(const fs::path& cases, const fs::path& folder)
 {
     std::cout << "bench noise table reader on the committed ngspice table\n";
@@ -531,10 +579,9 @@ void test_noise_table(const fs::path& cases, const fs::path& folder)
            "from pathlib import Path\n"
            "sys.path.insert(0, sys.argv[1])\n"
            "import jitter\n"
-           "frequency, sources, thermal_only = jitter.read_noise(Path(sys.argv[2]))\n"
+           "frequency, sources = jitter.read_noise(Path(sys.argv[2]))\n"
            "for source in sorted(sources):\n"
-           "    kind = 'thermal-only' if source in thermal_only else 'flicker'\n"
-           "    print(source, kind, repr(sources[source][0][0]), repr(sources[source][1][0]))\n";
+           "    print(source, repr(sources[source][0][0]), repr(sources[source][1][0]))\n";
     auto read = [&](const fs::path& table) {
         return run_tool("python3", "'" + (folder / "read_noise.py").string() + "' '" + benches.string() + "' '" +
                                        table.string() + "'",
@@ -542,67 +589,72 @@ void test_noise_table(const fs::path& cases, const fs::path& folder)
     };
 
     // Read the first row of the table by vector name
-    std::ifstream in(cases / "noise_table.txt");
-    std::string header, first;
-    std::getline(in, header);
-    std::getline(in, first);
-    std::istringstream names(header), values(first);
+    const NoiseTable committed = read_noise_table(cases / "noise_table.txt");
     std::map<std::string, double> row;
-    for (std::string name; names >> name;) {
-        double value = 0;
-        values >> value;
-        row[name] = value;
-    }
+    for (std::size_t c = 0; c < committed.names.size() && !committed.rows.empty(); ++c)
+        row[committed.names[c]] = std::atof(committed.rows[0].at(c).c_str());
     const double nfet = std::pow(row["onoise.m.xm1.msky130_fd_pr__nfet_01v8"], 2);
     const double nfet_flicker = std::pow(row["onoise.m.xm1.msky130_fd_pr__nfet_01v8.1overf"], 2);
-    const double white = std::pow(row["onoise_n1"], 2);
-    check(row.size() > 20 && nfet > 0 && white > 0, "noise table case read");
+    check(row.size() > 20 && nfet > 0 && row.count("onoise_n1") && row.count("onoise_n1_thermal"),
+          "noise table case read");
 
-    // Place every vector
-    const auto run = read(cases / "noise_table.txt");
-    check(run.status == 0, "noise table case reads cleanly", run.error);
+    // Refuse the whole table, whose n1 has no flicker vector
+    auto refused = [&](const fs::path& table, const std::string& words, const std::string& name) {
+        const auto bad = read(table);
+        check(bad.status != 0 && bad.error.find(words) != std::string::npos, name, bad.error);
+    };
+    refused(cases / "noise_table.txt", "noise vector onoise_n1 has no flicker partner",
+            "noise table case refuses a total with a thermal part and no flicker part");
+
+    // Place every vector of the table without n1
+    const fs::path paired = folder / "paired_noise.txt";
+    write_noise_table(committed, {"onoise_n1", "onoise_n1_thermal"}, committed.rows.size(), paired);
+    const auto run = read(paired);
+    check(run.status == 0, "noise table case without n1 reads cleanly", run.error);
     std::ifstream out(folder / "tool.out");
     std::map<std::string, std::vector<std::string>> sources;
     for (std::string line; std::getline(out, line);) {
         std::istringstream fields(line);
-        std::string source, kind, thermal, flicker;
-        if (fields >> source >> kind >> thermal >> flicker)
-            sources[source] = {kind, thermal, flicker};
+        std::string source, thermal, flicker;
+        if (fields >> source >> thermal >> flicker)
+            sources[source] = {thermal, flicker};
     }
-    const std::map<std::string, std::string> kinds{
-        {"n1", "thermal-only"}, {"r1", "flicker"}, {"xm1", "flicker"}, {"xr1", "flicker"}};
-    bool placed = sources.size() == kinds.size();
-    for (const auto& [source, kind] : kinds)
-        placed = placed && sources.count(source) && sources[source][0] == kind;
-    check(placed, "noise table case places every device, n1 as thermal noise only");
+    const std::vector<std::string> devices{"r1", "xm1", "xr1"};
+    bool placed = sources.size() == devices.size();
+    for (const auto& device : devices)
+        placed = placed && sources.count(device);
+    check(placed, "noise table case places every device");
     if (placed) {
-        check_near(std::atof(sources["n1"][1].c_str()), white, 1e-9 * white, "noise table case keeps n1's total");
-        check(std::atof(sources["n1"][2].c_str()) == 0, "noise table case gives n1 no flicker noise");
-        check_near(std::atof(sources["xm1"][1].c_str()) + std::atof(sources["xm1"][2].c_str()), nfet, 1e-9 * nfet,
+        check_near(std::atof(sources["xm1"][0].c_str()) + std::atof(sources["xm1"][1].c_str()), nfet, 1e-9 * nfet,
                    "noise table case splits the nfet's total");
-        check_near(std::atof(sources["xm1"][2].c_str()), nfet_flicker, 1e-9 * nfet_flicker,
+        check_near(std::atof(sources["xm1"][1].c_str()), nfet_flicker, 1e-9 * nfet_flicker,
                    "noise table case takes the nfet's flicker part");
     }
 
-    // Refuse a vector that it cannot place
-    auto refused = [&](const std::string& from, const std::string& to, const std::string& words,
-                       const std::string& name) {
-        std::ifstream source(cases / "noise_table.txt");
-        std::string text((std::istreambuf_iterator<char>(source)), std::istreambuf_iterator<char>());
-        const auto at = text.find(from);
-        if (at == std::string::npos || at > text.find('\n')) {
-            check(false, name, from + " is not in the table's header");
-            return;
-        }
-        text.replace(at, from.size(), to);
-        std::ofstream(folder / "bad_noise.txt") << text;
-        const auto bad = read(folder / "bad_noise.txt");
-        check(bad.status != 0 && bad.error.find(words) != std::string::npos, name, bad.error);
+    // Refuse small garbled tables, two rows each
+    auto garbled = [&](const std::vector<std::string>& dropped, const std::string& words, const std::string& name) {
+        const fs::path path = folder / "garbled_noise.txt";
+        write_noise_table(committed, dropped, 2, path);
+        refused(path, words, name);
     };
-    refused("onoise_r1_thermal", "onoise_r1_shot", "onoise_r1_shot is no known part of onoise_r1",
-            "noise table case refuses an unknown part");
-    refused("onoise_r1 ", "onoise_r2 ", "onoise_r1_1overf is a part whose total is not in the table",
+    garbled({"onoise_n1_thermal"}, "noise vector onoise_n1 has no flicker partner",
+            "noise table case refuses a total without any part");
+    garbled({"onoise_n1", "onoise_n1_thermal", "onoise_r1_1overf"}, "noise vector onoise_r1 has no flicker partner",
+            "noise table case refuses a thermal part without its flicker partner");
+    garbled({"onoise_n1", "onoise_n1_thermal", "onoise_r1_thermal"},
+            "noise vector onoise_r1 has a flicker part and no thermal partner",
+            "noise table case refuses a flicker part without its thermal partner");
+    garbled({"onoise_n1", "onoise_n1_thermal", "onoise_r1"},
+            "onoise_r1_1overf is a part whose total is not in the table",
             "noise table case refuses a part without its total");
+
+    // Refuse a part of no known kind
+    NoiseTable unknown = committed;
+    std::replace(unknown.names.begin(), unknown.names.end(), std::string("onoise_r1_thermal"),
+                 std::string("onoise_r1_shot"));
+    write_noise_table(unknown, {"onoise_n1", "onoise_n1_thermal"}, 2, folder / "garbled_noise.txt");
+    refused(folder / "garbled_noise.txt", "onoise_r1_shot is no known part of onoise_r1",
+            "noise table case refuses an unknown part");
 }
 
 }  // namespace
@@ -639,6 +691,8 @@ int main(int argc, char** argv)
     }
 
     fs::remove_all(folder);
+    if (passed + failed == 0)
+        std::cout << "no checks ran\n";
     std::cout << passed << " passed, " << failed << " failed\n";
-    return failed == 0 ? 0 : 1;
+    return failed == 0 && passed > 0 ? 0 : 1;
 }

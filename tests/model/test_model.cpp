@@ -597,6 +597,8 @@ int main(int argc, char** argv)
         }
     }
     fs::remove_all(folder);
+    if (passed + failed == 0)
+        std::cout << "no checks ran\n";
     std::cout << passed << " passed, " << failed << " failed\n";
-    return failed == 0 ? 0 : 1;
+    return failed == 0 && passed > 0 ? 0 : 1;
 }

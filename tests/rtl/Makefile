@@ -33,19 +33,12 @@ $(BUILD)/%/bench: %.sv bench_checks.sv bench_exit.cpp $(RTL)
 
 # Run every testbench and sum the counts
 test: $(BENCHES:%=$(BUILD)/%/bench)
-	@passed=0; failed=0; misses=0; status=0; \
+	@status=0; rm -f $(BUILD)/test-counts; \
 	for bench in $(BENCHES); do \
 	  echo "Running $$bench"; \
 	  { $(BUILD)/$$bench/bench; echo $$? > $(BUILD)/$$bench/status; } | tee $(BUILD)/$$bench/run.log; \
 	  [ "$$(cat $(BUILD)/$$bench/status)" = 0 ] || status=1; \
-	  last=$$(tail -n 1 $(BUILD)/$$bench/run.log); \
-	  case "$$last" in \
-	    *" passed, "*" failed, "*" listed misses") \
-	      passed=$$((passed + $$(echo "$$last" | awk '{print $$1}'))); \
-	      failed=$$((failed + $$(echo "$$last" | awk '{print $$3}'))); \
-	      misses=$$((misses + $$(echo "$$last" | awk '{print $$5}'))) ;; \
-	    *) echo "$$bench ended without its counts"; failed=$$((failed + 1)); status=1 ;; \
-	  esac; \
+	  printf '%s\t%s\n' "$$bench" "$$(tail -n 1 $(BUILD)/$$bench/run.log)" >> $(BUILD)/test-counts; \
 	done; \
-	echo "$$passed passed, $$failed failed, $$misses listed misses"; \
+	awk -v suites=$(words $(BENCHES)) -f $(ROOT)/tests/counts.awk $(BUILD)/test-counts || status=1; \
 	exit $$status

@@ -40,8 +40,10 @@ package bench_checks;
 
   // Print the counts as the last line and set the exit status
   function automatic void finish_checks();
+    if (passed + failed + misses == 0)
+      $display("no checks ran");
     $display("%0d passed, %0d failed, %0d listed misses", passed, failed, misses);
-    bench_exit(failed != 0 ? 1 : 0);
+    bench_exit(failed != 0 || passed + failed + misses == 0 ? 1 : 0);
   endfunction
 
 endpackage

@@ -1,9 +1,10 @@
 VALTIC noise table case
 * Made in a folder with header.spice from "python3 benches/deck.py header tt"
 * and white_resistor.osdi from "openvaf white_resistor.va", run with
-* "ngspice -b noise_table.sp". The vectors are named as in the jitter bench's
-* tables: a kit nfet and poly resistor, a plain resistor, and a device whose
-* noise has no flicker part.
+* "ngspice -b noise_table.sp", and noise_table.txt then gets a first line that
+* names this deck. The vectors are named as in the jitter bench's tables: a kit
+* nfet and poly resistor, a plain resistor, and a device whose noise has a
+* thermal part and no flicker part, which the bench must refuse.
 .include header.spice
 .option wnflag=1
 
