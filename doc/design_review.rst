@@ -73,8 +73,11 @@ and X1 to X11 from the review of the supply sense, the third attempt.
      - high
      - Schematic range of 300 to 1340 MHz at tt, fine LSB at most 0.45% at
        400 MHz, dither of the fine LSB as the fallback.
-     - The tuning bench in both modes at every corner (schematic). The
-       extraction ratio is measured once the ring core is drawn.
+     - The tuning bench in both modes at every corner on the extracted ring
+       core, which every bench of ``signoff/valtic.toml`` simulates: the
+       adaptive top at ss_hot is 819.3 MHz (``.ci/run`` at d461bdb). The
+       extraction ratio at the loop's codes is 0.838 to 0.872 (ring notes,
+       Extraction ratio in the loop).
    * - R7
      - An adaptive bias referenced to ground swings the band current by about
        50% over the supply range and destroys the band overlap at 1.89 V.
@@ -98,8 +101,9 @@ and X1 to X11 from the review of the supply sense, the third attempt.
        cycles.
      - high
      - The run starts in acquisition and switches to tracking inside the run.
-     - The lock bench (``lock_typical`` and ``lock_corners``), which starts in
-       acquisition, switches to tracking inside its 72 reference cycles and
+     - The lock bench (``lock_typical`` and ``lock_corners``), which loads a
+       code 8 to 10% off target, so that the logic starts at the acquisition
+       gain, runs 48 reference cycles from the load, judges the last 32 and
        prints its CPU minutes.
    * - R10
      - A lasting supply drop in adaptive mode runs fine out, trips loss of lock
@@ -123,17 +127,24 @@ and X1 to X11 from the review of the supply sense, the third attempt.
      - medium
      - Counters timed for 220 MHz. ``div8`` and ``outbuf`` work to the ring's
        maximum.
-     - ``benches/div8_tb.sp`` works to 3.2 GHz at tt, 2.4 GHz at ss_hot and at
-       least 4.0 GHz at ff_cold (schematic). The flow constraint is not written yet
-       (``logic_flow``).
+     - ``flow/constraint.sdc`` clocks ``j[3]`` at 220 MHz (4.545 ns) and
+       bounds every path from it into the synchronisers by that period. The
+       flow bench's setup slack, which takes in the counters, is 1.30 ns at
+       the slow corner (``.ci/run`` at d461bdb). ``benches/div8_tb.sp`` works to
+       3.2 GHz at tt, 2.4 GHz at ss_hot and at least 4.0 GHz at ff_cold
+       (schematic).
    * - R13
      - The tile clock runs at band-search trial frequencies during cold start.
      - high
      - A glitch-free gate in ``outbuf``, retimed in the ring's clock, holds
        ``clk_out`` low while ``clk_en`` is low.
-     - ``benches/outbuf_tb.sp`` finds no runt pulse and no edge while
-       ``clk_en`` is low at any corner. In the lock bench at tt, ``clk_out``
-       has no edge before lock and starts with a whole pulse.
+     - The logic bench (``benches/logic_bench.sh``) counts ``clk_out`` edges
+       while ``clk_en`` is low in every case and fails on any, and the model
+       bench prints the same count over its scenarios
+       (``clk_out_gated_edges``). ``benches/outbuf_tb.sp`` finds no runt pulse
+       and no edge while ``clk_en`` is low at any corner. On transistors with
+       the analog top the count waits for the gate bench
+       (``gate_stray_edges``, not built yet).
    * - S1
      - Adaptive mode, tt, locked at 1.80 V with fine 30. The supply settles at
        1.71 V. Fine sticks at 63 and the clock stays 2.2% low, and the droop
@@ -350,19 +361,28 @@ and X1 to X11 from the review of the supply sense, the third attempt.
        datasheet naming a path of the build machine.
      - medium
      - The CPU sum fails on a run without a figure, an unparsed figure or no
-       runs at all; ``make test`` fails on a suite that runs no checks; the
-       jitter bench places every noise vector or fails with its name; the
-       datasheet names its run by commit and a folder relative to the project.
-     - ``tests/ci`` (planted sign-off folders with an empty log, an unparsed
-       figure and no runs), ``tests/measure`` (jitter noise table cases, two
-       refused vectors) and ``tests/datasheet``.
+       runs at all. Every test suite fails when it runs no check, and each
+       level of ``make test`` adds up its suites through ``tests/counts.awk``,
+       which fails on a suite that is missing, ended without its counts or ran
+       no check. The jitter bench refuses a noise total that lacks its flicker
+       part or a thermal part. ``benches/crossings.sh`` exits non-zero, after
+       its whole table, when a run stopped or left a figure out. The datasheet
+       names its run by commit and a folder relative to the project.
+     - ``tests/ci/test_checks.sh`` in ``make test``: planted sign-off folders
+       (an empty log, a log without its figure, an unparsed figure, no runs),
+       planted count files (a suite without checks, one without counts, one
+       missing) and the crossings run with a bench that has no deck.
+       ``tests/measure`` (the committed noise table, whose thermal-only device
+       is refused, and four small garbled tables) and ``tests/datasheet``.
    * - T10
      - The layout script of the ring core is a generator (netlist reader,
        placement search, channel router).
      - medium
-     - Not built yet: a short script with explicit coordinates.
-     - DRC, LVS and ``ring_top`` in ``signoff/ringcore.toml`` run on the
-       present script; the redraw is not done yet.
+     - Open: a short script with explicit coordinates, which the later
+       redraw of the ring core brings.
+     - Open. DRC, LVS and ``ring_top`` in ``signoff/ringcore.toml`` run on the
+       present script and will cover the redraw, with the extraction ratio
+       held.
    * - U1
      - A fast stored code reaches the tile before any error can show it
        (ff_cold, N 20 to 24 onto codes from 125 C, 19% fast for 5 cycles).

@@ -138,9 +138,11 @@ At ff_cold the operating point of the tuning deck fell into a pseudo-transient
 that ran over 10 minutes, and with the fallback band 0 code or band 3 at the
 start it did not converge at all. ``benches/tune.sp`` sets
 ``.option rshunt=1e12``, and every bench that measures tuning points starts
-with an adaptive band 0 point. ``benches/ring_tb.sp`` (a new operating point
-for each code) and ``benches/ring_check_tb.sp`` at ff_cold still do not
-converge. They stay open as ``ring_block_benches`` in ``signoff/pending``.
+with an adaptive band 0 point. ``benches/ring_tb.sp``, which took a new
+operating point for each code, did not converge at tt either and was removed.
+``benches/ring_check_tb.sp`` converges at every corner once it starts from the
+voltages of ``benches/tune_start.spice`` as initial conditions (ring notes,
+Block benches).
 
 Ring stalls on entering fallback mode
 -------------------------------------

@@ -70,7 +70,7 @@ The tuning curves and the lock transient in `doc/plots/` are still those of the 
 
 ## Getting started
 
-You need the tools of this machine kind on the PATH: ngspice 45 (with `vlnggen`), Verilator, Icarus Verilog, Yosys, g++, GNU make, Python 3, the SKY130 PDK under `$PDK_ROOT` (`sky130A`), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` and KLayout (for the logic flow, `make flow`), and `signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`.
+You need the tools of this machine kind on the PATH: ngspice 45 (with `vlnggen`), Verilator, Icarus Verilog, Yosys, g++, GNU make, Python 3, the SKY130 PDK under `$PDK_ROOT` (`sky130A`), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` and KLayout (for the logic flow, `make flow`), and `signoff`, the project's sign-off command. `PYTHON_EXE` must name a Python that has the `klayout` module, because `make all` draws the ring core with it (`make gds`). Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`.
 
 Build everything and run the main job, the sign-off of every row:
 
@@ -78,13 +78,13 @@ Build everything and run the main job, the sign-off of every row:
 make all && signoff run signoff/valtic.toml
 ```
 
-Run the tests (measurement code, jitter measurement, model, logic testbenches and the datasheet generator; `make -C model test-jitter` runs the jitter measurement tests alone):
+Run the tests (measurement code, jitter measurement, model, logic testbenches, the datasheet generator and the checks on planted cases; `make -C model test-jitter` runs the jitter measurement tests alone). A suite that runs no check, or ends without its counts, fails:
 
 ```
 make test
 ```
 
-`bash .ci/run` does both from a clean build, then prints each bench run's CPU minutes and the pending list. It lets `signoff` run at most four benches at once, because on a shared machine eight at once spent up to three times the CPU time (failure notes, Bench CPU time on a busy machine). While you design, run one bench at one corner with `signoff sim signoff/valtic.toml lock --corner tt`, and a block's own bench with `bash benches/run_deck.sh benches/bias_tb.sp tt`. `make crossings` runs the block benches and the droop bench once at the crossings of the supply, temperature and process ranges (outside CI). `make plots` redraws the plots in `doc/plots/` (it needs `matplotlib`, for example from `pip install matplotlib`). It runs a tuning sweep of every band at five fine codes in both modes at tt (two ngspice processes of about 1.2 us of transient each), takes the lock transient from the last lock bench run at tt and the phase noise from the last jitter bench run at tt (`python3 doc/plots/make_plots.py phase_noise` draws that plot alone).
+`bash .ci/run` does both from a clean build, then prints each bench run's CPU minutes and the pending list. It lets `signoff` run at most four benches at once, because on a shared machine eight at once spent up to three times the CPU time (failure notes, Bench CPU time on a busy machine). While you design, run one bench at one corner with `signoff sim signoff/valtic.toml lock --corner tt`, and a block's own bench with `bash benches/run_deck.sh benches/bias_tb.sp tt`. `make crossings` runs the block benches, the droop bench and the tuning bench once at the crossings of the supply, temperature and process ranges (outside CI), prints every result and exits non-zero when a run stopped or left a figure out. `make plots` redraws the plots in `doc/plots/` (it needs `matplotlib`, for example from `pip install matplotlib`). It runs a tuning sweep of every band at five fine codes in both modes at tt (two ngspice processes of about 1.2 us of transient each), takes the lock transient from the last lock bench run at tt and the phase noise from the last jitter bench run at tt (`python3 doc/plots/make_plots.py phase_noise` draws that plot alone).
 
 ## Layout of the repository
 

@@ -257,7 +257,7 @@ The fault patch `tests/faults/logic_join.patch` is a deliberate test bug: the jo
 
 ## Flow
 
-The logic is placed and routed on sky130hd with the stock OpenROAD-flow-scripts in `$FLOW_HOME`. `flow/config.mk` and `flow/constraint.sdc` describe the design, `flow/post_cts.tcl` and `flow/padding.tcl` are step hooks, and `flow/power.tcl` reports the power. Run `make flow` (or `bash flow/run.sh`) with `FLOW_HOME` and `PDK_ROOT` set. Every stage runs with two threads into `build/flow/` (log in `build/flow/flow.log`), and the script then prints `route_violations`, `setup_slack_ns`, `hold_slack_ns`, `power_mw` and `cpu_minutes`. It exits non-zero with no figure when a stage fails or a report is missing or unreadable. In sign-off it is the bench `flow`, which you can run alone with `signoff sim signoff/valtic.toml flow --corner tt`.
+The logic is placed and routed on sky130hd with the stock OpenROAD-flow-scripts in `$FLOW_HOME`. `flow/config.mk` and `flow/constraint.sdc` describe the design, `flow/post_cts.tcl` and `flow/padding.tcl` are step hooks, and `flow/power.tcl` reports the power. Run `make flow` (or `bash flow/run.sh`) with `FLOW_HOME` and `PDK_ROOT` set. Every stage runs on one thread into `build/flow/` (log in `build/flow/flow.log`), which gave the same routed result as two threads for less CPU time (14.2 against 18 to 28 CPU-minutes, at 77e41e9), and the script then prints `route_violations`, `setup_slack_ns`, `hold_slack_ns`, `power_mw` and `cpu_minutes`. It exits non-zero with no figure when a stage fails or a report is missing or unreadable. In sign-off it is the bench `flow`, which you can run alone with `signoff sim signoff/valtic.toml flow --corner tt`.
 
 Synthesis reads `rtl/*.sv` through slang (SYNTH_HDL_FRONTEND = slang). The flow repairs and times a slow and a fast corner, and the final report gives the worse of the two, from the routed layout with its extracted parasitics. Power is reported in a separate OpenROAD session on the routed layout and the same parasitics, with the typical library.
 

@@ -327,6 +327,6 @@ The `lock` bench at tt (`signoff sim signoff/valtic.toml lock --corner tt` at 3c
 
 The CPU minutes come from a machine shared with other runs.
 
-The fitted constant lies close to the 1.61 ns that the `model` bench fitted on the extracted core (failure notes, Fine steps settled slowly on the extracted core). It is about three times the schematic's, because a fine step on the extracted core leaves a slow tail, and the first ring cycle after this step (742 MHz) ran slower than the ring had run at the old code (800.5 MHz). The fine 63 point that anchors the fit is read 6 ns after the step, still inside that tail, so the constant may lean short. This hardly matters to the comparison. `valtic_model step`, run again by hand with the bench's table and start, gave `step_agree_pct` of 10.55, 10.56 and 10.57% with code time constants of 0.5, 1.0 and 3.0 ns. A counter delay of 1.4 ns, near the lag of the counts behind the Johnson state at the slow corner (logic notes), left every figure of the comparison unchanged. The `lock` run of 2110d3c, on the default 1 ns, gave 10.6% (README results). The model and the transistors follow the same slew and overshoot (peaks of 815.6 MHz on transistors and 813.1 MHz in the model). The worst cycles are 20 and 21, where the transistors have settled to 800.6 MHz while the model still holds 808.0 MHz, because the loop on transistors moved its code a reference cycle sooner. In tracking the model rests 1.1 MHz (0.14%) below the transistors. Only tt was run with the fitted timing.
+The fitted constant lies close to the 1.61 ns that the `model` bench fitted on the extracted core (failure notes, Fine steps settled slowly on the extracted core). It is about three times the schematic's, because a fine step on the extracted core leaves a slow tail, and the first ring cycle after this step (742 MHz) ran slower than the ring had run at the old code (800.5 MHz). The fine 63 point that anchors the fit is read 6 ns after the step, still inside that tail, so the constant may lean short. This hardly matters to the comparison. `valtic_model step`, run again from the command line on the bench's table and start, gave `step_agree_pct` of 10.55, 10.56 and 10.57% with code time constants of 0.5, 1.0 and 3.0 ns. A counter delay of 1.4 ns, near the lag of the counts behind the Johnson state at the slow corner (logic notes), left every figure of the comparison unchanged. The `lock` run of 2110d3c, on the default 1 ns, gave 10.6% (README results). The model and the transistors follow the same slew and overshoot (peaks of 815.6 MHz on transistors and 813.1 MHz in the model). The worst cycles are 20 and 21, where the transistors have settled to 800.6 MHz while the model still holds 808.0 MHz, because the loop on transistors moved its code a reference cycle sooner. In tracking the model rests 1.1 MHz (0.14%) below the transistors. Only tt was run with the fitted timing.
 
 The `logic` bench in `.ci/run` at 61f8f59, on the committed tt table that `python3 benches/model.py --write-table` wrote at c815464 (the output buffer of PMOS inputs), ran 311 checks with 0 failures, and the reset test gave `reset_unknowns = 0`. Four of those checks load codes stored by an identical ring into the CODE words and relock onto them in both modes. At 0e94ce2, on the table written then, the bench ran 307 checks with 0 failures. On the table of an earlier ring core (band fingers of 0.65 um) the same bench failed 19 checks, which stay in the bench: `clk_out` more than 1% above target after lock in cold starts at eight N (1.06 to 1.59%), at five band edges (1.25 to 2.41%), in relock at odd N (3.05 and 3.12%), in the lasting drop at N = 16 (1.63%) and before the stopped ring (1.38%), and the band 0 bottom edge, where the loop took fine 0 as the bottom rail and searched again over and over.

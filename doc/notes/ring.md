@@ -224,11 +224,11 @@ The row's figure is the worse mode, 2.35 ps at ff_cold in fallback mode, against
 
 The plot is drawn by `python3 doc/plots/make_plots.py phase_noise` from the phase noise tables of the last `jitter` run at tt, here the tt run above. The bias's flicker and thermal noise set the spectrum up to a few hundred MHz, and the ring devices' own noise comes near the total only at about 1 GHz.
 
-### Checks against the figure of merit and by hand
+### Checks against the figure of merit and a closed-form estimate
 
-The ring devices' thermal noise alone gives L(1 MHz) = -104.1 dBc/Hz at tt in adaptive mode, which at the ring's 0.66 mW (368 uA from the 1.8 V supply) is a figure of merit of -163.9 dBc/Hz and 0.28 ps. A ring figure of merit of -155 dBc/Hz would give 0.77 ps at that power and 0.4 ps at the 2.5 mW that the architecture budgets for the core, so the ring itself does better than the architecture's basis. By hand, the ring node ISF rms of 1.04e13 rad/C and the ring devices' summed drain noise of 1.34e-22 A²/Hz (mean over the 11 bias points at f0) give σ² = h_rms² (S/2) T / (2π f0)², or 0.60 ps. The bench's 0.28 ps is lower because a ring device is noisiest while its node is held, where the ISF is small, which the cyclostationary average <h² S> takes into account and the product of the two means does not.
+The ring devices' thermal noise alone gives L(1 MHz) = -104.1 dBc/Hz at tt in adaptive mode, which at the ring's 0.66 mW (368 uA from the 1.8 V supply) is a figure of merit of -163.9 dBc/Hz and 0.28 ps. A ring figure of merit of -155 dBc/Hz would give 0.77 ps at that power and 0.4 ps at the 2.5 mW that the architecture budgets for the core, so the ring itself does better than the architecture's basis. In closed form, the ring node ISF rms of 1.04e13 rad/C and the ring devices' summed drain noise of 1.34e-22 A²/Hz (mean over the 11 bias points at f0) give σ² = h_rms² (S/2) T / (2π f0)², or 0.60 ps. The bench's 0.28 ps is lower because a ring device is noisiest while its node is held, where the ISF is small, which the cyclostationary average <h² S> takes into account and the product of the two means does not.
 
-The total, 1.2 to 2.4 ps, is close to the architecture's 2 ps, but for another reason: noise of the bias references reaches `itune` as noise of the band current and modulates the ring's frequency. The mean `itune` ISF is that frequency gain, 8.41e12 rad/C or 1.34e12 Hz/A at tt in adaptive mode, and the fine span of the same search gives 1.29e12 Hz/A (149 MHz over 116 uA). The `bias_adp` and `bias_sel` devices inject 2.8e-21 A²/Hz of thermal noise into `itune`, flat to 10 MHz and down to a third at 100 MHz, a pole near 66 MHz. White frequency noise S_f = K² S_I cut at f_b gives σ² = S_f π f_b / (2 f0⁴), here 1.12 ps against the bench's 1.08 ps thermal part. Their flicker noise, 1.41e-20 A²/Hz at 1 MHz, gives L(f) = b/f³ with b = 1.26e10, and each decade of offset adds 2 b ln 10 / f0⁴ to the variance. The 3.8 decades from 10 kHz to the bias pole give 0.74 ps against the bench's 0.75 ps. In fallback mode the constant-gm core injects 5.3e-20 A²/Hz with a pole near 11 MHz, which gives 2.0 ps by hand against the bench's 1.84 ps thermal part. These figures are from the noise tables of the tt run above.
+The total, 1.2 to 2.4 ps, is close to the architecture's 2 ps, but for another reason: noise of the bias references reaches `itune` as noise of the band current and modulates the ring's frequency. The mean `itune` ISF is that frequency gain, 8.41e12 rad/C or 1.34e12 Hz/A at tt in adaptive mode, and the fine span of the same search gives 1.29e12 Hz/A (149 MHz over 116 uA). The `bias_adp` and `bias_sel` devices inject 2.8e-21 A²/Hz of thermal noise into `itune`, flat to 10 MHz and down to a third at 100 MHz, a pole near 66 MHz. White frequency noise S_f = K² S_I cut at f_b gives σ² = S_f π f_b / (2 f0⁴), here 1.12 ps against the bench's 1.08 ps thermal part. Their flicker noise, 1.41e-20 A²/Hz at 1 MHz, gives L(f) = b/f³ with b = 1.26e10, and each decade of offset adds 2 b ln 10 / f0⁴ to the variance. The 3.8 decades from 10 kHz to the bias pole give 0.74 ps against the bench's 0.75 ps. In fallback mode the constant-gm core injects 5.3e-20 A²/Hz with a pole near 11 MHz, which gives 2.0 ps in closed form against the bench's 1.84 ps thermal part. These figures are from the noise tables of the tt run above.
 
 The jitter is therefore set by the biases, not the ring. The adaptive bias's mirror (`xmnr` and `xmno`, L = 0.5 um) and the constant-gm core are the places to lower it, for example with longer devices or a filter on `vad` and `vcg` that leaves the adaptive bias fast enough for the droop rows. Neither has been tried.
 
@@ -290,7 +290,7 @@ Wiring capacitance on each ring node of the extracted netlist of 9f1af5f (`make 
 | outp | 7.77 | 5.52 | 2.25 | 7.46 | 10.6 | 6.6 |
 | outn | 7.69 | 5.62 | 2.07 | 7.44 | 11.4 | 6.6 |
 
-The mean is 7.73 fF, 0.28 fF more than on e7f9256. A copy of the script without the li1 and contacts of the strips under stubs, extracted the same way, gave a mean of 7.50 fF, so most of the increase is the li1 of the ring's channel strips, which the stubs cross and the tracks run beside. The ring nodes now see more of `itune` and less of `vss`, because the well reaches under the channel tracks nearest the PMOS. Magic, run by hand on the ring rows cut out of the layout of e7f9256 (channels, verticals and main rows removed), put 5.4 fF of that layout's 7.45 fF inside the rows on each node: 1.7 fF on PMOS gates (latch and skew), 1.4 fF on PMOS drains, 1.1 fF on NMOS gates, 0.9 fF on NMOS drains and 0.3 fF on the pulldowns. The remaining 2.1 fF was in the two channels, about 0.11 fF for each um of stub and track. Every ring node has pins on all three stages, so with the stages in one line the tracks of `r1p` and `r1n` run from the first stage to the last.
+The mean is 7.73 fF, 0.28 fF more than on e7f9256. A copy of the script without the li1 and contacts of the strips under stubs, extracted the same way, gave a mean of 7.50 fF, so most of the increase is the li1 of the ring's channel strips, which the stubs cross and the tracks run beside. The ring nodes now see more of `itune` and less of `vss`, because the well reaches under the channel tracks nearest the PMOS. Magic, run on a copy of the layout of e7f9256 cut down to the ring rows (channels, verticals and main rows removed, a cut that no script of the project makes, so the figures can't be rerun from it), put 5.4 fF of that layout's 7.45 fF inside the rows on each node: 1.7 fF on PMOS gates (latch and skew), 1.4 fF on PMOS drains, 1.1 fF on NMOS gates, 0.9 fF on NMOS drains and 0.3 fF on the pulldowns. The remaining 2.1 fF was in the two channels, about 0.11 fF for each um of stub and track. Every ring node has pins on all three stages, so with the stages in one line the tracks of `r1p` and `r1n` run from the first stage to the last.
 
 The ring bench (`benches/ring.sp`) holds band 15, fine 63 with `en` high, sets `vband` with the four-unit diode of `bias_cgm` on 80 uA and `vfine` with the diode of `bias_sel` on 5 uA, and loads `outp` and `outn` with `outbuf`, its divider and the tile clock load. It times 20 periods after ten with trap and a 10 ps step. The extracted figures are from `signoff run -j 1 signoff/ringcore.toml` on 9f1af5f, and the schematic ones from `signoff sim signoff/ringcore.toml ring --corner CORNER --schematic` on ec51110, whose schematic, bench and layout are those of 9f1af5f:
 
@@ -312,7 +312,7 @@ With this layout extracted, the `tuning` bench at ss_hot (`signoff sim -j 1 --sa
 | Least overlap (%) | 21.3 | 29.1 |
 | Fine LSB at 400 MHz (%) | 0.380 | 0.364 |
 
-Earlier cuts ran at 762 MHz at ss_hot (697ee05, stages 10.6 um apart), 808.4 MHz (d1fa6f1, ratio 0.77, 11 to 16 fF on each ring node), 846.4 MHz (1825817, ratio 0.81, 9.4 to 11.2 fF, NMOS and PMOS of a stage in one column), 884.3 MHz (b90a87e, ratio 0.845, 7.4 to 10.9 fF, the NMOS and PMOS diffusion of every stage facing one channel, with `enb` on a track beside `r1p`), 889.5 MHz (7ffc50e, ratio 0.850, 7.2 to 9.7 fF, the same plan with `enb` under the NMOS rail) and 903.5 MHz (e7f9256, ratio 0.864, 6.7 to 8.5 fF, this plan without guard rings). With every wiring capacitor taken out of an extracted netlist of a tree before a25df95, the ss_hot ring ran at 1036 MHz (ngspice by hand on the bench deck that signoff wrote), so the drawn devices match the schematic closely and the loss is in the wiring.
+Earlier cuts ran at 762 MHz at ss_hot (697ee05, stages 10.6 um apart), 808.4 MHz (d1fa6f1, ratio 0.77, 11 to 16 fF on each ring node), 846.4 MHz (1825817, ratio 0.81, 9.4 to 11.2 fF, NMOS and PMOS of a stage in one column), 884.3 MHz (b90a87e, ratio 0.845, 7.4 to 10.9 fF, the NMOS and PMOS diffusion of every stage facing one channel, with `enb` on a track beside `r1p`), 889.5 MHz (7ffc50e, ratio 0.850, 7.2 to 9.7 fF, the same plan with `enb` under the NMOS rail) and 903.5 MHz (e7f9256, ratio 0.864, 6.7 to 8.5 fF, this plan without guard rings). With every wiring capacitor taken out of an extracted netlist of a tree before a25df95, the ss_hot ring ran at 1036 MHz (`ngspice -b` on the bench deck that signoff wrote, with the capacitors taken out of a copy of the netlist, a step that no script of the project makes), so the drawn devices match the schematic closely and the loss is in the wiring.
 
 The layout fault `tests/faults/ringcore_layout_odd_finger.patch` is a deliberate test bug in the layout script. The odd finger that ends each interleaved source group gets the source net on its drain strip, so the odd finger of the band 0 source, the replica's band 0 finger and the fine LSB are drawn between two `vdd` strips. The fault of `signoff/ringcore.toml` builds a patched copy with `make gds` alone, because `make layout` stops at its own extraction on a layout that does not match. In the run above `lvs` caught it (40 `pfet_01v8` in the layout against 39 in the schematic, with `fsrc0` among the unmatched nets). Only `lvs` runs on the patched copy. By estimate the three fingers carry about 2.5% of the top code's current (a fifth of a band unit, a nineteenth of the replica current and so of the fine span, and the LSB), too little for the ring bench to fall from 900 MHz to its 800 MHz bound at ss_hot.
 
