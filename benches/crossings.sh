@@ -2,6 +2,7 @@
 # Block benches at the crossings of the supply, temperature and process ranges
 #
 # Usage: benches/crossings.sh [BENCH...]
+# The table goes to build/crossings.txt, or to $CROSSINGS_TABLE when it is set.
 # Runs each block bench once at every crossing through benches/run_deck.sh, and
 # the droop and tuning benches through their own --crossing option on the
 # extracted ring core, and prints a table of their main figures, failures
@@ -81,8 +82,8 @@ run_bench() {
   esac
 }
 
-table=$root/build/crossings.txt
-mkdir -p "$root/build"
+table=${CROSSINGS_TABLE:-$root/build/crossings.txt}
+mkdir -p "$(dirname "$table")"
 : > "$table"
 broken=0
 for bench in "${benches[@]}"; do

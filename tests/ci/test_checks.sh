@@ -47,7 +47,8 @@ check "an empty count file fails" 1 "expected 3 suites, found 0" awk -v suites=3
 
 # Crossings run with a bench that has no deck
 echo "crossings run"
-check "a bench that can't run fails after the table" 1 "nocase  ff,1.89,-40,high" bash benches/crossings.sh nocase
+check "a bench that can't run fails after the table" 1 "nocase  ff,1.89,-40,high" \
+  env CROSSINGS_TABLE="$scratch/crossings.txt" bash benches/crossings.sh nocase
 check "the tuning bench refuses a crossing without its estimate" 1 "needs its own --low-mhz" \
   python3 benches/tuning.py --crossing ff,1.71,125,typical
 
