@@ -2,12 +2,12 @@
 # Block benches at the crossings of the supply, temperature and process ranges
 #
 # Usage: benches/crossings.sh [BENCH...]
-# The table goes to build/crossings.txt, or to $CROSSINGS_TABLE when it is set.
 # Runs each block bench once at every crossing through benches/run_deck.sh, and
 # the droop and tuning benches through their own --crossing option on the
 # extracted ring core, and prints a table of their main figures, failures
 # included. It exits non-zero when a run exited non-zero or left one of its
-# figures out, after the whole table is printed.
+# figures out, after the whole table is printed. The table goes to
+# build/crossings.txt, or to $CROSSINGS_TABLE when it is set.
 set -uo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
