@@ -451,8 +451,13 @@ and X1 to X11 from the review of the supply sense, the third attempt.
      - The tuning bench was not run at the crossings and stopped there.
      - medium
      - ``make crossings`` runs the tuning bench in both modes at every
-       crossing.
-     - Not built yet: ``make crossings`` runs the block benches and the droop bench, not the tuning bench.
+       crossing, with its settling time and band 0 estimate taken from the
+       crossing. At the corners the bench is unchanged.
+     - ``bash benches/crossings.sh tuning`` at 7d94b84: every crossing ran to
+       its end (ring notes, Crossings). The fallback overlap at ff, 1.89 V,
+       -40 C with high resistors is 17.4%, under 20%, and stays open there.
+       ``signoff sim`` of the tuning bench at tt printed the same figures
+       before and after the change.
    * - W1
      - A restore that loaded a relock's stored code as the droop mean made the
        clock 5% fast (N 17 to 20 onto codes stored 90 mV low).

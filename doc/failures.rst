@@ -789,3 +789,54 @@ was then measured at 125 C, with a threshold of 4.57 mV against 3.24 mV at
 27 C (``signoff sim signoff/valtic.toml model --corner tt`` at 52dfaeb). The
 bench now measures the sense first, and the run at 8dafbe9 read 3.24 mV at
 tt.
+
+Checks that passed without running
+----------------------------------
+
+Several checks counted a missing input as a pass. A test suite that ran no
+check printed ``0 passed, 0 failed`` and exited cleanly, and each level of
+``make test`` added the counts without asking whether a suite had run. The
+jitter bench counted a noise total without its flicker vector as thermal
+noise alone, so a source whose flicker part was lost would drop out of the
+flicker sum with only a printed note. The crossings run counted a bench that
+printed some figures and not others as run. Every suite now fails when it
+runs no check, every level of ``make test`` adds its suites through
+``tests/counts.awk``, which fails on a missing suite, a last line without
+counts or a suite without checks, the jitter bench refuses a total that
+lacks its flicker part or a thermal part, and ``benches/crossings.sh`` exits
+non-zero after its table when a run stopped or left a figure out. The
+planted cases are in ``tests/cases/ci``, ``tests/cases/counts`` and the
+jitter tests (design review T9).
+
+Droop bench at the crossings without the supply sense
+-----------------------------------------------------
+
+``bash benches/crossings.sh droop`` stopped at every crossing on the tree
+of 4f45512: the droop bench's crossing netlist lists its blocks itself, and
+``vsense``, which the analog top has instantiated since 52dfaeb, was not
+among them, so ngspice stopped on the unknown subcircuit (``python3
+benches/droop.py --crossing ss,1.71,125,low`` at 4f45512). The list now
+holds ``vsense``, and the run at 7d94b84 met both droop limits
+at every crossing (bias notes, Crossings).
+
+Tuning bench at the crossings
+-----------------------------
+
+The tuning bench ran only under signoff at the three corners, and its bias
+wait and band 0 estimate assume those corners. At ss, -40 C, 1.71 V the
+constant-gm bias takes about 160 ns to start in the bias bench, beyond the
+bench's 60 ns, and at ff, 1.71 V, 125 C the adaptive top (916.8 MHz) lies
+under the 945 MHz that the corners' estimate for ff needs, so the segment
+check stops the bench before any figure. The bench now
+takes ``--crossing`` with the settling time and band 0 estimate of each
+crossing from ``benches/crossings.sh``, and runs at every crossing (design
+review V3).
+
+That run found one miss, which stays open. At ff, 1.89 V, -40 C with high
+resistors the fallback band overlap is 17.4% against the 20% of the overlap
+rows: band 1 ends at 330.7 MHz and band 2 starts at 317.7 MHz, because the
+fallback band steps alternate in size there (47.4 and 61.4 MHz into bands 1
+and 2 at fine 0). A run with every band wait doubled gave 17.7%, so the
+bench's settling is not the cause. The rows are judged at the corners, where
+the least fallback overlap is 27.1% (tt and ss_hot, ``.ci/run`` at d461bdb), and no
+change to the circuit was made for the crossing.

@@ -162,6 +162,19 @@ The droop bench at the same crossings, on the extracted ring core, from one run 
 
 Every crossing meets both droop limits. At ss, 125 C with low resistors the fallback shift is 1.90%, 0.1 point under its limit, and the model's 2.18%, from its points 10 ns after the supply change, is above it. The static shift of `ring_check_tb` there (-3.03%, above) points the same way.
 
+The crossing netlist of the droop bench lacked the supply sense, which the analog top has held since 52dfaeb, so from then on ngspice stopped at every crossing on the unknown subcircuit `vsense`. With the sense added, `bash benches/crossings.sh droop` at 7d94b84 (one ngspice at a time, beside one other run) gave:
+
+| Figure | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C | ss, 1.71 V, 125 C, R and C low | ff, 1.89 V, -40 C, R and C high |
+|---|---|---|---|---|
+| `adaptive_drop_pct` (at least 3) | 5.82 | 4.47 | 4.71 | 4.74 |
+| `model_adaptive_drop_pct` | 5.54 | 4.38 | 4.66 | 4.51 |
+| `fallback_shift_pct` (at most 2) | 1.50 | 1.12 | 1.90 | 1.33 |
+| `model_fallback_shift_pct` | 1.21 | 0.91 | 2.27 | 1.05 |
+| Frequency before the step, adaptive and fallback (MHz) | 802.7, 798.2 | 799.2, 801.1 | 798.5, 799.6 | 799.1, 799.9 |
+| `cpu_minutes` | 3.19 | 1.73 | 1.71 | 1.66 |
+
+Every crossing still meets both droop limits, and the fallback shift at ss, 125 C with low resistors is again 1.90%.
+
 ## Limits of this version
 
 - The constant-gm start-up misses 100 ns at ss, -40 C and 1.71 V. The fallback step misses its 1% target at every corner of the droop bench (1.10 to 1.49%) and at every crossing, and at ss, 125 C with low resistors it comes within 0.1 point of the 2% limit (1.90%, see the crossings above). No change to the bias was tried for it, because every row holds.

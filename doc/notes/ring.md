@@ -254,6 +254,34 @@ These are runs of `bash benches/run_deck.sh benches/ring_check_tb.sp CORNER` on 
 
 The core's tuning sweep is the `tuning` bench, which holds every band in both modes in one transient. `benches/ring_tb.sp`, which took a new operating point for each of its 32 codes and did not converge at tt, was removed.
 
+## Crossings
+
+`make crossings` runs the tuning bench once at each crossing of the specification's ranges, in both modes, on the extracted ring core with the other blocks as schematics. You can run it alone with `bash benches/crossings.sh tuning`, which calls `python3 benches/tuning.py --crossing PROCESS,VDD,TEMP,RC --start-ns T --low-mhz F` for each crossing. Outside signoff the bench writes the corner's header from the kit, and it takes two settings from the crossing: the settling time before the first point and the band 0 fine 0 estimate from which every segment length follows.
+
+| Crossing | Settling before the first point (ns) | Band 0 fine 0 estimate (MHz) |
+|---|---|---|
+| ss, 1.71 V, -40 C | 200 | 200 |
+| ff, 1.71 V, 125 C | 100 | 200 |
+| ss, 1.71 V, 125 C, R and C low | 60 | 200 |
+| ff, 1.89 V, -40 C, R and C high | 100 | 185 |
+
+At the corners the bench keeps its own settings, and `signoff sim -j 1 --samples 0 signoff/valtic.toml tuning --corner tt` printed the same figures at 4f45512, before the crossing settings, and at 7d94b84 (band 0 fine 0 at 275.754 and 272.808 MHz, least overlap 30.190 and 27.133%, adaptive and fallback). The constant-gm bias takes about 160 ns to start at ss, -40 C, 1.71 V (bias notes, Crossings), so the bench waits 200 ns there instead of the 60 ns of the corners. At ff, 1.71 V, 125 C the adaptive ring reaches only 916.8 MHz at band 15 fine 63, and the corners' estimate for ff needs at least 945 MHz there, so with it the segment check stops the bench before any figure.
+
+These are the figures of one run of `bash benches/crossings.sh tuning` at 7d94b84, one ngspice process at a time on a machine shared with other runs. Every run reached its end and passed its bias check (at most 0.33 mV in 5 ns).
+
+| Figure | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C | ss, 1.71 V, 125 C, R and C low | ff, 1.89 V, -40 C, R and C high | Limit |
+|---|---|---|---|---|---|
+| Band 0 fine 0, adaptive and fallback (MHz) | 242.7, 228.0 | 272.9, 316.6 | 262.1, 353.1 | 286.3, 208.9 | at most 400 |
+| Band 15 fine 63, adaptive and fallback (MHz) | 1021.4, 983.7 | 916.8, 1029.3 | 916.2, 1067.3 | 1168.1, 961.2 | at least 800 |
+| Least overlap, adaptive and fallback (%) | 29.2, 27.2 | 37.4, 32.3 | 30.8, 25.8 | 31.2, 17.4 | at least 20 |
+| Fine LSB at 400 MHz, adaptive and fallback (%) | 0.435, 0.453 | 0.355, 0.362 | 0.410, 0.374 | 0.411, 0.377 | (design target 0.45) |
+| CPU time of the run (minutes) | 4.23 | 3.67 | 3.40 | 4.17 | |
+
+Two figures miss:
+
+- The fallback overlap at ff, 1.89 V, -40 C with high resistors is 17.4%, under the 20% of the overlap rows. Band 1 ends at 330.7 MHz and band 2 starts at 317.7 MHz. The fallback band steps alternate in size there (47.4, 61.4, 39.8 and 52.6 MHz from band 0 to band 4 at fine 0), where at tt they fall steadily (57.6, 56.7, 50.5 and 47.0 MHz), so the step into band 2, which turns bit 1 on and bit 0 off, outgrows the fine span of band 1. A second run at that crossing with every band wait doubled, from an uncommitted copy of the bench, gave 17.7% (band 1 ends at 330.8 MHz, band 2 starts at 317.6 MHz), so the bench's settling does not cause the miss. The circuit was not changed for it.
+- The fallback fine LSB at 400 MHz at ss, -40 C, 1.71 V is 0.453%, just over the 0.45% design target. No row judges it.
+
 ## Layout
 
 The core is drawn by `layout/ringcore.py`, which you run with `$PYTHON_EXE layout/ringcore.py` (or `make gds`). It reads the device lines of `ip/ringcore.sp` and `ip/dd_cell.sp`, so every finger keeps its schematic W, L and count, and writes `build/layout/ringcore.gds`. `make layout` then extracts it and writes the netlist that the benches simulate. The extracted netlist for your own benches comes from `signoff extract signoff/ringcore.toml ringcore`, and `$PYTHON_EXE layout/wiring.py` sums the wiring capacitors on each ring node of that netlist.
