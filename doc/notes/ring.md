@@ -224,11 +224,11 @@ The row's figure is the worse mode, 2.35 ps at ff_cold in fallback mode, against
 
 The plot is drawn by `python3 doc/plots/make_plots.py phase_noise` from the phase noise tables of the last `jitter` run at tt, here the tt run above. The bias's flicker and thermal noise set the spectrum up to a few hundred MHz, and the ring devices' own noise comes near the total only at about 1 GHz.
 
-### Checks against the figure of merit and by hand
+### Checks against the figure of merit and a closed-form estimate
 
-The ring devices' thermal noise alone gives L(1 MHz) = -104.1 dBc/Hz at tt in adaptive mode, which at the ring's 0.66 mW (368 uA from the 1.8 V supply) is a figure of merit of -163.9 dBc/Hz and 0.28 ps. A ring figure of merit of -155 dBc/Hz would give 0.77 ps at that power and 0.4 ps at the 2.5 mW that the architecture budgets for the core, so the ring itself does better than the architecture's basis. By hand, the ring node ISF rms of 1.04e13 rad/C and the ring devices' summed drain noise of 1.34e-22 A²/Hz (mean over the 11 bias points at f0) give σ² = h_rms² (S/2) T / (2π f0)², or 0.60 ps. The bench's 0.28 ps is lower because a ring device is noisiest while its node is held, where the ISF is small, which the cyclostationary average <h² S> takes into account and the product of the two means does not.
+The ring devices' thermal noise alone gives L(1 MHz) = -104.1 dBc/Hz at tt in adaptive mode, which at the ring's 0.66 mW (368 uA from the 1.8 V supply) is a figure of merit of -163.9 dBc/Hz and 0.28 ps. A ring figure of merit of -155 dBc/Hz would give 0.77 ps at that power and 0.4 ps at the 2.5 mW that the architecture budgets for the core, so the ring itself does better than the architecture's basis. In closed form, the ring node ISF rms of 1.04e13 rad/C and the ring devices' summed drain noise of 1.34e-22 A²/Hz (mean over the 11 bias points at f0) give σ² = h_rms² (S/2) T / (2π f0)², or 0.60 ps. The bench's 0.28 ps is lower because a ring device is noisiest while its node is held, where the ISF is small, which the cyclostationary average <h² S> takes into account and the product of the two means does not.
 
-The total, 1.2 to 2.4 ps, is close to the architecture's 2 ps, but for another reason: noise of the bias references reaches `itune` as noise of the band current and modulates the ring's frequency. The mean `itune` ISF is that frequency gain, 8.41e12 rad/C or 1.34e12 Hz/A at tt in adaptive mode, and the fine span of the same search gives 1.29e12 Hz/A (149 MHz over 116 uA). The `bias_adp` and `bias_sel` devices inject 2.8e-21 A²/Hz of thermal noise into `itune`, flat to 10 MHz and down to a third at 100 MHz, a pole near 66 MHz. White frequency noise S_f = K² S_I cut at f_b gives σ² = S_f π f_b / (2 f0⁴), here 1.12 ps against the bench's 1.08 ps thermal part. Their flicker noise, 1.41e-20 A²/Hz at 1 MHz, gives L(f) = b/f³ with b = 1.26e10, and each decade of offset adds 2 b ln 10 / f0⁴ to the variance. The 3.8 decades from 10 kHz to the bias pole give 0.74 ps against the bench's 0.75 ps. In fallback mode the constant-gm core injects 5.3e-20 A²/Hz with a pole near 11 MHz, which gives 2.0 ps by hand against the bench's 1.84 ps thermal part. These figures are from the noise tables of the tt run above.
+The total, 1.2 to 2.4 ps, is close to the architecture's 2 ps, but for another reason: noise of the bias references reaches `itune` as noise of the band current and modulates the ring's frequency. The mean `itune` ISF is that frequency gain, 8.41e12 rad/C or 1.34e12 Hz/A at tt in adaptive mode, and the fine span of the same search gives 1.29e12 Hz/A (149 MHz over 116 uA). The `bias_adp` and `bias_sel` devices inject 2.8e-21 A²/Hz of thermal noise into `itune`, flat to 10 MHz and down to a third at 100 MHz, a pole near 66 MHz. White frequency noise S_f = K² S_I cut at f_b gives σ² = S_f π f_b / (2 f0⁴), here 1.12 ps against the bench's 1.08 ps thermal part. Their flicker noise, 1.41e-20 A²/Hz at 1 MHz, gives L(f) = b/f³ with b = 1.26e10, and each decade of offset adds 2 b ln 10 / f0⁴ to the variance. The 3.8 decades from 10 kHz to the bias pole give 0.74 ps against the bench's 0.75 ps. In fallback mode the constant-gm core injects 5.3e-20 A²/Hz with a pole near 11 MHz, which gives 2.0 ps in closed form against the bench's 1.84 ps thermal part. These figures are from the noise tables of the tt run above.
 
 The jitter is therefore set by the biases, not the ring. The adaptive bias's mirror (`xmnr` and `xmno`, L = 0.5 um) and the constant-gm core are the places to lower it, for example with longer devices or a filter on `vad` and `vcg` that leaves the adaptive bias fast enough for the droop rows. Neither has been tried.
 
@@ -253,6 +253,34 @@ The jitter is therefore set by the biases, not the ring. The adaptive bias's mir
 These are runs of `bash benches/run_deck.sh benches/ring_check_tb.sp CORNER` on the tree of 629db66 with the bench changed as above, on the repaired ring core. `outn` has the same levels as `outp`. The supply shifts are static, each from its own transient, and are not the droop rows, whose step is a transient. The core current with `en` low is still falling 60 ns after a start from running voltages; an earlier run of this bench from an operating point with `en` low, on the core before its mismatch repair, gave 0.0006 uA at tt. With the check timed after 12 ns instead of 62, the adaptive 800 MHz code read 802.0 MHz at tt, 1.8% fast, because the bias had not reached the corner.
 
 The core's tuning sweep is the `tuning` bench, which holds every band in both modes in one transient. `benches/ring_tb.sp`, which took a new operating point for each of its 32 codes and did not converge at tt, was removed.
+
+## Crossings
+
+`make crossings` runs the tuning bench once at each crossing of the specification's ranges, in both modes, on the extracted ring core with the other blocks as schematics. You can run it alone with `bash benches/crossings.sh tuning`, which calls `python3 benches/tuning.py --crossing PROCESS,VDD,TEMP,RC --start-ns T --low-mhz F` for each crossing. Outside signoff the bench writes the corner's header from the kit, and it takes two settings from the crossing: the settling time before the first point and the band 0 fine 0 estimate from which every segment length follows.
+
+| Crossing | Settling before the first point (ns) | Band 0 fine 0 estimate (MHz) |
+|---|---|---|
+| ss, 1.71 V, -40 C | 200 | 200 |
+| ff, 1.71 V, 125 C | 100 | 200 |
+| ss, 1.71 V, 125 C, R and C low | 60 | 200 |
+| ff, 1.89 V, -40 C, R and C high | 100 | 185 |
+
+At the corners the bench keeps its own settings, and `signoff sim -j 1 --samples 0 signoff/valtic.toml tuning --corner tt` printed the same figures at 4f45512, before the crossing settings, and at 7d94b84 (band 0 fine 0 at 275.754 and 272.808 MHz, least overlap 30.190 and 27.133%, adaptive and fallback). The constant-gm bias takes about 160 ns to start at ss, -40 C, 1.71 V (bias notes, Crossings), so the bench waits 200 ns there instead of the 60 ns of the corners. At ff, 1.71 V, 125 C the adaptive ring reaches only 916.8 MHz at band 15 fine 63, and the corners' estimate for ff needs at least 945 MHz there, so with it the segment check stops the bench before any figure.
+
+These are the figures of one run of `bash benches/crossings.sh tuning` at 7d94b84, one ngspice process at a time on a machine shared with other runs. Every run reached its end and passed its bias check (at most 0.33 mV in 5 ns).
+
+| Figure | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C | ss, 1.71 V, 125 C, R and C low | ff, 1.89 V, -40 C, R and C high | Limit |
+|---|---|---|---|---|---|
+| Band 0 fine 0, adaptive and fallback (MHz) | 242.7, 228.0 | 272.9, 316.6 | 262.1, 353.1 | 286.3, 208.9 | at most 400 |
+| Band 15 fine 63, adaptive and fallback (MHz) | 1021.4, 983.7 | 916.8, 1029.3 | 916.2, 1067.3 | 1168.1, 961.2 | at least 800 |
+| Least overlap, adaptive and fallback (%) | 29.2, 27.2 | 37.4, 32.3 | 30.8, 25.8 | 31.2, 17.4 | at least 20 |
+| Fine LSB at 400 MHz, adaptive and fallback (%) | 0.435, 0.453 | 0.355, 0.362 | 0.410, 0.374 | 0.411, 0.377 | (design target 0.45) |
+| CPU time of the run (minutes) | 4.23 | 3.67 | 3.40 | 4.17 | |
+
+Two figures miss:
+
+- The fallback overlap at ff, 1.89 V, -40 C with high resistors is 17.4%, under the 20% of the overlap rows. Band 1 ends at 330.7 MHz and band 2 starts at 317.7 MHz. The fallback band steps alternate in size there (47.4, 61.4, 39.8 and 52.6 MHz from band 0 to band 4 at fine 0), where at tt they fall steadily (57.6, 56.7, 50.5 and 47.0 MHz), so the step into band 2, which turns bit 1 on and bit 0 off, outgrows the fine span of band 1. A second run at that crossing with every band wait doubled, from an uncommitted copy of the bench, gave 17.7% (band 1 ends at 330.8 MHz, band 2 starts at 317.6 MHz), so the bench's settling does not cause the miss. The circuit was not changed for it.
+- The fallback fine LSB at 400 MHz at ss, -40 C, 1.71 V is 0.453%, just over the 0.45% design target. No row judges it.
 
 ## Layout
 
@@ -290,7 +318,7 @@ Wiring capacitance on each ring node of the extracted netlist of 9f1af5f (`make 
 | outp | 7.77 | 5.52 | 2.25 | 7.46 | 10.6 | 6.6 |
 | outn | 7.69 | 5.62 | 2.07 | 7.44 | 11.4 | 6.6 |
 
-The mean is 7.73 fF, 0.28 fF more than on e7f9256. A copy of the script without the li1 and contacts of the strips under stubs, extracted the same way, gave a mean of 7.50 fF, so most of the increase is the li1 of the ring's channel strips, which the stubs cross and the tracks run beside. The ring nodes now see more of `itune` and less of `vss`, because the well reaches under the channel tracks nearest the PMOS. Magic, run by hand on the ring rows cut out of the layout of e7f9256 (channels, verticals and main rows removed), put 5.4 fF of that layout's 7.45 fF inside the rows on each node: 1.7 fF on PMOS gates (latch and skew), 1.4 fF on PMOS drains, 1.1 fF on NMOS gates, 0.9 fF on NMOS drains and 0.3 fF on the pulldowns. The remaining 2.1 fF was in the two channels, about 0.11 fF for each um of stub and track. Every ring node has pins on all three stages, so with the stages in one line the tracks of `r1p` and `r1n` run from the first stage to the last.
+The mean is 7.73 fF, 0.28 fF more than on e7f9256. A copy of the script without the li1 and contacts of the strips under stubs, extracted the same way, gave a mean of 7.50 fF, so most of the increase is the li1 of the ring's channel strips, which the stubs cross and the tracks run beside. The ring nodes now see more of `itune` and less of `vss`, because the well reaches under the channel tracks nearest the PMOS. Magic, run on a copy of the layout of e7f9256 cut down to the ring rows (channels, verticals and main rows removed, a cut that no script of the project makes, so the figures can't be rerun from it), put 5.4 fF of that layout's 7.45 fF inside the rows on each node: 1.7 fF on PMOS gates (latch and skew), 1.4 fF on PMOS drains, 1.1 fF on NMOS gates, 0.9 fF on NMOS drains and 0.3 fF on the pulldowns. The remaining 2.1 fF was in the two channels, about 0.11 fF for each um of stub and track. Every ring node has pins on all three stages, so with the stages in one line the tracks of `r1p` and `r1n` run from the first stage to the last.
 
 The ring bench (`benches/ring.sp`) holds band 15, fine 63 with `en` high, sets `vband` with the four-unit diode of `bias_cgm` on 80 uA and `vfine` with the diode of `bias_sel` on 5 uA, and loads `outp` and `outn` with `outbuf`, its divider and the tile clock load. It times 20 periods after ten with trap and a 10 ps step. The extracted figures are from `signoff run -j 1 signoff/ringcore.toml` on 9f1af5f, and the schematic ones from `signoff sim signoff/ringcore.toml ring --corner CORNER --schematic` on ec51110, whose schematic, bench and layout are those of 9f1af5f:
 
@@ -312,7 +340,7 @@ With this layout extracted, the `tuning` bench at ss_hot (`signoff sim -j 1 --sa
 | Least overlap (%) | 21.3 | 29.1 |
 | Fine LSB at 400 MHz (%) | 0.380 | 0.364 |
 
-Earlier cuts ran at 762 MHz at ss_hot (697ee05, stages 10.6 um apart), 808.4 MHz (d1fa6f1, ratio 0.77, 11 to 16 fF on each ring node), 846.4 MHz (1825817, ratio 0.81, 9.4 to 11.2 fF, NMOS and PMOS of a stage in one column), 884.3 MHz (b90a87e, ratio 0.845, 7.4 to 10.9 fF, the NMOS and PMOS diffusion of every stage facing one channel, with `enb` on a track beside `r1p`), 889.5 MHz (7ffc50e, ratio 0.850, 7.2 to 9.7 fF, the same plan with `enb` under the NMOS rail) and 903.5 MHz (e7f9256, ratio 0.864, 6.7 to 8.5 fF, this plan without guard rings). With every wiring capacitor taken out of an extracted netlist of a tree before a25df95, the ss_hot ring ran at 1036 MHz (ngspice by hand on the bench deck that signoff wrote), so the drawn devices match the schematic closely and the loss is in the wiring.
+Earlier cuts ran at 762 MHz at ss_hot (697ee05, stages 10.6 um apart), 808.4 MHz (d1fa6f1, ratio 0.77, 11 to 16 fF on each ring node), 846.4 MHz (1825817, ratio 0.81, 9.4 to 11.2 fF, NMOS and PMOS of a stage in one column), 884.3 MHz (b90a87e, ratio 0.845, 7.4 to 10.9 fF, the NMOS and PMOS diffusion of every stage facing one channel, with `enb` on a track beside `r1p`), 889.5 MHz (7ffc50e, ratio 0.850, 7.2 to 9.7 fF, the same plan with `enb` under the NMOS rail) and 903.5 MHz (e7f9256, ratio 0.864, 6.7 to 8.5 fF, this plan without guard rings). With every wiring capacitor taken out of an extracted netlist of a tree before a25df95, the ss_hot ring ran at 1036 MHz (`ngspice -b` on the bench deck that signoff wrote, with the capacitors taken out of a copy of the netlist, a step that no script of the project makes), so the drawn devices match the schematic closely and the loss is in the wiring.
 
 The layout fault `tests/faults/ringcore_layout_odd_finger.patch` is a deliberate test bug in the layout script. The odd finger that ends each interleaved source group gets the source net on its drain strip, so the odd finger of the band 0 source, the replica's band 0 finger and the fine LSB are drawn between two `vdd` strips. The fault of `signoff/ringcore.toml` builds a patched copy with `make gds` alone, because `make layout` stops at its own extraction on a layout that does not match. In the run above `lvs` caught it (40 `pfet_01v8` in the layout against 39 in the schematic, with `fsrc0` among the unmatched nets). Only `lvs` runs on the patched copy. By estimate the three fingers carry about 2.5% of the top code's current (a fifth of a band unit, a nineteenth of the replica current and so of the fine span, and the LSB), too little for the ring bench to fall from 900 MHz to its 800 MHz bound at ss_hot.
 
