@@ -13,10 +13,148 @@ create_clock -name j3 -period $lock_period [get_ports {j[3]}]
 set_propagated_clock [all_clocks]
 
 # Set the activity of lock
-# The register port and the reset are held, and the other Johnson bits are square waves like j[3].
-# OpenSTA carries these and both clocks through the registers and gates to every other net.
-set_power_activity -input_ports [get_ports {reg_addr[*] reg_wdata[*] reg_we rst_n}] -density 0.0
+# The register port and the reset are held, no write comes and the supply sense reports no rise.
+# The other Johnson bits are square waves like j[3]. OpenSTA carries these and both clocks through
+# the registers and gates to every other net. The write enable, the reset and the sense need their
+# levels too, because OpenSTA takes an input without one as high half the time, and the clock
+# gates of the register words would then pass the clock half the time.
+set_power_activity -input_ports [get_ports {reg_addr[*] reg_wdata[*]}] -density 0.0
+set_power_activity -input_ports [get_ports {reg_we sense_rise}] -density 0.0 -duty 0.0
+set_power_activity -input_ports [get_ports rst_n] -density 0.0 -duty 1.0
 set_power_activity -input_ports [get_ports {j[0] j[1] j[2]}] -density [expr {2.0 / $lock_period}] -duty 0.5
+
+# Hold the tie cells at their levels. OpenSTA seeds every pin without an input, a tie cell's
+# output among them, with the default input activity, which left the reset synchronisers' data,
+# and so the reset of every register, toggling.
+foreach tie [get_cells -quiet -filter "ref_name == sky130_fd_sc_hd__conb_1" *] {
+  set_power_activity -pins [get_pins [get_full_name $tie]/HI] -density 0.0 -duty 1.0
+  set_power_activity -pins [get_pins [get_full_name $tie]/LO] -density 0.0 -duty 0.0
+}
 
 # Report
 report_power > $::env(REPORTS_DIR)/6_power_typical.rpt
+
+# Group the registers and clock gates by the name of their block. The first
+# pattern that matches a name wins.
+set groups {
+  {"CODE words"                 {^registers\.code_(slot|gate)}}
+  {"LEVEL words"                {^registers\.level_(word|gate)}}
+  {"GAIN words"                 {^registers\.(acquire_shift|middle_shift|track_shift|threshold|gain_gate)}}
+  {"register block"             {^registers\.}}
+  {"detector and counters"      {^(rise_counter|fall_counter|rise_sync|fall_sync|johnson_sync_flops|reset_(ref|rise|fall)_sync|detector)\.|^code_fault_seen}}
+  {"integrator and gains"       {^(integrator|schedule)\.}}
+  {"error windows"              {^(lock_test|gate_enable)\.|^lock_holding}}
+  {"search, check and store"    {^control\.(search_bit|timer|window_sum|check_top|search_gate)|^store_mean\.}}
+  {"sequencer"                  {^control\.}}
+  {"droop hold and supply watch" {^(hold_droop|watch)\.}}
+}
+set register_pattern {__(e?s?df|s?dl(x|r|clkp))}
+set tree_pattern {^clk(buf|load|net)_|^clkload}
+
+proc instance_total {instance} {
+  return [lindex [sta::instance_power $instance [sta::cmd_scene]] 3]
+}
+
+proc name_group {name} {
+  foreach group $::groups {
+    if {[regexp [lindex $group 1] $name]} {
+      return [lindex $group 0]
+    }
+  }
+  return ""
+}
+
+# Sort every register and gate into its group. Synthesis leaves a few
+# registers without their RTL name, and those join the group of a register
+# that they drive.
+foreach group $groups {
+  set registers([lindex $group 0]) {}
+}
+foreach instance [get_cells *] {
+  if {![regexp $register_pattern [get_property $instance ref_name]]} {
+    continue
+  }
+  set name [get_full_name $instance]
+  set title [name_group $name]
+  if {$title eq ""} {
+    foreach load [get_pins -of_objects [get_nets -of_objects [get_pins -of_objects $instance -filter "direction == output"]] -filter "direction == input"] {
+      set title [name_group [get_full_name [get_cells -of_objects $load]]]
+      if {$title ne ""} {
+        break
+      }
+    }
+  }
+  if {$title eq ""} {
+    error "register $name is in no group"
+  }
+  lappend registers($title) $instance
+  set register_group($name) $title
+}
+
+# Give each gate to the groups whose register inputs it reaches, shared
+# equally where it reaches several, and the read port's gates to the register
+# block
+foreach group $groups {
+  set title [lindex $group 0]
+  if {[llength $registers($title)] == 0} {
+    continue
+  }
+  set sinks {}
+  foreach pin [get_pins -of_objects $registers($title) -filter "direction == input"] {
+    if {![regexp {/CLK(_N)?$} [get_full_name $pin]]} {
+      lappend sinks $pin
+    }
+  }
+  foreach instance [get_fanin -to $sinks -flat -only_cells] {
+    set name [get_full_name $instance]
+    if {$name ne "" && ![regexp $register_pattern [get_property $instance ref_name]]} {
+      lappend owners($name) $title
+    }
+  }
+}
+foreach instance [get_fanin -to [get_ports -filter "direction == output" *] -flat -only_cells] {
+  set name [get_full_name $instance]
+  if {$name ne "" && ![info exists owners($name)] && ![regexp $register_pattern [get_property $instance ref_name]]} {
+    set owners($name) [list "register block"]
+  }
+}
+
+# Add up the power of each group
+foreach group $groups {
+  set power([lindex $group 0]) 0.0
+  set count([lindex $group 0]) 0
+}
+set power(clock\ tree) 0.0
+set power(other) 0.0
+set total 0.0
+foreach instance [get_cells *] {
+  set name [get_full_name $instance]
+  set value [instance_total $instance]
+  set total [expr {$total + $value}]
+  if {[info exists register_group($name)]} {
+    set title $register_group($name)
+    set power($title) [expr {$power($title) + $value}]
+    incr count($title)
+  } elseif {[regexp $tree_pattern $name]} {
+    set power(clock\ tree) [expr {$power(clock\ tree) + $value}]
+  } elseif {[info exists owners($name)]} {
+    set share [expr {$value / [llength $owners($name)]}]
+    foreach title $owners($name) {
+      set power($title) [expr {$power($title) + $share}]
+    }
+  } else {
+    set power(other) [expr {$power(other) + $value}]
+  }
+}
+
+# Write the budget
+set report [open $::env(REPORTS_DIR)/6_power_groups.rpt w]
+puts $report [format "%-30s %9s %10s" "Group" "Cells" "Power (mW)"]
+foreach group $groups {
+  set title [lindex $group 0]
+  puts $report [format "%-30s %9d %10.4f" $title $count($title) [expr {$power($title) * 1e3}]]
+}
+puts $report [format "%-30s %9s %10.4f" "clock tree" "" [expr {$power(clock\ tree) * 1e3}]]
+puts $report [format "%-30s %9s %10.4f" "other" "" [expr {$power(other) * 1e3}]]
+puts $report [format "%-30s %9s %10.4f" "Total" "" [expr {$total * 1e3}]]
+close $report

@@ -24,14 +24,21 @@ module clock_enable #(
 );
 
   localparam int RUN_WIDTH   = $clog2(WINDOW + 1);
+  localparam int INDEX_WIDTH = $clog2(WINDOW);
   localparam int PROOF_WIDTH = $clog2(2 * PROOF);
   localparam logic [PROOF_WIDTH-1:0] FIRST_LAST  = PROOF_WIDTH'(PROOF - 1);
   localparam logic [PROOF_WIDTH-1:0] SECOND_LAST = PROOF_WIDTH'(2 * PROOF - 1);
   localparam logic signed [ERROR_WIDTH-1:0] LIMIT = ERROR_WIDTH'(7);
 
-  logic signed [1:0]      history      [WINDOW];
-  logic signed [1:0]      history_next [WINDOW];
+  logic signed [1:0]      history [WINDOW];
+  logic signed [1:0]      oldest;
+  logic signed [1:0]      newest;
+  logic signed [6:0]      total;
   logic signed [6:0]      sum;
+  logic [INDEX_WIDTH-1:0] oldest_index;
+  logic                   shift;
+  logic [WINDOW-1:0]      entry_enable;
+  logic [WINDOW-1:0]      entry_clock;
   logic [RUN_WIDTH-1:0]   run;
   logic [RUN_WIDTH-1:0]   run_next;
   logic                   counted;
@@ -49,22 +56,39 @@ module clock_enable #(
 
   assign counted = lock && steady && error >= -1 && error <= 1;
 
-  // Shift the newest error into the window
-  always_comb begin
-    history_next[0] = error[1:0];
-    for (int i = 1; i < WINDOW; i++)
-      history_next[i] = history[i-1];
+  // Keep a running sum of the window, and replace its oldest error in place
+  // instead of shifting the whole window every cycle
+  assign newest = error[1:0];
+  assign oldest = history[oldest_index];
+  assign sum    = total - 7'(oldest) + 7'(newest);
 
-    sum = '0;
-    for (int i = 0; i < WINDOW; i++)
-      sum = sum + 7'(history_next[i]);
-
+  always_comb
     if (!counted)
       run_next = '0;
     else if (run == RUN_WIDTH'(WINDOW))
       run_next = run;
     else
       run_next = run + 1'b1;
+
+  assign shift = error_valid && !clear && !arm && !abort;
+
+  // Clock each entry only when it takes an error
+  always_comb
+    for (int i = 0; i < WINDOW; i++)
+      entry_enable[i] = shift && oldest_index == INDEX_WIDTH'(i);
+
+  clock_gate entry_gate [WINDOW-1:0] (.clk(clk), .rst_n(rst_n), .enable(entry_enable), .gated_clk(entry_clock));
+
+  for (genvar i = 0; i < WINDOW; i++) begin : entry
+    logic signed [1:0] value;
+
+    always_ff @(posedge entry_clock[i] or negedge rst_n)
+      if (!rst_n)
+        value <= '0;
+      else
+        value <= newest;
+
+    assign history[i] = value;
   end
 
   // Saturate each error at 7 cycles, which no bound reaches
@@ -130,13 +154,13 @@ module clock_enable #(
   // overshoot, with the clock still up to 3% fast.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      run         <= '0;
-      clk_en      <= 1'b0;
-      proving     <= 1'b0;
-      proof_count <= '0;
-      proof_sum   <= '0;
-      for (int i = 0; i < WINDOW; i++)
-        history[i] <= '0;
+      run          <= '0;
+      clk_en       <= 1'b0;
+      proving      <= 1'b0;
+      proof_count  <= '0;
+      proof_sum    <= '0;
+      total        <= '0;
+      oldest_index <= '0;
     end else if (clear) begin
       run     <= '0;
       clk_en  <= 1'b0;
@@ -150,9 +174,9 @@ module clock_enable #(
       run     <= '0;
       proving <= 1'b0;
     end else if (error_valid) begin
-      run <= run_next;
-      for (int i = 0; i < WINDOW; i++)
-        history[i] <= history_next[i];
+      run          <= run_next;
+      total        <= sum;
+      oldest_index <= oldest_index + 1'b1;
       if (run_next == RUN_WIDTH'(WINDOW) && sum >= -7'sd1 && sum <= 7'sd1 && !blocked)
         clk_en <= 1'b1;
 

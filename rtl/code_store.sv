@@ -23,6 +23,9 @@ module code_store #(
   logic signed [9:0]  drift;
   logic signed [9:0]  drift_next;
   logic signed [3:0]  limited;
+  logic               summing;
+  logic               open;
+  logic               window_clock;
 
   always_comb
     if (error > LIMIT)
@@ -40,13 +43,24 @@ module code_store #(
   // A window whose errors sum within two cycles held the clock on target
   assign quiet = drift_next >= -10'sd2 && drift_next <= 10'sd2;
 
-  // Sum 64 cycles of tracking and start again after each store
+  // Clock the window only while it sums or still holds a sum to clear
+  assign summing = tracking && !droop && !restart && !store;
+
+  clock_gate window_gate (.clk(clk), .rst_n(rst_n), .enable(summing || open), .gated_clk(window_clock));
+
   always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      open <= 1'b0;
+    else
+      open <= summing;
+
+  // Sum 64 cycles of tracking and start again after each store
+  always_ff @(posedge window_clock or negedge rst_n)
     if (!rst_n) begin
       count <= '0;
       total <= '0;
       drift <= '0;
-    end else if (!tracking || droop || restart || store) begin
+    end else if (!summing) begin
       count <= '0;
       total <= '0;
       drift <= '0;

@@ -26,6 +26,7 @@ module droop_hold #(
 
   logic [9:0] reference;
   logic [1:0] store_count;
+  logic       reference_clock;
 
   // Arm on the mean of a window that held the clock on target, then follow
   // the stored means by one sixteenth of a fine code every fourth store, one
@@ -36,7 +37,9 @@ module droop_hold #(
   // loop is not held slow when it falls back. A restore always lowers the
   // code, because the cap lies above the reference. Temperature moves the
   // ring far more slowly than the reference can follow.
-  always_ff @(posedge clk or negedge rst_n)
+  clock_gate reference_gate (.clk(clk), .rst_n(rst_n), .enable(clear || forget || store), .gated_clk(reference_clock));
+
+  always_ff @(posedge reference_clock or negedge rst_n)
     if (!rst_n) begin
       armed       <= 1'b0;
       reference   <= '0;

@@ -15,15 +15,20 @@ module lock_detector #(
   output logic                          pass
 );
 
-  localparam int RUN_WIDTH = $clog2(WINDOW + 1);
+  localparam int RUN_WIDTH   = $clog2(WINDOW + 1);
+  localparam int INDEX_WIDTH = $clog2(WINDOW);
   localparam logic signed [ERROR_WIDTH-1:0] LIMIT = ERROR_WIDTH'(7);
 
-  logic signed [3:0]    history      [WINDOW];
-  logic signed [3:0]    history_next [WINDOW];
-  logic signed [3:0]    limited;
-  logic [RUN_WIDTH-1:0] run;
-  logic [RUN_WIDTH-1:0] run_next;
-  logic                 within_one;
+  logic signed [3:0]      history [WINDOW];
+  logic signed [3:0]      oldest;
+  logic signed [3:0]      limited;
+  logic signed [6:0]      total;
+  logic [INDEX_WIDTH-1:0] oldest_index;
+  logic [RUN_WIDTH-1:0]   run;
+  logic [RUN_WIDTH-1:0]   run_next;
+  logic                   within_one;
+  logic [WINDOW-1:0]      entry_enable;
+  logic [WINDOW-1:0]      entry_clock;
 
   assign within_one = error >= -1 && error <= 1;
 
@@ -36,23 +41,18 @@ module lock_detector #(
     else
       limited = error[3:0];
 
-  // Shift the newest error into the window
-  always_comb begin
-    history_next[0] = limited;
-    for (int i = 1; i < WINDOW; i++)
-      history_next[i] = history[i-1];
+  // Keep a running sum of the window, and replace its oldest error in place
+  // instead of shifting the whole window every cycle
+  assign oldest = history[oldest_index];
+  assign sum    = total - 7'(oldest) + 7'(limited);
 
-    sum = '0;
-    for (int i = 0; i < WINDOW; i++)
-      sum = sum + 7'(history_next[i]);
-
+  always_comb
     if (!within_one)
       run_next = '0;
     else if (run == RUN_WIDTH'(WINDOW))
       run_next = run;
     else
       run_next = run + 1'b1;
-  end
 
   assign pass = run_next == RUN_WIDTH'(WINDOW) && sum >= -7'sd1 && sum <= 7'sd1;
 
@@ -60,22 +60,42 @@ module lock_detector #(
   // A restart empties the window, so the sum after a load holds only new errors.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      run  <= '0;
-      lock <= 1'b0;
-      for (int i = 0; i < WINDOW; i++)
-        history[i] <= '0;
+      run          <= '0;
+      lock         <= 1'b0;
+      total        <= '0;
+      oldest_index <= '0;
     end else if (clear || restart) begin
-      run <= '0;
+      run   <= '0;
+      total <= '0;
       if (clear)
         lock <= 1'b0;
-      for (int i = 0; i < WINDOW; i++)
-        history[i] <= '0;
     end else if (error_valid) begin
-      run <= run_next;
-      for (int i = 0; i < WINDOW; i++)
-        history[i] <= history_next[i];
+      run          <= run_next;
+      total        <= sum;
+      oldest_index <= oldest_index + 1'b1;
       if (pass)
         lock <= 1'b1;
     end
+
+  // Clock each entry only when it takes an error or the window empties
+  always_comb
+    for (int i = 0; i < WINDOW; i++)
+      entry_enable[i] = clear || restart || (error_valid && oldest_index == INDEX_WIDTH'(i));
+
+  clock_gate entry_gate [WINDOW-1:0] (.clk(clk), .rst_n(rst_n), .enable(entry_enable), .gated_clk(entry_clock));
+
+  for (genvar i = 0; i < WINDOW; i++) begin : entry
+    logic signed [3:0] value;
+
+    always_ff @(posedge entry_clock[i] or negedge rst_n)
+      if (!rst_n)
+        value <= '0;
+      else if (clear || restart)
+        value <= '0;
+      else
+        value <= limited;
+
+    assign history[i] = value;
+  end
 
 endmodule

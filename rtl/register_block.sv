@@ -68,6 +68,17 @@ module register_block (
   logic        search_legal;
   logic        ctrl_write;
   logic        ratio_write;
+  logic        store_hit;
+  logic        ctrl_enable;
+  logic        gain_enable;
+  logic        search_enable;
+  logic [7:0]  level_enable;
+  logic [15:0] code_enable;
+  logic        ctrl_clock;
+  logic        gain_clock;
+  logic        search_clock;
+  logic [7:0]  level_clock;
+  logic [15:0] code_clock;
 
   // Refuse values that the loop can't use, whole words included
   assign ratio_legal  = write_data >= 16'd16 && write_data <= 16'd32;
@@ -89,53 +100,93 @@ module register_block (
   assign supply_rise_clear  = write_enable && address == ADDRESS_STATE && write_data[8];
   assign supply_stuck_clear = write_enable && address == ADDRESS_STATE && write_data[9];
 
-  // Write port
+  // Gate the clock of every word that changes only on a write or a store
+  assign ctrl_enable   = ctrl_write;
+  assign gain_enable   = write_enable && address == ADDRESS_GAIN && gain_legal;
+  assign search_enable = write_enable && address == ADDRESS_SEARCH && search_legal;
+  assign store_hit     = store && !(write_enable && address == {1'b1, active});
+
+  always_comb
+    for (int i = 0; i < 8; i++)
+      level_enable[i] = ratio_write && level_address == 3'(i);
+
+  always_comb
+    for (int i = 0; i < 16; i++)
+      code_enable[i] = (store_hit && active == 4'(i)) || level_enable[i / 2] ||
+                       (write_enable && address == 5'(16 + i));
+
+  clock_gate ctrl_gate (.clk(clk), .rst_n(rst_n), .enable(ctrl_enable), .gated_clk(ctrl_clock));
+  clock_gate gain_gate (.clk(clk), .rst_n(rst_n), .enable(gain_enable), .gated_clk(gain_clock));
+  clock_gate search_gate (.clk(clk), .rst_n(rst_n), .enable(search_enable), .gated_clk(search_clock));
+  clock_gate level_gate [7:0] (.clk(clk), .rst_n(rst_n), .enable(level_enable), .gated_clk(level_clock));
+  clock_gate code_gate [15:0] (.clk(clk), .rst_n(rst_n), .enable(code_enable), .gated_clk(code_clock));
+
   always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      level_rewritten <= 1'b0;
+    else
+      level_rewritten <= level_write;
+
+  // Write port
+  always_ff @(posedge ctrl_clock or negedge rst_n)
     if (!rst_n) begin
-      enable        <= 1'b0;
-      mode          <= 1'b1;
-      level         <= 3'd0;
+      enable <= 1'b0;
+      mode   <= 1'b1;
+      level  <= 3'd0;
+    end else begin
+      enable <= write_data[0];
+      mode   <= write_data[1];
+      level  <= write_data[4:2];
+    end
+
+  always_ff @(posedge gain_clock or negedge rst_n)
+    if (!rst_n) begin
       acquire_shift <= 3'd6;
       middle_shift  <= 3'd4;
       track_shift   <= 3'd2;
       threshold     <= 4'd3;
-      search_fine   <= 6'd9;
-      for (int i = 0; i < 8; i++)
-        level_ratio[i] <= 6'd32;
-      for (int i = 0; i < 16; i++)
-        code_word[i] <= '0;
-      level_rewritten <= 1'b0;
     end else begin
-      level_rewritten <= level_write;
-
-      // Store the tracking mean unless the same word is written
-      if (store && !(write_enable && address == {1'b1, active}))
-        code_word[active] <= {1'b1, band, store_fine};
-
-      if (write_enable) begin
-        if (address == ADDRESS_CTRL) begin
-          enable <= write_data[0];
-          mode   <= write_data[1];
-          level  <= write_data[4:2];
-        end
-        if (address == ADDRESS_GAIN && gain_legal) begin
-          acquire_shift <= write_data[2:0];
-          middle_shift  <= write_data[6:4];
-          track_shift   <= write_data[10:8];
-          threshold     <= write_data[15:12];
-        end
-        if (address == ADDRESS_SEARCH && search_legal)
-          search_fine <= write_data[5:0];
-        // Invalidate both codes of a level whose N is written, over any store
-        if (ratio_write) begin
-          level_ratio[address[2:0]]           <= write_data[5:0];
-          code_word[{address[2:0], 1'b0}][14] <= 1'b0;
-          code_word[{address[2:0], 1'b1}][14] <= 1'b0;
-        end
-        if (address[4])
-          code_word[address[3:0]] <= {write_data[15], write_data[13:0]};
-      end
+      acquire_shift <= write_data[2:0];
+      middle_shift  <= write_data[6:4];
+      track_shift   <= write_data[10:8];
+      threshold     <= write_data[15:12];
     end
+
+  always_ff @(posedge search_clock or negedge rst_n)
+    if (!rst_n)
+      search_fine <= 6'd9;
+    else
+      search_fine <= write_data[5:0];
+
+  for (genvar i = 0; i < 8; i++) begin : level_word
+    logic [5:0] value;
+
+    always_ff @(posedge level_clock[i] or negedge rst_n)
+      if (!rst_n)
+        value <= 6'd32;
+      else
+        value <= write_data[5:0];
+
+    assign level_ratio[i] = value;
+  end
+
+  // Store the tracking mean unless the same word is written, and invalidate
+  // both codes of a level whose N is written, over any store
+  for (genvar i = 0; i < 16; i++) begin : code_slot
+    logic [14:0] value;
+
+    always_ff @(posedge code_clock[i] or negedge rst_n)
+      if (!rst_n)
+        value <= '0;
+      else if (write_enable && address == 5'(16 + i))
+        value <= {write_data[15], write_data[13:0]};
+      else if (level_enable[i / 2])
+        value <= {1'b0, store_hit && active == 4'(i) ? {band, store_fine} : value[13:0]};
+      else
+        value <= {1'b1, band, store_fine};
+
+    assign code_word[i] = value;
+  end
 
   // N of the level in use, and the code of the level and mode requested
   assign ratio        = level_ratio[active_level];

@@ -108,6 +108,12 @@ module sequencer #(
   logic [9:0]                   landing_guard;
   logic [3:0]                   guarded_band;
   logic [9:0]                   guarded_fine;
+  logic                         search_enable;
+  logic                         settle_enable;
+  logic                         rail_enable;
+  logic                         search_clock;
+  logic                         settle_clock;
+  logic                         rail_clock;
 
   assign requested         = {requested_level, requested_mode};
   assign active            = {active_level, mode};
@@ -349,22 +355,26 @@ module sequencer #(
   assign lock_clear = state_next != RUN;
   assign state_code = state;
 
+  // Clock the search registers only in the search and the end check, the
+  // settle count only while settling, and the rail count only while it runs
+  assign search_enable = state == SEARCH || state == CHECK || state_next == SEARCH;
+  assign settle_enable = state == SETTLE || settle_count != 3'd0;
+  assign rail_enable   = rail_count != 9'd0 || rail_count_next != 9'd0;
+
+  clock_gate search_gate (.clk(clk), .rst_n(rst_n), .enable(search_enable), .gated_clk(search_clock));
+  clock_gate settle_gate (.clk(clk), .rst_n(rst_n), .enable(settle_enable), .gated_clk(settle_clock));
+  clock_gate rail_gate (.clk(clk), .rst_n(rst_n), .enable(rail_enable), .gated_clk(rail_clock));
+
   // Step the state and the registers
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state         <= IDLE;
-      settle_count  <= '0;
       active_level  <= '0;
       mode          <= 1'b1;
       relocking     <= 1'b0;
       leaving       <= 1'b0;
       analog_enable <= 1'b0;
       band          <= '0;
-      search_bit    <= '0;
-      timer         <= '0;
-      window_sum    <= '0;
-      check_top     <= 1'b0;
-      rail_count    <= '0;
       lol           <= 1'b0;
       cal_fail      <= 1'b0;
     end else begin
@@ -374,18 +384,35 @@ module sequencer #(
       leaving       <= leaving_next;
       analog_enable <= state_next != IDLE;
       band          <= band_next;
-      search_bit    <= search_bit_next;
-      timer         <= timer_next;
-      window_sum    <= window_sum_next;
-      check_top     <= check_top_next;
-      rail_count    <= rail_count_next;
       lol           <= lol_next;
       cal_fail      <= cal_fail_next;
-
-      if (state == SETTLE && !selection_changed)
-        settle_count <= settle_count + 1'b1;
-      else
-        settle_count <= '0;
     end
+
+  always_ff @(posedge search_clock or negedge rst_n)
+    if (!rst_n) begin
+      search_bit <= '0;
+      timer      <= '0;
+      window_sum <= '0;
+      check_top  <= 1'b0;
+    end else begin
+      search_bit <= search_bit_next;
+      timer      <= timer_next;
+      window_sum <= window_sum_next;
+      check_top  <= check_top_next;
+    end
+
+  always_ff @(posedge settle_clock or negedge rst_n)
+    if (!rst_n)
+      settle_count <= '0;
+    else if (state == SETTLE && !selection_changed)
+      settle_count <= settle_count + 1'b1;
+    else
+      settle_count <= '0;
+
+  always_ff @(posedge rail_clock or negedge rst_n)
+    if (!rst_n)
+      rail_count <= '0;
+    else
+      rail_count <= rail_count_next;
 
 endmodule

@@ -6,6 +6,7 @@ RTL       := $(wildcard $(ROOT)/rtl/*.sv)
 BENCHES   := detector_tb integrator_tb lock_tb schedule_tb registers_tb loop_tb sequencer_tb
 VERILATOR ?= verilator
 YOSYS     ?= yosys
+CELL_LIB  ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 FLAGS     := --binary --timing -j 1 -Wno-ZERODLY
 
 .PHONY: all lint synth test
@@ -17,11 +18,12 @@ lint:
 	@echo "Linting rtl"
 	$(VERILATOR) --lint-only -Wall --top-module valtic_ctrl $(RTL)
 
-# Check that Yosys reads and maps the logic
+# Check that Yosys reads and maps the logic, with the kit's clock gate cell as a black box
 synth:
 	@mkdir -p $(BUILD)
+	@test -f $(CELL_LIB) || { echo "no cell library at $(CELL_LIB)"; exit 1; }
 	@echo "Synthesising valtic_ctrl with Yosys"
-	@$(YOSYS) -p "read_slang $(RTL); synth -top valtic_ctrl; stat" > $(BUILD)/yosys.log 2>&1 \
+	@$(YOSYS) -p "read_liberty -lib $(CELL_LIB); read_slang $(RTL); synth -top valtic_ctrl; stat" > $(BUILD)/yosys.log 2>&1 \
 	  || { tail -20 $(BUILD)/yosys.log; exit 1; }
 	@awk '/=== valtic_ctrl ===/ { top = 1 } top && / cells$$/ { print "Yosys generic cells:", $$1; exit }' $(BUILD)/yosys.log
 
