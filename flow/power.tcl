@@ -31,14 +31,24 @@ foreach tie [get_cells -quiet -filter "ref_name == sky130_fd_sc_hd__conb_1" *] {
   set_power_activity -pins [get_pins [get_full_name $tie]/LO] -density 0.0 -duty 0.0
 }
 
+# Hold the configuration words at their state in lock: the reset values, with enable set.
+# OpenSTA would otherwise take a word that only a write changes as a copy of the write data.
+foreach instance [get_cells *] {
+  set name [get_full_name $instance]
+  if {[regexp {^registers\.(enable|mode|level\[|level_ratio|level_word|acquire_shift|middle_shift|track_shift|threshold|search_fine).*\$_DFF} $name]} {
+    set level [expr {[regexp {^registers\.enable} $name] || [regexp {_PN1P?_$} $name] ? 1.0 : 0.0}]
+    set_power_activity -pins [get_pins -of_objects $instance -filter "direction == output"] -density 0.0 -duty $level
+  }
+}
+
 # Report
 report_power > $::env(REPORTS_DIR)/6_power_typical.rpt
 
 # Group the registers and clock gates by the name of their block. The first
 # pattern that matches a name wins.
 set groups {
-  {"CODE words"                 {^registers\.code_(slot|gate)}}
-  {"LEVEL words"                {^registers\.level_(word|gate)}}
+  {"CODE words"                 {^registers\.code_(slot|gate|word)}}
+  {"LEVEL words"                {^registers\.level_(word|gate|ratio)}}
   {"GAIN words"                 {^registers\.(acquire_shift|middle_shift|track_shift|threshold|gain_gate)}}
   {"register block"             {^registers\.}}
   {"detector and counters"      {^(rise_counter|fall_counter|rise_sync|fall_sync|johnson_sync_flops|reset_(ref|rise|fall)_sync|detector)\.|^code_fault_seen}}
@@ -65,8 +75,8 @@ proc name_group {name} {
 }
 
 # Sort every register and gate into its group. Synthesis leaves a few
-# registers without their RTL name, and those join the group of a register
-# that they drive.
+# registers without their RTL name, and those go by the name of their output
+# net, or else join the group of a register that their output reaches.
 foreach group $groups {
   set registers([lindex $group 0]) {}
 }
@@ -77,8 +87,11 @@ foreach instance [get_cells *] {
   set name [get_full_name $instance]
   set title [name_group $name]
   if {$title eq ""} {
-    foreach load [get_pins -of_objects [get_nets -of_objects [get_pins -of_objects $instance -filter "direction == output"]] -filter "direction == input"] {
-      set title [name_group [get_full_name [get_cells -of_objects $load]]]
+    set title [name_group [get_full_name [get_nets -of_objects [get_pins -of_objects $instance -filter "direction == output"]]]]
+  }
+  if {$title eq ""} {
+    foreach load [get_fanout -from [get_pins -of_objects $instance -filter "direction == output"] -flat -only_cells -endpoints_only] {
+      set title [name_group [get_full_name $load]]
       if {$title ne ""} {
         break
       }

@@ -23,6 +23,7 @@ module code_store #(
   logic signed [9:0]  drift;
   logic signed [9:0]  drift_next;
   logic signed [3:0]  limited;
+  logic [9:0]         rounded;
   logic               summing;
   logic               open;
   logic               window_clock;
@@ -38,7 +39,11 @@ module code_store #(
   assign total_next = total + 16'(accumulator);
   assign drift_next = drift + 10'(limited);
   assign store      = tracking && !droop && !restart && count == 6'd63;
-  assign mean       = 10'((total_next + 16'd32) >> 6);
+  assign rounded    = 10'((total_next + 16'd32) >> 6);
+
+  // Hold the mean at zero between stores, so that the words and the droop
+  // reference that take it see no toggling
+  assign mean = store ? rounded : '0;
 
   // A window whose errors sum within two cycles held the clock on target
   assign quiet = drift_next >= -10'sd2 && drift_next <= 10'sd2;

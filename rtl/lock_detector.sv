@@ -17,6 +17,7 @@ module lock_detector #(
 
   localparam int RUN_WIDTH   = $clog2(WINDOW + 1);
   localparam int INDEX_WIDTH = $clog2(WINDOW);
+  localparam int FILL_WIDTH  = $clog2(WINDOW + 1);
   localparam logic signed [ERROR_WIDTH-1:0] LIMIT = ERROR_WIDTH'(7);
 
   logic signed [3:0]      history [WINDOW];
@@ -24,6 +25,7 @@ module lock_detector #(
   logic signed [3:0]      limited;
   logic signed [6:0]      total;
   logic [INDEX_WIDTH-1:0] oldest_index;
+  logic [FILL_WIDTH-1:0]  filled;
   logic [RUN_WIDTH-1:0]   run;
   logic [RUN_WIDTH-1:0]   run_next;
   logic                   within_one;
@@ -42,8 +44,10 @@ module lock_detector #(
       limited = error[3:0];
 
   // Keep a running sum of the window, and replace its oldest error in place
-  // instead of shifting the whole window every cycle
-  assign oldest = history[oldest_index];
+  // instead of shifting the whole window every cycle. A restart or a clear
+  // empties the window by counting its entries again rather than by clearing
+  // them, so that the entries are clocked only when they take an error.
+  assign oldest = filled == FILL_WIDTH'(WINDOW) ? history[oldest_index] : 4'sd0;
   assign sum    = total - 7'(oldest) + 7'(limited);
 
   always_comb
@@ -63,24 +67,28 @@ module lock_detector #(
       run          <= '0;
       lock         <= 1'b0;
       total        <= '0;
+      filled       <= '0;
       oldest_index <= '0;
     end else if (clear || restart) begin
-      run   <= '0;
-      total <= '0;
+      run    <= '0;
+      total  <= '0;
+      filled <= '0;
       if (clear)
         lock <= 1'b0;
     end else if (error_valid) begin
       run          <= run_next;
       total        <= sum;
       oldest_index <= oldest_index + 1'b1;
+      if (filled != FILL_WIDTH'(WINDOW))
+        filled <= filled + 1'b1;
       if (pass)
         lock <= 1'b1;
     end
 
-  // Clock each entry only when it takes an error or the window empties
+  // Clock each entry only when it takes an error
   always_comb
     for (int i = 0; i < WINDOW; i++)
-      entry_enable[i] = clear || restart || (error_valid && oldest_index == INDEX_WIDTH'(i));
+      entry_enable[i] = error_valid && !clear && !restart && oldest_index == INDEX_WIDTH'(i);
 
   clock_gate entry_gate [WINDOW-1:0] (.clk(clk), .rst_n(rst_n), .enable(entry_enable), .gated_clk(entry_clock));
 
@@ -89,8 +97,6 @@ module lock_detector #(
 
     always_ff @(posedge entry_clock[i] or negedge rst_n)
       if (!rst_n)
-        value <= '0;
-      else if (clear || restart)
         value <= '0;
       else
         value <= limited;

@@ -69,6 +69,7 @@ module register_block (
   logic        ctrl_write;
   logic        ratio_write;
   logic        store_hit;
+  logic [13:0] store_word;
   logic        ctrl_enable;
   logic        gain_enable;
   logic        search_enable;
@@ -105,6 +106,7 @@ module register_block (
   assign gain_enable   = write_enable && address == ADDRESS_GAIN && gain_legal;
   assign search_enable = write_enable && address == ADDRESS_SEARCH && search_legal;
   assign store_hit     = store && !(write_enable && address == {1'b1, active});
+  assign store_word    = store ? {band, store_fine} : '0;
 
   always_comb
     for (int i = 0; i < 8; i++)
@@ -181,9 +183,9 @@ module register_block (
       else if (write_enable && address == 5'(16 + i))
         value <= {write_data[15], write_data[13:0]};
       else if (level_enable[i / 2])
-        value <= {1'b0, store_hit && active == 4'(i) ? {band, store_fine} : value[13:0]};
+        value <= {1'b0, store_hit && active == 4'(i) ? store_word : value[13:0]};
       else
-        value <= {1'b1, band, store_fine};
+        value <= {1'b1, store_word};
 
     assign code_word[i] = value;
   end
