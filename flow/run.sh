@@ -19,8 +19,13 @@ fail() {
 for tool in make yosys openroad klayout; do
   command -v "$tool" > /dev/null || fail "$tool is not on PATH"
 done
-typical_lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-[ -f "$typical_lib" ] || fail "$typical_lib is missing"
+lib_dir=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
+typical_lib=$lib_dir/sky130_fd_sc_hd__tt_025C_1v80.lib
+slow_lib=$lib_dir/sky130_fd_sc_hd__ss_100C_1v60.lib
+fast_lib=$lib_dir/sky130_fd_sc_hd__ff_n40C_1v95.lib
+for lib in "$typical_lib" "$slow_lib" "$fast_lib"; do
+  [ -f "$lib" ] || fail "$lib is missing"
+done
 
 # Run every stage into build/flow with one thread
 rm -rf "$work"
@@ -38,11 +43,22 @@ RESULTS_DIR=$results REPORTS_DIR=$reports CONSTRAINT_SDC=$root/flow/constraint.s
   openroad -no_init -threads 1 -exit "$root/flow/power.tcl" > "$work/power.log" 2>&1 \
   || { tail -n 30 "$work/power.log" >&2; fail "power report, log in build/flow/power.log"; }
 
+# Measure the lag of the counts behind the Johnson bits at both corners
+for corner in slow fast; do
+  echo "measuring the join lag at the $corner corner"
+  lib=$slow_lib
+  [ "$corner" = fast ] && lib=$fast_lib
+  RESULTS_DIR=$results REPORTS_DIR=$reports CONSTRAINT_SDC=$root/flow/constraint.sdc CORNER=$corner CORNER_LIB=$lib \
+    openroad -no_init -threads 1 -exit "$root/flow/join_lag.tcl" > "$work/join_lag_$corner.log" 2>&1 \
+    || { tail -n 30 "$work/join_lag_$corner.log" >&2; fail "join lag at the $corner corner, log in build/flow/join_lag_$corner.log"; }
+done
+
 # Count what detailed routing left
 echo "reading the reports"
 drc_report=$reports/5_route_drc.rpt
 antenna_report=$reports/drt_antennas.log
-for report in "$drc_report" "$antenna_report" "$reports/6_finish.rpt" "$reports/6_power_typical.rpt"; do
+for report in "$drc_report" "$antenna_report" "$reports/6_finish.rpt" "$reports/6_power_typical.rpt" \
+  "$reports/6_power_groups.rpt" "$reports/6_join_lag_slow.rpt" "$reports/6_join_lag_fast.rpt"; do
   [ -f "$report" ] || fail "$report is missing"
 done
 drc=$(grep -c '^violation type' "$drc_report")
@@ -69,10 +85,31 @@ hold=$(section "finish report_checks -path_delay min" \
 power=$(awk '$1 == "Total" && NF >= 5 { printf "%.4f", $5 * 1000; found = 1; exit } END { if (!found) exit 1 }' \
   "$reports/6_power_typical.rpt") || fail "no total in $reports/6_power_typical.rpt"
 
+# Read the join lag, the longest at the slow corner and the shortest at the fast one
+longest=$(awk '$1 == "longest" { print $2 }' "$reports/6_join_lag_slow.rpt")
+shortest=$(awk '$1 == "shortest" { print $2 }' "$reports/6_join_lag_fast.rpt")
+
 number='^-?[0-9]+(\.[0-9]+)?$'
 [[ $setup =~ $number ]] || fail "no worst setup slack in $reports/6_finish.rpt"
 [[ $hold =~ $number ]] || fail "no hold slack in $reports/6_finish.rpt"
 [[ $power =~ $number ]] || fail "unreadable power in $reports/6_power_typical.rpt"
+[[ $longest =~ $number ]] || fail "no longest lag in $reports/6_join_lag_slow.rpt"
+[[ $shortest =~ $number ]] || fail "no shortest lag in $reports/6_join_lag_fast.rpt"
+grep -q '^Total ' "$reports/6_power_groups.rpt" || fail "no total in $reports/6_power_groups.rpt"
+
+# Judge the lag against the join, which takes the copy three oscillator cycles
+# past its edge. At the fastest band-search trial (1.76 GHz) a count may lag the
+# Johnson bits by up to three cycles and lead them by up to one, less 0.25 ns
+# for the setup of a count synchroniser and the hold of a Johnson one.
+lag_limits=$(awk 'BEGIN { cycle = 1 / 1.76; printf "%.4f %.4f", 3 * cycle - 0.25, -cycle + 0.25 }')
+read -r longest_limit shortest_limit <<< "$lag_limits"
+lag_met=$(awk -v longest="$longest" -v shortest="$shortest" -v high="$longest_limit" -v low="$shortest_limit" \
+  'BEGIN { print (longest <= high && shortest >= low) ? 1 : 0 }')
+
+echo "power by group at the typical corner:"
+sed 's/^/  /' "$reports/6_power_groups.rpt"
+echo "counts lag the Johnson bits by at most $longest ns at the slow corner (limit $longest_limit)" \
+  "and at least $shortest ns at the fast corner (limit $shortest_limit)"
 
 echo "route_violations = $((drc + antenna))"
 echo "setup_slack_ns = $setup"
@@ -82,3 +119,5 @@ echo "power_mw = $power"
 # Report the CPU time of every child process
 source "$root/benches/cpu_minutes.sh" || { echo "no CPU figure: benches/cpu_minutes.sh is missing" >&2; exit 1; }
 print_cpu_minutes
+
+[ "$lag_met" = 1 ] || fail "the counts' lag is outside the join's budget"

@@ -200,6 +200,10 @@ module detector_tb;
   real delays      [4] = '{0.0, 0.2, 0.4, 0.6};
   real skews       [3] = '{0.0, 0.5, 0.95};
   int  high_states [4] = '{15, 14, 12, 8};
+  real trial_lags  [5] = '{1.0, 1.5, 2.0, 2.5, 2.7};
+
+  // Fastest band-search trial, 1.76 GHz against the 25 MHz reference
+  localparam real TRIAL_CYCLES = 70.4;
 
   initial begin
     int worst, sum_dev, valid, eights, faults, load_edge;
@@ -233,6 +237,27 @@ module detector_tb;
       $display("N %0d, ring at N %s %.1f, counter delay %.1f, Johnson skew %.2f: %0d phases, worst error off by %0d, sum off by %0d",
                n_values[a], offsets[b] < 0.0 ? "-" : "+", offsets[b] < 0.0 ? -offsets[b] : offsets[b],
                delays[c], skews[d], group_count, group_worst, group_sum);
+    end
+
+    // Lag the counts behind the Johnson bits as far as the routed logic does
+    // at the slow corner (1.4 ns, 2.5 cycles at 1.76 GHz) and a little beyond
+    $display("Counts lagging the Johnson bits at the fastest trial");
+    foreach (trial_lags[c]) begin
+      group_worst = 0;
+      group_sum   = 0;
+      for (int s = 0; s < 32; s++) begin
+        start = real'(s) / 32.0;
+        run_case(32, TRIAL_CYCLES, trial_lags[c], 0.0, start, 0,
+                 worst, sum_dev, valid, eights, faults, load_edge);
+        if (worst > group_worst) group_worst = worst;
+        if (sum_dev > group_sum) group_sum = sum_dev;
+        check(valid == SAMPLES - 4, $sformatf("trial, lag %.1f phase %0d: %0d errors", trial_lags[c], s, valid));
+        check(worst == 0, $sformatf("trial, lag %.1f phase %0d: error off by %0d", trial_lags[c], s, worst));
+        check(sum_dev == 0, $sformatf("trial, lag %.1f phase %0d: sum off by %0d", trial_lags[c], s, sum_dev));
+        check(faults == 0, $sformatf("trial, lag %.1f phase %0d: code fault without cause", trial_lags[c], s));
+      end
+      $display("ring at %.1f cycles a reference period, counts %.1f cycles (%.2f ns) behind: 32 phases, worst error off by %0d, sum off by %0d",
+               TRIAL_CYCLES, trial_lags[c], trial_lags[c] * REF_PERIOD / TRIAL_CYCLES / 1000.0, group_worst, group_sum);
     end
 
     // Force one invalid Johnson sample
