@@ -41,6 +41,40 @@ foreach instance [get_cells *] {
   }
 }
 
+# Hold the control state at lock: the run state at the tracking gain with clk_en high, the droop
+# hold armed and the supply watch armed, in adaptive mode at level 0. OpenSTA can't find a state
+# of the sequencer from the activities alone, and its guess moved by some 0.3 mW with a change
+# of the detector's decode. The counts, errors, sums and codes still take their propagated
+# activity.
+set lock_state {
+  {control\.state_code 4} {control\.analog_enable 1} {control\.active_level 0} {control\.mode 1}
+  {control\.relocking 0} {control\.leaving 0} {control\.lol 0} {control\.cal_fail 0}
+  {detector\.code_fault 0} {detector\.error_valid 1} {detector\.previous_valid 1} {detector\.skip 0}
+  {gate_enable\.clk_en 1} {gate_enable\.proving 0} {gate_enable\.blocked 0}
+  {lock_test\.lock 1} {lock_holding 1} {hold_droop\.armed 1} {integrator\.hold 0}
+  {schedule\.level 2} {schedule\.approaching 0} {code_fault_seen 0}
+  {watch\.arm 1} {watch\.arm_before 3} {watch\.seen 0} {watch\.stuck 0} {watch\.taken 0}
+}
+set held 0
+foreach instance [get_cells *] {
+  set name [get_full_name $instance]
+  foreach entry $lock_state {
+    lassign $entry pattern value
+    if {[regexp "^${pattern}(\\\[(\\d+)\\\])?\\\$_" $name -> - bit]} {
+      if {$bit eq ""} {
+        set bit 0
+      }
+      set_power_activity -pins [get_pins -of_objects $instance -filter "direction == output"] \
+        -density 0.0 -duty [expr {($value >> $bit) & 1}]
+      incr held
+      break
+    }
+  }
+}
+if {$held != 36} {
+  error "expected 36 registers of the lock state, found $held"
+}
+
 # Report
 report_power > $::env(REPORTS_DIR)/6_power_typical.rpt
 

@@ -5,7 +5,7 @@
 | File | Module | Function |
 |---|---|---|
 | `valtic_ctrl.sv` | `valtic_ctrl` | top, reset release, wiring |
-| `gray_counter.sv` | `gray_counter` | 6-bit counter with registered Gray output, used once on each edge of `j[3]` |
+| `gray_counter.sv` | `gray_counter` | 6-bit counter that holds only its Gray code, used once on each edge of `j[3]` |
 | `synchroniser.sv` | `synchroniser` | two-flop synchroniser, also used as the reset synchroniser of each domain |
 | `frequency_detector.sv` | `frequency_detector` | join of the two counts and the Johnson phase, e(k) |
 | `loop_integrator.sv` | `loop_integrator` | accumulator with 6 integer and 4 fraction bits, hold after a load |
@@ -18,6 +18,7 @@
 | `supply_watch.sv` | `supply_watch` | arming of the supply sense, synchroniser of its rise, relock and proof restart on a rise, stop after 64 rises |
 | `sequencer.sv` | `sequencer` | enable, band search, end check, guarded loads, registered level and mode, rail steps, retries, `lol`, `cal_fail` |
 | `register_block.sv` | `register_block` | register file, stores and read mux |
+| `clock_gate.sv` | `clock_gate` | the kit's integrated clock gate `sky130_fd_sc_hd__dlclkp_1` in synthesis, a latch and an AND gate in simulation |
 
 ## Ports
 
@@ -177,11 +178,13 @@ The Johnson state and both Gray counts are sampled by two-flop synchronisers on 
 
 | Sampled phase | Copy used | C(k) |
 |---|---|---|
-| 2 to 5 | falling | 8 Cf + p |
-| 6, 7 | rising | 8 (Cr - 1) + p |
-| 0, 1 | rising | 8 Cr + p |
+| 3 to 6 | falling | 8 Cf + p |
+| 7 | rising | 8 (Cr - 1) + p |
+| 0 to 2 | rising | 8 Cr + p |
 
-These formulas were checked against the sequence from reset. A sampled phase p means that the true time since the last `j[3]` fall lies between p and p + 2 oscillator cycles. The copy chosen for each phase last changed at least 1.4 cycles before the sample and next changes at least one cycle after it, with counter clock-to-output delays up to 0.6 of a cycle. A copy that is changing at the sample is never used.
+Each copy is taken from three oscillator cycles after its `j[3]` edge until one cycle before its next edge, as the Johnson bits show them at the synchronisers. Both boundaries of the choice are edges of `j[2]`, and the copy that is taken never changes at the sample as long as the counts reach their synchronisers less than three cycles after the Johnson bits and no more than one cycle before them. The routed logic brings the counts 1.4 ns behind the Johnson bits at the slow corner, which is 2.5 cycles at the 1.76 GHz that a band-search trial can reach. The first join took the falling copy at phases 2 to 5, so it allowed only two cycles and read such a count while it changed (design review T7). Where the counts are settled at the sample, both joins give the same C(k), so the loop's errors are the same whenever the lag is within two cycles.
+
+The flow measures the lag on the routed layout and fails when it leaves the join's budget (section Constraints).
 
 C(k) is 9 bits wide and e(k) = N - (C(k) - C(k-1)) is taken modulo 512, with the difference read as signed. That covers up to 255 cycles a reference period (6.4 GHz), far beyond the band-search trials. Counts are never cleared, so the residue carries from one reference cycle to the next.
 
@@ -233,13 +236,17 @@ The behavioural ring of `sequencer_tb` runs at 300 MHz times a scale factor time
 
 | Testbench | Covers | Checks |
 |---|---|---|
-| `detector_tb` | counters, synchronisers and detector against a counted behavioural ring and Johnson divider: N = 17, 24 and 32, ring at N, N + 0.4 and N - 0.3, counter clock-to-output delay 0 to 0.6 cycle, Johnson sample skew 0 to 0.95 cycle, 32 reference phases; one invalid sample; a divider started with `j[3]` high | 13881 |
+| `detector_tb` | counters, synchronisers and detector against a counted behavioural ring and Johnson divider: N = 17, 24 and 32, ring at N, N + 0.4 and N - 0.3, counter clock-to-output delay 0 to 0.6 cycle, Johnson sample skew 0 to 0.95 cycle, 32 reference phases; the ring at 1.76 GHz with the counts 1.0 to 2.7 cycles behind the Johnson bits (2.5 cycles is the routed lag at the slow corner); one invalid sample; a divider started with `j[3]` high | 14521 |
 | `integrator_tb` | hold after a load and after a restart, ramps at Ki = 4 and 1/2, saturation at 0 and 63, freeze, droop cap | 52 |
 | `lock_tb` | slewing sequences (1,1,1,1,0,0,0,0) do not lock, settled ones lock on the eighth error, clear and restart | 12 |
 | `schedule_tb` | Ki at every N and level, level sequence, approach over 47 errors after an arm whatever the sum, a plain restart and a clear, no acquisition with `clk_en` high, every landing code against the equal-current code | 316 |
 | `registers_tb` | reset values, refused GAIN, SEARCH and LEVEL writes, read-only STATUS and STATE, CODE fields, invalidation of both CODE words by a LEVEL write, `mode` one edge after the CTRL write, load timing, stopped ring with `lol` and a failed search, `cal_fail` kept through a new search, guarded loads (in the band, into the band below, band 0), `en` two edges after `clk_en` on disable | 132 |
 | `loop_tb` | closed loop on a linear behavioural ring: lock from 3% off at N = 32 and `clk_en` after a full tracking window, relock to N = 20 with `clk_en` falling on the CTRL write, the guarded code one edge later and `clk_en` low for 13 cycles, relock to N = 17, search on a level without a code, a new N for the level in use, disable order | 25 |
 | `sequencer_tb` | band search with the target 0.5% above and below fine 9 of every band at every N from 16 to 32 (544 cold starts, each with `clk_en` within 125 reference cycles of the CTRL write), gain levels and code store, relock between N = 24 and 17 from stored codes, relock from a code 5% slow at N = 16, relock at N = 24 from codes 1% slow, 5% slow, 5% fast and three bands fast and slow, lasting 5% drop held in fallback mode at N = 16 band 0 and a 15% drop on a ring with base 3.5 units and span 0.32, top-rail step under a drift of one fine code in 8192 cycles on both rings, bottom-rail step at N = 32, short and lasting droop held in adaptive mode and its restore, floor 3% fast with `clk_en` blocked, short and lasting, then back in reach, droop hold after a load, stopped ring in both modes, dead ring, N out of reach at both ends, retries while `cal_fail` stands, rail at band 15, target 0.2% above band 0 fine 0 and 0.2% above band 15 fine 63, a behavioural supply sense (3 mV, 5 ns) with a supply return of 90 mV over 25 cycles after a lock 90 mV low, a 20 mV rise during a relock, droop returns to the sampled supply that take no rise, a sense that trips at every comparison and the stop of the watch after 64 rises, STATE[8] and STATE[9] set and cleared | 2390 |
+
+All 17448 checks passed, with no listed miss, in one run of `make -C tests/rtl` on the tree of e90d495 (clock gates, running sums and the later join). The 640 checks added to `detector_tb` are its cases at 1.76 GHz, and the other benches kept their counts. On a copy of that tree with the first join, `detector_tb` failed 68 of them, every one at a lag of 2.5 or 2.7 cycles, where errors were off by 8. The gated logic passed the same 16808 checks as 8dafbe9 before the join moved (tree of 12ba834).
+
+The clock gates, the running sums and the later join change no behaviour that these runs can see. On the committed tt table, `build/model/logic_bench` printed the same 834 checks with 0 failures and 5 listed misses, line for line, on the trees of 4f45512 and e90d495, and `build/model/valtic_model scenarios` printed byte-identical output on both (414 lines, with the table's timing line and the model's default counter delay of 0.4 ns). `make -C model test` passed 161, 76, 102 and 339 checks on both, the Icarus reset test printed `reset_unknowns = 0`, and `make cosim` built the co-simulation library.
 
 All 16808 checks passed, with no listed miss, in one run of `make -C tests/rtl` on the tree of 8dafbe9. In `sequencer_tb` the supply return after a lock 90 mV low kept the clock at most 0.09% above target with `clk_en` high and relocked with `clk_en` low for 44 cycles, a rise during a relock kept it low for 19 cycles, and a sense that trips at every comparison stopped the watch after 64 rises, after which lock and `clk_en` held for 200 cycles. Earlier, all 16793 checks passed, with no listed miss, in one run on the tree of 4d54a6b. In `sequencer_tb` the relocks to N = 24 and 17 were within 0.5% after 27 and 20 reference cycles, a lasting 5% drop in fallback mode was held with the clock at or below target and restored 17 cycles after the return, at most 0.31% fast, and the floor 3% fast dropped `clk_en` 4 cycles after the code reached it. The earlier figures of this paragraph follow. All 16579 checks passed in one run of `make -C tests/rtl` (lint, synthesis and every testbench) at d948f59. Every one of the 544 searches ended in an acceptable floor band. The slowest cold start locked 86 reference cycles after the CTRL write (3.4 us, behavioural ring, N = 26 to 32), and the slowest raised `clk_en` after 107 cycles (4.3 us). `loop_tb` raised `clk_en` 16 reference cycles after lock, and 13 cycles after the CTRL write of a relock. It waits 200 reference cycles after a relock before it counts 200 or 1000 cycles, because the approach from the guard ends on the tracking gain, which closes its last fraction of a code slowly on the linear ring.
 
@@ -257,7 +264,7 @@ The fault patch `tests/faults/logic_join.patch` is a deliberate test bug: the jo
 
 ## Flow
 
-The logic is placed and routed on sky130hd with the stock OpenROAD-flow-scripts in `$FLOW_HOME`. `flow/config.mk` and `flow/constraint.sdc` describe the design, `flow/post_cts.tcl` and `flow/padding.tcl` are step hooks, and `flow/power.tcl` reports the power. Run `make flow` (or `bash flow/run.sh`) with `FLOW_HOME` and `PDK_ROOT` set. Every stage runs with two threads into `build/flow/` (log in `build/flow/flow.log`), and the script then prints `route_violations`, `setup_slack_ns`, `hold_slack_ns`, `power_mw` and `cpu_minutes`. It exits non-zero with no figure when a stage fails or a report is missing or unreadable. In sign-off it is the bench `flow`, which you can run alone with `signoff sim signoff/valtic.toml flow --corner tt`.
+The logic is placed and routed on sky130hd with the stock OpenROAD-flow-scripts in `$FLOW_HOME`. `flow/config.mk` and `flow/constraint.sdc` describe the design, `flow/post_cts.tcl` and `flow/padding.tcl` are step hooks, and `flow/power.tcl` reports the power. Run `make flow` (or `bash flow/run.sh`) with `FLOW_HOME` and `PDK_ROOT` set. Every stage runs on one thread into `build/flow/` (log in `build/flow/flow.log`), and the script then prints `route_violations`, `setup_slack_ns`, `hold_slack_ns`, `power_mw` and `cpu_minutes`, with the power by group and the lag of the counts behind the Johnson bits in words. It exits non-zero with no figure when a stage fails or a report is missing or unreadable, and exits non-zero after its figures when the lag leaves the join's budget. In sign-off it is the bench `flow`, which you can run alone with `signoff sim signoff/valtic.toml flow --corner tt`.
 
 Synthesis reads `rtl/*.sv` through slang (SYNTH_HDL_FRONTEND = slang). The flow repairs and times a slow and a fast corner, and the final report gives the worse of the two, from the routed layout with its extracted parasitics. Power is reported in a separate OpenROAD session on the routed layout and the same parasitics, with the typical library.
 
@@ -281,6 +288,17 @@ Every delay is derated by 5% (0.95 early, 1.05 late). The port delays of the reg
 | `rst_n` | input delay 0 against `clk_ref` |
 
 The crossings are bounded rather than cut. Every path from `j3` into the first stage of `rise_sync`, `fall_sync` and `johnson_sync_flops` has a maximum delay of one `j3` period (4.545 ns) without clock latency and no hold check, so that the bits of a Gray count reach a sample within one count of each other. The release of `rst_n` has the same bound and no hold check.
+
+#### Join lag
+
+The join takes each count copy three oscillator cycles after its `j[3]` edge (section Frequency detector), so the counts must reach their synchronisers less than three cycles after the Johnson bits and no more than one cycle before them, at the fastest band-search trial (1.76 GHz, 0.568 ns a cycle). `flow/join_lag.tcl` loads the routed layout and its parasitics at one corner and takes the arrivals at the first synchroniser stage: each count from the `j3` edge that moves its counter, through the `j3` tree and the counter, and each of `j[0]` to `j[2]` from its port. The flow runs it at the slow corner for the longest lag (latest count against earliest Johnson bit) and at the fast corner for the shortest (earliest count against latest Johnson bit). Both take the 5% derate.
+
+| Bound | Limit | Why |
+|---|---|---|
+| longest lag, slow corner | 3 cycles less 0.25 ns, 1.455 ns | the count must settle before the setup of its synchroniser at the sample that first shows the Johnson edge |
+| shortest lag, fast corner | -1 cycle plus 0.25 ns, -0.318 ns | the count must not move before the hold of the Johnson synchroniser at the last sample before that edge |
+
+The 0.25 ns covers the setup of a count synchroniser and the hold of a Johnson one. At the slow corner OpenSTA gives a `dfrtp_1` a setup of 0.28 ns and a hold of -0.08 ns at 0.3 ns slews, 0.20 ns together.
 
 ### Flow settings
 
