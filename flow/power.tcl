@@ -1,11 +1,21 @@
 # Power of the routed logic at the typical corner
 
-# Load the routed design with the typical library
+# Load the routed design with the typical library, or the synthesised netlist
+# alone when NETLIST names one (flow/budget.sh)
 read_liberty $::env(TYPICAL_LIB)
-read_db $::env(RESULTS_DIR)/6_final.odb
-set ::clock_tree_built 1
-source $::env(CONSTRAINT_SDC)
-read_spef $::env(RESULTS_DIR)/6_final.spef
+if {[info exists ::env(NETLIST)]} {
+  read_lef $::env(PLATFORM_DIR)/lef/sky130_fd_sc_hd.tlef
+  read_lef $::env(PLATFORM_DIR)/lef/sky130_fd_sc_hd_merged.lef
+  read_verilog $::env(NETLIST)
+  link_design valtic_ctrl
+  set ::clock_tree_built 1
+  source $::env(CONSTRAINT_SDC)
+} else {
+  read_db $::env(RESULTS_DIR)/6_final.odb
+  set ::clock_tree_built 1
+  source $::env(CONSTRAINT_SDC)
+  read_spef $::env(RESULTS_DIR)/6_final.spef
+}
 
 # Run j[3] at its lock rate for N = 32 (800 MHz / 8)
 set lock_period 10.0
