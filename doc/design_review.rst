@@ -334,10 +334,18 @@ and X1 to X11 from the review of the supply sense, the third attempt.
      - The detector's join budget is not constrained: at the slow corner the
        counts reach their synchronisers about 1.4 ns after the Johnson bits.
      - medium
-     - Not built yet: the flow's bound on that skew, or the join one phase
-       later.
-     - No constraint or testbench yet; open as ``detector_join_lag`` in
-       ``signoff/pending``.
+     - The join takes each count copy three oscillator cycles after its
+       ``j[3]`` edge instead of two, so a count may lag the Johnson bits by
+       up to three cycles at the fastest trial (1.76 GHz), less the setup
+       and hold of the synchronisers. A bound of two cycles would need the
+       ``j3`` tree and a counter within about 1.2 ns at the slow corner,
+       against the 1.6 to 1.8 ns routed at d948f59. The flow measures the lag
+       on the routed layout at both corners and fails outside the join's
+       budget.
+     - ``detector_tb`` with the ring at 1.76 GHz and the counts 1.0 to 2.7
+       cycles behind (640 checks, all passed on the tree of e90d495; with
+       the first join 68 failed at 2.5 and 2.7 cycles); the join lag check
+       of ``bash flow/run.sh`` (logic notes, section Constraints).
    * - T8
      - The logic draws 1.39 mW at tt against 0.5 mW.
      - medium

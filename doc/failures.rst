@@ -411,8 +411,37 @@ tree of ``clkbuf_16`` (``bash flow/run.sh``), against 0.5 mW. A tree of
 with ABC_AREA, 55% utilisation and a density of 0.7 on top of it 1.41 mW.
 The clock pins of the 558 registers alone take about 0.65 mW, so no flow
 setting reaches the limit. Most of them hold the CODE and LEVEL words, which
-change only on a register write or a store; gating their clock in the RTL is
-the fix, which is not built (``logic_power`` in ``signoff/pending``).
+change only on a register write or a store, so gating their clock in the RTL
+was the next attempt.
+
+The earlier report could not show a clock gate's saving. It set only the
+port activities, and OpenSTA took the write enable as high half the time, a
+tie cell's output and so every register's reset as toggling, and the
+configuration words as copies of the write data, which left the sequencer's
+state to its guess. ``flow/power.tcl`` now holds the write port, the reset,
+the supply sense, the tie cells, the configuration words and the control
+state at their levels in lock, and writes the power by group
+(``6_power_groups.rpt``). ``bash flow/budget.sh`` gives the same table from
+the flow's synthesis stage without placement, wires or tree. With the flow
+scripts of d2c4e44 it gave 3.149 mW on the logic of 4f45512, where the
+integrator and gains (1.173 mW), the error windows (0.869), the CODE words
+(0.391) and the detector and counters (0.276) took the most.
+
+The first attempt gated every register word that only a write or a store
+changes with the kit's ``sky130_fd_sc_hd__dlclkp_1`` (CODE, LEVEL, CTRL,
+GAIN and SEARCH), and the search, settle, rail, code store and droop
+reference registers outside their states. It replaced the shifting windows
+of 8 and 16 errors by running sums with gated entries, and the counters'
+binary copies by a decode of their Gray code. In ``make -C tests/rtl`` at
+the first version every gated register read zero after reset, because the
+testbenches start with the reset already low, and a register that is reset
+asynchronously then takes its reset only on a clock edge, which a closed
+gate never passes. Every gate now passes the clock while ``rst_n`` is low.
+With the mean of a store held at zero between stores and the lock test's
+window emptied by count, ``bash flow/budget.sh`` gave 1.252 mW at d2c4e44:
+integrator and gains 0.369, error windows 0.297, detector and counters
+0.233, search, check and store 0.164, droop hold and supply watch 0.095,
+CODE words 0.051, LEVEL words 0.006.
 
 Guard strips loaded the ring nodes
 ----------------------------------

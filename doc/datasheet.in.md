@@ -226,7 +226,6 @@ These limitations are not judged by any row.
 
 - A droop within about 110 reference cycles of a load (47 at the intermediate gain, then 64 at the tracking gain before the first quiet store) finds no reference and is corrected, so its return can run fast.
 - A loop that locks while the supply sits low runs fast by the ring's supply sensitivity when the supply returns, up to 4.71% in adaptive mode at ff_cold (row `clock_excess`, model bench at 4d54a6b). The loop has no supply sensor and sees the error only after several reference cycles.
-- On the routed logic at the slow corner the Gray counts reach their synchronisers about 1.4 ns after the Johnson state (`flow` bench at bbb6499). That is 1.1 oscillator cycles at 800 MHz, but 2.5 cycles at the 1.76 GHz that a band search trial can reach, beyond the 2 cycles that the join allows. No constraint bounds it and no bench covers it yet.
 - At ff_cold the ring gave no edge for about 20 ns after a change from adaptive to fallback mode (`model` bench at ff_cold). It lengthens a mode change, and the clock is never fast during it.
 - Metastability of the `clk_en` synchroniser in `outbuf`, the jitter of the output path and the duty cycle near 400 MHz were not characterised.
 

@@ -316,22 +316,43 @@ The clock tree names its buffers and nets after the net `j[3]`, and `read_spef` 
 
 ### Power
 
-The power is that of lock at N = 32: `j[3]` at 100 MHz and `clk_ref` at 25 MHz. The register port and `rst_n` are held, `j[2:0]` are 100 MHz square waves like `j[3]`, and OpenSTA carries these and the clocks through the registers and gates to every other net.
+The power is that of lock at N = 32: `j[3]` at 100 MHz and `clk_ref` at 25 MHz, on the routed layout with the typical library. OpenSTA has no simulation of lock, so `flow/power.tcl` sets what lock holds still and leaves the rest to its propagation of activity through gates and registers.
 
-| Group | Power (mW) |
+| Held | State in lock |
 |---|---|
-| Sequential | 0.670 |
-| Combinational | 0.306 |
-| Clock tree | 0.411 |
-| Total | 1.39 |
+| `reg_we`, `sense_rise` | low, with no write and no supply rise |
+| `rst_n` | high |
+| `reg_addr`, `reg_wdata` | still, at no particular level |
+| `j[2:0]` | 100 MHz square waves like `j[3]` |
+| tie cells | at their levels |
+| CTRL, GAIN, SEARCH and LEVEL words | their reset values, with `enable` set |
+| sequencer and flags | run state, level 0 in adaptive mode, tracking gain, `lock`, `clk_en` and `en` high, droop hold and supply watch armed, no proof, no fault |
 
-The power row (0.5 mW) is not met. The clock pin of a `dfrtp_1` takes 41 fJ a cycle at the typical corner, so the 532 registers on `clk_ref` draw about 0.54 mW and the 26 on `j[3]` about 0.11 mW before any data moves. No placement or tree setting can bring that below 0.5 mW. Most of the `clk_ref` registers are the CODE and LEVEL words (240 and 48 bits), which change only on a register write or a store, so gating their clock in the RTL is what would bring the logic near the limit.
+The counts, errors, sums, the accumulator and the CODE words take their propagated activity, which is far busier than the tracking toggle of lock. The figure is therefore an upper estimate of lock, and it compares designs under one set of assumptions.
 
-| Run (`bash flow/run.sh`) | Power (mW) |
-|---|---|
-| default tree of `clkbuf_16` (tree of commit fcc078f) | 1.72 |
-| tree of `clkbuf_4` and `clkbuf_8` over clusters of 30 (commit bbb6499) | 1.39 |
-| the same with ABC_AREA = 1, 55% utilisation and a density of 0.7 (bbb6499 with those three changes, not committed) | 1.41 |
+Each of these settings removes a fault of the earlier report, which set only the port activities. OpenSTA takes an input that has no level as high half the time, so a clock gate on the register words would pass half the clock. It seeds a tie cell's output, which has no input, with the default activity, so the reset synchronisers and the reset of every register were taken as toggling. A word that only a write changes was taken as a copy of the write data, so the sequencer's state depended on the write port. Without a state for the sequencer, its guess of the state moved the estimate by some 0.3 mW (on the synthesised netlist) with a change of the detector's decode alone.
+
+`flow/power.tcl` also writes the power by group to `6_power_groups.rpt`, and the flow prints it. Every register and clock gate goes by its RTL name to one group, and every gate to the groups whose register inputs it reaches, shared equally where it reaches several. The read port's gates go to the register block, the tree's buffers to the clock tree, and the rest to other. `bash flow/budget.sh` gives the same table in about 20 CPU-seconds from the flow's synthesis stage, on the netlist without placement, wires or tree, so it leaves out the clock tree and the wire loads.
+
+| Group | Registers and gates (d2c4e44) | Budget of 4f45512 (mW) | Budget of d2c4e44 (mW) |
+|---|---|---|---|
+| CODE words | 240 registers, 16 gates | 0.391 | 0.051 |
+| LEVEL words | 48 registers, 8 gates | 0.053 | 0.006 |
+| GAIN words | 13 registers, 1 gate | 0.014 | 0.001 |
+| register block (CTRL, SEARCH, read port) | 12 registers, 2 gates | 0.018 | 0.008 |
+| detector and counters | 75 | 0.276 | 0.233 |
+| integrator and gains | 22 | 1.173 | 0.369 |
+| error windows | 122 registers, 24 gates | 0.869 | 0.297 |
+| search, check and store | 53 registers, 2 gates | 0.169 | 0.164 |
+| sequencer | 28 registers, 2 gates | 0.041 | 0.029 |
+| droop hold and supply watch | 30 registers, 1 gate | 0.147 | 0.095 |
+| Total | | 3.149 | 1.252 |
+
+Both columns are `bash flow/budget.sh` with the flow scripts of d2c4e44, on the logic of 4f45512 and of d2c4e44. The integrator's own logic did not change, and its share fell because the guarded loads no longer see the CODE words toggle.
+
+The cuts are these. Every register word that only a write or a store changes has its clock gated by the kit's gate cell `sky130_fd_sc_hd__dlclkp_1`, one for each CODE and LEVEL word and one each for CTRL, GAIN and SEARCH. The search's bit, timer, window sum and check flag are clocked only in the search and the end check, the settle count only while settling, the rail count only while it runs, the code store's window only while it sums or still holds a sum, and the droop reference only on a store, a clear or a forget. The mean that a store writes is held at zero between stores, so that the 16 CODE words and the droop reference see no toggling data. The lock test's window of 8 errors and the clock enable's window of 16 keep a running sum and replace their oldest entry in place, each entry behind its own gate, instead of shifting every entry and adding them all every cycle, and the lock test empties its window by counting its entries again rather than by clearing them. Each counter holds only its Gray code and decodes it for the increment. The gated registers reset asynchronously as before, and each gate also passes the clock while `rst_n` is low, because a simulator that starts with the reset already low applies it only on a clock edge.
+
+None of these changes the logic's behaviour at a `clk_ref` edge (section Tests). Timing changes only inside the cells: the gates add their delay to the gated registers' clocks, which the tree and the timer see, and the enable of each gate must settle before the rising edge, which the timer checks as a clock gating check.
 
 ### Results
 
