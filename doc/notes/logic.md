@@ -260,7 +260,7 @@ The Icarus reset test is `benches/logic_reset.sh`. It compiles `tests/rtl/reset_
 
 The fault patch `tests/faults/clk_en_order.patch` is a deliberate test bug: `clk_en` falls when the relock proof is armed, on the edge that loads the code and `mode`, instead of on the edge that takes the CTRL write. On a patched copy `loop_tb` failed 1 check and `sequencer_tb` 5, every one of them the check that `clk_en` is low and the code unchanged on the edge of the CTRL write. Its sign-off entry expects the logic bench to fail, and that bench does not yet check this order.
 
-The fault patch `tests/faults/logic_join.patch` is a deliberate test bug: the join takes the rising copy at sampled phases 4 and 5, where that copy may be changing at the sample. On a patched copy `make -C tests/rtl test` failed with 803 failed checks, all in `detector_tb` (counter delay and Johnson skew). The closed-loop testbenches use counters without delay and do not see it.
+The fault patch `tests/faults/logic_join.patch` is a deliberate test bug: the join takes the rising copy at sampled phases 4 to 6, where that copy may be changing at the sample. On a copy of 0c288ed with the patch, `detector_tb` failed 1007 of its 14521 checks, and `build/model/logic_bench` on the committed tt table failed 198 of 834, which is the failure that its sign-off entry expects. The closed-loop testbenches use counters without delay and do not see it. The earlier patch, against the first join, took the rising copy at phases 4 and 5 and failed 803 checks of `detector_tb`.
 
 ## Flow
 
