@@ -35,7 +35,7 @@ $(COSIM): benches/cosim/lock_ctrl.v $(RTL)
 	@test -f $(COSIM) || { echo "vlnggen wrote no $(COSIM)"; tail -20 build/vlng/vlnggen.log; exit 1; }
 
 rtl:
-	$(MAKE) -C tests/rtl lint synth
+	$(MAKE) -C tests/rtl lint synth activity
 
 # Run every test suite and add up the counts
 test: all

@@ -27,8 +27,10 @@ make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WO
 [ -f "$results/1_2_yosys.v" ] || fail "synthesis wrote no netlist"
 
 # Report the power by group on the netlist, without a tree or wires
+make -C "$root/tests/rtl" activity > "$work/activity.log" 2>&1 \
+  || { tail -n 30 "$work/activity.log" >&2; fail "activity of lock, log in build/budget/activity.log"; }
 echo "reporting power at the typical corner"
-NETLIST=$results/1_2_yosys.v PLATFORM_DIR=$FLOW_HOME/platforms/sky130hd REPORTS_DIR=$work \
+ACTIVITY=$root/build/rtl/lock_activity.tcl NETLIST=$results/1_2_yosys.v PLATFORM_DIR=$FLOW_HOME/platforms/sky130hd REPORTS_DIR=$work \
   CONSTRAINT_SDC=$root/flow/constraint.sdc TYPICAL_LIB=$typical_lib \
   openroad -no_init -threads 1 -exit "$root/flow/power.tcl" > "$work/power.log" 2>&1 \
   || { tail -n 30 "$work/power.log" >&2; fail "power report, log in build/budget/power.log"; }

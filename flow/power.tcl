@@ -24,65 +24,53 @@ set_propagated_clock [all_clocks]
 
 # Set the activity of lock
 # The register port and the reset are held, no write comes and the supply sense reports no rise.
-# The other Johnson bits are square waves like j[3]. OpenSTA carries these and both clocks through
-# the registers and gates to every other net. The write enable, the reset and the sense need their
-# levels too, because OpenSTA takes an input without one as high half the time, and the clock
-# gates of the register words would then pass the clock half the time.
-set_power_activity -input_ports [get_ports {reg_addr[*] reg_wdata[*]}] -density 0.0
-set_power_activity -input_ports [get_ports {reg_we sense_rise}] -density 0.0 -duty 0.0
+# The other Johnson bits are square waves like j[3]. The write enable, the reset and the sense need
+# their levels too, because OpenSTA takes an input without one as high half the time.
+set_power_activity -input_ports [get_ports {reg_addr[*] reg_wdata[*] reg_we sense_rise}] -density 0.0 -duty 0.0
 set_power_activity -input_ports [get_ports rst_n] -density 0.0 -duty 1.0
 set_power_activity -input_ports [get_ports {j[0] j[1] j[2]}] -density [expr {2.0 / $lock_period}] -duty 0.5
 
 # Hold the tie cells at their levels. OpenSTA seeds every pin without an input, a tie cell's
-# output among them, with the default input activity, which left the reset synchronisers' data,
-# and so the reset of every register, toggling.
+# output among them, with the default input activity.
 foreach tie [get_cells -quiet -filter "ref_name == sky130_fd_sc_hd__conb_1" *] {
   set_power_activity -pins [get_pins [get_full_name $tie]/HI] -density 0.0 -duty 1.0
   set_power_activity -pins [get_pins [get_full_name $tie]/LO] -density 0.0 -duty 0.0
 }
 
-# Hold the configuration words at their state in lock: the reset values, with enable set.
-# OpenSTA would otherwise take a word that only a write changes as a copy of the write data.
+# Give every register the activity that it had in a simulation of lock (tests/rtl/activity_tb.sv,
+# written by make rtl), found by its RTL name or else by the name of its output net. OpenSTA
+# carries these and both clocks through the gates and clock gates to every other net.
+source $::env(ACTIVITY)
+foreach entry $lock_activity {
+  set simulated([lindex $entry 0]) [lrange $entry 1 2]
+}
+set annotated 0
+set registers_found 0
 foreach instance [get_cells *] {
-  set name [get_full_name $instance]
-  if {[regexp {^registers\.(enable|mode|level\[|level_ratio|level_word|acquire_shift|middle_shift|track_shift|threshold|search_fine).*\$_DFF} $name]} {
-    set level [expr {[regexp {^registers\.enable} $name] || [regexp {_PN1P?_$} $name] ? 1.0 : 0.0}]
-    set_power_activity -pins [get_pins -of_objects $instance -filter "direction == output"] -density 0.0 -duty $level
+  if {![regexp {__(e?s?df)} [get_property $instance ref_name]]} {
+    continue
   }
-}
-
-# Hold the control state at lock: the run state at the tracking gain with clk_en high, the droop
-# hold armed and the supply watch armed, in adaptive mode at level 0. OpenSTA can't find a state
-# of the sequencer from the activities alone, and its guess moved by some 0.3 mW with a change
-# of the detector's decode. The counts, errors, sums and codes still take their propagated
-# activity.
-set lock_state {
-  {control\.state_code 4} {control\.analog_enable 1} {control\.active_level 0} {control\.mode 1}
-  {control\.relocking 0} {control\.leaving 0} {control\.lol 0} {control\.cal_fail 0}
-  {detector\.code_fault 0} {detector\.error_valid 1} {detector\.previous_valid 1} {detector\.skip 0}
-  {gate_enable\.clk_en 1} {gate_enable\.proving 0} {gate_enable\.blocked 0}
-  {lock_test\.lock 1} {lock_holding 1} {hold_droop\.armed 1} {integrator\.hold 0}
-  {schedule\.level 2} {schedule\.approaching 0} {code_fault_seen 0}
-  {watch\.arm 1} {watch\.arm_before 3} {watch\.seen 0} {watch\.stuck 0} {watch\.taken 0}
-}
-set held 0
-foreach instance [get_cells *] {
-  set name [get_full_name $instance]
-  foreach entry $lock_state {
-    lassign $entry pattern value
-    if {[regexp "^${pattern}(\\\[(\\d+)\\\])?\\\$_" $name -> - bit]} {
-      if {$bit eq ""} {
-        set bit 0
-      }
-      set_power_activity -pins [get_pins -of_objects $instance -filter "direction == output"] \
-        -density 0.0 -duty [expr {($value >> $bit) & 1}]
-      incr held
-      break
+  incr registers_found
+  set key [regsub {\$_.*$} [get_full_name $instance] ""]
+  if {![info exists simulated($key)]} {
+    set key [get_full_name [get_nets -of_objects [lindex [get_pins -of_objects $instance -filter "direction == output"] 0]]]
+  }
+  if {![info exists simulated($key)]} {
+    continue
+  }
+  lassign $simulated($key) density duty
+  foreach pin [get_pins -of_objects $instance -filter "direction == output"] {
+    if {[regexp {/Q_N$} [get_full_name $pin]]} {
+      set_power_activity -pins $pin -density $density -duty [expr {1.0 - $duty}]
+    } else {
+      set_power_activity -pins $pin -density $density -duty $duty
     }
   }
+  incr annotated
 }
-if {$held != 36} {
-  error "expected 36 registers of the lock state, found $held"
+puts "simulated activity on $annotated of $registers_found registers"
+if {$annotated < 0.95 * $registers_found} {
+  error "simulated activity found for only $annotated of $registers_found registers"
 }
 
 # Report
@@ -131,7 +119,7 @@ foreach instance [get_cells *] {
   set name [get_full_name $instance]
   set title [name_group $name]
   if {$title eq ""} {
-    set title [name_group [get_full_name [get_nets -of_objects [get_pins -of_objects $instance -filter "direction == output"]]]]
+    set title [name_group [get_full_name [get_nets -of_objects [lindex [get_pins -of_objects $instance -filter "direction == output"] 0]]]]
   }
   if {$title eq ""} {
     foreach load [get_fanout -from [get_pins -of_objects $instance -filter "direction == output"] -flat -only_cells -endpoints_only] {

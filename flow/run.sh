@@ -37,8 +37,11 @@ for stage in synth floorplan place cts route finish; do
     || { tail -n 30 "$work/flow.log" >&2; fail "stage $stage, log in build/flow/flow.log"; }
 done
 
-# Report power at the typical corner
+# Report power at the typical corner, with the registers' activity in a simulation of lock
+make -C "$root/tests/rtl" activity > "$work/activity.log" 2>&1 \
+  || { tail -n 30 "$work/activity.log" >&2; fail "activity of lock, log in build/flow/activity.log"; }
 echo "reporting power at the typical corner"
+ACTIVITY=$root/build/rtl/lock_activity.tcl \
 RESULTS_DIR=$results REPORTS_DIR=$reports CONSTRAINT_SDC=$root/flow/constraint.sdc TYPICAL_LIB=$typical_lib \
   openroad -no_init -threads 1 -exit "$root/flow/power.tcl" > "$work/power.log" 2>&1 \
   || { tail -n 30 "$work/power.log" >&2; fail "power report, log in build/flow/power.log"; }

@@ -53,6 +53,10 @@ module clock_enable #(
   logic signed [4:0]      floor_sum;
   logic signed [4:0]      floor_total;
   logic                   floor_fast;
+  logic                   proof_enable;
+  logic                   proof_clock;
+  logic                   floor_enable;
+  logic                   floor_clock;
 
   assign counted = lock && steady && error >= -1 && error <= 1;
 
@@ -123,26 +127,49 @@ module clock_enable #(
   assign floor_total = floor_sum + 5'(limited);
   assign floor_fast  = floor && error_valid && floor_count >= 3'd3 && floor_total <= -5'sd2;
 
-  always_ff @(posedge clk or negedge rst_n)
+  // Clock the floor's count and sum only on an error at the floor, or to
+  // clear them once the code has left it
+  assign floor_enable = floor ? error_valid : (floor_count != 3'd0 || floor_sum != 5'sd0);
+
+  clock_gate floor_gate (.clk(clk), .rst_n(rst_n), .enable(floor_enable), .gated_clk(floor_clock));
+
+  always_ff @(posedge floor_clock or negedge rst_n)
     if (!rst_n) begin
       floor_count <= '0;
       floor_sum   <= '0;
-      blocked     <= 1'b0;
+    end else if (!floor) begin
+      floor_count <= '0;
+      floor_sum   <= '0;
     end else begin
-      if (!floor) begin
-        floor_count <= '0;
-        floor_sum   <= '0;
-      end else if (error_valid) begin
-        if (floor_count != 3'd7)
-          floor_count <= floor_count + 1'b1;
-        if (floor_total > -5'sd8)
-          floor_sum <= floor_total;
-      end
+      if (floor_count != 3'd7)
+        floor_count <= floor_count + 1'b1;
+      if (floor_total > -5'sd8)
+        floor_sum <= floor_total;
+    end
 
-      if (unblock || (floor && error_valid && error > 0))
-        blocked <= 1'b0;
-      else if (floor_fast)
-        blocked <= 1'b1;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      blocked <= 1'b0;
+    else if (unblock || (floor && error_valid && error > 0))
+      blocked <= 1'b0;
+    else if (floor_fast)
+      blocked <= 1'b1;
+
+  // Clock the proof's count and sum only at an arm and on the errors of a proof
+  assign proof_enable = !clear && (arm || (!abort && error_valid && proving));
+
+  clock_gate proof_gate (.clk(clk), .rst_n(rst_n), .enable(proof_enable), .gated_clk(proof_clock));
+
+  always_ff @(posedge proof_clock or negedge rst_n)
+    if (!rst_n) begin
+      proof_count <= '0;
+      proof_sum   <= '0;
+    end else if (arm) begin
+      proof_count <= '0;
+      proof_sum   <= '0;
+    end else begin
+      proof_count <= proof_count + 1'b1;
+      proof_sum   <= proof_total;
     end
 
   // Hold the integrator on the proved code, and let it take the error that
@@ -157,8 +184,6 @@ module clock_enable #(
       run          <= '0;
       clk_en       <= 1'b0;
       proving      <= 1'b0;
-      proof_count  <= '0;
-      proof_sum    <= '0;
       total        <= '0;
       oldest_index <= '0;
     end else if (clear) begin
@@ -166,10 +191,8 @@ module clock_enable #(
       clk_en  <= 1'b0;
       proving <= 1'b0;
     end else if (arm) begin
-      run         <= '0;
-      proving     <= 1'b1;
-      proof_count <= '0;
-      proof_sum   <= '0;
+      run     <= '0;
+      proving <= 1'b1;
     end else if (abort) begin
       run     <= '0;
       proving <= 1'b0;
@@ -181,8 +204,6 @@ module clock_enable #(
         clk_en <= 1'b1;
 
       if (proving) begin
-        proof_count <= proof_count + 1'b1;
-        proof_sum   <= proof_total;
         if (proof_fail || proof_pass)
           proving <= 1'b0;
         if (proof_pass && !blocked)

@@ -26,6 +26,7 @@ module supply_watch (
   logic       rise_seen;
   logic [1:0] arm_before;
   logic [5:0] rises;
+  logic       rises_clock;
 
   // rise comes from a latch that closes the clock gate at once, whenever the
   // supply crosses, and stays set until arm falls
@@ -67,20 +68,22 @@ module supply_watch (
   // Stop watching after 64 rises with no store of the tracking mean between
   // them, as from a comparator whose offset trips it at a steady supply,
   // until the flag is cleared
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      rises <= '0;
-      stuck <= 1'b0;
-    end else begin
-      if (store)
-        rises <= '0;
-      else if (risen && rises != RISES_LAST)
-        rises <= rises + 1'b1;
+  clock_gate rises_gate (.clk(clk), .rst_n(rst_n), .enable(store || (risen && rises != RISES_LAST)), .gated_clk(rises_clock));
 
-      if (clear_stuck)
-        stuck <= 1'b0;
-      else if (risen && rises == RISES_LAST)
-        stuck <= 1'b1;
-    end
+  always_ff @(posedge rises_clock or negedge rst_n)
+    if (!rst_n)
+      rises <= '0;
+    else if (store)
+      rises <= '0;
+    else
+      rises <= rises + 1'b1;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      stuck <= 1'b0;
+    else if (clear_stuck)
+      stuck <= 1'b0;
+    else if (risen && rises == RISES_LAST)
+      stuck <= 1'b1;
 
 endmodule

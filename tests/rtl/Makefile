@@ -9,9 +9,9 @@ YOSYS     ?= yosys
 CELL_LIB  ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 FLAGS     := --binary --timing -j 1 -Wno-ZERODLY
 
-.PHONY: all lint synth test
+.PHONY: all lint synth test activity
 
-all: lint synth test
+all: lint synth test activity
 
 # Lint the logic with every warning
 lint:
@@ -51,3 +51,14 @@ test: $(BENCHES:%=$(BUILD)/%/bench)
 	done; \
 	echo "$$passed passed, $$failed failed, $$misses listed misses"; \
 	exit $$status
+
+# Record the registers' activity in lock for the power report
+activity: $(BUILD)/lock_activity.tcl
+
+$(BUILD)/lock_activity.tcl: activity_tb.sv lock_activity.py $(RTL)
+	@mkdir -p $(BUILD)/activity_tb
+	@echo "Recording the activity of lock"
+	@$(VERILATOR) $(FLAGS) --trace --top-module activity_tb -Mdir $(BUILD)/activity_tb -o bench activity_tb.sv $(RTL) \
+	  > $(BUILD)/activity_tb/build.log 2>&1 || { cat $(BUILD)/activity_tb/build.log; exit 1; }
+	@cd $(BUILD)/activity_tb && rm -f lock.vcd && ./bench > run.log 2>&1 || { cat run.log; exit 1; }
+	@python3 lock_activity.py $(BUILD)/activity_tb/lock.vcd activity_tb.dut $@
