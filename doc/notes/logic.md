@@ -244,9 +244,9 @@ The behavioural ring of `sequencer_tb` runs at 300 MHz times a scale factor time
 | `loop_tb` | closed loop on a linear behavioural ring: lock from 3% off at N = 32 and `clk_en` after a full tracking window, relock to N = 20 with `clk_en` falling on the CTRL write, the guarded code one edge later and `clk_en` low for 13 cycles, relock to N = 17, search on a level without a code, a new N for the level in use, disable order | 25 |
 | `sequencer_tb` | band search with the target 0.5% above and below fine 9 of every band at every N from 16 to 32 (544 cold starts, each with `clk_en` within 125 reference cycles of the CTRL write), gain levels and code store, relock between N = 24 and 17 from stored codes, relock from a code 5% slow at N = 16, relock at N = 24 from codes 1% slow, 5% slow, 5% fast and three bands fast and slow, lasting 5% drop held in fallback mode at N = 16 band 0 and a 15% drop on a ring with base 3.5 units and span 0.32, top-rail step under a drift of one fine code in 8192 cycles on both rings, bottom-rail step at N = 32, short and lasting droop held in adaptive mode and its restore, floor 3% fast with `clk_en` blocked, short and lasting, then back in reach, droop hold after a load, stopped ring in both modes, dead ring, N out of reach at both ends, retries while `cal_fail` stands, rail at band 15, target 0.2% above band 0 fine 0 and 0.2% above band 15 fine 63, a behavioural supply sense (3 mV, 5 ns) with a supply return of 90 mV over 25 cycles after a lock 90 mV low, a 20 mV rise during a relock, droop returns to the sampled supply that take no rise, a sense that trips at every comparison and the stop of the watch after 64 rises, STATE[8] and STATE[9] set and cleared | 2390 |
 
-All 17448 checks passed, with no listed miss, in one run of `make -C tests/rtl` on the tree of e90d495 (clock gates, running sums and the later join). The 640 checks added to `detector_tb` are its cases at 1.76 GHz, and the other benches kept their counts. On a copy of that tree with the first join, `detector_tb` failed 68 of them, every one at a lag of 2.5 or 2.7 cycles, where errors were off by 8. The gated logic passed the same 16808 checks as 8dafbe9 before the join moved (tree of 12ba834).
+All 17448 checks passed, with no listed miss, in one run of `make -C tests/rtl` on the logic of e0babe8 (clock gates, running sums and the later join). The 640 checks added to `detector_tb` are its cases at 1.76 GHz, and the other benches kept their counts. On a copy of that tree with the first join, `detector_tb` failed 68 of them, every one at a lag of 2.5 or 2.7 cycles, where errors were off by 8. The gated logic passed the same 16808 checks as 8dafbe9 before the join moved (tree of 12ba834).
 
-The clock gates, the running sums and the later join change no behaviour that these runs can see. On the committed tt table, `build/model/logic_bench` printed the same 834 checks with 0 failures and 5 listed misses, line for line, on the trees of 4f45512 and e90d495, and `build/model/valtic_model scenarios` printed byte-identical output on both (414 lines, with the table's timing line and the model's default counter delay of 0.4 ns). `make -C model test` passed 161, 76, 102 and 339 checks on both, the Icarus reset test printed `reset_unknowns = 0`, and `make cosim` built the co-simulation library.
+The clock gates, the running sums and the later join change no behaviour that these runs can see. On the committed tt table, `build/model/logic_bench` printed the same 834 checks with 0 failures and 5 listed misses, line for line, on the trees of 4f45512 and e0babe8, and `build/model/valtic_model scenarios` printed byte-identical output on both (414 lines, with the table's timing line and the model's default counter delay of 0.4 ns). `make -C model test` passed 161, 76, 102 and 339 checks on both, the Icarus reset test printed `reset_unknowns = 0`, and `make cosim` built the co-simulation library.
 
 All 16808 checks passed, with no listed miss, in one run of `make -C tests/rtl` on the tree of 8dafbe9. In `sequencer_tb` the supply return after a lock 90 mV low kept the clock at most 0.09% above target with `clk_en` high and relocked with `clk_en` low for 44 cycles, a rise during a relock kept it low for 19 cycles, and a sense that trips at every comparison stopped the watch after 64 rises, after which lock and `clk_en` held for 200 cycles. Earlier, all 16793 checks passed, with no listed miss, in one run on the tree of 4d54a6b. In `sequencer_tb` the relocks to N = 24 and 17 were within 0.5% after 27 and 20 reference cycles, a lasting 5% drop in fallback mode was held with the clock at or below target and restored 17 cycles after the return, at most 0.31% fast, and the floor 3% fast dropped `clk_en` 4 cycles after the code reached it. The earlier figures of this paragraph follow. All 16579 checks passed in one run of `make -C tests/rtl` (lint, synthesis and every testbench) at d948f59. Every one of the 544 searches ended in an acceptable floor band. The slowest cold start locked 86 reference cycles after the CTRL write (3.4 us, behavioural ring, N = 26 to 32), and the slowest raised `clk_en` after 107 cycles (4.3 us). `loop_tb` raised `clk_en` 16 reference cycles after lock, and 13 cycles after the CTRL write of a relock. It waits 200 reference cycles after a relock before it counts 200 or 1000 cycles, because the approach from the guard ends on the tracking gain, which closes its last fraction of a code slowly on the linear ring.
 
@@ -316,41 +316,29 @@ The clock tree names its buffers and nets after the net `j[3]`, and `read_spef` 
 
 ### Power
 
-The power is that of lock at N = 32: `j[3]` at 100 MHz and `clk_ref` at 25 MHz, on the routed layout with the typical library. OpenSTA has no simulation of lock, so `flow/power.tcl` sets what lock holds still and leaves the rest to its propagation of activity through gates and registers.
+The power is that of lock at N = 32: `j[3]` at 100 MHz and `clk_ref` at 25 MHz, on the routed layout with the typical library. `flow/power.tcl` gives every register the toggle density and duty that it had in a simulation of lock, and OpenSTA carries these and both clocks through the gates and the clock gates to every other net. `make rtl` (and `make -C tests/rtl activity`) runs `tests/rtl/activity_tb.sv`, which locks the logic at N = 32 on the behavioural ring of `loop_tb` from a stored code, waits 600 reference cycles for `clk_en`, the stores and the droop hold, and records every signal over the next 1000 cycles. `tests/rtl/lock_activity.py` turns that record into `build/rtl/lock_activity.tcl`. A register is found by its RTL name, or else by the name of its output net, and the report fails when fewer than 95% of the registers are found. The ports are held at their levels in lock (`reg_we`, `reg_addr`, `reg_wdata` and `sense_rise` low, `rst_n` high), `j[2:0]` are 100 MHz square waves like `j[3]`, and the tie cells hold their levels.
 
-| Held | State in lock |
-|---|---|
-| `reg_we`, `sense_rise` | low, with no write and no supply rise |
-| `rst_n` | high |
-| `reg_addr`, `reg_wdata` | still, at no particular level |
-| `j[2:0]` | 100 MHz square waves like `j[3]` |
-| tie cells | at their levels |
-| CTRL, GAIN, SEARCH and LEVEL words | their reset values, with `enable` set |
-| sequencer and flags | run state, level 0 in adaptive mode, tracking gain, `lock`, `clk_en` and `en` high, droop hold and supply watch armed, no proof, no fault |
-
-The counts, errors, sums, the accumulator and the CODE words take their propagated activity, which is far busier than the tracking toggle of lock. The figure is therefore an upper estimate of lock, and it compares designs under one set of assumptions.
-
-Each of these settings removes a fault of the earlier report, which set only the port activities. OpenSTA takes an input that has no level as high half the time, so a clock gate on the register words would pass half the clock. It seeds a tie cell's output, which has no input, with the default activity, so the reset synchronisers and the reset of every register were taken as toggling. A word that only a write changes was taken as a copy of the write data, so the sequencer's state depended on the write port. Without a state for the sequencer, its guess of the state moved the estimate by some 0.3 mW (on the synthesised netlist) with a change of the detector's decode alone.
+The earlier report set only the port activities and left the registers to OpenSTA's propagation. That could not show a clock gate's saving, and it did not describe lock. OpenSTA took an input without a level as high half the time, so a gate on the register words would have passed half the clock. It seeded a tie cell's output with the default activity, so the reset synchronisers and the reset of every register were taken as toggling. A word that only a write changes was a copy of the write data, so the sequencer's state followed the write port, and with the state held at lock instead, the counts, errors and sums still toggled far more than in lock, and their guess moved by some 0.3 mW with a change of the detector's decode alone. In the simulation of lock the error is nonzero in about 5% of the reference cycles and the accumulator moves on those alone.
 
 `flow/power.tcl` also writes the power by group to `6_power_groups.rpt`, and the flow prints it. Every register and clock gate goes by its RTL name to one group, and every gate to the groups whose register inputs it reaches, shared equally where it reaches several. The read port's gates go to the register block, the tree's buffers to the clock tree, and the rest to other. `bash flow/budget.sh` gives the same table in about 20 CPU-seconds from the flow's synthesis stage, on the netlist without placement, wires or tree, so it leaves out the clock tree and the wire loads.
 
-| Group | Registers and gates (d2c4e44) | Budget of 4f45512 (mW) | Budget of d2c4e44 (mW) |
+| Group | Registers and gates (e0babe8) | Budget of 4f45512 (mW) | Budget of e0babe8 (mW) |
 |---|---|---|---|
-| CODE words | 240 registers, 16 gates | 0.391 | 0.051 |
+| CODE words | 240 registers, 16 gates | 0.310 | 0.037 |
 | LEVEL words | 48 registers, 8 gates | 0.053 | 0.006 |
 | GAIN words | 13 registers, 1 gate | 0.014 | 0.001 |
-| register block (CTRL, SEARCH, read port) | 12 registers, 2 gates | 0.018 | 0.008 |
-| detector and counters | 75 | 0.276 | 0.233 |
-| integrator and gains | 22 | 1.173 | 0.369 |
-| error windows | 122 registers, 24 gates | 0.869 | 0.297 |
-| search, check and store | 53 registers, 2 gates | 0.169 | 0.164 |
-| sequencer | 28 registers, 2 gates | 0.041 | 0.029 |
-| droop hold and supply watch | 30 registers, 1 gate | 0.147 | 0.095 |
-| Total | | 3.149 | 1.252 |
+| register block (CTRL, SEARCH, read port) | 12 registers, 2 gates | 0.013 | 0.003 |
+| detector and counters | 75 registers | 0.268 | 0.191 |
+| integrator and gains | 22 registers | 0.175 | 0.082 |
+| error windows | 122 registers, 26 gates | 0.138 | 0.124 |
+| search, check and store | 53 registers, 2 gates | 0.079 | 0.065 |
+| sequencer | 28 registers, 2 gates | 0.031 | 0.019 |
+| droop hold and supply watch | 30 registers, 2 gates | 0.068 | 0.041 |
+| Total | | 1.149 | 0.566 |
 
-Both columns are `bash flow/budget.sh` with the flow scripts of d2c4e44, on the logic of 4f45512 and of d2c4e44. The integrator's own logic did not change, and its share fell because the guarded loads no longer see the CODE words toggle.
+Both columns are `bash flow/budget.sh` with the flow scripts and the activity bench of e0babe8, on the logic of 4f45512 (with its own activity record, all 621 registers found) and of e0babe8 (643 registers). They leave out the clock tree and the wires, which the routed report adds.
 
-The cuts are these. Every register word that only a write or a store changes has its clock gated by the kit's gate cell `sky130_fd_sc_hd__dlclkp_1`, one for each CODE and LEVEL word and one each for CTRL, GAIN and SEARCH. The search's bit, timer, window sum and check flag are clocked only in the search and the end check, the settle count only while settling, the rail count only while it runs, the code store's window only while it sums or still holds a sum, and the droop reference only on a store, a clear or a forget. The mean that a store writes is held at zero between stores, so that the 16 CODE words and the droop reference see no toggling data. The lock test's window of 8 errors and the clock enable's window of 16 keep a running sum and replace their oldest entry in place, each entry behind its own gate, instead of shifting every entry and adding them all every cycle, and the lock test empties its window by counting its entries again rather than by clearing them. Each counter holds only its Gray code and decodes it for the increment. The gated registers reset asynchronously as before, and each gate also passes the clock while `rst_n` is low, because a simulator that starts with the reset already low applies it only on a clock edge.
+The cuts are these. Every register word that only a write or a store changes has its clock gated by the kit's gate cell `sky130_fd_sc_hd__dlclkp_1`, one for each CODE and LEVEL word and one each for CTRL, GAIN and SEARCH. The search's bit, timer, window sum and check flag are clocked only in the search and the end check, the settle count only while settling, the rail count only while it runs, the code store's window only while it sums or still holds a sum, the droop reference only on a store, a clear or a forget, the relock proof's count and sum only at an arm and on a proof's errors, the floor's count and sum only at the floor, and the supply watch's count of rises only on a rise or a store. The mean that a store writes is held at zero between stores, so that the 16 CODE words and the droop reference see no toggling data. The lock test's window of 8 errors and the clock enable's window of 16 keep a running sum and replace their oldest entry in place, each entry behind its own gate, instead of shifting every entry and adding them all every cycle, and the lock test empties its window by counting its entries again rather than by clearing them. Each counter holds only its Gray code and decodes it for the increment. The gated registers reset asynchronously as before, and each gate also passes the clock while `rst_n` is low, because a simulator that starts with the reset already low applies it only on a clock edge.
 
 None of these changes the logic's behaviour at a `clk_ref` edge (section Tests). Timing changes only inside the cells: the gates add their delay to the gated registers' clocks, which the tree and the timer see, and the enable of each gate must settle before the rising edge, which the timer checks as a clock gating check.
 
