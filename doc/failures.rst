@@ -418,14 +418,17 @@ The earlier report could not show a clock gate's saving. It set only the
 port activities, and OpenSTA took the write enable as high half the time, a
 tie cell's output and so every register's reset as toggling, and the
 configuration words as copies of the write data, which left the sequencer's
-state to its guess. ``flow/power.tcl`` now holds the write port, the reset,
-the supply sense, the tie cells, the configuration words and the control
-state at their levels in lock, and writes the power by group
-(``6_power_groups.rpt``). ``bash flow/budget.sh`` gives the same table from
-the flow's synthesis stage without placement, wires or tree. With the flow
-scripts of d2c4e44 it gave 3.149 mW on the logic of 4f45512, where the
-integrator and gains (1.173 mW), the error windows (0.869), the CODE words
-(0.391) and the detector and counters (0.276) took the most.
+state to its guess. Holding the configuration and the control state at lock
+still left the counts, errors and sums toggling far more than in lock, and
+that guess moved by some 0.3 mW on the synthesised netlist with a change of
+the detector's decode alone. ``flow/power.tcl`` now takes every register's
+activity from a simulation of lock at N = 32 (``tests/rtl/activity_tb.sv``)
+and writes the power by group (``6_power_groups.rpt``), and
+``bash flow/budget.sh`` gives the same table from the flow's synthesis stage
+without placement, wires or tree. With the scripts of e0babe8 it gave
+1.149 mW on the logic of 4f45512, where the CODE words (0.310 mW), the
+detector and counters (0.268), the integrator and gains (0.175) and the error
+windows (0.138) took the most.
 
 The first attempt gated every register word that only a write or a store
 changes with the kit's ``sky130_fd_sc_hd__dlclkp_1`` (CODE, LEVEL, CTRL,
@@ -437,11 +440,12 @@ the first version every gated register read zero after reset, because the
 testbenches start with the reset already low, and a register that is reset
 asynchronously then takes its reset only on a clock edge, which a closed
 gate never passes. Every gate now passes the clock while ``rst_n`` is low.
-With the mean of a store held at zero between stores and the lock test's
-window emptied by count, ``bash flow/budget.sh`` gave 1.252 mW at d2c4e44:
-integrator and gains 0.369, error windows 0.297, detector and counters
-0.233, search, check and store 0.164, droop hold and supply watch 0.095,
-CODE words 0.051, LEVEL words 0.006.
+The mean of a store is held at zero between stores, the lock test's window
+is emptied by count, and the relock proof, the floor count and the rise
+count are gated too. ``bash flow/budget.sh`` gave 0.566 mW at e0babe8:
+detector and counters 0.191, error windows 0.124, integrator and gains
+0.082, search, check and store 0.065, droop hold and supply watch 0.041,
+CODE words 0.037, LEVEL words 0.006.
 
 Guard strips loaded the ring nodes
 ----------------------------------
