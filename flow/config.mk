@@ -38,6 +38,6 @@ export POST_CTS_TCL           = $(DESIGN_DIR)/post_cts.tcl
 
 # Tie cell padding before every legalisation
 export PRE_DETAIL_PLACE_TCL  = $(DESIGN_DIR)/padding.tcl
-export PRE_CTS_TCL           = $(DESIGN_DIR)/padding.tcl
+export PRE_CTS_TCL           = $(DESIGN_DIR)/pre_cts.tcl
 export PRE_GLOBAL_ROUTE_TCL  = $(DESIGN_DIR)/padding.tcl
 export PRE_DETAIL_ROUTE_TCL  = $(DESIGN_DIR)/padding.tcl

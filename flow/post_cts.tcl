@@ -13,11 +13,12 @@ check_placement -verbose
 
 # Rename the tree's buffers and nets
 # The tree names them after the net j[3], and read_spef finds no name with brackets that is not a bus bit,
-# so the final timing and power would miss their parasitics.
+# so the final timing and power would miss their parasitics. A name taken from an escaped RTL name
+# keeps its escapes, which must go with the brackets, since SPEF can't read an escaped underscore.
 set block [ord::get_db_block]
 foreach object [concat [$block getInsts] [$block getNets]] {
   set name [$object getName]
   if {[regexp {^clk(buf|net)_.*\[} $name]} {
-    $object rename [string map {[ _ ] _} $name]
+    $object rename [string map {"\\[" _ "\\]" _ [ _ ] _} $name]
   }
 }
