@@ -447,6 +447,18 @@ detector and counters 0.191, error windows 0.124, integrator and gains
 0.082, search, check and store 0.065, droop hold and supply watch 0.041,
 CODE words 0.037, LEVEL words 0.006.
 
+The first flow run of the gated logic (``bash flow/run.sh`` at df68d0c) did
+not finish. The clock tree synthesis built a tree under each of the 59
+clock gates, three buffers and a dummy load for each, and detailed routing
+began with 2957 violations against 1917 at d461bdb and took 15.6 CPU
+minutes alone, so the run had used 23.4 CPU minutes when it stopped. It
+stopped in the final report, because the tree's nets under a gate took the
+gate's escaped RTL name, and ``flow/post_cts.tcl`` replaced the brackets but
+left the escapes, so the SPEF held ``\_`` and OpenSTA could not read it. The
+gated clocks are now left without a tree of their own (``flow/pre_cts.tcl``),
+each gate driving its own registers, and the renaming takes the escapes with
+the brackets.
+
 Guard strips loaded the ring nodes
 ----------------------------------
 
