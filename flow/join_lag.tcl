@@ -25,37 +25,32 @@ proc arrival {pin bound} {
   return [tcl::mathfunc::min {*}$values]
 }
 
-# Take the count arrivals from the j3 edge that moves each counter, and the
-# Johnson arrivals from the j3 rising edge that their input delay counts from
+# Take each copy's arrivals from the j3 edge that moves its counter, and the
+# arrival of that same edge of j[3] at its Johnson synchroniser, because j[3]
+# alone chooses the copy
 set half_period [expr {[get_property [get_clocks j3] period] / 2.0}]
-set count_pins {}
-foreach pin [get_pins {rise_sync.meta*/D}] {
-  lappend count_pins [list $pin 0.0]
-}
-foreach pin [get_pins {fall_sync.meta*/D}] {
-  lappend count_pins [list $pin $half_period]
-}
-set johnson_pins [get_pins {johnson_sync_flops.meta[0]*/D johnson_sync_flops.meta[1]*/D johnson_sync_flops.meta[2]*/D}]
-if {[llength $count_pins] != 12 || [llength $johnson_pins] != 3} {
-  error "expected 12 count and 3 Johnson synchroniser inputs, found [llength $count_pins] and [llength $johnson_pins]"
+set johnson_pin [get_pins {johnson_sync_flops.meta[3]*/D}]
+set copies [list \
+  [list [get_pins {rise_sync.meta*/D}] 0.0 rise] \
+  [list [get_pins {fall_sync.meta*/D}] $half_period fall]]
+if {[llength $johnson_pin] != 1 || [llength [lindex $copies 0 0]] != 6 || [llength [lindex $copies 1 0]] != 6} {
+  error "expected 12 count synchroniser inputs and the one of j\[3\]"
 }
 
-# Bound the lag with late counts against early Johnson bits and the reverse
-set count_latest 0.0
-set count_earliest 1e9
-foreach entry $count_pins {
-  lassign $entry pin offset
-  set count_latest [expr {max($count_latest, [arrival $pin max] - $offset)}]
-  set count_earliest [expr {min($count_earliest, [arrival $pin min] - $offset)}]
-}
-set johnson_latest 0.0
-set johnson_earliest 1e9
-foreach pin $johnson_pins {
-  set johnson_latest [expr {max($johnson_latest, [arrival $pin max])}]
-  set johnson_earliest [expr {min($johnson_earliest, [arrival $pin min])}]
+# Bound the lag with late counts against an early j[3] and the reverse
+set longest -1e9
+set shortest 1e9
+foreach copy $copies {
+  lassign $copy pins offset edge
+  set johnson_late [expr {[get_property $johnson_pin arrival_max_$edge] - $offset}]
+  set johnson_early [expr {[get_property $johnson_pin arrival_min_$edge] - $offset}]
+  foreach pin $pins {
+    set longest [expr {max($longest, [arrival $pin max] - $offset - $johnson_early)}]
+    set shortest [expr {min($shortest, [arrival $pin min] - $offset - $johnson_late)}]
+  }
 }
 
 set report [open $::env(REPORTS_DIR)/6_join_lag_$::env(CORNER).rpt w]
-puts $report [format "longest %.4f" [expr {$count_latest - $johnson_earliest}]]
-puts $report [format "shortest %.4f" [expr {$count_earliest - $johnson_latest}]]
+puts $report [format "longest %.4f" $longest]
+puts $report [format "shortest %.4f" $shortest]
 close $report

@@ -100,11 +100,11 @@ number='^-?[0-9]+(\.[0-9]+)?$'
 [[ $shortest =~ $number ]] || fail "no shortest lag in $reports/6_join_lag_fast.rpt"
 grep -q '^Total ' "$reports/6_power_groups.rpt" || fail "no total in $reports/6_power_groups.rpt"
 
-# Judge the lag against the join, which takes the copy three oscillator cycles
-# past its edge. At the fastest band-search trial (1.76 GHz) a count may lag the
-# Johnson bits by up to three cycles and lead them by up to one, less 0.25 ns
-# for the setup of a count synchroniser and the hold of a Johnson one.
-lag_limits=$(awk 'BEGIN { cycle = 1 / 1.76; printf "%.4f %.4f", 3 * cycle - 0.25, -cycle + 0.25 }')
+# Judge the lag against the join, which takes each copy from four oscillator
+# cycles past its edge to its next edge. At the fastest band-search trial
+# (1.76 GHz) a count may lag the Johnson bits by up to four cycles and must never
+# lead them, with 0.25 ns for the setup of one synchroniser and the hold of the other.
+lag_limits=$(awk 'BEGIN { cycle = 1 / 1.76; printf "%.4f %.4f", 4 * cycle - 0.25, 0.25 }')
 read -r longest_limit shortest_limit <<< "$lag_limits"
 lag_met=$(awk -v longest="$longest" -v shortest="$shortest" -v high="$longest_limit" -v low="$shortest_limit" \
   'BEGIN { print (longest <= high && shortest >= low) ? 1 : 0 }')

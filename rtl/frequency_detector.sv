@@ -58,16 +58,15 @@ module frequency_detector #(
     endcase
   end
 
-  // Join the copy that is at least three cycles past its last edge. The
-  // routed counts reach their synchronisers up to 2.5 oscillator cycles after
-  // the Johnson bits at the fastest band-search trial, which a join two
-  // cycles past the edge can't take.
+  // Join the copy that is four cycles past its last edge. The routed counts
+  // reach their synchronisers up to 2.7 oscillator cycles after the Johnson
+  // bits at the fastest band-search trial, which a join two or three cycles
+  // past the edge can't take. A count must never lead the Johnson bits.
   always_comb
-    case (phase)
-      3'd3, 3'd4, 3'd5, 3'd6: count = {fall_count, phase};
-      3'd7:                   count = {rise_count - 1'b1, phase};
-      default:                count = {rise_count, phase};
-    endcase
+    if (phase[2])
+      count = {fall_count, phase};
+    else
+      count = {rise_count, phase};
 
   assign difference = count - count_previous;
 

@@ -197,10 +197,10 @@ module detector_tb;
   // Sweep points
   int  n_values    [3] = '{17, 24, 32};
   real offsets     [3] = '{0.0, 0.4, -0.3};
-  real delays      [4] = '{0.0, 0.2, 0.4, 0.6};
+  real lags        [4] = '{0.0, 0.2, 0.4, 0.6};
   real skews       [3] = '{0.0, 0.5, 0.95};
   int  high_states [4] = '{15, 14, 12, 8};
-  real trial_lags  [5] = '{1.0, 1.5, 2.0, 2.5, 2.7};
+  real trial_lags  [6] = '{1.0, 1.5, 2.0, 2.5, 2.7, 3.5};
 
   // Fastest band-search trial, 1.76 GHz against the 25 MHz reference
   localparam real TRIAL_CYCLES = 70.4;
@@ -212,14 +212,16 @@ module detector_tb;
 
     $display("Frequency detector against the counted oscillator");
 
-    // Sweep N, frequency, counter delay, Johnson skew and reference phase
-    foreach (n_values[a]) foreach (offsets[b]) foreach (delays[c]) foreach (skews[d]) begin
+    // Sweep N, frequency, the counts' lag behind the sampled Johnson bits,
+    // the Johnson skew and the reference phase. The counter delay is the lag
+    // plus the skew, because the flow keeps the counts behind the Johnson bits.
+    foreach (n_values[a]) foreach (offsets[b]) foreach (lags[c]) foreach (skews[d]) begin
       group_worst = 0;
       group_sum   = 0;
       group_count = 0;
       for (int s = 0; s < 32; s++) begin
         start = real'(s) / 32.0;
-        run_case(n_values[a], real'(n_values[a]) + offsets[b], delays[c], skews[d], start, 0,
+        run_case(n_values[a], real'(n_values[a]) + offsets[b], lags[c] + skews[d], skews[d], start, 0,
                  worst, sum_dev, valid, eights, faults, load_edge);
         if (worst > group_worst) group_worst = worst;
         if (sum_dev > group_sum) group_sum = sum_dev;
@@ -227,16 +229,16 @@ module detector_tb;
         check(valid == SAMPLES - 4 && valid_at[load_edge + 4] && !valid_at[load_edge + 3],
               $sformatf("N %0d phase %0d: %0d errors, first at load + 4 expected", n_values[a], s, valid));
         check(skews[d] == 0.0 ? worst == 0 : worst <= 1,
-              $sformatf("N %0d offset %.1f delay %.1f skew %.2f phase %0d: error off by %0d",
-                        n_values[a], offsets[b], delays[c], skews[d], s, worst));
+              $sformatf("N %0d offset %.1f lag %.1f skew %.2f phase %0d: error off by %0d",
+                        n_values[a], offsets[b], lags[c], skews[d], s, worst));
         check(sum_dev <= 1,
-              $sformatf("N %0d offset %.1f delay %.1f skew %.2f phase %0d: sum off by %0d",
-                        n_values[a], offsets[b], delays[c], skews[d], s, sum_dev));
+              $sformatf("N %0d offset %.1f lag %.1f skew %.2f phase %0d: sum off by %0d",
+                        n_values[a], offsets[b], lags[c], skews[d], s, sum_dev));
         check(faults == 0, $sformatf("N %0d phase %0d: code fault without cause", n_values[a], s));
       end
-      $display("N %0d, ring at N %s %.1f, counter delay %.1f, Johnson skew %.2f: %0d phases, worst error off by %0d, sum off by %0d",
+      $display("N %0d, ring at N %s %.1f, counts %.1f behind, Johnson skew %.2f: %0d phases, worst error off by %0d, sum off by %0d",
                n_values[a], offsets[b] < 0.0 ? "-" : "+", offsets[b] < 0.0 ? -offsets[b] : offsets[b],
-               delays[c], skews[d], group_count, group_worst, group_sum);
+               lags[c], skews[d], group_count, group_worst, group_sum);
     end
 
     // Lag the counts behind the Johnson bits as far as the routed logic does
@@ -263,7 +265,7 @@ module detector_tb;
     // Force one invalid Johnson sample
     $display("Invalid Johnson sample");
     foreach (n_values[a]) begin
-      run_case(n_values[a], real'(n_values[a]) + 0.4, 0.3, 0.5, 0.3, 40,
+      run_case(n_values[a], real'(n_values[a]) + 0.4, 0.8, 0.5, 0.3, 40,
                worst, sum_dev, valid, eights, faults, load_edge);
       $display("N %0d: %0d errors of %0d samples, %0d code fault, worst error off by %0d",
                n_values[a], valid, SAMPLES - 4, faults, worst);
