@@ -334,24 +334,33 @@ and X1 to X11 from the review of the supply sense, the third attempt.
      - The detector's join budget is not constrained: at the slow corner the
        counts reach their synchronisers about 1.4 ns after the Johnson bits.
      - medium
-     - The join takes each count copy three oscillator cycles after its
-       ``j[3]`` edge instead of two, so a count may lag the Johnson bits by
-       up to three cycles at the fastest trial (1.76 GHz), less the setup
-       and hold of the synchronisers. A bound of two cycles would need the
-       ``j3`` tree and a counter within about 1.2 ns at the slow corner,
-       against the 1.6 to 1.8 ns routed at d948f59. The flow measures the lag
-       on the routed layout at both corners and fails outside the join's
-       budget.
-     - ``detector_tb`` with the ring at 1.76 GHz and the counts 1.0 to 2.7
-       cycles behind (640 checks, all passed on the tree of e90d495; with
-       the first join 68 failed at 2.5 and 2.7 cycles); the join lag check
-       of ``bash flow/run.sh`` (logic notes, section Constraints).
+     - The join takes each count copy four oscillator cycles after its
+       ``j[3]`` edge, chosen by the sampled ``j[3]`` alone, so a count may lag
+       the Johnson bits by up to four cycles at the fastest trial (1.76 GHz)
+       but must never lead them. Two cycles would need the ``j3`` tree and a
+       counter within about 1.2 ns at the slow corner, and three cycles
+       missed by 0.07 ns once the synchronisers' setup and hold were counted
+       (failure notes, Join lag beyond three cycles). The flow measures the
+       lag against ``j[3]`` on the routed layout at both corners and fails
+       outside that budget.
+     - ``detector_tb`` with the ring at 1.76 GHz and the counts 1.0 to 3.5
+       cycles behind (768 checks, all passed at 9a0e6a3; with the first join
+       68 failed at 2.5 and 2.7 cycles); the join lag check of
+       ``bash flow/run.sh``: 1.332 ns at the slow corner (limit 2.023 ns) and
+       0.310 ns at the fast corner (limit 0.25 ns) on the routed layout of
+       68ebfa1.
    * - T8
      - The logic draws 1.39 mW at tt against 0.5 mW.
      - medium
-     - Not built yet: clock gating of the register words and the cuts by
-       group of finding U5.
-     - Row ``logic_power``, unmet and listed in ``signoff/pending``.
+     - Clock gating with the kit's ``sky130_fd_sc_hd__dlclkp_1`` on every
+       register word and on the search, settle, rail, store, proof, floor and
+       droop registers outside their states, running sums in place of the
+       error windows, gated clocks without trees of their own, and a power
+       report that takes the registers' activity from a simulation of lock.
+       The row is not met.
+     - Row ``logic_power``: 1.040 mW (``bash flow/run.sh`` at 68ebfa1),
+       unmet and listed in ``signoff/pending``; budget by group in the logic
+       notes, section Power.
    * - T9
      - Checks that pass when they can't run: a CPU sum without logs, test
        suites with no checks, a noise vector dropped silently, and the
@@ -409,7 +418,12 @@ and X1 to X11 from the review of the supply sense, the third attempt.
    * - U5
      - Gating the register words alone leaves the logic at about 0.88 mW.
      - high
-     - Not built yet: a power budget by group from the routed report.
+     - A budget by group in every flow run (``6_power_groups.rpt``) and in
+       ``bash flow/budget.sh``. It put the CODE words, the detector and
+       counters, the integrator and the error windows first, and the cuts of
+       T8 followed it. The routed logic then drew 1.040 mW, of which the
+       clock tree took 0.351 and the detector and counters 0.216, so the
+       limit stays out of reach with these cuts.
      - Row ``logic_power``, unmet and listed in ``signoff/pending``.
    * - U6
      - A write to another level's N left its codes valid, so selecting it

@@ -459,6 +459,16 @@ gated clocks are now left without a tree of their own (``flow/pre_cts.tcl``),
 each gate driving its own registers, and the renaming takes the escapes with
 the brackets.
 
+The second run (``bash flow/run.sh`` at 68ebfa1) routed with no violation,
+setup and hold slack of 1.81 and 0.14 ns, and 1.040 mW at tt: clock tree
+0.351, detector and counters 0.216, error windows 0.138, integrator and
+gains 0.108, search, check and store 0.076, droop hold and supply watch
+0.057, CODE words 0.053, sequencer 0.019, LEVEL words 0.005. It took 17.26
+CPU minutes, 1.1 more than at d461bdb, with detailed routing starting from
+2591 violations against 1917. The row stays unmet. The clock tree and the
+counters' 100 MHz domain are now the largest parts, and neither gating nor
+the running sums reach them.
+
 Guard strips loaded the ring nodes
 ----------------------------------
 
@@ -832,3 +842,24 @@ was then measured at 125 C, with a threshold of 4.57 mV against 3.24 mV at
 27 C (``signoff sim signoff/valtic.toml model --corner tt`` at 52dfaeb). The
 bench now measures the sense first, and the run at 8dafbe9 read 3.24 mV at
 tt.
+
+Join lag beyond three cycles
+----------------------------
+
+The routed logic brought the Gray counts to their synchronisers 1.526 ns
+after the earliest of ``j[0]`` to ``j[2]`` at the slow corner
+(``bash flow/run.sh`` at 68ebfa1), 2.7 oscillator cycles at the 1.76 GHz of
+the fastest band-search trial. The join then took each copy three cycles
+after its edge, and with 0.25 ns for the synchronisers' setup and hold its
+limit was 1.455 ns, so the flow failed its own check. A bound of two cycles
+was further out still. The join now takes the falling copy at sampled
+phases 4 to 7 and the rising copy at 0 to 3, four cycles after each edge,
+and the sampled ``j[3]`` alone chooses the copy, so the lag is measured
+against ``j[3]``. On the same routed layout that gave 1.332 ns at the slow
+corner (limit 2.023 ns) and 0.310 ns at the fast corner, where the count
+must still trail ``j[3]`` by 0.25 ns. The join's decode lies behind the
+synchronisers and does not move those arrivals. ``detector_tb`` covers the
+ring at 1.76 GHz with the counts up to 3.5 cycles behind, and its main
+sweep now keeps the counts behind the sampled Johnson bits, as the flow
+checks.
+

@@ -243,9 +243,11 @@ The behavioural ring of `sequencer_tb` runs at 300 MHz times a scale factor time
 | `loop_tb` | closed loop on a linear behavioural ring: lock from 3% off at N = 32 and `clk_en` after a full tracking window, relock to N = 20 with `clk_en` falling on the CTRL write, the guarded code one edge later and `clk_en` low for 13 cycles, relock to N = 17, search on a level without a code, a new N for the level in use, disable order | 25 |
 | `sequencer_tb` | band search with the target 0.5% above and below fine 9 of every band at every N from 16 to 32 (544 cold starts, each with `clk_en` within 125 reference cycles of the CTRL write), gain levels and code store, relock between N = 24 and 17 from stored codes, relock from a code 5% slow at N = 16, relock at N = 24 from codes 1% slow, 5% slow, 5% fast and three bands fast and slow, lasting 5% drop held in fallback mode at N = 16 band 0 and a 15% drop on a ring with base 3.5 units and span 0.32, top-rail step under a drift of one fine code in 8192 cycles on both rings, bottom-rail step at N = 32, short and lasting droop held in adaptive mode and its restore, floor 3% fast with `clk_en` blocked, short and lasting, then back in reach, droop hold after a load, stopped ring in both modes, dead ring, N out of reach at both ends, retries while `cal_fail` stands, rail at band 15, target 0.2% above band 0 fine 0 and 0.2% above band 15 fine 63, a behavioural supply sense (3 mV, 5 ns) with a supply return of 90 mV over 25 cycles after a lock 90 mV low, a 20 mV rise during a relock, droop returns to the sampled supply that take no rise, a sense that trips at every comparison and the stop of the watch after 64 rises, STATE[8] and STATE[9] set and cleared | 2390 |
 
-All 17576 checks passed, with no listed miss, in one run of `make -C tests/rtl` on the tree of JOINCOMMIT (clock gates, running sums and the join four cycles past the edge). The 768 checks added to `detector_tb` are its cases at 1.76 GHz, and the other benches kept their counts. The counter delay of its main sweep is now the lag plus the Johnson skew, because the join needs the counts behind the Johnson bits, and the flow checks that they are. With the first join, the cases at 1.76 GHz failed 68 checks, every one at a lag of 2.5 or 2.7 cycles, where errors were off by 8 (tree of e90d495 with the first join restored). The gated logic passed the same 16808 checks as 8dafbe9 before the join moved (tree of 12ba834).
+All 17576 checks passed, with no listed miss, in one run of `make -C tests/rtl` on the tree of 9a0e6a3 (clock gates, running sums and the join four cycles past the edge). The 768 checks added to `detector_tb` are its cases at 1.76 GHz, and the other benches kept their counts. The counter delay of its main sweep is now the lag plus the Johnson skew, because the join needs the counts behind the Johnson bits, and the flow checks that they are. With the first join, the cases at 1.76 GHz failed 68 checks, every one at a lag of 2.5 or 2.7 cycles, where errors were off by 8 (tree of e90d495 with the first join restored). The gated logic passed the same 16808 checks as 8dafbe9 before the join moved (tree of 12ba834).
 
-The clock gates, the running sums and the later join change no behaviour that these runs can see. On the committed tt table, `build/model/logic_bench` printed the same 834 checks with 0 failures and 5 listed misses, line for line, on the trees of 4f45512 and e0babe8, and `build/model/valtic_model scenarios` printed byte-identical output on both (414 lines, with the table's timing line and the model's default counter delay of 0.4 ns). `make -C model test` passed 161, 76, 102 and 339 checks on both, the Icarus reset test printed `reset_unknowns = 0`, and `make cosim` built the co-simulation library.
+The clock gates, the running sums and the later join change no behaviour that these runs can see. On the committed tt table, `build/model/logic_bench` printed the same 834 checks with 0 failures and 5 listed misses, line for line, on the trees of 4f45512 and 9a0e6a3, and `build/model/valtic_model scenarios` printed byte-identical output on both (414 lines, with the table's timing line and the model's default counter delay of 0.4 ns). `make -C model test` passed 161, 76, 102 and 339 checks on both, the Icarus reset test printed `reset_unknowns = 0`, and `make cosim` built the co-simulation library. `signoff sim signoff/valtic.toml model --corner tt` gave the same figures and row results on 4f45512 and on df68d0c (the gated logic of e0babe8 with the join three cycles past the edge), and its `values.csv` files were identical. It was not run again on 9a0e6a3.
+
+None of these changes can move a `clk_ref` edge at which the logic acts. The gated registers take the same values on the same edges, because every gate's enable covers every condition under which its registers changed before, and the running sums give the same sums at every edge. The join gives the same count whenever each copy is settled at the sample, which holds for every join so far while the counts trail the Johnson bits by less than two cycles. The model's counters trail by 0.4 ns (0.7 cycle at 1.7 GHz), and the co-simulation's counters change on the same event as `j[3]`, so neither sees the difference. Only a model run with a counter delay beyond two cycles at the trial frequencies would have read wrong counts with the earlier joins.
 
 All 16808 checks passed, with no listed miss, in one run of `make -C tests/rtl` on the tree of 8dafbe9. In `sequencer_tb` the supply return after a lock 90 mV low kept the clock at most 0.09% above target with `clk_en` high and relocked with `clk_en` low for 44 cycles, a rise during a relock kept it low for 19 cycles, and a sense that trips at every comparison stopped the watch after 64 rises, after which lock and `clk_en` held for 200 cycles. Earlier, all 16793 checks passed, with no listed miss, in one run on the tree of 4d54a6b. In `sequencer_tb` the relocks to N = 24 and 17 were within 0.5% after 27 and 20 reference cycles, a lasting 5% drop in fallback mode was held with the clock at or below target and restored 17 cycles after the return, at most 0.31% fast, and the floor 3% fast dropped `clk_en` 4 cycles after the code reached it. The earlier figures of this paragraph follow. All 16579 checks passed in one run of `make -C tests/rtl` (lint, synthesis and every testbench) at d948f59. Every one of the 544 searches ended in an acceptable floor band. The slowest cold start locked 86 reference cycles after the CTRL write (3.4 us, behavioural ring, N = 26 to 32), and the slowest raised `clk_en` after 107 cycles (4.3 us). `loop_tb` raised `clk_en` 16 reference cycles after lock, and 13 cycles after the CTRL write of a relock. It waits 200 reference cycles after a relock before it counts 200 or 1000 cycles, because the approach from the guard ends on the tracking gain, which closes its last fraction of a code slowly on the linear ring.
 
@@ -259,7 +261,7 @@ The Icarus reset test is `benches/logic_reset.sh`. It compiles `tests/rtl/reset_
 
 The fault patch `tests/faults/clk_en_order.patch` is a deliberate test bug: `clk_en` falls when the relock proof is armed, on the edge that loads the code and `mode`, instead of on the edge that takes the CTRL write. On a patched copy `loop_tb` failed 1 check and `sequencer_tb` 5, every one of them the check that `clk_en` is low and the code unchanged on the edge of the CTRL write. Its sign-off entry expects the logic bench to fail, and that bench does not yet check this order.
 
-The fault patch `tests/faults/logic_join.patch` is a deliberate test bug: the join takes the rising copy at sampled phases 4 and 5, where that copy may be changing at the sample. On a copy of the tree of JOINCOMMIT with the patch, `detector_tb` failed 2215 of its 14649 checks, and `build/model/logic_bench` on the committed tt table failed 198 of 834, which is the failure that its sign-off entry expects. The closed-loop testbenches use counters without delay and do not see it. The earlier patch, against the first join, failed 803 checks of `detector_tb`.
+The fault patch `tests/faults/logic_join.patch` is a deliberate test bug: the join takes the rising copy at sampled phases 4 and 5, where that copy may be changing at the sample. On a copy of the tree of 9a0e6a3 with the patch, `detector_tb` failed 2215 of its 14649 checks, and `build/model/logic_bench` on the committed tt table failed 198 of 834, which is the failure that its sign-off entry expects. The closed-loop testbenches use counters without delay and do not see it. The earlier patch, against the first join, failed 803 checks of `detector_tb`.
 
 ## Flow
 
