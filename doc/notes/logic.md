@@ -265,7 +265,7 @@ The fault patch `tests/faults/logic_join.patch` is a deliberate test bug: the jo
 
 ## Flow
 
-The logic is placed and routed on sky130hd with the stock OpenROAD-flow-scripts in `$FLOW_HOME`. `flow/config.mk` and `flow/constraint.sdc` describe the design, `flow/post_cts.tcl` and `flow/padding.tcl` are step hooks, and `flow/power.tcl` reports the power. Run `make flow` (or `bash flow/run.sh`) with `FLOW_HOME` and `PDK_ROOT` set. Every stage runs on one thread into `build/flow/` (log in `build/flow/flow.log`), and the script then prints `route_violations`, `setup_slack_ns`, `hold_slack_ns`, `power_mw` and `cpu_minutes`, with the power by group and the lag of the counts behind the Johnson bits in words. It exits non-zero with no figure when a stage fails or a report is missing or unreadable, and exits non-zero after its figures when the lag leaves the join's budget. In sign-off it is the bench `flow`, which you can run alone with `signoff sim signoff/valtic.toml flow --corner tt`.
+The logic is placed and routed on sky130hd with the stock OpenROAD-flow-scripts in `$FLOW_HOME`. `flow/config.mk` and `flow/constraint.sdc` describe the design, `flow/pre_cts.tcl`, `flow/post_cts.tcl` and `flow/padding.tcl` are step hooks, `flow/power.tcl` reports the power and `flow/join_lag.tcl` the join lag. Run `make flow` (or `bash flow/run.sh`) with `FLOW_HOME` and `PDK_ROOT` set. Every stage runs on one thread into `build/flow/` (log in `build/flow/flow.log`), and the script then prints `route_violations`, `setup_slack_ns`, `hold_slack_ns`, `power_mw` and `cpu_minutes`, with the power by group and the lag of the counts behind the Johnson bits in words. It exits non-zero with no figure when a stage fails or a report is missing or unreadable, and exits non-zero after its figures when the lag leaves the join's budget. In sign-off it is the bench `flow`, which you can run alone with `signoff sim signoff/valtic.toml flow --corner tt`.
 
 Synthesis reads `rtl/*.sv` through slang (SYNTH_HDL_FRONTEND = slang). The flow repairs and times a slow and a fast corner, and the final report gives the worse of the two, from the routed layout with its extracted parasitics. Power is reported in a separate OpenROAD session on the routed layout and the same parasitics, with the typical library.
 
@@ -311,9 +311,10 @@ The 0.25 ns covers the setup of one synchroniser and the hold of the other. At t
 | CTS_BUF_LIST | `clkbuf_4`, `clkbuf_8` | the `clkbuf_16` buffers of the default tree took 0.64 mW with their nets |
 | CTS_CLUSTER_SIZE, CTS_CLUSTER_DIAMETER | 30, 100 um | fewer leaf buffers |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, `flow/post_cts.tcl` | port budgets from the built tree |
-| PRE_DETAIL_PLACE_TCL, PRE_CTS_TCL, PRE_GLOBAL_ROUTE_TCL, PRE_DETAIL_ROUTE_TCL | `flow/padding.tcl` | one site of padding on each side of `conb_1` before every legalisation, because a `conb_1` beside some cells breaks npc.2 |
+| PRE_DETAIL_PLACE_TCL, PRE_GLOBAL_ROUTE_TCL, PRE_DETAIL_ROUTE_TCL | `flow/padding.tcl` | one site of padding on each side of `conb_1` before every legalisation, because a `conb_1` beside some cells breaks npc.2 |
+| PRE_CTS_TCL | `flow/pre_cts.tcl` | the same padding, and the gated clocks left without a tree of their own, because a tree under each of the 59 clock gates cost 177 buffers and a third more routing violations for clocks that are off in lock |
 
-The clock tree names its buffers and nets after the net `j[3]`, and `read_spef` can't find a name with brackets that is not a bus bit. Those nets would then have no parasitics in the final timing and power, so `flow/post_cts.tcl` renames them without brackets.
+The clock tree names its buffers and nets after the net `j[3]`, and `read_spef` can't find a name with brackets that is not a bus bit. Those nets would then have no parasitics in the final timing and power, so `flow/post_cts.tcl` renames them without brackets, and without the escapes that a name taken from an escaped RTL name keeps.
 
 ### Power
 
