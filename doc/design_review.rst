@@ -346,9 +346,8 @@ and X1 to X11 from the review of the supply sense, the third attempt.
      - ``detector_tb`` with the ring at 1.76 GHz and the counts 1.0 to 3.5
        cycles behind (768 checks, all passed at 9a0e6a3; with the first join
        68 failed at 2.5 and 2.7 cycles); the join lag check of
-       ``bash flow/run.sh``: 1.332 ns at the slow corner (limit 2.023 ns) and
-       0.310 ns at the fast corner (limit 0.25 ns) on the routed layout of
-       68ebfa1.
+       ``bash flow/run.sh`` at 9a0e6a3: 1.364 ns at the slow corner (limit
+       2.023 ns) and 0.309 ns at the fast corner (limit 0.25 ns).
    * - T8
      - The logic draws 1.39 mW at tt against 0.5 mW.
      - medium
@@ -358,7 +357,7 @@ and X1 to X11 from the review of the supply sense, the third attempt.
        error windows, gated clocks without trees of their own, and a power
        report that takes the registers' activity from a simulation of lock.
        The row is not met.
-     - Row ``logic_power``: 1.040 mW (``bash flow/run.sh`` at 68ebfa1),
+     - Row ``logic_power``: 0.963 mW (``bash flow/run.sh`` at 9a0e6a3),
        unmet and listed in ``signoff/pending``; budget by group in the logic
        notes, section Power.
    * - T9
@@ -421,8 +420,8 @@ and X1 to X11 from the review of the supply sense, the third attempt.
      - A budget by group in every flow run (``6_power_groups.rpt``) and in
        ``bash flow/budget.sh``. It put the CODE words, the detector and
        counters, the integrator and the error windows first, and the cuts of
-       T8 followed it. The routed logic then drew 1.040 mW, of which the
-       clock tree took 0.351 and the detector and counters 0.216, so the
+       T8 followed it. The routed logic then drew 0.963 mW, of which the
+       clock tree took 0.320 and the detector and counters 0.220, so the
        limit stays out of reach with these cuts.
      - Row ``logic_power``, unmet and listed in ``signoff/pending``.
    * - U6

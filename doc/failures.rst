@@ -465,9 +465,14 @@ setup and hold slack of 1.81 and 0.14 ns, and 1.040 mW at tt: clock tree
 gains 0.108, search, check and store 0.076, droop hold and supply watch
 0.057, CODE words 0.053, sequencer 0.019, LEVEL words 0.005. It took 17.26
 CPU minutes, 1.1 more than at d461bdb, with detailed routing starting from
-2591 violations against 1917. The row stays unmet. The clock tree and the
-counters' 100 MHz domain are now the largest parts, and neither gating nor
-the running sums reach them.
+2591 violations against 1917. It failed its own join lag check (section
+Join lag beyond three cycles). With the join four cycles past the edge,
+``bash flow/run.sh`` at 9a0e6a3 passed that check and gave 0.963 mW: clock
+tree 0.320, detector and counters 0.220, error windows 0.135, search, check
+and store 0.078, integrator and gains 0.077, CODE words 0.048, droop hold
+and supply watch 0.045, in 14.98 CPU minutes. The row stays unmet. The clock
+tree and the counters' 100 MHz domain are now the largest parts, and
+neither gating nor the running sums reach them.
 
 Guard strips loaded the ring nodes
 ----------------------------------
@@ -857,8 +862,8 @@ phases 4 to 7 and the rising copy at 0 to 3, four cycles after each edge,
 and the sampled ``j[3]`` alone chooses the copy, so the lag is measured
 against ``j[3]``. On the same routed layout that gave 1.332 ns at the slow
 corner (limit 2.023 ns) and 0.310 ns at the fast corner, where the count
-must still trail ``j[3]`` by 0.25 ns. The join's decode lies behind the
-synchronisers and does not move those arrivals. ``detector_tb`` covers the
+must still trail ``j[3]`` by 0.25 ns, and the flow run at 9a0e6a3 with the
+new join gave 1.364 and 0.309 ns and passed. ``detector_tb`` covers the
 ring at 1.76 GHz with the counts up to 3.5 cycles behind, and its main
 sweep now keeps the counts behind the sampled Johnson bits, as the flow
 checks.

@@ -51,9 +51,9 @@ The ring core in every transistor figure below is the extracted layout (Magic's 
 | Ring core top frequency, band 15 fine 63 (MHz) | 1067.0 | 900.0 | 1238.9 | at least 800 | extracted core, `ring` of `signoff/ringcore.toml`, `.ci/run` at d461bdb |
 | Ring core DRC (Magic and KLayout), LVS | clean, match | | | clean, match | `signoff/ringcore.toml`, `.ci/run` at d461bdb |
 | Logic bench failures around the model, reset unknowns in Icarus | 0 (5 listed misses), 0 | | | 0, 0 | `logic`, `.ci/run` at d461bdb |
-| Logic testbench checks passed, failed | 16808, 0 | | | | `make -C tests/rtl test`, `.ci/run` at d461bdb |
-| Routed logic: violations after detailed routing, setup and hold slack at the slow and fast corners with 5% derate (ns) | 0, 1.30, 0.11 | | | 0, at least 0, at least 0 | OpenROAD flow, `flow`, `.ci/run` at d461bdb |
-| Routed logic power at N = 32, typical library (mW) | 1.59 | | | at most 0.5 (not met) | OpenROAD flow, `flow`, `.ci/run` at d461bdb |
+| Logic testbench checks passed, failed | 17576, 0 | | | | `make -C tests/rtl test` at 9a0e6a3 |
+| Routed logic: violations after detailed routing, setup and hold slack at the slow and fast corners with 5% derate (ns) | 0, 1.75, 0.15 | | | 0, at least 0, at least 0 | OpenROAD flow, `bash flow/run.sh` at 9a0e6a3 |
+| Routed logic power at N = 32, typical library, register activity of a simulated lock (mW) | 0.963 | | | at most 0.5 (not met) | OpenROAD flow, `bash flow/run.sh` at 9a0e6a3 |
 | CPU minutes of the bench run (lock, model, tuning, droop, jitter) | 11.3, 7.4, 5.2, 2.9, 5.5 | 10.1, 7.5, 5.4, 2.3, 5.3 | 12.1, 7.6, 5.4, 2.6, 6.4 |  | `.ci/run` at d461bdb, four runs at once on eight cores |
 
 Earlier schematic figures are kept in the notes of each block, and the extraction ratio at the loop's codes is in the ring notes (section Extraction ratio in the loop).

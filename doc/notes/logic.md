@@ -181,7 +181,7 @@ The Johnson state and both Gray counts are sampled by two-flop synchronisers on 
 | 4 to 7 | falling | 8 Cf + p |
 | 0 to 3 | rising | 8 Cr + p |
 
-Each copy is taken from four oscillator cycles after its `j[3]` edge until its next edge, as the Johnson bits show them at the synchronisers, so the sampled `j[3]` alone chooses the copy. The copy that is taken never changes at the sample as long as the counts reach their synchronisers behind the Johnson bits, by less than four cycles. The routed logic brings the counts 1.53 ns behind the Johnson bits at the slow corner, which is 2.7 cycles at the 1.76 GHz that a band-search trial can reach, and at least 0.39 ns behind at the fast corner (flow run at 68ebfa1). The first join took the falling copy at phases 2 to 5 and allowed two cycles, and a second took it at phases 3 to 6 and allowed three, which the routed lag missed once the synchronisers' setup and hold are counted (design review T7). Where the counts are settled at the sample, every join gives the same C(k), so the loop's errors are the same whenever the lag is within all their budgets.
+Each copy is taken from four oscillator cycles after its `j[3]` edge until its next edge, as the Johnson bits show them at the synchronisers, so the sampled `j[3]` alone chooses the copy. The copy that is taken never changes at the sample as long as the counts reach their synchronisers behind the Johnson bits, by less than four cycles. The routed logic brings the counts up to 1.53 ns behind `j[0]` to `j[2]` at the slow corner (flow run at 68ebfa1), which is 2.7 cycles at the 1.76 GHz that a band-search trial can reach, and up to 1.36 ns behind `j[3]`, and at the fast corner at least 0.31 ns behind `j[3]` (flow run at 9a0e6a3). The first join took the falling copy at phases 2 to 5 and allowed two cycles, and a second took it at phases 3 to 6 and allowed three, which the routed lag missed once the synchronisers' setup and hold are counted (design review T7). Where the counts are settled at the sample, every join gives the same C(k), so the loop's errors are the same whenever the lag is within all their budgets.
 
 The flow measures the lag on the routed layout and fails when it leaves the join's budget (section Constraints).
 
@@ -410,7 +410,34 @@ That layout holds 48152 um² at 44% utilisation.
 | other | 0.014 |
 | Total | 1.040 |
 
-The clock tree is now the largest group: the `clk_ref` tree reaches 149 registers and 59 clock gates through 41 buffers, and the `j3` tree runs at 100 MHz. Detailed routing began with 2591 violations (1917 at d461bdb) and the flow took 1.1 CPU minutes more than at d461bdb, so the CPU row of the sign-off run loses that margin. The join was then moved one phase later again (section Frequency detector), and `flow/join_lag.tcl` now measures the lag against `j[3]`, which alone chooses the copy. On the routed layout of 68ebfa1 it gave a longest lag of 1.332 ns at the slow corner (limit 2.023 ns) and a shortest of 0.310 ns at the fast corner (limit 0.25 ns); the join's decode lies behind the synchronisers, so the change does not move these arrivals. The whole flow was not run again on the later join.
+The clock tree is now the largest group: the `clk_ref` tree reaches 149 registers and 59 clock gates through 41 buffers, and the `j3` tree runs at 100 MHz. Detailed routing began with 2591 violations (1917 at d461bdb), and the flow took 17.26 CPU minutes against 16.14 at d461bdb. The join was then moved one phase later again (section Frequency detector), and `flow/join_lag.tcl` now measures the lag against `j[3]`, which alone chooses the copy. On the routed layout of 68ebfa1 it gave a longest lag of 1.332 ns at the slow corner (limit 2.023 ns) and a shortest of 0.310 ns at the fast corner (limit 0.25 ns); the join's decode lies behind the synchronisers, so the change does not move these arrivals. 
+`bash flow/run.sh` at 9a0e6a3 (the join four cycles past the edge) gave these figures and passed its join lag check, with a longest lag of 1.364 ns at the slow corner (limit 2.023 ns) and a shortest of 0.309 ns at the fast corner (limit 0.25 ns).
+
+| Figure | Value | Row |
+|---|---|---|
+| `route_violations` | 0 | met |
+| `setup_slack_ns` | 1.75 | met |
+| `hold_slack_ns` | 0.15 | met |
+| `power_mw` | 0.963 | missed |
+| `cpu_minutes` | 14.98 | |
+
+| Group | Power (mW) |
+|---|---|
+| CODE words | 0.048 |
+| LEVEL words | 0.005 |
+| GAIN words | 0.001 |
+| register block | 0.002 |
+| detector and counters | 0.220 |
+| integrator and gains | 0.077 |
+| error windows | 0.135 |
+| search, check and store | 0.078 |
+| sequencer | 0.019 |
+| droop hold and supply watch | 0.045 |
+| clock tree | 0.320 |
+| other | 0.014 |
+| Total | 0.963 |
+
+That layout holds 48476 um² at 44% utilisation, with 643 registers, 59 clock gates and 48 clock buffers. Detailed routing began with 2444 violations, and the flow took 14.98 CPU minutes, 1.16 less than at d461bdb. The two runs differ only in the join's decode and the lag script, and the 0.08 mW between them was not traced to cells. To reach 0.5 mW the clock tree and the `j3` domain must shrink, since the gated words and windows now take little: the `clk_ref` tree still reaches 149 ungated registers and 59 gates every cycle, and the 12 counter registers and 4 reset synchroniser registers of the `j3` domain run at 100 MHz.
 
 Power by run, with the report of each run's own commit:
 
@@ -422,6 +449,7 @@ Power by run, with the report of each run's own commit:
 | the sequencer's transitions (`bash flow/run.sh` at d948f59) | ports only | 1.83 |
 | supply watch and cell padding (`.ci/run` at d461bdb) | ports only | 1.59 |
 | clock gates, running sums, gated clocks without trees (`bash flow/run.sh` at 68ebfa1) | simulated lock | 1.040 |
+| the same with the join four cycles past the edge (`bash flow/run.sh` at 9a0e6a3) | simulated lock | 0.963 |
 
 ## Divider started with j[3] high
 
