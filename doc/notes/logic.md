@@ -245,7 +245,7 @@ The behavioural ring of `sequencer_tb` runs at 300 MHz times a scale factor time
 
 All 17576 checks passed, with no listed miss, in one run of `make -C tests/rtl` on the tree of 9a0e6a3 (clock gates, running sums and the join four cycles past the edge). The 768 checks added to `detector_tb` are its cases at 1.76 GHz, and the other benches kept their counts. The counter delay of its main sweep is now the lag plus the Johnson skew, because the join needs the counts behind the Johnson bits, and the flow checks that they are. With the first join, the cases at 1.76 GHz failed 68 checks, every one at a lag of 2.5 or 2.7 cycles, where errors were off by 8 (tree of e90d495 with the first join restored). The gated logic passed the same 16808 checks as 8dafbe9 before the join moved (tree of 12ba834).
 
-The clock gates, the running sums and the later join change no behaviour that these runs can see. On the committed tt table, `build/model/logic_bench` printed the same 834 checks with 0 failures and 5 listed misses, line for line, on the trees of 4f45512 and 9a0e6a3, and `build/model/valtic_model scenarios` printed byte-identical output on both (414 lines, with the table's timing line and the model's default counter delay of 0.4 ns). `make -C model test` passed 161, 76, 102 and 339 checks on both, the Icarus reset test printed `reset_unknowns = 0`, and `make cosim` built the co-simulation library. `signoff sim signoff/valtic.toml model --corner tt` gave the same figures and row results on 4f45512 and on df68d0c (the gated logic of e0babe8 with the join three cycles past the edge), and its `values.csv` files were identical. It was not run again on 9a0e6a3.
+The clock gates, the running sums and the later join change no behaviour that these runs can see. On the committed tt table, `build/model/logic_bench` printed the same 834 checks with 0 failures and 5 listed misses, line for line, on the trees of 4f45512 and 9a0e6a3, and `build/model/valtic_model scenarios` printed byte-identical output on both (414 lines, with the table's timing line and the model's default counter delay of 0.4 ns). `make -C model test` passed 161, 76, 102 and 339 checks on both, the Icarus reset test printed `reset_unknowns = 0`, and `make cosim` built the co-simulation library. `signoff sim signoff/valtic.toml model --corner tt` gave the same figures and row results on 4f45512 and on df68d0c (the gated logic of e0babe8 with the join three cycles past the edge), and its `values.csv` files were identical. It was not run again on 9a0e6a3. On 9a0e6a3, `signoff sim signoff/valtic.toml logic --corner tt` printed `failures = 0` with 5 listed misses and `reset_unknowns = 0`.
 
 None of these changes can move a `clk_ref` edge at which the logic acts. The gated registers take the same values on the same edges, because every gate's enable covers every condition under which its registers changed before, and the running sums give the same sums at every edge. The join gives the same count whenever each copy is settled at the sample, which holds for every join so far while the counts trail the Johnson bits by less than two cycles. The model's counters trail by 0.4 ns (0.7 cycle at 1.7 GHz), and the co-simulation's counters change on the same event as `j[3]`, so neither sees the difference. Only a model run with a counter delay beyond two cycles at the trial frequencies would have read wrong counts with the earlier joins.
 
