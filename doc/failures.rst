@@ -413,8 +413,68 @@ tree of ``clkbuf_16`` (``bash flow/run.sh``), against 0.5 mW. A tree of
 with ABC_AREA, 55% utilisation and a density of 0.7 on top of it 1.41 mW.
 The clock pins of the 558 registers alone take about 0.65 mW, so no flow
 setting reaches the limit. Most of them hold the CODE and LEVEL words, which
-change only on a register write or a store; gating their clock in the RTL is
-the fix, which is not built (``logic_power`` in ``signoff/pending``).
+change only on a register write or a store, so gating their clock in the RTL
+was the next attempt.
+
+The earlier report could not show a clock gate's saving. It set only the
+port activities, and OpenSTA took the write enable as high half the time, a
+tie cell's output and so every register's reset as toggling, and the
+configuration words as copies of the write data, which left the sequencer's
+state to its guess. Holding the configuration and the control state at lock
+still left the counts, errors and sums toggling far more than in lock, and
+that guess moved by some 0.3 mW on the synthesised netlist with a change of
+the detector's decode alone. ``flow/power.tcl`` now takes every register's
+activity from a simulation of lock at N = 32 (``tests/rtl/activity_tb.sv``)
+and writes the power by group (``6_power_groups.rpt``), and
+``bash flow/budget.sh`` gives the same table from the flow's synthesis stage
+without placement, wires or tree. With the scripts of e0babe8 it gave
+1.149 mW on the logic of 4f45512, where the CODE words (0.310 mW), the
+detector and counters (0.268), the integrator and gains (0.175) and the error
+windows (0.138) took the most.
+
+The first attempt gated every register word that only a write or a store
+changes with the kit's ``sky130_fd_sc_hd__dlclkp_1`` (CODE, LEVEL, CTRL,
+GAIN and SEARCH), and the search, settle, rail, code store and droop
+reference registers outside their states. It replaced the shifting windows
+of 8 and 16 errors by running sums with gated entries, and the counters'
+binary copies by a decode of their Gray code. In ``make -C tests/rtl`` at
+the first version every gated register read zero after reset, because the
+testbenches start with the reset already low, and a register that is reset
+asynchronously then takes its reset only on a clock edge, which a closed
+gate never passes. Every gate now passes the clock while ``rst_n`` is low.
+The mean of a store is held at zero between stores, the lock test's window
+is emptied by count, and the relock proof, the floor count and the rise
+count are gated too. ``bash flow/budget.sh`` gave 0.566 mW at e0babe8:
+detector and counters 0.191, error windows 0.124, integrator and gains
+0.082, search, check and store 0.065, droop hold and supply watch 0.041,
+CODE words 0.037, LEVEL words 0.006.
+
+The first flow run of the gated logic (``bash flow/run.sh`` at df68d0c) did
+not finish. The clock tree synthesis built a tree under each of the 59
+clock gates, three buffers and a dummy load for each, and detailed routing
+began with 2957 violations against 1917 at d461bdb and took 15.6 CPU
+minutes alone, so the run had used 23.4 CPU minutes when it stopped. It
+stopped in the final report, because the tree's nets under a gate took the
+gate's escaped RTL name, and ``flow/post_cts.tcl`` replaced the brackets but
+left the escapes, so the SPEF held ``\_`` and OpenSTA could not read it. The
+gated clocks are now left without a tree of their own (``flow/pre_cts.tcl``),
+each gate driving its own registers, and the renaming takes the escapes with
+the brackets.
+
+The second run (``bash flow/run.sh`` at 68ebfa1) routed with no violation,
+setup and hold slack of 1.81 and 0.14 ns, and 1.040 mW at tt: clock tree
+0.351, detector and counters 0.216, error windows 0.138, integrator and
+gains 0.108, search, check and store 0.076, droop hold and supply watch
+0.057, CODE words 0.053, sequencer 0.019, LEVEL words 0.005. It took 17.26
+CPU minutes, 1.1 more than at d461bdb, with detailed routing starting from
+2591 violations against 1917. It failed its own join lag check (section
+Join lag beyond three cycles). With the join four cycles past the edge,
+``bash flow/run.sh`` at 9a0e6a3 passed that check and gave 0.963 mW: clock
+tree 0.320, detector and counters 0.220, error windows 0.135, search, check
+and store 0.078, integrator and gains 0.077, CODE words 0.048, droop hold
+and supply watch 0.045, in 14.98 CPU minutes. The row stays unmet. The clock
+tree and the counters' 100 MHz domain are now the largest parts, and
+neither gating nor the running sums reach them.
 
 Guard strips loaded the ring nodes
 ----------------------------------
@@ -911,3 +971,24 @@ and 2 at fine 0). A run with every band wait doubled gave 17.7%, so the
 bench's settling is not the cause. The rows are judged at the corners, where
 the least fallback overlap is 27.1% (tt and ss_hot, ``.ci/run`` at d461bdb), and no
 change to the circuit was made for the crossing.
+
+Join lag beyond three cycles
+----------------------------
+
+The routed logic brought the Gray counts to their synchronisers 1.526 ns
+after the earliest of ``j[0]`` to ``j[2]`` at the slow corner
+(``bash flow/run.sh`` at 68ebfa1), 2.7 oscillator cycles at the 1.76 GHz of
+the fastest band-search trial. The join then took each copy three cycles
+after its edge, and with 0.25 ns for the synchronisers' setup and hold its
+limit was 1.455 ns, so the flow failed its own check. A bound of two cycles
+was further out still. The join now takes the falling copy at sampled
+phases 4 to 7 and the rising copy at 0 to 3, four cycles after each edge,
+and the sampled ``j[3]`` alone chooses the copy, so the lag is measured
+against ``j[3]``. On the same routed layout that gave 1.332 ns at the slow
+corner (limit 2.023 ns) and 0.310 ns at the fast corner, where the count
+must still trail ``j[3]`` by 0.25 ns, and the flow run at 9a0e6a3 with the
+new join gave 1.364 and 0.309 ns and passed. ``detector_tb`` covers the
+ring at 1.76 GHz with the counts up to 3.5 cycles behind, and its main
+sweep now keeps the counts behind the sampled Johnson bits, as the flow
+checks.
+

@@ -24,14 +24,21 @@ module clock_enable #(
 );
 
   localparam int RUN_WIDTH   = $clog2(WINDOW + 1);
+  localparam int INDEX_WIDTH = $clog2(WINDOW);
   localparam int PROOF_WIDTH = $clog2(2 * PROOF);
   localparam logic [PROOF_WIDTH-1:0] FIRST_LAST  = PROOF_WIDTH'(PROOF - 1);
   localparam logic [PROOF_WIDTH-1:0] SECOND_LAST = PROOF_WIDTH'(2 * PROOF - 1);
   localparam logic signed [ERROR_WIDTH-1:0] LIMIT = ERROR_WIDTH'(7);
 
-  logic signed [1:0]      history      [WINDOW];
-  logic signed [1:0]      history_next [WINDOW];
+  logic signed [1:0]      history [WINDOW];
+  logic signed [1:0]      oldest;
+  logic signed [1:0]      newest;
+  logic signed [6:0]      total;
   logic signed [6:0]      sum;
+  logic [INDEX_WIDTH-1:0] oldest_index;
+  logic                   shift;
+  logic [WINDOW-1:0]      entry_enable;
+  logic [WINDOW-1:0]      entry_clock;
   logic [RUN_WIDTH-1:0]   run;
   logic [RUN_WIDTH-1:0]   run_next;
   logic                   counted;
@@ -46,25 +53,46 @@ module clock_enable #(
   logic signed [4:0]      floor_sum;
   logic signed [4:0]      floor_total;
   logic                   floor_fast;
+  logic                   proof_enable;
+  logic                   proof_clock;
+  logic                   floor_enable;
+  logic                   floor_clock;
 
   assign counted = lock && steady && error >= -1 && error <= 1;
 
-  // Shift the newest error into the window
-  always_comb begin
-    history_next[0] = error[1:0];
-    for (int i = 1; i < WINDOW; i++)
-      history_next[i] = history[i-1];
+  // Keep a running sum of the window, and replace its oldest error in place
+  // instead of shifting the whole window every cycle
+  assign newest = error[1:0];
+  assign oldest = history[oldest_index];
+  assign sum    = total - 7'(oldest) + 7'(newest);
 
-    sum = '0;
-    for (int i = 0; i < WINDOW; i++)
-      sum = sum + 7'(history_next[i]);
-
+  always_comb
     if (!counted)
       run_next = '0;
     else if (run == RUN_WIDTH'(WINDOW))
       run_next = run;
     else
       run_next = run + 1'b1;
+
+  assign shift = error_valid && !clear && !arm && !abort;
+
+  // Clock each entry only when it takes an error
+  always_comb
+    for (int i = 0; i < WINDOW; i++)
+      entry_enable[i] = shift && oldest_index == INDEX_WIDTH'(i);
+
+  clock_gate entry_gate [WINDOW-1:0] (.clk(clk), .rst_n(rst_n), .enable(entry_enable), .gated_clk(entry_clock));
+
+  for (genvar i = 0; i < WINDOW; i++) begin : entry
+    logic signed [1:0] value;
+
+    always_ff @(posedge entry_clock[i] or negedge rst_n)
+      if (!rst_n)
+        value <= '0;
+      else
+        value <= newest;
+
+    assign history[i] = value;
   end
 
   // Saturate each error at 7 cycles, which no bound reaches
@@ -99,26 +127,49 @@ module clock_enable #(
   assign floor_total = floor_sum + 5'(limited);
   assign floor_fast  = floor && error_valid && floor_count >= 3'd3 && floor_total <= -5'sd2;
 
-  always_ff @(posedge clk or negedge rst_n)
+  // Clock the floor's count and sum only on an error at the floor, or to
+  // clear them once the code has left it
+  assign floor_enable = floor ? error_valid : (floor_count != 3'd0 || floor_sum != 5'sd0);
+
+  clock_gate floor_gate (.clk(clk), .rst_n(rst_n), .enable(floor_enable), .gated_clk(floor_clock));
+
+  always_ff @(posedge floor_clock or negedge rst_n)
     if (!rst_n) begin
       floor_count <= '0;
       floor_sum   <= '0;
-      blocked     <= 1'b0;
+    end else if (!floor) begin
+      floor_count <= '0;
+      floor_sum   <= '0;
     end else begin
-      if (!floor) begin
-        floor_count <= '0;
-        floor_sum   <= '0;
-      end else if (error_valid) begin
-        if (floor_count != 3'd7)
-          floor_count <= floor_count + 1'b1;
-        if (floor_total > -5'sd8)
-          floor_sum <= floor_total;
-      end
+      if (floor_count != 3'd7)
+        floor_count <= floor_count + 1'b1;
+      if (floor_total > -5'sd8)
+        floor_sum <= floor_total;
+    end
 
-      if (unblock || (floor && error_valid && error > 0))
-        blocked <= 1'b0;
-      else if (floor_fast)
-        blocked <= 1'b1;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      blocked <= 1'b0;
+    else if (unblock || (floor && error_valid && error > 0))
+      blocked <= 1'b0;
+    else if (floor_fast)
+      blocked <= 1'b1;
+
+  // Clock the proof's count and sum only at an arm and on the errors of a proof
+  assign proof_enable = !clear && (arm || (!abort && error_valid && proving));
+
+  clock_gate proof_gate (.clk(clk), .rst_n(rst_n), .enable(proof_enable), .gated_clk(proof_clock));
+
+  always_ff @(posedge proof_clock or negedge rst_n)
+    if (!rst_n) begin
+      proof_count <= '0;
+      proof_sum   <= '0;
+    end else if (arm) begin
+      proof_count <= '0;
+      proof_sum   <= '0;
+    end else begin
+      proof_count <= proof_count + 1'b1;
+      proof_sum   <= proof_total;
     end
 
   // Hold the integrator on the proved code, and let it take the error that
@@ -130,35 +181,29 @@ module clock_enable #(
   // overshoot, with the clock still up to 3% fast.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      run         <= '0;
-      clk_en      <= 1'b0;
-      proving     <= 1'b0;
-      proof_count <= '0;
-      proof_sum   <= '0;
-      for (int i = 0; i < WINDOW; i++)
-        history[i] <= '0;
+      run          <= '0;
+      clk_en       <= 1'b0;
+      proving      <= 1'b0;
+      total        <= '0;
+      oldest_index <= '0;
     end else if (clear) begin
       run     <= '0;
       clk_en  <= 1'b0;
       proving <= 1'b0;
     end else if (arm) begin
-      run         <= '0;
-      proving     <= 1'b1;
-      proof_count <= '0;
-      proof_sum   <= '0;
+      run     <= '0;
+      proving <= 1'b1;
     end else if (abort) begin
       run     <= '0;
       proving <= 1'b0;
     end else if (error_valid) begin
-      run <= run_next;
-      for (int i = 0; i < WINDOW; i++)
-        history[i] <= history_next[i];
+      run          <= run_next;
+      total        <= sum;
+      oldest_index <= oldest_index + 1'b1;
       if (run_next == RUN_WIDTH'(WINDOW) && sum >= -7'sd1 && sum <= 7'sd1 && !blocked)
         clk_en <= 1'b1;
 
       if (proving) begin
-        proof_count <= proof_count + 1'b1;
-        proof_sum   <= proof_total;
         if (proof_fail || proof_pass)
           proving <= 1'b0;
         if (proof_pass && !blocked)

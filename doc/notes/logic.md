@@ -5,7 +5,7 @@
 | File | Module | Function |
 |---|---|---|
 | `valtic_ctrl.sv` | `valtic_ctrl` | top, reset release, wiring |
-| `gray_counter.sv` | `gray_counter` | 6-bit counter with registered Gray output, used once on each edge of `j[3]` |
+| `gray_counter.sv` | `gray_counter` | 6-bit counter that holds only its Gray code, used once on each edge of `j[3]` |
 | `synchroniser.sv` | `synchroniser` | two-flop synchroniser, also used as the reset synchroniser of each domain |
 | `frequency_detector.sv` | `frequency_detector` | join of the two counts and the Johnson phase, e(k) |
 | `loop_integrator.sv` | `loop_integrator` | accumulator with 6 integer and 4 fraction bits, hold after a load |
@@ -18,6 +18,7 @@
 | `supply_watch.sv` | `supply_watch` | arming of the supply sense, synchroniser of its rise, relock and proof restart on a rise, stop after 64 rises |
 | `sequencer.sv` | `sequencer` | enable, band search, end check, guarded loads, registered level and mode, rail steps, retries, `lol`, `cal_fail` |
 | `register_block.sv` | `register_block` | register file, stores and read mux |
+| `clock_gate.sv` | `clock_gate` | the kit's integrated clock gate `sky130_fd_sc_hd__dlclkp_1` in synthesis, a latch and an AND gate in simulation |
 
 ## Ports
 
@@ -177,11 +178,12 @@ The Johnson state and both Gray counts are sampled by two-flop synchronisers on 
 
 | Sampled phase | Copy used | C(k) |
 |---|---|---|
-| 2 to 5 | falling | 8 Cf + p |
-| 6, 7 | rising | 8 (Cr - 1) + p |
-| 0, 1 | rising | 8 Cr + p |
+| 4 to 7 | falling | 8 Cf + p |
+| 0 to 3 | rising | 8 Cr + p |
 
-These formulas were checked against the sequence from reset. A sampled phase p means that the true time since the last `j[3]` fall lies between p and p + 2 oscillator cycles. The copy chosen for each phase last changed at least 1.4 cycles before the sample and next changes at least one cycle after it, with counter clock-to-output delays up to 0.6 of a cycle. A copy that is changing at the sample is never used.
+Each copy is taken from four oscillator cycles after its `j[3]` edge until its next edge, as the Johnson bits show them at the synchronisers, so the sampled `j[3]` alone chooses the copy. The copy that is taken never changes at the sample as long as the counts reach their synchronisers behind the Johnson bits, by less than four cycles. The routed logic brings the counts up to 1.53 ns behind `j[0]` to `j[2]` at the slow corner (flow run at 68ebfa1), which is 2.7 cycles at the 1.76 GHz that a band-search trial can reach, and up to 1.36 ns behind `j[3]`, and at the fast corner at least 0.31 ns behind `j[3]` (flow run at 9a0e6a3). The first join took the falling copy at phases 2 to 5 and allowed two cycles, and a second took it at phases 3 to 6 and allowed three, which the routed lag missed once the synchronisers' setup and hold are counted (design review T7). Where the counts are settled at the sample, every join gives the same C(k), so the loop's errors are the same whenever the lag is within all their budgets.
+
+The flow measures the lag on the routed layout and fails when it leaves the join's budget (section Constraints).
 
 C(k) is 9 bits wide and e(k) = N - (C(k) - C(k-1)) is taken modulo 512, with the difference read as signed. That covers up to 255 cycles a reference period (6.4 GHz), far beyond the band-search trials. Counts are never cleared, so the residue carries from one reference cycle to the next.
 
@@ -233,13 +235,19 @@ The behavioural ring of `sequencer_tb` runs at 300 MHz times a scale factor time
 
 | Testbench | Covers | Checks |
 |---|---|---|
-| `detector_tb` | counters, synchronisers and detector against a counted behavioural ring and Johnson divider: N = 17, 24 and 32, ring at N, N + 0.4 and N - 0.3, counter clock-to-output delay 0 to 0.6 cycle, Johnson sample skew 0 to 0.95 cycle, 32 reference phases; one invalid sample; a divider started with `j[3]` high | 13881 |
+| `detector_tb` | counters, synchronisers and detector against a counted behavioural ring and Johnson divider: N = 17, 24 and 32, ring at N, N + 0.4 and N - 0.3, counts 0 to 0.6 cycle behind the sampled Johnson bits, Johnson sample skew 0 to 0.95 cycle, 32 reference phases; the ring at 1.76 GHz with the counts 1.0 to 3.5 cycles behind the Johnson bits (2.7 cycles is the routed lag at the slow corner); one invalid sample; a divider started with `j[3]` high | 14649 |
 | `integrator_tb` | hold after a load and after a restart, ramps at Ki = 4 and 1/2, saturation at 0 and 63, freeze, droop cap | 52 |
 | `lock_tb` | slewing sequences (1,1,1,1,0,0,0,0) do not lock, settled ones lock on the eighth error, clear and restart | 12 |
 | `schedule_tb` | Ki at every N and level, level sequence, approach over 47 errors after an arm whatever the sum, a plain restart and a clear, no acquisition with `clk_en` high, every landing code against the equal-current code | 316 |
 | `registers_tb` | reset values, refused GAIN, SEARCH and LEVEL writes, read-only STATUS and STATE, CODE fields, invalidation of both CODE words by a LEVEL write, `mode` one edge after the CTRL write, load timing, stopped ring with `lol` and a failed search, `cal_fail` kept through a new search, guarded loads (in the band, into the band below, band 0), `en` two edges after `clk_en` on disable | 132 |
 | `loop_tb` | closed loop on a linear behavioural ring: lock from 3% off at N = 32 and `clk_en` after a full tracking window, relock to N = 20 with `clk_en` falling on the CTRL write, the guarded code one edge later and `clk_en` low for 13 cycles, relock to N = 17, search on a level without a code, a new N for the level in use, disable order | 25 |
 | `sequencer_tb` | band search with the target 0.5% above and below fine 9 of every band at every N from 16 to 32 (544 cold starts, each with `clk_en` within 125 reference cycles of the CTRL write), gain levels and code store, relock between N = 24 and 17 from stored codes, relock from a code 5% slow at N = 16, relock at N = 24 from codes 1% slow, 5% slow, 5% fast and three bands fast and slow, lasting 5% drop held in fallback mode at N = 16 band 0 and a 15% drop on a ring with base 3.5 units and span 0.32, top-rail step under a drift of one fine code in 8192 cycles on both rings, bottom-rail step at N = 32, short and lasting droop held in adaptive mode and its restore, floor 3% fast with `clk_en` blocked, short and lasting, then back in reach, droop hold after a load, stopped ring in both modes, dead ring, N out of reach at both ends, retries while `cal_fail` stands, rail at band 15, target 0.2% above band 0 fine 0 and 0.2% above band 15 fine 63, a behavioural supply sense (3 mV, 5 ns) with a supply return of 90 mV over 25 cycles after a lock 90 mV low, a 20 mV rise during a relock, droop returns to the sampled supply that take no rise, a sense that trips at every comparison and the stop of the watch after 64 rises, STATE[8] and STATE[9] set and cleared | 2390 |
+
+All 17576 checks passed, with no listed miss, in one run of `make -C tests/rtl` on the tree of 9a0e6a3 (clock gates, running sums and the join four cycles past the edge). The 768 checks added to `detector_tb` are its cases at 1.76 GHz, and the other benches kept their counts. The counter delay of its main sweep is now the lag plus the Johnson skew, because the join needs the counts behind the Johnson bits, and the flow checks that they are. With the first join, the cases at 1.76 GHz failed 68 checks, every one at a lag of 2.5 or 2.7 cycles, where errors were off by 8 (tree of e90d495 with the first join restored). The gated logic passed the same 16808 checks as 8dafbe9 before the join moved (tree of 12ba834).
+
+The clock gates, the running sums and the later join change no behaviour that these runs can see. On the committed tt table, `build/model/logic_bench` printed the same 834 checks with 0 failures and 5 listed misses, line for line, on the trees of 4f45512 and 9a0e6a3, and `build/model/valtic_model scenarios` printed byte-identical output on both (414 lines, with the table's timing line and the model's default counter delay of 0.4 ns). `make -C model test` passed 161, 76, 102 and 339 checks on both, the Icarus reset test printed `reset_unknowns = 0`, and `make cosim` built the co-simulation library. `signoff sim signoff/valtic.toml model --corner tt` gave the same figures and row results on 4f45512 and on df68d0c (the gated logic of e0babe8 with the join three cycles past the edge), and its `values.csv` files were identical. It was not run again on 9a0e6a3. On 9a0e6a3, `signoff sim signoff/valtic.toml logic --corner tt` printed `failures = 0` with 5 listed misses and `reset_unknowns = 0`.
+
+None of these changes can move a `clk_ref` edge at which the logic acts. The gated registers take the same values on the same edges, because every gate's enable covers every condition under which its registers changed before, and the running sums give the same sums at every edge. The join gives the same count whenever each copy is settled at the sample, which holds for every join so far while the counts trail the Johnson bits by less than two cycles. The model's counters trail by 0.4 ns (0.7 cycle at 1.7 GHz), and the co-simulation's counters change on the same event as `j[3]`, so neither sees the difference. Only a model run with a counter delay beyond two cycles at the trial frequencies would have read wrong counts with the earlier joins.
 
 All 16808 checks passed, with no listed miss, in one run of `make -C tests/rtl` on the tree of 8dafbe9. In `sequencer_tb` the supply return after a lock 90 mV low kept the clock at most 0.09% above target with `clk_en` high and relocked with `clk_en` low for 44 cycles, a rise during a relock kept it low for 19 cycles, and a sense that trips at every comparison stopped the watch after 64 rises, after which lock and `clk_en` held for 200 cycles. Earlier, all 16793 checks passed, with no listed miss, in one run on the tree of 4d54a6b. In `sequencer_tb` the relocks to N = 24 and 17 were within 0.5% after 27 and 20 reference cycles, a lasting 5% drop in fallback mode was held with the clock at or below target and restored 17 cycles after the return, at most 0.31% fast, and the floor 3% fast dropped `clk_en` 4 cycles after the code reached it. The earlier figures of this paragraph follow. All 16579 checks passed in one run of `make -C tests/rtl` (lint, synthesis and every testbench) at d948f59. Every one of the 544 searches ended in an acceptable floor band. The slowest cold start locked 86 reference cycles after the CTRL write (3.4 us, behavioural ring, N = 26 to 32), and the slowest raised `clk_en` after 107 cycles (4.3 us). `loop_tb` raised `clk_en` 16 reference cycles after lock, and 13 cycles after the CTRL write of a relock. It waits 200 reference cycles after a relock before it counts 200 or 1000 cycles, because the approach from the guard ends on the tracking gain, which closes its last fraction of a code slowly on the linear ring.
 
@@ -253,11 +261,11 @@ The Icarus reset test is `benches/logic_reset.sh`. It compiles `tests/rtl/reset_
 
 The fault patch `tests/faults/clk_en_order.patch` is a deliberate test bug: `clk_en` falls when the relock proof is armed, on the edge that loads the code and `mode`, instead of on the edge that takes the CTRL write. On a patched copy `loop_tb` failed 1 check and `sequencer_tb` 5, every one of them the check that `clk_en` is low and the code unchanged on the edge of the CTRL write. Its sign-off entry expects the logic bench to fail, and that bench does not yet check this order.
 
-The fault patch `tests/faults/logic_join.patch` is a deliberate test bug: the join takes the rising copy at sampled phases 4 and 5, where that copy may be changing at the sample. On a patched copy `make -C tests/rtl test` failed with 803 failed checks, all in `detector_tb` (counter delay and Johnson skew). The closed-loop testbenches use counters without delay and do not see it.
+The fault patch `tests/faults/logic_join.patch` is a deliberate test bug: the join takes the rising copy at sampled phases 4 and 5, where that copy may be changing at the sample. On a copy of the tree of 9a0e6a3 with the patch, `detector_tb` failed 2215 of its 14649 checks, and `build/model/logic_bench` on the committed tt table failed 198 of 834, which is the failure that its sign-off entry expects. The closed-loop testbenches use counters without delay and do not see it. The earlier patch, against the first join, failed 803 checks of `detector_tb`.
 
 ## Flow
 
-The logic is placed and routed on sky130hd with the stock OpenROAD-flow-scripts in `$FLOW_HOME`. `flow/config.mk` and `flow/constraint.sdc` describe the design, `flow/post_cts.tcl` and `flow/padding.tcl` are step hooks, and `flow/power.tcl` reports the power. Run `make flow` (or `bash flow/run.sh`) with `FLOW_HOME` and `PDK_ROOT` set. Every stage runs on one thread into `build/flow/` (log in `build/flow/flow.log`), which gave the same routed result as two threads for less CPU time (14.2 against 18 to 28 CPU-minutes, at 77e41e9), and the script then prints `route_violations`, `setup_slack_ns`, `hold_slack_ns`, `power_mw` and `cpu_minutes`. It exits non-zero with no figure when a stage fails or a report is missing or unreadable. In sign-off it is the bench `flow`, which you can run alone with `signoff sim signoff/valtic.toml flow --corner tt`.
+The logic is placed and routed on sky130hd with the stock OpenROAD-flow-scripts in `$FLOW_HOME`. `flow/config.mk` and `flow/constraint.sdc` describe the design, `flow/pre_cts.tcl`, `flow/post_cts.tcl` and `flow/padding.tcl` are step hooks, `flow/power.tcl` reports the power and `flow/join_lag.tcl` the join lag. Run `make flow` (or `bash flow/run.sh`) with `FLOW_HOME` and `PDK_ROOT` set. Every stage runs on one thread into `build/flow/` (log in `build/flow/flow.log`), which gave the same routed result as two threads for less CPU time (14.2 against 18 to 28 CPU-minutes, at 77e41e9), and the script then prints `route_violations`, `setup_slack_ns`, `hold_slack_ns`, `power_mw` and `cpu_minutes`, with the power by group and the lag of the counts behind the Johnson bits in words. It exits non-zero with no figure when a stage fails or a report is missing or unreadable, and exits non-zero after its figures when the lag leaves the join's budget. In sign-off it is the bench `flow`, which you can run alone with `signoff sim signoff/valtic.toml flow --corner tt`.
 
 Synthesis reads `rtl/*.sv` through slang (SYNTH_HDL_FRONTEND = slang). The flow repairs and times a slow and a fast corner, and the final report gives the worse of the two, from the routed layout with its extracted parasitics. Power is reported in a separate OpenROAD session on the routed layout and the same parasitics, with the typical library.
 
@@ -282,6 +290,17 @@ Every delay is derated by 5% (0.95 early, 1.05 late). The port delays of the reg
 
 The crossings are bounded rather than cut. Every path from `j3` into the first stage of `rise_sync`, `fall_sync` and `johnson_sync_flops` has a maximum delay of one `j3` period (4.545 ns) without clock latency and no hold check, so that the bits of a Gray count reach a sample within one count of each other. The release of `rst_n` has the same bound and no hold check.
 
+#### Join lag
+
+The join takes each count copy from four oscillator cycles after its `j[3]` edge (section Frequency detector), so the counts must reach their synchronisers behind the Johnson bits, by less than four cycles at the fastest band-search trial (1.76 GHz, 0.568 ns a cycle). `flow/join_lag.tcl` loads the routed layout and its parasitics at one corner and takes the arrivals at the first synchroniser stage: each count from the `j3` edge that moves its counter, through the `j3` tree and the counter, and each of `j[0]` to `j[2]` from its port. The flow runs it at the slow corner for the longest lag (latest count against earliest Johnson bit) and at the fast corner for the shortest (earliest count against latest Johnson bit). Both take the 5% derate.
+
+| Bound | Limit | Why |
+|---|---|---|
+| longest lag, slow corner | 4 cycles less 0.25 ns, 2.023 ns | the count must settle before the setup of its synchroniser at the sample that first shows the Johnson edge |
+| shortest lag, fast corner | 0.25 ns | the count must not move before the hold of the Johnson synchroniser at the last sample before that edge |
+
+The 0.25 ns covers the setup of one synchroniser and the hold of the other. At the slow corner OpenSTA gives a `dfrtp_1` a setup of 0.28 ns and a hold of -0.08 ns at 0.3 ns slews, 0.20 ns together, and both are smaller at the fast corner.
+
 ### Flow settings
 
 | Variable | Value | Why |
@@ -292,28 +311,38 @@ The crossings are bounded rather than cut. Every path from `j3` into the first s
 | CTS_BUF_LIST | `clkbuf_4`, `clkbuf_8` | the `clkbuf_16` buffers of the default tree took 0.64 mW with their nets |
 | CTS_CLUSTER_SIZE, CTS_CLUSTER_DIAMETER | 30, 100 um | fewer leaf buffers |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, `flow/post_cts.tcl` | port budgets from the built tree |
-| PRE_DETAIL_PLACE_TCL, PRE_CTS_TCL, PRE_GLOBAL_ROUTE_TCL, PRE_DETAIL_ROUTE_TCL | `flow/padding.tcl` | one site of padding on each side of `conb_1` before every legalisation, because a `conb_1` beside some cells breaks npc.2 |
+| PRE_DETAIL_PLACE_TCL, PRE_GLOBAL_ROUTE_TCL, PRE_DETAIL_ROUTE_TCL | `flow/padding.tcl` | one site of padding on each side of `conb_1` before every legalisation, because a `conb_1` beside some cells breaks npc.2 |
+| PRE_CTS_TCL | `flow/pre_cts.tcl` | the same padding, and the gated clocks left without a tree of their own, because a tree under each of the 59 clock gates cost 177 buffers and a third more routing violations for clocks that are off in lock |
 
-The clock tree names its buffers and nets after the net `j[3]`, and `read_spef` can't find a name with brackets that is not a bus bit. Those nets would then have no parasitics in the final timing and power, so `flow/post_cts.tcl` renames them without brackets.
+The clock tree names its buffers and nets after the net `j[3]`, and `read_spef` can't find a name with brackets that is not a bus bit. Those nets would then have no parasitics in the final timing and power, so `flow/post_cts.tcl` renames them without brackets, and without the escapes that a name taken from an escaped RTL name keeps.
 
 ### Power
 
-The power is that of lock at N = 32: `j[3]` at 100 MHz and `clk_ref` at 25 MHz. The register port and `rst_n` are held, `j[2:0]` are 100 MHz square waves like `j[3]`, and OpenSTA carries these and the clocks through the registers and gates to every other net.
+The power is that of lock at N = 32: `j[3]` at 100 MHz and `clk_ref` at 25 MHz, on the routed layout with the typical library. `flow/power.tcl` gives every register the toggle density and duty that it had in a simulation of lock, and OpenSTA carries these and both clocks through the gates and the clock gates to every other net. `make rtl` (and `make -C tests/rtl activity`) runs `tests/rtl/activity_tb.sv`, which locks the logic at N = 32 on the behavioural ring of `loop_tb` from a stored code, waits 600 reference cycles for `clk_en`, the stores and the droop hold, and records every signal over the next 1000 cycles. `tests/rtl/lock_activity.py` turns that record into `build/rtl/lock_activity.tcl`. A register is found by its RTL name, or else by the name of its output net, and the report fails when fewer than 95% of the registers are found. The ports are held at their levels in lock (`reg_we`, `reg_addr`, `reg_wdata` and `sense_rise` low, `rst_n` high), `j[2:0]` are 100 MHz square waves like `j[3]`, and the tie cells hold their levels.
 
-| Group | Power (mW) |
-|---|---|
-| Sequential | 0.670 |
-| Combinational | 0.306 |
-| Clock tree | 0.411 |
-| Total | 1.39 |
+The earlier report set only the port activities and left the registers to OpenSTA's propagation. That could not show a clock gate's saving, and it did not describe lock. OpenSTA took an input without a level as high half the time, so a gate on the register words would have passed half the clock. It seeded a tie cell's output with the default activity, so the reset synchronisers and the reset of every register were taken as toggling. A word that only a write changes was a copy of the write data, so the sequencer's state followed the write port, and with the state held at lock instead, the counts, errors and sums still toggled far more than in lock, and their guess moved by some 0.3 mW with a change of the detector's decode alone. In the simulation of lock the error is nonzero in about 5% of the reference cycles and the accumulator moves on those alone.
 
-The power row (0.5 mW) is not met. The clock pin of a `dfrtp_1` takes 41 fJ a cycle at the typical corner, so the 532 registers on `clk_ref` draw about 0.54 mW and the 26 on `j[3]` about 0.11 mW before any data moves. No placement or tree setting can bring that below 0.5 mW. Most of the `clk_ref` registers are the CODE and LEVEL words (240 and 48 bits), which change only on a register write or a store, so gating their clock in the RTL is what would bring the logic near the limit.
+`flow/power.tcl` also writes the power by group to `6_power_groups.rpt`, and the flow prints it. Every register and clock gate goes by its RTL name to one group, and every gate to the groups whose register inputs it reaches, shared equally where it reaches several. The read port's gates go to the register block, the tree's buffers to the clock tree, and the rest to other. `bash flow/budget.sh` gives the same table in about 20 CPU-seconds from the flow's synthesis stage, on the netlist without placement, wires or tree, so it leaves out the clock tree and the wire loads.
 
-| Run (`bash flow/run.sh`) | Power (mW) |
-|---|---|
-| default tree of `clkbuf_16` (tree of commit fcc078f) | 1.72 |
-| tree of `clkbuf_4` and `clkbuf_8` over clusters of 30 (commit bbb6499) | 1.39 |
-| the same with ABC_AREA = 1, 55% utilisation and a density of 0.7 (bbb6499 with those three changes, not committed) | 1.41 |
+| Group | Registers and gates (e0babe8) | Budget of 4f45512 (mW) | Budget of e0babe8 (mW) |
+|---|---|---|---|
+| CODE words | 240 registers, 16 gates | 0.310 | 0.037 |
+| LEVEL words | 48 registers, 8 gates | 0.053 | 0.006 |
+| GAIN words | 13 registers, 1 gate | 0.014 | 0.001 |
+| register block (CTRL, SEARCH, read port) | 12 registers, 2 gates | 0.013 | 0.003 |
+| detector and counters | 75 registers | 0.268 | 0.191 |
+| integrator and gains | 22 registers | 0.175 | 0.082 |
+| error windows | 122 registers, 26 gates | 0.138 | 0.124 |
+| search, check and store | 53 registers, 2 gates | 0.079 | 0.065 |
+| sequencer | 28 registers, 2 gates | 0.031 | 0.019 |
+| droop hold and supply watch | 30 registers, 2 gates | 0.068 | 0.041 |
+| Total | | 1.149 | 0.566 |
+
+Both columns are `bash flow/budget.sh` with the flow scripts and the activity bench of e0babe8, on the logic of 4f45512 (with its own activity record, all 621 registers found) and of e0babe8 (643 registers). They leave out the clock tree and the wires, which the routed report adds.
+
+The cuts are these. Every register word that only a write or a store changes has its clock gated by the kit's gate cell `sky130_fd_sc_hd__dlclkp_1`, one for each CODE and LEVEL word and one each for CTRL, GAIN and SEARCH. The search's bit, timer, window sum and check flag are clocked only in the search and the end check, the settle count only while settling, the rail count only while it runs, the code store's window only while it sums or still holds a sum, the droop reference only on a store, a clear or a forget, the relock proof's count and sum only at an arm and on a proof's errors, the floor's count and sum only at the floor, and the supply watch's count of rises only on a rise or a store. The mean that a store writes is held at zero between stores, so that the 16 CODE words and the droop reference see no toggling data. The lock test's window of 8 errors and the clock enable's window of 16 keep a running sum and replace their oldest entry in place, each entry behind its own gate, instead of shifting every entry and adding them all every cycle, and the lock test empties its window by counting its entries again rather than by clearing them. Each counter holds only its Gray code and decodes it for the increment. The gated registers reset asynchronously as before, and each gate also passes the clock while `rst_n` is low, because a simulator that starts with the reset already low applies it only on a clock edge.
+
+None of these changes the logic's behaviour at a `clk_ref` edge (section Tests). Timing changes only inside the cells: the gates add their delay to the gated registers' clocks, which the tree and the timer see, and the enable of each gate must settle before the rising edge, which the timer checks as a clock gating check.
 
 ### Results
 
@@ -354,6 +383,73 @@ The CI run of d461bdb (`.ci/run` in a fresh clone, with the supply watch in the 
 | `cpu_minutes` | 16.14 | |
 
 That layout holds 48152 um² at 44% utilisation.
+
+`bash flow/run.sh` at 68ebfa1 (clock gates, running sums, the join three cycles past the edge, gated clocks without trees of their own) gave these figures, with the flow on one thread, and then failed on the join lag as that join's budget stood (longest 1.526 ns at the slow corner against j[0] to j[2], limit 1.455 ns).
+
+| Figure | Value | Row |
+|---|---|---|
+| `route_violations` | 0 | met |
+| `setup_slack_ns` | 1.81 | met |
+| `hold_slack_ns` | 0.14 | met |
+| `power_mw` | 1.040 | missed |
+| `cpu_minutes` | 17.26 | |
+
+| Group | Power (mW) |
+|---|---|
+| CODE words | 0.053 |
+| LEVEL words | 0.005 |
+| GAIN words | 0.001 |
+| register block | 0.002 |
+| detector and counters | 0.216 |
+| integrator and gains | 0.108 |
+| error windows | 0.138 |
+| search, check and store | 0.076 |
+| sequencer | 0.019 |
+| droop hold and supply watch | 0.057 |
+| clock tree | 0.351 |
+| other | 0.014 |
+| Total | 1.040 |
+
+The clock tree is now the largest group: the `clk_ref` tree reaches 149 registers and 59 clock gates through 41 buffers, and the `j3` tree runs at 100 MHz. Detailed routing began with 2591 violations (1917 at d461bdb), and the flow took 17.26 CPU minutes against 16.14 at d461bdb. The join was then moved one phase later again (section Frequency detector), and `flow/join_lag.tcl` now measures the lag against `j[3]`, which alone chooses the copy. On the routed layout of 68ebfa1 it gave a longest lag of 1.332 ns at the slow corner (limit 2.023 ns) and a shortest of 0.310 ns at the fast corner (limit 0.25 ns); the join's decode lies behind the synchronisers, so the change does not move these arrivals. 
+`bash flow/run.sh` at 9a0e6a3 (the join four cycles past the edge) gave these figures and passed its join lag check, with a longest lag of 1.364 ns at the slow corner (limit 2.023 ns) and a shortest of 0.309 ns at the fast corner (limit 0.25 ns).
+
+| Figure | Value | Row |
+|---|---|---|
+| `route_violations` | 0 | met |
+| `setup_slack_ns` | 1.75 | met |
+| `hold_slack_ns` | 0.15 | met |
+| `power_mw` | 0.963 | missed |
+| `cpu_minutes` | 14.98 | |
+
+| Group | Power (mW) |
+|---|---|
+| CODE words | 0.048 |
+| LEVEL words | 0.005 |
+| GAIN words | 0.001 |
+| register block | 0.002 |
+| detector and counters | 0.220 |
+| integrator and gains | 0.077 |
+| error windows | 0.135 |
+| search, check and store | 0.078 |
+| sequencer | 0.019 |
+| droop hold and supply watch | 0.045 |
+| clock tree | 0.320 |
+| other | 0.014 |
+| Total | 0.963 |
+
+That layout holds 48476 um² at 44% utilisation, with 643 registers, 59 clock gates and 48 clock buffers. Detailed routing began with 2444 violations, and the flow took 14.98 CPU minutes, 1.16 less than at d461bdb. The two runs differ only in the join's decode and the lag script, and the 0.08 mW between them was not traced to cells. To reach 0.5 mW the clock tree and the `j3` domain must shrink, since the gated words and windows now take little: the `clk_ref` tree still reaches 149 ungated registers and 59 gates every cycle, and the 12 counter registers and 4 reset synchroniser registers of the `j3` domain run at 100 MHz.
+
+Power by run, with the report of each run's own commit:
+
+| Run | Activity | Power (mW) |
+|---|---|---|
+| default tree of `clkbuf_16` (`bash flow/run.sh` at fcc078f) | ports only | 1.72 |
+| tree of `clkbuf_4` and `clkbuf_8` over clusters of 30 (`bash flow/run.sh` at bbb6499) | ports only | 1.39 |
+| the same with ABC_AREA = 1, 55% utilisation and a density of 0.7 (bbb6499 with those changes, not committed) | ports only | 1.41 |
+| the sequencer's transitions (`bash flow/run.sh` at d948f59) | ports only | 1.83 |
+| supply watch and cell padding (`.ci/run` at d461bdb) | ports only | 1.59 |
+| clock gates, running sums, gated clocks without trees (`bash flow/run.sh` at 68ebfa1) | simulated lock | 1.040 |
+| the same with the join four cycles past the edge (`bash flow/run.sh` at 9a0e6a3) | simulated lock | 0.963 |
 
 ## Divider started with j[3] high
 
