@@ -3,7 +3,7 @@
 #
 # Usage: benches/crossings.sh [BENCH...]
 # Runs each block bench once at every crossing through benches/run_deck.sh, and
-# the droop and tuning benches through their own --crossing option on the
+# the droop, tuning and gate benches through their own --crossing option on the
 # extracted ring core, and prints a table of their main figures, failures
 # included. It exits non-zero when a run exited non-zero or left one of its
 # figures out, after the whole table is printed. The table goes to
@@ -13,7 +13,7 @@ set -uo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 benches=("$@")
 if [ ${#benches[@]} -eq 0 ]; then
-  benches=(bias_tb ring_check_tb outbuf_tb div8_tb droop tuning)
+  benches=(bias_tb ring_check_tb outbuf_tb div8_tb droop tuning gate)
 fi
 
 # process, vdd, temp, res and cap
@@ -32,6 +32,7 @@ figures() {
     outbuf_tb) echo "ring_freq_mhz_top duty_pct_top duty_pct_800 duty_pct_bottom missing_pulses_top runt_pulses_top edges_while_disabled_top runt_pulses_800 edges_while_disabled_800 div_ratio_top" ;;
     div8_tb) echo "clock_mhz_top wrong_states_top glitches_top wrong_states_800 glitches_800" ;;
     droop) echo "adaptive_drop_pct fallback_shift_pct model_adaptive_drop_pct model_fallback_shift_pct adaptive_before_mhz fallback_before_mhz fallback_drift_pct cpu_minutes" ;;
+    gate) echo "stray_edges cleared_edges least_enabled_edges off_current_ua cpu_minutes" ;;
     tuning) echo "fmin_adaptive_mhz fmax_adaptive_mhz overlap_adaptive_pct lsb400_adaptive_pct fmin_fallback_mhz fmax_fallback_mhz overlap_fallback_pct lsb400_fallback_pct cpu_minutes" ;;
     *) echo "" ;;
   esac
@@ -66,7 +67,24 @@ tuning_options() {
   esac
 }
 
-# Run one bench at one crossing; the droop and tuning benches write their own log
+# Give the gate bench the tuning bench's start and estimate, and wait for the ring before clk_en
+# clk_en rises 40 or 50 ns after en at the corners. The bias bench at the
+# crossings puts the fallback ring's start at 159 ns at ss, -40 C, 1.71 V,
+# 72 and 66 ns at the two ff crossings and 45 ns at ss, 125 C with low
+# resistors, so each wait here leaves about 20 ns after that start.
+gate_options() {
+  local tuning
+  tuning=$(tuning_options "$1") || return 1
+  case $1 in
+    ss,1.71,-40,*) echo "$tuning --settle-ns 180" ;;
+    ff,1.71,125,*) echo "$tuning --settle-ns 90" ;;
+    ss,1.71,125,*) echo "$tuning --settle-ns 65" ;;
+    ff,1.89,-40,*) echo "$tuning --settle-ns 85" ;;
+    *) return 1 ;;
+  esac
+}
+
+# Run one bench at one crossing; the droop, tuning and gate benches write their own log
 run_bench() {
   local options
   case $1 in
@@ -77,6 +95,10 @@ run_bench() {
       mkdir -p "$(dirname "$3")"
       options=$(tuning_options "$2") || { echo "no tuning settings for crossing $2" > "$3"; return 1; }
       python3 "$root/benches/tuning.py" --crossing "$2" $options > "$3" 2>&1 ;;
+    gate)
+      mkdir -p "$(dirname "$3")"
+      options=$(gate_options "$2") || { echo "no gate settings for crossing $2" > "$3"; return 1; }
+      python3 "$root/benches/gate.py" --crossing "$2" $options > "$3" 2>&1 ;;
     *)
       bash "$root/benches/run_deck.sh" "benches/$1.sp" "$2" > /dev/null 2>&1 ;;
   esac

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Clock gate and stop state bench
 
+import argparse
 import math
 import os
 import re
@@ -54,6 +55,10 @@ QUIET_CYCLES = 4
 STEP_PS = 25
 EDGE_NS = 0.1
 
+# A crossing runs outside signoff on the extracted ring core and these blocks
+EXTRACTED = ROOT / "build" / "layout" / "ringcore.spice"
+CELLS = ("dd_cell", "bias_cgm", "bias_adp", "bias_sel", "outbuf", "div8", "vsense")
+
 
 class BenchError(RuntimeError):
     pass
@@ -74,9 +79,9 @@ def table_points(vdd):
     return [(mode, band, TABLE_FINE, vdd) for mode in MODES for band in TABLE_BANDS]
 
 
-def table_wait(previous, point):
+def table_wait(previous, point, start_ns):
     if previous is None:
-        return START_NS
+        return start_ns
     if previous[0] != point[0]:
         return FALLBACK_ENTRY_NS
     return TABLE_WAIT_NS[point[0]]
@@ -103,8 +108,10 @@ def nearest_code(curve, target):
 
 def choose_codes(corner):
     run, vdd, process = corner["run"], corner["vdd"], corner["process"]
-    segments = deck.Segments(table_points(vdd), lambda point: deck.segment_ns(process, point, TABLE_PERIODS), vdd,
-                             settle_ns=0.0, periods=TABLE_PERIODS, wait_ns=table_wait, edges="cross")
+    length = lambda point: deck.segment_ns(process, point, TABLE_PERIODS, base_mhz=corner["low_mhz"])
+    wait = lambda previous, point: table_wait(previous, point, corner["start_ns"])
+    segments = deck.Segments(table_points(vdd), length, vdd, settle_ns=0.0, periods=TABLE_PERIODS, wait_ns=wait,
+                             edges="cross")
     body = segments.fill(deck.tuning_body(bypass=True))
     path = deck.write_deck(run, "gate_table", body, header=corner["header"], netlist=corner["netlist"])
     print(f"measuring {len(segments.points)} table points in {segments.stop_ns:.0f} ns of transient")
@@ -127,7 +134,7 @@ def choose_codes(corner):
 
 # Gate run
 
-def episodes(cases):
+def episodes(cases, settle_ns):
     """Two episodes a case, disabled together and then in the logic's order, with their times in ns."""
     time = EPISODE_START_NS
     listed = []
@@ -135,7 +142,7 @@ def episodes(cases):
         period = 1e3 / case["target"]
         for order in ("together", "logic"):
             enable = time
-            clock = enable + SETTLE_NS[case["mode"]]
+            clock = enable + settle_ns[case["mode"]]
             disable = clock + RUN_CYCLES * period
             en_fall = disable + (LOGIC_GAP_CYCLES * period if order == "logic" else 0.0)
             time = en_fall + OFF_NS
@@ -260,7 +267,7 @@ def measure_gate(run, vdd):
 
 def gate_run(corner, cases):
     run, vdd = corner["run"], corner["vdd"]
-    listed = episodes(cases)
+    listed = episodes(cases, corner["settle_ns"])
     stop = listed[-1]["end"]
     body = gate_body(listed, vdd, stop)
     path = deck.write_deck(run, "gate_run", body, header=corner["header"], netlist=corner["netlist"])
@@ -297,7 +304,29 @@ def report_episodes(listed, figures, rows):
 def signoff_corner():
     header, netlist, vdd = deck.signoff_corner()
     return {"name": os.environ["SIGNOFF_CORNER"], "process": deck.signoff_process(), "vdd": vdd,
-            "header": header, "netlist": netlist, "run": Path(os.environ["SIGNOFF_DIR"])}
+            "header": header, "netlist": netlist, "run": Path(os.environ["SIGNOFF_DIR"]), "start_ns": START_NS,
+            "settle_ns": SETTLE_NS, "low_mhz": None}
+
+
+def crossing_corner(text, start_ns, settle_ns, low_mhz):
+    """A crossing written PROCESS,VDD,TEMP,RC, with its own waits and band 0 estimate."""
+    try:
+        process, vdd, temp, rc = text.split(",")
+        vdd, temp = float(vdd), float(temp)
+    except ValueError:
+        raise BenchError(f"a crossing is written PROCESS,VDD,TEMP,RC, not '{text}'")
+    if rc not in ("typical", "low", "high"):
+        raise BenchError(f"res and cap of a crossing are typical, low or high, not '{rc}'")
+    deck.low_mhz(process, 0, 0, low_mhz)
+    if not EXTRACTED.is_file():
+        raise BenchError(f"{EXTRACTED.relative_to(ROOT)} is missing (run make layout)")
+    run = ROOT / "build" / "bench" / "gate" / text.replace(",", "_")
+    run.mkdir(parents=True, exist_ok=True)
+    netlist = run / "cells.spice"
+    netlist.write_text("".join(path.read_text() for path in [EXTRACTED] + [ROOT / "ip" / f"{cell}.sp" for cell in CELLS]))
+    return {"name": text, "process": process, "vdd": vdd, "header": deck.kit_header(process, vdd, temp, rc),
+            "netlist": netlist, "run": run, "start_ns": start_ns, "settle_ns": {mode: settle_ns for mode in MODES},
+            "low_mhz": low_mhz}
 
 
 def bench(corner):
@@ -326,8 +355,20 @@ def bench(corner):
 
 def main():
     sys.stdout.reconfigure(line_buffering=True)
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--crossing", metavar="PROCESS,VDD,TEMP,RC")
+    parser.add_argument("--start-ns", type=float, help="settling before the first table point")
+    parser.add_argument("--settle-ns", type=float, help="time from en to clk_en in every episode, both modes")
+    parser.add_argument("--low-mhz", type=float, help="low estimate of band 0 fine 0 at the crossing")
+    args = parser.parse_args()
+    settings = (args.start_ns, args.settle_ns, args.low_mhz)
+    if not args.crossing and any(value is not None for value in settings):
+        fail("--start-ns, --settle-ns and --low-mhz serve a crossing only")
+    if args.crossing and any(value is None for value in settings):
+        fail("a crossing needs its own --start-ns, --settle-ns and --low-mhz, because the corners' waits and"
+             " estimates assume their supply and temperature")
     try:
-        bench(signoff_corner())
+        bench(crossing_corner(args.crossing, *settings) if args.crossing else signoff_corner())
     except (deck.DeckError, BenchError) as error:
         fail(str(error))
 
