@@ -911,3 +911,22 @@ and 2 at fine 0). A run with every band wait doubled gave 17.7%, so the
 bench's settling is not the cause. The rows are judged at the corners, where
 the least fallback overlap is 27.1% (tt and ss_hot, ``.ci/run`` at d461bdb), and no
 change to the circuit was made for the crossing.
+
+Band steps of the fallback mode at the cold fast crossing
+---------------------------------------------------------
+
+The fallback band overlap of 17.4% at ff, 1.89 V, -40 C with high resistors
+(tuning bench at the crossings, ring notes, Crossings) comes from the drawn
+ring core. Its base and band 0 sources are fingers of 2.2/1 um, and its band
+1 to 3 sources and replica band sources are fingers of 0.65/0.5 um. The
+current ratio of the two lengths follows the current density. The
+constant-gm bias is at its lowest there, with 46.5 uA in the fallback base
+against 74.0 uA at tt, and a band unit of short fingers then carries 1.215
+band 0 units instead of 1.037. Each step that turns bit 1 on and bit 0 off
+is 1.43 band 0 units, which outgrows the fine span of band 1 (``python3
+benches/band_units.py`` at 50298e9, a DC run of the bias blocks and of the
+core's sources at each mode's ``vband``). No change was made, because the
+bias can only move along that curve and the constant-gm mirror has no
+headroom to spare at its high-current crossing. The fix is to draw every
+band source and replica band source from the one long finger when the core
+is redrawn.

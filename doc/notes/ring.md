@@ -279,8 +279,27 @@ These are the figures of one run of `bash benches/crossings.sh tuning` at 7d94b8
 
 Two figures miss:
 
-- The fallback overlap at ff, 1.89 V, -40 C with high resistors is 17.4%, under the 20% of the overlap rows. Band 1 ends at 330.7 MHz and band 2 starts at 317.7 MHz. The fallback band steps alternate in size there (47.4, 61.4, 39.8 and 52.6 MHz from band 0 to band 4 at fine 0), where at tt they fall steadily (57.6, 56.7, 50.5 and 47.0 MHz), so the step into band 2, which turns bit 1 on and bit 0 off, outgrows the fine span of band 1. A second run at that crossing with every band wait doubled, from an uncommitted copy of the bench, gave 17.7% (band 1 ends at 330.8 MHz, band 2 starts at 317.6 MHz), so the bench's settling does not cause the miss. The circuit was not changed for it.
+- The fallback overlap at ff, 1.89 V, -40 C with high resistors is 17.4%, under the 20% of the overlap rows. Band 1 ends at 330.7 MHz and band 2 starts at 317.7 MHz. The fallback band steps alternate in size there (47.4, 61.4, 39.8 and 52.6 MHz from band 0 to band 4 at fine 0), where at tt they fall steadily (57.6, 56.7, 50.5 and 47.0 MHz), so the step into band 2, which turns bit 1 on and bit 0 off, outgrows the fine span of band 1. A second run at that crossing with every band wait doubled, from an uncommitted copy of the bench, gave 17.7% (band 1 ends at 330.8 MHz, band 2 starts at 317.6 MHz), so the bench's settling does not cause the miss. The cause lies in the drawn core and is described below.
 - The fallback fine LSB at 400 MHz at ss, -40 C, 1.71 V is 0.453%, just over the 0.45% design target. No row judges it.
+
+### Band steps at low current density
+
+The base and band 0 sources are fingers of 2.2/1 um, while the band 1 to 3 sources and every replica band source, band 0's included, are fingers of 0.65/0.5 um. A band unit of the short fingers carries close to one band 0 unit only near the bias of tt. The ratio follows the current density, so it moves with `vband` in either mode. The constant-gm bias gives its lowest current at ff, 1.89 V, -40 C with high resistors, where the fallback base carries 46.5 uA against 74.0 uA at tt. A band unit of short fingers then carries 1.215 times the band 0 unit of long fingers, so each step that turns bit 1 on and bit 0 off is 1.43 band 0 units instead of 1.07. That is the alternation seen in the tuning bench.
+
+You can reproduce the currents with `python3 benches/band_units.py`, which runs the three bias blocks at their DC operating point in both modes and then the core's base, band and replica sources alone at that `vband`, with their drains at 0.95 V. It also turns the currents into band overlaps with the exponent of 0.67 used in Current sources. The figures below come from that command at 50298e9.
+
+| Case | `vband` (V) | Base (uA) | Short finger unit over band 0 unit | Replica band 0 over a fifth of band 0 | Overlap from the currents, bands 0 to 4 (%) |
+|---|---|---|---|---|---|
+| tt, adaptive | 0.5767 | 74.7 | 1.034 | 1.034 | 27.4, 38.0, 51.5, 55.7, 63.6 |
+| tt, fallback | 0.5779 | 74.0 | 1.037 | 1.037 | 27.4, 37.8, 51.6, 55.5, 63.7 |
+| ff, 1.89 V, -40 C, adaptive | 0.5895 | 81.1 | 1.039 | 1.070 | 27.4, 37.9, 51.8, 56.0, 63.8 |
+| ff, 1.89 V, -40 C, fallback | 0.6306 | 55.9 | 1.150 | 1.190 | 27.4, 27.3, 53.5, 49.5, 65.7 |
+| ff, 1.89 V, -40 C, R and C high, adaptive | 0.6042 | 71.6 | 1.074 | 1.108 | 27.4, 34.5, 52.4, 53.9, 64.4 |
+| ff, 1.89 V, -40 C, R and C high, fallback | 0.6485 | 46.5 | 1.215 | 1.260 | 27.4, 21.4, 54.5, 46.1, 66.7 |
+
+The band 1 overlap from the currents (21.4%) is the one that falls, as in the tuning bench (17.4%), and the estimate lies 4 points above the bench there. Band 0 keeps 27.4% in every case, because its step (band 0 source) and its fine span (replica base) are both long fingers. The replica of band 0 is a short finger, so it widens the fine span of the odd bands a little at low current density, which is not enough to make up for the larger even steps.
+
+The bias blocks only choose the point on that curve. To hold the ratio near 1 there, the fallback current would have to come near the adaptive one at that crossing (71.6 uA of base, a short finger unit of 1.074), and the constant-gm mirror is already short of headroom at ss, 1.71 V, 125 C with low resistors, where its current is highest (bias notes, Crossings). The fix therefore belongs in the ring core when it is redrawn: draw the band 1 to 3 sources and every replica band source from the 2.2/1 um finger of the base and band 0, so that all band sources share one length. That costs about 6.8 times the gate area of the short fingers that they replace. Until then the fallback overlap at that crossing stays under the 20% of the overlap rows, which are judged at the corners.
 
 ## Layout
 
