@@ -68,18 +68,20 @@ tuning_options() {
 }
 
 # Give the gate bench the tuning bench's start and estimate, and wait for the ring before clk_en
-# clk_en rises 40 or 50 ns after en at the corners. The bias bench at the
-# crossings puts the fallback ring's start at 159 ns at ss, -40 C, 1.71 V,
-# 72 and 66 ns at the two ff crossings and 45 ns at ss, 125 C with low
-# resistors, so each wait here leaves about 20 ns after that start.
+# clk_en rises 40 or 50 ns after en at the corners. In a first gate run at
+# the crossings the fallback ring's first edge after en came 27 to 36 ns
+# late at ff, 1.71 V, 125 C and at ss, 125 C with low resistors, but up to
+# 156 ns late at ff, 1.89 V, -40 C with high resistors, and 104 to 165 ns
+# late at ss, 1.71 V, -40 C, where it still ran at a quarter of its code's
+# frequency 180 ns after en.
 gate_options() {
   local tuning
   tuning=$(tuning_options "$1") || return 1
   case $1 in
-    ss,1.71,-40,*) echo "$tuning --settle-ns 180" ;;
+    ss,1.71,-40,*) echo "$tuning --settle-ns 300" ;;
     ff,1.71,125,*) echo "$tuning --settle-ns 90" ;;
     ss,1.71,125,*) echo "$tuning --settle-ns 65" ;;
-    ff,1.89,-40,*) echo "$tuning --settle-ns 85" ;;
+    ff,1.89,-40,*) echo "$tuning --settle-ns 180" ;;
     *) return 1 ;;
   esac
 }

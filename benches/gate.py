@@ -180,7 +180,25 @@ def gate_sources(listed, vdd):
     return "\n".join(lines)
 
 
-def gate_body(listed, vdd, stop_ns):
+# Operating point at a crossing
+# With KLU, the operating point at ss, 1.71 V, -40 C settled on a false
+# solution of the kit's xhigh_po model, whose resistance turns negative at a
+# few volts across a short resistor: the sense filter node sat at 1.5e9 V and
+# drew 3.4 mA. Nodesets on that node alone made KLU's gmin stepping fail, and
+# the default solver with them left the divider flops at a metastable point
+# (5.4 uA). A crossing therefore takes the default solver and nodesets on the
+# sense filter and on the divider's state. The corners keep their deck.
+DIVIDER_STATES = ("q0", "q1", "q2", "q3")
+
+
+def crossing_solver(vdd):
+    nodes = [f"v(xip.xsense.supply_filtered)={vdd:g}"]
+    for state in DIVIDER_STATES:
+        nodes += [f"v(xip.xdiv.{state})=0", f"v(xip.xdiv.qb{state[1:]})={vdd:g}"]
+    return ".nodeset " + " ".join(nodes)
+
+
+def gate_body(listed, vdd, stop_ns, crossing=False):
     return f"""* Clock gate episodes on the analog top, every driver a kit cell
 
 * Codes, mode, en and clk_en
@@ -228,7 +246,7 @@ xrise sense_rise 0 0 vdd_dig vdd_dig nrise sky130_fd_sc_hd__inv_1
 .option rshunt=1e12
 .option method=trap
 .option reltol=5e-4
-{deck.KLU}
+{crossing_solver(vdd) if crossing else deck.KLU}
 {deck.BYPASS}
 .control
 set num_threads=1
@@ -269,7 +287,7 @@ def gate_run(corner, cases):
     run, vdd = corner["run"], corner["vdd"]
     listed = episodes(cases, corner["settle_ns"])
     stop = listed[-1]["end"]
-    body = gate_body(listed, vdd, stop)
+    body = gate_body(listed, vdd, stop, crossing=corner["crossing"])
     path = deck.write_deck(run, "gate_run", body, header=corner["header"], netlist=corner["netlist"])
     print(f"running {len(listed)} episodes in {stop:.0f} ns of transient")
     log, cpu = deck.ngspice(run, path, "gate_run.log")
@@ -305,7 +323,7 @@ def signoff_corner():
     header, netlist, vdd = deck.signoff_corner()
     return {"name": os.environ["SIGNOFF_CORNER"], "process": deck.signoff_process(), "vdd": vdd,
             "header": header, "netlist": netlist, "run": Path(os.environ["SIGNOFF_DIR"]), "start_ns": START_NS,
-            "settle_ns": SETTLE_NS, "low_mhz": None}
+            "settle_ns": SETTLE_NS, "low_mhz": None, "crossing": False}
 
 
 def crossing_corner(text, start_ns, settle_ns, low_mhz):
@@ -326,7 +344,7 @@ def crossing_corner(text, start_ns, settle_ns, low_mhz):
     netlist.write_text("".join(path.read_text() for path in [EXTRACTED] + [ROOT / "ip" / f"{cell}.sp" for cell in CELLS]))
     return {"name": text, "process": process, "vdd": vdd, "header": deck.kit_header(process, vdd, temp, rc),
             "netlist": netlist, "run": run, "start_ns": start_ns, "settle_ns": {mode: settle_ns for mode in MODES},
-            "low_mhz": low_mhz}
+            "low_mhz": low_mhz, "crossing": True}
 
 
 def bench(corner):
