@@ -930,3 +930,21 @@ bias can only move along that curve and the constant-gm mirror has no
 headroom to spare at its high-current crossing. The fix is to draw every
 band source and replica band source from the one long finger when the core
 is redrawn.
+
+Gate bench at the crossings
+---------------------------
+
+The first run of ``bash benches/crossings.sh gate`` at ece2722 failed at two
+crossings. At ss, 1.71 V, -40 C the operating point that gives the stop
+current settled on a false solution of the kit's ``res_xhigh_po`` model,
+whose resistance turns negative at about 4 V across the short filter
+resistor of the supply sense. The sense filter node sat at 1.5e9 V and the
+bench printed ``off_current_ua = 3365.82``. At ff, 1.89 V, -40 C with high
+resistors the fallback ring made its first edge 156 ns after the first
+fallback enable, so the enabled window that followed the 85 ns wait held no
+``clk_out`` edge and the bench failed. At a crossing the gate run now uses the default
+solver with nodesets on the sense filter and the divider's state bits, and
+waits 300 ns at ss, 1.71 V, -40 C and 180 ns at ff, 1.89 V, -40 C before
+``clk_en``. The run at 762f3db met both gate rows at every crossing (clock
+path notes, Gate bench at the crossings). The decks at the corners are
+unchanged.

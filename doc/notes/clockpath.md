@@ -189,6 +189,41 @@ The div8 figures come from `benches/div8_tb.sp`.
 - Both blocks run at every code at every crossing. The self-biased input stages that came before stopped at ss, -40 C and 1.71 V (`clk_out` stuck high at the top and 800 MHz codes, no clock for `div8`), which the present input stage mends.
 - The duty cycle leaves 45 to 55% at ff, 1.71 V, 125 C: 56.1% at the 800 MHz code (565 MHz there) and 60.9% at the bottom code (292 MHz). Hot, fast and at the low supply, the ring's high level falls to 0.59 V at the bottom code and 0.75 V at the 800 MHz code, and the input PMOS at that level fights the NMOS loads longer on each edge. A duty cycle of 56% shortens the low phase of a 565 MHz tile clock by 106 ps.
 
+
+### Gate bench at the crossings
+
+`make crossings` also runs the `gate` bench once at each crossing, on the extracted ring core with the other blocks as schematics. You can run it alone with `bash benches/crossings.sh gate`, which calls `python3 benches/gate.py --crossing PROCESS,VDD,TEMP,RC --start-ns T --settle-ns S --low-mhz F` for each crossing. The table start and the band 0 estimate are those of the tuning bench at the same crossing (ring notes, Crossings). The wait from `en` to `clk_en` replaces the 40 and 50 ns of the corners in both modes, because the constant-gm bias starts later at some crossings.
+
+| Crossing | Table start (ns) | `en` to `clk_en` (ns) | Band 0 fine 0 estimate (MHz) |
+|---|---|---|---|
+| ss, 1.71 V, -40 C | 200 | 300 | 200 |
+| ff, 1.71 V, 125 C | 100 | 90 | 200 |
+| ss, 1.71 V, 125 C, R and C low | 60 | 65 | 200 |
+| ff, 1.89 V, -40 C, R and C high | 100 | 180 | 185 |
+
+At a crossing the gate run uses ngspice's default solver and sets nodesets on the sense filter (`supply_filtered`) and on the divider's state bits. The first run at the crossings, at ece2722 with KLU and waits of 180, 90, 65 and 85 ns, failed in two places:
+
+- At ss, 1.71 V, -40 C it printed `off_current_ua = 3365.82`. That operating point is a false solution. The kit's `res_xhigh_po` model lowers its resistance as the voltage across it grows, and for the 0.45 um filter resistor of the sense the resistance turns negative at about 4 V. The solver settled with `supply_filtered` at 1.5e9 V. Operating-point runs of uncommitted copies of that deck, with a supply source for each block, showed the sense drawing 3.37 mA and every other block under 1 nA. With a nodeset on that node alone, KLU's gmin stepping failed, and the default solver left the divider flops at a metastable point drawing 5.35 uA. With the default solver and both nodesets the operating point draws 2.9 nA, as in the run at 762f3db below. The waveform of that run shows the fallback ring's first edge 104 to 165 ns after `en`, and the ring still ran at 107 to 119 MHz at its 400 MHz code when it was disabled, with a single edge in its enabled windows.
+- At ff, 1.89 V, -40 C with high resistors the first fallback episode made its first ring edge 156 ns after `en`, against 37 to 47 ns in the other three fallback episodes. Its enabled window held no `clk_out` edge, so the bench failed. That episode is the first enable after the change of mode. The bias bench gives a fallback ring start of 65.8 ns at that crossing (bias notes, Crossings), so it does not show this slower start.
+
+The results below come from `bash benches/crossings.sh gate` at 762f3db.
+
+| Figure | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C | ss, 1.71 V, 125 C, R and C low | ff, 1.89 V, -40 C, R and C high |
+|---|---|---|---|---|
+| Codes for 400 / 800 MHz, adaptive (band, fine) | 2, 30 / 11, 35 | 2, 30 / 13, 37 | 2, 29 / 13, 34 | 1, 33 / 9, 26 |
+| Codes for 400 / 800 MHz, fallback (band, fine) | 2, 40 / 12, 29 | 1, 19 / 10, 32 | 0, 30 / 8, 32 | 3, 26 / 12, 37 |
+| Ring at the disables, 400 MHz codes (MHz) | 397.8 to 402.5 | 391.9 to 402.5 | 394.2 to 403.3 | 395.9 to 398.3 |
+| Ring at the disables, 800 MHz codes (MHz) | 797.5 to 811.5 | 801.8 to 808.5 | 790.9 to 803.1 | 796.0 to 821.4 |
+| `stray_edges` (at most 0) | 0 | 0 | 0 | 0 |
+| `cleared_edges` | 3 | 2 | 2 | 2 |
+| `least_enabled_edges` | 10 | 10 | 9 | 11 |
+| `off_current_ua` (at most 10) | 0.0029 | 4.5904 | 0.2222 | 0.0114 |
+| `cpu_minutes` | 6.40 | 2.61 | 1.92 | 4.44 |
+
+Every crossing meets both gate rows. No edge is stray, and the stop state draws at most 4.59 uA, at ff, 1.71 V, 125 C, which is 2.2 times under the 10 uA of `off_current`. The run at ss, 1.71 V, -40 C took 6.4 CPU minutes, because of its 300 ns waits and the default solver.
+
+At the corners the bench keeps its deck. `signoff sim -j 1 signoff/valtic.toml gate --corner tt --out build/signoff/g_tt` wrote the same two decks and printed the same figures at 3998399, before the crossing option, and at ece2722 and 762f3db (`stray_edges = 0`, `cleared_edges = 3`, `least_enabled_edges = 8`, `off_current_ua = 0.0228`), with 1.38, 1.45 and 1.79 CPU minutes.
+
 ## Hazards and open points
 
 - Without `.option wnflag=1` the kit's `nfet_01v8` and `pfet_01v8` pick their model bin from the total width, and several multi-finger devices at L = 0.15 um then misbehave. An NMOS of 5.2 to 7 um at three to six fingers fails the parameter check at tt, one of 5 um at four fingers gives at ss_hot 1.04 times its tt current instead of about 0.7, and a PMOS of 4 um at four fingers gives 42 uA/um at tt instead of about 145. `benches/run_deck.sh` sets the option, and with it every device above behaves like its single-finger equivalent at the three corners. Any other header that simulates these blocks must set it too.
