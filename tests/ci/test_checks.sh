@@ -51,6 +51,10 @@ check "a bench that can't run fails after the table" 1 "nocase  ff,1.89,-40,high
   env CROSSINGS_TABLE="$scratch/crossings.txt" bash benches/crossings.sh nocase
 check "the tuning bench refuses a crossing without its estimate" 1 "needs its own --low-mhz" \
   python3 benches/tuning.py --crossing ff,1.71,125,typical
+check "the gate bench refuses a crossing without its waits" 1 "needs its own --start-ns, --settle-ns and --low-mhz" \
+  python3 benches/gate.py --crossing ff,1.71,125,typical --low-mhz 200
+check "the gate bench refuses crossing settings at a corner" 1 "serve a crossing only" \
+  python3 benches/gate.py --settle-ns 90
 
 if [ $((passed + failed)) -eq 0 ]; then
   echo "no checks ran"
