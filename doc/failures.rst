@@ -992,3 +992,40 @@ ring at 1.76 GHz with the counts up to 3.5 cycles behind, and its main
 sweep now keeps the counts behind the sampled Johnson bits, as the flow
 checks.
 
+
+Band steps of the fallback mode at the cold fast crossing
+---------------------------------------------------------
+
+The fallback band overlap of 17.4% at ff, 1.89 V, -40 C with high resistors
+(tuning bench at the crossings, ring notes, Crossings) comes from the drawn
+ring core. Its base and band 0 sources are fingers of 2.2/1 um, and its band
+1 to 3 sources and replica band sources are fingers of 0.65/0.5 um. The
+current ratio of the two lengths follows the current density. The
+constant-gm bias is at its lowest there, with 46.5 uA in the fallback base
+against 74.0 uA at tt, and a band unit of short fingers then carries 1.215
+band 0 units instead of 1.037. Each step that turns bit 1 on and bit 0 off
+is 1.43 band 0 units, which outgrows the fine span of band 1 (``python3
+benches/band_units.py`` at 50298e9, a DC run of the bias blocks and of the
+core's sources at each mode's ``vband``). No change was made, because the
+bias can only move along that curve and the constant-gm mirror has no
+headroom to spare at its high-current crossing. The fix is to draw every
+band source and replica band source from the one long finger when the core
+is redrawn.
+
+Gate bench at the crossings
+---------------------------
+
+The first run of ``bash benches/crossings.sh gate`` at ece2722 failed at two
+crossings. At ss, 1.71 V, -40 C the operating point that gives the stop
+current settled on a false solution of the kit's ``res_xhigh_po`` model,
+whose resistance turns negative at about 4 V across the short filter
+resistor of the supply sense. The sense filter node sat at 1.5e9 V and the
+bench printed ``off_current_ua = 3365.82``. At ff, 1.89 V, -40 C with high
+resistors the fallback ring made its first edge 156 ns after the first
+fallback enable, so the enabled window that followed the 85 ns wait held no
+``clk_out`` edge and the bench failed. At a crossing the gate run now uses the default
+solver with nodesets on the sense filter and the divider's state bits, and
+waits 300 ns at ss, 1.71 V, -40 C and 180 ns at ff, 1.89 V, -40 C before
+``clk_en``. The run at 762f3db met both gate rows at every crossing (clock
+path notes, Gate bench at the crossings). The decks at the corners are
+unchanged.
