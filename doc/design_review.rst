@@ -493,9 +493,14 @@ and X1 to X11 from the review of the supply sense, the third attempt.
        crossing. At the corners the bench is unchanged.
      - ``bash benches/crossings.sh tuning`` at 7d94b84: every crossing ran to
        its end (ring notes, Crossings). The fallback overlap at ff, 1.89 V,
-       -40 C with high resistors is 17.4%, under 20%, and stays open there.
+       -40 C with high resistors is 17.4%, under 20%, and stays open there
+       (pending list, ``overlap_fallback_crossing``): the short-finger band
+       sources of the drawn core carry 1.215 band 0 units there against 1.04
+       at tt (``python3 benches/band_units.py`` at 50298e9, ring notes,
+       Crossings), so the fix waits for the redraw of the core.
        ``signoff sim`` of the tuning bench at tt printed the same figures
-       before and after the change.
+       before and after the change. ``bash benches/crossings.sh gate`` at
+       762f3db met both gate rows at every crossing (clock path notes).
    * - W1
      - A restore that loaded a relock's stored code as the droop mean made the
        clock 5% fast (N 17 to 20 onto codes stored 90 mV low).
