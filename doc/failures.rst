@@ -1029,3 +1029,15 @@ waits 300 ns at ss, 1.71 V, -40 C and 180 ns at ff, 1.89 V, -40 C before
 ``clk_en``. The run at 762f3db met both gate rows at every crossing (clock
 path notes, Gate bench at the crossings). The decks at the corners are
 unchanged.
+
+Fault patch left behind by the logic
+------------------------------------
+
+The CI run of 225153d ended in ``SIGNOFF FAIL``: the patch of the fault
+``clk_en_order`` no longer applied, because the clock-gated logic had
+changed the lines around its hunk in ``rtl/clock_enable.sv`` (the proof
+counters moved to a gated process of their own), so signoff could not plant
+it. Every other check of that run passed or stayed open on its pending row.
+The patch now makes the same slip on the new lines, and on a copy with it
+applied ``signoff sim signoff/valtic.toml logic --corner tt`` counted 23
+failures, as before.
