@@ -126,6 +126,26 @@ def read_limits(path):
     return corners, specs
 
 
+def read_own_rows(path):
+    """Rows that the configuration adds to the specification's, as description to name.
+
+    Each repeats a row of the specification at one corner, as a fault's catch,
+    so the datasheet leaves it out.
+    """
+    if not path.is_file():
+        fail(f"{path} is missing")
+    try:
+        config = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        fail(f"{path} can't be read: {error}")
+    own = {}
+    for spec in config.get("spec", []):
+        if "name" not in spec or "about" not in spec:
+            fail(f"{path}: row {spec.get('name', '?')} has no name or no about")
+        own[spec["about"]] = spec["name"]
+    return own
+
+
 def split_cells(line):
     """Cells of a Markdown table line, with escaped bars kept in their cell."""
     if not (line.startswith("|") and line.endswith("|")):
@@ -134,7 +154,7 @@ def split_cells(line):
     return [cell.strip().replace("\\|", "|") for cell in cells]
 
 
-def read_table(path, specs, corner_names):
+def read_table(path, specs, corner_names, own=None):
     """The run's table: status, worst figure and place of every row, keyed by row name."""
     if not path.is_file():
         fail(f"{path} is missing")
@@ -154,6 +174,8 @@ def read_table(path, specs, corner_names):
             fail(f"{path}:{line_number}: the line does not hold {len(TABLE_HEADER)} cells")
         entry = dict(zip(TABLE_HEADER, cells))
         spec = by_about.get(entry["Row"])
+        if spec is None and entry["Row"] in (own or {}):
+            continue
         if spec is None:
             fail(f"{path}:{line_number}: no row of the specification reads '{entry['Row']}'")
         name = spec["name"]
@@ -199,7 +221,7 @@ def parse_where(text, corner_names, place):
     return match.group(1), int(match.group(2)) if match.group(2) else None
 
 
-def read_values(path, specs, corner_names):
+def read_values(path, specs, corner_names, own=None):
     """The run's figures: for each row, a list of (corner, sample, value, netlist)."""
     if not path.is_file():
         fail(f"{path} is missing")
@@ -218,6 +240,8 @@ def read_values(path, specs, corner_names):
             if len(fields) != len(VALUES_HEADER):
                 fail(f"{place}: the line does not hold {len(VALUES_HEADER)} fields")
             name, where, text, unit, netlist = fields
+            if name not in by_name and name in (own or {}).values():
+                continue
             if name not in by_name:
                 fail(f"{place}: no row of the specification is named {name}")
             corner, sample = parse_where(where, corner_names, place)
@@ -478,6 +502,7 @@ def main(argv=None):
     parser.add_argument("--run", required=True, type=Path, help="the run's folder, such as build/signoff/valtic")
     parser.add_argument("--commit", required=True, help="the commit that the run was made at")
     parser.add_argument("--limits", type=Path, default=ROOT / "signoff" / "valtic.limits.toml")
+    parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "valtic.toml")
     parser.add_argument("--pending", type=Path, default=ROOT / "signoff" / "pending")
     parser.add_argument("--template", type=Path, default=ROOT / "doc" / "datasheet.in.md")
     parser.add_argument("--output", type=Path, default=ROOT / "doc" / "datasheet.md")
@@ -491,9 +516,10 @@ def main(argv=None):
         print(f"reading the rows of {args.limits}")
         corners, specs = read_limits(args.limits)
         names = [corner["name"] for corner in corners]
+        own = read_own_rows(args.config)
         print(f"reading the run in {args.run}")
-        rows = read_table(args.run / "spec" / "table.md", specs, names)
-        values = read_values(args.run / "spec" / "values.csv", specs, names)
+        rows = read_table(args.run / "spec" / "table.md", specs, names, own)
+        values = read_values(args.run / "spec" / "values.csv", specs, names, own)
         if ring_core_view(args.run) == "extracted":
             print("the run simulated the extracted ring core")
             mark_extracted(specs, values)

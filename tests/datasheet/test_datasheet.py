@@ -49,6 +49,7 @@ def generate(case, folder, commit="aa0d523", drop=()):
         "--run": case / "run",
         "--commit": commit,
         "--limits": case / "valtic.limits.toml",
+        "--config": case / "valtic.toml",
         "--pending": case / "pending",
         "--template": case / "template.md",
         "--output": output,
@@ -139,6 +140,8 @@ with tempfile.TemporaryDirectory() as scratch:
           "*The plot no_such_plot.png (Phase noise) is not in the project yet.*" in text
           and "plot missing: no_such_plot.png" in messages, "")
     check("no placeholder left", "{{" not in text, "")
+    check("the configuration's own row left out", "range_high_adaptive at the typical corner" not in text
+          and "| Highest frequency (band 15, fine 63), adaptive | 1135 |" in text, "")
     check("rows not met reported while running",
           "row logic_power: not met" in messages and "row droop_fallback: not measured" in messages, messages)
 
@@ -152,6 +155,13 @@ expect_failure("row missing from the run's table",
 expect_failure("measured row without values",
                lambda case: edit(case / "run" / "spec" / "values.csv", "logic_power,tt,1.39,mW,configured\n", ""),
                ["logic_power", "no figure"])
+expect_failure("row of the run in neither the specification nor the configuration",
+               lambda case: edit(case / "valtic.toml", 'about = "range_high_adaptive at the typical corner',
+                                 'about = "another row'),
+               ["range_high_adaptive at the typical corner"])
+expect_failure("configuration missing", lambda case: (case / "valtic.toml").unlink(), ["valtic.toml", "missing"])
+
+
 def run_outside_build(case):
     outside = case.parent / "elsewhere"
     (case / "run").resolve().rename(outside)
