@@ -851,6 +851,19 @@ for each of its two faults. It ended in ``SIGNOFF PASS`` for the ring core
 and ``SIGNOFF OPEN`` for VALTIC on its pending rows ``logic_power``,
 ``gate_stray_edges`` and ``off_current`` alone, with every fault caught.
 
+The CI run of 66995f2 (``.ci/run`` in a fresh clone, four bench runs at once
+on eight processors, nothing else running), with the ``gate`` bench and its
+fault, summed 136.36 CPU minutes over its 30 bench runs, in 2947 s from
+start to end: lock 9.99, 9.17 and 11.02 at tt, ss_hot and ff_cold, model
+7.46, 7.54 and 7.16 and 5.29 for the fault ``ringcore_fine_swap``, tuning
+4.58, 4.74 and 4.94 and 2.92 to 3.37 for each mismatch sample, jitter 5.74,
+5.86 and 6.80, droop 1.96, 2.16 and 2.52 and 1.88 for the fault
+``cgm_decoupling_ground``, gate 1.73, 1.60 and 1.65 and 1.58 for the fault
+``outbuf_gate``, the flow 14.64 and the logic bench 0.25 and 0.20 for each of
+its two faults. It ended in ``SIGNOFF PASS`` for the ring core and
+``SIGNOFF OPEN`` for VALTIC on ``logic_power`` alone, with all five faults
+caught.
+
 Sense measured at the other temperature
 ---------------------------------------
 
