@@ -75,6 +75,36 @@ def signoff_corner():
     return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"])
 
 
+# A crossing runs outside signoff on the extracted ring core and these blocks
+EXTRACTED = ROOT / "build" / "layout" / "ringcore.spice"
+CROSSING_CELLS = ("dd_cell", "bias_cgm", "bias_adp", "bias_sel", "outbuf", "div8", "vsense")
+
+
+def crossing(bench, text, base_mhz=None):
+    """A crossing written PROCESS,VDD,TEMP,RC, with its kit header, run folder and netlist.
+
+    Returns a dict with name, process, vdd, header, netlist and run, for the
+    bench's own waits to be added.
+    """
+    try:
+        process, vdd, temp, rc = text.split(",")
+        vdd, temp = float(vdd), float(temp)
+    except ValueError:
+        raise DeckError(f"a crossing is written PROCESS,VDD,TEMP,RC, not '{text}'")
+    if rc not in ("typical", "low", "high"):
+        raise DeckError(f"res and cap of a crossing are typical, low or high, not '{rc}'")
+    low_mhz(process, 0, 0, base_mhz)
+    if not EXTRACTED.is_file():
+        raise DeckError(f"{EXTRACTED.relative_to(ROOT)} is missing (run make layout)")
+    run = ROOT / "build" / "bench" / bench / text.replace(",", "_")
+    run.mkdir(parents=True, exist_ok=True)
+    netlist = run / "cells.spice"
+    netlist.write_text("".join(path.read_text()
+                               for path in [EXTRACTED] + [ROOT / "ip" / f"{cell}.sp" for cell in CROSSING_CELLS]))
+    return {"name": text, "process": process, "vdd": vdd, "header": kit_header(process, vdd, temp, rc),
+            "netlist": netlist, "run": run}
+
+
 def kit_cells():
     path = KIT / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
     if not path.is_file():

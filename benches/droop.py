@@ -15,8 +15,6 @@ import model as model_bench
 ROOT = Path(__file__).resolve().parents[1]
 MEASURE = ROOT / "model" / "valtic_measure"
 MODEL = ROOT / "build" / "model" / "valtic_model"
-EXTRACTED = ROOT / "build" / "layout" / "ringcore.spice"
-CELLS = ("dd_cell", "bias_cgm", "bias_adp", "bias_sel", "outbuf", "div8", "vsense")
 
 MODES = {1: "adaptive", 0: "fallback"}
 TARGET_MHZ = 800.0
@@ -255,21 +253,8 @@ def signoff_corner():
 
 
 def crossing_corner(text, start_ns):
-    """A crossing written PROCESS,VDD,TEMP,RC, run outside signoff on the extracted ring core."""
-    try:
-        process, vdd, temp, rc = text.split(",")
-        vdd, temp = float(vdd), float(temp)
-    except ValueError:
-        raise BenchError(f"a crossing is written PROCESS,VDD,TEMP,RC, not '{text}'")
-    deck.low_mhz(process, 0, 0)
-    if not EXTRACTED.is_file():
-        raise BenchError(f"{EXTRACTED.relative_to(ROOT)} is missing (run make layout)")
-    run = ROOT / "build" / "bench" / "droop" / text.replace(",", "_")
-    run.mkdir(parents=True, exist_ok=True)
-    netlist = run / "cells.spice"
-    netlist.write_text("".join(path.read_text() for path in [EXTRACTED] + [ROOT / "ip" / f"{cell}.sp" for cell in CELLS]))
-    return {"name": text, "process": process, "vdd": vdd, "header": deck.kit_header(process, vdd, temp, rc),
-            "netlist": netlist, "run": run, "start_ns": start_ns}
+    """A crossing with its own start."""
+    return {**deck.crossing("droop", text), "start_ns": start_ns}
 
 
 def bench(corner):

@@ -55,9 +55,6 @@ QUIET_CYCLES = 4
 STEP_PS = 25
 EDGE_NS = 0.1
 
-# A crossing runs outside signoff on the extracted ring core and these blocks
-EXTRACTED = ROOT / "build" / "layout" / "ringcore.spice"
-CELLS = ("dd_cell", "bias_cgm", "bias_adp", "bias_sel", "outbuf", "div8", "vsense")
 
 
 class BenchError(RuntimeError):
@@ -327,24 +324,9 @@ def signoff_corner():
 
 
 def crossing_corner(text, start_ns, settle_ns, low_mhz):
-    """A crossing written PROCESS,VDD,TEMP,RC, with its own waits and band 0 estimate."""
-    try:
-        process, vdd, temp, rc = text.split(",")
-        vdd, temp = float(vdd), float(temp)
-    except ValueError:
-        raise BenchError(f"a crossing is written PROCESS,VDD,TEMP,RC, not '{text}'")
-    if rc not in ("typical", "low", "high"):
-        raise BenchError(f"res and cap of a crossing are typical, low or high, not '{rc}'")
-    deck.low_mhz(process, 0, 0, low_mhz)
-    if not EXTRACTED.is_file():
-        raise BenchError(f"{EXTRACTED.relative_to(ROOT)} is missing (run make layout)")
-    run = ROOT / "build" / "bench" / "gate" / text.replace(",", "_")
-    run.mkdir(parents=True, exist_ok=True)
-    netlist = run / "cells.spice"
-    netlist.write_text("".join(path.read_text() for path in [EXTRACTED] + [ROOT / "ip" / f"{cell}.sp" for cell in CELLS]))
-    return {"name": text, "process": process, "vdd": vdd, "header": deck.kit_header(process, vdd, temp, rc),
-            "netlist": netlist, "run": run, "start_ns": start_ns, "settle_ns": {mode: settle_ns for mode in MODES},
-            "low_mhz": low_mhz, "crossing": True}
+    """A crossing with its own waits and band 0 estimate."""
+    return {**deck.crossing("gate", text, low_mhz), "start_ns": start_ns,
+            "settle_ns": {mode: settle_ns for mode in MODES}, "low_mhz": low_mhz, "crossing": True}
 
 
 def bench(corner):

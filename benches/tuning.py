@@ -46,9 +46,6 @@ INITIAL_WAIT = 5.0
 START_NS = 60.0
 MODE_WAIT = 12.0
 
-# A crossing runs outside signoff on the extracted ring core and these blocks
-EXTRACTED = deck.ROOT / "build" / "layout" / "ringcore.spice"
-CELLS = ("dd_cell", "bias_cgm", "bias_adp", "bias_sel", "outbuf", "div8", "vsense")
 
 
 def fail(message):
@@ -165,24 +162,8 @@ def signoff_corner():
 
 
 def crossing_corner(text, start_ns, low_mhz):
-    """A crossing written PROCESS,VDD,TEMP,RC, with its own start and band 0 estimate."""
-    try:
-        process, vdd, temp, rc = text.split(",")
-        vdd, temp = float(vdd), float(temp)
-    except ValueError:
-        raise deck.DeckError(f"a crossing is written PROCESS,VDD,TEMP,RC, not '{text}'")
-    if rc not in ("typical", "low", "high"):
-        raise deck.DeckError(f"res and cap of a crossing are typical, low or high, not '{rc}'")
-    deck.low_mhz(process, 0, 0, low_mhz)
-    if not EXTRACTED.is_file():
-        raise deck.DeckError(f"{EXTRACTED.relative_to(deck.ROOT)} is missing (run make layout)")
-    run = deck.ROOT / "build" / "bench" / "tuning" / text.replace(",", "_")
-    run.mkdir(parents=True, exist_ok=True)
-    netlist = run / "cells.spice"
-    netlist.write_text("".join(path.read_text()
-                               for path in [EXTRACTED] + [deck.ROOT / "ip" / f"{cell}.sp" for cell in CELLS]))
-    return {"name": text, "process": process, "vdd": vdd, "header": deck.kit_header(process, vdd, temp, rc),
-            "netlist": netlist, "run": run, "seed": "none", "start_ns": start_ns, "low_mhz": low_mhz}
+    """A crossing with its own start and band 0 estimate."""
+    return {**deck.crossing("tuning", text, low_mhz), "seed": "none", "start_ns": start_ns, "low_mhz": low_mhz}
 
 
 def bench(corner):
