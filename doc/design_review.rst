@@ -286,7 +286,8 @@ and X1 to X11 from the review of the supply sense, the third attempt.
      - ``clk_en`` falls at least two reference cycles before ``en`` (Sequencer,
        step 7). ``outbuf`` clears both synchroniser flops and its gate latch
        while ``en`` is low, and ``en`` holds ``clk_out`` low through a NAND two
-       stages before it, which stops a pulse still ahead of that stage.
+       stages before it, which stops a pulse still ahead of that stage, and
+       through a clamp on ``clk_out`` itself.
      - The logic bench checks that ``clk_en`` falls before ``en`` at every
        disable (logic bench at 376144a: 686 checks, none failed, 7 listed
        misses). The ``gate`` bench disables together and in the logic's order
@@ -297,8 +298,10 @@ and X1 to X11 from the review of the supply sense, the third attempt.
        flop, gives 9 stray edges at tt and is caught by
        ``gate_stray_edges_typical``. With ``en`` and ``clk_en`` together, a
        window of about 20 to 40 ps of the 800 MHz period still passes a short
-       pulse (``benches/outbuf_en_tb.sp``, clock path notes, Hazards and open
-       points).
+       pulse on ``clk_out`` that the tile clock root does not pass on
+       (``benches/outbuf_en_tb.sp`` with the clamp, three attempts; no circuit
+       acting at once on an asynchronous ``en`` closes it; clock path notes,
+       Hazards and open points; pending ``outbuf_disable_pulse``).
    * - T2
      - A write to the active level's N leaves ``lock`` and ``clk_en`` high on
        a clock 100% fast (N 32 to 16) or 26% slow (N 16 to 32).

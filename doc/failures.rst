@@ -922,6 +922,39 @@ had left. ``en`` now also enters the output chain as a NAND two stages before
 ``clk_out``, and the rerun at tt counted no stray edge (clock path notes,
 Gate bench).
 
+Short pulse after en at every phase
+-----------------------------------
+
+With the NAND two stages before ``clk_out``, ``benches/outbuf_en_tb.sp``
+(``outbuf`` driven by an ideal 800 MHz sine, ``en`` falling 63 times, 20 ps
+later in the ring period each time, ``clk_en`` high) still found a pulse of
+70 to 170 ps on ``clk_out`` after ``en`` fell at 2 of the 63 falls at tt and
+ss_hot and 1 at ff_cold (testbench at 2c1f6f1). Those pulses started at an
+edge that had already passed the NAND, and ``en`` reached ``clk_out`` only
+through ``out3``, which a 4 um PMOS lifts. That was the second attempt after
+the clear through the latch above. The third adds an NMOS clamp on
+``clk_out`` (8 um) driven from ``en`` through an inverter of its own. On the
+same testbench, now also loaded by the tile clock root, ``valtic_measure
+gate`` still counts 4, 4 and 2 stray edges at tt, ss_hot and ff_cold, but the
+root's output rises through half the supply after none of the falls that
+found ``clk_out`` low, where the buffer of de8d055 let one through at each
+corner (``root_rises_after_low_falls``, testbench at the commit that added the
+clamp). The ``outbuf`` testbench at tt gives the same duty cycle within
+0.05 points, 2 ps more delay and 1.4% more power at the 800 MHz code
+(``benches/outbuf_tb.sp``).
+
+No circuit that stops ``clk_out`` at once on an asynchronous ``en`` closes
+the window. At the phase where ``clk_out`` is crossing half the supply as
+``en`` falls, every path from ``en`` to ``clk_out`` takes some time, and
+``clk_out`` goes on rising for that time, past the threshold and its
+hysteresis; a faster path only narrows the range of phases and the pulse. A
+stop that waits for the gate to close at a ring edge would keep the ring
+running after ``en`` and pass whole pulses while ``en`` is low, which the
+same promise forbids. The item stays open with these figures
+(``outbuf_disable_pulse`` in the pending list). The logic drops ``clk_en``
+two reference cycles before ``en``, so only a reset, which clears both at
+once, or a driver outside the logic can fall in the window.
+
 Divider current in the stop state
 ---------------------------------
 

@@ -110,6 +110,9 @@ XNo2 out3 out2 out3_mid vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1
 XNo2e out3_mid en vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ as XNo2
 XPo2 out3 out2 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ as XNo1
 XPo2e out3 en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ lifts out3 as en falls, sized for the 17 um of final stage gates, so clk_out falls about 250 ps after en at tt
+XNe2 en_fast en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ inverse of en for the clamp alone, so its delay is one light stage
+XPe2 en_fast en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the clamp's 8 um of gate at a fan-out of about three
+XNo3c clk_out en_fast vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ clamp, outpulls XPo3 until out3 has risen
 XNo3 clk_out out3 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ final driver into the tile clock root and its wire
 XPo3 clk_out out3 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ 2.4 times the NMOS, keeps the duty cycle near 50% at every corner
 
