@@ -938,7 +938,7 @@ same testbench, now also loaded by the tile clock root, ``valtic_measure
 gate`` still counts 4, 4 and 2 stray edges at tt, ss_hot and ff_cold, but the
 root's output rises through half the supply after none of the falls that
 found ``clk_out`` low, where the buffer of de8d055 let one through at each
-corner (``root_rises_after_low_falls``, testbench at the commit that added the
+corner (``root_rises_after_low_falls``, testbench at 6f197b6, which added the
 clamp). The ``outbuf`` testbench at tt gives the same duty cycle within
 0.05 points, 2 ps more delay and 1.4% more power at the 800 MHz code
 (``benches/outbuf_tb.sp``).
