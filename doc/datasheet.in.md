@@ -228,7 +228,7 @@ These limitations are not judged by any row.
 - A loop that locks while the supply sits low runs fast by the ring's supply sensitivity when the supply returns, up to 4.71% in adaptive mode at ff_cold (row `clock_excess`, model bench at 4d54a6b). The loop has no supply sensor and sees the error only after several reference cycles.
 - At ff_cold the ring gave no edge for about 20 ns after a change from adaptive to fallback mode (`model` bench at ff_cold). It lengthens a mode change, and the clock is never fast during it.
 - Metastability of the `clk_en` synchroniser in `outbuf`, the jitter of the output path and the duty cycle near 400 MHz were not characterised.
-- When `en` and `clk_en` fall together, a `clk_out` edge that is already in the buffer's last stage as `en` falls can still pass as a pulse of 70 to 170 ps, in a window of about 20 to 40 ps of the ring period. The logic always drops `clk_en` two reference cycles before `en`, so only a controller that does not can meet it.
+- When `en` and `clk_en` fall together, a `clk_out` edge that is already rising as `en` falls can still cross half the supply as a short pulse, in a window of about 20 to 40 ps of the ring period. In the phase testbench (`benches/outbuf_en_tb.sp` at 6f197b6) the tile clock root's `clkbuf_16` did not pass any of them on. The logic drops `clk_en` two reference cycles before `en`, so only a reset, which clears both at once, or a controller of your own can meet the window.
 
 ## Crossings of the ranges
 
