@@ -11,7 +11,9 @@ second reading of the plan, L1 to L9 from the review of the first loop on
 transistors, T1 to T10, U1 to U6 and V1 to V3 from the review of the
 complete loop, W1 to W8 from two reviews of the second attempt at the
 transitions (failure notes, Tile clock fast in transition scenarios),
-and X1 to X11 from the review of the supply sense, the third attempt.
+X1 to X11 from the review of the supply sense, the third attempt, and
+Y1 to Y6 from the review of the smaller relock guard (failure notes, Relock
+from stored codes at its limit).
 
 .. list-table::
    :header-rows: 1
@@ -673,3 +675,61 @@ and X1 to X11 from the review of the supply sense, the third attempt.
        with ``en`` low it draws leakage only.
      - ``sequencer_tb`` (STATE[8] and STATE[9] set and cleared); the
        ``vsense`` bench's ``off_ua``.
+   * - Y1
+     - A guard of one code plus one sixteenth for every 4 codes of the stored
+       fine value is 1.94 codes (about 0.6% of f) at fine 63; with the stored
+       mean low in its code the load sits about 0.89% below target, and two
+       climbs of 18 to 23 cycles at N = 17 end at 1.44 to 1.72 us.
+     - high
+     - The growth is halved: one code plus one sixteenth for every 8 codes,
+       about 0.45% of f at both ends of a band.
+     - Model scenarios on the tables of the CI run of 570ad08 scaled by 0.9970
+       to 1.0030: level-change relock at most 1.16 us over 126 sets (a run
+       outside CI); rows ``relock_adaptive`` and ``relock_fallback`` at every
+       corner. A sweep over every N, stored fine code and fraction is not
+       built.
+   * - Y2
+     - Relocks onto stale codes already pass 3 us on slightly scaled tables,
+       and the smaller guard adds to them: 4 of 252 sets against 3 of 252,
+       worst 3.24 us (ss_hot, adaptive, codes stored 90 mV low).
+     - high
+     - Not fixed. A faster path after a failed proof (a step by the measured
+       excess, then a new proof) is not built.
+     - Row ``relock_stale`` at every corner (2.84 us at ss_hot on the
+       unscaled table); the scaled sweep, outside CI.
+   * - Y3
+     - Codes stored 0.45 to 1% fast (about 14 mV of supply in adaptive mode)
+       now fail the proof and relock on the stale path, 2 to 2.8 us, where
+       the old guard took about 0.9 us.
+     - medium
+     - None. The 1.5 us budget assumes a stored mean within half an LSB
+       (architecture, Budgets), and codes further off are the stale case
+       with its 3 us row.
+     - Not covered: a model sweep of stored-code offsets from -1% to +1.5% is
+       not built.
+   * - Y4
+     - The 16-error proof is certain only for a shortfall above 1/(16N),
+       0.39% at N = 16, so the 0.45% guard leaves 0.06% for DAC
+       nonlinearity and the error of the stored mean.
+     - medium
+     - None. A proof that fails only keeps ``clk_en`` low until the lock
+       rule.
+     - Relock rows on the measured tables at every corner; a table with
+       mismatch-seeded fine steps is not built.
+   * - Y5
+     - With the smaller guard the part of the guard left at a band step's
+       landing code would wrap below zero in an unsigned subtraction.
+     - medium
+     - The subtraction is floored at zero; the landing code's 2-code margin
+       is the whole guard there.
+     - ``registers_tb``: stored band 5 fine 0.5 loads band 4 at its landing
+       code plus 0.5, and band 0 fine 0.5 loads fine 0.
+   * - Y6
+     - ``clk_en`` stays low for 21 reference cycles (0.84 us) whenever the
+       proof runs to 16 errors, which is usual at low N, so the 0.8 us
+       stretch rows are out of reach there; a clock still rising after the
+       proof window has about 0.45% less margin to the 1% limit.
+     - low
+     - None; no row limits the time with ``clk_en`` low, and the stretch
+       rows are printed only.
+     - ``clock_excess`` (model bench at every corner).

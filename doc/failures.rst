@@ -1087,3 +1087,37 @@ it. Every other check of that run passed or stayed open on its pending row.
 The patch now makes the same slip on the new lines, and on a copy with it
 applied ``signoff sim signoff/valtic.toml logic --corner tt`` counted 23
 failures, as before.
+
+Relock from stored codes at its limit
+-------------------------------------
+
+``.ci/run`` in a fresh clone of 570ad08 missed ``relock_fallback`` at
+ff_cold with 1.52 us against at most 1.5 (N 24 to 17), where the run of
+66995f2 had given 1.44 us. Only the output buffer had changed in between,
+and only by its clamp on ``clk_out``, which moves the ring's table by
+numerical noise alone. The model on that run's table showed the cause: the
+guard of about 1% loaded the clock 1.00% below target, the intermediate
+gain took 18 cycles to climb one code to 0.53% below, just outside the
+0.5% that the row judges, and 18 more to the next. A relock took either about
+0.8 or about 1.5 us, depending on where the stored mean sat in its code. The
+model's scenarios on the tables of that run, scaled by 0.9970 to 1.0030 in
+21 steps, gave level-change relocks of up to 1.64 us, 5 of 126 sets over
+1.5 us (``valtic_model scenarios`` on the tables of that run, outside CI).
+
+Three changes were tried on the same sweep. Twice the intermediate gain
+(shift 5) made the loop cycle across the 0.5% band, with relocks of 1.9 to
+3.3 us. A guard of 2 codes plus the same growth with the fine code left one
+set at 1.52 us. A guard of 1 code with that growth gave at most 1.32 us,
+but a review found that the growth term (1.94 codes at fine 63, about 0.6%
+of f) still left two climbs where the stored mean sat low in its code at
+the top of a band. The guard is now one code plus one sixteenth for every 8
+codes of the stored fine value, about 0.45% of f at both ends of a band:
+level-change relocks of at most 1.16 us over the 126 sets, none over 1.5,
+with a mean of 0.96 us against 1.28. Relocks onto stale codes took at worst
+1.76, 2.84 and 2.28 us at tt, ss_hot and ff_cold on the unscaled tables,
+against 2.04, 2.84 and 2.28 us before, and 4 of 252 stale sets passed 3 us on the scaled tables against
+3 of 252 before (worst 3.24 us in both). At low N the 8-error proof now
+often reads a sum of 0 and runs to 16 errors, so ``clk_en`` stays low for
+up to 21 reference cycles at a level change instead of 13. The review's
+other findings are rows Y1 to Y6 of the design review table.
+

@@ -66,7 +66,7 @@ module sequencer #(
   localparam logic [8:0] RAIL_LAST   = 9'(RAIL_CYCLES - 1);
   localparam logic [8:0] RELOCK_LAST = 9'd1;
   localparam logic [8:0] RETRY_LAST  = 9'(RETRY_CYCLES - 1);
-  localparam logic [9:0] GUARD_BASE  = 10'd40;
+  localparam logic [9:0] GUARD_BASE  = 10'd16;
 
   state_t                       state;
   state_t                       state_next;
@@ -106,6 +106,7 @@ module sequencer #(
   logic                         reloading;
   logic [9:0]                   guard;
   logic [9:0]                   landing_guard;
+  logic [9:0]                   landing_over;
   logic [3:0]                   guarded_band;
   logic [9:0]                   guarded_fine;
   logic                         search_enable;
@@ -133,19 +134,21 @@ module sequencer #(
   assign bottom_rail = fine == 6'd0;
   assign rail_last   = relocking && !clk_en ? RELOCK_LAST : RAIL_LAST;
 
-  // Place a stored code, or the present one after a supply rise, about 1%
-  // below its frequency, in the band below when the fine code is too low.
+  // Place a stored code, or the present one after a supply rise, one fine
+  // code and a little more below its frequency, in the band below when the
+  // fine code is too low.
   // The guard grows with the fine code because the share of f in one fine
   // code falls as the code rises.
   assign reloading    = reload && !selection_changed;
   assign from_band    = reloading ? band : code_band;
   assign from_fine    = reloading ? present_fine : code_fine;
   assign from_landing = reloading ? landing_down : code_landing_down;
-  assign guard        = GUARD_BASE + 10'(from_fine[9:6]);
+  assign guard        = GUARD_BASE + 10'(from_fine[9:7]);
 
   // The landing code already lies the table's margin below equal current,
-  // so only the rest of the guard at that code is taken off it
-  assign landing_guard = GUARD_BASE + 10'(from_landing[9:6]) - LANDING_MARGIN;
+  // so only the rest of the guard at that code, if any, is taken off it
+  assign landing_over  = GUARD_BASE + 10'(from_landing[9:7]);
+  assign landing_guard = landing_over > LANDING_MARGIN ? landing_over - LANDING_MARGIN : 10'd0;
 
   always_comb
     if (from_fine >= guard) begin

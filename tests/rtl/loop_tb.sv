@@ -129,9 +129,9 @@ module loop_tb;
     check(!clk_en && int'(band) == band_before && int'(fine) == fine_before && mode,
           "clk_en high or code or mode moved on the edge of the CTRL write");
     @(negedge clk_ref);
-    check(band == 3 && fine == 5 && mode, $sformatf("relock load with its guard: band %0d, fine %0d", band, fine));
+    check(band == 3 && fine == 6 && mode, $sformatf("relock load with its guard: band %0d, fine %0d", band, fine));
     worst_step = 0;
-    fine_before = 5;
+    fine_before = 6;
     low_cycles = 1;
     while (!clk_en && low_cycles < 40) begin
       @(negedge clk_ref);

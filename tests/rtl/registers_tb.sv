@@ -184,24 +184,26 @@ module registers_tb;
     write_register('h14, (1 << 15) | (9 << 10) | (33 * 16));
     @(negedge clk_ref);
     check(fine == 9, "code written during the search loaded");
-    // Load the code with its guard, 3 fine codes at 33, one edge after the write
+    // Load the code with its guard, 1.25 fine codes at 33, one edge after the write
     write_register('h00, 'h000D);
     write_register('h00, 'h0009);
     check(band == 5, $sformatf("code of level 3 on the edge of the next write: band %0d", band));
     @(negedge clk_ref);
-    check(band == 9 && fine == 30, $sformatf("code of level 2 after a level change: band %0d fine %0d", band, fine));
-    check(dut.accumulator == 10'(33 * 16 - 40 - 8), $sformatf("guarded load %0d, expected %0d", dut.accumulator, 33 * 16 - 48));
+    check(band == 9 && fine == 31, $sformatf("code of level 2 after a level change: band %0d fine %0d", band, fine));
+    check(dut.accumulator == 10'(33 * 16 - 16 - 4), $sformatf("guarded load %0d, expected %0d", dut.accumulator, 33 * 16 - 20));
 
-    // Take the guard into the band below when the fine code is under it
-    write_register('h16, (1 << 15) | (5 << 10) | 16);
+    // Take the guard into the band below when the fine code is under it. The
+    // landing code's margin of 2 codes exceeds the guard there, so the load is
+    // the landing code plus the stored fine code, and must not wrap.
+    write_register('h16, (1 << 15) | (5 << 10) | 8);
     write_register('h00, 'h000D);
     @(negedge clk_ref);
-    check(band == 4 && dut.accumulator == 10'(328 + 16 - 13),
-          $sformatf("band 5 fine 1 with its guard: band %0d, accumulator %0d, expected band 4, %0d", band, dut.accumulator, 328 + 16 - 13));
-    write_register('h14, (1 << 15) | (0 << 10) | 16);
+    check(band == 4 && dut.accumulator == 10'(328 + 8),
+          $sformatf("band 5 fine 0.5 with its guard: band %0d, accumulator %0d, expected band 4, %0d", band, dut.accumulator, 328 + 8));
+    write_register('h14, (1 << 15) | (0 << 10) | 8);
     write_register('h00, 'h0009);
     @(negedge clk_ref);
-    check(band == 0 && dut.accumulator == 0, $sformatf("band 0 fine 1 with its guard: band %0d, accumulator %0d", band, dut.accumulator));
+    check(band == 0 && dut.accumulator == 0, $sformatf("band 0 fine 0.5 with its guard: band %0d, accumulator %0d", band, dut.accumulator));
 
     // Disable and hold the codes
     $display("Disable");

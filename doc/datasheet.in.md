@@ -115,7 +115,7 @@ This sequence starts at 800 MHz in adaptive mode and stores a second level at 40
 
 ### Level change
 
-To change the level, write CTRL with the new level, for example 0x0007 for level 1 in adaptive mode. `clk_en` falls on the edge that takes the write, so `clk_out` stops within four ring cycles. When the CODE word of the new level and mode is valid (0x13 here), its band and fine code are loaded one edge later together with the new `mode` and N, about 1% of f below the stored frequency. The integrator is held until the first 8 errors after the load have been counted. When they sum to at least +1, which shows the clock at or below target, `clk_en` rises again, 13 reference cycles (0.52 us) after the write. A sum of -2 to 0 can't yet tell the guarded code from one on target at N = 16, so the logic then counts 8 more errors and judges the 16 by the same rule, 21 cycles after the write. The loop then closes the 1% on its intermediate gain with `clk_out` running.
+To change the level, write CTRL with the new level, for example 0x0007 for level 1 in adaptive mode. `clk_en` falls on the edge that takes the write, so `clk_out` stops within four ring cycles. When the CODE word of the new level and mode is valid (0x13 here), its band and fine code are loaded one edge later together with the new `mode` and N, about one fine code (about 0.45% of f) below the stored frequency. The integrator is held until the first 8 errors after the load have been counted. When they sum to at least +1, which shows the clock at or below target, `clk_en` rises again, 13 reference cycles (0.52 us) after the write. A sum of -2 to 0 can't yet tell the guarded code from one on target, so the logic then counts 8 more errors and judges the 16 by the same rule, 21 cycles (0.84 us) after the write; at low N that is the usual case. The loop then closes the last code on its intermediate gain with `clk_out` running.
 
 A code that is far off fails that proof, and the loop then relocks with `clk_en` low. It uses the acquisition gain, steps the band on the second cycle that fine spends at a rail, and raises `clk_en` by the same rule as at start-up. In the logic's own testbench on a behavioural ring at N = 24 this took 46 reference cycles from a code 5% off and 61 to 63 from a code three bands off. When the word is not valid, the band search runs as at start-up.
 

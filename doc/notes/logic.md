@@ -84,7 +84,7 @@ The threshold of 3 is a mean error of 3/8 cycle a reference cycle, 2.3% at N = 1
 
 The lock rule serves a start and a search. The lock test passes on 8 errors, each within one cycle, with a sum within one cycle. That sum is the mean over the window, and at lock the code can still be moving, so a test that passes on the tail of the acquisition overshoot leaves the clock fast. In the logic bench, with `clk_en` equal to `lock`, the clock ran 1.06 to 2.41% above target in the cycles after lock in cold starts and at band edges. `clock_enable` therefore raises `clk_en` only after a window of 16 consecutive errors in lock at the tracking gain, each within one cycle, whose sum is within one cycle. At the tracking gain the code moves by at most Ki (a quarter of an LSB at N = 16) over such a window, so its sum measures the clock itself, to within 2 cycles in 16N (0.78% at N = 16, 0.39% at N = 32). The window slides, so a sum outside one cycle only delays `clk_en`, while an error outside one cycle, or a cycle out of lock or off the tracking gain, starts it again. A start from a valid code also waits for the window, so `clk_en` rises at least 16 reference cycles after lock.
 
-The proof rule serves a relock from stored codes (design review U1). The load arms a proof, and the integrator stays frozen on the loaded code until the proof ends. The proof sums the first 8 errors after the load, and `clk_en` rises on the eighth when the sum is at least +1, which shows the clock at or below target. A code 1% fast gives a sum of 0 at most at N = 16. At N = 16 the 1% guard gives a sum of only about 1.3, so a sum of -2 to 0 after 8 errors carries the proof on to 16 errors, whose sum is judged by the same rule. The proof ends without `clk_en` after 16 errors whose sum is below +1, or early in two cases, and the loop then moves on with `clk_en` low until the lock rule raises it:
+The proof rule serves a relock from stored codes (design review U1). The load arms a proof, and the integrator stays frozen on the loaded code until the proof ends. The proof sums the first 8 errors after the load, and `clk_en` rises on the eighth when the sum is at least +1, which shows the clock at or below target. A code 1% fast gives a sum of 0 at most at N = 16. At N = 16 the guard of about 0.45% gives a sum of only about 0.6 over 8 errors, so a sum of -2 to 0 after 8 errors carries the proof on to 16 errors, whose sum is judged by the same rule. At low N the proof therefore often runs to 16 errors. The proof ends without `clk_en` after 16 errors whose sum is below +1, or early in two cases, and the loop then moves on with `clk_en` low until the lock rule raises it:
 
 - The sum passes N/8 + 1 (about 2% of f). The code is far slow and is left to the acquisition gain, which is barred once `clk_en` is high.
 - The sum reaches -3. At a held code the count error of each end of the span is at most one cycle, so such a sum can't end at +1.
@@ -108,7 +108,7 @@ The first error after a load is registered 4 edges after it (section Frequency d
 
 ### Guard
 
-A relock load places the stored code about 1% of f below its stored frequency, so that the loop approaches the target from below. The guard is 2.5 fine codes plus one sixteenth of a code for every 4 codes of the stored fine value (the fraction of f in one code falls as the code rises), so 2.5 codes at fine 0 and 3.4 at fine 63, and the fine LSB of 0.45% at the bottom of a band and about 0.31% at its top makes both about 1.1%. Where the stored fine code is below its guard, the code moves to the band below at that band's landing code for a step down (section Band step table) plus the stored fine code, less the part of the guard at the landing code that the table's 2-code margin does not already give. A code in band 0 below its guard loads as band 0 fine 0. The load at the end of the settle state and the search code after a band search take no guard, because `clk_en` is low there until the lock rule.
+A relock load places the stored code about 0.45% of f below its stored frequency, so that the loop approaches the target from below. The guard is one fine code plus one sixteenth of a code for every 8 codes of the stored fine value (the fraction of f in one code falls as the code rises), so 1 code at fine 0 and 1.44 at fine 63, and the fine LSB of 0.45% at the bottom of a band and about 0.31% at its top makes both about 0.45%. Where the stored mean sits high in its code, one climb of one code at the intermediate gain then brings the clock within 0.5% of target, and where it sits low, the climb from a shortfall of up to about 0.9% ends within it too more often than not. The guard of about 1% that came first left two codes to climb wherever the stored mean sat low in its code, and each climb from 0.5% below target takes 18 to 23 reference cycles at N = 17, so a relock took either about 0.8 or about 1.5 us (failure notes, Relock from stored codes at its limit). Where the stored fine code is below its guard, the code moves to the band below at that band's landing code for a step down (section Band step table) plus the stored fine code, less the part of the guard at the landing code that the table's 2-code margin does not already give, which is none with this guard. A code in band 0 below its guard loads as band 0 fine 0. The load at the end of the settle state and the search code after a band search take no guard, because `clk_en` is low there until the lock rule.
 
 ## Rails, droop and loss of lock
 
