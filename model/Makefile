@@ -32,11 +32,11 @@ $(build)/jitter.o: $(here)jitter.cpp $(here)jitter.hpp
 $(here)valtic_measure: $(here)valtic_measure.cpp $(build)/measure.o $(build)/jitter.o $(here)measure.hpp $(here)jitter.hpp
 	$(CXX) $(CXXFLAGS) $< $(build)/measure.o $(build)/jitter.o -o $@
 
-$(build)/test_measure: $(root)/tests/measure/test_measure.cpp $(build)/measure.o $(here)measure.hpp
-	$(CXX) $(CXXFLAGS) -I$(here) $< $(build)/measure.o -o $@
+$(build)/test_measure: $(root)/tests/measure/test_measure.cpp $(build)/measure.o $(here)measure.hpp $(root)/tests/checks.hpp
+	$(CXX) $(CXXFLAGS) -I$(here) -I$(root)/tests $< $(build)/measure.o -o $@
 
-$(build)/test_jitter: $(root)/tests/measure/test_jitter.cpp $(build)/measure.o $(build)/jitter.o $(here)jitter.hpp
-	$(CXX) $(CXXFLAGS) -I$(here) $< $(build)/measure.o $(build)/jitter.o -o $@
+$(build)/test_jitter: $(root)/tests/measure/test_jitter.cpp $(build)/measure.o $(build)/jitter.o $(here)jitter.hpp $(root)/tests/checks.hpp
+	$(CXX) $(CXXFLAGS) -I$(here) -I$(root)/tests $< $(build)/measure.o $(build)/jitter.o -o $@
 
 # Verilate the loop logic on one job
 $(verilated)/stamp: $(rtl) $(here)valtic_model.vlt
@@ -60,8 +60,8 @@ $(build)/simulator.o $(build)/scenarios.o: $(build)/%.o: $(here)%.cpp $(wildcard
 $(build)/valtic_model: $(here)valtic_model.cpp $(model_objects) $(build)/measure.o $(verilated)/stamp
 	$(CXX) $(CXXFLAGS) $(logic_flags) $< $(model_objects) $(build)/measure.o $(logic_lib) -pthread -o $@
 
-$(build)/test_model: $(root)/tests/model/test_model.cpp $(model_objects) $(build)/measure.o $(verilated)/stamp
-	$(CXX) $(CXXFLAGS) $(logic_flags) -I$(here) $< $(model_objects) $(build)/measure.o $(logic_lib) -pthread -o $@
+$(build)/test_model: $(root)/tests/model/test_model.cpp $(model_objects) $(build)/measure.o $(verilated)/stamp $(root)/tests/checks.hpp
+	$(CXX) $(CXXFLAGS) $(logic_flags) -I$(here) -I$(root)/tests $< $(model_objects) $(build)/measure.o $(logic_lib) -pthread -o $@
 
 $(build)/logic_bench: $(root)/tests/model/logic_bench.cpp $(model_objects) $(build)/measure.o $(verilated)/stamp
 	$(CXX) $(CXXFLAGS) $(logic_flags) -I$(here) $< $(model_objects) $(build)/measure.o $(logic_lib) -pthread -o $@

@@ -1,5 +1,6 @@
 // Jitter measurement tests
 #include "jitter.hpp"
+#include "checks.hpp"
 #include "measure.hpp"
 
 #include <sys/wait.h>
@@ -18,49 +19,11 @@
 #include <vector>
 
 namespace fs = std::filesystem;
+using namespace checks;
 
 const double pi = std::acos(-1.0);
 
 namespace {
-
-int passed = 0;
-int failed = 0;
-
-void check(bool ok, const std::string& name, const std::string& detail = "")
-{
-    if (ok) {
-        ++passed;
-        std::cout << "pass  " << name << "\n";
-    } else {
-        ++failed;
-        std::cout << "FAIL  " << name << (detail.empty() ? "" : ": " + detail) << "\n";
-    }
-}
-
-std::string show(double value, double expected)
-{
-    std::ostringstream out;
-    out.precision(10);
-    out << "got " << value << ", expected " << expected;
-    return out.str();
-}
-
-void check_near(double value, double expected, double tolerance, const std::string& name)
-{
-    check(std::abs(value - expected) <= tolerance, name, show(value, expected));
-}
-
-void check_throws(const std::function<void()>& action, const std::string& words, const std::string& name)
-{
-    try {
-        action();
-    } catch (const std::exception& error) {
-        const std::string message = error.what();
-        check(message.find(words) != std::string::npos, name, "message: " + message);
-        return;
-    }
-    check(false, name, "no exception");
-}
 
 // Reference crossings with kicks
 // Rising crossings every period, falling ones 0.52 of a period later, a slow
@@ -148,10 +111,10 @@ void test_shifts()
     const auto fit = valtic::kick_shifts(ring.rising, ring.falling, ring.kicks, 2);
     check(fit.shift.size() == 5 && fit.phase.size() == 5, "one shift and phase a kick");
     for (std::size_t j = 0; j < ring.shifts.size(); ++j) {
-        check_near(fit.shift.at(j), ring.shifts[j], 1e-16, "shift of kick " + std::to_string(j));
-        check_near(fit.phase.at(j), ring.phases[j], 1e-3, "phase of kick " + std::to_string(j));
+        check_within(fit.shift.at(j), ring.shifts[j], 1e-16, "shift of kick " + std::to_string(j));
+        check_within(fit.phase.at(j), ring.phases[j], 1e-3, "phase of kick " + std::to_string(j));
     }
-    check_near(fit.period, ring.period, 1e-3 * ring.period, "period of the kicked ring");
+    check_within(fit.period, ring.period, 1e-3 * ring.period, "period of the kicked ring");
     check(fit.residual_rms < 1e-16, "crossings in the kick windows left out", show(fit.residual_rms, 0));
 
     // The same kicks with their shifts in the other order
@@ -174,7 +137,7 @@ void test_shifts()
 
     // A longer pattern still reads the same shifts
     const auto long_pattern = valtic::kick_shifts(ring.rising, ring.falling, ring.kicks, 4);
-    check_near(long_pattern.shift.at(2), ring.shifts[2], 1e-16, "shift with a four-crossing pattern");
+    check_within(long_pattern.shift.at(2), ring.shifts[2], 1e-16, "shift with a four-crossing pattern");
 }
 
 void test_shift_refusals()
@@ -213,7 +176,7 @@ void test_offset()
         node.push_back(1e-9 + (k + 0.35) * period);
         wrapped.push_back(1e-9 + (k + (k % 2 ? 0.98 : 1.02)) * period);
     }
-    check_near(valtic::frame_offset(reference, node, period, 20e-9), 0.35, 1e-9, "node a third of a cycle late");
+    check_within(valtic::frame_offset(reference, node, period, 20e-9), 0.35, 1e-9, "node a third of a cycle late");
     const double around = valtic::frame_offset(reference, wrapped, period, 20e-9);
     check(std::min(around, 1 - around) < 1e-9, "offset averaged on the circle", show(around, 0));
     check_throws([&] { valtic::frame_offset(reference, node, period, 1.1e-9); }, "fewer than two",
@@ -264,29 +227,29 @@ void test_integration()
     }
 
     // White frequency noise gives L(f) f^2 / f0^3
-    check_near(valtic::period_variance(f, white, f0, 1e4), a / (f0 * f0 * f0), 1e-3 * a / (f0 * f0 * f0),
+    check_within(valtic::period_variance(f, white, f0, 1e4), a / (f0 * f0 * f0), 1e-3 * a / (f0 * f0 * f0),
                "white frequency noise");
-    check_near(valtic::period_variance(f, white, 2 * f0, 1e4), a / (8 * f0 * f0 * f0), 1e-3 * a / (8 * f0 * f0 * f0),
+    check_within(valtic::period_variance(f, white, 2 * f0, 1e4), a / (8 * f0 * f0 * f0), 1e-3 * a / (8 * f0 * f0 * f0),
                "twice the carrier, an eighth of the variance");
     std::vector<double> short_f(f.begin(), f.begin() + 12), short_white(white.begin(), white.begin() + 12);
-    check_near(valtic::period_variance(short_f, short_white, f0, 1e4), a / (f0 * f0 * f0),
+    check_within(valtic::period_variance(short_f, short_white, f0, 1e4), a / (f0 * f0 * f0),
                1e-3 * a / (f0 * f0 * f0), "table ending at 316 MHz continues as 1/f^2");
 
     // Flicker frequency noise adds 2 b ln(10) / f0^4 for each decade of lower limit
     const double decade = 2 * b * std::log(10.0) / std::pow(f0, 4);
     const double from_1k = valtic::period_variance(f, flicker, f0, 1e3);
     const double from_10k = valtic::period_variance(f, flicker, f0, 1e4);
-    check_near(from_1k - from_10k, decade, 1e-3 * decade, "flicker grows by a decade of lower limit");
+    check_within(from_1k - from_10k, decade, 1e-3 * decade, "flicker grows by a decade of lower limit");
     const double euler = 0.5772156649015329;
     const double asymptote = 2 * b / std::pow(f0, 4) * (std::log(f0 / (pi * 1e4)) + 1.5 - euler - std::log(2.0));
-    check_near(from_10k, asymptote, 1e-3 * asymptote, "flicker frequency noise from 10 kHz");
+    check_within(from_10k, asymptote, 1e-3 * asymptote, "flicker frequency noise from 10 kHz");
 
     // Sources add in variance
     std::vector<double> both;
     for (std::size_t k = 0; k < f.size(); ++k)
         both.push_back(white[k] + flicker[k]);
     const double sum = valtic::period_variance(f, white, f0, 1e4) + from_10k;
-    check_near(valtic::period_variance(f, both, f0, 1e4), sum, 2e-3 * sum, "variances of two sources add");
+    check_within(valtic::period_variance(f, both, f0, 1e4), sum, 2e-3 * sum, "variances of two sources add");
 
     // A zero point is interpolated linearly
     auto gap = white;
@@ -465,7 +428,7 @@ void test_tool(const std::string& tool, const fs::path& cases, const fs::path& f
                                   (folder / "offsets.csv").string() + "'";
     auto run = run_tool(tool, kick_args, folder);
     check(run.status == 0, "kick case exits cleanly", run.error);
-    check_near(run.figures["period_ps"], ring.period * 1e12, 0.05, "kick case period");
+    check_within(run.figures["period_ps"], ring.period * 1e12, 0.05, "kick case period");
     const auto rows = read_csv(folder / "kicks.csv");
     bool shifts = rows.size() == ring.shifts.size() + 1, phases = shifts, isf = shifts;
     for (std::size_t j = 0; shifts && j < ring.shifts.size(); ++j) {
@@ -510,7 +473,7 @@ void test_tool(const std::string& tool, const fs::path& cases, const fs::path& f
               std::abs(std::atof(variance[2].at(1).c_str()) - white) < 1e-3 * white,
           "spectrum case white variance");
     const double sum = std::atof(variance[2].at(1).c_str()) + std::atof(variance[3].at(1).c_str());
-    check_near(run.figures["period_rms_ps"], std::sqrt(sum) * 1e12, 2e-3 * std::sqrt(sum) * 1e12,
+    check_within(run.figures["period_rms_ps"], std::sqrt(sum) * 1e12, 2e-3 * std::sqrt(sum) * 1e12,
                "spectrum case total from its sources");
     refused("jitter --spectrum '" + (cases / "spectrum.csv").string() + "' --f0-hz 8e8 --low-hz 1e4 --total sum --csv '" +
                 (folder / "variance.csv").string() + "'",
@@ -625,9 +588,9 @@ void test_noise_table(const fs::path& cases, const fs::path& folder)
         placed = placed && sources.count(device);
     check(placed, "noise table case places every device");
     if (placed) {
-        check_near(std::atof(sources["xm1"][0].c_str()) + std::atof(sources["xm1"][1].c_str()), nfet, 1e-9 * nfet,
+        check_within(std::atof(sources["xm1"][0].c_str()) + std::atof(sources["xm1"][1].c_str()), nfet, 1e-9 * nfet,
                    "noise table case splits the nfet's total");
-        check_near(std::atof(sources["xm1"][1].c_str()), nfet_flicker, 1e-9 * nfet_flicker,
+        check_within(std::atof(sources["xm1"][1].c_str()), nfet_flicker, 1e-9 * nfet_flicker,
                    "noise table case takes the nfet's flicker part");
     }
 
@@ -671,28 +634,10 @@ int main(int argc, char** argv)
         return 2;
     }
 
-    // Work in a fresh temporary folder
-    std::string pattern = (fs::temp_directory_path() / "valtic_jitter_XXXXXX").string();
-    if (!mkdtemp(pattern.data())) {
-        std::cerr << "cannot make a temporary folder\n";
-        return 2;
-    }
-    const fs::path folder = pattern;
+    const fs::path folder = checks::temporary_folder("valtic_jitter");
 
     const std::vector<std::function<void()>> groups{
         test_shifts, test_shift_refusals, test_offset, test_kick_list, test_integration, test_spectrum_table,
         [&] { test_tool(argv[1], argv[2], folder); }, [&] { test_noise_table(argv[2], folder); }};
-    for (const auto& group : groups) {
-        try {
-            group();
-        } catch (const std::exception& error) {
-            check(false, "group ran to its end", error.what());
-        }
-    }
-
-    fs::remove_all(folder);
-    if (passed + failed == 0)
-        std::cout << "no checks ran\n";
-    std::cout << passed << " passed, " << failed << " failed\n";
-    return failed == 0 && passed > 0 ? 0 : 1;
+    return checks::run_groups(groups, folder);
 }

@@ -1,4 +1,5 @@
 // Measurement tests
+#include "checks.hpp"
 #include "measure.hpp"
 
 #include <sys/wait.h>
@@ -18,56 +19,12 @@
 #include <vector>
 
 namespace fs = std::filesystem;
+using namespace checks;
 using valtic::Edge;
 
 const double pi = std::acos(-1.0);
 
 namespace {
-
-int passed = 0;
-int failed = 0;
-
-void check(bool ok, const std::string& name, const std::string& detail = "")
-{
-    if (ok) {
-        ++passed;
-        std::cout << "pass  " << name << "\n";
-    } else {
-        ++failed;
-        std::cout << "FAIL  " << name << (detail.empty() ? "" : ": " + detail) << "\n";
-    }
-}
-
-bool near(double value, double expected, double relative)
-{
-    return std::abs(value - expected) <= relative * std::abs(expected);
-}
-
-std::string show(double value, double expected)
-{
-    std::ostringstream out;
-    out.precision(10);
-    out << "got " << value << ", expected " << expected;
-    return out.str();
-}
-
-void check_near(double value, double expected, double relative, const std::string& name)
-{
-    check(near(value, expected, relative), name, show(value, expected));
-}
-
-void check_throws(const std::function<void()>& action, const std::string& words,
-                  const std::string& name)
-{
-    try {
-        action();
-    } catch (const std::exception& error) {
-        const std::string message = error.what();
-        check(message.find(words) != std::string::npos, name, "message: " + message);
-        return;
-    }
-    check(false, name, "no exception");
-}
 
 // Piecewise-linear waveform from its corners
 double corner_value(const std::vector<std::pair<double, double>>& corners, double t)
@@ -1092,13 +1049,7 @@ int main(int argc, char** argv)
         return 2;
     }
 
-    // Work in a fresh temporary folder
-    std::string pattern = (fs::temp_directory_path() / "valtic_measure_XXXXXX").string();
-    if (!mkdtemp(pattern.data())) {
-        std::cerr << "cannot make a temporary folder\n";
-        return 2;
-    }
-    const fs::path folder = pattern;
+    const fs::path folder = checks::temporary_folder("valtic_measure");
 
     const std::vector<std::function<void()>> groups{
         test_sine, test_step, test_error, test_hysteresis, test_extremes, test_power,
@@ -1114,17 +1065,5 @@ int main(int argc, char** argv)
         [&] { test_tool_dnl(argv[1], folder); },
         test_gate,
         [&] { test_tool_gate(argv[1], folder); }};
-    for (const auto& group : groups) {
-        try {
-            group();
-        } catch (const std::exception& error) {
-            check(false, "group ran to its end", error.what());
-        }
-    }
-
-    fs::remove_all(folder);
-    if (passed + failed == 0)
-        std::cout << "no checks ran\n";
-    std::cout << passed << " passed, " << failed << " failed\n";
-    return failed == 0 && passed > 0 ? 0 : 1;
+    return checks::run_groups(groups, folder);
 }

@@ -1,4 +1,5 @@
 // Model tests
+#include "checks.hpp"
 #include "measure.hpp"
 #include "ring.hpp"
 #include "scenarios.hpp"
@@ -19,36 +20,10 @@
 #include <vector>
 
 namespace fs = std::filesystem;
+using namespace checks;
 using namespace valtic;
 
 namespace {
-
-int passed = 0;
-int failed = 0;
-
-void check(bool ok, const std::string& name, const std::string& detail = "")
-{
-    ++(ok ? passed : failed);
-    std::cout << (ok ? "pass  " : "FAIL  ") << name << (ok || detail.empty() ? "" : ": " + detail) << "\n";
-}
-
-void check_near(double value, double expected, double relative, const std::string& name)
-{
-    std::ostringstream detail;
-    detail.precision(10);
-    detail << "got " << value << ", expected " << expected;
-    check(std::abs(value - expected) <= relative * std::abs(expected), name, detail.str());
-}
-
-void check_throws(const std::function<void()>& action, const std::string& name)
-{
-    try {
-        action();
-        check(false, name, "no error raised");
-    } catch (const std::exception&) {
-        check(true, name);
-    }
-}
 
 // Synthetic table: bands 1.13 apart, fine span 0.45 of the band, binary bits
 std::string synthetic_table(bool swap_top_bits)
@@ -578,27 +553,11 @@ int main(int argc, char** argv)
         std::cerr << "usage: test_model MODEL CASE_FOLDER\n";
         return 2;
     }
-    std::string pattern = (fs::temp_directory_path() / "valtic_model_XXXXXX").string();
-    if (!mkdtemp(pattern.data())) {
-        std::cerr << "cannot make a temporary folder\n";
-        return 2;
-    }
-    const fs::path folder = pattern;
+    const fs::path folder = checks::temporary_folder("valtic_model");
 
     const std::vector<std::function<void()>> groups{
         test_settling, test_settling_bad_input, test_worst, test_ring, test_tuning, test_tuning_bad_input,
         [&] { test_step_tool(argv[1], argv[2], folder); }, test_coverage,
         [&] { test_droop_tool(argv[1], folder); }, test_clock_judge};
-    for (const auto& group : groups) {
-        try {
-            group();
-        } catch (const std::exception& error) {
-            check(false, "group ran to its end", error.what());
-        }
-    }
-    fs::remove_all(folder);
-    if (passed + failed == 0)
-        std::cout << "no checks ran\n";
-    std::cout << passed << " passed, " << failed << " failed\n";
-    return failed == 0 && passed > 0 ? 0 : 1;
+    return checks::run_groups(groups, folder);
 }
