@@ -204,6 +204,33 @@ def segment_ns(process, point, periods, slow=1.0, room=0.7, base_mhz=None):
     return (periods + room) * 1e3 / (slow * low_mhz(process, band, fine, base_mhz))
 
 
+# Coarse band table
+# Four bands at fine 32 in each mode, which only choose a band and so wait
+# little. The runs start in adaptive mode, whose bias settles within about
+# 30 ns. At ss, -40 C, 1.71 V the fallback ring in band 0 still ran at
+# 120 MHz 30 ns after the start, and at ff_cold the ring stalled for about
+# 20 ns after the change into fallback mode.
+MODES = {1: "adaptive", 0: "fallback"}
+COARSE_BANDS = (0, 5, 10, 15)
+COARSE_FINE = 32
+COARSE_PERIODS = 1
+COARSE_WAIT_NS = {1: 3.0, 0: 6.0}
+START_NS = 30.0
+FALLBACK_ENTRY_NS = 40.0
+
+
+def coarse_points(vdd):
+    return [(mode, band, COARSE_FINE, vdd) for mode in MODES for band in COARSE_BANDS]
+
+
+def coarse_wait(previous, point, start_ns):
+    if previous is None:
+        return start_ns
+    if previous[0] != point[0]:
+        return FALLBACK_ENTRY_NS
+    return COARSE_WAIT_NS[point[0]]
+
+
 def signoff_process():
     """The process of signoff's corner, failing where low_mhz has no estimate for it."""
     process = os.environ.get("SIGNOFF_PROCESS", "")

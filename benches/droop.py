@@ -16,7 +16,6 @@ ROOT = Path(__file__).resolve().parents[1]
 MEASURE = ROOT / "model" / "valtic_measure"
 MODEL = ROOT / "build" / "model" / "valtic_model"
 
-MODES = {1: "adaptive", 0: "fallback"}
 TARGET_MHZ = 800.0
 STEP_V = 0.09
 STEP_EDGE_NS = 1.0
@@ -24,23 +23,12 @@ CYCLE = 4
 BEFORE_CYCLES = 10
 
 # Code search at the supply before the step
-# The coarse points only choose the band, so they wait little. The fine code
-# and the model's points wait 8 ns after a code step and 10 ns after a supply
-# step: the fine current still moved by about 1% from 3 to 8 ns after a step
-# of 32 codes at tt.
-COARSE_BANDS = (0, 5, 10, 15)
-COARSE_FINE = 32
-COARSE_PERIODS = 1
-COARSE_WAIT_NS = {1: 3.0, 0: 6.0}
+# The band comes from the coarse table. The fine code and the model's points
+# wait 8 ns after a code step and 10 ns after a supply step: the fine current
+# still moved by about 1% from 3 to 8 ns after a step of 32 codes at tt.
 REFINE_PERIODS = 2
 CODE_WAIT_NS = 8.0
 SUPPLY_WAIT_NS = 10.0
-# The searches start in adaptive mode, whose bias settles within about 30 ns
-# of the start. The constant-gm bias took about 80 ns at tt, and at ss, -40 C,
-# 1.71 V the fallback ring in band 0 ran at 120 MHz 30 ns after the start.
-START_NS = 30.0
-# The ring stalled for about 20 ns after the change into fallback mode at ff_cold
-FALLBACK_ENTRY_NS = 40.0
 TAU_EDGES = 6
 
 # Step run
@@ -76,18 +64,6 @@ def child_cpu():
 
 # Coarse search
 
-def coarse_points(high):
-    return [(mode, band, COARSE_FINE, high) for mode in MODES for band in COARSE_BANDS]
-
-
-def coarse_wait(previous, point, start_ns):
-    if previous is None:
-        return start_ns
-    if previous[0] != point[0]:
-        return FALLBACK_ENTRY_NS
-    return COARSE_WAIT_NS[point[0]]
-
-
 def nearest_band(curve):
     """Band whose middle code lies nearest the target, from a few bands joined by straight lines."""
     bands = sorted(curve)
@@ -106,7 +82,7 @@ def nearest_band(curve):
 def refine_points(bands, high, low):
     """Per mode, fine 0, 32 and 63 of the chosen band before the step, then its ends after it."""
     points = []
-    for mode in MODES:
+    for mode in deck.MODES:
         band = bands[mode]
         points += [(mode, band, 0, high), (mode, band, 32, high), (mode, band, 63, high),
                    (mode, band, 63, low), (mode, band, 0, low)]
@@ -117,7 +93,7 @@ def refine_wait(previous, point, start_ns):
     if previous is None:
         return start_ns
     if previous[0] != point[0]:
-        return FALLBACK_ENTRY_NS
+        return deck.FALLBACK_ENTRY_NS
     if previous[3] != point[3]:
         return SUPPLY_WAIT_NS
     return CODE_WAIT_NS
@@ -234,7 +210,7 @@ def model_table(path, table, mode, band):
 
 
 def run_model(run, table, mode, band, fine, high, low, tau_ns):
-    path = Path(run) / f"model_table_{MODES[mode]}.csv"
+    path = Path(run) / f"model_table_{deck.MODES[mode]}.csv"
     model_table(path, table, mode, band)
     command = [str(MODEL), "droop", "--table", str(path), "--mode", str(mode), "--band", str(band),
                "--fine", str(fine), "--vdd-before", f"{high:g}", "--vdd-after", f"{low:g}",
@@ -249,7 +225,7 @@ def run_model(run, table, mode, band, fine, high, low, tau_ns):
 def signoff_corner():
     header, netlist, vdd = deck.signoff_corner()
     return {"name": os.environ["SIGNOFF_CORNER"], "process": deck.signoff_process(), "vdd": vdd,
-            "header": header, "netlist": netlist, "run": Path(os.environ["SIGNOFF_DIR"]), "start_ns": START_NS}
+            "header": header, "netlist": netlist, "run": Path(os.environ["SIGNOFF_DIR"]), "start_ns": deck.START_NS}
 
 
 def crossing_corner(text, start_ns):
@@ -267,14 +243,14 @@ def bench(corner):
 
     # Find the band of each mode
     start_ns = corner["start_ns"]
-    coarse = point_segments(coarse_points(high), lambda previous, point: coarse_wait(previous, point, start_ns),
-                            process, vdd, COARSE_PERIODS)
+    coarse = point_segments(deck.coarse_points(high), lambda previous, point: deck.coarse_wait(previous, point, start_ns),
+                            process, vdd, deck.COARSE_PERIODS)
     table, _, cpu = run_points(run, "droop_coarse", coarse, corner, bypass=True)
     bands = {}
-    for mode, name in MODES.items():
+    for mode, name in deck.MODES.items():
         curve = {band: mhz for (m, band, _, _), mhz in table.items() if m == mode}
         bands[mode] = nearest_band(curve)
-        print(f"{name} mode: fine {COARSE_FINE} at " + ", ".join(f"band {band} {mhz:.1f}" for band, mhz in curve.items())
+        print(f"{name} mode: fine {deck.COARSE_FINE} at " + ", ".join(f"band {band} {mhz:.1f}" for band, mhz in curve.items())
               + f" MHz, band {bands[mode]} chosen")
 
     # Find the fine code and the points of the model
@@ -282,7 +258,7 @@ def bench(corner):
     windows = {}
     segments = point_segments(points, lambda previous, point: refine_wait(previous, point, start_ns),
                               process, vdd, REFINE_PERIODS)
-    for mode in MODES:
+    for mode in deck.MODES:
         index = points.index((mode, bands[mode], 63, high))
         windows[mode] = (segments.starts[index] + segments.edge_ns, index)
     extra = "\n".join(model_bench.edge_measures(f"tau{mode}", start, TAU_EDGES, high / 2)
@@ -290,7 +266,7 @@ def bench(corner):
     refined, log, seconds = run_points(run, "droop_refine", segments, corner, extra)
     cpu += seconds
     codes, taus = {}, {}
-    for mode, name in MODES.items():
+    for mode, name in deck.MODES.items():
         band = bands[mode]
         freqs = [refined[(mode, band, fine, high)] for fine in (0, 32, 63)]
         codes[mode] = (band, nearest_fine(freqs))
@@ -306,7 +282,7 @@ def bench(corner):
     cpu += seconds
     figures = {}
     model_cpu = 0.0
-    for mode, name in MODES.items():
+    for mode, name in deck.MODES.items():
         step_ns, end_ns = windows[mode]
         measured = measure_step(run, step_ns, end_ns)
         if abs(measured["before_mhz"] / TARGET_MHZ - 1) * 100 > CODE_LIMIT_PCT:
@@ -352,9 +328,9 @@ def main():
     sys.stdout.reconfigure(line_buffering=True)
     parser = argparse.ArgumentParser()
     parser.add_argument("--crossing", metavar="PROCESS,VDD,TEMP,RC")
-    parser.add_argument("--start-ns", type=float, default=START_NS, help="settling from the start of each run")
+    parser.add_argument("--start-ns", type=float, default=deck.START_NS, help="settling from the start of each run")
     args = parser.parse_args()
-    if args.start_ns != START_NS and not args.crossing:
+    if args.start_ns != deck.START_NS and not args.crossing:
         fail("--start-ns serves a crossing only")
     try:
         bench(crossing_corner(args.crossing, args.start_ns) if args.crossing else signoff_corner())

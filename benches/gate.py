@@ -14,21 +14,14 @@ import deck
 ROOT = Path(__file__).resolve().parents[1]
 MEASURE = ROOT / "model" / "valtic_measure"
 
-MODES = {1: "adaptive", 0: "fallback"}
 TARGETS_MHZ = (400.0, 800.0)
 
 # Code table
-# Four bands at fine 32 in each mode, as the droop bench chooses its band.
-# Between two of them the frequency is taken to rise as a power of the
-# injected current, (2.8 + band) (1 + 0.47 fine / 63) in band units, which
-# puts the chosen code within about 1% of the target. The gate run prints the
-# frequency that each case reached.
-TABLE_BANDS = (0, 5, 10, 15)
-TABLE_FINE = 32
-TABLE_PERIODS = 1
-TABLE_WAIT_NS = {1: 3.0, 0: 6.0}
-START_NS = 30.0
-FALLBACK_ENTRY_NS = 40.0
+# The coarse table, as the droop bench chooses its band. Between two of its
+# bands the frequency is taken to rise as a power of the injected current,
+# (2.8 + band) (1 + 0.47 fine / 63) in band units, which puts the chosen code
+# within about 1% of the target. The gate run prints the frequency that each
+# case reached.
 BASE_UNITS = 2.8
 FINE_SHARE = 0.47
 
@@ -72,25 +65,13 @@ def units(band, fine):
     return (BASE_UNITS + band) * (1 + FINE_SHARE * fine / 63)
 
 
-def table_points(vdd):
-    return [(mode, band, TABLE_FINE, vdd) for mode in MODES for band in TABLE_BANDS]
-
-
-def table_wait(previous, point, start_ns):
-    if previous is None:
-        return start_ns
-    if previous[0] != point[0]:
-        return FALLBACK_ENTRY_NS
-    return TABLE_WAIT_NS[point[0]]
-
-
 def predicted_mhz(curve, band, fine):
     """Frequency at a code, by a power law of the current through the two table bands around it."""
     bands = sorted(curve)
     current = units(band, fine)
     pairs = list(zip(bands, bands[1:]))
-    low, high = next(((below, above) for below, above in pairs if units(above, TABLE_FINE) >= current), pairs[-1])
-    x0, x1 = math.log(units(low, TABLE_FINE)), math.log(units(high, TABLE_FINE))
+    low, high = next(((below, above) for below, above in pairs if units(above, deck.COARSE_FINE) >= current), pairs[-1])
+    x0, x1 = math.log(units(low, deck.COARSE_FINE)), math.log(units(high, deck.COARSE_FINE))
     y0, y1 = math.log(curve[low]), math.log(curve[high])
     return math.exp(y0 + (y1 - y0) * (math.log(current) - x0) / (x1 - x0))
 
@@ -99,15 +80,15 @@ def nearest_code(curve, target):
     """The band whose middle code lies nearest the target, then the fine code nearest it in that band."""
     if any(curve[a] >= curve[b] for a, b in zip(sorted(curve), sorted(curve)[1:])):
         raise BenchError("the table's frequency does not rise with the band")
-    band = min(range(16), key=lambda band: abs(predicted_mhz(curve, band, TABLE_FINE) - target))
+    band = min(range(16), key=lambda band: abs(predicted_mhz(curve, band, deck.COARSE_FINE) - target))
     return band, min(range(64), key=lambda fine: abs(predicted_mhz(curve, band, fine) - target))
 
 
 def choose_codes(corner):
     run, vdd, process = corner["run"], corner["vdd"], corner["process"]
-    length = lambda point: deck.segment_ns(process, point, TABLE_PERIODS, base_mhz=corner["low_mhz"])
-    wait = lambda previous, point: table_wait(previous, point, corner["start_ns"])
-    segments = deck.Segments(table_points(vdd), length, vdd, settle_ns=0.0, periods=TABLE_PERIODS, wait_ns=wait,
+    length = lambda point: deck.segment_ns(process, point, deck.COARSE_PERIODS, base_mhz=corner["low_mhz"])
+    wait = lambda previous, point: deck.coarse_wait(previous, point, corner["start_ns"])
+    segments = deck.Segments(deck.coarse_points(vdd), length, vdd, settle_ns=0.0, periods=deck.COARSE_PERIODS, wait_ns=wait,
                              edges="cross")
     body = segments.fill(deck.tuning_body(bypass=True))
     path = deck.write_deck(run, "gate_table", body, header=corner["header"], netlist=corner["netlist"])
@@ -117,9 +98,9 @@ def choose_codes(corner):
     table = deck.read_points(run, "gate_table.log", segments, "gate_table.csv")
     segments.check_lengths(table)
     cases = []
-    for mode, name in MODES.items():
+    for mode, name in deck.MODES.items():
         curve = {band: mhz for (m, band, _, _), mhz in table.items() if m == mode}
-        print(f"{name} mode: fine {TABLE_FINE} at " + ", ".join(f"band {band} {mhz:.1f}" for band, mhz in curve.items())
+        print(f"{name} mode: fine {deck.COARSE_FINE} at " + ", ".join(f"band {band} {mhz:.1f}" for band, mhz in curve.items())
               + " MHz")
         for target in TARGETS_MHZ:
             band, fine = nearest_code(curve, target)
@@ -307,7 +288,7 @@ def report_episodes(listed, figures, rows):
         start = episode["enable"] if index else -math.inf
         stray = sum(1 for row in rows if row[0].startswith("stray") and start < row[1] <= episode["end"])
         cleared = sum(1 for row in rows if row[0] == "cleared_fall" and start < row[1] <= episode["end"])
-        print(f"{MODES[episode['mode']]} band {episode['band']} fine {episode['fine']} ({episode['target']:g} MHz),"
+        print(f"{deck.MODES[episode['mode']]} band {episode['band']} fine {episode['fine']} ({episode['target']:g} MHz),"
               f" disabled {'together' if episode['order'] == 'together' else 'in the logic order'}:"
               f" ring at {window[4]:.1f} MHz, {window[3]} edges enabled, {stray} stray, {cleared} cleared")
         if window[3] == 0:
@@ -319,14 +300,14 @@ def report_episodes(listed, figures, rows):
 def signoff_corner():
     header, netlist, vdd = deck.signoff_corner()
     return {"name": os.environ["SIGNOFF_CORNER"], "process": deck.signoff_process(), "vdd": vdd,
-            "header": header, "netlist": netlist, "run": Path(os.environ["SIGNOFF_DIR"]), "start_ns": START_NS,
+            "header": header, "netlist": netlist, "run": Path(os.environ["SIGNOFF_DIR"]), "start_ns": deck.START_NS,
             "settle_ns": SETTLE_NS, "low_mhz": None, "crossing": False}
 
 
 def crossing_corner(text, start_ns, settle_ns, low_mhz):
     """A crossing with its own waits and band 0 estimate."""
     return {**deck.crossing("gate", text, low_mhz), "start_ns": start_ns,
-            "settle_ns": {mode: settle_ns for mode in MODES}, "low_mhz": low_mhz, "crossing": True}
+            "settle_ns": {mode: settle_ns for mode in deck.MODES}, "low_mhz": low_mhz, "crossing": True}
 
 
 def bench(corner):
