@@ -56,6 +56,11 @@ check "the gate bench refuses a crossing without its waits" 1 "needs its own --s
 check "the gate bench refuses crossing settings at a corner" 1 "serve a crossing only" \
   python3 benches/gate.py --settle-ns 90
 
+# Divider sequence check of the div8 bench
+echo "divider sequence check"
+check "the drawn divider cases pass" 0 "9 of 9 divider check cases pass" python3 tests/measure/test_div8_fmax.py
+check "a run without clock steps fails" 1 "no clock steps" env SIGNOFF_DIR="$scratch" python3 benches/div8_fmax.py
+
 if [ $((passed + failed)) -eq 0 ]; then
   echo "no checks ran"
 fi

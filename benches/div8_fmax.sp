@@ -1,0 +1,51 @@
+* Divider top frequency with real clock edges
+
+.option method=trap wnflag=1
+.param per=1n
+.param cycles=40
+.param tclk=2n
+
+vsup vdd 0 {vdd}
+
+* reset released from a kit buffer before the first clock edge
+vrst rstsrc 0 pwl(0 0 0.5n 0 0.55n {vdd})
+xrst rstsrc 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_1
+
+* ideal burst of clock pulses, shaped by two kit inverters
+* inv_2 is about as strong as the clk_div driver in outbuf.
+vclk src 0 pulse(0 {vdd} {tclk} 20p 20p {per/2-20p} {per} {cycles})
+xinv1 src 0 0 vdd vdd clkb sky130_fd_sc_hd__inv_1
+xinv2 clkb 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
+
+xdut clk rst_n j3 j2 j1 j0 vdd 0 div8
+
+* one kit cell input on each state bit
+* j3 clocks the edge counters, the others reach synchroniser data pins.
+vzero zero 0 0
+xl3 j3 zero 0 0 vdd vdd q3 sky130_fd_sc_hd__dfxtp_1
+xl2 zero j2 0 0 vdd vdd q2 sky130_fd_sc_hd__dfxtp_1
+xl1 zero j1 0 0 vdd vdd q1 sky130_fd_sc_hd__dfxtp_1
+xl0 zero j0 0 0 vdd vdd q0 sky130_fd_sc_hd__dfxtp_1
+
+.control
+set num_threads=1
+
+* step the clock from 1.0 to 3.0 GHz, one burst of 40 cycles each
+* benches/div8_fmax.py checks every step's file afterwards.
+let freqs = 1e9 + 1e8*vector(21)
+let k = 0
+while k < length(freqs)
+  let per = 1/freqs[k]
+  let mhz = freqs[k]/1e6
+  let tmax = per/50
+  let tstop = 2n + 40*per + 1n
+  echo "clocking the divider at $&mhz MHz"
+  alterparam per = $&per
+  reset
+  tran $&tmax $&tstop 0 $&tmax
+  wrdata step$&k v(src) v(clk) v(rst_n) v(j0) v(j1) v(j2) v(j3) v(vdd)
+  let k = k + 1
+end
+.endc
+
+.end
