@@ -61,13 +61,4 @@ XPj2 j2 qb2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 nf=1 ad=0.3712 as=0.37
 XNj3 j3 qb3 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as XNj0
 XPj3 j3 qb3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ as XNj0
 
-* estimated wiring
-Cclk clk vss 4f $ wire estimate, clock spine to four flops
-Cqb0 qb0 vss 0.5f $ wire estimate
-Cqb1 qb1 vss 0.5f $ wire estimate
-Cqb2 qb2 vss 0.5f $ wire estimate
-Cqb3 qb3 vss 1f $ wire estimate, QB3 runs back to the first flop
-Cq0 q0 vss 0.5f $ wire estimate
-Cq1 q1 vss 0.5f $ wire estimate
-Cq2 q2 vss 0.5f $ wire estimate
 .ends div8
