@@ -11,11 +11,12 @@ all: model cosim rtl layout
 model:
 	$(MAKE) -C model all
 
-# Draw the ring core and the divider into build/layout
+# Draw the ring core and the divider into build/layout, with the divider's LEF
 gds:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	$(PYTHON_EXE) layout/ringcore.py
 	$(PYTHON_EXE) layout/div8.py
+	bash layout/lef.sh div8
 
 # Extract the drawn core (Magic, through signoff), which stops on a layout
 # that does not match the schematic, and merge its parallel fingers into the
