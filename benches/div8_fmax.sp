@@ -1,9 +1,7 @@
 * Divider top frequency with real clock edges
 
 .option method=trap wnflag=1
-.param per=1n
-.param cycles=40
-.param tclk=2n
+.csparam supply={vdd}
 
 vsup vdd 0 {vdd}
 
@@ -13,7 +11,7 @@ xrst rstsrc 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_1
 
 * ideal burst of clock pulses, shaped by two kit inverters
 * inv_2 is about as strong as the clk_div driver in outbuf.
-vclk src 0 pulse(0 {vdd} {tclk} 20p 20p {per/2-20p} {per} {cycles})
+vclk src 0 pulse(0 {vdd} 2n 20p 20p 480p 1n 40)
 xinv1 src 0 0 vdd vdd clkb sky130_fd_sc_hd__inv_1
 xinv2 clkb 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 
@@ -30,18 +28,19 @@ xl0 zero j0 0 0 vdd vdd q0 sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 
-* step the clock from 1.0 to 3.0 GHz, one burst of 40 cycles each
+* step the clock from 1.0 to 3.0 GHz, one burst of 40 cycles from 2 ns each
 * benches/div8_fmax.py checks every step's file afterwards.
+save v(src) v(clk) v(rst_n) v(j0) v(j1) v(j2) v(j3) v(vdd)
 let freqs = 1e9 + 1e8*vector(21)
 let k = 0
 while k < length(freqs)
-  let per = 1/freqs[k]
+  let period = 1/freqs[k]
+  let width = period/2 - 20p
   let mhz = freqs[k]/1e6
-  let tmax = per/50
-  let tstop = 2n + 40*per + 1n
+  let tmax = period/50
+  let tstop = 2n + 40*period + 1n
   echo "clocking the divider at $&mhz MHz"
-  alterparam per = $&per
-  reset
+  alter @vclk[pulse] = [ 0 $&supply 2n 20p 20p $&width $&period 40 ]
   tran $&tmax $&tstop 0 $&tmax
   wrdata step$&k v(src) v(clk) v(rst_n) v(j0) v(j1) v(j2) v(j3) v(vdd)
   let k = k + 1
