@@ -147,8 +147,9 @@ def bit_slice(cell, with_q):
         gate_pad(cell, x, y, 0.3 if x == 6.25 else 0.27)
     box(cell, "npc", 0.2, ROW_N - 0.3, WIDTH - 0.2, ROW_P + 0.3)
 
-    # run clk and rst_n across the slice, so abutting slices join them
-    box(cell, "met1", 0, ROW_CLK - 0.13, WIDTH, ROW_CLK + 0.13)
+    # run rst_n across the slice, so abutting slices join it
+    # The clock line stops at the last clock gate to keep its capacitance down.
+    track(cell, ROW_CLK, clk_n + c, clk2_n + c)
     box(cell, "met1", 0, ROW_RST - 0.13, WIDTH, ROW_RST + 0.13)
 
     # wire the flop's inner nets: strips to their tracks, tracks to met2 jumpers
@@ -233,14 +234,15 @@ def main():
     slice_last = layout.create_cell("div8_bit3")
     bit_slice(slice_last, False)
 
-    # place bits 0 and 1 on the lower row, 2 and 3 turned on the upper row
-    # The ring then runs around the block, so each Johnson net reaches its
-    # neighbour, and the two rows share the vdd rail and its n-well.
+    # place bits 3 and 0 on the lower row, 1 and 2 turned on the upper row
+    # The ring then runs around the block and the two rows share the vdd rail
+    # and its n-well. qb3, the one dynamic node that leaves a slice, crosses
+    # the joint to bit 0, and the buffered q0 and q2 climb the sides.
     top_y = 2 * HEIGHT
-    place(top, slice_q, 0, 0, False)
+    place(top, slice_last, 0, 0, False)
     place(top, slice_q, WIDTH, 0, False)
     place(top, slice_q, 2 * WIDTH, top_y, True)
-    place(top, slice_last, WIDTH, top_y, True)
+    place(top, slice_q, WIDTH, top_y, True)
 
     def turned(y):
         return top_y - y
@@ -260,6 +262,9 @@ def main():
     jumper(top, WIDTH, -0.5, turned(ROW_CLK))
     for y in (ROW_CLK, turned(ROW_CLK)):
         via(top, WIDTH, y)
+    first_clock, last_clock = 0.565, 4.125
+    track(top, ROW_CLK, last_clock, WIDTH + first_clock)
+    track(top, turned(ROW_CLK), WIDTH - first_clock, 2 * WIDTH - last_clock)
 
     # rst_n joins the rows at the right edge
     reset_x = 2 * WIDTH + 0.85
@@ -268,16 +273,15 @@ def main():
         via(top, reset_x, y)
     jumper(top, reset_x, ROW_RST, turned(ROW_RST))
 
-    # Johnson nets between the slices: q0 and q2 across the joint, q1 and qb3
-    # up the block's sides
-    q_x = 9.295
-    d_x = 0.565
-    track(top, ROW_P, q_x, WIDTH + d_x)
+    # Johnson nets between the slices: qb3 and q1 across the joints, q0 and
+    # q2 up the block's sides
+    q_x, qb_x, d_x = 9.295, 7.945, 0.565
+    track(top, ROW_P, qb_x, WIDTH + d_x)
     track(top, turned(ROW_P), WIDTH - d_x, 2 * WIDTH - q_x)
     side = 2 * WIDTH + 0.35
     track(top, ROW_P, WIDTH + q_x, side)
     track(top, turned(ROW_P), 2 * WIDTH - d_x, side)
-    track(top, turned(ROW_P), WIDTH - 7.945, -0.35)
+    track(top, turned(ROW_P), WIDTH - q_x, -0.35)
     track(top, ROW_P, -0.35, d_x)
     for x in (side, -0.35):
         jumper(top, x, ROW_P, turned(ROW_P))
@@ -293,8 +297,8 @@ def main():
     pin_label(top, "met2", "clk", WIDTH, -0.35, 0.26, 0.3)
     pin_label(top, "met2", "rst_n", reset_x, HEIGHT, 0.26, 0.3)
     middle = (N_HIGH + P_TRACK) / 2
-    for net, x, y in (("j0", j_x, middle), ("j1", WIDTH + j_x, middle),
-                      ("j2", 2 * WIDTH - j_x, turned(middle)), ("j3", WIDTH - j_x, turned(middle))):
+    for net, x, y in (("j3", j_x, middle), ("j0", WIDTH + j_x, middle),
+                      ("j1", 2 * WIDTH - j_x, turned(middle)), ("j2", WIDTH - j_x, turned(middle))):
         pin_label(top, "met2", net, x, y, 0.26, 0.3)
     pin_label(top, "met1", "vdd", right - 0.4, HEIGHT, 0.4, 0.3)
     pin_label(top, "met1", "vss", right - 0.4, 0.0, 0.4, 0.3)
