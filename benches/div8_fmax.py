@@ -130,9 +130,13 @@ def main():
             print(f"the divider fails at {step_mhz:.0f} MHz: {error}")
             first_fail = step_mhz
             break
-        if step_mhz <= previous or abs(mhz - step_mhz) > 1e-3 * step_mhz:
-            print(f"error: {path.name} at {step_mhz:.0f} MHz is out of order or lost clock cycles")
+        if step_mhz <= previous:
+            print(f"error: {path.name} at {step_mhz:.0f} MHz does not follow the step before it")
             return 1
+        if abs(mhz - step_mhz) > 1e-3 * step_mhz:
+            print(f"the divider fails at {step_mhz:.0f} MHz: its clock pin ran at {mhz:.0f} MHz")
+            first_fail = step_mhz
+            break
         previous = step_mhz
         passed.append(step_mhz)
         print(f"the divider counts at {step_mhz:.0f} MHz, each state change within {latency * 1e12:.0f} ps of its clock")
