@@ -1087,3 +1087,28 @@ it. Every other check of that run passed or stayed open on its pending row.
 The patch now makes the same slip on the new lines, and on a copy with it
 applied ``signoff sim signoff/valtic.toml logic --corner tt`` counted 23
 failures, as before.
+
+Divider layout at its limit
+---------------------------
+
+The first drawn divider (layout of c69602f, bench of 0f6f7e8) met the row
+``divider_top`` at ss_hot only just, with ``fmax_mhz = 1600`` and
+``first_fail_mhz = 1700``, against 2100 MHz at tt
+(``signoff sim signoff/div8.toml div8 --corner CORNER``). Its wiring
+loaded ``clk`` with 15.8 fF, about four times the schematic's estimate,
+because each row's clock line ran the full width of the block and beside
+the ``rst_n`` line, and ``qb3``, the flop's dynamic output node, climbed the
+left side of the block to bit 0 with 5.3 fF. Bit 3 now stands beside bit 0,
+so ``qb3`` crosses a joint and the buffered ``q0`` and ``q2`` climb the
+sides, and each clock line ends at its last clock gate. At a7b63c4 ``clk``
+carries 13.4 fF and ``qb3`` 4.4 fF, and the bench at be9e171 gives
+1700 MHz at ss_hot (clock path notes, div8 layout). The extracted block
+still runs at about 0.58 of its schematic at every corner.
+
+While the first layout was drawn, Magic's full rules reported n-well
+spacing, width and tap errors over every NMOS of the slices, which the
+kit's KLayout deck did not. The implants had been drawn in the top cell,
+over slices that held the diffusion alone, and Magic types each cell's
+diffusion from that cell's own layers. The implants and the n-well of the
+devices are now drawn in each slice, across its whole width, so abutting
+slices merge them, and both decks report no error.

@@ -1,6 +1,6 @@
 # Clock path: outbuf and div8
 
-The clock path takes the ring's differential output, turns it into a full-swing clock and splits it in two. `clk_div` runs free and clocks `div8`, whose Johnson state feeds the frequency detector. `clk_out` is the tile clock, and a glitch-free gate holds it low while `clk_en` or `en` is low. Both blocks are schematic-only, on `sky130_fd_pr` devices with junction areas and estimated wire loads.
+The clock path takes the ring's differential output, turns it into a full-swing clock and splits it in two. `clk_div` runs free and clocks `div8`, whose Johnson state feeds the frequency detector. `clk_out` is the tile clock, and a glitch-free gate holds it low while `clk_en` or `en` is low. Both blocks are built of `sky130_fd_pr` devices with junction areas. `outbuf` is a schematic with estimated wire loads, and `div8` is drawn, so every bench of the sign-off configuration simulates its extracted layout (div8 layout).
 
 ## outbuf
 
@@ -33,6 +33,64 @@ From reset the state (j3 j2 j1 j0) runs 0000, 0001, 0011, 0111, 1111, 1110, 1100
 | `rst_n` | in | asynchronous clear to 0000, active low, from a kit cell |
 | `j3`, `j2`, `j1`, `j0` | out | Johnson state, each drives one kit cell input |
 | `vdd`, `vss` | supply | tile supply |
+
+## div8 layout
+
+`layout/div8.py` draws the divider into `build/layout/div8.gds`, and `make gds` runs it together with `layout/lef.sh div8`, which writes the LEF abstract `build/layout/div8.lef` with Magic. The block measures 21.98 by 14.99 um (329.6 um²).
+
+![Divider layout](../plots/div8_layout.png)
+
+Each bit is a slice that holds its flop, keeper and state buffer and, for bits 0 to 2, the inverter that feeds the next flop. The NMOS face down from a channel and the PMOS face up from it, and every device has its own diffusion, as the schematic's junction areas assume, except the series pairs that share their inner node. The channel holds, from the NMOS side up, two first-metal tracks for NMOS strips, a row of NMOS gate contacts, the `clk` row, the `rst_n` row, a row of PMOS gate contacts and one track for PMOS strips. No strip's li1 therefore passes a gate pad, and met2 jumpers join a net's tracks and rows. The slice is drawn once and placed four times, once as the variant without the inverter for bit 3.
+
+Bits 3 and 0 stand side by side on the lower row, and bits 1 and 2 are turned by 180 degrees on the upper row, so the rows share the `vdd` rail and its n-well and the Johnson ring runs around the block. `qb3`, the only dynamic node that leaves its slice, and `q1` cross a joint between two slices. The buffered `q0` and `q2` climb the right and left sides. The clock enters at the middle of the lower edge and climbs a met2 trunk that taps each row's clock line at its centre, so the flops of bits 0 and 2 see the same wire from the pin, as do those of bits 1 and 3. `rst_n` joins the rows at the right edge. The tap strips under the three rails tie the n-well and the substrate, and a met2 strap on the left side joins the two `vss` rails. The block switches everywhere and holds no quiet node, so it has no guard ring.
+
+| Port | Layer | Place |
+|---|---|---|
+| `clk` | met2 | lower edge, middle |
+| `rst_n` | met2 | right side, at the `vdd` rail |
+| `j3`, `j0` | met2 | state jumper of the bit's slice, lower row |
+| `j1`, `j2` | met2 | state jumper of the bit's slice, upper row |
+| `vdd` | met1 | middle rail |
+| `vss` | met1 | lower rail (the upper one is joined to it) |
+
+The wiring capacitance by net comes from `signoff extract signoff/div8.toml div8` at be9e171 (`build/extracted/div8.spice`). Each figure is the sum of the net's capacitors to ground and to every other net, so a coupling capacitor counts on both of its nets. The whole block holds 64.6 fF.
+
+| Net | Wiring (fF) | Schematic estimate before (fF) |
+|---|---|---|
+| `clk` | 13.4 (3.2 of it to `rst_n`, 4.6 to `vss`) | 4 |
+| `rst_n` | 13.1 | |
+| `qb0`, `qb1`, `qb2` | 3.0 to 3.1 | 0.5 |
+| `qb3` | 4.4 | 1 |
+| `q0`, `q1`, `q2` | 3.4, 2.6, 3.4 | 0.5 |
+| `j0` to `j3` | 2.0 to 2.1 | |
+| `x` in each flop | 1.9 | |
+| `y` in each flop | 2.4 | |
+
+### Top frequency
+
+The bench `div8` of `signoff/div8.toml` (`benches/div8_fmax.sp`, checked by `benches/div8_fmax.py`) drives `clk` from an ideal source through `sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__inv_2`, which is about as strong as the `clk_div` driver of `outbuf`. `rst_n` comes from a `sky130_fd_sc_hd__buf_1`, `j3` drives the clock pin of a `sky130_fd_sc_hd__dfxtp_1` and `j2` to `j0` each drive a data pin of one. In one ngspice run the source gives a burst of 32 cycles at each step from 1.2 to 3.0 GHz in steps of 100 MHz and from 3.2 to 4.0 GHz in steps of 200 MHz. The script finds the edges of every state bit at half the supply with a tenth of it as hysteresis and merges them in time. A step passes when, from the reset state, each change is the Johnson successor of the state before it, the k-th change falls after the k-th clock rise and before the one two cycles later, there are exactly as many changes as clock rises, and every bit ends at its rail. `fmax_mhz` is the highest step below which every step passed, and `first_fail_mhz` is the step that failed, which has no row. A run with no state edge, a missing step file or a lowest step that fails ends without `fmax_mhz`. The test cases of the check are in `tests/measure/test_div8_fmax.py`, which `make ci-test` runs.
+
+Run it with `signoff sim signoff/div8.toml div8 --corner CORNER --out build/signoff/div8_CORNER`, and add `--schematic` for the schematic. The schematic was run at a7b63c4 without its wire estimates, the same schematic that the layout is matched against, and the extracted layout at be9e171, whose deck and layout equal those of a7b63c4. Each run took 49 to 57 CPU seconds.
+
+| Corner | Schematic `fmax_mhz`, `first_fail_mhz` | Extracted `fmax_mhz`, `first_fail_mhz` | Change of `fmax_mhz` |
+|---|---|---|---|
+| tt (1.8 V, 27 C) | 3800, 4000 | 2200, 2300 | 42% lower |
+| ss_hot (1.71 V, 125 C) | 2900, 3000 | 1700, 1800 | 41% lower |
+| ff_cold (1.89 V, -40 C) | at least 4000 (no step failed) | 2300, 2400 | at least 42% lower |
+
+The row `divider_top` (at least 1600 MHz at every corner, on the extracted block) is met, with one step of margin at ss_hot. At tt the state changes 174 ps after the clock rise on the schematic and about 290 ps on the layout. Uncommitted copies of the ss_hot run of a7b63c4, each with part of the extracted capacitance left out and steps of 1.7, 1.9, 2.1, 2.3, 2.6 and 2.9 GHz, still failed at 1900 MHz without the `x` and `y` wiring, passed 1900 MHz and failed at 2100 MHz without the wiring of `clk` or without that of `q` and `qb`, and passed every step up to 2600 MHz of the whole list without any wiring. The clock line and the Johnson nets therefore set the top frequency together.
+
+With the drawn divider in `signoff/valtic.toml`, `signoff sim signoff/valtic.toml gate --corner tt --out build/signoff/gate_tt` and `signoff sim signoff/valtic.toml tuning --corner tt --samples 0 --out build/signoff/tuning_tt` at be9e171 gave the figures below, beside those of `.ci/run` at 66995f2 with the divider as a schematic.
+
+| Figure at tt | Schematic divider (66995f2) | Drawn divider (be9e171) |
+|---|---|---|
+| `gate.stray_edges` | 0 | 0 |
+| `gate.off_current_ua` | 0.023 | 0.0229 |
+| `gate.cleared_edges`, `least_enabled_edges` | 3, 8 (at 762f3db, Gate bench at the crossings) | 4, 8 |
+| `tuning.fmin_adaptive_mhz`, `fmin_fallback_mhz` | 275.7, 272.8 | 275.69, 272.62 |
+| `tuning.fmax_adaptive_mhz`, `fmax_fallback_mhz` | 1052.1, 1043.4 | 1051.7, 1043.1 |
+| `tuning.overlap_adaptive_pct`, `overlap_fallback_pct` | 30.3, 27.5 | 30.29, 27.17 |
+| `tuning.lsb400_adaptive_pct`, `lsb400_fallback_pct` | 0.435, 0.407 | 0.433, 0.405 |
 
 ## Testbenches
 
@@ -230,7 +288,7 @@ At the corners the bench keeps its deck. `signoff sim -j 1 signoff/valtic.toml g
 - Metastability of the synchroniser is not characterised. The testbench toggles `clk_en` eight times at each corner, at phases that the ring sets, and gives no failure rate.
 - A release of `rst_n` within about 20 ps before a clock edge delays the first count by one cycle, as seen at 1.4 GHz at tt with an ideal clock source. No partial level was seen on the state bits.
 - The path delay is long (up to 1.21 ns at ss_hot at the bottom code) and depends on the ring swing. It does not enter the frequency loop, but its jitter has not been estimated.
-- The wire estimates are placeholders until the blocks are drawn.
+- The wire estimates of `outbuf` are placeholders until it is drawn. The divider's schematic has none any more, so `benches/div8_tb.sp` and the other block testbenches of `benches/run_deck.sh` run it without wiring.
 - A ring edge that reaches `clk_out` as `en` falls can still cross half the supply after the fall. `benches/outbuf_en_tb.sp` drives `outbuf` from an ideal 800 MHz sine (0 to 0.9 V) with `clk_en` high and lets `en` fall 63 times, 20 ps later in the ring period each time, with `clk_out` loaded by the tile clock root (`sky130_fd_sc_hd__clkbuf_16`) and 100 fF. With the clamp on `clk_out`, `model/valtic_measure gate` on its waveform counts 4, 4 and 2 stray edges at tt, ss_hot and ff_cold, a pulse at 2, 2 and 1 of the 63 falls, as before the clamp; about 33 falls found `clk_out` high and cleared it with one edge. The testbench's own count, `root_rises_after_low_falls`, takes each fall with `clk_out` still below half the supply (29 to 30 of them) and looks for a rise of the root's output through half the supply within 1 ns: none at any corner with the clamp, and 1 at each corner without it (both with the testbench of 6f197b6, the second with `ip/outbuf.sp` of de8d055). Run it with `bash benches/run_deck.sh benches/outbuf_en_tb.sp CORNER` and count with `model/valtic_measure gate --wave build/bench/outbuf_en_tb/CORNER/en_phase.wave --out 'v(clk_out)' --en 'v(en)' --clk-en 'v(clk_en)' --ring 'v(clk_div)' --vdd VDD`. The window can be narrowed but not closed while `en` acts at once: at the phase where `clk_out` is crossing half the supply as `en` falls, any path from `en` to `clk_out` takes some time, and `clk_out` goes on rising for that time (failure notes, Short pulse after en at every phase). The logic drops `clk_en` two reference cycles before `en`, so `clk_out` has stopped long before `en` falls; only a reset (`rst_n` falling, which clears both at once) or a driver outside the logic falls in the window. The `gate` bench does not sweep the phase of `en`.
 - The `gate` bench disables 50 to 70 ns after `en` rises, before the bias has settled, so the ring runs between 20% below (fallback mode at the 400 MHz code at ff_cold, 319 MHz) and 8% above (adaptive mode at the 800 MHz code at ff_cold, 860 MHz) its code's frequency there. A disable at the settled frequency needs about 90 ns of settling in fallback mode, which the CPU budget does not leave.
 - The `gate` bench took 1.6 to 2.8 CPU minutes a corner, more than the 1.5 that the sign-off budget aims at, and about 8 in all with its fault's run at tt. Most of it waits for the bias to start after each of the eight enables, and 0.45 to 0.7 minutes is the code table.
