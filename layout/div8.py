@@ -107,7 +107,7 @@ def bit_slice(cell, with_q):
     # Each row holds the contacts of one side's gates, so no strip's li1 passes a pad.
     g = 0.15
     clk_n, x_n = n["clk_x"].gates
-    rst_n_n, d_n = n["rst_d"].gates
+    _, d_n = n["rst_d"].gates
     clk2_n, y_n = n["clk_y"].gates
     d_p, clk_p = p["d_clk"].gates
     rst_p, = p["rst"].gates
