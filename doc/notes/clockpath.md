@@ -78,7 +78,7 @@ Run it with `signoff sim signoff/div8.toml div8 --corner CORNER --out build/sign
 | ss_hot (1.71 V, 125 C) | 2900, 3000 | 1700, 1800 | 41% lower |
 | ff_cold (1.89 V, -40 C) | at least 4000 (no step failed) | 2300, 2400 | at least 42% lower |
 
-The row `divider_top` (at least 1600 MHz at every corner, on the extracted block) is met, with one step of margin at ss_hot. At tt the state changes 174 ps after the clock rise on the schematic and about 290 ps on the layout. Uncommitted copies of the ss_hot run of a7b63c4, each with part of the extracted capacitance left out and steps of 1.7, 1.9, 2.1, 2.3, 2.6 and 2.9 GHz, still failed at 1900 MHz without the `x` and `y` wiring, passed 1900 MHz and failed at 2100 MHz without the wiring of `clk` or without that of `q` and `qb`, and passed every step up to 2600 MHz of the whole list without any wiring. The clock line and the Johnson nets therefore set the top frequency together.
+The row `divider_top` (at least 1600 MHz at every corner, on the extracted block) is met, with one step of margin at ss_hot. At 1600 MHz the latest state change follows its clock rise at the `clk` pin by 174, 220 and 148 ps on the schematic (tt, ss_hot, ff_cold) and by 275, 345 and 235 ps on the layout, as the script prints for each step. Uncommitted copies of the ss_hot run of a7b63c4, each with part of the extracted capacitance left out and steps of 1.7, 1.9, 2.1, 2.3, 2.6 and 2.9 GHz, still failed at 1900 MHz without the `x` and `y` wiring, passed 1900 MHz and failed at 2100 MHz without the wiring of `clk` or without that of `q` and `qb`, and passed every step up to 2600 MHz of the whole list without any wiring. The clock line and the Johnson nets therefore set the top frequency together.
 
 With the drawn divider in `signoff/valtic.toml`, `signoff sim signoff/valtic.toml gate --corner tt --out build/signoff/gate_tt` and `signoff sim signoff/valtic.toml tuning --corner tt --samples 0 --out build/signoff/tuning_tt` at be9e171 gave the figures below, beside those of `.ci/run` at 66995f2 with the divider as a schematic.
 
