@@ -49,11 +49,11 @@ def square(cell, layer, x, y, size=None):
 
 
 class Fingers:
-    """Where a finger row put its strips, gates and contact column."""
+    """Where a finger row put its strips, gates and contact column (contacts in y, rise as distances from y)."""
 
-    def __init__(self, strips, gates, contacts, y, w, down):
+    def __init__(self, strips, gates, contacts, y, w, down, rise=None):
         self.strips, self.gates, self.contacts = strips, gates, contacts
-        self.y, self.w, self.down = y, w, down
+        self.y, self.w, self.down, self.rise = y, w, down, rise
 
     def at(self, rise):
         """The height a distance rise above the diffusion's edge at y, away from it if the row faces down."""
@@ -86,7 +86,7 @@ def finger_row(cell, x, y, w, l, fingers, metal=None, gate_reach=0.13, down=Fals
                 at(first + span + 0.06))
     for gate in gates:
         box(cell, "poly", gate, at(-0.13), gate + l, at(w + gate_reach))
-    return Fingers(strips, gates, (at(first), at(first + span)), y, w, down)
+    return Fingers(strips, gates, (at(first), at(first + span)), y, w, down, (first, first + span))
 
 
 def gate_contact(cell, x, y, li_across=False):
@@ -122,10 +122,12 @@ def tap_strip(cell, implant, x1, y1, x2, y2, contacts=None, metal=None, narrow=F
     """A tap strip in its implant (psdm for a p-tap, nsdm for an n-tap) under li1, with licons along its
     length between contacts (the whole strip when None) and mcon and first metal over those within metal;
     li1 is only as wide as the licons when narrow."""
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((y1, y2))
     box(cell, "tap", x1, y1, x2, y2)
     box(cell, implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-    along_x = abs(x2 - x1) >= abs(y2 - y1)
-    low, high = contacts or ((min(x1, x2), max(x1, x2)) if along_x else (min(y1, y2), max(y1, y2)))
+    along_x = x2 - x1 >= y2 - y1
+    low, high = contacts or ((x1, x2) if along_x else (y1, y2))
     middle = (y1 + y2) / 2 if along_x else (x1 + x2) / 2
 
     def across(layer, start, end, half):
