@@ -303,7 +303,7 @@ The bias blocks only choose the point on that curve. To hold the ratio near 1 th
 
 ## Layout
 
-The core is drawn by `layout/ringcore.py`, which you run with `$PYTHON_EXE layout/ringcore.py` (or `make gds`). It reads the device lines of `ip/ringcore.sp` and `ip/dd_cell.sp`, so every finger keeps its schematic W, L and count, and writes `build/layout/ringcore.gds`. `make layout` then extracts it and writes the netlist that the benches simulate. The extracted netlist for your own benches comes from `signoff extract signoff/ringcore.toml ringcore`, and `$PYTHON_EXE layout/wiring.py` sums the wiring capacitors on each ring node of that netlist.
+The core is drawn by `layout/ringcore.py`, which you run with `$PYTHON_EXE layout/ringcore.py` (or `make gds`) and which writes `build/layout/ringcore.gds`. The script places every device, row, tap, track and vertical at coordinates written into it, with the drawing primitives that the block layouts share in `layout/draw.py` (the layer table, a contacted finger row, a gate contact, a via stack, a pin label, a tap strip and the GDS writer). It does not read the netlist, so a change of W, L or finger count in `ip/ringcore.sp` or `ip/dd_cell.sp` must be made in the script's device tables too, and LVS refuses a layout that lags behind. `make layout` then extracts it and writes the netlist that the benches simulate. The extracted netlist for your own benches comes from `signoff extract signoff/ringcore.toml ringcore`, and `$PYTHON_EXE layout/wiring.py` sums the wiring capacitors on each ring node of that netlist.
 
 Devices stand in rows, each over its own tap and supply rail in first metal, with their drains, shared sources and gate contacts brought up into a channel of second-metal tracks above the row. A net that leaves its channel, and every port, has one third-metal vertical. Above the ring follow the enable, NAND, dump and mirror NMOS, then the NAND PMOS and the source switches, then three kinds of source rows. Each kind of finger is one interleaved group with a shorted dummy at both ends: the long 2.2/1 fingers (base, band 0, replica base), the short 0.65/0.5 fingers (bands 1 to 3 and their replicas, in two rows) and the 0.6/1.5 fine fingers (diode and fine bits, in three rows). The mirror pair shares one diffusion with dummies too. Ports are labelled on their third-metal verticals, and `outp` and `outn` on their ring tracks in second metal.
 
@@ -311,20 +311,20 @@ The high-impedance bias nets `vfg`, `nrep` and `itune` take the top tracks of ev
 
 Every one of these rows stands in a guard ring of its own tap, p-taps on `vss` round an NMOS row and n-taps on `vdd` in the well round a PMOS row. The tap under the rail runs up both ends of the row in li1 and first metal, and a strip across the top, 0.05 um above the row, closes the ring under the stubs of the row's channel. That strip has li1 only as wide as its contacts and no first metal, because the stubs cross it.
 
-The ring sits at the bottom, in three rows around two channels. The PMOS of each stage stand in two diffusions, one for each drain net: the skew and latch devices that drive `outn` in one, those that drive `outp` in the other. These diffusions are contacted on both sides. Their sources go to an `itune` rail in first metal that runs across the middle of the diffusions, their drains are joined in li1 on one side and leave through a single stub, and their gate contacts lie on the other side. Every PMOS gate and drain on a `p` node (`r1p`, `r2p`, `outp`) faces the channel above the row and every one on an `n` node the channel below it, so each channel holds three tracks. The first NMOS of every stage and the `outn` pulldown stand below the lower channel, and the second NMOS with the other three pulldowns above the upper one, each under the middle of the pins of its nets. The script tries every order and mirror image of the six PMOS diffusions, places the NMOS of both halves for the forty plans with the shortest PMOS tracks, and draws the one with the shortest tracks. The plan drawn has the PMOS of stages 1, 2 and 3 from the left. Ring tracks and stubs are 0.14 um wide on a 0.8 um pitch, with the outer tracks 0.3 um from the rows, and the script prints the track and stub length of each ring node. `enb` reaches the pulldown gates on second-metal lines 1.3 um beyond the rails of both NMOS rows, so no ring track runs beside it.
+The ring sits at the bottom, in three rows around two channels. The PMOS of each stage stand in two diffusions, one for each drain net: the skew and latch devices that drive `outn` in one, those that drive `outp` in the other. These diffusions are contacted on both sides. Their sources go to an `itune` rail in first metal that runs across the middle of the diffusions, their drains are joined in li1 on one side and leave through a single stub, and their gate contacts lie on the other side. Every PMOS gate and drain on a `p` node (`r1p`, `r2p`, `outp`) faces the channel above the row and every one on an `n` node the channel below it, so each channel holds three tracks. The first NMOS of every stage and the `outn` pulldown stand below the lower channel, and the second NMOS with the other three pulldowns above the upper one, each under the middle of the pins of its nets. The order and mirror images of the six PMOS diffusions, and the place of each NMOS, are the plan with the shortest ring tracks that an earlier generator found by trying every order and mirror image, and the script draws that plan from its tables. The PMOS of stages 1, 2 and 3 stand from the left. Ring tracks and stubs are 0.14 um wide on a 0.8 um pitch, with the outer tracks 0.3 um from the rows. `enb` reaches the pulldown gates on second-metal lines 1.3 um beyond the rails of both NMOS rows, so no ring track runs beside it.
 
 The ring has two guard rings, drawn without moving a track or a stub.
 
 - The PMOS well has n-taps at both ends and in the middle, and an n-tap strip in each channel joins them into a ring round the well. These taps are on `itune`, because the well is the body of the ring PMOS. A `vdd` ring round it would need a well of its own 1.27 um away, which would lengthen every PMOS stub.
 - A p-tap ring on `vss` runs round the whole ring, along both NMOS rails and up both sides, and a p-tap bar in each channel closes it round each NMOS row. Its sides are li1 only, so that the `itune` rail can leave across them.
 
-Each channel strip lies midway between two of the channel's three tracks, the p-tap bar between the two nearest the NMOS row and the n-tap strip between the two nearest the PMOS. Its li1 is only as wide as its contacts (0.17 um), and it carries no first metal. The script stops if a ring channel has fewer than three tracks, because the two strips would then overlap. Strips beside the rows, 0.18 to 0.19 um from the li1 of the drain joins and with li1 as wide as the tap, put 0.62 fF more on each ring node on average (failure notes, Guard strips loaded the ring nodes).
+Each channel strip lies midway between two of the channel's three tracks, the p-tap bar between the two nearest the NMOS row and the n-tap strip between the two nearest the PMOS. Its li1 is only as wide as its contacts (0.17 um), and it carries no first metal. A ring channel must keep its three tracks, because the two strips would otherwise overlap. Strips beside the rows, 0.18 to 0.19 um from the li1 of the drain joins and with li1 as wide as the tap, put 0.62 fF more on each ring node on average (failure notes, Guard strips loaded the ring nodes).
 
 ![Ring core layout](../plots/ringcore_layout.png)
 
 The picture is written by `$PYTHON_EXE layout/plot.py ringcore` from the GDS, in the kit's layer colours, and is committed with that script.
 
-The block measures 79.0 by 111.8 um (8837.5 um2 in the figures of the run below), 0.8 um wider than without the guard rings (78.2 by 111.8 um on e7f9256). The channels above the main rows are sized for one track per net and are packed to fewer, so about a third of the height is unused.
+The block measures 79.0 by 114.3 um (9035.1 um2, `signoff run signoff/ringcore.toml --only drc,lvs` on 701d722), 0.8 um wider than without the guard rings (78.2 um on e7f9256). The channels above the main rows were sized for one track per net by the generator and packed to fewer, so about a third of the height is unused.
 
 Wiring capacitance on each ring node of the extracted netlist of 9f1af5f (`make layout`, then `layout/wiring.py`), split into the capacitance to other nets (supplies, `itune`, `enb`) and to the other ring nodes, with the total on e7f9256 (no guard rings) and the track and stub lengths that the layout script prints, which the guard rings left unchanged:
 
@@ -338,6 +338,18 @@ Wiring capacitance on each ring node of the extracted netlist of 9f1af5f (`make 
 | outn | 7.69 | 5.62 | 2.07 | 7.44 | 11.4 | 6.6 |
 
 The mean is 7.73 fF, 0.28 fF more than on e7f9256. A copy of the script without the li1 and contacts of the strips under stubs, extracted the same way, gave a mean of 7.50 fF, so most of the increase is the li1 of the ring's channel strips, which the stubs cross and the tracks run beside. The ring nodes now see more of `itune` and less of `vss`, because the well reaches under the channel tracks nearest the PMOS. Magic, run on a copy of the layout of e7f9256 cut down to the ring rows (channels, verticals and main rows removed, a cut that no script of the project makes, so the figures can't be rerun from it), put 5.4 fF of that layout's 7.45 fF inside the rows on each node: 1.7 fF on PMOS gates (latch and skew), 1.4 fF on PMOS drains, 1.1 fF on NMOS gates, 0.9 fF on NMOS drains and 0.3 fF on the pulldowns. The remaining 2.1 fF was in the two channels, about 0.11 fF for each um of stub and track. Every ring node has pins on all three stages, so with the stages in one line the tracks of `r1p` and `r1n` run from the first stage to the last.
+
+The script of 701d722 draws the geometry of the generator that it replaced, with one change: the second-metal pad of each channel via is now 0.26 by 0.32 um, upright like its first-metal pad, where the generator laid it 0.32 by 0.26 um. Merged layer by layer, the two GDS files of this tree differ on second metal only, by 2.31 um2 in 678 pieces (a KLayout XOR run by hand, a step that no script of the project makes). Both were extracted with `signoff extract signoff/ringcore.toml ringcore` and summed with `layout/wiring.py`, the generator's GDS from `make gds` on 570ad08:
+
+| Node | Script of 701d722 (fF) | Generator of 570ad08 (fF) |
+|---|---|---|
+| r1p | 8.73 | 8.74 |
+| r1n | 7.73 | 7.75 |
+| r2p | 7.49 | 7.52 |
+| r2n | 6.88 | 6.91 |
+| outp | 7.75 | 7.77 |
+| outn | 7.67 | 7.69 |
+| Mean | 7.71 | 7.73 |
 
 The ring bench (`benches/ring.sp`) holds band 15, fine 63 with `en` high, sets `vband` with the four-unit diode of `bias_cgm` on 80 uA and `vfine` with the diode of `bias_sel` on 5 uA, and loads `outp` and `outn` with `outbuf`, its divider and the tile clock load. It times 20 periods after ten with trap and a 10 ps step. The extracted figures are from `signoff run -j 1 signoff/ringcore.toml` on 9f1af5f, and the schematic ones from `signoff sim signoff/ringcore.toml ring --corner CORNER --schematic` on ec51110, whose schematic, bench and layout are those of 9f1af5f:
 
@@ -361,7 +373,7 @@ With this layout extracted, the `tuning` bench at ss_hot (`signoff sim -j 1 --sa
 
 Earlier cuts ran at 762 MHz at ss_hot (697ee05, stages 10.6 um apart), 808.4 MHz (d1fa6f1, ratio 0.77, 11 to 16 fF on each ring node), 846.4 MHz (1825817, ratio 0.81, 9.4 to 11.2 fF, NMOS and PMOS of a stage in one column), 884.3 MHz (b90a87e, ratio 0.845, 7.4 to 10.9 fF, the NMOS and PMOS diffusion of every stage facing one channel, with `enb` on a track beside `r1p`), 889.5 MHz (7ffc50e, ratio 0.850, 7.2 to 9.7 fF, the same plan with `enb` under the NMOS rail) and 903.5 MHz (e7f9256, ratio 0.864, 6.7 to 8.5 fF, this plan without guard rings). With every wiring capacitor taken out of an extracted netlist of a tree before a25df95, the ss_hot ring ran at 1036 MHz (`ngspice -b` on the bench deck that signoff wrote, with the capacitors taken out of a copy of the netlist, a step that no script of the project makes), so the drawn devices match the schematic closely and the loss is in the wiring.
 
-The layout fault `tests/faults/ringcore_layout_odd_finger.patch` is a deliberate test bug in the layout script. The odd finger that ends each interleaved source group gets the source net on its drain strip, so the odd finger of the band 0 source, the replica's band 0 finger and the fine LSB are drawn between two `vdd` strips. The fault of `signoff/ringcore.toml` builds a patched copy with `make gds` alone, because `make layout` stops at its own extraction on a layout that does not match. In the run above `lvs` caught it (40 `pfet_01v8` in the layout against 39 in the schematic, with `fsrc0` among the unmatched nets). Only `lvs` runs on the patched copy. By estimate the three fingers carry about 2.5% of the top code's current (a fifth of a band unit, a nineteenth of the replica current and so of the fine span, and the LSB), too little for the ring bench to fall from 900 MHz to its 800 MHz bound at ss_hot.
+The layout fault `tests/faults/ringcore_layout_odd_finger.patch` is a deliberate test bug in the layout script. The odd finger that ends each interleaved source group gets the source net on its drain strip, so the odd finger of the band 0 source, the replica's band 0 finger and the fine LSB are drawn between two `vdd` strips. The fault of `signoff/ringcore.toml` builds a patched copy with `make gds` alone, because `make layout` stops at its own extraction on a layout that does not match. In the run above `lvs` caught it (40 `pfet_01v8` in the layout against 39 in the schematic, with `fsrc0` among the unmatched nets). On the script of 701d722 the patch makes the same slip in the builder of the source groups: `make gds` on a patched copy, then `signoff extract signoff/ringcore.toml ringcore`, fails with the same count, and `signoff run signoff/ringcore.toml --only faults` on f1239cb reports the fault caught. Only `lvs` runs on the patched copy. By estimate the three fingers carry about 2.5% of the top code's current (a fifth of a band unit, a nineteenth of the replica current and so of the fine span, and the LSB), too little for the ring bench to fall from 900 MHz to its 800 MHz bound at ss_hot.
 
 ### Extraction ratio in the loop
 
@@ -374,6 +386,16 @@ The tuning bench gives the ratio at the codes where the loop runs. `python3 benc
 | ff_cold | 0.872 | 0/0, 0.838 | 3/63, 0.854 |
 
 The ratio falls toward the low codes, where the ring's own current is smallest and the fixed wiring weighs most. The top of the adaptive range at ss_hot, which the ratio bounds, is 817.7 MHz in that run, 2.2% above the limit of 800 MHz. The ring nodes would need about 0.8 fF less each to reach the design target of 0.87 at every corner (section Layout).
+
+The script of f1239cb, which draws the generator's geometry, gives the same ratios within 0.002. Each run is one corner on that commit, the schematic with `signoff sim signoff/valtic.toml tuning --schematic --samples 0 --corner CORNER --out build/signoff/sch_CORNER` and the extracted core likewise without `--schematic` into `build/signoff/tuning_CORNER`. The three corner folders of each kind were linked into one folder for the script. The schematic run at ff_cold stops at its own check, because no band holds 400 MHz without wiring, but it prints its band table first, and the script reads only that table.
+
+| Corner | Band 15, fine 63 | Nearest 400 MHz (code, ratio) | Nearest 800 MHz (code, ratio) | Band 15, fine 63, extracted (MHz) |
+|---|---|---|---|---|
+| tt | 0.866 | 1/0, 0.842 | 9/0, 0.854 | 1052.8 |
+| ss_hot | 0.862 | 3/0, 0.850 | 10/63, 0.856 | 819.7 |
+| ff_cold | 0.871 | 0/0, 0.839 | 3/63, 0.855 | 1332.6 |
+
+At band 15 fine 63 the ratio is at least 0.86 at every corner, but at the codes nearest 400 and 800 MHz it stays between 0.839 and 0.856, as on the generator's layout. Every row of the tuning bench is met at the three corners in these runs, with the top of the adaptive range at ss_hot 2.5% above its limit.
 
 ### Fine steps
 
