@@ -235,6 +235,7 @@ RING_NMOS = [
     [(10.19, "r2n", "r1n", 3, None), (14.34, "r1n", "outn", 1, None), (17.96, "outn", "r2n", 3, "outn")],
     [(9.24, "r2p", "r1p", 3, "r2p"), (14.97, "outp", "r2p", 3, "outp"), (20.49, "r1p", "outp", 1, "r1p")],
 ]
+# ring tracks from the bottom, ordered so that no stub from below meets one from above on its way
 RING_TRACKS = (["outn", "r1n", "r2n"], ["r2p", "outp", "r1p"])
 # well taps at both ends and beside the fourth PMOS, substrate ring sides
 WELL_TAPS = (0.3, 14.93, 29.56)
@@ -332,13 +333,14 @@ def main():
         box(cell, "lvtn", low - 0.18, PMOS_Y - 0.2, high + 0.18, PMOS_Y + 2.2)
     well_guard = EDGE + RING_MARGIN + RING_PITCH / 2
     reach = well_guard + GUARD_WIDTH / 2
-    well = (WELL_TAPS[0] - 0.3, WELL_TAPS[-1] + GUARD_WIDTH + 0.3)
-    box(cell, "nwell", well[0], PMOS_Y - reach - 0.18, well[1], PMOS_Y + 2.0 + reach + 0.18)
+    box(cell, "nwell", WELL_TAPS[0] - 0.3, PMOS_Y - reach - 0.18, WELL_TAPS[-1] + GUARD_WIDTH + 0.3,
+        PMOS_Y + 2.0 + reach + 0.18)
     box(cell, "met1", WELL_TAPS[0], PMOS_Y + 0.85, WELL_TAPS[-1] + GUARD_WIDTH, PMOS_Y + 1.15)
     rails["itune"].append((PMOS_Y + 1.0, (WELL_TAPS[0], WELL_TAPS[-1] + GUARD_WIDTH)))
 
     # ring the well with itune taps
-    # Each channel strip lies midway between two tracks and carries no first metal, because the stubs cross it.
+    # Each channel strip lies midway between two tracks, away from the drain joins that a strip beside the row
+    # loaded, and carries no first metal, because the stubs cross it.
     for tap in WELL_TAPS:
         tap_strip(cell, "nsdm", tap, PMOS_Y - reach, tap + GUARD_WIDTH, PMOS_Y + 2.0 + reach,
                   metal=(PMOS_Y + 0.3, PMOS_Y + 1.75))
