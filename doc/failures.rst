@@ -474,7 +474,13 @@ tree 0.320, detector and counters 0.220, error windows 0.135, search, check
 and store 0.078, integrator and gains 0.077, CODE words 0.048, droop hold
 and supply watch 0.045, in 14.98 CPU minutes. The row stays unmet. The clock
 tree and the counters' 100 MHz domain are now the largest parts, and
-neither gating nor the running sums reach them.
+neither gating nor the running sums reach them. The smaller relock guard (section Relock from stored
+codes at its limit) changed no register but the sequencer's guard logic,
+and ``.ci/run`` at 3cfb2af gave 1.021 mW: clock tree 0.346, detector and
+counters 0.236, error windows 0.139, integrator and gains 0.086, search,
+check and store 0.074, droop hold and supply watch 0.053, CODE words 0.048.
+The rise of 0.058 mW, most of it in the clock tree and the detector, was not
+traced to cells.
 
 Guard strips loaded the ring nodes
 ----------------------------------

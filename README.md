@@ -30,33 +30,33 @@ The ring core in every transistor figure below is the extracted layout (Magic's 
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source and run |
 |---|---|---|---|---|---|
-| Locked mean frequency error at 800 MHz, last 32 reference cycles (%) | 0.19 | 0.33 | 0.06 | at most 1 | extracted core, `lock`, `.ci/run` at 66995f2 |
-| Model against transistors on the frequency step, first 32 cycles (%) | 17.0 | 17.6 | 8.6 | at most 20 | model and extracted core, `lock`, `.ci/run` at 66995f2 |
-| Supply power of the analog blocks, locked at 800 MHz (mW) | 1.94 | 1.91 | 1.96 | at most 7.5 (tt) | extracted core, `lock`, `.ci/run` at 66995f2 |
-| Lowest frequency, adaptive and fallback (MHz) | 275.7, 272.8 | 218.4, 271.8 | 345.8, 280.7 | at most 400 | extracted core, `tuning`, `.ci/run` at 66995f2 |
-| Highest frequency, adaptive and fallback (MHz) | 1052.1, 1043.4 | 819.5, 931.9 | 1333.5, 1163.8 | at least 800 | extracted core, `tuning`, `.ci/run` at 66995f2 |
-| Least band overlap, adaptive and fallback (%) | 30.3, 27.5 | 30.7, 27.6 | 30.4, 27.7 | at least 20 | extracted core, `tuning`, `.ci/run` at 66995f2 |
-| Least band overlap over 5 mismatch samples, adaptive and fallback (%) | 29.9, 25.5 |  |  | at least 20 | extracted core, `tuning`, `.ci/run` at 66995f2 |
-| Fine LSB at 400 MHz, adaptive and fallback (%) | 0.435, 0.407 | 0.373, 0.372 | 0.421, 0.376 | (design target 0.45) | extracted core, `tuning`, `.ci/run` at 66995f2 |
-| Fourth-cycle fall for a 90 mV, 1 ns supply step at 800 MHz, adaptive (%) | 4.76 | 4.71 | 5.04 | at least 3 | extracted core, `droop`, `.ci/run` at 66995f2 |
-| Fourth-cycle change for the same step, fallback, magnitude (%) | 1.11 | 1.41 | 1.15 | at most 2 | extracted core, `droop`, `.ci/run` at 66995f2 |
-| The same two figures from the model, adaptive and fallback (%) | 4.66, 0.78 | 4.57, 1.05 | 4.92, 0.89 |  | model on the droop bench's own points, `droop`, `.ci/run` at 66995f2 |
-| Period jitter at 800 MHz, adaptive and fallback, estimate from impulse sensitivity and device noise (ps rms) | 1.32, 2.14 | 1.17, 1.69 | 1.39, 2.36 | at most 6 (worse mode) | extracted core, `jitter`, `.ci/run` at 66995f2 |
-| `clk_out` edges while `en` is low or from four ring cycles after `clk_en` falls, both modes, 400 and 800 MHz codes | 0 | 0 | 0 | 0 | extracted core, `gate`, `.ci/run` at 66995f2 |
-| Supply current of the analog blocks with `en` low (uA) | 0.023 | 0.227 | 0.011 | at most 10 | extracted core, `gate`, `.ci/run` at 66995f2 |
-| Long-term frequency error over 1,000 reference cycles, every N, both modes (%) | 0.032 | 0.023 | 0.017 | at most 0.1 | model on the bench's table of the extracted core, `model`, `.ci/run` at 66995f2 |
-| Relock from stored codes, adaptive and fallback (us) | 1.32, 1.28 | 1.40, 1.28 | 1.28, 1.44 | at most 1.5 | model, `model`, `.ci/run` at 66995f2 |
-| Relock onto codes stored 90 mV low or at the other end of the temperature range, both modes (us) | 1.88 | 2.84 | 2.32 | at most 3 | model, `model`, `.ci/run` at 66995f2 |
-| Worst `clk_out` excess over target with `clk_en` high, every transition scenario, supply returns included (%) | 0.83 | 0.79 | 0.78 | at most 1 | model on the bench's table of the extracted core with the supply sense's figures at the corner, `model`, `.ci/run` at 66995f2 |
-| Fine DAC differential nonlinearity in frequency, worst step, both modes (LSB) | -0.12 | -0.10 | -0.09 | at least -0.5 | extracted core, `model`, `.ci/run` at 66995f2 |
-| Cold start with band search, every N, both modes (us) | 3.32 | 3.32 | 3.64 | at most 5 | model, `model`, `.ci/run` at 66995f2 |
-| Ring core top frequency, band 15 fine 63 (MHz) | 1067.3 | 900.2 | 1239.6 | at least 800 | extracted core, `ring` of `signoff/ringcore.toml`, `.ci/run` at 66995f2 |
-| Ring core DRC (Magic and KLayout), LVS | clean, match | | | clean, match | `signoff/ringcore.toml`, `.ci/run` at 66995f2 |
-| Logic bench failures around the model, reset unknowns in Icarus | 0 (5 listed misses), 0 | | | 0, 0 | `logic`, `.ci/run` at 66995f2 |
-| Logic testbench checks passed, failed | 17576, 0 | | | | `make -C tests/rtl test` at 9a0e6a3 |
-| Routed logic: violations after detailed routing, setup and hold slack at the slow and fast corners with 5% derate (ns) | 0, 1.75, 0.15 | | | 0, at least 0, at least 0 | OpenROAD flow, `flow`, `.ci/run` at 66995f2 |
-| Routed logic power at N = 32, typical library, register activity of a simulated lock (mW) | 0.963 | | | at most 0.5 (not met) | OpenROAD flow, `flow`, `.ci/run` at 66995f2 |
-| CPU minutes of the bench run (lock, model, tuning, droop, jitter, gate) | 10.0, 7.5, 4.6, 2.0, 5.7, 1.7 | 9.2, 7.5, 4.7, 2.2, 5.9, 1.6 | 11.0, 7.2, 4.9, 2.5, 6.8, 1.6 |  | `.ci/run` at 66995f2, four runs at once on eight cores |
+| Locked mean frequency error at 800 MHz, last 32 reference cycles (%) | 0.10 | 0.33 | 0.06 | at most 1 | extracted core, `lock`, `.ci/run` at 3cfb2af |
+| Model against transistors on the frequency step, first 32 cycles (%) | 16.9 | 17.6 | 8.8 | at most 20 | model and extracted core, `lock`, `.ci/run` at 3cfb2af |
+| Supply power of the analog blocks, locked at 800 MHz (mW) | 1.88 | 1.92 | 1.96 | at most 7.5 (tt) | extracted core, `lock`, `.ci/run` at 3cfb2af |
+| Lowest frequency, adaptive and fallback (MHz) | 275.7, 272.7 | 218.4, 271.6 | 345.7, 280.8 | at most 400 | extracted core, `tuning`, `.ci/run` at 3cfb2af |
+| Highest frequency, adaptive and fallback (MHz) | 1052.3, 1043.4 | 819.5, 931.7 | 1333.7, 1163.5 | at least 800 | extracted core, `tuning`, `.ci/run` at 3cfb2af |
+| Least band overlap, adaptive and fallback (%) | 30.3, 27.2 | 30.6, 27.4 | 30.3, 27.9 | at least 20 | extracted core, `tuning`, `.ci/run` at 3cfb2af |
+| Least band overlap over 5 mismatch samples, adaptive and fallback (%) | 29.9, 25.7 |  |  | at least 20 | extracted core, `tuning`, `.ci/run` at 3cfb2af |
+| Fine LSB at 400 MHz, adaptive and fallback (%) | 0.435, 0.404 | 0.374, 0.373 | 0.420, 0.378 | (design target 0.45) | extracted core, `tuning`, `.ci/run` at 3cfb2af |
+| Fourth-cycle fall for a 90 mV, 1 ns supply step at 800 MHz, adaptive (%) | 4.76 | 4.71 | 5.04 | at least 3 | extracted core, `droop`, `.ci/run` at 3cfb2af |
+| Fourth-cycle change for the same step, fallback, magnitude (%) | 1.11 | 1.40 | 1.20 | at most 2 | extracted core, `droop`, `.ci/run` at 3cfb2af |
+| The same two figures from the model, adaptive and fallback (%) | 4.66, 0.79 | 4.56, 1.06 | 4.96, 0.91 |  | model on the droop bench's own points, `droop`, `.ci/run` at 3cfb2af |
+| Period jitter at 800 MHz, adaptive and fallback, estimate from impulse sensitivity and device noise (ps rms) | 1.32, 2.13 | 1.17, 1.70 | 1.39, 2.36 | at most 6 (worse mode) | extracted core, `jitter`, `.ci/run` at 3cfb2af |
+| `clk_out` edges while `en` is low or from four ring cycles after `clk_en` falls, both modes, 400 and 800 MHz codes | 0 | 0 | 0 | 0 | extracted core, `gate`, `.ci/run` at 3cfb2af |
+| Supply current of the analog blocks with `en` low (uA) | 0.023 | 0.227 | 0.011 | at most 10 | extracted core, `gate`, `.ci/run` at 3cfb2af |
+| Long-term frequency error over 1,000 reference cycles, every N, both modes (%) | 0.035 | 0.022 | 0.014 | at most 0.1 | model on the bench's table of the extracted core, `model`, `.ci/run` at 3cfb2af |
+| Relock from stored codes, adaptive and fallback (us) | 0.96, 0.96 | 1.00, 0.84 | 1.00, 1.08 | at most 1.5 | model, `model`, `.ci/run` at 3cfb2af |
+| Relock onto codes stored 90 mV low or at the other end of the temperature range, both modes (us) | 1.76 | 2.84 | 2.28 | at most 3 | model, `model`, `.ci/run` at 3cfb2af |
+| Worst `clk_out` excess over target with `clk_en` high, every transition scenario, supply returns included (%) | 0.83 | 0.79 | 0.65 | at most 1 | model on the bench's table of the extracted core with the supply sense's figures at the corner, `model`, `.ci/run` at 3cfb2af |
+| Fine DAC differential nonlinearity in frequency, worst step, both modes (LSB) | -0.13 | -0.10 | -0.11 | at least -0.5 | extracted core, `model`, `.ci/run` at 3cfb2af |
+| Cold start with band search, every N, both modes (us) | 3.28 | 3.32 | 3.60 | at most 5 | model, `model`, `.ci/run` at 3cfb2af |
+| Ring core top frequency, band 15 fine 63 (MHz) | 1067.3 | 900.2 | 1239.6 | at least 800 | extracted core, `ring` of `signoff/ringcore.toml`, `.ci/run` at 3cfb2af |
+| Ring core DRC (Magic and KLayout), LVS | clean, match | | | clean, match | `signoff/ringcore.toml`, `.ci/run` at 3cfb2af |
+| Logic bench failures around the model, reset unknowns in Icarus | 0 (5 listed misses), 0 | | | 0, 0 | `logic`, `.ci/run` at 3cfb2af |
+| Logic testbench checks passed, failed | 17576, 0 | | | | `make -C tests/rtl test` at 88aaf8e |
+| Routed logic: violations after detailed routing, setup and hold slack at the slow and fast corners with 5% derate (ns) | 0, 1.80, 0.07 | | | 0, at least 0, at least 0 | OpenROAD flow, `flow`, `.ci/run` at 3cfb2af |
+| Routed logic power at N = 32, typical library, register activity of a simulated lock (mW) | 1.020 | | | at most 0.5 (not met) | OpenROAD flow, `flow`, `.ci/run` at 3cfb2af |
+| CPU minutes of the bench run (lock, model, tuning, droop, jitter, gate) | 8.6, 7.0, 4.4, 2.2, 5.5, 1.5 | 8.2, 6.6, 4.5, 1.7, 5.8, 1.7 | 9.8, 7.0, 4.5, 2.0, 6.9, 1.8 |  | `.ci/run` at 3cfb2af, four runs at once on eight cores |
 
 Earlier schematic figures are kept in the notes of each block, and the extraction ratio at the loop's codes is in the ring notes (section Extraction ratio in the loop).
 
