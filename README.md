@@ -26,7 +26,7 @@ If you integrate the IP, read the datasheet, `doc/datasheet.md`. It covers the p
 
 ## Results
 
-The ring core in every transistor figure below is the extracted layout (Magic's netlist of the drawn core with its wiring capacitance), with the biases, the output buffer and the divider as schematics. Other figures come from the event-driven model, the routed logic or the schematic alone, as the last column says. Each names its run: `.ci/run` at 66995f2 is the whole CI run in a fresh clone of that commit, whose `signoff run` ran each bench at each corner. The rows that are not met are listed, with their reasons, in `signoff/pending`, which `.ci/run` prints with the CPU minutes of every bench run.
+The ring core in every transistor figure below is the extracted layout (Magic's netlist of the drawn core with its wiring capacitance), with the biases, the output buffer and the divider as schematics. Other figures come from the event-driven model, the routed logic or the schematic alone, as the last column says. Each names its run: `.ci/run` at 3cfb2af is the whole CI run in a fresh clone of that commit, whose `signoff run` ran each bench at each corner. The rows that are not met are listed, with their reasons, in `signoff/pending`, which `.ci/run` prints with the CPU minutes of every bench run.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source and run |
 |---|---|---|---|---|---|
