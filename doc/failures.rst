@@ -1151,3 +1151,21 @@ over slices that held the diffusion alone, and Magic types each cell's
 diffusion from that cell's own layers. The implants and the n-well of the
 devices are now drawn in each slice, across its whole width, so abutting
 slices merge them, and both decks report no error.
+
+Drawn divider and ring core script in the whole sign-off run
+------------------------------------------------------------
+
+``.ci/run`` in a fresh clone of 2ab84a8 (the ring core's short script and the
+drawn divider on the tree of 27fe483) gave SIGNOFF PASS for ``div8`` and
+``ringcore``, but SIGNOFF FAIL for ``valtic`` on two runs. The ``jitter``
+bench stopped at every corner in its code search: it measures the node
+voltages listed in ``benches/tune_start.spice``, which names the divider's
+flop nodes by the schematic's hierarchy (``xip.xdiv.xf0.s1``), and the
+extracted divider is flat (``xip.xdiv.xf0_s1``). The fault
+``ringcore_fine_swap`` could no longer be built: it swaps two fine bits in
+``ip/ringcore.sp``, and the generator had drawn that swap into the layout,
+while the script draws the design as it is, so ``make layout`` refused the
+mismatch. The starting voltages must follow the extracted names, and the
+fault must patch ``layout/ringcore.py`` with the schematic. Every other row
+held (relock at most 1.12 us, stale relock at most 2.84 us); the run summed
+103.68 CPU minutes without the three jitter runs.
