@@ -231,6 +231,6 @@ At the corners the bench keeps its deck. `signoff sim -j 1 signoff/valtic.toml g
 - A release of `rst_n` within about 20 ps before a clock edge delays the first count by one cycle, as seen at 1.4 GHz at tt with an ideal clock source. No partial level was seen on the state bits.
 - The path delay is long (up to 1.21 ns at ss_hot at the bottom code) and depends on the ring swing. It does not enter the frequency loop, but its jitter has not been estimated.
 - The wire estimates are placeholders until the blocks are drawn.
-- A ring edge that reaches `clk_out` as `en` falls can still cross half the supply after the fall. `benches/outbuf_en_tb.sp` drives `outbuf` from an ideal 800 MHz sine (0 to 0.9 V) with `clk_en` high and lets `en` fall 63 times, 20 ps later in the ring period each time, with `clk_out` loaded by the tile clock root (`sky130_fd_sc_hd__clkbuf_16`) and 100 fF. With the clamp on `clk_out`, `model/valtic_measure gate` on its waveform counts 4, 4 and 2 stray edges at tt, ss_hot and ff_cold, a pulse at 2, 2 and 1 of the 63 falls, as before the clamp; about 33 falls found `clk_out` high and cleared it with one edge. The testbench's own count, `root_rises_after_low_falls`, takes each fall with `clk_out` still below half the supply (29 to 30 of them) and looks for a rise of the root's output through half the supply within 1 ns: none at any corner with the clamp, and 1 at each corner without it (both with the testbench of 6f197b6, the second with `ip/outbuf.sp` of de8d055). Run it with `bash benches/run_deck.sh benches/outbuf_en_tb.sp CORNER` and count with `model/valtic_measure gate --wave build/bench/outbuf_en_tb/CORNER/en_phase.wave --out 'v(clk_out)' --en 'v(en)' --clk-en 'v(clk_en)' --ring 'v(clk_div)' --vdd VDD`. The window can be narrowed but not closed while `en` acts at once: at the phase where `clk_out` is crossing half the supply as `en` falls, any path from `en` to `clk_out` takes some time, and `clk_out` goes on rising for that time (failure notes, Short pulse after en at every phase). The logic drops `clk_en` two reference cycles before `en`, so `clk_out` has stopped long before `en` falls; only a reset (`rst_n` falling, which clears both at once) or a driver outside the logic falls in the window. The `gate` bench does not sweep the phase of `en`.
+- A ring edge that reaches `clk_out` as `en` falls can still cross half the supply after the fall. `benches/outbuf_en_tb.sp` drives the schematic `outbuf` from an ideal 800 MHz sine (0 to 0.9 V) with `clk_en` high and lets `en` fall 63 times, 20 ps later in the ring period each time, with `clk_out` loaded by the tile clock root (`sky130_fd_sc_hd__clkbuf_16`) and 100 fF. With the clamp on `clk_out`, `model/valtic_measure gate` on its waveform counts 4, 4 and 2 stray edges at tt, ss_hot and ff_cold, a pulse at 2, 2 and 1 of the 63 falls, as before the clamp; about 33 falls found `clk_out` high and cleared it with one edge. The testbench's own count, `root_rises_after_low_falls`, takes each fall with `clk_out` still below half the supply (29 to 30 of them) and looks for a rise of the root's output through half the supply within 1 ns: none at any corner with the clamp, and 1 at each corner without it (both with the testbench of 6f197b6, the second with `ip/outbuf.sp` of de8d055). Run it with `bash benches/run_deck.sh benches/outbuf_en_tb.sp CORNER` and count with `model/valtic_measure gate --wave build/bench/outbuf_en_tb/CORNER/en_phase.wave --out 'v(clk_out)' --en 'v(en)' --clk-en 'v(clk_en)' --ring 'v(clk_div)' --vdd VDD`. The window can be narrowed but not closed while `en` acts at once: at the phase where `clk_out` is crossing half the supply as `en` falls, any path from `en` to `clk_out` takes some time, and `clk_out` goes on rising for that time (failure notes, Short pulse after en at every phase). The logic drops `clk_en` two reference cycles before `en`, so `clk_out` has stopped long before `en` falls; only a reset (`rst_n` falling, which clears both at once) or a driver outside the logic falls in the window. The `gate` bench does not sweep the phase of `en`.
 - The `gate` bench disables 50 to 70 ns after `en` rises, before the bias has settled, so the ring runs between 20% below (fallback mode at the 400 MHz code at ff_cold, 319 MHz) and 8% above (adaptive mode at the 800 MHz code at ff_cold, 860 MHz) its code's frequency there. A disable at the settled frequency needs about 90 ns of settling in fallback mode, which the CPU budget does not leave.
 - The `gate` bench took 1.6 to 2.8 CPU minutes a corner, more than the 1.5 that the sign-off budget aims at, and about 8 in all with its fault's run at tt. Most of it waits for the bias to start after each of the eight enables, and 0.45 to 0.7 minutes is the code table.

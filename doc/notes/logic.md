@@ -108,7 +108,7 @@ The first error after a load is registered 4 edges after it (section Frequency d
 
 ### Guard
 
-A relock load places the stored code about 0.45% of f below its stored frequency, so that the loop approaches the target from below. The guard is one fine code plus one sixteenth of a code for every 8 codes of the stored fine value (the fraction of f in one code falls as the code rises), so 1 code at fine 0 and 1.44 at fine 63, and the fine LSB of 0.45% at the bottom of a band and about 0.31% at its top makes both about 0.45%. Where the stored mean sits high in its code, one climb of one code at the intermediate gain then brings the clock within 0.5% of target, and where it sits low, the climb from a shortfall of up to about 0.9% ends within it too more often than not. The guard of about 1% that came first left two codes to climb wherever the stored mean sat low in its code, and each climb from 0.5% below target takes 18 to 23 reference cycles at N = 17, so a relock took either about 0.8 or about 1.5 us (failure notes, Relock from stored codes at its limit). Where the stored fine code is below its guard, the code moves to the band below at that band's landing code for a step down (section Band step table) plus the stored fine code, less the part of the guard at the landing code that the table's 2-code margin does not already give, which is none with this guard. A code in band 0 below its guard loads as band 0 fine 0. The load at the end of the settle state and the search code after a band search take no guard, because `clk_en` is low there until the lock rule.
+A relock load places the stored code about 0.45% of f below its stored frequency, so that the loop approaches the target from below. The guard is one fine code plus one sixteenth of a code for every 8 codes of the stored fine value (the fraction of f in one code falls as the code rises), so 1 code at fine 0 and 1.44 at fine 63, and the fine LSB of 0.45% at the bottom of a band and about 0.31% at its top makes both about 0.45%. Where the stored mean sits high in its code, one climb of one code at the intermediate gain then brings the clock within 0.5% of target, and where it sits low, the shortfall can reach about 0.9%. On those tables scaled by 0.9970 to 1.0030 the level changes relocked within 1.16 us at most (126 sets, the same model, outside CI). The guard of about 1% that came first left two codes to climb wherever the stored mean sat low in its code, and each climb from 0.5% below target takes 18 to 23 reference cycles at N = 17, so a relock took either about 0.8 or about 1.5 us (model scenarios on the tables of the CI run of 570ad08; failure notes, Relock from stored codes at its limit). Where the stored fine code is below its guard, the code moves to the band below at that band's landing code for a step down (section Band step table) plus the stored fine code, less the part of the guard at the landing code that the table's 2-code margin does not already give, which is none with this guard. A code in band 0 below its guard loads as band 0 fine 0. The load at the end of the settle state and the search code after a band search take no guard, because `clk_en` is low there until the lock rule.
 
 ## Rails, droop and loss of lock
 
