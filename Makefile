@@ -4,22 +4,27 @@ SHELL := /bin/bash
 RTL := $(wildcard rtl/*.sv)
 COSIM := build/vlng/lock_ctrl.so
 
-.PHONY: all model cosim rtl gds layout test datasheet-test ci-test signoff plots datasheet crossings flow clean
+.PHONY: all model cosim rtl gds lef layout test datasheet-test ci-test signoff plots datasheet crossings flow clean
 
 all: model cosim rtl layout
 
 model:
 	$(MAKE) -C model all
 
-# Draw the ring core into build/layout
+# Draw the ring core and the output buffer into build/layout
 gds:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	$(PYTHON_EXE) layout/ringcore.py
+	$(PYTHON_EXE) layout/outbuf.py
+
+# Write the output buffer's LEF abstract with Magic
+lef: gds
+	bash layout/lef.sh outbuf
 
 # Extract the drawn core (Magic, through signoff), which stops on a layout
 # that does not match the schematic, and merge its parallel fingers into the
 # netlist that the benches simulate
-layout: gds
+layout: gds lef
 	signoff extract signoff/ringcore.toml ringcore
 	python3 layout/fingers.py
 

@@ -18,6 +18,7 @@ def value(word):
 
 def main():
     path = sys.argv[1] if len(sys.argv) > 1 else NETLIST
+    nets = tuple(sys.argv[2:]) or RING
     if not os.path.exists(path):
         sys.exit(f"error: {path} is missing (run signoff extract signoff/ringcore.toml ringcore first)")
     print(f"reading {os.path.relpath(path, ROOT)}")
@@ -35,9 +36,9 @@ def main():
         a, b, farads = words[1], words[2], value(words[3]) * 1e15
         count += 1
         for near, far in ((a, b), (b, a)):
-            if near not in RING:
+            if near not in nets:
                 continue
-            if far in RING:
+            if far in nets:
                 to_ring[near] += farads
                 between[tuple(sorted((near, far)))] += farads / 2
             else:
@@ -47,12 +48,12 @@ def main():
         sys.exit(f"error: no capacitors in {path}")
 
     # report per node, then the largest pairs
-    print(f"{'node':6} {'total fF':>9} {'other fF':>9} {'ring fF':>8}")
-    for net in RING:
-        print(f"{net:6} {to_ground[net] + to_ring[net]:9.2f} {to_ground[net]:9.2f} {to_ring[net]:8.2f}")
+    print(f"{'node':14} {'total fF':>9} {'other fF':>9} {'listed fF':>9}")
+    for net in nets:
+        print(f"{net:14} {to_ground[net] + to_ring[net]:9.2f} {to_ground[net]:9.2f} {to_ring[net]:9.2f}")
     print("largest pairs (fF):")
     for (a, b), farads in between.most_common(12):
-        print(f"  {a:6} {b:8} {farads:6.2f}")
+        print(f"  {a:14} {b:14} {farads:6.2f}")
 
 
 if __name__ == "__main__":

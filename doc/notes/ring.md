@@ -322,7 +322,7 @@ Each channel strip lies midway between two of the channel's three tracks, the p-
 
 ![Ring core layout](../plots/ringcore_layout.png)
 
-The picture is written by `$PYTHON_EXE layout/plot.py` from the GDS, in the kit's layer colours, and is committed with that script.
+The picture is written by `$PYTHON_EXE layout/plot.py ringcore` from the GDS, in the kit's layer colours, and is committed with that script.
 
 The block measures 79.0 by 111.8 um (8837.5 um2 in the figures of the run below), 0.8 um wider than without the guard rings (78.2 by 111.8 um on e7f9256). The channels above the main rows are sized for one track per net and are packed to fewer, so about a third of the height is unused.
 
