@@ -116,11 +116,4 @@ XNo3c clk_out en_fast vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as
 XNo3 clk_out out3 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ final driver into the tile clock root and its wire
 XPo3 clk_out out3 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ 2.4 times the NMOS, keeps the duty cycle near 50% at every corner
 
-* estimated wiring
-Camp_p amp_p vss 0.5f $ wire estimate
-Camp_n amp_n vss 0.5f $ wire estimate
-Cring ring vss 3f $ wire estimate, clock spine to the flops, the latch and the NAND
-Cring_n ring_n vss 2f $ wire estimate
-Cdiv clk_div vss 2f $ wire estimate, block edge only, the divider spine is in the divider
-Cout3 out3 vss 1f $ wire estimate
 .ends outbuf

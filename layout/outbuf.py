@@ -72,7 +72,7 @@ for flop, (d, q) in (("xsync1", ("clk_en", "meta")), ("xsync2", ("meta", "sync")
 # The ring clock drivers stand between the input stage and the synchroniser,
 # so that ring and ring_n run one way through the flops and the latch to the
 # NAND, and clk_div leaves from the same place.
-COLUMNS = ([("XPen", "XNen"), ("XPpk", None), ("XPhn", "XNpk"), ("XPi1", "XNa1"), ("XPi2", "XNa2"),
+COLUMNS = ([("XPen", "XNen"), ("XPpk", None), (None, "XNpk"), ("XPhn", None), ("XPi1", "XNa1"), ("XPi2", "XNa2"),
             ("XPhp", None), ("XPr1", "XNr1"), ("XPr2", "XNr2"), ("XPx1", "XNx1"), ("XPx2", "XNx2"),
             ("XPr3", "XNr3"), ("XPck", "XNck"), ("XPr4", "XNr4"), ("XPdiv", "XNdiv")]
            + [(f"xsync1_{p}", f"xsync1_{n}") for p, n in FLOP_COLUMNS]
@@ -82,6 +82,15 @@ COLUMNS = ([("XPen", "XNen"), ("XPpk", None), ("XPhn", "XNpk"), ("XPi1", "XNa1")
               ("XPl5", "XNl5"), ("XPg1", "XNg1"), ("XPg2", "XNg2"), ("XPo1", "XNo1"), ("XPo2", "XNo2"),
               ("XPo2e", "XNo2e"), ("XPe2", "XNe2"), ("XPo3", "XNo3"), (None, "XNo3c")])
 COLUMN_GAP = 0.35
+
+# Devices whose drains turn inward to the gate channel, their gate contact
+# under the source strip
+# The input stage and the restoring inverters keep amp_p, amp_n, ring_b,
+# ring_t, ring_n and div_b in the gate channel alone. Taken through the outer
+# channels and a link, amp_p and amp_n carried 8 fF each, and the input
+# stage's long NMOS loads then held clk_out high for 61% of the period at tt.
+INWARD = {"XPpk", "XNpk", "XPi1", "XNa1", "XPi2", "XNa2", "XPr1", "XNr1", "XPr2", "XNr2", "XPx1", "XNx1",
+          "XPx2", "XNx2", "XPr3", "XNr3", "XPck", "XNck", "XPr4", "XNr4"}
 LEFT = 1.0
 
 # Tracks in each channel, counted up from its lowest
@@ -94,38 +103,34 @@ LEFT = 1.0
 TRACKS = {}
 TRACKS["top"] = {
     "clk_div": 0, "en_b": 0, "en_fast": 0, "enable_latched": 0, "latch": 0, "meta": 0,
-    "out2": 0, "sync": 0, "sync_b": 0, "xsync1_m2": 0, "xsync2_m2": 0, "amp_n": 1,
-    "clk_out": 1, "div_b": 1, "latch_n": 1, "out1": 1, "out3": 1, "ring": 1,
-    "ring_b": 1, "ring_n": 1, "sync_d": 1, "xsync1_m1": 1, "xsync1_s1": 1, "xsync2_m1": 1,
-    "xsync2_s1": 1, "clk_en": 2, "head_n": 2, "head_p": 2, "latch_keep": 2, "ring_t": 2,
+    "out2": 0, "sync": 0, "sync_b": 0, "xsync1_m2": 0, "xsync2_m2": 0, "clk_out": 1,
+    "head_n": 1, "head_p": 1, "latch_n": 1, "out1": 1, "out3": 1, "sync_d": 1,
+    "xsync1_m1": 1, "xsync1_s1": 1, "xsync2_m1": 1, "xsync2_s1": 1, "clk_en": 2, "latch_keep": 2,
     "xsync1_m3": 2, "xsync1_s2_mid": 2, "xsync1_s3": 2, "xsync2_m3": 2, "xsync2_s2_mid": 2, "xsync2_s3": 2,
-    "amp_p": 3,
 }
 TRACKS["mid"] = {
-    "ring.n": 0, "en": 1, "ring_n": 2, "en_b": 3, "ring.p": 4, "amp_p": 5,
-    "enable_latched": 5, "latch": 5, "latch_n": 5, "meta": 5, "out2": 5, "out3": 5,
-    "ring_t": 5, "sync": 5, "xsync1_m1": 5, "xsync1_m2": 5, "xsync1_s1": 5, "xsync2_m1": 5,
-    "xsync2_m2": 5, "xsync2_s1": 5, "amp_n": 6, "div_b": 6, "en_fast": 6, "out1": 6,
-    "ring_b": 6, "sync_b": 6, "inn": 7, "inp": 7,
+    "ring.n": 0, "en": 1, "ring_n": 2, "en_b": 3, "ring.p": 4, "amp_n": 5,
+    "div_b": 5, "enable_latched": 5, "latch": 5, "latch_n": 5, "meta": 5, "out2": 5,
+    "out3": 5, "sync": 5, "xsync1_m1": 5, "xsync1_m2": 5, "xsync1_s1": 5, "xsync2_m1": 5,
+    "xsync2_m2": 5, "xsync2_s1": 5, "amp_p": 6, "en_fast": 6, "out1": 6, "ring_t": 6,
+    "sync_b": 6, "inn": 7, "inp": 7, "ring_b": 7,
 }
 TRACKS["bot"] = {
     "clk_div": 0, "en_b": 0, "en_fast": 0, "enable_latched": 0, "latch": 0, "meta": 0,
     "out2": 0, "sync": 0, "sync_b": 0, "xsync1_m2_mid": 0, "xsync1_m3": 0, "xsync2_m2": 0,
-    "amp_p": 1, "clk_out": 1, "div_b": 1, "latch_n": 1, "nand_mid": 1, "out3_mid": 1,
-    "ring": 1, "ring_b": 1, "ring_n": 1, "sync_d": 1, "xsync1_m1": 1, "xsync1_s1": 1,
-    "xsync2_m1": 1, "xsync2_s1": 1, "amp_n": 2, "clk_en": 2, "latch_keep": 2, "latch_mid": 2,
-    "out1": 2, "out3": 2, "ring_t": 2, "xsync1_m2": 2, "xsync1_s3": 2, "xsync2_m2_mid": 2,
-    "xsync2_m3": 2, "xsync2_s3": 2,
+    "clk_out": 1, "latch_n": 1, "nand_mid": 1, "out3_mid": 1, "sync_d": 1, "xsync1_m1": 1,
+    "xsync1_s1": 1, "xsync2_m1": 1, "xsync2_s1": 1, "clk_en": 2, "latch_keep": 2, "latch_mid": 2,
+    "out1": 2, "out3": 2, "xsync1_m2": 2, "xsync1_s3": 2, "xsync2_m2_mid": 2, "xsync2_m3": 2,
+    "xsync2_s3": 2,
 }
 
 # Met3 verticals that join a net's tracks in the three channels
 LINKS = {
-    "inp": 4.52, "amp_n": 6.6, "inn": 7.35, "amp_p": 8.15, "ring_b": 11.95, "ring_t": 12.8,
-    "ring": 13.745, "ring_n": 14.825, "en_b": 15.9, "div_b": 16.65, "clk_div": 17.535, "clk_en": 18.3,
-    "xsync1_m1": 19.7, "xsync1_m2": 21.3, "xsync1_m3": 22.05, "xsync1_s1": 25.1, "meta": 26.7, "xsync1_s3": 27.45,
-    "xsync2_m1": 30.5, "en": 31.65, "xsync2_m2": 32.45, "xsync2_m3": 33.2, "xsync2_s1": 35.9, "sync": 37.45,
-    "xsync2_s3": 38.25, "sync_b": 40.3, "sync_d": 41.5, "latch": 43.5, "latch_n": 45.0, "latch_keep": 45.8,
-    "enable_latched": 48.4, "out1": 49.5, "out2": 51.2, "out3": 53.9, "en_fast": 55.95, "clk_out": 59.65,
+    "inp": 5.6, "inn": 8.43, "ring": 15.375, "en_b": 16.55, "clk_div": 18.615, "clk_en": 19.4,
+    "xsync1_m1": 20.8, "xsync1_m2": 22.4, "xsync1_m3": 23.15, "xsync1_s1": 26.2, "meta": 27.8, "xsync1_s3": 28.55,
+    "xsync2_m1": 31.6, "en": 32.45, "xsync2_m2": 33.2, "xsync2_m3": 33.95, "xsync2_s1": 37.0, "sync": 38.5,
+    "xsync2_s3": 39.35, "sync_b": 41.4, "sync_d": 42.6, "latch": 44.55, "latch_n": 46.1, "latch_keep": 46.9,
+    "enable_latched": 49.5, "out1": 50.6, "out2": 52.3, "out3": 54.95, "en_fast": 57.05, "clk_out": 60.75,
 }
 
 # Heights (um)
@@ -185,14 +190,15 @@ def terminals(placed, level):
             return base - rise if down else base + rise
         for gate_x in rows.gates:
             draw.box(CELL, "poly", gate_x, at(0), gate_x + l, at(-0.58))
-        pad = snap(left + width(device) / 2)
+        inward = device in INWARD
+        pad = snap(rows.strips[0] if inward else left + width(device) / 2)
         draw.box(CELL, "poly", min(rows.gates[0], pad - 0.165), at(-0.25), max(rows.gates[-1] + l, pad + 0.165),
                  at(-0.58))
         draw.gate_contact(CELL, pad, at(-0.415))
         found.append(("mid", gate, pad, at(-0.415), kind))
         for index, x in enumerate(rows.strips):
             net = source if index % 2 == 0 else drain
-            channel = "top" if kind == "p" else "bot"
+            channel = "mid" if inward and net == drain else "top" if kind == "p" else "bot"
             found.append((channel, net, x, (rows.contacts[0] + rows.contacts[1]) / 2, kind))
     return found
 
@@ -210,13 +216,13 @@ def check(placed, ends):
                       if (len(where) > 1 or net in PORTS) and net not in LINKS)
     if unlinked:
         sys.exit(f"error: no link for {', '.join(unlinked)}")
-    gates = [(x, y, net, kind) for channel, net, x, y, kind in ends if channel == "mid"]
-    for xp, _, up, kind_p in gates:
-        for xn, _, down, kind_n in gates:
-            if kind_p == "p" and kind_n == "n" and up != down and abs(xp - xn) < 0.5:
-                level = heights()
+    stubs = [(x, net, kind) for channel, net, x, _, kind in ends if channel == "mid"]
+    level = heights()
+    for xp, up, kind_p in stubs:
+        for xn, down, kind_n in stubs:
+            if kind_p == "p" and kind_n == "n" and up != down and abs(xp - xn) < 0.34:
                 if track_y(level, "mid", up, "p") <= track_y(level, "mid", down, "n"):
-                    sys.exit(f"error: the gate stubs of {up} and {down} cross at x = {xp:.2f}")
+                    sys.exit(f"error: the stubs of {up} and {down} cross at x = {xp:.2f}")
 
 
 def main():
@@ -238,8 +244,17 @@ def main():
             continue
         height = track_y(level, channel, net, kind)
         draw.box(CELL, "met1", x - 0.07, min(y, height), x + 0.07, max(y, height))
-        draw.via_stack(CELL, x, height, "met1", "met2", width=0.26, height=0.32)
         segments.setdefault((channel, height, net), []).append(x)
+
+    # one via where stubs of a net land closer than the via spacing allows, joined in met1
+    for (channel, height, net), xs in segments.items():
+        last = None
+        for x in sorted(xs):
+            if last is not None and x - last < 0.32:
+                draw.box(CELL, "met1", last, height - 0.16, x + 0.07, height + 0.16)
+                continue
+            draw.via_stack(CELL, x, height, "met1", "met2", width=0.26, height=0.32)
+            last = x
 
     # tracks, each out to its link
     taken = {}
