@@ -1087,3 +1087,36 @@ it. Every other check of that run passed or stayed open on its pending row.
 The patch now makes the same slip on the new lines, and on a copy with it
 applied ``signoff sim signoff/valtic.toml logic --corner tt`` counted 23
 failures, as before.
+
+Output buffer duty cycle on the drawn block
+-------------------------------------------
+
+The ``outbuf`` bench (``signoff sim signoff/outbuf.toml outbuf --corner
+CORNER``) met the row ``clock_duty`` (45 to 55%) on the schematic with its
+wire estimates at 91e03a5: 53.1% at tt, 54.3% at ss_hot and 52.3% at ff_cold.
+The first drawing, which took every source and drain to an outer channel and
+joined the channels with met3, gave 61.1% at tt, and at ss_hot and ff_cold
+``clk_div`` stopped during the code search. ``amp_p`` and ``amp_n`` carried
+8 fF of wiring each against the 0.5 fF estimate. Their falling edge is a
+fight between the long NMOS loads and an input PMOS that the ring's high
+level (0.85 to 0.9 V at the 800 MHz code) does not turn off, so the extra
+load stretched their high time from 62 to 77% of the period at tt and passed
+the distortion down the chain.
+
+The drains of the input stage and of the restoring inverters now turn inward
+to the gate channel, so ``amp_p`` and ``amp_n`` carry 4.8 fF and ``ring_b``
+and ``ring_t`` 5.2 and 5.6 fF (a7061ae). The same bench then gave 56.1% at tt
+and 54.9% at ff_cold. At ss_hot the amplifier nodes still swing only from
+0.4 V up, ``ring`` from 0.28 V, and ``clk_out`` made no edge in the 38 ns of
+the duty run, so the bench failed. The row is not met, and stands in
+``signoff/pending``.
+
+Trials on uncommitted copies of the extracted netlist show what is left to
+gain. Without any wiring capacitance on ``amp_p`` and ``amp_n`` the bench gave
+55.3% at tt on the first drawing and 55.5% at ss_hot on the second, so the
+layout alone can't bring the row back at ss_hot. On the second drawing, a
+final PMOS of 10 um in place of 12 um gave 55.0% at tt (one point lower), and
+long NMOS loads of 0.6 um in place of 0.42 um stopped the buffer at tt. The input stage needs a faster falling edge at the ring's
+high level, or the chain a skew that returns about five points at ss_hot,
+and either is a change of the schematic that every clock path bench must
+see again.

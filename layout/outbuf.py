@@ -8,6 +8,7 @@ import draw
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "layout", "outbuf.gds")
 PORTS = ("inp", "inn", "en", "clk_en", "clk_out", "clk_div")
+CELL = draw.new_cell("outbuf")
 
 # Devices: kind, drain, gate, source, total width, length, fingers
 FLOP = {
@@ -162,7 +163,7 @@ def place():
 
 def heights():
     bottom = 1.2
-    n_base = bottom + PITCH * (max(TRACKS["bot"].values(), default=0)) + 0.6 + N_WIDEST
+    n_base = bottom + PITCH * max(TRACKS["bot"].values(), default=0) + 0.6 + N_WIDEST
     middle = n_base + 1.0
     p_base = middle + PITCH * max(TRACKS["mid"].values(), default=0) + 1.0
     top = p_base + P_WIDEST + 0.6
@@ -203,10 +204,8 @@ def terminals(placed, level):
     return found
 
 
-CELL = draw.new_cell("outbuf")
 
-
-def check(placed, ends):
+def check(ends):
     """Stop on a net that spans channels without a link, or on stubs that would cross between the rows."""
     channels = {}
     for channel, net, *_ in ends:
@@ -232,7 +231,7 @@ def main():
 
     # devices, then a stub from every strip and gate contact to its track or rail
     ends = terminals(placed, level)
-    check(placed, ends)
+    check(ends)
     vdd = level["vdd"]
     segments = {}
     for channel, net, x, y, kind in ends:

@@ -60,7 +60,7 @@ The ring core in every transistor figure below is the extracted layout (Magic's 
 
 Earlier schematic figures are kept in the notes of each block, and the extraction ratio at the loop's codes is in the ring notes (section Extraction ratio in the loop).
 
-The tuning curves and the lock transient in `doc/plots/` are still those of the schematic ring core: `make plots` draws the tuning curves of every band in both modes at tt from a sweep of its own, and the lock transient at tt with the model beside it from the `lock` bench run at tt of d32a04a. The phase noise by source at tt is an estimate from the impulse sensitivity and `.noise` on the extracted core, from the `jitter` bench run at tt of bfbdf89 (ring notes, section Jitter). The layout picture of the ring core is drawn from the GDS by `layout/plot.py`.
+The tuning curves and the lock transient in `doc/plots/` are still those of the schematic ring core: `make plots` draws the tuning curves of every band in both modes at tt from a sweep of its own, and the lock transient at tt with the model beside it from the `lock` bench run at tt of d32a04a. The phase noise by source at tt is an estimate from the impulse sensitivity and `.noise` on the extracted core, from the `jitter` bench run at tt of bfbdf89 (ring notes, section Jitter). The layout pictures of the ring core and the output buffer are drawn from their GDS by `layout/plot.py ringcore` and `layout/plot.py outbuf`.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
