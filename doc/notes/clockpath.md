@@ -288,7 +288,7 @@ On the drawn block the row is missed at tt and ss_hot (failure notes, Output buf
 | `tuning.lsb400_adaptive_pct`, `lsb400_fallback_pct` | 0.435, 0.407 | 0.429, 0.399 |
 | CPU minutes, gate and tuning | 1.7, 4.6 | 1.49, 3.38 |
 
-Every row holds at tt, and the ring runs about 0.8% slower, because the drawn buffer loads `outp` and `outn` more than its schematic did. At ss_hot the same copy failed the gate bench: at the 800 MHz codes (band 15, fine 48 adaptive and band 13, fine 28 fallback, the ring at 789 to 797 MHz) `clk_out` made no edge in any of the four enabled windows, while both 400 MHz codes passed their pulses. The buffer's `layout` key goes into `signoff/valtic.toml` once the drawn block meets `clock_duty` at every corner. Until then the benches of that file simulate `ip/outbuf.sp`, which lost its wire estimates when the layout was matched against it (signoff's LVS refuses ideal capacitors), so they see less load in the buffer than the drawing has.
+Every row holds at tt, and the ring runs 0.7 to 1.3% slower, because the drawn buffer loads `outp` and `outn` more than its schematic did. At ss_hot the same copy failed the gate bench: at the 800 MHz codes (band 15, fine 48 adaptive and band 13, fine 28 fallback, the ring at 789 to 797 MHz) `clk_out` made no edge in any of the four enabled windows, while both 400 MHz codes passed their pulses. The buffer's `layout` key goes into `signoff/valtic.toml` once the drawn block meets `clock_duty` at every corner. Until then the benches of that file simulate `ip/outbuf.sp`, which lost its wire estimates when the layout was matched against it (signoff's LVS refuses ideal capacitors), so they see less load in the buffer than the drawing has.
 
 ## Hazards and open points
 
