@@ -11,12 +11,15 @@ all: model cosim rtl layout
 model:
 	$(MAKE) -C model all
 
-# Draw the ring core and the divider into build/layout, with the divider's LEF
+# Draw the ring core, the divider and the output buffer into build/layout,
+# with the divider's and the output buffer's LEF abstracts
 gds:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	$(PYTHON_EXE) layout/ringcore.py
 	$(PYTHON_EXE) layout/div8.py
+	$(PYTHON_EXE) layout/outbuf.py
 	bash layout/lef.sh div8
+	bash layout/lef.sh outbuf
 
 # Extract the drawn core (Magic, through signoff), which stops on a layout
 # that does not match the schematic, and merge its parallel fingers into the

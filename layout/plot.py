@@ -1,4 +1,7 @@
-# Block layout picture
+# Layout picture of a drawn block
+#
+# Usage: $PYTHON_EXE layout/plot.py BLOCK
+# Draws build/layout/BLOCK.gds into doc/plots/BLOCK_layout.png.
 
 import os
 import sys
@@ -12,7 +15,7 @@ LYP = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "klayout", "tech", "sky130A
 
 def main():
     if len(sys.argv) != 2:
-        sys.exit("usage: layout/plot.py BLOCK (ringcore, div8)")
+        sys.exit("usage: layout/plot.py BLOCK")
     block = sys.argv[1]
     gds = os.path.join(ROOT, "build", "layout", f"{block}.gds")
     png = os.path.join(ROOT, "doc", "plots", f"{block}_layout.png")
@@ -33,7 +36,7 @@ def main():
 
     # size the picture to the block's aspect
     box = view.active_cellview().cell.dbbox()
-    width = 480
+    width = 480 if box.width() < 2 * box.height() else 960
     height = int(width * box.height() / box.width())
     view.save_image(png, width, height)
     size = os.path.getsize(png)
