@@ -12,12 +12,13 @@ model:
 	$(MAKE) -C model all
 
 # Draw the ring core, the divider and the output buffer into build/layout,
-# with the divider's and the output buffer's LEF abstracts
+# each with its LEF abstract
 gds:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	$(PYTHON_EXE) layout/ringcore.py
 	$(PYTHON_EXE) layout/div8.py
 	$(PYTHON_EXE) layout/outbuf.py
+	bash layout/lef.sh ringcore
 	bash layout/lef.sh div8
 	bash layout/lef.sh outbuf
 

@@ -370,7 +370,7 @@ def main():
                                pitch=RING_PITCH, margin=RING_MARGIN, width=RING_WIRE, stub=RING_WIRE)
         heights.append(found)
         for net in set(order) & set(PORTS):
-            pin_label(cell, "met2", net, spans[net][1] + 0.1, found[net])
+            pin_label(cell, "met2", net, spans[net][1] - 0.05, found[net], 0.4, RING_WIRE)
 
     # run enb beyond the rails of both NMOS rows, so that no ring track lies beside it
     pad = 0.5 + PAD_RISE
