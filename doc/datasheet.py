@@ -16,9 +16,12 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 # Netlist words of the run's values, as the datasheet writes them
 NETLISTS = {"schematic": "schematic", "extracted": "extracted ring core", "configured": "digital"}
+
+# Drawn blocks, by the name that the datasheet gives them
+DRAWN = {"ringcore": "ring core", "outbuf": "output buffer", "div8": "divider"}
 TRANSISTOR_BENCHES = ("tuning", "lock", "droop", "jitter", "model", "gate")
 
-PLACEHOLDERS = ("run", "corners", "characteristics", "definitions", "unmet", "unjudged")
+PLACEHOLDERS = ("run", "corners", "characteristics", "definitions", "unmet", "unjudged", "layouts")
 
 LABELS = {
     "range_low_adaptive": "Lowest frequency (band 0, fine 0), adaptive",
@@ -317,28 +320,38 @@ def corner_cell(spec, entries, corner):
     return ", ".join(parts) if parts else "not measured"
 
 
-def ring_core_view(run):
-    """Whether the run simulated the ring core's extracted netlist or its schematic.
+def extracted_blocks(run):
+    """The drawn blocks whose extracted netlist the run simulated, in the order of DRAWN.
 
-    signoff writes the ring core's netlist into the run's netlists folder, as
-    ringcore.spice when it is an extraction and ringcore.schematic.spice when
-    not. Its values name the netlist of a bench after its blocks, so with the
-    other blocks still schematics they say schematic for the extracted core too.
+    signoff writes each block's netlist into the run's netlists folder, as
+    BLOCK.spice when it is an extraction and BLOCK.schematic.spice when not.
+    Its values name the netlist of a bench after all of its blocks, so with the
+    bias blocks still schematics they say schematic for the extracted ones too.
     """
     folder = run / "netlists"
-    extracted = folder / "ringcore.spice"
-    if extracted.is_file():
+    if not (folder / "ringcore.spice").is_file() and not (folder / "ringcore.schematic.spice").is_file():
+        fail(f"{folder} holds no ring core netlist")
+    blocks = []
+    for block in DRAWN:
+        extracted = folder / f"{block}.spice"
+        if not extracted.is_file():
+            continue
         head = extracted.read_text(errors="replace").splitlines()[:1]
-        if head and "extracted" in head[0]:
-            return "extracted"
-        fail(f"{extracted} does not say that it is an extraction")
-    if (folder / "ringcore.schematic.spice").is_file():
-        return "schematic"
-    fail(f"{folder} holds no ring core netlist")
+        if not head or "extracted" not in head[0]:
+            fail(f"{extracted} does not say that it is an extraction")
+        blocks.append(block)
+    return blocks
+
+
+def name_extracted(blocks):
+    """The netlist word of the extracted blocks, such as extracted ring core and divider."""
+    names = [DRAWN[block] for block in blocks]
+    listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+    NETLISTS["extracted"] = f"extracted {listed}"
 
 
 def mark_extracted(specs, values):
-    """Name the transistor benches' figures after the extracted ring core."""
+    """Name the transistor benches' figures after the extracted blocks."""
     for spec in specs:
         if spec["figure"].split(".")[0] in TRANSISTOR_BENCHES:
             values[spec["name"]] = [(corner, sample, value, "extracted" if netlist == "schematic" else netlist)
@@ -449,6 +462,59 @@ def unjudged_table(run, corners):
     return table(["Figure"] + names + ["Unit"], lines)
 
 
+def read_lef(path):
+    """Size and pins of a LEF abstract, with each pin's layers and the box around its shapes."""
+    if not path.is_file():
+        fail(f"{path} is missing (make gds writes it)")
+    text = path.read_text()
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.M)
+    origin = re.search(r"^\s*ORIGIN\s+(\S+)\s+(\S+)\s*;", text, re.M)
+    if not size or not origin:
+        fail(f"{path} gives no SIZE or ORIGIN")
+    dx, dy = float(origin.group(1)), float(origin.group(2))
+    pins = []
+    for name, body in re.findall(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", text, re.M | re.S):
+        layers, boxes = [], []
+        for line in body.splitlines():
+            words = line.replace(";", " ").split()
+            if words[:1] == ["LAYER"] and words[1] not in layers:
+                layers.append(words[1])
+            elif words[:1] == ["RECT"]:
+                try:
+                    x1, y1, x2, y2 = (float(word) for word in words[1:5])
+                except ValueError:
+                    fail(f"{path}: unread rectangle of pin {name}: {line.strip()}")
+                boxes.append((x1 + dx, y1 + dy, x2 + dx, y2 + dy))
+        if not layers or not boxes:
+            fail(f"{path}: pin {name} has no layer or rectangle")
+        pins.append((name, layers, boxes))
+    if not pins:
+        fail(f"{path} has no pins")
+    return float(size.group(1)), float(size.group(2)), pins
+
+
+def um(value):
+    """A length on the 5 nm grid of a LEF abstract."""
+    return f"{round(value, 3):g}"
+
+
+def layouts_table(folder):
+    """Each drawn block's size and pins from its LEF abstract, measured from its lower left corner."""
+    lines = []
+    for block in DRAWN:
+        width, height, pins = read_lef(folder / f"{block}.lef")
+        for index, (name, layers, boxes) in enumerate(pins):
+            x1, y1 = min(box[0] for box in boxes), min(box[1] for box in boxes)
+            x2, y2 = max(box[2] for box in boxes), max(box[3] for box in boxes)
+            where = f"({um(x1)}, {um(y1)}) to ({um(x2)}, {um(y2)})"
+            if len(boxes) > 1:
+                where += f", {len(boxes)} shapes"
+            first = index == 0
+            lines.append([f"`{block}`" if first else "", f"{um(width)} by {um(height)}" if first else "",
+                          f"`{name}`", ", ".join(layers), where])
+    return table(["Block", "Size (um)", "Pin", "Layer", "Shapes (um)"], lines)
+
+
 def run_sentence(specs, values, commit, run, config):
     words = []
     for spec in specs:
@@ -506,6 +572,8 @@ def main(argv=None):
     parser.add_argument("--pending", type=Path, default=ROOT / "signoff" / "pending")
     parser.add_argument("--template", type=Path, default=ROOT / "doc" / "datasheet.in.md")
     parser.add_argument("--output", type=Path, default=ROOT / "doc" / "datasheet.md")
+    parser.add_argument("--layout", type=Path,
+                        help="the LEF abstracts' folder, by default build/layout beside the run's build/signoff")
     args = parser.parse_args(argv)
 
     try:
@@ -520,8 +588,10 @@ def main(argv=None):
         print(f"reading the run in {args.run}")
         rows = read_table(args.run / "spec" / "table.md", specs, names, own)
         values = read_values(args.run / "spec" / "values.csv", specs, names, own)
-        if ring_core_view(args.run) == "extracted":
-            print("the run simulated the extracted ring core")
+        blocks = extracted_blocks(args.run)
+        if blocks:
+            name_extracted(blocks)
+            print(f"the run simulated the {NETLISTS['extracted']}")
             mark_extracted(specs, values)
         reasons = read_pending(args.pending)
         if not args.template.is_file():
@@ -534,6 +604,7 @@ def main(argv=None):
             "definitions": definitions_table(specs),
             "unmet": unmet_table(specs, rows, reasons, config),
             "unjudged": unjudged_table(args.run, corners),
+            "layouts": layouts_table(args.layout or args.run.resolve().parents[1] / "layout"),
         }
         body, missing = fill(args.template.read_text(), parts, args.output.parent / "plots")
         run_folder = project_folder(args.run)

@@ -36,6 +36,7 @@ def copy_case(folder):
     run.parent.mkdir(parents=True)
     (folder / "case" / "run").rename(run)
     (folder / "case" / "run").symlink_to(run)
+    (folder / "case" / "layout").rename(folder / "build" / "layout")
     (folder / "out" / "plots").mkdir(parents=True)
     (folder / "out" / "plots" / "tuning_tt.png").write_bytes(b"")
     return folder / "case"
@@ -235,6 +236,24 @@ with tempfile.TemporaryDirectory() as scratch:
     status, messages, text = generate(case, folder)
     check("ring core netlist that does not say what it is", status not in (0, None) and not text
           and "does not say" in messages, messages.strip())
+
+# Drawn blocks' abstracts
+print("checking the drawn blocks' LEF abstracts")
+with tempfile.TemporaryDirectory() as scratch:
+    folder = Path(scratch)
+    case = copy_case(folder)
+    status, messages, text = generate(case, folder)
+    check("block size and pin from the LEF, from the lower left corner",
+          "| `div8` | 21.98 by 14.995 | `clk` | met2 | (10.86, 0) to (11.12, 3.855) |" in text, "")
+    check("pin of two shapes", "| `vdd` | met1 | (0, 6.665) to (21.98, 14.995), 2 shapes |" in text, "")
+expect_failure("LEF abstract missing", lambda case: (case.parent / "build" / "layout" / "outbuf.lef").unlink(),
+               ["outbuf.lef", "missing"])
+expect_failure("LEF rectangle that can't be read",
+               lambda case: edit(case.parent / "build" / "layout" / "div8.lef", "RECT 9.760", "RECT 9.7x0"),
+               ["div8.lef", "clk"])
+expect_failure("LEF without a size",
+               lambda case: edit(case.parent / "build" / "layout" / "ringcore.lef", "SIZE", "SIZ"),
+               ["ringcore.lef", "SIZE"])
 
 # Arguments
 print("checking the arguments")

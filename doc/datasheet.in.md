@@ -28,12 +28,12 @@ You program VALTIC through a small register port in the reference domain. You st
 
 | Block | Function |
 |---|---|
-| `ringcore` | Three `dd_cell` stages that take all of their pull-up current from one node, with the base source, four binary-weighted band sources and a 6-bit fine DAC injecting into it. A replica of the base and band sources, switched by the same band bits, sets the fine current, so the fine span is a fixed share of the selected band current in every band. This is the one drawn block. |
+| `ringcore` | Three `dd_cell` stages that take all of their pull-up current from one node, with the base source, four binary-weighted band sources and a 6-bit fine DAC injecting into it. A replica of the base and band sources, switched by the same band bits, sets the fine current, so the fine span is a fixed share of the selected band current in every band. Drawn. |
 | `bias_adp` | Supply-derived bias for adaptive mode. A poly resistor from the supply sets its current, which therefore falls when the supply droops. |
 | `bias_cgm` | Constant-gm reference with start-up for fallback mode. |
 | `bias_sel` | Selects the band bias from `bias_adp` (`mode` high) or `bias_cgm` (`mode` low) and sets the gate of the fine mirror's cascodes. |
-| `outbuf` | Differential-to-single-ended stage with PMOS inputs and an inverter chain. A glitch-free gate, retimed in the ring's own clock, holds `clk_out` low while `clk_en` is low. While `en` is low the gate is cleared, `clk_out` is held low and the input stage is switched off. The divider's clock is never gated while `en` is high. |
-| `div8` | TSPC Johnson divide-by-8 with asynchronous clear. Its state `j[3:0]` feeds the frequency detector, and `j[3]` runs at N times 25 MHz divided by 8, at most 100 MHz in lock. |
+| `outbuf` | Differential-to-single-ended stage with PMOS inputs and an inverter chain. A glitch-free gate, retimed in the ring's own clock, holds `clk_out` low while `clk_en` is low. While `en` is low the gate is cleared, `clk_out` is held low and the input stage is switched off. The divider's clock is never gated while `en` is high. Drawn. |
+| `div8` | TSPC Johnson divide-by-8 with asynchronous clear. Its state `j[3:0]` feeds the frequency detector, and `j[3]` runs at N times 25 MHz divided by 8, at most 100 MHz in lock. Drawn. |
 | `valtic_ctrl` | Two Gray counters on both edges of `j[3]`, synchronisers, the join of the counts with the Johnson phase, the integrator with its gain schedule, the band search, the lock and loss-of-lock detector, the code store and the register block. It is written for `sky130_fd_sc_hd`. |
 
 The detector counts every oscillator cycle and never clears its counts, so the residue carries from one reference cycle to the next and no cycle is lost between them. The loop is first order in phase, with up to three reference cycles between a count and the code that it moves. The integrator gain Ki is set in inverse proportion to N, so the loop gain is the same at every level.
@@ -65,6 +65,12 @@ The two views are joined by these signals. The logic drives its outputs from kit
 | `j[3:0]` (`j3` to `j0`) | `valtic_analog` | `valtic_ctrl` | Johnson state of `div8`, with `j[3]` clocking the counters |
 
 The same `rst_n` must clear `div8` and the logic. The detector assumes that the first `j[3]` edge after reset is a rising one, and a divider that starts with `j[3]` high leaves every error across a change of counter copy off by 8 cycles. The counters are timed for 220 MHz on `j[3]`, because band search trials run the ring far above 800 MHz.
+
+### Drawn blocks
+
+The ring core, the output buffer and the divider are drawn, each by its own script in `layout/`, and `make gds` writes their GDS and LEF abstracts into `build/layout`. The table gives each block's size and the box around each pin's shapes, measured from the block's lower left corner, from the LEF abstracts of the run named under Electrical characteristics. The bias blocks, the supply sense and the analog top are schematics, and the logic is placed and routed by the stock flow.
+
+{{layouts}}
 
 ## Registers
 
@@ -186,7 +192,7 @@ The rows are judged at these corners of process, supply and temperature.
 
 {{corners}}
 
-{{run}} The table gives every row at the corners that it applies to, with the worst of its fixed-seed samples for the mismatch rows. The Source column names the bench and says whether the figure comes from the model, the schematic or the extracted ring core. Only the ring core is drawn, so an extracted figure simulates the ring core's extracted netlist with its layout's capacitance and the other blocks as schematics. Schematics carry junction areas and estimated wire loads. A model figure comes from the event-driven model around the Verilated logic, with its parameters measured by the same bench at the same corner. A stretch row gates nothing. The jitter row is an estimate from the impulse sensitivity function and `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient.
+{{run}} The table gives every row at the corners that it applies to, with the worst of its fixed-seed samples for the mismatch rows. The Source column names the bench and says whether the figure comes from the model, the schematics or the extracted blocks. An extracted figure simulates the drawn blocks that the sentence above names, each as its extracted netlist with its layout's capacitance, and the other blocks as schematics with junction areas. A model figure comes from the event-driven model around the Verilated logic, with its parameters measured by the same bench at the same corner. A stretch row gates nothing. The jitter row is an estimate from the impulse sensitivity function and `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 {{characteristics}}
 

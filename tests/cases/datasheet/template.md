@@ -12,6 +12,8 @@
 
 {{unjudged}}
 
+{{layouts}}
+
 ![Tuning curves](plots/tuning_tt.png)
 
 ![Phase noise](plots/no_such_plot.png)
