@@ -90,7 +90,17 @@ def dc_sources(mode, band, fine, vdd):
 def state_nodes():
     """Nodes whose voltages carry a running ring from one deck to the next."""
     names = re.findall(r"^\.ic v\(([^)]+)\)=", deck.START.read_text(), re.M)
-    return sorted(set(names) | {RING["r1p"], RING["r2n"]})
+    netlist = deck.signoff_corner()[1].read_text()
+
+    # Rename the nets inside an extracted block, which is flat and calls x1/n x1_n
+    nodes = set()
+    for name in names:
+        parts = name.split(".")
+        flat = "_".join(parts[2:])
+        if len(parts) > 3 and re.search(rf"(?m)\s{re.escape(flat)}(\s|$)", netlist):
+            name = f"{parts[0]}.{parts[1]}.{flat}"
+        nodes.add(name)
+    return sorted(nodes | {RING["r1p"], RING["r2n"]})
 
 
 # Code search

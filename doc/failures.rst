@@ -1170,6 +1170,13 @@ fault must patch ``layout/ringcore.py`` with the schematic. Every other row
 held (relock at most 1.12 us, stale relock at most 2.84 us); the run summed
 103.68 CPU minutes without the three jitter runs.
 
+The jitter bench now renames each starting node inside a block whose
+extracted netlist it finds, in the way signoff's extraction names them
+(``xip.xdiv.xf0.s1`` becomes ``xip.xdiv.xf0_s1``), and keeps the others.
+``signoff sim -j 1 signoff/valtic.toml jitter --corner tt`` on the extracted
+ring core and divider then gave 2.14 ps in fallback mode and 1.31 ps in
+adaptive mode, in 6.87 CPU minutes.
+
 Output buffer duty cycle on the drawn block
 -------------------------------------------
 
