@@ -54,7 +54,7 @@ xdut clk_div rst_n j3 j2 j1 j0 vdd_div 0 div8
 
 * state loads: j3 clocks the two counters (one through an inverter), the rest
 * go to the sampling flops
-xl3a lo j3 0 0 vdd_aux vdd_aux q3 sky130_fd_sc_hd__dfxtp_1
+xl3a j3 lo 0 0 vdd_aux vdd_aux q3 sky130_fd_sc_hd__dfxtp_1
 xl3b j3 0 0 vdd_aux vdd_aux j3b sky130_fd_sc_hd__inv_1
 xl2 lo j2 0 0 vdd_aux vdd_aux q2 sky130_fd_sc_hd__dfxtp_1
 xl1 lo j1 0 0 vdd_aux vdd_aux q1 sky130_fd_sc_hd__dfxtp_1

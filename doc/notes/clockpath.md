@@ -149,6 +149,8 @@ The two tables above, and those under Crossings, were made before `outbuf` had i
 
 The headers and the NAND with `en` add about 50 to 70 ps to the path, and the keepers' fight at each transition adds a quarter to the divider's power, well inside its 0.6 mW budget. With the keepers the divider testbench also ran without a wrong state or a glitch at ss_hot (top and 800 MHz codes at 948 and 550 MHz, 73.5 and 44.0 uW) and at ff_cold (1532 and 883 MHz, 139.5 and 79.9 uW), at 7b3ee57.
 
+The divider testbench had loaded `j3` with the D pin of a sampling flop where its comment names the counters' clock pin. With `j3` on the clock pin, as in the logic, `bash benches/run_deck.sh benches/div8_tb.sp tt` on the schematic without wiring gave no wrong state or glitch at the top and 800 MHz codes (1217 and 704 MHz), with 100.7 and 58.0 uW.
+
 The outbuf testbench at 544ae51, whose netlists differ from 9a3d4d0 and 7b3ee57 in comments only, gave the same figures at tt and these at the other corners.
 
 | Figure, with the `en` input | ss_hot (1.71 V, 125 C) | ff_cold (1.89 V, -40 C) |
