@@ -1064,6 +1064,25 @@ headroom to spare at its high-current crossing. The fix is to draw every
 band source and replica band source from the one long finger when the core
 is redrawn.
 
+That was tried on the redrawn core (ddcaa7b, on a branch that has not been
+merged). Every band and replica band source became a 2.2/1 um finger, finger
+for finger, which put a band unit at 0.999 to 1.000 band 0 units in every
+case of ``benches/band_units.py``. The fallback overlap at the crossing rose
+to 30.2% (``python3 benches/tuning.py --crossing ff,1.89,-40,high
+--start-ns 100 --low-mhz 185``), and every row of the tuning bench held at
+the three corners (``signoff sim signoff/valtic.toml tuning --samples 0
+--corner CORNER``). The adaptive fine LSB at 400 MHz, whose design target is
+0.45%, rose from 0.374 to 0.602% at ss_hot, from 0.435 to 0.455% at tt and
+to 0.506% at the crossing, because 400 MHz then fell at the first codes of a
+band (band 5 from 399.9 MHz at ss_hot), where the step is largest against
+f. The band below holds 400 MHz with 0.294 to 0.385%, but the search and the
+relock guard were not run on that core to show which band the loop takes,
+and a step over the 0.5% that the relock rows judge can keep a relock from
+landing. The change was therefore not merged, and the crossing stays on the
+pending list. This is the first recorded attempt. A second needs the relock
+scenarios of the model on that core's tables, or a fine span that keeps the
+LSB under 0.45% with the long fingers.
+
 Gate bench at the crossings
 ---------------------------
 
