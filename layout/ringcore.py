@@ -17,14 +17,16 @@ VERTICAL_WIDTH = 0.4
 DEVICE_GAP, VT_GAP = 0.35, 0.8
 JOIN = (0.58, 0.75)
 EDGE = JOIN[1] + 0.09
+P_JOIN, P_EDGE = (0.2, 0.37), 0.5
 PAD_RISE = 0.32
 RAIL, TAP = (-0.70, -0.41), (-0.76, -0.35)
 GUARD_WIDTH, GUARD_SPACE, GUARD_RISE = 0.34, 0.33, 0.05
+CLEAR = 0.3
 
 # ring rows: NMOS of the n half, PMOS, NMOS of the p half (mirrored), two channels of three tracks
 N_TOP = 2.0 + EDGE
-PMOS_Y = N_TOP + 2 * RING_MARGIN + 2 * RING_PITCH + EDGE
-P_BASE = PMOS_Y + 2.0 + EDGE + 2 * RING_MARGIN + 2 * RING_PITCH + N_TOP
+PMOS_Y = N_TOP + 2 * RING_MARGIN + 2 * RING_PITCH + P_EDGE
+P_BASE = PMOS_Y + 2.0 + P_EDGE + 2 * RING_MARGIN + 2 * RING_PITCH + N_TOP
 ENB_LINE = -1.3
 
 cell = new_cell("ringcore")
@@ -65,7 +67,7 @@ def gate_strip(dev, rail):
 def diffusion(frame, dev, left, rail, top, pins):
     """One diffusion with its strips, gate bars and contacts; pins facing the channel go to pins."""
     w, l, strips, joined = dev["w"], dev["l"], dev["strips"], dev["joined"]
-    metal = [i for i, net in enumerate(strips) if not joined or net == rail]
+    metal = [] if joined else None
     bar = (w + 0.13, w + 0.30) if joined else (w + 0.25, w + 0.58)
     pad_y = w + PAD_RISE if joined else sum(bar) / 2
     row = finger_row(cell, left, frame.y(0), w, l, len(strips) - 1, metal, bar[0] + 0.01 - w, frame.down)
@@ -73,7 +75,10 @@ def diffusion(frame, dev, left, rail, top, pins):
 
     # take each strip to the rail, to the channel, or to the li1 join above the gate bar
     for x, net in zip(row.strips, strips):
-        if net == rail:
+        if net == rail and joined:
+            square(cell, "mcon", x, frame.y(low + 0.085))
+            frame.box("met1", x - 0.13, RAIL[0], x + 0.13, low + 0.23)
+        elif net == rail:
             frame.box("met1", x - 0.13, RAIL[0], x + 0.13, high + 0.06)
         elif joined:
             frame.box("li", x - 0.085, low - 0.09, x + 0.085, w + JOIN[1])
@@ -168,14 +173,17 @@ def row(frame, x0, devices, rail, guard=False):
 def ring_pmos(x, gates_up, drain, runs, stub):
     """A ring PMOS on itune, gate contacts on one side and drains joined on the other; returns both pins."""
     frame = Frame(PMOS_Y) if gates_up else Frame(PMOS_Y + 2.0, True)
-    fingers = finger_row(cell, x, frame.y(0), 2.0, 0.35, 6, (0, 2, 4, 6), 0.14, frame.down)
+    fingers = finger_row(cell, x, frame.y(0), 2.0, 0.35, 6, (), 0.14, frame.down)
+    for strip in (0, 2, 4, 6):
+        square(cell, "mcon", fingers.strips[strip], PMOS_Y + 1.0)
     for strip in (1, 3, 5):
-        frame.box("li", fingers.strips[strip] - 0.085, -JOIN[1], fingers.strips[strip] + 0.085, fingers.rise[1] + 0.09)
-    frame.box("li", fingers.strips[1] - 0.085, -JOIN[1], fingers.strips[5] + 0.085, -JOIN[0])
+        x_strip = fingers.strips[strip]
+        frame.box("li", x_strip - 0.085, -P_JOIN[1], x_strip + 0.085, fingers.rise[1] + 0.09)
+    frame.box("li", fingers.strips[1] - 0.085, -P_JOIN[1], fingers.strips[5] + 0.085, -P_JOIN[0])
     stub_x = fingers.strips[stub]
-    square(cell, "mcon", stub_x, frame.y(-sum(JOIN) / 2))
-    frame.box("met1", stub_x - 0.115, -JOIN[1] - 0.06, stub_x + 0.115, -JOIN[0] + 0.06)
-    frame.box("met1", stub_x - 0.07, -EDGE, stub_x + 0.07, -JOIN[1])
+    square(cell, "mcon", stub_x, frame.y(-sum(P_JOIN) / 2))
+    frame.box("met1", stub_x - 0.115, -P_JOIN[1] - 0.06, stub_x + 0.115, -P_JOIN[0] + 0.06)
+    frame.box("met1", stub_x - 0.07, -P_EDGE, stub_x + 0.07, -P_JOIN[1])
 
     # join the gates in bars at the minimum end cap
     gates = []
@@ -184,9 +192,26 @@ def ring_pmos(x, gates_up, drain, runs, stub):
         frame.box("poly", min(fingers.gates[first], gate_x - 0.165), 2.13,
                   max(fingers.gates[last] + 0.35, gate_x + 0.165), 2.30)
         gate_contact(cell, gate_x, frame.y(2.0 + PAD_RISE), li_across=True)
-        frame.box("met1", gate_x - 0.07, 2.0 + PAD_RISE, gate_x + 0.07, 2.0 + EDGE)
+        frame.box("met1", gate_x - 0.07, 2.0 + PAD_RISE, gate_x + 0.07, 2.0 + P_EDGE)
         gates.append((gate_x, net))
     return gates, [(stub_x, drain)]
+
+
+def channel_strip(implant, x1, x2, y, crossing, contacts=None):
+    """A guard strip across a ring channel, its li1 and contacts left out where a stub crosses."""
+    box(cell, "tap", x1, y, x2, y + GUARD_WIDTH)
+    box(cell, implant, x1 - 0.125, y - 0.125, x2 + 0.125, y + GUARD_WIDTH + 0.125)
+    low, high = contacts or (x1, x2)
+    cuts = sorted(x for x, _ in crossing if low < x < high)
+    middle = y + GUARD_WIDTH / 2
+    for start, end in zip([low] + [x + CLEAR for x in cuts], [x - CLEAR for x in cuts] + [high]):
+        first, last = start + (0.3 if start == low else 0.165), end - (0.3 if end == high else 0.165)
+        spots = [first + 0.68 * k for k in range(int((last - first) / 0.68 + 1e-9) + 1)] if last >= first else []
+        if end - start < 0.33 or (not spots and start != low and end != high):
+            continue
+        box(cell, "li", start, middle - 0.085, end, middle + 0.085)
+        for spot in spots:
+            square(cell, "licon", round(spot / 0.005) * 0.005, middle)
 
 
 def channel(bottom, lower, tracks, upper=(), upper_y=None, reach=None, pitch=TRACK_PITCH, margin=0.6,
@@ -222,24 +247,24 @@ def channel(bottom, lower, tracks, upper=(), upper_y=None, reach=None, pitch=TRA
 # ring PMOS from the left: x, gates up, drain, gate runs (first and last finger, net, contact strip), drain stub
 # The order and mirror images give the shortest ring tracks found for stages in one line.
 RING_PMOS = [
-    (1.24, True, "r1n", [(0, 3, "r1p", 2), (4, 5, "r2p", 6)], 5),
-    (5.72, False, "r1p", [(0, 3, "r1n", 2), (4, 5, "r2n", 6)], 5),
-    (10.2, False, "r2p", [(0, 3, "r2n", 2), (4, 5, "outn", 6)], 1),
-    (15.87, True, "r2n", [(0, 3, "r2p", 2), (4, 5, "outp", 6)], 1),
-    (20.35, False, "outp", [(0, 1, "r1n", 0), (2, 5, "outn", 4)], 3),
-    (24.83, True, "outn", [(0, 1, "r1p", 0), (2, 5, "outp", 4)], 1),
+    (1.24, True, "r1n", [(0, 3, "r1p", 2), (4, 5, "r2p", 5)], 5),
+    (5.08, False, "r1p", [(0, 3, "r1n", 2), (4, 5, "r2n", 5)], 1),
+    (8.92, False, "r2p", [(0, 3, "r2n", 2), (4, 5, "outn", 5)], 1),
+    (12.76, True, "r2n", [(0, 3, "r2p", 2), (4, 5, "outp", 5)], 1),
+    (16.6, False, "outp", [(0, 1, "r1n", 1), (2, 5, "outn", 4)], 1),
+    (20.44, True, "outn", [(0, 1, "r1p", 1), (2, 5, "outp", 4)], 1),
 ]
 PMOS_WIDTH = 7 * STRIP + 6 * 0.35
 # ring NMOS, each under the middle of its nets' pins: x, drain, gate, drain stub strip, pulldown
 RING_NMOS = [
-    [(10.19, "r2n", "r1n", 3, None), (14.34, "r1n", "outn", 1, None), (17.96, "outn", "r2n", 3, "outn")],
-    [(9.24, "r2p", "r1p", 3, "r2p"), (14.97, "outp", "r2p", 3, "outp"), (20.49, "r1p", "outp", 1, "r1p")],
+    [(7.5, "r2n", "r1n", 3, None), (11.14, "outn", "r2n", 3, "outn"), (16.68, "r1n", "outn", 1, None)],
+    [(6.0, "r2p", "r1p", 3, "r2p"), (11.54, "outp", "r2p", 3, "outp"), (17.08, "r1p", "outp", 1, "r1p")],
 ]
 # ring tracks from the bottom, ordered so that no stub from below meets one from above on its way
-RING_TRACKS = (["outn", "r1n", "r2n"], ["r2p", "outp", "r1p"])
-# well taps at both ends and beside the fourth PMOS, substrate ring sides
-WELL_TAPS = (0.3, 14.93, 29.56)
-RING_SIDES = (-0.54, 30.74)
+RING_TRACKS = (["r1n", "r2n", "outn"], ["r2p", "outp", "r1p"])
+# well taps at both ends, substrate ring sides
+WELL_TAPS = (0.3, 25.17)
+RING_SIDES = (-0.54, 26.35)
 
 # main rows bottom up, each in its own guard ring: base height, rail, devices
 BITS = [("b", f"band{bit}", bit) for bit in range(4)] + [("f", f"fine{bit}", bit) for bit in range(6)]
@@ -327,11 +352,10 @@ def main():
         gates, drains = ring_pmos(x, gates_up, drain, runs, stub)
         pins[1] += drains if gates_up else gates
         pins[2] += gates if gates_up else drains
-    for start, end in ((0, 2), (3, 5)):
-        low, high = RING_PMOS[start][0], RING_PMOS[end][0] + PMOS_WIDTH
-        box(cell, "psdm", low - 0.125, PMOS_Y - 0.125, high + 0.125, PMOS_Y + 2.125)
-        box(cell, "lvtn", low - 0.18, PMOS_Y - 0.2, high + 0.18, PMOS_Y + 2.2)
-    well_guard = EDGE + RING_MARGIN + RING_PITCH / 2
+    low, high = RING_PMOS[0][0], RING_PMOS[-1][0] + PMOS_WIDTH
+    box(cell, "psdm", low - 0.125, PMOS_Y - 0.125, high + 0.125, PMOS_Y + 2.125)
+    box(cell, "lvtn", low - 0.18, PMOS_Y - 0.2, high + 0.18, PMOS_Y + 2.2)
+    well_guard = P_EDGE + RING_MARGIN + RING_PITCH / 2
     reach = well_guard + GUARD_WIDTH / 2
     box(cell, "nwell", WELL_TAPS[0] - 0.3, PMOS_Y - reach - 0.18, WELL_TAPS[-1] + GUARD_WIDTH + 0.3,
         PMOS_Y + 2.0 + reach + 0.18)
@@ -344,9 +368,9 @@ def main():
     for tap in WELL_TAPS:
         tap_strip(cell, "nsdm", tap, PMOS_Y - reach, tap + GUARD_WIDTH, PMOS_Y + 2.0 + reach,
                   metal=(PMOS_Y + 0.3, PMOS_Y + 1.75))
-    for y in (PMOS_Y - reach, PMOS_Y + 2.0 + well_guard - GUARD_WIDTH / 2):
-        for start, end in zip(WELL_TAPS, WELL_TAPS[1:]):
-            tap_strip(cell, "nsdm", start + GUARD_WIDTH, y, end, y + GUARD_WIDTH, narrow=True)
+    for y, crossing in ((PMOS_Y - reach, pins[0] + pins[1]),
+                        (PMOS_Y + 2.0 + well_guard - GUARD_WIDTH / 2, pins[2] + pins[3])):
+        channel_strip("nsdm", WELL_TAPS[0] + GUARD_WIDTH, WELL_TAPS[-1], y, crossing)
 
     # ring the ring with vss taps, closed round each NMOS row by a bar in its channel
     # The sides carry no first metal, so that the itune rail can leave across them.
@@ -358,14 +382,15 @@ def main():
         frame.box("met1", low, RAIL[0], high, RAIL[1])
         rails["vss"].append((frame.y(sum(RAIL) / 2), RING_SIDES))
         bar = N_TOP + RING_MARGIN + RING_PITCH / 2 - GUARD_WIDTH / 2
-        tap_strip(cell, "psdm", low, frame.y(bar), high, frame.y(bar + GUARD_WIDTH),
-                  contacts=(low + GUARD_WIDTH, high - GUARD_WIDTH), narrow=True)
+        crossing = pins[2] + pins[3] if frame.down else pins[0] + pins[1]
+        channel_strip("psdm", low, high, min(frame.y(bar), frame.y(bar + GUARD_WIDTH)), crossing,
+                      (low + GUARD_WIDTH, high - GUARD_WIDTH))
     for side in (low, high - GUARD_WIDTH):
         tap_strip(cell, "psdm", side, TAP[0], side + GUARD_WIDTH, P_BASE - TAP[0])
 
     # route the ring channels, and label outp and outn on their tracks
-    for order, lower, upper, bottom, top in ((RING_TRACKS[0], pins[0], pins[1], N_TOP, PMOS_Y - EDGE),
-                                             (RING_TRACKS[1], pins[2], pins[3], PMOS_Y + 2.0 + EDGE, P_BASE - N_TOP)):
+    for order, lower, upper, bottom, top in ((RING_TRACKS[0], pins[0], pins[1], N_TOP, PMOS_Y - P_EDGE),
+                                             (RING_TRACKS[1], pins[2], pins[3], PMOS_Y + 2.0 + P_EDGE, P_BASE - N_TOP)):
         found, spans = channel(bottom, lower, {net: i for i, net in enumerate(order)}, upper, top,
                                pitch=RING_PITCH, margin=RING_MARGIN, width=RING_WIRE, stub=RING_WIRE)
         heights.append(found)
