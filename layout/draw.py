@@ -151,6 +151,55 @@ def tap_strip(cell, implant, x1, y1, x2, y2, contacts=None, metal=None, narrow=F
         across("met1", covered[0] - 0.145, covered[-1] + 0.145, 0.13)
 
 
+def tap_strip_cut(cell, implant, x1, x2, y, width, crossing, clear, contacts=None):
+    """A tap strip along x from y, width high, with li1 as wide as its licons between contacts (the whole strip
+    when None), left out within clear of each crossing (x, net) and placed only where it holds a licon."""
+    box(cell, "tap", x1, y, x2, y + width)
+    box(cell, implant, x1 - 0.125, y - 0.125, x2 + 0.125, y + width + 0.125)
+    low, high = contacts or (x1, x2)
+    cuts = sorted(x for x, _ in crossing if low < x < high)
+    middle = y + width / 2
+    for start, end in zip([low] + [x + clear for x in cuts], [x - clear for x in cuts] + [high]):
+        first, last = start + (0.3 if start == low else 0.165), end - (0.3 if end == high else 0.165)
+        spots = [first + 0.68 * k for k in range(int((last - first) / 0.68 + 1e-9) + 1)] if last >= first else []
+        if end - start < 0.33 or (not spots and start != low and end != high):
+            continue
+        box(cell, "li", start, middle - 0.085, end, middle + 0.085)
+        for spot in spots:
+            square(cell, "licon", round(spot / 0.005) * 0.005, middle)
+
+
+def channel(cell, bottom, lower, tracks, upper=(), upper_y=None, reach=None, pitch=0.5, margin=0.6, width=0.3,
+            stub=0.26):
+    """Stubs from the pins below (lower) and above (upper, from upper_y) to second-metal tracks at the heights
+    that tracks gives each net, with vias; each track spans its pins and reach. Returns the heights and spans."""
+    heights = {net: bottom + margin + pitch * i for net, i in tracks.items()}
+    spans = {}
+    for x, net in list(lower) + list(upper) + [(x, net) for net, x in (reach or {}).items() if net in tracks]:
+        spans[net] = (min(spans.get(net, (x, x))[0], x), max(spans.get(net, (x, x))[1], x))
+    if "vdd" in tracks:
+        spans["vdd"] = (min(low for low, _ in spans.values()), max(high for _, high in spans.values()))
+    end = max(0.16, width)
+    for net, (low, high) in spans.items():
+        box(cell, "met2", low - end, heights[net] - width / 2, high + end, heights[net] + width / 2)
+    vias = {}
+    for pins, edge in ((lower, bottom - 0.01), (upper, (upper_y or 0.0) + 0.01)):
+        for x, net in pins:
+            box(cell, "met1", x - stub / 2, edge, x + stub / 2, heights[net])
+            vias.setdefault(net, []).append(x)
+
+    # put one via where stubs of a net land close together
+    for net, xs in vias.items():
+        y, last = heights[net], None
+        for x in sorted(xs):
+            if last is not None and x - last < 0.5:
+                box(cell, "met1", last, y - 0.16, x, y + 0.16)
+                continue
+            via_stack(cell, x, y, "met1", "met2", 0.26, 0.32)
+            last = x
+    return heights, spans
+
+
 def write_gds(cell, path):
     """Writes the layout of cell to path, with a boundary over its extent; returns its width and height."""
     bbox = cell.bbox()

@@ -4,14 +4,14 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import STRIP, box, finger_row, gate_contact, new_cell, pin_label, square, tap_strip, via_stack, write_gds  # noqa: E402
+from draw import (STRIP, box, channel, finger_row, gate_contact, new_cell, pin_label, square, tap_strip,  # noqa: E402
+                  tap_strip_cut, via_stack, write_gds)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "layout", "ringcore.gds")
 PORTS = "outp outn band3 band2 band1 band0 fine5 fine4 fine3 fine2 fine1 fine0 vband vfine en vdd vss".split()
 
 # wiring (um)
-TRACK_PITCH, TRACK_WIDTH = 0.5, 0.3
 RING_PITCH, RING_MARGIN, RING_WIRE = 0.8, 0.3, 0.14
 VERTICAL_WIDTH = 0.4
 DEVICE_GAP, VT_GAP = 0.35, 0.8
@@ -197,53 +197,6 @@ def ring_pmos(x, gates_up, drain, runs, stub):
     return gates, [(stub_x, drain)]
 
 
-def channel_strip(implant, x1, x2, y, crossing, contacts=None):
-    """A guard strip across a ring channel, its li1 and contacts left out where a stub crosses."""
-    box(cell, "tap", x1, y, x2, y + GUARD_WIDTH)
-    box(cell, implant, x1 - 0.125, y - 0.125, x2 + 0.125, y + GUARD_WIDTH + 0.125)
-    low, high = contacts or (x1, x2)
-    cuts = sorted(x for x, _ in crossing if low < x < high)
-    middle = y + GUARD_WIDTH / 2
-    for start, end in zip([low] + [x + CLEAR for x in cuts], [x - CLEAR for x in cuts] + [high]):
-        first, last = start + (0.3 if start == low else 0.165), end - (0.3 if end == high else 0.165)
-        spots = [first + 0.68 * k for k in range(int((last - first) / 0.68 + 1e-9) + 1)] if last >= first else []
-        if end - start < 0.33 or (not spots and start != low and end != high):
-            continue
-        box(cell, "li", start, middle - 0.085, end, middle + 0.085)
-        for spot in spots:
-            square(cell, "licon", round(spot / 0.005) * 0.005, middle)
-
-
-def channel(bottom, lower, tracks, upper=(), upper_y=None, reach=None, pitch=TRACK_PITCH, margin=0.6,
-            width=TRACK_WIDTH, stub=0.26):
-    """Stubs, vias and second-metal tracks that reach the verticals; returns the track heights and spans."""
-    heights = {net: bottom + margin + pitch * i for net, i in tracks.items()}
-    spans = {}
-    for x, net in list(lower) + list(upper) + [(x, net) for net, x in (reach or {}).items() if net in tracks]:
-        spans[net] = (min(spans.get(net, (x, x))[0], x), max(spans.get(net, (x, x))[1], x))
-    if "vdd" in tracks:
-        spans["vdd"] = (min(low for low, _ in spans.values()), max(high for _, high in spans.values()))
-    end = max(0.16, width)
-    for net, (low, high) in spans.items():
-        box(cell, "met2", low - end, heights[net] - width / 2, high + end, heights[net] + width / 2)
-    vias = {}
-    for pins, edge in ((lower, bottom - 0.01), (upper, (upper_y or 0.0) + 0.01)):
-        for x, net in pins:
-            box(cell, "met1", x - stub / 2, edge, x + stub / 2, heights[net])
-            vias.setdefault(net, []).append(x)
-
-    # put one via where stubs of a net land close together
-    for net, xs in vias.items():
-        y, last = heights[net], None
-        for x in sorted(xs):
-            if last is not None and x - last < 0.5:
-                box(cell, "met1", last, y - 0.16, x, y + 0.16)
-                continue
-            via_stack(cell, x, y, "met1", "met2", 0.26, 0.32)
-            last = x
-    return heights, spans
-
-
 # ring PMOS from the left: x, gates up, drain, gate runs (first and last finger, net, contact strip), drain stub
 # The order and mirror images give the shortest ring tracks found for stages in one line.
 RING_PMOS = [
@@ -254,7 +207,6 @@ RING_PMOS = [
     (16.6, False, "outp", [(0, 1, "r1n", 1), (2, 5, "outn", 4)], 1),
     (20.44, True, "outn", [(0, 1, "r1p", 1), (2, 5, "outp", 4)], 1),
 ]
-PMOS_WIDTH = 7 * STRIP + 6 * 0.35
 # ring NMOS, each under the middle of its nets' pins: x, drain, gate, drain stub strip, pulldown
 RING_NMOS = [
     [(7.5, "r2n", "r1n", 3, None), (11.14, "outn", "r2n", 3, "outn"), (16.68, "r1n", "outn", 1, None)],
@@ -352,7 +304,7 @@ def main():
         gates, drains = ring_pmos(x, gates_up, drain, runs, stub)
         pins[1] += drains if gates_up else gates
         pins[2] += gates if gates_up else drains
-    low, high = RING_PMOS[0][0], RING_PMOS[-1][0] + PMOS_WIDTH
+    low, high = RING_PMOS[0][0], RING_PMOS[-1][0] + 7 * STRIP + 6 * 0.35
     box(cell, "psdm", low - 0.125, PMOS_Y - 0.125, high + 0.125, PMOS_Y + 2.125)
     box(cell, "lvtn", low - 0.18, PMOS_Y - 0.2, high + 0.18, PMOS_Y + 2.2)
     well_guard = P_EDGE + RING_MARGIN + RING_PITCH / 2
@@ -370,7 +322,7 @@ def main():
                   metal=(PMOS_Y + 0.3, PMOS_Y + 1.75))
     for y, crossing in ((PMOS_Y - reach, pins[0] + pins[1]),
                         (PMOS_Y + 2.0 + well_guard - GUARD_WIDTH / 2, pins[2] + pins[3])):
-        channel_strip("nsdm", WELL_TAPS[0] + GUARD_WIDTH, WELL_TAPS[-1], y, crossing)
+        tap_strip_cut(cell, "nsdm", WELL_TAPS[0] + GUARD_WIDTH, WELL_TAPS[-1], y, GUARD_WIDTH, crossing, CLEAR)
 
     # ring the ring with vss taps, closed round each NMOS row by a bar in its channel
     # The sides carry no first metal, so that the itune rail can leave across them.
@@ -383,15 +335,15 @@ def main():
         rails["vss"].append((frame.y(sum(RAIL) / 2), RING_SIDES))
         bar = N_TOP + RING_MARGIN + RING_PITCH / 2 - GUARD_WIDTH / 2
         crossing = pins[2] + pins[3] if frame.down else pins[0] + pins[1]
-        channel_strip("psdm", low, high, min(frame.y(bar), frame.y(bar + GUARD_WIDTH)), crossing,
-                      (low + GUARD_WIDTH, high - GUARD_WIDTH))
+        tap_strip_cut(cell, "psdm", low, high, min(frame.y(bar), frame.y(bar + GUARD_WIDTH)), GUARD_WIDTH, crossing,
+                      CLEAR, (low + GUARD_WIDTH, high - GUARD_WIDTH))
     for side in (low, high - GUARD_WIDTH):
         tap_strip(cell, "psdm", side, TAP[0], side + GUARD_WIDTH, P_BASE - TAP[0])
 
     # route the ring channels, and label outp and outn on their tracks
     for order, lower, upper, bottom, top in ((RING_TRACKS[0], pins[0], pins[1], N_TOP, PMOS_Y - P_EDGE),
                                              (RING_TRACKS[1], pins[2], pins[3], PMOS_Y + 2.0 + P_EDGE, P_BASE - N_TOP)):
-        found, spans = channel(bottom, lower, {net: i for i, net in enumerate(order)}, upper, top,
+        found, spans = channel(cell, bottom, lower, {net: i for i, net in enumerate(order)}, upper, top,
                                pitch=RING_PITCH, margin=RING_MARGIN, width=RING_WIRE, stub=RING_WIRE)
         heights.append(found)
         for net in set(order) & set(PORTS):
@@ -415,7 +367,7 @@ def main():
         found, extent, top = row(Frame(base), 0.0, devices, rail, guard=True)
         rails[rail].append((base + sum(RAIL) / 2, extent))
         table = {net: i for i, nets in enumerate(tracks.split("|")) for net in nets.split()}
-        heights.append(channel(top, found, table, reach=VERTICALS)[0])
+        heights.append(channel(cell, top, found, table, reach=VERTICALS)[0])
 
     # drop the verticals to their tracks and rails, and label the ports at the top
     for net, x in VERTICALS.items():
