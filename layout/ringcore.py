@@ -15,19 +15,19 @@ PORTS = "outp outn band3 band2 band1 band0 fine5 fine4 fine3 fine2 fine1 fine0 v
 RING_PITCH, RING_MARGIN, RING_WIRE = 0.8, 0.3, 0.14
 VERTICAL_WIDTH = 0.4
 DEVICE_GAP, VT_GAP = 0.35, 0.8
-JOIN = (0.58, 0.75)
-EDGE = JOIN[1] + 0.09
+JOIN = (0.32, 0.49)
+EDGE = JOIN[1] + 0.11
 P_JOIN, P_EDGE = (0.2, 0.37), 0.5
 PAD_RISE = 0.32
 RAIL, TAP = (-0.70, -0.41), (-0.76, -0.35)
 GUARD_WIDTH, GUARD_SPACE, GUARD_RISE = 0.34, 0.33, 0.05
-CLEAR = 0.3
+CLEAR = 0.5
 
 # ring rows: NMOS of the n half, PMOS, NMOS of the p half (mirrored), two channels of three tracks
 N_TOP = 2.0 + EDGE
 PMOS_Y = N_TOP + 2 * RING_MARGIN + 2 * RING_PITCH + P_EDGE
 P_BASE = PMOS_Y + 2.0 + P_EDGE + 2 * RING_MARGIN + 2 * RING_PITCH + N_TOP
-ENB_LINE = -1.3
+ENB_LINE, ENB_SIDE = -1.3, 27.15
 
 cell = new_cell("ringcore")
 
@@ -45,9 +45,10 @@ class Frame:
         box(cell, layer, x1, self.y(y1), x2, self.y(y2))
 
 
-def device(kind, w, l, strips, gate, lvt=False, joined=False, stub=None, dummies=False):
+def device(kind, w, l, strips, gate, lvt=False, joined=False, stub=None, dummies=False, contact=None):
     strips = strips.split() if isinstance(strips, str) else strips
-    return dict(kind=kind, w=w, l=l, strips=strips, gate=gate, lvt=lvt, joined=joined, stub=stub, dummies=dummies)
+    return dict(kind=kind, w=w, l=l, strips=strips, gate=gate, lvt=lvt, joined=joined, stub=stub, dummies=dummies,
+                contact=contact)
 
 
 def group(kind, w, l, gate, source, drains, odd=None):
@@ -57,8 +58,11 @@ def group(kind, w, l, gate, source, drains, odd=None):
 
 
 def gate_strip(dev, rail):
-    """The rail strip nearest the middle of the gate fingers, for their contact; None puts it left of them."""
+    """The strip of the gate contact: the one given, or the rail strip nearest the middle of the gate fingers;
+    None puts it left of them."""
     strips, edge = dev["strips"], int(dev["dummies"])
+    if dev["contact"] is not None:
+        return dev["contact"]
     spots = [i for i in range(edge + 1, len(strips) - 1 - edge) if strips[i] == rail]
     spots += [i for i in (0, len(strips) - 1) if not edge and strips[i] == rail]
     return min(spots, key=lambda i: abs(i - (len(strips) - 1) / 2)) if spots else None
@@ -68,7 +72,7 @@ def diffusion(frame, dev, left, rail, top, pins):
     """One diffusion with its strips, gate bars and contacts; pins facing the channel go to pins."""
     w, l, strips, joined = dev["w"], dev["l"], dev["strips"], dev["joined"]
     metal = [] if joined else None
-    bar = (w + 0.13, w + 0.30) if joined else (w + 0.25, w + 0.58)
+    bar = (w + 0.13, w + 0.28) if joined else (w + 0.25, w + 0.58)
     pad_y = w + PAD_RISE if joined else sum(bar) / 2
     row = finger_row(cell, left, frame.y(0), w, l, len(strips) - 1, metal, bar[0] + 0.01 - w, frame.down)
     low, high = row.rise
@@ -190,7 +194,7 @@ def ring_pmos(x, gates_up, drain, runs, stub):
     for first, last, net, strip in runs:
         gate_x = fingers.strips[strip]
         frame.box("poly", min(fingers.gates[first], gate_x - 0.165), 2.13,
-                  max(fingers.gates[last] + 0.35, gate_x + 0.165), 2.30)
+                  max(fingers.gates[last] + 0.35, gate_x + 0.165), 2.28)
         gate_contact(cell, gate_x, frame.y(2.0 + PAD_RISE), li_across=True)
         frame.box("met1", gate_x - 0.07, 2.0 + PAD_RISE, gate_x + 0.07, 2.0 + P_EDGE)
         gates.append((gate_x, net))
@@ -200,20 +204,20 @@ def ring_pmos(x, gates_up, drain, runs, stub):
 # ring PMOS from the left: x, gates up, drain, gate runs (first and last finger, net, contact strip), drain stub
 # The order and mirror images give the shortest ring tracks found for stages in one line.
 RING_PMOS = [
-    (1.24, True, "r1n", [(0, 3, "r1p", 2), (4, 5, "r2p", 5)], 5),
-    (5.08, False, "r1p", [(0, 3, "r1n", 2), (4, 5, "r2n", 5)], 1),
-    (8.92, False, "r2p", [(0, 3, "r2n", 2), (4, 5, "outn", 5)], 1),
-    (12.76, True, "r2n", [(0, 3, "r2p", 2), (4, 5, "outp", 5)], 1),
-    (16.6, False, "outp", [(0, 1, "r1n", 1), (2, 5, "outn", 4)], 1),
-    (20.44, True, "outn", [(0, 1, "r1p", 1), (2, 5, "outp", 4)], 1),
+    (1.24, True, "r1n", [(0, 3, "r1p", 3), (4, 5, "r2p", 5)], 5),
+    (5.08, False, "r1p", [(0, 3, "r1n", 1), (4, 5, "r2n", 5)], 1),
+    (8.92, False, "r2p", [(0, 3, "r2n", 1), (4, 5, "outn", 5)], 1),
+    (12.76, True, "r2n", [(0, 3, "r2p", 1), (4, 5, "outp", 5)], 1),
+    (16.6, False, "outp", [(0, 1, "r1n", 1), (2, 5, "outn", 3)], 1),
+    (20.44, True, "outn", [(0, 1, "r1p", 1), (2, 5, "outp", 3)], 1),
 ]
-# ring NMOS, each under the middle of its nets' pins: x, drain, gate, drain stub strip, pulldown
+# ring NMOS, placed for the shortest tracks: x, drain, gate, drain stub strip, pulldown
 RING_NMOS = [
-    [(7.5, "r2n", "r1n", 3, None), (11.14, "outn", "r2n", 3, "outn"), (16.68, "r1n", "outn", 1, None)],
-    [(6.0, "r2p", "r1p", 3, "r2p"), (11.54, "outp", "r2p", 3, "outp"), (17.08, "r1p", "outp", 1, "r1p")],
+    [(7.0, "r2n", "r1n", 3, None), (10.64, "outn", "r2n", 3, "outn"), (16.18, "r1n", "outn", 1, None)],
+    [(6.0, "r2p", "r1p", 1, "r2p"), (11.54, "outp", "r2p", 3, "outp"), (17.08, "r1p", "outp", 1, "r1p")],
 ]
 # ring tracks from the bottom, ordered so that no stub from below meets one from above on its way
-RING_TRACKS = (["r1n", "r2n", "outn"], ["r2p", "outp", "r1p"])
+RING_TRACKS = (["outn", "r1n", "r2n"], ["r2p", "outp", "r1p"])
 # well taps at both ends, substrate ring sides
 WELL_TAPS = (0.3, 25.17)
 RING_SIDES = (-0.54, 26.35)
@@ -291,7 +295,9 @@ def main():
     pins, enb = [[], [], [], []], ([], [])
     for side, frame in enumerate((Frame(0.0), Frame(P_BASE, True))):
         for x, drain, gate, stub, pulldown in RING_NMOS[side]:
-            unit = [device("n", 2.0, 0.3, f"vss {drain} vss {drain} vss", gate, lvt=True, joined=True, stub=stub)]
+            # The gate contact sits on the first source strip, so that the drain join runs just above the gate bar.
+            unit = [device("n", 2.0, 0.3, f"vss {drain} vss {drain} vss", gate, lvt=True, joined=True, stub=stub,
+                           contact=0)]
             if pulldown:
                 unit.append(device("n", 0.5, 0.15, f"vss {pulldown}", "enb", joined=True, stub=1))
             found, extent, _ = row(frame, x, unit, "vss")
@@ -349,17 +355,18 @@ def main():
         for net in set(order) & set(PORTS):
             pin_label(cell, "met2", net, spans[net][1] + 0.1, found[net])
 
-    # run enb beyond the rails of both NMOS rows, so that no ring track lies beside it
+    # run enb beyond the rails of both NMOS rows and join them outside the ring, so that nothing of enb lies over it
     pad = 0.5 + PAD_RISE
     for frame, xs in zip((Frame(0.0), Frame(P_BASE, True)), enb):
         line = frame.y(ENB_LINE)
-        ends = sorted(xs + [VERTICALS["enb"]])
+        ends = sorted(xs + [ENB_SIDE])
         box(cell, "met2", ends[0] - 0.16, line - 0.15, ends[-1] + 0.16, line + 0.15)
         for x in xs:
             via_stack(cell, x, frame.y(pad), "met1", "met2")
             box(cell, "met2", x - 0.07, line, x + 0.07, frame.y(pad))
-        heights.append({"enb": line})
-        square(cell, "met2", VERTICALS["enb"], line, 0.37)
+    box(cell, "met2", ENB_SIDE - 0.15, ENB_LINE, ENB_SIDE + 0.15, P_BASE - ENB_LINE)
+    heights.append({"enb": P_BASE - ENB_LINE})
+    square(cell, "met2", VERTICALS["enb"], P_BASE - ENB_LINE, 0.37)
 
     # draw the main rows with their channels
     for (name, base, rail, devices), tracks in zip(ROWS, TRACKS):
