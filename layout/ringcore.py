@@ -45,10 +45,10 @@ class Frame:
         box(cell, layer, x1, self.y(y1), x2, self.y(y2))
 
 
-def device(kind, w, l, strips, gate, lvt=False, joined=False, stub=None, dummies=False, contact=None):
+def device(kind, w, l, strips, gate, lvt=False, joined=False, stub=None, dummies=False, contact=None, lift=0.0):
     strips = strips.split() if isinstance(strips, str) else strips
     return dict(kind=kind, w=w, l=l, strips=strips, gate=gate, lvt=lvt, joined=joined, stub=stub, dummies=dummies,
-                contact=contact)
+                contact=contact, lift=lift)
 
 
 def group(kind, w, l, gate, source, drains, odd=None):
@@ -58,8 +58,7 @@ def group(kind, w, l, gate, source, drains, odd=None):
 
 
 def gate_strip(dev, rail):
-    """The strip of the gate contact: the one given, or the rail strip nearest the middle of the gate fingers;
-    None puts it left of them."""
+    """The gate contact's strip: the one given, else the rail strip nearest the middle; None puts it left."""
     strips, edge = dev["strips"], int(dev["dummies"])
     if dev["contact"] is not None:
         return dev["contact"]
@@ -69,8 +68,9 @@ def gate_strip(dev, rail):
 
 
 def diffusion(frame, dev, left, rail, top, pins):
-    """One diffusion with its strips, gate bars and contacts; pins facing the channel go to pins."""
-    w, l, strips, joined = dev["w"], dev["l"], dev["strips"], dev["joined"]
+    """One diffusion, lift above the rail's row, with its strips, gate bars and contacts; pins go to pins."""
+    w, l, strips, joined, lift = dev["w"], dev["l"], dev["strips"], dev["joined"], dev["lift"]
+    frame, top = Frame(frame.y(lift), frame.down), top - lift
     metal = [] if joined else None
     bar = (w + 0.13, w + 0.28) if joined else (w + 0.25, w + 0.58)
     pad_y = w + PAD_RISE if joined else sum(bar) / 2
@@ -81,7 +81,7 @@ def diffusion(frame, dev, left, rail, top, pins):
     for x, net in zip(row.strips, strips):
         if net == rail and joined:
             square(cell, "mcon", x, frame.y(low + 0.085))
-            frame.box("met1", x - 0.13, RAIL[0], x + 0.13, low + 0.23)
+            frame.box("met1", x - 0.13, RAIL[0] - lift, x + 0.13, low + 0.23)
         elif net == rail:
             frame.box("met1", x - 0.13, RAIL[0], x + 0.13, high + 0.06)
         elif joined:
@@ -295,11 +295,11 @@ def main():
     pins, enb = [[], [], [], []], ([], [])
     for side, frame in enumerate((Frame(0.0), Frame(P_BASE, True))):
         for x, drain, gate, stub, pulldown in RING_NMOS[side]:
-            # The gate contact sits on the first source strip, so that the drain join runs just above the gate bar.
+            # The drain join runs just above the gate bar, and the pulldown stands level with the top of its NMOS.
             unit = [device("n", 2.0, 0.3, f"vss {drain} vss {drain} vss", gate, lvt=True, joined=True, stub=stub,
                            contact=0)]
             if pulldown:
-                unit.append(device("n", 0.5, 0.15, f"vss {pulldown}", "enb", joined=True, stub=1))
+                unit.append(device("n", 0.5, 0.15, f"vss {pulldown}", "enb", joined=True, stub=1, lift=1.5))
             found, extent, _ = row(frame, x, unit, "vss")
             pins[3 * side] += [pin for pin in found if pin[1] != "enb"]
             enb[side].extend(px for px, net in found if net == "enb")
@@ -356,7 +356,7 @@ def main():
             pin_label(cell, "met2", net, spans[net][1] + 0.1, found[net])
 
     # run enb beyond the rails of both NMOS rows and join them outside the ring, so that nothing of enb lies over it
-    pad = 0.5 + PAD_RISE
+    pad = 2.0 + PAD_RISE
     for frame, xs in zip((Frame(0.0), Frame(P_BASE, True)), enb):
         line = frame.y(ENB_LINE)
         ends = sorted(xs + [ENB_SIDE])
