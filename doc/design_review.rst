@@ -78,8 +78,9 @@ from stored codes at its limit).
      - The tuning bench in both modes at every corner on the extracted ring
        core, which every bench of ``signoff/valtic.toml`` simulates: the
        adaptive top at ss_hot is 819.3 MHz (``.ci/run`` at d461bdb). The
-       extraction ratio at the loop's codes is 0.838 to 0.872 (ring notes,
-       Extraction ratio in the loop).
+       extraction ratio at the loop's codes is 0.862 to 0.891, and the
+       adaptive top at ss_hot 837.5 MHz, on the layout of fa3325a (ring
+       notes, Extraction ratio in the loop).
    * - R7
      - An adaptive bias referenced to ground swings the band current by about
        50% over the supply range and destroys the band overlap at 1.89 V.
@@ -416,11 +417,16 @@ from stored codes at its limit).
      - The layout script of the ring core is a generator (netlist reader,
        placement search, channel router).
      - medium
-     - Open: a short script with explicit coordinates, which the later
-       redraw of the ring core brings.
-     - Open. DRC, LVS and ``ring_top`` in ``signoff/ringcore.toml`` run on the
-       present script and will cover the redraw, with the extraction ratio
-       held.
+     - ``layout/ringcore.py`` is now a short script under 400 lines with
+       explicit coordinates: it draws every device, row, tap, track and
+       vertical from its own tables on the shared primitives of
+       ``layout/draw.py``, with no netlist reader, placement search or
+       router.
+     - DRC, LVS, ``ring_top`` and the layout fault in
+       ``signoff/ringcore.toml`` (SIGNOFF PASS, ``signoff run -j 1`` at
+       d26b874). The extraction ratio at the loop's codes, 0.862 to 0.891 at
+       the three corners on the layout of fa3325a (ring notes, Extraction
+       ratio in the loop).
    * - U1
      - A fast stored code reaches the tile before any error can show it
        (ff_cold, N 20 to 24 onto codes from 125 C, 19% fast for 5 cycles).

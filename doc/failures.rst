@@ -1170,6 +1170,13 @@ fault must patch ``layout/ringcore.py`` with the schematic. Every other row
 held (relock at most 1.12 us, stale relock at most 2.84 us); the run summed
 103.68 CPU minutes without the three jitter runs.
 
+The fault's patch now swaps the code inputs of the NAND gates of fine bits 4
+and 5 in the layout script's table as well (d26b874). A copy of fa3325a with
+the patch applied passes its own LVS in ``make layout``, and its model bench
+at tt (``signoff sim -j 1 --samples 0 signoff/valtic.toml model --corner
+tt``) gave a cold start of 12.08 us against the 5 us of
+``cold_start_typical``, with a fine step of -31.8 LSB.
+
 Output buffer duty cycle on the drawn block
 -------------------------------------------
 
@@ -1202,3 +1209,60 @@ long NMOS loads of 0.6 um in place of 0.42 um stopped the buffer at tt. The inpu
 high level, or the chain a skew that returns about five points at ss_hot,
 and either is a change of the schematic that every clock path bench must
 see again.
+
+Extraction ratio at the loop's codes
+------------------------------------
+
+On the ring core script of f1239cb, which drew the generator's geometry, the
+extracted core ran at 0.839 to 0.856 of its schematic at the tuning bench's
+codes nearest 400 and 800 MHz, under 0.86, while band 15 fine 63 reached
+0.862 to 0.871 (ring notes, Extraction ratio in the loop). On d521d9e, whose
+script draws the same geometry, every ring node carried 6.9 to 8.7 fF of
+wiring, 7.71 fF on average, and the loss is in that wiring. The ratio is lowest at the bottom codes, where the
+ring's own current and swing are smallest.
+
+Each attempt below was measured first by ``layout/wiring.py`` on the netlist of
+``signoff extract signoff/ringcore.toml ringcore`` and then by the tuning bench
+at the three corners, ``signoff sim -j 1 --samples 0 signoff/valtic.toml
+tuning --corner CORNER --out build/signoff/aN_CORNER`` on the commit named,
+against one schematic run at each corner (``build/signoff/sch_CORNER``, from
+a copy of ``signoff/valtic.toml`` without the ring core's ``[[cell]]`` entry,
+on d521d9e), through ``python3 benches/extraction_ratio.py``. The ratios are
+those at the codes nearest 400 and 800 MHz.
+
+1. Ring PMOS in one diffusion (3cc0e96). The six PMOS groups abut and share
+   their end source strips, without the middle well tap, which shortens the
+   row from 27.7 to 23.3 um. The sources are contacted to the ``itune`` rail
+   only under it, the NMOS sources only on their contact row nearest the
+   rail, the PMOS drain joins lie 0.2 um beyond the diffusion, the NMOS are
+   placed anew under the shorter row, and the channel strips lose their li1
+   where a stub crosses. Tracks fell from 81.9 to 65.0 um in all, and the
+   mean wiring from 7.71 to 6.83 fF. The ratio rose to 0.856 and 0.865 at tt,
+   0.862 and 0.870 at ss_hot and 0.853 and 0.867 at ff_cold, so the codes
+   near 400 MHz still missed at tt and ff_cold.
+2. NMOS drain joins just above the gate bar (278703d). The NMOS gate contact
+   moved to the first source strip, so the drain join no longer has to clear
+   it and runs 0.32 um above the diffusion, and the NMOS rows end 0.6 um
+   above their diffusion instead of 0.84 um. The ring gate bars are 0.15 um wide, the gate
+   contacts and NMOS places were chosen again for short tracks (63.1 um),
+   ``enb`` joins its two lines beside the ring instead of over it, and the
+   channel strips keep no li1 within 0.5 um of a stub. Mean wiring 6.51 fF.
+   The ratio was 0.863 and 0.871 at tt, 0.868 and 0.876 at ss_hot and 0.860
+   and 0.875 at ff_cold, where the point nearest 400 MHz was 0.8599.
+3. Pulldowns level with their NMOS (fa3325a). Each ``enb`` pulldown stands at
+   the top of its unit, so its drain leaves by a stub 1.5 um shorter and its
+   source reaches the rail in first metal. Mean wiring 6.40 fF. The ratio is
+   0.863 and 0.874 at tt, 0.869 and 0.878 at ss_hot and 0.862 and 0.877 at
+   ff_cold, and 0.881 to 0.891 at band 15 fine 63, so it is at least 0.86 at
+   every corner. The point nearest 400 MHz at tt read 342.3 MHz in attempts
+   2 and 3 alike, so a step of 0.1 fF lies near the bench's resolution there.
+
+The ring bench ratio rose from 0.860 to 0.879 at ss_hot (ring notes,
+Layout). Each step kept the shielded bias tracks and both guard rings, and
+passed DRC in Magic and KLayout and LVS. Only shorter wires help, because
+Magic's fringe term makes a um of minimum-width track cost about 0.08 fF on
+any metal, and more pitch only lengthens the stubs (1.2 um of pitch gave
+7.71 fF, as 0.8 um did). What remains on each node is mostly inside the
+rows. Cutting the ``itune`` rail out over the PMOS fingers, in a copy of the
+GDS of 278703d, took 0.21 fF off each node on average, but the sources have no other
+way to the rail that does not cross a ring gate or a drain join.

@@ -303,7 +303,7 @@ The bias blocks only choose the point on that curve. To hold the ratio near 1 th
 
 ## Layout
 
-The core is drawn by `layout/ringcore.py`, which you run with `$PYTHON_EXE layout/ringcore.py` (or `make gds`) and which writes `build/layout/ringcore.gds`. The script places every device, row, tap, track and vertical at coordinates written into it, with the drawing primitives that the block layouts share in `layout/draw.py` (the layer table, a contacted finger row, a gate contact, a via stack, a pin label, a tap strip and the GDS writer). It does not read the netlist, so a change of W, L or finger count in `ip/ringcore.sp` or `ip/dd_cell.sp` must be made in the script's device tables too, and LVS refuses a layout that lags behind. `make layout` then extracts it and writes the netlist that the benches simulate. The extracted netlist for your own benches comes from `signoff extract signoff/ringcore.toml ringcore`, and `$PYTHON_EXE layout/wiring.py` sums the wiring capacitors on each ring node of that netlist.
+The core is drawn by `layout/ringcore.py`, which you run with `$PYTHON_EXE layout/ringcore.py` (or `make gds`) and which writes `build/layout/ringcore.gds`. The script places every device, row, tap, track and vertical at coordinates written into it, with the drawing primitives that the block layouts share in `layout/draw.py` (the layer table, a contacted finger row, a gate contact, a via stack, a pin label, a tap strip, a tap strip cut where stubs cross it, a channel of stubs and tracks, and the GDS writer). It does not read the netlist, so a change of W, L or finger count in `ip/ringcore.sp` or `ip/dd_cell.sp` must be made in the script's device tables too, and LVS refuses a layout that lags behind. `make layout` then extracts it and writes the netlist that the benches simulate. The extracted netlist for your own benches comes from `signoff extract signoff/ringcore.toml ringcore`, and `$PYTHON_EXE layout/wiring.py` sums the wiring capacitors on each ring node of that netlist.
 
 Devices stand in rows, each over its own tap and supply rail in first metal, with their drains, shared sources and gate contacts brought up into a channel of second-metal tracks above the row. A net that leaves its channel, and every port, has one third-metal vertical. Above the ring follow the enable, NAND, dump and mirror NMOS, then the NAND PMOS and the source switches, then three kinds of source rows. Each kind of finger is one interleaved group with a shorted dummy at both ends: the long 2.2/1 fingers (base, band 0, replica base), the short 0.65/0.5 fingers (bands 1 to 3 and their replicas, in two rows) and the 0.6/1.5 fine fingers (diode and fine bits, in three rows). The mirror pair shares one diffusion with dummies too. Ports are labelled on their third-metal verticals, and `outp` and `outn` on their ring tracks in second metal.
 
@@ -311,91 +311,70 @@ The high-impedance bias nets `vfg`, `nrep` and `itune` take the top tracks of ev
 
 Every one of these rows stands in a guard ring of its own tap, p-taps on `vss` round an NMOS row and n-taps on `vdd` in the well round a PMOS row. The tap under the rail runs up both ends of the row in li1 and first metal, and a strip across the top, 0.05 um above the row, closes the ring under the stubs of the row's channel. That strip has li1 only as wide as its contacts and no first metal, because the stubs cross it.
 
-The ring sits at the bottom, in three rows around two channels. The PMOS of each stage stand in two diffusions, one for each drain net: the skew and latch devices that drive `outn` in one, those that drive `outp` in the other. These diffusions are contacted on both sides. Their sources go to an `itune` rail in first metal that runs across the middle of the diffusions, their drains are joined in li1 on one side and leave through a single stub, and their gate contacts lie on the other side. Every PMOS gate and drain on a `p` node (`r1p`, `r2p`, `outp`) faces the channel above the row and every one on an `n` node the channel below it, so each channel holds three tracks. The first NMOS of every stage and the `outn` pulldown stand below the lower channel, and the second NMOS with the other three pulldowns above the upper one, each under the middle of the pins of its nets. The order and mirror images of the six PMOS diffusions, and the place of each NMOS, are the plan with the shortest ring tracks that an earlier generator found by trying every order and mirror image, and the script draws that plan from its tables. The PMOS of stages 1, 2 and 3 stand from the left. Ring tracks and stubs are 0.14 um wide on a 0.8 um pitch, with the outer tracks 0.3 um from the rows. `enb` reaches the pulldown gates on second-metal lines 1.3 um beyond the rails of both NMOS rows, so no ring track runs beside it.
+The ring sits at the bottom, in three rows around two channels. The twelve ring PMOS stand in one diffusion of 36 fingers, in six groups of six that abut and share their end source strips, one group for each drain net (the skew and latch devices that drive it). The sources are contacted only on the middle contact row, under an `itune` rail in first metal that runs across the diffusion. The drains of a group are joined in li1 0.2 um beyond the diffusion and leave through a single stub, and the group's two gate contacts lie on the other side. Every PMOS gate and drain on a `p` node (`r1p`, `r2p`, `outp`) faces the channel above the row and every one on an `n` node the channel below it, so each channel holds three tracks. The first NMOS of every stage and the `outn` pulldown stand below the lower channel, and the second NMOS with the other three pulldowns above the upper one. Each ring NMOS has its gate contact on its first source strip, so that its drain join runs in li1 just above the gate bar, and its sources reach the rail from their contact row nearest it only. Each pulldown stands level with the top of its NMOS, so that its drain leaves by a short stub, and its source reaches down to the rail in first metal. The order and mirror images of the six PMOS groups are those of the plan with the shortest ring tracks for stages in one line, which an earlier generator found by trying every order and mirror image. The drain stubs, the gate contact strips and the places of the NMOS were then chosen for the shortest tracks on the shorter row, by a one-off calculation that no script of the project makes, and the script draws them from its tables. The PMOS of stages 1, 2 and 3 stand from the left. Ring tracks and stubs are 0.14 um wide on a 0.8 um pitch, with the outer tracks 0.3 um from the rows, and the ring gate bars are 0.15 um wide. `enb` reaches the pulldown gates on second-metal lines 1.3 um beyond the rails of both NMOS rows, which meet in a second-metal line beside the ring, so that nothing of `enb` runs beside a ring track or over the ring.
 
 The ring has two guard rings, drawn without moving a track or a stub.
 
-- The PMOS well has n-taps at both ends and in the middle, and an n-tap strip in each channel joins them into a ring round the well. These taps are on `itune`, because the well is the body of the ring PMOS. A `vdd` ring round it would need a well of its own 1.27 um away, which would lengthen every PMOS stub.
+- The PMOS well has n-taps at both ends, and an n-tap strip in each channel joins them into a ring round the well. These taps are on `itune`, because the well is the body of the ring PMOS. A `vdd` ring round it would need a well of its own 1.27 um away, which would lengthen every PMOS stub.
 - A p-tap ring on `vss` runs round the whole ring, along both NMOS rails and up both sides, and a p-tap bar in each channel closes it round each NMOS row. Its sides are li1 only, so that the `itune` rail can leave across them.
 
-Each channel strip lies midway between two of the channel's three tracks, the p-tap bar between the two nearest the NMOS row and the n-tap strip between the two nearest the PMOS. Its li1 is only as wide as its contacts (0.17 um), and it carries no first metal. A ring channel must keep its three tracks, because the two strips would otherwise overlap. Strips beside the rows, 0.18 to 0.19 um from the li1 of the drain joins and with li1 as wide as the tap, put 0.62 fF more on each ring node on average (failure notes, Guard strips loaded the ring nodes).
+Each channel strip lies midway between two of the channel's three tracks, the p-tap bar between the two nearest the NMOS row and the n-tap strip between the two nearest the PMOS. Its li1 is only as wide as its contacts (0.17 um) and is left out, with its contacts, within 0.5 um of every stub that crosses the strip, and the strip carries no first metal. A ring channel must keep its three tracks, because the two strips would otherwise overlap. Strips beside the rows, 0.18 to 0.19 um from the li1 of the drain joins and with li1 as wide as the tap, put 0.62 fF more on each ring node on average (failure notes, Guard strips loaded the ring nodes).
 
 ![Ring core layout](../plots/ringcore_layout.png)
 
 The picture is written by `$PYTHON_EXE layout/plot.py ringcore` from the GDS, in the kit's layer colours, and is committed with that script.
 
-The block measures 79.0 by 114.3 um (9035.1 um2, `signoff run signoff/ringcore.toml --only drc,lvs` on 701d722), 0.8 um wider than without the guard rings (78.2 um on e7f9256). The channels above the main rows were sized for one track per net by the generator and packed to fewer, so about a third of the height is unused.
+The block measures 79.0 by 114.2 um (9023.2 um2, `signoff run signoff/ringcore.toml --only drc,lvs` on fa3325a). The channels above the main rows were sized for one track per net by the generator and packed to fewer, so about a third of the height is unused.
 
-Wiring capacitance on each ring node of the extracted netlist of 9f1af5f (`make layout`, then `layout/wiring.py`), split into the capacitance to other nets (supplies, `itune`, `enb`) and to the other ring nodes, with the total on e7f9256 (no guard rings) and the track and stub lengths that the layout script prints, which the guard rings left unchanged:
+Wiring capacitance on each ring node of the extracted netlist (`signoff extract signoff/ringcore.toml ringcore`, then `$PYTHON_EXE layout/wiring.py`) on fa3325a, split into the capacitance to other nets (supplies, `itune`, `enb`) and to the other ring nodes, with the total on d521d9e, whose script drew the generator's geometry, and the lengths of each node's track and channel stubs on fa3325a (from the pins in the script's tables):
 
-| Node | Total (fF) | To other nets (fF) | To ring nodes (fF) | Total on e7f9256 (fF) | Track (um) | Stubs (um) |
+| Node | Total (fF) | To other nets (fF) | To ring nodes (fF) | Total on d521d9e (fF) | Track (um) | Channel stubs (um) |
 |---|---|---|---|---|---|---|
-| r1p | 8.74 | 6.11 | 2.63 | 8.45 | 22.3 | 6.6 |
-| r1n | 7.75 | 5.07 | 2.68 | 7.44 | 15.9 | 5.5 |
-| r2p | 7.52 | 5.25 | 2.26 | 7.22 | 12.1 | 6.6 |
-| r2n | 6.91 | 4.48 | 2.43 | 6.69 | 9.6 | 4.7 |
-| outp | 7.77 | 5.52 | 2.25 | 7.46 | 10.6 | 6.6 |
-| outn | 7.69 | 5.62 | 2.07 | 7.44 | 11.4 | 6.6 |
+| r1p | 7.48 | 4.81 | 2.66 | 8.73 | 18.2 | 6.7 |
+| r1n | 6.45 | 4.05 | 2.40 | 7.73 | 12.8 | 5.6 |
+| r2p | 6.29 | 4.03 | 2.25 | 7.49 | 9.0 | 6.7 |
+| r2n | 5.53 | 3.52 | 2.01 | 6.88 | 5.1 | 4.8 |
+| outp | 6.36 | 4.14 | 2.22 | 7.75 | 9.0 | 6.7 |
+| outn | 6.30 | 4.28 | 2.03 | 7.67 | 9.0 | 6.7 |
 
-The mean is 7.73 fF, 0.28 fF more than on e7f9256. A copy of the script without the li1 and contacts of the strips under stubs, extracted the same way, gave a mean of 7.50 fF, so most of the increase is the li1 of the ring's channel strips, which the stubs cross and the tracks run beside. The ring nodes now see more of `itune` and less of `vss`, because the well reaches under the channel tracks nearest the PMOS. Magic, run on a copy of the layout of e7f9256 cut down to the ring rows (channels, verticals and main rows removed, a cut that no script of the project makes, so the figures can't be rerun from it), put 5.4 fF of that layout's 7.45 fF inside the rows on each node: 1.7 fF on PMOS gates (latch and skew), 1.4 fF on PMOS drains, 1.1 fF on NMOS gates, 0.9 fF on NMOS drains and 0.3 fF on the pulldowns. The remaining 2.1 fF was in the two channels, about 0.11 fF for each um of stub and track. Every ring node has pins on all three stages, so with the stages in one line the tracks of `r1p` and `r1n` run from the first stage to the last.
+The mean is 6.40 fF, against 7.71 fF on d521d9e, and the tracks add up to 63.1 um against 81.9 um. The steps and what each one gained are in the failure notes (Extraction ratio at the loop's codes). Every ring node has pins on all three stages, so with the stages in one line the tracks of `r1p` and `r1n` still run across most of the PMOS row. The kit's Magic rules put about 0.08 fF on each um of track or stub, on any metal, because the fringe to the substrate dominates at the minimum width, so only shorter wires help. Much of what remains is inside the rows: li1 beside every gate finger, the gate bars and contacts, and the `itune` rail across the PMOS fingers, which by itself carries 0.21 fF of each node (Magic on a copy of the GDS of 278703d with the rail cut out over the PMOS, a cut that no script of the project makes).
 
-The script of 701d722 draws the geometry of the generator that it replaced, with one change: the second-metal pad of each channel via is now 0.26 by 0.32 um, upright like its first-metal pad, where the generator laid it 0.32 by 0.26 um. Merged layer by layer, the two GDS files of this tree differ on second metal only, by 2.31 um2 in 678 pieces (a KLayout XOR run by hand, a step that no script of the project makes). Both were extracted with `signoff extract signoff/ringcore.toml ringcore` and summed with `layout/wiring.py`, the generator's GDS from `make gds` on 570ad08:
-
-| Node | Script of 701d722 (fF) | Generator of 570ad08 (fF) |
-|---|---|---|
-| r1p | 8.73 | 8.74 |
-| r1n | 7.73 | 7.75 |
-| r2p | 7.49 | 7.52 |
-| r2n | 6.88 | 6.91 |
-| outp | 7.75 | 7.77 |
-| outn | 7.67 | 7.69 |
-| Mean | 7.71 | 7.73 |
-
-The ring bench (`benches/ring.sp`) holds band 15, fine 63 with `en` high, sets `vband` with the four-unit diode of `bias_cgm` on 80 uA and `vfine` with the diode of `bias_sel` on 5 uA, and loads `outp` and `outn` with `outbuf`, its divider and the tile clock load. It times 20 periods after ten with trap and a 10 ps step. The extracted figures are from `signoff run -j 1 signoff/ringcore.toml` on 9f1af5f, and the schematic ones from `signoff sim signoff/ringcore.toml ring --corner CORNER --schematic` on ec51110, whose schematic, bench and layout are those of 9f1af5f:
+The ring bench (`benches/ring.sp`) holds band 15, fine 63 with `en` high, sets `vband` with the four-unit diode of `bias_cgm` on 80 uA and `vfine` with the diode of `bias_sel` on 5 uA, and loads `outp` and `outn` with `outbuf`, its divider and the tile clock load. It times 20 periods after ten with trap and a 10 ps step. The extracted figures are from `signoff run -j 1 signoff/ringcore.toml` on d26b874, whose layout is that of fa3325a, and the schematic ones from `signoff sim -j 1 signoff/ringcore.toml ring --corner CORNER --schematic --out build/signoff/ring_sch_CORNER` on the same commit:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Extracted core (MHz) | 1067.0 | 900.0 | 1239.0 |
-| Schematic, no wire estimates (MHz) | 1238.9 | 1046.1 | 1426.2 |
-| Extraction ratio | 0.861 | 0.860 | 0.869 |
-| Extraction ratio on e7f9256, no guard rings | 0.865 | 0.864 | 0.872 |
+| Extracted core (MHz) | 1091.5 | 919.6 | 1268.5 |
+| Schematic, no wire estimates (MHz) | 1239.3 | 1046.3 | 1427.2 |
+| Extraction ratio | 0.881 | 0.879 | 0.889 |
+| Extraction ratio on 9f1af5f, the generator's geometry | 0.861 | 0.860 | 0.869 |
 
-The same run found no violation in Magic's full rules or in the kit's KLayout deck, LVS matched 110 devices and 17 ports, and the layout fault below was caught. The row `ring_top` (at least 800 MHz) holds at every corner, with 12.5% to spare at ss_hot. The guard rings cost 0.0034 to 0.0037 of the ratio, which now misses the 0.87 of the design target by 0.009 at tt, 0.010 at ss_hot and 0.001 at ff_cold. Going by that cost (0.0035 for 0.28 fF), about 0.8 fF less on each ring node would close the gap. Most of the excess is on `r1p` and `r1n`, whose tracks span the whole PMOS row.
+The same run found no violation in Magic's full rules or in the kit's KLayout deck, LVS matched, and the layout fault below was caught (SIGNOFF PASS). The row `ring_top` (at least 800 MHz) holds at every corner, with 14.9% to spare at ss_hot, and the ratio now meets the 0.87 of the design target at the three corners.
 
-With this layout extracted, the `tuning` bench at ss_hot (`signoff sim -j 1 --samples 0 signoff/valtic.toml tuning --corner ss_hot` on 9f1af5f, nominal run only, 8.0 CPU-minutes) gave these figures. The top of the adaptive range is 0.9% above its limit of 800 MHz.
+With this layout extracted, the `tuning` bench (`signoff sim -j 1 --samples 0 signoff/valtic.toml tuning --corner CORNER --out build/signoff/a3_CORNER` on fa3325a, nominal runs only) gave these figures in adaptive mode. The top of the adaptive range at ss_hot is 4.7% above its limit of 800 MHz.
 
-| Figure at ss_hot, extracted core | Adaptive | Fallback |
-|---|---|---|
-| Band 0 fine 0 (MHz) | 218.5 | 272.6 |
-| Band 15 fine 63 (MHz) | 807.3 | 933.9 |
-| Least overlap (%) | 21.3 | 29.1 |
-| Fine LSB at 400 MHz (%) | 0.380 | 0.364 |
+| Figure, extracted core, adaptive | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Band 0 fine 0 (MHz) | 283.0 | 223.8 | 355.1 |
+| Band 15 fine 63 (MHz) | 1075.2 | 837.5 | 1364.2 |
+| Least overlap (%) | 31.2 | 31.0 | 30.9 |
+| Fine LSB at 400 MHz (%) | 0.445 | 0.373 | 0.429 |
+| CPU time of the run (minutes) | 6.37 | 6.87 | 6.18 |
 
-Earlier cuts ran at 762 MHz at ss_hot (697ee05, stages 10.6 um apart), 808.4 MHz (d1fa6f1, ratio 0.77, 11 to 16 fF on each ring node), 846.4 MHz (1825817, ratio 0.81, 9.4 to 11.2 fF, NMOS and PMOS of a stage in one column), 884.3 MHz (b90a87e, ratio 0.845, 7.4 to 10.9 fF, the NMOS and PMOS diffusion of every stage facing one channel, with `enb` on a track beside `r1p`), 889.5 MHz (7ffc50e, ratio 0.850, 7.2 to 9.7 fF, the same plan with `enb` under the NMOS rail) and 903.5 MHz (e7f9256, ratio 0.864, 6.7 to 8.5 fF, this plan without guard rings). With every wiring capacitor taken out of an extracted netlist of a tree before a25df95, the ss_hot ring ran at 1036 MHz (`ngspice -b` on the bench deck that signoff wrote, with the capacitors taken out of a copy of the netlist, a step that no script of the project makes), so the drawn devices match the schematic closely and the loss is in the wiring.
+Earlier cuts ran at 762 MHz at ss_hot (697ee05, stages 10.6 um apart), 808.4 MHz (d1fa6f1, ratio 0.77, 11 to 16 fF on each ring node), 846.4 MHz (1825817, ratio 0.81, 9.4 to 11.2 fF, NMOS and PMOS of a stage in one column), 884.3 MHz (b90a87e, ratio 0.845, 7.4 to 10.9 fF, the NMOS and PMOS diffusion of every stage facing one channel, with `enb` on a track beside `r1p`), 889.5 MHz (7ffc50e, ratio 0.850, 7.2 to 9.7 fF, the same plan with `enb` under the NMOS rail), 903.5 MHz (e7f9256, ratio 0.864, 6.7 to 8.5 fF, that plan without guard rings) and 900.0 MHz (9f1af5f, ratio 0.860, 6.9 to 8.7 fF, that plan with guard rings). With every wiring capacitor taken out of an extracted netlist of a tree before a25df95, the ss_hot ring ran at 1036 MHz (`ngspice -b` on the bench deck that signoff wrote, with the capacitors taken out of a copy of the netlist, a step that no script of the project makes), so the drawn devices match the schematic closely and the loss is in the wiring.
 
-The layout fault `tests/faults/ringcore_layout_odd_finger.patch` is a deliberate test bug in the layout script. The odd finger that ends each interleaved source group gets the source net on its drain strip, so the odd finger of the band 0 source, the replica's band 0 finger and the fine LSB are drawn between two `vdd` strips. The fault of `signoff/ringcore.toml` builds a patched copy with `make gds` alone, because `make layout` stops at its own extraction on a layout that does not match. In the run above `lvs` caught it (40 `pfet_01v8` in the layout against 39 in the schematic, with `fsrc0` among the unmatched nets). On the script of 701d722 the patch makes the same slip in the builder of the source groups: `make gds` on a patched copy, then `signoff extract signoff/ringcore.toml ringcore`, fails with the same count, and `signoff run signoff/ringcore.toml --only faults` on f1239cb reports the fault caught. Only `lvs` runs on the patched copy. By estimate the three fingers carry about 2.5% of the top code's current (a fifth of a band unit, a nineteenth of the replica current and so of the fine span, and the LSB), too little for the ring bench to fall from 900 MHz to its 800 MHz bound at ss_hot.
+The layout fault `tests/faults/ringcore_layout_odd_finger.patch` is a deliberate test bug in the layout script. The odd finger that ends each interleaved source group gets the source net on its drain strip, so the odd finger of the band 0 source, the replica's band 0 finger and the fine LSB are drawn between two `vdd` strips. The fault of `signoff/ringcore.toml` builds a patched copy with `make gds` alone, because `make layout` stops at its own extraction on a layout that does not match. In the run above `lvs` caught it (40 `pfet_01v8` in the layout against 39 in the schematic, with `fsrc0` among the unmatched nets), as it did on f1239cb. Only `lvs` runs on the patched copy. By estimate the three fingers carry about 2.5% of the top code's current (a fifth of a band unit, a nineteenth of the replica current and so of the fine span, and the LSB), too little for the ring bench to fall from 920 MHz to its 800 MHz bound at ss_hot.
 
 ### Extraction ratio in the loop
 
-The tuning bench gives the ratio at the codes where the loop runs. `python3 benches/extraction_ratio.py SCHEMATIC_RUN EXTRACTED_RUN` divides the extracted band ends by the schematic ones at band 15 fine 63 and at the measured band ends nearest 400 and 800 MHz on the schematic, in adaptive mode. The extracted run is `.ci/run` at 2110d3c, and the schematic one `signoff sim -j 3 signoff/valtic.toml tuning --schematic --samples 0` on 0f2eb99, whose schematic has no wire estimates.
-
-| Corner | Band 15, fine 63 | Nearest 400 MHz (code, ratio) | Nearest 800 MHz (code, ratio) |
-|---|---|---|---|
-| tt | 0.864 | 1/0, 0.841 | 9/0, 0.854 |
-| ss_hot | 0.860 | 3/0, 0.848 | 15/0, 0.856 |
-| ff_cold | 0.872 | 0/0, 0.838 | 3/63, 0.854 |
-
-The ratio falls toward the low codes, where the ring's own current is smallest and the fixed wiring weighs most. The top of the adaptive range at ss_hot, which the ratio bounds, is 817.7 MHz in that run, 2.2% above the limit of 800 MHz. The ring nodes would need about 0.8 fF less each to reach the design target of 0.87 at every corner (section Layout).
-
-The script of f1239cb, which draws the generator's geometry, gives the same ratios within 0.002. Each run is one corner on that commit, the schematic with `signoff sim signoff/valtic.toml tuning --schematic --samples 0 --corner CORNER --out build/signoff/sch_CORNER` and the extracted core likewise without `--schematic` into `build/signoff/tuning_CORNER`. The three corner folders of each kind were linked into one folder for the script. The schematic run at ff_cold stops at its own check, because no band holds 400 MHz without wiring, but it prints its band table first, and the script reads only that table.
+The tuning bench gives the ratio at the codes where the loop runs. `python3 benches/extraction_ratio.py SCHEMATIC_RUN EXTRACTED_RUN` divides the extracted band ends by the schematic ones at band 15 fine 63 and at the measured band ends nearest 400 and 800 MHz on the schematic, in adaptive mode. Each run is one corner. The schematic runs are `signoff sim -j 1 --samples 0 COPY tuning --corner CORNER --out build/signoff/sch_CORNER` on d521d9e, where COPY is a copy of `signoff/valtic.toml` without the ring core's `[[cell]]` entry, so the core is simulated from its schematic (no wire estimates) and every other block as in the sign-off. The schematic does not change with the layout, so these runs serve every layout. The extracted runs are the same command on `signoff/valtic.toml` itself into `build/signoff/a3_CORNER`, on fa3325a. The three corner folders of each kind were linked into one folder for the script. The schematic run at ff_cold stops at its own check, because no band holds 400 MHz without wiring, but it prints its band table first, and the script reads only that table.
 
 | Corner | Band 15, fine 63 | Nearest 400 MHz (code, ratio) | Nearest 800 MHz (code, ratio) | Band 15, fine 63, extracted (MHz) |
 |---|---|---|---|---|
-| tt | 0.866 | 1/0, 0.842 | 9/0, 0.854 | 1052.8 |
-| ss_hot | 0.862 | 3/0, 0.850 | 10/63, 0.856 | 819.7 |
-| ff_cold | 0.871 | 0/0, 0.839 | 3/63, 0.855 | 1332.6 |
+| tt | 0.884 | 1/0, 0.863 | 9/0, 0.874 | 1075.2 |
+| ss_hot | 0.881 | 3/0, 0.869 | 15/0, 0.878 | 837.5 |
+| ff_cold | 0.891 | 0/0, 0.862 | 3/63, 0.877 | 1364.2 |
 
-At band 15 fine 63 the ratio is at least 0.86 at every corner, but at the codes nearest 400 and 800 MHz it stays between 0.839 and 0.856, as on the generator's layout. Every row of the tuning bench is met at the three corners in these runs, with the top of the adaptive range at ss_hot 2.5% above its limit.
+The ratio is at least 0.86 at every code and corner. It falls toward the low codes, where the ring's own current is smallest and the fixed wiring weighs most, so the point nearest 400 MHz at ff_cold has the least margin (355.1 MHz against 412.0 MHz). On the generator's geometry (the script of f1239cb, with the schematic runs of that tree made with `--schematic`) the same points gave 0.839 to 0.856 and band 15 fine 63 gave 0.862 to 0.871. The two kinds of schematic run agree: at tt the older run's band 15 fine 63 (1052.8 MHz extracted at a ratio of 0.866) puts its schematic at about 1215.7 MHz, against 1216.2 MHz here. Every row of the tuning bench is met at the three corners in the runs above.
 
 ### Fine steps
 
