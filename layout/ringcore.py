@@ -21,7 +21,7 @@ P_JOIN, P_EDGE = (0.2, 0.37), 0.5
 PAD_RISE = 0.32
 RAIL, TAP = (-0.70, -0.41), (-0.76, -0.35)
 GUARD_WIDTH, GUARD_SPACE, GUARD_RISE = 0.34, 0.33, 0.05
-CLEAR = 0.5
+STUB_CLEARANCE = 0.5
 
 # ring rows: NMOS of the n half, PMOS, NMOS of the p half (mirrored), two channels of three tracks
 N_TOP = 2.0 + EDGE
@@ -175,7 +175,7 @@ def row(frame, x0, devices, rail, guard=False):
 
 
 def ring_pmos(x, gates_up, drain, runs, stub):
-    """A ring PMOS on itune, gate contacts on one side and drains joined on the other; returns both pins."""
+    """A group of ring PMOS: sources contacted under the itune rail, gates on one side, drains joined on the other."""
     frame = Frame(PMOS_Y) if gates_up else Frame(PMOS_Y + 2.0, True)
     fingers = finger_row(cell, x, frame.y(0), 2.0, 0.35, 6, (), 0.14, frame.down)
     for strip in (0, 2, 4, 6):
@@ -322,13 +322,13 @@ def main():
 
     # ring the well with itune taps
     # Each channel strip lies midway between two tracks, away from the drain joins that a strip beside the row
-    # loaded, and carries no first metal, because the stubs cross it.
+    # loaded, with no first metal and no li1 near the stubs that cross it.
     for tap in WELL_TAPS:
         tap_strip(cell, "nsdm", tap, PMOS_Y - reach, tap + GUARD_WIDTH, PMOS_Y + 2.0 + reach,
                   metal=(PMOS_Y + 0.3, PMOS_Y + 1.75))
     for y, crossing in ((PMOS_Y - reach, pins[0] + pins[1]),
                         (PMOS_Y + 2.0 + well_guard - GUARD_WIDTH / 2, pins[2] + pins[3])):
-        tap_strip_cut(cell, "nsdm", WELL_TAPS[0] + GUARD_WIDTH, WELL_TAPS[-1], y, GUARD_WIDTH, crossing, CLEAR)
+        tap_strip_cut(cell, "nsdm", WELL_TAPS[0] + GUARD_WIDTH, WELL_TAPS[-1], y, GUARD_WIDTH, crossing, STUB_CLEARANCE)
 
     # ring the ring with vss taps, closed round each NMOS row by a bar in its channel
     # The sides carry no first metal, so that the itune rail can leave across them.
@@ -342,7 +342,7 @@ def main():
         bar = N_TOP + RING_MARGIN + RING_PITCH / 2 - GUARD_WIDTH / 2
         crossing = pins[2] + pins[3] if frame.down else pins[0] + pins[1]
         tap_strip_cut(cell, "psdm", low, high, min(frame.y(bar), frame.y(bar + GUARD_WIDTH)), GUARD_WIDTH, crossing,
-                      CLEAR, (low + GUARD_WIDTH, high - GUARD_WIDTH))
+                      STUB_CLEARANCE, (low + GUARD_WIDTH, high - GUARD_WIDTH))
     for side in (low, high - GUARD_WIDTH):
         tap_strip(cell, "psdm", side, TAP[0], side + GUARD_WIDTH, P_BASE - TAP[0])
 
