@@ -326,16 +326,16 @@ The picture is written by `$PYTHON_EXE layout/plot.py ringcore` from the GDS, in
 
 The block measures 79.0 by 114.2 um (9023.2 um2, `signoff run signoff/ringcore.toml --only drc,lvs` on fa3325a). The channels above the main rows were sized for one track per net by the generator and packed to fewer, so about a third of the height is unused.
 
-Wiring capacitance on each ring node of the extracted netlist (`signoff extract signoff/ringcore.toml ringcore`, then `$PYTHON_EXE layout/wiring.py`) on fa3325a, split into the capacitance to other nets (supplies, `itune`, `enb`) and to the other ring nodes, with the total on d521d9e, whose script drew the generator's geometry, and the lengths of each node's track and channel stubs on fa3325a (from the pins in the script's tables):
+Wiring capacitance on each ring node of the extracted netlist (`signoff extract signoff/ringcore.toml ringcore`, then `$PYTHON_EXE layout/wiring.py`) on fa3325a, split by the net at the other end of each capacitor (summed from the same netlist, of which `layout/wiring.py` prints the totals and the largest pairs), with the total on d521d9e, whose script drew the generator's geometry, and the lengths of each node's track and channel stubs on fa3325a (from the pins in the script's tables):
 
-| Node | Total (fF) | To other nets (fF) | To ring nodes (fF) | Total on d521d9e (fF) | Track (um) | Channel stubs (um) |
-|---|---|---|---|---|---|---|
-| r1p | 7.48 | 4.81 | 2.66 | 8.73 | 18.2 | 6.7 |
-| r1n | 6.45 | 4.05 | 2.40 | 7.73 | 12.8 | 5.6 |
-| r2p | 6.29 | 4.03 | 2.25 | 7.49 | 9.0 | 6.7 |
-| r2n | 5.53 | 3.52 | 2.01 | 6.88 | 5.1 | 4.8 |
-| outp | 6.36 | 4.14 | 2.22 | 7.75 | 9.0 | 6.7 |
-| outn | 6.30 | 4.28 | 2.03 | 7.67 | 9.0 | 6.7 |
+| Node | Total (fF) | To `vss` (fF) | To `itune` (fF) | To `enb` (fF) | To ring nodes (fF) | Total on d521d9e (fF) | Track (um) | Channel stubs (um) |
+|---|---|---|---|---|---|---|---|---|
+| r1p | 7.48 | 2.38 | 2.07 | 0.37 | 2.66 | 8.73 | 18.2 | 6.7 |
+| r1n | 6.45 | 1.83 | 2.20 | 0.02 | 2.40 | 7.73 | 12.8 | 5.6 |
+| r2p | 6.29 | 1.65 | 2.23 | 0.16 | 2.25 | 7.49 | 9.0 | 6.7 |
+| r2n | 5.53 | 1.42 | 2.07 | 0.03 | 2.01 | 6.88 | 5.1 | 4.8 |
+| outp | 6.36 | 1.74 | 2.20 | 0.20 | 2.22 | 7.75 | 9.0 | 6.7 |
+| outn | 6.30 | 1.92 | 2.10 | 0.25 | 2.03 | 7.67 | 9.0 | 6.7 |
 
 The mean is 6.40 fF, against 7.71 fF on d521d9e, and the tracks add up to 63.1 um against 81.9 um. The steps and what each one gained are in the failure notes (Extraction ratio at the loop's codes). Every ring node has pins on all three stages, so with the stages in one line the tracks of `r1p` and `r1n` still run across most of the PMOS row. The kit's Magic rules put about 0.08 fF on each um of track or stub, on any metal, because the fringe to the substrate dominates at the minimum width, so only shorter wires help. Much of what remains is inside the rows: li1 beside every gate finger, the gate bars and contacts, and the `itune` rail across the PMOS fingers, which by itself carries 0.21 fF of each node (Magic on a copy of the GDS of 278703d with the rail cut out over the PMOS, a cut that no script of the project makes).
 
