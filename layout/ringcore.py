@@ -4,28 +4,30 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import STRIP, box, finger_row, gate_contact, new_cell, pin_label, square, tap_strip, via_stack, write_gds  # noqa: E402
+from draw import (STRIP, box, channel, finger_row, gate_contact, new_cell, pin_label, square, tap_strip,  # noqa: E402
+                  tap_strip_cut, via_stack, write_gds)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "layout", "ringcore.gds")
 PORTS = "outp outn band3 band2 band1 band0 fine5 fine4 fine3 fine2 fine1 fine0 vband vfine en vdd vss".split()
 
 # wiring (um)
-TRACK_PITCH, TRACK_WIDTH = 0.5, 0.3
 RING_PITCH, RING_MARGIN, RING_WIRE = 0.8, 0.3, 0.14
 VERTICAL_WIDTH = 0.4
 DEVICE_GAP, VT_GAP = 0.35, 0.8
-JOIN = (0.58, 0.75)
-EDGE = JOIN[1] + 0.09
+JOIN = (0.32, 0.49)
+EDGE = JOIN[1] + 0.11
+P_JOIN, P_EDGE = (0.2, 0.37), 0.5
 PAD_RISE = 0.32
 RAIL, TAP = (-0.70, -0.41), (-0.76, -0.35)
 GUARD_WIDTH, GUARD_SPACE, GUARD_RISE = 0.34, 0.33, 0.05
+STUB_CLEARANCE = 0.5
 
 # ring rows: NMOS of the n half, PMOS, NMOS of the p half (mirrored), two channels of three tracks
 N_TOP = 2.0 + EDGE
-PMOS_Y = N_TOP + 2 * RING_MARGIN + 2 * RING_PITCH + EDGE
-P_BASE = PMOS_Y + 2.0 + EDGE + 2 * RING_MARGIN + 2 * RING_PITCH + N_TOP
-ENB_LINE = -1.3
+PMOS_Y = N_TOP + 2 * RING_MARGIN + 2 * RING_PITCH + P_EDGE
+P_BASE = PMOS_Y + 2.0 + P_EDGE + 2 * RING_MARGIN + 2 * RING_PITCH + N_TOP
+ENB_LINE, ENB_SIDE = -1.3, 27.15
 
 cell = new_cell("ringcore")
 
@@ -43,9 +45,10 @@ class Frame:
         box(cell, layer, x1, self.y(y1), x2, self.y(y2))
 
 
-def device(kind, w, l, strips, gate, lvt=False, joined=False, stub=None, dummies=False):
+def device(kind, w, l, strips, gate, lvt=False, joined=False, stub=None, dummies=False, contact=None, lift=0.0):
     strips = strips.split() if isinstance(strips, str) else strips
-    return dict(kind=kind, w=w, l=l, strips=strips, gate=gate, lvt=lvt, joined=joined, stub=stub, dummies=dummies)
+    return dict(kind=kind, w=w, l=l, strips=strips, gate=gate, lvt=lvt, joined=joined, stub=stub, dummies=dummies,
+                contact=contact, lift=lift)
 
 
 def group(kind, w, l, gate, source, drains, odd=None):
@@ -55,25 +58,31 @@ def group(kind, w, l, gate, source, drains, odd=None):
 
 
 def gate_strip(dev, rail):
-    """The rail strip nearest the middle of the gate fingers, for their contact; None puts it left of them."""
+    """The gate contact's strip: the one given, else the rail strip nearest the middle; None puts it left."""
     strips, edge = dev["strips"], int(dev["dummies"])
+    if dev["contact"] is not None:
+        return dev["contact"]
     spots = [i for i in range(edge + 1, len(strips) - 1 - edge) if strips[i] == rail]
     spots += [i for i in (0, len(strips) - 1) if not edge and strips[i] == rail]
     return min(spots, key=lambda i: abs(i - (len(strips) - 1) / 2)) if spots else None
 
 
 def diffusion(frame, dev, left, rail, top, pins):
-    """One diffusion with its strips, gate bars and contacts; pins facing the channel go to pins."""
-    w, l, strips, joined = dev["w"], dev["l"], dev["strips"], dev["joined"]
-    metal = [i for i, net in enumerate(strips) if not joined or net == rail]
-    bar = (w + 0.13, w + 0.30) if joined else (w + 0.25, w + 0.58)
+    """One diffusion, lift above the rail's row, with its strips, gate bars and contacts; pins go to pins."""
+    w, l, strips, joined, lift = dev["w"], dev["l"], dev["strips"], dev["joined"], dev["lift"]
+    frame, top = Frame(frame.y(lift), frame.down), top - lift
+    metal = [] if joined else None
+    bar = (w + 0.13, w + 0.28) if joined else (w + 0.25, w + 0.58)
     pad_y = w + PAD_RISE if joined else sum(bar) / 2
     row = finger_row(cell, left, frame.y(0), w, l, len(strips) - 1, metal, bar[0] + 0.01 - w, frame.down)
     low, high = row.rise
 
     # take each strip to the rail, to the channel, or to the li1 join above the gate bar
     for x, net in zip(row.strips, strips):
-        if net == rail:
+        if net == rail and joined:
+            square(cell, "mcon", x, frame.y(low + 0.085))
+            frame.box("met1", x - 0.13, RAIL[0] - lift, x + 0.13, low + 0.23)
+        elif net == rail:
             frame.box("met1", x - 0.13, RAIL[0], x + 0.13, high + 0.06)
         elif joined:
             frame.box("li", x - 0.085, low - 0.09, x + 0.085, w + JOIN[1])
@@ -166,80 +175,52 @@ def row(frame, x0, devices, rail, guard=False):
 
 
 def ring_pmos(x, gates_up, drain, runs, stub):
-    """A ring PMOS on itune, gate contacts on one side and drains joined on the other; returns both pins."""
+    """A group of ring PMOS: sources contacted under the itune rail, gates on one side, drains joined on the other."""
     frame = Frame(PMOS_Y) if gates_up else Frame(PMOS_Y + 2.0, True)
-    fingers = finger_row(cell, x, frame.y(0), 2.0, 0.35, 6, (0, 2, 4, 6), 0.14, frame.down)
+    fingers = finger_row(cell, x, frame.y(0), 2.0, 0.35, 6, (), 0.14, frame.down)
+    for strip in (0, 2, 4, 6):
+        square(cell, "mcon", fingers.strips[strip], PMOS_Y + 1.0)
     for strip in (1, 3, 5):
-        frame.box("li", fingers.strips[strip] - 0.085, -JOIN[1], fingers.strips[strip] + 0.085, fingers.rise[1] + 0.09)
-    frame.box("li", fingers.strips[1] - 0.085, -JOIN[1], fingers.strips[5] + 0.085, -JOIN[0])
+        x_strip = fingers.strips[strip]
+        frame.box("li", x_strip - 0.085, -P_JOIN[1], x_strip + 0.085, fingers.rise[1] + 0.09)
+    frame.box("li", fingers.strips[1] - 0.085, -P_JOIN[1], fingers.strips[5] + 0.085, -P_JOIN[0])
     stub_x = fingers.strips[stub]
-    square(cell, "mcon", stub_x, frame.y(-sum(JOIN) / 2))
-    frame.box("met1", stub_x - 0.115, -JOIN[1] - 0.06, stub_x + 0.115, -JOIN[0] + 0.06)
-    frame.box("met1", stub_x - 0.07, -EDGE, stub_x + 0.07, -JOIN[1])
+    square(cell, "mcon", stub_x, frame.y(-sum(P_JOIN) / 2))
+    frame.box("met1", stub_x - 0.115, -P_JOIN[1] - 0.06, stub_x + 0.115, -P_JOIN[0] + 0.06)
+    frame.box("met1", stub_x - 0.07, -P_EDGE, stub_x + 0.07, -P_JOIN[1])
 
     # join the gates in bars at the minimum end cap
     gates = []
     for first, last, net, strip in runs:
         gate_x = fingers.strips[strip]
         frame.box("poly", min(fingers.gates[first], gate_x - 0.165), 2.13,
-                  max(fingers.gates[last] + 0.35, gate_x + 0.165), 2.30)
+                  max(fingers.gates[last] + 0.35, gate_x + 0.165), 2.28)
         gate_contact(cell, gate_x, frame.y(2.0 + PAD_RISE), li_across=True)
-        frame.box("met1", gate_x - 0.07, 2.0 + PAD_RISE, gate_x + 0.07, 2.0 + EDGE)
+        frame.box("met1", gate_x - 0.07, 2.0 + PAD_RISE, gate_x + 0.07, 2.0 + P_EDGE)
         gates.append((gate_x, net))
     return gates, [(stub_x, drain)]
-
-
-def channel(bottom, lower, tracks, upper=(), upper_y=None, reach=None, pitch=TRACK_PITCH, margin=0.6,
-            width=TRACK_WIDTH, stub=0.26):
-    """Stubs, vias and second-metal tracks that reach the verticals; returns the track heights and spans."""
-    heights = {net: bottom + margin + pitch * i for net, i in tracks.items()}
-    spans = {}
-    for x, net in list(lower) + list(upper) + [(x, net) for net, x in (reach or {}).items() if net in tracks]:
-        spans[net] = (min(spans.get(net, (x, x))[0], x), max(spans.get(net, (x, x))[1], x))
-    if "vdd" in tracks:
-        spans["vdd"] = (min(low for low, _ in spans.values()), max(high for _, high in spans.values()))
-    end = max(0.16, width)
-    for net, (low, high) in spans.items():
-        box(cell, "met2", low - end, heights[net] - width / 2, high + end, heights[net] + width / 2)
-    vias = {}
-    for pins, edge in ((lower, bottom - 0.01), (upper, (upper_y or 0.0) + 0.01)):
-        for x, net in pins:
-            box(cell, "met1", x - stub / 2, edge, x + stub / 2, heights[net])
-            vias.setdefault(net, []).append(x)
-
-    # put one via where stubs of a net land close together
-    for net, xs in vias.items():
-        y, last = heights[net], None
-        for x in sorted(xs):
-            if last is not None and x - last < 0.5:
-                box(cell, "met1", last, y - 0.16, x, y + 0.16)
-                continue
-            via_stack(cell, x, y, "met1", "met2", 0.26, 0.32)
-            last = x
-    return heights, spans
 
 
 # ring PMOS from the left: x, gates up, drain, gate runs (first and last finger, net, contact strip), drain stub
 # The order and mirror images give the shortest ring tracks found for stages in one line.
 RING_PMOS = [
-    (1.24, True, "r1n", [(0, 3, "r1p", 2), (4, 5, "r2p", 6)], 5),
-    (5.72, False, "r1p", [(0, 3, "r1n", 2), (4, 5, "r2n", 6)], 5),
-    (10.2, False, "r2p", [(0, 3, "r2n", 2), (4, 5, "outn", 6)], 1),
-    (15.87, True, "r2n", [(0, 3, "r2p", 2), (4, 5, "outp", 6)], 1),
-    (20.35, False, "outp", [(0, 1, "r1n", 0), (2, 5, "outn", 4)], 3),
-    (24.83, True, "outn", [(0, 1, "r1p", 0), (2, 5, "outp", 4)], 1),
+    (1.24, True, "r1n", [(0, 3, "r1p", 3), (4, 5, "r2p", 5)], 5),
+    (5.08, False, "r1p", [(0, 3, "r1n", 1), (4, 5, "r2n", 5)], 1),
+    (8.92, False, "r2p", [(0, 3, "r2n", 1), (4, 5, "outn", 5)], 1),
+    (12.76, True, "r2n", [(0, 3, "r2p", 1), (4, 5, "outp", 5)], 1),
+    (16.6, False, "outp", [(0, 1, "r1n", 1), (2, 5, "outn", 3)], 1),
+    (20.44, True, "outn", [(0, 1, "r1p", 1), (2, 5, "outp", 3)], 1),
 ]
-PMOS_WIDTH = 7 * STRIP + 6 * 0.35
-# ring NMOS, each under the middle of its nets' pins: x, drain, gate, drain stub strip, pulldown
+# ring NMOS, placed for the shortest tracks: x, drain, gate, drain stub strip, pulldown
 RING_NMOS = [
-    [(10.19, "r2n", "r1n", 3, None), (14.34, "r1n", "outn", 1, None), (17.96, "outn", "r2n", 3, "outn")],
-    [(9.24, "r2p", "r1p", 3, "r2p"), (14.97, "outp", "r2p", 3, "outp"), (20.49, "r1p", "outp", 1, "r1p")],
+    [(7.0, "r2n", "r1n", 3, None), (10.64, "outn", "r2n", 3, "outn"), (16.18, "r1n", "outn", 1, None)],
+    [(6.0, "r2p", "r1p", 1, "r2p"), (11.54, "outp", "r2p", 3, "outp"), (17.08, "r1p", "outp", 1, "r1p")],
 ]
 # ring tracks from the bottom, ordered so that no stub from below meets one from above on its way
 RING_TRACKS = (["outn", "r1n", "r2n"], ["r2p", "outp", "r1p"])
-# well taps at both ends and beside the fourth PMOS, substrate ring sides
-WELL_TAPS = (0.3, 14.93, 29.56)
-RING_SIDES = (-0.54, 30.74)
+# well taps at both ends, substrate ring sides
+WELL_TAPS = (0.3, 25.17)
+RING_SIDES = (-0.54, 26.35)
 
 # main rows bottom up, each in its own guard ring: base height, rail, devices
 BITS = [("b", f"band{bit}", bit) for bit in range(4)] + [("f", f"fine{bit}", bit) for bit in range(6)]
@@ -314,9 +295,11 @@ def main():
     pins, enb = [[], [], [], []], ([], [])
     for side, frame in enumerate((Frame(0.0), Frame(P_BASE, True))):
         for x, drain, gate, stub, pulldown in RING_NMOS[side]:
-            unit = [device("n", 2.0, 0.3, f"vss {drain} vss {drain} vss", gate, lvt=True, joined=True, stub=stub)]
+            # The drain join runs just above the gate bar, and the pulldown stands level with the top of its NMOS.
+            unit = [device("n", 2.0, 0.3, f"vss {drain} vss {drain} vss", gate, lvt=True, joined=True, stub=stub,
+                           contact=0)]
             if pulldown:
-                unit.append(device("n", 0.5, 0.15, f"vss {pulldown}", "enb", joined=True, stub=1))
+                unit.append(device("n", 0.5, 0.15, f"vss {pulldown}", "enb", joined=True, stub=1, lift=1.5))
             found, extent, _ = row(frame, x, unit, "vss")
             pins[3 * side] += [pin for pin in found if pin[1] != "enb"]
             enb[side].extend(px for px, net in found if net == "enb")
@@ -327,11 +310,10 @@ def main():
         gates, drains = ring_pmos(x, gates_up, drain, runs, stub)
         pins[1] += drains if gates_up else gates
         pins[2] += gates if gates_up else drains
-    for start, end in ((0, 2), (3, 5)):
-        low, high = RING_PMOS[start][0], RING_PMOS[end][0] + PMOS_WIDTH
-        box(cell, "psdm", low - 0.125, PMOS_Y - 0.125, high + 0.125, PMOS_Y + 2.125)
-        box(cell, "lvtn", low - 0.18, PMOS_Y - 0.2, high + 0.18, PMOS_Y + 2.2)
-    well_guard = EDGE + RING_MARGIN + RING_PITCH / 2
+    low, high = RING_PMOS[0][0], RING_PMOS[-1][0] + 7 * STRIP + 6 * 0.35
+    box(cell, "psdm", low - 0.125, PMOS_Y - 0.125, high + 0.125, PMOS_Y + 2.125)
+    box(cell, "lvtn", low - 0.18, PMOS_Y - 0.2, high + 0.18, PMOS_Y + 2.2)
+    well_guard = P_EDGE + RING_MARGIN + RING_PITCH / 2
     reach = well_guard + GUARD_WIDTH / 2
     box(cell, "nwell", WELL_TAPS[0] - 0.3, PMOS_Y - reach - 0.18, WELL_TAPS[-1] + GUARD_WIDTH + 0.3,
         PMOS_Y + 2.0 + reach + 0.18)
@@ -340,13 +322,13 @@ def main():
 
     # ring the well with itune taps
     # Each channel strip lies midway between two tracks, away from the drain joins that a strip beside the row
-    # loaded, and carries no first metal, because the stubs cross it.
+    # loaded, with no first metal and no li1 near the stubs that cross it.
     for tap in WELL_TAPS:
         tap_strip(cell, "nsdm", tap, PMOS_Y - reach, tap + GUARD_WIDTH, PMOS_Y + 2.0 + reach,
                   metal=(PMOS_Y + 0.3, PMOS_Y + 1.75))
-    for y in (PMOS_Y - reach, PMOS_Y + 2.0 + well_guard - GUARD_WIDTH / 2):
-        for start, end in zip(WELL_TAPS, WELL_TAPS[1:]):
-            tap_strip(cell, "nsdm", start + GUARD_WIDTH, y, end, y + GUARD_WIDTH, narrow=True)
+    for y, crossing in ((PMOS_Y - reach, pins[0] + pins[1]),
+                        (PMOS_Y + 2.0 + well_guard - GUARD_WIDTH / 2, pins[2] + pins[3])):
+        tap_strip_cut(cell, "nsdm", WELL_TAPS[0] + GUARD_WIDTH, WELL_TAPS[-1], y, GUARD_WIDTH, crossing, STUB_CLEARANCE)
 
     # ring the ring with vss taps, closed round each NMOS row by a bar in its channel
     # The sides carry no first metal, so that the itune rail can leave across them.
@@ -358,31 +340,33 @@ def main():
         frame.box("met1", low, RAIL[0], high, RAIL[1])
         rails["vss"].append((frame.y(sum(RAIL) / 2), RING_SIDES))
         bar = N_TOP + RING_MARGIN + RING_PITCH / 2 - GUARD_WIDTH / 2
-        tap_strip(cell, "psdm", low, frame.y(bar), high, frame.y(bar + GUARD_WIDTH),
-                  contacts=(low + GUARD_WIDTH, high - GUARD_WIDTH), narrow=True)
+        crossing = pins[2] + pins[3] if frame.down else pins[0] + pins[1]
+        tap_strip_cut(cell, "psdm", low, high, min(frame.y(bar), frame.y(bar + GUARD_WIDTH)), GUARD_WIDTH, crossing,
+                      STUB_CLEARANCE, (low + GUARD_WIDTH, high - GUARD_WIDTH))
     for side in (low, high - GUARD_WIDTH):
         tap_strip(cell, "psdm", side, TAP[0], side + GUARD_WIDTH, P_BASE - TAP[0])
 
     # route the ring channels, and label outp and outn on their tracks
-    for order, lower, upper, bottom, top in ((RING_TRACKS[0], pins[0], pins[1], N_TOP, PMOS_Y - EDGE),
-                                             (RING_TRACKS[1], pins[2], pins[3], PMOS_Y + 2.0 + EDGE, P_BASE - N_TOP)):
-        found, spans = channel(bottom, lower, {net: i for i, net in enumerate(order)}, upper, top,
+    for order, lower, upper, bottom, top in ((RING_TRACKS[0], pins[0], pins[1], N_TOP, PMOS_Y - P_EDGE),
+                                             (RING_TRACKS[1], pins[2], pins[3], PMOS_Y + 2.0 + P_EDGE, P_BASE - N_TOP)):
+        found, spans = channel(cell, bottom, lower, {net: i for i, net in enumerate(order)}, upper, top,
                                pitch=RING_PITCH, margin=RING_MARGIN, width=RING_WIRE, stub=RING_WIRE)
         heights.append(found)
         for net in set(order) & set(PORTS):
             pin_label(cell, "met2", net, spans[net][1] - 0.05, found[net], 0.4, RING_WIRE)
 
-    # run enb beyond the rails of both NMOS rows, so that no ring track lies beside it
-    pad = 0.5 + PAD_RISE
+    # run enb beyond the rails of both NMOS rows and join them outside the ring, so that nothing of enb lies over it
+    pad = 2.0 + PAD_RISE
     for frame, xs in zip((Frame(0.0), Frame(P_BASE, True)), enb):
         line = frame.y(ENB_LINE)
-        ends = sorted(xs + [VERTICALS["enb"]])
+        ends = sorted(xs + [ENB_SIDE])
         box(cell, "met2", ends[0] - 0.16, line - 0.15, ends[-1] + 0.16, line + 0.15)
         for x in xs:
             via_stack(cell, x, frame.y(pad), "met1", "met2")
             box(cell, "met2", x - 0.07, line, x + 0.07, frame.y(pad))
-        heights.append({"enb": line})
-        square(cell, "met2", VERTICALS["enb"], line, 0.37)
+    box(cell, "met2", ENB_SIDE - 0.15, ENB_LINE, ENB_SIDE + 0.15, P_BASE - ENB_LINE)
+    heights.append({"enb": P_BASE - ENB_LINE})
+    square(cell, "met2", VERTICALS["enb"], P_BASE - ENB_LINE, 0.37)
 
     # draw the main rows with their channels
     for (name, base, rail, devices), tracks in zip(ROWS, TRACKS):
@@ -390,7 +374,7 @@ def main():
         found, extent, top = row(Frame(base), 0.0, devices, rail, guard=True)
         rails[rail].append((base + sum(RAIL) / 2, extent))
         table = {net: i for i, nets in enumerate(tracks.split("|")) for net in nets.split()}
-        heights.append(channel(top, found, table, reach=VERTICALS)[0])
+        heights.append(channel(cell, top, found, table, reach=VERTICALS)[0])
 
     # drop the verticals to their tracks and rails, and label the ports at the top
     for net, x in VERTICALS.items():
