@@ -42,12 +42,17 @@ XPen en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4
 * inputs on. Each input therefore has its own header, since a shared one would
 * join amp_n and amp_p through the two inputs, and the amplifier nodes are parked
 * at opposite levels so that the cross-coupled pairs after them agree.
+* Each amplifier node also has a low-threshold NMOS on its own input. The long
+* loads alone let a node fall only after the other side had risen, over most
+* of a half period, and the clock's high phase grew by that much.
 XPhn head_n en_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ four times the input width, at 2.5 um it added 100 to 145 ps to the path delay at tt
 XPhp head_p en_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ matches XPhn
 XPi1 amp_n inp head_n vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ the ring swings up from ground, so a PMOS input is on hard at its low level at every corner
 XPi2 amp_p inn head_p vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ matches XPi1
 XPpk amp_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks amp_n high while en is low, minimum load on the node
 XNpk amp_p en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks amp_p low, balances the load of XPpk
+XNi1 amp_n inp vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off at the ring's low level and pulls amp_n down at its high level, 1 um slows the ring by 0.8% at 800 MHz and 1.5 um by 1.2%
+XNi2 amp_p inn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XNi1
 XNa1 amp_n amp_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so a PMOS at the ring's 0.65 V high level loses and one at 0 V wins (ss cold to ff hot)
 XNa2 amp_p amp_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XNa1
 
@@ -102,8 +107,8 @@ XPl5 enable_latched latch_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 a
 * still pass as a short pulse.
 XNg1 out1 ring nand_mid vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series pair, drives the first inverter at fan-out three
 XNg2 nand_mid enable_latched vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XNg1
-XPg1 out1 ring vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ parallel pair
-XPg2 out1 enable_latched vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XPg1
+XPg1 out1 ring vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ raises out1 as fast as the series pair lowers it, at 1.5 um the chain held clk_out high 2 points longer
+XPg2 out1 enable_latched vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ holds out1 high while the gate is closed, its gate moves only on an enable
 XNo1 out2 out1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fan-out of about three, sharp edges keep the duty cycle flat over the corners
 XPo1 out2 out1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 2.3 times the NMOS, as in every chain stage
 XNo2 out3 out2 out3_mid vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ NAND with en, double width as two are in series

@@ -33,6 +33,7 @@ DEVICES = {
     "XPi1": ("p", "amp_n", "inp", "head_n", 1.25, 0.15, 1), "XPi2": ("p", "amp_p", "inn", "head_p", 1.25, 0.15, 1),
     "XPpk": ("p", "amp_n", "en", "vdd", 0.42, 0.15, 1), "XNpk": ("n", "amp_p", "en_b", "vss", 0.42, 0.15, 1),
     "XNa1": ("n", "amp_n", "amp_p", "vss", 0.42, 0.5, 1), "XNa2": ("n", "amp_p", "amp_n", "vss", 0.42, 0.5, 1),
+    "XNi1": ("n", "amp_n", "inp", "vss", 1, 0.15, 1), "XNi2": ("n", "amp_p", "inn", "vss", 1, 0.15, 1),
     "XNr1": ("n", "ring_b", "amp_p", "vss", 0.42, 0.15, 1), "XPr1": ("p", "ring_b", "amp_p", "vdd", 0.84, 0.15, 1),
     "XNr2": ("n", "ring_t", "amp_n", "vss", 0.42, 0.15, 1), "XPr2": ("p", "ring_t", "amp_n", "vdd", 0.84, 0.15, 1),
     "XNx1": ("n", "ring_b", "ring_t", "vss", 0.42, 0.15, 1), "XPx1": ("p", "ring_b", "ring_t", "vdd", 0.84, 0.15, 1),
@@ -53,7 +54,7 @@ DEVICES = {
     "XPl4": ("p", "latch_keep", "ring_n", "latch", 0.42, 0.15, 1),
     "XNl5": ("n", "enable_latched", "latch_n", "vss", 0.42, 0.15, 1),
     "XPl5": ("p", "enable_latched", "latch_n", "vdd", 0.84, 0.15, 1),
-    "XNg1": ("n", "out1", "ring", "nand_mid", 1.5, 0.15, 1), "XPg1": ("p", "out1", "ring", "vdd", 1.5, 0.15, 1),
+    "XNg1": ("n", "out1", "ring", "nand_mid", 1.5, 0.15, 1), "XPg1": ("p", "out1", "ring", "vdd", 2.5, 0.15, 1),
     "XNg2": ("n", "nand_mid", "enable_latched", "vss", 1.5, 0.15, 1),
     "XPg2": ("p", "out1", "enable_latched", "vdd", 1.5, 0.15, 1),
     "XNo1": ("n", "out2", "out1", "vss", 1.5, 0.15, 1), "XPo1": ("p", "out2", "out1", "vdd", 3.5, 0.15, 1),
@@ -73,8 +74,8 @@ for flop, (d, q) in (("xsync1", ("clk_en", "meta")), ("xsync2", ("meta", "sync")
 # The ring clock drivers stand between the input stage and the synchroniser,
 # so that ring and ring_n run one way through the flops and the latch to the
 # NAND, and clk_div leaves from the same place.
-COLUMNS = ([("XPen", "XNen"), ("XPpk", None), (None, "XNpk"), ("XPhn", None), ("XPi1", "XNa1"), ("XPi2", "XNa2"),
-            ("XPhp", None), ("XPr1", "XNr1"), ("XPr2", "XNr2"), ("XPx1", "XNx1"), ("XPx2", "XNx2"),
+COLUMNS = ([("XPen", "XNen"), ("XPpk", None), (None, "XNpk"), ("XPhn", "XNa1"), ("XPi1", "XNi1"), ("XPi2", "XNi2"),
+            ("XPhp", "XNa2"), ("XPr1", "XNr1"), ("XPr2", "XNr2"), ("XPx1", "XNx1"), ("XPx2", "XNx2"),
             ("XPr3", "XNr3"), ("XPck", "XNck"), ("XPr4", "XNr4"), ("XPdiv", "XNdiv")]
            + [(f"xsync1_{p}", f"xsync1_{n}") for p, n in FLOP_COLUMNS]
            + [(f"xsync2_{p}", f"xsync2_{n}") for p, n in FLOP_COLUMNS]
@@ -90,7 +91,7 @@ COLUMN_GAP = 0.35
 # ring_t, ring_n and div_b in the gate channel alone. Taken through the outer
 # channels and a link, amp_p and amp_n carried 8 fF each, and the input
 # stage's long NMOS loads then held clk_out high for 61% of the period at tt.
-INWARD = {"XPpk", "XNpk", "XPi1", "XNa1", "XPi2", "XNa2", "XPr1", "XNr1", "XPr2", "XNr2", "XPx1", "XNx1",
+INWARD = {"XPpk", "XNpk", "XPi1", "XNi1", "XNa1", "XPi2", "XNi2", "XNa2", "XPr1", "XNr1", "XPr2", "XNr2", "XPx1", "XNx1",
           "XPx2", "XNx2", "XPr3", "XNr3", "XPck", "XNck", "XPr4", "XNr4"}
 LEFT = 1.0
 
@@ -127,11 +128,11 @@ TRACKS["bot"] = {
 
 # Met3 verticals that join a net's tracks in the three channels
 LINKS = {
-    "inp": 5.6, "inn": 8.43, "ring": 15.375, "en_b": 16.55, "clk_div": 18.615, "clk_en": 19.4,
-    "xsync1_m1": 20.8, "xsync1_m2": 22.4, "xsync1_m3": 23.15, "xsync1_s1": 26.2, "meta": 27.8, "xsync1_s3": 28.55,
-    "xsync2_m1": 31.6, "en": 32.45, "xsync2_m2": 33.2, "xsync2_m3": 33.95, "xsync2_s1": 37.0, "sync": 38.5,
-    "xsync2_s3": 39.35, "sync_b": 41.4, "sync_d": 42.6, "latch": 44.55, "latch_n": 46.1, "latch_keep": 46.9,
-    "enable_latched": 49.5, "out1": 50.6, "out2": 52.3, "out3": 54.95, "en_fast": 57.05, "clk_out": 60.75,
+    "inp": 5.6, "inn": 7.7, "ring": 14.675, "en_b": 15.85, "clk_div": 17.915, "clk_en": 18.7,
+    "xsync1_m1": 20.1, "xsync1_m2": 21.7, "xsync1_m3": 22.45, "xsync1_s1": 25.5, "meta": 27.1, "xsync1_s3": 27.85,
+    "xsync2_m1": 30.9, "en": 31.75, "xsync2_m2": 32.5, "xsync2_m3": 33.25, "xsync2_s1": 36.3, "sync": 37.8,
+    "xsync2_s3": 38.65, "sync_b": 40.7, "sync_d": 41.9, "latch": 43.85, "latch_n": 45.4, "latch_keep": 46.2,
+    "enable_latched": 48.8, "out1": 49.9, "out2": 51.6, "out3": 54.25, "en_fast": 56.35, "clk_out": 60.05,
 }
 
 # Heights (um)
@@ -292,6 +293,11 @@ def main():
     draw.box(CELL, "nwell", low - 0.3, level["p"] - 0.3, high + 0.3, vdd + 0.8)
     draw.box(CELL, "psdm", LEFT - 0.2, level["p"] - 0.125, right + 0.2, level["p"] + P_WIDEST + 0.125)
     draw.box(CELL, "nsdm", LEFT - 0.2, level["n"] - N_WIDEST - 0.125, right + 0.2, level["n"] + 0.125)
+
+    # low-threshold implant over the input NMOS pair, which stand side by side
+    depth = DEVICES["XNi1"][4]
+    draw.box(CELL, "lvtn", placed["XNi1"] - 0.18, level["n"] - depth - 0.18, placed["XNi2"] + width("XNi2") + 0.18,
+             level["n"] + 0.18)
 
     size = draw.write_gds(CELL, OUT)
     print(f"wrote {os.path.relpath(OUT, ROOT)}, {size[0]:.2f} by {size[1]:.2f} um")
