@@ -1202,3 +1202,59 @@ long NMOS loads of 0.6 um in place of 0.42 um stopped the buffer at tt. The inpu
 high level, or the chain a skew that returns about five points at ss_hot,
 and either is a change of the schematic that every clock path bench must
 see again.
+
+Further trials on copies of the extracted netlist of a7061ae ran the bench's
+duty deck at its own code (tt band 10 fine 29, ss_hot band 14 fine 30,
+ff_cold band 8 fine 18) with the amplifier nodes saved. They showed that the
+slow edge is the discharge of each amplifier node through its long load, not
+only the fight with the input PMOS: ``amp_p`` stayed above half the supply
+for 71.5% of the period at tt and 78.3% at ss_hot, and ``ring`` for 52.9 and
+62.3%. The chain added the rest, 3.1 points at tt. Input PMOS of
+``pfet_01v8_hvt`` (1.25 um) gave 55.3% at tt, and at 1.6 um with loads of
+L = 0.15 or 0.25 um the stage latched and ``clk_out`` stopped. A
+low-threshold NMOS (``nfet_01v8_lvt``, 1.5 um) from each amplifier node to
+ground, gated by that side's own input, brought ``ring`` to 49.6 to 50.0% at
+every corner and ``clk_out`` to 53.3, 53.8 and 52.6% at tt, ss_hot and
+ff_cold. The remaining skew came from the gate's NAND, whose 1.5 um pull-up
+raised ``out1`` slower than the series pair lowered it (2.1 points at tt),
+and from the NAND with ``en`` (1.4 points). With the NAND's ring PMOS at
+2.5 um and the low-threshold NMOS at 1 um, which slows the ring less, the
+deck gave 50.2, 49.9 and 50.0%.
+
+These two changes were drawn at 26012e7. The low-threshold NMOS of each side
+stands under its input PMOS, the long loads under the headers, and one lvtn
+implant covers both. The bench gave 50.13% at tt, 49.64% at ss_hot and
+50.11% at ff_cold, and ``signoff run signoff/outbuf.toml`` gave SIGNOFF PASS.
+With the buffer's layout key in ``signoff/valtic.toml`` (7c41289), however,
+``signoff sim -j 1 signoff/valtic.toml gate --corner ss_hot`` counted 7
+stray edges. At the 800 MHz codes ``clk_out`` began 8.5 ns after ``clk_en``
+rose, about 7 ring cycles, and ran on for 7 ns after it fell. The duty bench
+holds ``clk_en`` high, so it can't see this. A deck with ``clk_en`` stepped
+at 15 ns showed the cause: every node of the drawn synchroniser flops and the
+gate latch carries 6 to 10 fF of wiring against minimum devices, and
+``ring_n`` lagged ``ring`` by 190 to 240 ps at ss_hot. The second flop then
+took two ring cycles instead of one, and ``sync_d`` reached the latch late in
+its open phase, so the latch lost the value once as it closed.
+
+At 89f773c the forward devices of both flops and of the latch are twice
+their width, ``enable_latched`` has a driver twice as strong, ``ring_n``
+comes from a 1 um inverter (0.42 um before) and ``ring`` from a 1.26 um one
+(0.84 um), while the keepers stay minimum. In the same deck ``clk_out``
+then started 3.7 ns after ``clk_en`` at ss_hot (3.1 ns on the schematic),
+``ring_n`` lagged by 130 ps, and at ff_cold ``sync_d`` changed 230 ps after
+the latch had closed. The bench gave 50.27% at tt, 49.45% at ss_hot and
+50.69% at ff_cold (``signoff sim -j 1 signoff/outbuf.toml outbuf --corner
+CORNER``), and ``signoff run signoff/outbuf.toml`` gave SIGNOFF PASS (clock
+path notes, Drawn outbuf).
+
+With 89f773c in every bench of ``signoff/valtic.toml`` the gate bench
+counted no stray edge at tt, ss_hot or ff_cold (``signoff sim -j 1
+signoff/valtic.toml gate --corner CORNER``), and the fault ``outbuf_gate``,
+which now patches ``layout/outbuf.py`` too and rebuilds the layout, still
+gave 9 stray edges at tt on a patched copy. The ``jitter`` bench at tt
+(``signoff sim -j 1 signoff/valtic.toml jitter --corner tt``) stopped in its
+code search, as it did for the divider: it reads the nodes listed in
+``benches/tune_start.spice``, which names the buffer's flop nodes by the
+schematic's hierarchy (``xip.xbuf.xsync1.m1``), and the extracted buffer is
+flat (``xip.xbuf.xsync1_m1``). The starting voltages must name the extracted
+buffer's flop nodes as they name the divider's.

@@ -1,10 +1,12 @@
 # Clock path: outbuf and div8
 
-The clock path takes the ring's differential output, turns it into a full-swing clock and splits it in two. `clk_div` runs free and clocks `div8`, whose Johnson state feeds the frequency detector. `clk_out` is the tile clock, and a glitch-free gate holds it low while `clk_en` or `en` is low. Both blocks are built of `sky130_fd_pr` devices with junction areas, and both are drawn (div8 layout, Drawn outbuf). Every bench of the sign-off configuration simulates the extracted divider; the buffer's extracted layout takes the place of its schematic there once its duty cycle row is met.
+The clock path takes the ring's differential output, turns it into a full-swing clock and splits it in two. `clk_div` runs free and clocks `div8`, whose Johnson state feeds the frequency detector. `clk_out` is the tile clock, and a glitch-free gate holds it low while `clk_en` or `en` is low. Both blocks are built of `sky130_fd_pr` devices with junction areas, and both are drawn (div8 layout, Drawn outbuf). Every bench of the sign-off configuration simulates both extracted blocks.
 
 ## outbuf
 
-The input stage is a differential cascode voltage switch with PMOS inputs. Each input drives a PMOS from the supply into one side, and two long cross-coupled NMOS hold the other side low. The ring swings up from ground (to 0.59 V at the bottom code at ff, 1.71 V, 125 C and to 1.14 V at the top code), so a PMOS input is hard on at the ring's low level and weak at its high level at every corner, and the long NMOS are sized between the two. Both outputs switch on the falling edge of their own input, so `amp_p` and `amp_n` have the same edge shapes, half a period apart. A cross-coupled inverter pair after them, with its PMOS as strong as its NMOS, pulls both edges to the crossing. Neither an NMOS input nor a self-biased tail serves here: `nfet_01v8_lvt` at L = 0.15 um carries only 4 to 5 uA/um at the ring's 0.65 V high level (tt and ss_hot), and a self-biased PMOS stage slews too slowly at ss, -40 C (failure notes, Clock path at the cold slow crossing).
+The input stage is a differential cascode voltage switch with PMOS inputs. Each input drives a PMOS from the supply into one side, and two long cross-coupled NMOS hold the other side low. The ring swings up from ground (to 0.59 V at the bottom code at ff, 1.71 V, 125 C and to 1.14 V at the top code), so a PMOS input is hard on at the ring's low level and weak at its high level at every corner, and the long NMOS are sized between the two. Both outputs switch on the falling edge of their own input, so `amp_p` and `amp_n` have the same edge shapes, half a period apart. A cross-coupled inverter pair after them, with its PMOS as strong as its NMOS, pulls both edges to the crossing.
+
+The long loads alone let an amplifier node fall only as the other side rises, and slowly, so on the drawn block each node stayed above half the supply for 71 to 78% of the period at 800 MHz. Each node therefore also has a low-threshold NMOS (`nfet_01v8_lvt`, 1 um) gated by its own input. It is off at the ring's low level, so it never fights the rising edge, and at the 800 MHz code's high level (0.85 to 0.9 V) it carries 38 to 81 uA/um (ss_hot to ff_cold), so the node falls as fast as it rises. At the ring's 0.65 V high level near the bottom code it carries only 4 to 5 uA/um (tt and ss_hot), which is why it can't serve as the input alone, and the long loads then switch the stage as before. A self-biased PMOS stage slews too slowly at ss, -40 C (failure notes, Clock path at the cold slow crossing).
 
 The restored clock `ring` drives three things: the `clk_div` inverter (never gated), two static master-slave flops that synchronise `clk_en`, and the gate. The gate is an ICG-style latch that is open while `ring` is low, followed by a NAND with `ring` and three inverters into the load. The latched enable can only change while `ring` is low, so every `clk_out` pulse is either whole or absent. Two minimum inverters between the second flop and the latch give the latch its hold margin at the rising edge.
 
@@ -284,69 +286,83 @@ At the corners the bench keeps its deck. `signoff sim -j 1 signoff/valtic.toml g
 
 ## Drawn outbuf
 
-`layout/outbuf.py` draws the buffer into `build/layout/outbuf.gds`, and `make gds` runs it after the ring core. The block measures 61.75 by 19.05 um (`outbuf.area_um2 = 1176.6`). Its 97 devices stand in 51 columns, PMOS over NMOS, and every device has its own diffusion. Three channels of met2 tracks run along the block: the PMOS sources and drains above the PMOS row, the NMOS ones below the NMOS row and the gates between the two rows. A net that reaches more than one channel, or a port, has a met3 vertical with a via on each of its tracks. The supply rails are met1 at the top (`vdd`, over an n-tap) and the bottom (`vss`, over a p-tap), and the well runs from the PMOS row to the top rail.
+`layout/outbuf.py` draws the buffer into `build/layout/outbuf.gds`, and `make gds` runs it after the ring core. The block measures 61.05 by 19.05 um (`outbuf.area_um2 = 1163.3`). Its 99 devices stand in 51 columns, PMOS over NMOS, and every device has its own diffusion. Three channels of met2 tracks run along the block: the PMOS sources and drains above the PMOS row, the NMOS ones below the NMOS row and the gates between the two rows. A net that reaches more than one channel, or a port, has a met3 vertical with a via on each of its tracks. The supply rails are met1 at the top (`vdd`, over an n-tap) and the bottom (`vss`, over a p-tap), and the well runs from the PMOS row to the top rail.
 
-Columns run from the input stage at the left through the restoring inverters, the drivers of `ring`, `ring_n` and `clk_div`, both synchroniser flops, the hold inverters, the latch and the NAND to the output chain. The final driver and its clamp stand in the last two columns, next to `clk_out`. `ring` and `ring_n` run from their drivers one way, through the flops and the latch to the NAND. `ring` has two gate tracks, above and below `ring_n`, because each pass gate takes `ring` on one device and `ring_n` on the other. `en` and `en_b` lie between them, so the two clock phases don't couple (2.1 fF between them when they were adjacent). The input stage and the restoring inverters turn their drains inward to the gate channel, with the gate contact under the source strip. `amp_p`, `amp_n`, `ring_b`, `ring_t`, `ring_n` and `div_b` therefore stay in the gate channel and need no met3.
+Columns run from the input stage at the left through the restoring inverters, the drivers of `ring`, `ring_n` and `clk_div`, both synchroniser flops, the hold inverters, the latch and the NAND to the output chain. The final driver and its clamp stand in the last two columns, next to `clk_out`. `ring` and `ring_n` run from their drivers one way, through the flops and the latch to the NAND. `ring` has two gate tracks, above and below `ring_n`, because each pass gate takes `ring` on one device and `ring_n` on the other. `en` and `en_b` lie between them, so the two clock phases don't couple (2.1 fF between them when they were adjacent). The input stage and the restoring inverters turn their drains inward to the gate channel, with the gate contact under the source strip. `amp_p`, `amp_n`, `ring_b`, `ring_t`, `ring_n` and `div_b` therefore stay in the gate channel and need no met3. Each low-threshold NMOS of the input stage stands under the input PMOS of its side, so the two share one gate stub and one drain stub, and the long loads stand under the headers. One lvtn implant covers both low-threshold NMOS, which stand side by side.
 
 | Pin | Layer | Place in the LEF (um) |
 |---|---|---|
-| `inp`, `inn` | met3 | x = 5.45 and 8.28, from y = 11.44 to the top edge |
-| `en` | met3 | x = 32.30, from y = 8.44 to the top edge |
-| `clk_en` | met3 | x = 19.25, at the top edge |
-| `clk_div` | met3 | x = 18.47, at the top edge |
-| `clk_out` | met3 | x = 60.60, at the top edge |
+| `inp`, `inn` | met3 | x = 5.45 and 7.55, from y = 11.44 to the top edge |
+| `en` | met3 | x = 31.60, from y = 8.44 to the top edge |
+| `clk_en` | met3 | x = 18.55, at the top edge |
+| `clk_div` | met3 | x = 17.77, at the top edge |
+| `clk_out` | met3 | x = 59.90, at the top edge |
 | `vdd`, `vss` | met1 | top and bottom rails, the whole width |
 
-`signoff run signoff/outbuf.toml --only drc,lvs,lef,pex` passes on the layout of a7061ae (the DRC, LVS and LEF checks), with no violation in Magic's full rules or the kit's KLayout deck, and LVS matches. `bash layout/lef.sh outbuf` writes the LEF abstract with Magic (`make lef`), and `$PYTHON_EXE layout/plot.py outbuf` draws the picture in `doc/plots/outbuf_layout.png`.
+`signoff run signoff/outbuf.toml` gives SIGNOFF PASS at 89f773c, with no violation in Magic's full rules or the kit's KLayout deck, a matching LVS and the duty cycle row met at every corner. `bash layout/lef.sh outbuf` writes the LEF abstract with Magic (`make lef`), and `$PYTHON_EXE layout/plot.py outbuf` draws the picture in `doc/plots/outbuf_layout.png`.
 
 ### Wiring capacitance
 
-Each figure is the sum of Magic's capacitors on the net, to the supplies and to every other net, from `signoff extract signoff/outbuf.toml outbuf` and `python3 layout/wiring.py build/extracted/outbuf.spice NET ...` at a7061ae. The schematic's estimates, which left `ip/outbuf.sp` with the drawing, are beside them.
+Each figure is the sum of Magic's capacitors on the net, to the supplies and to every other net, from `signoff extract signoff/outbuf.toml outbuf` and `python3 layout/wiring.py build/extracted/outbuf.spice NET ...` at 89f773c. The whole block holds 265.6 fF. The schematic's estimates, which left `ip/outbuf.sp` with the drawing, are beside them. The synchroniser and latch nodes had no estimate, and their forward devices are sized for these figures.
 
 | Net | Extracted (fF) | Estimate (fF) |
 |---|---|---|
-| `amp_p`, `amp_n` | 4.86, 4.76 | 0.5 each |
-| `ring_b`, `ring_t` | 5.18, 5.62 | none |
-| `ring` | 17.99 | 3 |
-| `ring_n` | 12.08 | 2 |
-| `clk_div` | 4.92 | 2 |
+| `amp_p`, `amp_n` | 5.48, 6.13 | 0.5 each |
+| `ring_b`, `ring_t` | 5.23, 5.62 | none |
+| `ring` | 18.57 | 3 |
+| `ring_n` | 12.64 | 2 |
+| `clk_div` | 4.94 | 2 |
 | `div_b` | 2.51 | none |
 | `out3` | 8.60 | 1 |
-| `out1`, `out2` | 6.78, 5.80 | none |
+| `out1`, `out2` | 6.94, 5.80 | none |
 | `clk_out` | 8.57 | none |
-| `en`, `en_b` | 17.26, 17.29 | none |
-| `inp`, `inn` | 1.46, 1.51 | none |
+| `en`, `en_b` | 17.34, 17.63 | none |
+| `inp`, `inn` | 2.41, 2.51 | none |
+| `meta`, `sync`, `sync_d` | 10.37, 9.05, 6.05 | none |
+| `latch`, `latch_n`, `enable_latched` | 8.38, 8.79, 5.65 | none |
+| Flop nodes `m1` and `s1`, first and second flop | 8.87, 8.50 and 8.74, 8.42 | none |
 
 ### Duty cycle bench
 
 The `outbuf` bench of `signoff/outbuf.toml` (`benches/outbuf.py`) drives the buffer from the extracted ring core. `vband` comes from the four-unit diode of `bias_cgm` on 80 uA (20 uA a band unit) and `vfine` from the diode of `bias_sel` on 5 uA, as in the ring bench, so no bias block is simulated. `clk_out` drives one `sky130_fd_sc_hd__clkbuf_16` input and 100 fF, and `clk_div` drives `div8`. The bench finds its code in two short transients: band 3, 7, 11 and 15 at fine 32 choose the band, and fine 0, 32 and 63 of that band, each after 16 ns, give a parabola whose code nearest 800 MHz is taken. A third transient starts from the operating point at that code and averages the high time of `clk_out` at half the supply over 16 periods after 10 ns (two periods of the divider's load pattern). It fails when `clk_out` misses a period or makes more or fewer edges than the ring. It prints `duty_pct`, `ring_mhz`, `band`, `fine` and `cpu_minutes`. Run it with `signoff sim signoff/outbuf.toml outbuf --corner CORNER --out build/signoff/outbuf_CORNER`.
 
+The schematic figures come from a copy of `signoff/outbuf.toml` whose `outbuf` cell has an empty `layout` key (`build/trial/outbuf_schematic.toml`, not committed), run with `signoff sim -j 1 build/trial/outbuf_schematic.toml outbuf --corner CORNER` at 89f773c. The extracted figures come from `signoff run -j 2 signoff/outbuf.toml` at 89f773c, which gave SIGNOFF PASS, and `signoff sim -j 1 signoff/outbuf.toml outbuf --corner CORNER` gave the same figures.
+
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Schematic with wire estimates, 91e03a5: `duty_pct` (%) | 53.11 | 54.26 | 52.33 |
-| Schematic: `ring_mhz`, `band`, `fine` | 801.34, 10, 26 | 801.43, 14, 27 | 802.82, 7, 36 |
-| Extracted, a7061ae: `duty_pct` (%) | 56.06 | no `clk_out` edge | 54.93 |
-| Extracted: `ring_mhz`, `band`, `fine` | 802.01, 10, 29 | bench failed | 801.90, 8, 18 |
-| `cpu_minutes`, schematic / extracted | 0.68 / 0.67 | 0.71 / (failed) | 0.69 / 0.64 |
-| Row `clock_duty` (45 to 55%) | missed | missed | met |
+| Schematic: `duty_pct` (%) | 50.27 | 50.38 | 50.16 |
+| Schematic: `ring_mhz`, `band`, `fine` | 800.69, 10, 28 | 800.64, 14, 29 | 802.22, 8, 18 |
+| Extracted: `duty_pct` (%) | 50.27 | 49.45 | 50.69 |
+| Extracted: `ring_mhz`, `band`, `fine` | 800.90, 10, 33 | 800.10, 15, 22 | 802.57, 8, 23 |
+| `cpu_minutes`, schematic / extracted | 0.88 / 0.93 | 0.81 / 1.05 | 0.96 / 1.05 |
+| Row `clock_duty` (45 to 55%) | met | met | met |
 
-On the drawn block the row is missed at tt and ss_hot (failure notes, Output buffer duty cycle on the drawn block). At ss_hot the code search ran (band 14 at fine 0, 32 and 63 gave 735.4, 804.1 and 866.8 MHz), but in the duty run at band 14, fine 30 `clk_out` made no edge in 38 ns. The same deck with more nodes saved gave a `clk_out` high for 72% of the period, with `amp_p` and `amp_n` swinging from 0.4 V and `ring` from 0.28 V, so the block sits at the edge of working there.
+The extracted block runs within 1 point of its schematic at every corner, where the drawing of a7061ae ran 3 points above it at tt, because each amplifier node now falls through its own low-threshold NMOS and no longer waits on the long loads. The extracted ring needs band 15 at ss_hot to reach 800 MHz with the buffer's load, against band 14 with the schematic. The earlier drawings missed the row (failure notes, Output buffer duty cycle on the drawn block).
 
-`signoff/valtic.toml` still simulates the buffer's schematic, because the drawn buffer stops the tile clock at ss_hot. A copy of a7061ae with the buffer's `layout` key added to that file (not committed) gave these figures with `signoff sim signoff/valtic.toml gate --corner CORNER --out build/signoff/gate_CORNER` and `signoff sim signoff/valtic.toml tuning --corner tt --samples 0 --out build/signoff/tuning_tt`. The run on main is `.ci/run` at 66995f2 (README), and for `cleared_edges` and `least_enabled_edges` the gate bench at 7b3ee57 (Gate bench, above).
+### Extracted buffer in the tile benches
 
-| Figure at tt | Main, schematic buffer | Extracted buffer |
+`signoff/valtic.toml` lists the buffer with its `layout` key, so every bench there simulates Magic's netlist of the drawn block, each finger its own device. The figures below come from `signoff sim -j 1 signoff/valtic.toml gate --corner CORNER` and `signoff sim -j 1 signoff/valtic.toml tuning --corner tt` at 89f773c. The tuning run includes its five mismatch samples.
+
+| Gate bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `stray_edges` (row `gate_stray_edges`, at most 0) | 0 | 0 | 0 |
+| `off_current_ua` (row `off_current`, at most 10) | 0.0231 | 0.2295 | 0.0114 |
+| `cleared_edges`, `least_enabled_edges` | 4, 9 | 1, 9 | 1, 7 |
+| 800 MHz codes, adaptive and fallback (band, fine) | 11, 30 and 11, 27 | 15, 51 and 13, 32 | 6, 41 and 9, 28 |
+| `cpu_minutes` | 2.85 | 2.93 | 2.94 |
+
+| Tuning bench at tt | Figure | Limit |
 |---|---|---|
-| `gate.stray_edges` (row `gate_stray_edges`, at most 0) | 0 | 0 |
-| `gate.off_current_ua` (row `off_current`, at most 10) | 0.023 | 0.0229 |
-| `gate.cleared_edges`, `least_enabled_edges` | 3, 8 | 2, 8 |
-| 800 MHz codes, adaptive and fallback (band, fine) | 10, 37 and 10, 34 | 11, 26 and 10, 36 |
-| `tuning.fmin_adaptive_mhz`, `fmin_fallback_mhz` (at most 400) | 275.7, 272.8 | 272.19, 269.23 |
-| `tuning.fmax_adaptive_mhz`, `fmax_fallback_mhz` (at least 800) | 1052.1, 1043.4 | 1044.3, 1035.7 |
-| `tuning.overlap_adaptive_pct`, `overlap_fallback_pct` (at least 20) | 30.3, 27.5 | 30.41, 26.88 |
-| `tuning.lsb400_adaptive_pct`, `lsb400_fallback_pct` | 0.435, 0.407 | 0.429, 0.399 |
-| CPU minutes, gate and tuning | 1.7, 4.6 | 1.49, 3.38 |
+| `fmin_adaptive_mhz`, `fmin_fallback_mhz` | 266.79, 263.95 | at most 400 |
+| `fmax_adaptive_mhz`, `fmax_fallback_mhz` | 1029.0, 1024.2 | at least 800 |
+| `overlap_adaptive_pct`, `overlap_fallback_pct` | 30.38, 27.48 | at least 20 |
+| `overlap_adaptive_pct`, `overlap_fallback_pct`, five mismatch samples | 30.08 to 33.33, 26.54 to 29.19 | at least 20 |
+| `lsb400_adaptive_pct`, `lsb400_fallback_pct` | 0.420, 0.396 | none |
+| `cpu_minutes`, nominal | 5.39 | |
 
-Every row holds at tt, and the ring runs 0.7 to 1.3% slower, because the drawn buffer loads `outp` and `outn` more than its schematic did. At ss_hot the same copy failed the gate bench: at the 800 MHz codes (band 15, fine 48 adaptive and band 13, fine 28 fallback, the ring at 789 to 797 MHz) `clk_out` made no edge in any of the four enabled windows, while both 400 MHz codes passed their pulses. The buffer's `layout` key goes into `signoff/valtic.toml` once the drawn block meets `clock_duty` at every corner. Until then the benches of that file simulate `ip/outbuf.sp`, which lost its wire estimates when the layout was matched against it (signoff's LVS refuses ideal capacitors), so they see less load in the buffer than the drawing has.
+Every row holds. The ring runs about 2% slower at its top code than with the schematic buffer (1052.1 and 1043.4 MHz in `.ci/run` at 66995f2), because the drawn buffer and its low-threshold NMOS load `outp` and `outn` more. At ss_hot the 800 MHz codes pass nine or ten edges in each enabled window, where the drawing of a7061ae passed none, and the synchroniser's larger devices bring `clk_out` within three ring cycles of `clk_en` (failure notes, Output buffer duty cycle on the drawn block).
+
+The `jitter` bench does not run with the extracted buffer yet. It reads the nodes of `benches/tune_start.spice`, which names the buffer's flop nodes by the schematic's hierarchy (`xip.xbuf.xsync1.m1`), while the extracted buffer is flat (`xip.xbuf.xsync1_m1`), so at tt it stopped in its code search (`signoff sim -j 1 signoff/valtic.toml jitter --corner tt` at 89f773c).
 
 ## Hazards and open points
 
@@ -355,6 +371,6 @@ Every row holds at tt, and the ring runs 0.7 to 1.3% slower, because the drawn b
 - A release of `rst_n` within about 20 ps before a clock edge delays the first count by one cycle, as seen at 1.4 GHz at tt with an ideal clock source. No partial level was seen on the state bits.
 - The path delay is long (up to 1.21 ns at ss_hot at the bottom code) and depends on the ring swing. It does not enter the frequency loop, but its jitter has not been estimated.
 - Neither block carries wire estimates any more; `benches/div8_tb.sp`, `benches/outbuf_en_tb.sp` and the other block testbenches of `benches/run_deck.sh` run their schematics without wiring.
-- A ring edge that reaches `clk_out` as `en` falls can still cross half the supply after the fall. `benches/outbuf_en_tb.sp` drives the schematic `outbuf` from an ideal 800 MHz sine (0 to 0.9 V) with `clk_en` high and lets `en` fall 63 times, 20 ps later in the ring period each time, with `clk_out` loaded by the tile clock root (`sky130_fd_sc_hd__clkbuf_16`) and 100 fF. With the clamp on `clk_out`, `model/valtic_measure gate` on its waveform counts 4, 4 and 2 stray edges at tt, ss_hot and ff_cold, a pulse at 2, 2 and 1 of the 63 falls, as before the clamp; about 33 falls found `clk_out` high and cleared it with one edge. The testbench's own count, `root_rises_after_low_falls`, takes each fall with `clk_out` still below half the supply (29 to 30 of them) and looks for a rise of the root's output through half the supply within 1 ns: none at any corner with the clamp, and 1 at each corner without it (both with the testbench of 6f197b6, the second with `ip/outbuf.sp` of de8d055). Run it with `bash benches/run_deck.sh benches/outbuf_en_tb.sp CORNER` and count with `model/valtic_measure gate --wave build/bench/outbuf_en_tb/CORNER/en_phase.wave --out 'v(clk_out)' --en 'v(en)' --clk-en 'v(clk_en)' --ring 'v(clk_div)' --vdd VDD`. The window can be narrowed but not closed while `en` acts at once: at the phase where `clk_out` is crossing half the supply as `en` falls, any path from `en` to `clk_out` takes some time, and `clk_out` goes on rising for that time (failure notes, Short pulse after en at every phase). The logic drops `clk_en` two reference cycles before `en`, so `clk_out` has stopped long before `en` falls; only a reset (`rst_n` falling, which clears both at once) or a driver outside the logic falls in the window. The `gate` bench does not sweep the phase of `en`.
+- A ring edge that reaches `clk_out` as `en` falls can still cross half the supply after the fall. `benches/outbuf_en_tb.sp` drives the schematic `outbuf` from an ideal 800 MHz sine (0 to 0.9 V) with `clk_en` high and lets `en` fall 63 times, 20 ps later in the ring period each time, with `clk_out` loaded by the tile clock root (`sky130_fd_sc_hd__clkbuf_16`) and 100 fF. With the clamp on `clk_out`, `model/valtic_measure gate` on its waveform counts 4, 4 and 2 stray edges at tt, ss_hot and ff_cold, a pulse at 2, 2 and 1 of the 63 falls, as before the clamp; about 33 falls found `clk_out` high and cleared it with one edge. The testbench's own count, `root_rises_after_low_falls`, takes each fall with `clk_out` still below half the supply (29 to 30 of them) and looks for a rise of the root's output through half the supply within 1 ns: none at any corner with the clamp, and 1 at each corner without it (both with the testbench of 6f197b6, the second with `ip/outbuf.sp` of de8d055). With the low-threshold input NMOS and the larger synchroniser of 89f773c the same runs count 4, 3 and 4 stray edges and 32, 31 and 32 falls with `clk_out` low, and the root's output still rises after none of them. Run it with `bash benches/run_deck.sh benches/outbuf_en_tb.sp CORNER` and count with `model/valtic_measure gate --wave build/bench/outbuf_en_tb/CORNER/en_phase.wave --out 'v(clk_out)' --en 'v(en)' --clk-en 'v(clk_en)' --ring 'v(clk_div)' --vdd VDD`. The window can be narrowed but not closed while `en` acts at once: at the phase where `clk_out` is crossing half the supply as `en` falls, any path from `en` to `clk_out` takes some time, and `clk_out` goes on rising for that time (failure notes, Short pulse after en at every phase). The logic drops `clk_en` two reference cycles before `en`, so `clk_out` has stopped long before `en` falls; only a reset (`rst_n` falling, which clears both at once) or a driver outside the logic falls in the window. The `gate` bench does not sweep the phase of `en`.
 - The `gate` bench disables 50 to 70 ns after `en` rises, before the bias has settled, so the ring runs between 20% below (fallback mode at the 400 MHz code at ff_cold, 319 MHz) and 8% above (adaptive mode at the 800 MHz code at ff_cold, 860 MHz) its code's frequency there. A disable at the settled frequency needs about 90 ns of settling in fallback mode, which the CPU budget does not leave.
-- The `gate` bench took 1.6 to 2.8 CPU minutes a corner, more than the 1.5 that the sign-off budget aims at, and about 8 in all with its fault's run at tt. Most of it waits for the bias to start after each of the eight enables, and 0.45 to 0.7 minutes is the code table.
+- The `gate` bench took 1.6 to 2.8 CPU minutes a corner with the schematic buffer and 2.85 to 2.94 with the extracted one (89f773c), more than the 1.5 that the sign-off budget aims at, and its fault's run at tt took 3.28 more. Most of it waits for the bias to start after each of the eight enables, and 0.45 to 0.7 minutes is the code table.
