@@ -87,7 +87,7 @@ XNh2 sync_d sync_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 
 XPh2 sync_d sync_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XNh1
 
 * gate latch, open while the ring clock is low, cleared while en is low
-XNl1 sync_d ring_n latch vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pass gate, twice the minimum for the 6 to 8 fF of wiring on each latch node
+XNl1 sync_d ring_n latch vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pass gate, twice the minimum for the 6 to 9 fF of wiring on each latch node
 XPl1 sync_d ring latch vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XNl1
 XNl2 latch_n latch latch_mid vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ forward NAND, double width as two are in series and doubled again for the wiring
 XNl2c latch_mid en vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as XNl2
@@ -107,7 +107,7 @@ XPl5 enable_latched latch_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 a
 * still pass as a short pulse.
 XNg1 out1 ring nand_mid vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series pair, drives the first inverter at fan-out three
 XNg2 nand_mid enable_latched vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XNg1
-XPg1 out1 ring vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ raises out1 as fast as the series pair lowers it, at 1.5 um the chain held clk_out high 2 points longer
+XPg1 out1 ring vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ raises out1 as fast as the series pair lowers it, at 1.5 um clk_out stayed high 3.5 points longer at tt
 XPg2 out1 enable_latched vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ holds out1 high while the gate is closed, its gate moves only on an enable
 XNo1 out2 out1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fan-out of about three, sharp edges keep the duty cycle flat over the corners
 XPo1 out2 out1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 2.3 times the NMOS, as in every chain stage
