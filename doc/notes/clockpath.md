@@ -362,7 +362,7 @@ The extracted block runs within 1 point of its schematic at every corner, where 
 
 Every row holds. The ring runs about 2% slower at its top code than with the schematic buffer (1052.1 and 1043.4 MHz in `.ci/run` at 66995f2), because the drawn buffer and its low-threshold NMOS load `outp` and `outn` more. At ss_hot the 800 MHz codes pass nine or ten edges in each enabled window, where the drawing of a7061ae passed none, and the synchroniser's larger devices bring `clk_out` within three ring cycles of `clk_en` (failure notes, Output buffer duty cycle on the drawn block).
 
-At 2538e08, which differs from 89f773c in comments only, `signoff sim -j 1 signoff/valtic.toml droop --corner tt` gave `adaptive_drop_pct = 4.6875` and `fallback_shift_pct = 1.0676`, and the `model` bench at tt met every row of the specification, with `coldstart_us = 3` and relocks of 1 and 0.92 us.
+At 2538e08, which differs from 89f773c in comments only, `signoff sim -j 1 signoff/valtic.toml droop --corner tt` gave `adaptive_drop_pct = 4.6875` and `fallback_shift_pct = 1.0676`, and the `model` bench at tt met every row but the two stretch rows of 0.8 us, with `coldstart_us = 3` and relocks of 1 and 0.92 us.
 
 The `jitter` bench does not run with the extracted buffer yet. It reads the nodes of `benches/tune_start.spice`, which names the buffer's flop nodes by the schematic's hierarchy (`xip.xbuf.xsync1.m1`), while the extracted buffer is flat (`xip.xbuf.xsync1_m1`), so at tt it stopped in its code search (`signoff sim -j 1 signoff/valtic.toml jitter --corner tt` at 89f773c).
 
