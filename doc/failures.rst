@@ -1289,8 +1289,12 @@ gave 9 stray edges at tt on a patched copy. The ``jitter`` bench at tt
 code search, as it did for the divider: it reads the nodes listed in
 ``benches/tune_start.spice``, which names the buffer's flop nodes by the
 schematic's hierarchy (``xip.xbuf.xsync1.m1``), and the extracted buffer is
-flat (``xip.xbuf.xsync1_m1``). The starting voltages must name the extracted
-buffer's flop nodes as they name the divider's.
+flat (``xip.xbuf.xsync1_m1``). The bench's renaming of starting nodes inside
+an extracted block (section Drawn divider and ring core script in the whole
+sign-off run) covers the buffer too. With it the bench ran through at tt on the three
+extracted blocks and gave 2.13 ps in fallback mode and 1.32 ps in adaptive
+mode, in 8.36 CPU minutes (``signoff sim -j 1 signoff/valtic.toml jitter
+--corner tt`` at 40cc656).
 
 Extraction ratio at the loop's codes
 ------------------------------------

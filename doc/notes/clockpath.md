@@ -366,7 +366,7 @@ Every row holds. The ring runs about 2% slower at its top code than with the sch
 
 At 2538e08, which differs from 89f773c in comments only, `signoff sim -j 1 signoff/valtic.toml droop --corner tt` gave `adaptive_drop_pct = 4.6875` and `fallback_shift_pct = 1.0676`, and the `model` bench at tt met every row but the two stretch rows of 0.8 us, with `coldstart_us = 3` and relocks of 1 and 0.92 us.
 
-The `jitter` bench does not run with the extracted buffer yet. It reads the nodes of `benches/tune_start.spice`, which names the buffer's flop nodes by the schematic's hierarchy (`xip.xbuf.xsync1.m1`), while the extracted buffer is flat (`xip.xbuf.xsync1_m1`), so at tt it stopped in its code search (`signoff sim -j 1 signoff/valtic.toml jitter --corner tt` at 89f773c).
+The `jitter` bench reads its starting nodes from `benches/tune_start.spice`, which names the buffer's flop nodes by the schematic's hierarchy (`xip.xbuf.xsync1.m1`), while the extracted buffer is flat (`xip.xbuf.xsync1_m1`). At 89f773c it stopped in its code search at tt. It now renames the nodes inside each extracted block, and at 40cc656 it ran through at tt with 2.13 ps in fallback mode and 1.32 ps in adaptive mode (`signoff sim -j 1 signoff/valtic.toml jitter --corner tt`).
 
 ## Hazards and open points
 
