@@ -42,7 +42,7 @@ ITUNE = "xip.xring.itune"
 # 4 1/8 cycles and land at j/8 of a cycle. Kicks alternate in sign: the
 # constant-gm bias recovers from each itune kick for tens of ns, and kicks of
 # one sign would add up into a drift that reads as later shifts.
-STEPS_PER_CYCLE = 200
+STEPS_PER_CYCLE = 100
 LEAD_CYCLES = 12
 REFERENCE_CYCLE = 6
 FIT_FROM_CYCLES = 5

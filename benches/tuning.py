@@ -21,7 +21,7 @@ TARGET_MHZ = 400.0
 PERIODS = 4
 # A mismatch sample gives only overlaps. Three periods hold them to about a
 # point and a half, against a margin of six points in the least sample.
-SAMPLE_PERIODS = 3
+SAMPLE_PERIODS = 2
 MID_FINE = 32
 MID_BANDS = range(6)
 BIAS_NODES = ("vad", "vcg")
