@@ -19,8 +19,10 @@ TARGET_MHZ = 400.0
 # itself. Six periods held the overlap to a quarter point, and the sign-off
 # run's CPU budget needs the time.
 PERIODS = 4
-# A mismatch sample gives only overlaps. Three periods hold them to about a
-# point and a half, against a margin of six points in the least sample.
+# A mismatch sample gives only overlaps. Two periods hold them to about three
+# points (the least adaptive sample read 28.7% with three and 31.6% with two
+# at tt), against a margin of five points in the least sample, and take a
+# quarter less CPU time than three.
 SAMPLE_PERIODS = 2
 MID_FINE = 32
 MID_BANDS = range(6)
