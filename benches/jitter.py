@@ -42,6 +42,9 @@ ITUNE = "xip.xring.itune"
 # 4 1/8 cycles and land at j/8 of a cycle. Kicks alternate in sign: the
 # constant-gm bias recovers from each itune kick for tens of ns, and kicks of
 # one sign would add up into a drift that reads as later shifts.
+# 100 steps a cycle gave the period jitter within 0.8% of its figure at 200
+# steps at tt (2.142 against 2.126 ps in fallback mode, 1.324 against 1.319 ps
+# in adaptive mode) in half the CPU time
 STEPS_PER_CYCLE = 100
 LEAD_CYCLES = 12
 REFERENCE_CYCLE = 6
