@@ -870,6 +870,31 @@ its two faults. It ended in ``SIGNOFF PASS`` for the ring core and
 ``SIGNOFF OPEN`` for VALTIC on ``logic_power`` alone, with all five faults
 caught.
 
+The CI run of 9f24501, with the three blocks drawn and extracted, summed
+194.31 CPU minutes over 33 bench runs, in 4258 s from start to end, and so
+failed: lock 13.32, 13.52 and 14.90, model 10.09, 10.56 and 10.96 and 7.81 for
+the fault ``ringcore_fine_swap``, tuning 5.37, 6.02 and 5.43 and 3.85 to 4.34
+for each mismatch sample, jitter 8.49, 8.04 and 9.95, droop 3.44, 3.86 and
+3.64, gate 2.88, 2.76 and 2.69, the flow 20.58, and 1.0 to 1.2 for each block
+bench of the output buffer. The flow, whose logic had not changed since
+3cfb2af, took 1.46 times its 14.13 minutes there, so most of the rise is the
+machine's. The rest is the redrawn output buffer: the ``gate`` bench at tt
+took 2.10 CPU minutes with the buffer's schematic of 28c029b and 2.55 with
+that of 9f24501 on the same machine, and its extraction added nothing (2.43
+extracted, ``signoff sim -j 1 --samples 0`` on copies of the configuration).
+The jitter bench's kick runs now take 100 steps a cycle in place of 200
+(4.22 CPU minutes at tt against 8.36, period jitter within 0.8%), and a
+mismatch sample of the tuning bench times two periods a point in place of
+three (2.79 to 3.09 CPU minutes a sample against 3.85 to 4.34, the least
+overlap 31.6 and 25.5% against 28.7 and 25.0%).
+The CI run of 0a42da8 with both changes summed 146.84 CPU minutes over 33
+bench runs in 3373 s and passed: lock 10.17, 9.70 and 11.17, model 7.46, 8.21
+and 8.04 and 7.33 for the fault, tuning 5.23, 5.53 and 5.65 and 3.18 to 3.52
+a sample, jitter 4.53, 4.01 and 5.35, droop 2.62, 2.38 and 2.75, gate 2.05,
+2.02 and 2.20, the flow 16.26. Its lock bench ran 20 to 25% faster than in
+the run of 9f24501, whose lock deck is the same, so the machine's spread
+between runs is still as large as the margin.
+
 Sense measured at the other temperature
 ---------------------------------------
 

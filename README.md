@@ -26,41 +26,43 @@ If you integrate the IP, read the datasheet, `doc/datasheet.md`. It covers the p
 
 ## Results
 
-The ring core in every transistor figure below is the extracted layout (Magic's netlist of the drawn core with its wiring capacitance), with the biases, the output buffer and the divider as schematics. Other figures come from the event-driven model, the routed logic or the schematic alone, as the last column says. Each names its run: `.ci/run` at 3cfb2af is the whole CI run in a fresh clone of that commit, whose `signoff run` ran each bench at each corner. The rows that are not met are listed, with their reasons, in `signoff/pending`, which `.ci/run` prints with the CPU minutes of every bench run.
+The ring core, the output buffer and the divider in every transistor figure below are their extracted layouts (Magic's netlists of the drawn blocks with their wiring capacitance), with the biases and the supply sense as schematics. Other figures come from the event-driven model, the routed logic or the schematic alone, as the last column says. Each names its run: `.ci/run` at 0a42da8 is the whole CI run in a fresh clone of that commit, whose `signoff run` ran each bench at each corner. The rows that are not met are listed, with their reasons, in `signoff/pending`, which `.ci/run` prints with the CPU minutes of every bench run.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source and run |
 |---|---|---|---|---|---|
-| Locked mean frequency error at 800 MHz, last 32 reference cycles (%) | 0.10 | 0.33 | 0.06 | at most 1 | extracted core, `lock`, `.ci/run` at 3cfb2af |
-| Model against transistors on the frequency step, first 32 cycles (%) | 16.9 | 17.6 | 8.8 | at most 20 | model and extracted core, `lock`, `.ci/run` at 3cfb2af |
-| Supply power of the analog blocks, locked at 800 MHz (mW) | 1.88 | 1.92 | 1.96 | at most 7.5 (tt) | extracted core, `lock`, `.ci/run` at 3cfb2af |
-| Lowest frequency, adaptive and fallback (MHz) | 275.7, 272.7 | 218.4, 271.6 | 345.7, 280.8 | at most 400 | extracted core, `tuning`, `.ci/run` at 3cfb2af |
-| Highest frequency, adaptive and fallback (MHz) | 1052.3, 1043.4 | 819.5, 931.7 | 1333.7, 1163.5 | at least 800 | extracted core, `tuning`, `.ci/run` at 3cfb2af |
-| Least band overlap, adaptive and fallback (%) | 30.3, 27.2 | 30.6, 27.4 | 30.3, 27.9 | at least 20 | extracted core, `tuning`, `.ci/run` at 3cfb2af |
-| Least band overlap over 5 mismatch samples, adaptive and fallback (%) | 29.9, 25.7 |  |  | at least 20 | extracted core, `tuning`, `.ci/run` at 3cfb2af |
-| Fine LSB at 400 MHz, adaptive and fallback (%) | 0.435, 0.404 | 0.374, 0.373 | 0.420, 0.378 | (design target 0.45) | extracted core, `tuning`, `.ci/run` at 3cfb2af |
-| Fourth-cycle fall for a 90 mV, 1 ns supply step at 800 MHz, adaptive (%) | 4.76 | 4.71 | 5.04 | at least 3 | extracted core, `droop`, `.ci/run` at 3cfb2af |
-| Fourth-cycle change for the same step, fallback, magnitude (%) | 1.11 | 1.40 | 1.20 | at most 2 | extracted core, `droop`, `.ci/run` at 3cfb2af |
-| The same two figures from the model, adaptive and fallback (%) | 4.66, 0.79 | 4.56, 1.06 | 4.96, 0.91 |  | model on the droop bench's own points, `droop`, `.ci/run` at 3cfb2af |
-| Period jitter at 800 MHz, adaptive and fallback, estimate from impulse sensitivity and device noise (ps rms) | 1.32, 2.13 | 1.17, 1.70 | 1.39, 2.36 | at most 6 (worse mode) | extracted core, `jitter`, `.ci/run` at 3cfb2af |
-| `clk_out` edges while `en` is low or from four ring cycles after `clk_en` falls, both modes, 400 and 800 MHz codes | 0 | 0 | 0 | 0 | extracted core, `gate`, `.ci/run` at 3cfb2af |
-| Supply current of the analog blocks with `en` low (uA) | 0.023 | 0.227 | 0.011 | at most 10 | extracted core, `gate`, `.ci/run` at 3cfb2af |
-| Long-term frequency error over 1,000 reference cycles, every N, both modes (%) | 0.035 | 0.022 | 0.014 | at most 0.1 | model on the bench's table of the extracted core, `model`, `.ci/run` at 3cfb2af |
-| Relock from stored codes, adaptive and fallback (us) | 0.96, 0.96 | 1.00, 0.84 | 1.00, 1.08 | at most 1.5 | model, `model`, `.ci/run` at 3cfb2af |
-| Relock onto codes stored 90 mV low or at the other end of the temperature range, both modes (us) | 1.76 | 2.84 | 2.28 | at most 3 | model, `model`, `.ci/run` at 3cfb2af |
-| Worst `clk_out` excess over target with `clk_en` high, every transition scenario, supply returns included (%) | 0.83 | 0.79 | 0.65 | at most 1 | model on the bench's table of the extracted core with the supply sense's figures at the corner, `model`, `.ci/run` at 3cfb2af |
-| Fine DAC differential nonlinearity in frequency, worst step, both modes (LSB) | -0.13 | -0.10 | -0.11 | at least -0.5 | extracted core, `model`, `.ci/run` at 3cfb2af |
-| Cold start with band search, every N, both modes (us) | 3.28 | 3.32 | 3.60 | at most 5 | model, `model`, `.ci/run` at 3cfb2af |
-| Ring core top frequency, band 15 fine 63 (MHz) | 1067.3 | 900.2 | 1239.6 | at least 800 | extracted core, `ring` of `signoff/ringcore.toml`, `.ci/run` at 3cfb2af |
-| Ring core DRC (Magic and KLayout), LVS | clean, match | | | clean, match | `signoff/ringcore.toml`, `.ci/run` at 3cfb2af |
-| Logic bench failures around the model, reset unknowns in Icarus | 0 (5 listed misses), 0 | | | 0, 0 | `logic`, `.ci/run` at 3cfb2af |
-| Logic testbench checks passed, failed | 17576, 0 | | | | `make -C tests/rtl test` at 88aaf8e |
-| Routed logic: violations after detailed routing, setup and hold slack at the slow and fast corners with 5% derate (ns) | 0, 1.80, 0.07 | | | 0, at least 0, at least 0 | OpenROAD flow, `flow`, `.ci/run` at 3cfb2af |
-| Routed logic power at N = 32, typical library, register activity of a simulated lock (mW) | 1.020 | | | at most 0.5 (not met) | OpenROAD flow, `flow`, `.ci/run` at 3cfb2af |
-| CPU minutes of the bench run (lock, model, tuning, droop, jitter, gate) | 8.6, 7.0, 4.4, 2.2, 5.5, 1.5 | 8.2, 6.6, 4.5, 1.7, 5.8, 1.7 | 9.8, 7.0, 4.5, 2.0, 6.9, 1.8 |  | `.ci/run` at 3cfb2af, four runs at once on eight cores |
+| Locked mean frequency error at 800 MHz, last 32 reference cycles (%) | 0.13 | 0.45 | 0.16 | at most 1 | extracted blocks, `lock`, `.ci/run` at 0a42da8 |
+| Model against transistors on the frequency step, first 32 cycles (%) | 10.3 | 12.8 | 10.2 | at most 20 | model and extracted blocks, `lock`, `.ci/run` at 0a42da8 |
+| Supply power of the analog blocks, locked at 800 MHz (mW) | 2.16 | 2.08 | 2.27 | at most 7.5 (tt) | extracted blocks, `lock`, `.ci/run` at 0a42da8 |
+| Lowest frequency, adaptive and fallback (MHz) | 273.6, 270.6 | 214.9, 269.5 | 344.2, 276.5 | at most 400 | extracted blocks, `tuning`, `.ci/run` at 0a42da8 |
+| Highest frequency, adaptive and fallback (MHz) | 1053.1, 1045.4 | 819.7, 934.1 | 1335.7, 1162.0 | at least 800 | extracted blocks, `tuning`, `.ci/run` at 0a42da8 |
+| Least band overlap, adaptive and fallback (%) | 31.3, 27.6 | 30.3, 26.9 | 31.6, 26.7 | at least 20 | extracted blocks, `tuning`, `.ci/run` at 0a42da8 |
+| Least band overlap over 5 mismatch samples, adaptive and fallback (%) | 31.6, 25.5 |  |  | at least 20 | extracted blocks, `tuning`, `.ci/run` at 0a42da8 |
+| Fine LSB at 400 MHz, adaptive and fallback (%) | 0.426, 0.406 | 0.374, 0.376 | 0.431, 0.373 | (design target 0.45) | extracted blocks, `tuning`, `.ci/run` at 0a42da8 |
+| Fourth-cycle fall for a 90 mV, 1 ns supply step at 800 MHz, adaptive (%) | 4.79 | 4.71 | 5.04 | at least 3 | extracted blocks, `droop`, `.ci/run` at 0a42da8 |
+| Fourth-cycle change for the same step, fallback, magnitude (%) | 1.11 | 1.48 | 1.17 | at most 2 | extracted blocks, `droop`, `.ci/run` at 0a42da8 |
+| The same two figures from the model, adaptive and fallback (%) | 4.70, 0.80 | 4.62, 1.03 | 5.02, 0.95 |  | model on the droop bench's own points, `droop`, `.ci/run` at 0a42da8 |
+| Period jitter at 800 MHz, adaptive and fallback, estimate from impulse sensitivity and device noise (ps rms) | 1.32, 2.14 | 1.19, 1.73 | 1.39, 2.39 | at most 6 (worse mode) | extracted blocks, `jitter`, `.ci/run` at 0a42da8 |
+| `clk_out` edges while `en` is low or from four ring cycles after `clk_en` falls, both modes, 400 and 800 MHz codes | 0 | 0 | 0 | 0 | extracted blocks, `gate`, `.ci/run` at 0a42da8 |
+| Supply current of the analog blocks with `en` low (uA) | 0.023 | 0.230 | 0.011 | at most 10 | extracted blocks, `gate`, `.ci/run` at 0a42da8 |
+| Long-term frequency error over 1,000 reference cycles, every N, both modes (%) | 0.032 | 0.018 | 0.024 | at most 0.1 | model on the bench's table of the extracted blocks, `model`, `.ci/run` at 0a42da8 |
+| Relock from stored codes, adaptive and fallback (us) | 0.88, 1.04 | 1.08, 0.88 | 0.84, 1.04 | at most 1.5 | model, `model`, `.ci/run` at 0a42da8 |
+| Relock onto codes stored 90 mV low or at the other end of the temperature range, both modes (us) | 2.32 | 2.80 | 2.64 | at most 3 | model, `model`, `.ci/run` at 0a42da8 |
+| Worst `clk_out` excess over target with `clk_en` high, every transition scenario, supply returns included (%) | 0.71 | 0.70 | 0.87 | at most 1 | model on the bench's table of the extracted blocks with the supply sense's figures at the corner, `model`, `.ci/run` at 0a42da8 |
+| Fine DAC differential nonlinearity in frequency, worst step, both modes (LSB) | -0.19 | -0.10 | -0.24 | at least -0.5 | extracted blocks, `model`, `.ci/run` at 0a42da8 |
+| Cold start with band search, every N, both modes (us) | 3.16 | 3.32 | 3.72 | at most 5 | model, `model`, `.ci/run` at 0a42da8 |
+| Ring core top frequency, band 15 fine 63 (MHz) | 1083.8 | 913.5 | 1258.7 | at least 800 | extracted ring core, `ring`, `.ci/run` at 0a42da8 |
+| Drawn blocks (ring core, output buffer, divider): DRC in Magic and KLayout, LVS, LEF abstract | clean, match, checked | | | clean, match | `signoff/ringcore.toml`, `signoff/outbuf.toml`, `signoff/div8.toml`, `.ci/run` at 0a42da8 |
+| Output buffer `clk_out` duty cycle at the code nearest 800 MHz (%) | 50.33 | 49.49 | 50.74 | 45 to 55 | extracted buffer driven by the extracted ring core, `outbuf`, `.ci/run` at 0a42da8 |
+| Divider top frequency, 32 cycles without a missed or repeated state (MHz) | 2200 | 1700 | 2300 | at least 1600 | extracted divider, `div8`, `.ci/run` at 0a42da8 |
+| Logic bench failures around the model, reset unknowns in Icarus | 0 (5 listed misses), 0 | | | 0, 0 | `logic`, `.ci/run` at 0a42da8 |
+| Logic testbench checks passed, failed | 17576, 0 | | | | `make -C tests/rtl test` in `.ci/run` at 0a42da8 |
+| Routed logic: violations after detailed routing, setup and hold slack at the slow and fast corners with 5% derate (ns) | 0, 1.80, 0.07 | | | 0, at least 0, at least 0 | OpenROAD flow, `flow`, `.ci/run` at 0a42da8 |
+| Routed logic power at N = 32, typical library, register activity of a simulated lock (mW) | 1.020 | | | at most 0.5 (not met) | OpenROAD flow, `flow`, `.ci/run` at 0a42da8 |
+| CPU minutes of the bench run (lock, model, tuning, droop, jitter, gate) | 10.2, 7.5, 5.2, 2.6, 4.5, 2.0 | 9.7, 8.2, 5.5, 2.4, 4.0, 2.0 | 11.2, 8.0, 5.6, 2.8, 5.4, 2.2 | sum at most 180 | `.ci/run` at 0a42da8, four runs at once on eight cores, 146.84 in all with the mismatch samples, the faults, the flow (16.3) and the output buffer's bench (0.73 to 0.80) |
 
 Earlier schematic figures are kept in the notes of each block, and the extraction ratio at the loop's codes is in the ring notes (section Extraction ratio in the loop).
 
-The tuning curves and the lock transient in `doc/plots/` are still those of the schematic ring core: `make plots` draws the tuning curves of every band in both modes at tt from a sweep of its own, and the lock transient at tt with the model beside it from the `lock` bench run at tt of d32a04a. The phase noise by source at tt is an estimate from the impulse sensitivity and `.noise` on the extracted core, from the `jitter` bench run at tt of bfbdf89 (ring notes, section Jitter). The layout pictures of the ring core and the output buffer are drawn from their GDS by `layout/plot.py ringcore` and `layout/plot.py outbuf`.
+The tuning curves and the lock transient in `doc/plots/` are still those of the schematic ring core: `make plots` draws the tuning curves of every band in both modes at tt from a sweep of its own, and the lock transient at tt with the model beside it from the `lock` bench run at tt of d32a04a. The phase noise by source at tt is an estimate from the impulse sensitivity and `.noise` on the extracted core, from the `jitter` bench run at tt of bfbdf89 (ring notes, section Jitter). The layout pictures of the three drawn blocks are drawn from their GDS by `layout/plot.py BLOCK`.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
@@ -70,15 +72,21 @@ The tuning curves and the lock transient in `doc/plots/` are still those of the 
 
 ![Ring core layout](doc/plots/ringcore_layout.png)
 
+![Output buffer layout](doc/plots/outbuf_layout.png)
+
+![Divider layout](doc/plots/div8_layout.png)
+
 ## Getting started
 
-You need the tools of this machine kind on the PATH: ngspice 45 (with `vlnggen`), Verilator, Icarus Verilog, Yosys, g++, GNU make, Python 3, the SKY130 PDK under `$PDK_ROOT` (`sky130A`), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` and KLayout (for the logic flow, `make flow`), and `signoff`, the project's sign-off command. `PYTHON_EXE` must name a Python that has the `klayout` module, because `make all` draws the ring core with it (`make gds`). Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`.
+You need the tools of this machine kind on the PATH: ngspice 45 (with `vlnggen`), Verilator, Icarus Verilog, Yosys, g++, GNU make, Python 3, the SKY130 PDK under `$PDK_ROOT` (`sky130A`), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` and KLayout (for the logic flow, `make flow`), and `signoff`, the project's sign-off command. `PYTHON_EXE` must name a Python that has the `klayout` module, because `make all` draws the ring core, the output buffer and the divider with it and writes their LEF abstracts (`make gds`). Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`.
 
 Build everything and run the main job, the sign-off of every row:
 
 ```
 make all && signoff run signoff/valtic.toml
 ```
+
+Each drawn block is signed off on its own as well, with `signoff run signoff/ringcore.toml`, `signoff/outbuf.toml` or `signoff/div8.toml`, which check its DRC, LVS and LEF abstract and run its own bench.
 
 Run the tests (measurement code, jitter measurement, model, logic testbenches, the datasheet generator and the checks on planted cases; `make -C model test-jitter` runs the jitter measurement tests alone). A suite that runs no check, or ends without its counts, fails:
 
@@ -98,5 +106,6 @@ make test
 | `flow/` | the stock OpenROAD flow's configuration and constraints for the logic, its step hooks and the script that runs it and prints the routed figures |
 | `benches/` | block benches, the deck writer (`deck.py`), the tuning, jitter, model, lock and logic benches, the crossings run and the co-simulation wrapper |
 | `tests/` | measurement and model tests, logic testbenches, the model-closed logic bench, test cases and fault patches |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | one layout script a drawn block (`ringcore.py`, `outbuf.py`, `div8.py`) on the drawing primitives of `draw.py`, the LEF writer, the finger merge of the ring core's extraction, the wiring report and the layout picture script |
+| `signoff/` | the sign-off configurations of the tile (`valtic.toml`) and of each drawn block (`ringcore.toml`, `outbuf.toml`, `div8.toml`), the locked limits and the pending list |
 | `doc/` | datasheet (`datasheet.md`, generated by `datasheet.py` from `datasheet.in.md`), design review table (`design_review.rst`), failure notes (`failures.rst`), block design notes (`notes/`) and plots (`plots/`) |

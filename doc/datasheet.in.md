@@ -218,9 +218,13 @@ The phase noise at tt by noise source is an estimate made by the `jitter` bench 
 
 ![Phase noise at tt by source](plots/phase_noise_tt.png)
 
-The ring core layout of e7f9256 measures 78.2 by 111.8 um. The picture was drawn by `layout/plot.py` from the GDS that `layout/ringcore.py` writes. The ring stands in the bottom rows, with the source rows above it.
+The layout pictures were drawn by `layout/plot.py BLOCK` from the GDS that each block's script in `layout/` writes, at 9f24501. The ring core measures 79.04 by 114.16 um, with the ring in the bottom rows and the source rows above it. The output buffer measures 61.05 by 19.055 um, with its devices in columns, PMOS over NMOS, from the input stage at the left to the output chain at the right. The divider measures 21.98 by 14.995 um, with its four bit slices in two rows around the clock trunk.
 
 ![Ring core layout](plots/ringcore_layout.png)
+
+![Output buffer layout](plots/outbuf_layout.png)
+
+![Divider layout](plots/div8_layout.png)
 
 ## Not met and open
 

@@ -368,6 +368,38 @@ At 2538e08, which differs from 89f773c in comments only, `signoff sim -j 1 signo
 
 The `jitter` bench reads its starting nodes from `benches/tune_start.spice`, which names the buffer's flop nodes by the schematic's hierarchy (`xip.xbuf.xsync1.m1`), while the extracted buffer is flat (`xip.xbuf.xsync1_m1`). At 89f773c it stopped in its code search at tt. It now renames the nodes inside each extracted block, and at 40cc656 it ran through at tt with 2.13 ps in fallback mode and 1.32 ps in adaptive mode (`signoff sim -j 1 signoff/valtic.toml jitter --corner tt`).
 
+### Rows before and after the drawn blocks
+
+The table compares the transistor and model rows of `signoff/valtic.toml`, without the stretch rows and the repeats at tt alone, in two whole CI runs. Before is `.ci/run` at 3cfb2af, with the ring core drawn by the earlier script, and the output buffer and the divider as schematics with wire estimates. After is `.ci/run` at 0a42da8, with the three blocks drawn and extracted, the buffer's low-threshold input pull-downs and larger synchroniser, and the jitter bench at 100 steps a cycle. The figures are those of `doc/datasheet.md` generated from each run (tt, ss_hot and ff_cold, the mismatch rows at tt alone, in the units of the datasheet). The logic rows did not change.
+
+| Row | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| Lowest frequency (band 0, fine 0), adaptive | 275.7 | 273.6 | 218.4 | 214.9 | 345.7 | 344.2 |
+| Highest frequency (band 15, fine 63), adaptive | 1052 | 1053 | 819.5 | 819.7 | 1334 | 1336 |
+| Least overlap of adjacent bands, adaptive | 30.27 | 31.3 | 30.64 | 30.34 | 30.31 | 31.61 |
+| Lowest frequency (band 0, fine 0), fallback | 272.7 | 270.6 | 271.6 | 269.5 | 280.8 | 276.5 |
+| Highest frequency (band 15, fine 63), fallback | 1043 | 1045 | 931.7 | 934.1 | 1164 | 1162 |
+| Least overlap of adjacent bands, fallback | 27.24 | 27.63 | 27.37 | 26.91 | 27.95 | 26.65 |
+| Least band overlap under mismatch, adaptive | 29.95 | 31.57 |  |  |  |  |
+| Least band overlap under mismatch, fallback | 25.67 | 25.5 |  |  |  |  |
+| Locked frequency error at 800 MHz, every corner | 0.1032 | 0.13 | 0.3257 | 0.4479 | 0.05515 | 0.1595 |
+| Model against transistors on a frequency step | 16.95 | 10.29 | 17.56 | 12.85 | 8.836 | 10.21 |
+| Supply power of the analog blocks, locked at 800 MHz | 1.877 | 2.16 |  |  |  |  |
+| Fall of the fourth cycle after a 90 mV supply step, adaptive | 4.762 | 4.789 | 4.708 | 4.706 | 5.039 | 5.042 |
+| Change of the fourth cycle after a 90 mV supply step, fallback | 1.11 | 1.112 | 1.404 | 1.48 | 1.201 | 1.167 |
+| Period jitter at 800 MHz (estimate) | 2.134 | 2.142 | 1.697 | 1.734 | 2.361 | 2.394 |
+| Long-term frequency error over 1,000 reference cycles | 0.0347 | 0.0322 | 0.0223 | 0.0179 | 0.0144 | 0.0238 |
+| Relock from stored codes, adaptive | 0.96 | 0.88 | 1 | 1.08 | 1 | 0.84 |
+| Relock from stored codes, fallback | 0.96 | 1.04 | 0.84 | 0.88 | 1.08 | 1.04 |
+| Cold start with band search | 3.28 | 3.16 | 3.32 | 3.32 | 3.6 | 3.72 |
+| Worst `clk_out` excess over target with `clk_en` high | 0.832 | 0.71 | 0.794 | 0.703 | 0.65 | 0.869 |
+| Relock onto stale codes, both modes | 1.76 | 2.32 | 2.84 | 2.8 | 2.28 | 2.64 |
+| `clk_out` edges while `en` is low or from four ring cycles after `clk_en` falls | 0 | 0 | 0 | 0 | 0 | 0 |
+| Supply current of the analog blocks with `en` low | 0.0229 | 0.0232 | 0.2268 | 0.2295 | 0.0112 | 0.0113 |
+| Fine DAC differential nonlinearity, worst step | -0.1347 | -0.1913 | -0.0979 | -0.1042 | -0.1075 | -0.2394 |
+
+The top of the range moved by less than 0.3%. The ring core's shorter wiring had raised its top by about 2% at tt (ring notes, Layout), and the drawn buffer's heavier input took about as much back (section Extracted buffer in the tile benches). The locked error rose at every corner but stays under a half of its limit. The power at tt rose by 0.28 mW, which was not split by block. The relocks moved by up to 0.16 us either way, since each depends on where the stored mean falls in its code, and the stale relock at tt rose from 1.76 to 2.32 us against its limit of 3 us.
+
 ## Hazards and open points
 
 - Without `.option wnflag=1` the kit's `nfet_01v8` and `pfet_01v8` pick their model bin from the total width, and several multi-finger devices at L = 0.15 um then misbehave. An NMOS of 5.2 to 7 um at three to six fingers fails the parameter check at tt, one of 5 um at four fingers gives at ss_hot 1.04 times its tt current instead of about 0.7, and a PMOS of 4 um at four fingers gives 42 uA/um at tt instead of about 145. `benches/run_deck.sh` sets the option, and with it every device above behaves like its single-finger equivalent at the three corners. Any other header that simulates these blocks must set it too.

@@ -100,7 +100,7 @@ Runs of the repaired core with two periods a point and a 1 ns wait after a fine 
 
 Its five mismatch samples at tt gave a least overlap of 24.2 to 29.4% in adaptive mode and 25.8 to 30.6% in fallback mode, a fine LSB at 400 MHz of 0.343 to 0.434%, and 7.0 to 7.2 CPU-minutes a run. The runs went eight at a time on this machine, which raises each one's CPU time.
 
-Each point waits for the ring and bias to follow the new code and then times four periods of the ring from any crossing, with trap and a 20 ps step. The divider's load makes the ring's period repeat over eight cycles: with two periods the least overlap at ss_hot moved from 24.6 to 22.9% between two runs whose segment lengths differed (`tuning` at ss_hot in `.ci/run` at d32a04a, and a run of the next tree). Eight periods average that pattern out, and six leave at most about 0.03% of it, a quarter point of overlap. The bench timed eight up to 9ca1170, six from 5c84240, and times four at the corners and three in a mismatch sample now, which hold the overlap to about a point and a point and a half, so that the sign-off run keeps within its CPU budget (failure notes, Model bench CPU time with the fine DAC points, and CPU minutes of the sign-off run over the budget). The tuning deck keeps only the vectors that it measures, and runs with the KLU solver and ngspice's device bypass, which moved the periods by up to 0.064% (`benches/deck.py`). Segment lengths come from the low frequency estimate in `benches/deck.py`. Bands are taken in Gray order, so one band bit changes at a time. A band source that switches kicks `vband` through its gate capacitance, and the constant-gm bias recovers from the kick of the two upper bits slowly, so the waits depend on the bit and the mode.
+Each point waits for the ring and bias to follow the new code and then times four periods of the ring from any crossing, with trap and a 20 ps step. The divider's load makes the ring's period repeat over eight cycles: with two periods the least overlap at ss_hot moved from 24.6 to 22.9% between two runs whose segment lengths differed (`tuning` at ss_hot in `.ci/run` at d32a04a, and a run of the next tree). Eight periods average that pattern out, and six leave at most about 0.03% of it, a quarter point of overlap. The bench timed eight up to 9ca1170, six from 5c84240, and times four at the corners and two in a mismatch sample now, which hold the overlap to about a point and about three points, so that the sign-off run keeps within its CPU budget (failure notes, Model bench CPU time with the fine DAC points, and CPU minutes of the sign-off run over the budget). The tuning deck keeps only the vectors that it measures, and runs with the KLU solver and ngspice's device bypass, which moved the periods by up to 0.064% (`benches/deck.py`). Segment lengths come from the low frequency estimate in `benches/deck.py`. Bands are taken in Gray order, so one band bit changes at a time. A band source that switches kicks `vband` through its gate capacitance, and the constant-gm bias recovers from the kick of the two upper bits slowly, so the waits depend on the bit and the mode.
 
 | Change before the point | Adaptive (ns) | Fallback (ns) |
 |---|---|---|
@@ -178,7 +178,7 @@ The period jitter of the ring at 800 MHz is an estimate from simulated sensitivi
 
 The search holds the ring at 25 ps steps and finds, in each mode, the code nearest 800 MHz at the corner's supply. It halves the band at fine 32, takes the band whose fine span holds 800 MHz nearer its middle, fits a parabola through fine 0, 63 and 32, and walks one code at a time from the parabola's code until 800 MHz is passed. Every point after a large fine step waits 8 ns (failure notes, Jitter bench search misread the fine code after a large step). The chosen code is held for 20 ns and the search keeps every node's voltage.
 
-Each mode then has a run of its own at 200 steps a cycle, which starts from those voltages. After 12 unkicked cycles it kicks the six ring nodes 30 times with triangles of 0.5 fC, 2.2 cycles apart, then `itune` 8 times with 2 fC, 4.125 cycles apart. The ring nodes are kicked in the order of their crossings, so kick j lands near j/30 of a cycle in the kicked node's own frame, whatever phase the run starts in. Kicks alternate in sign (failure notes, Kick shifts drifted in fallback mode). The measurement tool (`valtic_measure kicks`) fits every crossing of `outp - outn` outside the kicks' settling windows (one cycle for a ring node, three for `itune`) with an offset for rising and falling crossings, a cubic drift and one step a kick. A step of Δt after a kick of charge q at phase x gives
+Each mode then has a run of its own at 100 steps a cycle, which starts from those voltages. After 12 unkicked cycles it kicks the six ring nodes 30 times with triangles of 0.5 fC, 2.2 cycles apart, then `itune` 8 times with 2 fC, 4.125 cycles apart. The ring nodes are kicked in the order of their crossings, so kick j lands near j/30 of a cycle in the kicked node's own frame, whatever phase the run starts in. Kicks alternate in sign (failure notes, Kick shifts drifted in fallback mode). The measurement tool (`valtic_measure kicks`) fits every crossing of `outp - outn` outside the kicks' settling windows (one cycle for a ring node, three for `itune`) with an offset for rising and falling crossings, a cubic drift and one step a kick. A step of Δt after a kick of charge q at phase x gives
 
     h(x) = -2π Δt / (T q)    (rad/C)
 
