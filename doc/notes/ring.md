@@ -376,6 +376,14 @@ The tuning bench gives the ratio at the codes where the loop runs. `python3 benc
 
 The ratio is at least 0.86 at every code and corner. It falls toward the low codes, where the ring's own current is smallest and the fixed wiring weighs most, so the point nearest 400 MHz at ff_cold has the least margin (355.1 MHz against 412.0 MHz). On the generator's geometry (the script of f1239cb, with the schematic runs of that tree made with `--schematic`) the same points gave 0.839 to 0.856 and band 15 fine 63 gave 0.862 to 0.871. The two kinds of schematic run agree: at tt the older run's band 15 fine 63 (1052.8 MHz extracted at a ratio of 0.866) puts its schematic at about 1215.7 MHz, against 1216.2 MHz here. Every row of the tuning bench is met at the three corners in the runs above.
 
+With the output buffer and the divider drawn and extracted as well, the ratio was taken again from the tuning runs of `.ci/run` at 0a42da8 against schematic runs of the ring core made the same way on e6d8cdd, whose circuits and layouts equal those of 0a42da8 (`build/signoff/sch_CORNER`, the buffer and divider extracted in both). The schematic run at ff_cold ran through this time.
+
+| Corner | Band 15, fine 63 | Nearest 400 MHz (code, ratio) | Nearest 800 MHz (code, ratio) | Band 15, fine 63, extracted (MHz) |
+|---|---|---|---|---|
+| tt | 0.885 | 0/63, 0.877 | 6/63, 0.881 | 1053.1 |
+| ss_hot | 0.879 | 3/0, 0.873 | 11/63, 0.878 | 819.7 |
+| ff_cold | 0.895 | 0/0, 0.868 | 3/63, 0.880 | 1335.7 |
+
 ### Fine steps
 
 A large fine step slows the extracted ring for several nanoseconds before it settles to the faster code. From fine 0 to 63 in band 0 at tt the ring ran 29% slow in the first 3 ns, 2.2% slow after 10 ns and 0.2% slow after 16 ns, where the schematic settled within 3 ns (a one-off ngspice run of the tuning bench's deck at tt cut to this one step, on the layout of fdd8d3a before `itune` joined the shielded nets). The fine sources' drains carry 22 to 51 fF of wiring each, and most of the dip comes from them (failure notes, Fine steps settled slowly on the extracted core). A step of one code, which is what the loop makes in tracking, moves a fraction of that charge, and the slow direction is the safe one for the tile's timing. The tuning and model benches measure each mode in passes of one fine code and wait 16 to 20 ns after each large fine step.
