@@ -1377,3 +1377,21 @@ any metal, and more pitch only lengthens the stubs (1.2 um of pitch gave
 rows. Cutting the ``itune`` rail out over the PMOS fingers, in a copy of the
 GDS of 278703d, took 0.21 fF off each node on average, but the sources have no other
 way to the rail that does not cross a ring gate or a drain join.
+
+Testbench and abstract faults of the drawn clock path
+-----------------------------------------------------
+
+``benches/div8_tb.sp`` had loaded the divider's ``j3`` with the D pin of a
+sampling flop, while its comment named the counters' clock pin, so the
+divider testbench ran with the wrong load on ``j3``. The load now takes
+``j3`` on the flop's clock pin, and ``bash benches/run_deck.sh
+benches/div8_tb.sp tt`` gave no wrong state or glitch at the top and 800 MHz
+codes (clock path notes, Stop state at tt).
+
+The first LEF abstract of the ring core failed signoff's pin check (``signoff
+run signoff/ringcore.toml --only lef``): the labels of ``outp`` and ``outn``
+sat on pin boxes 0.4 by 0.3 um centred 0.1 um past the end of their 0.14 um
+second-metal tracks, so part of each pin lay off its net's metal. The pin
+boxes now lie inside the tracks' ends, as wide as the tracks, and the check
+passed, as it did in ``.ci/run`` at 0a42da8.
+
